@@ -1,0 +1,136 @@
+"""ngspice runs for the benches and the design scripts."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+
+# Crossings run outside CI, beside the specification's three corners
+CROSSINGS = {
+    "ss_1v14_m40c": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs"),
+    "ff_1v14_125c": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs"),
+    "ss_1v14_125c_bcs": dict(process="ss", vdd=1.14, temp=125, res="bcs", cap="bcs"),
+    "ff_1v26_m40c_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs"),
+    "sf_1v14_m40c": dict(process="sf", vdd=1.14, temp=-40, res="typ", cap="typ"),
+    "fs_1v14_m40c": dict(process="fs", vdd=1.14, temp=-40, res="typ", cap="typ"),
+    "tt_1v26_m40c": dict(process="tt", vdd=1.26, temp=-40, res="typ", cap="typ"),
+    "tt_1v14_125c": dict(process="tt", vdd=1.14, temp=125, res="typ", cap="typ"),
+}
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    """The specification's corners and the crossings, by name."""
+    text = (ROOT / "signoff/dobrix.limits.toml").read_text()
+    found = {}
+    for corner in tomllib.loads(text)["corner"]:
+        found[corner["name"]] = dict(process=corner["process"], vdd=corner["vdd"], temp=corner["temp"],
+                                     res=corner.get("res", "typ"), cap=corner.get("cap", "typ"))
+    return found | CROSSINGS
+
+
+def corner_header(name, seed=None):
+    """Model and corner lines for a run outside signoff, in the form that signoff gives."""
+    corner = corners()[name]
+    end = "_mismatch" if seed else ""
+    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{corner['process']}{end}",
+             f".lib {MODELS}/cornerRES.lib res_{corner['res']}{end}",
+             f".lib {MODELS}/cornerCAP.lib cap_{corner['cap']}{end}",
+             f".option seed={seed or 1}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def context():
+    """(corner name, vdd, header text): signoff's when a bench runs under it, else from CORNER."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        name = os.environ["SIGNOFF_CORNER"]
+        return name, float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    name = os.environ.get("CORNER", "tt_1v20_25c")
+    return name, corners()[name]["vdd"], corner_header(name)
+
+
+def cells_netlist():
+    """The block subcircuits: signoff's netlist under signoff, else every file in analog/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join(path.read_text() for path in sorted((ROOT / "analog").glob("*.spice")) if path.stem != "dobrix")
+
+
+def spiceinit(folder):
+    """A start-up file for one run folder: kit models, one thread."""
+    osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name="run", minutes=60):
+    """Run one deck in batch mode in its own folder; return the log, raising on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, text=True,
+                              capture_output=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder}/{name}.sp ran past {minutes} min") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERROR.search(log)
+    if done.returncode or found:
+        where = found.group(0) if found else f"exit {done.returncode}"
+        raise SimulationError(f"{folder}/{name}.sp failed: {where}; see {name}.log")
+    return log
+
+
+def measures(log):
+    """The 'name = number' lines of a log, as floats."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", log):
+        found[name.lower()] = float(value)
+    return found
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, by lower-case name."""
+    data = Path(path).read_bytes()
+    names, points, count, at = [], 0, 0, 0
+    lines = iter(data.split(b"\n"))
+    header_length = 0
+    for line in lines:
+        header_length += len(line) + 1
+        text = line.decode("latin-1")
+        if text.startswith("No. Variables:"):
+            count = int(text.split(":")[1])
+        elif text.startswith("No. Points:"):
+            points = int(text.split(":")[1])
+        elif text.startswith("Flags:") and "complex" in text:
+            raise SimulationError(f"{path}: complex raw files are not read here")
+        elif text.startswith("Variables:"):
+            for _ in range(count):
+                row = next(lines)
+                header_length += len(row) + 1
+                names.append(row.decode("latin-1").split()[1].lower())
+        elif text.startswith("Binary:"):
+            break
+    else:
+        raise SimulationError(f"{path}: no binary section")
+    values = np.frombuffer(data, dtype="<f8", count=points * count, offset=header_length)
+    if values.size != points * count:
+        raise SimulationError(f"{path}: {values.size} values for {points} points of {count} vectors")
+    table = values.reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
