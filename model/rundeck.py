@@ -2,11 +2,14 @@
 
 import argparse
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
 
 import spicerun
+
+MEASURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+]?[\d.]+(e[-+]?\d+)?", re.I)
 
 
 def prepare(folder):
@@ -41,7 +44,7 @@ def main():
         print(f"rundeck: {error}", file=sys.stderr)
         return 1
     for line in log.splitlines():
-        if "=" in line and not line.lstrip().startswith(("*", "Warning", "Note")):
+        if MEASURE.match(line):
             print(line.strip())
     return 0
 

@@ -1,0 +1,156 @@
+* charge pump, source-switched unit legs
+*
+* Wire loads: 0.1 fF/um of route in a block about 60 x 40 um (the decoupling
+* capacitors take most of it), so 3 fF on the bias lines that run the block's
+* length, 2 fF on the switched source nodes and 1 fF on local nets.
+
+.subckt cp VDD VSS UP UPB DN DNB ICP0 ICP1 PRESET IREF OUT
+
+* reference diode, gate line IREF
+* Unit pmos at gm/ID 10, L=0.5u: 2.9 uA/um, so 1.5u for 4.375 uA at vsg 0.54 V.
+* L=0.5u for gm/gds 90, so the up current moves 3 % over half the window.
+* The replica is one unit's enable and switch, the same drop as every unit.
+XPre re VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPrr pr VSS re VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPdio IREF IREF pr VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xcbp IREF VDD cap_cmim w=36.5u l=36.5u
+
+* down bias, unit mirrored into a low-voltage cascode diode
+* Unit nmos at gm/ID 12, L=0.5u: 6.0 uA/um, so 0.75u at vgs 0.41 V. The
+* nmos gm/gds is only 27 there, so the down legs are cascoded and the diode
+* holds its drain where the legs hold theirs (about 0.17 V).
+XPme me VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPrm pm VSS me VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The mirror's drain sits at mid-window through 41 k (158 squares of rppd at
+* 4.375 uA), so its vsd matches the up legs' and the down current the up.
+XPmir ms IREF pm VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xrm ms vbn VSS rppd w=0.5u l=79u b=0
+XNcr vbn vcas nb VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XNdio nb vbn nr VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XNrr nr VDD fe VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNre fe VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xcbn vbn VSS cap_cmim w=36.5u l=36.5u
+
+* cascode gate, one unit into a long diode
+* L=2u at vgs 0.6 V: 11 uA/um, so 0.4u; the cascode (gm/ID 14 at L=0.26u,
+* 5.7 uA/um, 0.8u a unit) then leaves about 0.17 V across each down unit.
+XPcg vcas IREF VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XNcg vcas vcas VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xccs vcas VSS cap_cmim w=10u l=10u
+
+* clamp levels, one unit each
+* Each switched source node is pulled to its legs' gate level when its
+* switch opens, so the legs stop within the clamp's edge instead of after a
+* tail of C Vov. The clamp charge lands on these separate diodes, never on
+* the mirror gates.
+XPcd vcp vcp VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XNcs vcp vbn VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xccp vcp VDD cap_cmim w=14u l=14u
+XNcd vcn vcn VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XPcs vcn IREF VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xccn vcn VSS cap_cmim w=14u l=14u
+
+* leg enables, static
+* Each unit group has an enable in series with its switch at the rail. An
+* enable on the leg gates was tried first: its pass device let the switched
+* source kick the gates by 130 mV at every edge.
+XPpi en0 PRESET VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNpi en0 PRESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPa1 en1b ICP0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XPb1 en1b en0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XNa1 en1b ICP0 m1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XNb1 m1 en0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XPi1 en1 en1b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNi1 en1 en1b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPa2 en2b ICP1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XPb2 en2b en0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XNa2 en2b ICP1 m2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XNb2 m2 en0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XPi2 en2 en2b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNi2 en2 en2b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* up switches and clamps, per group
+* Enable and switch 1u a unit at L=0.13u (about 10 mV each at 4.4 uA),
+* clamp 0.3u a unit.
+XPen0 e0 PRESET VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XPen1 e1 en1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPen2 e2 en2b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPsw0 sp0 UPB e0 VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XPcl0 vcp UP sp0 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XPsw1 sp1 UPB e1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPcl1 vcp UP sp1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPsw2 sp2 UPB e2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPcl2 vcp UP sp2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* up legs: 3, 1 and 2 units, each the diode's device repeated
+XPu0a OUT IREF sp0 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPu0b OUT IREF sp0 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPu0c OUT IREF sp0 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPu1a OUT IREF sp1 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPu2a OUT IREF sp2 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPu2b OUT IREF sp2 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* down switches and clamps, per group
+* Enable and switch 0.5u a unit at L=0.13u, clamp 0.2u a unit.
+XNen0 f0 en0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XNen1 f1 en1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNen2 f2 en2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNsw0 sn0 DN f0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XNcl0 vcn DNB sn0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNsw1 sn1 DN f1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNcl1 vcn DNB sn1 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XNsw2 sn2 DN f2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNcl2 vcn DNB sn2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+
+* down legs: 3, 1 and 2 cascoded units
+XNc0a OUT vcas dc0 VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XNc0b OUT vcas dc0 VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XNc0c OUT vcas dc0 VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XNd0a dc0 vbn sn0 VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XNd0b dc0 vbn sn0 VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XNd0c dc0 vbn sn0 VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XNc1a OUT vcas dc1 VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XNd1a dc1 vbn sn1 VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XNc2a OUT vcas dc2 VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XNc2b OUT vcas dc2 VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XNd2a dc2 vbn sn2 VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XNd2b dc2 vbn sn2 VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+
+* wire loads
+Cw_iref IREF VSS 3f
+Cw_vbn vbn VSS 3f
+Cw_vcas vcas VSS 3f
+Cw_vcp vcp VSS 3f
+Cw_vcn vcn VSS 3f
+Cw_pr pr VSS 1f
+Cw_re re VSS 1f
+Cw_fe fe VSS 1f
+Cw_e0 e0 VSS 1f
+Cw_e1 e1 VSS 1f
+Cw_e2 e2 VSS 1f
+Cw_f0 f0 VSS 1f
+Cw_f1 f1 VSS 1f
+Cw_f2 f2 VSS 1f
+Cw_pm pm VSS 1f
+Cw_me me VSS 1f
+Cw_ms ms VSS 1f
+Cw_nr nr VSS 1f
+Cw_nb nb VSS 1f
+Cw_sp0 sp0 VSS 2f
+Cw_sp1 sp1 VSS 2f
+Cw_sp2 sp2 VSS 2f
+Cw_sn0 sn0 VSS 2f
+Cw_sn1 sn1 VSS 2f
+Cw_sn2 sn2 VSS 2f
+Cw_dc0 dc0 VSS 1f
+Cw_dc1 dc1 VSS 1f
+Cw_dc2 dc2 VSS 1f
+Cw_en0 en0 VSS 1f
+Cw_en1 en1 VSS 1f
+Cw_en1b en1b VSS 1f
+Cw_en2 en2 VSS 1f
+Cw_en2b en2b VSS 1f
+Cw_m1 m1 VSS 1f
+Cw_m2 m2 VSS 1f
+
+.ends cp

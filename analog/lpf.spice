@@ -1,0 +1,61 @@
+* loop filter with preset
+*
+* Wire loads: 0.1 fF/um of Metal2 over the filter's estimated 150 um x 90 um
+* footprint, so 10 fF on VCTRL (routed to the oscillator) and 5 fF on the
+* preset nets.
+
+.subckt lpf VDD VSS VCTRL PRESET
+
+* zero resistor R = 25 k
+* rppd about 245 ohm/sq with heads at typical (a 25 k run measured 23.2 k at 95 squares): 4 um x 408 um in four legs, wide for matching with the bias
+Xr1 VCTRL r1 VSS rppd w=4u l=102u b=0
+Xr2 r1 r2 VSS rppd w=4u l=102u b=0
+Xr3 r2 r3 VSS rppd w=4u l=102u b=0
+Xr4 r3 C1 VSS rppd w=4u l=102u b=0
+
+* C1 = 18 pF
+* cap_cmim 1.5 fF/um2: twelve 31 um squares, 1.5 pF each with fringe
+Xc1a C1 VSS cap_cmim w=31u l=31u
+Xc1b C1 VSS cap_cmim w=31u l=31u
+Xc1c C1 VSS cap_cmim w=31u l=31u
+Xc1d C1 VSS cap_cmim w=31u l=31u
+Xc1e C1 VSS cap_cmim w=31u l=31u
+Xc1f C1 VSS cap_cmim w=31u l=31u
+Xc1g C1 VSS cap_cmim w=31u l=31u
+Xc1h C1 VSS cap_cmim w=31u l=31u
+Xc1i C1 VSS cap_cmim w=31u l=31u
+Xc1j C1 VSS cap_cmim w=31u l=31u
+Xc1k C1 VSS cap_cmim w=31u l=31u
+Xc1l C1 VSS cap_cmim w=31u l=31u
+
+* ripple capacitor C2 = 0.45 pF, C1/40
+* 17.3 um square: 300 um2
+Xc2 VCTRL VSS cap_cmim w=17.3u l=17.3u
+
+* preset inverter
+* minimum inverter, it only drives the switch gates
+XPinv presetb PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNinv presetb PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* mid-supply divider, on only during preset
+* 2 x 4.2 k of rppd (4 um x 64 um each) sets vdd/2 from 2.1 k; it draws 140 uA while PRESET is high
+XPtop top presetb VDD VDD sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+Xrtop top mid VSS rppd w=4u l=64u b=0
+Xrbot mid bot VSS rppd w=4u l=64u b=0
+XNbot bot PRESET VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* 20 um PMOS and 10 um NMOS put about 60 ohm each in the legs, so the divider stays within 1 % of vdd/2
+
+* preset switches to VCTRL and to C1
+* transmission gates about 0.8 k at mid-supply (gm/ID 5 at L=0.13u), so each node is driven from under 3 k
+XNsv mid PRESET VCTRL VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPsv mid presetb VCTRL VDD sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XNsc mid PRESET C1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPsc mid presetb C1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* wire loads
+Cw_vctrl VCTRL VSS 10f
+Cw_c1 C1 VSS 5f
+Cw_mid mid VSS 5f
+Cw_presetb presetb VSS 5f
+
+.ends lpf

@@ -1,0 +1,70 @@
+* phase-frequency detector, cross-reset TSPC pair
+*
+* Wire loads: 0.1 fF/um of route in a block about 15 x 10 um, so 1 fF on the
+* nets inside a flop and 2 fF on the nets that cross between the flops. The
+* output wires to the pump belong to the pump.
+
+.subckt pfd VDD VSS REF FB UP UPB DN DNB
+
+* reference flop
+Xref VDD VSS REF qu qd yu pfd_flop
+
+* feedback flop
+Xfb VDD VSS FB qd qu yd pfd_flop
+
+* up outputs
+* UPB takes two inverters from y, UP one inverter and an always-on
+* transmission gate, so both pump switches see the edges together.
+XPua1 ua yu VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XNua1 ua yu VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPub UPB ua VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XNub UPB ua VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPtu UP VSS qu VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XNtu UP VDD qu VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+
+* down outputs
+XPda1 da yd VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XNda1 da yd VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPdb DNB da VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XNdb DNB da VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPtd DN VSS qd VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XNtd DN VDD qd VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+
+* wire loads
+Cw_qu qu VSS 2f
+Cw_qd qd VSS 2f
+Cw_ua ua VSS 1f
+Cw_da da VSS 1f
+
+.ends pfd
+
+* TSPC flop with data high, reset while both outputs are high
+* Each reset stack is gated by the flop's own output on top and the other
+* output below. A stack gated by the other output alone latches: the first
+* output to rise would hold the other flop in reset and its edge is lost.
+.subckt pfd_flop VDD VSS CK Q QO Y
+
+* precharge, off only while both outputs are high
+XPp1a pa Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPp1b pa QO VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPp2 x CK pa VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Cw_pa pa VSS 1f
+
+* reset stack
+XNr1 x Q rs VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XNr2 rs QO VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Cw_rs rs VSS 1f
+
+* evaluate stage
+XPe y x VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XNe1 y CK ev VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XNe2 ev x VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Cw_x x VSS 1f
+Cw_ev ev VSS 1f
+
+* output inverter
+XPo Q y VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XNo Q y VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Cw_y y VSS 1f
+
+.ends pfd_flop

@@ -1,0 +1,79 @@
+"""Plots for doc/."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+
+DOC = spicerun.ROOT / "doc"
+
+
+def gmid(args):
+    """gm/ID against current density for both devices at every swept length, typical corner."""
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+    for axis, kind in zip(axes, ("nmos", "pmos")):
+        with open(spicerun.ROOT / f"build/gmid/tt_1v20_25c_{kind}.csv") as handle:
+            rows = list(csv.DictReader(handle))
+        for length in sorted({float(row["length_um"]) for row in rows}):
+            chosen = [row for row in rows if float(row["length_um"]) == length]
+            axis.semilogx([float(row["id_per_um"]) for row in chosen], [float(row["gm_id"]) for row in chosen],
+                          label=f"L = {length:g} um")
+        axis.set_title(f"sg13_lv_{kind}, tt, 1.2 V, 25 C, VDS = 0.6 V")
+        axis.set_xlabel("ID / W (A/um)")
+        axis.set_xlim(1e-9, 1e-3)
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("gm / ID (1/V)")
+    axes[1].legend(fontsize=8)
+    figure.tight_layout()
+    out = DOC / "gmid.png"
+    figure.savefig(out, dpi=90)
+    print(f"plots: wrote {out} from build/gmid (model/gmid.py)")
+
+
+def lock(args):
+    """Control voltage and phase error of one loop run against time from release."""
+    folder = Path(args.run)
+    vectors = spicerun.read_raw(folder / "loop.raw")
+    errors = np.loadtxt(folder / "phase_error.txt")
+    log = (folder / "loop.sp").read_text().splitlines()[0]
+    release = float(next(line for line in (folder / "loop.sp").read_text().splitlines()
+                         if line.startswith("vpreset")).split()[7].rstrip("n")) * 1e-9
+    figure, axes = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
+    time = (vectors["time"] - release) * 1e6
+    axes[0].plot(time, vectors["v(xdut.vctrl)"], linewidth=0.6, label="control voltage")
+    axes[0].plot(time, vectors["v(xdut.xlpf.c1)"], linewidth=0.8, label="C1")
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=8)
+    axes[0].set_title(log.lstrip("* ") + ", schematic", fontsize=9)
+    axes[1].plot((errors[:, 0] - release) * 1e6, errors[:, 1] * 1e9, ".-", markersize=2, linewidth=0.6)
+    axes[1].set_ylabel("phase error (ns)")
+    axes[1].set_xlabel("time from preset release (us)")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    axes[1].set_xlim(-0.2, time[-1])
+    figure.tight_layout()
+    out = DOC / "lock_tt_n10.png"
+    figure.savefig(out, dpi=90)
+    print(f"plots: wrote {out} from {folder}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plot", choices=["gmid", "lock"])
+    parser.add_argument("--run", default=str(spicerun.ROOT / "build/runs/loop_tt_1v20_25c_10"))
+    args = parser.parse_args()
+    {"gmid": gmid, "lock": lock}[args.plot](args)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
