@@ -7,11 +7,11 @@
 .subckt lpf VDD VSS VCTRL PRESET
 
 * zero resistor R = 25 k
-* rppd about 245 ohm/sq with heads at typical (a 25 k run measured 23.2 k at 95 squares): 4 um x 408 um in four legs, wide for matching with the bias
-Xr1 VCTRL r1 VSS rppd w=4u l=102u b=0
-Xr2 r1 r2 VSS rppd w=4u l=102u b=0
-Xr3 r2 r3 VSS rppd w=4u l=102u b=0
-Xr4 r3 C1 VSS rppd w=4u l=102u b=0
+* rppd 4 um wide: four 102 um legs read 26.5 k at typical by DC, so four 96 um legs, wide to match the bias resistor
+Xr1 VCTRL r1 VSS rppd w=4u l=96u b=0
+Xr2 r1 r2 VSS rppd w=4u l=96u b=0
+Xr3 r2 r3 VSS rppd w=4u l=96u b=0
+Xr4 r3 C1 VSS rppd w=4u l=96u b=0
 
 * C1 = 18 pF
 * cap_cmim 1.5 fF/um2: twelve 31 um squares, 1.5 pF each with fringe

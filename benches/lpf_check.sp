@@ -20,6 +20,8 @@ ipump 0 vctrl pwl(0 0 600n 0 601n 17.5u 700n 17.5u 701n 0)
 .meas tran step_c1 param='c1_late - v_before'
 .meas tran c1_pf param='17.5u*100n/step_c1*1e12'
 .meas tran v_peak max v(vctrl) from=600n to=701n
-.meas tran r_kohm param='((v_peak - v_before) - step_c1)/17.5u/1000'
+.meas tran c1_peak find v(xf.c1) at=700n
+* R from the drop across it at the end of the current step, with the bias of a working loop
+.meas tran r_kohm param='(v_peak - c1_peak)/17.5u/1000'
 .meas tran i_preset avg i(vdd) from=300n to=450n
 .end

@@ -1,0 +1,42 @@
+# Design notes
+
+Each design failure met so far, with its cause and its fix. Figures come from
+the schematic unless a note says otherwise.
+
+## Charge pump
+
+**Slow up legs and 170 ps of offset.** The first pump put each group's enable
+device in the gate line of its legs. Every switched source node then kicked
+the leg gates by +130 mV and -260 mV through the enable device, so the up
+legs turned on slowly. The gates are now driven straight from IREF and the
+NMOS bias line, and a static enable device sits in series with each group's
+switch at the rail.
+
+**Pump codes off by 10 %.** Groups of three and two units drawn as one wide
+device read about 10 % off because of narrow-width effects, and a shared
+switch added another 9 % through its voltage drop. Each group now repeats the
+unit device and has its own switch, and the reference diode carries a
+one-unit replica of the enable and the switch.
+
+**Down current 15 % high.** The NMOS unit's output conductance (gm/gds 27 at
+L = 0.5 um) let the down current follow the control voltage. The down legs are
+now cascoded, and the mirror's drain is held at mid-window through 41 k of
+rppd. A remaining 11 % came from a replica device missing from the mirror leg,
+which was added.
+
+**Timestep too small in the detector cases deck.** The 1 nF load of the
+cases deck rang under the trapezoidal rule with a 10 ps maximum step. A 0.1 ns
+maximum step and 100 ohm in series with the load fixed it.
+
+## Loop bench
+
+**Phase error at release missed its 3 ns.** The bench first shifted the
+reference so that its first edge after release sat 3 ns ahead of the feedback
+edge seen in a pre-run. Wrapping the shift by a reference period moved that
+edge one cycle later, after the loop had already reacted, and the error came
+out at 7.9 ns. The pre-run now holds the pump off past release, a reference
+edge is placed 3 ns ahead of a measured feedback edge, and PRESET is released
+1 ns before that edge. The bench refuses a run whose error at release is
+under 2 ns. The behavioural oscillator used while closing the loop
+(XSPICE d_osc) still moves its edges by a few ns with the time steps, so only
+the transistor runs land on 3 ns.
