@@ -1,0 +1,179 @@
+* Programmable feedback divider
+*
+* Wire loads are 0.1 fF per um of estimated route in a block of about
+* 30 x 15 um: 1 fF on local nets inside a gate or flop, 2 to 3 fF on the
+* clock nets that cross the counter.
+* Delays quoted below are the fanout-of-four inverter (Wn 1u, Wp 2u, L 0.13u)
+* from the delay table: 63 ps at tt, 90 ps at ss, 47 ps at ff.
+
+.subckt div VDD VSS IN NSEL0 NSEL1 FB FB_CLK CNT_CLK
+
+* input buffer
+Xin IN inb VDD VSS div_inv_x1
+Xck inb ck VDD VSS div_inv_x2
+Cw_inb inb VSS 1f
+Cw_ck ck VSS 2f
+
+* TSPC prescaler, stage 3 output fed back as data
+* Stacks at 0.84u and the lone nmos of the first stage at 0.42u. The loop
+* closes in three stages, about 3 FO4 (190 ps at tt, 270 ps at ss), inside
+* the half period at the top input (417 ps at 1.2 GHz ff, 625 ps at 0.8 GHz
+* ss).
+XP1 pa qb VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XP2 px ck pa VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XN1 px qb VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XP3 py ck VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XN2 py px pb VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XN3 pb ck VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XP4 qb py VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XN4 qb py pc VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XN5 pc ck VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+Cw_pa pa VSS 1f
+Cw_px px VSS 1f
+Cw_py py VSS 1f
+Cw_pb pb VSS 1f
+Cw_pc pc VSS 1f
+Cw_qb qb VSS 1f
+
+* prescaler output
+* qb is dynamic while ck is low, so it sees one small gate only. It falls one
+* stage after the input edge, so its inverse times the counter.
+Xhalf qb half VDD VSS div_inv_x1
+Xcntb half cntb VDD VSS div_inv_x1
+Xcnt cntb CNT_CLK VDD VSS div_inv_x2
+Xclkb half clkb VDD VSS div_inv_x2
+Xclk clkb clk VDD VSS div_inv_x4
+Cw_half half VSS 1f
+Cw_cntb cntb VSS 1f
+Cw_clkb clkb VSS 1f
+Cw_clk clk VSS 3f
+
+* ratio decode, 11 runs as 10
+Xnor NSEL0 NSEL1 long_n VDD VSS div_nor2
+Xlong long_n long VDD VSS div_inv_x1
+Cw_long_n long_n VSS 1f
+Cw_long long VSS 1f
+
+* next state of the first counter bit
+* q1 q2 shift q0, so q0 gets NOT(q1 (NOT q0 OR NOT NSEL1) OR q2 long):
+* /4 gives NOT q1, /5 gives NOT(q1 OR q2), /6 NOT(q1 NOT q0 OR q2).
+* Every unused state returns to the count within two cycles.
+Xhold q0 NSEL1 hold VDD VSS div_nand2
+Xnext q1 hold q2 long d0 VDD VSS div_aoi22
+Cw_hold hold VSS 1f
+Cw_d0 d0 VSS 2f
+
+* counter flops
+Xq0 d0 clk q0 VDD VSS div_flop
+Xq1 q0 clk q1 VDD VSS div_flop
+Xq2 q1 clk q2 VDD VSS div_flop
+Cw_q0 q0 VSS 2f
+Cw_q1 q1 VSS 2f
+Cw_q2 q2 VSS 2f
+
+* output flop
+* A copy of q0 that drives only the two output buffers, so the detector edge
+* is one counter clock-to-output after the prescaler edge whatever the ratio.
+Xfb d0 clk fbq VDD VSS div_flop
+Cw_fbq fbq VSS 1f
+
+* output buffers, separate so the logic load leaves FB alone
+Xfbb fbq fbb VDD VSS div_inv_x1
+Xfbo fbb FB VDD VSS div_inv_x2
+Xfcb fbq fcb VDD VSS div_inv_x1
+Xfco fcb FB_CLK VDD VSS div_inv_x2
+Cw_fbb fbb VSS 1f
+Cw_fcb fcb VSS 1f
+.ends div
+
+* unit inverter
+* 0.42u/0.84u for the 2:1 pmos/nmos current ratio at L=0.13u (0.17 against
+* 0.35 mA/um at vgs 1.2 V, tt); about 2 fF of input
+.subckt div_inv_x1 A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XP Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+.ends div_inv_x1
+
+* double inverter
+* 0.84u/1.68u, fanout about 3 from the unit inverter
+.subckt div_inv_x2 A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XP Y A VDD VDD sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+.ends div_inv_x2
+
+* counter clock driver
+* 1.68u/3.36u for about 25 fF on the counter clock, fanout 4 from the x2
+* stage, so the falling clock edge stays near one FO4 (see div_flop)
+.subckt div_inv_x4 A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=1.68u l=0.13u ng=1 ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+XP Y A VDD VDD sg13_lv_pmos w=3.36u l=0.13u ng=1 ad=1.1424p as=1.1424p pd=7.4u ps=7.4u
+.ends div_inv_x4
+
+* static nor and nand
+* minimum 0.42u devices, timing slack is over 1 ns at every corner
+.subckt div_nor2 A B Y VDD VSS
+XNA Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XNB Y B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XPA m A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XPB Y B m VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Cw_m m VSS 1f
+.ends div_nor2
+
+.subckt div_nand2 A B Y VDD VSS
+XNA m A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XNB Y B m VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XPA Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XPB Y B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Cw_m m VSS 1f
+.ends div_nand2
+
+* and-or-invert, Y = NOT(A1 A2 OR B1 B2)
+* 0.42u stacks, 0.84u pmos stacks: settles in about 2 FO4, with the whole
+* counter period (1.67 ns at ff) to do it
+.subckt div_aoi22 A1 A2 B1 B2 Y VDD VSS
+XNA1 Y A1 na VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XNA2 na A2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XNB1 Y B1 nb VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XNB2 nb B2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XPA1 p A1 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XPA2 p A2 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XPB1 Y B1 p VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XPB2 Y B2 p VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+Cw_na na VSS 1f
+Cw_nb nb VSS 1f
+Cw_p p VSS 1f
+.ends div_aoi22
+
+* TSPC flip-flop, rising edge, no precharge
+* A p latch (two stages) then an n latch (two stages). No stage is
+* precharged, so Q never glitches while it holds, which the detector needs.
+* The second stage pulls up weakly on purpose: when CK falls, y must not rise
+* before the n latch closes, so its 0.42u stack is twice as slow as the
+* 0.84u stacks of the n latch. The clocked device of every stack sits at the
+* output, so a stage that is off shares no charge with its dynamic output.
+.subckt div_flop D CK Q VDD VSS
+
+* p latch, open while CK is low
+XP1 a1 D VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XP2 x CK a1 VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XN1 x D VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XP3 a2 x VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XP4 y CK a2 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XN2 y x VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+
+* n latch, open while CK is high
+XP5 z y VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XN3 z CK b3 VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XN4 b3 y VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XP6 Q z VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XN5 Q CK b4 VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XN6 b4 z VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+
+Cw_a1 a1 VSS 1f
+Cw_x x VSS 1f
+Cw_a2 a2 VSS 1f
+Cw_y y VSS 1f
+Cw_b3 b3 VSS 1f
+Cw_z z VSS 1f
+Cw_b4 b4 VSS 1f
+.ends div_flop

@@ -40,3 +40,44 @@ edge is placed 3 ns ahead of a measured feedback edge, and PRESET is released
 under 2 ns. The behavioural oscillator used while closing the loop
 (XSPICE d_osc) still moves its edges by a few ns with the time steps, so only
 the transistor runs land on 3 ns.
+
+## Output buffer
+
+**Duty cycle 1.3 points low.** The last stage rose in 117 ps against a 70 ps
+fall, which put the duty cycle at 48.7 %. Widening the PMOS barely helped,
+because the models make a single 24 um PMOS finger about 50 % slower than the
+same width in fingers. Fingers are now 3 um or less, and the duty cycle is
+49.9 to 50.2 % over the corners (`benches/outbuf_check.sp`, ideal 50 % input).
+
+## Bias
+
+**Output current moved 6 to 7 % over its compliance at the slow corner.** The
+cascode bias left the output mirror 0.11 V, so it ran in triode. A
+quarter-width top diode in the cascode bias and 2 um mirror units bring it to
+1.1 % from IREF = 0.4 V to vdd.
+
+**Settling read 1.13 us at typical, against 0.17 us.** After IREF slewed into
+the pump's 2 pF decoupling, the trapezoidal rule left the sink current
+drifting by about 1 % for microseconds while every node voltage was still.
+`benches/bias_check.sp` uses Gear integration, which gives 0.17 us, and says
+why.
+
+## Loop filter
+
+**R read 26.5 k, not 25 k.** The legs were first sized from a step-response
+estimate, which missed C2's charge moving into C1 after the step. A DC
+measurement of the same legs gave 26.5 k, and the legs are now 96 um, which
+reads 24.9 k by DC at typical.
+
+## Divider
+
+**No operating point at the fast corner with code 11.** The TSPC nodes have
+no DC path, so ngspice failed its initial operating point ("timestep too
+small"). The divider bench ramps the supply and NSEL from 0 over 2 ns, which
+makes the operating point trivial.
+
+**A precharged flop can give a false rising edge.** A precharged TSPC flop's
+output can glitch while it holds low, which the detector would take as a
+feedback edge. The divider's flops have no precharged stage, and the clocked
+device sits at the output of every stack, so an off stage shares no charge
+with its dynamic output.
