@@ -267,10 +267,23 @@ def drift(folder, cells):
                 print(f"drift: band {band} at {vdd_other:g} V, {temp_other:g} C misses 500 MHz "
                       f"({row.min() / 1e6:.1f} to {row.max() / 1e6:.1f} MHz over {sweep[0]} to {sweep[-1]} V)")
             order = np.argsort(row)
-            vctrl = float(np.interp(500e6, row[order], np.array(sweep)[order], left=-np.inf, right=np.inf))
+            frequency, voltage = row[order], np.array(sweep)[order]
+            if 500e6 < frequency[0]:
+                ends = slice(0, 2)
+            elif 500e6 > frequency[-1]:
+                ends = slice(-2, None)
+            else:
+                ends = None
+            if ends is None:
+                vctrl = float(np.interp(500e6, frequency, voltage))
+            else:
+                # Out of reach over the whole sweep: take the sweep's end, so the
+                # margin printed is an upper bound.
+                vctrl = float(voltage[ends][0] if ends.start == 0 else voltage[-1])
             margin = min(vctrl - 0.35, vdd_other - 0.35 - vctrl)
-            print(f"drift: band {band} at {vdd_other:g} V, {temp_other:g} C needs {vctrl:.3f} V, "
-                  f"{margin * 1e3:.0f} mV inside the window")
+            print(f"drift: band {band} at {vdd_other:g} V, {temp_other:g} C needs {vctrl:.3f} V"
+                  + (" or beyond, " if ends is not None else ", ")
+                  + f"{margin * 1e3:.0f} mV inside the window")
             worst = min(worst, margin)
         margins[start] = worst
     return margins

@@ -81,3 +81,29 @@ output can glitch while it holds low, which the detector would take as a
 feedback edge. The divider's flops have no precharged stage, and the clocked
 device sits at the output of every stack, so an off stage shares no charge
 with its dynamic output.
+
+## Oscillator
+
+**Top band too slow at the slow corner.** With its inverters at L = 0.26 um
+the ring reached only 563 MHz in its fastest band at ss. The inverters set the
+speed, not the starving current, so they moved to Lmin while the starving
+devices keep 0.26 um for flicker. The fastest band now reaches 814 MHz at ss.
+
+**Ring too fast at the bottom of the range at the fast corner.** With 12 fF
+unit band capacitors the slowest band started at 399 MHz at ff. 14 fF units
+bring it to 357 MHz while the overlap at ss stays 7.7 %.
+
+**Oscillator bench three times over its time budget.** Each transient's
+operating point, with EN held low, needed gmin and source stepping, about
+45 % of all iterations. Every transient now starts from zero with uic and
+EN rises at 0.2 ns, and each transient is sized from the last measured
+period. The frequencies agree with the operating-point runs within 0.3 %.
+
+**Kvco 2.5 times the plan.** The ring's speed spreads about 2.1 times from ss
+to ff, so with 8 binary bands each band must span about 1.5 times over the
+window to cover 400 to 600 MHz with overlap. Kvco is about 500 MHz/V at
+500 MHz (Kvco/f about 0.8/V, S-shaped, +/-41 % at ff), not the planned
+200 MHz/V. With 25 k and the pump's smallest code (13 uA) the crossover at
+N = 10 is about 2.6 MHz, above the planned 1.4 MHz. The loop bench therefore
+runs pump code 0 at every ratio. The pump unit and the filter are to be set
+again from the model.
