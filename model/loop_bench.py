@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -15,8 +16,8 @@ import spicerun
 
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
-RELEASE = 0.8e-6
-SETTLE = 5.0e-6
+RELEASE = 0.45e-6
+SETTLE = 2.0e-6
 PHASE_AT_RELEASE = 3e-9
 FILTER_R = 25e3
 CROSSOVER_HZ = 1.4e6
@@ -106,14 +107,17 @@ def main():
           + (f", stand-ins for {', '.join(standins)}" if standins else ", every block as transistors"), flush=True)
 
     # Measure the oscillator and pick the band and pump code
-    window = [0.35, vdd / 2 - 0.1, vdd / 2, vdd / 2 + 0.1, vdd - 0.35]
+    window = [vdd / 2 - 0.05, vdd / 2, vdd / 2 + 0.05]
     if "vco" in standins:
-        # The stand-in is one band, 3 % fast at mid-window, with Kvco/f of 0.4 per volt
+        # The stand-in is one band, 3 % fast at mid-window, with Kvco/f of 0.8 per volt
         centre = ratio * REFERENCE_HZ * 1.03
-        table = {0: [centre * (1 + 0.4 * (level - vdd / 2)) for level in window]}
+        table = {0: [centre * (1 + 0.8 * (level - vdd / 2)) for level in window]}
     else:
+        # Every band at mid-window, then the band nearest the target across a small step for its gain
         import vco_bench
-        table = vco_bench.measure(folder / "vco", window, header=header, cells=cells, vdd=vdd)
+        middle = vco_bench.measure(folder / "vco", [vdd / 2], header=header, cells=cells, vdd=vdd)
+        nearest = min(middle, key=lambda code: abs(middle[code][0] - ratio * REFERENCE_HZ))
+        table = vco_bench.measure(folder / "vco_gain", window, bands=[nearest], header=header, cells=cells, vdd=vdd)
     band, frequency, kvco, code = pick_operating_point(table, window, vdd, ratio)
     print(f"loop: band {band} gives {frequency / 1e6:.1f} MHz at mid-window, Kvco {kvco / 1e6:.0f} MHz/V, pump code {code}", flush=True)
     parameters = (f".param ratio={ratio} fmid={frequency:.6g} kvco={kvco:.6g} vmid={vdd / 2} "
@@ -169,7 +173,9 @@ def main():
     else:
         print(f"loop: not settled within {args.settle_us:.1f} us of release")
     print(f"supply_power_mw = {power * 1e3:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"run_minutes = {(time.perf_counter() - started) / 60:.2f}")
+    print(f"simulator_cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     np.savetxt(folder / "phase_error.txt", np.column_stack([times, errors]), header="time_s phase_error_s")
     print(f"locked = {int(result.locked)}")
     return 0

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lockmeas  # noqa: E402
 import spicerun  # noqa: E402
 
 BANDS = range(8)
@@ -112,28 +113,18 @@ def deck(header, cells, vdd, band, vctrl_values, step, stop):
     return "\n".join(lines) + "\n"
 
 
-def crossings(time_axis, signal, level, rising=True):
-    """Interpolated times where the signal crosses the level."""
-    if rising:
-        found = np.where((signal[:-1] < level) & (signal[1:] >= level))[0]
-    else:
-        found = np.where((signal[:-1] >= level) & (signal[1:] < level))[0]
-    fraction = (level - signal[found]) / (signal[found + 1] - signal[found])
-    return time_axis[found] + fraction * (time_axis[found + 1] - time_axis[found])
-
-
 def cycle_figures(time_axis, voltage, current, vdd, start=START, skip=SKIP_RISES):
     """Frequency, cycle count, mean supply current and duty cycle over whole cycles after start-up."""
     keep = time_axis > start
     time_axis, voltage, current = time_axis[keep], voltage[keep], current[keep]
-    rises = crossings(time_axis, voltage, vdd / 2, True)[skip:]
+    rises = lockmeas.rising_edges(time_axis, voltage, vdd / 2)[skip:]
     if len(rises) < MIN_CYCLES + 1:
         raise spicerun.SimulationError(f"{len(rises)} rising edges after start-up, fewer than {MIN_CYCLES + 1}")
     cycles = len(rises) - 1
     period = (rises[-1] - rises[0]) / cycles
     inside = (time_axis >= rises[0]) & (time_axis <= rises[-1])
     supply = -np.trapezoid(current[inside], time_axis[inside]) / (rises[-1] - rises[0])
-    falls = crossings(time_axis, voltage, vdd / 2, False)
+    falls = lockmeas.rising_edges(time_axis, -voltage, -vdd / 2)
     falls = falls[falls > rises[0]][:cycles]
     duty = float(np.mean(falls - rises[:len(falls)]) / period)
     steps = np.max(np.diff(time_axis[inside]))
