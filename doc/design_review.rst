@@ -118,8 +118,15 @@ Cases from a second review
        temperature can move the control voltage needed for the same frequency
        out of the window.
      - Costs lock in operation
-     - See the drift figures below.
-     - ``model/vco_bench.py --drift``.
+     - The case holds. At tt, a band chosen at 1.26 V and -40 C cannot reach
+       500 MHz at 1.14 V and 125 C anywhere from 0.15 V to 0.99 V, and a band
+       chosen at 1.14 V and 125 C cannot at 1.26 V and -40 C (schematic,
+       ``model/vco_bench.py --drift``). The held band reaches only 459 MHz
+       even at 0.99 V, beyond the window's 0.79 V, so a wider overlap alone
+       would not save it. The logic must relock with a fresh band search on
+       loss of lock. Still open, and listed.
+     - ``model/vco_bench.py --drift`` (outside CI). The relock case comes
+       with the logic.
    * - 12
      - A ratio change after the band search leaves the loop in a band that
        cannot reach the new frequency, with no flag and no relock, because

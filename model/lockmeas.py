@@ -104,3 +104,15 @@ def judge_lock(reference_times, errors, output_edges, target_frequency, cycles=W
     ok, spread, frequency = verdicts[-1]
     lock_time = reference_times[settled] if settled is not None else float("nan")
     return LockResult(bool(ok), float(lock_time), spread, frequency, len(verdicts))
+
+
+def tone_amplitude(time, values, frequency, start, stop, points_per_period=64):
+    """Amplitude of one frequency's component of a waveform over whole periods between start and stop."""
+    time, values = _checked(time, values)
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
+    if periods < 1 or start < time[0] or start + periods / frequency > time[-1] * (1 + 1e-12):
+        raise MeasurementError(f"no whole period of {frequency:g} Hz between {start:g} s and {stop:g} s inside the run")
+    grid = start + np.arange(periods * points_per_period) / (points_per_period * frequency)
+    sampled = np.interp(grid, time, values)
+    phase = 2 * np.pi * frequency * (grid - start)
+    return float(2 * abs(np.mean(sampled * np.exp(-1j * phase))))

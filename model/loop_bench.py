@@ -76,6 +76,27 @@ def deck(header, cells, vdd, ratio, band, code, stop, release, reference_delay, 
     return "\n".join(lines) + "\n"
 
 
+def spur(folder, vectors, start, ratio, band, standins, header, cells, vdd):
+    """Reference spur from the control line's 50 MHz ripple over the locked window and the gain at the lock point."""
+    timeline, vctrl = vectors["time"], vectors["v(xdut.vctrl)"]
+    stop = start + lockmeas.WINDOW_CYCLES * REFERENCE_PERIOD
+    ripple = lockmeas.tone_amplitude(timeline, vctrl, REFERENCE_HZ, start, stop)
+    inside = (timeline >= start) & (timeline <= stop)
+    level = float(np.trapezoid(vctrl[inside], timeline[inside]) / (timeline[inside][-1] - timeline[inside][0]))
+    if "vco" in standins:
+        kvco = 0.8 * ratio * REFERENCE_HZ
+    else:
+        import vco_bench
+        points = [level - 0.05, level, level + 0.05]
+        row = vco_bench.measure(folder / "vco_lock", points, bands=[band], header=header, cells=cells, vdd=vdd,
+                                first_period=1 / (ratio * REFERENCE_HZ))[band]
+        kvco = float((row[2] - row[0]) / (points[2] - points[0]))
+    print(f"vctrl_lock_v = {level:.4f}")
+    print(f"kvco_lock_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"v50_uv = {ripple * 1e6:.3f}")
+    print(f"ref_spur_dbc = {20 * math.log10(kvco * ripple / (2 * REFERENCE_HZ)):.2f}")
+
+
 def edges_of(vectors, name, vdd):
     return lockmeas.rising_edges(vectors["time"], vectors[name], vdd / 2)
 
@@ -117,7 +138,8 @@ def main():
         import vco_bench
         middle = vco_bench.measure(folder / "vco", [vdd / 2], header=header, cells=cells, vdd=vdd)
         nearest = min(middle, key=lambda code: abs(middle[code][0] - ratio * REFERENCE_HZ))
-        table = vco_bench.measure(folder / "vco_gain", window, bands=[nearest], header=header, cells=cells, vdd=vdd)
+        table = vco_bench.measure(folder / "vco_gain", window, bands=[nearest], header=header, cells=cells, vdd=vdd,
+                                  first_period=1 / middle[nearest][0])
     band, frequency, kvco, code = pick_operating_point(table, window, vdd, ratio)
     print(f"loop: band {band} gives {frequency / 1e6:.1f} MHz at mid-window, Kvco {kvco / 1e6:.0f} MHz/V, pump code {code}", flush=True)
     parameters = (f".param ratio={ratio} fmid={frequency:.6g} kvco={kvco:.6g} vmid={vdd / 2} "
@@ -156,8 +178,8 @@ def main():
     # Report the start, the lock and the power
     timeline = vectors["time"]
     window_start = times[-lockmeas.WINDOW_CYCLES - 1]
-    inside = timeline >= window_start
-    power = -np.trapezoid(vectors["i(vdd)"][inside], timeline[inside]) / (timeline[-1] - window_start) * vdd
+    inside = (timeline >= window_start) & (timeline <= window_start + lockmeas.WINDOW_CYCLES * REFERENCE_PERIOD)
+    power = -np.trapezoid(vectors["i(vdd)"][inside], timeline[inside]) / np.ptp(timeline[inside]) * vdd
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
@@ -170,6 +192,7 @@ def main():
     print(f"fout_mhz = {result.frequency / 1e6:.4f}")
     if result.locked:
         print(f"lock_time_us = {(result.lock_time - release) * 1e6:.3f}")
+        spur(folder, vectors, window_start, ratio, band, standins, header, cells, vdd)
     else:
         print(f"loop: not settled within {args.settle_us:.1f} us of release")
     print(f"supply_power_mw = {power * 1e3:.3f}")

@@ -144,7 +144,7 @@ def run_band(folder, header, cells, vdd, band, vctrl_values, step, stop):
     return results
 
 
-def measure_details(folder, vctrl_values, bands=BANDS, header=None, cells=None, vdd=None):
+def measure_details(folder, vctrl_values, bands=BANDS, header=None, cells=None, vdd=None, first_period=None):
     """Cycle figures for every band and control voltage, {band: [figures per control voltage]}."""
     if header is None or vdd is None:
         _, vdd, header = spicerun.context()
@@ -160,6 +160,9 @@ def measure_details(folder, vctrl_values, bands=BANDS, header=None, cells=None, 
         for band in codes:
             if previous is None:
                 step, stop = FIRST_STEP, FIRST_STOP
+                if first_period:
+                    # A known period near the first point, with room for points 1.4x faster or slower
+                    step, stop = first_period / 1.4 / (STEPS_PER_CYCLE + 1), START + 11 * 1.4 * first_period
             else:
                 period = 1 / max(point["frequency"] for point in previous)
                 step, stop = period / (STEPS_PER_CYCLE + 1), START + 11 * 2.0 * period
@@ -175,9 +178,9 @@ def measure_details(folder, vctrl_values, bands=BANDS, header=None, cells=None, 
     return found
 
 
-def measure(folder, vctrl_values, bands=BANDS, header=None, cells=None, vdd=None):
+def measure(folder, vctrl_values, bands=BANDS, header=None, cells=None, vdd=None, first_period=None):
     """Frequency in Hz, {band: array over the control voltages}."""
-    details = measure_details(folder, vctrl_values, bands, header, cells, vdd)
+    details = measure_details(folder, vctrl_values, bands, header, cells, vdd, first_period)
     return {band: np.array([point["frequency"] for point in points]) for band, points in details.items()}
 
 

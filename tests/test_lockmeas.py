@@ -123,3 +123,20 @@ def test_missing_edges_fail():
         lockmeas.mean_frequency([1e-9], 0, 1e-6)
     with pytest.raises(lockmeas.MeasurementError):
         lockmeas.judge_lock(np.arange(5) * REFERENCE_PERIOD, np.zeros(5), np.arange(100) * 2e-9, 500e6)
+
+
+def test_tone_amplitude_known_answer():
+    time = np.linspace(0, 400e-9, 8001)
+    values = 0.6 + 2e-3 * np.sin(2 * np.pi * 50e6 * time + 0.3) + 5e-3 * np.sin(2 * np.pi * 100e6 * time)
+    amplitude = lockmeas.tone_amplitude(time, values, 50e6, 0, 400e-9)
+    print(f"50 MHz amplitude {amplitude * 1e3:.4f} mV")
+    assert amplitude == pytest.approx(2e-3, rel=1e-3)
+    assert lockmeas.tone_amplitude(time, values, 100e6, 0, 400e-9) == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_tone_amplitude_outside_run_fails():
+    time = np.arange(0, 100e-9, 0.05e-9)
+    with pytest.raises(lockmeas.MeasurementError):
+        lockmeas.tone_amplitude(time, np.zeros_like(time), 50e6, 50e-9, 200e-9)
+    with pytest.raises(lockmeas.MeasurementError):
+        lockmeas.tone_amplitude(time, np.zeros_like(time), 50e6, 0, 10e-9)
