@@ -1,6 +1,7 @@
 # dobrix build and check targets
 
 PYTHON := build/venv/bin/python
+VENV := build/venv/installed
 CORNER ?= tt_1v20_25c
 RATIO ?= 10
 RUNS := build/runs
@@ -9,13 +10,13 @@ RUNS := build/runs
 
 all: test
 
-venv: $(PYTHON)
+venv: $(VENV)
 
-$(PYTHON): requirements.txt
+$(VENV): requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet --upgrade pip
 	build/venv/bin/pip install --quiet -r requirements.txt
-	touch $(PYTHON)
+	touch $(VENV)
 
 # gm/ID and delay tables, and their plots in doc/
 gmid: venv

@@ -107,3 +107,13 @@ window to cover 400 to 600 MHz with overlap. Kvco is about 500 MHz/V at
 N = 10 is about 2.6 MHz, above the planned 1.4 MHz. The loop bench therefore
 runs pump code 0 at every ratio. The pump unit and the filter are to be set
 again from the model.
+
+## Loop
+
+**The slow corner at N = 12 had not settled after 2 us.** Its band reads
+676 MHz at mid-window, 13 % above 600 MHz, so the loop must carry C1 from
+0.56 V down to 0.46 V. The phase error then decays with the filter zero's
+time constant, R C1 = 0.45 us, and was still 123 ps peak to peak over the
+last 20 cycles of a 2 us run (lock bench, ss_1v14_125c, N = 12, schematic).
+The bench now runs 3 us after release. A faster tail needs a smaller R C1,
+which the model will weigh against the phase margin.
