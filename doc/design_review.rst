@@ -77,8 +77,8 @@ Findings on the plan
      - Costs up to four rows
      - The transistor deck runs in parts from preset states, and one slow,
        N = 12 run is timed before the CI budget is settled.
-     - The timed run in the design notes (loop bench at the slow corner,
-       N = 12).
+     - The timed loop run at the slow corner, N = 12, in the run-time page
+       (``doc/run_time.md``).
    * - 8
      - Comparator kickback into the monitor's 100 k nodes is about 80 mV, about
        3 points of duty cycle.

@@ -49,11 +49,12 @@ def lock(args):
                          if line.startswith("vpreset")).split()[7].rstrip("n")) * 1e-9
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
     time = (vectors["time"] - release) * 1e6
-    axes[0].plot(time, vectors["v(xdut.vctrl)"], linewidth=0.6, label="control voltage")
-    axes[0].plot(time, vectors["v(xdut.xlpf.c1)"], linewidth=0.8, label="C1")
+    shown = time >= -0.2
+    axes[0].plot(time[shown], vectors["v(xdut.vctrl)"][shown], linewidth=0.6, label="control voltage")
+    axes[0].plot(time[shown], vectors["v(xdut.xlpf.c1)"][shown], linewidth=0.8, label="C1")
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=8)
-    axes[0].set_title(log.lstrip("* ") + ", schematic", fontsize=9)
+    axes[0].set_title(f"{log.lstrip('* ')}, {args.corner}, schematic", fontsize=9)
     axes[1].plot((errors[:, 0] - release) * 1e6, errors[:, 1] * 1e9, ".-", markersize=2, linewidth=0.6)
     axes[1].set_ylabel("phase error (ns)")
     axes[1].set_xlabel("time from preset release (us)")
@@ -69,7 +70,8 @@ def lock(args):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plot", choices=["gmid", "lock"])
-    parser.add_argument("--run", default=str(spicerun.ROOT / "build/runs/loop_tt_1v20_25c_10"))
+    parser.add_argument("--corner", default="tt_1v20_25c", help="the run's corner, for the title")
+    parser.add_argument("--run", default=str(spicerun.ROOT / "build/signoff/dobrix.sim.loop/spec/loop/tt_1v20_25c_ratio_10"))
     args = parser.parse_args()
     {"gmid": gmid, "lock": lock}[args.plot](args)
     return 0
