@@ -117,3 +117,8 @@ time constant, R C1 = 0.45 us, and was still 123 ps peak to peak over the
 last 20 cycles of a 2 us run (lock bench, ss_1v14_125c, N = 12, schematic).
 The bench now runs 3 us after release. A faster tail needs a smaller R C1,
 which the model will weigh against the phase margin.
+
+**The swap sequence ran while the settling time was raised.** In
+`doc/swaps.md`, steps 0 to 4 ran with 2 us of settling after release, steps 5
+and 6 with 2.5 us and steps 7 and 8 with 3 us, as their decks' stop times
+show. Every step locked.
