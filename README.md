@@ -54,8 +54,8 @@ from the CI run of `make test`.
 | f_high | at least 600 MHz | 1207 / 814 / 1704 MHz | tt / ss / ff | met |
 | band_overlap | at least 3 % | 11.6 / 7.7 / 15.7 % | tt / ss / ff | met |
 | lock_typical | locked at N = 8, 10, 12 | locked at all three | tt | met |
-| lock | locked at every corner and ratio | LOCK_CORNERS | ss, ff | LOCK_STATUS |
-| ref_spur | at most -35 dBc | SPUR_SS | ss, N = 10 | SPUR_STATUS |
+| lock | locked at every corner and ratio | locked at all six, 0.96 to 1.92 us after release, 9 to 16 ps p-p | ss, ff at N = 8, 10, 12 | met |
+| ref_spur | at most -35 dBc | -57.8 dBc | ss, N = 10 | met |
 
 Every other row of the specification is open (detector and pump bench, buffer
 bench, monitor, model, logic and flow), as `signoff/pending` says.

@@ -26,6 +26,11 @@ CI's limit of 120 min and over its aim of 30. A run under 30 min per corner
 keeps the specification's whole transistor run, so no two-run fallback is
 used.
 
+The one whole run of `make test` on a clean clone took 101 min, while up to
+ten other loop runs shared the machine. It ran the benches with signoff's
+default of 8 threads, so the ninth loop run waited for a free slot and ran
+alone at the end. `make test` now starts all twelve bench runs together.
+
 About 8 CPU-min per simulated microsecond comes from 244 PSP devices at about
 15 ms a time point, with the step held at 50 a cycle. KLU and a looser reltol
 were tried on a 300 ns slice and gave the same time within 5 %.
