@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
-Each finding below was worked through a concrete case and the plan was changed.
-The last column names the test or run that covers the finding, or the part of
-the work in which that test will come.
+The findings below were raised against the plan before design work, each with
+a concrete failing case, and the plan was changed for each. The last column
+names the test or run that covers the finding, or the part of the work in
+which that test will come. The second table holds the cases of a later
+reading of the plan, checked here by simulation where a block exists.
 
 Findings on the plan
 --------------------

@@ -103,6 +103,9 @@ print its table:
 make loop-table
 ```
 
+It exits non-zero while a row of the loop bench is still open (the model's
+step comparisons and the power with the monitor), after printing the table.
+
 Run the tests, the whole sign-off and the list of open items (this is what CI
 runs):
 
