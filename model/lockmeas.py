@@ -71,7 +71,6 @@ class LockResult:
     lock_time: float          # first reference edge from which every later window qualifies, or nan
     phase_pp: float           # phase error peak to peak over the last window
     frequency: float          # mean output frequency over the last window
-    windows: int              # windows judged
 
 
 def judge_lock(reference_times, errors, output_edges, target_frequency, cycles=WINDOW_CYCLES,
@@ -103,7 +102,7 @@ def judge_lock(reference_times, errors, output_edges, target_frequency, cycles=W
         settled = first
     ok, spread, frequency = verdicts[-1]
     lock_time = reference_times[settled] if settled is not None else float("nan")
-    return LockResult(bool(ok), float(lock_time), spread, frequency, len(verdicts))
+    return LockResult(bool(ok), float(lock_time), spread, frequency)
 
 
 def tone_amplitude(time, values, frequency, start, stop, points_per_period=64):

@@ -2,14 +2,10 @@
 
 import argparse
 import os
-import re
-import shutil
 import sys
 from pathlib import Path
 
 import spicerun
-
-MEASURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+]?[\d.]+(e[-+]?\d+)?", re.I)
 
 
 def prepare(folder):
@@ -44,7 +40,7 @@ def main():
         print(f"rundeck: {error}", file=sys.stderr)
         return 1
     for line in log.splitlines():
-        if MEASURE.match(line):
+        if spicerun.MEASURE.match(line):
             print(line.strip())
     return 0
 

@@ -97,12 +97,12 @@ def run(deck, folder, name="run", minutes=60):
     return log
 
 
+MEASURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)")
+
+
 def measures(log):
     """The 'name = number' lines of a log, as floats."""
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", log):
-        found[name.lower()] = float(value)
-    return found
+    return {name.lower(): float(value) for name, value in MEASURE.findall(log)}
 
 
 def read_raw(path):
