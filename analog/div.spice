@@ -1,7 +1,7 @@
 * Programmable feedback divider
 *
 * Wire loads are 0.1 fF per um of estimated route in a block of about
-* 30 x 15 um: 1 fF on local nets inside a gate or flop, 2 to 3 fF on the
+* 35 x 15 um: 1 fF on local nets inside a gate or flop, 2 to 3 fF on the
 * clock nets that cross the counter.
 * Delays quoted below are the fanout-of-four inverter (Wn 1u, Wp 2u, L 0.13u)
 * from the delay table: 63 ps at tt, 90 ps at ss, 47 ps at ff.
@@ -17,7 +17,7 @@ Cw_ck ck VSS 2f
 * TSPC prescaler, stage 3 output fed back as data
 * Stacks at 0.84u and the lone nmos of the first stage at 0.42u. The loop
 * closes in three stages, about 3 FO4 (190 ps at tt, 270 ps at ss), inside
-* the half period at the top input (417 ps at 1.2 GHz ff, 625 ps at 0.8 GHz
+* the half period at the top input (357 ps at 1.4 GHz ff, 556 ps at 0.9 GHz
 * ss).
 XP1 pa qb VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XP2 px ck pa VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -40,13 +40,35 @@ Cw_qb qb VSS 1f
 * stage after the input edge, so its inverse times the counter.
 Xhalf qb half VDD VSS div_inv_x1
 Xcntb half cntb VDD VSS div_inv_x1
-Xcnt cntb CNT_CLK VDD VSS div_inv_x2
 Xclkb half clkb VDD VSS div_inv_x2
 Xclk clkb clk VDD VSS div_inv_x4
 Cw_half half VSS 1f
-Cw_cntb cntb VSS 1f
+Cw_cntb cntb VSS 2f
 Cw_clkb clkb VSS 1f
 Cw_clk clk VSS 3f
+
+* counter clock, VCO/4
+* A second TSPC toggle with the prescaler's sizes, clocked at VCO/2 from cntb,
+* so it has twice the prescaler's time to close its loop. It loads neither
+* the counter clock nor FB, so the detector edge keeps its timing.
+XQP1 qa qqb VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XQP2 qx cntb qa VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XQN1 qx qqb VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XQP3 qy cntb VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XQN2 qy qx qp VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XQN3 qp cntb VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XQP4 qqb qy VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XQN4 qqb qy qq VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XQN5 qq cntb VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+Xquart qqb quart VDD VSS div_inv_x1
+Xcnt quart CNT_CLK VDD VSS div_inv_x2
+Cw_qa qa VSS 1f
+Cw_qx qx VSS 1f
+Cw_qy qy VSS 1f
+Cw_qp qp VSS 1f
+Cw_qq qq VSS 1f
+Cw_qqb qqb VSS 1f
+Cw_quart quart VSS 1f
 
 * ratio decode, 11 runs as 10
 Xnor NSEL0 NSEL1 long_n VDD VSS div_nor2

@@ -1,150 +1,273 @@
-* five-stage starved ring with cap bands
+* five-stage starved ring, linear bias and graded bands
 *
-* Wire loads: 0.1 fF/um over an estimated 70 um x 30 um block. Ring nodes
-* run about 40 um (4 fF), the return from the last stage about 60 um (6 fF),
-* the bias and control lines span the ring (7 fF), local nets 1 to 2 fF.
+* Wire loads: 0.1 fF/um over an estimated 110 um x 45 um block. Ring nodes
+* run about 50 um (5 fF), the return from the last stage about 80 um (8 fF),
+* the band lines span the five stages (10 fF), the bias lines the stages and
+* the bias devices (12 fF), local nets 0.5 to 1 fF.
 
 .subckt vco VDD VSS VCTRL EN BAND0 BAND1 BAND2 OUT
 
-* pmos bias from a quarter-size replica of one stage's nmos starving pair
-* 1 um at 0.6 V: 35 uA, gm/ID 7 (L=0.26u), so the mirror tracks the nmos side at 1:4
-Xnrc pbias VCTRL rsrc VSS sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* offset replica, a quarter of the stage offset device
-Xnro pbias VDD rsrc VSS sg13_lv_nmos w=0.25u l=0.26u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
-* enable switch, 4x wider than the replica so it drops under 20 mV
-Xnen rsrc EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* diode, a quarter of the 16 um stage pmos
-Xpdio pbias pbias VDD VDD sg13_lv_pmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* holds pbias at VDD while EN is low, so no bias current flows
-Xpen pbias EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 96 fF to VDD keeps the ring's kick off pbias and tracks supply steps
-Xcpb pbias VDD cap_cmim w=8u l=8u
-Cw_pbias pbias VSS 7f
-Cw_vctrl VCTRL VSS 7f
-Cw_rsrc rsrc VSS 1f
+* bias current, I = Ifix + In(VCTRL) - Ip(VCTRL), into the pmos diode
+* The stage current follows I, so Kvco/f = (dI/dVCTRL) / I in every band. Each
+* V-to-I is degenerated on rppd to stay linear, and the two sides overlap: near
+* the bottom of the window the nmos is close to threshold (cold slow corner) and
+* the pmos carries the slope, near the top the pmos fades and the nmos carries it.
+* VCTRL sees gates only. rppd at 260 ohm/sq: Rn 2.2 k, Rp 11.6 k, Rf 2.0 k.
+*
+* Noise on pbias and nbias reaches all five stages at once and sets the ring's
+* jitter, so the bias runs at 0.8 of a stage's current (mirrors 1:1.23) and each
+* diode and its copy is three 0.26 um devices in series. A stack has the flicker
+* noise of a 0.78 um device and keeps the threshold of the 0.26 um stage devices.
+* A single long device does not: into the 0.26 um stage nmos, a 0.52 um diode
+* moved the mirror ratio 2.2 times over the corners and the cold and hot
+* crossings, the stack 1.2 times.
+* diode, 1:1.23 to the stage pmos
+Xpd1 pbias pbias pd1 VDD sg13_lv_pmos w=156u l=0.26u ng=30 ad=29.64p as=31.2p pd=167.4u ps=178.4u
+Xpd2 pd1 pbias pd2 VDD sg13_lv_pmos w=156u l=0.26u ng=30 ad=29.64p as=31.2p pd=167.4u ps=178.4u
+Xpd3 pd2 pbias VDD VDD sg13_lv_pmos w=156u l=0.26u ng=30 ad=29.64p as=31.2p pd=167.4u ps=178.4u
+* wide, so that it starts low in the window at the cold slow corner
+Xn1 pbias VCTRL sn VSS sg13_lv_nmos w=24u l=0.26u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+Xrn sn bot VSS rppd w=3u l=25u b=0
+Xrp VDD sp VSS rppd w=3u l=134.6u b=0
+* about a fifth of the nmos side's gain
+Xp1 pbias VCTRL sp VDD sg13_lv_pmos w=37.2u l=0.26u ng=12 ad=7.068p as=7.998p pd=41.76u ps=48.56u
+* fixed part, about 80 % of I at mid-window, which sets the band's span
+Xrf pbias bot VSS rppd w=3u l=23.08u b=0
+* enable: opens every bias path, so no current flows while EN is low
+* about 10 mV, part of the degeneration
+Xen bot EN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+* nmos bias: a copy of the diode into an nmos diode, 1:1.23 to the stage nmos
+Xpc1 nbias pbias pc1 VDD sg13_lv_pmos w=156u l=0.26u ng=30 ad=29.64p as=31.2p pd=167.4u ps=178.4u
+Xpc2 pc1 pbias pc2 VDD sg13_lv_pmos w=156u l=0.26u ng=30 ad=29.64p as=31.2p pd=167.4u ps=178.4u
+Xpc3 pc2 pbias VDD VDD sg13_lv_pmos w=156u l=0.26u ng=30 ad=29.64p as=31.2p pd=167.4u ps=178.4u
+Xnd1 nbias nbias nd1 VSS sg13_lv_nmos w=76u l=0.26u ng=16 ad=14.44p as=15.87p pd=82.08u ps=92.18u
+Xnd2 nd1 nbias nd2 VSS sg13_lv_nmos w=76u l=0.26u ng=16 ad=14.44p as=15.87p pd=82.08u ps=92.18u
+Xnd3 nd2 nbias VSS VSS sg13_lv_nmos w=76u l=0.26u ng=16 ad=14.44p as=15.87p pd=82.08u ps=92.18u
+Cw_pbias pbias VSS 12f
+Cw_nbias nbias VSS 12f
+Cw_vctrl VCTRL VSS 5f
+Cw_sn sn VSS 1f
+Cw_sp sp VSS 1f
+Cw_bot bot VSS 1f
+Cw_pd1 pd1 VSS 1f
+Cw_pd2 pd2 VSS 1f
+Cw_pc1 pc1 VSS 1f
+Cw_pc2 pc2 VSS 1f
+Cw_nd1 nd1 VSS 1f
+Cw_nd2 nd2 VSS 1f
 
-* stage 1, NAND with EN so that EN low holds ring1 high and the ring static
-* pmos starving device 16 um, 4x the diode; offset 2 um, gate at VSS, sets the low end of each band
-* inverter at Lmin: at L=0.26u the top band reached only 563 MHz at ss_1v14_125c
-* nmos starving device 4 um at L=0.26u for flicker (gm/ID 7 at 0.6 V); offset 1 um, gate at VDD
-Xps1 sp1 pbias VDD VDD sg13_lv_pmos w=16u l=0.26u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-Xpo1 sp1 VSS VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xpi1 ring1 ring5 sp1 VDD sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-Xni1 ring1 ring5 se1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* enable series device 2x the inverter nmos; pull-up small, it only holds a static node
-Xne1 se1 EN sn1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* band decode
+* Seven capacitors a stage: a, b and c on BAND0, BAND1 and BAND2 through nmos
+* switches, and d, e, f and g on the products b1 b2, b0 b2, b0 b1 and b0 b1 b2
+* through pmos switches to VDD, driven active low by these nand gates.
+* d_n = not(b1 b2)
+Xddpa d_n BAND1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xddpb d_n BAND2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xddna d_n BAND1 ddn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xddnb ddn BAND2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* e_n = not(b0 b2)
+Xdepa e_n BAND0 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdepb e_n BAND2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdena e_n BAND0 den VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdenb den BAND2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* f_n = not(b0 b1)
+Xdfpa f_n BAND0 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdfpb f_n BAND1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdfna f_n BAND0 dfn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdfnb dfn BAND1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* g_n = not(b0 b1 b2)
+Xdgpa g_n BAND0 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdgpb g_n BAND1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdgpc g_n BAND2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdgna g_n BAND0 dg1 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdgnb dg1 BAND1 dg2 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xdgnc dg2 BAND2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Cw_d_n d_n VSS 10f
+Cw_e_n e_n VSS 10f
+Cw_f_n f_n VSS 10f
+Cw_g_n g_n VSS 10f
+Cw_ddn ddn VSS 0.5f
+Cw_den den VSS 0.5f
+Cw_dfn dfn VSS 0.5f
+Cw_dg1 dg1 VSS 0.5f
+Cw_dg2 dg2 VSS 0.5f
+
+* stage 1, NAND with EN, so EN low holds ring1 high and the ring static
+* Starving devices at 2 Lmin for flicker, inverters at Lmin for speed.
+Xps1 sp1 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=71.6u ps=78.6u
+Xpi1 ring1 ring5 sp1 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
+Xni1 ring1 ring5 se1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* twice the inverter nmos
+Xne1 se1 EN sn1 VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+* holds a static node only
 Xpe1 ring1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Cw_se1 se1 VSS 1f
-Xns1 sn1 VCTRL VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xno1 sn1 VDD VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* band caps 14, 28, 56 fF (cap_cmim 1.5 fF/um2) with nmos switches to VSS at 1, 2, 4 um;
-* 1 um at Lmin is about 1.5 kohm, 21 ps with 14 fF against a 200 ps stage delay
-Xcb0_1 ring1 cb0_1 cap_cmim w=3.06u l=3.06u
-Xsb0_1 cb0_1 BAND0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcb1_1 ring1 cb1_1 cap_cmim w=4.32u l=4.32u
-Xsb1_1 cb1_1 BAND1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xcb2_1 ring1 cb2_1 cap_cmim w=6.11u l=6.11u
-Xsb2_1 cb2_1 BAND2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xns1 sn1 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+* band capacitors a to g, 5.5 to 66.7 fF, solved from the slow corner's tuning
+* so that every code sits 1.185 below the one before at mid-window; their sums
+* over the codes run nearly geometric, which binary weights cannot do. Switches
+* at 11 fF/um (nmos) and 5.5 fF/um (pmos) keep each RC at 15 to 20 ps, against
+* a stage delay of 75 ps or more.
+Xca1 ring1 ca1 cap_cmim w=2.975u l=2.975u
+Xsa1 ca1 BAND0 VSS VSS sg13_lv_nmos w=1.21u l=0.13u ng=1 ad=0.4114p as=0.4114p pd=3.1u ps=3.1u
+Xcb1 ring1 cb1 cap_cmim w=4.324u l=4.324u
+Xsb1 cb1 BAND1 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 ad=0.4845p as=0.867p pd=3.31u ps=6.46u
+Xcc1 ring1 cc1 cap_cmim w=6.666u l=6.666u
+Xsc1 cc1 BAND2 VSS VSS sg13_lv_nmos w=6.06u l=0.13u ng=2 ad=1.151p as=2.06p pd=6.82u ps=13.48u
+Xcd1 ring1 cd1 cap_cmim w=4.283u l=4.283u
+Xsd1 cd1 d_n VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xce1 ring1 ce1 cap_cmim w=2.905u l=2.905u
+Xse1 ce1 e_n VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
+Xcf1 ring1 cf1 cap_cmim w=1.917u l=1.917u
+Xsf1 cf1 f_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcg1 ring1 cg1 cap_cmim w=1.915u l=1.915u
+Xsg1 cg1 g_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xpb1 dum1 ring1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Xnb1 dum1 ring1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Cw_ring1 ring1 VSS 4f
+Xnb1 dum1 ring1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Cw_ring1 ring1 VSS 5f
 Cw_sp1 sp1 VSS 1f
 Cw_sn1 sn1 VSS 1f
-Cw_cb0_1 cb0_1 VSS 1f
-Cw_cb1_1 cb1_1 VSS 1f
-Cw_cb2_1 cb2_1 VSS 1f
+Cw_se1 se1 VSS 1f
+Cw_ca1 ca1 VSS 0.5f
+Cw_cb1 cb1 VSS 0.5f
+Cw_cc1 cc1 VSS 0.5f
+Cw_cd1 cd1 VSS 0.5f
+Cw_ce1 ce1 VSS 0.5f
+Cw_cf1 cf1 VSS 0.5f
+Cw_cg1 cg1 VSS 0.5f
 Cw_dum1 dum1 VSS 1f
 
 * stage 2
-Xps2 sp2 pbias VDD VDD sg13_lv_pmos w=16u l=0.26u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-Xpo2 sp2 VSS VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xpi2 ring2 ring1 sp2 VDD sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-Xni2 ring2 ring1 sn2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xns2 sn2 VCTRL VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xno2 sn2 VDD VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcb0_2 ring2 cb0_2 cap_cmim w=3.06u l=3.06u
-Xsb0_2 cb0_2 BAND0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcb1_2 ring2 cb1_2 cap_cmim w=4.32u l=4.32u
-Xsb1_2 cb1_2 BAND1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xcb2_2 ring2 cb2_2 cap_cmim w=6.11u l=6.11u
-Xsb2_2 cb2_2 BAND2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xps2 sp2 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=71.6u ps=78.6u
+Xpi2 ring2 ring1 sp2 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
+Xni2 ring2 ring1 sn2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xns2 sn2 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+Xca2 ring2 ca2 cap_cmim w=2.975u l=2.975u
+Xsa2 ca2 BAND0 VSS VSS sg13_lv_nmos w=1.21u l=0.13u ng=1 ad=0.4114p as=0.4114p pd=3.1u ps=3.1u
+Xcb2 ring2 cb2 cap_cmim w=4.324u l=4.324u
+Xsb2 cb2 BAND1 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 ad=0.4845p as=0.867p pd=3.31u ps=6.46u
+Xcc2 ring2 cc2 cap_cmim w=6.666u l=6.666u
+Xsc2 cc2 BAND2 VSS VSS sg13_lv_nmos w=6.06u l=0.13u ng=2 ad=1.151p as=2.06p pd=6.82u ps=13.48u
+Xcd2 ring2 cd2 cap_cmim w=4.283u l=4.283u
+Xsd2 cd2 d_n VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xce2 ring2 ce2 cap_cmim w=2.905u l=2.905u
+Xse2 ce2 e_n VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
+Xcf2 ring2 cf2 cap_cmim w=1.917u l=1.917u
+Xsf2 cf2 f_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcg2 ring2 cg2 cap_cmim w=1.915u l=1.915u
+Xsg2 cg2 g_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xpb2 dum2 ring2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Xnb2 dum2 ring2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Cw_ring2 ring2 VSS 4f
+Xnb2 dum2 ring2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Cw_ring2 ring2 VSS 5f
 Cw_sp2 sp2 VSS 1f
 Cw_sn2 sn2 VSS 1f
-Cw_cb0_2 cb0_2 VSS 1f
-Cw_cb1_2 cb1_2 VSS 1f
-Cw_cb2_2 cb2_2 VSS 1f
+Cw_ca2 ca2 VSS 0.5f
+Cw_cb2 cb2 VSS 0.5f
+Cw_cc2 cc2 VSS 0.5f
+Cw_cd2 cd2 VSS 0.5f
+Cw_ce2 ce2 VSS 0.5f
+Cw_cf2 cf2 VSS 0.5f
+Cw_cg2 cg2 VSS 0.5f
 Cw_dum2 dum2 VSS 1f
 
 * stage 3
-Xps3 sp3 pbias VDD VDD sg13_lv_pmos w=16u l=0.26u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-Xpo3 sp3 VSS VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xpi3 ring3 ring2 sp3 VDD sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-Xni3 ring3 ring2 sn3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xns3 sn3 VCTRL VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xno3 sn3 VDD VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcb0_3 ring3 cb0_3 cap_cmim w=3.06u l=3.06u
-Xsb0_3 cb0_3 BAND0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcb1_3 ring3 cb1_3 cap_cmim w=4.32u l=4.32u
-Xsb1_3 cb1_3 BAND1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xcb2_3 ring3 cb2_3 cap_cmim w=6.11u l=6.11u
-Xsb2_3 cb2_3 BAND2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* output buffer first inverter; the other stages carry an equal dummy
+Xps3 sp3 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=71.6u ps=78.6u
+Xpi3 ring3 ring2 sp3 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
+Xni3 ring3 ring2 sn3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xns3 sn3 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+Xca3 ring3 ca3 cap_cmim w=2.975u l=2.975u
+Xsa3 ca3 BAND0 VSS VSS sg13_lv_nmos w=1.21u l=0.13u ng=1 ad=0.4114p as=0.4114p pd=3.1u ps=3.1u
+Xcb3 ring3 cb3 cap_cmim w=4.324u l=4.324u
+Xsb3 cb3 BAND1 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 ad=0.4845p as=0.867p pd=3.31u ps=6.46u
+Xcc3 ring3 cc3 cap_cmim w=6.666u l=6.666u
+Xsc3 cc3 BAND2 VSS VSS sg13_lv_nmos w=6.06u l=0.13u ng=2 ad=1.151p as=2.06p pd=6.82u ps=13.48u
+Xcd3 ring3 cd3 cap_cmim w=4.283u l=4.283u
+Xsd3 cd3 d_n VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xce3 ring3 ce3 cap_cmim w=2.905u l=2.905u
+Xse3 ce3 e_n VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
+Xcf3 ring3 cf3 cap_cmim w=1.917u l=1.917u
+Xsf3 cf3 f_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcg3 ring3 cg3 cap_cmim w=1.915u l=1.915u
+Xsg3 cg3 g_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* output tap, first inverter; every other stage carries an equal dummy
+* nmos at 0.8u puts the tap's threshold where the output duty cycle is 50 %
+* (0.6u gave 49.2 %)
 Xpb3 buf ring3 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Xnb3 buf ring3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Cw_ring3 ring3 VSS 4f
+Xnb3 buf ring3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Cw_ring3 ring3 VSS 5f
 Cw_sp3 sp3 VSS 1f
 Cw_sn3 sn3 VSS 1f
-Cw_cb0_3 cb0_3 VSS 1f
-Cw_cb1_3 cb1_3 VSS 1f
-Cw_cb2_3 cb2_3 VSS 1f
+Cw_ca3 ca3 VSS 0.5f
+Cw_cb3 cb3 VSS 0.5f
+Cw_cc3 cc3 VSS 0.5f
+Cw_cd3 cd3 VSS 0.5f
+Cw_ce3 ce3 VSS 0.5f
+Cw_cf3 cf3 VSS 0.5f
+Cw_cg3 cg3 VSS 0.5f
 
 * stage 4
-Xps4 sp4 pbias VDD VDD sg13_lv_pmos w=16u l=0.26u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-Xpo4 sp4 VSS VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xpi4 ring4 ring3 sp4 VDD sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-Xni4 ring4 ring3 sn4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xns4 sn4 VCTRL VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xno4 sn4 VDD VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcb0_4 ring4 cb0_4 cap_cmim w=3.06u l=3.06u
-Xsb0_4 cb0_4 BAND0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcb1_4 ring4 cb1_4 cap_cmim w=4.32u l=4.32u
-Xsb1_4 cb1_4 BAND1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xcb2_4 ring4 cb2_4 cap_cmim w=6.11u l=6.11u
-Xsb2_4 cb2_4 BAND2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xps4 sp4 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=71.6u ps=78.6u
+Xpi4 ring4 ring3 sp4 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
+Xni4 ring4 ring3 sn4 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xns4 sn4 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+Xca4 ring4 ca4 cap_cmim w=2.975u l=2.975u
+Xsa4 ca4 BAND0 VSS VSS sg13_lv_nmos w=1.21u l=0.13u ng=1 ad=0.4114p as=0.4114p pd=3.1u ps=3.1u
+Xcb4 ring4 cb4 cap_cmim w=4.324u l=4.324u
+Xsb4 cb4 BAND1 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 ad=0.4845p as=0.867p pd=3.31u ps=6.46u
+Xcc4 ring4 cc4 cap_cmim w=6.666u l=6.666u
+Xsc4 cc4 BAND2 VSS VSS sg13_lv_nmos w=6.06u l=0.13u ng=2 ad=1.151p as=2.06p pd=6.82u ps=13.48u
+Xcd4 ring4 cd4 cap_cmim w=4.283u l=4.283u
+Xsd4 cd4 d_n VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xce4 ring4 ce4 cap_cmim w=2.905u l=2.905u
+Xse4 ce4 e_n VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
+Xcf4 ring4 cf4 cap_cmim w=1.917u l=1.917u
+Xsf4 cf4 f_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcg4 ring4 cg4 cap_cmim w=1.915u l=1.915u
+Xsg4 cg4 g_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xpb4 dum4 ring4 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Xnb4 dum4 ring4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Cw_ring4 ring4 VSS 4f
+Xnb4 dum4 ring4 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Cw_ring4 ring4 VSS 5f
 Cw_sp4 sp4 VSS 1f
 Cw_sn4 sn4 VSS 1f
-Cw_cb0_4 cb0_4 VSS 1f
-Cw_cb1_4 cb1_4 VSS 1f
-Cw_cb2_4 cb2_4 VSS 1f
+Cw_ca4 ca4 VSS 0.5f
+Cw_cb4 cb4 VSS 0.5f
+Cw_cc4 cc4 VSS 0.5f
+Cw_cd4 cd4 VSS 0.5f
+Cw_ce4 ce4 VSS 0.5f
+Cw_cf4 cf4 VSS 0.5f
+Cw_cg4 cg4 VSS 0.5f
 Cw_dum4 dum4 VSS 1f
 
 * stage 5
-Xps5 sp5 pbias VDD VDD sg13_lv_pmos w=16u l=0.26u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-Xpo5 sp5 VSS VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xpi5 ring5 ring4 sp5 VDD sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-Xni5 ring5 ring4 sn5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xns5 sn5 VCTRL VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xno5 sn5 VDD VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcb0_5 ring5 cb0_5 cap_cmim w=3.06u l=3.06u
-Xsb0_5 cb0_5 BAND0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcb1_5 ring5 cb1_5 cap_cmim w=4.32u l=4.32u
-Xsb1_5 cb1_5 BAND1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xcb2_5 ring5 cb2_5 cap_cmim w=6.11u l=6.11u
-Xsb2_5 cb2_5 BAND2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xps5 sp5 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=71.6u ps=78.6u
+Xpi5 ring5 ring4 sp5 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
+Xni5 ring5 ring4 sn5 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xns5 sn5 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+Xca5 ring5 ca5 cap_cmim w=2.975u l=2.975u
+Xsa5 ca5 BAND0 VSS VSS sg13_lv_nmos w=1.21u l=0.13u ng=1 ad=0.4114p as=0.4114p pd=3.1u ps=3.1u
+Xcb5 ring5 cb5 cap_cmim w=4.324u l=4.324u
+Xsb5 cb5 BAND1 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 ad=0.4845p as=0.867p pd=3.31u ps=6.46u
+Xcc5 ring5 cc5 cap_cmim w=6.666u l=6.666u
+Xsc5 cc5 BAND2 VSS VSS sg13_lv_nmos w=6.06u l=0.13u ng=2 ad=1.151p as=2.06p pd=6.82u ps=13.48u
+Xcd5 ring5 cd5 cap_cmim w=4.283u l=4.283u
+Xsd5 cd5 d_n VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+Xce5 ring5 ce5 cap_cmim w=2.905u l=2.905u
+Xse5 ce5 e_n VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
+Xcf5 ring5 cf5 cap_cmim w=1.917u l=1.917u
+Xsf5 cf5 f_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcg5 ring5 cg5 cap_cmim w=1.915u l=1.915u
+Xsg5 cg5 g_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xpb5 dum5 ring5 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Xnb5 dum5 ring5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Cw_ring5 ring5 VSS 6f
+Xnb5 dum5 ring5 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Cw_ring5 ring5 VSS 8f
 Cw_sp5 sp5 VSS 1f
 Cw_sn5 sn5 VSS 1f
-Cw_cb0_5 cb0_5 VSS 1f
-Cw_cb1_5 cb1_5 VSS 1f
-Cw_cb2_5 cb2_5 VSS 1f
+Cw_ca5 ca5 VSS 0.5f
+Cw_cb5 cb5 VSS 0.5f
+Cw_cc5 cc5 VSS 0.5f
+Cw_cd5 cd5 VSS 0.5f
+Cw_ce5 ce5 VSS 0.5f
+Cw_cf5 cf5 VSS 0.5f
+Cw_cg5 cg5 VSS 0.5f
 Cw_dum5 dum5 VSS 1f
 
 * output inverter, 2.5x the first, for about 15 fF of divider, buffer and wire;

@@ -46,21 +46,18 @@ Ccnt_clk cnt_clk 0 10f
 .control
 echo "div_check: figures from the schematic"
 
-* Choose the top input frequency from the corner's supply
+* Run the top case at 1.4 GHz at every corner and crossing
+* The ring's fastest band reaches 1335 MHz at ff and up to 1214 MHz at the
+* crossings at 1.14 V, so a choice by supply alone fell short of it there.
 op
 let value = v(supply)
 set supply = "$&value"
-let value = 0.8e9
-if $supply > 1.17
-  let value = 1.0e9
-end
-if $supply > 1.23
-  let value = 1.2e9
-end
-set ftop = "$&value"
+set ftop = "1.4e9"
 set errors = 0
 
 foreach f 300e6 500e6 $ftop
+  set delay_low = 1e6
+  set delay_high = -1e6
   foreach s1 0 1
     foreach s0 0 1
       let code = 2*$s1 + $s0
@@ -104,7 +101,7 @@ foreach f 300e6 500e6 $ftop
       let spread = (vecmax(periods) - vecmin(periods))/tin
       echo "div_ratio_c{$s1}{$s0}_f$&fm = $&ratio"
       echo "div_cnt_ratio_c{$s1}{$s0}_f$&fm = $&cnt_ratio"
-      if abs(ratio - n) > 0.01 | abs(cnt_ratio - 2) > 0.01 | spread > 0.01
+      if abs(ratio - n) > 0.01 | abs(cnt_ratio - 4) > 0.01 | spread > 0.01
         let value = $errors + 1
         set errors = "$&value"
       end
@@ -113,6 +110,12 @@ foreach f 300e6 500e6 $ftop
       let lag = fb_a - in_a
       let delay = (lag - tin*floor(lag/tin))*1e12
       echo "div_delay_ps_c{$s1}{$s0}_f$&fm = $&delay"
+      if delay < $delay_low
+        set delay_low = "$&delay"
+      end
+      if delay > $delay_high
+        set delay_high = "$&delay"
+      end
 
       * Power over four FB periods, and charge into IN per rising edge
       if fm = 500
@@ -126,6 +129,17 @@ foreach f 300e6 500e6 $ftop
         echo "div_input_ff = $&cin"
       end
       end
+    end
+  end
+
+  * The FB edge must keep one delay from the input edge whatever the ratio
+  let fm = $f/1e6
+  if fm <> 500
+    let delay_spread = $delay_high - $delay_low
+    echo "div_delay_spread_ps_f$&fm = $&delay_spread"
+    if delay_spread > 2
+      let value = $errors + 1
+      set errors = "$&value"
     end
   end
 end

@@ -53,7 +53,7 @@ set supply = "$&value"
 set lowest = 0
 set failed = 0
 
-* Step the input down until the count goes wrong
+* Step the input down until a count goes wrong
 foreach f 100e6 50e6 30e6 20e6 10e6
   alterparam fin=$f
   reset
@@ -66,10 +66,14 @@ foreach f 100e6 50e6 30e6 20e6 10e6
   meas tran in_b when v(in)=$&half rise=24
   meas tran fb_a when v(fb)=$&half rise=2
   meas tran fb_b when v(fb)=$&half rise=6
+  meas tran cnt_a when v(cnt_clk)=$&half rise=4
+  meas tran cnt_b when v(cnt_clk)=$&half rise=12
   let tin = (in_b - in_a)/20
   let ratio = (fb_b - fb_a)/4/tin
+  let cnt_ratio = (cnt_b - cnt_a)/8/tin
   echo "div_hold_ratio_c10_f$&fm = $&ratio"
-  if abs(ratio - 12) < 0.01 & $failed = 0
+  echo "div_hold_cnt_ratio_f$&fm = $&cnt_ratio"
+  if abs(ratio - 12) < 0.01 & abs(cnt_ratio - 4) < 0.01 & $failed = 0
     set lowest = "$&fm"
   else
     set failed = 1

@@ -4,9 +4,10 @@
 import argparse
 import os
 import re
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,13 +18,13 @@ import spicerun  # noqa: E402
 
 BANDS = range(8)
 POINTS = 5
+TARGETS = (400e6, 500e6, 600e6)
 START = 2e-9
-SKIP_RISES = 2
+SKIP_RISES = 1
 STEPS_PER_CYCLE = 50
-FIRST_STEP = 10e-12
+FIRST_STEP = 13e-12
 FIRST_STOP = 19e-9
 MIN_CYCLES = 5
-WORKERS = 2
 
 # Stand-ins for blocks not in the netlist. The monitor input is not built yet,
 # so 20 fF to VSS stands for it beside the 200 fF clock load.
@@ -59,10 +60,100 @@ def has_subckt(cells, name):
     return re.search(rf"(?im)^\s*\.subckt\s+{name}\s", cells) is not None
 
 
-def loads(cells):
-    """Divider, output buffer and monitor stand-in on OUT, as in the top level."""
+@dataclass(frozen=True)
+class Element:
+    """One flattened element line, the nets its channel joins, and its gate net (none for a capacitor)."""
+    line: str
+    channel: tuple
+    gate: str = ""
+
+
+def flat_elements(blocks, name, nets, prefix=""):
+    """Kit devices and capacitors of one subcircuit with its own subcircuits expanded. Ports take the
+    nets given, and every inner node and element becomes prefix + name."""
+    ports, body = blocks[name]
+
+    def node(label):
+        label = label.lower()
+        return "0" if label in ("0", "gnd") else nets.get(label, prefix + label)
+
+    elements = []
+    for words in body:
+        element, kind = words[0].lower(), words[0][0].lower()
+        if kind == "c" and len(words) >= 4:
+            elements.append(Element(" ".join([f"c{prefix}{element}", node(words[1]), node(words[2]), *words[3:]]),
+                                    ()))
+            continue
+        if kind != "x":
+            raise ValueError(f"{name}: cannot place element {words[0]}")
+        positional = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            positional.append(word)
+        model, terminals = positional[-1].lower(), [node(label) for label in positional[:-1]]
+        if model in blocks:
+            inner = dict(zip(blocks[model][0], terminals))
+            elements += flat_elements(blocks, model, inner, f"{prefix}{element}_")
+            continue
+        line = " ".join([f"x{prefix}{element}", *terminals, *words[len(positional):]])
+        if re.fullmatch(r"sg13_lv_[np]mos", model) and len(terminals) == 4:
+            elements.append(Element(line, (terminals[0], terminals[2]), terminals[1]))
+        else:
+            elements.append(Element(line, tuple(terminals)))
+    return elements
+
+
+def divider_front(cells, stages=2):
+    """The divider as its input sees it: the channel-connected stages within a number of gate hops of
+    IN, with the wire capacitors on their nets, as subcircuit div_front VDD VSS IN."""
+    blocks = spicerun.subcircuits(cells)
+    if "div" not in blocks:
+        raise ValueError("no subcircuit div in the netlist")
+    ports = blocks["div"][0]
+    for port in ("vdd", "vss", "in"):
+        if port not in ports:
+            raise ValueError(f"the divider has no port {port.upper()}")
+    elements = flat_elements(blocks, "div", {port: port for port in ports})
+    rails = {"vdd", "vss", "0"}
+
+    # Grow from IN one stage at a time
+    reached, kept = {"in"}, []
+    for _ in range(stages):
+        group = {net for element in elements if element not in kept and element.gate in reached
+                 for net in element.channel} - rails
+        added = True
+        while added:
+            added = False
+            for element in elements:
+                if element.channel and element not in kept and set(element.channel) & group:
+                    kept.append(element)
+                    group |= set(element.channel) - rails
+                    added = True
+        reached |= group
+
+    # Refuse a stage whose other inputs would float
+    for element in kept:
+        if element.gate and element.gate not in reached | rails:
+            raise ValueError(f"divider: {element.line.split()[0]} has its gate on {element.gate}, "
+                             f"which is not driven within {stages} stages of IN")
+    capacitors = [element for element in elements if not element.channel
+                  and set(element.line.split()[1:3]) <= reached | rails]
+    lines = [element.line for element in kept + capacitors]
+    return "\n".join([".subckt div_front vdd vss in", *lines, ".ends div_front"])
+
+
+def loads(cells, front=False):
+    """Divider, output buffer and monitor stand-in on OUT, as in the top level.
+
+    With front, the divider is its first two stages. The ring sees the rest only
+    through two gates, and the whole divider took 55 % of the bench's CPU time
+    while it moved no frequency of the tt table by more than 0.031 %, within
+    the scatter between time steps."""
     lines = []
-    if has_subckt(cells, "div"):
+    if has_subckt(cells, "div") and front:
+        lines += [divider_front(cells), "Xdiv vdd 0 out div_front"]
+    elif has_subckt(cells, "div"):
         # ratio 10; divider outputs carry small stand-in loads
         lines += ["Xdiv vdd 0 out vdd 0 fb fbclk cntclk div",
                   "Cfb fb 0 5f", "Cfbclk fbclk 0 5f", "Ccnt cntclk 0 5f"]
@@ -76,13 +167,14 @@ def loads(cells):
     return lines
 
 
-def deck(header, cells, vdd, band, vctrl_values, step, stop):
+def deck(header, cells, vdd, band, vctrl_values, step, stop, front=False):
     """One band over the control voltages, one transient each, from the top of the window down.
 
     The first transient takes the given step and stop time. Each later one is
     sized from the period just measured, since a lower control voltage only
-    slows the ring: 51 steps of the last period, and 11 of them after the
-    start-up, which holds 8 cycles for a point up to 1.25x slower.
+    slows the ring: 51 steps of the last period, and 10 of them after the
+    start-up, which holds 7 cycles for a point up to 1.25x slower. The first
+    cycle after start-up runs long while the bias settles, so it is skipped.
     """
     bits = [(band >> bit) & 1 for bit in range(3)]
     lines = [f"* oscillator band {band}", header, cells,
@@ -91,7 +183,7 @@ def deck(header, cells, vdd, band, vctrl_values, step, stop):
              f"Ven en 0 PWL(0 0 0.2n 0 0.25n {vdd})",
              *(f"Vband{bit} band{bit} 0 {bits[bit] * vdd}" for bit in range(3)),
              "Xvco vddvco 0 vctrl en band0 band1 band2 out vco",
-             *loads(cells),
+             *loads(cells, front),
              ".option method=trap",
              ".control",
              f"let step = {step:.4g}", f"let stop = {stop:.4g}"]
@@ -107,7 +199,7 @@ def deck(header, cells, vdd, band, vctrl_values, step, stop):
                   f"meas tran rise_b when v(out)={half:.4g} rise=6",
                   "let period = (rise_b - rise_a) / 3",
                   f"let step = period / {STEPS_PER_CYCLE + 1}",
-                  f"let stop = {START * 1e9:g}n + 11 * period",
+                  f"let stop = {START * 1e9:g}n + 10 * period",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -131,9 +223,9 @@ def cycle_figures(time_axis, voltage, current, vdd, start=START, skip=SKIP_RISES
     return dict(frequency=1 / period, cycles=cycles, current=supply, duty=duty, steps=period / steps)
 
 
-def run_band(folder, header, cells, vdd, band, vctrl_values, step, stop):
+def run_band(folder, header, cells, vdd, band, vctrl_values, step, stop, front=False):
     folder = Path(folder) / f"band{band}"
-    spicerun.run(deck(header, cells, vdd, band, vctrl_values, step, stop), folder, "vco")
+    spicerun.run(deck(header, cells, vdd, band, vctrl_values, step, stop, front), folder, "vco")
     results = []
     for index in range(len(vctrl_values)):
         table = np.loadtxt(folder / f"point{index}.txt")
@@ -144,53 +236,90 @@ def run_band(folder, header, cells, vdd, band, vctrl_values, step, stop):
     return results
 
 
-def measure_details(folder, vctrl_values, bands=BANDS, header=None, cells=None, vdd=None, first_period=None):
+def measure_details(folder, vctrl_values, bands=BANDS, header=None, cells=None, vdd=None, first_period=None,
+                    front=False):
     """Cycle figures for every band and control voltage, {band: [figures per control voltage]}."""
     if header is None or vdd is None:
         _, vdd, header = spicerun.context()
     cells = spicerun.cells_netlist() if cells is None else cells
     bands = list(bands)
     found = {}
-    # Run two chains of bands, even and odd codes. The first transient of a
-    # band is sized from the band two codes faster, which runs at least as
-    # fast, and a band two codes slower is taken as at most 2x slower.
-    def chain(codes):
-        results = {}
-        previous = None
-        for band in codes:
-            if previous is None:
-                step, stop = FIRST_STEP, FIRST_STOP
-                if first_period:
-                    # A known period near the first point, with room for points 1.4x faster or slower
-                    step, stop = first_period / 1.4 / (STEPS_PER_CYCLE + 1), START + 11 * 1.4 * first_period
-            else:
-                period = 1 / max(point["frequency"] for point in previous)
-                step, stop = period / (STEPS_PER_CYCLE + 1), START + 11 * 2.0 * period
-            results[band] = previous = run_band(folder, header, cells, vdd, band, vctrl_values, step, stop)
-            print(f"vco: band {band} done", flush=True)
-        return results
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(chain, bands[offset::WORKERS]) for offset in range(WORKERS)]
-        for job in jobs:
-            found.update(job.result())
+    # Run the bands as one chain, one simulation at a time, so that a bench never holds more than one core.
+    # The first transient of a band is sized from the band before it, which runs faster, and a band is taken
+    # as at most 1.6x slower than that one (neighbouring codes sit about 1.2x apart).
+    previous = None
+    for band in bands:
+        if previous is None:
+            step, stop = FIRST_STEP, FIRST_STOP
+            if first_period:
+                # A known period near the first point, with room for points 1.4x faster or slower
+                step, stop = first_period / 1.4 / (STEPS_PER_CYCLE + 1), START + 10 * 1.4 * first_period
+        else:
+            period = 1 / max(point["frequency"] for point in previous)
+            step, stop = period / (STEPS_PER_CYCLE + 1), START + 10 * 1.6 * period
+        found[band] = previous = run_band(folder, header, cells, vdd, band, vctrl_values, step, stop, front)
+        print(f"vco: band {band} done", flush=True)
     found = {band: found[band] for band in sorted(found)}
     return found
 
 
-def measure(folder, vctrl_values, bands=BANDS, header=None, cells=None, vdd=None, first_period=None):
+def measure(folder, vctrl_values, bands=BANDS, header=None, cells=None, vdd=None, first_period=None, front=False):
     """Frequency in Hz, {band: array over the control voltages}."""
-    details = measure_details(folder, vctrl_values, bands, header, cells, vdd, first_period)
+    details = measure_details(folder, vctrl_values, bands, header, cells, vdd, first_period, front)
     return {band: np.array([point["frequency"] for point in points]) for band, points in details.items()}
+
+
+def checked_table(table, vctrl_values):
+    """Bands in code order and their frequencies as a 2-D array, refusing a garbled table."""
+    vctrl = np.asarray(vctrl_values, dtype=float)
+    bands = sorted(table)
+    if not bands:
+        raise ValueError("no band in the table")
+    rows = [np.asarray(table[band], dtype=float) for band in bands]
+    if any(row.shape != vctrl.shape for row in rows):
+        raise ValueError(f"every band needs one frequency for each of the {vctrl.size} control voltages")
+    frequencies = np.array(rows)
+    if vctrl.size < 3 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("need at least three positive frequencies a band")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("control voltages must rise")
+    return bands, vctrl, frequencies
+
+
+def segment_gains(row, vctrl):
+    """Kvco/f of each segment between neighbouring control voltages, and the segment's mean frequency."""
+    middle = (row[1:] + row[:-1]) / 2
+    return np.diff(row) / np.diff(vctrl) / middle, middle
+
+
+def kvco_spread(row, vctrl):
+    """Largest departure of a band's segment Kvco/f from its mean over the window, in percent."""
+    relative, _ = segment_gains(row, vctrl)
+    if np.any(relative <= 0):
+        raise ValueError("a band's frequency does not rise with the control voltage")
+    return 100 * float(np.max(np.abs(relative / relative.mean() - 1)))
+
+
+def local_gains(table, vctrl_values, targets=TARGETS):
+    """Kvco/f where each band gives each target frequency: [(band, target, Kvco/f per volt)].
+
+    The segment values are placed at their mean frequencies and interpolated to
+    the target; a target outside a band's window range is skipped.
+    """
+    bands, vctrl, frequencies = checked_table(table, vctrl_values)
+    found = []
+    for band, row in zip(bands, frequencies):
+        relative, middle = segment_gains(row, vctrl)
+        order = np.argsort(middle)
+        for target in targets:
+            if row.min() <= target <= row.max():
+                found.append((band, target, float(np.interp(target, middle[order], relative[order]))))
+    return found
 
 
 def figures(table, vctrl_values):
     """Coverage, overlap and gain figures from {band: frequencies over the window}, in Hz."""
-    vctrl = np.asarray(vctrl_values, dtype=float)
-    bands = sorted(table)
-    frequencies = np.array([table[band] for band in bands], dtype=float)
-    if frequencies.shape[1] < 3 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise ValueError("need at least three positive frequencies a band")
+    bands, vctrl, frequencies = checked_table(table, vctrl_values)
     result = {"f_low_mhz": frequencies.min() / 1e6, "f_high_mhz": frequencies.max() / 1e6}
 
     # overlap of adjacent codes; code k+1 must lie below code k
@@ -203,15 +332,18 @@ def figures(table, vctrl_values):
         if centre_slow >= centre_fast:
             common = -abs(common) - (centre_slow - centre_fast)
         overlaps.append(100 * common / ((centre_fast + centre_slow) / 2))
-    result["overlap_min_pct"] = min(overlaps)
+    result["overlap_min_pct"] = min(overlaps) if overlaps else float("nan")
 
-    # Kvco/f between neighbouring points, against its mean in each band
-    spread = 0.0
-    for row in frequencies:
-        gain = np.diff(row) / np.diff(vctrl)
-        relative = gain / ((row[1:] + row[:-1]) / 2)
-        spread = max(spread, float(np.max(np.abs(relative / relative.mean() - 1))))
-    result["kvco_over_f_spread_pct"] = 100 * spread
+    # Kvco/f of each band against its own mean over the window
+    result["kvco_spread_pct_band"] = {band: kvco_spread(row, vctrl) for band, row in zip(bands, frequencies)}
+    result["kvco_spread_pct"] = max(result["kvco_spread_pct_band"].values())
+
+    # local Kvco/f where bands give 400, 500 and 600 MHz
+    gains = [gain for _, _, gain in local_gains(table, vctrl)]
+    if gains:
+        result["kvco_over_f_min_per_v"] = min(gains)
+        result["kvco_over_f_max_per_v"] = max(gains)
+        result["kvco_over_f_range"] = max(gains) / min(gains)
 
     # gain at mid-window of the band nearest 500 MHz
     middle = len(vctrl) // 2
@@ -220,6 +352,46 @@ def figures(table, vctrl_values):
     result["kvco_mhz_per_v"] = (row[middle + 1] - row[middle - 1]) / (vctrl[middle + 1] - vctrl[middle - 1]) / 1e6
     result["kvco_band"] = bands[nearest]
     return result
+
+
+def write_table(path, table, vctrl_values, title):
+    """The tuning table as text: a title line, then band, control voltage and frequency a row."""
+    bands, vctrl, frequencies = checked_table(table, vctrl_values)
+    lines = [f"# {title}", "# band vctrl_v frequency_mhz"]
+    for band, row in zip(bands, frequencies):
+        lines += [f"{band} {voltage:.4f} {frequency / 1e6:.3f}" for voltage, frequency in zip(vctrl, row)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    """(title, control voltages, {band: frequencies in Hz}) from a table that write_table wrote."""
+    text = Path(path).read_text()
+    title = ""
+    rows = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("#"):
+            title = title or line[1:].strip()
+            continue
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            band, voltage, frequency = int(fields[0]), float(fields[1]), float(fields[2])
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}:{number}: not 'band vctrl_v frequency_mhz': {line!r}") from None
+        if len(fields) != 3:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, not 3")
+        rows.setdefault(band, []).append((voltage, frequency * 1e6))
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    vctrl = [voltage for voltage, _ in rows[min(rows)]]
+    table = {}
+    for band, points in rows.items():
+        if [voltage for voltage, _ in points] != vctrl:
+            raise ValueError(f"{path}: band {band} has other control voltages than band {min(rows)}")
+        table[band] = np.array([frequency for _, frequency in points])
+    checked_table(table, vctrl)
+    return title, vctrl, table
 
 
 def at_500(points, key):
@@ -237,50 +409,78 @@ def corner_lines(vdd, temp):
     return re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
 
 
+def drift_points(vdd):
+    """The window's points and one point 0.1 V beyond each end."""
+    return [round(0.25, 4), *window_points(vdd), round(vdd - 0.25, 4)]
+
+
+def needed_vctrl(vctrl, row, target):
+    """Control voltage at which a band gives the target, or None when the sweep does not reach it."""
+    if not row.min() <= target <= row.max():
+        return None
+    order = np.argsort(row)
+    return float(np.interp(target, row[order], np.asarray(vctrl)[order]))
+
+
+def drift_cases(curves, groups, targets=TARGETS):
+    """Each search condition's band, held over the other conditions of its group.
+
+    curves holds {(vdd, temp): (vctrl, {band: frequencies})}. At the search
+    condition the band nearest the target at mid-window is picked, as the band
+    search does; at each held condition the control voltage that gives the
+    target is found and its margin to the window (negative outside it).
+    """
+    cases = []
+    for group, conditions in groups.items():
+        for search in conditions:
+            vctrl, table = curves[search]
+            middle = vctrl.index(round(search[0] / 2, 4))
+            for target in targets:
+                band = min(table, key=lambda code: abs(table[code][middle] - target))
+                for held in conditions:
+                    held_vctrl, held_table = curves[held]
+                    voltage = needed_vctrl(held_vctrl, held_table[band], target)
+                    low, high = 0.35, held[0] - 0.35
+                    margin = None if voltage is None else min(voltage - low, high - voltage)
+                    cases.append(dict(group=group, search=search, held=held, target=target, band=band,
+                                      vctrl=voltage, margin=margin))
+    return cases
+
+
 def drift(folder, cells):
-    """Control voltage for 500 MHz on a band held from a search at another supply and temperature."""
-    conditions = [(1.26, -40), (1.14, 125), (1.26, 125), (1.14, -40)]
-    margins = {}
-    for start in conditions[:2]:
-        vdd, temp = start
-        name = f"drift_{vdd:g}v_{temp:g}c".replace("-", "m")
-        middle = {band: points[0]["frequency"] for band, points in
-                  measure_details(Path(folder) / name, [round(vdd / 2, 4)], BANDS, corner_lines(vdd, temp),
-                                  cells, vdd).items()}
-        band = min(middle, key=lambda code: abs(middle[code] - 500e6))
-        print(f"drift: search at {vdd:g} V, {temp:g} C picks band {band} ({middle[band] / 1e6:.1f} MHz at mid-window)")
-        worst = np.inf
-        for other in conditions:
-            if other == start:
-                continue
-            vdd_other, temp_other = other
-            sweep = [round(value, 4) for value in np.linspace(0.15, vdd_other - 0.15, 7)]
-            where = Path(folder) / f"{name}_to_{vdd_other:g}v_{temp_other:g}c".replace("-", "m")
-            row = measure(where, sweep, [band], corner_lines(vdd_other, temp_other), cells, vdd_other)[band]
-            if not (row.min() <= 500e6 <= row.max()):
-                print(f"drift: band {band} at {vdd_other:g} V, {temp_other:g} C misses 500 MHz "
-                      f"({row.min() / 1e6:.1f} to {row.max() / 1e6:.1f} MHz over {sweep[0]} to {sweep[-1]} V)")
-            order = np.argsort(row)
-            frequency, voltage = row[order], np.array(sweep)[order]
-            if 500e6 < frequency[0]:
-                ends = slice(0, 2)
-            elif 500e6 > frequency[-1]:
-                ends = slice(-2, None)
-            else:
-                ends = None
-            if ends is None:
-                vctrl = float(np.interp(500e6, frequency, voltage))
-            else:
-                # Out of reach over the whole sweep: take the sweep's end, so the
-                # margin printed is an upper bound.
-                vctrl = float(voltage[ends][0] if ends.start == 0 else voltage[-1])
-            margin = min(vctrl - 0.35, vdd_other - 0.35 - vctrl)
-            print(f"drift: band {band} at {vdd_other:g} V, {temp_other:g} C needs {vctrl:.3f} V"
-                  + (" or beyond, " if ends is not None else ", ")
-                  + f"{margin * 1e3:.0f} mV inside the window")
-            worst = min(worst, margin)
-        margins[start] = worst
-    return margins
+    """A band picked at mid-window, held over temperature at 1.2 V and over supply at 25 C, typical process."""
+    groups = {"temperature": [(1.2, -40), (1.2, 25), (1.2, 125)],
+              "supply": [(1.14, 25), (1.2, 25), (1.26, 25)]}
+    curves = {}
+    for condition in dict.fromkeys(groups["temperature"] + groups["supply"]):
+        vdd, temp = condition
+        name = f"{vdd:g}v_{temp:g}c".replace("-", "m")
+        vctrl = drift_points(vdd)
+        table = measure(Path(folder) / name, vctrl, BANDS, corner_lines(vdd, temp), cells, vdd, front=True)
+        curves[condition] = (vctrl, table)
+        write_table(Path(folder) / f"{name}.txt", table, vctrl, f"tt, {vdd:g} V, {temp:g} C, schematic")
+        print(f"drift: {vdd:g} V, {temp:g} C measured", flush=True)
+    return drift_cases(curves, groups)
+
+
+def print_drift(cases):
+    """The drift cases as a table, then the least margin of each group."""
+    print("drift: group, search at, held at, target MHz, band, control voltage V, margin to the window mV")
+    for case in cases:
+        search, held = case["search"], case["held"]
+        voltage = "out of sweep" if case["vctrl"] is None else f"{case['vctrl']:.3f}"
+        margin = "-" if case["margin"] is None else f"{case['margin'] * 1e3:.0f}"
+        print(f"drift: {case['group']}, {search[0]:g} V {search[1]:g} C, {held[0]:g} V {held[1]:g} C, "
+              f"{case['target'] / 1e6:.0f}, {case['band']}, {voltage}, {margin}")
+    for group in dict.fromkeys(case["group"] for case in cases):
+        margins = [case["margin"] for case in cases if case["group"] == group]
+        # A target that the held band misses over the whole sweep lies more than
+        # 0.1 V outside the window, so the figure is then a bound
+        worst = min(-0.1 if margin is None else margin for margin in margins)
+        if None in margins:
+            print(f"drift: a held band misses its target over the whole sweep, so the {group} margin "
+                  "is -0.1 V or less")
+        print(f"drift_margin_{group}_v = {worst:.4f}")
 
 
 def main():
@@ -298,43 +498,56 @@ def main():
 
     # Run the drift case alone when asked
     if args.drift:
-        print("vco: drift of the held band at tt, figures from the schematic", flush=True)
+        print("vco: drift of a held band at tt, figures from the schematic; the ring drives the divider's "
+              "first two stages, the output buffer into 200 fF and 20 fF for the monitor input", flush=True)
         try:
-            margins = drift(folder / "drift", cells)
+            cases = drift(folder / "drift", cells)
         except (spicerun.SimulationError, OSError, ValueError) as error:
             print(f"vco: {error}", file=sys.stderr)
             return 1
-        print(f"drift_margin_v = {margins[(1.26, -40)]:.4f}")
-        print(f"drift_margin_from_hot_v = {margins[(1.14, 125)]:.4f}")
-        print(f"vco: {time.time() - began:.0f} s")
+        print_drift(cases)
+        print(f"vco: {time.time() - began:.0f} s, {cpu_seconds():.0f} CPU-s in ngspice")
         return 0
 
     # Sweep every band over the window
     vctrl_values = window_points(vdd)
     print(f"vco: {corner}, figures from the schematic, control voltages "
           + " ".join(f"{value:.3f}" for value in vctrl_values) + " V", flush=True)
+    print("vco: the ring drives the divider's first two stages, the output buffer into 200 fF and 20 fF "
+          "for the monitor input", flush=True)
     try:
-        details = measure_details(folder, vctrl_values, BANDS, header, cells, vdd)
+        details = measure_details(folder, vctrl_values, BANDS, header, cells, vdd, front=True)
         table = {band: np.array([point["frequency"] for point in points]) for band, points in details.items()}
         result = figures(table, vctrl_values)
+        write_table(folder / "tuning.txt", table, vctrl_values, f"{corner}, schematic")
     except (spicerun.SimulationError, OSError, ValueError) as error:
         print(f"vco: {error}", file=sys.stderr)
         return 1
 
     # Print the table and the figures
-    print("frequency in MHz, band by control voltage")
+    print(f"frequency in MHz, band by control voltage (table in {folder / 'tuning.txt'})")
     for band in sorted(table):
         print(f"band {band}: " + " ".join(f"{value / 1e6:7.1f}" for value in table[band]))
-    for name in ("f_low_mhz", "f_high_mhz", "overlap_min_pct", "kvco_over_f_spread_pct", "kvco_mhz_per_v"):
-        print(f"{name} = {result[name]:.2f}")
+    for band, spread in result["kvco_spread_pct_band"].items():
+        print(f"kvco_spread_pct_band{band} = {spread:.2f}")
+    names = ["f_low_mhz", "f_high_mhz", "overlap_min_pct", "kvco_spread_pct", "kvco_mhz_per_v"]
+    names += [name for name in ("kvco_over_f_min_per_v", "kvco_over_f_max_per_v", "kvco_over_f_range") if name in result]
+    for name in names:
+        print(f"{name} = {result[name]:.{4 if 'per_v' in name or 'range' in name else 2}f}")
     band = result["kvco_band"]
     frequencies = table[band]
     if frequencies.min() <= 500e6 <= frequencies.max():
         print(f"at 500 MHz on band {band}: supply power and output duty cycle")
         print(f"power_mw = {at_500(details[band], 'current') * vdd * 1e3:.3f}")
         print(f"duty_pct = {at_500(details[band], 'duty') * 100:.2f}")
-    print(f"vco: {time.time() - began:.0f} s")
+    print(f"vco: {time.time() - began:.0f} s, {cpu_seconds():.0f} CPU-s in ngspice")
     return 0
+
+
+def cpu_seconds():
+    """CPU time of the ngspice runs that have ended."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":

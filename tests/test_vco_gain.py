@@ -1,0 +1,205 @@
+"""Oscillator gain, table and drift tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import vco_bench  # noqa: E402
+
+WINDOW = [0.35, 0.6, 0.85]
+MHZ = 1e6
+
+
+def exponential(centre, gain, window=WINDOW):
+    """A band whose Kvco/f is the same everywhere: f = centre exp(gain (v - 0.6))."""
+    return centre * MHZ * np.exp(gain * (np.asarray(window) - 0.6))
+
+
+def test_linear_band_spread_known_answer():
+    # 200 MHz/V over segment means of 425 and 475 MHz: (1/425 - 1/475) / (1/425 + 1/475) = 50/900
+    figures = vco_bench.figures({0: np.array([400, 450, 500]) * MHZ}, WINDOW)
+    print(f"linear band: spread {figures['kvco_spread_pct']:.3f} %")
+    assert figures["kvco_spread_pct"] == pytest.approx(100 * 50 / 900)
+    assert figures["kvco_spread_pct_band"] == {0: pytest.approx(100 * 50 / 900)}
+
+
+def test_exponential_band_has_no_spread():
+    figures = vco_bench.figures({0: exponential(500, 0.5)}, WINDOW)
+    print(f"exponential band: spread {figures['kvco_spread_pct']:.4f} %")
+    assert figures["kvco_spread_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["flat first", "flat last"])
+def test_largest_spread_in_both_orders(order):
+    flat, linear = exponential(500, 0.5), np.array([400, 450, 500]) * MHZ
+    table = {0: flat, 1: linear} if order == "flat first" else {0: linear, 1: flat}
+    figures = vco_bench.figures(table, WINDOW)
+    print(f"{order}: {figures['kvco_spread_pct_band']}")
+    assert figures["kvco_spread_pct"] == pytest.approx(100 * 50 / 900)
+
+
+def test_falling_band_is_refused():
+    with pytest.raises(ValueError):
+        vco_bench.figures({0: np.array([500, 450, 400]) * MHZ}, WINDOW)
+
+
+def test_local_gain_known_answer():
+    # Kvco/f of 0.5 per volt everywhere, so at 500 MHz it reads 0.5 within the segment approximation
+    gains = vco_bench.local_gains({0: exponential(500, 0.5)}, WINDOW)
+    print(f"local gains {gains}")
+    assert [(band, target) for band, target, _ in gains] == [(0, 500 * MHZ)]
+    assert gains[0][2] == pytest.approx(0.5, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", ["low gain first", "low gain last"])
+def test_gain_range_in_both_orders(order):
+    # 0.4 and 0.6 per volt, both bands through 500 MHz
+    low, high = exponential(500, 0.4), exponential(480, 0.6)
+    table = {0: low, 1: high} if order == "low gain first" else {0: high, 1: low}
+    figures = vco_bench.figures(table, WINDOW)
+    print(f"{order}: {figures['kvco_over_f_min_per_v']:.4f} to {figures['kvco_over_f_max_per_v']:.4f}")
+    assert figures["kvco_over_f_min_per_v"] == pytest.approx(0.4, rel=5e-3)
+    assert figures["kvco_over_f_max_per_v"] == pytest.approx(0.6, rel=5e-3)
+    assert figures["kvco_over_f_range"] == pytest.approx(1.5, rel=1e-2)
+
+
+def test_table_round_trip(tmp_path):
+    table = {0: np.array([500.0, 550.0, 600.0]) * MHZ, 1: np.array([420.0, 460.0, 505.0]) * MHZ}
+    vco_bench.write_table(tmp_path / "tuning.txt", table, WINDOW, "tt_1v20_25c, schematic")
+    title, vctrl, back = vco_bench.read_table(tmp_path / "tuning.txt")
+    print((tmp_path / "tuning.txt").read_text())
+    assert title == "tt_1v20_25c, schematic"
+    assert vctrl == pytest.approx(WINDOW)
+    assert sorted(back) == [0, 1]
+    assert back[1] == pytest.approx(table[1])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# title\n",
+    "# title\n0 0.35 400\n0 0.60\n0 0.85 500\n",
+    "# title\n0 0.35 400\n0 0.60 four\n0 0.85 500\n",
+    "# title\n0 0.35 400\n0 0.60 450\n0 0.85 500\n1 0.35 300\n1 0.50 350\n1 0.85 400\n",
+    "# title\n0 0.35 400\n0 0.60 450 7\n0 0.85 500\n",
+    "# title\n0 0.35 400\n0 0.60 -450\n0 0.85 500\n",
+])
+def test_garbled_table_file_fails(tmp_path, text):
+    (tmp_path / "tuning.txt").write_text(text)
+    with pytest.raises(ValueError):
+        vco_bench.read_table(tmp_path / "tuning.txt")
+
+
+def test_missing_table_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        vco_bench.read_table(tmp_path / "absent.txt")
+
+
+def linear_curves(shift_mhz):
+    """Two bands, 200 MHz/V, at 1.2 V; the held condition runs shift_mhz faster."""
+    vctrl = [0.25, 0.35, 0.475, 0.6, 0.725, 0.85, 0.95]
+    volts = np.array(vctrl)
+    search = {0: (510 + 200 * (volts - 0.6)) * MHZ, 1: (440 + 200 * (volts - 0.6)) * MHZ}
+    held = {band: row + shift_mhz * MHZ for band, row in search.items()}
+    return {(1.2, 25): (vctrl, search), (1.2, 125): (vctrl, held)}
+
+
+@pytest.mark.parametrize("shift, needed", [(-20, 0.65), (30, 0.40)])
+def test_drift_follows_the_held_band(shift, needed):
+    # Band 0 is picked for 500 MHz (10 MHz off at mid-window against 60 MHz) and
+    # gives it at 0.55 V; the held condition moves that by -shift / 200 MHz/V
+    cases = vco_bench.drift_cases(linear_curves(shift), {"temperature": [(1.2, 25), (1.2, 125)]}, [500 * MHZ])
+    for case in cases:
+        print(case)
+    held = [case for case in cases if case["search"] == (1.2, 25) and case["held"] == (1.2, 125)][0]
+    assert held["band"] == 0
+    assert held["vctrl"] == pytest.approx(needed)
+    assert held["margin"] == pytest.approx(min(needed - 0.35, 0.85 - needed))
+
+
+def test_drift_out_of_reach_is_reported():
+    # 150 MHz slower: band 0 gives at most 420 MHz over the sweep
+    cases = vco_bench.drift_cases(linear_curves(-150), {"temperature": [(1.2, 25), (1.2, 125)]}, [500 * MHZ])
+    held = [case for case in cases if case["search"] == (1.2, 25) and case["held"] == (1.2, 125)][0]
+    assert held["vctrl"] is None and held["margin"] is None
+
+
+@pytest.mark.parametrize("order", ["slow corner first", "slow corner last"])
+def test_gain_range_over_corners_in_both_orders(order):
+    import tuning_plot
+    slow = ("ss_1v14_125c, schematic", WINDOW, {0: exponential(500, 0.45)})
+    fast = ("ff_1v26_m40c, schematic", WINDOW, {0: exponential(520, 0.63)})
+    tables = [slow, fast] if order == "slow corner first" else [fast, slow]
+    low, high = tuning_plot.gain_range(tables)
+    print(f"{order}: {low} {high}")
+    assert low[0] == pytest.approx(0.45, rel=5e-3) and low[1].startswith("ss")
+    assert high[0] == pytest.approx(0.63, rel=5e-3) and high[1].startswith("ff")
+    assert high[0] / low[0] == pytest.approx(1.4, rel=1e-2)
+
+
+def test_gain_range_needs_a_target_in_reach():
+    import tuning_plot
+    with pytest.raises(ValueError):
+        tuning_plot.gain_range([("tt", WINDOW, {0: exponential(900, 0.5)})])
+
+
+INVERTER = """
+.subckt inv A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP Y A VDD VDD sg13_lv_pmos w=0.84u
++ l=0.13u ng=1
+.ends inv
+"""
+
+
+def divider(third_stage):
+    return INVERTER + f"""
+* divider with three stages after its input
+.subckt div VDD VSS IN NSEL0 FB
+Xa IN a VDD VSS inv
+Xb a b VDD VSS inv
+{third_stage}
+Cw_a a VSS 1f
+Cw_b b VSS 2f
+Cw_c c VSS 3f
+.ends div
+"""
+
+
+def test_divider_front_keeps_two_stages():
+    front = vco_bench.divider_front(divider("Xc b c VDD VSS inv"))
+    print(front)
+    lines = front.splitlines()
+    assert lines[0] == ".subckt div_front vdd vss in" and lines[-1] == ".ends div_front"
+    devices = sorted(line.split()[:5] for line in lines if line.startswith("x"))
+    assert devices == [["xxa_xn", "a", "in", "vss", "vss"], ["xxa_xp", "a", "in", "vdd", "vdd"],
+                       ["xxb_xn", "b", "a", "vss", "vss"], ["xxb_xp", "b", "a", "vdd", "vdd"]]
+    assert sorted(line.split()[1] for line in lines if line.startswith("c")) == ["a", "b"]
+
+
+def test_divider_front_one_stage():
+    front = vco_bench.divider_front(divider("Xc b c VDD VSS inv"), stages=1)
+    assert sorted(line.split()[0] for line in front.splitlines()[1:-1]) == ["ccw_a", "xxa_xn", "xxa_xp"]
+
+
+def test_divider_front_refuses_a_floating_input():
+    # The second stage is a NAND of the first stage and NSEL0, a static input left out
+    nand = INVERTER.replace(".subckt inv", ".subckt unused") + """
+.subckt nand A B Y VDD VSS
+XNA Y A m VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XNB m B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XPA Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XPB Y B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+.ends nand
+"""
+    text = divider("Xc b c VDD VSS inv").replace("Xb a b VDD VSS inv", "Xb a NSEL0 b VDD VSS nand") + nand
+    with pytest.raises(ValueError, match="nsel0"):
+        vco_bench.divider_front(text)
+
+
+@pytest.mark.parametrize("text", ["", INVERTER, divider("Lc b c 1n")])
+def test_divider_front_garbled_netlist_fails(text):
+    with pytest.raises(ValueError):
+        vco_bench.divider_front(text)
