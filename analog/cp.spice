@@ -70,16 +70,19 @@ XPi2 en2 en2b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.
 XNi2 en2 en2b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * up switches and clamps, per group
-* Enable and switch 1u a unit at L=0.13u (about 10 mV each at 4.4 uA),
-* clamp 0.3u a unit.
-XPen0 e0 PRESET VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XPen1 e1 en1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPen2 e2 en2b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPsw0 sp0 UPB e0 VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* Enable and switch 1.75u a unit at L=0.13u, clamp 0.3u a unit. A switched
+* source must rise about 0.45 V before its legs conduct, where a down source
+* falls about 0.3 V, so the up switches are wider than the down ones. At this
+* width the balance point at mid-window stays within 20 ps of zero over the
+* corners.
+XPen0 e0 PRESET VDD VDD sg13_lv_pmos w=5.25u l=0.13u ng=1 ad=1.785p as=1.785p pd=11.18u ps=11.18u
+XPen1 e1 en1b VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
+XPen2 e2 en2b VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+XPsw0 sp0 UPB e0 VDD sg13_lv_pmos w=5.25u l=0.13u ng=1 ad=1.785p as=1.785p pd=11.18u ps=11.18u
 XPcl0 vcp UP sp0 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XPsw1 sp1 UPB e1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPsw1 sp1 UPB e1 VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
 XPcl1 vcp UP sp1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XPsw2 sp2 UPB e2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPsw2 sp2 UPB e2 VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 XPcl2 vcp UP sp2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * up legs: 3, 1 and 2 units, each the diode's device repeated

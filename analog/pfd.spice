@@ -14,11 +14,13 @@ Xfb VDD VSS FB qd qu yd pfd_flop
 
 * up outputs
 * UPB takes two inverters from y, UP one inverter and an always-on
-* transmission gate, so both pump switches see the edges together.
-XPua1 ua yu VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XNua1 ua yu VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XPub UPB ua VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XNub UPB ua VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* transmission gate, so both pump switches see the edges together. The UPB
+* pair is 1.75 times the DNB pair, because UPB drives the up switches
+* (10.5 um of gate) and DNB only the down clamps.
+XPua1 ua yu VDD VDD sg13_lv_pmos w=2.1u l=0.13u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u
+XNua1 ua yu VSS VSS sg13_lv_nmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+XPub UPB ua VDD VDD sg13_lv_pmos w=5.25u l=0.13u ng=1 ad=1.785p as=1.785p pd=11.18u ps=11.18u
+XNub UPB ua VSS VSS sg13_lv_nmos w=2.625u l=0.13u ng=1 ad=0.8925p as=0.8925p pd=5.93u ps=5.93u
 XPtu UP VSS qu VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XNtu UP VDD qu VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 

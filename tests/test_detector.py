@@ -1,4 +1,4 @@
-"""Detector cases on transistors at typical: sign of the correction and outputs that clear."""
+"""Detector cases on transistors at the three corners: sign of the correction and outputs that clear."""
 
 import shutil
 import subprocess
@@ -14,6 +14,7 @@ import spicerun  # noqa: E402
 
 DECK = ROOT / "benches/pfd_cases.sp"
 FOLDER = ROOT / "build/runs/pfdcp/test_detector"
+CORNERS = ["tt_1v20_25c", "ss_1v14_125c", "ff_1v26_m40c"]
 
 # case, expected sign of the net pump charge, wider output
 CASES = [
@@ -29,13 +30,14 @@ CASES = [
 MIN_CHARGE_FC = 12.0
 
 
-@pytest.fixture(scope="module")
-def figures():
-    # Run the deck once, failing when ngspice is absent or the run fails
+@pytest.fixture(scope="module", params=CORNERS)
+def figures(request):
+    # Run the deck once a corner, failing when ngspice is absent or the run fails
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    print(f"\nrunning {DECK.name} at tt_1v20_25c in {FOLDER}", flush=True)
-    done = subprocess.run([sys.executable, "rundeck.py", str(DECK), "--corner", "tt_1v20_25c",
-                           "--folder", str(FOLDER), "--minutes", "15"],
+    corner, folder = request.param, FOLDER / request.param
+    print(f"\nrunning {DECK.name} at {corner} in {folder}", flush=True)
+    done = subprocess.run([sys.executable, "rundeck.py", str(DECK), "--corner", corner,
+                           "--folder", str(folder), "--minutes", "15"],
                           cwd=ROOT / "model", text=True, capture_output=True)
     assert done.returncode == 0, f"rundeck failed:\n{done.stdout}\n{done.stderr}"
     found = spicerun.measures(done.stdout)
@@ -54,6 +56,7 @@ def test_sign(figures, case, sign, wider):
     up = figure(figures, f"{case}_up_width_ps")
     down = figure(figures, f"{case}_dn_width_ps")
     print(f"{case}: charge {charge:.1f} fC, up {up:.0f} ps, down {down:.0f} ps", flush=True)
+    assert up > 0 and down > 0
     assert charge * sign > MIN_CHARGE_FC
     assert (up > down) == (wider == "up")
 

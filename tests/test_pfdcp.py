@@ -1,0 +1,191 @@
+"""Static phase error measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import lockmeas  # noqa: E402
+import pfdcp_bench as bench  # noqa: E402
+
+PS = 1e-12
+FC = 1e-15
+GRID = np.arange(-200, 201, 10) * PS
+
+
+def charge_curve(offsets, zero, up=17.5e-6, down=17.5e-6, dead=None, dead_gain=0.1):
+    """Net charge per cycle, zero at zero: slope down below it and up above it, cut to
+    dead_gain of that inside the band dead = (low, high)."""
+    fine = np.linspace(-400 * PS, 400 * PS, 80001)
+    slope = np.where(fine > zero, up, down)
+    if dead:
+        slope = np.where((fine > dead[0]) & (fine < dead[1]), slope * dead_gain, slope)
+    running = np.concatenate([[0.0], np.cumsum((slope[1:] + slope[:-1]) / 2 * np.diff(fine))])
+    return np.interp(offsets, fine, running) - np.interp(zero, fine, running)
+
+
+def test_known_zero_and_gain():
+    result = bench.balance(GRID, charge_curve(GRID, 35 * PS))
+    print(f"zero {result.zero / PS:.2f} ps, gain {result.gain * 1e6:.2f} uA, dead zone {result.dead_zone / PS:.1f} ps")
+    assert result.zero == pytest.approx(35 * PS, abs=0.01 * PS)
+    assert result.gain == pytest.approx(17.5e-6, rel=1e-6)
+    assert result.dead_zone == 0
+
+
+def test_negative_zero_and_unequal_currents():
+    # Down 20 % weaker: the gain is the mean of the two outer slopes
+    result = bench.balance(GRID, charge_curve(GRID, -42 * PS, up=17.5e-6, down=14e-6))
+    print(f"zero {result.zero / PS:.2f} ps, gain {result.gain * 1e6:.2f} uA")
+    assert result.zero == pytest.approx(-42 * PS, abs=0.5 * PS)
+    assert result.gain == pytest.approx(15.75e-6, rel=1e-6)
+
+
+def test_known_dead_zone():
+    # 60 ps at a tenth of the gain around a zero at 20 ps
+    charges = charge_curve(GRID, 20 * PS, dead=(-10 * PS, 50 * PS))
+    result = bench.balance(GRID, charges)
+    print(f"zero {result.zero / PS:.2f} ps, dead zone {result.dead_zone / PS:.1f} ps")
+    assert result.zero == pytest.approx(20 * PS, abs=0.5 * PS)
+    assert result.dead_zone == pytest.approx(60 * PS, abs=1e-3 * PS)
+    assert bench.phase_error([result]) == pytest.approx(50 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("dead_gain, counted", [(0.35, True), (0.6, False)])
+def test_dead_zone_is_under_half_gain(dead_gain, counted):
+    result = bench.balance(GRID, charge_curve(GRID, 0.0, dead=(-20 * PS, 20 * PS), dead_gain=dead_gain))
+    print(f"band at {dead_gain} of the gain: dead zone {result.dead_zone / PS:.0f} ps")
+    assert result.dead_zone == pytest.approx(40 * PS if counted else 0.0, abs=1e-3 * PS)
+
+
+def test_farthest_of_several_balance_points():
+    # Rises through zero at -10 ps and at 40 ps, falls through it at 15 ps
+    charges = 1e-6 * (GRID + 10 * PS) * (GRID - 15 * PS) * (GRID - 40 * PS) / PS ** 2
+    result = bench.balance(GRID, charges)
+    print(f"zero {result.zero / PS:.1f} ps")
+    assert result.zero == pytest.approx(40 * PS, abs=0.5 * PS)
+
+
+def test_bench_grid_finds_zero_and_dead_zone():
+    offsets = np.array(bench.OFFSETS_PS) * PS
+    clean = bench.balance(offsets, charge_curve(offsets, 12 * PS))
+    assert clean.zero == pytest.approx(12 * PS, abs=0.1 * PS)
+    assert clean.dead_zone == 0
+    # A band over the inner offsets, just past the inner points
+    inner = offsets[1], offsets[-2]
+    dead = bench.balance(offsets, charge_curve(offsets, 0.0, dead=(inner[0] - 5 * PS, inner[1] + 5 * PS)))
+    print(f"bench grid: dead zone {dead.dead_zone / PS:.0f} ps")
+    assert dead.dead_zone == pytest.approx(inner[1] - inner[0], abs=1e-3 * PS)
+
+
+def test_sign_of_offset_matters():
+    # Charge rising with offset balances; charge falling with offset never does
+    charges = charge_curve(GRID, 30 * PS)
+    assert bench.balance(GRID, charges).zero == pytest.approx(30 * PS, abs=0.01 * PS)
+    flipped = bench.balance(GRID, -charges)
+    print(f"flipped: {flipped.reason}")
+    assert flipped.zero is None
+
+
+@pytest.mark.parametrize("sign, word", [(1, "positive"), (-1, "negative")])
+def test_no_balance_fails_the_row(sign, word):
+    # A detector stuck high pumps one way at every offset
+    charges = sign * 5 * FC + 17.5e-6 * (GRID.clip(0, None) if sign > 0 else GRID.clip(None, 0))
+    result = bench.balance(GRID, charges)
+    print(f"no balance: {result.reason}")
+    assert result.zero is None and word in result.reason
+    good = bench.balance(GRID, charge_curve(GRID, 10 * PS))
+    lines = bench.report({("mid", 0): good, ("high", 0): result})
+    print("\n".join(lines))
+    assert bench.phase_error([good, result]) is None
+    assert lines[-1] == f"spe_ps = {bench.NO_BALANCE_PS:.0f}"
+    assert bench.NO_BALANCE_PS > 120
+
+
+@pytest.mark.parametrize("order", ["larger first", "larger last"])
+def test_worst_setting_in_both_orders(order):
+    # |zero| decides one pair, the dead zone the other
+    settings = [bench.Balance(30 * PS, 17.5e-6, 0.0), bench.Balance(-50 * PS, 17.5e-6, 10 * PS)]
+    if order == "larger last":
+        settings.reverse()
+    assert bench.phase_error(settings) == pytest.approx(55 * PS)
+    settings = [bench.Balance(40 * PS, 17.5e-6, 0.0), bench.Balance(-30 * PS, 17.5e-6, 30 * PS)]
+    if order == "larger last":
+        settings.reverse()
+    assert bench.phase_error(settings) == pytest.approx(45 * PS)
+
+
+def test_cycle_charges_from_running_total():
+    # 2 fC in the first cycle, -3 fC in the second, steps placed mid-cycle
+    starts = bench.FIRST_EDGE + np.arange(3) * bench.REFERENCE_PERIOD
+    time_axis = np.linspace(0, starts[-1] + 20e-9, 20001)
+    running = 2 * FC * (time_axis > starts[0] + 1e-9) - 3 * FC * (time_axis > starts[1] + 1e-9)
+    charges = bench.cycle_charges(time_axis, running, starts)
+    print(f"charges {charges / FC}")
+    assert charges == pytest.approx([2 * FC, -3 * FC, 0.0], abs=1e-20)
+
+
+def synthetic_run(rows, zero, vdd=1.2, skew=25 * PS, step=5 * PS):
+    """Reference and feedback at the detector and the running charge of a pump balanced at zero."""
+    count = len(rows)
+    time_axis = np.arange(0, bench.FIRST_EDGE + count * bench.REFERENCE_PERIOD + 1e-9, step)
+    edges = bench.FIRST_EDGE + np.arange(count) * bench.REFERENCE_PERIOD + 80 * PS
+    offsets = np.array([row[3] for row in rows]) + skew
+
+    def clock(rises):
+        phase = np.full(time_axis.shape, -1.0)
+        for rise in rises:
+            phase = np.where((time_axis >= rise - 60 * PS) & (time_axis < rise + 10e-9), time_axis - rise, phase)
+        return np.clip(0.5 + phase / (100 * PS), 0, 1) * vdd * (phase > -1.0)
+
+    per_cycle = 17.5e-6 * (offsets - zero)
+    running = np.zeros_like(time_axis)
+    for edge, charge in zip(edges, per_cycle):
+        running += charge * (time_axis > edge + 0.3e-9)
+    return {"time": time_axis, "v(ref)": clock(edges), "v(fb)": clock(edges + offsets),
+            "v(charge)": running / bench.SENSE_FARAD}
+
+
+@pytest.mark.parametrize("zero", [23 * PS, -37 * PS])
+def test_measure_groups_settings_and_keeps_sign(zero):
+    rows = bench.schedule(1.2)
+    results, offsets, _ = bench.measure(synthetic_run(rows, zero), rows, 1.2)
+    print(f"{len(results)} settings, first offsets {np.round(offsets[:4] / PS, 1)} ps")
+    assert len(results) == 12
+    assert offsets[1] == pytest.approx(rows[1][3] + 25 * PS, abs=0.5 * PS)
+    for key, item in results.items():
+        assert item.zero == pytest.approx(zero, abs=0.5 * PS), key
+        assert item.gain == pytest.approx(17.5e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("damage", ["nan charge", "short", "mismatched", "repeated offset", "empty"])
+def test_garbled_input_fails(damage):
+    offsets, charges = GRID.copy(), charge_curve(GRID, 10 * PS)
+    if damage == "nan charge":
+        charges[5] = np.nan
+    elif damage == "short":
+        offsets, charges = offsets[:3], charges[:3]
+    elif damage == "mismatched":
+        charges = charges[:-1]
+    elif damage == "repeated offset":
+        offsets[4] = offsets[3]
+    else:
+        offsets, charges = np.array([]), np.array([])
+    with pytest.raises(lockmeas.MeasurementError):
+        bench.balance(offsets, charges)
+
+
+def test_missing_run_data_fails():
+    rows = bench.schedule(1.2)
+    vectors = synthetic_run(rows, 0.0)
+    with pytest.raises(lockmeas.MeasurementError):
+        bench.measure({name: value for name, value in vectors.items() if name != "v(charge)"}, rows, 1.2)
+    # A feedback edge that never comes
+    vectors["v(fb)"] = np.where(vectors["time"] > 1e-6, 0.0, vectors["v(fb)"])
+    with pytest.raises(lockmeas.MeasurementError):
+        bench.measure(vectors, rows, 1.2)
+    with pytest.raises(lockmeas.MeasurementError):
+        bench.cycle_charges(vectors["time"], vectors["v(charge)"], [vectors["time"][-1]])
+    with pytest.raises(lockmeas.MeasurementError):
+        bench.phase_error([])
