@@ -1,0 +1,204 @@
+"""Buffer bench measurement tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import buffer_bench  # noqa: E402
+import lockmeas  # noqa: E402
+
+VDD = 1.2
+PERIOD = 2e-9
+MHZ = 1e6
+
+
+def clock(duty, cycles=24, start_high=False, delay=None, rise=60e-12, fall=90e-12, step=5e-12, period=PERIOD):
+    """A trapezoidal clock with unequal edges, crossing vdd/2 upward at delay + k period and downward
+    duty x period later. By default it starts in the middle of a high or a low phase."""
+    if delay is None:
+        delay = (1 - duty / 2) * period if start_high else (1 - duty) / 2 * period
+    time = np.linspace(0.0, cycles * period, round(cycles * period / step) + 1)
+    phase = ((time - delay) / period) % 1.0
+    corners = [0, rise / period / 2, duty - fall / period / 2, duty + fall / period / 2, 1 - rise / period / 2, 1]
+    voltage = np.interp(phase, corners, [VDD / 2, VDD, VDD, 0, 0, VDD / 2])
+    return time, voltage
+
+
+def ring(base=900 * MHZ, ratio=1.18, span=0.25):
+    """Band table of a ring: code 0 fastest, S-shaped in the control voltage around mid-window."""
+    def frequency(band, vctrl):
+        return base / ratio ** band * (1 + span * math.tanh((vctrl - VDD / 2) / 0.2))
+    return frequency
+
+
+class Recorder:
+    """Coarse short runs read 0.3 % slow, as coarse time steps do, and measuring runs read the table."""
+
+    def __init__(self, table, run_offset=None):
+        self.table, self.run_offset = table, run_offset
+        self.probes, self.runs = [], []
+
+    def probe(self, band, vctrl, fine):
+        self.probes.append((band, vctrl))
+        return self.table(band, vctrl) * (1.0 if fine else 0.997)
+
+    def run(self, band, vctrl):
+        self.runs.append((band, vctrl))
+        frequency = self.run_offset if self.run_offset else self.table(band, vctrl)
+        return {"frequency": frequency, "duty": 0.5}
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+@pytest.mark.parametrize("start_high", [False, True])
+def test_duty_of_known_clock(duty, start_high):
+    time, voltage = clock(duty, start_high=start_high)
+    figures = buffer_bench.duty_from_edges(time, voltage, VDD / 2)
+    print(f"duty {duty}, starting {'high' if start_high else 'low'}: {figures['duty']:.5f} over "
+          f"{figures['cycles']} cycles at {figures['frequency'] / MHZ:.3f} MHz")
+    assert figures["duty"] == pytest.approx(duty, abs=1e-4)
+    assert figures["frequency"] == pytest.approx(1 / PERIOD, rel=1e-6)
+    assert figures["cycles"] >= 20
+
+
+def test_duty_starts_after_settling():
+    time, voltage = clock(0.45, cycles=30)
+    voltage = np.where(time < 8.3e-9, VDD, voltage)
+    figures = buffer_bench.duty_from_edges(time, voltage, VDD / 2, start=8.3e-9)
+    print(f"from 8.3 ns: duty {figures['duty']:.5f}, {figures['cycles']} cycles")
+    assert figures["duty"] == pytest.approx(0.45, abs=1e-4)
+    assert figures["cycles"] == 25
+
+
+def test_too_few_cycles_fail():
+    time, voltage = clock(0.5, cycles=18)
+    with pytest.raises(lockmeas.MeasurementError):
+        buffer_bench.duty_from_edges(time, voltage, VDD / 2)
+
+
+def garbled(case):
+    time, voltage = clock(0.5)
+    if case == "not a number":
+        voltage[500] = np.nan
+    elif case == "time runs back":
+        time[700], time[701] = time[701], time[700]
+    elif case == "lengths differ":
+        voltage = voltage[:-3]
+    elif case == "flat":
+        voltage = np.full_like(time, VDD)
+    elif case == "runt pulse":
+        # rises at 0.5 ns + k period, falls 1 ns later; a dip through vdd/2 inside one high phase
+        inside = (time > 10.8e-9) & (time < 11.0e-9)
+        voltage[inside] = 0.2
+    elif case == "missed fall":
+        inside = (time > 11.0e-9) & (time < 13.0e-9)
+        voltage[inside] = VDD
+    return time, voltage
+
+
+@pytest.mark.parametrize("case", ["not a number", "time runs back", "lengths differ", "flat", "runt pulse",
+                                  "missed fall"])
+def test_garbled_input_fails(case):
+    time, voltage = garbled(case)
+    with pytest.raises(lockmeas.MeasurementError):
+        buffer_bench.duty_from_edges(time, voltage, VDD / 2)
+
+
+@pytest.mark.parametrize("later", [0.52, 0.48])
+def test_drift_between_halves(later):
+    # both clocks rise through vdd/2 at 0.5 ns + k period, where the waveform switches over
+    time, early = clock(0.5, cycles=22, delay=0.5e-9)
+    _, late = clock(later, cycles=22, delay=0.5e-9)
+    voltage = np.where(time < 10 * PERIOD + 0.5e-9, early, late)
+    figures = buffer_bench.duty_from_edges(time, voltage, VDD / 2)
+    frequency, duty = buffer_bench.drift(figures)
+    print(f"later duty {later}: frequency drift {frequency:.2e}, duty drift {duty:+.4f}")
+    assert frequency == pytest.approx(0, abs=1e-9)
+    assert duty == pytest.approx(later - 0.5, abs=1e-3)
+
+
+def test_probe_frequency():
+    time, voltage = clock(0.5, cycles=8, period=1.6e-9)
+    assert buffer_bench.probe_frequency(time, voltage, VDD / 2) == pytest.approx(625 * MHZ, rel=1e-6)
+    assert buffer_bench.probe_frequency(time, np.zeros_like(time), VDD / 2) == 0.0
+
+
+@pytest.mark.parametrize("base, expected", [(900 * MHZ, [4, 3]), (880 * MHZ, [3, 4])])
+def test_search_takes_nearer_bracketing_band_first(base, expected):
+    # 900 MHz gives 548 and 464 MHz at codes 3 and 4; 880 MHz gives 536 and 454 MHz
+    table = ring(base)
+    asked = []
+
+    def probe(code):
+        asked.append(code)
+        return table(code, VDD / 2)
+
+    candidates, found = buffer_bench.search_band(probe)
+    print(f"base {base / MHZ:g} MHz: asked {asked}, candidates {candidates}")
+    assert candidates == expected
+    assert len(asked) <= 4 and len(set(asked)) == len(asked)
+
+
+@pytest.mark.parametrize("base, expected", [(3000 * MHZ, [7]), (400 * MHZ, [0])])
+def test_search_at_the_ends(base, expected):
+    candidates, _ = buffer_bench.search_band(lambda code: ring(base)(code, VDD / 2))
+    assert candidates == expected
+
+
+def test_control_voltage_interpolates_narrowest_pair():
+    points = {0.35: 400 * MHZ, 0.6: 520 * MHZ}
+    assert buffer_bench.control_voltage(points) == pytest.approx(0.35 + 0.25 * 100 / 120)
+    points.update({0.55: 495 * MHZ, 0.57: 505 * MHZ})
+    assert buffer_bench.control_voltage(points) == pytest.approx(0.56)
+    assert buffer_bench.control_voltage({0.35: 510 * MHZ, 0.6: 600 * MHZ}) is None
+
+
+def test_tune_reaches_target_inside_window():
+    recorder = Recorder(ring())
+    band, vctrl, figures = buffer_bench.tune(recorder.probe, recorder.run, VDD)
+    print(f"band {band} at {vctrl:.4f} V: {figures['frequency'] / MHZ:.3f} MHz, "
+          f"{len(recorder.probes)} short runs, {len(recorder.runs)} measuring runs")
+    assert band == 4
+    assert abs(figures["frequency"] / 500e6 - 1) <= 0.005
+    voltages = [vctrl for _, vctrl in recorder.probes + recorder.runs]
+    assert min(voltages) >= 0.35 and max(voltages) <= VDD - 0.35
+    assert len(recorder.probes) <= 6
+
+
+def test_tune_falls_back_to_other_band():
+    # Code 4 is nearer at mid-window but too narrow to reach 500 MHz
+    wide = ring()
+
+    def table(band, vctrl):
+        if band == 4:
+            return 464 * MHZ * (1 + 0.02 * math.tanh((vctrl - VDD / 2) / 0.2))
+        return wide(band, vctrl)
+
+    recorder = Recorder(table)
+    band, vctrl, figures = buffer_bench.tune(recorder.probe, recorder.run, VDD)
+    print(f"fell back to band {band} at {vctrl:.4f} V")
+    assert band == 3
+    assert vctrl < VDD / 2
+
+
+def test_target_no_band_reaches_fails():
+    recorder = Recorder(ring(base=380 * MHZ))
+    with pytest.raises(buffer_bench.TuningError, match="no band reaches"):
+        buffer_bench.tune(recorder.probe, recorder.run, VDD)
+    assert recorder.runs == []
+
+
+def test_gap_between_bands_fails():
+    recorder = Recorder(ring(span=0.02))
+    with pytest.raises(buffer_bench.TuningError, match="no band reaches"):
+        buffer_bench.tune(recorder.probe, recorder.run, VDD)
+
+
+def test_refinement_stops_by_count():
+    recorder = Recorder(ring(), run_offset=510 * MHZ)
+    with pytest.raises(buffer_bench.TuningError, match="after 2 refinements"):
+        buffer_bench.tune(recorder.probe, recorder.run, VDD)
+    assert len(recorder.runs) == 3
