@@ -1,0 +1,105 @@
+"""Block measurement tests: filter fit, detector overlap, divider delay, bias settling"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import blockfit  # noqa: E402
+import lockmeas  # noqa: E402
+
+VDD = 1.2
+
+
+def test_filter_fit_known_answer():
+    frequency = np.logspace(4, 8, 41)
+    impedance = 1 / blockfit.filter_admittance(frequency, 25e3, 18e-12, 0.45e-12)
+    resistance, c1, c2 = blockfit.fit_filter(frequency, impedance)
+    print(f"R {resistance / 1e3:.3f} k, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
+    assert resistance == pytest.approx(25e3, rel=1e-3)
+    assert c1 == pytest.approx(18e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.45e-12, rel=1e-3)
+
+
+def test_filter_fit_tells_c1_from_c2():
+    # The same total capacitance split the other way must not fit the first split
+    frequency = np.logspace(4, 8, 41)
+    resistance, c1, c2 = blockfit.fit_filter(frequency, 1 / blockfit.filter_admittance(frequency, 12.5e3, 9e-12, 9.45e-12))
+    assert resistance == pytest.approx(12.5e3, rel=1e-3) and c1 == pytest.approx(9e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "no such filter"])
+def test_filter_fit_refuses_garbled_input(garble):
+    frequency = np.logspace(4, 8, 41)
+    impedance = 1 / blockfit.filter_admittance(frequency, 25e3, 18e-12, 0.45e-12)
+    if garble == "nan":
+        impedance[10] = np.nan
+    elif garble == "short":
+        frequency, impedance = frequency[:4], impedance[:4]
+    else:
+        # an inductor's impedance has no R C1 C2 fit
+        impedance = 2j * np.pi * frequency * 1e-6
+    with pytest.raises(ValueError):
+        blockfit.fit_filter(frequency, impedance)
+
+
+def pulses(time, starts, width):
+    wave = np.zeros_like(time)
+    for start in starts:
+        wave[(time >= start) & (time < start + width)] = VDD
+    return wave
+
+
+def detector_waves(overlap, delay, lead=1e-9):
+    time = np.arange(0, 200e-9, 1e-12)
+    ref_edges = 20e-9 + 20e-9 * np.arange(9)
+    fb_edges = ref_edges + lead
+    ref = pulses(time, ref_edges, 10e-9)
+    fb = pulses(time, fb_edges, 10e-9)
+    up = pulses(time, ref_edges + delay, lead + overlap)
+    down = pulses(time, fb_edges + delay, overlap)
+    return time, ref, fb, up, down
+
+
+@pytest.mark.parametrize("overlap, delay", [(140e-12, 90e-12), (90e-12, 140e-12)])
+def test_overlap_and_delay_known_answer(overlap, delay):
+    found = blockfit.overlap_and_delay(*detector_waves(overlap, delay), VDD, skip=30e-9)
+    print(f"overlap {found[0] * 1e12:.1f} ps, delay {found[1] * 1e12:.1f} ps")
+    assert found[0] == pytest.approx(overlap, abs=2e-12)
+    assert found[1] == pytest.approx(delay, abs=2e-12)
+
+
+def test_overlap_needs_pulses():
+    time, ref, fb, up, down = detector_waves(140e-12, 90e-12)
+    with pytest.raises(lockmeas.MeasurementError):
+        blockfit.overlap_and_delay(time, ref, fb, up, np.zeros_like(down), VDD, skip=30e-9)
+
+
+def test_divider_delay_known_answer():
+    period = 2e-9
+    clock = 0.2e-9 + period * np.arange(60)
+    feedback = clock[5::10] + 0.45e-9
+    assert blockfit.divider_delay(clock, feedback, period, 10) == pytest.approx(0.45e-9, abs=1e-15)
+
+
+def test_divider_delay_catches_a_wrong_ratio():
+    period = 2e-9
+    clock = 0.2e-9 + period * np.arange(60)
+    with pytest.raises(lockmeas.MeasurementError):
+        blockfit.divider_delay(clock, clock[5::8] + 0.45e-9, period, 10)
+
+
+def test_settling_time_known_answer():
+    time = np.linspace(0, 3e-6, 3001)
+    current = 10e-6 * (1 - np.exp(-np.clip(time - 0.2e-6, 0, None) / 40e-9))
+    found = blockfit.settling_time(time, current, 0.2e-6)
+    # 1 % is reached after ln(100) time constants
+    assert found == pytest.approx(40e-9 * np.log(100), abs=2e-9)
+
+
+def test_settling_time_refuses_an_unsettled_current():
+    time = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(lockmeas.MeasurementError):
+        blockfit.settling_time(time, 10e-6 * time / time[-1], 0.2e-6)
