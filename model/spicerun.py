@@ -97,6 +97,26 @@ def run(deck, folder, name="run", minutes=60):
     return log
 
 
+def subcircuits(cells):
+    """{name: (ports, element lines as word lists)} of a netlist's subcircuits, names and ports in lower case."""
+    text = re.sub(r"\n[ \t]*\+", " ", cells)
+    found, body = {}, None
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            body = []
+            found[words[1].lower()] = ([word.lower() for word in words[2:] if "=" not in word], body)
+        elif key.startswith(".ends"):
+            body = None
+        elif body is not None:
+            body.append(words)
+    return found
+
+
 MEASURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)")
 
 
@@ -108,7 +128,7 @@ def measures(log):
 def read_raw(path):
     """Vectors of an ngspice binary raw file, by lower-case name."""
     data = Path(path).read_bytes()
-    names, points, count, at = [], 0, 0, 0
+    names, points, count = [], 0, 0
     lines = iter(data.split(b"\n"))
     header_length = 0
     for line in lines:

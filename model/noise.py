@@ -1,0 +1,1068 @@
+"""Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so this is an estimate from simulated sensitivities and .noise at
+frozen bias points. It is never the jitter of a noiseless run.
+
+The ring's impulse sensitivity function (ISF) comes from one transient at the
+lock point, loaded as in the top level, in which small charge kicks at spread
+phases hit one plain ring node (ring2, since the first stage carries the
+enable). Each kick's step in the later edges of every ring node gives the
+phase shift per charge. The stages are alike, so each ring node takes that
+ISF shifted by its own delay. With the ring's gate nodes frozen at 32 points
+of the cycle, .noise gives the noise current into each ring node, and the
+cyclostationary ISF formulas give the free ring's phase noise: the noise at
+the offset weighted by the mean of the effective ISF (the ISF times the
+noise's modulation), and the noise near each harmonic by that harmonic of it.
+Kicks on each bias line that feeds every stage from a diode give the phase
+shift per charge there, and with the line's noise current (its devices are
+static over the cycle) the bias network's part.
+
+The pump's output current noise comes from .noise with its legs on and off,
+each state gated by its share of the reference period, which each leg's
+charge in a transient gives. The filter's noise is .noise at the control node
+with the pump open. In the reference buffer, the divider, the output buffer
+and the ring's own output stages, each stage on an edge's path is frozen at
+its crossing of vdd/2. Its noise charge over the edge (vdd/2 over the slope),
+divided by its switching current, gives its time error.
+
+Each source goes through its loop transfer and is integrated from 10 kHz to
+25 MHz.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lockmeas  # noqa: E402
+import loopgain  # noqa: E402
+import spicerun  # noqa: E402
+import vco_bench  # noqa: E402
+
+BAND_HZ = (10e3, 25e6)
+NOISE_SWEEP = "dec 10 1k 100g"
+STEPS_PER_CYCLE = 200
+KICKS = 24
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 10e-12
+KICK_SPACING = 1.25
+TWIN_EVERY = 6
+TWIN_SPACING = 2
+BIAS_KICKS = 2
+BIAS_SPACING = 5
+SETTLE_CYCLES = 14
+SETTLED_CYCLES = 3
+SETTLED_PERIOD = 1e-3
+GUARD_CYCLES = 0.5
+BIAS_GUARD_CYCLES = 2
+TAIL_GRID = (0, 0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 12)
+FROZEN_POINTS = 32
+LINEARITY_TOLERANCE = 0.15
+SOURCES = ("oscillator", "pump", "loop filter", "reference buffer", "divider", "output buffer")
+
+# Stand-ins outside the blocks
+LOGIC_LOAD = 10e-15
+MONITOR_LOAD = 20e-15
+CLOCK_LOAD = 200e-15
+
+
+class EstimateError(ValueError):
+    pass
+
+
+TERMINALS = {"c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "m": 4, "e": 4, "g": 4}
+
+
+def flatten(blocks, name, nets, prefix):
+    """Element lines of one block with its own subcircuits expanded. Ports take the nets given by
+    port name, and every inner node becomes prefix + node."""
+    if name not in blocks:
+        raise EstimateError(f"no subcircuit {name} in the netlist")
+    ports, body = blocks[name]
+    nets = {port.lower(): net for port, net in nets.items()}
+    if missing := [port for port in ports if port not in nets]:
+        raise EstimateError(f"{name}: no net given for port {', '.join(missing)}")
+
+    def node(label):
+        label = label.lower()
+        if label in ("0", "gnd"):
+            return "0"
+        return nets.get(label, prefix + label)
+
+    lines = []
+    for words in body:
+        element, kind = words[0], words[0][0].lower()
+        if kind == "x":
+            positional = []
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                positional.append(word)
+            child, terminals = positional[-1].lower(), positional[:-1]
+            rest = words[1 + len(positional):]
+            if child in blocks:
+                child_nets = dict(zip(blocks[child][0], (node(label) for label in terminals)))
+                lines += flatten(blocks, child, child_nets, f"{prefix}{element.lower()}_")
+                continue
+            lines.append(" ".join([f"{element}_{prefix}".rstrip("_"), *(node(label) for label in terminals),
+                                   positional[-1], *rest]))
+        elif kind in TERMINALS:
+            count = TERMINALS[kind]
+            lines.append(" ".join([f"{element}_{prefix}".rstrip("_"),
+                                   *(node(label) for label in words[1:1 + count]), *words[1 + count:]]))
+        else:
+            raise EstimateError(f"cannot flatten element {element} of {name}")
+    return lines
+
+
+@dataclass
+class Device:
+    drain: str
+    gate: str
+    source: str
+
+
+def transistors(lines):
+    """The MOS devices of flattened lines (kit devices as X instances with four terminals)."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() != "x":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) == 5 and re.search(r"[np]mos", positional[-1], re.I):
+            found.append(Device(*positional[:3]))
+    return found
+
+
+def gate_nodes(lines, rails):
+    return sorted({device.gate for device in transistors(lines)} - set(rails))
+
+
+def channel_inputs(devices, node, rails):
+    """Gate nodes of every device in the channel-connected group of a node."""
+    group, todo, inputs = {node}, [node], set()
+    while todo:
+        current = todo.pop()
+        for device in devices:
+            if current not in (device.drain, device.source):
+                continue
+            inputs.add(device.gate)
+            other = device.source if current == device.drain else device.drain
+            if other not in rails and other not in group:
+                group.add(other)
+                todo.append(other)
+    return inputs - set(rails) - {node}
+
+
+def read_columns(path, names):
+    """A wrdata file of real vectors: (time, {name: values})."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * len(names):
+        raise EstimateError(f"{path}: {table.shape[1]} columns for {len(names)} vectors")
+    return table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossings(time_axis, voltage, level):
+    """(rising, falling) crossing times of a level."""
+    return (lockmeas.rising_edges(time_axis, voltage, level),
+            lockmeas.rising_edges(time_axis, -np.asarray(voltage), -level))
+
+
+def slope_at(time_axis, voltage, moment):
+    index = int(np.clip(np.searchsorted(time_axis, moment), 1, len(time_axis) - 1))
+    return float((voltage[index] - voltage[index - 1]) / (time_axis[index] - time_axis[index - 1]))
+
+
+def snapshot(time_axis, waveforms, moment):
+    return {name: float(np.interp(moment, time_axis, values)) for name, values in waveforms.items()}
+
+
+@dataclass
+class Kick:
+    time: float
+    charge: float
+    node: str
+    guard: float
+    twin_of: int = -1
+
+
+def kick_schedule(period, ring_node, bias_nodes=()):
+    """Single kicks a half cycle and 1/KICKS apart in phase, each TWIN_EVERY-th one repeated at twice the
+    charge whole cycles later, then kicks on each bias line."""
+    kicks, moment = [], SETTLE_CYCLES * period
+    for index in range(KICKS):
+        kicks.append(Kick(moment, KICK_CHARGE, ring_node, GUARD_CYCLES * period))
+        if index % TWIN_EVERY == 0:
+            moment += TWIN_SPACING * period
+            kicks.append(Kick(moment, 2 * KICK_CHARGE, ring_node, GUARD_CYCLES * period, len(kicks) - 1))
+        moment += (KICK_SPACING + 1 / KICKS) * period
+    for bias_node in bias_nodes:
+        for index in range(BIAS_KICKS):
+            kicks.append(Kick(moment, KICK_CHARGE, bias_node, BIAS_GUARD_CYCLES * period))
+            moment += (BIAS_SPACING + 1 / BIAS_KICKS) * period
+    return kicks, moment + 2 * period
+
+
+def settled_from(edges, cycles=SETTLED_CYCLES, tolerance=SETTLED_PERIOD):
+    """The first edge from which every period to the last edge is within a tolerance of the last period."""
+    edges = np.asarray(edges, float)
+    periods = np.diff(edges)
+    if periods.size < cycles:
+        raise EstimateError(f"{periods.size} ring cycles before the first kick, fewer than {cycles}")
+    off = np.nonzero(np.abs(periods / periods[-1] - 1) > tolerance)[0]
+    first = off[-1] + 1 if off.size else 0
+    if periods.size - first < cycles:
+        raise EstimateError(f"the ring has not settled {cycles} cycles before the first kick: its period moved "
+                            f"by {abs(periods[first - 1] / periods[-1] - 1) * 100:.2f} % {periods.size - first} "
+                            "cycles before")
+    return float(edges[first])
+
+
+def kick_source(name, node, kicks, width=KICK_WIDTH):
+    """A current source of triangular pulses into a node, one for each kick on it."""
+    points = ["0 0"]
+    for kick in (kick for kick in kicks if kick.node == node):
+        peak = 2 * kick.charge / width
+        points += [f"{kick.time:.9e} 0", f"{kick.time + width / 2:.9e} {peak:.6e}", f"{kick.time + width:.9e} 0"]
+    return f"{name} 0 {node} PWL(" + " ".join(points) + ")"
+
+
+def fit_steps(families, kick_times, guards, period, start, tails=None):
+    """Step in the edge times at each kick, by least squares over every edge family.
+
+    Each family (one node's rising or falling edges) has its own offset and
+    period, since the waveform's shape may still drift slowly; all share a
+    slow drift of the period and one step per kick. Edges within a
+    kick's guard time after it are left out, since the ring is still
+    recovering there. A kick with a tail time constant approaches its step as
+    1 - exp(-t / tail), as a slow bias line does. Returns the steps (s,
+    positive when later edges come late) and the rms residual."""
+    kick_times, guards = np.asarray(kick_times, float), np.asarray(guards, float)
+    tails = np.zeros(kick_times.size) if tails is None else np.asarray(tails, float)
+    if kick_times.size == 0:
+        raise EstimateError("no kicks to fit")
+    if np.any(np.diff(kick_times) <= 0):
+        raise EstimateError("kick times do not rise strictly")
+    if not all(np.all(np.isfinite(np.asarray(edges, float))) for edges in families):
+        raise EstimateError("an edge time is not finite")
+    rows, values = [], []
+    count = len(families)
+    span = max(float(np.max(edges)) for edges in families if len(edges)) - start
+    for index, edges in enumerate(families):
+        edges = np.asarray(edges, float)
+        edges = edges[edges >= start]
+        if edges.size == 0:
+            continue
+        before = np.searchsorted(kick_times, edges, side="left")
+        last = np.maximum(before - 1, 0)
+        recovering = (before > 0) & (edges <= kick_times[last] + guards[last])
+        edges = edges[~recovering]
+        cycles = np.round((edges - edges[0]) / period)
+        block = np.zeros((edges.size, 2 * count + 1 + kick_times.size))
+        block[:, index] = 1
+        block[:, count + index] = cycles * period / span
+        block[:, 2 * count] = ((edges - start) / span) ** 2
+        after = np.maximum(edges[:, None] - kick_times[None, :], 0)
+        settling = np.exp(-after / np.where(tails > 0, tails, 1)[None, :])
+        block[:, 2 * count + 1:] = (after > 0) * np.where(tails[None, :] > 0, 1 - settling, 1)
+        rows.append(block)
+        values.append(edges - start)
+    if not rows:
+        raise EstimateError("no edges after the fit's start")
+    matrix, values = np.vstack(rows), np.concatenate(values)
+    used = np.any(matrix[:, :2 * count] != 0, axis=0)
+    matrix = np.delete(matrix, np.nonzero(~used)[0], axis=1)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise EstimateError("the edges do not fix every kick's step: too few edges between kicks")
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    residual = values - matrix @ solution
+    return solution[-kick_times.size:], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fit_kicks(families, kicks, period, start):
+    """Steps of every kick, with each bias line's tail time constant chosen from a grid for the least
+    residual. Returns the steps, the rms residual and {line: tail}."""
+    ring_node = kicks[0].node
+    lines = list(dict.fromkeys(kick.node for kick in kicks if kick.node != ring_node))
+    grid = np.array(TAIL_GRID) * period
+    chosen = {line: 0.0 for line in lines}
+
+    def run(choice):
+        tails = [choice.get(kick.node, 0.0) for kick in kicks]
+        return fit_steps(families, [kick.time for kick in kicks], [kick.guard for kick in kicks], period, start,
+                         tails)
+
+    for _ in range(2):
+        for line in lines:
+            residuals = [run(chosen | {line: tail})[1] for tail in grid]
+            chosen[line] = float(grid[int(np.argmin(residuals))])
+    for line, tail in chosen.items():
+        if tail >= grid[-1]:
+            raise EstimateError(f"{line} settles too slowly for its kicks: tail {tail / period:.0f} cycles or more")
+    steps, residual = run(chosen)
+    return steps, residual, chosen
+
+
+def kick_table(kicks, steps, reference_edges, cycle):
+    """Phase of each kick's centre in cycles after the last rising crossing of the reference node, and its
+    sensitivity in rad/C: an edge that comes late is a phase lost."""
+    reference_edges = np.asarray(reference_edges, float)
+    if len(kicks) != len(steps) or len(kicks) == 0:
+        raise EstimateError(f"{len(kicks)} kicks for {len(steps)} fitted steps")
+    phases = []
+    for kick in kicks:
+        earlier = reference_edges[reference_edges <= kick.time]
+        if earlier.size == 0:
+            raise EstimateError(f"no reference edge before the kick at {kick.time:g} s")
+        phases.append(((kick.time + KICK_WIDTH / 2 - earlier[-1]) / cycle) % 1)
+    charges = np.array([kick.charge for kick in kicks])
+    return np.array(phases), -2 * math.pi * np.asarray(steps, float) / cycle / charges
+
+
+def twin_ratio(kicks, sensitivity, phases):
+    """Phase shift of a twice-the-charge twin over the shift that its single's charge gives at the twin's
+    phase (from the singles' ISF), for the twin whose single moved the phase most. 2 when linear."""
+    twins = [index for index, kick in enumerate(kicks) if kick.twin_of >= 0]
+    if not twins:
+        raise EstimateError("no kick at twice the charge")
+    shift = np.asarray(sensitivity) * np.array([kick.charge for kick in kicks])
+    largest = max(twins, key=lambda index: abs(shift[kicks[index].twin_of]))
+    single = kicks[kicks[largest].twin_of]
+    singles = [index for index, kick in enumerate(kicks) if kick.twin_of < 0 and kick.node == single.node]
+    expected = single.charge * periodic_interp(np.asarray(phases)[singles], np.asarray(sensitivity)[singles],
+                                               [phases[largest]])[0]
+    return float(shift[largest] / expected)
+
+
+def isf_figures(phases, sensitivity):
+    """Mean and rms of an ISF sampled at phases in [0, 1), weighted by the gaps around each sample."""
+    phases, sensitivity = np.asarray(phases, float), np.asarray(sensitivity, float)
+    if phases.size < 3 or phases.shape != sensitivity.shape:
+        raise EstimateError("an ISF needs at least three samples, one for each phase")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(sensitivity))):
+        raise EstimateError("the ISF holds a value that is not finite")
+    order = np.argsort(phases % 1.0)
+    x, y = phases[order] % 1.0, sensitivity[order]
+    if np.any(np.diff(x) <= 0):
+        raise EstimateError("two ISF samples share a phase")
+    gaps = np.diff(np.concatenate([x, [x[0] + 1]]))
+    weights = (gaps + np.roll(gaps, 1)) / 2
+    mean = float(np.sum(weights * y))
+    rms = float(np.sqrt(np.sum(weights * y ** 2)))
+    return mean, rms
+
+
+def periodic_interp(phases, values, at):
+    """Linear interpolation of a function of phase with period 1."""
+    order = np.argsort(np.asarray(phases) % 1.0)
+    x, y = np.asarray(phases, float)[order] % 1.0, np.asarray(values, float)[order]
+    x = np.concatenate([x - 1, x, x + 1])
+    y = np.concatenate([y, y, y])
+    return np.interp(np.asarray(at, float) % 1.0, x, y)
+
+
+def check_spectrum(frequency, psd, what):
+    frequency, psd = np.asarray(frequency, float), np.asarray(psd, float)
+    if frequency.ndim != 1 or frequency.size < 2 or psd.shape[-1] != frequency.size:
+        raise EstimateError(f"{what}: frequency and spectrum differ in shape")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))):
+        raise EstimateError(f"{what}: a value is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise EstimateError(f"{what}: frequencies must be positive and rise strictly")
+    if np.any(psd < 0):
+        raise EstimateError(f"{what}: negative spectral density")
+    return frequency, psd
+
+
+def spectrum_at(frequency, psd, at):
+    """Log-log interpolation of a one-sided spectrum, flat beyond its ends."""
+    logf = np.log(frequency)
+    floor = np.log(np.maximum(psd, 1e-300))
+    where = np.log(np.clip(np.asarray(at, float), frequency[0], frequency[-1]))
+    return np.exp(np.interp(where, logf, floor))
+
+
+def integrate_psd(frequency, psd, low, high):
+    """Integral of a one-sided spectrum from low to high, each interval taken as a power law."""
+    frequency, psd = check_spectrum(frequency, psd, "integral")
+    if not (frequency[0] <= low < high <= frequency[-1]):
+        raise EstimateError(f"band {low:g} to {high:g} Hz is not inside the grid "
+                            f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate([[low], frequency[inside], [high]])
+    values = np.concatenate([spectrum_at(frequency, psd, [low]), psd[inside], spectrum_at(frequency, psd, [high])])
+    total = 0.0
+    for f1, f2, s1, s2 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        if s1 <= 0 or s2 <= 0:
+            total += (s1 + s2) / 2 * (f2 - f1)
+            continue
+        power = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(power + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (power + 1) * ((f2 / f1) ** (power + 1) - 1)
+    return total
+
+
+def jitter_seconds(frequency, phase_psd, carrier, band=BAND_HZ):
+    """RMS time jitter of a carrier from its one-sided phase spectrum (rad^2/Hz) over a band."""
+    return math.sqrt(integrate_psd(frequency, phase_psd, *band)) / (2 * math.pi * carrier)
+
+
+def windowed_psd(offsets, frequency, psd, width, rate):
+    """Spectrum of the charge that a noise current leaves in windows of one width repeated at a rate.
+
+    The result is the one-sided spectrum (C^2/Hz) at each offset below rate/2
+    of the sequence of window integrals, with the noise at every multiple of
+    the rate folded down, so white noise gives width * S / rate. Times rate^2
+    it is the current noise of a gated source, and over I^2 it is the
+    spectrum of a crossing's time error."""
+    frequency, psd = check_spectrum(frequency, psd, "windowed spectrum")
+    duty = width * rate
+    if not (0 < duty <= 1):
+        raise EstimateError(f"window {width:g} s at {rate:g} Hz is not within one period")
+
+    # Fold the harmonics up to the grid's top one by one; beyond it the spectrum is flat, and
+    # the sum of sinc^2 over every harmonic is 1/duty
+    offsets = np.asarray(offsets, float)
+    harmonic = np.arange(-math.ceil(frequency[-1] / rate) - 1, math.ceil(frequency[-1] / rate) + 2)[:, None]
+    at = offsets[None, :] + harmonic * rate
+    weight = np.sinc(at * width) ** 2
+    folded = np.sum(weight * spectrum_at(frequency, psd, np.abs(at)), axis=0)
+    rest = np.maximum(1 / duty - np.sum(weight, axis=0), 0)
+    return width ** 2 * (folded + rest * psd[-1])
+
+
+def ring_phase_psd(offsets, carrier, sensitivity, frequency, psd):
+    """One-sided phase spectrum (rad^2/Hz) of a free ring from one node's noise.
+
+    sensitivity holds the node's ISF (rad/C) at points spread evenly over a
+    cycle and psd the node's current noise (A^2/Hz) there, one row a point.
+    The noise at the offset weighs in with the mean of the effective ISF and
+    the noise near the n-th harmonic with the effective ISF's n-th harmonic."""
+    sensitivity = np.asarray(sensitivity, float)
+    frequency, psd = check_spectrum(frequency, np.atleast_2d(psd), "node noise")
+    if psd.shape[0] != sensitivity.size or sensitivity.size < 4:
+        raise EstimateError("node noise and ISF differ in their number of points")
+    if not np.all(np.isfinite(sensitivity)):
+        raise EstimateError("the ISF holds a value that is not finite")
+    points = sensitivity.size
+    amplitude = np.sqrt(np.array([spectrum_at(frequency, row, offsets) for row in psd]))
+    baseband = np.mean(sensitivity[:, None] * amplitude, axis=0) ** 2
+    harmonics = 0.0
+    phase = np.arange(points) / points
+    for order in range(1, points // 2 + 1):
+        near = np.sqrt(np.array([spectrum_at(frequency, row, [order * carrier])[0] for row in psd]))
+        coefficient = np.mean(sensitivity * near * np.exp(-2j * math.pi * order * phase))
+        harmonics += (1 if 2 * order == points else 2) * abs(coefficient) ** 2
+    return (baseband + harmonics) / (2 * math.pi * np.asarray(offsets)) ** 2
+
+
+def shaped(point, offsets, kind, psd):
+    """Output phase spectrum (rad^2/Hz) of one source through the loop.
+
+    kind: 'oscillator' (output phase, rad^2/Hz), 'reference' (phase at the
+    detector in reference radians), 'pump' (output current, A^2/Hz), 'control'
+    (voltage at the control node with the pump open, V^2/Hz) or 'output' (after
+    the loop, unshaped)."""
+    offsets = np.asarray(offsets, float)
+    psd = np.asarray(psd, float)
+    if psd.shape != offsets.shape or not np.all(np.isfinite(psd)) or np.any(psd < 0):
+        raise EstimateError(f"{kind} spectrum is not a finite, non-negative curve over the offsets")
+    gain = loopgain.open_loop(point, offsets)
+    error = np.abs(1 / (1 + gain)) ** 2
+    tracking = np.abs(point.ratio * gain / (1 + gain)) ** 2
+    if kind == "oscillator":
+        return psd * error
+    if kind == "reference":
+        return psd * tracking
+    if kind == "pump":
+        return psd / (point.pump_current / (2 * math.pi)) ** 2 * tracking
+    if kind == "control":
+        return psd * (point.kvco / offsets) ** 2 * error
+    if kind == "output":
+        return psd
+    raise EstimateError(f"no loop path for a source of kind {kind}")
+
+
+@dataclass
+class Frozen:
+    voltages: dict
+    outputs: list
+    capacitance: str = ""
+
+
+def frozen_noise(folder, name, header, lines, held, points):
+    """.noise of the current into chosen nodes, with a set of nodes held at each point's voltages.
+
+    lines: the circuit, supplies and static inputs included. held: the nodes
+    held by noiseless sources. Returns, for each point, ({node: one-sided
+    current noise}, capacitance of its chosen node or nan) and the frequency
+    grid."""
+    held = list(dict.fromkeys(held))
+    source = {node: f"vhold_{index}" for index, node in enumerate(held)}
+    sense = {node: f"sense_{index}" for index, node in enumerate(held)}
+    deck = [f"* {name}: noise at frozen bias points", header, *lines]
+    for index, node in enumerate(held):
+        deck += [f"vhold_{index} {node} 0 dc 0", f"hsense_{index} sense_{index} 0 vhold_{index} 1"]
+    deck += ["vnoise_input noise_input 0 dc 0 ac 1", ".control"]
+    plots = 0
+    for index, point in enumerate(points):
+        for node, value in point.voltages.items():
+            if node not in source:
+                raise EstimateError(f"{name}: node {node} is not held")
+            deck.append(f"alter {source[node]} dc = {value:.9g}")
+        vectors = []
+        for node in point.outputs:
+            deck.append(f"noise v({sense[node]}) vnoise_input {NOISE_SWEEP}")
+            plots += 1
+            vectors.append(f"noise{2 * plots - 1}.onoise_spectrum")
+        deck.append(f"wrdata point{index}.txt {' '.join(vectors)}")
+        if point.capacitance:
+            hold = source[point.capacitance]
+            deck += [f"alter @{hold}[acmag] = 1", "ac lin 1 100meg 100meg",
+                     f"let capacitance_{index} = -imag({hold}#branch) / (2 * pi * 100e6)",
+                     f"print capacitance_{index}", f"alter @{hold}[acmag] = 0"]
+    deck += ["quit", ".endc", ".end"]
+    log = spicerun.run("\n".join(deck) + "\n", folder, name)
+    found = spicerun.measures(log)
+    results, frequency = [], None
+    for index, point in enumerate(points):
+        table = np.loadtxt(Path(folder) / f"point{index}.txt", ndmin=2)
+        if table.shape[1] != 2 * len(point.outputs):
+            raise EstimateError(f"{name}: point {index} wrote {table.shape[1]} columns")
+        frequency = table[:, 0]
+        spectra = {node: table[:, 2 * column + 1] ** 2 for column, node in enumerate(point.outputs)}
+        capacitance = found.get(f"capacitance_{index}", math.nan) if point.capacitance else math.nan
+        if point.capacitance and not capacitance > 0:
+            raise EstimateError(f"{name}: no capacitance at point {index}")
+        results.append((spectra, capacitance))
+    return frequency, results
+
+
+@dataclass
+class Stage:
+    node: str
+    time: float
+    slope: float
+    voltages: dict
+
+
+def trace_path(time_axis, waveforms, devices, end, moment, stops, rails, vdd, window=2e-9):
+    """The chain of stage outputs that made one crossing: from the end node back, each step takes the
+    input of the node's channel-connected group that crossed vdd/2 last before it."""
+    stages, node = [], end
+    while True:
+        voltage = waveforms[node]
+        stages.append(Stage(node, moment, slope_at(time_axis, voltage, moment), snapshot(time_axis, waveforms, moment)))
+        if node in stops:
+            return stages
+        latest, chosen = -math.inf, None
+        for candidate in channel_inputs(devices, node, rails):
+            if candidate not in waveforms:
+                continue
+            rising, falling = crossings(time_axis, waveforms[candidate], vdd / 2)
+            earlier = np.concatenate([rising, falling])
+            earlier = earlier[(earlier < moment) & (earlier > moment - window)]
+            if earlier.size and earlier.max() > latest:
+                latest, chosen = float(earlier.max()), candidate
+        if chosen is None:
+            raise EstimateError(f"no input of {node} switched within {window * 1e9:g} ns before its edge")
+        if len(stages) > 40:
+            raise EstimateError(f"the path back from {end} does not reach {', '.join(sorted(stops))}")
+        node, moment = chosen, latest
+
+
+def path_timing_psd(offsets, stages, results, frequency, rate, vdd):
+    """Time-error spectrum (s^2/Hz) of the edges at the end of a path, and each stage's figures."""
+    total, figures = np.zeros(len(offsets)), []
+    for stage, (spectra, capacitance) in zip(stages, results):
+        slope = abs(stage.slope)
+        current = capacitance * slope
+        window = vdd / 2 / slope
+        part = windowed_psd(offsets, frequency, spectra[stage.node], window, rate) / current ** 2
+        total += part
+        near_half_rate = part[np.searchsorted(offsets, rate / 2, side="right") - 1]
+        white = math.sqrt(near_half_rate * rate / 2)
+        figures.append(dict(node=stage.node, slope_v_per_ns=slope * 1e-9, capacitance_ff=capacitance * 1e15,
+                            white_rms_fs=white * 1e15))
+    return total, figures
+
+
+def supply(vdd):
+    return [f"vdd vdd 0 {vdd}"]
+
+
+def band_sources(band, vdd):
+    return [f"vband{bit} band{bit} 0 {((band >> bit) & 1) * vdd}" for bit in range(3)]
+
+
+def ring_structure(blocks):
+    """Ring nodes (in order), shared bias lines and every gate node of the oscillator."""
+    ports, _ = blocks["vco"]
+    lines = flatten(blocks, "vco", {port: port for port in ports}, "")
+    gates = gate_nodes(lines, ports + ["0"])
+    ring = sorted((node for node in gates if re.fullmatch(r"ring\d+", node)), key=lambda node: int(node[4:]))
+    if len(ring) < 3 or len(ring) % 2 == 0:
+        raise EstimateError(f"the oscillator's ring nodes (ring1, ring2, ...) are not an odd chain: {ring}")
+    fanout = {node: 0 for node in gates}
+    for device in transistors(lines):
+        if device.gate in fanout:
+            fanout[device.gate] += 1
+    # A bias line feeds every stage from a diode; static band decodes feed every stage too, but from logic
+    devices = transistors(lines)
+    diodes = {device.gate for device in devices if device.gate == device.drain}
+    bias = [node for node in gates if node not in ring and fanout[node] >= len(ring) and node in diodes]
+    return ring, bias, gates
+
+
+def oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets):
+    """Free ring phase spectrum, its ISF figures and the ring's output stages as an edge path."""
+    folder = Path(folder)
+    blocks = spicerun.subcircuits(cells)
+    ring, bias, gates = ring_structure(blocks)
+    prefix = "vco_"
+    nets = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "en": "en", "band0": "band0", "band1": "band1",
+            "band2": "band2", "out": "out"}
+    ring_lines = flatten(blocks, "vco", nets, prefix)
+    kicked = prefix + ring[1]
+    bias_lines = [prefix + node for node in bias]
+    period = 1 / carrier
+
+    # Load the ring as in the top level, but with the oscillator bench's inverter in place of the divider.
+    # The divider's later stages sit behind two gain stages: with them the period moved by 5 ppm and the
+    # transient took three times as long.
+    without_divider = re.sub(r"(?im)^(\s*\.subckt\s+)div\s", r"\1div_unused ", cells)
+    loads = vco_bench.loads(without_divider)
+    supplies = [*supply(vdd), f"vctrl vctrl 0 {vctrl}", *band_sources(band, vdd)]
+
+    # Kick the ring in one transient
+    kicks, stop = kick_schedule(period, kicked, bias_lines)
+    step = period / STEPS_PER_CYCLE
+    saved = [prefix + node for node in gates] + ["out"]
+    deck = ["* oscillator impulse sensitivity", header, cells, *ring_lines, *supplies,
+            f"ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})", *loads,
+            kick_source("ikick_ring", kicked, kicks)]
+    deck += [kick_source(f"ikick_bias{index}", line, kicks) for index, line in enumerate(bias_lines)]
+    deck += [".option method=trap", f".tran {step:.6e} {stop:.6e} 0 {step:.6e} uic", ".control", "run",
+             f"wrdata isf.txt {' '.join(f'v({node})' for node in saved)}", "quit", ".endc", ".end"]
+    print(f"noise: ring transient, {len(kicks)} kicks over {stop / period:.0f} cycles", flush=True)
+    spicerun.run("\n".join(deck) + "\n", folder / "isf", "isf")
+    time_axis, waveforms = read_columns(folder / "isf/isf.txt", saved)
+
+    # Fit each kick's step from every ring node's edges
+    families = []
+    for node in ring:
+        families += list(crossings(time_axis, waveforms[prefix + node], vdd / 2))
+    reference = crossings(time_axis, waveforms[kicked], vdd / 2)[0]
+    # Fit from the last few settled cycles before the first kick, since start-up drift lingers
+    settled = max(settled_from(reference[reference <= kicks[0].time]), kicks[0].time - SETTLED_CYCLES * 1.5 * period)
+    steps, residual, tails = fit_kicks(families, kicks, period, settled)
+    before = reference[reference <= kicks[0].time]
+    start, cycle = before[-2], before[-1] - before[-2]
+    kick_phase, sensitivity = kick_table(kicks, steps, reference, cycle)
+    singles = [index for index, kick in enumerate(kicks) if kick.node == kicked and kick.twin_of < 0]
+    isf_mean, isf_rms = isf_figures(kick_phase[singles], sensitivity[singles])
+
+    # Check linearity where a single kick moved the phase most
+    linearity = twin_ratio(kicks, sensitivity, kick_phase)
+    print(f"noise: ISF from {len(singles)} kicks, fit residual {residual * 1e15:.1f} fs, twice the charge "
+          f"gives {linearity:.3f} times the shift", flush=True)
+    if abs(linearity / 2 - 1) > LINEARITY_TOLERANCE:
+        raise EstimateError(f"kicks of {KICK_CHARGE * 1e15:g} fC are not small: twice the charge gave "
+                            f"{linearity:.2f} times the shift")
+
+    # Freeze the ring's gate nodes at points over the cycle before the first kick
+    # The bias lines barely move over the cycle, so their noise is taken at the first point alone
+    phases = np.arange(FROZEN_POINTS) / FROZEN_POINTS
+    points = [Frozen({node: float(np.interp(start + phase * cycle, time_axis, waveforms[node])) for node in saved},
+                     [prefix + node for node in ring] + (bias_lines if index == 0 else []), kicked)
+              for index, phase in enumerate(phases)]
+
+    # Trace the output stages back from OUT to the ring
+    devices = transistors(ring_lines)
+    rising_out = crossings(time_axis, waveforms["out"], vdd / 2)[0]
+    edge = rising_out[(rising_out > start) & (rising_out < kicks[0].time)]
+    if edge.size == 0:
+        raise EstimateError("no OUT edge before the first kick")
+    output_waveforms = {node: waveforms[node] for node in saved}
+    stages = trace_path(time_axis, output_waveforms, devices, "out", float(edge[-1]),
+                        {prefix + node for node in ring}, {"vdd", "0"}, vdd)[:-1]
+    output_points = [Frozen({node: stage.voltages[node] for node in saved}, [stage.node], stage.node)
+                     for stage in stages]
+
+    # Leave the loads out at the ring's points: with them every operating point needed gmin stepping,
+    # and no load reaches a ring node's noise
+    lines = [*ring_lines, *supplies, f"ven en 0 {vdd}"]
+    frequency, results = frozen_noise(folder / "ring_frozen", "ring_frozen", header, lines, saved, points)
+    _, output_results = frozen_noise(folder / "output_frozen", "output_frozen", header, [cells, *lines, *loads],
+                                     saved, output_points)
+
+    # Sum the ring nodes' phase noise, each node with the kicked node's ISF at its own delay
+    delays = {}
+    for node in ring:
+        rising = crossings(time_axis, waveforms[prefix + node], vdd / 2)[0]
+        rising = rising[rising >= start]
+        delays[node] = ((rising[0] - start) / cycle) % 1
+    ring_psd = np.zeros(len(offsets))
+    for node in ring:
+        node_isf = periodic_interp(kick_phase[singles], sensitivity[singles], phases - delays[node])
+        psd = np.array([results[index][0][prefix + node] for index in range(FROZEN_POINTS)])
+        ring_psd += ring_phase_psd(offsets, carrier, node_isf, frequency, psd)
+
+    # Add the bias lines: their noise is static, so only their kicks' mean and rms count
+    bias_psd = np.zeros(len(offsets))
+    bias_figures = {}
+    for line in bias_lines:
+        chosen = [index for index, kick in enumerate(kicks) if kick.node == line]
+        bias_mean = float(np.mean(sensitivity[chosen]))
+        bias_square = float(np.mean(sensitivity[chosen] ** 2))
+        noise = results[0][0][line]
+        bias_psd += (bias_mean ** 2 * spectrum_at(frequency, noise, offsets)
+                     + (bias_square - bias_mean ** 2) * spectrum_at(frequency, noise, [carrier])[0]) \
+            / (2 * math.pi * offsets) ** 2
+        bias_figures[line.removeprefix(prefix)] = dict(isf_mean_rad_per_fc=bias_mean * 1e-15,
+                                                       isf_rms_rad_per_fc=math.sqrt(bias_square) * 1e-15,
+                                                       tail_cycles=tails[line] / cycle)
+
+    # Add the output stages as timing noise at every output edge
+    timing, stage_figures = path_timing_psd(offsets, stages, output_results, frequency, carrier, vdd)
+    output_stage_psd = (2 * math.pi * carrier) ** 2 * timing
+
+    capacitance = float(np.mean([results[index][1] for index in range(FROZEN_POINTS)]))
+    charge = capacitance * vdd
+    figures = dict(isf_mean=isf_mean * charge, isf_rms=isf_rms * charge, node_capacitance=capacitance,
+                   kicked_node=ring[1], fit_residual_s=residual, linearity=linearity, period_s=cycle,
+                   kicks=len(kicks), bias_lines=bias_figures, output_stages=stage_figures)
+    table = np.column_stack([kick_phase[singles], sensitivity[singles]])
+    np.savetxt(folder / "isf.txt", table[np.argsort(table[:, 0])], header="phase_cycles sensitivity_rad_per_c")
+    parts = dict(ring=ring_psd, bias=bias_psd, output_stages=output_stage_psd)
+    return parts, figures
+
+
+def pump(folder, header, cells, vdd, vctrl, current, offsets):
+    """Pump output current noise, each leg state gated by its share of the reference period."""
+    folder = Path(folder) / "pump"
+    reference = loopgain.REFERENCE_HZ
+    states = {"both": (1, 1), "up": (1, 0), "down": (0, 1), "off": (0, 0)}
+    lines = [*supply(vdd), "xbias vdd 0 vdd iref bias", "xcp vdd 0 up upb dn dnb icp0 icp1 0 iref out cp",
+             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "vicp0 icp0 0 0", "vicp1 icp1 0 0",
+             f"vhold out 0 dc {vctrl:.6g}", "hsense sense 0 vhold 1", "vnoise_input noise_input 0 dc 0 ac 1"]
+
+    def levels(code, up, down):
+        return [f"alter vicp0 dc = {(code & 1) * vdd}", f"alter vicp1 dc = {(code >> 1) * vdd}",
+                f"alter vup dc = {up * vdd}", f"alter vupb dc = {(1 - up) * vdd}",
+                f"alter vdn dc = {down * vdd}", f"alter vdnb dc = {(1 - down) * vdd}"]
+
+    # Take the code whose leg currents are nearest the loop's pump current
+    deck = ["* pump codes", header, cells, *lines, ".control"]
+    for code in range(4):
+        for state in ("up", "down"):
+            deck += [*levels(code, *states[state]), "op", f"let current_{code}_{state} = abs(i(vhold))",
+                     f"print current_{code}_{state}"]
+    deck += ["quit", ".endc", ".end"]
+    found = spicerun.measures(spicerun.run("\n".join(deck) + "\n", folder, "pump_codes"))
+    legs = {code: (found[f"current_{code}_up"], found[f"current_{code}_down"]) for code in range(4)}
+    code = min(legs, key=lambda each: abs(sum(legs[each]) / 2 - current))
+
+    # Noise of the output current in each leg state
+    deck = ["* pump output noise", header, cells, *lines, ".control"]
+    for state, (up, down) in states.items():
+        deck += [*levels(code, up, down), f"noise v(sense) vnoise_input {NOISE_SWEEP}"]
+    deck += [f"wrdata pump_noise.txt {' '.join(f'noise{2 * index + 1}.onoise_spectrum' for index in range(4))}",
+             "quit", ".endc", ".end"]
+    spicerun.run("\n".join(deck) + "\n", folder, "pump_noise")
+    table = np.loadtxt(folder / "pump_noise.txt", ndmin=2)
+    frequency = table[:, 0]
+    spectra = {state: table[:, 2 * index + 1] ** 2 for index, state in enumerate(states)}
+
+    # Run each leg alone from one detector edge pair to the next; both detector inputs come from one
+    # source, so the legs see the detector's reset pulse alone
+    first, edge = 1e-9, 125e-12
+    stop = first + 1 / reference - 0.5e-9
+    deck = ["* pump leg conduction", header, cells, *supply(vdd),
+            f"vicp0 icp0 0 {(code & 1) * vdd}", f"vicp1 icp1 0 {(code >> 1) * vdd}",
+            f"vsource source 0 pulse(0 {vdd} {first:.4e} {edge:.4e} {edge:.4e} {0.5 / reference - edge:.4e} "
+            f"{1 / reference:.4e})",
+            "rref source ref_in 50", "rfb source fb_in 50",
+            "xrefbuf vdd 0 ref_in ref ref_clk refbuf", "xfbbuf vdd 0 fb_in fb fb_clk refbuf",
+            "cw_ref ref 0 5f", "cw_fb fb 0 15f", f"clogic_ref ref_clk 0 {LOGIC_LOAD:g}",
+            f"clogic_fb fb_clk 0 {LOGIC_LOAD:g}",
+            "xpfd vdd 0 ref fb up upb dn dnb pfd",
+            "cw_up up 0 2f", "cw_upb upb 0 2f", "cw_dn dn 0 2f", "cw_dnb dnb 0 2f",
+            "xbias_up vdd 0 vdd iref_up bias", "xcp_up vdd 0 up upb 0 vdd icp0 icp1 0 iref_up out_up cp",
+            "xbias_down vdd 0 vdd iref_down bias", "xcp_down vdd 0 0 vdd dn dnb icp0 icp1 0 iref_down out_down cp",
+            "vprobe_up out_up control 0", "vprobe_down out_down control 0", f"vcontrol control 0 {vctrl}",
+            "* Gear, because the trapezoidal rule rings in the probes' currents by several uA at every step",
+            ".option method=gear", f".tran 5p {stop:.4e} 0 50p", ".control", "run",
+            "wrdata legs.txt i(vprobe_up) i(vprobe_down)", "quit", ".endc", ".end"]
+    spicerun.run("\n".join(deck) + "\n", folder, "pump_legs")
+    time_axis, currents = read_columns(folder / "legs.txt", ["up", "down"])
+
+    # Take each leg's charge over the period, its turn-off tail included, over its current
+    quiet = time_axis < first
+    conduction = {}
+    for leg, dc in zip(("up", "down"), legs[code]):
+        flow = currents[leg] - np.median(currents[leg][quiet])
+        conduction[leg] = abs(np.trapezoid(flow, time_axis)) / dc
+        if not 10e-12 < conduction[leg] < 0.5 / reference:
+            raise EstimateError(f"the {leg} leg conducted for {conduction[leg] * 1e12:.1f} ps in a period, "
+                                "not a reset pulse")
+    overlap = min(conduction.values())
+    shares = {"both": overlap, "up": conduction["up"] - overlap, "down": conduction["down"] - overlap}
+    shares["off"] = 1 / reference - sum(shares.values())
+
+    # Gate each state's noise by its share of the period
+    psd = np.zeros(len(offsets))
+    for state, width in shares.items():
+        if width > 1e-15:
+            psd += reference ** 2 * windowed_psd(offsets, frequency, spectra[state], width, reference)
+    figures = dict(code=code, up_current=legs[code][0], down_current=legs[code][1],
+                   up_conduction_s=conduction["up"], down_conduction_s=conduction["down"])
+    return psd, figures
+
+
+def loop_filter(folder, header, cells, vdd, vctrl, offsets, point):
+    """Voltage noise at the control node from the filter, with the pump open."""
+    deck = ["* filter noise at the control node", header, cells, *supply(vdd),
+            "xlpf vdd 0 vctrl 0 lpf",
+            "* 1 MH holds the control node's operating point and opens it above a few Hz, without noise",
+            "lhold vctrl hold 1e6", f"vhold hold 0 {vctrl}", "vnoise_input noise_input 0 dc 0 ac 1",
+            ".control", f"noise v(vctrl) vnoise_input {NOISE_SWEEP}", "wrdata filter.txt noise1.onoise_spectrum",
+            "quit", ".endc", ".end"]
+    spicerun.run("\n".join(deck) + "\n", Path(folder) / "filter", "filter_noise")
+    table = np.loadtxt(Path(folder) / "filter/filter.txt", ndmin=2)
+    frequency, psd = table[:, 0], table[:, 1] ** 2
+    check_spectrum(frequency, psd, "filter noise")
+
+    # Compare with 4kTR through the filter's division
+    s = 2j * math.pi * frequency
+    division = np.abs((1 / (s * point.c2)) / (point.resistance + 1 / (s * point.c1) + 1 / (s * point.c2))) ** 2
+    kelvin = 273.15 + temperature(header)
+    thermal = 4 * 1.380649e-23 * kelvin * point.resistance * division
+    at = np.argmin(np.abs(frequency - 1e6))
+    return spectrum_at(frequency, psd, offsets), dict(filter_to_4ktr_at_1mhz=float(psd[at] / thermal[at]))
+
+
+def temperature(header):
+    found = re.search(r"(?im)^\s*\.temp\s+([-+\d.eE]+)", header)
+    return float(found.group(1)) if found else 27.0
+
+
+def edge_paths(folder, header, cells, vdd, carrier, ratio, offsets):
+    """Time-error spectra of the reference buffer's REF edge, the divider's FB edge and the output
+    buffer's CLK_OUT edge, all rising."""
+    folder = Path(folder)
+    blocks = spicerun.subcircuits(cells)
+    reference = loopgain.REFERENCE_HZ
+    nsel = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[ratio]
+    parts = {
+        "reference buffer": ("refbuf", "ref_", {"vdd": "vdd", "vss": "0", "in": "ref_in", "ref": "ref",
+                                                "ref_clk": "ref_clk"}, "ref", "ref_in", reference),
+        "divider": ("div", "div_", {"vdd": "vdd", "vss": "0", "in": "ring", "nsel0": "nsel0", "nsel1": "nsel1",
+                                   "fb": "fb", "fb_clk": "fb_clk", "cnt_clk": "cnt_clk"}, "fb", "ring", reference),
+        "output buffer": ("outbuf", "out_", {"vdd": "vdd", "vss": "0", "in": "ring", "out": "clk_out"},
+                          "clk_out", "ring", carrier),
+    }
+    flat = {name: flatten(blocks, block, nets, prefix) for name, (block, prefix, nets, *_) in parts.items()}
+
+    # Flatten the detector too and hold its gate nodes: held behind its inputs alone, its dynamic
+    # nodes made every operating point fall back on gmin stepping
+    detector = flatten(blocks, "pfd", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "up": "up", "upb": "upb",
+                                       "dn": "dn", "dnb": "dnb"}, "pfd_")
+    lines = [*(line for body in flat.values() for line in body),
+             f"vnsel0 nsel0 0 {nsel[0] * vdd}", f"vnsel1 nsel1 0 {nsel[1] * vdd}",
+             "* the detector as the load of REF and FB, with the top level's wires",
+             *detector, "cw_ref ref 0 5f", "cw_fb fb 0 15f", "cw_ring ring 0 15f",
+             "cw_up up 0 2f", "cw_upb upb 0 2f", "cw_dn dn 0 2f", "cw_dnb dnb 0 2f",
+             f"clogic_ref ref_clk 0 {LOGIC_LOAD:g}", f"clogic_fb fb_clk 0 {LOGIC_LOAD:g}",
+             f"clogic_count cnt_clk 0 {LOGIC_LOAD:g}",
+             f"cload clk_out 0 {CLOCK_LOAD:g}", f"cmonitor clk_out 0 {MONITOR_LOAD:g}"]
+    rails = {"vdd", "0"}
+    statics = {"nsel0", "nsel1"}
+    gates = sorted((set().union(*(gate_nodes(body, rails) for body in [*flat.values(), detector]))
+                    | {"ref", "fb", "clk_out", "ring", "ref_in"}) - statics)
+
+    # Run the three paths from a reference source through 50 ohm and a ring-output stand-in
+    period = 1 / carrier
+    edge = 0.1 * period
+    settled = 6e-9
+    stop = settled + 1 / reference + 1e-9
+    step = period / 100
+    driver = ["* ring output stand-in: an inverter like the ring's output stage, driven through 200 ohm",
+              f"vring_source ring_source 0 pulse(0 {vdd} 2n {edge:.4e} {edge:.4e} {0.5 * period - edge:.4e} "
+              f"{period:.4e})",
+              "rring_source ring_source ring_drive 200",
+              "xring_p ring ring_drive vdd vdd sg13_lv_pmos w=3.8u l=0.13u ng=1 ad=1.292p as=1.292p pd=8.28u ps=8.28u",
+              "xring_n ring ring_drive 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u",
+              f"vref_source ref_source 0 pulse(0 {vdd} 3n 125p 125p {0.5 / reference - 125e-12:.4e} "
+              f"{1 / reference:.4e})",
+              "rref_source ref_source ref_in 50"]
+    deck = ["* edge paths", header, cells, f"vdd vdd 0 pwl(0 0 2n {vdd})", *driver, *lines,
+            ".option method=trap", f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control", "run",
+            f"wrdata paths.txt {' '.join(f'v({node})' for node in gates)}", "quit", ".endc", ".end"]
+    print("noise: edge paths transient", flush=True)
+    spicerun.run("\n".join(deck) + "\n", folder / "paths", "paths")
+    time_axis, waveforms = read_columns(folder / "paths/paths.txt", gates)
+
+    # Trace each path back from its last rising edge
+    points, chains = [], {}
+    for name, (block, prefix, nets, end, start, rate) in parts.items():
+        rising = crossings(time_axis, waveforms[end], vdd / 2)[0]
+        rising = rising[rising > settled]
+        if rising.size == 0:
+            raise EstimateError(f"{name}: no rising edge on {end} after {settled * 1e9:g} ns")
+        stages = trace_path(time_axis, waveforms, transistors(flat[name]), end, float(rising[-1]), {start}, rails, vdd)
+        chains[name] = stages[:-1]
+        for stage in chains[name]:
+            points.append(Frozen({node: stage.voltages[node] for node in gates}, [stage.node], stage.node))
+    frequency, results = frozen_noise(folder / "paths_frozen", "paths_frozen", header,
+                                      [cells, f"vdd vdd 0 {vdd}", *lines], gates, points)
+
+    # Sum each path's stages
+    spectra, figures, index = {}, {}, 0
+    for name, (*_, rate) in parts.items():
+        stages = chains[name]
+        chosen = results[index:index + len(stages)]
+        index += len(stages)
+        spectra[name], figures[name] = path_timing_psd(offsets, stages, chosen, frequency, rate, vdd)
+    return spectra, figures
+
+
+def offsets_for(carrier):
+    return np.logspace(3, math.log10(carrier / 2), int(20 * math.log10(carrier / 2e3)) + 1)
+
+
+def estimate(folder, header, cells, vdd, band, vctrl, point):
+    """Jitter (s) at the output from 10 kHz to 25 MHz, with each source's part and shaped spectrum."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    began = resource.getrusage(resource.RUSAGE_CHILDREN)
+    carrier = point.ratio * point.reference_hz
+    offsets = offsets_for(carrier)
+
+    ring, ring_figures = oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets)
+    pump_psd, pump_figures = pump(folder, header, cells, vdd, vctrl, point.pump_current, offsets)
+    filter_psd, filter_figures = loop_filter(folder, header, cells, vdd, vctrl, offsets, point)
+    timing, path_figures = edge_paths(folder, header, cells, vdd, carrier, point.ratio, offsets)
+
+    free_ring = ring["ring"] + ring["bias"] + ring["output_stages"]
+    reference_phase = (2 * math.pi * point.reference_hz) ** 2
+    shaped_psd = {
+        "oscillator": shaped(point, offsets, "oscillator", free_ring),
+        "pump": shaped(point, offsets, "pump", pump_psd),
+        "loop filter": shaped(point, offsets, "control", filter_psd),
+        "reference buffer": shaped(point, offsets, "reference", reference_phase * timing["reference buffer"]),
+        "divider": shaped(point, offsets, "reference", reference_phase * timing["divider"]),
+        "output buffer": shaped(point, offsets, "output", (2 * math.pi * carrier) ** 2 * timing["output buffer"]),
+    }
+    total = sum(shaped_psd.values())
+    parts = {name: jitter_seconds(offsets, psd, carrier) for name, psd in shaped_psd.items()}
+    oscillator_parts = {name: jitter_seconds(offsets, shaped(point, offsets, "oscillator", psd), carrier)
+                        for name, psd in ring.items()}
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = dict(
+        jitter_s=jitter_seconds(offsets, total, carrier), parts_s=parts, frequency=offsets, psd=shaped_psd,
+        free_ring_1mhz_dbc=10 * math.log10(float(spectrum_at(offsets, free_ring, [1e6])[0]) / 2),
+        free_ring_psd=free_ring, oscillator_parts_s=oscillator_parts, ring=ring_figures, pump=pump_figures,
+        filter=filter_figures, paths=path_figures,
+        cpu_s=(used.ru_utime + used.ru_stime) - (began.ru_utime + began.ru_stime))
+    save(folder, result, point, band, vctrl)
+    return result
+
+
+def save(folder, result, point, band, vctrl):
+    """Spectra and figures for the plot."""
+    columns = [result["frequency"], result["free_ring_psd"], *(result["psd"][name] for name in SOURCES)]
+    header = "frequency_hz free_ring " + " ".join(name.replace(" ", "_") for name in SOURCES)
+    np.savetxt(Path(folder) / "phase_noise.txt", np.column_stack(columns), header=header)
+    summary = dict(jitter_ps=result["jitter_s"] * 1e12,
+                   parts_ps={name: value * 1e12 for name, value in result["parts_s"].items()},
+                   oscillator_parts_ps={name: value * 1e12 for name, value in result["oscillator_parts_s"].items()},
+                   free_ring_1mhz_dbc=result["free_ring_1mhz_dbc"], ratio=point.ratio, band=band, vctrl=vctrl,
+                   kvco_hz_per_v=point.kvco, pump_current=point.pump_current, resistance=point.resistance,
+                   c1=point.c1, c2=point.c2, ring=result["ring"], pump=result["pump"], filter=result["filter"],
+                   paths=result["paths"], cpu_s=result["cpu_s"], corner=spicerun.context()[0])
+    (Path(folder) / "noise_summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
+
+
+def lock_point(folder, header, cells, vdd, ratio):
+    """Band nearest N x 50 MHz at mid-window, the control voltage that gives it, and Kvco there.
+
+    The codes are stepped from the fastest until one falls below the target, since the band search
+    brackets the target the same way."""
+    target = ratio * loopgain.REFERENCE_HZ
+    middle, period = {}, None
+    for code in vco_bench.BANDS:
+        middle |= vco_bench.measure(Path(folder) / "bands", [round(vdd / 2, 4)], bands=[code], header=header,
+                                    cells=cells, vdd=vdd, first_period=period)
+        period = 1.25 / middle[code][0]
+        if middle[code][0] < target:
+            break
+    band = min(middle, key=lambda code: abs(middle[code][0] - target))
+
+    # Measure each point in its own transient, sized from the band's period at mid-window
+    def sweep(points):
+        return np.array([vco_bench.measure(Path(folder) / f"gain_{index}", [level], bands=[band], header=header,
+                                           cells=cells, vdd=vdd, first_period=1 / middle[band][0])[band][0]
+                         for index, level in enumerate(points)])
+
+    around = [round(vdd / 2 - 0.06, 4), round(vdd / 2, 4), round(vdd / 2 + 0.06, 4)]
+    row = sweep(around)
+    if not row[0] <= target <= row[-1]:
+        # Step further along the band when the target lies outside the first three points
+        around = [round(value, 4) for value in np.linspace(0.35, vdd - 0.35, 5)]
+        row = sweep(around)
+    if not row[0] <= target <= row[-1]:
+        raise EstimateError(f"band {band} does not reach {target / 1e6:.0f} MHz inside the window")
+    vctrl = float(np.interp(target, row, around))
+    slope = np.gradient(row, around)
+    return band, vctrl, float(np.interp(vctrl, around, slope))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", help="a corner or crossing name, outside signoff")
+    parser.add_argument("--ratio", type=int, default=10)
+    parser.add_argument("--folder", help="run folder (default: build/runs/noise/CORNER)")
+    parser.add_argument("--pump-ua", type=float, default=13.1)
+    args = parser.parse_args()
+    if args.corner and not os.environ.get("SIGNOFF_HEADER"):
+        os.environ["CORNER"] = args.corner
+    corner, vdd, header = spicerun.context()
+    cells = spicerun.cells_netlist()
+    folder = Path(args.folder or spicerun.ROOT / f"build/runs/noise/{corner}")
+    print(f"noise: {corner}, N = {args.ratio}, schematic; an estimate from the ISF and .noise at frozen bias "
+          "points, since ngspice has no periodic noise analysis", flush=True)
+    try:
+        band, vctrl, kvco = lock_point(folder, header, cells, vdd, args.ratio)
+        print(f"noise: band {band}, {vctrl:.4f} V for {args.ratio * 50} MHz, Kvco {kvco / 1e6:.0f} MHz/V", flush=True)
+        point = loopgain.OperatingPoint(ratio=args.ratio, kvco=kvco, pump_current=args.pump_ua * 1e-6,
+                                        resistance=25e3, c1=18e-12, c2=0.45e-12, band=band, vctrl=vctrl)
+        result = estimate(folder, header, cells, vdd, band, vctrl, point)
+    except (spicerun.SimulationError, EstimateError, lockmeas.MeasurementError, ValueError, OSError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    ring = result["ring"]
+    print(f"isf_rms = {ring['isf_rms']:.4f}")
+    print(f"isf_mean = {ring['isf_mean']:.5f}")
+    print(f"free_ring_1mhz_dbc = {result['free_ring_1mhz_dbc']:.1f}")
+    for name in SOURCES:
+        print(f"jitter_{name.replace(' ', '_')}_ps = {result['parts_s'][name] * 1e12:.3f}")
+    print(f"jitter_ps = {result['jitter_s'] * 1e12:.3f}")
+    print(f"estimate_cpu_s = {result['cpu_s']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
