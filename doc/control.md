@@ -1,48 +1,202 @@
 # Control logic
 
-The control logic (`dobrix_ctrl`, clocked by REF_CLK) is not built yet. This
-page holds the rules that it must follow, so that the design and its cocotb
-bench start from them.
+The control logic (`dobrix_ctrl`, in `rtl/`) starts the loop, picks the
+oscillator band, raises the lock and loss-of-lock flags, counts the output
+frequency, reads the duty-cycle monitor and holds a small register block. It
+runs on REF_CLK (50 MHz) and has an asynchronous active-low reset.
 
-## Start-up and band search
+## Ports
 
-After reset the sequencer enables the bias and waits for the bias to settle
-(0.17 us at typical and 0.29 us at the slow corner in the bias bench). PRESET
-then holds the control node and C1 at mid-window with the pump off, and the
-band search picks BAND by counting CNT_CLK against 16 N over 32 reference
-cycles for each trial code. Every trial's count is kept, and the nearer of the
-two codes that bracket the target wins. PRESET is released next. From 1.5 us
-after release, lock is raised after two 32-cycle windows in a row whose count
-is 16 N within one count. Loss of lock is armed only while lock is high.
+| port | direction | function |
+|---|---|---|
+| ref_clk, rst_n | in | 50 MHz clock, reset (asynchronous, active low) |
+| fb_clk | in | divider output, not used by this version |
+| cnt_clk | in | VCO/4, counted for the band search, the lock windows and freq_count |
+| mon_lo, mon_hi | in | monitor comparator outputs |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | register port |
+| reg_rdata[7:0] | out | register read data, registered |
+| band[2:0], nsel[1:0], icp[1:0], preset, en | out | analog controls |
+| lock, lol, duty_pass, search_fail | out | flags |
+| freq_count[11:0] | out | CNT_CLK cycles in 128 reference cycles |
 
-## Ratio changes
+## Start-up
 
-Every accepted write of a new ratio restarts the sequence from PRESET and the
-band search, because a band that holds one ratio's frequency cannot reach
-another's (a band spans about 1.5 times in frequency over the window, and
-400 to 600 MHz is 1.5 times). A refused ratio (code 11) changes nothing and
-sets the refused bit in STATUS.
+You start the loop by writing CTRL with the enable bit set, the ratio, and
+usually the automatic band and relock bits (0x17 starts N = 10). The
+sequencer then runs these steps:
 
-## Tracking timeout
+1. EN is raised and the ring is placed in the band of the first trial. The
+   bias is given 16 reference cycles (0.32 us) to settle, which covers the
+   0.29 us of the slow corner. PRESET is held from reset onward, so the
+   control node and C1 sit at mid-window and the pump is off.
+2. The band search runs with PRESET still held (see below).
+3. PRESET is released at the chosen band, and ICP takes the PUMP code of the
+   ratio.
+4. After a hold-off of 75 cycles (1.5 us), CNT_CLK is counted in back-to-back
+   windows of 64 cycles. Lock is raised at the end of the second window in a
+   row whose count is 16 N within one count.
 
-After release, if lock has not risen within a tracking timeout, the search
-restarts when relock is on, and search_fail is raised when it is off. This
-catches a loop that never reaches lock, which loss of lock cannot see since
-it is armed only while lock is high.
+| step | reference cycles | time |
+|---|---|---|
+| enabling write to EN | 1 | 0.02 us |
+| bias wait | 16 | 0.32 us |
+| one search trial (4 to settle, 32 counted) | 36 | 0.72 us |
+| choice and release | 1 | 0.02 us |
+| hold-off after release | 75 | 1.50 us |
+| lock window | 64 | 1.28 us |
+| cold lock with three trials | 329 | 6.58 us |
+| cold lock with four trials | 365 | 7.30 us |
+| tracking timeout, from release | 459 | 9.18 us |
 
-## Band held across drift
+A CNT_CLK edge reaches the counters three cycles after the cycle in which it
+fell (two synchronizer flops and the register that holds the previous
+sample). The four settling cycles of each trial cover this latency.
+
+## Band search
+
+Code 0 is the fastest band. For each trial the band is set, four cycles are
+allowed to settle, and CNT_CLK is counted over 32 cycles and compared with
+8 N. The search is a bisection between two virtual codes, -1 (faster than
+code 0) and 8 (slower than code 7). It starts at code 4 and goes on until the
+fastest code that reads at least 8 N and the slowest code that reads below it
+are neighbours. This takes three trials, or four when the target lies above
+code 1's count, in which case the fourth trial counts code 0. Both codes of
+the final pair have then been counted, and every trial's count is kept.
+
+The nearer of the two to 8 N is chosen, and on a tie the faster one. When the
+target lies above code 0 or below code 7, that end code is chosen. The search
+fails when the chosen code misses 8 N by more than the margin, that is, when
+8 |count - 8 N| > MARGIN x N. The reset value of 7 allows 10.9 % of 8 N,
+about the half-span of a band that covers 1.25x over the window. On a failed
+search, search_fail is raised, the nearest code is held with PRESET still on,
+and lock stays low until you restart the sequence (clear and set the enable
+bit, or write a new ratio).
+
+With the automatic band off, the manual code in BAND is counted in a single
+trial, which gives the same PRESET time, and is then released without the
+margin check.
+
+## Lock and loss of lock
+
+Loss of lock is armed only while lock is high. A lock window whose count is
+off 16 N by more than two counts then drops lock and sets lol, which stays set
+until you write 1 to it. With relock on, a fresh band search follows at once.
+With relock off, the loop keeps running on the same band, lock can rise again
+after two good windows, and the tracking timeout is restarted.
+
+If lock has not risen by the end of the sixth window after the hold-off,
+that is, 459 cycles after release, the tracking timeout acts. With relock on,
+the band search is restarted once. If the loop then times out again without
+reaching lock, search_fail is raised and the loop is left running. With
+relock off, search_fail is raised at the first timeout. Once set by a
+timeout, search_fail stays set until the next search, even if lock rises
+later.
 
 A band chosen at one supply and temperature is held while the loop runs. The
-oscillator bench's drift run (`model/vco_bench.py --drift`, tt, schematic)
-shows that a band chosen at 1.26 V and -40 C can no longer reach 500 MHz
-inside the control window at 1.14 V and 125 C. The logic must therefore
-relock with a fresh band search when the loop is lost (relock on), and the
-datasheet must say that with relock off a band search is needed after a
-large drift of supply or temperature.
+oscillator bench's drift run shows that a band chosen at 1.26 V and -40 C no
+longer reaches 500 MHz inside the control window at 1.14 V and 125 C. With
+relock on, the resulting loss of lock starts a fresh search. With relock off,
+you must restart the sequence yourself after a large drift of supply or
+temperature.
 
-## Frequency count read
+## Ratio changes and restarts
 
-The count is 12 bits and the register port 8. Reading COUNT low latches the
-upper bits of the same count, and reading COUNT high returns the latched
-bits, so a two-byte read is never split across an update. Read COUNT low
-first.
+Every accepted CTRL write that changes the ratio or the automatic-band bit
+restarts the sequence from PRESET and the band search, one cycle after the
+write, because a band that holds one ratio's frequency cannot reach
+another's. So does a BAND write that changes the manual code while the
+automatic band is off. A restart drops lock without setting lol. During the
+bias wait a restart is not needed, and the search simply uses the new
+settings. Clearing the enable bit turns EN off, holds PRESET and clears lock
+and search_fail at once.
+
+A ratio code of 11 is refused. The whole CTRL write is dropped, so nothing
+else changes, and the ratio-refused bit in STATUS is set.
+
+## Frequency count
+
+freq_count is the number of CNT_CLK cycles in each block of 128 reference
+cycles, so the VCO frequency is freq_count x 1.5625 MHz and 400 MHz reads 255
+or 256. It is updated every 128 cycles and saturates at 4095.
+
+CNT_CLK runs up to about 300 MHz and is asynchronous to REF_CLK. It drives
+only a 6-bit counter and its Gray-coded copy. The Gray count is brought into
+REF_CLK through two flops, converted to binary and differenced once a
+reference cycle, and every count in the logic is a sum of these differences.
+The CNT_CLK counter is reset asynchronously by rst_n and released without
+regard to CNT_CLK, which is harmless because only differences are used.
+
+## Reading COUNT
+
+reg_rdata is registered: after each REF_CLK edge it holds the register that
+reg_addr selected at that edge. A register is read by holding its address
+over one edge. There is no read strobe, so a read of COUNT low is any edge at
+which reg_addr selects COUNT low. It returns the low byte of freq_count and
+latches the upper four bits of the same count, which COUNT high then returns.
+Read COUNT low first and COUNT high next, and the two bytes always belong to
+the same count, even when freq_count updates between them.
+
+## Monitor readout
+
+MON_LO and MON_HI pass through two synchronizer flops, and MON shows these
+raw bits. The clock passes when MON_LO is high and MON_HI is low, that is,
+when its average is above 45 % and not above 55 % of vdd. Because the
+comparator decides once a reference cycle and can toggle near a threshold,
+duty_pass changes only after 16 consecutive samples disagree with it. It
+therefore follows a steady change of the comparator outputs 18 cycles later,
+and a shorter disturbance leaves it unchanged.
+
+## Registers
+
+Reserved bits read 0 and are ignored on writes.
+
+| address | name | reset | contents |
+|---|---|---|---|
+| 0 | CTRL | 0x16 | [0] enable, [1] automatic band, [3:2] ratio (00: N = 8, 01: N = 10, 10: N = 12), [4] relock |
+| 1 | BAND | 0x04 | [2:0] manual code, [6:4] current code (read only) |
+| 2 | PUMP | 0x00 | [1:0] pump code at N = 8, [3:2] at N = 10, [5:4] at N = 12 |
+| 3 | STATUS | 0x00 | [0] lock, [1] loss of lock (write 1 to clear), [2] duty pass, [3] search failed, [4] ratio refused (write 1 to clear), [5] write refused (write 1 to clear) |
+| 4 | COUNT low | 0x00 | freq_count[7:0]; reading it latches freq_count[11:8] (read only) |
+| 5 | COUNT high | 0x00 | [3:0] the latched freq_count[11:8] (read only) |
+| 6 | MON | 0x00 | [0] MON_LO, [1] MON_HI, synchronized (read only) |
+| 7 | MARGIN | 0x07 | [4:0] search margin in steps of 1/64 of 8 N |
+
+The PUMP reset values equal the loop model's PUMP_RESET. A write to COUNT
+low, COUNT high or MON changes nothing and sets the write-refused bit.
+
+The reset is released through two flops on REF_CLK, so writes are taken from
+the third REF_CLK edge after rst_n rises. ICP always follows the PUMP field of
+the present ratio, so a PUMP write reaches the pump at the next edge.
+
+## Verification
+
+The testbench closes the logic's loops around the edge-by-edge loop model
+with cocotb on Icarus. A plant reads BAND, NSEL, ICP, PRESET and EN at each
+REF_CLK edge, runs the model one reference period ahead, and drives CNT_CLK
+and FB_CLK at the model's edge times. The ring starts only once EN has been
+high for the plant's bias start-up. The plants are synthetic (`tests/cases/`):
+eight bands 1.18x apart, each covering 1.25x over the window, the pump at
+13.1 uA plus 4.4 uA a code, R 25 k, C1 18 pF, C2 0.45 pF. A separate Icarus
+test counts output bits that are still X or Z from the second reset cycle on,
+through the search and lock. `model/sequencer.py` follows the same sequence
+cycle by cycle in Python and gives the model bench its cold-lock time.
+
+Run the bench with `build/venv/bin/python tb/run_logic.py` (output in
+`build/runs/logic`) or `signoff sim signoff/dobrix.toml logic`. It prints
+`failures` (failing cases, each listed by name) and `reset_unknown_outputs`,
+and exits non-zero when it cannot run.
+
+| case | checks | result |
+|---|---|---|
+| cold_lock_n8, n10, n12 | one search, nearest band, lock under 8 us, count 32 N within one | pass, 6.58 us at each ratio |
+| band_edges | target at 30 % and 70 % between every pair of codes, and beyond codes 0 and 7 | pass, 16 positions |
+| no_band | bands with a gap at the target, and bands far too slow: search_fail, nearest band and PRESET held | pass |
+| forced_loss_relock | control node driven to the rail once: lol, one search, one relock | pass |
+| ratio_write_relock_on, off | ratio written before and after lock | pass |
+| tracking_timeout_relock_on, off | a band that cannot reach the target: one restart, then search_fail | pass, 459 cycles |
+| drift_relock | ring slowed to 85 % after lock: lol, a faster band, relock | pass |
+| count_read_across_update | COUNT low then high across 255 to 256 and back | pass |
+| registers | reset values, writes, refused writes, ratio code 11 while locked | pass |
+| monitor_readout | duty_pass and MON from driven comparator outputs | pass |
+| sequencer_mirror | Python and RTL: same trials and counts, band and lock cycle | pass, exact |
+| reset test | output bits X or Z after two reset cycles | 0 |
