@@ -1,9 +1,8 @@
-"""Closed-loop bench on transistors."""
+"""Closed-loop bench on transistors"""
 
 import argparse
 import math
 import os
-import re
 import resource
 import sys
 import time
@@ -11,20 +10,20 @@ from pathlib import Path
 
 import numpy as np
 
-import lockmeas
-import spicerun
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockfit  # noqa: E402
+import lockmeas  # noqa: E402
+import loopmodel  # noqa: E402
+import settling  # noqa: E402
+import spicerun  # noqa: E402
 
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
-RELEASE = 0.45e-6
-SETTLE = 3.0e-6
-PHASE_AT_RELEASE = 3e-9
 FILTER_R = 25e3
 CROSSOVER_HZ = 1.4e6
 UNIT_CURRENT = 4.375e-6
-STEPS_PER_CYCLE = 50
-BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vco", "div", "bias", "outbuf")
-PROBES = ["v(xdut.ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "v(xdut.xlpf.c1)", "i(vdd)"]
+SEARCH_FIRST_ROOM = 1.8
+SEARCH_CODE_STEP = 1.35
 
 
 def pick_operating_point(table, vctrl_values, vdd, ratio):
@@ -40,65 +39,160 @@ def pick_operating_point(table, vctrl_values, vdd, ratio):
     return band, float(at_middle[band]), kvco, code
 
 
-def cells_with_standins(cells, standins):
-    """The blocks' netlist with the named blocks replaced by their behavioural stand-ins."""
-    if not standins:
-        return cells
-    text = (spicerun.ROOT / "model/standins.spice").read_text()
-    chosen = []
-    for block in standins:
-        cells = re.sub(rf"(?ims)^\.subckt\s+{block}\b.*?^\.ends\b[^\n]*\n?", "", cells)
-        chosen.append(re.search(rf"(?ims)^\.subckt\s+{block}\b.*?^\.ends\b[^\n]*$", text).group(0))
-    return cells + "\n" + "\n".join(chosen) + "\n"
+def pump_reset(ratio):
+    """The PUMP register's reset value for the ratio from the model, or None while the model has none."""
+    try:
+        import loopmodel
+    except ImportError:
+        return None
+    value = getattr(loopmodel, "PUMP_RESET", {}).get(ratio)
+    return None if value is None else int(value)
 
 
-def deck(header, cells, vdd, ratio, band, code, stop, release, reference_delay, step, parameters, raw):
-    """The whole loop: supply ramp, enable, preset until release, then the loop runs free."""
-    nsel = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[ratio]
-    levels = {"band0": band & 1, "band1": band >> 1 & 1, "band2": band >> 2 & 1,
-              "nsel0": nsel[0], "nsel1": nsel[1], "icp0": code & 1, "icp1": code >> 1 & 1}
-    lines = [f"* dobrix loop, N = {ratio}, band {band}, pump code {code}", header, cells,
-             (spicerun.ROOT / "analog/dobrix.spice").read_text(), parameters,
-             "* supply ramp, then enable",
-             "vdd vdd 0 pwl(0 0 100n {vdd})",
-             "ven en 0 pwl(0 0 150n 0 160n {vdd})",
-             f"vpreset preset 0 pwl(0 0 100n {{vdd}} {release * 1e9:.4f}n {{vdd}} {release * 1e9 + 0.05:.4f}n 0)",
-             "* reference: 100 ps edges (10 to 90 %) through 50 ohm",
-             f"vref ref_source 0 pulse(0 {{vdd}} {reference_delay * 1e9:.4f}n 125p 125p 9.875n 20n)",
-             "rref ref_source ref_in 50",
-             *(f"v{name} {name} 0 {{{level}*vdd}}" for name, level in levels.items()),
-             "xdut vdd 0 ref_in clk_out ref_clk fb_clk cnt_clk band0 band1 band2 nsel0 nsel1 icp0 icp1 preset en dobrix",
-             "* forwarded-clock driver and logic inputs",
-             "cload clk_out 0 200f",
-             "clogic_ref ref_clk 0 10f", "clogic_fb fb_clk 0 10f", "clogic_count cnt_clk 0 10f",
-             f".tran {step * 1e12:.2f}p {stop * 1e9:.3f}n 0 {step * 1e12:.2f}p",
-             ".control", "set filetype=binary", "run", f"write {raw} {' '.join(PROBES)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def pump_code(ratio, fallback):
+    """The PUMP register's reset value for the ratio, else the code from the gain at mid-window."""
+    value = pump_reset(ratio)
+    if value is None:
+        return fallback, "from the gain at mid-window"
+    return value, "PUMP reset value of the model"
 
 
-def spur(folder, vectors, start, ratio, band, standins, header, cells, vdd):
-    """Reference spur from the control line's 50 MHz ripple over the locked window and the gain at the lock point."""
-    timeline, vctrl = vectors["time"], vectors["v(xdut.vctrl)"]
-    stop = start + lockmeas.WINDOW_CYCLES * REFERENCE_PERIOD
-    ripple = lockmeas.tone_amplitude(timeline, vctrl, REFERENCE_HZ, start, stop)
+def divide_ratio(given, environment):
+    """The divide ratio from the command line, else from SIGNOFF_RATIO, which signoff may write as 10.0."""
+    if given is not None:
+        return given
+    text = environment.get("SIGNOFF_RATIO", "10")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_RATIO is {text!r}, not a number") from None
+    if not value.is_integer():
+        raise ValueError(f"SIGNOFF_RATIO is {text!r}, not a whole ratio")
+    return int(value)
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+def bisect_band(frequency_of, target, codes=8):
+    """The logic's band search on measured frequencies (code 0 the fastest): a bisection between codes -1 and
+    `codes`, from the middle code, until the last code at or above the target and the first below it are
+    neighbours; then the nearer of the two, the faster on a tie, or the end code when the target lies beyond it.
+    Returns (band, {code: frequency of every trial})."""
+    found = {}
+    above, below, trial = 0, codes, codes // 2
+    while True:
+        found[trial] = float(frequency_of(trial))
+        if not (math.isfinite(found[trial]) and found[trial] > 0):
+            raise lockmeas.MeasurementError(f"band {trial} gave {found[trial]} Hz")
+        if found[trial] >= target:
+            above = trial + 1
+        else:
+            below = trial
+        if above == below:
+            break
+        trial = (above + below) >> 1
+    order = sorted(found)
+    if any(found[slow] >= found[fast] for fast, slow in zip(order, order[1:])):
+        raise lockmeas.MeasurementError("the measured bands do not slow down with the code: " + ", ".join(
+            f"band {code} {found[code] / 1e6:.1f} MHz" for code in order))
+    if above == 0:
+        return 0, found
+    if below == codes:
+        return codes - 1, found
+    faster, slower = above - 1, below
+    band = faster if found[faster] - target <= target - found[slower] else slower
+    return band, found
+
+
+def trial_window(code, found, target):
+    """Lowest and highest frequency (Hz) that a trial of code may give, from the codes measured so far."""
+    faster = [other for other in found if other < code]
+    slower = [other for other in found if other > code]
+    if faster and slower:
+        return found[min(slower)], found[max(faster)]
+    if faster:
+        nearest = max(faster)
+        return found[nearest] / SEARCH_CODE_STEP ** (code - nearest), found[nearest]
+    if slower:
+        nearest = min(slower)
+        return found[nearest], found[nearest] * SEARCH_CODE_STEP ** (nearest - code)
+    return target / SEARCH_FIRST_ROOM, target * SEARCH_FIRST_ROOM
+
+
+def measure(folder, header, cells, vdd, ratio, log=print):
+    """The band that the logic's search picks at mid-window, then its tuning curve over the window and a margin.
+    The ring is loaded by the divider's first stages only, as in the oscillator bench; the ring run at the lock
+    point, with the whole divider, corrects the curve there."""
+    import vco_bench
+    target = ratio * REFERENCE_HZ
+    voltages = settling.table_voltages(vdd)
+    middle = voltages[len(voltages) // 2]
+    found = {}
+
+    # Size each trial's transient from the codes already measured
+    def trial(code):
+        low, high = trial_window(code, found, target)
+        step, stop = 1 / (high * (vco_bench.STEPS_PER_CYCLE + 1)), vco_bench.START + 10 / low
+        value = vco_bench.run_band(Path(folder) / "bands", header, cells, vdd, code, [middle], step, stop,
+                                   front=True)[0]["frequency"]
+        found[code] = value
+        log(f"band {code} gives {value / 1e6:.1f} MHz at {middle} V")
+        return value
+
+    # Measure the curve in one deck: a trial's finer step reads up to 0.2 % faster than the curve's own
+    band, found = bisect_band(trial, target)
+    row = vco_bench.measure(Path(folder) / "tuning", voltages, bands=[band], header=header, cells=cells, vdd=vdd,
+                            first_period=1 / found[band], front=True)[band]
+    return band, found, settling.TuningCurve(voltages, row)
+
+
+def whole_figures(vectors, ratio, vdd, curve, settled_error, offset):
+    """Count, sign of the correction, power and spur over the whole-deck cycles."""
+    timeline = vectors["time"]
+    reference = lockmeas.rising_edges(timeline, vectors["v(xdut.ref)"], vdd / 2)
+    feedback = lockmeas.rising_edges(timeline, vectors["v(xdut.fb)"], vdd / 2)
+    output = lockmeas.rising_edges(timeline, vectors["v(clk_out)"], vdd / 2)
+    times, errors = lockmeas.phase_errors(reference, feedback, REFERENCE_PERIOD)
+    if times.size < lockmeas.WINDOW_CYCLES + 5:
+        raise lockmeas.MeasurementError(f"the whole deck gave {times.size} reference cycles with a feedback edge")
+    found = {}
+
+    # Count: output frequency over every cycle of the run
+    frequency = lockmeas.mean_frequency(output, times[0], times[-1])
+    found["whole_fout_mhz"] = frequency / 1e6
+    count_ok = abs(frequency / (ratio * REFERENCE_HZ) - 1) <= lockmeas.FREQUENCY_TOLERANCE
+
+    # Sign: each cycle's change of C1 against that cycle's phase error from the settled one
+    c1 = np.interp(times, timeline, vectors["v(xdut.xlpf.c1)"])
+    excess = (errors - settled_error)[:-1]
+    change = np.diff(c1)
+    gain_sign = np.sign(curve.gain(float(np.mean(c1))))
+    correlation = float(np.sum(excess * change) * gain_sign)
+    slope = float(np.sum(excess * change) / np.sum(excess ** 2))
+    found["whole_phase_error_first_ps"] = errors[0] * 1e12
+    found["whole_phase_error_last_ps"] = float(np.mean(errors[-5:])) * 1e12
+    found["whole_c1_per_error_mv_per_ns"] = slope * 1e-6
+    sign_ok = correlation > 0 and abs(errors[0] - settled_error) > abs(np.mean(errors[-5:]) - settled_error) \
+        and abs(errors[0] - settled_error) > offset / 2
+
+    # Power and spur over the last 20 cycles
+    start, stop = times[-lockmeas.WINDOW_CYCLES - 1], times[-1]
     inside = (timeline >= start) & (timeline <= stop)
+    power = -np.trapezoid(vectors["i(vdd)"][inside], timeline[inside]) / (timeline[inside][-1] - timeline[inside][0]) * vdd
+    vctrl = vectors["v(xdut.vctrl)"]
     level = float(np.trapezoid(vctrl[inside], timeline[inside]) / (timeline[inside][-1] - timeline[inside][0]))
-    if "vco" in standins:
-        kvco = 0.8 * ratio * REFERENCE_HZ
-    else:
-        import vco_bench
-        points = [level - 0.05, level, level + 0.05]
-        row = vco_bench.measure(folder / "vco_lock", points, bands=[band], header=header, cells=cells, vdd=vdd,
-                                first_period=1 / (ratio * REFERENCE_HZ))[band]
-        kvco = float((row[2] - row[0]) / (points[2] - points[0]))
-    print(f"vctrl_lock_v = {level:.4f}")
-    print(f"kvco_lock_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"v50_uv = {ripple * 1e6:.3f}")
-    print(f"ref_spur_dbc = {20 * math.log10(kvco * ripple / (2 * REFERENCE_HZ)):.2f}")
-
-
-def edges_of(vectors, name, vdd):
-    return lockmeas.rising_edges(vectors["time"], vectors[name], vdd / 2)
+    ripple = lockmeas.tone_amplitude(timeline, vctrl, REFERENCE_HZ, start, stop)
+    kvco = float(curve.gain(level))
+    found["vctrl_lock_v"] = level
+    found["kvco_lock_mhz_per_v"] = kvco / 1e6
+    found["v50_uv"] = ripple * 1e6
+    found["ref_spur_dbc"] = 20 * math.log10(abs(kvco) * ripple / (2 * REFERENCE_HZ))
+    found["supply_power_mw"] = power * 1e3
+    found["whole_cycles"] = times.size - 1
+    return found, count_ok, sign_ok, np.column_stack([times, errors])
 
 
 def main():
@@ -106,107 +200,179 @@ def main():
     parser.add_argument("--corner", help="corner or crossing, outside signoff")
     parser.add_argument("--ratio", type=int, help="8, 10 or 12 (default: $SIGNOFF_RATIO)")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/runs/loop_CORNER_N)")
-    parser.add_argument("--standins", default="", help="comma-separated blocks to replace by behavioural stand-ins")
-    parser.add_argument("--settle-us", type=float, default=SETTLE * 1e6)
+    parser.add_argument("--step-check", action="store_true",
+                        help="rerun the first cycles after release at half the time step and print how far the "
+                             "stand-in's edges moved")
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["CORNER"] = args.corner
-    ratio = args.ratio or int(os.environ.get("SIGNOFF_RATIO", "10"))
+    ratio = divide_ratio(args.ratio, os.environ)
     if ratio not in (8, 10, 12):
         print(f"loop: ratio {ratio} is not 8, 10 or 12", file=sys.stderr)
         return 2
     corner, vdd, header = spicerun.context()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/loop_{corner}_{ratio}")
     folder.mkdir(parents=True, exist_ok=True)
-    standins = [block for block in args.standins.split(",") if block]
-    if unknown := set(standins) - set(BLOCKS):
-        print(f"loop: no block named {', '.join(sorted(unknown))}", file=sys.stderr)
-        return 2
     cells = spicerun.cells_netlist()
-    started = time.perf_counter()
-    print(f"loop: corner {corner}, N = {ratio}, figures from the schematic"
-          + (f", stand-ins for {', '.join(standins)}" if standins else ", every block as transistors"), flush=True)
+    library = settling.subckts(cells)
+    started, spent = time.perf_counter(), {}
+    print(f"loop: corner {corner}, N = {ratio}, figures from the schematic", flush=True)
 
-    # Measure the oscillator and pick the band and pump code
-    window = [vdd / 2 - 0.05, vdd / 2, vdd / 2 + 0.05]
-    if "vco" in standins:
-        # The stand-in is one band, 3 % fast at mid-window, with Kvco/f of 0.8 per volt
-        centre = ratio * REFERENCE_HZ * 1.03
-        table = {0: [centre * (1 + 0.8 * (level - vdd / 2)) for level in window]}
-    else:
-        # Every band at mid-window, then the band nearest the target across a small step for its gain
-        import vco_bench
-        middle = vco_bench.measure(folder / "vco", [vdd / 2], header=header, cells=cells, vdd=vdd)
-        nearest = min(middle, key=lambda code: abs(middle[code][0] - ratio * REFERENCE_HZ))
-        table = vco_bench.measure(folder / "vco_gain", window, bands=[nearest], header=header, cells=cells, vdd=vdd,
-                                  first_period=1 / middle[nearest][0])
-    band, frequency, kvco, code = pick_operating_point(table, window, vdd, ratio)
-    print(f"loop: band {band} gives {frequency / 1e6:.1f} MHz at mid-window, Kvco {kvco / 1e6:.0f} MHz/V, pump code {code}", flush=True)
-    parameters = (f".param ratio={ratio} fmid={frequency:.6g} kvco={kvco:.6g} vmid={vdd / 2} "
-                  f"icp={UNIT_CURRENT * (3 + code):.6g}")
-    cells = cells_with_standins(cells, standins)
-    step = 1 / (ratio * REFERENCE_HZ * STEPS_PER_CYCLE)
+    # Measure the ring: the band search at mid-window, then the chosen band's tuning curve
+    mark = cpu_minutes()
+    band, _, curve = measure(folder, header, cells, vdd, ratio, log=lambda line: print(f"loop: {line}", flush=True))
+    _, frequency, kvco, fallback = pick_operating_point({band: curve.frequencies}, curve.voltages, vdd, ratio)
+    code, source = pump_code(ratio, fallback)
+    lock_voltage = curve.voltage(ratio * REFERENCE_HZ)
+    print(f"loop: band {band} gives {frequency / 1e6:.1f} MHz at mid-window, Kvco {kvco / 1e6:.0f} MHz/V, "
+          f"pump code {code} ({source})", flush=True)
+    print(f"loop: tuning curve of band {band} (V, Hz): " + "; ".join(curve.table_lines()), flush=True)
 
-    # Find the feedback edges with the pump held off, then place a reference edge 3 ns ahead of one
-    # and release the preset 1 ns before it
-    prerun_stop = RELEASE + 2 * REFERENCE_PERIOD
-    spicerun.run(deck(header, cells, vdd, ratio, band, code, prerun_stop, prerun_stop, 0.0, step, parameters,
-                      "prerun.raw"), folder, "prerun")
-    vectors = spicerun.read_raw(folder / "prerun.raw")
-    reference = edges_of(vectors, "v(xdut.ref)", vdd)
-    feedback = edges_of(vectors, "v(xdut.fb)", vdd)
-    later = feedback[feedback > RELEASE + PHASE_AT_RELEASE + 1e-9]
-    if later.size == 0 or reference.size == 0:
-        raise lockmeas.MeasurementError("the pre-run shows no reference or feedback edge near release")
-    aligned = later[0] - PHASE_AT_RELEASE
-    delay = (aligned - reference[-1]) % REFERENCE_PERIOD
-    release = aligned - 1e-9
+    # Run the ring and divider at the expected lock point for the divider's delay and the whole deck's start
+    ring = settling.run_ring(folder / "ring", header, cells, vdd, ratio, band, lock_voltage)
+    area, wire = settling.control_input(library)
+    control_load = area * settling.OXIDE_F_PER_UM2 + wire
+    print(f"loop: divider delay {ring.delay * 1e12:.0f} ps from the ring edge to its output flop, duty {ring.duty:.3f}, "
+          f"ring at {lock_voltage:.4f} V gives {ring.frequency * ratio / 1e6:.2f} MHz against "
+          f"{curve.frequency(lock_voltage) / 1e6:.2f} MHz on the curve, which takes that point", flush=True)
+    curve = curve.with_point(lock_voltage, ring.frequency * ratio)
+    spent["measurement"] = cpu_minutes() - mark
 
-    # Run acquisition from release until settled
-    stop = release + args.settle_us * 1e-6
-    spicerun.run(deck(header, cells, vdd, ratio, band, code, stop, release, delay, step, parameters, "loop.raw"),
-                 folder, "loop")
-    vectors = spicerun.read_raw(folder / "loop.raw")
-    reference = edges_of(vectors, "v(xdut.ref)", vdd)
-    feedback = edges_of(vectors, "v(xdut.fb)", vdd)
-    output = edges_of(vectors, "v(clk_out)", vdd)
-    times, errors = lockmeas.phase_errors(reference[reference > release], feedback, REFERENCE_PERIOD)
-    if times.size == 0 or abs(errors[0]) < 2e-9:
-        raise lockmeas.MeasurementError("the phase error at release is under 2 ns, so the start is not the defined one")
-    result = lockmeas.judge_lock(times, errors, output, ratio * REFERENCE_HZ)
+    # Run 1: the settling deck, acquisition and both steps
+    middle = vdd / 2
+    direction = min((+1, -1), key=lambda sign: abs(
+        curve.voltage(ratio * REFERENCE_HZ * (1 + sign * settling.FREQUENCY_STEP)) - middle))
+    schedule = settling.plan(ratio, curve, vdd, ring.delay, direction)
+    print(f"loop: run 1, settling deck (schematic: refbuf, pfd, cp, lpf, bias; model: the oscillator and "
+          f"divider as a phase integrator on band {band}'s tuning curve) from the preset state, release at "
+          f"{schedule.release * 1e6:.4f} us, phase step at {schedule.phase_step_time * 1e6:.3f} us, "
+          f"frequency step of {direction * settling.FREQUENCY_STEP * 100:+.0f} % at "
+          f"{schedule.frequency_step_time * 1e6:.3f} us", flush=True)
+    mark = cpu_minutes()
+    preset = settling.run_preset(folder / "preset", header, cells, vdd, ratio, band, code, curve, ring.delay,
+                                 ring.duty, control_load)
+    print(f"loop: preset state after {settling.PRESET_TIME * 1e6:.2f} us with PRESET held: control "
+          f"{preset.nodes['xdut.vctrl']:.4f} V, bias lines moved at most "
+          f"{max(abs(value) for value in preset.drift.values()) * 1e3:.3f} mV over the last "
+          f"{settling.PRESET_WINDOW * 1e9:.0f} ns", flush=True)
+    run = settling.run_settling(folder / "settle", "settle", header, cells, vdd, ratio, band, code, curve,
+                                ring.delay, ring.duty, schedule, control_load, preset.nodes)
+    result, records = settling.analyse(run, schedule, vdd, ratio)
+    spent["settling"] = cpu_minutes() - mark
+    settling.save_responses(folder, records, f"settling deck, {corner}, N = {ratio}, band {band}, pump code {code}")
 
-    # Report the start, the lock and the power
-    timeline = vectors["time"]
-    window_start = times[-lockmeas.WINDOW_CYCLES - 1]
-    inside = (timeline >= window_start) & (timeline <= window_start + lockmeas.WINDOW_CYCLES * REFERENCE_PERIOD)
-    power = -np.trapezoid(vectors["i(vdd)"][inside], timeline[inside]) / np.ptp(timeline[inside]) * vdd
+    # Check the time step: rerun the acquisition's start at half the maximum step
+    mark = cpu_minutes()
+    moved = float("nan")
+    if args.step_check:
+        stop = schedule.release + settling.CHECK_CYCLES * REFERENCE_PERIOD
+        check = settling.run_settling(folder / "check", "check", header, cells, vdd, ratio, band, code, curve,
+                                      ring.delay, ring.duty, schedule, control_load, preset.nodes,
+                                      max_step=settling.SETTLE_MAX_STEP / 2, stop=stop, snapshot=False)
+        ours = run.flop[(run.flop > schedule.release) & (run.flop < stop - 1e-9)]
+        theirs = check.flop[(check.flop > schedule.release) & (check.flop < stop - 1e-9)]
+        if ours.size != theirs.size or ours.size == 0:
+            raise lockmeas.MeasurementError(f"{ours.size} feedback edges at the full step, {theirs.size} at half")
+        moved = float(np.max(np.abs(ours - theirs)))
+    spent["step check"] = cpu_minutes() - mark
+
+    # Report run 1
+    acquisition = records.acquisition
+    timeline = run.vectors["time"]
+    release = schedule.release
+    phase = records.phase_step
+    after_phase = phase[phase[:, 0] > 0, 1] - records.header["phase_error_before_phase_step_s"]
+    deviation = records.frequency_step[records.frequency_step[:, 0] > 0, 2]
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"release_us = {release * 1e6:.4f}")
-    print(f"vctrl_release_v = {np.interp(release, timeline, vectors['v(xdut.vctrl)']):.4f}")
-    print(f"vc1_release_v = {np.interp(release, timeline, vectors['v(xdut.xlpf.c1)']):.4f}")
-    print(f"phase_error_release_ns = {errors[0] * 1e9:.3f}")
-    print(f"vctrl_final_v = {vectors['v(xdut.vctrl)'][-1]:.4f}")
+    print(f"vctrl_release_v = {np.interp(release, timeline, run.vectors['v(xdut.vctrl)']):.4f}")
+    print(f"vc1_release_v = {np.interp(release, timeline, run.vectors['v(xdut.xlpf.c1)']):.4f}")
+    print(f"phase_error_release_ns = {acquisition[0, 1] * 1e9:.3f}")
     print(f"phase_pp_ps = {result.phase_pp * 1e12:.2f}")
-    print(f"fout_mhz = {result.frequency / 1e6:.4f}")
+    print(f"fout_mhz = {result.frequency * ratio / 1e6:.4f}")
+    print(f"settle_locked = {int(result.locked)}")
     if result.locked:
         print(f"lock_time_us = {(result.lock_time - release) * 1e6:.3f}")
-        spur(folder, vectors, window_start, ratio, band, standins, header, cells, vdd)
     else:
-        print(f"loop: not settled within {args.settle_us:.1f} us of release")
-    print(f"supply_power_mw = {power * 1e3:.3f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"loop: the settling deck had not settled {settling.ACQUIRE_CYCLES} reference cycles after release")
+    print(f"phase_step_peak_ps = {after_phase[np.argmax(np.abs(after_phase))] * 1e12:.1f}")
+    print(f"phase_step_last_ps = {np.mean(after_phase[-lockmeas.WINDOW_CYCLES:]) * 1e12:.2f}")
+    print(f"freq_step_vctrl_peak_mv = {deviation[np.argmax(np.abs(deviation))] * 1e3:.2f}")
+    print(f"freq_step_vctrl_last_mv = {np.mean(deviation[-lockmeas.WINDOW_CYCLES:]) * 1e3:.2f}")
+    if args.step_check:
+        print(f"step_check_moved_ps = {moved * 1e12:.2f}")
+    step_ok = not args.step_check or moved <= settling.EDGE_TOLERANCE
+
+    # Compare both steps with the model fitted at this corner, under the same stimulus
+    mark = cpu_minutes()
+    blocks = blockfit.step_blocks(folder / "blocks", header, cells, vdd, ratio, band, curve.voltages,
+                                  curve.frequencies, ring.delay, log=lambda line: print(f"loop: {line}", flush=True))
+    phase_record = records.phase_step
+    transistor_phase = (phase_record[:, 0], phase_record[:, 1] - records.header["phase_error_before_phase_step_s"])
+    model_times, model_errors = loopmodel.phase_step(blocks, ratio, band, code)
+    model_phase = (model_times, model_errors - np.mean(model_errors[model_times < 0]))
+    relative = records.header["new_reference_hz"] / REFERENCE_HZ - 1
+    model_frequency = loopmodel.frequency_step(blocks, ratio, band, code, relative=relative)
+    transistor_frequency = (records.frequency_step[:, 0], records.frequency_step[:, 2])
+    spent["model"] = cpu_minutes() - mark
+    print(f"loop: model fitted at {corner} (blocks as schematic), steps compared cycle by cycle for 3 us; phase "
+          "errors taken from each run's mean over the 20 cycles before the step", flush=True)
+    print(f"model_phase_step_peak_ps = {model_phase[1][np.argmax(np.abs(model_phase[1]))] * 1e12:.1f}")
+    print(f"model_freq_step_vctrl_peak_mv = {model_frequency[1][np.argmax(np.abs(model_frequency[1]))] * 1e3:.2f}")
+    print(f"phase_step_error_pct = {loopmodel.step_error_pct(transistor_phase, model_phase):.2f}")
+    print(f"freq_step_error_pct = {loopmodel.step_error_pct(transistor_frequency, model_frequency):.2f}")
+
+    # Run 2: the whole transistor deck from the settling deck's state before the phase step
+    locked_window = acquisition[-lockmeas.WINDOW_CYCLES:]
+    settled_error = float(np.mean(locked_window[:, 1]))
+    sources = schedule.edges[schedule.phase_step - lockmeas.WINDOW_CYCLES:schedule.phase_step]
+    lateness = float(np.mean([run.feedback[np.argmin(np.abs(run.feedback - edge))] - edge for edge in sources]))
+    at = ring.feedback_edges[-1] - (settling.WHOLE_LEAD + lateness + settling.WHOLE_OFFSET)
+    initial = {name: value for name, value in settling.ring_snapshot(ring, at).items()
+               if name.startswith(("xdut.xvco.", "xdut.xdiv.", "xdut.xoutbuf.")) or
+               name in ("xdut.ring", "xdut.fb", "clk_out", "fb_clk", "cnt_clk")}
+    initial.update(run.snapshot)
+    # Stop just after the reference edge that closes the last cycle
+    stop = settling.WHOLE_LEAD + settling.WHOLE_CYCLES * REFERENCE_PERIOD + 1e-9
+    print(f"loop: run 2, whole deck (schematic: every block as transistors), {settling.WHOLE_CYCLES} reference "
+          f"cycles from the settling deck's state at {schedule.snapshot * 1e6:.4f} us (control "
+          f"{run.snapshot['xdut.vctrl']:.4f} V, C1 {run.snapshot['xdut.xlpf.c1']:.4f} V), feedback "
+          f"{settling.WHOLE_OFFSET * 1e12:.0f} ps later than in lock", flush=True)
+    mark = cpu_minutes()
+    deck = settling.whole_deck(header, cells, vdd, ratio, band, code, initial, settling.WHOLE_LEAD, stop, "whole.raw")
+    spicerun.run(deck, folder / "whole", "whole")
+    spent["whole"] = cpu_minutes() - mark
+    vectors = spicerun.read_raw(folder / "whole/whole.raw")
+    figures, count_ok, sign_ok, whole_errors = whole_figures(vectors, ratio, vdd, curve, settled_error,
+                                                             settling.WHOLE_OFFSET)
+    np.savetxt(folder / "whole_cycles.txt", whole_errors,
+               header=f"whole deck from lock, {corner}, N = {ratio}\ntime_s phase_error_s")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if "dbc" not in name else f"{name} = {value:.2f}")
+    print(f"whole_count_ok = {int(count_ok)}")
+    print(f"whole_sign_ok = {int(sign_ok)}")
+
+    # Verdict and time
+    for part, minutes in spent.items():
+        print(f"loop: {part} took {minutes:.2f} CPU-min")
     print(f"run_minutes = {(time.perf_counter() - started) / 60:.2f}")
-    print(f"simulator_cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
-    np.savetxt(folder / "phase_error.txt", np.column_stack([times, errors]), header="time_s phase_error_s")
-    print(f"locked = {int(result.locked)}")
+    print(f"simulator_cpu_minutes = {cpu_minutes():.2f}")
+    if not step_ok:
+        print(f"loop: the stand-in's edges moved by {moved * 1e12:.1f} ps over the first "
+              f"{settling.CHECK_CYCLES} cycles after release at half the time step, more than "
+              f"{settling.EDGE_TOLERANCE * 1e12:.0f} ps")
+    locked = result.locked and count_ok and sign_ok
+    print(f"loop: locked from run 1 (settling deck settled: {int(result.locked)}) and run 2 "
+          f"(whole deck count: {int(count_ok)}, sign: {int(sign_ok)})")
+    print(f"locked = {int(locked)}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spicerun.SimulationError, lockmeas.MeasurementError) as error:
+    except (spicerun.SimulationError, lockmeas.MeasurementError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -40,13 +40,17 @@ def gmid(args):
 
 
 def lock(args):
-    """Control voltage and phase error of one loop run against time from release."""
+    """Control voltage and phase error of one settling deck run against time from release, with both steps."""
+    import settling
     folder = Path(args.run)
-    vectors = spicerun.read_raw(folder / "loop.raw")
-    errors = np.loadtxt(folder / "phase_error.txt")
-    log = (folder / "loop.sp").read_text().splitlines()[0]
-    release = float(next(line for line in (folder / "loop.sp").read_text().splitlines()
-                         if line.startswith("vpreset")).split()[7].rstrip("n")) * 1e-9
+    vectors = spicerun.read_raw(folder / "settle/settle.raw")
+    records = settling.responses(folder)
+    title = (folder / "settle/settle.sp").read_text().splitlines()[0].lstrip("* ")
+    release = records.header["release_s"]
+    steps = [records.header["phase_step_s"], records.header["frequency_step_s"]]
+    errors = np.vstack([records.acquisition,
+                        records.phase_step + [steps[0], 0],
+                        np.column_stack([records.frequency_step[:, 0] + steps[1], np.full(len(records.frequency_step), np.nan)])])
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
     time = (vectors["time"] - release) * 1e6
     shown = time >= -0.2
@@ -54,15 +58,18 @@ def lock(args):
     axes[0].plot(time[shown], vectors["v(xdut.xlpf.c1)"][shown], linewidth=0.8, label="C1")
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=8)
-    axes[0].set_title(f"{log.lstrip('* ')}, {args.corner}, schematic", fontsize=9)
+    axes[0].set_title(f"{title}, {args.corner}, schematic; oscillator and divider: fitted phase integrator",
+                      fontsize=8)
     axes[1].plot((errors[:, 0] - release) * 1e6, errors[:, 1] * 1e9, ".-", markersize=2, linewidth=0.6)
     axes[1].set_ylabel("phase error (ns)")
-    axes[1].set_xlabel("time from preset release (us)")
+    axes[1].set_xlabel("time from preset release (us); 1 ns phase step and 1 % frequency step marked")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    axes[1].set_xlim(-0.2, time[-1])
+        for step in steps:
+            axis.axvline((step - release) * 1e6, color="grey", linewidth=0.6, linestyle="--")
+    axes[1].set_xlim(time[shown][0], time[-1])
     figure.tight_layout()
-    out = DOC / "lock_tt_n10.png"
+    out = Path(args.out or DOC / "lock_tt_n10.png")
     figure.savefig(out, dpi=90)
     print(f"plots: wrote {out} from {folder}")
 
@@ -72,6 +79,7 @@ def main():
     parser.add_argument("plot", choices=["gmid", "lock"])
     parser.add_argument("--corner", default="tt_1v20_25c", help="the run's corner, for the title")
     parser.add_argument("--run", default=str(spicerun.ROOT / "build/signoff/dobrix.sim.loop/spec/loop/tt_1v20_25c_ratio_10"))
+    parser.add_argument("--out", help="the lock plot's file (default: doc/lock_tt_n10.png)")
     args = parser.parse_args()
     {"gmid": gmid, "lock": lock}[args.plot](args)
     return 0
