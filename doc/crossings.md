@@ -1,0 +1,200 @@
+# Crossings
+
+This page is written by `make crossings` (`model/crossings.py`) from the runs in
+`build/runs/crossings/`. Do not edit it by hand: rerun the block instead.
+
+The specification's three corners pair slow devices with hot, low supply and worst-case
+passives, and fast devices with cold, high supply and best-case passives. The crossings below
+are other combinations that its ranges allow. Each block's shortest bench is run once at each
+of them, outside CI, every figure from the schematic with estimated wire loads.
+
+| crossing | process | supply (V) | temperature (C) | rppd | cap_cmim |
+|---|---|---|---|---|---|
+| ss_1v14_m40c | ss | 1.14 | -40 | wcs | wcs |
+| ff_1v14_125c | ff | 1.14 | 125 | bcs | bcs |
+| ss_1v14_125c_bcs | ss | 1.14 | 125 | bcs | bcs |
+| ff_1v26_m40c_wcs | ff | 1.26 | -40 | wcs | wcs |
+| sf_1v14_m40c | sf | 1.14 | -40 | typ | typ |
+| fs_1v14_m40c | fs | 1.14 | -40 | typ | typ |
+| tt_1v26_m40c | tt | 1.26 | -40 | typ | typ |
+| tt_1v14_125c | tt | 1.14 | 125 | typ | typ |
+
+You run every block at every crossing with `make crossings`. After a change you rerun one
+block or one crossing, for example `make crossings BLOCKS=div CROSSINGS=ff_1v14_125c`, and the
+page is written again from every stored run. A run that fails or cannot be read is a failing
+case, and a case with no stored run reads "not run".
+
+Where a row of the specification applies at every corner, the crossing is held to it. The other
+blocks are held to their own function, taken from the figures that their decks print.
+
+## Reference buffer
+
+Bench: `python model/rundeck.py benches/refbuf_check.sp --corner CROSSING`.
+
+| limit | reason |
+|---|---|
+| ref_edge_ps at most 100 | Slower REF edge, 10 to 90 %. The buffer must not slow the reference's own 100 ps edges. |
+| clk_edge_ps at most 100 | Slower REF_CLK edge, held the same way for the logic's clock. |
+| ref_shift_ps at most 1 | Move of the REF edges when the logic's load on REF_CLK is doubled. REF has its own driver, so the detector's edge must stay put. |
+| cin_ff at most 50 | Input capacitance, within the block's budget, which keeps the 50 ohm source's edge. |
+
+| crossing | REF delay (ps) | REF edge (ps) | REF_CLK edge (ps) | REF shift (ps) | input (fF) | power (uW) | CPU-min | verdict |
+|---|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 106 | 50 | 75 | 0.00 | 11.5 | 4.4 | 0.83 | pass |
+| ff_1v14_125c | 77 | 40 | 58 | 0.00 | 12.4 | 4.7 | 0.66 | pass |
+| ss_1v14_125c_bcs | 106 | 57 | 84 | 0.00 | 11.4 | 4.4 | 0.64 | pass |
+| ff_1v26_m40c_wcs | 67 | 31 | 45 | 0.00 | 12.6 | 5.6 | 0.62 | pass |
+| sf_1v14_m40c | 92 | 41 | 60 | 0.00 | 12.0 | 4.5 | 0.68 | pass |
+| fs_1v14_m40c | 90 | 46 | 66 | 0.00 | 11.9 | 4.5 | 0.61 | pass |
+| tt_1v26_m40c | 78 | 36 | 53 | 0.00 | 12.1 | 5.4 | 0.72 | pass |
+| tt_1v14_125c | 89 | 48 | 70 | 0.00 | 11.9 | 4.5 | 0.81 | pass |
+
+Files as run: `analog/refbuf.spice` of 2026-12-20 20:54:13 UTC, `analog/pfd.spice` of 2026-12-20 22:16:57 UTC.
+
+## Detector and pump
+
+Bench: `python model/pfdcp_bench.py --corner CROSSING`.
+
+| limit | reason |
+|---|---|
+| spe_ps at most 120 | The specification's static_phase_error row. |
+| spe_ps at most 60 (stretch, not gating) | The specification's stretch row, printed only. |
+
+| crossing | static phase error (ps) | worst zero offset (ps) | worst dead zone (ps) | CPU-min | verdict |
+|---|---|---|---|---|---|
+| ss_1v14_m40c | 19.6 | -19.6 | 0.0 | 0.90 | pass |
+| ff_1v14_125c | 152.2 | 152.2 | 0.0 | 0.87 | fail |
+| ss_1v14_125c_bcs | 125.3 | 125.3 | 0.0 | 0.75 | fail |
+| ff_1v26_m40c_wcs | 22.0 | 22.0 | 0.0 | 0.95 | pass |
+| sf_1v14_m40c | 11.5 | -11.5 | 0.0 | 0.89 | pass |
+| fs_1v14_m40c | 13.3 | 13.3 | 0.0 | 0.81 | pass |
+| tt_1v26_m40c | 18.1 | 18.1 | 0.0 | 0.78 | pass |
+| tt_1v14_125c | 95.5 | 95.5 | 0.0 | 0.73 | pass |
+
+Files as run: `analog/refbuf.spice` of 2026-12-20 20:54:13 UTC, `analog/div.spice` of 2026-12-20 22:16:31 UTC, `analog/pfd.spice` of 2026-12-20 22:16:57 UTC, `analog/cp.spice` of 2026-12-20 22:16:57 UTC, `analog/bias.spice` of 2026-12-20 20:54:13 UTC.
+
+## Loop filter
+
+Bench: `python model/rundeck.py benches/lpf_check.sp --corner CROSSING`.
+
+| limit | reason |
+|---|---|
+| preset_error_mv from -27 to 27 | A preset error moves the frequency that the band search reads by up to 1.1 per volt of the ring's Kvco/f, which must stay inside the 3 % band overlap. |
+| r_kohm from 20 to 30 | 25 k within 20 %. The kit's corners move rppd by 10 %, so more is a broken leg or switch. |
+| c1_pf from 14.4 to 21.6 | 18 pF within 20 %, on the same grounds. |
+
+| crossing | preset error (mV) | R (kohm) | C1 (pF) | R C1 (us) | CPU-min | verdict |
+|---|---|---|---|---|---|---|
+| ss_1v14_m40c | -7.3 | 26.33 | 19.78 | 0.521 | 0.03 | pass |
+| ff_1v14_125c | -2.2 | 22.20 | 16.23 | 0.360 | 0.03 | pass |
+| ss_1v14_125c_bcs | -5.8 | 22.20 | 16.23 | 0.360 | 0.03 | pass |
+| ff_1v26_m40c_wcs | -2.3 | 26.33 | 19.77 | 0.521 | 0.03 | pass |
+| sf_1v14_m40c | -3.4 | 23.96 | 18.00 | 0.431 | 0.03 | pass |
+| fs_1v14_m40c | -4.9 | 23.96 | 18.00 | 0.431 | 0.03 | pass |
+| tt_1v26_m40c | -3.9 | 23.96 | 18.00 | 0.431 | 0.03 | pass |
+| tt_1v14_125c | -3.8 | 24.67 | 18.01 | 0.444 | 0.03 | pass |
+
+Files as run: `analog/lpf.spice` of 2026-12-20 20:54:13 UTC, `model/rundeck.py` of 2026-12-20 20:54:13 UTC, `benches/lpf_check.sp` of 2026-12-20 20:54:13 UTC.
+
+## Divider
+
+Bench: `python model/rundeck.py benches/div_check.sp --corner CROSSING`.
+
+The deck runs its top case at 1.4 GHz. A crossing at which the oscillator bench's f_high_mhz lies above the deck's top frequency fails, because the divider has not been run at the ring's top there. So does a crossing with no passing oscillator run.
+
+| limit | reason |
+|---|---|
+| div_ratio_errors at most 0 | The deck's own count of ratios off N or VCO/4 by 0.01, of uneven periods and of a delay spread over 2 ps. |
+| ratios_timed from 9 to 9 | Ratio figures printed: every code at 300 MHz and at the top, and N = 10 at 500 MHz. |
+| count_clocks_timed from 9 to 9 | CNT_CLK figures printed, one beside each ratio. |
+
+| crossing | top input (MHz) | ring's top (MHz) | delay at top (ps) | power at 500 MHz (uW) | deck errors | CPU-min | verdict |
+|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 1400 | 734 | 642 | 53.6 | 0 | 2.99 | pass |
+| ff_1v14_125c | 1400 | 1214 | 430 | 58.5 | 0 | 3.00 | pass |
+| ss_1v14_125c_bcs | 1400 | 913 | 659 | 53.9 | 0 | 2.96 | pass |
+| ff_1v26_m40c_wcs | 1400 | 1185 | 342 | 69.2 | 0 | 3.23 | pass |
+| sf_1v14_m40c | 1400 | 915 | 518 | 54.4 | 0 | 3.08 | pass |
+| fs_1v14_m40c | 1400 | 911 | 524 | 54.4 | 0 | 3.10 | pass |
+| tt_1v26_m40c | 1400 | 1107 | 415 | 66.8 | 0 | 3.23 | pass |
+| tt_1v14_125c | 1400 | 1015 | 530 | 55.5 | 0 | 3.06 | pass |
+
+Files as run: `analog/div.spice` of 2026-12-20 22:16:31 UTC, `analog/pfd.spice` of 2026-12-20 22:16:57 UTC, `model/rundeck.py` of 2026-12-20 20:54:13 UTC, `benches/div_check.sp` of 2026-12-21 01:02:19 UTC.
+
+## Bias
+
+Bench: `python model/rundeck.py benches/bias_check.sp --corner CROSSING`.
+
+| limit | reason |
+|---|---|
+| settle_en_us at most 0.32 | The sequencer gives the bias 16 reference cycles before the band search. |
+| ramp_mismatch_pct at most 1 | Difference between the copy started by the supply ramp and the one started by EN. Both must leave the zero-current state. |
+| off_pct at most 1 | Current with EN low, in percent of the current with EN high. |
+
+| crossing | current (uA) | Icp R (mV) | settled from EN (us) | start from ramp (us) | compliance spread (%) | CPU-min | verdict |
+|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 3.078 | 88.9 | 0.228 | 0.794 | 1.40 | 0.63 | pass |
+| ff_1v14_125c | 6.931 | 168.7 | 0.151 | 0.870 | 6.08 | 0.59 | pass |
+| ss_1v14_125c_bcs | 6.352 | 154.7 | 0.288 | 0.715 | 2.07 | 0.54 | pass |
+| ff_1v26_m40c_wcs | 3.222 | 93.0 | 0.145 | 0.629 | 1.40 | 0.60 | pass |
+| sf_1v14_m40c | 3.462 | 90.9 | 0.173 | 0.745 | 1.34 | 0.62 | pass |
+| fs_1v14_m40c | 3.473 | 91.2 | 0.191 | 0.744 | 1.29 | 0.63 | pass |
+| tt_1v26_m40c | 3.513 | 92.3 | 0.159 | 0.680 | 1.44 | 0.59 | pass |
+| tt_1v14_125c | 5.886 | 159.2 | 0.227 | 0.818 | 3.76 | 0.57 | pass |
+
+Files as run: `analog/bias.spice` of 2026-12-20 20:54:13 UTC, `analog/cp.spice` of 2026-12-20 22:16:57 UTC.
+
+## Oscillator
+
+Bench: `python model/vco_bench.py --corner CROSSING`.
+
+| limit | reason |
+|---|---|
+| f_low_mhz at most 400 | The specification's f_low row. |
+| f_high_mhz at least 600 | The specification's f_high row. |
+| overlap_min_pct at least 3 | The specification's band_overlap row. |
+
+| crossing | f_low (MHz) | f_high (MHz) | overlap (%) | Kvco/f spread (%) | CPU-min | verdict |
+|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 165 | 734 | 11.5 | 15.8 | 2.41 | pass |
+| ff_1v14_125c | 348 | 1214 | 8.8 | 11.8 | 2.42 | pass |
+| ss_1v14_125c_bcs | 256 | 913 | 8.1 | 11.2 | 1.76 | pass |
+| ff_1v26_m40c_wcs | 256 | 1185 | 16.7 | 13.9 | 2.16 | pass |
+| sf_1v14_m40c | 226 | 915 | 12.1 | 9.1 | 1.99 | pass |
+| fs_1v14_m40c | 220 | 911 | 13.7 | 14.3 | 1.92 | pass |
+| tt_1v26_m40c | 256 | 1107 | 16.8 | 13.0 | 2.16 | pass |
+| tt_1v14_125c | 265 | 1015 | 7.7 | 11.4 | 2.06 | pass |
+
+Files as run: `analog/vco.spice` of 2026-12-21 00:15:01 UTC, `analog/div.spice` of 2026-12-20 22:16:31 UTC, `analog/outbuf.spice` of 2026-12-20 20:54:13 UTC.
+
+## Output buffer
+
+Bench: `python model/buffer_bench.py --corner CROSSING`.
+
+| limit | reason |
+|---|---|
+| duty_pct from 47 to 53 | The specification's duty_cycle row. |
+
+| crossing | band | control (V) | output (MHz) | ring duty (%) | duty (%) | CPU-min | verdict |
+|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 1 | 0.483 | 502.38 | 50.65 | 50.56 | 1.06 | pass |
+| ff_1v14_125c | 6 | 0.713 | 500.12 | 50.54 | 50.38 | 0.56 | pass |
+| ss_1v14_125c_bcs | 3 | 0.437 | 500.03 | 50.69 | 50.40 | 0.56 | pass |
+| ff_1v26_m40c_wcs | 4 | 0.580 | 499.91 | 50.14 | 50.09 | 0.63 | pass |
+| sf_1v14_m40c | 3 | 0.570 | 500.48 | 50.28 | 50.02 | 0.63 | pass |
+| fs_1v14_m40c | 3 | 0.579 | 499.99 | 50.72 | 50.98 | 0.51 | pass |
+| tt_1v26_m40c | 4 | 0.620 | 500.56 | 50.36 | 50.39 | 0.51 | pass |
+| tt_1v14_125c | 4 | 0.603 | 500.25 | 50.59 | 50.44 | 0.46 | pass |
+
+Files as run: `analog/vco.spice` of 2026-12-21 00:15:01 UTC, `analog/div.spice` of 2026-12-20 22:16:31 UTC, `analog/outbuf.spice` of 2026-12-20 20:54:13 UTC.
+
+## Failing cases
+
+- Detector and pump at ff_1v14_125c: spe_ps = 152.2 against at most 120 (worst setting code00_high).
+- Detector and pump at ss_1v14_125c_bcs: spe_ps = 125.3 against at most 120 (worst setting code00_high).
+
+Stretch rows missed where the row itself is met (printed, not gating):
+
+- Detector and pump at tt_1v14_125c: spe_ps = 95.54 against at most 60 (worst setting code00_high).
+
+The stored runs took 63.7 CPU-min in all.
