@@ -29,8 +29,11 @@ Findings on the plan
        reset fires only when both outputs are high.
      - Detector cases deck at typical (``benches/pfd_cases.sp``, run by
        ``tests/test_detector.py``): +/-2 ns, +/-15 ns and a 10 % frequency
-       offset. The cases at the other corners and on mismatch samples, and the
-       planted fault, come with the detector and pump bench.
+       offset at the typical, slow and fast corners. The detector and pump
+       bench (``model/pfdcp_bench.py``, bench ``pfdcp``) at every corner and
+       on 20 mismatch samples. The planted fault
+       ``tests/faults/detector_reset.patch`` gates each reset stack by the
+       other output alone and must fail the static_phase_error row.
    * - 2
      - Without the half-period sampling delay the bandwidth window was mapped
        wrongly, and a strong-inversion bias spreads Icp R by 1/(mu R), which
@@ -41,29 +44,37 @@ Findings on the plan
        of the sheet-resistance corner. Pump code per ratio, as a register
        field.
      - The bias bench prints Icp R over the corners (``benches/bias_check.sp``).
-       The oscillator bench prints Kvco/f. Phase margin and bandwidth at every
-       corner and ratio come with the model.
+       The oscillator bench prints each band's Kvco/f spread
+       (``kvco_spread_pct``) and the range of Kvco/f at 400, 500 and 600 MHz.
+       The model bench (``model/model_bench.py``, bench ``model``) prints the
+       phase margin and the bandwidth of every operating point at every corner
+       and ratio (rows phase_margin and bandwidth).
    * - 3
      - The band search ends on the wrong side of the target and rejects a
        reachable band (N = 10, codes reading 178 and 154 against 160).
      - Costs a row
      - Every trial's count is kept, and the nearer of the two bracketing codes
        wins, with a fourth trial counting the unmeasured one.
-     - Comes with the logic: a cocotb sweep of the target across every band
-       edge, and a case where no band reaches it.
+     - cocotb cases ``band_edges`` (the target at 16 positions across every
+       band edge, codes 0 and 7 included) and ``no_band`` (a plant with a gap
+       and one far too slow), in ``tb/test_logic.py``, bench ``logic``.
    * - 4
      - Lock qualification alone overran the 8 us cold lock (8.28 us).
      - Costs a stretch row
      - Bias wait from the bias bench, 36-cycle search trials, lock on two
        32-cycle windows from 1.5 us after release (6.2 us budget).
-     - Comes with the model: cold lock time at every corner and ratio.
+     - The model bench prints ``lock_time_us`` at every corner and ratio
+       (stretch row cold_lock_time), from ``model/sequencer.py``, which the
+       cocotb case ``sequencer_mirror`` holds cycle for cycle against the
+       RTL.
    * - 5
      - Loss of lock judged on any window is raised by the first window after
        release, so relock restarts the search forever.
      - Blocks lock with relock on
      - Loss of lock is armed only while lock is high.
-     - Comes with the logic: cold start with relock on, and a forced loss of
-       lock that relocks once.
+     - cocotb cases ``cold_lock_n8``, ``cold_lock_n10``, ``cold_lock_n12``
+       (relock on) and ``forced_loss_relock`` (exactly one search and one
+       relock).
    * - 6
      - PRESET held only the control node, so C1 lagged (60 to 67 % of
        mid-window after 0.5 us) and the control voltage fell below the window
@@ -77,9 +88,11 @@ Findings on the plan
        cycles for power, spur and the steps.
      - Costs up to four rows
      - The transistor deck runs in parts from preset states, and one slow,
-       N = 12 run is timed before the CI budget is settled.
-     - The timed loop run at the slow corner, N = 12, in the run-time page
-       (``doc/run_time.md``).
+       N = 12 run is timed before the CI budget is settled. Replaced after the
+       first loop by the specification's two runs (finding 16).
+     - The loop bench (``model/loop_bench.py``) names its runs in its log:
+       the settling deck, the steps and 25 whole-deck cycles, which give the
+       power and the spur. The run-time page (``doc/run_time.md``).
    * - 8
      - Comparator kickback into the monitor's 100 k nodes is about 80 mV, about
        3 points of duty cycle.
@@ -93,9 +106,9 @@ Findings on the plan
      - Costs a row at the slow corner
      - The tails are budgeted, and matched by sizing or by clamping the
        floating source nodes.
-     - The pump's tail deck (``benches/cp_tail.sp``) at the three corners. The
-       static phase error over corners and mismatch comes with the detector
-       and pump bench.
+     - The pump's tail deck (``benches/cp_tail.sp``), and the detector and
+       pump bench at every corner and on 20 mismatch samples (rows
+       static_phase_error and static_phase_error_mismatch).
    * - 10
      - The CI budget left out the planted faults and the drawn block.
      - Costs margin
@@ -125,9 +138,12 @@ Cases from a second review
        ``model/vco_bench.py --drift``). The held band reaches only 459 MHz
        even at 0.99 V, beyond the window's 0.79 V, so a wider overlap alone
        would not save it. The logic must relock with a fresh band search on
-       loss of lock. Still open, and listed.
-     - ``model/vco_bench.py --drift`` (outside CI). The relock case comes
-       with the logic.
+       loss of lock. On the linearized ring a held band follows about 95 C or
+       about 80 mV of supply from where the search ran (``doc/drift.md``), so
+       relock stands in, and the case stays listed.
+     - ``model/vco_bench.py --drift`` (outside CI, ``doc/drift.md``) and the
+       cocotb case ``drift_relock``: the held band is lost, loss of lock is
+       raised and a fresh search relocks on the next band.
    * - 12
      - A ratio change after the band search leaves the loop in a band that
        cannot reach the new frequency, with no flag and no relock, because
@@ -136,13 +152,104 @@ Cases from a second review
      - Every accepted ratio change restarts the sequence from PRESET and the
        band search. A tracking timeout after release restarts the search when
        relock is on, and otherwise raises search_fail.
-     - Comes with the logic: cocotb cases of a ratio write before and after
-       lock, with relock on and off.
+     - cocotb cases ``ratio_write_relock_on``, ``ratio_write_relock_off``,
+       ``tracking_timeout_relock_on`` and ``tracking_timeout_relock_off``.
    * - 13
      - The 12-bit count read as two bytes across an update (255 to 256 at
        N = 8) returns 511 or 0.
      - Costs a wrong reading
      - Reading COUNT low latches the upper bits, and COUNT high returns the
        latched bits. The read order is low, then high.
-     - Comes with the logic: a cocotb case that reads across a 255 to 256
-       update.
+     - cocotb case ``count_read_across_update`` (255 to 256 and back).
+
+Review of the first loop
+------------------------
+
+The first loop on transistors and the revised plan were read again by a
+reviewer with no part in the revision, working by reading and calculation.
+Each case below was checked and the design changed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The first loop's gain was over the bandwidth limit: Kvco 455 to
+       639 MHz/V at the lock points (Kvco/f 0.8 to 1.1 per volt, S-shaped,
+       +/-41 % at ff) at the pump's smallest code gave 4.7 to 5.1 MHz of
+       closed-loop bandwidth at typical and about 52 degrees at ff.
+     - Costs two rows
+     - The ring's stage current is a fixed part plus a linear, rppd-degenerated
+       part of the control voltage, so Kvco/f is flat (within about 13 % of
+       each band's mean over the window), and seven graded capacitors a stage
+       space the bands evenly (about 1.17 apart), so each band spans 1.3 to
+       1.4 times. Kvco is about 310 MHz/V at 500 MHz.
+     - Model bench at every corner and ratio (rows phase_margin and
+       bandwidth, each operating point printed). The oscillator bench prints
+       ``kvco_spread_pct`` and the Kvco/f range.
+   * - 15
+     - Scaling the pump current with N spreads the gain, because Kvco/N does
+       not depend on N once Kvco/f is flat.
+     - Costs a row
+     - The PUMP register holds a code for each ratio, reset to the model's
+       values. With the flat ring the model puts every ratio on the smallest
+       code (13.1 uA), which keeps the bandwidth from 2.0 to 3.6 MHz over the
+       corners and ratios, so the codes come out equal and no calibration is
+       needed.
+     - Model bench at every corner and ratio; ``tests/test_rtl.py`` holds the
+       RTL's PUMP reset value equal to the model's.
+   * - 16
+     - The run budget left out the steps and used the old lock time; CI came
+       to 340 to 380 CPU-min.
+     - Makes CI infeasible
+     - The specification's two runs at every corner and ratio: the settling
+       deck, whose oscillator and divider are one phase integrator, with both
+       steps, and 25 whole-deck cycles in lock. One whole acquisition at
+       typical, N = 10, as the bench ``whole``.
+     - ``doc/run_time.md``: the clean-clone CI time, wall and CPU.
+   * - 17
+     - No behavioural oscillator was accurate enough for the step rows: the
+       XSPICE stand-in moved its edges by nanoseconds with the time step.
+     - Costs two rows
+     - The phase is an analog state integrated against the reference grid,
+       and its feedback edge is 1 ns long and sharpened by the divider's own
+       output cells.
+     - ``tests/test_ring_standin.py``: at a fixed control voltage the
+       frequency is within 0.1 % of the fit and the edges move by under 5 ps
+       when the step is halved. In closed loop the edges move by 14 to 29 ps
+       over 25 cycles after release, which is listed as open.
+   * - 18
+     - A counter clocked at VCO/2 misses timing at the slow corner (about
+       1.82 ns needed, 1.62 ns given at 1.23 GHz).
+     - Costs a row
+     - CNT_CLK is VCO/4 from one more TSPC stage. The search counts against
+       8 N over 32 cycles, lock takes two 64-cycle windows against 16 N, and
+       freq_count spans 128 cycles.
+     - ``benches/div_check.sp`` at the ring's top frequency at ss and ff, the
+       cocotb cases (which count VCO/4), and later the flow's rows at the slow
+       and fast corners.
+   * - 19
+     - Nine whole runs of 35 to 40 CPU-min, twelve at a time on 8 cores, took
+       101 min on a loaded machine.
+     - Blocks landing
+     - The budget of finding 16, and never more ngspice processes than cores
+       (``make test`` runs the sign-off with as many jobs as ``nproc``).
+     - ``doc/run_time.md``.
+   * - minor
+     - The detector cases deck was six hand copies of one case.
+     - Minor
+     - One case subcircuit placed six times, with its offsets as parameters.
+     - ``tests/test_detector.py`` at tt, ss and ff.
+   * - minor
+     - The loop deck lacked the 20 fF monitor-input stand-in that the
+       oscillator bench carries.
+     - Minor
+     - The whole decks of the loop and whole benches carry 20 fF on CLK_OUT
+       beside the 200 fF load.
+     - Bench ``loop`` (whole-deck cycles) and bench ``whole``.
+

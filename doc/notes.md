@@ -26,7 +26,35 @@ which was added.
 
 **Timestep too small in the detector cases deck.** The 1 nF load of the
 cases deck rang under the trapezoidal rule with a 10 ps maximum step. A 0.1 ns
-maximum step and 100 ohm in series with the load fixed it.
+maximum step and 100 ohm in series with the load fixed it. The deck now holds
+the pump's output with a source instead, and keeps a 1 ns maximum step,
+because 3 ns gave "timestep too small" at the fast corner.
+
+**Static phase error of 136 ps at the slow corner.** The first run of the
+detector and pump bench gave 136 ps at ss_1v14_125c and 64 ps at typical. An
+up leg's source node had to rise about 0.45 V through two series PMOS of 1 um
+a unit before the legs conducted, so an up pulse delivered 60 to 170 ps less
+charge than its width. At the window ends the off legs also conduct backwards
+through the clamps (about -35 nA for the up legs at 0.79 V at ss, +20 nA for
+the down legs at 0.35 V). The up enable and switch devices are now 1.75 um a
+unit, and the inverters that drive UPB are 1.75 times wider, which balances
+the pump at mid-window. The backward conduction still spreads the zero-charge
+offset at ss from -71 to +63 ps, so the slow corner misses the 60 ps stretch
+row (71.5 ps). A clamp level that follows the control voltage would remove it,
+which is an architecture change.
+
+**Charge per cycle read wrongly from saved currents.** Integrating the saved
+pump current after the run was off by up to 0.2 fC a cycle, from
+backward-Euler steps after the source corners and trapezoidal ringing on the
+held node. The detector and pump bench sums the current on 1 pF inside the
+simulator, from zero at the start (else the operating point's leakage drops
+out), and runs at reltol 1e-4, because at 3e-4 the slow-corner cycles jumped
+between solutions 0.2 fC apart.
+
+**Pump tail estimate.** With the same in-simulator sum, ``benches/cp_tail.sp``
+reads an up tail of 127 ps, a down tail of 154 ps and a null offset of -10 ps
+at typical. The earlier 43 to 90 ps came from integrating the ringing
+current.
 
 ## Loop bench
 
@@ -42,6 +70,20 @@ under 2 ns. The behavioural oscillator used while closing the loop
 the transistor runs land on 3 ns.
 
 ## Output buffer
+
+**Duty cycle pulled low by the linearized ring.** The ring's own output duty
+moved from 50.4 to 50.7 % to 49.0 to 49.2 % when its bias was linearized, so
+CLK_OUT sat 0.9 to 1.4 points low (buffer bench: 48.6 to 49.1 % at the
+corners, 48.3 % worst of 20 samples, schematic). The buffer's own share is
+-0.1 to -0.4 points. The ring's output tap was then centred (see Oscillator).
+
+**Buffer bench over its time budget.** At 100 steps a cycle, 7-cycle probes
+and 5 settling cycles, three of 23 runs passed 1 CPU-min. The cost follows
+the Newton iterations at the edges, not the time points. The bench now runs
+70 steps a cycle for the fine probe and the measuring run, 5-cycle search
+probes and 4 settling cycles, which read the frequency within 0.15 % and the
+duty within 0.03 points of a 200-step run. At 50 steps a cycle the ring reads
+0.2 % slow, too close to the bench's 0.5 % window.
 
 **Duty cycle 1.3 points low.** The last stage rose in 117 ps against a 70 ps
 fall, which put the duty cycle at 48.7 %. Widening the PMOS barely helped,
@@ -99,14 +141,58 @@ operating point, with EN held low, needed gmin and source stepping, about
 EN rises at 0.2 ns, and each transient is sized from the last measured
 period. The frequencies agree with the operating-point runs within 0.3 %.
 
-**Kvco 2.5 times the plan.** The ring's speed spreads about 2.1 times from ss
-to ff, so with 8 binary bands each band must span about 1.5 times over the
-window to cover 400 to 600 MHz with overlap. Kvco is about 500 MHz/V at
-500 MHz (Kvco/f about 0.8/V, S-shaped, +/-41 % at ff), not the planned
-200 MHz/V. With 25 k and the pump's smallest code (13 uA) the crossover at
-N = 10 is about 2.6 MHz, above the planned 1.4 MHz. The loop bench therefore
-runs pump code 0 at every ratio. The pump unit and the filter are to be set
-again from the model.
+**Kvco 2.5 times the plan.** The first ring's speed spreads about 2.1 times
+from ss to ff, so with 8 binary bands each band had to span about 1.5 times
+over the window to cover 400 to 600 MHz with overlap, and its NMOS starving
+device moved from weak to strong inversion across the window. Kvco was about
+500 MHz/V at 500 MHz (Kvco/f about 0.8/V, S-shaped, +/-41 % at ff), and the
+closed-loop bandwidth 4.7 to 5.1 MHz at typical on the pump's smallest code.
+The stage current is now a fixed part plus a linear, rppd-degenerated part of
+the control voltage (an NMOS V-to-I carries the slope at the top of the
+window, a PMOS V-to-I at the bottom), and seven graded capacitors a stage,
+decoded from the three band bits, space the codes evenly about 1.17 apart.
+Kvco/f is 0.51 to 0.67 per volt and within 13.3 % of each band's mean over
+the window (oscillator bench, three corners, schematic).
+
+**The first linear bias gave bands of only 1.10 times.** At 0.55 mA a stage
+the minimum-length inverters set most of the delay, so 2.3 times the current
+gave only 1.6 times the frequency. The stage current was lowered and the bias
+given a span of 1.45 times.
+
+**Bias settled about 10 ns after enable.** A 1:12 mirror with 1.2 pF on pbias
+left the oscillator bench too few cycles. A smaller mirror ratio fixed it and
+the pbias pull-up was removed, because the NAND stage keeps the ring static.
+
+**Kvco/f spread 26 % at the cold slow crossing.** A wider NMOS V-to-I and a
+weaker PMOS side bring it to 15.8 % (ss_1v14_m40c), while the three corners
+went from 8.5 to 11.2 % to 11.7 to 13.3 %.
+
+**Jitter over the row from the ring's bias lines.** The first estimate on the
+linearized ring gave 15.3 ps against 12 ps (tt, N = 10, schematic, estimate).
+Flicker noise of the bias network reaches all five stages at once (pbias and
+nbias sensitivities -0.0161 and +0.0100 rad/fC), and the largest sources were
+the 1:4 mirror devices at L = 0.26 um, then the rppd legs of the V-to-I. The
+mirrors are now 1:1.23, so the bias carries 0.8 of a stage's current, and each
+mirror diode is three 0.26 um devices in series, which has the flicker of a
+0.78 um device while keeping the stage devices' threshold (a single 0.52 um
+NMOS diode moved its mirror ratio 2.2 times over the corners and crossings,
+the stack 1.2 times). The estimate fell to 5.65 ps, 5.22 ps of it from the
+oscillator, for 1.50 mW of ring power at 500 MHz instead of 0.88 mW. The
+control node now sees about 69 fF of gate beside C2, up from 27 fF.
+
+**Duty cycle pulled low by the linearized ring.** The ring's output duty fell
+to about 49 %. The output tap and the four stage dummies went from 0.6 um to
+0.8 um NMOS, which puts it at 50.2 to 50.5 % over the corners.
+
+**Oscillator bench over its time budget.** The whole divider took 54 % of the
+bench's time while changing no frequency by more than 0.031 %. The bench and
+the model's ring measurements load the ring with the divider's first two
+stages, and the bench runs one simulation at a time, so that a corner costs
+2.0 to 2.5 CPU-min.
+
+**The divider check printed empty delay spreads.** ngspice ``let`` vectors
+are lost across transients, so ``benches/div_check.sp`` keeps them in ``set``
+variables.
 
 ## Loop
 
@@ -122,3 +208,124 @@ which the model will weigh against the phase margin.
 `doc/swaps.md`, steps 0 to 4 ran with 2 us of settling after release, steps 5
 and 6 with 2.5 us and steps 7 and 8 with 3 us, as their decks' stop times
 show. Every step locked.
+
+## Control logic
+
+**A write lost after reset.** A register write one edge after rst_n rose was
+dropped by the two-flop reset synchronizer. Writes are taken from the third
+edge after rst_n rises, which the control page states and the testbenches
+follow.
+
+**Counter left unknown in the reset test.** The CNT_CLK-domain counter stayed
+X when rst_n was low from time zero and CNT_CLK had no edge. The reset test
+now starts from X, as at power-up, and the counter's reset is asynchronous.
+
+**The Python sequence and the RTL counted one apart.** The ring ran in a
+leftover band during the bias wait. The logic and the model now start the ring
+in the first trial's band.
+
+## Settling deck
+
+**A fast behavioural edge was stepped over.** With a 30 ps edge, the phase
+integrator's feedback edges moved 45 to 70 ps between 200 ps and 100 ps
+maximum steps, because the step control let a whole fast edge fall between
+two time points. The integrator's edge is now 1 ns long and is sharpened by
+the divider's own output cells, which keeps its edges within 3 ps of a 20 ps
+run at a 100 ps step.
+
+**A hard start slipped the phase.** A hard switch at release put up to half a
+time step of slip into the integrated phase. The phase now starts over about
+2 ns.
+
+**Release after the wrong edge.** PRESET was released 1 ns before the
+feedback edge, which gave 0.9 ns of error at ss, N = 12, where the ring runs
+13 % fast at mid-window. It is now released 1 ns before the reference edge.
+
+**The fitted curve was off near its knee at ss.** The stand-in's tuning
+curve was 0.12 % off near the knee at ss. The ring-and-divider transistor run
+at the expected lock voltage now adds its own point to the curve.
+
+**Closed-loop time-step sensitivity.** Over the first 25 cycles after
+release, halving the settling deck's maximum step from 100 to 50 ps moves the
+feedback edges by 13 ps (tt, N = 10), against the 5 ps asked of the stand-in.
+At a fixed control voltage the stand-in's own edges move 0.2 to 0.8 ps. With
+the edges held at fixed times, the pump's net charge per cycle still moves by
+about +/-0.1 fC with the maximum step (+0.10, -0.05, -0.08 and +0.01 fC at 25,
+50, 100 and 200 ps), about +/-8 ps of offset, which the loop integrates. It
+does not settle with finer steps or reltol 1e-4, and chgtol 1e-16 made it
+noisy. The detector's and pump's internal edges most likely move charge far
+below chgtol, so only the maximum step resolves them. It is listed as open.
+
+**Loop released with the pump unbiased.** Both transistor benches released
+PRESET 0.3 us after EN, but the pump's bias lines (IREF, and vbn behind 41 k
+and 2 pF) need about 0.85 us at typical, and vbn read 8 mV at release. The
+loop slipped a cycle at tt, N = 10: the error grew from 3.2 to 8.6 ns and the
+control voltage fell to 0.45 V. Both benches now start from a preset state
+reached after 1.6 us, and refuse it unless IREF and every decoupled pump net
+moved less than 1 mV over its last 200 ns. The lock time at tt, N = 10 fell
+from 1.82 to 0.98 us.
+
+**Detector started in the wrong state.** The stand-in's feedback edges began
+before the reference, so the detector paired each feedback edge with the next
+reference edge and gave 16.8 ns of DN instead of 3.2 ns of UP. The stand-in
+now stays low until two reference edges have reached the detector.
+
+**Loop bench over its time budget.** The loop bench took 15 CPU-min a run and
+the whole bench 25. The band is now found by bisection as the logic does (3 or
+4 transients, not 8), the tuning curve is five points in one deck with the
+divider's first stages as the ring's load, and the whole-deck cycles stop just
+after their 26th reference edge: 10.3 and 11.8 CPU-min (tt, N = 10). The
+settling deck's 100 ps maximum step stays: at 150 ps its per-cycle records
+moved by up to 96 ps and the model's phase-step error doubled. The whole
+deck's 50 steps a ring cycle stay: at 25 the ring ran slow, the sign check
+failed and the spur read -42.7 dBc instead of -64.3 dBc.
+
+## Loop model
+
+**Filter fit refused at high frequency and at 125 C.** Fitting R, C1 and C2 to
+the filter's impedance from 1 kHz to 1 GHz failed by 3.9 %, because the rppd
+legs' own capacitance makes R look distributed above 100 MHz, and at the slow
+corner the preset switches' leakage showed beside C1 below 10 kHz (5 %). The
+fit now spans 10 kHz to 100 MHz, which holds the loop's whole band.
+
+**Frequency step one cycle late in the model.** The model first started a
+new reference period at the first edge after the step, one edge later than
+the bench's source, which shifted its response by a cycle (14 % error at
+tt, N = 10). A new period now starts from the last edge ahead of the step
+(5.3 %).
+
+## Jitter estimate
+
+**Method fixes.** The pump's leg currents rang by +/-5 uA under trap, so the
+transient that times the legs' conduction uses Gear. With the detector left
+as a subcircuit instance, every frozen operating point needed gmin stepping,
+so it is flattened and its gate nodes held. The divider costs two thirds of
+the ring transient while it moves the period by 5 ppm, so the oscillator
+bench's inverter stands in for it there.
+
+## Crossings
+
+**Static phase error over the row at two hot crossings.** At 125 C with fast
+devices or best-case passives the detector and pump bench reads 152 ps at
+ff_1v14_125c and 125 ps at ss_1v14_125c_bcs against 120 ps, at pump code 00
+with the control voltage at vdd - 0.35 V (``make crossings``, schematic). The
+offset times the pump gain is almost the same at every code (3.15 to 3.30 fC
+a cycle), which points to a leak of about 160 nA rather than a timing
+mismatch: the off legs, whose clamps hold their sources near the gate level,
+conduct at 125 C. Both cases are listed. A clamp level that follows the
+control voltage, named under Charge pump, would remove it.
+
+**The divider deck stopped short of the ring.** ``benches/div_check.sp`` chose
+its top input frequency from the supply alone (900 MHz at 1.14 V), while the
+ring reaches up to 1214 MHz at the crossings at 1.14 V. The deck now runs its
+top case at 1.4 GHz everywhere.
+
+**Icp R spreads 1.90 times over the crossings** (88.9 to 168.7 mV, bias
+deck), against 1.63 times over the three corners. The model rows run at the
+corners only.
+
+**The model started its acquisition at mid-window.** The filter's preset
+holds the control node at 0.596 V, not vdd/2, and the model's acquisition
+started from 0.6 V, which put 10.7 % of error on the whole-deck comparison.
+The model now starts from the transistor run's level at release.
+
