@@ -84,7 +84,7 @@ logic: venv
 
 # the project's own tests
 tests: venv
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v --durations=10 tests
 
 # the sign-off run, whole
 signoff: venv

@@ -221,8 +221,10 @@ Each case below was checked and the design changed. No limit was eased.
        output cells.
      - ``tests/test_ring_standin.py``: at a fixed control voltage the
        frequency is within 0.1 % of the fit and the edges move by under 5 ps
-       when the step is halved. In closed loop the edges move by 14 to 29 ps
-       over 25 cycles after release, which is listed as open.
+       when the step is halved. In closed loop the edges moved by 13 ps over
+       25 cycles after release at the default tolerances; at reltol 3e-4 and
+       chgtol 1e-16 they move by 0.21 ps (``model/loop_bench.py
+       --step-check``, tt, N = 10).
    * - 18
      - A counter clocked at VCO/2 misses timing at the slow corner (about
        1.82 ns needed, 1.62 ns given at 1.23 GHz).

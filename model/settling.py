@@ -19,7 +19,7 @@ FIRST_REFERENCE = 4e-9
 GATE_LEAD = 3e-9
 PRESET_TIME = 1.6e-6
 PRESET_CYCLES = 5
-PRESET_MAX_STEP = 400e-12
+PRESET_MAX_STEP = 200e-12
 PRESET_WINDOW = 200e-9
 PRESET_DRIFT = 1e-3
 PHASE_AT_RELEASE = 3e-9
@@ -28,7 +28,8 @@ STEP_CYCLES = 150
 PHASE_STEP = 1e-9
 FREQUENCY_STEP = 0.01
 BEFORE_STEP_CYCLES = 20
-SETTLE_MAX_STEP = 100e-12
+SETTLE_MAX_STEP = 400e-12
+SETTLE_OPTIONS = "reltol=3e-4 chgtol=1e-16"
 CHECK_CYCLES = 25
 EDGE_TOLERANCE = 5e-12
 STANDIN_EDGE = 1e-9
@@ -464,8 +465,9 @@ def settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, sch
                  "vdd vdd 0 pwl(0 0 100n {vdd})",
                  "ven en 0 pwl(0 0 150n 0 160n {vdd})",
                  "vpreset preset 0 pwl(0 0 100n {vdd})"]
-        # Gear at 400 ps: the trapezoidal rule stalls at the first reference edge after long steps, and Gear does
-        # too at 1 ns at the fast corner; only the state at the end is used
+        # Gear at 200 ps: the trapezoidal rule stalls at the first reference edge after long steps, and Gear
+        # does too at 1 ns at the fast corner and at 400 ps on the stand-in's first edge (typical, N = 12); only
+        # the state at the end is used
         method, probes = "gear", ""
     else:
         start = ["* from the preset state; PRESET holds the filter until release",
@@ -473,7 +475,10 @@ def settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, sch
                  f"vpreset preset 0 pwl(0 {{vdd}} {schedule.release * 1e9:.4f}n {{vdd}} "
                  f"{schedule.release * 1e9 + 0.05:.4f}n 0)",
                  *initial_lines(initial)]
-        method, probes = "trap", " v(xdut.ref) v(xdut.fb) v(xdut.fbq) v(xdut.vctrl) v(xdut.xlpf.c1) v(ref_in)"
+        # Tight charge and relative tolerances: at the defaults the pump's charge per cycle, and so the lock
+        # offset, followed the maximum step by about 10 ps
+        method, probes = f"trap {SETTLE_OPTIONS}", (" v(xdut.ref) v(xdut.fb) v(xdut.fbq) v(xdut.vctrl)"
+                                                     " v(xdut.xlpf.c1) v(ref_in)")
     lines = [f"* settling deck, N = {ratio}, band {band}, pump code {code}", header, cells,
              STANDIN.read_text(), curve.func(),
              core(ratio, delay, duty, schedule, control_load),

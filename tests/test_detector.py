@@ -30,18 +30,30 @@ CASES = [
 MIN_CHARGE_FC = 12.0
 
 
+RUNS = {}
+
+
+def start_runs():
+    """Start the deck at every corner at once, one ngspice each, the first time a corner is asked for."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    for corner in CORNERS:
+        folder = FOLDER / corner
+        print(f"\nrunning {DECK.name} at {corner} in {folder}", flush=True)
+        RUNS[corner] = subprocess.Popen([sys.executable, "rundeck.py", str(DECK), "--corner", corner,
+                                         "--folder", str(folder), "--minutes", "15"],
+                                        cwd=ROOT / "model", text=True, stdout=subprocess.PIPE,
+                                        stderr=subprocess.PIPE)
+
+
 @pytest.fixture(scope="module", params=CORNERS)
 def figures(request):
-    # Run the deck once a corner, failing when ngspice is absent or the run fails
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    corner, folder = request.param, FOLDER / request.param
-    print(f"\nrunning {DECK.name} at {corner} in {folder}", flush=True)
-    done = subprocess.run([sys.executable, "rundeck.py", str(DECK), "--corner", corner,
-                           "--folder", str(folder), "--minutes", "15"],
-                          cwd=ROOT / "model", text=True, capture_output=True)
-    assert done.returncode == 0, f"rundeck failed:\n{done.stdout}\n{done.stderr}"
-    found = spicerun.measures(done.stdout)
-    print(f"read {len(found)} figures", flush=True)
+    # Wait for the corner's run, failing when ngspice is absent or the run fails
+    if not RUNS:
+        start_runs()
+    stdout, stderr = RUNS[request.param].communicate()
+    assert RUNS[request.param].returncode == 0, f"rundeck failed:\n{stdout}\n{stderr}"
+    found = spicerun.measures(stdout)
+    print(f"read {len(found)} figures at {request.param}", flush=True)
     return found
 
 

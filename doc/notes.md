@@ -246,15 +246,30 @@ curve was 0.12 % off near the knee at ss. The ring-and-divider transistor run
 at the expected lock voltage now adds its own point to the curve.
 
 **Closed-loop time-step sensitivity.** Over the first 25 cycles after
-release, halving the settling deck's maximum step from 100 to 50 ps moves the
+release, halving the settling deck's maximum step from 100 to 50 ps moved the
 feedback edges by 13 ps (tt, N = 10), against the 5 ps asked of the stand-in.
-At a fixed control voltage the stand-in's own edges move 0.2 to 0.8 ps. With
-the edges held at fixed times, the pump's net charge per cycle still moves by
-about +/-0.1 fC with the maximum step (+0.10, -0.05, -0.08 and +0.01 fC at 25,
-50, 100 and 200 ps), about +/-8 ps of offset, which the loop integrates. It
-does not settle with finer steps or reltol 1e-4, and chgtol 1e-16 made it
-noisy. The detector's and pump's internal edges most likely move charge far
-below chgtol, so only the maximum step resolves them. It is listed as open.
+The pump's net charge per cycle moved by about +/-0.1 fC with the step, and
+neither reltol 1e-4 nor chgtol 1e-16 alone settled it. Together they do. At a
+400 ps maximum step with reltol 3e-4 and chgtol 1e-16, the stand-in's edges
+over those 25 cycles stay within 0.4 ps of a run at a 25 ps step with reltol
+1e-4 and chgtol 1e-17, while the default tolerances at 100 ps were 13.7 ps
+off. Over the whole settling run the defaults had put 10.8 ps of offset into
+the locked phase error and up to 35 ps into the step records (the tight
+tolerances give 0.4 ps). Reltol 3e-4 or 1e-4, or chgtol 1e-17, alone left 8
+to 16 ps over the first 25 cycles. Reltol 5e-4 with chgtol 1e-16 stopped with
+a too-small time step at tt, N = 10, and chgtol 1e-15 with reltol 3e-4 at ff,
+N = 10. The deck now runs
+at reltol 3e-4 and chgtol 1e-16 with a 400 ps step. The step check of
+``model/loop_bench.py --step-check`` (tt, N = 10) then moves the edges by
+0.21 ps, and the model's step errors there fell from 5.0 and 6.3 % to 4.5 and
+3.6 %. The deck costs about 40 % more (13.6 to 15.4 CPU-min a run against 9.8
+to 11.1, eight runs side by side).
+
+**The preset run stalled at typical, N = 12.** The power-up run (Gear, 400 ps
+maximum step) stopped with "timestep too small" at 1.58 us, as the stand-in's
+first feedback edge, 1 ns long, was crossed in one step. At 200 ps the preset
+runs of all nine corner and ratio decks of that CI run complete, for about
+10 s more each.
 
 **Loop released with the pump unbiased.** Both transistor benches released
 PRESET 0.3 us after EN, but the pump's bias lines (IREF, and vbn behind 41 k
@@ -274,9 +289,9 @@ now stays low until two reference edges have reached the detector.
 the whole bench 25. The band is now found by bisection as the logic does (3 or
 4 transients, not 8), the tuning curve is five points in one deck with the
 divider's first stages as the ring's load, and the whole-deck cycles stop just
-after their 26th reference edge: 10.3 and 11.8 CPU-min (tt, N = 10). The
-settling deck's 100 ps maximum step stays: at 150 ps its per-cycle records
-moved by up to 96 ps and the model's phase-step error doubled. The whole
+after their 26th reference edge: 10.3 and 11.8 CPU-min (tt, N = 10). At the
+default tolerances a longer maximum step moved the settling deck's records
+(up to 96 ps at 150 ps), which the tolerances above have since removed. The whole
 deck's 50 steps a ring cycle stay: at 25 the ring ran slow, the sign check
 failed and the spur read -42.7 dBc instead of -64.3 dBc.
 
