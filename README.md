@@ -10,8 +10,19 @@ reset stack holds two series NMOS devices, gated by UP and by DN, so reset
 fires only when both outputs are high and the overlap that removes the dead
 zone is one short, matched path.
 
+The ring oscillator's gain is made nearly proportional to its frequency. Its
+starving current is a fixed part plus a part that follows the control
+voltage through rppd-degenerated devices, and its seven graded cap_cmim
+loads per stage are decoded from a 3-bit band code, so every band spans about
+1.3 times over the control window. Kvco/f then stays within 0.47 to 0.68 /V
+at every operating point of the model bench (schematic blocks, every corner
+and ratio, in the CI run below), and the loop's crossover holds its window
+with one pump code at every ratio and corner.
+
 Every analog block is hand-written SPICE in `analog/`, sized from gm/ID and
-delay tables swept from sg13_lv (`make gmid`, plotted in `doc/gmid.png`).
+delay tables swept from sg13_lv (`make gmid`, plotted in `doc/gmid.png`). The
+control logic is SystemVerilog in `rtl/`, and the loop model is Python in
+`model/`.
 
 ## Block diagram
 
@@ -23,7 +34,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
                    |       |fb                 ^ ICP  lpf   |        |
                    |       +------ div /8/10/12 <----------(-+--------+
                    |               |     ^ NSEL     ^ PRESET
-                   v               +--> CNT_CLK (VCO/2)         bias (beta multiplier) --> cp
+                   v               +--> CNT_CLK (VCO/4)         bias (beta multiplier) --> cp
                REF_CLK, FB_CLK, CNT_CLK --> control logic --> BAND, NSEL, ICP, PRESET, EN
 ```
 
@@ -33,68 +44,104 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | detector | `analog/pfd.spice` | two TSPC flops, UP-and-DN reset stack in each, up/upb/dn/dnb |
 | charge pump | `analog/cp.spice` | source-switched unit legs, 3 + ICP0 + 2 ICP1 units, clamped tails, off while PRESET |
 | loop filter | `analog/lpf.spice` | R 25 k rppd, C1 18 pF, C2 0.45 pF cap_cmim, PRESET to mid-window from under 5 k |
-| oscillator | `analog/vco.spice` | five starved stages, 3-bit cap_cmim bands (code 0 fastest) |
-| divider | `analog/div.spice` | TSPC /2, then /4, /5, /6, retimed output; CNT_CLK = VCO/2 |
+| oscillator | `analog/vco.spice` | five starved stages, linear degenerated bias, 3-bit graded cap_cmim bands (code 0 fastest) |
+| divider | `analog/div.spice` | TSPC /2, then /4, /5, /6, retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |
 | bias | `analog/bias.spice` | weak-inversion beta multiplier on rppd, start-up, EN |
 | output buffer | `analog/outbuf.spice` | tapered inverters into 200 fF |
 | top | `analog/dobrix.spice` | the blocks and the wire loads between them |
+| control logic | `rtl/dobrix_ctrl.sv` | start-up, band search, lock and loss of lock, counter, registers (`doc/control.md`) |
+| loop model | `model/loopmodel.py` | edge-by-edge model fitted from the blocks at each corner |
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads, and none from
-a model or an extracted layout. The oscillator figures come from the CI run of
-`make test` (oscillator bench, `model/vco_bench.py`, at each corner). The loop
-figures at typical come from `make loop-table` (loop bench,
-`model/loop_bench.py`, through `signoff sim`), and those at the other corners
-from the CI run of `make test`.
+Every figure below comes from the clean-clone run of `make test` on
+2026-12-21 (commit 67cd258), from the bench named in each row. The oscillator,
+detector and pump, buffer and loop figures are simulations of the schematic,
+with estimated wire loads; no layout is extracted yet. The model figures come
+from the edge-by-edge model fitted to the schematic blocks at each corner.
 
-| row | limit | result | corner | status |
+| row | limit | result | corner | bench, source |
 |---|---|---|---|---|
-| f_low | at most 400 MHz | 233 / 146 / 357 MHz | tt / ss / ff | met |
-| f_high | at least 600 MHz | 1207 / 814 / 1704 MHz | tt / ss / ff | met |
-| band_overlap | at least 3 % | 11.6 / 7.7 / 15.7 % | tt / ss / ff | met |
-| lock_typical | locked at N = 8, 10, 12 | locked at all three | tt | met |
-| lock | locked at every corner and ratio | locked at all six, 0.96 to 1.92 us after release, 9 to 16 ps p-p | ss, ff at N = 8, 10, 12 | met |
-| ref_spur | at most -35 dBc | -57.8 dBc | ss, N = 10 | met |
+| f_low | at most 400 MHz | 253.7 / 198.5 / 338.7 MHz | tt / ss / ff | `vco`, schematic |
+| f_high | at least 600 MHz | 1048.7 / 833.1 / 1334.5 MHz | tt / ss / ff | `vco`, schematic |
+| band_overlap | at least 3 % | 13.1 / 6.5 / 18.4 % | tt / ss / ff | `vco`, schematic |
+| static_phase_error | at most 120 ps | 12.3 / 71.5 / 17.5 ps | tt / ss / ff | `pfdcp`, schematic |
+| static_phase_error_mismatch | at most 120 ps | 12.0 to 36.3 ps over 20 samples | tt | `pfdcp`, schematic |
+| duty_cycle | 47 to 53 % | 50.5 / 50.3 / 50.2 % | tt / ss / ff | `buffer`, schematic |
+| duty_cycle_mismatch | 47 to 53 % | 50.0 to 51.4 % over 20 samples | tt | `buffer`, schematic |
+| phase_margin | at least 55 deg | 61.0 to 63.7 deg (worst at ff, N = 12) | every corner, N = 8, 10, 12 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 1.97 to 3.47 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 5.61 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 1.20 to 1.48 us after release | tt | `loop`, schematic |
+| lock | locked | locked at all nine, 1.04 to 2.00 us after release, 0.3 to 11.2 ps p-p | every corner, N = 8, 10, 12 | `loop`, schematic |
+| lock_whole_typical | locked | locked 1.28 us after release, 48.7 ps p-p | tt, N = 10 | `whole`, schematic |
+| model_phase_step | at most 20 % | 3.6 to 5.8 % | every corner, N = 8, 10, 12 | `loop`, schematic against model |
+| model_freq_step | at most 20 % | 3.0 to 4.4 % | every corner, N = 8, 10, 12 | `loop`, schematic against model |
+| ref_spur | at most -35 dBc | -69.0 dBc | ss, N = 10 | `loop`, schematic |
+| logic_tests | 0 failing | 0 of 15 cases | once | `logic`, RTL in Icarus |
+| logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 
-Every other row of the specification is open (detector and pump bench, buffer
-bench, monitor, model, logic and flow), as `signoff/pending` says.
+Two stretch rows are printed and gate nothing. The cold lock time on the
+model is 6.58 us at every corner and ratio (at most 8 us; three band trials
+and the lock windows of the logic's sequence). The static phase error's
+stretch limit of 60 ps is met over the 20 samples and at typical and fast,
+and missed at slow (71.5 ps), where the pump's off legs leak through their
+clamps at 125 C (`doc/notes.md`).
 
-Loop runs at typical (`make loop-table`):
+The loop bench also prints the supply power of the analog loop and the
+200 fF load, without the monitor: 1.90 mW at typical, N = 10. It is not the
+specification's power figure, which waits for the monitor.
 
-| N | band | Kvco at lock (MHz/V) | control / C1 at release (V) | phase error at release (ns) | lock time (us) | phase error p-p, last 20 cycles (ps) | output (MHz) | supply power (mW) | spur (dBc) |
-|---|---|---|---|---|---|---|---|---|---|
-| 8 | 4 | 455 | 0.5964 / 0.5958 | 2.99 | 1.30 | 12.7 | 400.01 | 0.704 | -60.1 |
-| 10 | 3 | 536 | 0.5961 / 0.5958 | 2.99 | 0.90 | 0.2 | 500.00 | 0.796 | -58.2 |
-| 12 | 2 | 639 | 0.5963 / 0.5957 | 2.99 | 0.84 | 0.5 | 600.00 | 0.863 | -56.6 |
+The power row and the monitor's rows wait for the duty-cycle monitor, and the
+flow's rows for the logic's OpenROAD run. They, the drawn detector and pump,
+and the cases listed below stand in `signoff/pending`, each with its reason:
 
-The lock time runs from the release of PRESET to the start of the first
-window of 20 reference cycles from which every window meets the
-specification's lock condition (50 ps peak to peak, frequency within 0.1 %).
-The supply power is the whole analog loop and the 200 fF load, without the
-monitor, which is not built yet. It is not the specification's power figure.
-The pump runs its smallest code at every ratio because Kvco is about
-500 MHz/V, 2.5 times the plan (see `doc/notes.md`).
+- static phase error at two hot crossings (152 ps at ff, 1.14 V, 125 C and
+  125 ps at ss, 1.14 V, 125 C with best-case passives, against 120 ps), from
+  `make crossings` (`doc/crossings.md`);
+- a held band that cannot follow the whole temperature or supply range
+  (`doc/drift.md`), where the logic's relock stands in.
+
+The loop rows come from the specification's two runs at every corner and
+ratio. The settling deck holds the reference buffer, detector, pump, filter
+and bias as transistors and the oscillator and divider as a phase integrator
+fitted to their transistor runs at that corner. It acquires from the preset
+state with about 3 ns of phase error, then takes a 1 ns phase step and a 1 %
+frequency step, both compared cycle by cycle with the model. Then 25
+reference cycles of the whole transistor deck, started in lock from the
+settling deck's voltages, must show the right count and a correction of the
+right sign. One whole transistor acquisition at typical, N = 10, is its own
+bench (`whole`).
 
 ![Lock transient at typical, N = 10](doc/lock_tt_n10.png)
 
-The plot is made by `make plots` from the `make loop-table` run at N = 10.
-In lock the feedback edge sits late by 32, 59 and 47 ps at N = 8, 10 and 12
-(mean over the last 20 cycles of these runs). That is the detector and pump's
-own offset seen in the loop, not the specification's static phase error
-figure, which the detector and pump bench will measure.
+The lock plot is the settling deck at typical with N = 10 (schematic),
+drawn by `model/plots.py lock` from a run of `model/loop_bench.py --corner
+tt_1v20_25c --ratio 10 --step-check`. In that run the stand-in's feedback
+edges moved by 0.21 ps when the maximum time step was halved.
 
-The open rows, cells and planted faults stand in `signoff/pending`, each with
-its reason. The design failures met on the way are in `doc/notes.md`, and the
-review of the plan is in `doc/design_review.rst`.
+![Tuning curves of every band at three corners](doc/tuning_curves.png)
+
+The tuning curves come from the oscillator bench at the three corners
+(`make tuning`, schematic, ring loaded by the divider's first stages, the
+output buffer into 200 fF and the 20 fF monitor-input stand-in).
+
+![Phase noise by source at typical, N = 10](doc/phase_noise.png)
+
+The phase noise is an estimate, because ngspice has no periodic noise
+analysis: the ring's impulse sensitivity from 24 small charge kicks in one
+transient and .noise of its devices at the cycle's bias points, the pump,
+resistor, reference buffer and divider from .noise, each shaped by its loop
+transfer (`make noise`, schematic blocks at typical, N = 10).
 
 ## Using it
 
 You need `signoff`, the project's sign-off command (installed on the design
-machines), ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`, and
-Python 3.11. Only a run of `signoff` whose last line is `SIGNOFF PASS` is
-signed off. A last line of `SIGNOFF OPEN` means that every failing item is
-on the pending list, which is not a sign-off.
+machines), ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`, Icarus
+Verilog, Yosys and Python 3.11; `make venv` installs numpy, scipy,
+matplotlib, pytest and cocotb. Only a run of `signoff` whose last line is
+`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
+failing item is on the pending list, which is not a sign-off.
 
 Run the loop on transistors at the typical corner for N = 8, 10 and 12, and
 print its table:
@@ -103,8 +150,8 @@ print its table:
 make loop-table
 ```
 
-It exits non-zero while a row of the loop bench is still open (the model's
-step comparisons and the power with the monitor), after printing the table.
+It exits non-zero while a row of the loop bench is still open (the power
+with the monitor), after printing the table.
 
 Run the tests, the whole sign-off and the list of open items (this is what CI
 runs):
@@ -113,17 +160,27 @@ runs):
 make test
 ```
 
-`make loop CORNER=ss_1v14_125c RATIO=12` runs one loop at one corner, `make
-swaps` repeats the closing of the loop from behavioural stand-ins, and `make
-gmid` sweeps the device tables.
+| target | runs |
+|---|---|
+| `make loop CORNER=ss_1v14_125c RATIO=12` | one loop bench run at one corner and ratio |
+| `make model CORNER=... RATIO=...` | the model bench: blocks measured, model fitted, margin, bandwidth, lock time |
+| `make whole`, `make whole-sweep`, `make whole-step` | whole transistor acquisitions and the whole phase step, outside CI |
+| `make logic` | the logic's cocotb bench and its reset test |
+| `make noise` | the jitter estimate and `doc/phase_noise.png` |
+| `make tuning` | the oscillator bench at three corners and `doc/tuning_curves.png` |
+| `make drift` | a held band's drift with temperature and supply (`doc/drift.md`) |
+| `make crossings` | every block's shortest bench at the crossings (`doc/crossings.md`) |
+| `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the lock plot |
 
 ## Folders
 
 | folder | contents |
 |---|---|
 | `analog/` | one subcircuit a block, and the top level |
+| `rtl/` | the control logic |
+| `tb/` | the logic's cocotb bench, its plant model and the reset test |
 | `benches/` | plain ngspice decks, one a block check |
-| `model/` | the loop and oscillator benches, the lock measurement, the run helpers, the gm/ID sweep and the plots |
+| `model/` | the loop model, the benches, the measurements, the run helpers and the plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | the project's own tests |
-| `doc/` | design notes, the review table, the control rules and the plots |
+| `tests/` | the project's own tests, their cases and the planted faults |
+| `doc/` | design notes, the review table, the control rules, run times and the plots |

@@ -295,6 +295,12 @@ default tolerances a longer maximum step moved the settling deck's records
 deck's 50 steps a ring cycle stay: at 25 the ring ran slow, the sign check
 failed and the spur read -42.7 dBc instead of -64.3 dBc.
 
+**CI over its wall-time budget.** With the settling deck at tight
+tolerances, a loop run takes 16 to 20 min in CI, and nine of them share eight
+cores, so the ninth starts only when the first ends. The clean-clone `make
+test` took 48.7 min and 254.7 CPU-min (``doc/run_time.md``) against 30 to
+35 min and 250 CPU-min. The budget is listed as open.
+
 ## Loop model
 
 **Filter fit refused at high frequency and at 125 C.** Fitting R, C1 and C2 to

@@ -1,36 +1,60 @@
-# Loop run time
+# Run time
 
-One transistor loop run was timed at the slow corner with N = 12, the longest
-case, before the CI budget was settled. It was made by
-`make loop CORNER=ss_1v14_125c RATIO=12` (`model/loop_bench.py`, schematic,
-every block as transistors, 3 us of settling after release).
+CI runs `.ci/run`, which builds the Python environment and then runs `make
+test`: the project's tests, the list of open items and `signoff run -j
+$(nproc)`. Every bench run is one single-threaded ngspice at a time, so no
+more simulations run at once than there are cores.
 
-| part | simulated time | contents |
-|---|---|---|
-| oscillator measurement | 14 short transients | every band at mid-window, the chosen band over 0.1 V, and again at the lock point |
-| pre-run | 0.49 us | supply ramp, enable, preset held, pump off, to find the feedback phase |
-| loop run | 3.46 us | supply ramp, preset, release with 3 ns of phase error, 3 us of settling |
+## Clean-clone run
 
-| figure | value |
+The figures below come from one run of `.ci/run` under `/usr/bin/time` on a
+clean clone (commit 67cd258, 2026-12-21) on the 8-core machine, with an empty
+HOME and nothing else running.
+
+| part | wall time |
 |---|---|
-| wall time of the whole bench | 41.5 min |
-| ngspice CPU time (user and system, every run of the bench) | 37.5 min |
-| cost of the loop run | about 8 CPU-min per simulated microsecond |
-| result | locked, 1.92 us after release, 16 ps peak to peak |
+| Python environment (`make venv`) | 36 s |
+| tests (`pytest`, 290 cases) | 131 s |
+| signoff, benches | 42.8 min |
+| signoff, three planted faults | 217 s |
+| `make test` in all | 48.7 min (2920 s) |
 
-The run shared the machine's 8 cores with about 17 other ngspice runs, so
-both times are high. Each run uses one thread. The loop bench runs nine times
-in CI (three corners, three ratios), side by side with the oscillator bench,
-which makes about 300 CPU-min and 45 to 60 min on 8 cores. That is within
-CI's limit of 120 min and over its aim of 30. A run under 30 min per corner
-keeps the specification's whole transistor run, so no two-run fallback is
-used.
+The user and system time of the whole of `.ci/run` was 254.7 CPU-min (15167 s
+user, 114 s system). The environment build's share was not timed on its own.
 
-The one whole run of `make test` on a clean clone took 101 min, while up to
-ten other loop runs shared the machine. It ran the benches with signoff's
-default of 8 threads, so the ninth loop run waited for a free slot and ran
-alone at the end. `make test` now starts all twelve bench runs together.
+The architecture budgets 250 CPU-min and 30 to 35 min on 8 cores for CI
+before the monitor, the layout and the flow. This run is 2 % over the CPU
+budget and 14 to 19 min over the wall-time budget, so the budget is not met.
 
-About 8 CPU-min per simulated microsecond comes from 244 PSP devices at about
-15 ms a time point, with the step held at 50 a cycle. KLU and a looser reltol
-were tried on a 300 ns slice and gave the same time within 5 %.
+## Where the time goes
+
+Each bench prints its own run time (`run_minutes`). Over this run:
+
+| bench | runs | minutes in all | longest run |
+|---|---|---|---|
+| vco | 3 | 7.6 | 2.7 |
+| pfdcp | 23 | 19.2 | 1.0 |
+| buffer | 23 | 16.6 | 1.0 |
+| model | 9 | 16.2 | 3.0 |
+| loop | 9 | 163.8 | 20.1 |
+| whole | 1 | 16.7 | 16.7 |
+| logic | 1 | 1.4 | 1.4 |
+
+A loop run took 16.1 to 20.1 min: about 0.9 min to measure the ring, 11 to
+12.5 min for the settling deck (acquisition, 1 ns phase step and 1 %
+frequency step, 9.1 us at reltol 3e-4 and chgtol 1e-16), 0.5 min for the
+model and 3.5 to 4.8 min for the 25 whole-deck cycles.
+
+signoff starts the bench runs in the order of the specification's rows, so
+the 23 detector and pump runs, the 23 buffer runs and the 9 model runs come
+first and the loop runs start 6.9 to 8.8 min in. Eight loop runs then fill
+the eight cores, and the ninth (ff, N = 12) and the whole bench start only
+when the first loop run ends, at 23.4 min. The ninth loop run ended at
+42.8 min. The wall time is therefore about two loop runs after the short
+benches, and it falls below 35 min only if a loop run takes under about
+12 min.
+
+## Risk on fewer cores
+
+On a machine with 2 cores the same work would take about 127 min, over CI's
+120 min. That is a known risk, not a design point.
