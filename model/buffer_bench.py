@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -204,11 +203,6 @@ def deck(header, cells, band, vctrl, step, stop, output):
     return "\n".join(lines) + "\n"
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 class Bench:
     """ngspice runs of the ring, divider and output buffer, one at a time in one folder."""
 
@@ -220,9 +214,9 @@ class Bench:
         self.count += 1
         name = f"run{self.count:02d}"
         text = deck(self.header, self.cells, band, vctrl, 1 / (TARGET_HZ * steps), stop, f"{name}.txt")
-        before = cpu_seconds()
+        before = spicerun.cpu_seconds()
         spicerun.run(text, self.folder, name, minutes=10)
-        self.seconds = cpu_seconds() - before
+        self.seconds = spicerun.cpu_seconds() - before
         table = np.loadtxt(self.folder / f"{name}.txt", ndmin=2)
         if table.shape[1] != 4:
             raise spicerun.SimulationError(f"{name}.txt has {table.shape[1]} columns, not 4")
@@ -285,7 +279,7 @@ def main():
     print(f"ring_duty_pct = {100 * figures['ring_duty']:.3f}")
     print(f"duty_drift_pct = {round(100 * duty_drift, 4) + 0.0:.4f}")
     print(f"simulations = {bench.count}")
-    print(f"simulator_cpu_minutes = {cpu_seconds() / 60:.2f}")
+    print(f"simulator_cpu_minutes = {spicerun.cpu_seconds() / 60:.2f}")
     print(f"run_minutes = {(time.perf_counter() - began) / 60:.2f}")
     print(f"duty_pct = {100 * figures['duty']:.3f}")
     return 0

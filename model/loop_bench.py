@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -72,8 +71,7 @@ def divide_ratio(given, environment):
 
 
 def cpu_minutes():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
+    return spicerun.cpu_seconds() / 60
 
 
 def bisect_band(frequency_of, target, codes=8):

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -98,9 +97,8 @@ def main():
         print(f"model: free ring {found['free_ring_1mhz_dbc']:.1f} dBc/Hz at 1 MHz")
         print(f"jitter_ps = {found['jitter_s'] * 1e12:.3f}")
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"run_minutes = {(time.perf_counter() - started) / 60:.2f}")
-    print(f"simulator_cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"simulator_cpu_minutes = {spicerun.cpu_seconds() / 60:.2f}")
     return 0
 
 

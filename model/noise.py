@@ -35,7 +35,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -947,7 +946,7 @@ def estimate(folder, header, cells, vdd, band, vctrl, point):
     """Jitter (s) at the output from 10 kHz to 25 MHz, with each source's part and shaped spectrum."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    began = resource.getrusage(resource.RUSAGE_CHILDREN)
+    began = spicerun.cpu_seconds()
     carrier = point.ratio * point.reference_hz
     offsets = offsets_for(carrier)
 
@@ -970,13 +969,12 @@ def estimate(folder, header, cells, vdd, band, vctrl, point):
     parts = {name: jitter_seconds(offsets, psd, carrier) for name, psd in shaped_psd.items()}
     oscillator_parts = {name: jitter_seconds(offsets, shaped(point, offsets, "oscillator", psd), carrier)
                         for name, psd in ring.items()}
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = dict(
         jitter_s=jitter_seconds(offsets, total, carrier), parts_s=parts, frequency=offsets, psd=shaped_psd,
         free_ring_1mhz_dbc=10 * math.log10(float(spectrum_at(offsets, free_ring, [1e6])[0]) / 2),
         free_ring_psd=free_ring, oscillator_parts_s=oscillator_parts, ring=ring_figures, pump=pump_figures,
         filter=filter_figures, paths=path_figures,
-        cpu_s=(used.ru_utime + used.ru_stime) - (began.ru_utime + began.ru_stime))
+        cpu_s=spicerun.cpu_seconds() - began)
     save(folder, result, point, band, vctrl)
     return result
 

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -263,10 +262,10 @@ def main():
 
     # Print each setting, the cost and the worst
     lines = report(results)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = spicerun.cpu_seconds()
     print("\n".join(lines[:-1]))
     print(f"run_minutes = {(time.perf_counter() - started) / 60:.2f}")
-    print(f"simulator_cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"simulator_cpu_minutes = {used / 60:.2f}")
     print(lines[-1])
     return 0
 

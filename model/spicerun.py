@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -95,6 +96,12 @@ def run(deck, folder, name="run", minutes=60):
         where = found.group(0) if found else f"exit {done.returncode}"
         raise SimulationError(f"{folder}/{name}.sp failed: {where}; see {name}.log")
     return log
+
+
+def cpu_seconds():
+    """User and system time of the ngspice runs (and other children) that have ended."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def subcircuits(cells):

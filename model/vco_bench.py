@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -506,7 +505,7 @@ def main():
             print(f"vco: {error}", file=sys.stderr)
             return 1
         print_drift(cases)
-        print(f"vco: {time.time() - began:.0f} s, {cpu_seconds():.0f} CPU-s in ngspice")
+        print(f"vco: {time.time() - began:.0f} s, {spicerun.cpu_seconds():.0f} CPU-s in ngspice")
         return 0
 
     # Sweep every band over the window
@@ -540,14 +539,8 @@ def main():
         print(f"at 500 MHz on band {band}: supply power and output duty cycle")
         print(f"power_mw = {at_500(details[band], 'current') * vdd * 1e3:.3f}")
         print(f"duty_pct = {at_500(details[band], 'duty') * 100:.2f}")
-    print(f"vco: {time.time() - began:.0f} s, {cpu_seconds():.0f} CPU-s in ngspice")
+    print(f"vco: {time.time() - began:.0f} s, {spicerun.cpu_seconds():.0f} CPU-s in ngspice")
     return 0
-
-
-def cpu_seconds():
-    """CPU time of the ngspice runs that have ended."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -139,8 +138,7 @@ def release_and_reference(vectors, vdd):
 
 
 def cpu_minutes():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
+    return spicerun.cpu_seconds() / 60
 
 
 def ring_start(ring, lag):
