@@ -7,6 +7,7 @@ RATIO ?= 10
 RUNS := build/runs
 # Never more ngspice runs at once than cores: each bench run is one single-threaded simulation at a time
 SIGNOFF_JOBS ?= $(shell nproc)
+SWEEP_JOBS ?= $(shell nproc)
 
 .PHONY: all venv gmid plots loop loop-table swaps crossings logic noise tuning drift model whole whole-sweep whole-step tests signoff test clean
 
@@ -40,7 +41,8 @@ whole: venv
 
 # whole acquisitions at every corner and ratio, outside CI
 whole-sweep: venv
-	cd model && ../$(PYTHON) whole_sweep.py acquisitions --folder ../$(RUNS)/whole_sweep --out ../doc/whole_runs.md
+	cd model && ../$(PYTHON) whole_sweep.py acquisitions --workers $(SWEEP_JOBS) --folder ../$(RUNS)/whole_sweep \
+	  --out ../doc/whole_runs.md
 
 # a whole transistor phase step at typical, N = 10, against the settling deck, outside CI
 whole-step: venv

@@ -1,6 +1,7 @@
 """Whole transistor loops at every corner and ratio, and the whole phase step against the settling deck"""
 
 import argparse
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -82,19 +83,31 @@ def phase_step(folder):
     return lines, True
 
 
+TARGETS = {"acquisitions": "whole-sweep", "phase-step": "whole-step", "both": "whole-sweep and whole-step"}
+
+
+def commit():
+    """The project's commit, with a mark when the tree holds changes."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=spicerun.ROOT, text=True, capture_output=True).stdout.strip()
+    head = git("rev-parse", "--short", "HEAD") or "unknown"
+    return head + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", choices=["acquisitions", "phase-step", "both"])
     parser.add_argument("--folder", default=str(spicerun.ROOT / "build/runs/whole_sweep"))
-    parser.add_argument("--workers", type=int, default=2, help="bench runs at once (each runs two ngspice while "
-                                                                "it measures the ring)")
+    parser.add_argument("--workers", type=int, default=os.cpu_count(),
+                        help="bench runs at once; each runs one ngspice at a time, so at most the core count")
     parser.add_argument("--out", default=str(spicerun.ROOT / "doc/whole_runs.md"))
     args = parser.parse_args()
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines, passed = ["# Whole transistor runs", "",
-                     "These runs stand outside CI. They were made by `model/whole_sweep.py`; every figure is from "
-                     "the schematic."], True
+                     f"This page is written by `model/whole_sweep.py {args.what}` (make target "
+                     f"`{TARGETS[args.what]}`), run on commit {commit()}. These runs stand outside CI; every figure "
+                     "is from the schematic."], True
     if args.what in ("acquisitions", "both"):
         more, ok = acquisitions(folder, args.workers)
         lines += [""] + more
