@@ -212,6 +212,10 @@ Each case below was checked and the design changed. No limit was eased.
        steps, and 25 whole-deck cycles in lock. One whole acquisition at
        typical, N = 10, as the bench ``whole``.
      - ``doc/run_time.md``: the clean-clone CI time, wall and CPU.
+       ``doc/whole_runs.md`` (``make whole-sweep``): the whole transistor
+       acquisition locks at every corner and ratio, within 1.2 to 6.7 % of the
+       model. ``doc/whole_step.md`` (``make whole-step``): the whole phase step
+       at typical, N = 10, within 2.7 % of the settling deck's.
    * - 17
      - No behavioural oscillator was accurate enough for the step rows: the
        XSPICE stand-in moved its edges by nanoseconds with the time step.
@@ -222,8 +226,8 @@ Each case below was checked and the design changed. No limit was eased.
      - ``tests/test_ring_standin.py``: at a fixed control voltage the
        frequency is within 0.1 % of the fit and the edges move by under 5 ps
        when the step is halved. In closed loop the edges moved by 13 ps over
-       25 cycles after release at the default tolerances; at reltol 3e-4 and
-       chgtol 1e-16 they move by 0.21 ps (``model/loop_bench.py
+       25 cycles after release at the default tolerances; at reltol 1e-3,
+       chgtol 1e-15 and trtol 1 they move by 0.32 ps (``model/loop_bench.py
        --step-check``, tt, N = 10).
    * - 18
      - A counter clocked at VCO/2 misses timing at the slow corner (about
@@ -241,6 +245,9 @@ Each case below was checked and the design changed. No limit was eased.
      - Blocks landing
      - The budget of finding 16, and never more ngspice processes than cores
        (``make test`` runs the sign-off with as many jobs as ``nproc``).
+       The budget is not met: 48.7 min and 254.7 CPU-min against 30 to 35 min
+       and 250, with a floor of about 46 min from the order in which the
+       sign-off starts its runs; it stays open after three attempts.
      - ``doc/run_time.md``.
    * - minor
      - The detector cases deck was six hand copies of one case.

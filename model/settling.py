@@ -29,7 +29,7 @@ PHASE_STEP = 1e-9
 FREQUENCY_STEP = 0.01
 BEFORE_STEP_CYCLES = 20
 SETTLE_MAX_STEP = 400e-12
-SETTLE_OPTIONS = "reltol=3e-4 chgtol=1e-16"
+SETTLE_OPTIONS = "reltol=1e-3 chgtol=1e-15 trtol=1"
 CHECK_CYCLES = 25
 EDGE_TOLERANCE = 5e-12
 STANDIN_EDGE = 1e-9
@@ -475,8 +475,9 @@ def settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, sch
                  f"vpreset preset 0 pwl(0 {{vdd}} {schedule.release * 1e9:.4f}n {{vdd}} "
                  f"{schedule.release * 1e9 + 0.05:.4f}n 0)",
                  *initial_lines(initial)]
-        # Tight charge and relative tolerances: at the defaults the pump's charge per cycle, and so the lock
-        # offset, followed the maximum step by about 10 ps
+        # A tight truncation error and charge tolerance: at the defaults the pump's charge per cycle, and so the
+        # lock offset, followed the maximum step by about 10 ps. Trtol 1 with chgtol 1e-15 holds the edges as
+        # reltol 3e-4 with chgtol 1e-16 did, for about 13 % fewer iterations
         method, probes = f"trap {SETTLE_OPTIONS}", (" v(xdut.ref) v(xdut.fb) v(xdut.fbq) v(xdut.vctrl)"
                                                      " v(xdut.xlpf.c1) v(ref_in)")
     lines = [f"* settling deck, N = {ratio}, band {band}, pump code {code}", header, cells,

@@ -100,7 +100,11 @@ and the cases listed below stand in `signoff/pending`, each with its reason:
   125 ps at ss, 1.14 V, 125 C with best-case passives, against 120 ps), from
   `make crossings` (`doc/crossings.md`);
 - a held band that cannot follow the whole temperature or supply range
-  (`doc/drift.md`), where the logic's relock stands in.
+  (`doc/drift.md`), where the logic's relock stands in;
+- the run budget: `make test` takes 48.7 min and 254.7 CPU-min on a clean
+  clone against the architecture's 30 to 35 min and 250 CPU-min, and the
+  order in which the sign-off starts its runs puts a floor of about 46 min
+  under it (`doc/run_time.md`; three attempts in `doc/notes.md`).
 
 The loop rows come from the specification's two runs at every corner and
 ratio. The settling deck holds the reference buffer, detector, pump, filter
@@ -113,12 +117,21 @@ settling deck's voltages, must show the right count and a correction of the
 right sign. One whole transistor acquisition at typical, N = 10, is its own
 bench (`whole`).
 
+Outside CI, `make whole-sweep` ran the whole transistor acquisition at every
+corner and ratio (commit b5706bc, schematic): all nine locked, 1.08 to
+2.02 us after release, and each stayed within 1.2 to 6.7 % of the model
+fitted at its corner (`doc/whole_runs.md`). `make whole-step` took the 1 ns
+phase step on the whole transistor loop at typical, N = 10: over 3 us it
+stays within 27.4 ps (2.7 % of its largest phase error) of the settling
+deck's (`doc/whole_step.md`, same commit, schematic).
+
 ![Lock transient at typical, N = 10](doc/lock_tt_n10.png)
 
 The lock plot is the settling deck at typical with N = 10 (schematic),
 drawn by `model/plots.py lock` from a run of `model/loop_bench.py --corner
-tt_1v20_25c --ratio 10 --step-check`. In that run the stand-in's feedback
-edges moved by 0.21 ps when the maximum time step was halved.
+tt_1v20_25c --ratio 10 --step-check` (commit b5706bc with the settling deck's
+present tolerances). In that run the stand-in's feedback edges moved by
+0.32 ps when the maximum time step was halved.
 
 ![Tuning curves of every band at three corners](doc/tuning_curves.png)
 

@@ -295,11 +295,59 @@ default tolerances a longer maximum step moved the settling deck's records
 deck's 50 steps a ring cycle stay: at 25 the ring ran slow, the sign check
 failed and the spur read -42.7 dBc instead of -64.3 dBc.
 
-**CI over its wall-time budget.** With the settling deck at tight
-tolerances, a loop run takes 16 to 20 min in CI, and nine of them share eight
-cores, so the ninth starts only when the first ends. The clean-clone `make
-test` took 48.7 min and 254.7 CPU-min (``doc/run_time.md``) against 30 to
-35 min and 250 CPU-min. The budget is listed as open.
+**CI over its run budget.** With the settling deck at tight tolerances, a
+loop run takes 16 to 20 CPU-min in CI, and the clean-clone `make test` of
+commit 67cd258 took 48.7 min and 254.7 CPU-min (``doc/run_time.md``) against
+the architecture's 30 to 35 min and 250 CPU-min. The wall time has a floor
+that no tolerance moves: signoff starts the runs in the order of the
+specification's rows, so the whole bench starts only when the first loop
+run ends, after the short benches and one loop run, and it takes about
+16.7 CPU-min alone; with the Python set-up, the tests and the planted faults
+the floor is about 6.4 + 7 + 16 + 16.7 = 46 min (``doc/run_time.md``). Three
+attempts are recorded:
+
+1. The loop bench trimmed (above, "Loop bench over its time budget"): band
+   search by bisection, a five-point tuning curve in one deck, whole-deck
+   cycles stopped after their 26th reference edge. A whole deck at 25 steps a
+   ring cycle instead of 50 was refused: the ring ran slow and the sign check
+   failed.
+2. The detector cases at the three corners run side by side in the tests:
+   pytest 300 s to 131 s.
+3. The settling deck's time-step control (below): reltol 1e-3, chgtol 1e-15
+   and trtol 1 keep its edges within 2.6 ps of the earlier settings for 10
+   to 16 % fewer iterations; every cheaper setting tried moved them or added
+   numerical jitter.
+
+The run budget stays listed as open, with its best figures (48.7 min,
+254.7 CPU-min).
+
+**The settling deck's time-step control.** The settling deck is nearly all
+device evaluation (136 of 153 s over its first 1.5 us at tt, N = 10; 1.5 ms
+an iteration for 143 PSP devices), and its 258 time points a reference cycle
+sit at the edges: about 100 around the rising reference and feedback edges
+and the pump's pulses, 58 at the reference's falling edge and 32 at the
+feedback's falling edge; the 400 ps maximum step sets only about 40. Over
+600 ns from release (tt, N = 10, eight decks side by side) against a 25 ps
+run at reltol 1e-4 and chgtol 1e-17, reltol 3e-4 with chgtol 1e-16 (65 s) was
+within 0.33 ps. Chgtol 1e-15 cost 48 s (1.47 ps); trtol 20, 46 s but 26.5 ps
+off; Gear, 90 s; xmu 0.45 (damped trapezoidal), 61 s with a 2 ps bias; a
+1 ns maximum step, 63 s; chgtol 3e-16 stopped with a too-small step at the
+reference input. A 200 fF pad on the reference input, or no source
+resistance, left the count of time points unchanged, so the stiff 50 ohm
+input node is not what costs. Over the full 9.1 us decks of the CI run,
+chgtol 1e-15 alone cost 32 % less (364 k against 528 k Newton iterations at
+tt, N = 10), but the locked feedback edges wandered by 4 to 11 ps peak to
+peak over 20 cycles, against 0.3 to 1.3 ps at chgtol 1e-16. A tighter
+truncation error restores them: reltol 1e-3, chgtol 1e-15 and trtol 1 (55.7 s
+and 0.61 ps over the first 600 ns) ran the nine full decks of the CI run with
+388 k to 488 k iterations (446 k and 488 k against 528 k and 543 k at tt and
+ff, N = 10), the edges steady to 0.1 to 1.9 ps peak to peak over the last
+20 cycles of each step (0.6 to 2.3 ps before), and every feedback edge within
+2.6 ps of the chgtol 1e-16 run. The
+deck now runs at those settings.
+The step check (`model/loop_bench.py --step-check`, tt, N = 10) then moves
+the edges by 0.32 ps when the maximum step is halved, and the model's step
+errors there read 4.55 and 3.61 % (4.54 and 3.60 % before).
 
 ## Loop model
 

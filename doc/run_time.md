@@ -50,9 +50,31 @@ the 23 detector and pump runs, the 23 buffer runs and the 9 model runs come
 first and the loop runs start 6.9 to 8.8 min in. Eight loop runs then fill
 the eight cores, and the ninth (ff, N = 12) and the whole bench start only
 when the first loop run ends, at 23.4 min. The ninth loop run ended at
-42.8 min. The wall time is therefore about two loop runs after the short
-benches, and it falls below 35 min only if a loop run takes under about
-12 min.
+42.8 min.
+
+## Why the wall time stays over
+
+The order of the rows puts a floor under the wall time:
+
+| part | min |
+|---|---|
+| Python environment and tests | 2.8 |
+| short benches ahead of the loop runs (about 60 CPU-min on 8 cores) | about 7 |
+| the first loop run to end | about 16 |
+| the whole bench, which starts then (or the ninth loop run, if longer) | about 16.7 |
+| planted faults | 3.6 |
+| floor | about 46 |
+
+Under 35 min would need a loop run and the whole bench together under about
+21 min. The whole bench's acquisition alone is about 14 CPU-min: the whole
+transistor deck from the specification's preset start (at least 2 ns of
+phase error at release) needs about 85 reference cycles at 50 steps a ring
+cycle before lock has held for its window. A loop run needs the settling
+deck's 455 reference cycles (acquisition and the two 3 us steps) at the
+tolerances that keep its edges steady (10 to 12 CPU-min) and at least 25
+whole-deck cycles (3.5 to 4.8 CPU-min). doc/notes.md ("CI over its run
+budget") records the three attempts made on the budget; the budget stays
+open in `signoff/pending` with this run's figures as its best.
 
 ## Risk on fewer cores
 
