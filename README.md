@@ -55,7 +55,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 ## Results
 
 Every figure below comes from the clean-clone run of `make test` on
-2026-12-21 (commit 67cd258), from the bench named in each row. The oscillator,
+2026-12-21 (commit 341f2df), from the bench named in each row. The oscillator,
 detector and pump, buffer and loop figures are simulations of the schematic,
 with estimated wire loads; no layout is extracted yet. The model figures come
 from the edge-by-edge model fitted to the schematic blocks at each corner.
@@ -73,11 +73,11 @@ from the edge-by-edge model fitted to the schematic blocks at each corner.
 | bandwidth | 1.2 to 4.0 MHz | 1.97 to 3.47 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
 | jitter | at most 12 ps | 5.61 ps (estimate) | tt, N = 10 | `model`, model |
 | lock_typical | locked | locked at N = 8, 10, 12, 1.20 to 1.48 us after release | tt | `loop`, schematic |
-| lock | locked | locked at all nine, 1.04 to 2.00 us after release, 0.3 to 11.2 ps p-p | every corner, N = 8, 10, 12 | `loop`, schematic |
+| lock | locked | locked at all nine, 1.04 to 2.00 us after release, 0.1 to 11.5 ps p-p | every corner, N = 8, 10, 12 | `loop`, schematic |
 | lock_whole_typical | locked | locked 1.28 us after release, 48.7 ps p-p | tt, N = 10 | `whole`, schematic |
 | model_phase_step | at most 20 % | 3.6 to 5.8 % | every corner, N = 8, 10, 12 | `loop`, schematic against model |
-| model_freq_step | at most 20 % | 3.0 to 4.4 % | every corner, N = 8, 10, 12 | `loop`, schematic against model |
-| ref_spur | at most -35 dBc | -69.0 dBc | ss, N = 10 | `loop`, schematic |
+| model_freq_step | at most 20 % | 3.0 to 4.5 % | every corner, N = 8, 10, 12 | `loop`, schematic against model |
+| ref_spur | at most -35 dBc | -69.1 dBc | ss, N = 10 | `loop`, schematic |
 | logic_tests | 0 failing | 0 of 15 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 
@@ -101,10 +101,11 @@ and the cases listed below stand in `signoff/pending`, each with its reason:
   `make crossings` (`doc/crossings.md`);
 - a held band that cannot follow the whole temperature or supply range
   (`doc/drift.md`), where the logic's relock stands in;
-- the run budget: `make test` takes 48.7 min and 254.7 CPU-min on a clean
-  clone against the architecture's 30 to 35 min and 250 CPU-min, and the
-  order in which the sign-off starts its runs puts a floor of about 46 min
-  under it (`doc/run_time.md`; three attempts in `doc/notes.md`).
+- the run budget: `make test` took 48.7 and about 49.7 min, and `.ci/run`
+  254.7 and 264.1 CPU-min, in two clean-clone runs against the
+  architecture's 30 to 35 min and 250 CPU-min, and the order in which the
+  sign-off starts its runs puts a floor of about 46 min under it
+  (`doc/run_time.md`; three attempts in `doc/notes.md`).
 
 The loop rows come from the specification's two runs at every corner and
 ratio. The settling deck holds the reference buffer, detector, pump, filter

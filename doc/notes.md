@@ -296,9 +296,11 @@ deck's 50 steps a ring cycle stay: at 25 the ring ran slow, the sign check
 failed and the spur read -42.7 dBc instead of -64.3 dBc.
 
 **CI over its run budget.** With the settling deck at tight tolerances, a
-loop run takes 16 to 20 CPU-min in CI, and the clean-clone `make test` of
-commit 67cd258 took 48.7 min and 254.7 CPU-min (``doc/run_time.md``) against
-the architecture's 30 to 35 min and 250 CPU-min. The wall time has a floor
+loop run takes 16 to 21 CPU-min in CI, and the clean-clone `make test` of
+commit 67cd258 took 48.7 min with 254.7 CPU-min for `.ci/run`, and that of
+commit 341f2df about 49.7 min with 264.1 CPU-min on a machine running 14 to
+22 % slower (``doc/run_time.md``), against the architecture's 30 to 35 min
+and 250 CPU-min. The wall time has a floor
 that no tolerance moves: signoff starts the runs in the order of the
 specification's rows, so the whole bench starts only when the first loop
 run ends, after the short benches and one loop run, and it takes about
