@@ -98,8 +98,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", choices=["acquisitions", "phase-step", "both"])
     parser.add_argument("--folder", default=str(spicerun.ROOT / "build/runs/whole_sweep"))
-    parser.add_argument("--workers", type=int, default=os.cpu_count(),
-                        help="bench runs at once; each runs one ngspice at a time, so at most the core count")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="bench runs at once; each runs one ngspice at a time, so at most the cores this "
+                             "process may use (as nproc counts them)")
     parser.add_argument("--out", default=str(spicerun.ROOT / "doc/whole_runs.md"))
     args = parser.parse_args()
     folder = Path(args.folder)
