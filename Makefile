@@ -9,7 +9,7 @@ RUNS := build/runs
 SIGNOFF_JOBS ?= $(shell nproc)
 SWEEP_JOBS ?= $(shell nproc)
 
-.PHONY: all venv gmid plots loop loop-table swaps crossings logic noise tuning drift model whole whole-sweep whole-step tests signoff test clean
+.PHONY: all venv layout layout-plots gmid plots loop loop-table swaps crossings logic noise tuning drift model whole whole-sweep whole-step tests signoff test clean
 
 all: test
 
@@ -20,6 +20,15 @@ $(VENV): requirements.txt
 	build/venv/bin/pip install --quiet --upgrade pip
 	build/venv/bin/pip install --quiet -r requirements.txt
 	touch $(VENV)
+
+# the drawn detector and pump, and their extraction for the runs outside signoff
+layout: venv
+	$(PYTHON) layout/pfdcp.py
+	signoff extract signoff/pfdcp.toml --to build/extracted
+
+# pictures of the drawn cells in doc/, with KLayout's Python
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py pfd cp
 
 # gm/ID and delay tables, and their plots in doc/
 gmid: venv
@@ -85,19 +94,21 @@ logic: venv
 	$(PYTHON) tb/run_logic.py $(RUNS)/logic
 
 # the project's own tests
-tests: venv
+tests: layout
 	$(PYTHON) -m pytest -v --durations=10 tests
 
-# the sign-off run, whole
-signoff: venv
+# the sign-off runs, whole
+signoff: layout
+	signoff run -j $(SIGNOFF_JOBS) signoff/pfdcp.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/dobrix.toml
 
 # what CI runs
-test: venv
+test: layout
 	$(MAKE) tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run -j $(SIGNOFF_JOBS) signoff/pfdcp.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/dobrix.toml
 
 clean:
-	rm -rf build/runs build/signoff
+	rm -rf build/runs build/signoff build/gds build/extracted

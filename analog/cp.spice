@@ -1,8 +1,7 @@
 * charge pump, source-switched unit legs
 *
-* Wire loads: 0.1 fF/um of route in a block about 60 x 40 um (the decoupling
-* capacitors take most of it), so 3 fF on the bias lines that run the block's
-* length, 2 fF on the switched source nodes and 1 fF on local nets.
+* Drawn in layout/pfdcp.py. The benches simulate the extraction, which carries
+* the wiring.
 
 .subckt cp VDD VSS UP UPB DN DNB ICP0 ICP1 PRESET IREF OUT
 
@@ -119,41 +118,5 @@ XNc2b OUT vcas dc2 VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2
 XNd2a dc2 vbn sn2 VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XNd2b dc2 vbn sn2 VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 
-* wire loads
-Cw_iref IREF VSS 3f
-Cw_vbn vbn VSS 3f
-Cw_vcas vcas VSS 3f
-Cw_vcp vcp VSS 3f
-Cw_vcn vcn VSS 3f
-Cw_pr pr VSS 1f
-Cw_re re VSS 1f
-Cw_fe fe VSS 1f
-Cw_e0 e0 VSS 1f
-Cw_e1 e1 VSS 1f
-Cw_e2 e2 VSS 1f
-Cw_f0 f0 VSS 1f
-Cw_f1 f1 VSS 1f
-Cw_f2 f2 VSS 1f
-Cw_pm pm VSS 1f
-Cw_me me VSS 1f
-Cw_ms ms VSS 1f
-Cw_nr nr VSS 1f
-Cw_nb nb VSS 1f
-Cw_sp0 sp0 VSS 2f
-Cw_sp1 sp1 VSS 2f
-Cw_sp2 sp2 VSS 2f
-Cw_sn0 sn0 VSS 2f
-Cw_sn1 sn1 VSS 2f
-Cw_sn2 sn2 VSS 2f
-Cw_dc0 dc0 VSS 1f
-Cw_dc1 dc1 VSS 1f
-Cw_dc2 dc2 VSS 1f
-Cw_en0 en0 VSS 1f
-Cw_en1 en1 VSS 1f
-Cw_en1b en1b VSS 1f
-Cw_en2 en2 VSS 1f
-Cw_en2b en2b VSS 1f
-Cw_m1 m1 VSS 1f
-Cw_m2 m2 VSS 1f
 
 .ends cp

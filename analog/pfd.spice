@@ -1,8 +1,7 @@
 * phase-frequency detector, cross-reset TSPC pair
 *
-* Wire loads: 0.1 fF/um of route in a block about 15 x 10 um, so 1 fF on the
-* nets inside a flop and 2 fF on the nets that cross between the flops. The
-* output wires to the pump belong to the pump.
+* Drawn in layout/pfdcp.py. The benches simulate the extraction, which carries
+* the wiring; the output wires to the pump belong to the level above.
 
 .subckt pfd VDD VSS REF FB UP UPB DN DNB
 
@@ -32,11 +31,6 @@ XNdb DNB da VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u 
 XPtd DN VSS qd VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XNtd DN VDD qd VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
-* wire loads
-Cw_qu qu VSS 2f
-Cw_qd qd VSS 2f
-Cw_ua ua VSS 1f
-Cw_da da VSS 1f
 
 .ends pfd
 
@@ -50,23 +44,20 @@ Cw_da da VSS 1f
 XPp1a pa Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPp1b pa QO VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPp2 x CK pa VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Cw_pa pa VSS 1f
 
 * reset stack
-XNr1 x Q rs VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XNr2 rs QO VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Cw_rs rs VSS 1f
+* 3u each, and 3u on the evaluate pull-up: the drawn wiring puts about 8 fF
+* on x and 11 fF on y, which at 1.5u stretched the overlap to 300 ps at ss.
+XNr1 x Q rs VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XNr2 rs QO VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * evaluate stage
-XPe y x VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPe y x VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XNe1 y CK ev VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XNe2 ev x VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Cw_x x VSS 1f
-Cw_ev ev VSS 1f
 
 * output inverter
 XPo Q y VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XNo Q y VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Cw_y y VSS 1f
 
 .ends pfd_flop

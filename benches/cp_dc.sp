@@ -115,7 +115,7 @@ xcpp vdd 0 hi lo hi lo hi hi hi ir_p op cp
 .meas dc i_supply find i(vdd) at={vdd/2}
 
 .control
-echo "cp_dc: figures from the schematic"
+echo "cp_dc: figures from the schematic, the pump and detector extracted unless run with --schematic"
 run
 .endc
 .end

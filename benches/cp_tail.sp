@@ -92,7 +92,7 @@ rq_zero q_zero 0 1e15
 .tran 5p 260n 0 0.2n
 
 .control
-echo "cp_tail: figures from the schematic"
+echo "cp_tail: figures from the schematic, the pump and detector extracted unless run with --schematic"
 run
 let half = supply/2
 

@@ -68,7 +68,7 @@ xf45 vdd vdd pfd_case fb_high=10.9861n fb_period=22.222222n
 .tran 10p 280n 0 1n
 
 .control
-echo "pfd_cases: figures from the schematic"
+echo "pfd_cases: figures from the schematic, the pump and detector extracted unless run with --schematic"
 run
 let half = supply/2
 

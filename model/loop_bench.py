@@ -214,7 +214,7 @@ def main():
     cells = spicerun.cells_netlist()
     library = settling.subckts(cells)
     started, spent = time.perf_counter(), {}
-    print(f"loop: corner {corner}, N = {ratio}, figures from the schematic", flush=True)
+    print(f"loop: corner {corner}, N = {ratio}, figures from {spicerun.source(cells)}", flush=True)
 
     # Measure the ring: the band search at mid-window, then the chosen band's tuning curve
     mark = cpu_minutes()
@@ -241,7 +241,7 @@ def main():
     direction = min((+1, -1), key=lambda sign: abs(
         curve.voltage(ratio * REFERENCE_HZ * (1 + sign * settling.FREQUENCY_STEP)) - middle))
     schedule = settling.plan(ratio, curve, vdd, ring.delay, direction)
-    print(f"loop: run 1, settling deck (schematic: refbuf, pfd, cp, lpf, bias; model: the oscillator and "
+    print(f"loop: run 1, settling deck (transistors: refbuf, pfd, cp, lpf, bias, from {spicerun.source(cells)}; model: the oscillator and "
           f"divider as a phase integrator on band {band}'s tuning curve) from the preset state, release at "
           f"{schedule.release * 1e6:.4f} us, phase step at {schedule.phase_step_time * 1e6:.3f} us, "
           f"frequency step of {direction * settling.FREQUENCY_STEP * 100:+.0f} % at "
@@ -315,7 +315,7 @@ def main():
     model_frequency = loopmodel.frequency_step(blocks, ratio, band, code, relative=relative)
     transistor_frequency = (records.frequency_step[:, 0], records.frequency_step[:, 2])
     spent["model"] = cpu_minutes() - mark
-    print(f"loop: model fitted at {corner} (blocks as schematic), steps compared cycle by cycle for 3 us; phase "
+    print(f"loop: model fitted at {corner} (blocks from {spicerun.source(cells)}), steps compared cycle by cycle for 3 us; phase "
           "errors taken from each run's mean over the 20 cycles before the step", flush=True)
     print(f"model_phase_step_peak_ps = {model_phase[1][np.argmax(np.abs(model_phase[1]))] * 1e12:.1f}")
     print(f"model_freq_step_vctrl_peak_mv = {model_frequency[1][np.argmax(np.abs(model_frequency[1]))] * 1e3:.2f}")
@@ -334,7 +334,7 @@ def main():
     initial.update(run.snapshot)
     # Stop just after the reference edge that closes the last cycle
     stop = settling.WHOLE_LEAD + settling.WHOLE_CYCLES * REFERENCE_PERIOD + 1e-9
-    print(f"loop: run 2, whole deck (schematic: every block as transistors), {settling.WHOLE_CYCLES} reference "
+    print(f"loop: run 2, whole deck (every block as transistors, from {spicerun.source(cells)}), {settling.WHOLE_CYCLES} reference "
           f"cycles from the settling deck's state at {schedule.snapshot * 1e6:.4f} us (control "
           f"{run.snapshot['xdut.vctrl']:.4f} V, C1 {run.snapshot['xdut.xlpf.c1']:.4f} V), feedback "
           f"{settling.WHOLE_OFFSET * 1e12:.0f} ps later than in lock", flush=True)

@@ -46,8 +46,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     cells = spicerun.cells_netlist()
     started = time.perf_counter()
-    print(f"model: corner {corner}, N = {ratio}; blocks simulated as schematic at this corner, "
-          "figures from the model fitted to them", flush=True)
+    print(f"model: corner {corner}, N = {ratio}; blocks simulated from {spicerun.source(cells)} at this "
+          "corner, figures from the model fitted to them", flush=True)
 
     # Measure the blocks
     blocks, points, detector_delay = blockfit.measure_blocks(folder / "blocks", header, cells, vdd, ratio,
@@ -90,7 +90,7 @@ def main():
             raise lockmeas.MeasurementError(f"the search holds band {start.band}, which does not reach "
                                             f"{ratio * 50} MHz inside the window")
         print("model: jitter is an estimate from the impulse sensitivity function and .noise at frozen bias "
-              "points of the schematic; ngspice has no periodic noise analysis", flush=True)
+              f"points of {spicerun.source(cells)}; ngspice has no periodic noise analysis", flush=True)
         found = noise.estimate(folder / "noise", header, cells, vdd, held[0].band, held[0].vctrl, held[0])
         for name, value in found["parts_s"].items():
             print(f"model: jitter from {name} {value * 1e12:.2f} ps")

@@ -1040,7 +1040,7 @@ def main():
     corner, vdd, header = spicerun.context()
     cells = spicerun.cells_netlist()
     folder = Path(args.folder or spicerun.ROOT / f"build/runs/noise/{corner}")
-    print(f"noise: {corner}, N = {args.ratio}, schematic; an estimate from the ISF and .noise at frozen bias "
+    print(f"noise: {corner}, N = {args.ratio}, {spicerun.source(cells)}; an estimate from the ISF and .noise at frozen bias "
           "points, since ngspice has no periodic noise analysis", flush=True)
     try:
         band, vctrl, kvco = lock_point(folder, header, cells, vdd, args.ratio)

@@ -246,7 +246,8 @@ def main():
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/pfdcp/{corner}")
     folder.mkdir(parents=True, exist_ok=True)
     seed = os.environ.get("SIGNOFF_SEED")
-    print(f"pfdcp: corner {corner}{f', seed {seed}' if seed else ''}, figures from the schematic "
+    cells = spicerun.cells_netlist()
+    print(f"pfdcp: corner {corner}{f', seed {seed}' if seed else ''}, figures from {spicerun.source(cells)} "
           "(reference buffer, divider output stage, detector, pump and bias as transistors)", flush=True)
     started = time.perf_counter()
 
@@ -254,7 +255,7 @@ def main():
     rows = schedule(vdd)
     print(f"pfdcp: {len(rows)} reference cycles, offsets {', '.join(map(str, OFFSETS_PS))} ps "
           "at each code and control voltage", flush=True)
-    spicerun.run(deck(header, spicerun.cells_netlist(), vdd, rows, "pfdcp.raw"), folder, "pfdcp")
+    spicerun.run(deck(header, cells, vdd, rows, "pfdcp.raw"), folder, "pfdcp")
     results, offsets, charges = measure(spicerun.read_raw(folder / "pfdcp.raw"), rows, vdd)
     np.savetxt(folder / "cycles.txt",
                np.column_stack([[row[1] for row in rows], [row[2] for row in rows], offsets, charges]),

@@ -12,6 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
+# The blocks drawn in layout/ and simulated from their extraction
+DRAWN = ("pfd", "cp")
 
 # Crossings run outside CI, beside the specification's three corners
 CROSSINGS = {
@@ -64,10 +66,40 @@ def context():
 
 
 def cells_netlist():
-    """The block subcircuits: signoff's netlist under signoff, else every file in analog/."""
+    """The block subcircuits: signoff's netlist under signoff, else the drawn blocks' extractions
+    (make layout) unless DOBRIX_VIEW is schematic; every block that these lack comes from its
+    schematic in analog/."""
     if os.environ.get("SIGNOFF_NETLIST"):
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    return "\n".join(path.read_text() for path in sorted((ROOT / "analog").glob("*.spice")) if path.stem != "dobrix")
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    elif os.environ.get("DOBRIX_VIEW") == "schematic":
+        text = ""
+    else:
+        text = ""
+        for cell in DRAWN:
+            path = ROOT / "build/extracted" / f"{cell}.spice"
+            if not path.exists():
+                raise SimulationError(f"{path} is missing: run make layout")
+            text += path.read_text() + "\n"
+    held = subcircuits(text)
+    for path in sorted((ROOT / "analog").glob("*.spice")):
+        if path.stem != "dobrix" and path.stem not in held:
+            text += "\n" + path.read_text()
+    return text
+
+
+def source(cells):
+    """Where a bench's figures come from, for its first line."""
+    drawn = [cell for cell, view in views(cells).items() if view == "extracted"]
+    return "the schematic" + (f" with the extracted {' and '.join(drawn)}" if drawn else "")
+
+
+def views(cells):
+    """{block: 'extracted' or 'schematic'} for the drawn blocks in a netlist."""
+    found = {}
+    for cell in DRAWN:
+        match = re.search(rf"(?im)^\*[^\n]*\bextracted\b[^\n]*\n(?:\*[^\n]*\n)*\.subckt\s+{cell}\b", cells)
+        found[cell] = "extracted" if match else "schematic"
+    return found
 
 
 def spiceinit(folder):

@@ -250,7 +250,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     cells = spicerun.cells_netlist()
     started = time.perf_counter()
-    print(f"whole: corner {corner}, N = {ratio}, figures from the schematic, "
+    print(f"whole: corner {corner}, N = {ratio}, figures from {spicerun.source(cells)}, "
           + (f"stand-ins for {', '.join(standins)}" if standins else "every block as transistors"), flush=True)
     log = lambda line: print(f"whole: {line}", flush=True)
 

@@ -1,0 +1,49 @@
+"""Layout script: netlist reading and finger folding."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import pfdcp  # noqa: E402
+
+
+def test_detector_flattens_with_case_folded_nets():
+    ports, devices = pfdcp.read_netlist(ROOT / "analog/pfd.spice", "pfd")
+    print(f"pfd: {len(devices)} devices, ports {' '.join(ports)}", flush=True)
+    assert ports == ["VDD", "VSS", "REF", "FB", "UP", "UPB", "DN", "DNB"]
+    assert len(devices) == 32
+    named = {device.name: device for device in devices}
+
+    # The flop's port Y and its inner net y are one node
+    assert named["Xref.XPe"].nets[0] == "yu"
+    assert named["XPua1"].nets[1] == "yu"
+    assert named["Xfb.XNo"].nets[0] == "qd"
+    assert named["Xref.XNr1"].nets[2] == "Xref.rs"
+
+
+def test_folding_keeps_width_and_grid():
+    devices = [pfdcp.Device("a", "sg13_lv_pmos", ["d", "g", "s", "b"], 5250, 130),
+               pfdcp.Device("b", "sg13_lv_nmos", ["d", "g", "s", "b"], 2625, 130),
+               pfdcp.Device("c", "sg13_lv_nmos", ["d", "g", "s", "b"], 1500, 500)]
+    rows = [pfdcp.Row("p", ["a"], "gp", "sdp", "VDD"), pfdcp.Row("n", ["b", "c"], "gn", "sdn", "VSS")]
+    fingers, folded = pfdcp.fold(devices, rows, 1750)
+    for device in devices:
+        parts = [finger for name, finger in fingers.items() if name.split("#")[0] == device.name]
+        print(f"{device.name}: {len(parts)} fingers of {parts[0].w} nm", flush=True)
+        assert sum(part.w for part in parts) == device.w
+        assert all(part.w % 5 == 0 and part.w <= 1750 for part in parts)
+        assert all(part.l == device.l and part.nets == device.nets for part in parts)
+    assert folded[0].order == ["a#0", "a#1", "a#2"]
+    assert folded[1].order == ["b#0", "b#1", "b#2", "c"]
+
+
+def test_every_schematic_device_is_placed():
+    for path, top, rows in ((ROOT / "analog/pfd.spice", "pfd", pfdcp.PFD_ROWS),
+                            (ROOT / "analog/cp.spice", "cp", pfdcp.CP_ROWS)):
+        _, devices = pfdcp.read_netlist(path, top)
+        transistors = {device.name for device in devices if device.model.startswith("sg13_lv_")}
+        placed = [name for row in rows for name in row.order]
+        print(f"{top}: {len(transistors)} transistors, {len(placed)} placed", flush=True)
+        assert sorted(placed) == sorted(transistors)
