@@ -6,7 +6,8 @@ This page is written by `make crossings` (`model/crossings.py`) from the runs in
 The specification's three corners pair slow devices with hot, low supply and worst-case
 passives, and fast devices with cold, high supply and best-case passives. The crossings below
 are other combinations that its ranges allow. Each block's shortest bench is run once at each
-of them, outside CI, every figure from the schematic with estimated wire loads.
+of them, outside CI, every figure from the schematic, with the detector and pump from their
+extraction (`make layout`) in the blocks whose benches hold them.
 
 | crossing | process | supply (V) | temperature (C) | rppd | cap_cmim |
 |---|---|---|---|---|---|
@@ -40,16 +41,16 @@ Bench: `python model/rundeck.py benches/refbuf_check.sp --corner CROSSING`.
 
 | crossing | REF delay (ps) | REF edge (ps) | REF_CLK edge (ps) | REF shift (ps) | input (fF) | power (uW) | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 106 | 50 | 75 | 0.00 | 11.5 | 4.4 | 0.83 | pass |
-| ff_1v14_125c | 77 | 40 | 58 | 0.00 | 12.4 | 4.7 | 0.66 | pass |
-| ss_1v14_125c_bcs | 106 | 57 | 84 | 0.00 | 11.4 | 4.4 | 0.64 | pass |
-| ff_1v26_m40c_wcs | 67 | 31 | 45 | 0.00 | 12.6 | 5.6 | 0.62 | pass |
-| sf_1v14_m40c | 92 | 41 | 60 | 0.00 | 12.0 | 4.5 | 0.68 | pass |
-| fs_1v14_m40c | 90 | 46 | 66 | 0.00 | 11.9 | 4.5 | 0.61 | pass |
-| tt_1v26_m40c | 78 | 36 | 53 | 0.00 | 12.1 | 5.4 | 0.72 | pass |
-| tt_1v14_125c | 89 | 48 | 70 | 0.00 | 11.9 | 4.5 | 0.81 | pass |
+| ss_1v14_m40c | 115 | 67 | 75 | 0.00 | 11.5 | 4.7 | 1.11 | pass |
+| ff_1v14_125c | 83 | 53 | 58 | 0.00 | 12.4 | 5.0 | 1.18 | pass |
+| ss_1v14_125c_bcs | 116 | 76 | 84 | 0.00 | 11.4 | 4.7 | 1.32 | pass |
+| ff_1v26_m40c_wcs | 72 | 40 | 45 | 0.00 | 12.6 | 6.0 | 1.29 | pass |
+| sf_1v14_m40c | 99 | 56 | 60 | 0.00 | 12.0 | 4.8 | 1.17 | pass |
+| fs_1v14_m40c | 98 | 61 | 66 | 0.00 | 11.9 | 4.8 | 0.95 | pass |
+| tt_1v26_m40c | 84 | 47 | 53 | 0.00 | 12.1 | 5.8 | 0.97 | pass |
+| tt_1v14_125c | 97 | 63 | 70 | 0.00 | 11.9 | 4.8 | 0.87 | pass |
 
-Files as run: `analog/refbuf.spice` of 2026-12-20 20:54:13 UTC, `analog/pfd.spice` of 2026-12-20 22:16:57 UTC.
+Files as run: `analog/refbuf.spice` of 2026-12-20 20:54:13 UTC, `analog/pfd.spice` of 2026-12-21 10:45:37 UTC, `model/rundeck.py` of 2026-12-21 10:24:03 UTC, `benches/refbuf_check.sp` of 2026-12-20 20:54:13 UTC.
 
 ## Detector and pump
 
@@ -62,16 +63,16 @@ Bench: `python model/pfdcp_bench.py --corner CROSSING`.
 
 | crossing | static phase error (ps) | worst zero offset (ps) | worst dead zone (ps) | CPU-min | verdict |
 |---|---|---|---|---|---|
-| ss_1v14_m40c | 19.6 | -19.6 | 0.0 | 0.90 | pass |
-| ff_1v14_125c | 152.2 | 152.2 | 0.0 | 0.87 | fail |
-| ss_1v14_125c_bcs | 125.3 | 125.3 | 0.0 | 0.75 | fail |
-| ff_1v26_m40c_wcs | 22.0 | 22.0 | 0.0 | 0.95 | pass |
-| sf_1v14_m40c | 11.5 | -11.5 | 0.0 | 0.89 | pass |
-| fs_1v14_m40c | 13.3 | 13.3 | 0.0 | 0.81 | pass |
-| tt_1v26_m40c | 18.1 | 18.1 | 0.0 | 0.78 | pass |
-| tt_1v14_125c | 95.5 | 95.5 | 0.0 | 0.73 | pass |
+| ss_1v14_m40c | 21.9 | -21.9 | 0.0 | 0.92 | pass |
+| ff_1v14_125c | 143.0 | 143.0 | 0.0 | 0.83 | fail |
+| ss_1v14_125c_bcs | 107.1 | -107.1 | 0.0 | 0.85 | pass |
+| ff_1v26_m40c_wcs | 18.2 | 18.2 | 0.0 | 0.83 | pass |
+| sf_1v14_m40c | 16.0 | -16.0 | 0.0 | 0.82 | pass |
+| fs_1v14_m40c | 10.7 | 10.7 | 0.0 | 0.90 | pass |
+| tt_1v26_m40c | 14.9 | 14.9 | 0.0 | 0.94 | pass |
+| tt_1v14_125c | 84.1 | 84.1 | 0.0 | 0.91 | pass |
 
-Files as run: `analog/refbuf.spice` of 2026-12-20 20:54:13 UTC, `analog/div.spice` of 2026-12-20 22:16:31 UTC, `analog/pfd.spice` of 2026-12-20 22:16:57 UTC, `analog/cp.spice` of 2026-12-20 22:16:57 UTC, `analog/bias.spice` of 2026-12-20 20:54:13 UTC.
+Files as run: `analog/refbuf.spice` of 2026-12-20 20:54:13 UTC, `analog/div.spice` of 2026-12-20 22:16:31 UTC, `analog/pfd.spice` of 2026-12-21 10:45:37 UTC, `analog/cp.spice` of 2026-12-21 10:26:28 UTC, `analog/bias.spice` of 2026-12-20 20:54:13 UTC, `model/pfdcp_bench.py` of 2026-12-21 10:21:49 UTC.
 
 ## Loop filter
 
@@ -85,16 +86,16 @@ Bench: `python model/rundeck.py benches/lpf_check.sp --corner CROSSING`.
 
 | crossing | preset error (mV) | R (kohm) | C1 (pF) | R C1 (us) | CPU-min | verdict |
 |---|---|---|---|---|---|---|
-| ss_1v14_m40c | -7.3 | 26.33 | 19.78 | 0.521 | 0.03 | pass |
-| ff_1v14_125c | -2.2 | 22.20 | 16.23 | 0.360 | 0.03 | pass |
+| ss_1v14_m40c | -7.3 | 26.33 | 19.78 | 0.521 | 0.04 | pass |
+| ff_1v14_125c | -2.2 | 22.20 | 16.23 | 0.360 | 0.04 | pass |
 | ss_1v14_125c_bcs | -5.8 | 22.20 | 16.23 | 0.360 | 0.03 | pass |
-| ff_1v26_m40c_wcs | -2.3 | 26.33 | 19.77 | 0.521 | 0.03 | pass |
-| sf_1v14_m40c | -3.4 | 23.96 | 18.00 | 0.431 | 0.03 | pass |
-| fs_1v14_m40c | -4.9 | 23.96 | 18.00 | 0.431 | 0.03 | pass |
-| tt_1v26_m40c | -3.9 | 23.96 | 18.00 | 0.431 | 0.03 | pass |
-| tt_1v14_125c | -3.8 | 24.67 | 18.01 | 0.444 | 0.03 | pass |
+| ff_1v26_m40c_wcs | -2.3 | 26.33 | 19.77 | 0.521 | 0.04 | pass |
+| sf_1v14_m40c | -3.4 | 23.96 | 18.00 | 0.431 | 0.04 | pass |
+| fs_1v14_m40c | -4.9 | 23.96 | 18.00 | 0.431 | 0.04 | pass |
+| tt_1v26_m40c | -3.9 | 23.96 | 18.00 | 0.431 | 0.04 | pass |
+| tt_1v14_125c | -3.8 | 24.67 | 18.01 | 0.444 | 0.04 | pass |
 
-Files as run: `analog/lpf.spice` of 2026-12-20 20:54:13 UTC, `model/rundeck.py` of 2026-12-20 20:54:13 UTC, `benches/lpf_check.sp` of 2026-12-20 20:54:13 UTC.
+Files as run: `analog/lpf.spice` of 2026-12-20 20:54:13 UTC, `model/rundeck.py` of 2026-12-21 10:24:03 UTC, `benches/lpf_check.sp` of 2026-12-20 20:54:13 UTC.
 
 ## Divider
 
@@ -110,16 +111,16 @@ The deck runs its top case at 1.4 GHz. A crossing at which the oscillator bench'
 
 | crossing | top input (MHz) | ring's top (MHz) | delay at top (ps) | power at 500 MHz (uW) | deck errors | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 1400 | 734 | 642 | 53.6 | 0 | 2.99 | pass |
-| ff_1v14_125c | 1400 | 1214 | 430 | 58.5 | 0 | 3.00 | pass |
-| ss_1v14_125c_bcs | 1400 | 913 | 659 | 53.9 | 0 | 2.96 | pass |
-| ff_1v26_m40c_wcs | 1400 | 1185 | 342 | 69.2 | 0 | 3.23 | pass |
-| sf_1v14_m40c | 1400 | 915 | 518 | 54.4 | 0 | 3.08 | pass |
-| fs_1v14_m40c | 1400 | 911 | 524 | 54.4 | 0 | 3.10 | pass |
-| tt_1v26_m40c | 1400 | 1107 | 415 | 66.8 | 0 | 3.23 | pass |
-| tt_1v14_125c | 1400 | 1015 | 530 | 55.5 | 0 | 3.06 | pass |
+| ss_1v14_m40c | 1400 | 734 | 651 | 53.8 | 0 | 3.98 | pass |
+| ff_1v14_125c | 1400 | 1214 | 437 | 58.8 | 0 | 3.73 | pass |
+| ss_1v14_125c_bcs | 1400 | 913 | 670 | 54.1 | 0 | 3.60 | pass |
+| ff_1v26_m40c_wcs | 1400 | 1185 | 348 | 69.5 | 0 | 3.80 | pass |
+| sf_1v14_m40c | 1400 | 915 | 526 | 54.7 | 0 | 3.27 | pass |
+| fs_1v14_m40c | 1400 | 911 | 532 | 54.6 | 0 | 3.30 | pass |
+| tt_1v26_m40c | 1400 | 1107 | 422 | 67.1 | 0 | 4.77 | pass |
+| tt_1v14_125c | 1400 | 1015 | 539 | 55.7 | 0 | 4.84 | pass |
 
-Files as run: `analog/div.spice` of 2026-12-20 22:16:31 UTC, `analog/pfd.spice` of 2026-12-20 22:16:57 UTC, `model/rundeck.py` of 2026-12-20 20:54:13 UTC, `benches/div_check.sp` of 2026-12-21 01:02:19 UTC.
+Files as run: `analog/div.spice` of 2026-12-20 22:16:31 UTC, `analog/pfd.spice` of 2026-12-21 10:45:37 UTC, `model/rundeck.py` of 2026-12-21 10:24:03 UTC, `benches/div_check.sp` of 2026-12-21 01:02:19 UTC.
 
 ## Bias
 
@@ -133,16 +134,16 @@ Bench: `python model/rundeck.py benches/bias_check.sp --corner CROSSING`.
 
 | crossing | current (uA) | Icp R (mV) | settled from EN (us) | start from ramp (us) | compliance spread (%) | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 3.078 | 88.9 | 0.228 | 0.794 | 1.40 | 0.63 | pass |
-| ff_1v14_125c | 6.931 | 168.7 | 0.151 | 0.870 | 6.08 | 0.59 | pass |
-| ss_1v14_125c_bcs | 6.352 | 154.7 | 0.288 | 0.715 | 2.07 | 0.54 | pass |
-| ff_1v26_m40c_wcs | 3.222 | 93.0 | 0.145 | 0.629 | 1.40 | 0.60 | pass |
-| sf_1v14_m40c | 3.462 | 90.9 | 0.173 | 0.745 | 1.34 | 0.62 | pass |
-| fs_1v14_m40c | 3.473 | 91.2 | 0.191 | 0.744 | 1.29 | 0.63 | pass |
-| tt_1v26_m40c | 3.513 | 92.3 | 0.159 | 0.680 | 1.44 | 0.59 | pass |
-| tt_1v14_125c | 5.886 | 159.2 | 0.227 | 0.818 | 3.76 | 0.57 | pass |
+| ss_1v14_m40c | 3.078 | 88.9 | 0.228 | 0.794 | 1.40 | 0.83 | pass |
+| ff_1v14_125c | 6.931 | 168.7 | 0.151 | 0.870 | 6.08 | 0.75 | pass |
+| ss_1v14_125c_bcs | 6.352 | 154.7 | 0.288 | 0.712 | 2.07 | 0.77 | pass |
+| ff_1v26_m40c_wcs | 3.222 | 93.0 | 0.145 | 0.629 | 1.40 | 0.75 | pass |
+| sf_1v14_m40c | 3.462 | 90.9 | 0.174 | 0.745 | 1.34 | 0.73 | pass |
+| fs_1v14_m40c | 3.473 | 91.2 | 0.192 | 0.744 | 1.29 | 0.71 | pass |
+| tt_1v26_m40c | 3.513 | 92.3 | 0.159 | 0.680 | 1.44 | 0.78 | pass |
+| tt_1v14_125c | 5.886 | 159.2 | 0.227 | 0.818 | 3.76 | 0.71 | pass |
 
-Files as run: `analog/bias.spice` of 2026-12-20 20:54:13 UTC, `analog/cp.spice` of 2026-12-20 22:16:57 UTC.
+Files as run: `analog/bias.spice` of 2026-12-20 20:54:13 UTC, `analog/cp.spice` of 2026-12-21 10:26:28 UTC, `model/rundeck.py` of 2026-12-21 10:24:03 UTC, `benches/bias_check.sp` of 2026-12-20 20:54:13 UTC.
 
 ## Oscillator
 
@@ -190,11 +191,11 @@ Files as run: `analog/vco.spice` of 2026-12-21 00:15:01 UTC, `analog/div.spice` 
 
 ## Failing cases
 
-- Detector and pump at ff_1v14_125c: spe_ps = 152.2 against at most 120 (worst setting code00_high).
-- Detector and pump at ss_1v14_125c_bcs: spe_ps = 125.3 against at most 120 (worst setting code00_high).
+- Detector and pump at ff_1v14_125c: spe_ps = 143 against at most 120 (worst setting code00_high).
 
 Stretch rows missed where the row itself is met (printed, not gating):
 
-- Detector and pump at tt_1v14_125c: spe_ps = 95.54 against at most 60 (worst setting code00_high).
+- Detector and pump at ss_1v14_125c_bcs: spe_ps = 107.1 against at most 60 (worst setting code00_low).
+- Detector and pump at tt_1v14_125c: spe_ps = 84.11 against at most 60 (worst setting code00_high).
 
-The stored runs took 63.7 CPU-min in all.
+The stored runs took 75.3 CPU-min in all.
