@@ -262,3 +262,58 @@ Each case below was checked and the design changed. No limit was eased.
        beside the 200 fF load.
      - Bench ``loop`` (whole-deck cycles) and bench ``whole``.
 
+
+Findings of the layout
+----------------------
+
+The detector and pump are drawn by ``layout/pfdcp.py`` from their schematics
+and checked in ``signoff/pfdcp.toml``. The findings below came from the drawn
+pair; figures are from its extraction unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The drawn wiring put 5 to 10 fF on each flop's x and 8 to 13 fF on
+       its y, against the 1 fF estimated, and the overlap grew to 284 to
+       319 ps at ss, over the 250 ps that the detector cases allow.
+     - Costs a test at ss
+     - The reset stack and the evaluate pull-up are 3 um instead of 1.5 um,
+       and the two flops mirror each other with their reset stacks side by
+       side in the middle, which halved qu and qd. The overlap is now 203 to
+       223 ps at ss.
+     - ``tests/test_detector.py`` on the extracted detector at tt, ss and ff
+       (the cases deck, overlap between 60 and 250 ps).
+   * - L2
+     - Once the pair is simulated from its extraction, a change to either
+       schematic reaches no bench unless the layout follows it.
+     - Hides a fault
+     - The layout script reads the schematic device by device, so the drawing
+       follows it, and LVS holds the two together. The planted detector fault
+       redraws the layout before its run.
+     - LVS in ``signoff/pfdcp.toml``; the fault ``detector-reset`` in
+       ``signoff/dobrix.toml``, with its build step.
+   * - L3
+     - A slip in the drawing, such as a unit leg's source left without its
+       via, would leave a leg open while every device is still drawn.
+     - Costs a row
+     - LVS on both cells in every CI run.
+     - The planted fault ``layout-leg-source``
+       (``tests/faults/layout_leg_source.patch``), caught by LVS.
+   * - L4
+     - The pump's switched source nodes carry 9 to 12 fF of wiring, against
+       2 fF estimated, from the interleaved unit legs.
+     - Costs margin at ss
+     - None beyond the clamps: the extracted pair's static phase error is
+       11.8, 67.3 and 15.1 ps at tt, ss and ff, and 9.8 to 23.1 ps over 20
+       mismatch samples at tt.
+     - Rows static_phase_error in ``signoff/pfdcp.toml`` and
+       static_phase_error and static_phase_error_mismatch in
+       ``signoff/dobrix.toml``; the tails in ``doc/notes.md`` (Detector and
+       pump layout).

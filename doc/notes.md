@@ -374,6 +374,68 @@ so it is flattened and its gate nodes held. The divider costs two thirds of
 the ring transient while it moves the period by 5 ppm, so the oscillator
 bench's inverter stands in for it there.
 
+## Detector and pump layout
+
+**Metal1 pads under their least area.** The first gate pads were 0.29 um
+squares, 0.084 um2 against the 0.09 um2 of M1.d, at all 32 gates of the
+detector. They are now 0.30 by 0.32 um.
+
+**Tap ring short of pSD.** The substrate ring's pSD was grown only on its outer
+edges, which failed pSD.c1 (0.03 um enclosure of p+ Activ) on the inner edges
+and Cnt.g2 (0.09 um of pSD over each contact). The pSD frame now overlaps the
+ring's Activ by 0.03 um on both sides.
+
+**LVS split the flops' outputs.** The layout script's netlist reader kept the
+flop's port Y and its inner net y apart, so yu and yd came out as two nets
+each. SPICE names ignore case, so the reader keeps inner nets in lower case.
+
+**Short tracks and shared tracks.** Tracks with one or two close stubs fell
+under the 0.144 um2 of M3.d; they are now at least 0.8 um long, rounded to
+the 5 nm grid (the first rounding halved an odd length and failed the grid
+rule). Two nets sharing a track then came within 0.21 um (M3.b), because the
+packing used the bare spans; it now packs the tracks' drawn ends.
+
+**Resistor head beside a gate stub, top plate too close.** The rppd's left
+head came down 0.085 um from an nmos gate stub (M2.b), so both heads now lie
+outside the rows. A top plate's drop tab came 1.63 um from the top plate of
+the row below (TM1.b, 1.64 um); the strip under each MIM row is now 3 um.
+
+**Detector nets of 30 to 50 fF.** The first routing took every net that
+reaches more than one channel to a spine at the block's right edge, so tracks
+ran the whole width: qu read 53 fF and the flops' inner nodes x and y 48 to
+50 fF (``signoff extract``). Spines now sit on the free slot nearest the
+middle of their net's stubs, and the flops mirror each other about the middle
+with the reset stacks side by side: qu fell to 15 fF, x to 9 to 10 fF and y
+to 10 to 12 fF.
+
+**Overlap of 284 to 319 ps at ss on the extracted detector.** The detector
+cases deck (``tests/test_detector.py``) bounds the overlap at 250 ps. With
+the extraction's 8 fF on x and 11 fF on y, the 1.5 um reset stack and
+evaluate pull-up stretched it from 175 to 188 ps (schematic with no wire
+load, ss) to 303 to 315 ps. Adding each group of the extraction's loads to
+the schematic in turn gave +55 ps from x and its stack nodes, +50 ps from y,
++27 ps from qu and qd and nothing from the output stage. The reset stack and
+the evaluate pull-up are now 3 um: the extracted overlap reads 203 to 223 ps
+at ss, 141 to 153 ps at tt and 106 to 111 ps at ff (``benches/pfd_cases.sp``
+through ``model/rundeck.py``).
+
+**Pump currents and turn-off tails, extracted against schematic.**
+``benches/cp_tail.sp`` (``model/rundeck.py``, the detector and pump
+extracted, or with ``--schematic`` from their schematics without wire loads):
+
+| corner | view | up pulse (uA) | down pulse (uA) | up tail (ps) | down tail (ps) | null offset (ps) |
+|---|---|---|---|---|---|---|
+| tt | extracted | 18.88 | 17.71 | 80.9 | 83.6 | -31.9 |
+| tt | schematic | 18.56 | 17.68 | 126.1 | 126.9 | -30.8 |
+| ss | extracted | 18.92 | 17.61 | 116.3 | 120.1 | -45.9 |
+| ss | schematic | 18.71 | 17.67 | 151.4 | 155.6 | -57.9 |
+| ff | extracted | 18.74 | 18.37 | 64.8 | 61.0 | -8.0 |
+| ff | schematic | 18.47 | 18.03 | 108.3 | 114.0 | -10.5 |
+
+The extraction shortens both tails by 35 to 45 ps at every corner and moves
+the pulse currents by under 2 %; the cause of the shorter tails was not
+traced. These runs have the 3 um reset stack.
+
 ## Crossings
 
 **Static phase error over the row at two hot crossings.** At 125 C with fast
@@ -384,7 +446,9 @@ offset times the pump gain is almost the same at every code (3.15 to 3.30 fC
 a cycle), which points to a leak of about 160 nA rather than a timing
 mismatch: the off legs, whose clamps hold their sources near the gate level,
 conduct at 125 C. Both cases are listed. A clamp level that follows the
-control voltage, named under Charge pump, would remove it.
+control voltage, named under Charge pump, would remove it. On the extracted
+detector and pump, with the 3 um reset stack, the two crossings read 143.0
+and 107.1 ps (``make crossings``), so only ff_1v14_125c stays listed.
 
 **The divider deck stopped short of the ring.** ``benches/div_check.sp`` chose
 its top input frequency from the supply alone (900 MHz at 1.14 V), while the
