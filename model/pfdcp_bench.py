@@ -246,7 +246,8 @@ def main():
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/pfdcp/{corner}")
     folder.mkdir(parents=True, exist_ok=True)
     seed = os.environ.get("SIGNOFF_SEED")
-    cells = spicerun.cells_netlist()
+    # The detector and pump's own configuration gives only them; the rest of the deck is schematic
+    cells = spicerun.cells_netlist(schematics=("refbuf", "div", "bias"))
     print(f"pfdcp: corner {corner}{f', seed {seed}' if seed else ''}, figures from {spicerun.source(cells)} "
           "(reference buffer, divider output stage, detector, pump and bias as transistors)", flush=True)
     started = time.perf_counter()

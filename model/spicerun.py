@@ -65,25 +65,26 @@ def context():
     return name, corners()[name]["vdd"], corner_header(name)
 
 
-def cells_netlist():
-    """The block subcircuits: signoff's netlist under signoff, else the drawn blocks' extractions
-    (make layout) unless DOBRIX_VIEW is schematic; every block that these lack comes from its
-    schematic in analog/."""
+def cells_netlist(schematics=()):
+    """The block subcircuits. Under signoff: its netlist, and the blocks named in schematics that it
+    lacks from their files in analog/. Outside signoff: the drawn blocks' extractions (make layout),
+    or their schematics where DOBRIX_VIEW is schematic, and every other block from analog/."""
+    blocks = sorted(path.stem for path in (ROOT / "analog").glob("*.spice") if path.stem != "dobrix")
     if os.environ.get("SIGNOFF_NETLIST"):
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        text, wanted = Path(os.environ["SIGNOFF_NETLIST"]).read_text(), list(schematics)
     elif os.environ.get("DOBRIX_VIEW") == "schematic":
-        text = ""
+        text, wanted = "", blocks
     else:
-        text = ""
+        text, wanted = "", blocks
         for cell in DRAWN:
             path = ROOT / "build/extracted" / f"{cell}.spice"
             if not path.exists():
                 raise SimulationError(f"{path} is missing: run make layout")
             text += path.read_text() + "\n"
     held = subcircuits(text)
-    for path in sorted((ROOT / "analog").glob("*.spice")):
-        if path.stem != "dobrix" and path.stem not in held:
-            text += "\n" + path.read_text()
+    for name in wanted:
+        if name not in held:
+            text += "\n" + (ROOT / "analog" / f"{name}.spice").read_text()
     return text
 
 
