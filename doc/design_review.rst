@@ -247,7 +247,9 @@ Each case below was checked and the design changed. No limit was eased.
        (``make test`` runs the sign-off with as many jobs as ``nproc``).
        The budget is not met: 48.7 min and 254.7 CPU-min against 30 to 35 min
        and 250, with a floor of about 46 min from the order in which the
-       sign-off starts its runs; it stays open after three attempts.
+       sign-off starts its runs; it stays open after three attempts. With the
+       extracted detector and pump the clean-clone run took about 67 min and
+       337.8 CPU-min against 290.
      - ``doc/run_time.md``.
    * - minor
      - The detector cases deck was six hand copies of one case.
@@ -312,7 +314,7 @@ pair; figures are from its extraction unless a row says otherwise.
      - Costs margin at ss
      - None beyond the clamps: the extracted pair's static phase error is
        11.8, 67.3 and 15.1 ps at tt, ss and ff, and 9.8 to 23.1 ps over 20
-       mismatch samples at tt.
+       mismatch samples at tt (clean-clone CI run of commit b4137c1).
      - Rows static_phase_error in ``signoff/pfdcp.toml`` and
        static_phase_error and static_phase_error_mismatch in
        ``signoff/dobrix.toml``; the tails in ``doc/notes.md`` (Detector and

@@ -417,7 +417,7 @@ the schematic in turn gave +55 ps from x and its stack nodes, +50 ps from y,
 +27 ps from qu and qd and nothing from the output stage. The reset stack and
 the evaluate pull-up are now 3 um: the extracted overlap reads 203 to 223 ps
 at ss, 141 to 153 ps at tt and 106 to 111 ps at ff (``benches/pfd_cases.sp``
-through ``model/rundeck.py``).
+through ``model/rundeck.py``, the layout and schematics of commit 69e9a73).
 
 **Pump currents and turn-off tails, extracted against schematic.**
 ``benches/cp_tail.sp`` (``model/rundeck.py``, the detector and pump
@@ -434,7 +434,8 @@ extracted, or with ``--schematic`` from their schematics without wire loads):
 
 The extraction shortens both tails by 35 to 45 ps at every corner and moves
 the pulse currents by under 2 %; the cause of the shorter tails was not
-traced. These runs have the 3 um reset stack.
+traced. These runs have the 3 um reset stack (the layout and schematics of
+commit 69e9a73).
 
 ## Crossings
 

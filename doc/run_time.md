@@ -1,67 +1,68 @@
 # Run time
 
 CI runs `.ci/run`, which builds the Python environment and then runs `make
-test`: the project's tests, the list of open items and `signoff run -j
-$(nproc)`. Every bench run is one single-threaded ngspice at a time, so no
-more simulations run at once than there are cores.
+test`: the layout and its extraction, the project's tests, the list of open
+items, then `signoff run -j $(nproc)` on `signoff/pfdcp.toml` and on
+`signoff/dobrix.toml`. Every bench run is one single-threaded ngspice at a
+time, so no more simulations run at once than there are cores.
 
 ## Clean-clone run
 
 The figures below come from one run of `.ci/run` under `/usr/bin/time` on a
-clean clone (commit 341f2df, 2026-12-21) on the 8-core machine, with an empty
-HOME and nothing else running.
+clean clone (commit b4137c1, 2026-12-21) on the 8-core machine, with an empty
+HOME and nothing else running. From this commit on, every bench that holds
+the detector and pump simulates their extraction.
 
 | part | wall time |
 |---|---|
-| tests (`pytest`, 290 cases) | 156 s |
-| signoff, benches | 43.7 min (2620 s) |
-| signoff, three planted faults | 204 s |
-| Python environment, list of open items, signoff start-up | about 38 s |
-| `.ci/run` in all | 50.3 min (3018.5 s) |
+| layout and extraction (`make layout`, twice) | about 20 s |
+| tests (`pytest`, 293 cases) | 208 s |
+| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | about 100 s |
+| `signoff/dobrix.toml`, benches | 57.4 min (3444 s) |
+| `signoff/dobrix.toml`, three planted faults | 276 s |
+| Python environment, list of open items, signoff start-up | about 40 s |
+| `.ci/run` in all | 67.7 min (4062.1 s) |
 
-`make test` is `.ci/run` less the environment build, about 49.7 min; it was
+`make test` is `.ci/run` less the environment build, about 67 min; it was
 not timed on its own. The user and system time of the whole of `.ci/run` was
-264.1 CPU-min (15731.5 s user, 111.8 s system).
+337.8 CPU-min (20117.7 s user, 148.7 s system).
 
-The run of commit 67cd258 earlier the same day took 48.7 min for `make test`
-and 254.7 CPU-min for `.ci/run`. Between the two runs the settling deck moved
-to reltol 1e-3, chgtol 1e-15 and trtol 1, which cut its Newton iterations by
-10 to 16 % (doc/notes.md, "The settling deck's time-step control"), and
-nothing else that CI runs changed; yet the buffer bench's 23 runs took 19.0
-CPU-min against 16.6, the model bench's 9 runs 19.8 against 16.2 and the
-tests 156 s against 131, so the machine ran 14 to 22 % slower than in the
-earlier run. The best figures of the two runs are 48.7 min and 254.7 CPU-min.
-
-The architecture budgets 250 CPU-min and 30 to 35 min on 8 cores for CI
-before the monitor, the layout and the flow. Neither run meets it: the CPU
-time is 2 to 6 % over, and the wall time 14 to 20 min over.
+The architecture budgets 290 CPU-min and 30 to 35 min on 8 cores with every
+part built, and 250 CPU-min before the monitor, the layout and the flow. This
+run is 17 % over the first in CPU and twice the second in wall time. The two
+runs before the layout (commits 67cd258 and 341f2df) took 48.7 and about
+49.7 min for `make test` and 254.7 and 264.1 CPU-min for `.ci/run`.
 
 ## Where the time goes
 
 Each bench prints its own run time (`run_minutes`; the oscillator and logic
-benches print their CPU time). Over the run of commit 341f2df:
+benches print their CPU time). Over the run of commit b4137c1, against the
+run of commit 341f2df (schematic detector and pump):
 
-| bench | runs | minutes in all | longest run |
-|---|---|---|---|
-| vco | 3 | 7.4 | 2.6 |
-| pfdcp | 23 | 19.1 | 1.0 |
-| buffer | 23 | 19.0 | 0.9 |
-| model | 9 | 19.8 | 3.3 |
-| loop | 9 | 169.6 | 21.4 |
-| whole | 1 | 16.5 | 16.5 |
-| logic | 1 | 1.3 | 1.3 |
+| bench | runs | minutes in all | longest run | minutes in all, 341f2df |
+|---|---|---|---|---|
+| vco | 3 | 8.8 | 3.0 | 7.4 |
+| pfdcp | 23 | 28.3 | 1.3 | 19.1 |
+| buffer | 23 | 21.6 | 1.0 | 19.0 |
+| model | 9 | 24.7 | 4.4 | 19.8 |
+| loop | 9 | 207.9 | 26.6 | 169.6 |
+| whole | 1 | 22.4 | 22.4 | 16.5 |
+| logic | 1 | 1.5 | 1.5 | 1.3 |
 
-A loop run took 17.4 to 21.4 min: 0.9 to 1.3 min to measure the ring, 10.9
-to 14.1 min for the settling deck (its preset run, then the acquisition, the
-1 ns phase step and the 1 % frequency step, 9.1 us), about 0.5 min for the
-model and 4.0 to 6.0 min for the 25 whole-deck cycles.
+The benches without the detector and pump (vco, buffer, logic) ran 11 to 19 %
+longer than in the earlier run, so part of the rise is the machine. The
+benches that hold the extracted pair rose by 23 to 48 %: a loop run took 20.5
+to 26.6 min, of which 13.9 to 17.4 CPU-min was the settling deck (10.9 to
+14.1 before), because the extraction adds about 520 capacitors to the
+detector and pump. A loop run at ss, N = 12, alone on the machine took 18.6
+min with the extracted pair (`make loop`).
 
 signoff starts the bench runs in the order of the specification's rows, so
 the 23 detector and pump runs, the 23 buffer runs and the 9 model runs come
-first and the loop runs start 7.7 to 9.6 min in. Eight loop runs then fill
-the eight cores, and the ninth (ff, N = 12) and the whole bench start only
-when the first loop run ends, at 25.2 min. The whole bench ended at 41.8 min
-and the ninth loop run at 43.7 min.
+first, and the loop runs start 9.3 to 12.0 min into the `dobrix.toml` run.
+Eight loop runs then fill the eight cores, and the ninth (ff, N = 12) and the
+whole bench start only when the first loop run ends, 30.4 min in. The whole
+bench ended at 53.3 min and the ninth loop run at 57.1 min.
 
 ## Why the wall time stays over
 
@@ -69,25 +70,29 @@ The order of the rows puts a floor under the wall time:
 
 | part | min |
 |---|---|
-| Python environment and tests | about 3 |
-| short benches ahead of the loop runs (about 60 CPU-min on 8 cores) | about 8 |
-| the first loop run to end | about 17 |
-| the whole bench, which starts then (or the ninth loop run, if longer) | about 17 |
-| planted faults | about 3.5 |
-| floor | about 46 |
+| Python environment, layout and tests | about 4 |
+| the detector and pump's own configuration | about 2 |
+| short benches ahead of the loop runs (about 75 CPU-min on 8 cores) | about 10 |
+| the first loop run to end | about 20 |
+| the whole bench, which starts then (or the ninth loop run, if longer) | about 22 to 27 |
+| planted faults | about 4.5 |
+| floor | about 62 to 67 |
 
-Under 35 min would need a loop run and the whole bench together under about
-21 min. The whole bench's acquisition alone is about 14 CPU-min: the whole
+These are the figures with the extracted detector and pump; before the
+layout the floor was about 46 min. Under 35 min would need a loop run and the whole bench together under about
+21 min. The whole bench's acquisition alone was about 14 CPU-min with the
+schematic detector and pump: the whole
 transistor deck from the specification's preset start (at least 2 ns of
 phase error at release) needs about 85 reference cycles at 50 steps a ring
 cycle before lock has held for its window. A loop run needs the settling
 deck's 455 reference cycles (acquisition and the two 3 us steps) at the
-tolerances that keep its edges steady (11 to 14 CPU-min) and at least 25
-whole-deck cycles (4 to 6 CPU-min). doc/notes.md ("CI over its run
+tolerances that keep its edges steady (11 to 14 CPU-min with the schematic
+pair, 14 to 17 with the extracted one) and at least 25 whole-deck cycles (4
+to 7 CPU-min). doc/notes.md ("CI over its run
 budget") records the three attempts made on the budget; the budget stays
 open in `signoff/pending` with the best figures.
 
 ## Risk on fewer cores
 
-On a machine with 2 cores the same work would take about 127 to 132 min,
-over CI's 120 min. That is a known risk, not a design point.
+On a machine with 2 cores the same work would take about 170 min, over CI's
+120 min. That is a known risk, not a design point.
