@@ -199,8 +199,7 @@ def mos(block, device, x, base, flip, gate_channel, sd_channel):
 
 def ring(block, x0, y0, x1, y1, kind, net, channel, stub_up):
     """Tap ring on the given inner box: substrate ties for nmos, well ties for pmos. Every row has its
-    own ring, so no device is more than a few um from a tie and the two rows' substrate currents stay
-    apart."""
+    own ring, so no device is more than a few um from a tie."""
     outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
     for box in ((outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
                 (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)):

@@ -136,8 +136,9 @@ stand in `signoff/pending`, each with its reason:
 - a held band that cannot follow the whole temperature or supply range
   (`doc/drift.md`), where the logic's relock stands in;
 - the run budget: in this run `make test` took about 67 min and `.ci/run`
-  337.8 CPU-min against the architecture's 30 to 35 min and 290 CPU-min with
-  the layout; before the layout the best clean-clone figures were 48.7 min
+  337.8 CPU-min (65.5 min and 332.8 CPU-min in a second clean-clone run, of
+  commit 2df0f37) against the architecture's 30 to 35 min and 290 CPU-min
+  with the layout; before the layout the best clean-clone figures were 48.7 min
   and 254.7 CPU-min against 250 CPU-min (`doc/run_time.md`; three attempts
   in `doc/notes.md`).
 

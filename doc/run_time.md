@@ -25,7 +25,10 @@ the detector and pump simulates their extraction.
 
 `make test` is `.ci/run` less the environment build, about 67 min; it was
 not timed on its own. The user and system time of the whole of `.ci/run` was
-337.8 CPU-min (20117.7 s user, 148.7 s system).
+337.8 CPU-min (20117.7 s user, 148.7 s system). A second clean-clone run, of
+commit 2df0f37 (which only changed how a bench adds schematic blocks beside
+signoff's netlist, and documents), gave the same figures in 65.5 min
+(3931.4 s) and 332.8 CPU-min (19830.1 s user, 137.3 s system).
 
 The architecture budgets 290 CPU-min and 30 to 35 min on 8 cores with every
 part built, and 250 CPU-min before the monitor, the layout and the flow. This
