@@ -86,7 +86,11 @@ def read_netlist(path, top):
 
 def fold(devices, rows, widest):
     """Devices wider than widest drawn as equal fingers side by side, each on the 5 nm grid; LVS
-    merges them back. Returns the devices and rows by finger."""
+    merges them back. Every device must be placed in exactly one row. Returns the devices and rows by
+    finger."""
+    placed = [name for row in rows for name in row.order]
+    names = [device.name for device in devices]
+    assert sorted(placed) == sorted(names), sorted(set(placed) ^ set(names))
     fingers, named = {}, {}
     for device in devices:
         count = -(-device.w // widest)
@@ -240,14 +244,13 @@ class Row:
 
 
 def row_extent(devices, row):
-    """(width, height below base, height above base) of a row's devices, with its ring."""
-    width = sum(mos_width(devices[name]) for name in row.order) + DEVICE_GAP * (len(row.order) - 1)
+    """(height below base, height above base) of a row's devices, with its ring."""
     reach = max((300 if devices[name].w < 300 else devices[name].w) for name in row.order) + 475
     low, high = 600, reach
     if row.kind == "p":
         low, high = high, low
     margin = RING_CLEARANCE + RING
-    return width + 2 * margin, low + margin, high + margin
+    return low + margin, high + margin
 
 
 def draw_row(block, devices, row, x0, base):
@@ -288,6 +291,19 @@ def pack_tracks(spans):
     return place, len(ends)
 
 
+def channel_spans(stubs, channel, spine_x):
+    """{net: (left, right)} of a channel's tracks: from the net's outer stubs, out to its spine."""
+    spans = {}
+    for stub in stubs:
+        if stub.channel == channel:
+            left, right = spans.get(stub.net, (stub.x, stub.x))
+            spans[stub.net] = (min(left, stub.x), max(right, stub.x))
+    for net in spans:
+        if net in spine_x:
+            spans[net] = (min(spans[net][0], spine_x[net]), max(spans[net][1], spine_x[net]))
+    return spans
+
+
 def route(block, channels, spine_x, ports, reach=None):
     """Tracks in each channel, stubs up or down to them, and spines joining a net's tracks, some of them
     going on to fourth-via drops at the heights in reach."""
@@ -296,14 +312,8 @@ def route(block, channels, spine_x, ports, reach=None):
     for stub in block.stubs:
         by_channel[stub.channel].append(stub)
     tracks = defaultdict(list)
-    for name, (bottom, top) in channels.items():
-        spans = {}
-        for stub in by_channel[name]:
-            left, right = spans.get(stub.net, (stub.x, stub.x))
-            spans[stub.net] = (min(left, stub.x), max(right, stub.x))
-        for net in spans:
-            if net in spine_x:
-                spans[net] = (min(spans[net][0], spine_x[net]), max(spans[net][1], spine_x[net]))
+    for name, (bottom, _) in channels.items():
+        spans = channel_spans(by_channel[name], name, spine_x)
         place, _ = pack_tracks(spans)
         for net, index in place.items():
             y = bottom + CHANNEL_MARGIN + index * TRACK_PITCH
@@ -334,15 +344,7 @@ def route(block, channels, spine_x, ports, reach=None):
 
 
 def channel_height(block, channel, spine_x):
-    spans = {}
-    for stub in block.stubs:
-        if stub.channel == channel:
-            left, right = spans.get(stub.net, (stub.x, stub.x))
-            spans[stub.net] = (min(left, stub.x), max(right, stub.x))
-    for net in spans:
-        if net in spine_x:
-            spans[net] = (min(spans[net][0], spine_x[net]), max(spans[net][1], spine_x[net]))
-    return 2 * CHANNEL_MARGIN + (pack_tracks(spans)[1] - 1) * TRACK_PITCH
+    return 2 * CHANNEL_MARGIN + (pack_tracks(channel_spans(block.stubs, channel, spine_x))[1] - 1) * TRACK_PITCH
 
 
 def channel_order(rows):
@@ -397,7 +399,7 @@ def draw_block(name, devices, rows, ports, fixed=None, below=None, above=None):
     spine_x, heights, extents = stack(devices, rows, fixed or {}, scratch)
     block = Block(gdstk.Cell(name))
     y, channels = below(block, 0) if below else 0, {}
-    for row, (_, low, high) in zip(rows, extents):
+    for row, (low, high) in zip(rows, extents):
         first, second = (row.gate_channel, row.sd_channel) if row.kind == "n" else (row.sd_channel, row.gate_channel)
         if first not in channels:
             channels[first] = (y, y + heights[first])
@@ -426,8 +428,6 @@ PFD_ROWS = [
 
 def pfd():
     ports, devices = read_netlist(ROOT / "analog/pfd.spice", "pfd")
-    placed = {name for row in PFD_ROWS for name in row.order}
-    assert placed == {device.name for device in devices}, sorted(placed ^ {device.name for device in devices})
     devices, rows = fold(devices, PFD_ROWS, 1500)
     return draw_block("pfd", devices, rows, ports)
 
@@ -505,8 +505,6 @@ def cp():
     ports, devices = read_netlist(ROOT / "analog/cp.spice", "cp")
     passives = {device.name: device for device in devices if device.model in ("cap_cmim", "rppd")}
     devices = [device for device in devices if device.name not in passives]
-    placed = {name for row in CP_ROWS for name in row.order}
-    assert placed == {device.name for device in devices}, sorted(placed ^ {device.name for device in devices})
     devices, rows = fold(devices, CP_ROWS, 1750)
 
     # The MIMs sit above the rows, clear of every switched node, with their bottom plates on the
