@@ -36,29 +36,29 @@ gmid: venv
 	$(PYTHON) model/plots.py gmid
 
 # one transistor loop run at one corner and ratio
-loop: venv
+loop: layout
 	cd model && ../$(PYTHON) loop_bench.py --corner $(CORNER) --ratio $(RATIO) --folder ../$(RUNS)/loop_$(CORNER)_$(RATIO)
 
 # the loop at typical for every ratio, with its table; exits non-zero while a loop row is open
-loop-table: venv
+loop-table: layout
 	signoff sim signoff/dobrix.toml loop --corner tt_1v20_25c; status=$$?; \
 	cat build/signoff/dobrix.sim.loop/spec/table.md; exit $$status
 
 # one whole transistor acquisition at one corner and ratio
-whole: venv
+whole: layout
 	cd model && ../$(PYTHON) whole_bench.py --corner $(CORNER) --ratio $(RATIO) --folder ../$(RUNS)/whole_$(CORNER)_$(RATIO)
 
 # whole acquisitions at every corner and ratio, outside CI
-whole-sweep: venv
+whole-sweep: layout
 	cd model && ../$(PYTHON) whole_sweep.py acquisitions --workers $(SWEEP_JOBS) --folder ../$(RUNS)/whole_sweep \
 	  --out ../doc/whole_runs.md
 
 # a whole transistor phase step at typical, N = 10, against the settling deck, outside CI
-whole-step: venv
+whole-step: layout
 	cd model && ../$(PYTHON) whole_sweep.py phase-step --folder ../$(RUNS)/whole_step --out ../doc/whole_step.md
 
 # the loop closed on stand-ins, then each block swapped for its transistors
-swaps: venv
+swaps: layout
 	cd model && ../$(PYTHON) swaps.py --folder ../$(RUNS)/swaps
 
 # the lock transient plot of the typical run at N = 10, from make loop-table
@@ -66,27 +66,27 @@ plots: venv
 	$(PYTHON) model/plots.py lock --run build/signoff/dobrix.sim.loop/spec/loop/tt_1v20_25c_ratio_10
 
 # the oscillator bench at the three corners, and doc/tuning_curves.png
-tuning: venv
+tuning: layout
 	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c; do \
 	  $(PYTHON) model/vco_bench.py --corner $$corner --folder $(RUNS)/vco/$$corner || exit 1; done
 	$(PYTHON) model/tuning_plot.py $(RUNS)/vco/tt_1v20_25c $(RUNS)/vco/ss_1v14_125c $(RUNS)/vco/ff_1v26_m40c
 
 # a held band's drift with temperature and supply, for doc/drift.md
-drift: venv
+drift: layout
 	$(PYTHON) model/vco_bench.py --drift --folder $(RUNS)/vco
 
 # the model bench at one corner and ratio
-model: venv
+model: layout
 	cd model && ../$(PYTHON) model_bench.py --corner $(CORNER) --ratio $(RATIO) --folder ../$(RUNS)/model_$(CORNER)_$(RATIO)
 
 # the jitter estimate at typical, N = 10, and doc/phase_noise.png
-noise: venv
+noise: layout
 	$(PYTHON) model/noise.py --corner tt_1v20_25c --ratio 10
 	$(PYTHON) model/noise_plot.py --run $(RUNS)/noise/tt_1v20_25c
 
 # every block's shortest bench at the crossings, outside CI, and doc/crossings.md;
 # BLOCKS=div CROSSINGS=ff_1v14_125c reruns part of it
-crossings: venv
+crossings: layout
 	$(PYTHON) model/crossings.py $(if $(BLOCKS),--blocks $(BLOCKS)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 
 # the logic's cocotb bench and reset test
