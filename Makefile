@@ -9,7 +9,7 @@ RUNS := build/runs
 SIGNOFF_JOBS ?= $(shell nproc)
 SWEEP_JOBS ?= $(shell nproc)
 
-.PHONY: all venv layout layout-plots gmid plots loop loop-table swaps crossings logic noise tuning drift model whole whole-sweep whole-step tests signoff test clean
+.PHONY: all venv layout layout-plots gmid plots loop loop-table swaps crossings logic flow monitor noise tuning drift model whole whole-sweep whole-step tests signoff test clean
 
 all: test
 
@@ -92,6 +92,14 @@ crossings: layout
 # the logic's cocotb bench and reset test
 logic: venv
 	$(PYTHON) tb/run_logic.py $(RUNS)/logic
+
+# the logic's OpenROAD flow with its DRC, LVS and antenna figures
+flow: venv
+	$(PYTHON) flow/flow_bench.py --folder $(RUNS)/flow
+
+# the duty-cycle monitor bench at one corner
+monitor: layout
+	$(PYTHON) model/monitor_bench.py --corner $(CORNER) --folder $(RUNS)/monitor_$(CORNER)
 
 # the project's own tests
 tests: layout
