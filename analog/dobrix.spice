@@ -1,10 +1,14 @@
 * dobrix top level
 *
+* The monitor (analog/monitor.spice) is a level of its own, so a deck reads
+* both files.
+*
 * Wire loads between blocks: 0.1 fF/um of Metal2 along routes estimated from
 * a 400 um x 300 um floor plan (filter beside the oscillator, detector and pump
 * between the reference buffer and the divider).
 
-.subckt dobrix VDD VSS REF_IN CLK_OUT REF_CLK FB_CLK CNT_CLK BAND0 BAND1 BAND2 NSEL0 NSEL1 ICP0 ICP1 PRESET EN
+.subckt dobrix VDD VSS REF_IN CLK_OUT REF_CLK FB_CLK CNT_CLK MON_LO MON_HI BAND0 BAND1 BAND2 NSEL0 NSEL1 ICP0 ICP1
++ PRESET EN
 
 * reference path
 Xrefbuf VDD VSS REF_IN ref REF_CLK refbuf
@@ -19,6 +23,9 @@ Xbias VDD VSS EN iref bias
 Xvco VDD VSS vctrl EN BAND0 BAND1 BAND2 ring vco
 Xdiv VDD VSS ring NSEL0 NSEL1 fb FB_CLK CNT_CLK div
 Xoutbuf VDD VSS ring CLK_OUT outbuf
+
+* duty-cycle monitor on the forwarded clock, clocked by the logic's reference
+Xmon VDD VSS EN CLK_OUT REF_CLK MON_LO MON_HI monitor
 
 * wire loads
 Cw_ref ref VSS 5f

@@ -233,6 +233,13 @@ BLOCKS = {block.name: block for block in [
            ("ring_duty_pct", "ring duty (%)", ".2f"), ("duty_pct", "duty (%)", ".2f")],
           [Limit("duty_pct", 47, 53, "The specification's duty_cycle row.")],
           late=True),
+    Block("monitor", "Duty-cycle monitor", ("refbuf", "outbuf", "strongarm", "monfilt", "monitor"),
+          [sys.executable, "model/monitor_bench.py"],
+          [("clk_out_duty_pct", "CLK_OUT at 50 % (%)", ".2f"), ("edge_offset_pts", "edge offset (points)", ".3f"),
+           ("trip_low_pct", "low trip (%)", ".3f"), ("trip_high_pct", "high trip (%)", ".3f"),
+           ("resolution_pts", "resolution (points)", ".3f"), ("monitor_power_uw", "power (uW)", ".1f"),
+           ("trip_error_pts", "trip error (points)", ".3f")],
+          [Limit("trip_error_pts", None, 1, "The specification's monitor_trip row.")]),
 ]}
 
 

@@ -188,7 +188,7 @@ def whole_figures(vectors, ratio, vdd, curve, settled_error, offset):
     found["kvco_lock_mhz_per_v"] = kvco / 1e6
     found["v50_uv"] = ripple * 1e6
     found["ref_spur_dbc"] = 20 * math.log10(abs(kvco) * ripple / (2 * REFERENCE_HZ))
-    found["supply_power_mw"] = power * 1e3
+    found["power_mw"] = power * 1e3
     found["whole_cycles"] = times.size - 1
     return found, count_ok, sign_ok, np.column_stack([times, errors])
 
@@ -334,7 +334,8 @@ def main():
     initial.update(run.snapshot)
     # Stop just after the reference edge that closes the last cycle
     stop = settling.WHOLE_LEAD + settling.WHOLE_CYCLES * REFERENCE_PERIOD + 1e-9
-    print(f"loop: run 2, whole deck (every block as transistors, from {spicerun.source(cells)}), {settling.WHOLE_CYCLES} reference "
+    print(f"loop: run 2, whole deck (every block as transistors, the monitor and the 200 fF load included, from "
+          f"{spicerun.source(cells)}), {settling.WHOLE_CYCLES} reference "
           f"cycles from the settling deck's state at {schedule.snapshot * 1e6:.4f} us (control "
           f"{run.snapshot['xdut.vctrl']:.4f} V, C1 {run.snapshot['xdut.xlpf.c1']:.4f} V), feedback "
           f"{settling.WHOLE_OFFSET * 1e12:.0f} ps later than in lock", flush=True)

@@ -9,6 +9,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 import lockmeas
+import monitor_bench
 import spicerun
 
 REFERENCE_HZ = 50e6
@@ -45,6 +46,7 @@ STANDIN = spicerun.ROOT / "model/ring_standin.spice"
 CORE_BLOCKS = ("refbuf", "pfd", "cp", "lpf", "bias")
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORE_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "iref")
+TOP_LEVELS = ("dobrix", "monitor")
 
 
 # ---- netlist reading
@@ -723,11 +725,23 @@ def top_lines(ratio, band, code, vdd, lead):
             f"vref ref_source 0 pulse(0 {{vdd}} {lead * 1e9:.6f}n 125p 125p 9.875n 20n)",
             "rref ref_source ref_in 50",
             *control_levels(ratio, band, code, vdd),
-            "xdut vdd 0 ref_in clk_out ref_clk fb_clk cnt_clk band0 band1 band2 nsel0 nsel1 icp0 icp1 preset en "
-            "dobrix",
-            "* forwarded-clock driver, monitor input stand-in and logic inputs",
-            "cload clk_out 0 200f", "cmonitor clk_out 0 20f",
-            "clogic_ref ref_clk 0 10f", "clogic_fb fb_clk 0 10f", "clogic_count cnt_clk 0 10f"]
+            "xdut vdd 0 ref_in clk_out ref_clk fb_clk cnt_clk mon_lo mon_hi band0 band1 band2 nsel0 nsel1 icp0 icp1 "
+            "preset en dobrix",
+            "* forwarded-clock driver and logic inputs",
+            "cload clk_out 0 200f",
+            "clogic_ref ref_clk 0 10f", "clogic_fb fb_clk 0 10f", "clogic_count cnt_clk 0 10f",
+            "clogic_lo mon_lo 0 10f", "clogic_hi mon_hi 0 10f"]
+
+
+def top_text():
+    """The top level and the monitor level under it, as a deck reads them."""
+    return "\n".join((spicerun.ROOT / "analog" / f"{level}.spice").read_text() for level in TOP_LEVELS)
+
+
+def monitor_start(vdd):
+    """Monitor filter nodes at the average of a 50 % clock, so that its 250 ns paths need not settle in a
+    short run."""
+    return {f"xdut.{node}": vdd / 2 for node in monitor_bench.CLOCK_NODES + monitor_bench.AVERAGE_NODES}
 
 
 def whole_deck(header, cells, vdd, ratio, band, code, initial, lead, stop, raw=None, release=None):
@@ -741,10 +755,10 @@ def whole_deck(header, cells, vdd, ratio, band, code, initial, lead, stop, raw=N
         title = "from the preset state"
         preset = f"vpreset preset 0 pwl(0 {{vdd}} {release * 1e9:.4f}n {{vdd}} {release * 1e9 + 0.05:.4f}n 0)"
     lines = [f"* whole deck {title}, N = {ratio}, band {band}, pump code {code}", header, cells,
-             (spicerun.ROOT / "analog/dobrix.spice").read_text(),
+             top_text(),
              "vdd vdd 0 {vdd}", "ven en 0 {vdd}", preset,
              *top_lines(ratio, band, code, vdd, lead),
-             *initial_lines(initial),
+             *initial_lines(monitor_start(vdd) | initial),
              ".option method=trap",
              f".tran {step * 1e12:.2f}p {stop * 1e9:.3f}n 0 {step * 1e12:.2f}p"]
     if raw:

@@ -69,7 +69,7 @@ def cells_netlist(schematics=()):
     """The block subcircuits. Under signoff: its netlist, and the blocks named in schematics that it
     lacks from their files in analog/. Outside signoff: the drawn blocks' extractions (make layout),
     or their schematics where DOBRIX_VIEW is schematic, and every other block from analog/."""
-    blocks = sorted(path.stem for path in (ROOT / "analog").glob("*.spice") if path.stem != "dobrix")
+    blocks = sorted(path.stem for path in (ROOT / "analog").glob("*.spice") if path.stem not in ("dobrix", "monitor"))
     if os.environ.get("SIGNOFF_NETLIST"):
         text, wanted = Path(os.environ["SIGNOFF_NETLIST"]).read_text(), list(schematics)
     elif os.environ.get("DOBRIX_VIEW") == "schematic":

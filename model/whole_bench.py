@@ -49,7 +49,7 @@ def power_up_deck(header, cells, vdd, ratio, band, code, stop, parameters):
     """The whole loop from power-up: supply ramp, enable, PRESET held until the release is set during the run."""
     step = 1 / (ratio * REFERENCE_HZ * STEPS_PER_CYCLE)
     lines = [f"* dobrix loop, N = {ratio}, band {band}, pump code {code}", header, cells,
-             (spicerun.ROOT / "analog/dobrix.spice").read_text(), parameters,
+             settling.top_text(), parameters,
              "* supply ramp, then enable",
              "vdd vdd 0 pwl(0 0 100n {vdd})",
              "ven en 0 pwl(0 0 150n 0 160n {vdd})",
@@ -329,7 +329,7 @@ def main():
         print(f"lock_time_us = {(result.lock_time - release) * 1e6:.3f}")
     else:
         print(f"whole: not settled {args.max_cycles} reference cycles after release")
-    print(f"supply_power_mw = {power * 1e3:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
     np.savetxt(folder / "acquisition.txt", np.column_stack([times, errors]),
                header=f"whole deck from preset, {corner}, N = {ratio}\nrelease_s = {release:.12g}\ntime_s phase_error_s")
     if step is not None:

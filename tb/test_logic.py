@@ -449,3 +449,28 @@ async def sequencer_mirror(dut):
         check(failures, bench.value(dut.band) == mirror.band, f"N = {ratio}: same band")
         check(failures, logic_lock is not None and logic_lock == mirror.lock_cycle, f"N = {ratio}: same lock cycle")
     finish(failures)
+
+
+@cocotb.test(timeout_time=20, timeout_unit="us")
+async def monitor_transistor_readout(dut):
+    """duty_pass from MON_LO and MON_HI as the transistor monitor gave them at 44, 50 and 56 % duty"""
+    import json
+    from pathlib import Path
+
+    failures = []
+    record = json.loads((Path(__file__).resolve().parent.parent / "tests/cases/monitor_readout.json").read_text())
+    say(f"recorded by {record['generated_by']}")
+    await bench.start(dut, bench.read_blocks())
+    for segment, expected in zip(record["segments"], (0, 1, 0)):
+        # Drive each recorded sample for one reference cycle, as the comparators hold it between edges
+        for low, high in zip(segment["mon_lo"], segment["mon_hi"]):
+            dut.mon_lo.value, dut.mon_hi.value = low, high
+            await bench.cycles(dut, 1)
+        passed = bench.value(dut.duty_pass)
+        lows, highs = sum(segment["mon_lo"]), sum(segment["mon_hi"])
+        check(failures, passed == expected,
+              f"{segment['target_pct']:g} % target, CLK_OUT {segment['clk_out_duty_pct']:.2f} %: MON_LO high in "
+              f"{lows} and MON_HI in {highs} of {len(segment['mon_lo'])} samples, duty_pass {passed} "
+              f"(expected {expected})")
+    check(failures, len(record["segments"]) == 3, f"{len(record['segments'])} recorded duty cycles")
+    finish(failures)

@@ -227,7 +227,7 @@ def test_whole_cycles_known_answer():
     figures, count_ok, sign_ok, _ = loop_bench.whole_figures(whole_vectors(+1), RATIO, VDD, curve(), 60e-12, 200e-12)
     print(figures)
     assert count_ok and sign_ok
-    assert figures["supply_power_mw"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-3)
     assert figures["v50_uv"] == pytest.approx(100, rel=0.02)
     kvco = float(curve().gain(figures["vctrl_lock_v"]))
     assert figures["ref_spur_dbc"] == pytest.approx(20 * math.log10(kvco * 100e-6 / 100e6), abs=0.2)
