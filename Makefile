@@ -9,7 +9,7 @@ RUNS := build/runs
 SIGNOFF_JOBS ?= $(shell nproc)
 SWEEP_JOBS ?= $(shell nproc)
 
-.PHONY: all venv layout layout-plots gmid plots loop loop-table swaps crossings logic flow monitor noise tuning drift model whole whole-sweep whole-step tests signoff test clean
+.PHONY: all venv layout layout-plots gmid plots loop loop-table swaps crossings logic flow flow-plot monitor noise tuning drift model whole whole-sweep whole-step tests signoff test clean
 
 all: test
 
@@ -96,6 +96,10 @@ logic: venv
 # the logic's OpenROAD flow with its DRC, LVS and antenna figures
 flow: venv
 	$(PYTHON) flow/flow_bench.py --folder $(RUNS)/flow
+
+# the picture of the routed logic in doc/, from make flow's GDS
+flow-plot: flow
+	$(PYTHON_EXE) layout/plot.py logic --pixels 600 --file $(RUNS)/flow/orfs/results/ihp-sg13g2/dobrix_ctrl/base/6_final.gds
 
 # the duty-cycle monitor bench at one corner
 monitor: layout

@@ -3,9 +3,10 @@ Design review
 
 The findings below were raised against the plan before design work, each with
 a concrete failing case, and the plan was changed for each. The last column
-names the test or run that covers the finding, or the part of the work in
-which that test will come. The second table holds the cases of a later
-reading of the plan, checked here by simulation where a block exists.
+names the test or run that covers the finding. Where that test is not built
+yet, the column says so, and the finding stands in the open items
+(``signoff/pending``). The second table holds the cases of a later reading of
+the plan, checked here by simulation where a block exists.
 
 Findings on the plan
 --------------------
@@ -99,7 +100,11 @@ Findings on the plan
      - Costs a row
      - Each ladder tap goes through a matched copy of the averaging filter,
        with about 2 pF on both inputs' last node.
-     - Comes with the monitor: its bench at the corners and on mismatch.
+     - The monitor bench (``model/monitor_bench.py``, bench ``monitor``) at
+       every corner and on 20 mismatch samples (rows monitor_trip and
+       monitor_trip_mismatch), and its kick run (``--kick``, 120 reference
+       cycles at balance), which moves the trip by under 0.2 mV at the three
+       corners (``doc/monitor.md``).
    * - 9
      - The source-switched pump's turn-off tail was missing from the static
        phase error: about 200 ps up and 75 ps down, about 120 ps of offset.
@@ -237,8 +242,10 @@ Each case below was checked and the design changed. No limit was eased.
        8 N over 32 cycles, lock takes two 64-cycle windows against 16 N, and
        freq_count spans 128 cycles.
      - ``benches/div_check.sp`` at the ring's top frequency at ss and ff, the
-       cocotb cases (which count VCO/4), and later the flow's rows at the slow
-       and fast corners.
+       cocotb cases (which count VCO/4), and the flow bench (``flow/flow_bench.py``,
+       bench ``flow``), which times CNT_CLK at its fastest at the slow and fast
+       Liberty corners with a 5 % derate (rows flow_setup_slack and
+       flow_hold_slack).
    * - 19
      - Nine whole runs of 35 to 40 CPU-min, twelve at a time on 8 cores, took
        101 min on a loaded machine.
@@ -260,9 +267,10 @@ Each case below was checked and the design changed. No limit was eased.
      - The loop deck lacked the 20 fF monitor-input stand-in that the
        oscillator bench carries.
      - Minor
-     - The whole decks of the loop and whole benches carry 20 fF on CLK_OUT
-       beside the 200 fF load.
-     - Bench ``loop`` (whole-deck cycles) and bench ``whole``.
+     - The whole decks of the loop and whole benches hold the monitor itself
+       on CLK_OUT beside the 200 fF load. The ring-only runs keep 20 fF for the
+       monitor's input, which reads 12.4 to 13.1 fF at the corners.
+     - Bench ``loop`` (whole-deck cycles, row power) and bench ``whole``.
 
 
 Findings of the layout
@@ -319,3 +327,113 @@ pair; figures are from its extraction unless a row says otherwise.
        static_phase_error and static_phase_error_mismatch in
        ``signoff/dobrix.toml``; the tails in ``doc/notes.md`` (Detector and
        pump layout).
+
+
+Review of the drawn detector and pump
+-------------------------------------
+
+The landing that drew the detector and pump was read again by a reviewer with
+no part in the design, by reading and arithmetic, and the plan was revised; a
+second reading of the revised plan added findings 26 to 28. Two rows were
+added (drift_temperature and drift_supply) and none was eased. Where the last
+column names a test that is not built yet, the finding is listed in the open
+items under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The ring's fixed current, (vdd - Vsg)/Rf, costs 1.5 to 1.7 V of control
+       per volt of supply and 1.1 to 1.4 mV per degree, so a band searched at
+       -40 C misses 600 MHz by 74 mV at 125 C, and one searched at 1.14 V
+       misses 500 MHz by 72 mV at 1.26 V.
+     - Blocks use in the field
+     - A fixed current that grows with vdd and cancels the stage's own
+       temperature slope, drawn from the bias block.
+     - Rows drift_temperature and drift_supply at every corner, from a drift
+       bench that is not built (open items: the two rows and
+       ``band-drift``). Today ``model/vco_bench.py --drift`` (outside CI,
+       ``doc/drift.md``) gives the margins, and the cocotb case
+       ``drift_relock`` shows the relock that stands in.
+   * - 21
+     - Every register but the counter runs on REF_CLK, so with the reference
+       stopped lock stays high and lol never rises. A loop pinned 1.5 % off at
+       N = 8 slips a cycle every 1.3 us and stays locked.
+     - Blocks a flag
+     - A watchdog on CNT_CLK that clears lock and sets lol without the
+       reference, and loss of lock judged on the phase (finding 28).
+     - cocotb cases with the reference stopped and the loop pinned 1 % off at
+       each ratio, not built (open items ``lol-stopped-reference`` and
+       ``lol-slip``).
+   * - 22
+     - The pump's off legs leak about 160 nA through their clamps at 125 C:
+       143.0 ps of static phase error at ff, 1.14 V, 125 C (extracted pair).
+       The bench also measures code 00 right after codes 3, 2 and 1, a state
+       the loop never holds.
+     - Costs the stretch row and a crossing
+     - Cut the off legs' leak path, and measure code 00 with the disabled
+       groups settled as the loop holds them.
+     - ``make crossings`` on the extracted pair (``doc/crossings.md``; open
+       item ``crossing-pfdcp-ff_1v14_125c``), the stretch rows at the three
+       corners, and a pfdcp run with settled groups, not built (open item
+       ``pfdcp-settled-groups``).
+   * - 23
+     - With enable clear PRESET is high, and the filter's mid-supply divider
+       draws about 142 uA while the IP is off.
+     - Costs the power-down current
+     - Gate the divider by EN. The monitor's ladder and comparators are
+       already gated by EN and draw 0.1 to 2.3 nA with EN low
+       (``benches/monfilt_check.sp``, schematic).
+     - A bench with EN low at the three corners and the hot crossing, not
+       built (open item ``power-down-current``).
+   * - 24
+     - The model's C2 leaves out the control node's load (the ring's control
+       gates, the wire and the pump's drains, about 0.1 pF beside 0.45 pF),
+       which a linear estimate puts at 1 to 2 degrees of margin.
+     - Costs margin
+     - Fit the filter with the ring's control input and the top-level wire
+       attached.
+     - The model bench's phase_margin row, 61.0 deg or more on the present
+       fit; the fit with the load attached is not built (open item
+       ``model-control-load``).
+   * - 25
+     - signoff starts the bench runs in the order of the rows, so the loop runs
+       started 9 to 12 min in and the whole bench only after the first loop
+       run, a floor of 62 to 67 min.
+     - Costs CI time
+     - The locked rows stand longest run first.
+     - The clean-clone CI time in ``doc/run_time.md`` (open item
+       ``ci-budget``).
+   * - 26
+     - The drift budget was worked at 1.2 V as if the window were symmetric.
+       At 1.14 V it is 0.35 V to 0.79 V, and a search at 1.26 V that presets
+       to vdd/2 leaves 5 mV under its top.
+     - Costs two rows
+     - The preset level near the middle of the narrowest window at every
+       supply, bands about 1.13x apart, about 200 ppm per degree and a supply
+       pushing between -40 % and 0 % per volt.
+     - The drift bench at every corner and the oscillator bench's two slopes,
+       not built (open items: the two drift rows and ``band-drift``).
+   * - 27
+     - Ten runs of over 20 min on 8 cores take two rounds, about 58 min, and
+       about 380 to 400 CPU-min with every part built.
+     - Costs CI time
+     - The budget states the expected figures beside the specification's
+       aim, which stays open.
+     - The clean-clone CI time in ``doc/run_time.md`` (open item
+       ``ci-budget``).
+   * - 28
+     - Longer count windows for loss of lock break the 8 us cold lock, and a
+       loss rule finer than the lock rule toggles the flag.
+     - Costs the cold-lock stretch row and the lock flag
+     - Loss of lock on the phase: UP or DN still high at a reference edge
+       delayed by about 1 ns, on 8 or more cycles of a 64-cycle window.
+     - cocotb cases 0.3 % and 1.5 % off at each ratio, a 1 ns phase step in
+       lock, and the reference stopped and back, not built (open item
+       ``lol-slip``).

@@ -17,11 +17,15 @@ def main():
     parser.add_argument("--gds", default=str(ROOT / "build/gds"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--pixels", type=int, default=900)
+    parser.add_argument("--file", help="draw this GDS instead, under the one name given (such as the flow's 6_final.gds)")
     args = parser.parse_args()
+    if args.file and len(args.cells) != 1:
+        parser.error("--file takes exactly one name")
 
     for name in args.cells:
+        source = Path(args.file) if args.file else Path(args.gds) / f"{name}.gds"
         view = lay.LayoutView()
-        view.load_layout(str(Path(args.gds) / f"{name}.gds"), True)
+        view.load_layout(str(source), True)
         view.load_layer_props(str(LAYERS))
         view.max_hier()
         view.set_config("background-color", "#ffffff")
