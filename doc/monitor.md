@@ -239,10 +239,7 @@ Every case passes the monitor_trip limit.
 | tt_1v26_m40c | 50.36 | -0.112 | 45.137 | 55.118 | 39.5 | 0.137 |
 | tt_1v14_125c | 50.32 | -0.108 | 45.135 | 55.124 | 31.8 | 0.135 |
 
-The crossings page (`doc/crossings.md`) is written from every stored run, and
-this checkout holds only the monitor's runs. Written then, it would have shown
-every other block as not run, so it was left as it was and the monitor's cases
-stand here.
+The crossings page (`doc/crossings.md`) holds the same cases beside every other block's.
 
 ### Readout run
 
@@ -305,7 +302,8 @@ steady pattern that the short steps leave out.
 
 ## Not run
 
-The monitor is not yet in the top level (`analog/dobrix.spice`), so the loop's
-power with the monitor has not been run. The loop, oscillator and buffer
-benches still carry the 20 fF stand-in for its input. No layout of the monitor
-exists, and every figure here is from the schematic with estimated wire loads.
+No layout of the monitor exists, so every figure here is from the schematic
+with estimated wire loads. The ring-only benches (oscillator, buffer, the
+loop bench's ring runs and the noise estimate) carry 20 fF for the monitor's
+input, a little more than its 12.4 to 13.1 fF, while the whole decks of the
+loop and whole benches hold the monitor itself.

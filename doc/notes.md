@@ -1,7 +1,9 @@
 # Design notes
 
 Each design failure met so far, with its cause and its fix. Figures come from
-the schematic unless a note says otherwise.
+the schematic unless a note says otherwise. The monitor's failures are in
+`doc/monitor.md` (Design notes) and the logic flow's in `doc/flow.md`
+(Failures met).
 
 ## Charge pump
 
