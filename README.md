@@ -25,26 +25,31 @@ detector and the charge pump, whose layout sets the static phase error, are
 drawn device for device from their schematics by one gdstk script
 (`layout/pfdcp.py`, `make layout`), checked for DRC and LVS in their own
 sign-off configuration (`signoff/pfdcp.toml`), and simulated from their
-extraction in every bench that holds them. The control logic is
-SystemVerilog in `rtl/`, and the loop model is Python in `model/`.
+extraction in every bench that holds them. A duty-cycle monitor averages the
+forwarded clock through rppd and cap_cmim and compares it with 45 % and 55 %
+of vdd on two StrongARM comparators clocked by the reference. The control
+logic is SystemVerilog in `rtl/`, taken through the kit's stock OpenROAD flow
+(`flow/`), and the loop model is Python in `model/`. The user guide is
+`doc/datasheet.md`.
 
 ## Block diagram
 
 ```
 REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +--------+
-                   |            |  pfd  |---->| cp |--+--->| vco |---+--->| outbuf |---> CLK_OUT (200 fF)
-                   |       +--->| 2xTSPC|---->|    |  |    +-----+   |    +--------+
-                   |       |    +-------+ dn  +----+  |     ^ BAND   |
-                   |       |fb                 ^ ICP  lpf   |        |
-                   |       +------ div /8/10/12 <----------(-+--------+
-                   |               |     ^ NSEL     ^ PRESET
-                   v               +--> CNT_CLK (VCO/4)         bias (beta multiplier) --> cp
-               REF_CLK, FB_CLK, CNT_CLK --> control logic --> BAND, NSEL, ICP, PRESET, EN
+                   |            |  pfd  |---->| cp |--+--->| vco |---+--->| outbuf |--+--> CLK_OUT (200 fF)
+                   |       +--->| 2xTSPC|---->|    |  |    +-----+   |    +--------+  |
+                   |       |    +-------+ dn  +----+  |     ^ BAND   |                v
+                   |       |fb                 ^ ICP  lpf   |        |         +-----------+
+                   |       +------ div /8/10/12 <----------(-+--------+         |  monitor  |-> MON_LO
+                   |               |     ^ NSEL     ^ PRESET                    | RC, ladder|-> MON_HI
+                   |               +--> CNT_CLK (VCO/4)                         | StrongARM |
+                   v                                    bias (beta multiplier)  +-----------+
+ REF_CLK, FB_CLK, CNT_CLK, MON_* --> dobrix_ctrl (SystemVerilog) --> BAND, NSEL, ICP, PRESET, EN, flags, count
 ```
 
 | block | file | function |
 |---|---|---|
-| reference buffer | `analog/refbuf.spice` | separate drivers for the detector (REF) and the logic (REF_CLK) |
+| reference buffer | `analog/refbuf.spice` | separate drivers for the detector (REF) and for the logic and monitor (REF_CLK) |
 | detector | `analog/pfd.spice`, `layout/pfdcp.py` | two TSPC flops, UP-and-DN reset stack in each, up/upb/dn/dnb; drawn |
 | charge pump | `analog/cp.spice`, `layout/pfdcp.py` | source-switched unit legs, 3 + ICP0 + 2 ICP1 units, clamped tails, off while PRESET; drawn |
 | loop filter | `analog/lpf.spice` | R 25 k rppd, C1 18 pF, C2 0.45 pF cap_cmim, PRESET to mid-window from under 5 k |
@@ -52,19 +57,24 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | divider | `analog/div.spice` | TSPC /2, then /4, /5, /6, retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |
 | bias | `analog/bias.spice` | weak-inversion beta multiplier on rppd, start-up, EN |
 | output buffer | `analog/outbuf.spice` | tapered inverters into 200 fF |
+| comparator | `analog/strongarm.spice` | StrongARM with an SR latch, clocked by REF_CLK and gated by EN |
+| monitor filter | `analog/monfilt.spice` | two rppd/cap_cmim poles on CLK_OUT, an rppd ladder at 45 % and 55 %, a matched filter on each tap, 2 pF on each comparator input |
+| monitor | `analog/monitor.spice` | the filter and two comparators (MON_LO, MON_HI); a level, not a cell |
 | top | `analog/dobrix.spice` | the blocks and the wire loads between them |
-| control logic | `rtl/dobrix_ctrl.sv` | start-up, band search, lock and loss of lock, counter, registers (`doc/control.md`) |
+| control logic | `rtl/dobrix_ctrl.sv` | start-up, band search, lock and loss of lock, counter, monitor readout, registers (`doc/control.md`) |
+| logic flow | `flow/` | the stock OpenROAD flow's configuration, SDC and bench (`doc/flow.md`) |
 | loop model | `model/loopmodel.py` | edge-by-edge model fitted from the blocks at each corner |
 
 ## Results
 
-Every figure below comes from the clean-clone run of `make test` on
-2026-12-21 (commit b4137c1), from the bench named in each row. The detector
-and pump are simulated from their extracted layout (capacitance only) in
-every bench that holds them; the other blocks are schematics with estimated
-wire loads. "Extracted pair" in the table marks those rows. The model figures
-come from the edge-by-edge model fitted at each corner to the blocks as the
-benches simulate them.
+Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-21
+(commit ee1e2ae), from the bench named in each row. The detector and pump are
+simulated from their extracted layout (capacitance only) in every bench that
+holds them ("extracted pair"). The other analog blocks, the monitor among
+them, are schematics with estimated wire loads. The model figures come from
+the edge-by-edge model fitted at each corner to the blocks as the benches
+simulate them, and the flow figures from the routed logic. Stretch rows are
+printed and gate nothing.
 
 | row | limit | result | corner | bench, source |
 |---|---|---|---|---|
@@ -75,36 +85,71 @@ benches simulate them.
 | static_phase_error_mismatch | at most 120 ps | 9.8 to 23.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
 | duty_cycle | 47 to 53 % | 50.5 / 50.3 / 50.2 % | tt / ss / ff | `buffer`, schematic |
 | duty_cycle_mismatch | 47 to 53 % | 50.0 to 51.4 % over 20 samples | tt | `buffer`, schematic |
+| monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
+| monitor_trip_mismatch | at most 1 point | 0.07 to 0.36 points over 20 samples | tt | `monitor`, schematic |
 | phase_margin | at least 55 deg | 61.0 to 63.6 deg (worst at ff, N = 12) | every corner, N = 8, 10, 12 | `model`, model |
 | bandwidth | 1.2 to 4.0 MHz | 1.97 to 3.49 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
 | jitter | at most 12 ps | 5.60 ps (estimate) | tt, N = 10 | `model`, model |
 | lock_typical | locked | locked at N = 8, 10, 12, 1.12 to 1.46 us after release | tt | `loop`, extracted pair |
 | lock | locked | locked at all nine, 1.00 to 2.00 us after release, 0.0 to 10.4 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
-| lock_whole_typical | locked | locked 1.18 us after release, 42.5 ps p-p | tt, N = 10 | `whole`, extracted pair |
+| lock_whole_typical | locked | locked 1.14 us after release, 32.0 ps p-p | tt, N = 10 | `whole`, extracted pair |
 | model_phase_step | at most 20 % | 3.2 to 5.9 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
 | model_freq_step | at most 20 % | 1.9 to 4.2 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| ref_spur | at most -35 dBc | -70.0 dBc | ss, N = 10 | `loop`, extracted pair |
-| logic_tests | 0 failing | 0 of 15 cases | once | `logic`, RTL in Icarus |
+| power | at most 14 mW | 1.93 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
+| ref_spur | at most -35 dBc | -70.7 dBc | ss, N = 10 | `loop`, extracted pair |
+| logic_tests | 0 failing | 0 of 16 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
+| flow_setup_slack | at least 0 | 1.099 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
+| flow_hold_slack | at least 0 | 0.101 ns (fast Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
+| flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
+| flow_lvs | 0 | 0 | once | `flow`, routed logic |
+| flow_antenna | 0 | 0 | once | `flow`, routed logic |
+| drift_temperature | at least 0 V | not measured in CI (unmet: -0.074 V at tt from `make drift`) | every corner | drift bench not built; `doc/drift.md`, schematic |
+| drift_supply | at least 0 V | not measured in CI (unmet: -0.10 V or less at tt from `make drift`) | every corner | drift bench not built; `doc/drift.md`, schematic |
+| cold_lock_time (stretch) | at most 8 us | 6.58 us | every corner, N = 8, 10, 12 | `model`, model |
+| static_phase_error_stretch (stretch) | at most 60 ps | missed at ss: 67.3 ps (11.8 and 15.1 ps at tt and ff) | tt / ss / ff | `pfdcp`, extracted pair |
+| static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 9.8 to 23.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
-Two stretch rows are printed and gate nothing. The cold lock time on the
-model is 6.58 us at every corner and ratio (at most 8 us; three band trials
-and the lock windows of the logic's sequence). The static phase error's
-stretch limit of 60 ps is met over the 20 samples and at typical and fast,
-and missed at slow (67.3 ps on the extracted pair), where the pump's off legs
-leak through their clamps at 125 C (`doc/notes.md`).
+`signoff run signoff/pfdcp.toml` ended on `SIGNOFF PASS` and `signoff run
+signoff/dobrix.toml` on `SIGNOFF OPEN` in that run: 26 of its 28 gating rows
+were met, every planted fault was caught, and the two drift rows stand in
+`signoff/pending`, because the drift bench that prints them is not built.
 
-The loop bench also prints the supply power of the analog loop and the
-200 fF load, without the monitor: 1.90 mW at typical, N = 10 (extracted
-pair). It is not the specification's power figure, which waits for the
-monitor.
+### Power
+
+| part | power | run, source |
+|---|---|---|
+| analog loop with the monitor and the 200 fF load (row power) | 1.93 mW | `loop`, tt, N = 10, extracted pair |
+| the same at the other points | 1.43 to 2.72 mW | `loop`, every corner and ratio, extracted pair |
+| the monitor alone, supply and its share of CLK_OUT | 35 uW | `monitor`, tt, schematic |
+| control logic | 1.65 mW slow, 2.53 mW fast | the flow's own final report, routed logic, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
+
+The logic's figure comes from the flow, not from a simulation of the
+transistors. With it the IP takes about 4.5 mW at 500 MHz, against the
+specification's 14 mW for the analog part with the monitor.
+
+### Open items
+
+`signoff/pending` lists every row not yet met and every part not yet built,
+each with its reason. In the run above these were:
+
+- drift_temperature and drift_supply, with `band-drift`: a held band can leave
+  the control window when the die warms or its supply settles after lock
+  (`doc/drift.md`, `make drift`, schematic), and the logic's relock stands in;
+- static phase error at one hot crossing, 143.0 ps at ff, 1.14 V, 125 C
+  against 120 ps (extracted pair, `make crossings`, `doc/crossings.md`),
+  where the pump's off legs leak through their clamps;
+- loss of lock that sees a stopped reference or a slipping loop, the pump
+  measured with its groups settled as the loop holds them, the power-down
+  current with EN low, and the model's control-node load, which the plan's
+  review found and which are not built yet (`doc/design_review.rst`).
 
 ### Drawn detector and pump
 
-`signoff run signoff/pfdcp.toml` ends on `SIGNOFF PASS` in the same run: zero
-errors in the kit's KLayout DRC deck, an LVS match of both cells, and the
-static phase error on the extracted pair alone at the three corners (11.8 /
-67.3 / 15.1 ps against 120 ps). A layout slip planted by
+`signoff run signoff/pfdcp.toml` holds zero errors in the kit's KLayout DRC
+deck, an LVS match of both cells, and the static phase error on the
+extracted pair alone at the three corners (11.8 / 67.3 / 15.1 ps against
+120 ps, same run). A layout slip planted by
 `tests/faults/layout_leg_source.patch` (one up unit's source left without its
 via) is caught by LVS.
 
@@ -125,22 +170,21 @@ their supply plates.
 ![Charge pump layout](doc/layout_cp.png)
 
 The pictures are drawn by `layout/plot.py` (`make layout-plots`, KLayout's
-Python) from the GDS that `make layout` draws at commit b4137c1.
+Python) from the GDS that `make layout` draws (commit b4137c1; the drawing
+has not changed since).
 
-The power row and the monitor's rows wait for the duty-cycle monitor, and the
-flow's rows for the logic's OpenROAD run. They and the cases listed below
-stand in `signoff/pending`, each with its reason:
+### Routed logic
 
-- static phase error at one hot crossing (143.0 ps at ff, 1.14 V, 125 C,
-  against 120 ps, extracted pair), from `make crossings` (`doc/crossings.md`);
-- a held band that cannot follow the whole temperature or supply range
-  (`doc/drift.md`), where the logic's relock stands in;
-- the run budget: in this run `make test` took about 67 min and `.ci/run`
-  337.8 CPU-min (65.5 min and 332.8 CPU-min in a second clean-clone run, of
-  commit 2df0f37) against the architecture's 30 to 35 min and 290 CPU-min
-  with the layout; before the layout the best clean-clone figures were 48.7 min
-  and 254.7 CPU-min against 250 CPU-min (`doc/run_time.md`; three attempts
-  in `doc/notes.md`).
+The control logic routes to 2161 cells (33,020 um2 of cells) in a block of
+337 by 337 um, from the SystemVerilog through the stock OpenROAD flow, with
+the figures above from the same run (`doc/flow.md`).
+
+![Routed control logic](doc/layout_logic.png)
+
+The picture is drawn by `layout/plot.py` from the routed GDS of `make flow`
+(`make flow-plot`).
+
+### Loop runs
 
 The loop rows come from the specification's two runs at every corner and
 ratio. The settling deck holds the reference buffer, detector, pump, filter
@@ -148,10 +192,10 @@ and bias as transistors and the oscillator and divider as a phase integrator
 fitted to their transistor runs at that corner. It acquires from the preset
 state with about 3 ns of phase error, then takes a 1 ns phase step and a 1 %
 frequency step, both compared cycle by cycle with the model. Then 25
-reference cycles of the whole transistor deck, started in lock from the
-settling deck's voltages, must show the right count and a correction of the
-right sign. One whole transistor acquisition at typical, N = 10, is its own
-bench (`whole`).
+reference cycles of the whole transistor deck, the monitor included, started
+in lock from the settling deck's voltages, must show the right count and a
+correction of the right sign, and give the power and the spur. One whole
+transistor acquisition at typical, N = 10, is its own bench (`whole`).
 
 Outside CI, `make whole-sweep` ran the whole transistor acquisition at every
 corner and ratio (commit b5706bc, schematic): all nine locked, 1.08 to
@@ -173,7 +217,8 @@ present tolerances). In that run the stand-in's feedback edges moved by
 
 The tuning curves come from the oscillator bench at the three corners
 (`make tuning`, schematic, ring loaded by the divider's first stages, the
-output buffer into 200 fF and the 20 fF monitor-input stand-in).
+output buffer into 200 fF and a 20 fF stand-in for the monitor's 12.4 to
+13.1 fF input).
 
 ![Phase noise by source at typical, N = 10](doc/phase_noise.png)
 
@@ -187,11 +232,14 @@ transfer (`make noise`, schematic blocks at typical, N = 10).
 
 You need `signoff`, the project's sign-off command (installed on the design
 machines), ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`, Magic,
-netgen and KLayout (which `signoff` uses for extraction, LVS and DRC), Icarus
-Verilog, Yosys and Python 3.11; `make venv` installs numpy, scipy,
-matplotlib, pytest, cocotb and gdstk. Only a run of `signoff` whose last line is
-`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
-failing item is on the pending list, which is not a sign-off.
+netgen and KLayout (which `signoff` uses for extraction, LVS and DRC), the
+stock OpenROAD flow under `FLOW_HOME` with OpenROAD and a Python with the
+klayout module as `PYTHON_EXE` (for the logic's flow and the kit's DRC and
+LVS decks), Icarus Verilog, Yosys and Python 3.11; `make venv` installs
+numpy, scipy, matplotlib, pytest, cocotb and gdstk. Only a run of `signoff`
+whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF
+OPEN` means that every failing item is on the pending list, which is not a
+sign-off.
 
 Run the loop on transistors at the typical corner for N = 8, 10 and 12, and
 print its table:
@@ -200,8 +248,9 @@ print its table:
 make loop-table
 ```
 
-It exits non-zero while a row of the loop bench is still open (the power
-with the monitor), after printing the table.
+It draws the detector and pump first, and exits non-zero while a row of the
+loop bench is still open, after printing the table. From a fresh clone after
+`make venv` it took 10.7 min and exited 0 (commit dae1284).
 
 Draw the detector and pump, run the tests, both sign-off configurations
 (`signoff/pfdcp.toml`, then `signoff/dobrix.toml`) and the list of open items
@@ -214,9 +263,11 @@ make test
 | target | runs |
 |---|---|
 | `make layout` | the detector's and pump's GDS in `build/gds/` and their extraction in `build/extracted/` |
-| `make layout-plots` | the layout pictures in `doc/`, with KLayout's Python (`$PYTHON_EXE`) |
+| `make layout-plots` | the detector and pump pictures in `doc/`, with KLayout's Python (`$PYTHON_EXE`) |
 | `make loop CORNER=ss_1v14_125c RATIO=12` | one loop bench run at one corner and ratio |
 | `make model CORNER=... RATIO=...` | the model bench: blocks measured, model fitted, margin, bandwidth, lock time |
+| `make monitor CORNER=...` | the monitor bench at one corner |
+| `make flow`, `make flow-plot` | the logic's flow with its DRC, LVS and antenna figures, and `doc/layout_logic.png` |
 | `make whole`, `make whole-sweep`, `make whole-step` | whole transistor acquisitions and the whole phase step, outside CI |
 | `make logic` | the logic's cocotb bench and its reset test |
 | `make noise` | the jitter estimate and `doc/phase_noise.png` |
@@ -225,16 +276,20 @@ make test
 | `make crossings` | every block's shortest bench at the crossings (`doc/crossings.md`) |
 | `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the lock plot |
 
+CI's clean-clone run took 28.2 min and 183.8 CPU-min on 8 cores
+(`doc/run_time.md`).
+
 ## Folders
 
 | folder | contents |
 |---|---|
-| `analog/` | one subcircuit a block, and the top level |
+| `analog/` | one subcircuit a block, and the levels above them (monitor, top) |
 | `layout/` | the gdstk script of the detector and pump, and the layout pictures' script |
 | `rtl/` | the control logic |
+| `flow/` | the logic's OpenROAD configuration, SDC, hooks and bench |
 | `tb/` | the logic's cocotb bench, its plant model and the reset test |
 | `benches/` | plain ngspice decks, one a block check |
 | `model/` | the loop model, the benches, the measurements, the run helpers and the plots |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | design notes, the review table, the control rules, run times and the plots |
+| `doc/` | datasheet, design notes, the review table, the control rules, run times and the plots |

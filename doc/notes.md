@@ -322,8 +322,13 @@ attempts are recorded:
    to 16 % fewer iterations; every cheaper setting tried moved them or added
    numerical jitter.
 
-The run budget stays listed as open, with its best figures (48.7 min,
-254.7 CPU-min).
+The run budget stayed listed as open, with its best figures (48.7 min,
+254.7 CPU-min), and grew to 65.5 to 67.7 min once the detector and pump were
+extracted. The clean-clone run of commit ee1e2ae, with the monitor and the
+flow added, took 28.2 min and 183.8 CPU-min on a machine on which a loop run
+took 10 to 13.5 min instead of 20.5 to 26.6. No change to the benches made
+that difference, so the budget is met on that machine and would be missed on
+the earlier one (`doc/run_time.md`).
 
 **The settling deck's time-step control.** The settling deck is nearly all
 device evaluation (136 of 153 s over its first 1.5 us at tt, N = 10; 1.5 ms

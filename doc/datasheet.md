@@ -1,0 +1,297 @@
+# dobrix datasheet
+
+dobrix is the forwarded-clock PLL on the transmit side of a die-to-die link,
+on IHP SG13G2 with the 1.2 V core devices. It multiplies a 50 MHz reference
+by 8, 10 or 12 and forwards the 400, 500 or 600 MHz clock beside the data,
+into a 200 fF driver load. The control logic searches the oscillator band,
+flags lock and loss of lock, counts the output frequency, and reads a
+duty-cycle monitor, so that the chip can check its own clock before the link
+trains.
+
+The loop is a type-II charge-pump PLL with a passive rppd and cap_cmim filter.
+Its phase-frequency detector is two true single-phase-clock flip-flops that
+reset each other directly, with no separate AND gate: each flop's reset stack
+holds two series NMOS gated by UP and by DN, so reset fires only when both
+outputs are high, and the overlap that removes the dead zone is one short
+path, the same on both sides. No trim acts on phase or duty cycle, so every
+offset below is untrimmed.
+
+## Block diagram
+
+```
+REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +--------+
+                   |            |  pfd  |---->| cp |--+--->| vco |---+--->| outbuf |--+--> CLK_OUT (200 fF)
+                   |       +--->| 2xTSPC|---->|    |  |    +-----+   |    +--------+  |
+                   |       |    +-------+ dn  +----+  |     ^ BAND   |                v
+                   |       |fb                 ^ ICP  lpf   |        |         +-----------+
+                   |       +------ div /8/10/12 <----------(-+--------+         |  monitor  |-> MON_LO
+                   |               |     ^ NSEL     ^ PRESET                    | RC, ladder|-> MON_HI
+                   |               +--> CNT_CLK (VCO/4)                         | StrongARM |
+                   v                                    bias (beta multiplier)  +-----------+
+ REF_CLK, FB_CLK, CNT_CLK, MON_* --> dobrix_ctrl (SystemVerilog) --> BAND, NSEL, ICP, PRESET, EN, flags, count
+```
+
+| block | function |
+|---|---|
+| reference buffer | separate inverter chains for the detector (REF) and for the logic and the monitor (REF_CLK) |
+| detector | two TSPC flops with an UP-and-DN reset stack in each; drawn and extracted |
+| charge pump | source-switched unit legs, 3 + ICP0 + 2 ICP1 units from the bias, off while PRESET; drawn and extracted |
+| loop filter | R 25 k (rppd), C1 18 pF and C2 0.45 pF (cap_cmim), PRESET holds the control node and C1 at mid-window |
+| oscillator | five current-starved stages, a fixed and a control-proportional current, 3-bit graded cap_cmim bands (code 0 fastest) |
+| divider | TSPC /2, then /4, /5 or /6 and a retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |
+| bias | weak-inversion beta multiplier on rppd with start-up, enabled by EN |
+| output buffer | tapered inverters into 200 fF |
+| monitor | two rppd/cap_cmim poles on CLK_OUT, an rppd ladder at 45 % and 55 % of vdd with a matched filter on each tap, and two StrongARM comparators clocked by REF_CLK |
+| control logic | start-up sequencer, band search, lock and loss of lock, frequency counter, monitor readout, registers |
+
+## Ports
+
+Analog top level (`analog/dobrix.spice`):
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V +/- 5 % |
+| REF_IN | in | 50 MHz reference, 0 V to vdd, 100 ps edges through 50 ohm |
+| CLK_OUT | out | forwarded clock into 200 fF |
+| REF_CLK | out | buffered reference, to the logic and the monitor |
+| FB_CLK | out | divider output |
+| CNT_CLK | out | VCO/4, to the frequency counter |
+| MON_LO, MON_HI | out | the average of CLK_OUT above 45 % and above 55 % of vdd, decided at each REF_CLK rising edge |
+| BAND0 to BAND2 | in | band code, 0 is the fastest band |
+| NSEL0, NSEL1 | in | 00: N = 8, 01 (NSEL0 high): N = 10, 10 (NSEL1 high): N = 12 |
+| ICP0, ICP1 | in | pump code: 3 units, plus one with ICP0 and two with ICP1 |
+| PRESET | in | holds the control node and C1 at mid-window and the pump off |
+| EN | in | bias, oscillator, pump and monitor on; with EN low the monitor draws leakage only |
+
+Control logic (`rtl/dobrix_ctrl.sv`, clocked by REF_CLK with an asynchronous
+active-low reset):
+
+| port | direction | function |
+|---|---|---|
+| ref_clk, rst_n | in | 50 MHz clock, reset |
+| fb_clk | in | divider output, not used by this version |
+| cnt_clk | in | VCO/4 |
+| mon_lo, mon_hi | in | monitor comparator outputs |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | register write port |
+| reg_rdata[7:0] | out | register read data, registered |
+| band[2:0], nsel[1:0], icp[1:0], preset, en | out | analog controls |
+| lock, lol, duty_pass, search_fail | out | flags |
+| freq_count[11:0] | out | CNT_CLK cycles in 128 reference cycles |
+
+## Registers
+
+Reserved bits read 0 and are ignored on writes.
+
+| address | name | reset | contents |
+|---|---|---|---|
+| 0 | CTRL | 0x16 | [0] enable, [1] automatic band, [3:2] ratio (00: N = 8, 01: N = 10, 10: N = 12), [4] relock |
+| 1 | BAND | 0x04 | [2:0] manual code, [6:4] current code (read only) |
+| 2 | PUMP | 0x00 | [1:0] pump code at N = 8, [3:2] at N = 10, [5:4] at N = 12 |
+| 3 | STATUS | 0x00 | [0] lock, [1] loss of lock (write 1 to clear), [2] duty pass, [3] search failed, [4] ratio refused (write 1 to clear), [5] write refused (write 1 to clear) |
+| 4 | COUNT low | 0x00 | freq_count[7:0]; reading it latches freq_count[11:8] (read only) |
+| 5 | COUNT high | 0x00 | [3:0] the latched freq_count[11:8] (read only) |
+| 6 | MON | 0x00 | [0] MON_LO, [1] MON_HI, synchronized (read only) |
+| 7 | MARGIN | 0x07 | [4:0] band search margin in steps of 1/64 of 8 N |
+
+A write to COUNT low, COUNT high or MON changes nothing and sets the
+write-refused bit. A ratio code of 11 is refused: the whole CTRL write is
+dropped, the old ratio stays, and the ratio-refused bit is set. Writes are
+taken from the third REF_CLK edge after rst_n rises.
+
+## Operation
+
+### Start-up
+
+You start the loop by writing CTRL with the enable bit, the ratio, and
+usually the automatic band and relock bits: 0x13 starts N = 8, 0x17 starts
+N = 10 and 0x1B starts N = 12. The sequencer then runs these steps:
+
+1. EN rises, and the bias is given 16 reference cycles (0.32 us) to settle,
+   which covers the 0.29 us that the bias needs at the slow corner. PRESET is
+   held from reset on, so the control node and C1 sit at mid-window and the
+   pump is off.
+2. The band search counts CNT_CLK over 32 reference cycles for each trial
+   code, after four cycles to settle, and compares the count with 8 N. It
+   bisects the eight codes in three trials, or four when the target lies
+   above code 1, keeps every count, and picks the nearer of the two codes
+   that bracket the target.
+3. PRESET is released on the chosen band, and ICP takes the PUMP code of the
+   ratio.
+4. After a hold-off of 75 cycles (1.5 us), CNT_CLK is counted in 64-cycle
+   windows. Lock rises at the end of the second window in a row whose count is
+   16 N within one count.
+
+A cold start takes 6.58 us with three trials and 7.30 us with four.
+
+If no code brings the target within the margin (MARGIN, reset to 10.9 % of
+8 N), search_fail rises, the nearest code is held with PRESET on, and lock
+stays low until you restart the sequence. If lock has not risen 459 cycles
+after release, the search restarts once when relock is on, and search_fail
+rises otherwise.
+
+### Changing the ratio
+
+Every accepted CTRL write that changes the ratio or the automatic-band bit
+restarts the sequence from PRESET and the band search one cycle later,
+because a band that holds one ratio's frequency cannot reach another's. So
+does a BAND write of a new manual code while the automatic band is off. A
+restart drops lock without setting the loss-of-lock bit. Clearing the enable
+bit turns EN off, holds PRESET, and clears lock and search_fail at once.
+
+### Lock and loss of lock
+
+Loss of lock is armed only while lock is high. A lock window whose count is
+more than two counts off 16 N drops lock and sets the loss-of-lock bit, which
+stays set until you write 1 to it. With relock on, a fresh band search starts
+at once. With relock off, the loop keeps running on its band, and lock can
+rise again after two good windows.
+
+Note that this rule sees a frequency error of more than 2.3 % at N = 8 and
+1.6 % at N = 12, within one window. A loop that slips cycles at a smaller
+offset, and a reference that stops, are not flagged by this version (see
+Open items).
+
+### Reading the frequency
+
+freq_count holds the CNT_CLK cycles of each block of 128 reference cycles,
+so the VCO frequency is freq_count x 1.5625 MHz: 400 MHz reads 255 or 256,
+500 MHz 320 and 600 MHz 384. It is updated every 128 cycles. You read COUNT
+low first and COUNT high next. Reading COUNT low latches the upper four bits
+of the same count, so the two bytes always belong to one count, even when
+freq_count updates between the reads.
+
+### Checking the duty cycle
+
+The monitor averages CLK_OUT and compares the average with 45 % and 55 % of
+vdd once a reference cycle. The clock passes when MON_LO is high and MON_HI
+is low. duty_pass (STATUS bit 2) changes only after 16 consecutive samples
+disagree with it, so it follows a steady change 18 reference cycles later and
+ignores a comparator that toggles near a threshold. The monitor's filter
+settles to within 1 % of a step in about 1.1 us at typical (1.4 us at the
+slow corner), so you read duty_pass once lock has risen, before the link
+trains. MON gives the two raw comparator bits.
+
+## Operating conditions
+
+| parameter | range |
+|---|---|
+| supply | 1.14 V to 1.26 V |
+| junction temperature | -40 C to 125 C |
+| reference | 50 MHz, 0 V to vdd, 100 ps edges (10 to 90 %) through 50 ohm |
+| divide ratio | 8, 10 or 12 |
+| output load | 200 fF on CLK_OUT |
+| devices | sg13_lv_nmos and sg13_lv_pmos, rppd, cap_cmim |
+
+The corners below are the specification's: typical (tt, 1.20 V, 25 C,
+typical passives), slow (ss, 1.14 V, 125 C, worst-case passives) and fast
+(ff, 1.26 V, -40 C, best-case passives). Mismatch figures come from 20
+fixed-seed samples at typical.
+
+## Results
+
+Every figure below comes from the clean-clone CI run of commit ee1e2ae on
+2026-12-21, from the bench named in each row. "Extracted pair" marks the
+benches that simulate the detector and pump from their extracted layout
+(capacitance only). The other analog blocks, the monitor among them, are
+schematics with estimated wire loads. Model figures come from the
+edge-by-edge model fitted at each corner to the blocks as the benches
+simulate them, and the flow figures from the routed logic. Stretch rows gate
+nothing.
+
+| row | limit | result | corner | bench, source |
+|---|---|---|---|---|
+| f_low | at most 400 MHz | 253.7 / 198.5 / 338.7 MHz | tt / ss / ff | `vco`, schematic |
+| f_high | at least 600 MHz | 1048.7 / 833.1 / 1334.5 MHz | tt / ss / ff | `vco`, schematic |
+| band_overlap | at least 3 % | 13.1 / 6.5 / 18.4 % | tt / ss / ff | `vco`, schematic |
+| static_phase_error | at most 120 ps | 11.8 / 67.3 / 15.1 ps | tt / ss / ff | `pfdcp`, extracted pair |
+| static_phase_error_mismatch | at most 120 ps | 9.8 to 23.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
+| duty_cycle | 47 to 53 % | 50.5 / 50.3 / 50.2 % | tt / ss / ff | `buffer`, schematic |
+| duty_cycle_mismatch | 47 to 53 % | 50.0 to 51.4 % over 20 samples | tt | `buffer`, schematic |
+| monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
+| monitor_trip_mismatch | at most 1 point | 0.07 to 0.36 points over 20 samples | tt | `monitor`, schematic |
+| phase_margin | at least 55 deg | 61.0 to 63.6 deg (worst at ff, N = 12) | every corner, N = 8, 10, 12 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 1.97 to 3.49 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 5.60 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 1.12 to 1.46 us after release | tt | `loop`, extracted pair |
+| lock | locked | locked at all nine, 1.00 to 2.00 us after release, 0.0 to 10.4 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
+| lock_whole_typical | locked | locked 1.14 us after release, 32.0 ps p-p | tt, N = 10 | `whole`, extracted pair |
+| model_phase_step | at most 20 % | 3.2 to 5.9 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| model_freq_step | at most 20 % | 1.9 to 4.2 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| power | at most 14 mW | 1.93 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
+| ref_spur | at most -35 dBc | -70.7 dBc | ss, N = 10 | `loop`, extracted pair |
+| logic_tests | 0 failing | 0 of 16 cases | once | `logic`, RTL in Icarus |
+| logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
+| flow_setup_slack | at least 0 | 1.099 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
+| flow_hold_slack | at least 0 | 0.101 ns (fast Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
+| flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
+| flow_lvs | 0 | 0 | once | `flow`, routed logic |
+| flow_antenna | 0 | 0 | once | `flow`, routed logic |
+| drift_temperature | at least 0 V | not measured in CI (unmet: -0.074 V at tt from `make drift`) | every corner | drift bench not built; `doc/drift.md`, schematic |
+| drift_supply | at least 0 V | not measured in CI (unmet: -0.10 V or less at tt from `make drift`) | every corner | drift bench not built; `doc/drift.md`, schematic |
+| cold_lock_time (stretch) | at most 8 us | 6.58 us | every corner, N = 8, 10, 12 | `model`, model |
+| static_phase_error_stretch (stretch) | at most 60 ps | missed at ss: 67.3 ps (11.8 and 15.1 ps at tt and ff) | tt / ss / ff | `pfdcp`, extracted pair |
+| static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 9.8 to 23.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
+
+The two drift rows are unmet: the drift bench that prints them is not built,
+and the oscillator bench's drift run shows that a held band can leave the
+control window when the die warms by about 95 C or its supply moves by about
+80 mV from where the band search ran (`doc/drift.md`, typical, schematic).
+With relock on, the logic then raises loss of lock and searches again, which
+costs about 6 us of unsettled clock.
+
+| figure | result | run, source |
+|---|---|---|
+| supply power, analog loop with the monitor and 200 fF | 1.93 mW (tt, 500 MHz), 1.43 to 2.72 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted pair |
+| monitor alone, supply and its share of CLK_OUT | 35 uW (tt), 28 to 44 uW at the corners | `monitor`, schematic |
+| control logic | 1.65 mW slow, 2.53 mW fast | the flow's final report, OpenSTA's default activity, CNT_CLK at 334 MHz |
+| monitor trip points | 45.13 % and 55.12 % (tt) | `monitor`, schematic |
+| monitor input at CLK_OUT | 12.4 to 13.1 fF | `monitor`, schematic |
+| output frequency in lock, over 25 whole-deck cycles | 500.11 MHz (tt, N = 10) | `loop`, extracted pair |
+| reference spur, typical | -60.0 dBc (N = 10) | `loop`, extracted pair |
+| static phase error at the hot crossing (ff, 1.14 V, 125 C) | 143.0 ps, over the 120 ps limit (open item) | `make crossings`, extracted pair |
+
+The logic's power comes from the flow's report and not from a simulation. It
+assumes every clock at its constraint, so it overstates the logic at 400 and
+500 MHz, where CNT_CLK runs at 100 and 125 MHz.
+
+## Plots
+
+![Tuning curves of every band at three corners](tuning_curves.png)
+
+The tuning curves come from the oscillator bench at the three corners (`make
+tuning`, schematic, ring loaded by the divider's first stages, the output
+buffer into 200 fF and a 20 fF stand-in for the monitor's 12.4 to 13.1 fF).
+
+![Lock transient at typical, N = 10](lock_tt_n10.png)
+
+The lock transient is the loop bench's settling deck at typical, N = 10
+(schematic detector and pump, oscillator and divider as the phase integrator
+fitted to their transistor runs), drawn by `model/plots.py lock` from a run
+of `model/loop_bench.py --corner tt_1v20_25c --ratio 10 --step-check` at
+commit b5706bc.
+
+![Phase noise by source at typical, N = 10](phase_noise.png)
+
+The phase noise is an estimate, because ngspice has no periodic noise
+analysis. The ring's share comes from its impulse sensitivity (24 small
+charge kicks in one transient) and from .noise of its devices at the cycle's
+bias points. The pump, resistor, reference buffer and divider come from
+.noise. Each is shaped by its loop transfer (`make noise`, schematic blocks at
+typical, N = 10).
+
+![Detector layout](layout_pfd.png)
+
+![Charge pump layout](layout_cp.png)
+
+The detector and pump pictures are drawn by `layout/plot.py` (`make
+layout-plots`) from the GDS that `layout/pfdcp.py` draws.
+
+![Routed control logic](layout_logic.png)
+
+The routed logic is drawn by `layout/plot.py` from the GDS of `make flow`
+(`make flow-plot`): 2161 cells in a block of 337 by 337 um.
+
+![Monitor trip search and readout at typical](monitor.png)
+
+The monitor picture is drawn by `model/monitor_bench.py --plot` from its
+readout run at typical (schematic).
