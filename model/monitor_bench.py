@@ -5,7 +5,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -249,45 +248,12 @@ def stop_time(count):
     return FIRST_RISE + (count - 1) * REFERENCE_PERIOD + READ_DELAY + 0.2e-9
 
 
-class Session:
-    """One ngspice process driven through its pipe. Each step changes parameters, resets and runs again, and
-    keeps the mismatch sample that the process drew."""
+class Session(spicerun.Session):
+    """The monitor in one ngspice process. Each step changes parameters, resets and runs again, and keeps the
+    mismatch sample that the process drew."""
 
     def __init__(self, text, folder, name="monitor"):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        spicerun.spiceinit(self.folder)
-        (self.folder / f"{name}.sp").write_text(text)
-        environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder), "PDK": "ihp-sg13g2",
-                                    "OMP_NUM_THREADS": "1"}
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment,
-                                        text=True, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, bufsize=1)
-        self.count = 0
-        self.send("echo loaded")
-
-    def send(self, *commands):
-        """Run commands and return their output; any ngspice error ends the session."""
-        self.count += 1
-        mark = f"done{self.count}"
-        self.process.stdin.write("\n".join(commands) + f"\necho {mark}\n")
-        self.process.stdin.flush()
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            lines.append(line)
-        else:
-            self.close()
-            raise spicerun.SimulationError(f"ngspice ended during: {'; '.join(commands)}")
-        output = "".join(lines)
-        found = spicerun.ERROR.search(output)
-        if found:
-            self.close()
-            raise spicerun.SimulationError(f"{self.folder}: {found.group(0).strip()} during: {'; '.join(commands)}")
-        return output
+        super().__init__(text, folder, name)
 
     def run(self, name, stop, parameters=None, largest=MAX_STEP):
         """One transient to stop with new parameters; returns its vectors and the taps at time zero."""
@@ -300,18 +266,6 @@ class Session:
         if len(taps) != len(TAP_NODES):
             raise spicerun.SimulationError(f"{self.folder}: the taps were not printed after {name}")
         return spicerun.read_raw(self.folder / f"{name}.raw"), taps
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        if not self.log.closed:
-            self.log.close()
 
 
 class Bench:

@@ -131,6 +131,56 @@ def run(deck, folder, name="run", minutes=60):
     return log
 
 
+class Session:
+    """One ngspice process driven through its pipe, so that a run can stop, be read, and go on."""
+
+    def __init__(self, text, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(self.folder)
+        (self.folder / f"{name}.sp").write_text(text)
+        environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
+        self.count = 0
+        self.send("echo loaded")
+
+    def send(self, *commands):
+        """Run commands and return their output; any ngspice error ends the session."""
+        self.count += 1
+        mark = f"done{self.count}"
+        self.process.stdin.write("\n".join(commands) + f"\necho {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.close()
+            raise SimulationError(f"ngspice ended during: {'; '.join(commands)}")
+        output = "".join(lines)
+        found = ERROR.search(output)
+        if found:
+            self.close()
+            raise SimulationError(f"{self.folder}: {found.group(0).strip()} during: {'; '.join(commands)}")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+
 def cpu_seconds():
     """User and system time of the ngspice runs (and other children) that have ended."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

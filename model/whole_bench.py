@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -60,42 +59,8 @@ def power_up_deck(header, cells, vdd, ratio, band, code, stop, parameters):
     return "\n".join(lines) + "\n"
 
 
-class Session:
-    """One ngspice process driven through its pipe, so that a run can stop, be read, and go on."""
-
-    def __init__(self, text, folder, name):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        spicerun.spiceinit(self.folder)
-        (self.folder / f"{name}.sp").write_text(text)
-        environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
-        self.count = 0
-        self.send("echo loaded")
-
-    def send(self, *commands):
-        """Run commands and return their output; any ngspice error ends the session."""
-        self.count += 1
-        mark = f"done{self.count}"
-        self.process.stdin.write("\n".join(commands) + f"\necho {mark}\n")
-        self.process.stdin.flush()
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            lines.append(line)
-        else:
-            self.close()
-            raise spicerun.SimulationError(f"ngspice ended during: {'; '.join(commands)}")
-        output = "".join(lines)
-        found = spicerun.ERROR.search(output)
-        if found:
-            self.close()
-            raise spicerun.SimulationError(f"{self.folder}: {found.group(0)} during: {'; '.join(commands)}")
-        return output
+class Session(spicerun.Session):
+    """The whole loop in one ngspice process, so that a run can stop, be read, and go on."""
 
     def run_to(self, stop, first=False):
         self.send("delete all", f"stop when time > {stop:.12g}", "run" if first else "resume")
@@ -103,16 +68,6 @@ class Session:
     def read(self, name, probes=PROBES):
         self.send(f"write {name} {' '.join(probes)}")
         return spicerun.read_raw(self.folder / name)
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-        self.log.close()
 
 
 def edges_of(vectors, name, vdd):
