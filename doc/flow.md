@@ -217,7 +217,9 @@ rules, which run on one core for 2.4 to 3.6 min whatever `--mp` is. With all
 machine needs about 12 min and 21 CPU-min, so CI there can run the whole flow
 and need not stop at `make grt`. Under `signoff run -j $(nproc)` the bench's
 threads share the machine with the other benches' ngspice runs, so its wall
-time grows with the load.
+time grows with the load: in the clean-clone CI run of commit ee1e2ae, with
+8 threads beside seven ngspice runs, the bench took 9.3 min
+(`doc/run_time.md`) and gave the same figures as above.
 
 ## Failures met
 
