@@ -46,7 +46,6 @@ STANDIN = spicerun.ROOT / "model/ring_standin.spice"
 CORE_BLOCKS = ("refbuf", "pfd", "cp", "lpf", "bias")
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORE_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "iref")
-TOP_LEVELS = ("dobrix", "monitor")
 
 
 # ---- netlist reading
@@ -735,7 +734,7 @@ def top_lines(ratio, band, code, vdd, lead):
 
 def top_text():
     """The top level and the monitor level under it, as a deck reads them."""
-    return "\n".join((spicerun.ROOT / "analog" / f"{level}.spice").read_text() for level in TOP_LEVELS)
+    return "\n".join((spicerun.ROOT / "analog" / f"{level}.spice").read_text() for level in spicerun.LEVELS)
 
 
 def monitor_start(vdd):

@@ -14,6 +14,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 # The blocks drawn in layout/ and simulated from their extraction
 DRAWN = ("pfd", "cp")
+# The levels above the blocks in analog/, which decks read as text and which are no cells
+LEVELS = ("dobrix", "monitor")
 
 # Crossings run outside CI, beside the specification's three corners
 CROSSINGS = {
@@ -69,7 +71,7 @@ def cells_netlist(schematics=()):
     """The block subcircuits. Under signoff: its netlist, and the blocks named in schematics that it
     lacks from their files in analog/. Outside signoff: the drawn blocks' extractions (make layout),
     or their schematics where DOBRIX_VIEW is schematic, and every other block from analog/."""
-    blocks = sorted(path.stem for path in (ROOT / "analog").glob("*.spice") if path.stem not in ("dobrix", "monitor"))
+    blocks = sorted(path.stem for path in (ROOT / "analog").glob("*.spice") if path.stem not in LEVELS)
     if os.environ.get("SIGNOFF_NETLIST"):
         text, wanted = Path(os.environ["SIGNOFF_NETLIST"]).read_text(), list(schematics)
     elif os.environ.get("DOBRIX_VIEW") == "schematic":
