@@ -71,9 +71,10 @@ tuning: layout
 	  $(PYTHON) model/vco_bench.py --corner $$corner --folder $(RUNS)/vco/$$corner || exit 1; done
 	$(PYTHON) model/tuning_plot.py $(RUNS)/vco/tt_1v20_25c $(RUNS)/vco/ss_1v14_125c $(RUNS)/vco/ff_1v26_m40c
 
-# a held band's drift with temperature and supply, for doc/drift.md
+# the drift bench at the three corners, for doc/drift.md
 drift: layout
-	$(PYTHON) model/vco_bench.py --drift --folder $(RUNS)/vco
+	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c; do \
+	  $(PYTHON) model/drift_bench.py --corner $$corner --folder $(RUNS)/drift/$$corner || exit 1; done
 
 # the model bench at one corner and ratio
 model: layout

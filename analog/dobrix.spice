@@ -16,7 +16,7 @@ Xpfd VDD VSS ref fb up upb dn dnb pfd
 
 * pump, filter and bias
 Xcp VDD VSS up upb dn dnb ICP0 ICP1 PRESET iref vctrl cp
-Xlpf VDD VSS vctrl PRESET lpf
+Xlpf VDD VSS vctrl PRESET EN lpf
 Xbias VDD VSS EN iref bias
 
 * oscillator, divider and output

@@ -4,7 +4,7 @@
 * footprint, so 10 fF on VCTRL (routed to the oscillator) and 5 fF on the
 * preset nets.
 
-.subckt lpf VDD VSS VCTRL PRESET
+.subckt lpf VDD VSS VCTRL PRESET EN
 
 * zero resistor R = 25 k
 * rppd 4 um wide: four 102 um legs read 26.5 k at typical by DC, so four 96 um legs, wide to match the bias resistor
@@ -37,12 +37,21 @@ Xc2 VCTRL VSS cap_cmim w=17.3u l=17.3u
 XPinv presetb PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNinv presetb PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* mid-supply divider, on only during preset
-* 2 x 4.2 k of rppd (4 um x 64 um each) sets vdd/2 from 2.1 k; it draws 140 uA while PRESET is high
-XPtop top presetb VDD VDD sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+* divider enable: on only while PRESET and EN are both high, so that the IP draws no divider current
+* while it is off (PRESET is high whenever EN is low); minimum gates, they drive only the two leg switches
+XPna pen_b PRESET VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPnb pen_b EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNna pen_b PRESET pna VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNnb pna EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPpe pen pen_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNpe pen pen_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* mid-supply divider, on only during preset with EN high
+* 2 x 4.2 k of rppd (4 um x 64 um each) sets vdd/2 from 2.1 k; it draws 140 uA while on
+XPtop top pen_b VDD VDD sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
 Xrtop top mid VSS rppd w=4u l=64u b=0
 Xrbot mid bot VSS rppd w=4u l=64u b=0
-XNbot bot PRESET VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XNbot bot pen VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * 20 um PMOS and 10 um NMOS put about 60 ohm each in the legs, so the divider stays within 1 % of vdd/2
 
 * preset switches to VCTRL and to C1
@@ -57,5 +66,8 @@ Cw_vctrl VCTRL VSS 10f
 Cw_c1 C1 VSS 5f
 Cw_mid mid VSS 5f
 Cw_presetb presetb VSS 5f
+Cw_pen_b pen_b VSS 2f
+Cw_pen pen VSS 2f
+Cw_pna pna VSS 0.5f
 
 .ends lpf

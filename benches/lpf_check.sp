@@ -5,7 +5,7 @@
 * filter with its preset driven by the sequencer's level
 vdd vdd 0 {vdd}
 vpre pre 0 pwl(0 0 1n {vdd} 500n {vdd} 501n 0)
-xf vdd 0 vctrl pre lpf
+xf vdd 0 vctrl pre vdd lpf
 
 * pump stand-in: 17.5 uA into VCTRL after release, the filter's impulse response
 ipump 0 vctrl pwl(0 0 600n 0 601n 17.5u 700n 17.5u 701n 0)

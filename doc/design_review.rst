@@ -139,16 +139,15 @@ Cases from a second review
      - Costs lock in operation
      - The case holds. At tt, a band chosen at 1.26 V and -40 C cannot reach
        500 MHz at 1.14 V and 125 C anywhere from 0.15 V to 0.99 V, and a band
-       chosen at 1.14 V and 125 C cannot at 1.26 V and -40 C (schematic,
-       ``model/vco_bench.py --drift``). The held band reaches only 459 MHz
+       chosen at 1.14 V and 125 C cannot at 1.26 V and -40 C (schematic, an
+       earlier oscillator bench run). The held band reaches only 459 MHz
        even at 0.99 V, beyond the window's 0.79 V, so a wider overlap alone
        would not save it. The logic must relock with a fresh band search on
-       loss of lock. On the linearized ring a held band follows about 95 C or
-       about 80 mV of supply from where the search ran (``doc/drift.md``), so
-       relock stands in, and the case stays listed.
-     - ``model/vco_bench.py --drift`` (outside CI, ``doc/drift.md``) and the
-       cocotb case ``drift_relock``: the held band is lost, loss of lock is
-       raised and a fresh search relocks on the next band.
+       loss of lock. The drift bench now measures it in CI (finding 20), and
+       relock stands in while its rows are open.
+     - The drift bench (``doc/drift.md``) and the cocotb case
+       ``drift_relock``: the held band is lost, loss of lock is raised and a
+       fresh search relocks on the next band.
    * - 12
      - A ratio change after the band search leaves the loop in a band that
        cannot reach the new frequency, with no flag and no relock, because
@@ -355,10 +354,12 @@ items under the key given.
      - Blocks use in the field
      - A fixed current that grows with vdd and cancels the stage's own
        temperature slope, drawn from the bias block.
-     - Rows drift_temperature and drift_supply at every corner, from a drift
-       bench that is not built (open items: the two rows and
-       ``band-drift``). Today ``model/vco_bench.py --drift`` (outside CI,
-       ``doc/drift.md``) gives the margins, and the cocotb case
+     - Rows drift_temperature and drift_supply at every corner from the
+       drift bench in CI, which runs the logic's search at the preset level
+       (``doc/drift.md``). On the present ring they read -0.062 / -0.168 /
+       +0.023 V and -0.129 / -0.228 / -0.143 V at tt / ss / ff (schematic), so
+       both rows stay open, with the ring's redesign (open item
+       ``band-drift``, ``doc/notes.md``, Oscillator). The cocotb case
        ``drift_relock`` shows the relock that stands in.
    * - 21
      - Every register but the counter runs on REF_CLK, so with the reference
@@ -417,8 +418,12 @@ items under the key given.
      - The preset level near the middle of the narrowest window at every
        supply, bands about 1.13x apart, about 200 ppm per degree and a supply
        pushing between -40 % and 0 % per volt.
-     - The drift bench at every corner and the oscillator bench's two slopes,
-       not built (open items: the two drift rows and ``band-drift``).
+     - The drift bench at every corner and the oscillator bench's two slopes
+       (``supply_pushing_pct_per_v`` +79 to +106 %/V and
+       ``temperature_slope_ppm_per_c`` +380 to +1020 ppm/C on the present ring,
+       schematic, ``doc/drift.md``). The preset level, the band spacing and the
+       ring's fixed current are not changed yet (open items: the two drift
+       rows and ``band-drift``).
    * - 27
      - Ten runs of over 20 min on 8 cores take two rounds, about 58 min, and
        about 380 to 400 CPU-min with every part built.

@@ -76,7 +76,7 @@ def measure_oscillator(folder, header, cells, vdd, ratio):
     Returns ({band: (control voltages, frequencies)}, [(band, lock voltage, local gain in Hz/V)], Ring)."""
     ring = Ring(folder, header, cells, vdd, guess=ratio * REFERENCE_HZ)
     low, high = window(vdd)
-    middle = round(vdd / 2, 4)
+    middle = loopmodel.preset_level(vdd)
     target = ratio * REFERENCE_HZ
 
     # Bisect the codes at mid-window as the band search does (first trial code 4), and count both codes that
@@ -169,7 +169,7 @@ FILTER_DECK = """* loop filter impedance at the control node
 {cells}
 vdd vdd 0 {vdd}
 vpreset preset 0 0
-xf vdd 0 vctrl preset lpf
+xf vdd 0 vctrl preset vdd lpf
 iac 0 vctrl dc 0 ac 1
 .ac dec 10 10k 100meg
 .control

@@ -26,9 +26,9 @@ SEARCH_CODE_STEP = 1.35
 
 
 def pick_operating_point(table, vctrl_values, vdd, ratio):
-    """Band whose mid-window frequency is nearest N x 50 MHz, its gain there, and the pump code
+    """Band whose frequency at the preset level is nearest N x 50 MHz, its gain there, and the pump code
     that puts the crossover nearest its design value."""
-    target, middle = ratio * REFERENCE_HZ, vdd / 2
+    target, middle = ratio * REFERENCE_HZ, loopmodel.preset_level(vdd)
     at_middle = {band: np.interp(middle, vctrl_values, table[band]) for band in table}
     band = min(at_middle, key=lambda code: abs(at_middle[code] - target))
     slope = np.gradient(np.asarray(table[band]), np.asarray(vctrl_values))
@@ -126,8 +126,7 @@ def measure(folder, header, cells, vdd, ratio, log=print):
     point, with the whole divider, corrects the curve there."""
     import vco_bench
     target = ratio * REFERENCE_HZ
-    voltages = settling.table_voltages(vdd)
-    middle = voltages[len(voltages) // 2]
+    middle = loopmodel.preset_level(vdd)
     found = {}
 
     # Size each trial's transient from the codes already measured

@@ -9,6 +9,13 @@ from scipy.optimize import brentq
 
 import lockmeas
 
+# The filter's preset divider holds the control node at this fraction of vdd (analog/lpf.spice)
+PRESET_FRACTION = 0.5
+
+
+def preset_level(vdd):
+    return round(PRESET_FRACTION * vdd, 4)
+
 REFERENCE_HZ = 50e6
 
 # Pump code for each ratio after reset (PUMP register), chosen from the model bench's
@@ -69,7 +76,7 @@ class Blocks:
 
     @property
     def vmid(self):
-        return self.vdd / 2
+        return preset_level(self.vdd)
 
     def frequency(self, band, vctrl):
         voltages, _ = self.tuning[band]

@@ -44,6 +44,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockmeas  # noqa: E402
 import loopgain  # noqa: E402
+import loopmodel  # noqa: E402
 import spicerun  # noqa: E402
 import vco_bench  # noqa: E402
 
@@ -834,7 +835,7 @@ def pump(folder, header, cells, vdd, vctrl, current, offsets):
 def loop_filter(folder, header, cells, vdd, vctrl, offsets, point):
     """Voltage noise at the control node from the filter, with the pump open."""
     deck = ["* filter noise at the control node", header, cells, *supply(vdd),
-            "xlpf vdd 0 vctrl 0 lpf",
+            "xlpf vdd 0 vctrl 0 vdd lpf",
             "* 1 MH holds the control node's operating point and opens it above a few Hz, without noise",
             "lhold vctrl hold 1e6", f"vhold hold 0 {vctrl}", "vnoise_input noise_input 0 dc 0 ac 1",
             ".control", f"noise v(vctrl) vnoise_input {NOISE_SWEEP}", "wrdata filter.txt noise1.onoise_spectrum",
@@ -1002,7 +1003,7 @@ def lock_point(folder, header, cells, vdd, ratio):
     target = ratio * loopgain.REFERENCE_HZ
     middle, period = {}, None
     for code in vco_bench.BANDS:
-        middle |= vco_bench.measure(Path(folder) / "bands", [round(vdd / 2, 4)], bands=[code], header=header,
+        middle |= vco_bench.measure(Path(folder) / "bands", [loopmodel.preset_level(vdd)], bands=[code], header=header,
                                     cells=cells, vdd=vdd, first_period=period)
         period = 1.25 / middle[code][0]
         if middle[code][0] < target:

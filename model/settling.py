@@ -432,7 +432,7 @@ def core(ratio, delay, duty, schedule, control_load):
         "Xrefbuf VDD VSS REF_IN ref REF_CLK refbuf",
         "Xpfd VDD VSS ref fb up upb dn dnb pfd",
         "Xcp VDD VSS up upb dn dnb ICP0 ICP1 PRESET iref vctrl cp",
-        "Xlpf VDD VSS vctrl PRESET lpf",
+        "Xlpf VDD VSS vctrl PRESET EN lpf",
         "Xbias VDD VSS EN iref bias",
         f"Xring VDD VSS vctrl fbq ring_standin ratio={ratio} fgrid={REFERENCE_HZ:.9g} "
         f"fnext={1 / schedule.new_period:.12g} tnext={grid_switch:.12g} start={schedule.release:.12g} "
@@ -510,7 +510,7 @@ def core_nodes(cells):
                  "pfd": ["vdd", "0", "xdut.ref", "xdut.fb", "xdut.up", "xdut.upb", "xdut.dn", "xdut.dnb"],
                  "cp": ["vdd", "0", "xdut.up", "xdut.upb", "xdut.dn", "xdut.dnb", "icp0", "icp1", "preset",
                         "xdut.iref", "xdut.vctrl"],
-                 "lpf": ["vdd", "0", "xdut.vctrl", "preset"],
+                 "lpf": ["vdd", "0", "xdut.vctrl", "preset", "en"],
                  "bias": ["vdd", "0", "en", "xdut.iref"]}[block]
         if len(outer) != len(pins):
             raise spicerun.SimulationError(f"{block} has {len(pins)} ports, the settling deck wires {len(outer)}")

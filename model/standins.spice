@@ -59,7 +59,7 @@ Bout o0 VSS v = 0.6 * (1 + tanh(40 * (v(IN) - 0.6)))
 Rout o0 OUT 100
 .ends outbuf
 
-.subckt lpf VDD VSS VCTRL PRESET
+.subckt lpf VDD VSS VCTRL PRESET EN
 R1 VCTRL C1 25k
 C1 C1 VSS 18p
 C2 VCTRL VSS 0.45p

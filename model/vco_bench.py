@@ -2,6 +2,7 @@
 """Oscillator bench"""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -18,12 +19,15 @@ import spicerun  # noqa: E402
 BANDS = range(8)
 POINTS = 5
 TARGETS = (400e6, 500e6, 600e6)
+# Ring start-up ahead of the first counted edge, for this bench and the drift bench alike
 START = 2e-9
 SKIP_RISES = 1
 STEPS_PER_CYCLE = 50
 FIRST_STEP = 13e-12
 FIRST_STOP = 19e-9
 MIN_CYCLES = 5
+SLOPE_SUPPLIES = (1.14, 1.26)
+SLOPE_TEMPERATURES = (-40, 125)
 
 # Stand-ins for blocks not in the netlist. The monitor's input reads 12.4 to
 # 13.1 fF at the corners, and 20 fF to VSS stands for it beside the 200 fF
@@ -167,6 +171,20 @@ def loads(cells, front=False):
     return lines
 
 
+def ring_lines(header, cells, vdd, band, front=False):
+    """The loaded ring on its own supply (Vvco), with VCTRL from Vctrl, EN rising at 0.2 ns and the band
+    code on Vband0 to Vband2."""
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    return [header, cells,
+            "Vvco vddvco 0 {vdd}", "Vdd vdd 0 {vdd}",
+            "Vctrl vctrl 0 0.6",
+            f"Ven en 0 PWL(0 0 0.2n 0 0.25n {vdd})",
+            *(f"Vband{bit} band{bit} 0 {bits[bit] * vdd}" for bit in range(3)),
+            "Xvco vddvco 0 vctrl en band0 band1 band2 out vco",
+            *loads(cells, front),
+            ".option method=trap"]
+
+
 def deck(header, cells, vdd, band, vctrl_values, step, stop, front=False):
     """One band over the control voltages, one transient each, from the top of the window down.
 
@@ -176,15 +194,7 @@ def deck(header, cells, vdd, band, vctrl_values, step, stop, front=False):
     start-up, which holds 7 cycles for a point up to 1.25x slower. The first
     cycle after start-up runs long while the bias settles, so it is skipped.
     """
-    bits = [(band >> bit) & 1 for bit in range(3)]
-    lines = [f"* oscillator band {band}", header, cells,
-             "Vvco vddvco 0 {vdd}", "Vdd vdd 0 {vdd}",
-             "Vctrl vctrl 0 0.6",
-             f"Ven en 0 PWL(0 0 0.2n 0 0.25n {vdd})",
-             *(f"Vband{bit} band{bit} 0 {bits[bit] * vdd}" for bit in range(3)),
-             "Xvco vddvco 0 vctrl en band0 band1 band2 out vco",
-             *loads(cells, front),
-             ".option method=trap",
+    lines = [f"* oscillator band {band}", *ring_lines(header, cells, vdd, band, front),
              ".control",
              f"let step = {step:.4g}", f"let stop = {stop:.4g}"]
     order = sorted(range(len(vctrl_values)), key=lambda index: -vctrl_values[index])
@@ -402,112 +412,81 @@ def at_500(points, key):
     return float(np.interp(500e6, frequency[order], value[order]))
 
 
-def corner_lines(vdd, temp):
-    """Typical-process header at a chosen supply and temperature."""
-    header = spicerun.corner_header("tt_1v20_25c")
-    header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
-    return re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
+def corner_temperature(corner):
+    """The corner's temperature in C: signoff's, else the corner table's."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(spicerun.corners()[corner]["temp"])
 
 
-def drift_points(vdd):
-    """The window's points and one point 0.1 V beyond each end."""
-    return [round(0.25, 4), *window_points(vdd), round(vdd - 0.25, 4)]
+def condition_header(header, vdd, temp):
+    """The corner's header with only its temperature and supply changed, so that its model sections stay."""
+    header, temps = re.subn(r"(?m)^\.temp\s.*$", f".temp {temp:g}", header)
+    header, supplies = re.subn(r"(?m)^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", header)
+    if temps != 1 or supplies != 1:
+        raise ValueError(f"the corner header holds {temps} .temp and {supplies} .param vdd lines, not one of each")
+    return header
 
 
-def needed_vctrl(vctrl, row, target):
-    """Control voltage at which a band gives the target, or None when the sweep does not reach it."""
+def slope_conditions(vdd, temp):
+    """The corner, the supply ends at its temperature and the temperature ends at its supply, each once."""
+    found = [(vdd, temp), *((supply, temp) for supply in SLOPE_SUPPLIES),
+             *((vdd, end) for end in SLOPE_TEMPERATURES)]
+    return list(dict.fromkeys(found))
+
+
+def slopes(frequencies, vdd, temp):
+    """Supply pushing (%/V) and temperature slope (ppm/C) at a fixed control voltage, both against the
+    corner's frequency, from {(vdd, temp): Hz}."""
+    wanted = slope_conditions(vdd, temp)
+    missing = [condition for condition in wanted if condition not in frequencies]
+    if missing:
+        raise ValueError("no frequency at " + ", ".join(f"{supply:g} V, {degrees:g} C" for supply, degrees in missing))
+    values = {condition: float(frequencies[condition]) for condition in wanted}
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise ValueError(f"frequencies must be positive and finite: {values}")
+    centre = values[(vdd, temp)]
+    low, high = SLOPE_SUPPLIES
+    cold, hot = SLOPE_TEMPERATURES
+    pushing = (values[(high, temp)] - values[(low, temp)]) / ((high - low) * centre) * 100
+    slope = (values[(vdd, hot)] - values[(vdd, cold)]) / ((hot - cold) * centre) * 1e6
+    return pushing, slope
+
+
+def control_at(vctrl_values, row, target):
+    """Control voltage at which a band gives the target, interpolated in ln f over the sweep, or None."""
+    row = np.asarray(row, dtype=float)
     if not row.min() <= target <= row.max():
         return None
     order = np.argsort(row)
-    return float(np.interp(target, row[order], np.asarray(vctrl)[order]))
+    return float(np.interp(math.log(target), np.log(row[order]), np.asarray(vctrl_values, dtype=float)[order]))
 
 
-def drift_cases(curves, groups, targets=TARGETS):
-    """Each search condition's band, held over the other conditions of its group.
-
-    curves holds {(vdd, temp): (vctrl, {band: frequencies})}. At the search
-    condition the band nearest the target at mid-window is picked, as the band
-    search does; at each held condition the control voltage that gives the
-    target is found and its margin to the window (negative outside it).
-    """
-    cases = []
-    for group, conditions in groups.items():
-        for search in conditions:
-            vctrl, table = curves[search]
-            middle = vctrl.index(round(search[0] / 2, 4))
-            for target in targets:
-                band = min(table, key=lambda code: abs(table[code][middle] - target))
-                for held in conditions:
-                    held_vctrl, held_table = curves[held]
-                    voltage = needed_vctrl(held_vctrl, held_table[band], target)
-                    low, high = 0.35, held[0] - 0.35
-                    margin = None if voltage is None else min(voltage - low, high - voltage)
-                    cases.append(dict(group=group, search=search, held=held, target=target, band=band,
-                                      vctrl=voltage, margin=margin))
-    return cases
-
-
-def drift(folder, cells):
-    """A band picked at mid-window, held over temperature at 1.2 V and over supply at 25 C, typical process."""
-    groups = {"temperature": [(1.2, -40), (1.2, 25), (1.2, 125)],
-              "supply": [(1.14, 25), (1.2, 25), (1.26, 25)]}
-    curves = {}
-    for condition in dict.fromkeys(groups["temperature"] + groups["supply"]):
-        vdd, temp = condition
-        name = f"{vdd:g}v_{temp:g}c".replace("-", "m")
-        vctrl = drift_points(vdd)
-        table = measure(Path(folder) / name, vctrl, BANDS, corner_lines(vdd, temp), cells, vdd, front=True)
-        curves[condition] = (vctrl, table)
-        write_table(Path(folder) / f"{name}.txt", table, vctrl, f"tt, {vdd:g} V, {temp:g} C, schematic")
-        print(f"drift: {vdd:g} V, {temp:g} C measured", flush=True)
-    return drift_cases(curves, groups)
-
-
-def print_drift(cases):
-    """The drift cases as a table, then the least margin of each group."""
-    print("drift: group, search at, held at, target MHz, band, control voltage V, margin to the window mV")
-    for case in cases:
-        search, held = case["search"], case["held"]
-        voltage = "out of sweep" if case["vctrl"] is None else f"{case['vctrl']:.3f}"
-        margin = "-" if case["margin"] is None else f"{case['margin'] * 1e3:.0f}"
-        print(f"drift: {case['group']}, {search[0]:g} V {search[1]:g} C, {held[0]:g} V {held[1]:g} C, "
-              f"{case['target'] / 1e6:.0f}, {case['band']}, {voltage}, {margin}")
-    for group in dict.fromkeys(case["group"] for case in cases):
-        margins = [case["margin"] for case in cases if case["group"] == group]
-        # A target that the held band misses over the whole sweep lies more than
-        # 0.1 V outside the window, so the figure is then a bound
-        worst = min(-0.1 if margin is None else margin for margin in margins)
-        if None in margins:
-            print(f"drift: a held band misses its target over the whole sweep, so the {group} margin "
-                  "is -0.1 V or less")
-        print(f"drift_margin_{group}_v = {worst:.4f}")
+def measure_slopes(folder, header, cells, vdd, temp, band, vctrl):
+    """One band at one control voltage under each slope condition: {(vdd, temp): Hz}."""
+    found = {}
+    for supply, degrees in slope_conditions(vdd, temp):
+        name = f"{supply:g}v_{degrees:g}c".replace("-", "m")
+        shifted = condition_header(header, supply, degrees)
+        found[(supply, degrees)] = measure(Path(folder) / name, [vctrl], [band], shifted, cells, supply,
+                                           first_period=1 / 500e6, front=True)[band][0]
+        print(f"vco: band {band} at {vctrl:.4f} V gives {found[(supply, degrees)] / 1e6:.2f} MHz at {supply:g} V, "
+              f"{degrees:g} C", flush=True)
+    return found
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner or crossing name, outside signoff")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/runs/vco/CORNER)")
-    parser.add_argument("--drift", action="store_true", help="band held over supply and temperature, tt process")
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["CORNER"] = args.corner
     corner, vdd, header = spicerun.context()
+    temp = corner_temperature(corner)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/vco/{corner}")
     cells = spicerun.cells_netlist()
     began = time.time()
-
-    # Run the drift case alone when asked
-    if args.drift:
-        print("vco: drift of a held band at tt, figures from the schematic; the ring drives the divider's "
-              "first two stages, the output buffer into 200 fF and 20 fF for the monitor input", flush=True)
-        try:
-            cases = drift(folder / "drift", cells)
-        except (spicerun.SimulationError, OSError, ValueError) as error:
-            print(f"vco: {error}", file=sys.stderr)
-            return 1
-        print_drift(cases)
-        print(f"vco: {time.time() - began:.0f} s, {spicerun.cpu_seconds():.0f} CPU-s in ngspice")
-        return 0
 
     # Sweep every band over the window
     vctrl_values = window_points(vdd)
@@ -540,6 +519,24 @@ def main():
         print(f"at 500 MHz on band {band}: supply power and output duty cycle")
         print(f"power_mw = {at_500(details[band], 'current') * vdd * 1e3:.3f}")
         print(f"duty_pct = {at_500(details[band], 'duty') * 100:.2f}")
+
+    # Move the supply and the temperature with the control voltage held
+    vctrl = control_at(vctrl_values, frequencies, 500e6)
+    vctrl = None if vctrl is None else round(vctrl, 4)
+    if vctrl is None:
+        print(f"vco: band {band} does not reach 500 MHz in the window, so the drift slopes cannot be measured",
+              file=sys.stderr)
+        return 1
+    else:
+        print(f"at 500 MHz on band {band} ({vctrl:.4f} V held): supply pushing and temperature slope")
+        try:
+            found = measure_slopes(folder / "slopes", header, cells, vdd, temp, band, vctrl)
+            pushing, slope = slopes(found, vdd, temp)
+        except (spicerun.SimulationError, OSError, ValueError) as error:
+            print(f"vco: {error}", file=sys.stderr)
+            return 1
+        print(f"supply_pushing_pct_per_v = {pushing:.3f}")
+        print(f"temperature_slope_ppm_per_c = {slope:.1f}")
     print(f"vco: {time.time() - began:.0f} s, {spicerun.cpu_seconds():.0f} CPU-s in ngspice")
     return 0
 

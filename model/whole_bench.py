@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockmeas  # noqa: E402
+import loopmodel  # noqa: E402
 import settling  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -222,13 +223,13 @@ def main():
         _, frequency, kvco, fallback = loop_bench.pick_operating_point({band: curve.frequencies}, curve.voltages,
                                                                        vdd, ratio)
     code, source = loop_bench.pump_code(ratio, fallback)
-    print(f"whole: band {band} gives {frequency / 1e6:.1f} MHz at mid-window, pump code {code} ({source})", flush=True)
+    print(f"whole: band {band} gives {frequency / 1e6:.1f} MHz at the preset level, pump code {code} ({source})", flush=True)
 
     # Start: from the preset state with every block as transistors, else from power-up
     mark = cpu_minutes()
     if standins:
         # The stand-ins read these parameters
-        parameters = (f".param ratio={ratio} fmid={frequency:.6g} kvco={kvco:.6g} vmid={vdd / 2} "
+        parameters = (f".param ratio={ratio} fmid={frequency:.6g} kvco={kvco:.6g} vmid={loopmodel.preset_level(vdd)} "
                       f"icp={loop_bench.UNIT_CURRENT * (3 + code):.6g}")
         stop = POWER_UP_RELEASE + (args.max_cycles + STEP_CYCLES + 30) * PERIOD
         session = Session(power_up_deck(header, cells_with_standins(cells, standins), vdd, ratio, band, code, stop,

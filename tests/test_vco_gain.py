@@ -1,4 +1,4 @@
-"""Oscillator gain, table and drift tests"""
+"""Oscillator gain and table tests"""
 
 import sys
 from pathlib import Path
@@ -95,35 +95,6 @@ def test_garbled_table_file_fails(tmp_path, text):
 def test_missing_table_file_fails(tmp_path):
     with pytest.raises(OSError):
         vco_bench.read_table(tmp_path / "absent.txt")
-
-
-def linear_curves(shift_mhz):
-    """Two bands, 200 MHz/V, at 1.2 V; the held condition runs shift_mhz faster."""
-    vctrl = [0.25, 0.35, 0.475, 0.6, 0.725, 0.85, 0.95]
-    volts = np.array(vctrl)
-    search = {0: (510 + 200 * (volts - 0.6)) * MHZ, 1: (440 + 200 * (volts - 0.6)) * MHZ}
-    held = {band: row + shift_mhz * MHZ for band, row in search.items()}
-    return {(1.2, 25): (vctrl, search), (1.2, 125): (vctrl, held)}
-
-
-@pytest.mark.parametrize("shift, needed", [(-20, 0.65), (30, 0.40)])
-def test_drift_follows_the_held_band(shift, needed):
-    # Band 0 is picked for 500 MHz (10 MHz off at mid-window against 60 MHz) and
-    # gives it at 0.55 V; the held condition moves that by -shift / 200 MHz/V
-    cases = vco_bench.drift_cases(linear_curves(shift), {"temperature": [(1.2, 25), (1.2, 125)]}, [500 * MHZ])
-    for case in cases:
-        print(case)
-    held = [case for case in cases if case["search"] == (1.2, 25) and case["held"] == (1.2, 125)][0]
-    assert held["band"] == 0
-    assert held["vctrl"] == pytest.approx(needed)
-    assert held["margin"] == pytest.approx(min(needed - 0.35, 0.85 - needed))
-
-
-def test_drift_out_of_reach_is_reported():
-    # 150 MHz slower: band 0 gives at most 420 MHz over the sweep
-    cases = vco_bench.drift_cases(linear_curves(-150), {"temperature": [(1.2, 25), (1.2, 125)]}, [500 * MHZ])
-    held = [case for case in cases if case["search"] == (1.2, 25) and case["held"] == (1.2, 125)][0]
-    assert held["vctrl"] is None and held["margin"] is None
 
 
 @pytest.mark.parametrize("order", ["slow corner first", "slow corner last"])

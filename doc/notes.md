@@ -196,6 +196,37 @@ stages, and the bench runs one simulation at a time, so that a corner costs
 are lost across transients, so ``benches/div_check.sp`` keeps them in ``set``
 variables.
 
+**A held band cannot follow the die's drift (open).** The fixed part of the
+stage current is (vdd - Vsg)/Rf, so at a fixed control voltage the ring moves
++79 to +106 %/V with the supply and +380 to +1020 ppm/C with temperature
+(oscillator bench, three corners, schematic), and the drift bench reads
+negative margins at every corner but one (doc/drift.md). The rows stay open.
+A first redesign was simulated outside the product (scratch decks at band 4,
+0.45, 0.57 and 0.75 V, three corners, schematic) and is not in
+analog/vco.spice yet. What it found:
+
+- Even a fixed current leaves +350 to +650 ppm/C and about +17 %/V from the
+  stage itself, because the starving mirrors' drain voltages follow vdd.
+- A Vgs-over-R reference (Xr1 at about 5 uA/um, L = 1 um, -700 ppm/C) for
+  Ifix, and a pmos held on from VSS that takes current back as the supply
+  rises, bring band 4 to -150 to +210 ppm/C and -10 to +14 %/V.
+- The reference rang for tens of nanoseconds while its 94 um output device
+  hung on x. A separate pmos copy into a diode, and 14 fF on y as the loop's
+  dominant pole, fixed it.
+- A cascode on the output, biased from y, left 90 mV of drain at ss, 1.14 V,
+  -40 C (pbias sits at 0.48 V there). 0.18 V of source degeneration on both
+  mirror devices holds the ratio instead (+45 %/V of Ifix before, +26 %/V
+  after).
+- A 0.5/0.5 um start-up pull-up never let go (x held at 0.16 V at every
+  corner). 0.3/1 um against a 16 um sense device starts within 4 ns.
+- Bands 1.10 apart with a 27.6 fF capacitor always on measured 1.097 to
+  1.104 steps at ss mid-window and covered 279 to 667 MHz (ss), 309 to 792 MHz
+  (tt) and 348 to 938 MHz (ff) at the window ends.
+- Not yet solved: after enable the ring's period takes 20 to 33 ns to settle
+  within 0.1 % (the degenerated mirror's gate node and the reference's
+  overshoot), against the 2 ns that the oscillator, loop and noise benches
+  allow before they measure. The noise bench refused it for that reason.
+
 ## Loop
 
 **The slow corner at N = 12 had not settled after 2 us.** Its band reads
