@@ -46,13 +46,16 @@ XNnb pna EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u 
 XPpe pen pen_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNpe pen pen_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* mid-supply divider, on only during preset with EN high
-* 2 x 4.2 k of rppd (4 um x 64 um each) sets vdd/2 from 2.1 k; it draws 140 uA while on
+* preset divider, on only during preset with EN high
+* 0.475 vdd, the middle of the narrowest window (0.35 to 0.79 V at 1.14 V) at
+* both supply ends once the ring's small supply pushing is counted, so that a
+* band searched at any supply keeps room on both sides. 4.4 k over 4.0 k of rppd
+* (4 um wide) set it from 2.1 k; the divider draws 140 uA while on.
 XPtop top pen_b VDD VDD sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-Xrtop top mid VSS rppd w=4u l=64u b=0
-Xrbot mid bot VSS rppd w=4u l=64u b=0
+Xrtop top mid VSS rppd w=4u l=67.2u b=0
+Xrbot mid bot VSS rppd w=4u l=60.8u b=0
 XNbot bot pen VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* 20 um PMOS and 10 um NMOS put about 60 ohm each in the legs, so the divider stays within 1 % of vdd/2
+* 20 um PMOS and 10 um NMOS put about 60 ohm each in the legs, so the divider stays within 1 % of its ratio
 
 * preset switches to VCTRL and to C1
 * transmission gates about 0.8 k at mid-supply (gm/ID 5 at L=0.13u), so each node is driven from under 3 k

@@ -7,12 +7,20 @@
 
 .subckt vco VDD VSS VCTRL EN BAND0 BAND1 BAND2 OUT
 
-* bias current, I = Ifix + In(VCTRL) - Ip(VCTRL), into the pmos diode
+* bias current, I = Ifix + In(VCTRL) - Ip(VCTRL) - Isub, into the pmos diode
 * The stage current follows I, so Kvco/f = (dI/dVCTRL) / I in every band. Each
 * V-to-I is degenerated on rppd to stay linear, and the two sides overlap: near
 * the bottom of the window the nmos is close to threshold (cold slow corner) and
 * the pmos carries the slope, near the top the pmos fades and the nmos carries it.
-* VCTRL sees gates only. rppd at 260 ohm/sq: Rn 2.2 k, Rp 11.6 k, Rf 2.0 k.
+* VCTRL sees gates only. rppd at 260 ohm/sq: Rn 2.2 k, Rp 11.6 k.
+*
+* A held band must follow the die's temperature and supply, so the fixed part of
+* I comes from a reference of its own and not from the rail. Ifix is a
+* Vgs-over-R current whose slope, about -700 ppm/C, cancels the stage's own rise
+* with temperature (+350 to +650 ppm/C at a fixed current). Isub, a pmos held on
+* from VSS, takes current back as the supply rises, against the rise of the
+* stage and of Ifix with the supply. At 500 MHz the ring moves -42 to +190 ppm/C
+* and -13 to +5 %/V over the three corners.
 *
 * Noise on pbias and nbias reaches all five stages at once and sets the ring's
 * jitter, so the bias runs at 0.8 of a stage's current (mirrors 1:1.23) and each
@@ -31,11 +39,46 @@ Xrn sn bot VSS rppd w=3u l=25u b=0
 Xrp VDD sp VSS rppd w=3u l=134.6u b=0
 * about a fifth of the nmos side's gain
 Xp1 pbias VCTRL sp VDD sg13_lv_pmos w=37.2u l=0.26u ng=12 ad=7.068p as=7.998p pd=41.76u ps=48.56u
-* fixed part, about 80 % of I at mid-window, which sets the band's span
-Xrf pbias bot VSS rppd w=3u l=23.08u b=0
-* enable: opens every bias path, so no current flows while EN is low
+* enable: opens the V-to-I paths, so no current flows while EN is low
 * about 10 mV, part of the degeneration
 Xen bot EN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+
+* Ifix, about 750 uA: 13 times the reference through a degenerated mirror
+* 0.15 V on each source resistor holds the ratio against the drain's swing with the supply,
+* and L = 0.5 um keeps nd0 fast enough for the ring to settle within 26 ns of enable
+Xfix pbias nd0 sdf VSS sg13_lv_nmos w=100u l=0.5u ng=16 ad=19p as=24p pd=110.4u ps=120.5u
+Xrdf sdf VSS VSS rppd w=8u l=6u b=0
+Xpo nd0 q VDD VDD sg13_lv_pmos w=24u l=1u ng=4 ad=4.56p as=5.76p pd=26.8u ps=29.3u
+Xnd0 nd0 nd0 sdn VSS sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+Xrdn sdn VSS VSS rppd w=3u l=26.3u b=0
+
+* Isub, about 490 uA at 1.2 V; its 1.0 k sets the supply slope
+Xsub pbias VSS ssub VDD sg13_lv_pmos w=160u l=0.26u ng=32 ad=30.4p as=38.4p pd=176.4u ps=192.5u
+Xrsub VDD ssub VSS rppd w=3u l=12u b=0
+
+* reference, I = Vgs(Xr1) / Rr, about 57 uA
+* Xr1 at 4.8 uA/um puts the current's slope at about -700 ppm/C; denser runs toward zero
+Xr1 y x VSS VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=2.88p pd=13.6u ps=14.9u
+Xrr x VSS VSS rppd w=3u l=78u b=0
+* wide, so that y stays clear of the mirror at 1.14 V and -40 C
+Xr2 q y x VSS sg13_lv_nmos w=48u l=0.5u ng=8 ad=9.12p as=11.52p pd=53.2u ps=58.1u
+Xpa q q VDD VDD sg13_lv_pmos w=24u l=1u ng=4 ad=4.56p as=5.76p pd=26.8u ps=29.3u
+Xpb y q VDD VDD sg13_lv_pmos w=24u l=1u ng=4 ad=4.56p as=5.76p pd=26.8u ps=29.3u
+
+* start-up: s rises while x is low and pulls the mirror on; Xsu2 holds s near VSS once x is up.
+* A weak pull on q starts the mirror without an overshoot that would take 30 ns to die away.
+Xeip enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xein enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xsu1 s enb VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xsu2 s x VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=3.84p pd=18u ps=19.7u
+Xsu3 q s VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+
+* off state
+Xofq q EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xofx x enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xofs s enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xofn nd0 enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * nmos bias: a copy of the diode into an nmos diode, 1:1.23 to the stage nmos
 Xpc1 nbias pbias pc1 VDD sg13_lv_pmos w=156u l=0.26u ng=30 ad=29.64p as=31.2p pd=167.4u ps=178.4u
 Xpc2 pc1 pbias pc2 VDD sg13_lv_pmos w=156u l=0.26u ng=30 ad=29.64p as=31.2p pd=167.4u ps=178.4u
@@ -55,6 +98,15 @@ Cw_pc1 pc1 VSS 1f
 Cw_pc2 pc2 VSS 1f
 Cw_nd1 nd1 VSS 1f
 Cw_nd2 nd2 VSS 1f
+Cw_x x VSS 2f
+Cw_y y VSS 2f
+Cw_q q VSS 2f
+Cw_nd0 nd0 VSS 5f
+Cw_sdf sdf VSS 1f
+Cw_sdn sdn VSS 1f
+Cw_s s VSS 1f
+Cw_ssub ssub VSS 1f
+Cw_enb enb VSS 2f
 
 * band decode
 * Seven capacitors a stage: a, b and c on BAND0, BAND1 and BAND2 through nmos
@@ -102,25 +154,29 @@ Xne1 se1 EN sn1 VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u 
 * holds a static node only
 Xpe1 ring1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xns1 sn1 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-* band capacitors a to g, 5.5 to 66.7 fF, solved from the slow corner's tuning
-* so that every code sits 1.185 below the one before at mid-window; their sums
-* over the codes run nearly geometric, which binary weights cannot do. Switches
-* at 11 fF/um (nmos) and 5.5 fF/um (pmos) keep each RC at 15 to 20 ps, against
-* a stage delay of 75 ps or more.
-Xca1 ring1 ca1 cap_cmim w=2.975u l=2.975u
-Xsa1 ca1 BAND0 VSS VSS sg13_lv_nmos w=1.21u l=0.13u ng=1 ad=0.4114p as=0.4114p pd=3.1u ps=3.1u
-Xcb1 ring1 cb1 cap_cmim w=4.324u l=4.324u
-Xsb1 cb1 BAND1 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 ad=0.4845p as=0.867p pd=3.31u ps=6.46u
-Xcc1 ring1 cc1 cap_cmim w=6.666u l=6.666u
-Xsc1 cc1 BAND2 VSS VSS sg13_lv_nmos w=6.06u l=0.13u ng=2 ad=1.151p as=2.06p pd=6.82u ps=13.48u
-Xcd1 ring1 cd1 cap_cmim w=4.283u l=4.283u
-Xsd1 cd1 d_n VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-Xce1 ring1 ce1 cap_cmim w=2.905u l=2.905u
-Xse1 ce1 e_n VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
-Xcf1 ring1 cf1 cap_cmim w=1.917u l=1.917u
-Xsf1 cf1 f_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcg1 ring1 cg1 cap_cmim w=1.915u l=1.915u
-Xsg1 cg1 g_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* z, 27.6 fF, always on, places code 0 at 563 MHz at mid-window at the slow corner
+* (627 MHz at the window's top).
+* Band capacitors a to g, 2 to 45 fF, solved from the slow corner's tuning so
+* that every code sits 1.10 below the one before at mid-window; their sums over
+* the codes run nearly geometric, which binary weights cannot do. Fine steps
+* leave a held band the most room for drift. g is held at the kit's smallest
+* MIM square (1.14 um). Switches at 11 fF/um (nmos) and 5.5 fF/um (pmos) keep
+* each RC at 15 to 20 ps, against a stage delay of 75 ps or more.
+Xcz1 ring1 VSS cap_cmim w=4.29u l=4.29u
+Xca1 ring1 ca1 cap_cmim w=2.605u l=2.605u
+Xsa1 ca1 BAND0 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
+Xcb1 ring1 cb1 cap_cmim w=3.723u l=3.723u
+Xsb1 cb1 BAND1 VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=1 ad=0.6426p as=0.6426p pd=4.46u ps=4.46u
+Xcc1 ring1 cc1 cap_cmim w=5.474u l=5.474u
+Xsc1 cc1 BAND2 VSS VSS sg13_lv_nmos w=4.09u l=0.13u ng=2 ad=0.7771p as=1.391p pd=4.85u ps=9.54u
+Xcd1 ring1 cd1 cap_cmim w=2.445u l=2.445u
+Xsd1 cd1 d_n VDD VDD sg13_lv_pmos w=1.63u l=0.13u ng=1 ad=0.5542p as=0.5542p pd=3.94u ps=3.94u
+Xce1 ring1 ce1 cap_cmim w=1.701u l=1.701u
+Xse1 ce1 e_n VDD VDD sg13_lv_pmos w=0.79u l=0.13u ng=1 ad=0.2686p as=0.2686p pd=2.26u ps=2.26u
+Xcf1 ring1 cf1 cap_cmim w=1.217u l=1.217u
+Xsf1 cf1 f_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xcg1 ring1 cg1 cap_cmim w=1.140u l=1.140u
+Xsg1 cg1 g_n VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
 Xpb1 dum1 ring1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xnb1 dum1 ring1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 Cw_ring1 ring1 VSS 5f
@@ -141,20 +197,21 @@ Xps2 sp2 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=7
 Xpi2 ring2 ring1 sp2 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
 Xni2 ring2 ring1 sn2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Xns2 sn2 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-Xca2 ring2 ca2 cap_cmim w=2.975u l=2.975u
-Xsa2 ca2 BAND0 VSS VSS sg13_lv_nmos w=1.21u l=0.13u ng=1 ad=0.4114p as=0.4114p pd=3.1u ps=3.1u
-Xcb2 ring2 cb2 cap_cmim w=4.324u l=4.324u
-Xsb2 cb2 BAND1 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 ad=0.4845p as=0.867p pd=3.31u ps=6.46u
-Xcc2 ring2 cc2 cap_cmim w=6.666u l=6.666u
-Xsc2 cc2 BAND2 VSS VSS sg13_lv_nmos w=6.06u l=0.13u ng=2 ad=1.151p as=2.06p pd=6.82u ps=13.48u
-Xcd2 ring2 cd2 cap_cmim w=4.283u l=4.283u
-Xsd2 cd2 d_n VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-Xce2 ring2 ce2 cap_cmim w=2.905u l=2.905u
-Xse2 ce2 e_n VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
-Xcf2 ring2 cf2 cap_cmim w=1.917u l=1.917u
-Xsf2 cf2 f_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcg2 ring2 cg2 cap_cmim w=1.915u l=1.915u
-Xsg2 cg2 g_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcz2 ring2 VSS cap_cmim w=4.29u l=4.29u
+Xca2 ring2 ca2 cap_cmim w=2.605u l=2.605u
+Xsa2 ca2 BAND0 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
+Xcb2 ring2 cb2 cap_cmim w=3.723u l=3.723u
+Xsb2 cb2 BAND1 VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=1 ad=0.6426p as=0.6426p pd=4.46u ps=4.46u
+Xcc2 ring2 cc2 cap_cmim w=5.474u l=5.474u
+Xsc2 cc2 BAND2 VSS VSS sg13_lv_nmos w=4.09u l=0.13u ng=2 ad=0.7771p as=1.391p pd=4.85u ps=9.54u
+Xcd2 ring2 cd2 cap_cmim w=2.445u l=2.445u
+Xsd2 cd2 d_n VDD VDD sg13_lv_pmos w=1.63u l=0.13u ng=1 ad=0.5542p as=0.5542p pd=3.94u ps=3.94u
+Xce2 ring2 ce2 cap_cmim w=1.701u l=1.701u
+Xse2 ce2 e_n VDD VDD sg13_lv_pmos w=0.79u l=0.13u ng=1 ad=0.2686p as=0.2686p pd=2.26u ps=2.26u
+Xcf2 ring2 cf2 cap_cmim w=1.217u l=1.217u
+Xsf2 cf2 f_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xcg2 ring2 cg2 cap_cmim w=1.140u l=1.140u
+Xsg2 cg2 g_n VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
 Xpb2 dum2 ring2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xnb2 dum2 ring2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 Cw_ring2 ring2 VSS 5f
@@ -174,20 +231,21 @@ Xps3 sp3 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=7
 Xpi3 ring3 ring2 sp3 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
 Xni3 ring3 ring2 sn3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Xns3 sn3 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-Xca3 ring3 ca3 cap_cmim w=2.975u l=2.975u
-Xsa3 ca3 BAND0 VSS VSS sg13_lv_nmos w=1.21u l=0.13u ng=1 ad=0.4114p as=0.4114p pd=3.1u ps=3.1u
-Xcb3 ring3 cb3 cap_cmim w=4.324u l=4.324u
-Xsb3 cb3 BAND1 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 ad=0.4845p as=0.867p pd=3.31u ps=6.46u
-Xcc3 ring3 cc3 cap_cmim w=6.666u l=6.666u
-Xsc3 cc3 BAND2 VSS VSS sg13_lv_nmos w=6.06u l=0.13u ng=2 ad=1.151p as=2.06p pd=6.82u ps=13.48u
-Xcd3 ring3 cd3 cap_cmim w=4.283u l=4.283u
-Xsd3 cd3 d_n VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-Xce3 ring3 ce3 cap_cmim w=2.905u l=2.905u
-Xse3 ce3 e_n VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
-Xcf3 ring3 cf3 cap_cmim w=1.917u l=1.917u
-Xsf3 cf3 f_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcg3 ring3 cg3 cap_cmim w=1.915u l=1.915u
-Xsg3 cg3 g_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcz3 ring3 VSS cap_cmim w=4.29u l=4.29u
+Xca3 ring3 ca3 cap_cmim w=2.605u l=2.605u
+Xsa3 ca3 BAND0 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
+Xcb3 ring3 cb3 cap_cmim w=3.723u l=3.723u
+Xsb3 cb3 BAND1 VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=1 ad=0.6426p as=0.6426p pd=4.46u ps=4.46u
+Xcc3 ring3 cc3 cap_cmim w=5.474u l=5.474u
+Xsc3 cc3 BAND2 VSS VSS sg13_lv_nmos w=4.09u l=0.13u ng=2 ad=0.7771p as=1.391p pd=4.85u ps=9.54u
+Xcd3 ring3 cd3 cap_cmim w=2.445u l=2.445u
+Xsd3 cd3 d_n VDD VDD sg13_lv_pmos w=1.63u l=0.13u ng=1 ad=0.5542p as=0.5542p pd=3.94u ps=3.94u
+Xce3 ring3 ce3 cap_cmim w=1.701u l=1.701u
+Xse3 ce3 e_n VDD VDD sg13_lv_pmos w=0.79u l=0.13u ng=1 ad=0.2686p as=0.2686p pd=2.26u ps=2.26u
+Xcf3 ring3 cf3 cap_cmim w=1.217u l=1.217u
+Xsf3 cf3 f_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xcg3 ring3 cg3 cap_cmim w=1.140u l=1.140u
+Xsg3 cg3 g_n VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
 * output tap, first inverter; every other stage carries an equal dummy
 * nmos at 0.8u puts the tap's threshold where the output duty cycle is 50 %
 * (0.6u gave 49.2 %)
@@ -209,20 +267,21 @@ Xps4 sp4 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=7
 Xpi4 ring4 ring3 sp4 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
 Xni4 ring4 ring3 sn4 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Xns4 sn4 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-Xca4 ring4 ca4 cap_cmim w=2.975u l=2.975u
-Xsa4 ca4 BAND0 VSS VSS sg13_lv_nmos w=1.21u l=0.13u ng=1 ad=0.4114p as=0.4114p pd=3.1u ps=3.1u
-Xcb4 ring4 cb4 cap_cmim w=4.324u l=4.324u
-Xsb4 cb4 BAND1 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 ad=0.4845p as=0.867p pd=3.31u ps=6.46u
-Xcc4 ring4 cc4 cap_cmim w=6.666u l=6.666u
-Xsc4 cc4 BAND2 VSS VSS sg13_lv_nmos w=6.06u l=0.13u ng=2 ad=1.151p as=2.06p pd=6.82u ps=13.48u
-Xcd4 ring4 cd4 cap_cmim w=4.283u l=4.283u
-Xsd4 cd4 d_n VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-Xce4 ring4 ce4 cap_cmim w=2.905u l=2.905u
-Xse4 ce4 e_n VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
-Xcf4 ring4 cf4 cap_cmim w=1.917u l=1.917u
-Xsf4 cf4 f_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcg4 ring4 cg4 cap_cmim w=1.915u l=1.915u
-Xsg4 cg4 g_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcz4 ring4 VSS cap_cmim w=4.29u l=4.29u
+Xca4 ring4 ca4 cap_cmim w=2.605u l=2.605u
+Xsa4 ca4 BAND0 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
+Xcb4 ring4 cb4 cap_cmim w=3.723u l=3.723u
+Xsb4 cb4 BAND1 VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=1 ad=0.6426p as=0.6426p pd=4.46u ps=4.46u
+Xcc4 ring4 cc4 cap_cmim w=5.474u l=5.474u
+Xsc4 cc4 BAND2 VSS VSS sg13_lv_nmos w=4.09u l=0.13u ng=2 ad=0.7771p as=1.391p pd=4.85u ps=9.54u
+Xcd4 ring4 cd4 cap_cmim w=2.445u l=2.445u
+Xsd4 cd4 d_n VDD VDD sg13_lv_pmos w=1.63u l=0.13u ng=1 ad=0.5542p as=0.5542p pd=3.94u ps=3.94u
+Xce4 ring4 ce4 cap_cmim w=1.701u l=1.701u
+Xse4 ce4 e_n VDD VDD sg13_lv_pmos w=0.79u l=0.13u ng=1 ad=0.2686p as=0.2686p pd=2.26u ps=2.26u
+Xcf4 ring4 cf4 cap_cmim w=1.217u l=1.217u
+Xsf4 cf4 f_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xcg4 ring4 cg4 cap_cmim w=1.140u l=1.140u
+Xsg4 cg4 g_n VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
 Xpb4 dum4 ring4 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xnb4 dum4 ring4 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 Cw_ring4 ring4 VSS 5f
@@ -242,20 +301,21 @@ Xps5 sp5 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=7
 Xpi5 ring5 ring4 sp5 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
 Xni5 ring5 ring4 sn5 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Xns5 sn5 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-Xca5 ring5 ca5 cap_cmim w=2.975u l=2.975u
-Xsa5 ca5 BAND0 VSS VSS sg13_lv_nmos w=1.21u l=0.13u ng=1 ad=0.4114p as=0.4114p pd=3.1u ps=3.1u
-Xcb5 ring5 cb5 cap_cmim w=4.324u l=4.324u
-Xsb5 cb5 BAND1 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=2 ad=0.4845p as=0.867p pd=3.31u ps=6.46u
-Xcc5 ring5 cc5 cap_cmim w=6.666u l=6.666u
-Xsc5 cc5 BAND2 VSS VSS sg13_lv_nmos w=6.06u l=0.13u ng=2 ad=1.151p as=2.06p pd=6.82u ps=13.48u
-Xcd5 ring5 cd5 cap_cmim w=4.283u l=4.283u
-Xsd5 cd5 d_n VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-Xce5 ring5 ce5 cap_cmim w=2.905u l=2.905u
-Xse5 ce5 e_n VDD VDD sg13_lv_pmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
-Xcf5 ring5 cf5 cap_cmim w=1.917u l=1.917u
-Xsf5 cf5 f_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xcg5 ring5 cg5 cap_cmim w=1.915u l=1.915u
-Xsg5 cg5 g_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xcz5 ring5 VSS cap_cmim w=4.29u l=4.29u
+Xca5 ring5 ca5 cap_cmim w=2.605u l=2.605u
+Xsa5 ca5 BAND0 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
+Xcb5 ring5 cb5 cap_cmim w=3.723u l=3.723u
+Xsb5 cb5 BAND1 VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=1 ad=0.6426p as=0.6426p pd=4.46u ps=4.46u
+Xcc5 ring5 cc5 cap_cmim w=5.474u l=5.474u
+Xsc5 cc5 BAND2 VSS VSS sg13_lv_nmos w=4.09u l=0.13u ng=2 ad=0.7771p as=1.391p pd=4.85u ps=9.54u
+Xcd5 ring5 cd5 cap_cmim w=2.445u l=2.445u
+Xsd5 cd5 d_n VDD VDD sg13_lv_pmos w=1.63u l=0.13u ng=1 ad=0.5542p as=0.5542p pd=3.94u ps=3.94u
+Xce5 ring5 ce5 cap_cmim w=1.701u l=1.701u
+Xse5 ce5 e_n VDD VDD sg13_lv_pmos w=0.79u l=0.13u ng=1 ad=0.2686p as=0.2686p pd=2.26u ps=2.26u
+Xcf5 ring5 cf5 cap_cmim w=1.217u l=1.217u
+Xsf5 cf5 f_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+Xcg5 ring5 cg5 cap_cmim w=1.140u l=1.140u
+Xsg5 cg5 g_n VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
 Xpb5 dum5 ring5 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xnb5 dum5 ring5 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 Cw_ring5 ring5 VSS 8f

@@ -13,7 +13,7 @@ ipump 0 vctrl pwl(0 0 600n 0 601n 17.5u 700n 17.5u 701n 0)
 .tran 0.2n 1.2u uic
 .meas tran v_release find v(vctrl) at=499n
 .meas tran c1_release find v(xf.c1) at=499n
-.meas tran preset_error_mv param='(v_release - vdd/2)*1000'
+.meas tran preset_error_mv param='(v_release - 0.475*vdd)*1000'
 .meas tran v_before find v(vctrl) at=599n
 .meas tran v_late find v(vctrl) at=1.19u
 .meas tran c1_late find v(xf.c1) at=1.19u

@@ -143,8 +143,7 @@ Cases from a second review
        earlier oscillator bench run). The held band reaches only 459 MHz
        even at 0.99 V, beyond the window's 0.79 V, so a wider overlap alone
        would not save it. The logic must relock with a fresh band search on
-       loss of lock. The drift bench now measures it in CI (finding 20), and
-       relock stands in while its rows are open.
+       loss of lock. The drift bench now measures it in CI (finding 20).
      - The drift bench (``doc/drift.md``) and the cocotb case
        ``drift_relock``: the held band is lost, loss of lock is raised and a
        fresh search relocks on the next band.
@@ -356,11 +355,10 @@ items under the key given.
        temperature slope, drawn from the bias block.
      - Rows drift_temperature and drift_supply at every corner from the
        drift bench in CI, which runs the logic's search at the preset level
-       (``doc/drift.md``). On the present ring they read -0.062 / -0.168 /
-       +0.023 V and -0.129 / -0.228 / -0.143 V at tt / ss / ff (schematic), so
-       both rows stay open, with the ring's redesign (open item
-       ``band-drift``, ``doc/notes.md``, Oscillator). The cocotb case
-       ``drift_relock`` shows the relock that stands in.
+       (``doc/drift.md``). The ring's fixed current now comes from its own
+       Vgs-over-R reference, with a pmos that takes current back as the supply
+       rises (``doc/notes.md``, Oscillator). The cocotb case ``drift_relock``
+       still shows a relock after a larger drift.
    * - 21
      - Every register but the counter runs on REF_CLK, so with the reference
        stopped lock stays high and lol never rises. A loop pinned 1.5 % off at
@@ -387,11 +385,14 @@ items under the key given.
      - With enable clear PRESET is high, and the filter's mid-supply divider
        draws about 142 uA while the IP is off.
      - Costs the power-down current
-     - Gate the divider by EN. The monitor's ladder and comparators are
-       already gated by EN and draw 0.1 to 2.3 nA with EN low
-       (``benches/monfilt_check.sp``, schematic).
-     - A bench with EN low at the three corners and the hot crossing, not
-       built (open item ``power-down-current``).
+     - The divider is gated by EN: its legs are on only while PRESET and EN
+       are both high. The monitor's ladder and comparators are gated by EN
+       too and draw 0.1 to 2.3 nA with EN low (``benches/monfilt_check.sp``,
+       schematic).
+     - The filter alone with EN low draws 0.24 nA at tt and 4.1 nA at ss
+       (DC operating point, schematic). A bench of the whole top with EN low
+       at the three corners and the hot crossing is not built (open item
+       ``power-down-current``).
    * - 24
      - The model's C2 leaves out the control node's load (the ring's control
        gates, the wire and the pump's drains, about 0.1 pF beside 0.45 pF),
@@ -419,11 +420,9 @@ items under the key given.
        supply, bands about 1.13x apart, about 200 ppm per degree and a supply
        pushing between -40 % and 0 % per volt.
      - The drift bench at every corner and the oscillator bench's two slopes
-       (``supply_pushing_pct_per_v`` +79 to +106 %/V and
-       ``temperature_slope_ppm_per_c`` +380 to +1020 ppm/C on the present ring,
-       schematic, ``doc/drift.md``). The preset level, the band spacing and the
-       ring's fixed current are not changed yet (open items: the two drift
-       rows and ``band-drift``).
+       (``doc/drift.md``). The preset divider now sits at 0.475 vdd and the
+       bands step 1.10 times. Before the change the ring pushed +79 to
+       +106 %/V and drifted +380 to +1020 ppm/C (schematic).
    * - 27
      - Ten runs of over 20 min on 8 cores take two rounds, about 58 min, and
        about 380 to 400 CPU-min with every part built.

@@ -19,7 +19,8 @@ TOLERANCE = 0.005
 WINDOW_MARGIN = 0.35
 CODES = tuple(range(8))
 REFINEMENTS = 2
-START = 2e-9
+# The ring's own current reference settles its period within 0.1 % 16 to 26 ns after EN rises
+START = 20e-9
 PROBE_CYCLES = 5
 PROBE_SKIP = 3
 FINE_CYCLES = 7

@@ -75,6 +75,10 @@ def groups_at(vdd, temp):
             "supply": [Condition(float(value), float(temp)) for value in SUPPLIES]}
 
 
+# A die searched cold at the top of the supply range that warms while its supply sags, and the reverse
+COMBINED = [Condition(SUPPLIES[-1], TEMPERATURES[0]), Condition(SUPPLIES[0], TEMPERATURES[-1])]
+
+
 def distinct(groups):
     return list(dict.fromkeys(condition for conditions in groups.values() for condition in conditions))
 
@@ -368,6 +372,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner or crossing name, outside signoff")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/runs/drift/CORNER)")
+    parser.add_argument("--combined", action="store_true",
+                        help="instead, a band searched at 1.26 V and -40 C held at 1.14 V and 125 C, and the reverse")
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["CORNER"] = args.corner
@@ -380,7 +386,7 @@ def main():
         cells = spicerun.cells_netlist()
         print(f"drift: {corner}, figures from {source(cells)}; the ring drives the divider's first two "
               "stages, the output buffer into 200 fF and 20 fF for the monitor input", flush=True)
-        groups = groups_at(vdd, temp)
+        groups = {"combined": COMBINED} if args.combined else groups_at(vdd, temp)
 
         # Find each condition's preset level
         presets = {}

@@ -121,11 +121,12 @@ def trial_window(code, found, target):
 
 
 def measure(folder, header, cells, vdd, ratio, log=print):
-    """The band that the logic's search picks at mid-window, then its tuning curve over the window and a margin.
+    """The band that the logic's search picks at the preset level, then its tuning curve over the window and a margin.
     The ring is loaded by the divider's first stages only, as in the oscillator bench; the ring run at the lock
     point, with the whole divider, corrects the curve there."""
     import vco_bench
     target = ratio * REFERENCE_HZ
+    voltages = settling.table_voltages(vdd)
     middle = loopmodel.preset_level(vdd)
     found = {}
 

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 import lockmeas
 
 # The filter's preset divider holds the control node at this fraction of vdd (analog/lpf.spice)
-PRESET_FRACTION = 0.5
+PRESET_FRACTION = 0.475
 
 
 def preset_level(vdd):

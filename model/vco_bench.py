@@ -19,12 +19,13 @@ import spicerun  # noqa: E402
 BANDS = range(8)
 POINTS = 5
 TARGETS = (400e6, 500e6, 600e6)
-# Ring start-up ahead of the first counted edge, for this bench and the drift bench alike
-START = 2e-9
+# Ring start-up ahead of the first counted edge, for this bench and the drift bench alike. The ring's
+# own current reference brings its period within 0.1 % of its final value 16 to 26 ns after EN rises.
+START = 26e-9
 SKIP_RISES = 1
 STEPS_PER_CYCLE = 50
 FIRST_STEP = 13e-12
-FIRST_STOP = 19e-9
+FIRST_STOP = START + 17e-9
 MIN_CYCLES = 5
 SLOPE_SUPPLIES = (1.14, 1.26)
 SLOPE_TEMPERATURES = (-40, 125)
@@ -191,8 +192,8 @@ def deck(header, cells, vdd, band, vctrl_values, step, stop, front=False):
     The first transient takes the given step and stop time. Each later one is
     sized from the period just measured, since a lower control voltage only
     slows the ring: 51 steps of the last period, and 10 of them after the
-    start-up, which holds 7 cycles for a point up to 1.25x slower. The first
-    cycle after start-up runs long while the bias settles, so it is skipped.
+    start-up, which holds 7 cycles for a point up to 1.25x slower. The period
+    is read after the start-up, and the first cycle after it is skipped.
     """
     lines = [f"* oscillator band {band}", *ring_lines(header, cells, vdd, band, front),
              ".control",
@@ -205,8 +206,8 @@ def deck(header, cells, vdd, band, vctrl_values, step, stop, front=False):
         lines += [f"alter vctrl dc = {vctrl_values[index]}",
                   "tran $&step $&stop 0 $&step uic",
                   f"wrdata point{index}.txt v(out) i(vvco)",
-                  f"meas tran rise_a when v(out)={half:.4g} rise=3",
-                  f"meas tran rise_b when v(out)={half:.4g} rise=6",
+                  f"meas tran rise_a when v(out)={half:.4g} rise=1 td={START * 1e9:g}n",
+                  f"meas tran rise_b when v(out)={half:.4g} rise=4 td={START * 1e9:g}n",
                   "let period = (rise_b - rise_a) / 3",
                   f"let step = period / {STEPS_PER_CYCLE + 1}",
                   f"let stop = {START * 1e9:g}n + 10 * period",

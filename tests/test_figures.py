@@ -60,12 +60,12 @@ def test_garbled_table_fails(table):
 
 
 def test_operating_point_picks_nearest_band_and_gain():
-    # Band 1 is 10 MHz off at mid-window, band 0 30 MHz off
+    # At the preset level (0.57 V) band 1 is 17.2 MHz off, band 0 22.8 MHz off
     table = {0: band(470, 590), 1: band(430, 550)}
     chosen, frequency, kvco, code = loop_bench.pick_operating_point(table, WINDOW, 1.2, 10)
     print(f"band {chosen}, {frequency / MHZ:.1f} MHz, {kvco / MHZ:.0f} MHz/V, code {code}")
     assert chosen == 1
-    assert frequency == pytest.approx(490 * MHZ)
+    assert frequency == pytest.approx(482.8 * MHZ)
     assert kvco == pytest.approx(240 * MHZ)
     # The same table in the other order of codes gives the same band
     swapped = {0: table[1], 1: table[0]}

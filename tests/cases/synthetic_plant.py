@@ -49,10 +49,13 @@ def pump_curves():
 
 
 def plant(code3_hz, spacing, span, rail_span):
-    """Eight bands, code 0 the fastest, each spacing times faster than the next."""
+    """Eight bands, code 0 the fastest, each spacing times faster than the next at the preset level, where
+    the band search reads them."""
     bands = []
+    preset = loopmodel.preset_level(VDD)
     for code in range(8):
-        vctrl, frequency = band_curve(code3_hz * spacing ** (3 - code), span, rail_span)
+        vctrl, frequency = band_curve(1.0, span, rail_span)
+        frequency *= code3_hz * spacing ** (3 - code) / np.interp(preset, vctrl, frequency)
         bands.append({"code": code, "vctrl": vctrl.tolist(), "frequency_hz": frequency.tolist()})
     vctrl, up, down = pump_curves()
     return {
@@ -72,7 +75,7 @@ def plant(code3_hz, spacing, span, rail_span):
 
 
 CASES = {
-    # Evenly spaced bands 1.18x apart, 1.25x over the window (Kvco/f 0.45 per volt)
+    # Frequencies at the preset level. Evenly spaced bands 1.18x apart, 1.25x over the window (Kvco/f 0.45 per volt)
     "synthetic_nominal.json": dict(code3_hz=486e6, spacing=1.18, span=1.25, rail_span=1.32),
     # Bands 1.44x apart: 500 MHz falls between codes 2 and 3, 20 % from each
     "synthetic_gap.json": dict(code3_hz=500e6 / 1.2, spacing=1.44, span=1.25, rail_span=1.32),
@@ -106,8 +109,8 @@ def main():
         path = HERE / name
         path.write_text(json.dumps(plant(**parameters), indent=1) + "\n")
         blocks = read_blocks(path)
-        middle = [blocks.frequency(code, sum(WINDOW) / 2) / 1e6 for code in range(8)]
-        print(f"wrote {path.name}: mid-window " + ", ".join(f"{value:.0f}" for value in middle) + " MHz")
+        preset = [blocks.frequency(code, blocks.vmid) / 1e6 for code in range(8)]
+        print(f"wrote {path.name}: at the preset level " + ", ".join(f"{value:.0f}" for value in preset) + " MHz")
 
 
 if __name__ == "__main__":

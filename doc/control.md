@@ -93,8 +93,9 @@ timeout, search_fail stays set until the next search, even if lock rises
 later.
 
 A band chosen at one supply and temperature is held while the loop runs. The
-oscillator bench's drift run shows that a band chosen at 1.26 V and -40 C no
-longer reaches 500 MHz inside the control window at 1.14 V and 125 C. With
+drift bench shows that a band searched at one end of the temperature or
+supply range can need a control voltage outside the window at the other end
+(`doc/drift.md`). With
 relock on, the resulting loss of lock starts a fresh search. With relock off,
 you must restart the sequence yourself after a large drift of supply or
 temperature.

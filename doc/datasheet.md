@@ -61,7 +61,7 @@ Analog top level (`analog/dobrix.spice`):
 | NSEL0, NSEL1 | in | 00: N = 8, 01 (NSEL0 high): N = 10, 10 (NSEL1 high): N = 12 |
 | ICP0, ICP1 | in | pump code: 3 units, plus one with ICP0 and two with ICP1 |
 | PRESET | in | holds the control node and C1 at mid-window and the pump off |
-| EN | in | bias, oscillator, pump and monitor on; with EN low the monitor draws leakage only |
+| EN | in | bias, oscillator, pump, filter preset and monitor on; with EN low the filter's preset divider and the monitor draw leakage only |
 
 Control logic (`rtl/dobrix_ctrl.sv`, clocked by REF_CLK with an asynchronous
 active-low reset):
@@ -226,16 +226,17 @@ nothing.
 | flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
 | flow_lvs | 0 | 0 | once | `flow`, routed logic |
 | flow_antenna | 0 | 0 | once | `flow`, routed logic |
-| drift_temperature | at least 0 V | not measured in CI (unmet: -0.074 V at tt from `make drift`) | every corner | drift bench not built; `doc/drift.md`, schematic |
-| drift_supply | at least 0 V | not measured in CI (unmet: -0.10 V or less at tt from `make drift`) | every corner | drift bench not built; `doc/drift.md`, schematic |
+| drift_temperature | at least 0 V | unmet: -0.062 / -0.168 / +0.023 V | tt / ss / ff | `drift`, schematic |
+| drift_supply | at least 0 V | unmet: -0.129 / -0.228 / -0.143 V | tt / ss / ff | `drift`, schematic |
 | cold_lock_time (stretch) | at most 8 us | 6.58 us | every corner, N = 8, 10, 12 | `model`, model |
 | static_phase_error_stretch (stretch) | at most 60 ps | missed at ss: 67.3 ps (11.8 and 15.1 ps at tt and ff) | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 9.8 to 23.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
-The two drift rows are unmet: the drift bench that prints them is not built,
-and the oscillator bench's drift run shows that a held band can leave the
-control window when the die warms by about 95 C or its supply moves by about
-80 mV from where the band search ran (`doc/drift.md`, typical, schematic).
+The two drift rows are unmet. The drift bench shows that a band searched at
+one end of the temperature or supply range can leave the control window at
+the other end (`doc/drift.md`, three corners, schematic), because the ring
+moves +79 to +106 % per volt of supply and +380 to +1020 ppm per degree at a
+fixed control voltage (oscillator bench, schematic).
 With relock on, the logic then raises loss of lock and searches again, which
 costs about 6 us of unsettled clock.
 

@@ -52,7 +52,7 @@ their least margin (the room that the search alone leaves).
 
 Each band at each control voltage and condition is simulated once, in one
 ngspice session per condition, and only one ngspice process runs at a time.
-A run takes about 2 CPU-min a corner and ends with `ngspice_cpu_min`. The
+A run takes 4 to 6 CPU-min a corner and ends with `ngspice_cpu_min`. The
 ring's start-up time (`START` in `model/vco_bench.py`) is shared with the
 oscillator bench.
 
@@ -66,43 +66,45 @@ Under signoff it reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with the cells
 vco, div, outbuf and lpf, works in `$SIGNOFF_DIR`, and exits non-zero when any
 simulation fails.
 
-## Results on the present ring
+## Results
 
-All figures in this section come from the schematic. They were made with
+All figures in this section come from the schematic, with
 
 ```
 build/venv/bin/python model/drift_bench.py --corner CORNER --folder build/runs/drift/CORNER
 ```
 
-on `analog/vco.spice` as committed in ef89208, whose fixed current is
-(vdd - Vsg)/Rf, and on `analog/lpf.spice` with its EN port and the preset
-divider at vdd/2.
+at each corner. The ring draws its fixed current from its own reference and
+the preset divider sits at 0.475 vdd (analog/vco.spice and analog/lpf.spice).
 
 | corner | `margin_temperature_v` | worst temperature case | `margin_supply_v` | worst supply case | ngspice CPU |
 |---|---|---|---|---|---|
-| tt_1v20_25c | -0.0623 | N = 12, band 2 searched at -40 C, held at 125 C (0.288 V) | -0.1285 | N = 8, band 6 searched at 1.26 V, held at 1.14 V (0.919 V) | 2.17 min |
-| ss_1v14_125c | -0.1684 | N = 10, band 1 searched at -40 C, held at 125 C (0.182 V) | -0.2276 | N = 8, band 5 searched at 1.26 V, held at 1.14 V (1.018 V) | 2.01 min |
-| ff_1v26_m40c | 0.0225 | N = 12, band 4 searched at -40 C, held at 125 C (0.373 V) | -0.1430 | N = 12, band 5 searched at 1.26 V, held at 1.14 V (0.933 V) | 1.94 min |
+| tt_1v20_25c | 0.0699 | N = 8, band 4 searched at -40 C, held at 125 C (0.420 V) | 0.1412 | N = 12, band 1 searched at 1.26 V, held at 1.14 V (0.649 V) | 6.07 min |
+| ss_1v14_125c | 0.0907 | N = 12, band 0 searched at -40 C, held at 125 C (0.699 V) | 0.0907 | N = 12, band 0 searched at 1.20 V, held at 1.14 V (0.699 V) | 3.76 min |
+| ff_1v26_m40c | 0.1603 | N = 8, band 6 searched at -40 C, held at 125 C (0.510 V) | 0.1485 | N = 12, band 1 searched at 1.14 V, held at 1.20 V (0.499 V) | 5.53 min |
 
-On this ring both rows fail at every corner except drift_temperature at the
-fast corner. The ring's fixed current (vdd - Vsg)/Rf rises with the supply and
-with temperature, so a band searched at one end of either range runs too fast
-or too slow at the other end. A search alone leaves at least 0.10 V
-(`margin_at_search_v` 0.1358, 0.1104 and 0.1026 V at tt, ss and ff).
+Both rows are met at every corner. At the slow corner the worst case is the
+search's own: 600 MHz needs band 0 at 0.699 V at 1.14 V and 125 C, so every
+case that holds band 0 there ends 91 mV under the window's top
+(`margin_at_search_v` 0.0907). The preset levels were 0.538 V at 1.14 V,
+0.567 V at 1.20 V and 0.595 V at 1.26 V, within 1 mV from -40 to 125 C (tt).
 
-The preset levels were 0.596 V at 1.20 V, 0.566 V at 1.14 V and 0.626 V at
-1.26 V (tt). At the fast corner, N = 12 split on a floor or ceiling reading at
--40 C: at 1.26 V the search picks band 4 or 5, and at 1.14 V band 3 or 4.
-Both picks were held.
+### Warming while the supply sags
 
-Every worst case above except the fast corner's temperature case lies outside
-the window, so its voltage is extrapolated. To check the extrapolation, the
-ring was run once at each of these voltages at the held condition (one point
-each through `vco_bench.measure`, same ring and loads). The ring gave the
-target within 4 % (tt -1.1 % and +0.6 %, ss -2.8 % and +3.8 %, ff -1.2 % and
-+1.1 %), which is about 0.07 V of control at the slow corner's gain. The
-sign of every negative margin is certain, because the window-edge point on
-the far side of the target is measured.
+A die that is searched cold at the top of the supply range and then warms
+while its supply sags needs both drifts at once. No row holds this case.
+
+```
+build/venv/bin/python model/drift_bench.py --combined --corner CORNER --folder build/runs/drift_combined/CORNER
+```
+
+searches at 1.26 V and -40 C and holds at 1.14 V and 125 C, and the reverse.
+
+| corner | `margin_combined_v` | worst case | ngspice CPU |
+|---|---|---|---|
+| tt_1v20_25c | 0.1199 | N = 10, band 2 searched at 1.26 V and -40 C, held at 1.14 V and 125 C (0.470 V) | 2.12 min |
+| ss_1v14_125c | 0.0907 | N = 12, band 0, the same order (0.699 V) | 1.53 min |
+| ff_1v26_m40c | 0.1114 | N = 8, band 6, the same order (0.461 V) | 2.25 min |
 
 ## Oscillator slopes
 
@@ -114,26 +116,35 @@ temperature to -40 C and 125 C (at the corner's supply). It prints
 `temperature_slope_ppm_per_c` = (f(125 C) - f(-40 C)) / (165 C x f) x 1e6,
 both against the frequency at the corner and with their signs.
 
-These figures come from the schematic, on the same ring as above, from
-`build/venv/bin/python model/vco_bench.py --corner CORNER --folder build/runs/vco/CORNER`:
+From `build/venv/bin/python model/vco_bench.py --corner CORNER --folder build/runs/vco/CORNER` (schematic):
 
-| corner | band | held control (V) | `supply_pushing_pct_per_v` | `temperature_slope_ppm_per_c` | ngspice CPU |
-|---|---|---|---|---|---|
-| tt_1v20_25c | 4 | 0.6413 | 93.404 | 690.0 | 87 s |
-| ss_1v14_125c | 2 | 0.4638 | 106.304 | 1020.1 | 69 s |
-| ff_1v26_m40c | 6 | 0.7088 | 78.628 | 382.4 | 74 s |
+| corner | band | `supply_pushing_pct_per_v` | `temperature_slope_ppm_per_c` |
+|---|---|---|---|
+| tt_1v20_25c | 3 | -10.7 | +190 |
+| ss_1v14_125c | 1 | +4.7 | -42 |
+| ff_1v26_m40c | 4 | -13.4 | +70 |
 
-The architecture (Holding lock in the field) budgets about 200 ppm per degree
-and a supply pushing between about -40 % and 0 % per volt. The present ring
-is well outside both at every corner.
+The architecture's budget is about 200 ppm per degree and a supply pushing
+between about -40 % and 0 % per volt. The slow corner pushes +4.7 % per volt,
+a little outside it, and still meets drift_supply with 91 mV to spare.
 
-## Design notes
+## Design
 
-The present ring cannot hold a band over temperature or supply. Its fixed
-current, (vdd - Vsg)/Rf, grows with the supply and as Vsg falls when hot, and
-it sets about 80 % of the stage current, so the ring pushes +79 to +106 % per
-volt and drifts +380 to +1020 ppm per degree. The fix is to draw the fixed
-current from a reference of its own, with a temperature slope that cancels the
-stage's own and a supply pushing between about -40 % and 0 % per volt, and to
-keep the preset level near the middle of the narrowest window (0.35 V to
-0.79 V at 1.14 V) at every supply.
+A search leaves the target up to half a band step plus one count from the
+picked band's frequency at the preset level, so the room for drift is the
+control window's half-width at the narrowest supply less that offset, divided
+into Kvco/f. Three choices keep it positive:
+
+- The bands step 1.10 times. Half a step and one count is then 6.3 % at
+  N = 8, about 0.13 V at the slow corner's 0.48 per volt.
+- The preset divider sits at 0.475 vdd, the middle of the 1.14 V window
+  (0.35 V to 0.79 V) at 1.14 V and 1.26 V once the small supply pushing is
+  counted.
+- The ring's fixed current comes from a Vgs-over-R reference whose slope
+  cancels the stage's own, and a pmos held on from VSS takes current back as
+  the supply rises (analog/vco.spice).
+
+Before this, the fixed current was (vdd - Vsg)/Rf, the ring pushed +79 to
++106 % per volt and drifted +380 to +1020 ppm per degree, the preset sat at
+vdd/2, and the drift bench read -0.062 / -0.168 / +0.023 V for temperature and
+-0.129 / -0.228 / -0.143 V for supply at tt / ss / ff (same commands, doc/notes.md).

@@ -196,36 +196,55 @@ stages, and the bench runs one simulation at a time, so that a corner costs
 are lost across transients, so ``benches/div_check.sp`` keeps them in ``set``
 variables.
 
-**A held band cannot follow the die's drift (open).** The fixed part of the
-stage current is (vdd - Vsg)/Rf, so at a fixed control voltage the ring moves
-+79 to +106 %/V with the supply and +380 to +1020 ppm/C with temperature
-(oscillator bench, three corners, schematic), and the drift bench reads
-negative margins at every corner but one (doc/drift.md). The rows stay open.
-A first redesign was simulated outside the product (scratch decks at band 4,
-0.45, 0.57 and 0.75 V, three corners, schematic) and is not in
-analog/vco.spice yet. What it found:
+**A held band could not follow the die's drift.** The fixed part of the stage
+current was (vdd - Vsg)/Rf, so at a fixed control voltage the ring moved +79
+to +106 %/V with the supply and +380 to +1020 ppm/C with temperature
+(oscillator bench, three corners, schematic), and the drift bench read
+negative margins at every corner but one. Even a fixed current leaves +350 to
++650 ppm/C and about +17 %/V from the stage itself, because the starving
+mirrors' drain voltages follow vdd. Ifix now comes from a Vgs-over-R
+reference inside the oscillator (Xr1 at about 4.8 uA/um, -700 ppm/C), and Isub,
+a pmos held on from VSS, takes current back as the supply rises. At 500 MHz
+the ring now moves -42 to +190 ppm/C and -13 to +5 %/V (oscillator bench,
+three corners, schematic). The reference and Isub cost power: the ring takes 1.8 to
+2.5 mW at 500 MHz over the corners (2.2 mW at tt), against 1.5 mW before.
 
-- Even a fixed current leaves +350 to +650 ppm/C and about +17 %/V from the
-  stage itself, because the starving mirrors' drain voltages follow vdd.
-- A Vgs-over-R reference (Xr1 at about 5 uA/um, L = 1 um, -700 ppm/C) for
-  Ifix, and a pmos held on from VSS that takes current back as the supply
-  rises, bring band 4 to -150 to +210 ppm/C and -10 to +14 %/V.
-- The reference rang for tens of nanoseconds while its 94 um output device
-  hung on x. A separate pmos copy into a diode, and 14 fF on y as the loop's
-  dominant pole, fixed it.
-- A cascode on the output, biased from y, left 90 mV of drain at ss, 1.14 V,
-  -40 C (pbias sits at 0.48 V there). 0.18 V of source degeneration on both
-  mirror devices holds the ratio instead (+45 %/V of Ifix before, +26 %/V
-  after).
-- A 0.5/0.5 um start-up pull-up never let go (x held at 0.16 V at every
-  corner). 0.3/1 um against a 16 um sense device starts within 4 ns.
-- Bands 1.10 apart with a 27.6 fF capacitor always on measured 1.097 to
-  1.104 steps at ss mid-window and covered 279 to 667 MHz (ss), 309 to 792 MHz
-  (tt) and 348 to 938 MHz (ff) at the window ends.
-- Not yet solved: after enable the ring's period takes 20 to 33 ns to settle
-  within 0.1 % (the degenerated mirror's gate node and the reference's
-  overshoot), against the 2 ns that the oscillator, loop and noise benches
-  allow before they measure. The noise bench refused it for that reason.
+**The ring's reference rang for tens of nanoseconds.** While the 94 um output
+device hung on x, x swung from 0.17 to 0.5 V as the ring ran, and at ff it
+tripped the start-up again. The output copy now goes through its own pmos
+branch into a diode, so x carries only Xr1's gate.
+
+**Ifix lost its headroom at 1.14 V and -40 C.** A cascode on the output,
+biased from y, left 90 mV of drain at ss (pbias sits at 0.48 V there). The
+cascode went, and about 0.15 V of source degeneration on both mirror devices
+holds the ratio instead (+45 %/V of Ifix before, +26 %/V after).
+
+**A strong start-up never let go.** A 0.5/0.5 um pull-up on the start-up node
+held the reference at x = 0.16 V at every corner. 0.3/1 um against a 16 um
+sense device starts it within 4 ns.
+
+**The ring took 30 ns to settle after enable.** The start-up's 1 um pull on q
+overshot the reference, and the output mirror's 1 pF gate at L = 1 um
+settled through 2.3 k of degeneration, so the period crept for 30 ns at ss,
+against the 2 ns that the oscillator, loop and noise benches allowed before
+they measured (the noise bench refused it). A 0.4 um pull, the output mirror
+at L = 0.5 um and no compensation capacitor on y bring the period within
+0.1 % 16 to 26 ns after enable, and the benches now start counting at 26 ns
+(oscillator) and 20 ns plus four cycles (buffer).
+
+**Bands spaced 1.185 times left too little room for drift.** A search leaves
+the target up to half a step plus one count from the picked band's preset
+frequency, 10 % at 1.185 times, about 0.19 V of control at the slow corner's
+0.48 per volt, most of the 0.22 V half-window at 1.14 V. The bands now step
+1.10 times (1.097 to 1.103 at ss mid-window), with a 27.6 fF capacitor always
+on, and cover 254 to 627 MHz at ss, 280 to 739 MHz at tt and 310 to 870 MHz
+at ff (oscillator bench, schematic).
+
+**The preset at vdd/2 left no room at the top of the 1.14 V window.** A
+search at 1.26 V started from 0.63 V. The preset divider now sets
+0.475 vdd, which with the ring's small supply pushing leaves the same room at
+both supply ends. The synthetic plants of the logic's testbench now set their
+bands at the preset level, where the search reads them.
 
 ## Loop
 
