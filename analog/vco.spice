@@ -59,7 +59,9 @@ Xrsub VDD ssub VSS rppd w=3u l=12u b=0
 * reference, I = Vgs(Xr1) / Rr, about 57 uA
 * Xr1 at 4.8 uA/um puts the current's slope at about -700 ppm/C; denser runs toward zero
 Xr1 y x VSS VSS sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=2.88p pd=13.6u ps=14.9u
-Xrr x VSS VSS rppd w=3u l=78u b=0
+Xrr x rb VSS rppd w=3u l=78u b=0
+* opens the reference's loop while EN is low; a pull on q alone loses to the running loop
+Xenr rb EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=1.92p pd=9.2u ps=10.1u
 * wide, so that y stays clear of the mirror at 1.14 V and -40 C
 Xr2 q y x VSS sg13_lv_nmos w=48u l=0.5u ng=8 ad=9.12p as=11.52p pd=53.2u ps=58.1u
 Xpa q q VDD VDD sg13_lv_pmos w=24u l=1u ng=4 ad=4.56p as=5.76p pd=26.8u ps=29.3u
@@ -76,6 +78,7 @@ Xsu3 q s VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u p
 * off state
 Xofq q EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xofx x enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xofy y enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xofs s enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xofn nd0 enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -104,6 +107,7 @@ Cw_q q VSS 2f
 Cw_nd0 nd0 VSS 5f
 Cw_sdf sdf VSS 1f
 Cw_sdn sdn VSS 1f
+Cw_rb rb VSS 1f
 Cw_s s VSS 1f
 Cw_ssub ssub VSS 1f
 Cw_enb enb VSS 2f

@@ -232,6 +232,12 @@ at L = 0.5 um and no compensation capacitor on y bring the period within
 0.1 % 16 to 26 ns after enable, and the benches now start counting at 26 ns
 (oscillator) and 20 ns plus four cycles (buffer).
 
+**The ring's reference stayed on with EN low.** The pulls on q and x lost to
+the running loop, and with EN low the oscillator drew 545 uA (the whole top
+with EN low, tt, schematic). A series switch under Rr and a pull on y now
+open the loop. The oscillator alone then draws 0.3 uA at tt, 1.0 uA at ss and
+9.8 uA at ff and 125 C with EN low (DC operating point, schematic).
+
 **Bands spaced 1.185 times left too little room for drift.** A search leaves
 the target up to half a step plus one count from the picked band's preset
 frequency, 10 % at 1.185 times, about 0.19 V of control at the slow corner's
