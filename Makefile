@@ -9,7 +9,7 @@ RUNS := build/runs
 SIGNOFF_JOBS ?= $(shell nproc)
 SWEEP_JOBS ?= $(shell nproc)
 
-.PHONY: all venv layout layout-plots gmid plots loop loop-table swaps crossings logic flow flow-plot monitor noise tuning drift model whole whole-sweep whole-step tests signoff test clean
+.PHONY: all venv layout layout-plots gmid plots loop loop-table swaps crossings logic flow flow-plot monitor noise tuning drift off model whole whole-sweep whole-step tests signoff test clean
 
 all: test
 
@@ -75,6 +75,11 @@ tuning: layout
 drift: layout
 	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c; do \
 	  $(PYTHON) model/drift_bench.py --corner $$corner --folder $(RUNS)/drift/$$corner || exit 1; done
+
+# the power-down current at the three corners and the hot crossing, outside CI
+off: layout
+	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c ff_1v14_125c; do \
+	  $(PYTHON) model/off_bench.py --corner $$corner --folder $(RUNS)/off/$$corner || exit 1; done
 
 # the model bench at one corner and ratio
 model: layout

@@ -157,6 +157,12 @@ Xni1 ring1 ring5 se1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.5
 Xne1 se1 EN sn1 VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
 * holds a static node only
 Xpe1 ring1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* with EN low every other stage is held too, at the level that stage 1 sets, so that no ring
+* node floats between off devices and no inverter behind it conducts
+Xpe2 ring2 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpe3 ring3 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpe4 ring4 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpe5 ring5 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xns1 sn1 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 * z, 27.6 fF, always on, places code 0 at 563 MHz at mid-window at the slow corner
 * (627 MHz at the window's top).

@@ -106,6 +106,10 @@ def measure_oscillator(folder, header, cells, vdd, ratio):
         voltages, frequencies = ring.table()[band]
         guess = float(np.interp(target, frequencies, voltages))
         close = [float(np.clip(guess - LOCAL_STEP, low, high)), float(np.clip(guess + LOCAL_STEP, low, high))]
+        # Take a point already measured within a quarter step instead: two runs a fraction of a millivolt
+        # apart differ by less than the transient's own scatter and need not come out in order
+        close = [min(voltages, key=lambda level: abs(level - value)) if np.min(np.abs(voltages - value))
+                 < LOCAL_STEP / 4 else value for value in close]
         gain = (ring.frequency(band, close[1]) - ring.frequency(band, close[0])) / (close[1] - close[0])
         voltages, frequencies = ring.table()[band]
         if np.any(np.diff(frequencies) <= 0):

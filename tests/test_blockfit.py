@@ -1,5 +1,6 @@
 """Block measurement tests: filter fit, detector overlap, divider delay, bias settling"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -103,3 +104,23 @@ def test_settling_time_refuses_an_unsettled_current():
     time = np.linspace(0, 3e-6, 3001)
     with pytest.raises(lockmeas.MeasurementError):
         blockfit.settling_time(time, 10e-6 * time / time[-1], 0.2e-6)
+
+
+def test_local_gain_reuses_a_point_next_to_it(monkeypatch):
+    # Band 4 gives 405.9 MHz at the preset level (0.5415 V at 1.14 V), so its upper gain point falls
+    # 0.5 mV below it, where a run that reads 0.05 % high would put the band out of order
+    vdd, preset = 1.14, 0.5415
+
+    def run(self, band, vctrl, period):
+        self.runs += 1
+        value = 405.9e6 / 1.1 ** (band - 4) * math.exp(0.5 * (vctrl - preset))
+        return value * (1.0005 if 0 < abs(vctrl - preset) < 1e-3 else 1.0)
+
+    monkeypatch.setattr(blockfit.Ring, "_run", run)
+    table, points, ring = blockfit.measure_oscillator("unused", "", "", vdd, 8)
+    print(f"{ring.runs} runs, points {[(band, round(level, 4)) for band, level, _ in points]}, "
+          f"band 4 at {list(table[4][0])} V")
+    assert list(table[4][0]) == [0.35, 0.481, preset]
+    assert [band for band, _, _ in points] == [4, 5]
+    band4 = next(gain for band, _, gain in points if band == 4)
+    assert band4 == pytest.approx(0.5 * 400e6, rel=0.06)

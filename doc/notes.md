@@ -414,6 +414,18 @@ The step check (`model/loop_bench.py --step-check`, tt, N = 10) then moves
 the edges by 0.32 ps when the maximum step is halved, and the model's step
 errors there read 4.55 and 3.61 % (4.54 and 3.60 % before).
 
+**The preset run stopped again, at ff, N = 12.** With the drift-compensated
+ring and the preset at 0.475 vdd, the preset deck (Gear, 200 ps largest step)
+stopped with a time step too small 3 ns after a REF_IN edge at 1.54 us (clean-clone
+CI run). Gear of order 2 alone did not help; a 100 ps largest step runs
+through and costs about 30 s more a run.
+
+**The model bench read a band out of order at ss, N = 8.** With the preset
+level at 0.5415 V, the upper gain point of band 3 fell at 0.5411 V, and the
+two runs 0.4 mV apart read 406.69 and 406.65 MHz, so the band did not rise
+(clean-clone CI run). A gain point within a quarter step of a point already
+measured now takes that point (tests/test_blockfit.py).
+
 ## Loop model
 
 **Filter fit refused at high frequency and at 125 C.** Fitting R, C1 and C2 to
