@@ -23,6 +23,9 @@ CROSSOVER_HZ = 1.4e6
 UNIT_CURRENT = 4.375e-6
 SEARCH_FIRST_ROOM = 1.8
 SEARCH_CODE_STEP = 1.35
+# The lock-point run loads the ring with the whole divider and reads about 0.1 % below the table, which the
+# divider's first stages alone load, so a table point this close gives way to it rather than fold the curve
+LOCK_POINT_SPACING = 0.02
 
 
 def pick_operating_point(table, vctrl_values, vdd, ratio):
@@ -233,7 +236,7 @@ def main():
     print(f"loop: divider delay {ring.delay * 1e12:.0f} ps from the ring edge to its output flop, duty {ring.duty:.3f}, "
           f"ring at {lock_voltage:.4f} V gives {ring.frequency * ratio / 1e6:.2f} MHz against "
           f"{curve.frequency(lock_voltage) / 1e6:.2f} MHz on the curve, which takes that point", flush=True)
-    curve = curve.with_point(lock_voltage, ring.frequency * ratio)
+    curve = curve.with_point(lock_voltage, ring.frequency * ratio, spacing=LOCK_POINT_SPACING)
     spent["measurement"] = cpu_minutes() - mark
 
     # Run 1: the settling deck, acquisition and both steps

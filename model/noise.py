@@ -59,7 +59,9 @@ TWIN_EVERY = 6
 TWIN_SPACING = 2
 BIAS_KICKS = 2
 BIAS_SPACING = 5
-SETTLE_CYCLES = 14
+# The ring's current reference leaves a tail of a few nanoseconds after enable, which the kicks' fit would
+# take for their phase shifts
+SETTLE_CYCLES = 40
 SETTLED_CYCLES = 3
 SETTLED_PERIOD = 1e-3
 GUARD_CYCLES = 0.5

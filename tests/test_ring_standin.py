@@ -156,6 +156,17 @@ def test_added_point_is_taken_and_a_near_one_gives_way():
         curve().with_point(0.61, 700e6)
 
 
+def test_lock_point_next_to_a_table_point_replaces_it():
+    # 2 mV above the 0.6 V point and 0.2 % below it, about as the whole divider's load reads
+    below = settling.TuningCurve(VOLTAGES, FREQUENCIES).frequency(0.6) * 0.998
+    with pytest.raises(lockmeas.MeasurementError):
+        curve().with_point(0.602, below)
+    fit = curve().with_point(0.602, below, spacing=loop_bench.LOCK_POINT_SPACING)
+    print(f"{fit.voltages.size} points, {fit.frequency(0.602) / 1e6:.2f} MHz at 0.602 V")
+    assert fit.voltages.size == VOLTAGES.size and 0.6 not in fit.voltages
+    assert fit.frequency(0.602) == pytest.approx(below)
+
+
 def test_falling_curve_is_accepted_and_inverted():
     fit = settling.TuningCurve(VOLTAGES, FREQUENCIES[::-1])
     assert fit.voltage(float(fit.frequency(0.5))) == pytest.approx(0.5, abs=1e-6)

@@ -54,7 +54,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | reference buffer | `analog/refbuf.spice` | separate drivers for the detector (REF) and for the logic and monitor (REF_CLK) |
 | detector | `analog/pfd.spice`, `layout/pfdcp.py` | two TSPC flops, UP-and-DN reset stack in each, up/upb/dn/dnb; drawn |
 | charge pump | `analog/cp.spice`, `layout/pfdcp.py` | source-switched unit legs, 3 + ICP0 + 2 ICP1 units, clamped tails, off while PRESET; drawn |
-| loop filter | `analog/lpf.spice` | R 25 k rppd, C1 18 pF, C2 0.45 pF cap_cmim, PRESET to mid-window from under 5 k |
+| loop filter | `analog/lpf.spice` | R 25 k rppd, C1 18 pF, C2 0.45 pF cap_cmim, PRESET to 0.475 vdd from under 5 k, gated by EN |
 | oscillator | `analog/vco.spice` | five starved stages, linear degenerated bias, 3-bit graded cap_cmim bands (code 0 fastest) |
 | divider | `analog/div.spice` | TSPC /2, then /4, /5, /6, retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |
 | bias | `analog/bias.spice` | weak-inversion beta multiplier on rppd, start-up, EN |

@@ -28,7 +28,7 @@ sequencer then runs these steps:
 1. EN is raised and the ring is placed in the band of the first trial. The
    bias is given 16 reference cycles (0.32 us) to settle, which covers the
    0.29 us of the slow corner. PRESET is held from reset onward, so the
-   control node and C1 sit at mid-window and the pump is off.
+   control node and C1 sit at 0.475 vdd and the pump is off.
 2. The band search runs with PRESET still held (see below).
 3. PRESET is released at the chosen band, and ICP takes the PUMP code of the
    ratio.

@@ -36,7 +36,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | reference buffer | separate inverter chains for the detector (REF) and for the logic and the monitor (REF_CLK) |
 | detector | two TSPC flops with an UP-and-DN reset stack in each; drawn and extracted |
 | charge pump | source-switched unit legs, 3 + ICP0 + 2 ICP1 units from the bias, off while PRESET; drawn and extracted |
-| loop filter | R 25 k (rppd), C1 18 pF and C2 0.45 pF (cap_cmim), PRESET holds the control node and C1 at mid-window |
+| loop filter | R 25 k (rppd), C1 18 pF and C2 0.45 pF (cap_cmim), PRESET holds the control node and C1 at 0.475 vdd, the middle of the narrowest window |
 | oscillator | five current-starved stages, a fixed and a control-proportional current, 3-bit graded cap_cmim bands (code 0 fastest) |
 | divider | TSPC /2, then /4, /5 or /6 and a retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |
 | bias | weak-inversion beta multiplier on rppd with start-up, enabled by EN |
@@ -60,7 +60,7 @@ Analog top level (`analog/dobrix.spice`):
 | BAND0 to BAND2 | in | band code, 0 is the fastest band |
 | NSEL0, NSEL1 | in | 00: N = 8, 01 (NSEL0 high): N = 10, 10 (NSEL1 high): N = 12 |
 | ICP0, ICP1 | in | pump code: 3 units, plus one with ICP0 and two with ICP1 |
-| PRESET | in | holds the control node and C1 at mid-window and the pump off |
+| PRESET | in | holds the control node and C1 at 0.475 vdd and the pump off; the preset divider draws current only while EN is high too |
 | EN | in | bias, oscillator, pump, filter preset and monitor on; with EN low the filter's preset divider and the monitor draw leakage only |
 
 Control logic (`rtl/dobrix_ctrl.sv`, clocked by REF_CLK with an asynchronous
@@ -108,7 +108,7 @@ N = 10 and 0x1B starts N = 12. The sequencer then runs these steps:
 
 1. EN rises, and the bias is given 16 reference cycles (0.32 us) to settle,
    which covers the 0.29 us that the bias needs at the slow corner. PRESET is
-   held from reset on, so the control node and C1 sit at mid-window and the
+   held from reset on, so the control node and C1 sit at 0.475 vdd and the
    pump is off.
 2. The band search counts CNT_CLK over 32 reference cycles for each trial
    code, after four cycles to settle, and compares the count with 8 N. It

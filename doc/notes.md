@@ -113,6 +113,15 @@ estimate, which missed C2's charge moving into C1 after the step. A DC
 measurement of the same legs gave 26.5 k, and the legs are now 96 um, which
 reads 24.9 k by DC at typical.
 
+**The preset divider drew 141 uA while the IP was off.** PRESET is high
+whenever EN is low, and the divider was switched by PRESET alone. It is now
+on only while PRESET and EN are both high, and the filter with EN low draws
+0.24 nA at tt and 4.1 nA at ss (DC operating point, schematic). The control
+node and C1 then start from wherever leakage left them when EN rises: from
+0 V they come within 1 mV of the preset level 0.31 us after EN at tt and
+0.39 us at ss (transient of the filter alone, schematic), inside the 0.40 us
+before the first search trial counts.
+
 ## Divider
 
 **No operating point at the fast corner with code 11.** The TSPC nodes have
@@ -426,6 +435,12 @@ two runs 0.4 mV apart read 406.69 and 406.65 MHz, so the band did not rise
 (clean-clone CI run). A gain point within a quarter step of a point already
 measured now takes that point (tests/test_blockfit.py).
 
+**The loop bench folded its tuning curve at ff, N = 10.** The ring run at the
+lock point (0.631 V, the whole divider as load) read 0.1 % below the table,
+whose 0.630 V point (the divider's first stages as load) stood 1 mV away, so
+the curve fell between them (clean-clone CI run). A table point within 20 mV
+of the lock point now gives way to it (tests/test_ring_standin.py).
+
 ## Loop model
 
 **Filter fit refused at high frequency and at 125 C.** Fitting R, C1 and C2 to
@@ -448,6 +463,14 @@ as a subcircuit instance, every frozen operating point needed gmin stepping,
 so it is flattened and its gate nodes held. The divider costs two thirds of
 the ring transient while it moves the period by 5 ppm, so the oscillator
 bench's inverter stands in for it there.
+
+**The ring's settling tail spoiled the impulse sensitivity.** With the ring's
+own current reference, the period still moves by a few parts in ten thousand
+28 ns after enable. The fit took that drift for the kicks' phase shifts:
+twice the charge gave 1.66 times the shift and the estimate stopped (tt,
+N = 10, clean-clone CI run). The first kick now comes 40 cycles after enable,
+and twice the charge gives 1.99 times the shift (fit residual 13 fs, from
+55 fs).
 
 ## Detector and pump layout
 
