@@ -19,8 +19,8 @@
 * Vgs-over-R current whose slope, about -700 ppm/C, cancels the stage's own rise
 * with temperature (+350 to +650 ppm/C at a fixed current). Isub, a pmos held on
 * from VSS, takes current back as the supply rises, against the rise of the
-* stage and of Ifix with the supply. At 500 MHz the ring moves -42 to +190 ppm/C
-* and -13 to +5 %/V over the three corners.
+* stage and of Ifix with the supply. At 500 MHz the ring moves -88 to +238 ppm/C
+* and -12 to +7 %/V over the three corners.
 *
 * Noise on pbias and nbias reaches all five stages at once and sets the ring's
 * jitter, so the bias runs at 0.8 of a stage's current (mirrors 1:1.23) and each
@@ -164,8 +164,8 @@ Xpe3 ring3 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 Xpe4 ring4 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xpe5 ring5 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xns1 sn1 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-* z, 27.6 fF, always on, places code 0 at 563 MHz at mid-window at the slow corner
-* (627 MHz at the window's top).
+* z, 27.6 fF, always on, places code 0 at 550 MHz at mid-window at the slow corner
+* (615 MHz at the window's top).
 * Band capacitors a to g, 2 to 45 fF, solved from the slow corner's tuning so
 * that every code sits 1.10 below the one before at mid-window; their sums over
 * the codes run nearly geometric, which binary weights cannot do. Fine steps

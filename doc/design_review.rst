@@ -390,8 +390,11 @@ items under the key given.
        too and draw 0.1 to 2.3 nA with EN low (``benches/monfilt_check.sp``,
        schematic).
      - The filter alone with EN low draws 0.24 nA at tt and 4.1 nA at ss
-       (DC operating point, schematic). A bench of the whole top with EN low
-       at the three corners and the hot crossing is not built (open item
+       (DC operating point, schematic). ``make off`` holds the whole top with
+       EN low at the three corners and the hot crossing (outside CI,
+       ``doc/power_down.md``). It found the ring's reference and its stages
+       left on or floating, now held, and the divider's and the detector's
+       dynamic nodes floating, still open: 109 to 379 uA (open item
        ``power-down-current``).
    * - 24
      - The model's C2 leaves out the control node's load (the ring's control

@@ -70,7 +70,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-21
-(commit ee1e2ae), from the bench named in each row. The detector and pump are
+(commit 8e2a097), from the bench named in each row. The detector and pump are
 simulated from their extracted layout (capacitance only) in every bench that
 holds them ("extracted pair"). The other analog blocks, the monitor among
 them, are schematics with estimated wire loads. The model figures come from
@@ -80,25 +80,25 @@ printed and gate nothing.
 
 | row | limit | result | corner | bench, source |
 |---|---|---|---|---|
-| f_low | at most 400 MHz | 253.7 / 198.5 / 338.7 MHz | tt / ss / ff | `vco`, schematic |
-| f_high | at least 600 MHz | 1048.7 / 833.1 / 1334.5 MHz | tt / ss / ff | `vco`, schematic |
-| band_overlap | at least 3 % | 13.1 / 6.5 / 18.4 % | tt / ss / ff | `vco`, schematic |
+| f_low | at most 400 MHz | 272.8 / 247.5 / 302.9 MHz | tt / ss / ff | `vco`, schematic |
+| f_high | at least 600 MHz | 726.5 / 615.0 / 856.6 MHz | tt / ss / ff | `vco`, schematic |
+| band_overlap | at least 3 % | 23.4 / 13.4 / 33.8 % | tt / ss / ff | `vco`, schematic |
 | static_phase_error | at most 120 ps | 11.8 / 67.3 / 15.1 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch | at most 120 ps | 9.8 to 23.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
-| duty_cycle | 47 to 53 % | 50.5 / 50.3 / 50.2 % | tt / ss / ff | `buffer`, schematic |
-| duty_cycle_mismatch | 47 to 53 % | 50.0 to 51.4 % over 20 samples | tt | `buffer`, schematic |
+| duty_cycle | 47 to 53 % | 50.3 / 50.4 / 50.1 % | tt / ss / ff | `buffer`, schematic |
+| duty_cycle_mismatch | 47 to 53 % | 49.4 to 51.1 % over 20 samples | tt | `buffer`, schematic |
 | monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
 | monitor_trip_mismatch | at most 1 point | 0.07 to 0.36 points over 20 samples | tt | `monitor`, schematic |
-| phase_margin | at least 55 deg | 61.0 to 63.6 deg (worst at ff, N = 12) | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 1.97 to 3.49 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 5.60 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 1.12 to 1.46 us after release | tt | `loop`, extracted pair |
-| lock | locked | locked at all nine, 1.00 to 2.00 us after release, 0.0 to 10.4 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
-| lock_whole_typical | locked | locked 1.14 us after release, 32.0 ps p-p | tt, N = 10 | `whole`, extracted pair |
-| model_phase_step | at most 20 % | 3.2 to 5.9 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| model_freq_step | at most 20 % | 1.9 to 4.2 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| power | at most 14 mW | 1.93 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
-| ref_spur | at most -35 dBc | -70.7 dBc | ss, N = 10 | `loop`, extracted pair |
+| phase_margin | at least 55 deg | 61.3 to 64.3 deg (worst at ff, N = 12) | every corner, N = 8, 10, 12 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 2.07 to 3.27 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 6.59 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 1.22 to 1.28 us after release | tt | `loop`, extracted pair |
+| lock | locked | locked at all nine, 0.88 to 2.04 us after release, 0.07 to 10.8 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
+| lock_whole_typical | locked | locked 1.26 us after release, 44.5 ps p-p | tt, N = 10 | `whole`, extracted pair |
+| model_phase_step | at most 20 % | 4.0 to 5.6 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| model_freq_step | at most 20 % | 2.2 to 4.3 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| power | at most 14 mW | 2.50 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
+| ref_spur | at most -35 dBc | -59.7 dBc | ss, N = 10 | `loop`, extracted pair |
 | logic_tests | 0 failing | 0 of 16 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.099 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -106,48 +106,52 @@ printed and gate nothing.
 | flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
 | flow_lvs | 0 | 0 | once | `flow`, routed logic |
 | flow_antenna | 0 | 0 | once | `flow`, routed logic |
-| drift_temperature | at least 0 V | unmet: -0.062 / -0.168 / +0.023 V | tt / ss / ff | `drift`, schematic |
-| drift_supply | at least 0 V | unmet: -0.129 / -0.228 / -0.143 V | tt / ss / ff | `drift`, schematic |
-| cold_lock_time (stretch) | at most 8 us | 6.58 us | every corner, N = 8, 10, 12 | `model`, model |
+| drift_temperature | at least 0 V | 0.110 / 0.049 / 0.168 V | tt / ss / ff | `drift`, schematic |
+| drift_supply | at least 0 V | 0.131 / 0.049 / 0.152 V | tt / ss / ff | `drift`, schematic |
+| cold_lock_time (stretch) | at most 8 us | 6.58 to 7.30 us | every corner, N = 8, 10, 12 | `model`, model |
 | static_phase_error_stretch (stretch) | at most 60 ps | missed at ss: 67.3 ps (11.8 and 15.1 ps at tt and ff) | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 9.8 to 23.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
-`signoff run signoff/pfdcp.toml` ended on `SIGNOFF PASS` and `signoff run
-signoff/dobrix.toml` on `SIGNOFF OPEN` in that run: 26 of its 28 gating rows
-were met, every planted fault was caught, and the two drift rows, which the
-drift bench now prints at every corner, stand in `signoff/pending` unmet.
+`signoff run signoff/pfdcp.toml` and `signoff run signoff/dobrix.toml` both
+ended on `SIGNOFF PASS` in that run: every one of the 28 gating rows was met
+and every planted fault was caught. The drift bench holds the band that the
+search picked over -40 to 125 C and over 1.14 to 1.26 V, and the oscillator
+bench prints the ring's slopes at 500 MHz: -11.2 / +7.0 / -11.6 %/V and
++238 / -88 / +17 ppm/C at tt / ss / ff (`doc/drift.md`).
 
 ### Power
 
 | part | power | run, source |
 |---|---|---|
-| analog loop with the monitor and the 200 fF load (row power) | 1.93 mW | `loop`, tt, N = 10, extracted pair |
-| the same at the other points | 1.43 to 2.72 mW | `loop`, every corner and ratio, extracted pair |
+| analog loop with the monitor and the 200 fF load (row power) | 2.50 mW | `loop`, tt, N = 10, extracted pair |
+| the same at the other points | 2.09 to 3.08 mW | `loop`, every corner and ratio, extracted pair |
 | the monitor alone, supply and its share of CLK_OUT | 35 uW | `monitor`, tt, schematic |
 | control logic | 1.65 mW slow, 2.53 mW fast | the flow's own final report, routed logic, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
 
 The logic's figure comes from the flow, not from a simulation of the
-transistors. With it the IP takes about 4.5 mW at 500 MHz, against the
-specification's 14 mW for the analog part with the monitor.
+transistors. With it the IP takes about 5 mW at 500 MHz, against the
+specification's 14 mW for the analog part with the monitor. The ring's own
+current reference and its supply-pushing path take about 0.5 mW of the
+analog loop's share (`doc/notes.md`, Oscillator).
 
 ### Open items
 
 `signoff/pending` lists every row not yet met and every part not yet built,
-each with its reason. In the run above these were:
+each with its reason. After the run above these are:
 
-- drift_temperature and drift_supply, with `band-drift`: a held band leaves
-  the control window when the die warms or its supply settles after lock,
-  because the ring moves +79 to +106 %/V and +380 to +1020 ppm/C at a fixed
-  control voltage (`drift` and `vco` benches, schematic, `doc/drift.md`). The
-  ring's redesign is not built, and the logic's relock stands in;
 - static phase error at one hot crossing, 143.0 ps at ff, 1.14 V, 125 C
   against 120 ps (extracted pair, `make crossings`, `doc/crossings.md`),
   where the pump's off legs leak through their clamps;
 - loss of lock that sees a stopped reference or a slipping loop, the pump
-  measured with its groups settled as the loop holds them, the bench that
-  prints the power-down current with EN low (the filter's preset divider is
-  now gated by EN), and the model's control-node load, which the plan's
-  review found and which are not built yet (`doc/design_review.rst`).
+  measured with its groups settled as the loop holds them, and the model's
+  control-node load, which the plan's review found and which are not built
+  yet (`doc/design_review.rst`);
+- the power-down current: with EN low the filter's preset divider and the
+  ring are off, but the divider's and the detector's dynamic nodes float
+  once their clocks stop and the gates behind them conduct, so the IP draws
+  far more than leakage (`make off`, outside CI, `doc/power_down.md`);
+- the run budget: the clean-clone run took 219.6 CPU-min, more than the about
+  200 CPU-min that CI's 120 min hold on a 2-core machine (`doc/run_time.md`).
 
 ### Drawn detector and pump
 
@@ -220,8 +224,8 @@ present tolerances). In that run the stand-in's feedback edges moved by
 
 ![Tuning curves of every band at three corners](doc/tuning_curves.png)
 
-The tuning curves come from the oscillator bench at the three corners
-(`make tuning`, schematic, ring loaded by the divider's first stages, the
+The tuning curves come from the oscillator bench at the three corners in
+the clean-clone CI run of commit 8e2a097 (as `make tuning`, schematic, ring loaded by the divider's first stages, the
 output buffer into 200 fF and a 20 fF stand-in for the monitor's 12.4 to
 13.1 fF input).
 
@@ -231,7 +235,8 @@ The phase noise is an estimate, because ngspice has no periodic noise
 analysis: the ring's impulse sensitivity from 24 small charge kicks in one
 transient and .noise of its devices at the cycle's bias points, the pump,
 resistor, reference buffer and divider from .noise, each shaped by its loop
-transfer (`make noise`, schematic blocks at typical, N = 10).
+transfer (`make noise` on commit 8e2a097's netlists, schematic blocks with the
+extracted detector and pump, typical, N = 10, jitter 6.58 ps).
 
 ## Using it
 
@@ -278,10 +283,11 @@ make test
 | `make noise` | the jitter estimate and `doc/phase_noise.png` |
 | `make tuning` | the oscillator bench at three corners and `doc/tuning_curves.png` |
 | `make drift` | the drift bench at three corners (`doc/drift.md`) |
+| `make off` | the power-down current at three corners and the hot crossing, outside CI (`doc/power_down.md`) |
 | `make crossings` | every block's shortest bench at the crossings (`doc/crossings.md`) |
 | `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the lock plot |
 
-CI's clean-clone run took 28.2 min and 183.8 CPU-min on 8 cores
+CI's clean-clone run took 31.7 min and 219.6 CPU-min on 8 cores
 (`doc/run_time.md`).
 
 ## Folders

@@ -61,7 +61,7 @@ Analog top level (`analog/dobrix.spice`):
 | NSEL0, NSEL1 | in | 00: N = 8, 01 (NSEL0 high): N = 10, 10 (NSEL1 high): N = 12 |
 | ICP0, ICP1 | in | pump code: 3 units, plus one with ICP0 and two with ICP1 |
 | PRESET | in | holds the control node and C1 at 0.475 vdd and the pump off; the preset divider draws current only while EN is high too |
-| EN | in | bias, oscillator, pump, filter preset and monitor on; with EN low the filter's preset divider and the monitor draw leakage only |
+| EN | in | bias, oscillator, pump, filter preset and monitor on; with EN low these draw leakage only (see Powering down) |
 
 Control logic (`rtl/dobrix_ctrl.sv`, clocked by REF_CLK with an asynchronous
 active-low reset):
@@ -151,6 +151,17 @@ Note that this rule sees a frequency error of more than 2.3 % at N = 8 and
 offset, and a reference that stops, are not flagged by this version (see
 Open items).
 
+### Powering down
+
+You power the IP down by clearing the enable bit. EN then falls and PRESET
+rises, which turns off the bias, the pump, the ring with its current
+reference, the filter's preset divider and the monitor. The divider and the
+detector keep dynamic nodes that float once their clocks stop, so the IP
+still draws 109 to 379 uA with EN low (`make off`, schematic with the
+extracted detector and pump, `doc/power_down.md`); this is an open item.
+When you set the enable bit again, the preset brings the control node to its
+level within the bias wait.
+
 ### Reading the frequency
 
 freq_count holds the CNT_CLK cycles of each block of 128 reference cycles,
@@ -189,7 +200,7 @@ fixed-seed samples at typical.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit ee1e2ae on
+Every figure below comes from the clean-clone CI run of commit 8e2a097 on
 2026-12-21, from the bench named in each row. "Extracted pair" marks the
 benches that simulate the detector and pump from their extracted layout
 (capacitance only). The other analog blocks, the monitor among them, are
@@ -200,25 +211,25 @@ nothing.
 
 | row | limit | result | corner | bench, source |
 |---|---|---|---|---|
-| f_low | at most 400 MHz | 253.7 / 198.5 / 338.7 MHz | tt / ss / ff | `vco`, schematic |
-| f_high | at least 600 MHz | 1048.7 / 833.1 / 1334.5 MHz | tt / ss / ff | `vco`, schematic |
-| band_overlap | at least 3 % | 13.1 / 6.5 / 18.4 % | tt / ss / ff | `vco`, schematic |
+| f_low | at most 400 MHz | 272.8 / 247.5 / 302.9 MHz | tt / ss / ff | `vco`, schematic |
+| f_high | at least 600 MHz | 726.5 / 615.0 / 856.6 MHz | tt / ss / ff | `vco`, schematic |
+| band_overlap | at least 3 % | 23.4 / 13.4 / 33.8 % | tt / ss / ff | `vco`, schematic |
 | static_phase_error | at most 120 ps | 11.8 / 67.3 / 15.1 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch | at most 120 ps | 9.8 to 23.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
-| duty_cycle | 47 to 53 % | 50.5 / 50.3 / 50.2 % | tt / ss / ff | `buffer`, schematic |
-| duty_cycle_mismatch | 47 to 53 % | 50.0 to 51.4 % over 20 samples | tt | `buffer`, schematic |
+| duty_cycle | 47 to 53 % | 50.3 / 50.4 / 50.1 % | tt / ss / ff | `buffer`, schematic |
+| duty_cycle_mismatch | 47 to 53 % | 49.4 to 51.1 % over 20 samples | tt | `buffer`, schematic |
 | monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
 | monitor_trip_mismatch | at most 1 point | 0.07 to 0.36 points over 20 samples | tt | `monitor`, schematic |
-| phase_margin | at least 55 deg | 61.0 to 63.6 deg (worst at ff, N = 12) | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 1.97 to 3.49 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 5.60 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 1.12 to 1.46 us after release | tt | `loop`, extracted pair |
-| lock | locked | locked at all nine, 1.00 to 2.00 us after release, 0.0 to 10.4 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
-| lock_whole_typical | locked | locked 1.14 us after release, 32.0 ps p-p | tt, N = 10 | `whole`, extracted pair |
-| model_phase_step | at most 20 % | 3.2 to 5.9 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| model_freq_step | at most 20 % | 1.9 to 4.2 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| power | at most 14 mW | 1.93 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
-| ref_spur | at most -35 dBc | -70.7 dBc | ss, N = 10 | `loop`, extracted pair |
+| phase_margin | at least 55 deg | 61.3 to 64.3 deg (worst at ff, N = 12) | every corner, N = 8, 10, 12 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 2.07 to 3.27 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 6.59 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 1.22 to 1.28 us after release | tt | `loop`, extracted pair |
+| lock | locked | locked at all nine, 0.88 to 2.04 us after release, 0.07 to 10.8 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
+| lock_whole_typical | locked | locked 1.26 us after release, 44.5 ps p-p | tt, N = 10 | `whole`, extracted pair |
+| model_phase_step | at most 20 % | 4.0 to 5.6 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| model_freq_step | at most 20 % | 2.2 to 4.3 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| power | at most 14 mW | 2.50 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
+| ref_spur | at most -35 dBc | -59.7 dBc | ss, N = 10 | `loop`, extracted pair |
 | logic_tests | 0 failing | 0 of 16 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.099 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -226,29 +237,32 @@ nothing.
 | flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
 | flow_lvs | 0 | 0 | once | `flow`, routed logic |
 | flow_antenna | 0 | 0 | once | `flow`, routed logic |
-| drift_temperature | at least 0 V | unmet: -0.062 / -0.168 / +0.023 V | tt / ss / ff | `drift`, schematic |
-| drift_supply | at least 0 V | unmet: -0.129 / -0.228 / -0.143 V | tt / ss / ff | `drift`, schematic |
-| cold_lock_time (stretch) | at most 8 us | 6.58 us | every corner, N = 8, 10, 12 | `model`, model |
+| drift_temperature | at least 0 V | 0.110 / 0.049 / 0.168 V | tt / ss / ff | `drift`, schematic |
+| drift_supply | at least 0 V | 0.131 / 0.049 / 0.152 V | tt / ss / ff | `drift`, schematic |
+| cold_lock_time (stretch) | at most 8 us | 6.58 to 7.30 us | every corner, N = 8, 10, 12 | `model`, model |
 | static_phase_error_stretch (stretch) | at most 60 ps | missed at ss: 67.3 ps (11.8 and 15.1 ps at tt and ff) | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 9.8 to 23.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
-The two drift rows are unmet. The drift bench shows that a band searched at
-one end of the temperature or supply range can leave the control window at
-the other end (`doc/drift.md`, three corners, schematic), because the ring
-moves +79 to +106 % per volt of supply and +380 to +1020 ppm per degree at a
-fixed control voltage (oscillator bench, schematic).
-With relock on, the logic then raises loss of lock and searches again, which
-costs about 6 us of unsettled clock.
+A band that the search picked stays usable while the die warms or cools over
+-40 to 125 C and while its supply moves over 1.14 to 1.26 V: the drift rows
+leave at least 49 mV between the control voltage and the window's edge
+(slow corner). A die searched cold at 1.26 V that warms to 125 C while its
+supply sags to 1.14 V keeps 102 / 49 / 131 mV at tt / ss / ff (drift bench
+with `--combined`, schematic, `doc/drift.md`); no row holds that case. At a
+fixed control voltage the ring moves -11.2 / +7.0 / -11.6 % per volt of supply
+and +238 / -88 / +17 ppm per degree at tt / ss / ff (oscillator bench,
+500 MHz). A larger drift raises loss of lock, and with relock on the logic
+searches again, which costs about 6 us of unsettled clock.
 
 | figure | result | run, source |
 |---|---|---|
-| supply power, analog loop with the monitor and 200 fF | 1.93 mW (tt, 500 MHz), 1.43 to 2.72 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted pair |
+| supply power, analog loop with the monitor and 200 fF | 2.50 mW (tt, 500 MHz), 2.09 to 3.08 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted pair |
 | monitor alone, supply and its share of CLK_OUT | 35 uW (tt), 28 to 44 uW at the corners | `monitor`, schematic |
 | control logic | 1.65 mW slow, 2.53 mW fast | the flow's final report, OpenSTA's default activity, CNT_CLK at 334 MHz |
 | monitor trip points | 45.13 % and 55.12 % (tt) | `monitor`, schematic |
 | monitor input at CLK_OUT | 12.4 to 13.1 fF | `monitor`, schematic |
-| output frequency in lock, over 25 whole-deck cycles | 500.11 MHz (tt, N = 10) | `loop`, extracted pair |
-| reference spur, typical | -60.0 dBc (N = 10) | `loop`, extracted pair |
+| output frequency in lock, over 25 whole-deck cycles | 500.10 MHz (tt, N = 10) | `loop`, extracted pair |
+| reference spur, typical | -59.5 dBc (N = 10) | `loop`, extracted pair |
 | static phase error at the hot crossing (ff, 1.14 V, 125 C) | 143.0 ps, over the 120 ps limit (open item) | `make crossings`, extracted pair |
 
 The logic's power comes from the flow's report and not from a simulation. It
@@ -259,8 +273,8 @@ assumes every clock at its constraint, so it overstates the logic at 400 and
 
 ![Tuning curves of every band at three corners](tuning_curves.png)
 
-The tuning curves come from the oscillator bench at the three corners (`make
-tuning`, schematic, ring loaded by the divider's first stages, the output
+The tuning curves come from the oscillator bench at the three corners in
+the clean-clone CI run of commit 8e2a097 (as `make tuning`, schematic, ring loaded by the divider's first stages, the output
 buffer into 200 fF and a 20 fF stand-in for the monitor's 12.4 to 13.1 fF).
 
 ![Lock transient at typical, N = 10](lock_tt_n10.png)
@@ -277,8 +291,9 @@ The phase noise is an estimate, because ngspice has no periodic noise
 analysis. The ring's share comes from its impulse sensitivity (24 small
 charge kicks in one transient) and from .noise of its devices at the cycle's
 bias points. The pump, resistor, reference buffer and divider come from
-.noise. Each is shaped by its loop transfer (`make noise`, schematic blocks at
-typical, N = 10).
+.noise. Each is shaped by its loop transfer (`make noise` on commit 8e2a097's
+netlists, schematic blocks with the extracted detector and pump, typical,
+N = 10, jitter 6.58 ps).
 
 ![Detector layout](layout_pfd.png)
 

@@ -68,7 +68,8 @@ simulation fails.
 
 ## Results
 
-All figures in this section come from the schematic, with
+All figures in this section come from the schematic. The rows' figures come
+from the drift bench in the clean-clone CI run of commit 8e2a097, the same as
 
 ```
 build/venv/bin/python model/drift_bench.py --corner CORNER --folder build/runs/drift/CORNER
@@ -79,15 +80,17 @@ the preset divider sits at 0.475 vdd (analog/vco.spice and analog/lpf.spice).
 
 | corner | `margin_temperature_v` | worst temperature case | `margin_supply_v` | worst supply case | ngspice CPU |
 |---|---|---|---|---|---|
-| tt_1v20_25c | 0.0699 | N = 8, band 4 searched at -40 C, held at 125 C (0.420 V) | 0.1412 | N = 12, band 1 searched at 1.26 V, held at 1.14 V (0.649 V) | 6.07 min |
-| ss_1v14_125c | 0.0907 | N = 12, band 0 searched at -40 C, held at 125 C (0.699 V) | 0.0907 | N = 12, band 0 searched at 1.20 V, held at 1.14 V (0.699 V) | 3.76 min |
-| ff_1v26_m40c | 0.1603 | N = 8, band 6 searched at -40 C, held at 125 C (0.510 V) | 0.1485 | N = 12, band 1 searched at 1.14 V, held at 1.20 V (0.499 V) | 5.53 min |
+| tt_1v20_25c | 0.1096 | N = 8, band 4 searched at -40 C, held at 125 C (0.460 V) | 0.1312 | N = 8, band 4 searched at 1.20 V, held at 1.14 V (0.481 V) | 5.13 min |
+| ss_1v14_125c | 0.0488 | N = 12, band 0 searched at -40 C, held at 125 C (0.741 V) | 0.0488 | N = 12, band 0 searched at 1.20 V, held at 1.14 V (0.741 V) | 3.96 min |
+| ff_1v26_m40c | 0.1678 | N = 12, band 1 searched at -40 C, held at 25 C (0.518 V) | 0.1519 | N = 10, band 3 searched at 1.20 V, held at 1.14 V (0.502 V) | 5.65 min |
 
 Both rows are met at every corner. At the slow corner the worst case is the
-search's own: 600 MHz needs band 0 at 0.699 V at 1.14 V and 125 C, so every
-case that holds band 0 there ends 91 mV under the window's top
-(`margin_at_search_v` 0.0907). The preset levels were 0.538 V at 1.14 V,
-0.567 V at 1.20 V and 0.595 V at 1.26 V, within 1 mV from -40 to 125 C (tt).
+search's own: 600 MHz needs band 0 at 0.741 V at 1.14 V and 125 C, so every
+case that holds band 0 there ends 49 mV under the window's top
+(`margin_at_search_v` 0.0488), and the slow corner's top band reaches only
+615 MHz at the window's top (oscillator bench). The preset levels were 0.538 V
+at 1.14 V, 0.567 V at 1.20 V and 0.595 V at 1.26 V, within 1 mV from -40 to
+125 C (tt).
 
 ### Warming while the supply sags
 
@@ -99,12 +102,13 @@ build/venv/bin/python model/drift_bench.py --combined --corner CORNER --folder b
 ```
 
 searches at 1.26 V and -40 C and holds at 1.14 V and 125 C, and the reverse.
+The figures below come from the schematic, on the netlists of commit 8e2a097.
 
 | corner | `margin_combined_v` | worst case | ngspice CPU |
 |---|---|---|---|
-| tt_1v20_25c | 0.1199 | N = 10, band 2 searched at 1.26 V and -40 C, held at 1.14 V and 125 C (0.470 V) | 2.12 min |
-| ss_1v14_125c | 0.0907 | N = 12, band 0, the same order (0.699 V) | 1.53 min |
-| ff_1v26_m40c | 0.1114 | N = 8, band 6, the same order (0.461 V) | 2.25 min |
+| tt_1v20_25c | 0.1021 | N = 8, band 4 searched at 1.26 V and -40 C, held at 1.14 V and 125 C (0.452 V) | 1.76 min |
+| ss_1v14_125c | 0.0488 | N = 12, band 0, the same order (0.741 V) | 1.25 min |
+| ff_1v26_m40c | 0.1310 | N = 12, band 1, the same order (0.481 V) | 1.78 min |
 
 ## Oscillator slopes
 
@@ -116,17 +120,18 @@ temperature to -40 C and 125 C (at the corner's supply). It prints
 `temperature_slope_ppm_per_c` = (f(125 C) - f(-40 C)) / (165 C x f) x 1e6,
 both against the frequency at the corner and with their signs.
 
-From `build/venv/bin/python model/vco_bench.py --corner CORNER --folder build/runs/vco/CORNER` (schematic):
+From the oscillator bench in the same CI run (`build/venv/bin/python model/vco_bench.py --corner CORNER`, schematic):
 
-| corner | band | `supply_pushing_pct_per_v` | `temperature_slope_ppm_per_c` |
-|---|---|---|---|
-| tt_1v20_25c | 3 | -10.7 | +190 |
-| ss_1v14_125c | 1 | +4.7 | -42 |
-| ff_1v26_m40c | 4 | -13.4 | +70 |
+| corner | band | held control (V) | `supply_pushing_pct_per_v` | `temperature_slope_ppm_per_c` |
+|---|---|---|---|---|
+| tt_1v20_25c | 2 | 0.5499 | -11.2 | +238 |
+| ss_1v14_125c | 1 | 0.5722 | +7.0 | -88 |
+| ff_1v26_m40c | 4 | 0.6313 | -11.6 | +17 |
 
 The architecture's budget is about 200 ppm per degree and a supply pushing
-between about -40 % and 0 % per volt. The slow corner pushes +4.7 % per volt,
-a little outside it, and still meets drift_supply with 91 mV to spare.
+between about -40 % and 0 % per volt. The typical corner drifts +238 ppm per
+degree and the slow corner pushes +7.0 % per volt, both a little outside it,
+and both rows are still met.
 
 ## Design
 

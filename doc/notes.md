@@ -214,8 +214,8 @@ negative margins at every corner but one. Even a fixed current leaves +350 to
 mirrors' drain voltages follow vdd. Ifix now comes from a Vgs-over-R
 reference inside the oscillator (Xr1 at about 4.8 uA/um, -700 ppm/C), and Isub,
 a pmos held on from VSS, takes current back as the supply rises. At 500 MHz
-the ring now moves -42 to +190 ppm/C and -13 to +5 %/V (oscillator bench,
-three corners, schematic). The reference and Isub cost power: the ring takes 1.8 to
+the ring now moves -88 to +238 ppm/C and -11.6 to +7.0 %/V (oscillator bench,
+three corners, schematic, clean-clone CI run of commit 8e2a097). The reference and Isub cost power: the ring takes 1.8 to
 2.5 mW at 500 MHz over the corners (2.2 mW at tt), against 1.5 mW before.
 
 **The ring's reference rang for tens of nanoseconds.** While the 94 um output
@@ -252,8 +252,11 @@ the target up to half a step plus one count from the picked band's preset
 frequency, 10 % at 1.185 times, about 0.19 V of control at the slow corner's
 0.48 per volt, most of the 0.22 V half-window at 1.14 V. The bands now step
 1.10 times (1.097 to 1.103 at ss mid-window), with a 27.6 fF capacitor always
-on, and cover 254 to 627 MHz at ss, 280 to 739 MHz at tt and 310 to 870 MHz
-at ff (oscillator bench, schematic).
+on, and cover 247 to 615 MHz at ss, 273 to 727 MHz at tt and 303 to 857 MHz
+at ff (oscillator bench, schematic, clean-clone CI run of commit 8e2a097).
+The pulls that hold every ring node while EN is low and the reference's series
+switch made the ring about 2 % slower (627 to 615 MHz at the slow corner's top), so
+the slow corner's top band keeps only 2.5 % above 600 MHz.
 
 **The preset at vdd/2 left no room at the top of the 1.14 V window.** A
 search at 1.26 V started from 0.63 V. The preset divider now sets

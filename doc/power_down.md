@@ -50,21 +50,22 @@ time, and exits non-zero when a simulation fails or a figure is missing. Its
 measurements are tested in `tests/test_off.py`.
 
 Figures from the schematic with the extracted detector and pump, each from
-the command above at its corner:
+`make off` (the command above at each corner):
 
-| corner | from | supply (uA) | oscillator (uA) | divider (uA) | detector (uA) | monitor (uA) | other blocks (uA) | 50 us after power-up (uA) |
+| corner | from | supply (uA) | oscillator (uA) | divider (uA) | detector (uA) | charge pump (uA) | monitor (uA) | 50 us after power-up (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v20_25c | transient (no operating point) | 152.6 | 24.9 | 63.8 | 63.9 | 0.001 | 0.014 | the figure |
-| ss_1v14_125c | operating point | 109.0 | 0.97 | 69.9 | 0.013 | 36.0 (a) | 2.1 | stopped (b) |
-| ff_1v26_m40c | operating point | 131.9 | 45.9 | 49.9 | 15.4 | 7.5 | 13.2 (c) | 335.4 |
-| ff_1v14_125c | operating point | 345.9 | 9.5 | 218.4 | 0.30 | 115.9 (a) | 1.9 | stopped (b) |
+| tt_1v20_25c | none: the operating point does not converge and the transient stops (b) | - | - | - | - | - | - | - |
+| ss_1v14_125c | operating point | 109.0 | 0.97 | 69.9 | 0.013 | 1.99 | 36.0 (a) | 21.2 |
+| ff_1v26_m40c | operating point | 378.6 | 0.025 | 206.2 | 49.0 | 17.4 | 106.0 (a) | 152.9 |
+| ff_1v14_125c | operating point | 345.9 | 9.5 | 218.4 | 0.30 | 0.85 | 115.9 (a) | stopped (b) |
 
 (a) Both comparators' SR latches sit at their metastable point in this
 operating point (see Notes on the run), so most of this share is not drawn by
-a die. (b) The transient stopped with a time step too small. (c) Of which the
-charge pump draws 12.8 uA.
+a die. (b) The transient stopped with a time step too small.
 
-The bench took 1.96, 0.31, 0.80 and 0.42 CPU minutes at these corners.
+The bench took 0.63, 1.09 and 0.41 CPU minutes at the three corners where it
+gave a figure. It is not part of CI while the off state holds floating nodes,
+since its operating point is then neither unique nor sure to converge.
 
 ## Faults found
 
@@ -88,13 +89,11 @@ with REF and FB low and 103 uA with FB stopped high (yd at 0.73 V). FB stops
 at whatever level the divider holds. A fix is a weak keeper on x and y, or a
 divider that stops with FB low.
 
-Oscillator ring. While EN is low only the first stage is held (high). Stages 2
-to 5 are starved to zero current, so their outputs sit between two off devices
-where leakage puts them, and the inverters on the ring nodes (the output tap
-Xpb3 and Xnb3, and the dummies) conduct when one sits near the middle. The
-oscillator alone (schematic) at ff, 1.26 V, -40 C reads ring4 at 0.45 V, and
-in the top level it draws 24.9 uA at tt and 45.9 uA at ff, -40 C. A fix is a
-pull on each ring node while EN is low, as on the first stage.
+Oscillator ring. While EN was low only the first stage was held (high), and
+stages 2 to 5 sat between two off devices where leakage put them, so the
+inverters on the ring nodes conducted (24.9 uA at tt and 45.9 uA at ff,
+-40 C in the top level). Every ring node is now held while EN is low, and
+the oscillator draws 0.02 to 9.5 uA in the table above.
 
 Oscillator reference. In the first drift-compensated oscillator, EN low only
 pulled q up and x down through 0.5 um devices. The reference's own loop (Xpb
