@@ -14,7 +14,8 @@ runs.
 The figures below come from one run of `.ci/run` under `/usr/bin/time -v` on a
 clean clone of commit 8e2a097 (2026-12-21) on the 8-core machine, with an
 empty HOME. One other single-threaded ngspice run, outside CI, shared the
-machine for part of the run.
+machine for part of the run, so up to 9 ngspice processes ran on the 8 cores
+then, and the wall time may read a little long.
 
 | part | wall time |
 |---|---|
