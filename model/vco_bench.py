@@ -528,16 +528,15 @@ def main():
         print(f"vco: band {band} does not reach 500 MHz in the window, so the drift slopes cannot be measured",
               file=sys.stderr)
         return 1
-    else:
-        print(f"at 500 MHz on band {band} ({vctrl:.4f} V held): supply pushing and temperature slope")
-        try:
-            found = measure_slopes(folder / "slopes", header, cells, vdd, temp, band, vctrl)
-            pushing, slope = slopes(found, vdd, temp)
-        except (spicerun.SimulationError, OSError, ValueError) as error:
-            print(f"vco: {error}", file=sys.stderr)
-            return 1
-        print(f"supply_pushing_pct_per_v = {pushing:.3f}")
-        print(f"temperature_slope_ppm_per_c = {slope:.1f}")
+    print(f"at 500 MHz on band {band} ({vctrl:.4f} V held): supply pushing and temperature slope")
+    try:
+        found = measure_slopes(folder / "slopes", header, cells, vdd, temp, band, vctrl)
+        pushing, slope = slopes(found, vdd, temp)
+    except (spicerun.SimulationError, OSError, ValueError) as error:
+        print(f"vco: {error}", file=sys.stderr)
+        return 1
+    print(f"supply_pushing_pct_per_v = {pushing:.3f}")
+    print(f"temperature_slope_ppm_per_c = {slope:.1f}")
     print(f"vco: {time.time() - began:.0f} s, {spicerun.cpu_seconds():.0f} CPU-s in ngspice")
     return 0
 
