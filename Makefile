@@ -76,7 +76,7 @@ drift: layout
 	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c; do \
 	  $(PYTHON) model/drift_bench.py --corner $$corner --folder $(RUNS)/drift/$$corner || exit 1; done
 
-# the power-down current at the three corners and the hot crossing, outside CI
+# the power-down current at the three corners, as bench off runs them, and the hot crossing
 off: layout
 	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c ff_1v14_125c; do \
 	  $(PYTHON) model/off_bench.py --corner $$corner --folder $(RUNS)/off/$$corner || exit 1; done

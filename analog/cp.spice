@@ -25,6 +25,10 @@ XPrm pm VSS me VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XPmir ms IREF pm VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xrm ms vbn VSS rppd w=0.5u l=79u b=0
 XNcr vbn vcas nb VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* Shorts the diode's cascode while PRESET is high. With IREF carrying nothing, vcas falls below the
+* cascode's threshold and vbn floats up, so XNcs draws on the vcp diode (18 uA at ff, 1.26 V, -40 C).
+* Narrow and long, so that a running bias still flows through the cascode during preset.
+XNcb vbn PRESET nb VSS sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XNdio nb vbn nr VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XNrr nr VDD fe VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNre fe VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

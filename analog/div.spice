@@ -6,13 +6,29 @@
 * Delays quoted below are the fanout-of-four inverter (Wn 1u, Wp 2u, L 0.13u)
 * from the delay table: 63 ps at tt, 90 ps at ss, 47 ps at ff.
 
-.subckt div VDD VSS IN NSEL0 NSEL1 FB FB_CLK CNT_CLK
+.subckt div VDD VSS IN NSEL0 NSEL1 FB FB_CLK CNT_CLK EN
 
-* input buffer
-Xin IN inb VDD VSS div_inv_x1
+* input gate
+* A NAND with EN, so the clock stops low while EN is low. IN drives the device
+* next to the output, and the nmos pair is twice the unit inverter's, so the
+* edge keeps the unit inverter's drive.
+XPin inb IN VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XPie inb EN VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XNin inb IN ie VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+XNie ie EN VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 Xck inb ck VDD VSS div_inv_x2
 Cw_inb inb VSS 1f
+Cw_ie ie VSS 0.5f
 Cw_ck ck VSS 2f
+
+* off state
+* With EN low the clock stops low, and every dynamic node that the stopped
+* clocks leave floating is pulled low: qb, then qqb, and x and y in each
+* counter flop, whose clock then stops high. The counter holds zero and FB,
+* FB_CLK and CNT_CLK stay low, so no gate behind a dynamic node conducts.
+* The pulls are 0.3u, far above leakage, and add about 0.3 fF to each node.
+Xenb EN enb VDD VSS div_inv_x1
+Cw_enb enb VSS 2f
 
 * TSPC prescaler, stage 3 output fed back as data
 * Stacks at 0.84u and the lone nmos of the first stage at 0.42u. The loop
@@ -34,6 +50,7 @@ Cw_py py VSS 1f
 Cw_pb pb VSS 1f
 Cw_pc pc VSS 1f
 Cw_qb qb VSS 1f
+XNoff qb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * prescaler output
 * qb is dynamic while ck is low, so it sees one small gate only. It falls one
@@ -68,6 +85,7 @@ Cw_qy qy VSS 1f
 Cw_qp qp VSS 1f
 Cw_qq qq VSS 1f
 Cw_qqb qqb VSS 1f
+XQNoff qqb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Cw_quart quart VSS 1f
 
 * ratio decode, 11 runs as 10
@@ -86,9 +104,9 @@ Cw_hold hold VSS 1f
 Cw_d0 d0 VSS 2f
 
 * counter flops
-Xq0 d0 clk q0 VDD VSS div_flop
-Xq1 q0 clk q1 VDD VSS div_flop
-Xq2 q1 clk q2 VDD VSS div_flop
+Xq0 d0 clk q0 VDD VSS enb div_flop
+Xq1 q0 clk q1 VDD VSS enb div_flop
+Xq2 q1 clk q2 VDD VSS enb div_flop
 Cw_q0 q0 VSS 2f
 Cw_q1 q1 VSS 2f
 Cw_q2 q2 VSS 2f
@@ -96,7 +114,7 @@ Cw_q2 q2 VSS 2f
 * output flop
 * A copy of q0 that drives only the two output buffers, so the detector edge
 * is one counter clock-to-output after the prescaler edge whatever the ratio.
-Xfb d0 clk fbq VDD VSS div_flop
+Xfb d0 clk fbq VDD VSS enb div_flop
 Cw_fbq fbq VSS 1f
 
 * output buffers, separate so the logic load leaves FB alone
@@ -173,7 +191,7 @@ Cw_p p VSS 1f
 * before the n latch closes, so its 0.42u stack is twice as slow as the
 * 0.84u stacks of the n latch. The clocked device of every stack sits at the
 * output, so a stage that is off shares no charge with its dynamic output.
-.subckt div_flop D CK Q VDD VSS
+.subckt div_flop D CK Q VDD VSS OFF
 
 * p latch, open while CK is low
 XP1 a1 D VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
@@ -190,6 +208,10 @@ XN4 b3 y VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36
 XP6 Q z VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XN5 Q CK b4 VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XN6 b4 z VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+
+* off state, with CK stopped high: x and y low, so Q is low
+XNox x OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNoy y OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 Cw_a1 a1 VSS 1f
 Cw_x x VSS 1f

@@ -11,7 +11,7 @@
 + PRESET EN
 
 * reference path
-Xrefbuf VDD VSS REF_IN ref REF_CLK refbuf
+Xrefbuf VDD VSS REF_IN ref REF_CLK EN refbuf
 Xpfd VDD VSS ref fb up upb dn dnb pfd
 
 * pump, filter and bias
@@ -21,7 +21,7 @@ Xbias VDD VSS EN iref bias
 
 * oscillator, divider and output
 Xvco VDD VSS vctrl EN BAND0 BAND1 BAND2 ring vco
-Xdiv VDD VSS ring NSEL0 NSEL1 fb FB_CLK CNT_CLK div
+Xdiv VDD VSS ring NSEL0 NSEL1 fb FB_CLK CNT_CLK EN div
 Xoutbuf VDD VSS ring CLK_OUT outbuf
 
 * duty-cycle monitor on the forwarded clock, clocked by the logic's reference

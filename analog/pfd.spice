@@ -60,4 +60,14 @@ XNe2 ev x VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps
 XPo Q y VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XNo Q y VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
+* y keeper
+* With the clock stopped low nothing else holds y, in either state. Each half is cut while the
+* other side drives y, so neither half fights an edge and minimum devices do.
+* pull-up, cut by the clock before the evaluate stage pulls y down
+XPkc kc CK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* pull-up, on while Q is low (reset)
+XPky y Q kc VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* pull-down into XNe2, on while Q is high (fired); x cuts it at reset before XPe pulls y up
+XNky y Q ev VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 .ends pfd_flop

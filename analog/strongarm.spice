@@ -59,6 +59,10 @@ XPs3 ra o1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XPs4 q qb ra VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNs3 q o1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNs4 q qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* With EN low both o nodes sit in reset, so the latch holds whatever state it
+* had, and an operating point can find it balanced. Holding qb high sets q
+* and OUT low, and the NOR's own pull-up agrees, so nothing fights.
+XPoff qb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * output driver
 * into the logic's synchronizer and its wire, about 10 fF

@@ -16,7 +16,7 @@ vref rsrc 0 pulse(0 {vdd} 20n 125p 125p 9.875n 20n)
 
 * case up: only the up switches driven, feedback 2 ns late
 rr_up rsrc rin_up 50
-xrb_up vdd 0 rin_up ref_up rclk_up refbuf
+xrb_up vdd 0 rin_up ref_up rclk_up vdd refbuf
 cw_rclk_up rclk_up 0 10f
 cw_ref_up ref_up 0 5f
 vfb_up fsrc_up 0 pulse(0 {vdd} 22n 125p 125p 9.875n 20n)
@@ -36,7 +36,7 @@ vm_up o_up 0 {vdd/2}
 
 * case dn: only the down switches driven, feedback 2 ns early
 rr_dn rsrc rin_dn 50
-xrb_dn vdd 0 rin_dn ref_dn rclk_dn refbuf
+xrb_dn vdd 0 rin_dn ref_dn rclk_dn vdd refbuf
 cw_rclk_dn rclk_dn 0 10f
 cw_ref_dn ref_dn 0 5f
 vfb_dn fsrc_dn 0 pulse(0 {vdd} 18n 125p 125p 9.875n 20n)
@@ -56,7 +56,7 @@ vm_dn o_dn 0 {vdd/2}
 
 * case zero: both driven, edges together
 rr_zero rsrc rin_zero 50
-xrb_zero vdd 0 rin_zero ref_zero rclk_zero refbuf
+xrb_zero vdd 0 rin_zero ref_zero rclk_zero vdd refbuf
 cw_rclk_zero rclk_zero 0 10f
 cw_ref_zero ref_zero 0 5f
 vfb_zero fsrc_zero 0 pulse(0 {vdd} 20n 125p 125p 9.875n 20n)

@@ -27,7 +27,7 @@ Vin osc in 0
 Vsel0 nsel0 0 pwl(0 0 2n {s0*vdd})
 Vsel1 nsel1 0 pwl(0 0 2n {s1*vdd})
 
-Xdiv vdd_div 0 in nsel0 nsel1 fb fb_clk cnt_clk div
+Xdiv vdd_div 0 in nsel0 nsel1 fb fb_clk cnt_clk vdd_div div
 
 * detector
 * The detector's own cell is the FB load. REF is held low, so only its FB

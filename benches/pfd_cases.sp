@@ -15,7 +15,7 @@
 * reference
 vref rsrc 0 pulse(0 {vdd} {ref_delay} 125p 125p 9.875n 20n)
 rr rsrc rin 50
-xrb vdd 0 rin ref rclk refbuf
+xrb vdd 0 rin ref rclk vdd refbuf
 clogic rclk 0 10f
 
 * feedback
@@ -64,6 +64,11 @@ xp15 vdd vdd pfd_case ref_delay=20n fb_delay=35n
 xm15 vdd vdd pfd_case ref_delay=35n fb_delay=20n
 xf55 vdd vdd pfd_case fb_high=8.96591n fb_period=18.181818n
 xf45 vdd vdd pfd_case fb_high=10.9861n fb_period=22.222222n
+
+* Start both flops of every case in reset. The flops hold either state with
+* their clocks low, so the operating point alone can start one fired, and
+* every offset would then read one period off.
+.ic v(xp2.xpfd.yu)={vdd} v(xp2.xpfd.yd)={vdd} v(xm2.xpfd.yu)={vdd} v(xm2.xpfd.yd)={vdd} v(xp15.xpfd.yu)={vdd} v(xp15.xpfd.yd)={vdd} v(xm15.xpfd.yu)={vdd} v(xm15.xpfd.yd)={vdd} v(xf55.xpfd.yu)={vdd} v(xf55.xpfd.yd)={vdd} v(xf45.xpfd.yu)={vdd} v(xf45.xpfd.yd)={vdd}
 
 .tran 10p 280n 0 1n
 

@@ -10,7 +10,7 @@ vload vload 0 {vdd}
 vsrc src 0 pulse(0 {vdd} 2n 125p 125p 9.875n 20n)
 rsrc src in_s 50
 vsense in_s in 0
-xbuf vdd 0 in ref ref_clk refbuf
+xbuf vdd 0 in ref ref_clk vdd refbuf
 
 * the detector on REF, with the top level's 5 fF of wire; its feedback input
 * is clocked in step by a third buffer on its own source, as in lock
@@ -18,7 +18,7 @@ xpfd vload 0 ref fb up upb dn dnb pfd
 cw_ref ref 0 5f
 vsrcfb srcfb 0 pulse(0 {vdd} 2n 125p 125p 9.875n 20n)
 rsrcfb srcfb infb 50
-xbuffb vload 0 infb fb fb_clk refbuf
+xbuffb vload 0 infb fb fb_clk vload refbuf
 cw_fb fb 0 15f
 
 * logic clock tree stand-in: clock inverter of about 10 fF, with 10 fF of wire
@@ -28,7 +28,7 @@ cw_clk ref_clk 0 10f
 
 * second copy, its logic load doubled to 40 fF, to show the detector's edge stays
 vsense2 in_s in2 0
-xbuf2 vload 0 in2 ref2 ref_clk2 refbuf
+xbuf2 vload 0 in2 ref2 ref_clk2 vload refbuf
 xpfd2 vload 0 ref2 fb up2 upb2 dn2 dnb2 pfd
 cw_ref2 ref2 0 5f
 xpc2 cload2 ref_clk2 vload vload sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

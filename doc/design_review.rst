@@ -390,12 +390,15 @@ items under the key given.
        too and draw 0.1 to 2.3 nA with EN low (``benches/monfilt_check.sp``,
        schematic).
      - The filter alone with EN low draws 0.24 nA at tt and 4.1 nA at ss
-       (DC operating point, schematic). ``make off`` holds the whole top with
-       EN low at the three corners and the hot crossing (outside CI,
-       ``doc/power_down.md``). It found the ring's reference and its stages
-       left on or floating, now held, and the divider's and the detector's
-       dynamic nodes floating, still open: 109 to 379 uA (open item
-       ``power-down-current``).
+       (DC operating point, schematic). Bench ``off`` holds the whole top
+       with EN low at the three corners in CI, and ``make off`` adds the hot
+       crossing (``doc/power_down.md``). Its first runs found the ring's
+       reference and stages, the divider's and the detector's dynamic nodes,
+       the pump's down bias and the comparators' latches left floating or on
+       (109 to 379 uA); each is now held. The IP then draws 0.092 uA at tt,
+       1.19 uA at ss, 0.037 uA at ff, -40 C and 11.6 uA at ff, 1.14 V, 125 C
+       (``model/off_bench.py`` at each corner, schematic with the extracted
+       detector and pump).
    * - 24
      - The model's C2 leaves out the control node's load (the ring's control
        gates, the wire and the pump's drains, about 0.1 pF beside 0.45 pF),

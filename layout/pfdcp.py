@@ -101,7 +101,7 @@ def fold(devices, rows, widest):
             fingers[name] = Device(name, device.model, device.nets, device.w // count, device.l)
         named[device.name] = names
     rows = [Row(row.kind, [finger for name in row.order for finger in named[name]], row.gate_channel,
-                row.sd_channel, row.tie) for row in rows]
+                row.sd_channel, row.tie, row.offset) for row in rows]
     return fingers, rows
 
 
@@ -241,6 +241,7 @@ class Row:
     gate_channel: str
     sd_channel: str
     tie: str                    # the ring's net
+    offset: int = 0             # row start against the other rows, nm
 
 
 def row_extent(devices, row):
@@ -255,6 +256,7 @@ def row_extent(devices, row):
 
 def draw_row(block, devices, row, x0, base):
     margin = RING_CLEARANCE + RING
+    x0 += row.offset
     x = x0 + margin
     lowest, highest = base, base
     for name in row.order:
@@ -419,10 +421,15 @@ def draw_block(name, devices, rows, ports, fixed=None, below=None, above=None):
 PFD_ROWS = [
     # The two flops mirror each other about the middle, where their reset stacks sit side by side, so
     # the cross-coupled outputs qu and qd stay short; each side's output stage sits at its outer end.
-    Row("n", ["XNua1", "XNub", "XNtu", "Xref.XNo", "Xref.XNe1", "Xref.XNe2", "Xref.XNr1", "Xref.XNr2",
-              "Xfb.XNr2", "Xfb.XNr1", "Xfb.XNe2", "Xfb.XNe1", "Xfb.XNo", "XNtd", "XNdb", "XNda1"], "gn", "sdn", "VSS"),
-    Row("p", ["XPua1", "XPub", "XPtu", "Xref.XPo", "Xref.XPe", "Xref.XPp2", "Xref.XPp1b", "Xref.XPp1a",
-              "Xfb.XPp1a", "Xfb.XPp1b", "Xfb.XPp2", "Xfb.XPe", "Xfb.XPo", "XPtd", "XPdb", "XPda1"], "gp", "sdp", "VDD"),
+    # Each flop's y keeper sits beside its evaluate devices. The order and the nmos row's offset were
+    # chosen by extracting and running the detector and pump bench, because a few fF moved between qu,
+    # qd, x and y shift the balance point by tens of ps.
+    Row("n", ["XNua1", "XNub", "XNtu", "Xref.XNo", "Xref.XNe1", "Xref.XNky", "Xref.XNe2", "Xref.XNr1", "Xref.XNr2",
+              "Xfb.XNr2", "Xfb.XNr1", "Xfb.XNe2", "Xfb.XNky", "Xfb.XNe1", "Xfb.XNo", "XNtd", "XNdb", "XNda1"],
+        "gn", "sdn", "VSS", offset=-1500),
+    Row("p", ["XPua1", "XPub", "XPtu", "Xref.XPo", "Xref.XPe", "Xref.XPkc", "Xref.XPky", "Xref.XPp2", "Xref.XPp1b",
+              "Xref.XPp1a", "Xfb.XPp1a", "Xfb.XPp1b", "Xfb.XPp2", "Xfb.XPky", "Xfb.XPkc", "Xfb.XPe", "Xfb.XPo",
+              "XPtd", "XPdb", "XPda1"], "gp", "sdp", "VDD"),
 ]
 
 
@@ -442,7 +449,7 @@ CP_ROWS = [
     # 1, 3 and 4.5 in group order.
     # nmos: enables, bias, switches and clamps, then each down unit beside its cascode
     Row("n", ["XNpi", "XNa1", "XNb1", "XNi1", "XNa2", "XNb2", "XNi2",
-              "XNre", "XNrr", "XNdio", "XNcr", "XNcg", "XNcs", "XNcd",
+              "XNre", "XNrr", "XNdio", "XNcr", "XNcb", "XNcg", "XNcs", "XNcd",
               "XNen1", "XNsw1", "XNcl1", "XNen0", "XNsw0", "XNcl0", "XNen2", "XNsw2", "XNcl2",
               "XNd0a", "XNc0a", "XNd2a", "XNc2a", "XNd0b", "XNc0b", "XNd1a", "XNc1a", "XNd2b", "XNc2b",
               "XNd0c", "XNc0c"], "gn", "sdn", "VSS"),

@@ -234,7 +234,7 @@ vlo lo 0 0
 vhi hi 0 {vdd}
 vref rsrc 0 pulse(0 {vdd} 20n 125p 125p 9.875n 20n)
 rr rsrc rin 50
-xrb vdd 0 rin ref rclk refbuf
+xrb vdd 0 rin ref rclk vdd refbuf
 crclk rclk 0 20f
 vfb fsrc 0 pulse(0 {vdd} {fb_delay}n 125p 125p 9.875n 20n)
 rf fsrc fq 50
@@ -298,7 +298,7 @@ vclk csrc 0 pulse(0 {vdd} 0.2n 50p 50p {high}p {period}p)
 rclk csrc clk 50
 vn0 n0 0 {nsel0}
 vn1 n1 0 {nsel1}
-xdiv vdd 0 clk n0 n1 fb fbclk cntclk div
+xdiv vdd 0 clk n0 n1 fb fbclk cntclk vdd div
 cfb fb 0 5f
 cfbclk fbclk 0 10f
 ccnt cntclk 0 10f

@@ -154,11 +154,15 @@ def tune(probe, run, vdd, target=TARGET_HZ, tolerance=TOLERANCE, refinements=REF
             print(f"buffer: {misses[-1]}, short of {target / 1e6:g} MHz", flush=True)
             continue
 
-        # Probe once finely near the crossing, then measure and refine
+        # Probe once finely near the crossing, then measure
         vctrl = round(vctrl, 4)
         points[vctrl] = probe(band, vctrl, True)
+        vctrl = control_voltage(points, target)
+        slope = (points[end] - points[middle]) / (end - middle)
+
+        # Refine along the slope of the two coarse probes. Coarse, fine and measuring runs read up to about
+        # 1 % apart at the same voltage (ff_1v14_125c), so a slope or an interpolation across kinds stalls.
         for attempt in range(refinements + 1):
-            vctrl = control_voltage(points, target)
             if vctrl is None or not low <= round(vctrl, 4) <= high:
                 raise TuningError(f"band {band}: no control voltage for {target / 1e6:g} MHz inside the window "
                                   f"after {attempt} measuring runs")
@@ -169,7 +173,9 @@ def tune(probe, run, vdd, target=TARGET_HZ, tolerance=TOLERANCE, refinements=REF
                   f"({100 * error:+.3f} %)", flush=True)
             if abs(error) <= tolerance:
                 return band, vctrl, figures
-            points[vctrl] = figures["frequency"]
+            if slope <= 0:
+                raise TuningError(f"band {band}: the probes near {target / 1e6:g} MHz give no rising slope")
+            vctrl += (target - figures["frequency"]) / slope
         raise TuningError(f"band {band}: still {100 * error:+.3f} % from {target / 1e6:g} MHz "
                           f"after {refinements} refinements")
     raise TuningError(f"no band reaches {target / 1e6:g} MHz with the control voltage from {low:.2f} to "
@@ -187,7 +193,7 @@ def deck(header, cells, band, vctrl, step, stop, output):
              "* ratio 10",
              "vnsel0 nsel0 0 {vdd}", "vnsel1 nsel1 0 0",
              "xvco vdd 0 vctrl en band0 band1 band2 ring vco",
-             "xdiv vdd 0 ring nsel0 nsel1 fb fb_clk cnt_clk div",
+             "xdiv vdd 0 ring nsel0 nsel1 fb fb_clk cnt_clk vdd div",
              "xbuf vdd 0 ring clk_out outbuf",
              "* ring wire as in the top level",
              "cw_ring ring 0 15f",

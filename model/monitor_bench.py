@@ -221,7 +221,7 @@ def deck(header, cells, vdd, duties=None, reference_cycles=CALIBRATION_DECISIONS
              "vdd vdd 0 {vdd}", "vddm vddm 0 {vdd}", "ven en 0 {vdd}",
              "* reference through 50 ohm",
              *reference_lines(reference_cycles),
-             "xrefbuf vdd 0 ref_in ref ref_clk refbuf",
+             "xrefbuf vdd 0 ref_in ref ref_clk vdd refbuf",
              "* detector input and the logic's clock load, with their wires",
              "cdetector ref 0 5f", "clogic_ref ref_clk 0 10f",
              "* clock source through 100 ohm and a copy of the ring's output inverter",
@@ -416,7 +416,7 @@ def kick_deck(header, cells, vdd, cycles):
     presets = " ".join(f"v({node})={{level}}" for node in CLOCK_NODES + AVERAGE_NODES)
     lines = ["* duty-cycle monitor kickback check", header, cells, monitor_text(), ".param level=0.54",
              "vdd vdd 0 {vdd}", "vddm vddm 0 {vdd}", "ven en 0 {vdd}", *reference_lines(cycles),
-             "xrefbuf vdd 0 ref_in ref ref_clk refbuf", "cdetector ref 0 5f", "clogic_ref ref_clk 0 10f",
+             "xrefbuf vdd 0 ref_in ref ref_clk vdd refbuf", "cdetector ref 0 5f", "clogic_ref ref_clk 0 10f",
              "* the clock's mean as a level, with no clock on it",
              "vlevel clk_out 0 {level}", "vsense clk_out clk_mon 0",
              "xmon vddm 0 en clk_mon ref_clk mon_lo mon_hi monitor",

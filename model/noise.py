@@ -797,7 +797,7 @@ def pump(folder, header, cells, vdd, vctrl, current, offsets):
             f"vsource source 0 pulse(0 {vdd} {first:.4e} {edge:.4e} {edge:.4e} {0.5 / reference - edge:.4e} "
             f"{1 / reference:.4e})",
             "rref source ref_in 50", "rfb source fb_in 50",
-            "xrefbuf vdd 0 ref_in ref ref_clk refbuf", "xfbbuf vdd 0 fb_in fb fb_clk refbuf",
+            "xrefbuf vdd 0 ref_in ref ref_clk vdd refbuf", "xfbbuf vdd 0 fb_in fb fb_clk vdd refbuf",
             "cw_ref ref 0 5f", "cw_fb fb 0 15f", f"clogic_ref ref_clk 0 {LOGIC_LOAD:g}",
             f"clogic_fb fb_clk 0 {LOGIC_LOAD:g}",
             "xpfd vdd 0 ref fb up upb dn dnb pfd",
@@ -870,9 +870,9 @@ def edge_paths(folder, header, cells, vdd, carrier, ratio, offsets):
     nsel = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[ratio]
     parts = {
         "reference buffer": ("refbuf", "ref_", {"vdd": "vdd", "vss": "0", "in": "ref_in", "ref": "ref",
-                                                "ref_clk": "ref_clk"}, "ref", "ref_in", reference),
+                                                "ref_clk": "ref_clk", "en": "vdd"}, "ref", "ref_in", reference),
         "divider": ("div", "div_", {"vdd": "vdd", "vss": "0", "in": "ring", "nsel0": "nsel0", "nsel1": "nsel1",
-                                   "fb": "fb", "fb_clk": "fb_clk", "cnt_clk": "cnt_clk"}, "fb", "ring", reference),
+                                   "fb": "fb", "fb_clk": "fb_clk", "cnt_clk": "cnt_clk", "en": "vdd"}, "fb", "ring", reference),
         "output buffer": ("outbuf", "out_", {"vdd": "vdd", "vss": "0", "in": "ring", "out": "clk_out"},
                           "clk_out", "ring", carrier),
     }

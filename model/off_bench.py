@@ -21,17 +21,15 @@ BAND = 0
 PUMP_CODE = 0
 
 # Transient from power-up, the fallback where the operating point fails: supply and held inputs ramp up
-# together, then the run goes on at a fixed largest step. Nodes held by leakage alone drift for milliseconds,
-# far beyond any run here, so the figure is the mean over the last window and the log gives its drift against
-# the window before.
+# together, then the run goes on at a fixed largest step. The figure is the mean over the last window, and the
+# log gives its drift against the window before.
 RAMP = 100e-9
 SETTLE = 50e-6
 WINDOW = 2e-6
 LARGEST_STEP = 10e-9
 
-# The comparators' SR latches see o1 = o2 = 0 while EN is low and hold their state. The operating point can land
-# on their metastable point (q = qb near 0.6 V, tens of uA that no die holds). It starts from q low, which holds
-# only while its first Newton run converges, so the log names a latch found within a fifth of vdd of balance.
+# While EN is low each comparator's SR latch is held with q low. A latch found within a fifth of vdd of balance
+# (q = qb near 0.6 V, tens of uA that no die draws) is named in the log, since its share would not be leakage.
 LATCHES = ("xdut.xmon.xlo", "xdut.xmon.xhi")
 BALANCE = 0.2
 
@@ -248,8 +246,7 @@ def main():
         powered = supply_current_ua(late)
         moved = powered - supply_current_ua(early)
         print(f"off: {SETTLE * 1e6:.0f} us after power-up the supply current is {powered:.4f} uA, averaged over "
-              f"{WINDOW * 1e6:.0f} us, and moved {moved:+.4f} uA against the {WINDOW * 1e6:.0f} us before. Nodes "
-              "held by leakage alone are still drifting at the end of the run.", flush=True)
+              f"{WINDOW * 1e6:.0f} us, and moved {moved:+.4f} uA against the {WINDOW * 1e6:.0f} us before", flush=True)
     except (spicerun.SimulationError, MeasurementError) as error:
         if not from_op:
             print(f"off: {error}", file=sys.stderr)

@@ -96,7 +96,7 @@ def deck(header, cells, vdd, rows, raw):
              f"vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:.4e} {EDGE:.4e} "
              f"{REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})",
              "rref ref_source ref_in 50",
-             "xrefbuf vdd 0 ref_in ref ref_clk refbuf",
+             "xrefbuf vdd 0 ref_in ref ref_clk vdd refbuf",
              "clogic_ref ref_clk 0 10f",
              "",
              "* feedback: the same edges, stepped in offset, into the divider's output stage",

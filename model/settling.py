@@ -346,7 +346,7 @@ def ring_part():
     return "\n".join([
         ".subckt ring_part VDD VSS vctrl CLK_OUT FB_CLK CNT_CLK BAND0 BAND1 BAND2 NSEL0 NSEL1 EN",
         "Xvco VDD VSS vctrl EN BAND0 BAND1 BAND2 ring vco",
-        "Xdiv VDD VSS ring NSEL0 NSEL1 fb FB_CLK CNT_CLK div",
+        "Xdiv VDD VSS ring NSEL0 NSEL1 fb FB_CLK CNT_CLK EN div",
         "Xoutbuf VDD VSS ring CLK_OUT outbuf",
         "* the detector loads FB as in the top level; its reference input is held low",
         "Xpfd VDD VSS VSS fb up upb dn dnb pfd",
@@ -430,7 +430,7 @@ def core(ratio, delay, duty, schedule, control_load):
     grid_switch = schedule.edges[schedule.frequency_step - 1]
     return "\n".join([
         ".subckt settle_core VDD VSS REF_IN REF_CLK ICP0 ICP1 PRESET EN",
-        "Xrefbuf VDD VSS REF_IN ref REF_CLK refbuf",
+        "Xrefbuf VDD VSS REF_IN ref REF_CLK EN refbuf",
         "Xpfd VDD VSS ref fb up upb dn dnb pfd",
         "Xcp VDD VSS up upb dn dnb ICP0 ICP1 PRESET iref vctrl cp",
         "Xlpf VDD VSS vctrl PRESET EN lpf",
@@ -507,7 +507,7 @@ def core_nodes(cells):
     nodes = set()
     for block in CORE_BLOCKS:
         pins = library[block].pins
-        outer = {"refbuf": ["vdd", "0", "ref_in", "xdut.ref", "ref_clk"],
+        outer = {"refbuf": ["vdd", "0", "ref_in", "xdut.ref", "ref_clk", "en"],
                  "pfd": ["vdd", "0", "xdut.ref", "xdut.fb", "xdut.up", "xdut.upb", "xdut.dn", "xdut.dnb"],
                  "cp": ["vdd", "0", "xdut.up", "xdut.upb", "xdut.dn", "xdut.dnb", "icp0", "icp1", "preset",
                         "xdut.iref", "xdut.vctrl"],

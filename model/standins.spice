@@ -3,7 +3,7 @@
 * Used only to close the loop before each block's transistors were swapped in.
 * Parameters: ratio, fmid (Hz at vmid), kvco (Hz/V), vmid, icp (A).
 
-.subckt refbuf VDD VSS IN REF REF_CLK
+.subckt refbuf VDD VSS IN REF REF_CLK EN
 Bref r0 VSS v = 0.6 * (1 + tanh(40 * (v(IN) - 0.6)))
 Rref r0 REF 1k
 Cref REF VSS 20f
@@ -39,7 +39,7 @@ adac [dout] [OUT] vco_dac
 .model vco_dac dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 .ends vco
 
-.subckt div VDD VSS IN NSEL0 NSEL1 FB FB_CLK CNT_CLK
+.subckt div VDD VSS IN NSEL0 NSEL1 FB FB_CLK CNT_CLK EN
 aadc [IN] [din] div_adc
 adiv din dfb div_ratio
 acnt din dcnt div_two

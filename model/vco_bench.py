@@ -119,7 +119,11 @@ def divider_front(cells, stages=2):
     for port in ("vdd", "vss", "in"):
         if port not in ports:
             raise ValueError(f"the divider has no port {port.upper()}")
-    elements = flat_elements(blocks, "div", {port: port for port in ports})
+    # The divider runs with EN high
+    nets = {port: port for port in ports}
+    if "en" in nets:
+        nets["en"] = "vdd"
+    elements = flat_elements(blocks, "div", nets)
     rails = {"vdd", "vss", "0"}
 
     # Grow from IN one stage at a time
@@ -160,7 +164,7 @@ def loads(cells, front=False):
         lines += [divider_front(cells), "Xdiv vdd 0 out div_front"]
     elif has_subckt(cells, "div"):
         # ratio 10; divider outputs carry small stand-in loads
-        lines += ["Xdiv vdd 0 out vdd 0 fb fbclk cntclk div",
+        lines += ["Xdiv vdd 0 out vdd 0 fb fbclk cntclk vdd div",
                   "Cfb fb 0 5f", "Cfbclk fbclk 0 5f", "Ccnt cntclk 0 5f"]
     else:
         lines += [STANDIN_DIV, "Xdiv vdd 0 out vco_standin_div"]

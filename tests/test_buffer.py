@@ -197,6 +197,23 @@ def test_gap_between_bands_fails():
         buffer_bench.tune(recorder.probe, recorder.run, VDD)
 
 
+@pytest.mark.parametrize("base, coarse, measured", [(964 * MHZ, 1.008, 0.995), (976 * MHZ, 0.992, 1.005)])
+def test_refinement_reaches_target_when_runs_read_off_the_probes(base, coarse, measured):
+    # Coarse short runs, fine short runs and measuring runs each read the ring differently, as they did at
+    # ff_1v14_125c, where the coarse probe at mid-window sat just past 500 MHz and interpolating between the
+    # kinds stalled 0.9 % short
+    table = ring(base=base)
+    recorder = Recorder(table)
+    recorder.probe = lambda band, vctrl, fine: (recorder.probes.append((band, vctrl)),
+                                                table(band, vctrl) * (1.0 if fine else coarse))[1]
+    recorder.run = lambda band, vctrl: (recorder.runs.append((band, vctrl)),
+                                        {"frequency": measured * table(band, vctrl), "duty": 0.5})[1]
+    band, vctrl, figures = buffer_bench.tune(recorder.probe, recorder.run, VDD)
+    print(f"band {band} at {vctrl:.4f} V: {figures['frequency'] / MHZ:.3f} MHz after {len(recorder.runs)} runs")
+    assert abs(figures["frequency"] / 500e6 - 1) <= 0.005
+    assert len(recorder.runs) <= 3
+
+
 def test_refinement_stops_by_count():
     recorder = Recorder(ring(), run_offset=510 * MHZ)
     with pytest.raises(buffer_bench.TuningError, match="after 2 refinements"):

@@ -13,7 +13,7 @@ def test_detector_flattens_with_case_folded_nets():
     ports, devices = pfdcp.read_netlist(ROOT / "analog/pfd.spice", "pfd")
     print(f"pfd: {len(devices)} devices, ports {' '.join(ports)}", flush=True)
     assert ports == ["VDD", "VSS", "REF", "FB", "UP", "UPB", "DN", "DNB"]
-    assert len(devices) == 32
+    assert len(devices) == 38
     named = {device.name: device for device in devices}
 
     # The flop's port Y and its inner net y are one node

@@ -170,6 +170,25 @@ XPB Y B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
         vco_bench.divider_front(text)
 
 
+def test_divider_front_ties_enable_high():
+    # The first stage is a NAND of IN and EN; the front holds EN at VDD and keeps the EN device
+    nand = """
+.subckt nand A B Y VDD VSS
+XNA Y A m VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XNB m B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XPA Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XPB Y B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+.ends nand
+"""
+    text = (divider("Xc b c VDD VSS inv").replace(".subckt div VDD VSS IN NSEL0 FB", ".subckt div VDD VSS IN NSEL0 FB EN")
+            .replace("Xa IN a VDD VSS inv", "Xa IN EN a VDD VSS nand")) + nand
+    front = vco_bench.divider_front(text)
+    print(front)
+    gates = {line.split()[0]: line.split()[2] for line in front.splitlines() if line.startswith("x")}
+    assert gates["xxa_xnb"] == "vdd" and gates["xxa_xpb"] == "vdd" and gates["xxa_xna"] == "in"
+    assert "en" not in front.split()
+
+
 @pytest.mark.parametrize("text", ["", INVERTER, divider("Lc b c 1n")])
 def test_divider_front_garbled_netlist_fails(text):
     with pytest.raises(ValueError):

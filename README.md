@@ -139,17 +139,13 @@ analog loop's share (`doc/notes.md`, Oscillator).
 `signoff/pending` lists every row not yet met and every part not yet built,
 each with its reason. After the run above these are:
 
-- static phase error at one hot crossing, 143.0 ps at ff, 1.14 V, 125 C
+- static phase error at one hot crossing, 137.4 ps at ff, 1.14 V, 125 C
   against 120 ps (extracted pair, `make crossings`, `doc/crossings.md`),
   where the pump's off legs leak through their clamps;
 - loss of lock that sees a stopped reference or a slipping loop, the pump
   measured with its groups settled as the loop holds them, and the model's
   control-node load, which the plan's review found and which are not built
   yet (`doc/design_review.rst`);
-- the power-down current: with EN low the filter's preset divider and the
-  ring are off, but the divider's and the detector's dynamic nodes float
-  once their clocks stop and the gates behind them conduct, so the IP draws
-  far more than leakage (`make off`, outside CI, `doc/power_down.md`);
 - the run budget: the clean-clone run took 219.6 CPU-min, more than the about
   200 CPU-min that CI's 120 min hold on a 2-core machine (`doc/run_time.md`).
 
@@ -283,7 +279,7 @@ make test
 | `make noise` | the jitter estimate and `doc/phase_noise.png` |
 | `make tuning` | the oscillator bench at three corners and `doc/tuning_curves.png` |
 | `make drift` | the drift bench at three corners (`doc/drift.md`) |
-| `make off` | the power-down current at three corners and the hot crossing, outside CI (`doc/power_down.md`) |
+| `make off` | the power-down current at the three corners and the hot crossing (`doc/power_down.md`) |
 | `make crossings` | every block's shortest bench at the crossings (`doc/crossings.md`) |
 | `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the lock plot |
 

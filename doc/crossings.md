@@ -41,16 +41,16 @@ Bench: `python model/rundeck.py benches/refbuf_check.sp --corner CROSSING`.
 
 | crossing | REF delay (ps) | REF edge (ps) | REF_CLK edge (ps) | REF shift (ps) | input (fF) | power (uW) | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 115 | 67 | 75 | 0.00 | 11.5 | 4.7 | 0.54 | pass |
-| ff_1v14_125c | 83 | 53 | 58 | 0.00 | 12.4 | 5.0 | 0.54 | pass |
-| ss_1v14_125c_bcs | 116 | 76 | 84 | 0.00 | 11.4 | 4.7 | 0.55 | pass |
-| ff_1v26_m40c_wcs | 72 | 40 | 45 | 0.00 | 12.6 | 6.0 | 0.56 | pass |
-| sf_1v14_m40c | 99 | 56 | 60 | 0.00 | 12.0 | 4.8 | 0.56 | pass |
-| fs_1v14_m40c | 98 | 61 | 66 | 0.00 | 11.9 | 4.8 | 0.57 | pass |
-| tt_1v26_m40c | 84 | 47 | 53 | 0.00 | 12.1 | 5.8 | 0.56 | pass |
-| tt_1v14_125c | 97 | 63 | 70 | 0.00 | 11.9 | 4.8 | 0.55 | pass |
+| ss_1v14_m40c | 116 | 77 | 75 | 0.00 | 13.6 | 5.0 | 0.83 | pass |
+| ff_1v14_125c | 83 | 60 | 58 | 0.00 | 14.7 | 5.3 | 0.87 | pass |
+| ss_1v14_125c_bcs | 117 | 88 | 84 | 0.00 | 13.6 | 5.0 | 0.83 | pass |
+| ff_1v26_m40c_wcs | 71 | 46 | 45 | 0.00 | 14.9 | 6.3 | 0.76 | pass |
+| sf_1v14_m40c | 99 | 65 | 60 | 0.00 | 14.2 | 5.0 | 0.77 | pass |
+| fs_1v14_m40c | 100 | 70 | 66 | 0.00 | 14.1 | 5.0 | 0.80 | pass |
+| tt_1v26_m40c | 83 | 55 | 53 | 0.00 | 14.3 | 6.1 | 0.76 | pass |
+| tt_1v14_125c | 98 | 73 | 70 | 0.00 | 14.1 | 5.1 | 0.88 | pass |
 
-Files as run: `analog/refbuf.spice` of 2026-12-21 16:56:58 UTC, `analog/pfd.spice` of 2026-12-21 16:56:58 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/refbuf_check.sp` of 2026-12-21 16:56:58 UTC.
+Files as run: `analog/refbuf.spice` of 2026-12-22 02:31:48 UTC, `analog/pfd.spice` of 2026-12-22 02:19:38 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/refbuf_check.sp` of 2026-12-22 02:31:48 UTC.
 
 ## Detector and pump
 
@@ -63,16 +63,16 @@ Bench: `python model/pfdcp_bench.py --corner CROSSING`.
 
 | crossing | static phase error (ps) | worst zero offset (ps) | worst dead zone (ps) | CPU-min | verdict |
 |---|---|---|---|---|---|
-| ss_1v14_m40c | 21.9 | -21.9 | 0.0 | 0.52 | pass |
-| ff_1v14_125c | 143.0 | 143.0 | 0.0 | 0.43 | fail |
-| ss_1v14_125c_bcs | 107.1 | -107.1 | 0.0 | 0.45 | pass |
-| ff_1v26_m40c_wcs | 18.2 | 18.2 | 0.0 | 0.50 | pass |
-| sf_1v14_m40c | 16.0 | -16.0 | 0.0 | 0.48 | pass |
-| fs_1v14_m40c | 10.7 | 10.7 | 0.0 | 0.47 | pass |
-| tt_1v26_m40c | 14.9 | 14.9 | 0.0 | 0.47 | pass |
-| tt_1v14_125c | 84.1 | 84.1 | 0.0 | 0.43 | pass |
+| ss_1v14_m40c | 31.6 | -31.6 | 0.0 | 0.61 | pass |
+| ff_1v14_125c | 137.4 | 137.4 | 0.0 | 0.50 | fail |
+| ss_1v14_125c_bcs | 114.4 | -114.4 | 0.0 | 0.49 | pass |
+| ff_1v26_m40c_wcs | 14.8 | 14.8 | 0.0 | 0.57 | pass |
+| sf_1v14_m40c | 22.9 | -22.9 | 0.0 | 0.51 | pass |
+| fs_1v14_m40c | 11.9 | -11.9 | 0.0 | 0.55 | pass |
+| tt_1v26_m40c | 10.6 | 10.6 | 0.0 | 0.58 | pass |
+| tt_1v14_125c | 79.6 | 79.6 | 0.0 | 0.53 | pass |
 
-Files as run: `analog/refbuf.spice` of 2026-12-21 16:56:58 UTC, `analog/div.spice` of 2026-12-21 16:56:58 UTC, `analog/pfd.spice` of 2026-12-21 16:56:58 UTC, `analog/cp.spice` of 2026-12-21 16:56:58 UTC, `analog/bias.spice` of 2026-12-21 16:56:58 UTC, `model/pfdcp_bench.py` of 2026-12-21 16:56:58 UTC.
+Files as run: `analog/refbuf.spice` of 2026-12-22 02:31:48 UTC, `analog/div.spice` of 2026-12-22 02:40:43 UTC, `analog/pfd.spice` of 2026-12-22 02:19:38 UTC, `analog/cp.spice` of 2026-12-22 02:30:53 UTC, `analog/bias.spice` of 2026-12-21 16:56:58 UTC, `model/pfdcp_bench.py` of 2026-12-22 02:31:48 UTC.
 
 ## Loop filter
 
@@ -86,16 +86,16 @@ Bench: `python model/rundeck.py benches/lpf_check.sp --corner CROSSING`.
 
 | crossing | preset error (mV) | R (kohm) | C1 (pF) | R C1 (us) | CPU-min | verdict |
 |---|---|---|---|---|---|---|
-| ss_1v14_m40c | -7.3 | 26.33 | 19.78 | 0.521 | 0.01 | pass |
-| ff_1v14_125c | -2.2 | 22.20 | 16.23 | 0.360 | 0.01 | pass |
-| ss_1v14_125c_bcs | -5.8 | 22.20 | 16.23 | 0.360 | 0.01 | pass |
-| ff_1v26_m40c_wcs | -2.3 | 26.33 | 19.77 | 0.521 | 0.01 | pass |
-| sf_1v14_m40c | -3.4 | 23.96 | 18.00 | 0.431 | 0.01 | pass |
-| fs_1v14_m40c | -4.9 | 23.96 | 18.00 | 0.431 | 0.01 | pass |
-| tt_1v26_m40c | -3.9 | 23.96 | 18.00 | 0.431 | 0.01 | pass |
-| tt_1v14_125c | -3.8 | 24.67 | 18.01 | 0.444 | 0.01 | pass |
+| ss_1v14_m40c | -5.3 | 26.33 | 19.77 | 0.521 | 0.03 | pass |
+| ff_1v14_125c | -1.4 | 22.20 | 16.23 | 0.360 | 0.02 | pass |
+| ss_1v14_125c_bcs | -4.8 | 22.20 | 16.23 | 0.360 | 0.03 | pass |
+| ff_1v26_m40c_wcs | -1.7 | 26.33 | 19.77 | 0.521 | 0.02 | pass |
+| sf_1v14_m40c | -2.6 | 23.96 | 18.00 | 0.431 | 0.03 | pass |
+| fs_1v14_m40c | -4.1 | 23.96 | 18.00 | 0.431 | 0.03 | pass |
+| tt_1v26_m40c | -3.2 | 23.96 | 18.00 | 0.431 | 0.02 | pass |
+| tt_1v14_125c | -3.0 | 24.67 | 18.01 | 0.444 | 0.03 | pass |
 
-Files as run: `analog/lpf.spice` of 2026-12-21 16:56:58 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/lpf_check.sp` of 2026-12-21 16:56:58 UTC.
+Files as run: `analog/lpf.spice` of 2026-12-21 21:34:05 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/lpf_check.sp` of 2026-12-21 21:34:05 UTC.
 
 ## Divider
 
@@ -111,16 +111,16 @@ The deck runs its top case at 1.4 GHz. A crossing at which the oscillator bench'
 
 | crossing | top input (MHz) | ring's top (MHz) | delay at top (ps) | power at 500 MHz (uW) | deck errors | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 1400 | 734 | 651 | 53.8 | 0 | 2.12 | pass |
-| ff_1v14_125c | 1400 | 1214 | 437 | 58.8 | 0 | 2.11 | pass |
-| ss_1v14_125c_bcs | 1400 | 913 | 670 | 54.1 | 0 | 2.05 | pass |
-| ff_1v26_m40c_wcs | 1400 | 1185 | 348 | 69.5 | 0 | 2.15 | pass |
-| sf_1v14_m40c | 1400 | 915 | 526 | 54.7 | 0 | 2.09 | pass |
-| fs_1v14_m40c | 1400 | 911 | 532 | 54.6 | 0 | 2.10 | pass |
-| tt_1v26_m40c | 1400 | 1107 | 422 | 67.1 | 0 | 2.16 | pass |
-| tt_1v14_125c | 1400 | 1015 | 539 | 55.7 | 0 | 2.08 | pass |
+| ss_1v14_m40c | 1400 | 630 | 663 | 54.9 | 0 | 3.28 | pass |
+| ff_1v14_125c | 1400 | 795 | 448 | 60.0 | 0 | 3.09 | pass |
+| ss_1v14_125c_bcs | 1400 | 771 | 682 | 55.4 | 0 | 3.16 | pass |
+| ff_1v26_m40c_wcs | 1400 | 682 | 355 | 70.3 | 0 | 3.46 | pass |
+| sf_1v14_m40c | 1400 | 727 | 536 | 56.0 | 0 | 3.16 | pass |
+| fs_1v14_m40c | 1400 | 678 | 545 | 55.7 | 0 | 3.27 | pass |
+| tt_1v26_m40c | 1400 | 746 | 430 | 68.5 | 0 | 3.39 | pass |
+| tt_1v14_125c | 1400 | 701 | 551 | 56.9 | 0 | 3.25 | pass |
 
-Files as run: `analog/div.spice` of 2026-12-21 16:56:58 UTC, `analog/pfd.spice` of 2026-12-21 16:56:58 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/div_check.sp` of 2026-12-21 16:56:58 UTC.
+Files as run: `analog/div.spice` of 2026-12-22 02:40:43 UTC, `analog/pfd.spice` of 2026-12-22 02:19:38 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/div_check.sp` of 2026-12-22 00:53:23 UTC.
 
 ## Bias
 
@@ -134,16 +134,16 @@ Bench: `python model/rundeck.py benches/bias_check.sp --corner CROSSING`.
 
 | crossing | current (uA) | Icp R (mV) | settled from EN (us) | start from ramp (us) | compliance spread (%) | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 3.078 | 88.9 | 0.228 | 0.794 | 1.40 | 0.26 | pass |
-| ff_1v14_125c | 6.931 | 168.7 | 0.151 | 0.870 | 6.08 | 0.25 | pass |
-| ss_1v14_125c_bcs | 6.352 | 154.7 | 0.288 | 0.712 | 2.07 | 0.26 | pass |
-| ff_1v26_m40c_wcs | 3.222 | 93.0 | 0.145 | 0.629 | 1.40 | 0.26 | pass |
-| sf_1v14_m40c | 3.462 | 90.9 | 0.174 | 0.745 | 1.34 | 0.26 | pass |
-| fs_1v14_m40c | 3.473 | 91.2 | 0.192 | 0.744 | 1.29 | 0.25 | pass |
-| tt_1v26_m40c | 3.513 | 92.3 | 0.159 | 0.680 | 1.44 | 0.26 | pass |
-| tt_1v14_125c | 5.886 | 159.2 | 0.227 | 0.818 | 3.76 | 0.25 | pass |
+| ss_1v14_m40c | 3.078 | 88.9 | 0.228 | 0.794 | 1.40 | 0.40 | pass |
+| ff_1v14_125c | 6.931 | 168.7 | 0.151 | 0.870 | 6.08 | 0.34 | pass |
+| ss_1v14_125c_bcs | 6.352 | 154.7 | 0.288 | 0.712 | 2.07 | 0.34 | pass |
+| ff_1v26_m40c_wcs | 3.222 | 93.0 | 0.145 | 0.629 | 1.40 | 0.37 | pass |
+| sf_1v14_m40c | 3.462 | 90.9 | 0.174 | 0.745 | 1.34 | 0.40 | pass |
+| fs_1v14_m40c | 3.473 | 91.2 | 0.192 | 0.744 | 1.29 | 0.43 | pass |
+| tt_1v26_m40c | 3.513 | 92.3 | 0.159 | 0.680 | 1.44 | 0.40 | pass |
+| tt_1v14_125c | 5.886 | 159.2 | 0.227 | 0.818 | 3.76 | 0.41 | pass |
 
-Files as run: `analog/bias.spice` of 2026-12-21 16:56:58 UTC, `analog/cp.spice` of 2026-12-21 16:56:58 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/bias_check.sp` of 2026-12-21 16:56:58 UTC.
+Files as run: `analog/bias.spice` of 2026-12-21 16:56:58 UTC, `analog/cp.spice` of 2026-12-22 02:30:53 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/bias_check.sp` of 2026-12-21 16:56:58 UTC.
 
 ## Oscillator
 
@@ -157,16 +157,16 @@ Bench: `python model/vco_bench.py --corner CROSSING`.
 
 | crossing | f_low (MHz) | f_high (MHz) | overlap (%) | Kvco/f spread (%) | CPU-min | verdict |
 |---|---|---|---|---|---|---|
-| ss_1v14_m40c | 165 | 734 | 11.5 | 15.8 | 1.08 | pass |
-| ff_1v14_125c | 348 | 1214 | 8.8 | 11.8 | 1.05 | pass |
-| ss_1v14_125c_bcs | 256 | 913 | 8.1 | 11.2 | 1.03 | pass |
-| ff_1v26_m40c_wcs | 256 | 1185 | 16.7 | 13.9 | 1.13 | pass |
-| sf_1v14_m40c | 226 | 915 | 12.1 | 9.1 | 1.08 | pass |
-| fs_1v14_m40c | 220 | 911 | 13.7 | 14.3 | 1.08 | pass |
-| tt_1v26_m40c | 256 | 1107 | 16.8 | 13.0 | 1.09 | pass |
-| tt_1v14_125c | 265 | 1015 | 7.7 | 11.4 | 1.04 | pass |
+| ss_1v14_m40c | 253 | 630 | 14.0 | 13.8 | 3.50 | pass |
+| ff_1v14_125c | 326 | 795 | 20.9 | 11.9 | 3.82 | pass |
+| ss_1v14_125c_bcs | 353 | 771 | 10.4 | 10.9 | 3.52 | pass |
+| ff_1v26_m40c_wcs | 214 | 682 | 36.6 | 17.0 | 3.79 | pass |
+| sf_1v14_m40c | 297 | 727 | 16.8 | 8.1 | 3.74 | pass |
+| fs_1v14_m40c | 254 | 678 | 24.3 | 15.9 | 3.75 | pass |
+| tt_1v26_m40c | 263 | 746 | 29.2 | 13.9 | 3.88 | pass |
+| tt_1v14_125c | 284 | 701 | 16.8 | 11.0 | 3.42 | pass |
 
-Files as run: `analog/vco.spice` of 2026-12-21 16:56:58 UTC, `analog/div.spice` of 2026-12-21 16:56:58 UTC, `analog/outbuf.spice` of 2026-12-21 16:56:58 UTC, `model/vco_bench.py` of 2026-12-21 18:08:48 UTC.
+Files as run: `analog/vco.spice` of 2026-12-21 23:52:08 UTC, `analog/div.spice` of 2026-12-22 02:40:43 UTC, `analog/outbuf.spice` of 2026-12-21 16:56:58 UTC, `model/vco_bench.py` of 2026-12-22 00:53:28 UTC.
 
 ## Output buffer
 
@@ -178,16 +178,16 @@ Bench: `python model/buffer_bench.py --corner CROSSING`.
 
 | crossing | band | control (V) | output (MHz) | ring duty (%) | duty (%) | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 1 | 0.483 | 502.38 | 50.65 | 50.56 | 0.59 | pass |
-| ff_1v14_125c | 6 | 0.713 | 500.12 | 50.54 | 50.38 | 0.32 | pass |
-| ss_1v14_125c_bcs | 3 | 0.437 | 500.03 | 50.69 | 50.40 | 0.31 | pass |
-| ff_1v26_m40c_wcs | 4 | 0.580 | 499.91 | 50.14 | 50.09 | 0.35 | pass |
-| sf_1v14_m40c | 3 | 0.570 | 500.48 | 50.28 | 50.02 | 0.33 | pass |
-| fs_1v14_m40c | 3 | 0.579 | 499.99 | 50.72 | 50.98 | 0.33 | pass |
-| tt_1v26_m40c | 4 | 0.620 | 500.56 | 50.36 | 50.39 | 0.34 | pass |
-| tt_1v14_125c | 4 | 0.603 | 500.25 | 50.59 | 50.44 | 0.31 | pass |
+| ss_1v14_m40c | 1 | 0.548 | 500.44 | 50.81 | 50.65 | 0.99 | pass |
+| ff_1v14_125c | 4 | 0.583 | 500.05 | 50.31 | 50.15 | 1.02 | pass |
+| ss_1v14_125c_bcs | 4 | 0.540 | 498.09 | 50.84 | 50.55 | 0.75 | pass |
+| ff_1v26_m40c_wcs | 1 | 0.633 | 500.15 | 49.99 | 49.94 | 1.23 | pass |
+| sf_1v14_m40c | 3 | 0.606 | 499.69 | 50.41 | 50.15 | 0.84 | pass |
+| fs_1v14_m40c | 2 | 0.607 | 499.11 | 50.72 | 50.97 | 0.77 | pass |
+| tt_1v26_m40c | 2 | 0.582 | 498.89 | 50.26 | 50.27 | 0.86 | pass |
+| tt_1v14_125c | 3 | 0.655 | 497.70 | 50.54 | 50.39 | 0.76 | pass |
 
-Files as run: `analog/vco.spice` of 2026-12-21 16:56:58 UTC, `analog/div.spice` of 2026-12-21 16:56:58 UTC, `analog/outbuf.spice` of 2026-12-21 16:56:58 UTC, `model/buffer_bench.py` of 2026-12-21 18:08:48 UTC.
+Files as run: `analog/vco.spice` of 2026-12-21 23:52:08 UTC, `analog/div.spice` of 2026-12-22 02:40:43 UTC, `analog/outbuf.spice` of 2026-12-21 16:56:58 UTC, `model/buffer_bench.py` of 2026-12-22 02:55:29 UTC.
 
 ## Duty-cycle monitor
 
@@ -199,24 +199,24 @@ Bench: `python model/monitor_bench.py --corner CROSSING`.
 
 | crossing | CLK_OUT at 50 % (%) | edge offset (points) | low trip (%) | high trip (%) | resolution (points) | power (uW) | trip error (points) | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 50.27 | -0.154 | 45.168 | 55.132 | 0.032 | 26.5 | 0.168 | 0.37 | pass |
-| ff_1v14_125c | 50.37 | -0.018 | 45.043 | 55.022 | 0.036 | 36.0 | 0.043 | 0.32 | pass |
-| ss_1v14_125c_bcs | 50.16 | -0.159 | 45.163 | 55.156 | 0.036 | 30.0 | 0.163 | 0.33 | pass |
+| ss_1v14_m40c | 50.27 | -0.154 | 45.168 | 55.132 | 0.032 | 26.5 | 0.168 | 0.40 | pass |
+| ff_1v14_125c | 50.37 | -0.018 | 45.043 | 55.022 | 0.036 | 36.0 | 0.043 | 0.40 | pass |
+| ss_1v14_125c_bcs | 50.16 | -0.159 | 45.163 | 55.156 | 0.036 | 30.0 | 0.163 | 0.46 | pass |
 | ff_1v26_m40c_wcs | 50.35 | -0.050 | 45.077 | 55.052 | 0.031 | 41.7 | 0.077 | 0.35 | pass |
-| sf_1v14_m40c | 50.48 | -0.043 | 45.072 | 55.057 | 0.034 | 31.3 | 0.072 | 0.35 | pass |
-| fs_1v14_m40c | 50.26 | -0.156 | 45.166 | 55.153 | 0.035 | 28.9 | 0.166 | 0.35 | pass |
-| tt_1v26_m40c | 50.36 | -0.112 | 45.137 | 55.118 | 0.031 | 39.5 | 0.137 | 0.37 | pass |
-| tt_1v14_125c | 50.32 | -0.108 | 45.135 | 55.124 | 0.030 | 31.8 | 0.135 | 0.34 | pass |
+| sf_1v14_m40c | 50.48 | -0.043 | 45.072 | 55.055 | 0.032 | 31.3 | 0.072 | 0.39 | pass |
+| fs_1v14_m40c | 50.26 | -0.156 | 45.166 | 55.153 | 0.035 | 28.9 | 0.166 | 0.34 | pass |
+| tt_1v26_m40c | 50.36 | -0.112 | 45.139 | 55.118 | 0.031 | 39.5 | 0.139 | 0.35 | pass |
+| tt_1v14_125c | 50.32 | -0.108 | 45.135 | 55.124 | 0.030 | 31.8 | 0.135 | 0.37 | pass |
 
-Files as run: `analog/refbuf.spice` of 2026-12-21 16:56:58 UTC, `analog/outbuf.spice` of 2026-12-21 16:56:58 UTC, `analog/strongarm.spice` of 2026-12-21 18:02:04 UTC, `analog/monfilt.spice` of 2026-12-21 18:02:10 UTC, `analog/monitor.spice` of 2026-12-21 17:12:37 UTC, `model/monitor_bench.py` of 2026-12-21 17:51:21 UTC.
+Files as run: `analog/refbuf.spice` of 2026-12-22 02:31:48 UTC, `analog/outbuf.spice` of 2026-12-21 16:56:58 UTC, `analog/strongarm.spice` of 2026-12-22 00:54:20 UTC, `analog/monfilt.spice` of 2026-12-21 18:02:10 UTC, `analog/monitor.spice` of 2026-12-21 17:12:37 UTC, `model/monitor_bench.py` of 2026-12-22 02:31:48 UTC.
 
 ## Failing cases
 
-- Detector and pump at ff_1v14_125c: spe_ps = 143 against at most 120 (worst setting code00_high).
+- Detector and pump at ff_1v14_125c: spe_ps = 137.4 against at most 120 (worst setting code00_high).
 
 Stretch rows missed where the row itself is met (printed, not gating):
 
-- Detector and pump at ss_1v14_125c_bcs: spe_ps = 107.1 against at most 60 (worst setting code00_low).
-- Detector and pump at tt_1v14_125c: spe_ps = 84.11 against at most 60 (worst setting code00_high).
+- Detector and pump at ss_1v14_125c_bcs: spe_ps = 114.4 against at most 60 (worst setting code00_low).
+- Detector and pump at tt_1v14_125c: spe_ps = 79.6 against at most 60 (worst setting code00_high).
 
-The stored runs took 41.4 CPU-min in all.
+The stored runs took 79.9 CPU-min in all.

@@ -155,10 +155,21 @@ Open items).
 
 You power the IP down by clearing the enable bit. EN then falls and PRESET
 rises, which turns off the bias, the pump, the ring with its current
-reference, the filter's preset divider and the monitor. The divider and the
-detector keep dynamic nodes that float once their clocks stop, so the IP
-still draws 109 to 379 uA with EN low (`make off`, schematic with the
-extracted detector and pump, `doc/power_down.md`); this is an open item.
+reference, the filter's preset divider and the monitor, and holds the
+divider, the detector and the reference buffer's detector path in a defined
+state. With REF_IN held low the IP then draws leakage only:
+
+| corner | supply current with EN low (uA) |
+|---|---|
+| tt_1v20_25c | 0.092 |
+| ss_1v14_125c | 1.19 |
+| ff_1v26_m40c | 0.037 |
+| ff_1v14_125c | 11.6 |
+
+These come from `model/off_bench.py` at each corner (bench `off`, schematic
+with the extracted detector and pump, `doc/power_down.md`). A running
+reference adds the switching current of the reference buffer's REF_CLK path,
+which the logic needs while the IP is off.
 When you set the enable bit again, the preset brings the control node to its
 level within the bias wait.
 
@@ -263,7 +274,7 @@ searches again, which costs about 6 us of unsettled clock.
 | monitor input at CLK_OUT | 12.4 to 13.1 fF | `monitor`, schematic |
 | output frequency in lock, over 25 whole-deck cycles | 500.10 MHz (tt, N = 10) | `loop`, extracted pair |
 | reference spur, typical | -59.5 dBc (N = 10) | `loop`, extracted pair |
-| static phase error at the hot crossing (ff, 1.14 V, 125 C) | 143.0 ps, over the 120 ps limit (open item) | `make crossings`, extracted pair |
+| static phase error at the hot crossing (ff, 1.14 V, 125 C) | 137.4 ps, over the 120 ps limit (open item) | `make crossings`, extracted pair |
 
 The logic's power comes from the flow's report and not from a simulation. It
 assumes every clock at its constraint, so it overstates the logic at 400 and

@@ -93,6 +93,14 @@ because the models make a single 24 um PMOS finger about 50 % slower than the
 same width in fingers. Fingers are now 3 um or less, and the duty cycle is
 49.9 to 50.2 % over the corners (`benches/outbuf_check.sp`, ideal 50 % input).
 
+**Buffer bench stalled 0.9 % short of 500 MHz at two crossings.** At
+ff_1v14_125c and ff_1v26_m40c_wcs the coarse probes, the fine probe and the
+measuring runs read the ring up to 1.4 % apart at the same control voltage.
+The coarse probe at mid-window sat just above 500 MHz, so every refinement
+interpolated between it and a measuring run and crept toward it (495.3,
+495.6 and 495.7 MHz, `make crossings`). The refinements now step along the
+slope of the two coarse probes from the last measuring run's miss.
+
 ## Bias
 
 **Output current moved 6 to 7 % over its compliance at the slow corner.** The
@@ -134,6 +142,25 @@ output can glitch while it holds low, which the detector would take as a
 feedback edge. The divider's flops have no precharged stage, and the clocked
 device sits at the output of every stack, so an off stage shares no charge
 with its dynamic output.
+
+**The divider drew 70 to 218 uA with EN low.** Once the ring stopped, every
+TSPC stage kept a node that nothing drove, leakage moved it, and the gates
+behind it conducted (``model/off_bench.py`` at ss_1v14_125c, ff_1v26_m40c and
+ff_1v14_125c, schematic divider). The divider now has an EN input. Its input
+inverter became a NAND with EN, so its clock stops low, and 0.3u pulls gated by
+the inverse of EN hold qb, qqb and both p-latch nodes of each counter flop low.
+The divider alone then reads 1.8 nA at tt_1v20_25c and 0.32 uA at
+ff_1v14_125c in a DC operating point with EN low, with FB, FB_CLK and CNT_CLK
+low, and ``benches/div_check.sp`` reads no ratio error up to 1.4 GHz at the
+three corners.
+
+## Monitor
+
+**Balanced SR latches in the off state's operating point.** With EN low both
+reset nodes of each comparator sit low, so its NOR latch holds any state, and
+the operating point of the powered-down top level could land with q and qb
+near 0.6 V (36 to 116 uA of the monitor's share, no die's state). A 0.3u pmos
+gated by EN now holds qb high while EN is low.
 
 ## Oscillator
 
@@ -538,6 +565,48 @@ the pulse currents by under 2 %; the cause of the shorter tails was not
 traced. These runs have the 3 um reset stack (the layout and schematics of
 commit 69e9a73).
 
+**The detector's y nodes floated with both clocks low.** With REF and FB
+stopped low, y of each flop was held by nothing (XPe off behind a precharged
+x, XNe1 off), so a DC operating point put yu and yd at 0.80 to 1.09 V and the
+output inverters drew up to 49 uA at ff_1v26_m40c (extracted detector alone;
+the top level read 65.8 uA at tt_1v20_25c 50 us after power-up). A fired flop
+could not hold its state at all. Each flop now has a keeper on y. Its
+pull-up (XPkc on CK in series with XPky on Q) is cut by the clock before the
+evaluate stage pulls y down, and its pull-down (XNky on Q) runs into ev, so
+XNe2 cuts it at reset. Neither half fights an edge, so minimum devices do.
+The detector alone then holds the reset and both fired states with y and Q
+at the rails, 1 nA at tt and 0.25 uA at ff_1v14_125c (extracted). A plain
+weak inverter from Q cost 13 ps of delay through its gate load on Q.
+
+**Adding devices to the detector's rows moved its balance by 25 to 40 ps.**
+The keepers alone move the delay and overlap by about 2 ps at tt, but the
+new placement changed the wiring on x, y and the outputs. The nmos row now
+starts 1.5 um in (``Row.offset``), the order chosen from 40 extracted
+placements benched at tt and then checked at ss and ff. The extracted
+detector's UP and DN delays still move by 11 to 22 ps at tt, equally enough
+that the static phase error reads 12.1, 73.8 and 11.3 ps at tt, ss and ff
+(``signoff sim signoff/pfdcp.toml pfdcp``), from 11.8, 67.3 and 15.1 ps.
+
+**The pump drew 13 to 18 uA with EN low.** With the bias off IREF carries
+only leakage, vcas falls to 0.06 to 0.11 V and turns off XNcr, the cascode
+of the vbn diode. vbn then floats up to 0.5 V, and XNcs draws current from
+the vcp diode through XPcd (18.4 uA at ff_1v26_m40c, 13.3 uA at
+tt_1v20_25c, schematic pump alone). XNcb (0.15u/2u, on PRESET) now shorts
+the cascode while PRESET is high, so vbn stays a diode. The pump then draws
+2 to 4 nA at those corners and 0.46 uA at ff_1v14_125c, a copy of the bias's
+leakage into IREF. During the band search, with the bias running, the narrow
+switch leaves vbn 5 to 12 mV low, and the down charge in the 200 ns after
+release is 14 to 76 fC short of 2.5 to 3.1 pC. Pulling vbn to VSS instead
+would leave the down bias about 200 ns to recover after release.
+
+**A reference stopped high left a detector flop's x floating.** With its
+clock high, x is held by nothing once the flop has fired, and the output
+behind y conducts (17 to 112 uA over the four corners with REF held high,
+extracted detector alone). A keeper on x made the pmos row longer still and
+no placement kept the balance. The reference buffer's detector path now
+starts with a NAND with EN instead of an inverter, so REF stays low while the
+IP is off whatever REF_IN does.
+
 ## Crossings
 
 **Static phase error over the row at two hot crossings.** At 125 C with fast
@@ -550,7 +619,9 @@ mismatch: the off legs, whose clamps hold their sources near the gate level,
 conduct at 125 C. Both cases are listed. A clamp level that follows the
 control voltage, named under Charge pump, would remove it. On the extracted
 detector and pump, with the 3 um reset stack, the two crossings read 143.0
-and 107.1 ps (``make crossings``), so only ff_1v14_125c stays listed.
+and 107.1 ps (``make crossings``), so only ff_1v14_125c stays listed. With
+the detector's y keepers, the pump's off-state switch and the layout drawn
+for them they read 137.4 and 114.4 ps.
 
 **The divider deck stopped short of the ring.** ``benches/div_check.sp`` chose
 its top input frequency from the supply alone (900 MHz at 1.14 V), while the

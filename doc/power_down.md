@@ -12,17 +12,19 @@ With EN low and PRESET high the blocks are held as follows.
 | block | state |
 |---|---|
 | bias | mirror gates at the rails, start-up held off, no current into IREF |
-| oscillator | V-to-I paths and the fixed-current reference open, first stage held high, ring stopped |
+| oscillator | V-to-I paths and the fixed-current reference open, every ring node held, ring stopped with its output high |
 | loop filter | control node and C1 on the preset switches, preset divider off (gated by EN) |
-| charge pump | every leg off (PRESET) |
-| monitor | ladder switches open, both comparators in reset |
-| reference buffer, detector, divider, output buffer | not gated, they stop with REF_IN and the ring |
+| charge pump | every leg off, the down bias diode's cascode shorted (PRESET) |
+| reference buffer | detector path gated by EN, so REF stays low; REF_CLK follows REF_IN for the logic |
+| detector | both clocks low, each flop's y node held by its keeper in whatever state the flop stopped |
+| divider | input gated by EN, so its clock stops low, every dynamic node held low, FB, FB_CLK and CNT_CLK low |
+| output buffer | input held high by the ring |
+| monitor | ladder switches open, both comparators in reset, each SR latch held with its output low |
 
-Gating the preset divider by EN answers finding 23 of the design review. The
-supply stays up and the logic keeps running on REF_CLK. While the
-reference runs, the reference buffer switches with it, and its switching
-current comes on top of the figures below, which are taken with REF_IN held
-low.
+No node is left floating, so the IP draws leakage only. The supply stays up
+and the logic keeps running on REF_CLK. While the reference runs, the
+reference buffer's REF_CLK path switches with it, and its switching current
+comes on top of the figures below, which are taken with REF_IN held low.
 
 ## Off current
 
@@ -50,76 +52,45 @@ time, and exits non-zero when a simulation fails or a figure is missing. Its
 measurements are tested in `tests/test_off.py`.
 
 Figures from the schematic with the extracted detector and pump, each from
-`make off` (the command above at each corner):
+the command above at its corner (the three corners also run in CI as bench
+`off`, and `make off` adds ff_1v14_125c):
 
-| corner | from | supply (uA) | oscillator (uA) | divider (uA) | detector (uA) | charge pump (uA) | monitor (uA) | 50 us after power-up (uA) |
-|---|---|---|---|---|---|---|---|---|
-| tt_1v20_25c | none: the operating point does not converge and the transient stops (b) | - | - | - | - | - | - | - |
-| ss_1v14_125c | operating point | 109.0 | 0.97 | 69.9 | 0.013 | 1.99 | 36.0 (a) | 21.2 |
-| ff_1v26_m40c | operating point | 378.6 | 0.025 | 206.2 | 49.0 | 17.4 | 106.0 (a) | 152.9 |
-| ff_1v14_125c | operating point | 345.9 | 9.5 | 218.4 | 0.30 | 0.85 | 115.9 (a) | stopped (b) |
+| corner | from | supply (uA) | oscillator (uA) | divider (uA) | detector (uA) | charge pump (uA) | bias (uA) | monitor (uA) | 50 us after power-up (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_25c | transient (a) | 0.092 | 0.075 | 0.0018 | 0.0010 | 0.0010 | 0.010 | 0.0011 | 0.092 |
+| ss_1v14_125c | operating point | 1.19 | 0.97 | 0.0098 | 0.0067 | 0.050 | 0.12 | 0.012 | 1.18 |
+| ff_1v26_m40c | operating point | 0.037 | 0.025 | 0.0029 | 0.0017 | 0.0020 | 0.0016 | 0.0011 | 0.038 |
+| ff_1v14_125c | operating point | 11.56 | 9.47 | 0.32 | 0.18 | 0.41 | 0.64 | 0.15 | 11.58 |
 
-(a) Both comparators' SR latches sit at their metastable point in this
-operating point (see Notes on the run), so most of this share is not drawn by
-a die. (b) The transient stopped with a time step too small.
+(a) At tt_1v20_25c the operating point does not converge: the first Newton
+iterations give NaN, and gmin and source stepping fail. The transient from
+power-up runs through, and where both run they agree within 3 %.
 
-The bench took 0.63, 1.09 and 0.41 CPU minutes at the three corners where it
-gave a figure. It is not part of CI while the off state holds floating nodes,
-since its operating point is then neither unique nor sure to converge.
+The figure grows with temperature by two orders of magnitude, as leakage
+does, and the oscillator, with the widest devices, draws most of it. Each
+run took 0.6 CPU minutes, and 2.5 at tt_1v20_25c, where the failed operating
+point costs 1.8.
 
 ## Faults found
 
-The off current is far above leakage at every corner. Its causes are nodes
-that nothing holds while the IP is off. The block-alone figures below come
-from DC operating points of the block with its off inputs.
+The first run of this bench found the IP far above leakage at every corner:
+109 uA at ss_1v14_125c, 379 uA at ff_1v26_m40c and 346 uA at ff_1v14_125c,
+with no figure at tt_1v20_25c. Each cause was a node that nothing held while
+the IP was off, and each is fixed in the block named (design notes, by
+block).
 
-Divider. The TSPC flops of the prescaler and the counter hold their state on
-dynamic nodes, which drift on leakage once the ring stops, and the static
-gates behind them conduct. At ff, 1.14 V, 125 C the divider alone (schematic)
-reads 20.8 uA with its input low (qy at 0.61 V) and 218 uA with its input high
-(q2 at 0.65 V, py at 0.61 V), the share that it draws in the top level, where
-the ring stops high. A fix is to reset or keep the flops while EN is low.
-
-Detector. With a flop's clock stopped high, its x node is held by nothing
-(XPp2 and the reset stack are off). It drifts on leakage, y follows it, and
-the output inverters behind y (XPo and XNo in pfd_flop, XPda1 and XNda1 on the
-down side) conduct. With the clock stopped low, y is held by nothing in the
-same way. At ff, 1.14 V, 125 C the detector alone (extracted) reads 0.30 uA
-with REF and FB low and 103 uA with FB stopped high (yd at 0.73 V). FB stops
-at whatever level the divider holds. A fix is a weak keeper on x and y, or a
-divider that stops with FB low.
-
-Oscillator ring. While EN was low only the first stage was held (high), and
-stages 2 to 5 sat between two off devices where leakage put them, so the
-inverters on the ring nodes conducted (24.9 uA at tt and 45.9 uA at ff,
--40 C in the top level). Every ring node is now held while EN is low, and
-the oscillator draws 0.02 to 9.5 uA in the table above.
-
-Oscillator reference. In the first drift-compensated oscillator, EN low only
-pulled q up and x down through 0.5 um devices. The reference's own loop (Xpb
-raises y, Xr2 holds q low) won against them: the oscillator alone with its
-off inputs at ff, 1.14 V, 125 C drew 773 uA (schematic) with q at
-0.55 V, x at 0.38 V and y at 0.71 V, so Ifix and Isub ran as in operation. A
-transient that ran the oscillator for 0.3 us and then cleared EN kept that
-state (589 uA with the divider and output buffer as loads). The oscillator now
-opens the loop with Xenr in series with Xrr and pulls y down with Xofy, and the
-same DC run reads q at 1.13 V and y at 0 V.
+| block | cause | share before (uA) | fix |
+|---|---|---|---|
+| divider | TSPC nodes floating once the ring stopped | 70 to 218 | input NAND with EN, dynamic nodes pulled low |
+| detector | y floating with the clock low, x with the clock high | up to 49, and 66 at tt 50 us after power-up | keeper on y, REF held low by the reference buffer |
+| charge pump | down bias diode's cascode off, vbn floating up | 13 to 18 | cascode shorted while PRESET is high |
+| monitor | SR latches balanced in the operating point | 36 to 116 | qb held high while EN is low |
+| oscillator | ring stages between two off devices, reference loop running | 25 to 773 | every ring node held, the reference's loop opened |
 
 ## Notes on the run
 
-The operating point of the off state is not unique: the dynamic nodes above
-and the oscillator's reference each have more than one DC solution, and two
-runs of the same netlist that differ only in their ammeters reached different
-currents. The transient from power-up is the state that the die reaches, but
-the nodes held by leakage alone still drift after 50 us, and more slowly the
-colder the die.
-
-The comparators' SR latches see both reset nodes low while EN is low and hold
-their state. The operating point starts them with q low, but where gmin or
-source stepping takes over it can still land on their metastable point (q and
-qb near 0.6 V). The log then names the latch, and part of the monitor's share
-is drawn by a state that no die holds.
-
-With the extracted detector and pump the transient from power-up stops with a
-time step too small at the hot corners, and with their schematics it runs
-through. The operating point converges there, so the figure stands.
+The detector's flops hold either of their states with both clocks low, so the
+operating point can find a flop reset or fired. Both states draw leakage only
+(0.25 uA at most for the extracted detector alone, at ff_1v14_125c). The
+bench starts each comparator's latch with q low, and its log names a latch
+found near balance, whose share would not be leakage. No run above named one.
