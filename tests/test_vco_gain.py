@@ -124,6 +124,15 @@ XP Y A VDD VDD sg13_lv_pmos w=0.84u
 .ends inv
 """
 
+NAND = """
+.subckt nand A B Y VDD VSS
+XNA Y A m VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XNB m B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XPA Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XPB Y B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+.ends nand
+"""
+
 
 def divider(third_stage):
     return INVERTER + f"""
@@ -157,31 +166,16 @@ def test_divider_front_one_stage():
 
 def test_divider_front_refuses_a_floating_input():
     # The second stage is a NAND of the first stage and NSEL0, a static input left out
-    nand = INVERTER.replace(".subckt inv", ".subckt unused") + """
-.subckt nand A B Y VDD VSS
-XNA Y A m VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XNB m B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XPA Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-XPB Y B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-.ends nand
-"""
-    text = divider("Xc b c VDD VSS inv").replace("Xb a b VDD VSS inv", "Xb a NSEL0 b VDD VSS nand") + nand
+    text = (divider("Xc b c VDD VSS inv").replace("Xb a b VDD VSS inv", "Xb a NSEL0 b VDD VSS nand")
+            + INVERTER.replace(".subckt inv", ".subckt unused") + NAND)
     with pytest.raises(ValueError, match="nsel0"):
         vco_bench.divider_front(text)
 
 
 def test_divider_front_ties_enable_high():
     # The first stage is a NAND of IN and EN; the front holds EN at VDD and keeps the EN device
-    nand = """
-.subckt nand A B Y VDD VSS
-XNA Y A m VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XNB m B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XPA Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-XPB Y B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-.ends nand
-"""
     text = (divider("Xc b c VDD VSS inv").replace(".subckt div VDD VSS IN NSEL0 FB", ".subckt div VDD VSS IN NSEL0 FB EN")
-            .replace("Xa IN a VDD VSS inv", "Xa IN EN a VDD VSS nand")) + nand
+            .replace("Xa IN a VDD VSS inv", "Xa IN EN a VDD VSS nand")) + NAND
     front = vco_bench.divider_front(text)
     print(front)
     gates = {line.split()[0]: line.split()[2] for line in front.splitlines() if line.startswith("x")}
