@@ -76,10 +76,15 @@ drift: layout
 	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c; do \
 	  $(PYTHON) model/drift_bench.py --corner $$corner --folder $(RUNS)/drift/$$corner || exit 1; done
 
-# the power-down current at the three corners, as bench off runs them, and the hot crossing
-off: layout
-	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c ff_1v14_125c; do \
-	  $(PYTHON) model/off_bench.py --corner $$corner --folder $(RUNS)/off/$$corner || exit 1; done
+# the power-down current at the three corners and the hot crossing; make -j runs the corners
+# together, and each prints its log whole when it ends
+OFF_CORNERS := tt_1v20_25c ss_1v14_125c ff_1v26_m40c
+off: $(addprefix off-,$(OFF_CORNERS) ff_1v14_125c)
+
+off-%: layout
+	@mkdir -p $(RUNS)/off
+	@$(PYTHON) model/off_bench.py --corner $* --folder $(RUNS)/off/$* > $(RUNS)/off/$*.log 2>&1; \
+	  status=$$?; echo "== off bench, $*"; cat $(RUNS)/off/$*.log; exit $$status
 
 # the model bench at one corner and ratio
 model: layout
@@ -120,9 +125,10 @@ signoff: layout
 	signoff run -j $(SIGNOFF_JOBS) signoff/pfdcp.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/dobrix.toml
 
-# what CI runs
+# what CI runs; no row holds the power-down current, so signoff does not run bench off, and it
+# runs here at the three corners beside the tests, never more jobs than cores
 test: layout
-	$(MAKE) tests
+	$(MAKE) -j $(SIGNOFF_JOBS) tests $(addprefix off-,$(OFF_CORNERS))
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run -j $(SIGNOFF_JOBS) signoff/pfdcp.toml

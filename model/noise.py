@@ -805,6 +805,9 @@ def pump(folder, header, cells, vdd, vctrl, current, offsets):
             "xbias_up vdd 0 vdd iref_up bias", "xcp_up vdd 0 up upb 0 vdd icp0 icp1 0 iref_up out_up cp",
             "xbias_down vdd 0 vdd iref_down bias", "xcp_down vdd 0 0 vdd dn dnb icp0 icp1 0 iref_down out_down cp",
             "vprobe_up out_up control 0", "vprobe_down out_down control 0", f"vcontrol control 0 {vctrl}",
+            "* Both flops start in reset: they hold either state with their clocks low, so the operating",
+            "* point alone can start one fired and the quiet current would then carry its leg",
+            f".ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}",
             "* Gear, because the trapezoidal rule rings in the probes' currents by several uA at every step",
             ".option method=gear", f".tran 5p {stop:.4e} 0 50p", ".control", "run",
             "wrdata legs.txt i(vprobe_up) i(vprobe_down)", "quit", ".endc", ".end"]

@@ -258,9 +258,10 @@ It draws the detector and pump first, and exits non-zero while a row of the
 loop bench is still open, after printing the table. From a fresh clone after
 `make venv` it took 10.7 min and exited 0 (commit dae1284).
 
-Draw the detector and pump, run the tests, both sign-off configurations
-(`signoff/pfdcp.toml`, then `signoff/dobrix.toml`) and the list of open items
-(this is what CI runs):
+Draw the detector and pump, run the tests and the power-down bench at the
+three corners, print the list of open items, and run both sign-off
+configurations (`signoff/pfdcp.toml`, then `signoff/dobrix.toml`; this is what
+CI runs):
 
 ```
 make test

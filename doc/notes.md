@@ -502,6 +502,16 @@ N = 10, clean-clone CI run). The first kick now comes 40 cycles after enable,
 and twice the charge gives 1.99 times the shift (fit residual 13 fs, from
 55 fs).
 
+**The pump's legs read one detector flop fired from the start.** Once the
+detector's y nodes had keepers, each flop held either state at DC, and the
+operating point of the leg-timing transient started the reference flop fired.
+The quiet current before the first edge then held the up leg's current, and
+the estimate stopped with the up leg conducting for 18923 ps a period
+(tt, N = 10, clean-clone CI run of commit 12c6fa0). The deck now starts both
+flops in reset (``.ic`` on the y nodes, as in the detector cases), and the
+estimate reads 6.587 ps (``model/noise.py --corner tt_1v20_25c``, schematic
+with the extracted detector and pump).
+
 ## Detector and pump layout
 
 **Metal1 pads under their least area.** The first gate pads were 0.29 um

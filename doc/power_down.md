@@ -52,8 +52,12 @@ time, and exits non-zero when a simulation fails or a figure is missing. Its
 measurements are tested in `tests/test_off.py`.
 
 Figures from the schematic with the extracted detector and pump, each from
-the command above at its corner (the three corners also run in CI as bench
-`off`, and `make off` adds ff_1v14_125c):
+the command above at its corner. No row of the specification holds the off
+current, and `signoff run` runs only the benches that its rows use, so CI
+runs the three corners from `make test`, beside the project's tests and before
+the sign-off runs, and prints each corner's log whole. `make off` adds
+ff_1v14_125c. The configuration keeps the bench as `off`, for `signoff sim
+signoff/dobrix.toml off`.
 
 | corner | from | supply (uA) | oscillator (uA) | divider (uA) | detector (uA) | charge pump (uA) | bias (uA) | monitor (uA) | 50 us after power-up (uA) |
 |---|---|---|---|---|---|---|---|---|---|
