@@ -84,7 +84,7 @@ off: $(addprefix off-,$(OFF_CORNERS) ff_1v14_125c)
 off-%: layout
 	@mkdir -p $(RUNS)/off
 	@$(PYTHON) model/off_bench.py --corner $* --folder $(RUNS)/off/$* > $(RUNS)/off/$*.log 2>&1; \
-	  status=$$?; echo "== off bench, $*"; cat $(RUNS)/off/$*.log; exit $$status
+	  status=$$?; printf "\n== off bench, %s\n" $*; cat $(RUNS)/off/$*.log; exit $$status
 
 # the model bench at one corner and ratio
 model: layout

@@ -390,8 +390,9 @@ items under the key given.
        too and draw 0.1 to 2.3 nA with EN low (``benches/monfilt_check.sp``,
        schematic).
      - The filter alone with EN low draws 0.24 nA at tt and 4.1 nA at ss
-       (DC operating point, schematic). Bench ``off`` holds the whole top
-       with EN low at the three corners in CI, and ``make off`` adds the hot
+       (DC operating point, schematic). The power-down bench
+       (``model/off_bench.py``) holds the whole top with EN low at the three
+       corners in CI, from ``make test``, and ``make off`` adds the hot
        crossing (``doc/power_down.md``). Its first runs found the ring's
        reference and stages, the divider's and the detector's dynamic nodes,
        the pump's down bias and the comparators' latches left floating or on

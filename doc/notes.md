@@ -423,7 +423,11 @@ extracted. The clean-clone run of commit ee1e2ae, with the monitor and the
 flow added, took 28.2 min and 183.8 CPU-min on a machine on which a loop run
 took 10 to 13.5 min instead of 20.5 to 26.6. No change to the benches made
 that difference, so the budget is met on that machine and would be missed on
-the earlier one (`doc/run_time.md`).
+the earlier one (`doc/run_time.md`). The drift bench and the ring's own
+current reference took it to 31.7 min and 219.6 CPU-min (commit 8e2a097),
+and the blocks held for power-down to 36.7 min and 253.2 CPU-min (commit
+ad61e33), with the loop runs 17.4 CPU-min longer; the share of each added
+device in that was not measured.
 
 **The settling deck's time-step control.** The settling deck is nearly all
 device evaluation (136 of 153 s over its first 1.5 us at tt, N = 10; 1.5 ms
@@ -594,8 +598,9 @@ new placement changed the wiring on x, y and the outputs. The nmos row now
 starts 1.5 um in (``Row.offset``), the order chosen from 40 extracted
 placements benched at tt and then checked at ss and ff. The extracted
 detector's UP and DN delays still move by 11 to 22 ps at tt, equally enough
-that the static phase error reads 12.1, 73.8 and 11.3 ps at tt, ss and ff
-(``signoff sim signoff/pfdcp.toml pfdcp``), from 11.8, 67.3 and 15.1 ps.
+that the static phase error reads 12.3, 74.6 and 11.6 ps at tt, ss and ff
+(row static_phase_error, clean-clone CI runs of commits 12c6fa0 and ad61e33,
+extracted pair), from 11.8, 67.3 and 15.1 ps.
 
 **The pump drew 13 to 18 uA with EN low.** With the bias off IREF carries
 only leakage, vcas falls to 0.06 to 0.11 V and turns off XNcr, the cascode
