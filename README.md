@@ -258,7 +258,8 @@ make loop-table
 
 It draws the detector and pump first, and exits non-zero while a row of the
 loop bench is still open, after printing the table. From a fresh clone after
-`make venv` it took 10.7 min and exited 0 (commit dae1284).
+`make venv`, with an empty HOME, it took 12.4 min (35.8 CPU-min) and exited 0
+(commit 5e01d2c).
 
 Draw the detector and pump, run the tests and the power-down bench at the
 three corners, print the list of open items, and run both sign-off
