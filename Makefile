@@ -9,7 +9,7 @@ RUNS := build/runs
 SIGNOFF_JOBS ?= $(shell nproc)
 SWEEP_JOBS ?= $(shell nproc)
 
-.PHONY: all venv layout layout-plots gmid plots loop loop-table swaps crossings logic flow flow-plot monitor noise tuning drift off model whole whole-sweep whole-step tests signoff test clean
+.PHONY: all venv layout layout-plots gmid plots loop loop-table swaps crossings slipdet logic flow flow-plot monitor noise tuning drift off model whole whole-sweep whole-step tests signoff test clean
 
 all: test
 
@@ -99,6 +99,10 @@ noise: layout
 # BLOCKS=div CROSSINGS=ff_1v14_125c reruns part of it
 crossings: layout
 	$(PYTHON) model/crossings.py $(if $(BLOCKS),--blocks $(BLOCKS)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
+
+# the slip detector's bench at the three corners, on the extracted detector and pump
+slipdet: layout
+	$(PYTHON) -m pytest -v tests/test_slipdet.py
 
 # the logic's cocotb bench and reset test
 logic: venv

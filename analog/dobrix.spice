@@ -7,12 +7,15 @@
 * a 400 um x 300 um floor plan (filter beside the oscillator, detector and pump
 * between the reference buffer and the divider).
 
-.subckt dobrix VDD VSS REF_IN CLK_OUT REF_CLK FB_CLK CNT_CLK MON_LO MON_HI BAND0 BAND1 BAND2 NSEL0 NSEL1 ICP0 ICP1
-+ PRESET EN
+.subckt dobrix VDD VSS REF_IN CLK_OUT REF_CLK FB_CLK CNT_CLK MON_LO MON_HI SLIP_UP SLIP_DN BAND0 BAND1 BAND2
++ NSEL0 NSEL1 ICP0 ICP1 PRESET EN
 
 * reference path
 Xrefbuf VDD VSS REF_IN ref REF_CLK EN refbuf
 Xpfd VDD VSS ref fb up upb dn dnb pfd
+
+* late samples of UP and DN for loss of lock, beside the detector
+Xslip VDD VSS ref fb upb dnb SLIP_UP SLIP_DN slipdet
 
 * pump, filter and bias
 Xcp VDD VSS up upb dn dnb ICP0 ICP1 PRESET iref vctrl cp

@@ -366,9 +366,14 @@ items under the key given.
      - Blocks a flag
      - A watchdog on CNT_CLK that clears lock and sets lol without the
        reference, and loss of lock judged on the phase (finding 28).
-     - cocotb cases with the reference stopped and the loop pinned 1 % off at
-       each ratio, not built (open items ``lol-stopped-reference`` and
-       ``lol-slip``).
+     - The watchdog is ``rtl/ctrl_watchdog.sv`` (``doc/control.md``, Lock and
+       loss of lock). The cocotb cases ``reference_stop_n8``, ``_n10`` and
+       ``_n12`` stop the reference in lock: lol rises 19 CNT_CLK edges after
+       the last reference edge with lock low, and one relock follows its
+       return. ``reference_stop_relock_off`` locks again on the same band.
+       The cases ``slip_n8``, ``_n10`` and ``_n12`` pin the ring 0.3 % and
+       1.5 % off in lock, either way: lol in 33 and 16 cycles (logic bench,
+       RTL on the edge model).
    * - 22
      - The pump's off legs leak about 160 nA through their clamps at 125 C:
        143.0 ps of static phase error at ff, 1.14 V, 125 C (extracted pair).
@@ -445,6 +450,15 @@ items under the key given.
      - Costs the cold-lock stretch row and the lock flag
      - Loss of lock on the phase: UP or DN still high at a reference edge
        delayed by about 1 ns, on 8 or more cycles of a 64-cycle window.
-     - cocotb cases 0.3 % and 1.5 % off at each ratio, a 1 ns phase step in
-       lock, and the reference stopped and back, not built (open item
-       ``lol-slip``).
+     - The slip detector (``analog/slipdet.spice``) samples UPB at the
+       reference edge and DNB at the feedback edge, each delayed by 1.09 to
+       1.47 ns through rppd and a gate capacitor. A reference edge alone
+       cannot see a leading feedback edge, because DN falls at the reference
+       edge. Its bench (``benches/slipdet_check.sp``, ``tests/test_slipdet.py``)
+       gives thresholds of 0.78 to 0.84 ns at the three corners (schematic
+       with the extracted detector and pump). The cocotb cases ``slip_n*``,
+       ``phase_step_n*`` (four late samples a 1 ns step, no loss),
+       ``long_lock_n*`` (200 us, no loss) and the cold-lock cases (6.58 us)
+       cover the rule. With the taps the static phase error is 10.7 / 71.3 /
+       13.3 ps at tt / ss / ff, against 12.3 / 74.6 / 11.6 ps without them
+       (pfdcp bench, extracted pair).

@@ -7,7 +7,7 @@ export DESIGN_NAME = dobrix_ctrl
 export DESIGN_NICKNAME = dobrix_ctrl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(RTL_DIR)/ctrl_sync.sv $(RTL_DIR)/ctrl_counter.sv $(RTL_DIR)/dobrix_ctrl.sv
+export VERILOG_FILES = $(RTL_DIR)/ctrl_sync.sv $(RTL_DIR)/ctrl_counter.sv $(RTL_DIR)/ctrl_watchdog.sv $(RTL_DIR)/dobrix_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 

@@ -37,17 +37,23 @@ set_input_delay {*}$outside -min 0.0 $bus_inputs
 set_output_delay {*}$outside -max 10.0 $bus_outputs
 set_output_delay {*}$outside -min 0.0 $bus_outputs
 
-# The Gray count is the only path from CNT_CLK into REF_CLK. Bound it to one CNT_CLK period
-# so that its bits reach the synchronizer less than one count apart. Hold does not apply.
+# The Gray count and the watchdog's flag are the paths from CNT_CLK into REF_CLK. Bound them to
+# one CNT_CLK period so that the count's bits reach the synchronizer less than one count apart.
+# Hold does not apply.
 set_max_delay $count_period -ignore_clock_latency -from [get_clocks cnt_clk] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks cnt_clk] -to [get_clocks ref_clk]
 
-# The comparator outputs are asynchronous and enter through a two-flop synchronizer. Each
-# asynchronous port gets a zero input delay on REF_CLK only so that no port is left
-# unconstrained, and the maximum delay replaces its setup check.
-set_input_delay 0.0 -clock ref_clk [get_ports {mon_lo mon_hi}]
-set_max_delay 2.0 -ignore_clock_latency -from [get_ports {mon_lo mon_hi}]
-set_false_path -hold -from [get_ports {mon_lo mon_hi}]
+# The reference's toggle is a single bit into the watchdog's two-flop synchronizer on CNT_CLK
+set_max_delay $count_period -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks cnt_clk]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks cnt_clk]
+
+# The comparator outputs and the slip detector's samples are asynchronous and enter through
+# two-flop synchronizers. Each asynchronous port gets a zero input delay on REF_CLK only so
+# that no port is left unconstrained, and the maximum delay replaces its setup check.
+set asynchronous_inputs [get_ports {mon_lo mon_hi slip_up slip_dn}]
+set_input_delay 0.0 -clock ref_clk $asynchronous_inputs
+set_max_delay 2.0 -ignore_clock_latency -from $asynchronous_inputs
+set_false_path -hold -from $asynchronous_inputs
 
 # rst_n asserts asynchronously. It is released through reset_pipe in REF_CLK, and the
 # counter in CNT_CLK only uses differences of its count.
@@ -61,3 +67,6 @@ set level_outputs [get_ports {band[*] nsel[*] icp[*] preset en lock lol duty_pas
 set_output_delay 0.0 -clock ref_clk $level_outputs
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks ref_clk] -to $level_outputs
 set_false_path -hold -to $level_outputs
+
+# lock and lol also follow the watchdog's flag on CNT_CLK, because REF_CLK may have stopped
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks cnt_clk] -to [get_ports {lock lol}]

@@ -181,7 +181,7 @@ BLOCKS = {block.name: block for block in [
            Limit("cin_ff", None, 50, "Input capacitance, within the block's budget, which keeps the 50 ohm "
                                      "source's edge.")],
           refbuf_figures),
-    Block("pfdcp", "Detector and pump", ("refbuf", "div", "pfd", "cp", "bias"),
+    Block("pfdcp", "Detector and pump", ("refbuf", "div", "pfd", "slipdet", "cp", "bias"),
           [sys.executable, "model/pfdcp_bench.py"],
           [("spe_ps", "static phase error (ps)", ".1f"), ("zero_worst_ps", "worst zero offset (ps)", ".1f"),
            ("dead_zone_worst_ps", "worst dead zone (ps)", ".1f")],

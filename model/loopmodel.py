@@ -147,6 +147,7 @@ class Record:
     feedback: list = field(default_factory=list)       # feedback edges at the detector
     mean_vctrl: list = field(default_factory=list)     # (cycle end, control voltage averaged over the cycle)
     knots: list = field(default_factory=list)          # (time, ring cycles) after each piece
+    detector: list = field(default_factory=list)       # (time, UP, DN) at each change of the detector's outputs
 
 
 class Loop:
@@ -243,6 +244,9 @@ class Loop:
 
     # Detector events
 
+    def _outputs_changed(self):
+        self.record.detector.append((self.time, self.up, self.down))
+
     def _both_high(self):
         if self.up and self.down and self.reset_at is None:
             self.reset_at = self.time + self.blocks.overlap
@@ -253,14 +257,16 @@ class Loop:
         if span > 0:
             self.record.mean_vctrl.append((self.time, self._window_integral / span))
         self._window_start, self._window_integral = self.time, 0.0
-        if self.reset_at is None:
+        if self.reset_at is None and not self.up:
             self.up = True
+            self._outputs_changed()
             self._both_high()
 
     def _feedback_edge(self):
         self.record.feedback.append(self.time)
-        if self.reset_at is None:
+        if self.reset_at is None and not self.down:
             self.down = True
+            self._outputs_changed()
             self._both_high()
 
     def run(self, until, reference_edges):
@@ -277,11 +283,13 @@ class Loop:
             if self.arrivals:
                 candidates.append(self.arrivals[0])
             stop = min(candidates)
-            if self._advance(stop):
+            # A divider boundary that lands on an event's time must not skip that event
+            if self._advance(stop) and self.time < stop:
                 continue
             if self.reset_at is not None and self.time >= self.reset_at:
                 self.up = self.down = False
                 self.reset_at = None
+                self._outputs_changed()
             if self.arrivals and self.time >= self.arrivals[0]:
                 self.arrivals.pop(0)
                 self._feedback_edge()

@@ -106,8 +106,11 @@ def deck(header, cells, vdd, rows, raw):
              "xfbo fbb fb vdd 0 div_inv_x2",
              "cw_fbb fbb 0 1f",
              "",
-             "* detector, pump and bias",
+             "* detector, its slip detector, pump and bias",
              "xpfd vdd 0 ref fb up upb dn dnb pfd",
+             "xslip vdd 0 ref fb upb dnb slip_up slip_dn slipdet",
+             "clogic_slip_up slip_up 0 10f",
+             "clogic_slip_dn slip_dn 0 10f",
              "xcp vdd 0 up upb dn dnb icp0 icp1 preset iref out cp",
              "xbias vdd 0 en iref bias",
              "",
@@ -247,9 +250,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     seed = os.environ.get("SIGNOFF_SEED")
     # The detector and pump's own configuration gives only them; the rest of the deck is schematic
-    cells = spicerun.cells_netlist(schematics=("refbuf", "div", "bias"))
+    cells = spicerun.cells_netlist(schematics=("refbuf", "div", "bias", "slipdet"))
     print(f"pfdcp: corner {corner}{f', seed {seed}' if seed else ''}, figures from {spicerun.source(cells)} "
-          "(reference buffer, divider output stage, detector, pump and bias as transistors)", flush=True)
+          "(reference buffer, divider output stage, detector, slip detector, pump and bias as transistors)", flush=True)
     started = time.perf_counter()
 
     # Step the offset through every code and control voltage in one transient

@@ -67,12 +67,12 @@ class Plant:
         frequency = self.blocks.frequency(self.loop.band, self.loop.v2)
         return max(1, to_ps(2 / frequency))
 
-    def advance(self, stop_ps):
-        """Run the loop to stop_ps. Returns the CNT_CLK rising edges and the feedback edges (ps) that fall
-        in [now, stop)."""
+    def advance(self, stop_ps, reference_edge=True):
+        """Run the loop to stop_ps, where a reference edge falls unless reference_edge is false. Returns the
+        CNT_CLK rising edges and the feedback edges (ps) that fall in [now, stop)."""
         loop = self.loop
         stop = stop_ps * PICO
-        reference = [stop]
+        reference = [stop] if reference_edge else []
         if self.enabled_ps is not None and not loop.running:
             ready_ps = self.enabled_ps + to_ps(self.blocks.bias_start)
             if ready_ps < stop_ps:
@@ -118,7 +118,8 @@ class Trial:
 
 
 class Sequencer:
-    """The logic's sequencer, one reference edge a call, enabled from the start."""
+    """The logic's sequencer up to lock, one reference edge a call, enabled from the start. Loss of lock
+    comes from the slip detector and the reference watchdog, which this model has not got."""
 
     def __init__(self, settings):
         self.settings = settings
@@ -129,7 +130,6 @@ class Sequencer:
         self.band = 0
         self.ratio = 10
         self.lock = False
-        self.lol = False
         self.search_fail = False
         self.known_above = 0
         self.known_below = 8
@@ -176,14 +176,13 @@ class Sequencer:
         midpoint = (above_next + below_next) >> 1
         best, fail = self.choice()
         error = abs(total - 16 * s.ratio)
-        good, lost = error <= 1, error > 2
+        good = error <= 1
         window_end = self.state == TRACK and self.timer == WINDOW_CYCLES - 1
         acquire = window_end and not self.lock and good and self.streak
-        lose = window_end and self.lock and lost
         timeout = (window_end and not self.lock and not acquire and self.timeout_armed
                    and self.windows == TIMEOUT_WINDOWS - 1)
         retry = timeout and s.relock and not self.retried
-        begin = (self.state == BIAS and self.timer == BIAS_CYCLES - 1) or (lose and s.relock) or retry
+        begin = (self.state == BIAS and self.timer == BIAS_CYCLES - 1) or retry
         first = 4 if s.auto else s.manual
         self.ratio = s.ratio
 
@@ -225,11 +224,7 @@ class Sequencer:
                 self.windows_seen.append((self.cycle, total))
                 self.measure, self.timer = 0, 0
                 self.windows = min(self.windows + 1, 7)
-                if self.lock:
-                    if lost:
-                        self.lol, self.lock, self.streak = True, False, False
-                        self.windows, self.timeout_armed = 0, True
-                else:
+                if not self.lock:
                     self.streak = good
                     if acquire:
                         self.lock, self.retried = True, False

@@ -424,7 +424,21 @@ def top_loads(nets=CORE_NETS):
     return "\n".join(loads)
 
 
-def core(ratio, delay, duty, schedule, control_load):
+def slip_taps(library):
+    """Capacitors that stand in for the slip detector on the detector's nets: the gate area of its input
+    devices at the oxide capacitance, beside its own wire on each net."""
+    if "slipdet" not in library:
+        raise spicerun.SimulationError("the netlist holds no slipdet, which the top level puts on the detector")
+    lines = []
+    for net in ("ref", "fb", "upb", "dnb"):
+        area, wire = control_input(library, "slipdet", net)
+        if area <= 0:
+            raise spicerun.SimulationError(f"slipdet has no gate on {net}")
+        lines.append(f"Cslip_{net} {net} VSS {area * OXIDE_F_PER_UM2 + wire:.4g}")
+    return lines
+
+
+def core(ratio, delay, duty, schedule, control_load, slip_loads):
     """The reference buffer, detector, pump, filter and bias, named as in the top level, with the phase
     integrator and the divider's own output stage on FB."""
     grid_switch = schedule.edges[schedule.frequency_step - 1]
@@ -448,6 +462,8 @@ def core(ratio, delay, duty, schedule, control_load):
         "* the ring's control input: gate area of its devices on the control net at the oxide",
         "* capacitance (toxo 2.24 nm), beside its own wire load",
         f"Cring_control vctrl VSS {control_load:.4g}",
+        "* the slip detector's taps",
+        *slip_loads,
         ".ends settle_core"])
 
 
@@ -484,7 +500,7 @@ def settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, sch
                                                      " v(xdut.xlpf.c1) v(ref_in)")
     lines = [f"* settling deck, N = {ratio}, band {band}, pump code {code}", header, cells,
              STANDIN.read_text(), curve.func(),
-             core(ratio, delay, duty, schedule, control_load),
+             core(ratio, delay, duty, schedule, control_load, slip_taps(subckts(cells))),
              *start,
              "* reference: 100 ps edges through 50 ohm",
              reference_source(schedule, vdd),
@@ -725,12 +741,14 @@ def top_lines(ratio, band, code, vdd, lead):
             f"vref ref_source 0 pulse(0 {{vdd}} {lead * 1e9:.6f}n 125p 125p 9.875n 20n)",
             "rref ref_source ref_in 50",
             *control_levels(ratio, band, code, vdd),
-            "xdut vdd 0 ref_in clk_out ref_clk fb_clk cnt_clk mon_lo mon_hi band0 band1 band2 nsel0 nsel1 icp0 icp1 "
+            "xdut vdd 0 ref_in clk_out ref_clk fb_clk cnt_clk mon_lo mon_hi slip_up slip_dn band0 band1 band2 nsel0 nsel1 "
+            "icp0 icp1 "
             "preset en dobrix",
             "* forwarded-clock driver and logic inputs",
             "cload clk_out 0 200f",
             "clogic_ref ref_clk 0 10f", "clogic_fb fb_clk 0 10f", "clogic_count cnt_clk 0 10f",
-            "clogic_lo mon_lo 0 10f", "clogic_hi mon_hi 0 10f"]
+            "clogic_lo mon_lo 0 10f", "clogic_hi mon_hi 0 10f",
+            "clogic_slip_up slip_up 0 10f", "clogic_slip_dn slip_dn 0 10f"]
 
 
 def top_text():

@@ -7,6 +7,8 @@ module dobrix_ctrl (
     input  logic        cnt_clk,
     input  logic        mon_lo,
     input  logic        mon_hi,
+    input  logic        slip_up,
+    input  logic        slip_dn,
     input  logic [2:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
     input  logic        reg_we,
@@ -49,6 +51,7 @@ module dobrix_ctrl (
     localparam int TIMEOUT_WINDOWS = 6;
     localparam int FREQ_CYCLES     = 128;
     localparam int DUTY_CYCLES     = 16;
+    localparam int SLIP_CYCLES     = 8;
 
     typedef enum logic [2:0] {
         OFF, BIAS, SETTLE, COUNT, CHOOSE, HOLDOFF, TRACK, HELD
@@ -78,13 +81,20 @@ module dobrix_ctrl (
     logic [2:0] windows;
     logic       streak, retried, timeout_armed;
 
+    // Lock and its loss
+    logic       lock_flag, lol_flag, lock_held;
+    logic       ref_toggle, starved, starved_ref, starved_seen;
+    logic [1:0] slip_raw;
+    logic [3:0] slips;
+    logic       ref_lost_flag, slip_flag;
+
     // Counters and monitor
     logic [6:0]  freq_cycle;
     logic [11:0] freq_sum;
     logic [1:0]  mon_raw;
     logic [3:0]  duty_count;
 
-    // fb_clk is not used: lock is judged from CNT_CLK counts alone.
+    // fb_clk is not used: lock is judged from CNT_CLK counts and the slip samples.
     logic unused_fb;
     assign unused_fb = fb_clk;
 
@@ -113,6 +123,42 @@ module dobrix_ctrl (
         .in     ({mon_hi, mon_lo}),
         .out    (mon_raw)
     );
+
+    // Late-edge samples of UP and DN from the slip detector
+    ctrl_sync #(.WIDTH(2)) slip_sync (
+        .clk    (ref_clk),
+        .reset_n(reset_n),
+        .in     ({slip_dn, slip_up}),
+        .out    (slip_raw)
+    );
+
+    // Watch the reference from CNT_CLK, which runs while the ring runs
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            ref_toggle <= 1'b0;
+        else
+            ref_toggle <= !ref_toggle;
+    end
+
+    ctrl_watchdog watchdog (
+        .cnt_clk   (cnt_clk),
+        .rst_n     (rst_n),
+        .ref_toggle(ref_toggle),
+        .starved   (starved)
+    );
+
+    ctrl_sync #(.WIDTH(1)) starved_sync (
+        .clk    (ref_clk),
+        .reset_n(reset_n),
+        .in     (starved),
+        .out    (starved_ref)
+    );
+
+    // A stopped reference freezes every REF_CLK register, so the watchdog reaches
+    // the pins directly. lock_held keeps the lol term high through the edge at
+    // which lock_flag falls and lol_flag rises.
+    assign lock = lock_flag && !starved;
+    assign lol  = lol_flag || (starved && (lock_flag || lock_held));
 
     // Targets for the ratio
     logic [3:0] ratio_n;
@@ -182,8 +228,8 @@ module dobrix_ctrl (
     // Lock windows
     logic [10:0] window_diff;
     logic [10:0] window_error;
-    logic        window_end, good, lost;
-    logic        acquire, lose, timeout, retry, begin_search;
+    logic        window_end, good, slip, slip_lose, ref_return, was_locked;
+    logic        acquire, timeout, retry, restart_windows, begin_search;
     logic [2:0]  first_trial;
 
     assign window_diff  = {1'b0, sum} - {3'b000, window_target};
@@ -191,24 +237,35 @@ module dobrix_ctrl (
 
     always_comb begin
         good         = window_error <= 11'd1;
-        lost         = window_error > 11'd2;
         window_end   = state == TRACK && timer == 7'(WINDOW_CYCLES - 1);
-        acquire      = window_end && !lock && good && streak;
-        lose         = window_end && lock && lost;
-        timeout      = window_end && !lock && !acquire && timeout_armed
+        acquire      = window_end && !lock_flag && good && streak;
+        timeout      = window_end && !lock_flag && !acquire && timeout_armed
                        && windows == 3'(TIMEOUT_WINDOWS - 1);
         retry        = timeout && ctrl_relock && !retried;
+
+        // Loss of lock on the phase: SLIP_CYCLES late samples in one window
+        slip         = |slip_raw;
+        slip_lose    = state == TRACK && lock_flag && slip && slips == 4'(SLIP_CYCLES - 1);
+
+        // The reference is back after the watchdog fired
+        ref_return   = starved_ref && !starved_seen;
+        was_locked   = lock_flag || lock_held;
+
+        restart_windows = slip_lose || (ref_return && state == TRACK);
         begin_search = ctrl_enable && (
                            (restart && state != OFF && state != BIAS)
                         || (state == BIAS && timer == 7'(BIAS_CYCLES - 1))
-                        || (lose && ctrl_relock)
+                        || (slip_lose && ctrl_relock)
+                        || (ref_return && (state == SETTLE || state == COUNT))
+                        || (ref_return && ctrl_relock && (state == HOLDOFF || state == TRACK))
                         || retry);
         first_trial  = ctrl_auto ? 3'd4 : band_manual;
     end
 
     // Sequencer
-    logic lol_clear;
-    assign lol_clear = reg_we && reg_addr == ADDR_STATUS && reg_wdata[1];
+    logic status_write, lol_clear;
+    assign status_write = reg_we && reg_addr == ADDR_STATUS;
+    assign lol_clear    = status_write && reg_wdata[1];
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -217,8 +274,13 @@ module dobrix_ctrl (
             en            <= 1'b0;
             preset        <= 1'b1;
             band          <= '0;
-            lock          <= 1'b0;
-            lol           <= 1'b0;
+            lock_flag     <= 1'b0;
+            lol_flag      <= 1'b0;
+            lock_held     <= 1'b0;
+            starved_seen  <= 1'b0;
+            slips         <= '0;
+            ref_lost_flag <= 1'b0;
+            slip_flag     <= 1'b0;
             search_fail   <= 1'b0;
             known_above   <= '0;
             known_below   <= 4'd8;
@@ -231,15 +293,36 @@ module dobrix_ctrl (
             for (int i = 0; i < 8; i++)
                 counts[i] <= '0;
         end else begin
+            lock_held    <= lock_flag;
+            starved_seen <= starved_ref;
+
             if (lol_clear)
-                lol <= 1'b0;
+                lol_flag <= 1'b0;
+            if (status_write && reg_wdata[6])
+                ref_lost_flag <= 1'b0;
+            if (status_write && reg_wdata[7])
+                slip_flag <= 1'b0;
+
+            // Count late samples in each window while locked
+            if (state != TRACK || !lock_flag || window_end)
+                slips <= '0;
+            else if (slip && slips != 4'(SLIP_CYCLES - 1))
+                slips <= slips + 4'd1;
+
+            // Report a lost reference or a slipping phase
+            if (ref_return)
+                ref_lost_flag <= 1'b1;
+            if (slip_lose)
+                slip_flag <= 1'b1;
+            if ((ref_return && was_locked) || slip_lose)
+                lol_flag <= 1'b1;
 
             if (!ctrl_enable) begin
                 state       <= OFF;
                 timer       <= '0;
                 en          <= 1'b0;
                 preset      <= 1'b1;
-                lock        <= 1'b0;
+                lock_flag   <= 1'b0;
                 search_fail <= 1'b0;
             end else begin
                 case (state)
@@ -314,19 +397,11 @@ module dobrix_ctrl (
                             timer   <= '0;
                             if (windows != 3'd7)
                                 windows <= windows + 3'd1;
-                            if (lock) begin
-                                if (lost) begin
-                                    lol     <= 1'b1;
-                                    lock    <= 1'b0;
-                                    streak  <= 1'b0;
-                                    windows <= '0;
-                                    timeout_armed <= 1'b1;
-                                end
-                            end else begin
+                            if (!lock_flag) begin
                                 streak <= good;
                                 if (acquire) begin
-                                    lock    <= 1'b1;
-                                    retried <= 1'b0;
+                                    lock_flag <= 1'b1;
+                                    retried   <= 1'b0;
                                 end
                                 if (timeout) begin
                                     timeout_armed <= 1'b0;
@@ -340,12 +415,22 @@ module dobrix_ctrl (
                     default: ;
                 endcase
 
+                // Drop lock and start the windows again, in the same band
+                if (restart_windows) begin
+                    lock_flag     <= 1'b0;
+                    timer         <= '0;
+                    measure       <= '0;
+                    windows       <= '0;
+                    streak        <= 1'b0;
+                    timeout_armed <= 1'b1;
+                end
+
                 // Start or restart the band search with PRESET held
                 if (begin_search) begin
                     state       <= SETTLE;
                     timer       <= '0;
                     preset      <= 1'b1;
-                    lock        <= 1'b0;
+                    lock_flag   <= 1'b0;
                     search_fail <= 1'b0;
                     streak      <= 1'b0;
                     known_above <= '0;
@@ -456,6 +541,11 @@ module dobrix_ctrl (
         end
     end
 
+    // Lock and loss of lock as the pins show them, from the synchronized watchdog
+    logic lock_read, lol_read;
+    assign lock_read = lock_flag && !starved_ref;
+    assign lol_read  = lol_flag || (starved_ref && was_locked);
+
     // Registered read data. An address held on COUNT low at a REF_CLK edge
     // reads the low byte and latches the high bits of the same count.
     always_ff @(posedge ref_clk or negedge reset_n) begin
@@ -467,7 +557,8 @@ module dobrix_ctrl (
                 ADDR_CTRL:     reg_rdata <= {3'b000, ctrl_relock, ctrl_ratio, ctrl_auto, ctrl_enable};
                 ADDR_BAND:     reg_rdata <= {1'b0, band, 1'b0, band_manual};
                 ADDR_PUMP:     reg_rdata <= {2'b00, pump_codes};
-                ADDR_STATUS:   reg_rdata <= {2'b00, write_refused, ratio_refused, search_fail, duty_pass, lol, lock};
+                ADDR_STATUS:   reg_rdata <= {slip_flag, ref_lost_flag, write_refused, ratio_refused, search_fail, duty_pass,
+                                             lol_read, lock_read};
                 ADDR_COUNT_LO: begin
                     reg_rdata  <= freq_count[7:0];
                     count_high <= freq_count[11:8];

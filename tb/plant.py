@@ -1,12 +1,12 @@
 """Loop model plant and register access for the logic's testbench"""
 
 import sys
+from bisect import bisect_right
 from dataclasses import dataclass
 from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
@@ -21,10 +21,19 @@ CASES = ROOT / "tests" / "cases"
 PERIOD_PS = sequencer.REFERENCE_PERIOD_PS
 FEEDBACK_HIGH_PS = 5000
 
+# Slip detector: the feedback lag (SLIP_UP) or lead (SLIP_DN) at the detector's inputs above which a late
+# sample reads high. The range is the one its bench holds at every corner (tests/test_slipdet.py); a case
+# takes the end that is harder for it.
+SLIP_THRESHOLD_LOW_PS = 600
+SLIP_THRESHOLD_HIGH_PS = 1300
+SLIP_THRESHOLD_PS = 950
+SLIP_CLOCK_TO_OUTPUT_PS = 150
+
 ADDR_CTRL, ADDR_BAND, ADDR_PUMP, ADDR_STATUS = 0, 1, 2, 3
 ADDR_COUNT_LO, ADDR_COUNT_HI, ADDR_MON, ADDR_MARGIN = 4, 5, 6, 7
 ENABLE, AUTO, RELOCK = 0x01, 0x02, 0x10
 LOCK, LOL, DUTY_PASS, SEARCH_FAIL, RATIO_REFUSED, WRITE_REFUSED = 0x01, 0x02, 0x04, 0x08, 0x10, 0x20
+REFERENCE_LOST, SLIPPED = 0x40, 0x80
 
 
 def ctrl_word(ratio, enable=True, auto=True, relock=True):
@@ -38,11 +47,15 @@ def read_blocks(name="synthetic_nominal.json", scale=1.0):
 
 
 class ScaledBlocks(loopmodel.Blocks):
-    """Blocks whose ring frequencies can be scaled while the loop runs (drift, glitches)."""
+    """Blocks whose ring frequencies can be scaled while the loop runs (drift, glitches), or pinned at one
+    frequency whatever the control voltage (a loop that cannot follow)."""
 
     scale = 1.0
+    pinned = None
 
     def frequency(self, band, vctrl):
+        if self.pinned is not None:
+            return self.pinned + 0.0 * np.asarray(vctrl, dtype=float)
         return self.scale * super().frequency(band, vctrl)
 
 
@@ -50,6 +63,7 @@ def scaled(blocks):
     copy = ScaledBlocks.__new__(ScaledBlocks)
     copy.__dict__.update(blocks.__dict__)
     copy.scale = 1.0
+    copy.pinned = None
     return copy
 
 
@@ -62,6 +76,10 @@ def mid_counts(blocks, ratio_cycles=32):
 def nearest_band(blocks, ratio):
     counts = mid_counts(blocks)
     return int(np.argmin([abs(count - 8 * ratio) for count in counts]))
+
+
+def to_ps(seconds):
+    return int(round(seconds * 1e12))
 
 
 def value(signal):
@@ -88,8 +106,12 @@ class Sample:
 
 
 class BenchPlant:
-    """Closes the logic's loop around the edge model: reads the logic's controls at each REF_CLK edge and
-    drives CNT_CLK and FB_CLK one reference period ahead."""
+    """Closes the logic's loop around the edge model: drives REF_CLK, reads the logic's controls at each of its
+    rising edges, and drives CNT_CLK, FB_CLK, SLIP_UP and SLIP_DN one reference period ahead.
+
+    The reference can be delayed or stopped. A change takes effect at the first rising edge not yet given to
+    the model, that is, the one after the next. While it is stopped the model runs on in steps of one period
+    with the controls last read."""
 
     def __init__(self, dut, blocks):
         self.dut = dut
@@ -100,29 +122,90 @@ class BenchPlant:
         self.model = None
         self.blocks = scaled(blocks)
         self.carry = []
+        self.slip_threshold_ps = SLIP_THRESHOLD_PS
+        self.slip_samples = []         # (probe time ps, "up" or "dn", level) of every late sample
+        self.reference_running = True
+        self.reference_edges = []      # every rising edge of REF_CLK (ps)
+        self._shift_ps = 0
+        self._stopping = False
+        self._resuming = False
+        self._probes = []
+        self._levels = {"up": 0, "dn": 0}
 
     def use(self, blocks):
         """Swap the plant's blocks from the next reference edge on."""
         self.blocks = scaled(blocks)
         self.model = None
 
+    def shift_reference(self, delay_ps):
+        """Move every reference edge from the one after the next by delay_ps (a phase step)."""
+        self._shift_ps += delay_ps
+
+    def stop_reference(self):
+        """Give no reference edge after the next one."""
+        self._stopping = True
+
+    def resume_reference(self):
+        """Start the reference again one period after the model's present step."""
+        self._resuming = True
+
     def start(self):
         self.task = cocotb.start_soon(self.run())
 
+    def _new_model(self, now):
+        self.model = sequencer.Plant(self.blocks, now)
+        self._probes = []
+        self._reference_read = self._feedback_read = 0
+
+    def _slip_events(self):
+        """Late samples whose detector state the model now knows, as (time, level, signal) changes."""
+        loop = self.model.loop
+        record = loop.record
+        delay = self.slip_threshold_ps + to_ps(self.blocks.overlap)
+        self._probes += [(to_ps(t) + delay, "up") for t in record.reference[self._reference_read:]]
+        self._probes += [(to_ps(t) + delay, "dn") for t in record.feedback[self._feedback_read:]]
+        self._reference_read, self._feedback_read = len(record.reference), len(record.feedback)
+        self._probes.sort()
+        known = to_ps(loop.time)
+        times = [to_ps(t) for t, _, _ in record.detector]
+        events = []
+        while self._probes and self._probes[0][0] <= known:
+            at, side = self._probes.pop(0)
+            index = bisect_right(times, at) - 1
+            up, down = (record.detector[index][1], record.detector[index][2]) if index >= 0 else (False, False)
+            level = int(up if side == "up" else down)
+            self.slip_samples.append((at, side, level))
+            if level != self._levels[side]:
+                self._levels[side] = level
+                signal = self.dut.slip_up if side == "up" else self.dut.slip_dn
+                events.append((at + SLIP_CLOCK_TO_OUTPUT_PS, level, signal))
+
+        # Keep the detector's history from the state that the oldest waiting probe needs
+        oldest = self._probes[0][0] if self._probes else known
+        keep = max(bisect_right(times, oldest) - 1, 0)
+        del record.detector[:keep]
+        return events
+
     async def run(self):
         dut = self.dut
+        dut.ref_clk.value = 0
+        await Timer(PERIOD_PS, unit="ps")
+        dut.ref_clk.value = 1
+        at_edge = True
+        sample = None
         while True:
-            await RisingEdge(dut.ref_clk)
             await ReadOnly()
             now = get_sim_time("ps")
-            self.cycle += 1
-            sample = Sample(self.cycle, now, value(dut.en), value(dut.preset), value(dut.band), value(dut.nsel),
-                            value(dut.icp), value(dut.lock), value(dut.lol), value(dut.search_fail),
-                            value(dut.freq_count), value(dut.state), value(dut.timer), value(dut.trial),
-                            value(dut.trial_count))
-            self.trace.append(sample)
+            if at_edge:
+                self.cycle += 1
+                self.reference_edges.append(now)
+                sample = Sample(self.cycle, now, value(dut.en), value(dut.preset), value(dut.band), value(dut.nsel),
+                                value(dut.icp), value(dut.lock), value(dut.lol), value(dut.search_fail),
+                                value(dut.freq_count), value(dut.state), value(dut.timer), value(dut.trial),
+                                value(dut.trial_count))
+                self.trace.append(sample)
             if self.model is None:
-                self.model = sequencer.Plant(self.blocks, now)
+                self._new_model(now)
             if self.kick is not None:
                 self.model.loop.v1 = self.model.loop.v2 = self.kick
                 self.kick = None
@@ -130,14 +213,30 @@ class BenchPlant:
                 self.blocks.scale = self.ramp(now)
             self.model.apply(en=sample.en, band=sample.band, ratio=sequencer.RATIOS[sample.nsel],
                              code=sample.icp, preset=sample.preset)
-            half = self.model.half_period_ps()
-            stop = now + PERIOD_PS
-            rises, feedback = self.model.advance(stop)
 
-            # Drive this period's edges
+            # Plan the next reference edge
+            next_edge = None
+            if at_edge and self._stopping:
+                self._stopping = False
+                self.reference_running = False
+            if self.reference_running and at_edge:
+                next_edge = now + PERIOD_PS + self._shift_ps
+                self._shift_ps = 0
+            elif not self.reference_running and self._resuming:
+                self._resuming = False
+                self.reference_running = True
+                next_edge = now + PERIOD_PS
+            stop = now + PERIOD_PS if next_edge is None else next_edge
+            half = self.model.half_period_ps()
+            rises, feedback = self.model.advance(stop, reference_edge=next_edge is not None)
+
+            # Drive this period's edges, none on a reference edge
             events = self.carry + [(t, 1, dut.cnt_clk) for t in rises] + [(t + half, 0, dut.cnt_clk) for t in rises]
             events += [(t, 1, dut.fb_clk) for t in feedback] + [(t + FEEDBACK_HIGH_PS, 0, dut.fb_clk) for t in feedback]
-            events = [(t + 1 if (t - now) % PERIOD_PS == 0 else t, level, signal) for t, level, signal in events]
+            events += self._slip_events()
+            events = [(t + 1 if t in (now, stop) else t, level, signal) for t, level, signal in events]
+            if at_edge:
+                events.append((now + PERIOD_PS // 2, 0, dut.ref_clk))
             events.sort(key=lambda event: event[0])
             self.carry = [event for event in events if event[0] >= stop]
             for time, level, signal in (event for event in events if event[0] < stop):
@@ -145,15 +244,24 @@ class BenchPlant:
                 if wait > 0:
                     await Timer(wait, unit="ps")
                 signal.value = level
+            wait = stop - get_sim_time("ps")
+            if wait > 0:
+                await Timer(wait, unit="ps")
+            at_edge = next_edge is not None
+            if at_edge:
+                dut.ref_clk.value = 1
 
     def samples(self, since=0):
         return [sample for sample in self.trace if sample.cycle > since]
 
+    def slips_high(self, since_ps=0):
+        """Late samples that read high since a time."""
+        return sum(level for at, _, level in self.slip_samples if at >= since_ps)
+
 
 async def start(dut, blocks):
-    """Start the reference clock and the plant, and reset the logic for three cycles."""
-    Clock(dut.ref_clk, PERIOD_PS, unit="ps").start()
-    for name in ("cnt_clk", "fb_clk", "mon_lo", "mon_hi", "reg_we", "reg_addr", "reg_wdata"):
+    """Start the plant, which drives the reference clock, and reset the logic for three cycles."""
+    for name in ("cnt_clk", "fb_clk", "mon_lo", "mon_hi", "slip_up", "slip_dn", "reg_we", "reg_addr", "reg_wdata"):
         getattr(dut, name).value = 0
     dut.rst_n.value = 0
     plant = BenchPlant(dut, blocks)

@@ -13,6 +13,8 @@ module reset_tb;
     logic        cnt_clk = 1'b0;
     logic        mon_lo = 1'b1;
     logic        mon_hi = 1'b0;
+    logic        slip_up = 1'b0;
+    logic        slip_dn = 1'b0;
     logic [2:0]  reg_addr = 3'd0;
     logic [7:0]  reg_wdata = 8'h00;
     logic        reg_we = 1'b0;

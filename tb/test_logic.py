@@ -1,16 +1,23 @@
 """Logic testbench cases around the loop model"""
 
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import plant as bench
 from plant import (ADDR_BAND, ADDR_COUNT_HI, ADDR_COUNT_LO, ADDR_CTRL, ADDR_MARGIN, ADDR_MON, ADDR_PUMP,
-                   ADDR_STATUS, DUTY_PASS, LOL, RATIO_REFUSED, SEARCH_FAIL, WRITE_REFUSED, ctrl_word, read, write)
+                   ADDR_STATUS, DUTY_PASS, LOCK, LOL, RATIO_REFUSED, REFERENCE_LOST, SEARCH_FAIL, SLIPPED,
+                   WRITE_REFUSED, ctrl_word, read, write)
 
 LOCK_LIMIT_CYCLES = 400        # 8 us, the specification's cold-lock stretch
 SEARCH_LIMIT_CYCLES = 200
 TIMEOUT_CYCLES = 75 + 6 * 64   # tracking timeout after release
 DUTY_DELAY = 18                # comparator output to duty_pass: two synchronizer flops and 16 samples
+# CNT_CLK edges from the last reference edge to lol: three to see the reference's last toggle (one more when the
+# first synchronizer flop goes metastable), then 16 without a toggle
+WATCHDOG_EDGES = 20
+SLIP_CYCLES = 8
+WINDOW_CYCLES = 64
+LONG_LOCK_CYCLES = 10000       # 200 us
 
 
 def say(text):
@@ -272,9 +279,8 @@ async def tracking_timeout_relock_off(dut):
     await timeout_case(dut, relock=False)
 
 
-@cocotb.test(timeout_time=80, timeout_unit="us")
-async def drift_relock(dut):
-    """A drift that carries the held band out of reach: loss of lock and relock with a fresh search"""
+async def drift_case(dut, span_ps, slow):
+    """The ring slows to 85 % over span_ps after lock; the held band runs out of reach."""
     failures = []
     blocks = bench.read_blocks()
     plant = await bench.start(dut, blocks)
@@ -282,21 +288,56 @@ async def drift_relock(dut):
     if lock_us is not None:
         first = bench.value(dut.band)
         start_ps = plant.trace[-1].time_ps
-        span_ps, final = 6_000_000, 0.85
+        final = 0.85
         plant.ramp = lambda now: 1 - (1 - final) * min(max(now - start_ps, 0) / span_ps, 1.0)
+        span_cycles = span_ps // bench.PERIOD_PS
         say(f"ring slows to {final:.0%} over {span_ps / 1e6:.0f} us, band {first} held")
         drifting = plant.cycle
-        lost = await bench.wait_for(dut, lambda: bench.value(dut.lol) == 1, 600)
-        check(failures, lost is not None, f"lol {lost} cycles into the drift, ring at "
-              f"{plant.blocks.scale:.3f}")
-        relocked = await bench.wait_for(dut, lambda: bench.value(dut.lock) == 1, 600)
-        check(failures, relocked is not None, f"relocked {relocked} cycles after lol on band {bench.value(dut.band)}")
-        check(failures, bench.value(dut.band) == first - 1, f"a faster band than {first}")
-        await bench.cycles(dut, 400)
-        after = plant.samples(drifting)
-        check(failures, bench.searches(after) == 1 and bench.value(dut.lock) == 1,
-              f"{bench.searches(after)} fresh search, lock held")
+        lost = await bench.wait_for(dut, lambda: bench.value(dut.lol) == 1, span_cycles + 600)
+        check(failures, lost is not None, f"lol {lost} cycles into the drift, ring at {plant.blocks.scale:.3f}")
+        if slow:
+            # A slow drift is followed within the threshold until the band runs out
+            check(failures, plant.blocks.scale < 0.95, "lol only once the ring has slowed by more than 5 %")
+            relocked = await bench.wait_for(dut, lambda: bench.value(dut.lock) == 1, 600)
+            check(failures, relocked is not None,
+                  f"relocked {relocked} cycles after lol on band {bench.value(dut.band)}")
+            check(failures, bench.value(dut.band) == first - 1, f"a faster band than {first}")
+            left = max(span_cycles - (plant.cycle - drifting), 0)
+            await bench.cycles(dut, left + 400)
+            after = plant.samples(drifting)
+            check(failures, bench.searches(after) == 1, f"{bench.searches(after)} fresh search")
+            check(failures, all(sample.lock for sample in plant.samples(plant.cycle - left - 400)),
+                  "lock held to the end of the drift and 8 us after it")
+        else:
+            # A drift this fast makes the loop lag by more than the late-edge threshold, so lock can be lost
+            # and regained more than once while the ring moves. Once it stops, the loop must settle on a
+            # faster band.
+            check(failures, plant.cycle - drifting < span_cycles, "lol during the drift")
+            left = max(span_cycles - (plant.cycle - drifting), 0)
+            await bench.cycles(dut, left)
+            settled = await bench.wait_for(dut, lambda: bench.value(dut.lock) == 1, TIMEOUT_CYCLES + LOCK_LIMIT_CYCLES)
+            check(failures, settled is not None,
+                  f"locked {settled} cycles after the drift ended, on band {bench.value(dut.band)}")
+            check(failures, bench.value(dut.band) == first - 1, f"a faster band than {first}")
+            mark = plant.cycle
+            await bench.cycles(dut, 400)
+            check(failures, all(sample.lock for sample in plant.samples(mark)), "lock held for 8 us")
+            say(f"{bench.searches(plant.samples(drifting))} band searches from the start of the drift")
     finish(failures)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def drift_relock(dut):
+    """A drift of 15 % in 6 us, faster than the loop follows: loss of lock, and relock on a faster band once
+    it ends"""
+    await drift_case(dut, 6_000_000, slow=False)
+
+
+@cocotb.test(timeout_time=160, timeout_unit="us")
+async def drift_relock_slow(dut):
+    """A drift of 15 % in 60 us, which carries the held band out of reach: one loss of lock, one fresh search
+    and relock on the next faster band"""
+    await drift_case(dut, 60_000_000, slow=True)
 
 
 @cocotb.test(timeout_time=100, timeout_unit="us")
@@ -474,3 +515,213 @@ async def monitor_transistor_readout(dut):
               f"(expected {expected})")
     check(failures, len(record["segments"]) == 3, f"{len(record['segments'])} recorded duty cycles")
     finish(failures)
+
+
+async def locked_case(dut, ratio, relock=True, threshold=bench.SLIP_THRESHOLD_PS):
+    """Start the plant, lock at ratio and hold lock for one window. Returns (plant, failures), the plant None
+    when the loop did not lock."""
+    failures = []
+    plant = await bench.start(dut, bench.read_blocks())
+    plant.slip_threshold_ps = threshold
+    _, lock_us = await lock_from_cold(dut, plant, ratio, failures, relock=relock)
+    if lock_us is None:
+        return None, failures
+    check(failures, lock_us < 8.0, f"cold lock {lock_us:.2f} us, within the 8 us stretch")
+    await bench.cycles(dut, WINDOW_CYCLES)
+    return plant, failures
+
+
+async def stop_reference(dut, plant, failures, ratio):
+    """Stop the reference in lock and wait for lol on CNT_CLK alone. Returns the frozen sample."""
+    plant.stop_reference()
+    await RisingEdge(dut.ref_clk)
+    last = plant.reference_edges[-1]
+    await ReadOnly()
+    frozen = (bench.value(dut.state), bench.value(dut.timer), bench.value(dut.band), bench.value(dut.preset))
+    edges = None
+    for count in range(1, 3 * WATCHDOG_EDGES):
+        await RisingEdge(dut.cnt_clk)
+        await ReadOnly()
+        if bench.value(dut.lol):
+            edges = count
+            break
+    waited_ns = (bench.get_sim_time("ps") - last) / 1000
+    check(failures, edges is not None and edges <= WATCHDOG_EDGES,
+          f"N = {ratio}: lol {edges} CNT_CLK edges ({waited_ns:.0f} ns) after the last reference edge, "
+          f"within {WATCHDOG_EDGES}")
+    check(failures, bench.value(dut.lock) == 0, "lock low with lol")
+    await Timer(2, unit="us")
+    await ReadOnly()
+    still = (bench.value(dut.state), bench.value(dut.timer), bench.value(dut.band), bench.value(dut.preset))
+    check(failures, still == frozen and bench.value(dut.lol) == 1 and bench.value(dut.lock) == 0,
+          "2 us later: sequencer, band and PRESET as they were, lol high, lock low")
+    await Timer(1, unit="ns")
+    return last
+
+
+async def reference_stop_case(dut, ratio, relock=True):
+    plant, failures = await locked_case(dut, ratio, relock=relock)
+    if plant is not None:
+        band = bench.value(dut.band)
+        await stop_reference(dut, plant, failures, ratio)
+        say("start the reference again")
+        plant.resume_reference()
+        await RisingEdge(dut.ref_clk)
+        back = plant.cycle
+        relocked = await bench.wait_for(dut, lambda: bench.value(dut.lock) == 1, TIMEOUT_CYCLES + LOCK_LIMIT_CYCLES)
+        after = plant.samples(back)
+        searches = bench.searches(after)
+        check(failures, relocked is not None, f"lock again {relocked} cycles after the reference came back")
+        if relock:
+            check(failures, searches == 1, f"{searches} band search after the reference came back")
+        else:
+            check(failures, searches == 0 and bench.value(dut.band) == band,
+                  f"{searches} band searches, band {bench.value(dut.band)} kept")
+        status = await read(dut, ADDR_STATUS)
+        check(failures, status & (LOCK | LOL | REFERENCE_LOST) == LOCK | LOL | REFERENCE_LOST and not status & SLIPPED,
+              f"STATUS 0x{status:02x}: lock, lol and reference lost")
+        await write(dut, ADDR_STATUS, LOL | REFERENCE_LOST)
+        status = await read(dut, ADDR_STATUS)
+        check(failures, status == LOCK, f"STATUS 0x{status:02x} after clearing")
+    finish(failures)
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def reference_stop_n8(dut):
+    """Reference stopped in lock at N = 8: lol from the watchdog, one relock when it comes back"""
+    await reference_stop_case(dut, 8)
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def reference_stop_n10(dut):
+    """Reference stopped in lock at N = 10: lol from the watchdog, one relock when it comes back"""
+    await reference_stop_case(dut, 10)
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def reference_stop_n12(dut):
+    """Reference stopped in lock at N = 12: lol from the watchdog, one relock when it comes back"""
+    await reference_stop_case(dut, 12)
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def reference_stop_relock_off(dut):
+    """Reference stopped in lock at N = 10 with relock off: lol, and lock again on the same band"""
+    await reference_stop_case(dut, 10, relock=False)
+
+
+async def slip_case(dut, ratio):
+    """The ring pinned off its target after lock, at 0.3 % and 1.5 % either way."""
+    plant, failures = await locked_case(dut, ratio, threshold=bench.SLIP_THRESHOLD_HIGH_PS)
+    if plant is not None:
+        target = ratio / (bench.PERIOD_PS * 1e-12)
+        for offset in (0.003, -0.003, 0.015, -0.015):
+            # The lag grows by the offset of a period each cycle; then SLIP_CYCLES late samples, up to a window
+            # to align with, and the synchronizer
+            drift_ps = abs(offset) * bench.PERIOD_PS / (1 + offset)
+            limit = int(bench.SLIP_THRESHOLD_HIGH_PS / drift_ps) + 1 + SLIP_CYCLES + WINDOW_CYCLES + 3
+            plant.blocks.pinned = target * (1 + offset)
+            pinned = plant.cycle
+            lost = await bench.wait_for(dut, lambda: bench.value(dut.lol) == 1, limit)
+            windows = [sample.freq_count for sample in plant.samples(pinned)]
+            check(failures, lost is not None,
+                  f"N = {ratio}, ring {offset:+.1%} off: lol {lost} cycles after pinning, within {limit} "
+                  f"(freq_count {min(windows)} to {max(windows)}, target {32 * ratio})")
+            status = await read(dut, ADDR_STATUS)
+            check(failures, status & SLIPPED and not status & REFERENCE_LOST, f"STATUS 0x{status:02x}: slip seen")
+            plant.blocks.pinned = None
+            await write(dut, ADDR_STATUS, LOL | SLIPPED)
+            relocked = await bench.wait_for(dut, lambda: bench.value(dut.lock) == 1 and bench.value(dut.lol) == 0,
+                                            TIMEOUT_CYCLES + LOCK_LIMIT_CYCLES)
+            check(failures, relocked is not None, f"locked again {relocked} cycles after the ring was freed")
+            if relocked is None:
+                break
+            await bench.cycles(dut, WINDOW_CYCLES)
+    finish(failures)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def slip_n8(dut):
+    """Ring pinned 0.3 % and 1.5 % off in lock at N = 8: lol from the late samples"""
+    await slip_case(dut, 8)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def slip_n10(dut):
+    """Ring pinned 0.3 % and 1.5 % off in lock at N = 10: lol from the late samples"""
+    await slip_case(dut, 10)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def slip_n12(dut):
+    """Ring pinned 0.3 % and 1.5 % off in lock at N = 12: lol from the late samples"""
+    await slip_case(dut, 12)
+
+
+async def phase_step_case(dut, ratio):
+    """A 1 ns reference phase step in lock, late then early, with the lowest threshold."""
+    plant, failures = await locked_case(dut, ratio, threshold=bench.SLIP_THRESHOLD_LOW_PS)
+    if plant is not None:
+        mark = plant.cycle
+        for step in (1000, -1000):
+            plant.shift_reference(step)
+            since = bench.get_sim_time("ps")
+            await bench.cycles(dut, 3 * WINDOW_CYCLES)
+            high = plant.slips_high(since)
+            say(f"N = {ratio}: reference stepped {step:+d} ps, {high} late samples high")
+            check(failures, 0 < high < SLIP_CYCLES, f"{high} late samples high, some and fewer than {SLIP_CYCLES}")
+        held = plant.samples(mark)
+        check(failures, all(sample.lock and not sample.lol for sample in held),
+              f"lock held and lol low over {len(held)} cycles")
+    finish(failures)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def phase_step_n8(dut):
+    """1 ns phase steps in lock at N = 8: no loss of lock"""
+    await phase_step_case(dut, 8)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def phase_step_n10(dut):
+    """1 ns phase steps in lock at N = 10: no loss of lock"""
+    await phase_step_case(dut, 10)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def phase_step_n12(dut):
+    """1 ns phase steps in lock at N = 12: no loss of lock"""
+    await phase_step_case(dut, 12)
+
+
+async def long_lock_case(dut, ratio):
+    """200 us of lock on the model's edges with the lowest threshold."""
+    plant, failures = await locked_case(dut, ratio, threshold=bench.SLIP_THRESHOLD_LOW_PS)
+    if plant is not None:
+        mark, since = plant.cycle, bench.get_sim_time("ps")
+        await bench.cycles(dut, LONG_LOCK_CYCLES)
+        held = plant.samples(mark)
+        _, errors = plant.model.loop.phase_errors()
+        worst = max(abs(errors[-LONG_LOCK_CYCLES:])) * 1e12
+        check(failures, len(held) >= LONG_LOCK_CYCLES and all(sample.lock and not sample.lol for sample in held),
+              f"N = {ratio}: lock held and lol low over {len(held)} cycles, phase error within {worst:.1f} ps, "
+              f"{plant.slips_high(since)} late samples high")
+    finish(failures)
+
+
+@cocotb.test(timeout_time=260, timeout_unit="us")
+async def long_lock_n8(dut):
+    """200 us of lock at N = 8: no loss of lock"""
+    await long_lock_case(dut, 8)
+
+
+@cocotb.test(timeout_time=260, timeout_unit="us")
+async def long_lock_n10(dut):
+    """200 us of lock at N = 10: no loss of lock"""
+    await long_lock_case(dut, 10)
+
+
+@cocotb.test(timeout_time=260, timeout_unit="us")
+async def long_lock_n12(dut):
+    """200 us of lock at N = 12: no loss of lock"""
+    await long_lock_case(dut, 12)

@@ -11,8 +11,10 @@ import settling  # noqa: E402
 import spicerun  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-INSTANCES = ["xrefbuf", "xpfd", "xcp", "xlpf", "xbias", "xvco", "xdiv", "xoutbuf", "xmon"]
-SOURCES = {"vdd": "vdd", **{name: f"{off_bench.METER}{name}" for name in INSTANCES}}
+INSTANCES = ["xrefbuf", "xpfd", "xslip", "xcp", "xlpf", "xbias", "xvco", "xdiv", "xoutbuf", "xmon"]
+# The logs in tests/cases were written for a top level without the slip detector
+CASE_INSTANCES = [name for name in INSTANCES if name != "xslip"]
+SOURCES = {"vdd": "vdd", **{name: f"{off_bench.METER}{name}" for name in CASE_INSTANCES}}
 
 
 def test_op_supply_current_sign_and_unit():
@@ -32,7 +34,7 @@ def test_op_shares_add_up_to_the_total():
     readings = off_bench.op_readings((CASES / "off_op.log").read_text(), SOURCES)
     shares = off_bench.shares_ua(readings, off_bench.supply_current_ua(readings))
     print("shares: " + ", ".join(f"{name} {value:.4f} uA" for name, value in shares.items()))
-    assert set(shares) == set(INSTANCES)
+    assert set(shares) == set(CASE_INSTANCES)
     assert shares["xpfd"] == pytest.approx(31.5)
     assert shares["xvco"] == pytest.approx(8.75)
     assert shares["xdiv"] == pytest.approx(5.8)

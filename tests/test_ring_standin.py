@@ -457,11 +457,12 @@ def test_ratio_from_signoff_and_the_command_line():
 
 def test_settling_deck_starts_from_the_preset_state_or_holds_preset():
     schedule = settling.plan(RATIO, curve(), VDD, 0.4e-9, +1, acquire=30, steps=25)
-    cells = (ROOT / "analog/div.spice").read_text()
+    cells = (ROOT / "analog/div.spice").read_text() + (ROOT / "analog/slipdet.spice").read_text()
     args = ("* header", cells, VDD, RATIO, 4, 0, curve(), 0.4e-9, 0.4, schedule, 80e-15, 100e-12, schedule.stop, [], "x.raw")
     started = settling.settling_deck(*args, {"xdut.vctrl": 0.596, "xdut.xlpf.c1": 0.5957})
     assert ".ic v(xdut.vctrl)=0.596 v(xdut.xlpf.c1)=0.5957" in started and "method=trap" in started
     assert f"vpreset preset 0 pwl(0 {{vdd}} {schedule.release * 1e9:.4f}n" in started
     assert f"gate={schedule.gate:.12g}" in started and schedule.gate < schedule.release
+    assert "Cslip_upb upb VSS" in started and "Cslip_dnb dnb VSS" in started
     held = settling.settling_deck(*args)
     assert ".ic" not in held and "method=gear" in held and "vpreset preset 0 pwl(0 0 100n {vdd})" in held

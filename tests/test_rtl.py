@@ -25,6 +25,7 @@ module pump_read;
     logic preset, en, lock, lol, duty_pass, search_fail;
     logic [11:0] freq_count;
     dobrix_ctrl dut (.ref_clk, .rst_n, .fb_clk(1'b0), .cnt_clk(1'b0), .mon_lo(1'b0), .mon_hi(1'b0),
+                     .slip_up(1'b0), .slip_dn(1'b0),
                      .reg_addr(addr), .reg_wdata(wdata), .reg_we(we), .reg_rdata(rdata), .band, .nsel, .icp,
                      .preset, .en, .lock, .lol, .duty_pass, .search_fail, .freq_count);
     always #10 ref_clk = ~ref_clk;
@@ -109,7 +110,7 @@ def test_bias_wait_covers_slow_bias():
     assert first_counted * 20e-9 > 0.29e-6 + 40e-9
 
 
-@pytest.mark.parametrize("name", ["ctrl_counter.sv", "ctrl_sync.sv", "dobrix_ctrl.sv"])
+@pytest.mark.parametrize("name", ["ctrl_counter.sv", "ctrl_sync.sv", "ctrl_watchdog.sv", "dobrix_ctrl.sv"])
 def test_no_initial_blocks(name):
     text = (ROOT / "rtl" / name).read_text()
     assert not re.search(r"\binitial\b", text)

@@ -29,8 +29,12 @@ drawn device for device from their schematics by one gdstk script
 sign-off configuration (`signoff/pfdcp.toml`), and simulated from their
 extraction in every bench that holds them. A duty-cycle monitor averages the
 forwarded clock through rppd and cap_cmim and compares it with 45 % and 55 %
-of vdd on two StrongARM comparators clocked by the reference. The control
-logic is SystemVerilog in `rtl/`, taken through the kit's stock OpenROAD flow
+of vdd on two StrongARM comparators clocked by the reference. Loss of lock
+is judged on the phase: a slip detector samples the detector's outputs at
+the reference and feedback edges delayed by about 1 ns, and eight late
+samples in a 64-cycle window drop lock. A watchdog clocked by the ring's
+CNT_CLK flags a stopped reference, because the logic's other registers stop
+with it. The control logic is SystemVerilog in `rtl/`, taken through the kit's stock OpenROAD flow
 (`flow/`), and the loop model is Python in `model/`. The user guide is
 `doc/datasheet.md`.
 
@@ -53,6 +57,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 |---|---|---|
 | reference buffer | `analog/refbuf.spice` | separate drivers for the detector (REF) and for the logic and monitor (REF_CLK) |
 | detector | `analog/pfd.spice`, `layout/pfdcp.py` | two TSPC flops, UP-and-DN reset stack in each, up/upb/dn/dnb; drawn |
+| slip detector | `analog/slipdet.spice` | REF and FB delayed about 1.1 to 1.5 ns through rppd and a gate capacitor; static flops sample UPB and DNB at the delayed edges for loss of lock |
 | charge pump | `analog/cp.spice`, `layout/pfdcp.py` | source-switched unit legs, 3 + ICP0 + 2 ICP1 units, clamped tails, off while PRESET; drawn |
 | loop filter | `analog/lpf.spice` | R 25 k rppd, C1 18 pF, C2 0.45 pF cap_cmim, PRESET to 0.475 vdd from under 5 k, gated by EN |
 | oscillator | `analog/vco.spice` | five starved stages, linear degenerated bias, 3-bit graded cap_cmim bands (code 0 fastest) |
@@ -64,6 +69,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | monitor | `analog/monitor.spice` | the filter and two comparators (MON_LO, MON_HI); a level, not a cell |
 | top | `analog/dobrix.spice` | the blocks and the wire loads between them |
 | control logic | `rtl/dobrix_ctrl.sv` | start-up, band search, lock and loss of lock, counter, monitor readout, registers (`doc/control.md`) |
+| reference watchdog | `rtl/ctrl_watchdog.sv` | counts CNT_CLK cycles without a reference edge and drives lock and lol with the reference stopped |
 | logic flow | `flow/` | the stock OpenROAD flow's configuration, SDC and bench (`doc/flow.md`) |
 | loop model | `model/loopmodel.py` | edge-by-edge model fitted from the blocks at each corner |
 
@@ -126,11 +132,11 @@ bench prints the ring's slopes at 500 MHz: -11.2 / +7.0 / -11.6 %/V and
 | analog loop with the monitor and the 200 fF load (row power) | 2.50 mW | `loop`, tt, N = 10, extracted pair |
 | the same at the other points | 2.09 to 3.08 mW | `loop`, every corner and ratio, extracted pair |
 | the monitor alone, supply and its share of CLK_OUT | 35 uW | `monitor`, tt, schematic |
-| control logic | 1.65 mW slow, 2.53 mW fast | the flow's own final report, routed logic, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
+| control logic | 1.97 mW slow, 3.01 mW fast | the flow's own final report (flow bench, 2026-12-22), routed logic, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
 | the IP with EN low and REF_IN held low | 0.092 / 1.19 / 0.037 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted pair (`doc/power_down.md`) |
 
 The logic's figure comes from the flow, not from a simulation of the
-transistors. With it the IP takes about 5 mW at 500 MHz, against the
+transistors. With it the IP takes about 5.5 mW at 500 MHz, against the
 specification's 14 mW for the analog part with the monitor. The ring's own
 current reference and its supply-pushing path take about 0.5 mW of the
 analog loop's share (`doc/notes.md`, Oscillator).
@@ -140,13 +146,15 @@ analog loop's share (`doc/notes.md`, Oscillator).
 `signoff/pending` lists every row not yet met and every part not yet built,
 each with its reason. After the run above these are:
 
-- static phase error at one hot crossing, 137.4 ps at ff, 1.14 V, 125 C
-  against 120 ps (extracted pair, `make crossings`, `doc/crossings.md`),
-  where the pump's off legs leak through their clamps;
-- loss of lock that sees a stopped reference or a slipping loop, the pump
-  measured with its groups settled as the loop holds them, and the model's
-  control-node load, which the plan's review found and which are not built
-  yet (`doc/design_review.rst`);
+- static phase error at one hot crossing, 139.8 ps at ff, 1.14 V, 125 C
+  against 120 ps (extracted pair with the slip detector's taps, pfdcp bench
+  at that crossing; 137.4 ps before the taps in `make crossings`,
+  `doc/crossings.md`), where the pump's off legs leak through their clamps;
+- the pump measured with its groups settled as the loop holds them, and the
+  model's control-node load, which the plan's review found and which are not
+  built yet (`doc/design_review.rst`);
+- the drawn oscillator, whose locked row (f_high on the extracted ring alone)
+  has no configuration, layout or extraction yet;
 - the run budget: the clean-clone run took 36.7 min and 253.2 CPU-min, over
   the architecture's 30 to 35 min on 8 cores and over the about 200 CPU-min
   that CI's 120 min hold on a 2-core machine (`doc/run_time.md`).
@@ -182,9 +190,9 @@ has not changed since).
 
 ### Routed logic
 
-The control logic routes to 2161 cells (33,020 um2 of cells) in a block of
-337 by 337 um, from the SystemVerilog through the stock OpenROAD flow, with
-the figures above from the same run (`doc/flow.md`).
+The control logic routes to 2017 cells (33,200 um2 of cells) in a block of
+337 by 337 um, from the SystemVerilog through the stock OpenROAD flow
+(flow bench, 2026-12-22, `doc/flow.md`).
 
 ![Routed control logic](doc/layout_logic.png)
 
@@ -279,6 +287,7 @@ make test
 | `make monitor CORNER=...` | the monitor bench at one corner |
 | `make flow`, `make flow-plot` | the logic's flow with its DRC, LVS and antenna figures, and `doc/layout_logic.png` |
 | `make whole`, `make whole-sweep`, `make whole-step` | whole transistor acquisitions and the whole phase step, outside CI |
+| `make slipdet` | the slip detector's bench at the three corners, on the extracted detector and pump |
 | `make logic` | the logic's cocotb bench and its reset test |
 | `make noise` | the jitter estimate and `doc/phase_noise.png` |
 | `make tuning` | the oscillator bench at three corners and `doc/tuning_curves.png` |

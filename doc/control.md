@@ -11,12 +11,14 @@ runs on REF_CLK (50 MHz) and has an asynchronous active-low reset.
 |---|---|---|
 | ref_clk, rst_n | in | 50 MHz clock, reset (asynchronous, active low) |
 | fb_clk | in | divider output, not used by this version |
-| cnt_clk | in | VCO/4, counted for the band search, the lock windows and freq_count |
+| cnt_clk | in | VCO/4, counted for the band search, the lock windows and freq_count, and the reference watchdog's clock |
 | mon_lo, mon_hi | in | monitor comparator outputs |
+| slip_up, slip_dn | in | the slip detector's late samples of UP and DN |
 | reg_addr[2:0], reg_wdata[7:0], reg_we | in | register port |
 | reg_rdata[7:0] | out | register read data, registered |
 | band[2:0], nsel[1:0], icp[1:0], preset, en | out | analog controls |
-| lock, lol, duty_pass, search_fail | out | flags |
+| lock, lol | out | flags; they also follow the reference watchdog on CNT_CLK, with REF_CLK stopped |
+| duty_pass, search_fail | out | flags |
 | freq_count[11:0] | out | CNT_CLK cycles in 128 reference cycles |
 
 ## Start-up
@@ -78,11 +80,13 @@ margin check.
 
 ## Lock and loss of lock
 
-Loss of lock is armed only while lock is high. A lock window whose count is
-off 16 N by more than two counts then drops lock and sets lol, which stays set
-until you write 1 to it. With relock on, a fresh band search follows at once.
-With relock off, the loop keeps running on the same band, lock can rise again
-after two good windows, and the tracking timeout is restarted.
+Lock rises on the count windows of the start-up sequence and is lost on the
+phase or on a stopped reference. Loss of lock is armed only while lock is
+high. It sets lol, which stays set until you write 1 to it, and a STATUS bit
+that gives the cause. With relock on, a fresh band search follows at once.
+With relock off, the loop keeps running on the same band, the windows start
+again, lock can rise again after two good windows, and the tracking timeout
+is restarted.
 
 If lock has not risen by the end of the sixth window after the hold-off,
 that is, 459 cycles after release, the tracking timeout acts. With relock on,
@@ -92,13 +96,55 @@ relock off, search_fail is raised at the first timeout. Once set by a
 timeout, search_fail stays set until the next search, even if lock rises
 later.
 
+### Slips
+
+The slip detector (`analog/slipdet.spice`) delays REF and FB by about 1 ns
+and samples the detector's UP at the delayed reference edge and its DN at the
+delayed feedback edge. Each sample is high when the feedback edge lags or
+leads the reference edge at the detector by more than the detector's
+threshold, 0.6 to 1.3 ns over the corners. The two samples pass through two
+synchronizer flops, and every REF_CLK cycle in which either is high counts one
+late cycle. Eight late cycles within one 64-cycle window drop lock at once and
+set the slip bit of STATUS.
+
+A loop pinned off its target drifts in phase by the offset of a period each
+cycle, so a 0.3 % offset reaches a 1.3 ns threshold after 22 cycles and is
+flagged about 33 cycles after it begins, and a 1.5 % offset after about 16.
+A 1 ns phase step in lock keeps the phase beyond the threshold for a few
+cycles only, fewer than eight. The count windows cannot take this role: they
+resolve one count in 16 N, which is 2.3 % at N = 8, and a window long enough to
+resolve 0.2 % would break the 8 us cold lock.
+
+### Stopped reference
+
+Every register but the CNT_CLK counter runs on REF_CLK, so a stopped
+reference freezes the sequencer with lock high. A watchdog on CNT_CLK, which
+runs while the ring runs, catches it. A REF_CLK flop toggles every cycle, and
+the watchdog takes the toggle through two flops. After 16 CNT_CLK cycles
+without a change it sets its flag, which reaches the pins at once: lock falls
+and lol rises from the watchdog's flag alone. From the last reference edge to
+lol takes at most 20 CNT_CLK edges, that is, 0.20, 0.16 and 0.13 us at
+N = 8, 10 and 12 with the ring at its target frequency. The ring slows while
+the reference is gone, because the pump then pulls the control node down, so
+the time in microseconds grows a little with it.
+
+The flag clears only after the watchdog has seen eight reference edges, so
+the REF_CLK side always takes it through its own two-flop synchronizer. When
+the reference returns, that side sets the lol and reference-lost bits (lol
+only when lock was high), drops lock and handles the gap as a loss of lock.
+A search in progress starts again whatever the relock bit, because the trial
+that spans the gap is spoiled.
+
+The watchdog reads a reference edge from every change of the toggle. This
+holds while CNT_CLK runs faster than 25 MHz (a VCO above 100 MHz), well below
+the slowest band.
+
 A band chosen at one supply and temperature is held while the loop runs. The
 drift bench shows that a band searched at one end of the temperature or
 supply range can need a control voltage outside the window at the other end
-(`doc/drift.md`). With
-relock on, the resulting loss of lock starts a fresh search. With relock off,
-you must restart the sequence yourself after a large drift of supply or
-temperature.
+(`doc/drift.md`). With relock on, the resulting loss of lock starts a fresh
+search. With relock off, you must restart the sequence yourself after a large
+drift of supply or temperature.
 
 ## Ratio changes and restarts
 
@@ -156,7 +202,7 @@ Reserved bits read 0 and are ignored on writes.
 | 0 | CTRL | 0x16 | [0] enable, [1] automatic band, [3:2] ratio (00: N = 8, 01: N = 10, 10: N = 12), [4] relock |
 | 1 | BAND | 0x04 | [2:0] manual code, [6:4] current code (read only) |
 | 2 | PUMP | 0x00 | [1:0] pump code at N = 8, [3:2] at N = 10, [5:4] at N = 12 |
-| 3 | STATUS | 0x00 | [0] lock, [1] loss of lock (write 1 to clear), [2] duty pass, [3] search failed, [4] ratio refused (write 1 to clear), [5] write refused (write 1 to clear) |
+| 3 | STATUS | 0x00 | [0] lock, [1] loss of lock (write 1 to clear), [2] duty pass, [3] search failed, [4] ratio refused (write 1 to clear), [5] write refused (write 1 to clear), [6] reference lost (write 1 to clear), [7] slip (write 1 to clear) |
 | 4 | COUNT low | 0x00 | freq_count[7:0]; reading it latches freq_count[11:8] (read only) |
 | 5 | COUNT high | 0x00 | [3:0] the latched freq_count[11:8] (read only) |
 | 6 | MON | 0x00 | [0] MON_LO, [1] MON_HI, synchronized (read only) |
@@ -172,9 +218,15 @@ the present ratio, so a PUMP write reaches the pump at the next edge.
 ## Verification
 
 The testbench closes the logic's loops around the edge-by-edge loop model
-with cocotb on Icarus. A plant reads BAND, NSEL, ICP, PRESET and EN at each
-REF_CLK edge, runs the model one reference period ahead, and drives CNT_CLK
-and FB_CLK at the model's edge times. The ring starts only once EN has been
+with cocotb on Icarus. A plant drives REF_CLK, reads BAND, NSEL, ICP, PRESET
+and EN at each of its rising edges, runs the model one reference period
+ahead, and drives CNT_CLK and FB_CLK at the model's edge times. It also drives
+SLIP_UP and SLIP_DN from the model's detector: each late sample is the
+detector's output at its edge plus the threshold and the detector's overlap,
+150 ps later. The plant can delay or stop the reference, and pin the ring at
+one frequency whatever its control voltage. A case that must not lose lock
+takes the lowest threshold of the slip detector (0.6 ns), and a case that
+must flag a slip the highest (1.3 ns). The ring starts only once EN has been
 high for the plant's bias start-up. The plants are synthetic (`tests/cases/`):
 eight bands 1.18x apart, each covering 1.25x over the window, the pump at
 13.1 uA plus 4.4 uA a code, R 25 k, C1 18 pF, C2 0.45 pF. A separate Icarus
@@ -185,7 +237,9 @@ cycle by cycle in Python and gives the model bench its cold-lock time.
 Run the bench with `build/venv/bin/python tb/run_logic.py` (output in
 `build/runs/logic`) or `signoff sim signoff/dobrix.toml logic`. It prints
 `failures` (failing cases, each listed by name) and `reset_unknown_outputs`,
-and exits non-zero when it cannot run.
+and exits non-zero when it cannot run. The results below come from
+`build/venv/bin/python tb/run_logic.py build/runs/logic` on 2026-12-22 (RTL in
+Icarus around the model, 30 cases, 1.7 min).
 
 | case | checks | result |
 |---|---|---|
@@ -195,7 +249,13 @@ and exits non-zero when it cannot run.
 | forced_loss_relock | control node driven to the rail once: lol, one search, one relock | pass |
 | ratio_write_relock_on, off | ratio written before and after lock | pass |
 | tracking_timeout_relock_on, off | a band that cannot reach the target: one restart, then search_fail | pass, 459 cycles |
-| drift_relock | ring slowed to 85 % after lock: lol, a faster band, relock | pass |
+| drift_relock | ring slowed to 85 % over 6 us after lock, faster than the loop follows within the threshold: lol during the drift, and after it lock on a faster band, held for 8 us | pass, lol 34 cycles into the drift, lock 614 cycles after it ends |
+| drift_relock_slow | ring slowed to 85 % over 60 us: lol once the band runs out, one search, lock on the next faster band held to the end | pass, lol at 88.4 % |
+| reference_stop_n8, n10, n12 | reference stopped in lock: lol within 20 CNT_CLK edges with lock low, the sequencer frozen for 2 us; back: one search, lock, STATUS 0x43 | pass, 19 edges (0.22, 0.19, 0.16 us) |
+| reference_stop_relock_off | the same at N = 10 with relock off: lock again on the same band, no search | pass |
+| slip_n8, n10, n12 | ring pinned 0.3 % and 1.5 % fast and slow in lock: lol within the threshold's cycles, eight late cycles, a window and the synchronizer; STATUS slip bit; relock once freed | pass, 33 cycles at 0.3 %, 16 at 1.5 % |
+| phase_step_n8, n10, n12 | 1 ns reference phase step late, then early, in lock: some late samples and fewer than eight, lock held, lol low | pass, 4 late samples a step |
+| long_lock_n8, n10, n12 | 200 us of lock: lock held, lol low | pass, no late sample |
 | count_read_across_update | COUNT low then high across 255 to 256 and back | pass |
 | registers | reset values, writes, refused writes, ratio code 11 while locked | pass |
 | monitor_readout | duty_pass and MON from driven comparator outputs | pass |

@@ -35,6 +35,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 |---|---|
 | reference buffer | separate inverter chains for the detector (REF) and for the logic and the monitor (REF_CLK) |
 | detector | two TSPC flops with an UP-and-DN reset stack in each; drawn and extracted |
+| slip detector | REF and FB each delayed about 1.1 to 1.5 ns through rppd and a gate capacitor, and two static flops that sample UPB and DNB at the delayed edges, for loss of lock |
 | charge pump | source-switched unit legs, 3 + ICP0 + 2 ICP1 units from the bias, off while PRESET; drawn and extracted |
 | loop filter | R 25 k (rppd), C1 18 pF and C2 0.45 pF (cap_cmim), PRESET holds the control node and C1 at 0.475 vdd, the middle of the narrowest window |
 | oscillator | five current-starved stages, a fixed and a control-proportional current, 3-bit graded cap_cmim bands (code 0 fastest) |
@@ -57,6 +58,7 @@ Analog top level (`analog/dobrix.spice`):
 | FB_CLK | out | divider output |
 | CNT_CLK | out | VCO/4, to the frequency counter |
 | MON_LO, MON_HI | out | the average of CLK_OUT above 45 % and above 55 % of vdd, decided at each REF_CLK rising edge |
+| SLIP_UP, SLIP_DN | out | high when the feedback edge lagged (SLIP_UP) or led (SLIP_DN) the reference edge at the detector by more than 0.78 to 0.84 ns at the last delayed edge |
 | BAND0 to BAND2 | in | band code, 0 is the fastest band |
 | NSEL0, NSEL1 | in | 00: N = 8, 01 (NSEL0 high): N = 10, 10 (NSEL1 high): N = 12 |
 | ICP0, ICP1 | in | pump code: 3 units, plus one with ICP0 and two with ICP1 |
@@ -72,10 +74,12 @@ active-low reset):
 | fb_clk | in | divider output, not used by this version |
 | cnt_clk | in | VCO/4 |
 | mon_lo, mon_hi | in | monitor comparator outputs |
+| slip_up, slip_dn | in | the slip detector's late samples |
 | reg_addr[2:0], reg_wdata[7:0], reg_we | in | register write port |
 | reg_rdata[7:0] | out | register read data, registered |
 | band[2:0], nsel[1:0], icp[1:0], preset, en | out | analog controls |
-| lock, lol, duty_pass, search_fail | out | flags |
+| lock, lol | out | flags, which also follow the reference watchdog on CNT_CLK |
+| duty_pass, search_fail | out | flags |
 | freq_count[11:0] | out | CNT_CLK cycles in 128 reference cycles |
 
 ## Registers
@@ -87,7 +91,7 @@ Reserved bits read 0 and are ignored on writes.
 | 0 | CTRL | 0x16 | [0] enable, [1] automatic band, [3:2] ratio (00: N = 8, 01: N = 10, 10: N = 12), [4] relock |
 | 1 | BAND | 0x04 | [2:0] manual code, [6:4] current code (read only) |
 | 2 | PUMP | 0x00 | [1:0] pump code at N = 8, [3:2] at N = 10, [5:4] at N = 12 |
-| 3 | STATUS | 0x00 | [0] lock, [1] loss of lock (write 1 to clear), [2] duty pass, [3] search failed, [4] ratio refused (write 1 to clear), [5] write refused (write 1 to clear) |
+| 3 | STATUS | 0x00 | [0] lock, [1] loss of lock (write 1 to clear), [2] duty pass, [3] search failed, [4] ratio refused (write 1 to clear), [5] write refused (write 1 to clear), [6] reference lost (write 1 to clear), [7] slip (write 1 to clear) |
 | 4 | COUNT low | 0x00 | freq_count[7:0]; reading it latches freq_count[11:8] (read only) |
 | 5 | COUNT high | 0x00 | [3:0] the latched freq_count[11:8] (read only) |
 | 6 | MON | 0x00 | [0] MON_LO, [1] MON_HI, synchronized (read only) |
@@ -140,16 +144,43 @@ bit turns EN off, holds PRESET, and clears lock and search_fail at once.
 
 ### Lock and loss of lock
 
-Loss of lock is armed only while lock is high. A lock window whose count is
-more than two counts off 16 N drops lock and sets the loss-of-lock bit, which
-stays set until you write 1 to it. With relock on, a fresh band search starts
-at once. With relock off, the loop keeps running on its band, and lock can
-rise again after two good windows.
+Loss of lock is armed only while lock is high. It drops lock and sets lol,
+which stays set until you write 1 to its STATUS bit, and a second STATUS bit
+gives the cause. With relock on, a fresh band search starts at once. With
+relock off, the loop keeps running on its band, and lock can rise again
+after two good windows. Two events cause it:
 
-Note that this rule sees a frequency error of more than 2.3 % at N = 8 and
-1.6 % at N = 12, within one window. A loop that slips cycles at a smaller
-offset, and a reference that stops, are not flagged by this version (see
-Open items).
+| cause | rule | STATUS bit | reaction time |
+|---|---|---|---|
+| slip | the slip detector's late sample high in 8 REF_CLK cycles of one 64-cycle window | 7 | about 33 cycles for a loop pinned 0.3 % off, 16 for 1.5 % |
+| stopped reference | 16 CNT_CLK cycles without a reference edge | 6 | 20 CNT_CLK edges from the last reference edge at most, 0.16 to 0.22 us |
+
+The slip detector samples UPB at the reference edge and DNB at the feedback
+edge, each delayed by about 1.1 to 1.5 ns. A sample is high when the
+feedback edge lags or leads by more than 0.78 to 0.84 ns at the three corners
+(slip detector bench, schematic with the extracted detector and pump), far
+beyond the static phase error. A 1 ns phase step of the reference in lock
+raises four late samples and no loss of lock.
+
+| slip detector figure | tt | ss | ff | limit in its bench |
+|---|---|---|---|---|
+| REF and FB delay | 1254 / 1274 ps | 1442 / 1466 ps | 1094 / 1101 ps | 700 to 1500 ps |
+| threshold, UP side / DN side | 841 / 809 ps | 812 / 788 ps | 781 / 818 ps | 600 to 1300 ps |
+| supply power, locked at 50 MHz | 10.3 uW | 8.9 uW | 12.8 uW | under 20 uW |
+| supply current with EN low | 0.89 nA | 3.75 nA | 1.42 nA | under 50 nA |
+| load on REF and FB / on UPB and DNB | 0.89 / 1.17 fF | 0.85 / 1.12 fF | 0.94 / 1.24 fF | under 2 fF, matched within 0.1 fF |
+
+The figures come from `make slipdet` (the bench `benches/slipdet_check.sp`
+at the three corners, run by `tests/test_slipdet.py`) on 2026-12-22, on the
+slip detector's schematic with the extracted detector and pump. The logic's
+testbench takes the bench's range, 0.6 to 1.3 ns, for the threshold.
+
+With the reference stopped, the logic's REF_CLK registers stand still, so a
+watchdog on CNT_CLK, which runs while the ring runs, drives lock low and lol
+high directly at the pins. When the reference returns, the logic records the
+loss in STATUS and reacts as for a slip, and a band search in progress starts
+again. The lock windows themselves count 16 N within one count, so they can
+see frequency only to 2.3 % at N = 8 and are used for lock alone.
 
 ### Powering down
 
@@ -271,12 +302,12 @@ searches again, which costs about 6 us of unsettled clock.
 |---|---|---|
 | supply power, analog loop with the monitor and 200 fF | 2.50 mW (tt, 500 MHz), 2.09 to 3.08 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted pair |
 | monitor alone, supply and its share of CLK_OUT | 35 uW (tt), 28 to 44 uW at the corners | `monitor`, schematic |
-| control logic | 1.65 mW slow, 2.53 mW fast | the flow's final report, OpenSTA's default activity, CNT_CLK at 334 MHz |
+| control logic | 1.97 mW slow, 3.01 mW fast | the flow's final report (flow bench, 2026-12-22), OpenSTA's default activity, CNT_CLK at 334 MHz |
 | monitor trip points | 45.13 % and 55.12 % (tt) | `monitor`, schematic |
 | monitor input at CLK_OUT | 12.4 to 13.1 fF | `monitor`, schematic |
 | output frequency in lock, over 25 whole-deck cycles | 500.10 MHz (tt, N = 10) | `loop`, extracted pair |
 | reference spur, typical | -59.8 dBc (N = 10) | `loop`, extracted pair |
-| static phase error at the hot crossing (ff, 1.14 V, 125 C) | 137.4 ps, over the 120 ps limit (open item) | `make crossings`, extracted pair |
+| static phase error at the hot crossing (ff, 1.14 V, 125 C) | 139.8 ps with the slip detector's taps, over the 120 ps limit (open item); 137.4 ps before them | pfdcp bench at that crossing, and `make crossings` before the taps, extracted pair |
 
 The logic's power comes from the flow's report and not from a simulation. It
 assumes every clock at its constraint, so it overstates the logic at 400 and
@@ -318,7 +349,7 @@ layout-plots`) from the GDS that `layout/pfdcp.py` draws.
 ![Routed control logic](layout_logic.png)
 
 The routed logic is drawn by `layout/plot.py` from the GDS of `make flow`
-(`make flow-plot`): 2161 cells in a block of 337 by 337 um.
+(`make flow-plot`, run of 2026-12-22): 2017 cells in a block of 337 by 337 um.
 
 ![Monitor trip search and readout at typical](monitor.png)
 

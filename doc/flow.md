@@ -6,7 +6,7 @@ ihp-sg13g2) and checked with the kit's own KLayout DRC and LVS decks. One
 script, `flow/flow_bench.py`, runs the flow from the SystemVerilog sources to
 a routed GDS, then DRC and LVS, and prints the figures that the specification
 holds (rows flow_setup_slack, flow_hold_slack, flow_drc, flow_lvs and
-flow_antenna). The routed block holds 2161 cells (33,020 um2 of cells, fill
+flow_antenna). The routed block holds 2017 cells (33,200 um2 of cells, fill
 not counted) in a die of 337 x 337 um, with the kit's power ring on TopMetal1
 and TopMetal2 and signal routing on Metal2 to Metal5.
 
@@ -53,10 +53,10 @@ delays count from the clock tree's mean arrival. Before the tree they are
 plain `-clock ref_clk`, and `flow/post_cts.tcl` reads the SDC again once the
 tree is built, which ties them to the register nearest the mean.
 
-CNT_CLK is VCO/4 because the counter would keep almost no margin at VCO/2.
-At VCO/4 the routed counter's worst setup slack is 1.53 ns at the slow
-corner, so the 1.5 ns period of VCO/2, 1.49 ns shorter, would leave about
-0.04 ns.
+CNT_CLK is VCO/4 because the counter and the reference watchdog would keep no
+margin at VCO/2. At VCO/4 the routed CNT_CLK domain's worst setup slack is
+1.25 ns (the watchdog's synchronizer output to its return count), so the
+1.5 ns period of VCO/2, 1.49 ns shorter, would leave none.
 
 ## Ports
 
@@ -65,8 +65,10 @@ corner, so the 1.5 ns period of VCO/2, 1.49 ns shorter, would leave about
 | reg_addr, reg_wdata, reg_we | input delay 10 ns max, 0 ns min, on REF_CLK | the chip's register bus launches them from REF_CLK registers, and each side of the port gets half the period |
 | reg_rdata | output delay 10 ns max, 0 ns min, on REF_CLK | the bus captures read data at the next REF_CLK edge with the same split |
 | mon_lo, mon_hi | max delay 2 ns, no hold check | asynchronous comparator outputs, synchronized by two flops in `ctrl_sync` |
+| slip_up, slip_dn | max delay 2 ns, no hold check | the slip detector's samples, taken at the delayed reference and feedback edges, asynchronous to REF_CLK and synchronized by two flops in `ctrl_sync` |
 | rst_n | max delay 2 ns, no hold check | asserted asynchronously, released through `reset_pipe` in REF_CLK |
 | band, nsel, icp, preset, en, lock, lol, duty_pass, search_fail, freq_count | max delay 5 ns from REF_CLK, no hold check | static levels that the analog blocks and the chip act on over many reference cycles |
+| lock, lol | also max delay 5 ns from CNT_CLK, no hold check | they follow the watchdog's flag, which is registered in CNT_CLK because REF_CLK may have stopped |
 | every input | driven by sg13g2_buf_4 | |
 | every output | 10 fF load | |
 
@@ -78,21 +80,26 @@ synchronizer keeps almost the whole cycle to resolve.
 
 ## Clock-domain crossing
 
-The only path between clocks is the 6-bit Gray count of `ctrl_counter`,
-registered in CNT_CLK and sampled by the two-flop `ctrl_sync` in REF_CLK. The
-Gray register changes one bit for each CNT_CLK edge, so a sample is off by at
-most one count as long as the bits arrive less than one CNT_CLK period apart.
-The crossing is therefore held to `set_max_delay 2.99 -ignore_clock_latency`
-from CNT_CLK to REF_CLK, with no hold check. The routed crossing takes 0.33 ns
-at the slow corner, 2.44 ns inside the bound.
+Three paths cross between the clocks.
 
-The counter's two CNT_CLK registers are reset by rst_n directly, and their
-release is asynchronous to CNT_CLK. The count's starting value does not
-matter, because only differences of the count are used, and REF_CLK leaves
-reset two reference cycles later, when the Gray register has long settled.
+| crossing | from | to | bound | why one sample is enough |
+|---|---|---|---|---|
+| frequency count | `ctrl_counter`'s 6-bit Gray register, CNT_CLK | two-flop `ctrl_sync`, REF_CLK | `set_max_delay 2.99 -ignore_clock_latency`, no hold check | the Gray register changes one bit for each CNT_CLK edge, so a sample is off by at most one count as long as the bits arrive less than one CNT_CLK period apart |
+| reference toggle | `ref_toggle`, one flop that REF_CLK turns over at every edge | `ctrl_watchdog`'s two-flop synchronizer, CNT_CLK | `set_max_delay 2.99 -ignore_clock_latency`, no hold check | a single bit; the watchdog only asks whether it changed, and it changes every 20 ns against a CNT_CLK period of 3 to 8 ns |
+| watchdog flag | `ctrl_watchdog`'s `starved`, CNT_CLK | two-flop `ctrl_sync` in REF_CLK for the STATUS bits and the relock, and the lock and lol pins directly | 2.99 ns into the synchronizer; 5 ns to the pins, no hold check | a single level that holds for at least 8 CNT_CLK cycles; the pins must follow it without REF_CLK, and the chip reads them as levels |
+
+The bounds are max-delay checks, so the routed design's worst setup slack of
+1.18 ns over every path covers them. The counter's and the watchdog's CNT_CLK
+registers are reset by rst_n directly, and their release is asynchronous to
+CNT_CLK. The count's starting value does not matter, because only
+differences of the count are used, and REF_CLK leaves reset two reference
+cycles later, when the Gray register has long settled. The watchdog leaves
+reset with its flag clear and its idle count at zero, and it sets the flag
+only after 16 CNT_CLK cycles without a toggle.
 
 Synthesis shows no latch, and `check_setup` finds no unconstrained port or
-endpoint on the routed design. reg_wdata[7:6] drive no register, because no
+endpoint on the routed design. reg_wdata[7:6] now drive the STATUS register's
+write-one-to-clear bits for the lost reference and the slips; no other
 register field is wider than six bits.
 
 ## Flow settings
@@ -120,50 +127,52 @@ judged at the chip (see DRC below).
 
 ## Results
 
-Every figure comes from `FLOW_CORES=4 signoff sim signoff/dobrix.toml flow`
-on 2026-12-21 (this checkout), at the bench's one run (reported by signoff as
-tt_1v20_25c, where the Liberty corners are inside the bench). `FLOW_CORES=4
-make flow` and a run with `FLOW_CORES=2` gave the same figures. The timing
+Every figure comes from `FLOW_CORES=6 build/venv/bin/python flow/flow_bench.py
+--folder build/runs/flow` on 2026-12-22, on the logic with the reference
+watchdog and the slip inputs (the run that `make flow` makes, with six
+threads). The timing
 and power figures are from the routed layout with the flow's own OpenRCX
 extraction (`6_final.spef`), and DRC and LVS read the routed GDS.
 
 | figure | result | limit | detail |
 |---|---|---|---|
-| setup_slack_ns | 1.099 | at least 0 (flow_setup_slack) | worst over both corners, at the slow corner, rst_n to counter.binary[2] (2 ns bound) |
-| hold_slack_ns | 0.101 | at least 0 (flow_hold_slack) | at the fast corner, reg_wdata to pump_codes[3] |
+| setup_slack_ns | 1.177 | at least 0 (flow_setup_slack) | worst over both corners, at the slow corner, rst_n to counter.gray[4] (2 ns bound) |
+| hold_slack_ns | 0.098 | at least 0 (flow_hold_slack) | at the fast corner, ref_toggle to itself |
 | drc_errors | 0 | 0 (flow_drc) | kit deck, main and extra rules, density left out |
 | lvs_errors | 0 | 0 (flow_lvs) | netlists match |
 | antenna_violations | 0 | 0 (flow_antenna) | 0 nets and 0 pins, `check_antennas` after detailed routing |
-| power_mw | 2.53 | none | fast corner, default activity (see Power) |
-| cells | 2161 | none | without fill, of which 226 registers, 77 clock buffers and inverters and 234 timing repair buffers |
-| area_um2 | 33,020 | none | cell area without fill, 37 % of the core |
-| flow_minutes | 6.86 | none | the whole bench with 4 threads |
+| power_mw | 3.01 | none | fast corner, default activity (see Power) |
+| cells | 2017 | none | without fill, of which 252 registers, 78 clock buffers and inverters and 204 timing repair buffers |
+| area_um2 | 33,200 | none | cell area without fill, 38 % of the core |
+| flow_minutes | 4.70 | none | the whole bench with 6 threads |
 
 The kit's Liberty corners sit at 1.08 V and 1.32 V, wider than the IP's
 1.2 V +/- 5 %.
 
 | corner | Liberty | worst setup slack | worst hold slack |
 |---|---|---|---|
-| slow | sg13g2_stdcell_slow_1p08V_125C | 1.099 ns | 0.318 ns |
-| fast | sg13g2_stdcell_fast_1p32V_m40C | 1.652 ns | 0.101 ns |
+| slow | sg13g2_stdcell_slow_1p08V_125C | 1.177 ns | 0.306 ns |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | 1.687 ns | 0.098 ns |
 
 Both corners are timed in one session on one parasitic set, with the SDC's
-derates and propagated clocks. The worst register-to-register setup slack is
-1.53 ns in CNT_CLK and 7.34 ns in REF_CLK (the register port's input delay
-included), both at the slow corner.
+derates and propagated clocks. The final report's worst setup paths are
+1.25 ns in CNT_CLK (the watchdog) and 7.79 ns in REF_CLK (the register port's
+input delay included).
 
 ## Power
 
-The flow's final report gives 1.65 mW at the slow corner and 2.53 mW at the
+The flow's final report gives 1.97 mW at the slow corner and 3.01 mW at the
 fast corner (`report_power` in `6_finish.rpt`, extracted layout). It assumes
 OpenSTA's default activity with no workload: every clock toggles at its SDC
 period, CNT_CLK at its fastest (334 MHz), and an input activity of 0.1 is
-propagated through the logic. At the fast corner 0.92 mW is the two clock
-trees and 1.07 mW the registers, most of it at their clock pins, so the
-figure rests mainly on the clock frequencies and little on the activity. At
-500 MHz CNT_CLK runs at 125 MHz, not 334 MHz, which takes about 0.2 mW off
-the 11 CNT_CLK registers and their tree. The figure is more than the 0.4 mW
-that the dobrix architecture (Blocks) gives the logic.
+propagated through the logic, so the figure rests mainly on the clock
+frequencies and little on the activity. The reference watchdog put the
+figure up from 1.65 and 2.53 mW (the run of 2026-12-21): it adds 11 CNT_CLK
+registers and their share of the clock tree, whose clock pins draw power at
+334 MHz whatever the activity. At 500 MHz CNT_CLK runs at 125 MHz, not
+334 MHz, which takes a good part of the CNT_CLK registers' share off; that
+was not simulated. The figure is more than the 0.4 mW that the dobrix
+architecture (Blocks) gives the logic.
 
 ## DRC and LVS
 
@@ -192,7 +201,8 @@ when the two disagree.
 Measured on this 8-core machine while other work shared it, with 4 threads
 in `FLOW_CORES=4 signoff sim signoff/dobrix.toml flow` and with 2 threads in
 `FLOW_CORES=2 build/venv/bin/python flow/flow_bench.py --folder
-build/runs/flow_2core`, both on 2026-12-21:
+build/runs/flow_2core`, both on 2026-12-21, on the logic before the reference
+watchdog and the slip inputs:
 
 | step | 4 threads, wall | 4 threads, CPU | 2 threads, wall | 2 threads, CPU |
 |---|---|---|---|---|
@@ -208,7 +218,10 @@ build/runs/flow_2core`, both on 2026-12-21:
 | lvs | 0.47 min | 0.47 min | 0.64 min | 0.64 min |
 | in all | 6.9 min | 15.5 min | 11.7 min | 20.6 min |
 
-The load of the machine moves these figures: `FLOW_CORES=4 make flow` right
+The run of 2026-12-22 above, on the logic as it now stands, took 4.70 min
+and 10.9 CPU-min with 6 threads on a machine that ran one other ngspice
+simulation (routing 1.58 min, DRC 1.84 min). The load of the machine moves
+these figures: `FLOW_CORES=4 make flow` right
 after took 6.84 min, and two earlier 4-thread runs of the same flow on a
 busier machine took 8.7 and 10.4 min (20.1 and 23.3 CPU-min). Detailed
 routing and DRC take most of the time. DRC is bound by the deck's extra

@@ -321,6 +321,47 @@ now starts from X, as at power-up, and the counter's reset is asynchronous.
 leftover band during the bias wait. The logic and the model now start the ring
 in the first trial's band.
 
+**A drift case read for the count rule.** With loss of lock judged on the
+phase, the cocotb case that slows the ring by 15 % in 6 us raised lol 34
+cycles into the drift, when the ring had slowed by 1.7 %. A ramp of 2.5 % a
+microsecond makes the loop lag by about the slip detector's threshold, so
+this is the rule working, and the loop locked and lost lock again while the
+ring moved. The case's checks, one search and relock within 600 cycles, were
+written for the count rule. It now checks lol during the drift and lock on a
+faster band after it, held for 8 us (614 cycles after the drift ends). A new
+case, `drift_relock_slow`, slows the ring over 60 us and holds the original
+checks: one loss at 88.4 %, one search, the next faster band.
+
+## Slip detector
+
+**A delayed reference edge alone misses a leading loop.** DN rises at the
+feedback edge and falls at the reference edge plus the detector's overlap, so
+at the reference edge delayed by 1 ns it is always low. A loop pinned fast
+would never be flagged. DN has its own delay from FB, and the two samples
+are taken at their own delayed edges.
+
+**Taps on UP and DN moved the static phase error.** With the inputs on UP and
+DN the balance moved by -1.6 to -4.4 ps at every setting at ss_1v14_125c (74.6 to
+79.0 ps). DN reaches the down switches through the detector's transmission
+gate, where 1.2 fF more slows its edge, and UP only the up clamps. With the
+taps on UPB and DNB, which strong inverters drive, the static phase error is
+10.7 / 71.3 / 13.3 ps at tt / ss / ff (pfdcp bench, extracted pair). Each
+flop's output is then taken from the slave's feedback inverter, so that
+SLIP_UP is still high when UP was.
+
+**A MIM delay capacitor spread too far.** With cap_cmim the RC ran about 10 %
+high at the slow corner together with the resistor, and with the detector's
+own spread no delay fitted both the delay and threshold windows. The
+capacitor is a pmos gate in inversion, whose oxide runs thick at the slow
+corner against the resistor, and the squaring inverter trips near the nmos
+threshold, which partly cancels the RC's spread.
+
+**Slow samples near the threshold.** At ss_1v14_125c a sample taken within a
+few picoseconds of the threshold left the flop near its metastable point, and
+two of 66 reads 0.5 ns after the clock were not within 10 % of a rail. The
+bench reads 2 ns after the clock, and the logic takes both samples through
+two synchronizer flops.
+
 ## Settling deck
 
 **A fast behavioural edge was stepped over.** With a 30 ps edge, the phase
@@ -488,6 +529,13 @@ new reference period at the first edge after the step, one edge later than
 the bench's source, which shifted its response by a cycle (14 % error at
 tt, N = 10). A new period now starts from the last edge ahead of the step
 (5.3 %).
+
+**A reference edge lost to a coinciding divider edge.** The model skipped a
+reference edge whenever a divider boundary fell exactly on it, because a
+piece that ended on a boundary went straight on to the next piece. A ring
+pinned 0.3 % slow made the two meet (the feedback lag equal to the divider's
+delay), and the logic's bench saw a slip in 16 cycles where the phase allowed
+33. A boundary that lands on an event's time now falls through to the event.
 
 ## Jitter estimate
 
