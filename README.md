@@ -76,7 +76,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-22
-(commit ad61e33), from the bench named in each row. The detector and pump are
+(commit 44df1e9), from the bench named in each row. The detector and pump are
 simulated from their extracted layout (capacitance only) in every bench that
 holds them ("extracted pair"). The other analog blocks, the monitor among
 them, are schematics with estimated wire loads. The model figures come from
@@ -89,8 +89,8 @@ printed and gate nothing.
 | f_low | at most 400 MHz | 272.8 / 247.5 / 302.9 MHz | tt / ss / ff | `vco`, schematic |
 | f_high | at least 600 MHz | 726.5 / 615.0 / 856.6 MHz | tt / ss / ff | `vco`, schematic |
 | band_overlap | at least 3 % | 23.4 / 13.4 / 33.8 % | tt / ss / ff | `vco`, schematic |
-| static_phase_error | at most 120 ps | 12.3 / 74.6 / 11.6 ps | tt / ss / ff | `pfdcp`, extracted pair |
-| static_phase_error_mismatch | at most 120 ps | 12.1 to 27.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
+| static_phase_error | at most 120 ps | 10.7 / 71.3 / 13.3 ps | tt / ss / ff | `pfdcp`, extracted pair |
+| static_phase_error_mismatch | at most 120 ps | 10.8 to 29.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 | duty_cycle | 47 to 53 % | 50.3 / 50.4 / 50.1 % | tt / ss / ff | `buffer`, schematic |
 | duty_cycle_mismatch | 47 to 53 % | 49.45 to 50.79 % over 20 samples | tt | `buffer`, schematic |
 | monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
@@ -99,24 +99,24 @@ printed and gate nothing.
 | bandwidth | 1.2 to 4.0 MHz | 2.08 to 3.27 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
 | jitter | at most 12 ps | 6.59 ps (estimate) | tt, N = 10 | `model`, model |
 | lock_typical | locked | locked at N = 8, 10, 12, 1.22 to 1.28 us after release | tt | `loop`, extracted pair |
-| lock | locked | locked at all nine, 0.86 to 2.02 us after release, 0.13 to 10.7 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
-| lock_whole_typical | locked | locked 1.24 us after release, 38.9 ps p-p | tt, N = 10 | `whole`, extracted pair |
-| model_phase_step | at most 20 % | 5.2 to 6.1 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| model_freq_step | at most 20 % | 1.9 to 4.7 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| power | at most 14 mW | 2.50 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
-| ref_spur | at most -35 dBc | -60.7 dBc | ss, N = 10 | `loop`, extracted pair |
-| logic_tests | 0 failing | 0 of 16 cases | once | `logic`, RTL in Icarus |
+| lock | locked | locked at all nine, 0.86 to 2.04 us after release, 0.06 to 10.6 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
+| lock_whole_typical | locked | locked 1.24 us after release, 39.4 ps p-p | tt, N = 10 | `whole`, extracted pair |
+| model_phase_step | at most 20 % | 5.1 to 6.1 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| model_freq_step | at most 20 % | 1.9 to 4.5 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
+| ref_spur | at most -35 dBc | -60.8 dBc | ss, N = 10 | `loop`, extracted pair |
+| logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
-| flow_setup_slack | at least 0 | 1.099 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
-| flow_hold_slack | at least 0 | 0.101 ns (fast Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
+| flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
+| flow_hold_slack | at least 0 | 0.098 ns (fast Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
 | flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
 | flow_lvs | 0 | 0 | once | `flow`, routed logic |
 | flow_antenna | 0 | 0 | once | `flow`, routed logic |
 | drift_temperature | at least 0 V | 0.110 / 0.049 / 0.168 V | tt / ss / ff | `drift`, schematic |
 | drift_supply | at least 0 V | 0.131 / 0.049 / 0.152 V | tt / ss / ff | `drift`, schematic |
 | cold_lock_time (stretch) | at most 8 us | 6.58 to 7.30 us | every corner, N = 8, 10, 12 | `model`, model |
-| static_phase_error_stretch (stretch) | at most 60 ps | missed at ss: 74.6 ps (12.3 and 11.6 ps at tt and ff) | tt / ss / ff | `pfdcp`, extracted pair |
-| static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 12.1 to 27.1 ps over 20 samples | tt | `pfdcp`, extracted pair |
+| static_phase_error_stretch (stretch) | at most 60 ps | missed at ss: 71.3 ps (10.7 and 13.3 ps at tt and ff) | tt / ss / ff | `pfdcp`, extracted pair |
+| static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 10.8 to 29.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
 `signoff run signoff/pfdcp.toml` and `signoff run signoff/dobrix.toml` both
 ended on `SIGNOFF PASS` in that run: every one of the 28 gating rows was met
@@ -129,11 +129,11 @@ bench prints the ring's slopes at 500 MHz: -11.2 / +7.0 / -11.6 %/V and
 
 | part | power | run, source |
 |---|---|---|
-| analog loop with the monitor and the 200 fF load (row power) | 2.50 mW | `loop`, tt, N = 10, extracted pair |
-| the same at the other points | 2.09 to 3.08 mW | `loop`, every corner and ratio, extracted pair |
+| analog loop with the monitor and the 200 fF load (row power) | 2.51 mW | `loop`, tt, N = 10, extracted pair |
+| the same at the other points | 2.10 to 3.10 mW | `loop`, every corner and ratio, extracted pair |
 | the monitor alone, supply and its share of CLK_OUT | 35 uW | `monitor`, tt, schematic |
 | control logic | 1.97 mW slow, 3.01 mW fast | the flow's own final report (flow bench, 2026-12-22), routed logic, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
-| the IP with EN low and REF_IN held low | 0.092 / 1.19 / 0.037 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted pair (`doc/power_down.md`) |
+| the IP with EN low and REF_IN held low | 0.093 / 1.19 / 0.038 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted pair (`doc/power_down.md`) |
 
 The logic's figure comes from the flow, not from a simulation of the
 transistors. With it the IP takes about 5.5 mW at 500 MHz, against the
@@ -155,16 +155,17 @@ each with its reason. After the run above these are:
   built yet (`doc/design_review.rst`);
 - the drawn oscillator, whose locked row (f_high on the extracted ring alone)
   has no configuration, layout or extraction yet;
-- the run budget: the clean-clone run took 36.7 min and 253.2 CPU-min, over
-  the architecture's 30 to 35 min on 8 cores and over the about 200 CPU-min
-  that CI's 120 min hold on a 2-core machine (`doc/run_time.md`).
+- the run budget: the clean-clone run took 34.5 min and 227.5 CPU-min, within
+  the architecture's 30 to 35 min on 8 cores but over the specification's
+  aim of 30 min and over the about 200 CPU-min that CI's 120 min hold on a
+  2-core machine (`doc/run_time.md`).
 
 ### Drawn detector and pump
 
 `signoff run signoff/pfdcp.toml` holds zero errors in the kit's KLayout DRC
 deck, an LVS match of both cells, and the static phase error on the
-extracted pair alone at the three corners (12.3 / 74.6 / 11.6 ps against
-120 ps, same run). A layout slip planted by
+extracted pair alone at the three corners (10.7 / 71.3 / 13.3 ps against
+120 ps, same run, with the slip detector's taps on the detector). A layout slip planted by
 `tests/faults/layout_leg_source.patch` (one up unit's source left without its
 via) is caught by LVS.
 
@@ -296,7 +297,7 @@ make test
 | `make crossings` | every block's shortest bench at the crossings (`doc/crossings.md`) |
 | `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the lock plot |
 
-CI's clean-clone run took 36.7 min and 253.2 CPU-min on 8 cores
+CI's clean-clone run took 34.5 min and 227.5 CPU-min on 8 cores
 (`doc/run_time.md`).
 
 ## Folders

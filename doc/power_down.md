@@ -66,6 +66,12 @@ signoff/dobrix.toml off`.
 | ff_1v26_m40c | operating point | 0.037 | 0.025 | 0.0029 | 0.0017 | 0.0020 | 0.0016 | 0.0011 | 0.038 |
 | ff_1v14_125c | operating point | 11.56 | 9.47 | 0.32 | 0.18 | 0.41 | 0.64 | 0.15 | 11.58 |
 
+The table's rows come from the runs before the slip detector was added.
+With it, in the clean-clone CI run of commit 44df1e9, the three corners drew
+0.093 / 1.19 / 0.038 uA at tt / ss / ff (0.0932, 1.1931 and 0.0379 uA), of
+which the slip detector took 0.0009 / 0.0032 / 0.0014 uA; ff_1v14_125c was
+not run again.
+
 (a) At tt_1v20_25c the operating point does not converge: the first Newton
 iterations give NaN, and gmin and source stepping fail. The transient from
 power-up runs through, and where both run they agree within 3 %.

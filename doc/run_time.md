@@ -13,37 +13,37 @@ runs.
 ## Clean-clone run
 
 The figures below come from one run of `.ci/run` under `/usr/bin/time -v` on a
-clean clone of commit ad61e33 (2026-12-22) on the 8-core machine, with an
+clean clone of commit 44df1e9 (2026-12-22) on the 8-core machine, with an
 empty HOME. No other simulation ran on the machine during the run.
 
 | part | wall time |
 |---|---|
-| Python environment and layout, tests (`pytest`, 414 cases, 110 s) beside the power-down bench (three corners, 3.5 CPU-min, the longest 2.2 min at tt) | about 2.4 min |
-| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | about 0.8 min |
-| `signoff/dobrix.toml`, benches | 30.1 min (1805 s) |
-| `signoff/dobrix.toml`, three planted faults | 3.4 min (203 s) |
-| `.ci/run` in all | 36.7 min (2204 s) |
+| Python environment and layout, tests (`pytest`, 442 cases, 101 s, the slip detector's bench at the three corners among them) beside the power-down bench (three corners, 2.9 CPU-min, the longest 1.9 min at tt) | about 2.2 min |
+| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | about 1.1 min |
+| `signoff/dobrix.toml`, benches | 27.9 min (1671 s) |
+| `signoff/dobrix.toml`, three planted faults | 3.5 min (207 s) |
+| `.ci/run` in all | 34.5 min (2073 s) |
 
-`make test` is `.ci/run` less the environment build, about 36.3 min. The user
-and system time of the whole of `.ci/run` was 253.2 CPU-min (15038.7 s user,
-151.2 s system).
+`make test` is `.ci/run` less the environment build. Built again alone from a
+clean clone with pip's cache warm, the environment took 16 s and 0.3 CPU-min,
+so `make test` took about 34.3 min and about 227 CPU-min. The user and system
+time of the whole of `.ci/run` was 227.5 CPU-min (13525.4 s user, 126.6 s
+system).
 
 The specification aims at 30 minutes and the architecture budgets 30 to
-35 min on 8 cores, so this run is 1.7 min over the architecture's budget and
-6.7 min over the specification's aim. It took 5.0 min and 33.6 CPU-min more
-than the run of commit 8e2a097. The loop runs took 121.8 min against 104.4
-(each 11.9 to 15.8 min against 9.4 to 14.6), the whole run 15.4 min against
-12.7, the model bench 27.5 against 23.8 and the buffer bench 18.9 against
-15.4; the power-down bench adds 3.5 CPU-min. Between the two runs the
-detector gained its y keepers and its new placement, the pump its preset
-switch, the reference buffer its gated detector path, and the divider its
-gated input and its held nodes; the transistor loops simulate the first three
-at every step. How much of the added time each one costs was not measured. The oscillator bench took 8.4 CPU-min against 9.1. Note that
-machines differ by about a factor of two: the same benches, with the
-extracted detector and pump but before the monitor and the flow, took 65.5
-and 67.7 min and 333 to 338 CPU-min on the machine of the earlier clean-clone
-runs (commits b4137c1 and 2df0f37), where a loop run took 20.5 to 26.6 min
-against 9.4 to 14.6 min on the machine of commit 8e2a097.
+35 min on 8 cores, so this run is within the architecture's budget and
+4.5 min over the specification's aim. It took 2.2 min and 25.7 CPU-min less
+than the run of commit ad61e33, although the slip detector now runs in every
+transistor loop and detector and pump bench. The loop runs took 97.6 min
+against 121.8 (each 9.0 to 13.6 min against 11.9 to 15.8), the whole run
+12.4 min against 15.4 and the model bench 22.1 against 27.5, with no change
+to their decks but the slip detector; why they ran faster was not measured,
+and the two runs may have met the machine in different states. The detector
+and pump bench doubled, 21.4 min against 10.2 (0.9 to 1.0 min a run against
+about 0.45); the slip detector, with its two RC delays and two flops, was
+the deck's only change, and which of its nodes holds the time step down was
+not measured. The power-down bench
+took 2.9 CPU-min against 3.5.
 
 ## Where the time goes
 
@@ -53,16 +53,18 @@ above:
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop | 9 | 121.8 | 15.8 |
-| whole | 1 | 15.4 | 15.4 |
-| flow (8 threads) | 1 | 9.9 | 9.9 |
-| model | 9 | 27.5 | 4.8 |
-| drift | 3 | 14.8 | 5.5 |
-| vco | 3 | 8.4 | 3.1 |
-| pfdcp | 23 | 10.2 | 0.5 |
-| buffer | 23 | 18.9 | 1.2 |
-| monitor | 23 | 8.0 | 0.5 |
-| off (from `make test`, before the sign-off runs) | 3 | 3.5 | 2.2 |
+| loop | 9 | 97.6 | 13.6 |
+| whole | 1 | 12.4 | 12.4 |
+| flow (8 threads) | 1 | 6.9 | 6.9 |
+| model | 9 | 22.1 | 3.9 |
+| drift | 3 | 13.5 | 5.3 |
+| vco | 3 | 8.4 | 3.2 |
+| pfdcp | 23 | 21.4 | 1.0 |
+| buffer | 23 | 17.2 | 1.0 |
+| monitor | 23 | 7.2 | 0.4 |
+| logic (cocotb, 30 cases, and the reset test) | 1 | 2.0 | 2.0 |
+| off (from `make test`, before the sign-off runs) | 3 | 2.9 | 1.9 |
+| slip detector (from `make test`, three corners at once, 29 s wall) | 3 | about 1.5 (88.6 s user in a separate run of `tests/test_slipdet.py` the same day) | 0.5 |
 
 The rows stand in the locked file longest run first, so the whole bench and
 seven loop runs start together, the other two loop runs as soon as cores
@@ -71,9 +73,9 @@ and 2 threads are in `doc/flow.md` (Run time).
 
 ## Fewer cores
 
-On 2 cores the same 253 CPU-min would take about 127 to 130 min on a machine
-as fast as this one, over CI's 120 min, which hold about 200 CPU-min, so
-the run budget is listed as open (`ci-budget`). On the slower machine of the
+On 2 cores the same 227.5 CPU-min would take about 114 to 118 min on a
+machine as fast as this one, at the edge of CI's 120 min, which hold about
+200 CPU-min, so the run budget is listed as open (`ci-budget`). On the slower machine of the
 earlier runs it would take about twice that. The flow alone takes about 12 min on 2
 threads (`doc/flow.md`), so CI does not need to stop it at `make grt`.
 
@@ -90,6 +92,7 @@ The clean-clone runs, each on the machine of its day:
 | ee1e2ae | monitor, flow, monitor in the loop's power | 27.8 min | 183.8 CPU-min |
 | 8e2a097 | drift bench, ring with its own current reference | about 31.3 min | 219.6 CPU-min |
 | ad61e33 | every node held with EN low, power-down bench | about 36.3 min | 253.2 CPU-min |
+| 44df1e9 | slip detector, reference watchdog, 13 more logic cases | about 34.3 min | 227.5 CPU-min |
 
 Three attempts on the budget before the last run are recorded in
 `doc/notes.md` ("CI over its run budget").
