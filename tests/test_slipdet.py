@@ -1,16 +1,12 @@
 """Slip detector on the detector and pump at the three corners: delays, thresholds, hold and load."""
 
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+import cornerdecks
 
-import spicerun  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 DECK = ROOT / "benches/slipdet_check.sp"
 FOLDER = ROOT / "build/runs/slipdet/test"
@@ -24,37 +20,18 @@ OFF_NA = 50
 INPUT_FF = 2.0
 INPUT_MATCH_FF = 0.1
 
-RUNS = {}
-
-
-def start_runs():
-    """Start the deck at every corner at once, one ngspice each, the first time a corner is asked for."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    for corner in CORNERS:
-        folder = FOLDER / corner
-        print(f"\nrunning {DECK.name} at {corner} in {folder}", flush=True)
-        RUNS[corner] = subprocess.Popen([sys.executable, "rundeck.py", str(DECK), "--corner", corner,
-                                         "--folder", str(folder), "--minutes", "15"],
-                                        cwd=ROOT / "model", text=True, stdout=subprocess.PIPE,
-                                        stderr=subprocess.PIPE)
+RUNS = cornerdecks.CornerRuns(DECK, FOLDER, CORNERS)
 
 
 @pytest.fixture(scope="module", params=CORNERS)
 def figures(request):
-    # Wait for the corner's run, failing when ngspice is absent or the run fails
-    if not RUNS:
-        start_runs()
-    stdout, stderr = RUNS[request.param].communicate()
-    assert RUNS[request.param].returncode == 0, f"rundeck failed:\n{stdout}\n{stderr}"
-    found = spicerun.measures(stdout)
-    print(f"read {len(found)} figures at {request.param}", flush=True)
-    return found
+    return RUNS.figures(request.param)
 
 
 def figure(found, name):
-    assert name in found, f"figure {name} is missing from the deck's output"
-    print(f"{name} = {found[name]:g}", flush=True)
-    return found[name]
+    value = cornerdecks.figure(found, name)
+    print(f"{name} = {value:g}", flush=True)
+    return value
 
 
 @pytest.mark.parametrize("side", ["up", "dn"])
