@@ -156,14 +156,7 @@ def stimulus(vdd, top="dobrix", ramp=None):
             *levels,
             "* stopped reference, low through 50 ohm",
             "vref ref_source 0 0", "rref ref_source ref_in 50",
-            "xdut vdd 0 ref_in clk_out ref_clk fb_clk cnt_clk mon_lo mon_hi slip_up slip_dn band0 band1 band2 nsel0 nsel1 "
-            "icp0 icp1 "
-            f"preset en {top}",
-            "* forwarded-clock driver and logic inputs",
-            "cload clk_out 0 200f",
-            "clogic_ref ref_clk 0 10f", "clogic_fb fb_clk 0 10f", "clogic_count cnt_clk 0 10f",
-            "clogic_lo mon_lo 0 10f", "clogic_hi mon_hi 0 10f",
-            "clogic_slip_up slip_up 0 10f", "clogic_slip_dn slip_dn 0 10f"]
+            *settling.top_instance(top)]
 
 
 def top_and_sources():

@@ -741,9 +741,13 @@ def top_lines(ratio, band, code, vdd, lead):
             f"vref ref_source 0 pulse(0 {{vdd}} {lead * 1e9:.6f}n 125p 125p 9.875n 20n)",
             "rref ref_source ref_in 50",
             *control_levels(ratio, band, code, vdd),
-            "xdut vdd 0 ref_in clk_out ref_clk fb_clk cnt_clk mon_lo mon_hi slip_up slip_dn band0 band1 band2 nsel0 nsel1 "
-            "icp0 icp1 "
-            "preset en dobrix",
+            *top_instance()]
+
+
+def top_instance(top="dobrix"):
+    """One instance of the top level with its forwarded-clock load and the logic's input loads."""
+    return ["xdut vdd 0 ref_in clk_out ref_clk fb_clk cnt_clk mon_lo mon_hi slip_up slip_dn band0 band1 band2 nsel0 nsel1 "
+            f"icp0 icp1 preset en {top}",
             "* forwarded-clock driver and logic inputs",
             "cload clk_out 0 200f",
             "clogic_ref ref_clk 0 10f", "clogic_fb fb_clk 0 10f", "clogic_count cnt_clk 0 10f",

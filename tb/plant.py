@@ -78,10 +78,6 @@ def nearest_band(blocks, ratio):
     return int(np.argmin([abs(count - 8 * ratio) for count in counts]))
 
 
-def to_ps(seconds):
-    return int(round(seconds * 1e12))
-
-
 def value(signal):
     return int(signal.value)
 
@@ -161,13 +157,13 @@ class BenchPlant:
         """Late samples whose detector state the model now knows, as (time, level, signal) changes."""
         loop = self.model.loop
         record = loop.record
-        delay = self.slip_threshold_ps + to_ps(self.blocks.overlap)
-        self._probes += [(to_ps(t) + delay, "up") for t in record.reference[self._reference_read:]]
-        self._probes += [(to_ps(t) + delay, "dn") for t in record.feedback[self._feedback_read:]]
+        delay = self.slip_threshold_ps + sequencer.to_ps(self.blocks.overlap)
+        self._probes += [(sequencer.to_ps(t) + delay, "up") for t in record.reference[self._reference_read:]]
+        self._probes += [(sequencer.to_ps(t) + delay, "dn") for t in record.feedback[self._feedback_read:]]
         self._reference_read, self._feedback_read = len(record.reference), len(record.feedback)
         self._probes.sort()
-        known = to_ps(loop.time)
-        times = [to_ps(t) for t, _, _ in record.detector]
+        known = sequencer.to_ps(loop.time)
+        times = [sequencer.to_ps(t) for t, _, _ in record.detector]
         events = []
         while self._probes and self._probes[0][0] <= known:
             at, side = self._probes.pop(0)

@@ -16,7 +16,7 @@ DUTY_DELAY = 18                # comparator output to duty_pass: two synchronize
 # first synchronizer flop goes metastable), then 16 without a toggle
 WATCHDOG_EDGES = 20
 SLIP_CYCLES = 8
-WINDOW_CYCLES = 64
+WINDOW_CYCLES = bench.sequencer.WINDOW_CYCLES
 LONG_LOCK_CYCLES = 10000       # 200 us
 
 
