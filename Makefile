@@ -9,7 +9,7 @@ RUNS := build/runs
 SIGNOFF_JOBS ?= $(shell nproc)
 SWEEP_JOBS ?= $(shell nproc)
 
-.PHONY: all venv layout layout-plots gmid plots loop loop-table swaps crossings slipdet logic flow flow-plot monitor noise tuning drift off model whole whole-sweep whole-step tests signoff test clean
+.PHONY: all venv layout layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic flow flow-plot monitor noise tuning drift off model whole whole-sweep whole-step tests signoff test clean
 
 all: test
 
@@ -85,6 +85,23 @@ off-%: layout
 	@mkdir -p $(RUNS)/off
 	@$(PYTHON) model/off_bench.py --corner $* --folder $(RUNS)/off/$* > $(RUNS)/off/$*.log 2>&1; \
 	  status=$$?; printf "\n== off bench, %s\n" $*; cat $(RUNS)/off/$*.log; exit $$status
+
+# each off pump leg's current at the three control levels, at 125 C
+LEAK_CORNERS := ss_1v14_125c tt_1v14_125c ff_1v14_125c ss_1v14_125c_bcs
+leak: layout
+	for corner in $(LEAK_CORNERS); do \
+	  $(PYTHON) model/leak_bench.py --corner $$corner --folder $(RUNS)/leak/$$corner || exit 1; done
+
+# the detector and pump's 20 mismatch samples at the slow corner, outside CI; make -j runs them together
+MISMATCH_SEEDS := $(shell seq 1 20)
+pfdcp-mismatch: $(addprefix pfdcp-mismatch-,$(MISMATCH_SEEDS))
+	@echo "== static phase error, ss_1v14_125c, samples $(firstword $(MISMATCH_SEEDS)) to $(lastword $(MISMATCH_SEEDS))"
+	@for seed in $(MISMATCH_SEEDS); do printf "seed %2d: " $$seed; grep "^spe_ps" $(RUNS)/pfdcp_mismatch/$$seed.log; done
+
+pfdcp-mismatch-%: layout
+	@mkdir -p $(RUNS)/pfdcp_mismatch
+	@$(PYTHON) model/pfdcp_bench.py --corner ss_1v14_125c --seed $* --folder $(RUNS)/pfdcp_mismatch/$* \
+	  > $(RUNS)/pfdcp_mismatch/$*.log 2>&1
 
 # the model bench at one corner and ratio
 model: layout

@@ -26,7 +26,7 @@ XPmir ms IREF pm VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u 
 Xrm ms vbn VSS rppd w=0.5u l=79u b=0
 XNcr vbn vcas nb VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 * Shorts the diode's cascode while PRESET is high. With IREF carrying nothing, vcas falls below the
-* cascode's threshold and vbn floats up, so XNcs draws on the vcp diode (18 uA at ff, 1.26 V, -40 C).
+* cascode's threshold and vbn floats up, so the up clamp's tail and sink draw from the supply.
 * Narrow and long, so that a running bias still flows through the cascode during preset.
 XNcb vbn PRESET nb VSS sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XNdio nb vbn nr VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
@@ -41,16 +41,37 @@ XPcg vcas IREF VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68
 XNcg vcas vcas VSS VSS sg13_lv_nmos w=0.4u l=2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xccs vcas VSS cap_cmim w=10u l=10u
 
-* clamp levels, one unit each
-* Each switched source node is pulled to its legs' gate level when its
-* switch opens, so the legs stop within the clamp's edge instead of after a
-* tail of C Vov. The clamp charge lands on these separate diodes, never on
-* the mirror gates.
-XPcd vcp vcp VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XNcs vcp vbn VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+* clamp levels, copies of OUT
+* Each switched source node is pulled to OUT when its switch opens, so an off
+* leg has no voltage across it. A clamp at the legs' gate level left the up
+* legs conducting backwards once OUT rose above IREF, and the down legs
+* leaking at zero vgs, about 160 nA at 125 C. The clamp charge lands on these
+* nodes, never on OUT or the mirror gates.
+
+* up clamp level: nmos pair, which follows OUT where the up legs can conduct
+* One tail unit. The pair at 0.7 uA/um sits in weak inversion, so it follows
+* down to about 0.45 V at ss and 125 C. Loads at L=1u for gain.
+XNut ut vbn VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XNua ua OUT ut VSS sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNub vcp vcp ut VSS sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPua ua ua VDD VDD sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XPub vcp ua VDD VDD sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* Below the pair's range (cold, OUT low) the pair carries nothing. A trickle
+* through the load diode and twice that out of the node keep both defined,
+* and the node then sits low, where the up legs stay off.
+XNuk ua vbn VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNuw vcp vbn VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xccp vcp VDD cap_cmim w=14u l=14u
-XNcd vcn vcn VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XPcs vcn IREF VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* down clamp level: pmos pair, which follows OUT where the down legs can conduct
+XPdt dt IREF VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPda da OUT dt VDD sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XPdb vcn vcn dt VDD sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XNda da da VSS VSS sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XNdb vcn da VSS VSS sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* The same trickles above the pair's range, so the node then sits high
+XPdk da IREF VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPdw vcn IREF VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xccn vcn VSS cap_cmim w=14u l=14u
 
 * leg enables, static
@@ -82,11 +103,11 @@ XPen0 e0 PRESET VDD VDD sg13_lv_pmos w=5.25u l=0.13u ng=1 ad=1.785p as=1.785p pd
 XPen1 e1 en1b VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
 XPen2 e2 en2b VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 XPsw0 sp0 UPB e0 VDD sg13_lv_pmos w=5.25u l=0.13u ng=1 ad=1.785p as=1.785p pd=11.18u ps=11.18u
-XPcl0 vcp UP sp0 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XPcl0 vcp UP sp0 VDD sg13_lv_pmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
 XPsw1 sp1 UPB e1 VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
-XPcl1 vcp UP sp1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPcl1 vcp UP sp1 VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 XPsw2 sp2 UPB e2 VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
-XPcl2 vcp UP sp2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPcl2 vcp UP sp2 VDD sg13_lv_pmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u
 
 * up legs: 3, 1 and 2 units, each the diode's device repeated
 XPu0a OUT IREF sp0 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -102,11 +123,11 @@ XNen0 f0 en0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u
 XNen1 f1 en1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNen2 f2 en2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNsw0 sn0 DN f0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XNcl0 vcn DNB sn0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNcl0 vcn DNB sn0 VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 XNsw1 sn1 DN f1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNcl1 vcn DNB sn1 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XNcl1 vcn DNB sn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XNsw2 sn2 DN f2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNcl2 vcn DNB sn2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XNcl2 vcn DNB sn2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * down legs: 3, 1 and 2 cascoded units
 XNc0a OUT vcas dc0 VSS sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u

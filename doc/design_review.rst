@@ -382,10 +382,18 @@ items under the key given.
      - Costs the stretch row and a crossing
      - Cut the off legs' leak path, and measure code 00 with the disabled
        groups settled as the loop holds them.
-     - ``make crossings`` on the extracted pair (``doc/crossings.md``; open
-       item ``crossing-pfdcp-ff_1v14_125c``), the stretch rows at the three
-       corners, and a pfdcp run with settled groups, not built (open item
-       ``pfdcp-settled-groups``).
+     - Each off leg's switched source is now clamped to OUT by its own
+       amplifier, so an off leg has no voltage across it. The leak bench
+       (``make leak``, ``model/leak_bench.py``) reads each leg group's current
+       at the three control levels at 125 C: 50.5 nA out of OUT at
+       ff_1v14_125c before, 3.2 nA or less after (schematic pump). The pfdcp
+       bench runs each code and control level from its own operating point,
+       so the disabled groups are settled as a locked loop holds them.
+       ``make crossings`` passes at every crossing on the extracted pair,
+       51.5 ps at ff_1v14_125c (``doc/crossings.md``), and ``make
+       pfdcp-mismatch`` runs the 20 samples at the slow corner
+       (``doc/notes.md``, Charge pump). The stretch rows are printed at the
+       three corners in CI.
    * - 23
      - With enable clear PRESET is high, and the filter's mid-supply divider
        draws about 142 uA while the IP is off.
@@ -412,9 +420,13 @@ items under the key given.
      - Costs margin
      - Fit the filter with the ring's control input and the top-level wire
        attached.
-     - The model bench's phase_margin row, 61.0 deg or more on the present
-       fit; the fit with the load attached is not built (open item
-       ``model-control-load``).
+     - The filter is fitted beside the pump held off, the ring enabled and
+       the top level's wire on the control node, and the model takes C2 with
+       that load, read from 1 to 10 MHz: 0.571 pF alone and 0.730 pF loaded
+       at ss_1v14_125c, 0.480 and 0.625 pF at ff_1v26_m40c. The model bench
+       prints both. Its phase_margin row reads 59.8 deg at ff_1v26_m40c,
+       N = 12 and 60.3 deg at ss_1v14_125c, N = 8 (``make model``, extracted
+       pair), against 61.3 and 62.9 deg before.
    * - 25
      - signoff starts the bench runs in the order of the rows, so the loop runs
        started 9 to 12 min in and the whole bench only after the first loop

@@ -8,6 +8,7 @@ from scipy.optimize import least_squares
 
 import lockmeas
 import loopmodel
+import settling
 import spicerun
 import vco_bench
 
@@ -16,6 +17,9 @@ WINDOW_MARGIN = 0.35
 LOCAL_STEP = 0.03
 CODES = (0, 1, 2, 3)
 PUMP_SWEEP = (0.3, 0.05)          # first control voltage and step of the pump's DC sweep
+RING_BAND = len(vco_bench.BANDS) // 2
+LOAD_BAND_HZ = (1e6, 10e6)        # band around the loop's crossover in which the control node's load is read
+LOAD_SPREAD = 0.10                # most that the load's capacitance may vary over that band
 
 
 def window(vdd):
@@ -168,18 +172,29 @@ def measure_pump(folder, header, cells, vdd):
     return vctrl, up, down
 
 
-FILTER_DECK = """* loop filter impedance at the control node
+FILTER_DECK = """* loop filter impedance at the control node, alone and with its loads
 {header}
 {cells}
 vdd vdd 0 {vdd}
-vpreset preset 0 0
-xf vdd 0 vctrl preset vdd lpf
+vlo lo 0 0
+vhi hi 0 {vdd}
+vhold hold 0 {level}
+xbare vdd 0 bare lo vdd lpf
+lbare bare hold 1meg
+iac_bare 0 bare dc 0 ac 1
+xf vdd 0 vctrl lo vdd lpf
+lhold vctrl hold 1meg
+xb vdd 0 vdd ir bias
+xcp vdd 0 lo hi lo hi {icp0} {icp1} lo ir vctrl cp
+xvco vdd 0 vctrl vdd {band_bits} out vco
+{ring_loads}
+{wires}
 iac 0 vctrl dc 0 ac 1
 .ac dec 10 10k 100meg
 .control
 set filetype=ascii
 run
-wrdata filter.txt vr(vctrl) vi(vctrl)
+wrdata filter.txt vr(bare) vi(bare) vr(vctrl) vi(vctrl)
 quit
 .endc
 .end
@@ -191,14 +206,63 @@ def filter_admittance(frequency, resistance, c1, c2):
     return s * c2 + 1 / (resistance + 1 / (s * c1))
 
 
-def measure_filter(folder, header, cells, vdd):
-    """R, C1 and C2 from the filter's small-signal impedance, PRESET low, at mid-window.
+def control_node_wires():
+    """The top level's wire capacitors on the control node, to ground."""
+    lines = settling.top_loads(("vctrl",)).splitlines()
+    return "\n".join(" ".join("0" if word == "vss" else word for word in line.split()) for line in lines)
+
+
+def measure_filter(folder, header, cells, vdd, band=RING_BAND, code=0):
+    """R, C1 and C2 of the filter, and C2 with the control node's load beside it, from the small-signal
+    impedances of the filter alone and with the load, PRESET low, at the preset level.
+    Returns (R, C1, C2, loaded C2).
 
     The sweep stops at 100 MHz, above which the rppd legs' own capacitance makes R look distributed, and starts
-    at 10 kHz, below which the preset switches' leakage at 125 C shows beside C1."""
-    spicerun.run(FILTER_DECK.format(header=header, cells=cells, vdd=vdd), folder, "filter")
+    at 10 kHz, below which the preset switches' leakage at 125 C shows beside C1.
+
+    The load is the pump held off (UP and DN low) on its own bias, the ring enabled in the given band, and the
+    top level's wire. The ring is swept at its DC operating point, where it does not run. Only the gates of
+    its two V-to-I devices sit on the control node, and at ss, 1.14 V, 125 C the sweep put 68 fF on it, where
+    a running ring drew 66 to 73 fF on 30 mV ramps (bands 0, 4 and 7, from 0.35 to 0.79 V)."""
+    # Hold both nodes at the preset level through 1 MH, which is open over the sweep. Left floating, they sit
+    # where the preset switches' leakage puts them (1.04 V at ss, 125 C), and the load there is not the load in lock.
+    bits = " ".join("hi" if band >> bit & 1 else "lo" for bit in range(3))
+    deck = FILTER_DECK.format(header=header, cells=cells, vdd=vdd, level=loopmodel.preset_level(vdd),
+                              icp0="hi" if code & 1 else "lo", icp1="hi" if code & 2 else "lo", band_bits=bits,
+                              ring_loads="\n".join(vco_bench.loads(cells, front=True)), wires=control_node_wires())
+    spicerun.run(deck, folder, "filter")
     data = np.loadtxt(Path(folder) / "filter.txt", ndmin=2)
-    return fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 3])
+    if data.shape[1] != 8:
+        raise spicerun.SimulationError(f"the filter sweep wrote {data.shape[1]} columns, not 8")
+    return fit_loaded_filter(data[:, 0], data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7])
+
+
+def fit_loaded_filter(frequency, bare, loaded):
+    """R, C1 and C2 fitted to the filter alone, and C2 with the load's capacitance added."""
+    resistance, c1, c2 = fit_filter(frequency, bare)
+    return resistance, c1, c2, c2 + load_capacitance(frequency, bare, loaded)
+
+
+def load_capacitance(frequency, bare, loaded):
+    """Capacitance that the load adds beside the filter, from the difference of the two admittances.
+
+    Read it around the loop's crossover, and not from a second R, C1 and C2 fit. The pump's clamp amplifiers
+    bootstrap their inputs less above a few MHz, so the load rises there (156 fF at 1 MHz, 166 fF at 10 MHz and
+    179 fF at 30 MHz at ss, 1.14 V, 125 C), and a fitted C2 follows the highest points."""
+    frequency = np.asarray(frequency, float)
+    low, high = LOAD_BAND_HZ
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 6:
+        raise ValueError(f"the load needs at least six points from {low / 1e6:g} to {high / 1e6:g} MHz")
+    added = (1 / np.asarray(loaded, complex) - 1 / np.asarray(bare, complex))[inside]
+    added = added.imag / (2 * math.pi * frequency[inside])
+    if not np.all(np.isfinite(added)) or np.min(added) <= 0:
+        raise ValueError("the control node's load adds no capacitance somewhere in the sweep")
+    mean = float(np.mean(added))
+    if np.ptp(added) > LOAD_SPREAD * mean:
+        raise ValueError(f"the control node's load reads {np.min(added) * 1e15:.1f} to {np.max(added) * 1e15:.1f} fF "
+                         f"from {low / 1e6:g} to {high / 1e6:g} MHz, which is not one capacitance")
+    return mean
 
 
 def fit_filter(frequency, impedance):
@@ -399,8 +463,10 @@ def measure_blocks(folder, header, cells, vdd, ratio, log=print):
         if level == round(vdd / 2, 4)) + f" MHz; {len(points)} bands hold {ratio * 50} MHz")
     pump_vctrl, up, down = measure_pump(folder / "pump", header, cells, vdd)
     log("blocks: pump currents per code")
-    resistance, c1, c2 = measure_filter(folder / "filter", header, cells, vdd)
-    log(f"blocks: filter R {resistance / 1e3:.2f} k, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    resistance, c1, bare_c2, c2 = measure_filter(folder / "filter", header, cells, vdd,
+                                                 code=loopmodel.PUMP_RESET[ratio])
+    log(f"blocks: filter R {resistance / 1e3:.2f} k, C1 {c1 * 1e12:.2f} pF, C2 {bare_c2 * 1e12:.3f} pF, "
+        f"with the control node's load {c2 * 1e12:.3f} pF")
     overlap, detector_delay = measure_detector(folder / "detector", header, cells, vdd,
                                                code=loopmodel.PUMP_RESET[ratio])
     log(f"blocks: detector overlap {overlap * 1e12:.0f} ps, delay {detector_delay * 1e12:.0f} ps")
@@ -419,10 +485,11 @@ def step_blocks(folder, header, cells, vdd, ratio, band, voltages, frequencies, 
     measured again at this corner."""
     folder = Path(folder)
     pump_vctrl, up, down = measure_pump(folder / "pump", header, cells, vdd)
-    resistance, c1, c2 = measure_filter(folder / "filter", header, cells, vdd)
+    resistance, c1, bare_c2, c2 = measure_filter(folder / "filter", header, cells, vdd, band=band,
+                                                 code=loopmodel.PUMP_RESET[ratio])
     overlap, _ = measure_detector(folder / "detector", header, cells, vdd, code=loopmodel.PUMP_RESET[ratio])
-    log(f"blocks: filter R {resistance / 1e3:.2f} k, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, detector "
-        f"overlap {overlap * 1e12:.0f} ps")
+    log(f"blocks: filter R {resistance / 1e3:.2f} k, C1 {c1 * 1e12:.2f} pF, C2 {bare_c2 * 1e12:.3f} pF, with the "
+        f"control node's load {c2 * 1e12:.3f} pF, detector overlap {overlap * 1e12:.0f} ps")
     return loopmodel.Blocks(vdd=vdd, tuning={band: (np.asarray(voltages), np.asarray(frequencies))},
                             pump_vctrl=pump_vctrl, pump_up=up, pump_down=down, resistance=resistance, c1=c1, c2=c2,
                             overlap=overlap, divider_delay=divider_delay)

@@ -225,14 +225,21 @@ def main():
         readings = op_readings(log, top_and_sources()[1])
         total = supply_current_ua(readings)
         print(f"off: supply current from the operating point: {total:.4f} uA", flush=True)
-        for latch in balanced_latches(log, vdd):
-            print(f"off: {latch} sits at its metastable point in this operating point, so part of the monitor's "
-                  "share is drawn by a state that no die holds", flush=True)
+        if total < 0:
+            # Nothing but the supply can feed the die, so such a solution holds a floating node at a state
+            # that no die holds
+            print("off: the operating point draws a negative supply current, so the figures come from the "
+                  "transient", flush=True)
+            readings = None
     except spicerun.SimulationError as error:
         print(f"off: no operating point ({error}), so the figures come from the transient", flush=True)
     except MeasurementError as error:
         print(f"off: {error}", file=sys.stderr)
         return 1
+    if readings is not None:
+        for latch in balanced_latches(log, vdd):
+            print(f"off: {latch} sits at its metastable point in this operating point, so part of the monitor's "
+                  "share is drawn by a state that no die holds", flush=True)
 
     # Run from power-up with EN low, as the fallback or beside the operating point
     from_op, powered = readings is not None, None

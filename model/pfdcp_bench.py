@@ -16,15 +16,15 @@ import spicerun  # noqa: E402
 REFERENCE_PERIOD = 20e-9
 FIRST_EDGE = 20e-9
 EDGE = 125e-12
-# Every leg group on first at each control voltage (see schedule)
-CODES = (3, 2, 1, 0)
+CODES = (0, 1, 2, 3)
 WINDOW_MARGIN = 0.35
 # Offsets wanted at the detector inputs, feedback late positive. The outer two
 # give the nominal gain, the inner ones the balance point and the dead zone.
 OFFSETS_PS = (-200, -40, 0, 40, 200)
 # Feedback path (div_inv_x1, div_inv_x2, 15 fF) less reference path at typical
 PATH_SKEW_PS = 40
-SETTLE_CYCLES = 1
+# Cycles from the operating point before the first measured one
+SETTLE_FIRST = 2
 # Charge window around each reference edge, clear of both edges' activity
 WINDOW_BEFORE = 5e-9
 WINDOW_AFTER = 15e-9
@@ -48,19 +48,23 @@ def control_levels(vdd):
     return {"low": WINDOW_MARGIN, "mid": vdd / 2, "high": vdd - WINDOW_MARGIN}
 
 
-def schedule(vdd, offsets_ps=OFFSETS_PS, settle=SETTLE_CYCLES):
-    """One row a reference cycle: (control label, control voltage, code, wanted offset in s, measured).
+def setting_schedule(name, level, code, offsets_ps=OFFSETS_PS):
+    """One run's rows, a row a reference cycle: (control label, control voltage, code, wanted offset in s, measured).
 
-    Each control voltage starts with every leg group enabled, because a
-    disabled group's cascode node drifts for microseconds after the output
-    moves. Moving the control voltage pushes charge through the source, so
-    the first cycle after it is not measured.
+    Each run holds one code at one control voltage from its operating point, with the disabled groups
+    settled as a locked loop holds them. A change of code within a run kicks the bias lines through the
+    enables' wiring, and the charge takes a few hundred ns to settle.
     """
+    rows = [(name, level, code, offsets_ps[0] * 1e-12, False)] * SETTLE_FIRST
+    return rows + [(name, level, code, offset * 1e-12, True) for offset in offsets_ps]
+
+
+def schedule(vdd, offsets_ps=OFFSETS_PS):
+    """Every run's rows in turn, one run for each control voltage and code."""
     rows = []
     for name, level in control_levels(vdd).items():
-        rows += [(name, level, CODES[0], offsets_ps[0] * 1e-12, False)] * settle
         for code in CODES:
-            rows += [(name, level, code, offset * 1e-12, True) for offset in offsets_ps]
+            rows += setting_schedule(name, level, code, offsets_ps)
     return rows
 
 
@@ -126,12 +130,17 @@ def deck(header, cells, vdd, rows, raw):
              "csense charge 0 1p",
              "rsense charge 0 1e15",
              ".ic v(charge)=0",
+             "* Both flops start in reset: they hold either state with both inputs low, and a flop",
+             "* fired at the operating point drives its legs for the whole first cycle",
+             f".ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}",
              "",
              "* wire loads of the top level",
              "cw_ref ref 0 5f", "cw_fb fb 0 15f", "cw_up up 0 2f", "cw_upb upb 0 2f",
              "cw_dn dn 0 2f", "cw_dnb dnb 0 2f", "cw_iref iref 0 5f",
              "",
-             f".option method=trap reltol={RELTOL:g}",
+             "* 1e12 ohm from every node to ground, 1 pA at 1 V: without it the operating",
+             "* point at ss, 1.14 V, -40 C and the low control voltage does not converge",
+             f".option method=trap reltol={RELTOL:g} rshunt=1e12",
              ".save time v(charge) v(ref) v(fb)",
              f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
              ".control", "set filetype=binary", "run", "rusage all", f"write {raw} time v(charge) v(ref) v(fb)", ".endc",
@@ -241,32 +250,39 @@ def report(results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner or crossing, outside signoff")
+    parser.add_argument("--seed", type=int, help="mismatch sample, outside signoff")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/runs/pfdcp/CORNER)")
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["CORNER"] = args.corner
     corner, vdd, header = spicerun.context()
+    seed = os.environ.get("SIGNOFF_SEED")
+    if args.seed and not os.environ.get("SIGNOFF_HEADER"):
+        header, seed = spicerun.corner_header(corner, args.seed), str(args.seed)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/pfdcp/{corner}")
     folder.mkdir(parents=True, exist_ok=True)
-    seed = os.environ.get("SIGNOFF_SEED")
     # The detector and pump's own configuration gives only them; the rest of the deck is schematic
     cells = spicerun.cells_netlist(schematics=("refbuf", "div", "bias", "slipdet"))
     print(f"pfdcp: corner {corner}{f', seed {seed}' if seed else ''}, figures from {spicerun.source(cells)} "
           "(reference buffer, divider output stage, detector, slip detector, pump and bias as transistors)", flush=True)
     started = time.perf_counter()
 
-    # Step the offset through every code and control voltage in one transient
-    rows = schedule(vdd)
-    print(f"pfdcp: {len(rows)} reference cycles, offsets {', '.join(map(str, OFFSETS_PS))} ps "
-          "at each code and control voltage", flush=True)
-    spicerun.run(deck(header, cells, vdd, rows, "pfdcp.raw"), folder, "pfdcp")
-    results, offsets, charges = measure(spicerun.read_raw(folder / "pfdcp.raw"), rows, vdd)
-    np.savetxt(folder / "cycles.txt",
-               np.column_stack([[row[1] for row in rows], [row[2] for row in rows], offsets, charges]),
-               header="vctrl_v code offset_s charge_c")
+    # Step the offset at every code and control voltage, one transient each
+    print(f"pfdcp: {len(schedule(vdd))} reference cycles in {len(control_levels(vdd)) * len(CODES)} runs, offsets "
+          f"{', '.join(map(str, OFFSETS_PS))} ps at each code and control voltage", flush=True)
+    results, table = {}, []
+    for name, level in control_levels(vdd).items():
+        for code in CODES:
+            rows, run = setting_schedule(name, level, code), f"pfdcp_{name}_{code:02b}"
+            spicerun.run(deck(header, cells, vdd, rows, f"{run}.raw"), folder, run)
+            found, offsets, charges = measure(spicerun.read_raw(folder / f"{run}.raw"), rows, vdd)
+            results.update(found)
+            table += [(row[1], row[2], offset, charge) for row, offset, charge in zip(rows, offsets, charges)]
+            (folder / f"{run}.raw").unlink()
+    np.savetxt(folder / "cycles.txt", np.array(table), header="vctrl_v code offset_s charge_c")
 
     # Print each setting, the cost and the worst
-    lines = report(results)
+    lines = report(dict(sorted(results.items())))
     used = spicerun.cpu_seconds()
     print("\n".join(lines[:-1]))
     print(f"run_minutes = {(time.perf_counter() - started) / 60:.2f}")

@@ -46,6 +46,36 @@ def test_filter_fit_refuses_garbled_input(garble):
         blockfit.fit_filter(frequency, impedance)
 
 
+def loaded_filter(frequency, load):
+    bare = blockfit.filter_admittance(frequency, 25e3, 18e-12, 0.45e-12)
+    return 1 / bare, 1 / (bare + load)
+
+
+def test_loaded_filter_adds_the_load_to_c2():
+    # 70 fF of gates beside 40 fF behind 20 k, a branch that sags toward 100 MHz as the pump's part does
+    frequency = np.logspace(4, 8, 41)
+    s = 2j * np.pi * frequency
+    bare, loaded = loaded_filter(frequency, s * 70e-15 + 1 / (20e3 + 1 / (s * 40e-15)))
+    resistance, c1, c2, loaded_c2 = blockfit.fit_loaded_filter(frequency, bare, loaded)
+    print(f"R {resistance / 1e3:.3f} k, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF, "
+          f"with the load {loaded_c2 * 1e12:.4f} pF")
+    assert resistance == pytest.approx(25e3, rel=1e-3) and c1 == pytest.approx(18e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.45e-12, rel=1e-3)
+    assert loaded_c2 - c2 == pytest.approx(110e-15, rel=2e-3)
+
+
+@pytest.mark.parametrize("load", ["inductor", "slow branch"])
+def test_loaded_filter_refuses_a_load_that_is_no_capacitance(load):
+    frequency = np.logspace(4, 8, 41)
+    s = 2j * np.pi * frequency
+    # a branch that fades at 1 MHz reads 100 fF at the start and almost nothing at 10 MHz
+    admittance = 1 / (s * 1e-3) if load == "inductor" else 1 / (1.6e6 + 1 / (s * 100e-15))
+    bare, loaded = loaded_filter(frequency, admittance)
+    with pytest.raises(ValueError) as refused:
+        blockfit.fit_loaded_filter(frequency, bare, loaded)
+    print(f"{load}: {refused.value}")
+
+
 def pulses(time, starts, width):
     wave = np.zeros_like(time)
     for start in starts:

@@ -58,7 +58,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | reference buffer | `analog/refbuf.spice` | separate drivers for the detector (REF) and for the logic and monitor (REF_CLK) |
 | detector | `analog/pfd.spice`, `layout/pfdcp.py` | two TSPC flops, UP-and-DN reset stack in each, up/upb/dn/dnb; drawn |
 | slip detector | `analog/slipdet.spice` | REF and FB delayed about 1.1 to 1.5 ns through rppd and a gate capacitor; static flops sample UPB and DNB at the delayed edges for loss of lock |
-| charge pump | `analog/cp.spice`, `layout/pfdcp.py` | source-switched unit legs, 3 + ICP0 + 2 ICP1 units, clamped tails, off while PRESET; drawn |
+| charge pump | `analog/cp.spice`, `layout/pfdcp.py` | source-switched unit legs, 3 + ICP0 + 2 ICP1 units, each off leg's source held at OUT by one of two clamp amplifiers, off while PRESET; drawn |
 | loop filter | `analog/lpf.spice` | R 25 k rppd, C1 18 pF, C2 0.45 pF cap_cmim, PRESET to 0.475 vdd from under 5 k, gated by EN |
 | oscillator | `analog/vco.spice` | five starved stages, linear degenerated bias, 3-bit graded cap_cmim bands (code 0 fastest) |
 | divider | `analog/div.spice` | TSPC /2, then /4, /5, /6, retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |
@@ -295,6 +295,8 @@ make test
 | `make drift` | the drift bench at three corners (`doc/drift.md`) |
 | `make off` | the power-down current at the three corners and the hot crossing (`doc/power_down.md`) |
 | `make crossings` | every block's shortest bench at the crossings (`doc/crossings.md`) |
+| `make leak` | each off pump leg's current at the three control levels at 125 C (`doc/charge_pump.md`) |
+| `make -j 8 pfdcp-mismatch` | the detector and pump bench on 20 mismatch samples at the slow corner (`doc/charge_pump.md`) |
 | `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the lock plot |
 
 CI's clean-clone run took 34.5 min and 227.5 CPU-min on 8 cores

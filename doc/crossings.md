@@ -63,16 +63,16 @@ Bench: `python model/pfdcp_bench.py --corner CROSSING`.
 
 | crossing | static phase error (ps) | worst zero offset (ps) | worst dead zone (ps) | CPU-min | verdict |
 |---|---|---|---|---|---|
-| ss_1v14_m40c | 31.6 | -31.6 | 0.0 | 0.61 | pass |
-| ff_1v14_125c | 137.4 | 137.4 | 0.0 | 0.50 | fail |
-| ss_1v14_125c_bcs | 114.4 | -114.4 | 0.0 | 0.49 | pass |
-| ff_1v26_m40c_wcs | 14.8 | 14.8 | 0.0 | 0.57 | pass |
-| sf_1v14_m40c | 22.9 | -22.9 | 0.0 | 0.51 | pass |
-| fs_1v14_m40c | 11.9 | -11.9 | 0.0 | 0.55 | pass |
-| tt_1v26_m40c | 10.6 | 10.6 | 0.0 | 0.58 | pass |
-| tt_1v14_125c | 79.6 | 79.6 | 0.0 | 0.53 | pass |
+| ss_1v14_m40c | 26.0 | 26.0 | 0.0 | 1.66 | pass |
+| ff_1v14_125c | 51.5 | 51.5 | 0.0 | 1.43 | pass |
+| ss_1v14_125c_bcs | 56.5 | -56.5 | 0.0 | 1.51 | pass |
+| ff_1v26_m40c_wcs | 41.8 | 41.8 | 0.0 | 1.79 | pass |
+| sf_1v14_m40c | 29.5 | 29.5 | 0.0 | 1.52 | pass |
+| fs_1v14_m40c | 35.5 | 35.5 | 0.0 | 1.55 | pass |
+| tt_1v26_m40c | 39.2 | 39.2 | 0.0 | 1.61 | pass |
+| tt_1v14_125c | 44.0 | 44.0 | 0.0 | 1.36 | pass |
 
-Files as run: `analog/refbuf.spice` of 2026-12-22 02:31:48 UTC, `analog/div.spice` of 2026-12-22 02:40:43 UTC, `analog/pfd.spice` of 2026-12-22 02:19:38 UTC, `analog/cp.spice` of 2026-12-22 02:30:53 UTC, `analog/bias.spice` of 2026-12-21 16:56:58 UTC, `model/pfdcp_bench.py` of 2026-12-22 02:31:48 UTC.
+Files as run: `analog/refbuf.spice` of 2026-12-22 14:43:17 UTC, `analog/div.spice` of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` of 2026-12-22 14:43:17 UTC, `analog/slipdet.spice` of 2026-12-22 15:04:03 UTC, `analog/cp.spice` of 2026-12-22 17:10:55 UTC, `analog/bias.spice` of 2026-12-22 14:43:17 UTC, `model/pfdcp_bench.py` of 2026-12-22 18:19:15 UTC.
 
 ## Loop filter
 

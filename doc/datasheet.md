@@ -36,7 +36,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | reference buffer | separate inverter chains for the detector (REF) and for the logic and the monitor (REF_CLK) |
 | detector | two TSPC flops with an UP-and-DN reset stack in each; drawn and extracted |
 | slip detector | REF and FB each delayed about 1.1 to 1.5 ns through rppd and a gate capacitor, and two static flops that sample UPB and DNB at the delayed edges, for loss of lock |
-| charge pump | source-switched unit legs, 3 + ICP0 + 2 ICP1 units from the bias, off while PRESET; drawn and extracted |
+| charge pump | source-switched unit legs, 3 + ICP0 + 2 ICP1 units from the bias, each off leg's source held at OUT by one of two clamp amplifiers so that no off leg leaks, off while PRESET; drawn and extracted |
 | loop filter | R 25 k (rppd), C1 18 pF and C2 0.45 pF (cap_cmim), PRESET holds the control node and C1 at 0.475 vdd, the middle of the narrowest window |
 | oscillator | five current-starved stages, a fixed and a control-proportional current, 3-bit graded cap_cmim bands (code 0 fastest) |
 | divider | TSPC /2, then /4, /5 or /6 and a retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |

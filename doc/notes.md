@@ -45,6 +45,62 @@ offset at ss from -71 to +63 ps, so the slow corner misses the 60 ps stretch
 row (71.5 ps). A clamp level that follows the control voltage would remove it,
 which is an architecture change.
 
+**Off legs leaking 50 nA at 125 C.** The clamps held each off leg's switched
+source at the legs' gate level. Once OUT rose above IREF the up legs
+conducted backwards from OUT into their clamp, and the down legs did the same
+below vbn. At ff, where the nmos threshold is low, the down legs also leaked
+forward at zero vgs. The leak bench (``model/leak_bench.py``, schematic pump
+on its own bias, code 00, every switch open) read 18.0, 35.4 and 50.5 nA out
+of OUT at the low, middle and high control levels at ff_1v14_125c, and -4.9,
+1.1 and 8.1 nA at ss_1v14_125c. Each clamp node is now held at OUT by its own
+amplifier, an nmos pair for the up clamps and a pmos pair for the down ones,
+so an off leg has no voltage across it. The same bench then reads 3.2, -0.6
+and -0.7 nA at ff_1v14_125c and 0.3, -0.5 and 0.5 nA at ss_1v14_125c.
+
+**Amplifier load out of headroom.** The first up-clamp amplifier had
+1.5 um by 1 um loads, whose diode dropped 0.68 V at ss and 125 C. At OUT =
+0.8 V that left the OUT-side input device 40 mV of drain voltage, and the
+clamp sat 50 to 80 mV below OUT (DC sweep, schematic). The loads are now 6 um
+wide, in weak inversion, and the clamps follow OUT within 30 mV over the
+window at every corner run.
+
+**Clamping to OUT moved the balance by up to 66 ps at the top of the window.**
+With the clamp devices left at 0.3 um (up) and 0.2 um (down) a unit, the
+amplifiers removed the leak but the zero-charge offset at ss_1v14_125c went
+from -50 to -66 ps at vdd - 0.35 V, against +49 to +20 ps with the old clamp
+(pfdcp bench, schematic). A clamp that pulls toward OUT instead of the gate
+level has less drive as the source node falls through the legs' cut-off.
+Three times wider clamps gave -22 to -40 ps there, and six times wider up
+clamps -14 to -31 ps. The up clamps are now 1.8 um a unit, the same as the
+switches, and the down clamps 0.6 um.
+
+**No operating point at ss, -40 C.** From code 00 at the low control level
+the detector and pump deck found no operating point at ss_1v14_m40c and
+fs_1v14_m40c. The old pump failed the same way at code 00 at the middle
+level, which the bench never started from before. The amplifiers' load
+diodes float where OUT is below an input pair's range, so each amplifier now
+carries a trickle (0.15 um by 20 um and by 10 um devices off the bias lines)
+that keeps its diode and its output defined, and the deck adds 1e12 ohm from
+every node to ground (1 pA at 1 V). With both, the operating point converges
+at every corner and crossing, and the figures at ss_1v14_125c did not move.
+
+**A change of code within a run kicked the extracted pump's bias.** On the
+extracted pump the first cycle after each code change carried 1 to 1.7 fC
+more, and the charge took about 400 ns to settle, through the enables'
+coupling to IREF and the bias lines. The schematic showed neither. Code 10
+read a 160 ps dead zone and code 01 a gain of six units. Each code and
+control voltage is now its own run from its operating point, so every
+setting is measured as a locked loop holds it.
+
+**Mismatch samples reading 131 ps at the slow corner.** The first run of
+``make pfdcp-mismatch`` read 38 to 57 ps for 17 samples but 72, 75 and
+131 ps for three, with dead zones of up to 40 ps. The operating point of a
+run could start a detector flop fired, so the pump drove one side for the
+whole first cycle (up to 180 fC), and the clamp amplifiers took four or five
+cycles to recover, inside the measured cycles. The deck now starts both flops
+in reset, as the jitter estimate's leg deck does, and settles two cycles. The
+samples then read 36.3 to 74.8 ps (``doc/charge_pump.md``).
+
 **Charge per cycle read wrongly from saved currents.** Integrating the saved
 pump current after the run was off by up to 0.2 fC a cycle, from
 backward-Euler steps after the source corners and trapezoidal ringing on the
@@ -652,8 +708,8 @@ extracted pair), from 11.8, 67.3 and 15.1 ps.
 
 **The pump drew 13 to 18 uA with EN low.** With the bias off IREF carries
 only leakage, vcas falls to 0.06 to 0.11 V and turns off XNcr, the cascode
-of the vbn diode. vbn then floats up to 0.5 V, and XNcs draws current from
-the vcp diode through XPcd (18.4 uA at ff_1v26_m40c, 13.3 uA at
+of the vbn diode. vbn then floats up to 0.5 V, and XNcs (since replaced by the up clamp's
+amplifier) draws current from the vcp diode through XPcd (18.4 uA at ff_1v26_m40c, 13.3 uA at
 tt_1v20_25c, schematic pump alone). XNcb (0.15u/2u, on PRESET) now shorts
 the cascode while PRESET is high, so vbn stays a diode. The pump then draws
 2 to 4 nA at those corners and 0.46 uA at ff_1v14_125c, a copy of the bias's
@@ -684,7 +740,9 @@ control voltage, named under Charge pump, would remove it. On the extracted
 detector and pump, with the 3 um reset stack, the two crossings read 143.0
 and 107.1 ps (``make crossings``), so only ff_1v14_125c stays listed. With
 the detector's y keepers, the pump's off-state switch and the layout drawn
-for them they read 137.4 and 114.4 ps.
+for them they read 137.4 and 114.4 ps. With every off leg's source held at OUT by the clamp
+amplifiers they read 51.5 and 56.5 ps, and every crossing passes (``make
+crossings``, extracted pair).
 
 **The divider deck stopped short of the ring.** ``benches/div_check.sp`` chose
 its top input frequency from the supply alone (900 MHz at 1.14 V), while the
