@@ -45,12 +45,14 @@ Xccs vcas VSS cap_cmim w=10u l=10u
 * Each switched source node is pulled to OUT when its switch opens, so an off
 * leg has no voltage across it. A clamp at the legs' gate level left the up
 * legs conducting backwards once OUT rose above IREF, and the down legs
-* leaking at zero vgs, about 160 nA at 125 C. The clamp charge lands on these
+* leaking at zero vgs, up to 50 nA at 125 C. The clamp charge lands on these
 * nodes, never on OUT or the mirror gates.
 
 * up clamp level: nmos pair, which follows OUT where the up legs can conduct
-* One tail unit. The pair at 0.7 uA/um sits in weak inversion, so it follows
-* down to about 0.45 V at ss and 125 C. Loads at L=1u for gain.
+* One tail unit. The pair at 0.55 uA/um sits in weak inversion, so it follows
+* down to about 0.45 V at ss and 125 C. The loads are wide for weak inversion
+* too: at 1.5u their diode dropped 0.68 V and left the OUT-side device in
+* triode at the top of the window.
 XNut ut vbn VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XNua ua OUT ut VSS sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XNub vcp vcp ut VSS sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -94,10 +96,10 @@ XPi2 en2 en2b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.
 XNi2 en2 en2b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * up switches and clamps, per group
-* Enable and switch 1.75u a unit at L=0.13u, clamp 0.3u a unit. A switched
+* Enable, switch and clamp 1.75u to 1.8u a unit at L=0.13u. A switched
 * source must rise about 0.45 V before its legs conduct, where a down source
 * falls about 0.3 V, so the up switches are wider than the down ones. At this
-* width the balance point at mid-window stays within 20 ps of zero over the
+* width the balance point at mid-window stays within 25 ps of zero over the
 * corners.
 XPen0 e0 PRESET VDD VDD sg13_lv_pmos w=5.25u l=0.13u ng=1 ad=1.785p as=1.785p pd=11.18u ps=11.18u
 XPen1 e1 en1b VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
@@ -118,7 +120,9 @@ XPu2a OUT IREF sp2 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68
 XPu2b OUT IREF sp2 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * down switches and clamps, per group
-* Enable and switch 0.5u a unit at L=0.13u, clamp 0.2u a unit.
+* Enable and switch 0.5u a unit at L=0.13u, clamp 0.6u a unit. Clamps that
+* pull toward OUT need this width to cut the legs off as fast as the old
+* clamps to the gate levels did.
 XNen0 f0 en0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XNen1 f1 en1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNen2 f2 en2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

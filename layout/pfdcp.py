@@ -443,10 +443,10 @@ def pfd():
 
 CP_ROWS = [
     # Both rows run from the static enables on the left to the unit legs on the right, so the up and
-    # down legs end side by side at the same end and OUT stays a short track in each source-drain
-    # channel. The units of groups 0, 1 and 2 are interleaved in the order 0 2 0 1 2 0 in both rows,
-    # which puts the groups' centroids at 2.3, 3 and 2.5 unit pitches from the first unit, against
-    # 1, 3 and 4.5 in group order.
+    # down legs end at the same side (the nmos row 13.6 um short of the pmos one) and OUT stays a
+    # short track in each source-drain channel. The units of groups 0, 1 and 2 are interleaved in the
+    # order 0 2 0 1 2 0 in both rows, which puts the groups' centroids at 2.3, 3 and 2.5 unit pitches
+    # from the first unit, against 1, 3 and 4.5 in group order.
     # The two clamp-level followers sit between the bias and the switches, so the switched source
     # nodes keep their short run to the legs. Each pair lies over or under its own load, with the
     # trickle devices on the bias side, where their gates are, and the OUT inputs on the switch side.

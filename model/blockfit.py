@@ -309,6 +309,9 @@ xpfd vdd 0 ref fb up upb dn dnb pfd
 xb vdd 0 vdd ir bias
 xcp vdd 0 up upb dn dnb {icp0} {icp1} lo ir out cp
 vout out 0 {mid}
+* Both flops start in reset: they hold either state with both inputs low, and from a fired state at
+* the operating point the detector at ss, 125 C kept DN high for the whole run
+.ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}
 .tran 20p {stop}n
 .control
 set filetype=ascii

@@ -101,6 +101,17 @@ cycles to recover, inside the measured cycles. The deck now starts both flops
 in reset, as the jitter estimate's leg deck does, and settles two cycles. The
 samples then read 36.3 to 74.8 ps (``doc/charge_pump.md``).
 
+**Model steps 900 to 2900 % off at the slow corner.** The first clean-clone
+CI run with the clamp amplifiers met every row but the two model step rows,
+which read 921 to 1004 % and 2241 to 2884 % at ss_1v14_125c at every ratio.
+The model's detector deck measured an overlap of 19228 ps there: its
+operating point started the down flop fired, and from that state every up
+pulse, which now drives six times the clamp gate, reset itself before it
+reset the down flop, so DN stayed high. From both flops in reset, and with
+the feedback leading by 10 or 15 ns, the same deck resets both flops at every
+edge. The deck now starts both flops in reset, as the detector and pump
+bench does.
+
 **Charge per cycle read wrongly from saved currents.** Integrating the saved
 pump current after the run was off by up to 0.2 fC a cycle, from
 backward-Euler steps after the source corners and trapezoidal ringing on the
