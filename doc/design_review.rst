@@ -426,7 +426,8 @@ items under the key given.
        at ss_1v14_125c, 0.480 and 0.625 pF at ff_1v26_m40c. The model bench
        prints both. Its phase_margin row reads 59.8 deg at ff_1v26_m40c,
        N = 12 and 60.3 deg at ss_1v14_125c, N = 8 (``make model``, extracted
-       pair), against 61.3 and 62.9 deg before.
+       pair), against 61.3 and 62.9 deg before, and 59.8 to 62.0 deg over
+       every corner and ratio in the clean-clone CI run of commit 1f08656.
    * - 25
      - signoff starts the bench runs in the order of the rows, so the loop runs
        started 9 to 12 min in and the whole bench only after the first loop
@@ -434,7 +435,9 @@ items under the key given.
      - Costs CI time
      - The locked rows stand longest run first.
      - The clean-clone CI time in ``doc/run_time.md``: the whole bench and
-       seven loop runs now start together, and the run took 28.2 min.
+       seven loop runs now start together. The run of commit 1f08656 took
+       39.1 min and 264.8 CPU-min, of which the benches of
+       ``signoff/dobrix.toml`` took 31.7 min.
    * - 26
      - The drift budget was worked at 1.2 V as if the window were symmetric.
        At 1.14 V it is 0.35 V to 0.79 V, and a search at 1.26 V that presets
@@ -453,9 +456,12 @@ items under the key given.
      - Costs CI time
      - The budget states the expected figures beside the specification's
        aim, which stays open.
-     - The clean-clone CI time in ``doc/run_time.md``: 28.2 min and
-       183.8 CPU-min with the monitor, flow and planted faults, on a machine
-       about twice as fast as the one these figures were worked on.
+     - The clean-clone CI time in ``doc/run_time.md``: 39.1 min and
+       264.8 CPU-min with the monitor, flow, drift bench, slip detector,
+       clamp amplifiers and planted faults (commit 1f08656), on a machine
+       about twice as fast as the one these figures were worked on. The ten
+       long runs took 11.3 to 14.8 min each, against the about 12 CPU-min
+       that 35 min would need; the budget stays open (``ci-budget``).
    * - 28
      - Longer count windows for loss of lock break the 8 us cold lock, and a
        loss rule finer than the lock rule toggles the flag.

@@ -76,7 +76,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-22
-(commit 44df1e9), from the bench named in each row. The detector and pump are
+(commit 1f08656), from the bench named in each row. The detector and pump are
 simulated from their extracted layout (capacitance only) in every bench that
 holds them ("extracted pair"). The other analog blocks, the monitor among
 them, are schematics with estimated wire loads. The model figures come from
@@ -89,22 +89,22 @@ printed and gate nothing.
 | f_low | at most 400 MHz | 272.8 / 247.5 / 302.9 MHz | tt / ss / ff | `vco`, schematic |
 | f_high | at least 600 MHz | 726.5 / 615.0 / 856.6 MHz | tt / ss / ff | `vco`, schematic |
 | band_overlap | at least 3 % | 23.4 / 13.4 / 33.8 % | tt / ss / ff | `vco`, schematic |
-| static_phase_error | at most 120 ps | 10.7 / 71.3 / 13.3 ps | tt / ss / ff | `pfdcp`, extracted pair |
-| static_phase_error_mismatch | at most 120 ps | 10.8 to 29.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
+| static_phase_error | at most 120 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
+| static_phase_error_mismatch | at most 120 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 | duty_cycle | 47 to 53 % | 50.3 / 50.4 / 50.1 % | tt / ss / ff | `buffer`, schematic |
 | duty_cycle_mismatch | 47 to 53 % | 49.45 to 50.79 % over 20 samples | tt | `buffer`, schematic |
 | monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.38 points over 20 samples | tt | `monitor`, schematic |
-| phase_margin | at least 55 deg | 61.3 to 64.2 deg (worst at ff, N = 12) | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 2.08 to 3.27 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 6.59 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 1.22 to 1.28 us after release | tt | `loop`, extracted pair |
-| lock | locked | locked at all nine, 0.86 to 2.04 us after release, 0.06 to 10.6 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
-| lock_whole_typical | locked | locked 1.24 us after release, 39.4 ps p-p | tt, N = 10 | `whole`, extracted pair |
-| model_phase_step | at most 20 % | 5.1 to 6.1 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| model_freq_step | at most 20 % | 1.9 to 4.5 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| phase_margin | at least 55 deg | 59.8 to 62.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 2.11 to 3.33 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 6.87 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 1.14 to 1.26 us after release | tt | `loop`, extracted pair |
+| lock | locked | locked at all nine, 0.86 to 1.94 us after release, 0.05 to 10.8 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
+| lock_whole_typical | locked | locked 1.14 us after release, 36.5 ps p-p | tt, N = 10 | `whole`, extracted pair |
+| model_phase_step | at most 20 % | 3.3 to 6.2 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| model_freq_step | at most 20 % | 1.2 to 3.4 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
 | power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
-| ref_spur | at most -35 dBc | -60.8 dBc | ss, N = 10 | `loop`, extracted pair |
+| ref_spur | at most -35 dBc | -59.4 dBc | ss, N = 10 | `loop`, extracted pair |
 | logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -115,8 +115,8 @@ printed and gate nothing.
 | drift_temperature | at least 0 V | 0.110 / 0.049 / 0.168 V | tt / ss / ff | `drift`, schematic |
 | drift_supply | at least 0 V | 0.131 / 0.049 / 0.152 V | tt / ss / ff | `drift`, schematic |
 | cold_lock_time (stretch) | at most 8 us | 6.58 to 7.30 us | every corner, N = 8, 10, 12 | `model`, model |
-| static_phase_error_stretch (stretch) | at most 60 ps | missed at ss: 71.3 ps (10.7 and 13.3 ps at tt and ff) | tt / ss / ff | `pfdcp`, extracted pair |
-| static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 10.8 to 29.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
+| static_phase_error_stretch (stretch) | at most 60 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
+| static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
 `signoff run signoff/pfdcp.toml` and `signoff run signoff/dobrix.toml` both
 ended on `SIGNOFF PASS` in that run: every one of the 28 gating rows was met
@@ -130,10 +130,10 @@ bench prints the ring's slopes at 500 MHz: -11.2 / +7.0 / -11.6 %/V and
 | part | power | run, source |
 |---|---|---|
 | analog loop with the monitor and the 200 fF load (row power) | 2.51 mW | `loop`, tt, N = 10, extracted pair |
-| the same at the other points | 2.10 to 3.10 mW | `loop`, every corner and ratio, extracted pair |
+| the same at the other points | 2.10 to 3.09 mW | `loop`, every corner and ratio, extracted pair |
 | the monitor alone, supply and its share of CLK_OUT | 35 uW | `monitor`, tt, schematic |
 | control logic | 1.97 mW slow, 3.01 mW fast | the flow's own final report (flow bench, 2026-12-22), routed logic, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
-| the IP with EN low and REF_IN held low | 0.093 / 1.19 / 0.038 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted pair (`doc/power_down.md`) |
+| the IP with EN low and REF_IN held low | 0.093 / 1.20 / 0.039 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted pair (`doc/power_down.md`) |
 
 The logic's figure comes from the flow, not from a simulation of the
 transistors. With it the IP takes about 5.5 mW at 500 MHz, against the
@@ -146,33 +146,30 @@ analog loop's share (`doc/notes.md`, Oscillator).
 `signoff/pending` lists every row not yet met and every part not yet built,
 each with its reason. After the run above these are:
 
-- static phase error at one hot crossing, 139.8 ps at ff, 1.14 V, 125 C
-  against 120 ps (extracted pair with the slip detector's taps, pfdcp bench
-  at that crossing; 137.4 ps before the taps in `make crossings`,
-  `doc/crossings.md`), where the pump's off legs leak through their clamps;
-- the pump measured with its groups settled as the loop holds them, and the
-  model's control-node load, which the plan's review found and which are not
-  built yet (`doc/design_review.rst`);
 - the drawn oscillator, whose locked row (f_high on the extracted ring alone)
   has no configuration, layout or extraction yet;
-- the run budget: the clean-clone run took 34.5 min and 227.5 CPU-min, within
-  the architecture's 30 to 35 min on 8 cores but over the specification's
-  aim of 30 min and over the about 200 CPU-min that CI's 120 min hold on a
-  2-core machine (`doc/run_time.md`).
+- the loop runs' transistor reference, whose ring stand-in still carries
+  its control gates by gate area (250 fF with the wire) where the ring draws
+  about 68 fF;
+- the run budget: the clean-clone run took 39.1 min and 264.8 CPU-min, over
+  the architecture's 30 to 35 min on 8 cores, the specification's aim of
+  30 min and the about 200 CPU-min that CI's 120 min hold on a 2-core
+  machine (`doc/run_time.md`).
 
 ### Drawn detector and pump
 
 `signoff run signoff/pfdcp.toml` holds zero errors in the kit's KLayout DRC
 deck, an LVS match of both cells, and the static phase error on the
-extracted pair alone at the three corners (10.7 / 71.3 / 13.3 ps against
-120 ps, same run, with the slip detector's taps on the detector). A layout slip planted by
+extracted pair alone at the three corners (40.1 / 39.6 / 38.5 ps against
+120 ps, same run, with the slip detector's taps on the detector). The cell
+areas come from that run's LVS and the wiring from its extraction. A layout slip planted by
 `tests/faults/layout_leg_source.patch` (one up unit's source left without its
 via) is caught by LVS.
 
 | cell | devices | ports | area (um2, from LVS) | wiring (fF, sum of the extraction's capacitors) |
 |---|---|---|---|---|
 | pfd | 38 transistors | 8 | 839.4 | 133.2 |
-| cp | 67 transistors, 5 cap_cmim, 1 rppd | 11 | 6826.7 | 335.2 |
+| cp | 77 transistors, 5 cap_cmim, 1 rppd | 11 | 8939.4 | 566.7 |
 
 Each row of transistors sits in its own tap ring, with horizontal tracks
 above and below it and a vertical spine for each net that spans channels.
@@ -299,7 +296,7 @@ make test
 | `make -j 8 pfdcp-mismatch` | the detector and pump bench on 20 mismatch samples at the slow corner (`doc/charge_pump.md`) |
 | `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the lock plot |
 
-CI's clean-clone run took 34.5 min and 227.5 CPU-min on 8 cores
+CI's clean-clone run of `.ci/run` took 39.1 min and 264.8 CPU-min on 8 cores
 (`doc/run_time.md`).
 
 ## Folders

@@ -193,14 +193,14 @@ state. With REF_IN held low the IP then draws leakage only:
 | corner | supply current with EN low (uA) |
 |---|---|
 | tt_1v20_25c | 0.093 |
-| ss_1v14_125c | 1.19 |
-| ff_1v26_m40c | 0.038 |
+| ss_1v14_125c | 1.20 |
+| ff_1v26_m40c | 0.039 |
 | ff_1v14_125c | 11.6 |
 
 These come from `model/off_bench.py` at each corner, schematic with the
 extracted detector and pump (`doc/power_down.md`): the three corners from
-`make test` in the clean-clone CI run of commit 44df1e9, the hot crossing from
-`make off` before the slip detector was added (it draws 1 to 4 nA at the
+`make test` in the clean-clone CI run of commit 1f08656, the hot crossing from
+`make off` before the slip detector and the pump's clamp amplifiers were added (it draws 1 to 4 nA at the
 three corners). A running
 reference adds the switching current of the reference buffer's REF_CLK path,
 which the logic needs while the IP is off.
@@ -245,7 +245,7 @@ fixed-seed samples at typical.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 44df1e9 on
+Every figure below comes from the clean-clone CI run of commit 1f08656 on
 2026-12-22, from the bench named in each row. "Extracted pair" marks the
 benches that simulate the detector and pump from their extracted layout
 (capacitance only). The other analog blocks, the monitor among them, are
@@ -259,22 +259,22 @@ nothing.
 | f_low | at most 400 MHz | 272.8 / 247.5 / 302.9 MHz | tt / ss / ff | `vco`, schematic |
 | f_high | at least 600 MHz | 726.5 / 615.0 / 856.6 MHz | tt / ss / ff | `vco`, schematic |
 | band_overlap | at least 3 % | 23.4 / 13.4 / 33.8 % | tt / ss / ff | `vco`, schematic |
-| static_phase_error | at most 120 ps | 10.7 / 71.3 / 13.3 ps | tt / ss / ff | `pfdcp`, extracted pair |
-| static_phase_error_mismatch | at most 120 ps | 10.8 to 29.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
+| static_phase_error | at most 120 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
+| static_phase_error_mismatch | at most 120 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 | duty_cycle | 47 to 53 % | 50.3 / 50.4 / 50.1 % | tt / ss / ff | `buffer`, schematic |
 | duty_cycle_mismatch | 47 to 53 % | 49.45 to 50.79 % over 20 samples | tt | `buffer`, schematic |
 | monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.38 points over 20 samples | tt | `monitor`, schematic |
-| phase_margin | at least 55 deg | 61.3 to 64.2 deg (worst at ff, N = 12) | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 2.08 to 3.27 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 6.59 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 1.22 to 1.28 us after release | tt | `loop`, extracted pair |
-| lock | locked | locked at all nine, 0.86 to 2.04 us after release, 0.06 to 10.6 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
-| lock_whole_typical | locked | locked 1.24 us after release, 39.4 ps p-p | tt, N = 10 | `whole`, extracted pair |
-| model_phase_step | at most 20 % | 5.1 to 6.1 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| model_freq_step | at most 20 % | 1.9 to 4.5 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| phase_margin | at least 55 deg | 59.8 to 62.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 2.11 to 3.33 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 6.87 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 1.14 to 1.26 us after release | tt | `loop`, extracted pair |
+| lock | locked | locked at all nine, 0.86 to 1.94 us after release, 0.05 to 10.8 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
+| lock_whole_typical | locked | locked 1.14 us after release, 36.5 ps p-p | tt, N = 10 | `whole`, extracted pair |
+| model_phase_step | at most 20 % | 3.3 to 6.2 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
+| model_freq_step | at most 20 % | 1.2 to 3.4 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
 | power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
-| ref_spur | at most -35 dBc | -60.8 dBc | ss, N = 10 | `loop`, extracted pair |
+| ref_spur | at most -35 dBc | -59.4 dBc | ss, N = 10 | `loop`, extracted pair |
 | logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -285,8 +285,8 @@ nothing.
 | drift_temperature | at least 0 V | 0.110 / 0.049 / 0.168 V | tt / ss / ff | `drift`, schematic |
 | drift_supply | at least 0 V | 0.131 / 0.049 / 0.152 V | tt / ss / ff | `drift`, schematic |
 | cold_lock_time (stretch) | at most 8 us | 6.58 to 7.30 us | every corner, N = 8, 10, 12 | `model`, model |
-| static_phase_error_stretch (stretch) | at most 60 ps | missed at ss: 71.3 ps (10.7 and 13.3 ps at tt and ff) | tt / ss / ff | `pfdcp`, extracted pair |
-| static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 10.8 to 29.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
+| static_phase_error_stretch (stretch) | at most 60 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
+| static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
 A band that the search picked stays usable while the die warms or cools over
 -40 to 125 C and while its supply moves over 1.14 to 1.26 V: the drift rows
@@ -301,14 +301,15 @@ searches again, which costs about 6 us of unsettled clock.
 
 | figure | result | run, source |
 |---|---|---|
-| supply power, analog loop with the monitor and 200 fF | 2.51 mW (tt, 500 MHz), 2.10 to 3.10 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted pair |
+| supply power, analog loop with the monitor and 200 fF | 2.51 mW (tt, 500 MHz), 2.10 to 3.09 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted pair |
 | monitor alone, supply and its share of CLK_OUT | 35 uW (tt), 28 to 44 uW at the corners | `monitor`, schematic |
 | control logic | 1.97 mW slow, 3.01 mW fast | the flow's final report (flow bench, 2026-12-22), OpenSTA's default activity, CNT_CLK at 334 MHz |
 | monitor trip points | 45.13 % and 55.12 % (tt) | `monitor`, schematic |
 | monitor input at CLK_OUT | 12.4 to 13.1 fF | `monitor`, schematic |
 | output frequency in lock, over 25 whole-deck cycles | 500.10 MHz (tt, N = 10) | `loop`, extracted pair |
-| reference spur, typical | -59.8 dBc (N = 10) | `loop`, extracted pair |
-| static phase error at the hot crossing (ff, 1.14 V, 125 C) | 139.8 ps with the slip detector's taps, over the 120 ps limit (open item); 137.4 ps before them | pfdcp bench at that crossing, and `make crossings` before the taps, extracted pair |
+| reference spur, typical | -57.2 dBc (N = 10) | `loop`, extracted pair |
+| static phase error at the crossings | 26.0 to 56.5 ps, 51.5 ps at ff, 1.14 V, 125 C | `make crossings` on commit 84566bc's netlists, extracted pair (`doc/crossings.md`) |
+| static phase error over 20 mismatch samples at the slow corner | 36.3 to 74.8 ps | `make pfdcp-mismatch` on commit 84566bc's netlists, extracted pair (`doc/charge_pump.md`) |
 
 The logic's power comes from the flow's report and not from a simulation. It
 assumes every clock at its constraint, so it overstates the logic at 400 and

@@ -70,7 +70,11 @@ The table's rows come from the runs before the slip detector was added.
 With it, in the clean-clone CI run of commit 44df1e9, the three corners drew
 0.093 / 1.19 / 0.038 uA at tt / ss / ff (0.0932, 1.1931 and 0.0379 uA), of
 which the slip detector took 0.0009 / 0.0032 / 0.0014 uA; ff_1v14_125c was
-not run again.
+not run again. With the pump's clamp amplifiers, in the clean-clone CI run of
+commit 1f08656, they drew 0.0934 / 1.1957 / 0.0394 uA. The bench now takes
+the transient from power-up instead of an operating point whose supply
+current reads negative: one such solution (-3.94 uA at ss_1v14_125c, with the
+oscillator at -3.60 uA) came up in a run outside CI while the pump changed.
 
 (a) At tt_1v20_25c the operating point does not converge: the first Newton
 iterations give NaN, and gmin and source stepping fail. The transient from

@@ -13,37 +13,38 @@ runs.
 ## Clean-clone run
 
 The figures below come from one run of `.ci/run` under `/usr/bin/time -v` on a
-clean clone of commit 44df1e9 (2026-12-22) on the 8-core machine, with an
+clean clone of commit 1f08656 (2026-12-22) on the 8-core machine, with an
 empty HOME. No other simulation ran on the machine during the run.
 
 | part | wall time |
 |---|---|
-| Python environment and layout, tests (`pytest`, 442 cases, 101 s, the slip detector's bench at the three corners among them) beside the power-down bench (three corners, 2.9 CPU-min, the longest 1.9 min at tt) | about 2.2 min |
-| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | about 1.1 min |
-| `signoff/dobrix.toml`, benches | 27.9 min (1671 s) |
-| `signoff/dobrix.toml`, three planted faults | 3.5 min (207 s) |
-| `.ci/run` in all | 34.5 min (2073 s) |
+| Python environment and layout, tests (`pytest`, 452 cases, 131 s, the slip detector's bench at the three corners among them) beside the power-down bench (three corners, 3.3 CPU-min, the longest 2.2 min at tt) | about 2.5 min |
+| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | about 1.8 min |
+| `signoff/dobrix.toml`, benches | 31.7 min (1901 s) |
+| `signoff/dobrix.toml`, three planted faults | 3.1 min (186 s) |
+| `.ci/run` in all | 39.1 min (2345 s) |
 
-`make test` is `.ci/run` less the environment build. Built again alone from a
-clean clone with pip's cache warm, the environment took 16 s and 0.3 CPU-min,
-so `make test` took about 34.3 min and about 227 CPU-min. The user and system
-time of the whole of `.ci/run` was 227.5 CPU-min (13525.4 s user, 126.6 s
-system).
+The user and system time of the whole of `.ci/run` was 264.8 CPU-min
+(15747.2 s user, 140.3 s system). `make test` is `.ci/run` less the
+environment build, which took 16 s and 0.3 CPU-min when last timed alone, so
+`make test` took about 38.8 min and about 264.5 CPU-min.
 
 The specification aims at 30 minutes and the architecture budgets 30 to
-35 min on 8 cores, so this run is within the architecture's budget and
-4.5 min over the specification's aim. It took 2.2 min and 25.7 CPU-min less
-than the run of commit ad61e33, although the slip detector now runs in every
-transistor loop and detector and pump bench. The loop runs took 97.6 min
-against 121.8 (each 9.0 to 13.6 min against 11.9 to 15.8), the whole run
-12.4 min against 15.4 and the model bench 22.1 against 27.5, with no change
-to their decks but the slip detector; why they ran faster was not measured,
-and the two runs may have met the machine in different states. The detector
-and pump bench doubled, 21.4 min against 10.2 (0.9 to 1.0 min a run against
-about 0.45); the slip detector, with its two RC delays and two flops, was
-the deck's only change, and which of its nodes holds the time step down was
-not measured. The power-down bench
-took 2.9 CPU-min against 3.5.
+35 min on 8 cores, so this run is over both, by 4.1 min on the
+architecture's figure. It took 4.6 min and 37.3 CPU-min more than the run
+of commit 44df1e9. Two changes account for most of it:
+
+- The detector and pump bench took 36.2 min against 21.4. It now runs each
+  of the 12 settings (four codes at three control levels) as its own
+  transient from its operating point, 8 reference cycles each, against one
+  transient of 63 cycles, so that every setting is measured as a locked loop
+  holds it. Its 23 runs (three corners and 20 samples) are short, so they fill
+  in beside the long runs.
+- The loop runs took 118.1 min against 97.6 (each 11.3 to 14.8 min against
+  9.0 to 13.6). The pump gained 14 devices for its clamp amplifiers (83
+  against 73 in LVS) and 231 fF of extracted wiring, and the ten long runs
+  start together, so the longest of them sets the wall time. How much of the
+  increase each change caused was not measured.
 
 ## Where the time goes
 
@@ -53,28 +54,38 @@ above:
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop | 9 | 97.6 | 13.6 |
-| whole | 1 | 12.4 | 12.4 |
-| flow (8 threads) | 1 | 6.9 | 6.9 |
-| model | 9 | 22.1 | 3.9 |
-| drift | 3 | 13.5 | 5.3 |
-| vco | 3 | 8.4 | 3.2 |
-| pfdcp | 23 | 21.4 | 1.0 |
-| buffer | 23 | 17.2 | 1.0 |
-| monitor | 23 | 7.2 | 0.4 |
-| logic (cocotb, 30 cases, and the reset test) | 1 | 2.0 | 2.0 |
-| off (from `make test`, before the sign-off runs) | 3 | 2.9 | 1.9 |
-| slip detector (from `make test`, three corners at once, 29 s wall) | 3 | about 1.5 (88.6 s user in a separate run of `tests/test_slipdet.py` the same day) | 0.5 |
+| loop | 9 | 118.1 | 14.8 |
+| whole | 1 | 13.5 | 13.5 |
+| flow (8 threads) | 1 | 7.0 | 7.0 |
+| model | 9 | 22.9 | 4.0 |
+| drift | 3 | 13.0 | 5.0 |
+| vco | 3 | 8.0 | 3.0 |
+| pfdcp | 23 | 36.2 | 1.7 |
+| buffer | 23 | 14.2 | 0.8 |
+| monitor | 23 | 6.6 | 0.3 |
+| logic (cocotb, 30 cases, and the reset test) | 1 | 1.7 | 1.7 |
+| off (from `make test`, before the sign-off runs) | 3 | 3.3 | 2.2 |
 
 The rows stand in the locked file longest run first, so the whole bench and
 seven loop runs start together, the other two loop runs as soon as cores
-free, and the short benches fill in behind them. The flow's own steps on 4
-and 2 threads are in `doc/flow.md` (Run time).
+free, and the short benches fill in behind them. With ten runs of 11 to
+15 min on 8 cores, two rounds of long runs set a floor of about 25 min under
+the benches' wall time, and the specification's 30 min would need each long
+run under about 12 CPU-min. The flow's own steps on 4 and 2 threads are in
+`doc/flow.md` (Run time).
+
+## Runs outside CI
+
+| target | runs | CPU-min | wall on 8 cores |
+|---|---|---|---|
+| `make crossings BLOCKS=pfdcp` | 8 detector and pump runs | 12.4 | not timed |
+| `make -j 6 pfdcp-mismatch` | 20 detector and pump runs at the slow corner | 28.6 (1.37 to 1.46 a run) | not timed |
+| `make leak` | 4 DC sweeps | under 0.5 | under 1 min |
 
 ## Fewer cores
 
-On 2 cores the same 227.5 CPU-min would take about 114 to 118 min on a
-machine as fast as this one, at the edge of CI's 120 min, which hold about
+On 2 cores the same 264.8 CPU-min would take about 133 to 138 min on a
+machine as fast as this one, over CI's 120 min, which hold about
 200 CPU-min, so the run budget is listed as open (`ci-budget`). On the slower machine of the
 earlier runs it would take about twice that. The flow alone takes about 12 min on 2
 threads (`doc/flow.md`), so CI does not need to stop it at `make grt`.
@@ -93,6 +104,7 @@ The clean-clone runs, each on the machine of its day:
 | 8e2a097 | drift bench, ring with its own current reference | about 31.3 min | 219.6 CPU-min |
 | ad61e33 | every node held with EN low, power-down bench | about 36.3 min | 253.2 CPU-min |
 | 44df1e9 | slip detector, reference watchdog, 13 more logic cases | about 34.3 min | 227.5 CPU-min |
+| 1f08656 | pump's clamp amplifiers, each pump setting from its operating point, loaded C2 | about 38.8 min | 264.8 CPU-min |
 
 Three attempts on the budget before the last run are recorded in
 `doc/notes.md` ("CI over its run budget").
