@@ -15,7 +15,6 @@ import spicerun  # noqa: E402
 LEG_GATES = {"iref": "up", "vcas": "down"}
 CODES = (0, 3)
 WINDOW_MARGIN = 0.35
-CORNERS = ("ss_1v14_125c", "tt_1v14_125c", "ff_1v14_125c", "ss_1v14_125c_bcs")
 
 
 class NetlistError(ValueError):

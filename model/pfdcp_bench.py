@@ -73,28 +73,24 @@ def pwl(points):
 
 
 def deck(header, cells, vdd, rows, raw):
-    """Reference buffer, divider output stage, detector, pump and bias, the pump held at the control voltage."""
+    """Reference buffer, divider output stage, detector, pump and bias for one setting's rows, the pump held at
+    the control voltage."""
+    _, level, code = rows[0][:3]
+    if any(row[1:3] != (level, code) for row in rows):
+        raise ValueError("a deck holds one control voltage and one code")
     feedback = [(0, 0)]
-    control, bit0, bit1 = [(0, rows[0][1])], [(0, rows[0][2] & 1)], [(0, rows[0][2] >> 1)]
-    for index, (_, level, code, offset, _) in enumerate(rows):
+    for index, (*_, offset, _) in enumerate(rows):
         start = FIRST_EDGE + index * REFERENCE_PERIOD
         rise = start + offset - PATH_SKEW_PS * 1e-12
         fall = start + REFERENCE_PERIOD / 2
         feedback += [(rise, 0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
-        before = rows[index - 1]
-        if index and (level, code) != before[1:3]:
-            # Change the setting where both inputs are quiet
-            change = start - WINDOW_BEFORE
-            control += [(change, before[1]), (change + 1e-9, level)]
-            bit0 += [(change, before[2] & 1), (change + 0.1e-9, code & 1)]
-            bit1 += [(change, before[2] >> 1), (change + 0.1e-9, code >> 1)]
     stop = FIRST_EDGE + len(rows) * REFERENCE_PERIOD
     lines = ["* detector and pump bench", header, cells,
              "vdd vdd 0 {vdd}",
              "ven en 0 {vdd}",
              "vpreset preset 0 0",
-             f"vicp0 icp0 0 {pwl([(at, level * vdd) for at, level in bit0])}",
-             f"vicp1 icp1 0 {pwl([(at, level * vdd) for at, level in bit1])}",
+             f"vicp0 icp0 0 {(code & 1) * vdd:.6g}",
+             f"vicp1 icp1 0 {(code >> 1) * vdd:.6g}",
              "",
              "* reference: 100 ps edges (10 to 90 %) through 50 ohm into the buffer",
              f"vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:.4e} {EDGE:.4e} "
@@ -119,7 +115,7 @@ def deck(header, cells, vdd, rows, raw):
              "xbias vdd 0 en iref bias",
              "",
              "* control node held at the control voltage",
-             f"vout out 0 {pwl(control)}",
+             f"vout out 0 {level:.6g}",
              "",
              "* running charge through vout, on 1 pF",
              "* Sum it in the simulator: integrating the saved current afterwards is",
