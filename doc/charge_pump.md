@@ -32,7 +32,7 @@ off. The clamp charge of each edge lands on these nodes and never on OUT.
 conditions. It opens every switch, splits OUT into one ammeter for each leg
 group, and sweeps OUT over the three control levels at codes 00 and 11, with
 the bias as transistors. The table gives the net current drawn out of OUT at
-code 00, extracted pump.
+code 00, extracted pump, from a run of `make leak` on commit 84566bc's netlists.
 
 | condition | low (nA) | middle (nA) | high (nA) |
 |---|---|---|---|
