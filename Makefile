@@ -21,14 +21,18 @@ $(VENV): requirements.txt
 	build/venv/bin/pip install --quiet -r requirements.txt
 	touch $(VENV)
 
-# the drawn detector and pump, and their extraction for the runs outside signoff
+# the drawn detector, pump and ring, their extraction, and the ring's with its fingers merged, which
+# signoff and the runs outside it simulate
 layout: venv
 	$(PYTHON) layout/pfdcp.py
+	$(PYTHON) layout/vco.py
 	signoff extract signoff/pfdcp.toml --to build/extracted
+	signoff extract -D merged= signoff/vco.toml --to build/extracted
+	$(PYTHON) layout/merge_fingers.py vco
 
 # pictures of the drawn cells in doc/, with KLayout's Python
 layout-plots: layout
-	$(PYTHON_EXE) layout/plot.py pfd cp
+	$(PYTHON_EXE) layout/plot.py pfd cp vco
 
 # gm/ID and delay tables, and their plots in doc/
 gmid: venv
@@ -144,6 +148,7 @@ tests: layout
 # the sign-off runs, whole
 signoff: layout
 	signoff run -j $(SIGNOFF_JOBS) signoff/pfdcp.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/vco.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/dobrix.toml
 
 # what CI runs; no row holds the power-down current, so signoff does not run bench off, and it
@@ -153,7 +158,8 @@ test: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run -j $(SIGNOFF_JOBS) signoff/pfdcp.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/vco.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/dobrix.toml
 
 clean:
-	rm -rf build/runs build/signoff build/gds build/extracted
+	rm -rf build/runs build/signoff build/gds build/extracted build/merged

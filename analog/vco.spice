@@ -1,9 +1,7 @@
 * five-stage starved ring, linear bias and graded bands
 *
-* Wire loads: 0.1 fF/um over an estimated 110 um x 45 um block. Ring nodes
-* run about 50 um (5 fF), the return from the last stage about 80 um (8 fF),
-* the band lines span the five stages (10 fF), the bias lines the stages and
-* the bias devices (12 fF), local nets 0.5 to 1 fF.
+* Drawn in layout/vco.py and simulated from its extraction, so this netlist
+* carries no wire loads.
 
 .subckt vco VDD VSS VCTRL EN BAND0 BAND1 BAND2 OUT
 
@@ -89,28 +87,6 @@ Xpc3 pc2 pbias VDD VDD sg13_lv_pmos w=156u l=0.26u ng=30 ad=29.64p as=31.2p pd=1
 Xnd1 nbias nbias nd1 VSS sg13_lv_nmos w=76u l=0.26u ng=16 ad=14.44p as=15.87p pd=82.08u ps=92.18u
 Xnd2 nd1 nbias nd2 VSS sg13_lv_nmos w=76u l=0.26u ng=16 ad=14.44p as=15.87p pd=82.08u ps=92.18u
 Xnd3 nd2 nbias VSS VSS sg13_lv_nmos w=76u l=0.26u ng=16 ad=14.44p as=15.87p pd=82.08u ps=92.18u
-Cw_pbias pbias VSS 12f
-Cw_nbias nbias VSS 12f
-Cw_vctrl VCTRL VSS 5f
-Cw_sn sn VSS 1f
-Cw_sp sp VSS 1f
-Cw_bot bot VSS 1f
-Cw_pd1 pd1 VSS 1f
-Cw_pd2 pd2 VSS 1f
-Cw_pc1 pc1 VSS 1f
-Cw_pc2 pc2 VSS 1f
-Cw_nd1 nd1 VSS 1f
-Cw_nd2 nd2 VSS 1f
-Cw_x x VSS 2f
-Cw_y y VSS 2f
-Cw_q q VSS 2f
-Cw_nd0 nd0 VSS 5f
-Cw_sdf sdf VSS 1f
-Cw_sdn sdn VSS 1f
-Cw_rb rb VSS 1f
-Cw_s s VSS 1f
-Cw_ssub ssub VSS 1f
-Cw_enb enb VSS 2f
 
 * band decode
 * Seven capacitors a stage: a, b and c on BAND0, BAND1 and BAND2 through nmos
@@ -138,15 +114,6 @@ Xdgpc g_n BAND2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p 
 Xdgna g_n BAND0 dg1 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 Xdgnb dg1 BAND1 dg2 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 Xdgnc dg2 BAND2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-Cw_d_n d_n VSS 10f
-Cw_e_n e_n VSS 10f
-Cw_f_n f_n VSS 10f
-Cw_g_n g_n VSS 10f
-Cw_ddn ddn VSS 0.5f
-Cw_den den VSS 0.5f
-Cw_dfn dfn VSS 0.5f
-Cw_dg1 dg1 VSS 0.5f
-Cw_dg2 dg2 VSS 0.5f
 
 * stage 1, NAND with EN, so EN low holds ring1 high and the ring static
 * Starving devices at 2 Lmin for flicker, inverters at Lmin for speed.
@@ -164,187 +131,132 @@ Xpe3 ring3 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 Xpe4 ring4 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xpe5 ring5 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xns1 sn1 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-* z, 27.6 fF, always on, places code 0 at 550 MHz at mid-window at the slow corner
-* (615 MHz at the window's top).
-* Band capacitors a to g, 2 to 45 fF, solved from the slow corner's tuning so
-* that every code sits 1.10 below the one before at mid-window; their sums over
-* the codes run nearly geometric, which binary weights cannot do. Fine steps
-* leave a held band the most room for drift. g is held at the kit's smallest
-* MIM square (1.14 um). Switches at 11 fF/um (nmos) and 5.5 fF/um (pmos) keep
-* each RC at 15 to 20 ps, against a stage delay of 75 ps or more.
-Xcz1 ring1 VSS cap_cmim w=4.29u l=4.29u
-Xca1 ring1 ca1 cap_cmim w=2.605u l=2.605u
-Xsa1 ca1 BAND0 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
-Xcb1 ring1 cb1 cap_cmim w=3.723u l=3.723u
-Xsb1 cb1 BAND1 VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=1 ad=0.6426p as=0.6426p pd=4.46u ps=4.46u
-Xcc1 ring1 cc1 cap_cmim w=5.474u l=5.474u
-Xsc1 cc1 BAND2 VSS VSS sg13_lv_nmos w=4.09u l=0.13u ng=2 ad=0.7771p as=1.391p pd=4.85u ps=9.54u
-Xcd1 ring1 cd1 cap_cmim w=2.445u l=2.445u
-Xsd1 cd1 d_n VDD VDD sg13_lv_pmos w=1.63u l=0.13u ng=1 ad=0.5542p as=0.5542p pd=3.94u ps=3.94u
-Xce1 ring1 ce1 cap_cmim w=1.701u l=1.701u
-Xse1 ce1 e_n VDD VDD sg13_lv_pmos w=0.79u l=0.13u ng=1 ad=0.2686p as=0.2686p pd=2.26u ps=2.26u
-Xcf1 ring1 cf1 cap_cmim w=1.217u l=1.217u
-Xsf1 cf1 f_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xcg1 ring1 cg1 cap_cmim w=1.140u l=1.140u
-Xsg1 cg1 g_n VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
+* The drawn stage carries about 94 fF of its own at the slow corner (25 fF of it
+* wiring), so z, 4.5 fF and always on, is only a trim: it puts code 0 at the
+* slow corner's window top near 660 MHz (696 MHz extracted).
+* Band capacitors a to g, 2 to 44 fF, solved by model/band_plan.py from the
+* extracted ring's tuning at the slow corner so that every code sits 1.10 below
+* the one before at mid-window; their sums over the codes run nearly geometric,
+* which binary weights cannot do. Fine steps leave a held band the most room for
+* drift. f sits at the smallest MIM the kit allows (1.145 um square, MIM.f).
+* Switches at 11 fF/um (nmos) and 5.5 fF/um (pmos) keep each RC at 15 to 20 ps,
+* against a stage delay of 75 ps or more.
+Xcz1 ring1 VSS cap_cmim w=1.670u l=1.670u
+Xca1 ring1 ca1 cap_cmim w=2.450u l=2.450u
+Xsa1 ca1 BAND0 VSS VSS sg13_lv_nmos w=0.85u l=0.13u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u
+Xcb1 ring1 cb1 cap_cmim w=3.570u l=3.570u
+Xsb1 cb1 BAND1 VSS VSS sg13_lv_nmos w=1.79u l=0.13u ng=1 ad=0.6086p as=0.6086p pd=4.26u ps=4.26u
+Xcc1 ring1 cc1 cap_cmim w=5.355u l=5.355u
+Xsc1 cc1 BAND2 VSS VSS sg13_lv_nmos w=3.99u l=0.13u ng=2 ad=0.7581p as=1.357p pd=4.75u ps=9.34u
+Xcd1 ring1 cd1 cap_cmim w=2.565u l=2.565u
+Xsd1 cd1 d_n VDD VDD sg13_lv_pmos w=1.87u l=0.13u ng=1 ad=0.6358p as=0.6358p pd=4.42u ps=4.42u
+Xce1 ring1 ce1 cap_cmim w=1.805u l=1.805u
+Xse1 ce1 e_n VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 ad=0.3196p as=0.3196p pd=2.56u ps=2.56u
+Xcf1 ring1 cf1 cap_cmim w=1.145u l=1.145u
+Xsf1 cf1 f_n VDD VDD sg13_lv_pmos w=0.39u l=0.13u ng=1 ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+Xcg1 ring1 cg1 cap_cmim w=1.355u l=1.355u
+Xsg1 cg1 g_n VDD VDD sg13_lv_pmos w=0.54u l=0.13u ng=1 ad=0.1836p as=0.1836p pd=1.76u ps=1.76u
 Xpb1 dum1 ring1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xnb1 dum1 ring1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Cw_ring1 ring1 VSS 5f
-Cw_sp1 sp1 VSS 1f
-Cw_sn1 sn1 VSS 1f
-Cw_se1 se1 VSS 1f
-Cw_ca1 ca1 VSS 0.5f
-Cw_cb1 cb1 VSS 0.5f
-Cw_cc1 cc1 VSS 0.5f
-Cw_cd1 cd1 VSS 0.5f
-Cw_ce1 ce1 VSS 0.5f
-Cw_cf1 cf1 VSS 0.5f
-Cw_cg1 cg1 VSS 0.5f
-Cw_dum1 dum1 VSS 1f
 
 * stage 2
 Xps2 sp2 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=71.6u ps=78.6u
 Xpi2 ring2 ring1 sp2 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
 Xni2 ring2 ring1 sn2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Xns2 sn2 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-Xcz2 ring2 VSS cap_cmim w=4.29u l=4.29u
-Xca2 ring2 ca2 cap_cmim w=2.605u l=2.605u
-Xsa2 ca2 BAND0 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
-Xcb2 ring2 cb2 cap_cmim w=3.723u l=3.723u
-Xsb2 cb2 BAND1 VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=1 ad=0.6426p as=0.6426p pd=4.46u ps=4.46u
-Xcc2 ring2 cc2 cap_cmim w=5.474u l=5.474u
-Xsc2 cc2 BAND2 VSS VSS sg13_lv_nmos w=4.09u l=0.13u ng=2 ad=0.7771p as=1.391p pd=4.85u ps=9.54u
-Xcd2 ring2 cd2 cap_cmim w=2.445u l=2.445u
-Xsd2 cd2 d_n VDD VDD sg13_lv_pmos w=1.63u l=0.13u ng=1 ad=0.5542p as=0.5542p pd=3.94u ps=3.94u
-Xce2 ring2 ce2 cap_cmim w=1.701u l=1.701u
-Xse2 ce2 e_n VDD VDD sg13_lv_pmos w=0.79u l=0.13u ng=1 ad=0.2686p as=0.2686p pd=2.26u ps=2.26u
-Xcf2 ring2 cf2 cap_cmim w=1.217u l=1.217u
-Xsf2 cf2 f_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xcg2 ring2 cg2 cap_cmim w=1.140u l=1.140u
-Xsg2 cg2 g_n VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
+Xcz2 ring2 VSS cap_cmim w=1.670u l=1.670u
+Xca2 ring2 ca2 cap_cmim w=2.450u l=2.450u
+Xsa2 ca2 BAND0 VSS VSS sg13_lv_nmos w=0.85u l=0.13u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u
+Xcb2 ring2 cb2 cap_cmim w=3.570u l=3.570u
+Xsb2 cb2 BAND1 VSS VSS sg13_lv_nmos w=1.79u l=0.13u ng=1 ad=0.6086p as=0.6086p pd=4.26u ps=4.26u
+Xcc2 ring2 cc2 cap_cmim w=5.355u l=5.355u
+Xsc2 cc2 BAND2 VSS VSS sg13_lv_nmos w=3.99u l=0.13u ng=2 ad=0.7581p as=1.357p pd=4.75u ps=9.34u
+Xcd2 ring2 cd2 cap_cmim w=2.565u l=2.565u
+Xsd2 cd2 d_n VDD VDD sg13_lv_pmos w=1.87u l=0.13u ng=1 ad=0.6358p as=0.6358p pd=4.42u ps=4.42u
+Xce2 ring2 ce2 cap_cmim w=1.805u l=1.805u
+Xse2 ce2 e_n VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 ad=0.3196p as=0.3196p pd=2.56u ps=2.56u
+Xcf2 ring2 cf2 cap_cmim w=1.145u l=1.145u
+Xsf2 cf2 f_n VDD VDD sg13_lv_pmos w=0.39u l=0.13u ng=1 ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+Xcg2 ring2 cg2 cap_cmim w=1.355u l=1.355u
+Xsg2 cg2 g_n VDD VDD sg13_lv_pmos w=0.54u l=0.13u ng=1 ad=0.1836p as=0.1836p pd=1.76u ps=1.76u
 Xpb2 dum2 ring2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xnb2 dum2 ring2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Cw_ring2 ring2 VSS 5f
-Cw_sp2 sp2 VSS 1f
-Cw_sn2 sn2 VSS 1f
-Cw_ca2 ca2 VSS 0.5f
-Cw_cb2 cb2 VSS 0.5f
-Cw_cc2 cc2 VSS 0.5f
-Cw_cd2 cd2 VSS 0.5f
-Cw_ce2 ce2 VSS 0.5f
-Cw_cf2 cf2 VSS 0.5f
-Cw_cg2 cg2 VSS 0.5f
-Cw_dum2 dum2 VSS 1f
 
 * stage 3
 Xps3 sp3 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=71.6u ps=78.6u
 Xpi3 ring3 ring2 sp3 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
 Xni3 ring3 ring2 sn3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Xns3 sn3 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-Xcz3 ring3 VSS cap_cmim w=4.29u l=4.29u
-Xca3 ring3 ca3 cap_cmim w=2.605u l=2.605u
-Xsa3 ca3 BAND0 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
-Xcb3 ring3 cb3 cap_cmim w=3.723u l=3.723u
-Xsb3 cb3 BAND1 VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=1 ad=0.6426p as=0.6426p pd=4.46u ps=4.46u
-Xcc3 ring3 cc3 cap_cmim w=5.474u l=5.474u
-Xsc3 cc3 BAND2 VSS VSS sg13_lv_nmos w=4.09u l=0.13u ng=2 ad=0.7771p as=1.391p pd=4.85u ps=9.54u
-Xcd3 ring3 cd3 cap_cmim w=2.445u l=2.445u
-Xsd3 cd3 d_n VDD VDD sg13_lv_pmos w=1.63u l=0.13u ng=1 ad=0.5542p as=0.5542p pd=3.94u ps=3.94u
-Xce3 ring3 ce3 cap_cmim w=1.701u l=1.701u
-Xse3 ce3 e_n VDD VDD sg13_lv_pmos w=0.79u l=0.13u ng=1 ad=0.2686p as=0.2686p pd=2.26u ps=2.26u
-Xcf3 ring3 cf3 cap_cmim w=1.217u l=1.217u
-Xsf3 cf3 f_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xcg3 ring3 cg3 cap_cmim w=1.140u l=1.140u
-Xsg3 cg3 g_n VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
+Xcz3 ring3 VSS cap_cmim w=1.670u l=1.670u
+Xca3 ring3 ca3 cap_cmim w=2.450u l=2.450u
+Xsa3 ca3 BAND0 VSS VSS sg13_lv_nmos w=0.85u l=0.13u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u
+Xcb3 ring3 cb3 cap_cmim w=3.570u l=3.570u
+Xsb3 cb3 BAND1 VSS VSS sg13_lv_nmos w=1.79u l=0.13u ng=1 ad=0.6086p as=0.6086p pd=4.26u ps=4.26u
+Xcc3 ring3 cc3 cap_cmim w=5.355u l=5.355u
+Xsc3 cc3 BAND2 VSS VSS sg13_lv_nmos w=3.99u l=0.13u ng=2 ad=0.7581p as=1.357p pd=4.75u ps=9.34u
+Xcd3 ring3 cd3 cap_cmim w=2.565u l=2.565u
+Xsd3 cd3 d_n VDD VDD sg13_lv_pmos w=1.87u l=0.13u ng=1 ad=0.6358p as=0.6358p pd=4.42u ps=4.42u
+Xce3 ring3 ce3 cap_cmim w=1.805u l=1.805u
+Xse3 ce3 e_n VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 ad=0.3196p as=0.3196p pd=2.56u ps=2.56u
+Xcf3 ring3 cf3 cap_cmim w=1.145u l=1.145u
+Xsf3 cf3 f_n VDD VDD sg13_lv_pmos w=0.39u l=0.13u ng=1 ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+Xcg3 ring3 cg3 cap_cmim w=1.355u l=1.355u
+Xsg3 cg3 g_n VDD VDD sg13_lv_pmos w=0.54u l=0.13u ng=1 ad=0.1836p as=0.1836p pd=1.76u ps=1.76u
 * output tap, first inverter; every other stage carries an equal dummy
 * nmos at 0.8u puts the tap's threshold where the output duty cycle is 50 %
 * (0.6u gave 49.2 %)
 Xpb3 buf ring3 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xnb3 buf ring3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Cw_ring3 ring3 VSS 5f
-Cw_sp3 sp3 VSS 1f
-Cw_sn3 sn3 VSS 1f
-Cw_ca3 ca3 VSS 0.5f
-Cw_cb3 cb3 VSS 0.5f
-Cw_cc3 cc3 VSS 0.5f
-Cw_cd3 cd3 VSS 0.5f
-Cw_ce3 ce3 VSS 0.5f
-Cw_cf3 cf3 VSS 0.5f
-Cw_cg3 cg3 VSS 0.5f
 
 * stage 4
 Xps4 sp4 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=71.6u ps=78.6u
 Xpi4 ring4 ring3 sp4 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
 Xni4 ring4 ring3 sn4 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Xns4 sn4 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-Xcz4 ring4 VSS cap_cmim w=4.29u l=4.29u
-Xca4 ring4 ca4 cap_cmim w=2.605u l=2.605u
-Xsa4 ca4 BAND0 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
-Xcb4 ring4 cb4 cap_cmim w=3.723u l=3.723u
-Xsb4 cb4 BAND1 VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=1 ad=0.6426p as=0.6426p pd=4.46u ps=4.46u
-Xcc4 ring4 cc4 cap_cmim w=5.474u l=5.474u
-Xsc4 cc4 BAND2 VSS VSS sg13_lv_nmos w=4.09u l=0.13u ng=2 ad=0.7771p as=1.391p pd=4.85u ps=9.54u
-Xcd4 ring4 cd4 cap_cmim w=2.445u l=2.445u
-Xsd4 cd4 d_n VDD VDD sg13_lv_pmos w=1.63u l=0.13u ng=1 ad=0.5542p as=0.5542p pd=3.94u ps=3.94u
-Xce4 ring4 ce4 cap_cmim w=1.701u l=1.701u
-Xse4 ce4 e_n VDD VDD sg13_lv_pmos w=0.79u l=0.13u ng=1 ad=0.2686p as=0.2686p pd=2.26u ps=2.26u
-Xcf4 ring4 cf4 cap_cmim w=1.217u l=1.217u
-Xsf4 cf4 f_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xcg4 ring4 cg4 cap_cmim w=1.140u l=1.140u
-Xsg4 cg4 g_n VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
+Xcz4 ring4 VSS cap_cmim w=1.670u l=1.670u
+Xca4 ring4 ca4 cap_cmim w=2.450u l=2.450u
+Xsa4 ca4 BAND0 VSS VSS sg13_lv_nmos w=0.85u l=0.13u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u
+Xcb4 ring4 cb4 cap_cmim w=3.570u l=3.570u
+Xsb4 cb4 BAND1 VSS VSS sg13_lv_nmos w=1.79u l=0.13u ng=1 ad=0.6086p as=0.6086p pd=4.26u ps=4.26u
+Xcc4 ring4 cc4 cap_cmim w=5.355u l=5.355u
+Xsc4 cc4 BAND2 VSS VSS sg13_lv_nmos w=3.99u l=0.13u ng=2 ad=0.7581p as=1.357p pd=4.75u ps=9.34u
+Xcd4 ring4 cd4 cap_cmim w=2.565u l=2.565u
+Xsd4 cd4 d_n VDD VDD sg13_lv_pmos w=1.87u l=0.13u ng=1 ad=0.6358p as=0.6358p pd=4.42u ps=4.42u
+Xce4 ring4 ce4 cap_cmim w=1.805u l=1.805u
+Xse4 ce4 e_n VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 ad=0.3196p as=0.3196p pd=2.56u ps=2.56u
+Xcf4 ring4 cf4 cap_cmim w=1.145u l=1.145u
+Xsf4 cf4 f_n VDD VDD sg13_lv_pmos w=0.39u l=0.13u ng=1 ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+Xcg4 ring4 cg4 cap_cmim w=1.355u l=1.355u
+Xsg4 cg4 g_n VDD VDD sg13_lv_pmos w=0.54u l=0.13u ng=1 ad=0.1836p as=0.1836p pd=1.76u ps=1.76u
 Xpb4 dum4 ring4 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xnb4 dum4 ring4 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Cw_ring4 ring4 VSS 5f
-Cw_sp4 sp4 VSS 1f
-Cw_sn4 sn4 VSS 1f
-Cw_ca4 ca4 VSS 0.5f
-Cw_cb4 cb4 VSS 0.5f
-Cw_cc4 cc4 VSS 0.5f
-Cw_cd4 cd4 VSS 0.5f
-Cw_ce4 ce4 VSS 0.5f
-Cw_cf4 cf4 VSS 0.5f
-Cw_cg4 cg4 VSS 0.5f
-Cw_dum4 dum4 VSS 1f
 
 * stage 5
 Xps5 sp5 pbias VDD VDD sg13_lv_pmos w=64u l=0.26u ng=20 ad=12.16p as=13.12p pd=71.6u ps=78.6u
 Xpi5 ring5 ring4 sp5 VDD sg13_lv_pmos w=16u l=0.13u ng=6 ad=3.04p as=3.84p pd=18.28u ps=24.21u
 Xni5 ring5 ring4 sn5 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 Xns5 sn5 nbias VSS VSS sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-Xcz5 ring5 VSS cap_cmim w=4.29u l=4.29u
-Xca5 ring5 ca5 cap_cmim w=2.605u l=2.605u
-Xsa5 ca5 BAND0 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
-Xcb5 ring5 cb5 cap_cmim w=3.723u l=3.723u
-Xsb5 cb5 BAND1 VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=1 ad=0.6426p as=0.6426p pd=4.46u ps=4.46u
-Xcc5 ring5 cc5 cap_cmim w=5.474u l=5.474u
-Xsc5 cc5 BAND2 VSS VSS sg13_lv_nmos w=4.09u l=0.13u ng=2 ad=0.7771p as=1.391p pd=4.85u ps=9.54u
-Xcd5 ring5 cd5 cap_cmim w=2.445u l=2.445u
-Xsd5 cd5 d_n VDD VDD sg13_lv_pmos w=1.63u l=0.13u ng=1 ad=0.5542p as=0.5542p pd=3.94u ps=3.94u
-Xce5 ring5 ce5 cap_cmim w=1.701u l=1.701u
-Xse5 ce5 e_n VDD VDD sg13_lv_pmos w=0.79u l=0.13u ng=1 ad=0.2686p as=0.2686p pd=2.26u ps=2.26u
-Xcf5 ring5 cf5 cap_cmim w=1.217u l=1.217u
-Xsf5 cf5 f_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-Xcg5 ring5 cg5 cap_cmim w=1.140u l=1.140u
-Xsg5 cg5 g_n VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
+Xcz5 ring5 VSS cap_cmim w=1.670u l=1.670u
+Xca5 ring5 ca5 cap_cmim w=2.450u l=2.450u
+Xsa5 ca5 BAND0 VSS VSS sg13_lv_nmos w=0.85u l=0.13u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u
+Xcb5 ring5 cb5 cap_cmim w=3.570u l=3.570u
+Xsb5 cb5 BAND1 VSS VSS sg13_lv_nmos w=1.79u l=0.13u ng=1 ad=0.6086p as=0.6086p pd=4.26u ps=4.26u
+Xcc5 ring5 cc5 cap_cmim w=5.355u l=5.355u
+Xsc5 cc5 BAND2 VSS VSS sg13_lv_nmos w=3.99u l=0.13u ng=2 ad=0.7581p as=1.357p pd=4.75u ps=9.34u
+Xcd5 ring5 cd5 cap_cmim w=2.565u l=2.565u
+Xsd5 cd5 d_n VDD VDD sg13_lv_pmos w=1.87u l=0.13u ng=1 ad=0.6358p as=0.6358p pd=4.42u ps=4.42u
+Xce5 ring5 ce5 cap_cmim w=1.805u l=1.805u
+Xse5 ce5 e_n VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 ad=0.3196p as=0.3196p pd=2.56u ps=2.56u
+Xcf5 ring5 cf5 cap_cmim w=1.145u l=1.145u
+Xsf5 cf5 f_n VDD VDD sg13_lv_pmos w=0.39u l=0.13u ng=1 ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+Xcg5 ring5 cg5 cap_cmim w=1.355u l=1.355u
+Xsg5 cg5 g_n VDD VDD sg13_lv_pmos w=0.54u l=0.13u ng=1 ad=0.1836p as=0.1836p pd=1.76u ps=1.76u
 Xpb5 dum5 ring5 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 Xnb5 dum5 ring5 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Cw_ring5 ring5 VSS 8f
-Cw_sp5 sp5 VSS 1f
-Cw_sn5 sn5 VSS 1f
-Cw_ca5 ca5 VSS 0.5f
-Cw_cb5 cb5 VSS 0.5f
-Cw_cc5 cc5 VSS 0.5f
-Cw_cd5 cd5 VSS 0.5f
-Cw_ce5 ce5 VSS 0.5f
-Cw_cf5 cf5 VSS 0.5f
-Cw_cg5 cg5 VSS 0.5f
-Cw_dum5 dum5 VSS 1f
 
 * output inverter, 2.5x the first, for about 15 fF of divider, buffer and wire;
 * p/n 2.5 puts both trip points near vdd/2 for the duty cycle
 Xpout OUT buf VDD VDD sg13_lv_pmos w=3.8u l=0.13u ng=1 ad=1.292p as=1.292p pd=8.28u ps=8.28u
 Xnout OUT buf VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Cw_buf buf VSS 2f
-Cw_out OUT VSS 3f
 
 .ends vco

@@ -481,3 +481,80 @@ items under the key given.
        run of commit 44df1e9. With the taps the static phase error is
        10.7 / 71.3 / 13.3 ps at tt / ss / ff in that run, against 12.3 /
        74.6 / 11.6 ps without them (pfdcp bench, extracted pair).
+
+
+Review of the plan after the specification
+------------------------------------------
+
+With every row met, the plan gained its steps beyond the specification: the
+files moved to one place for each kind, the ring drawn, the macro for
+integration, the other blocks and modes. A reviewer with no part in the
+design read that plan with the specification and the project's files, by
+reading and arithmetic, and reported five faults. No row was eased. Findings
+30, 32 and 33 belong to steps not built yet and stand in the open items under
+the keys given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - The extraction keeps one device for each drawn gate, and the ring's 122
+       devices carry 611 fingers, so the ring's benches would simulate about
+       five times the devices, and the jitter estimate would count nd0 and q
+       as bias lines.
+     - Makes rows fail to run
+     - Merge the extraction's parallel fingers back into one instance for
+       each schematic device and sign off on that netlist; time the
+       oscillator, drift and loop runs on it before the ring's layout key
+       goes into the top's configuration.
+     - ``layout/merge_fingers.py`` (``make layout``) turns Magic's 611 ring
+       fingers into 122 instances, each one finger under m, since the kit's
+       model gives ng fingers less overlap capacitance than ng one-finger
+       devices and a merge into ng ran the ring 4.4 to 8.0 % fast.
+       ``model/merge_hold.py`` holds it within 0.030 % of Magic's netlist on
+       bands 0 and 7 at tt, in 41 against 198 CPU-s. Both sign-off
+       configurations simulate it (``extracted`` on the cell), and
+       ``signoff/vco.toml`` passes its pex and lvs checks. The timed runs
+       are in ``doc/run_time.md``. The jitter estimate finds pbias and nbias
+       in the merged netlist, where the nbias diode's drain is named its
+       source, and prints them (``tests/test_noise.py``).
+   * - 30
+     - Gating the counter's clock blinds the reference watchdog and shortens
+       the count windows.
+     - Blocks a flag and the lock
+     - No gate on the counter's or the watchdog's clock; the logic's power
+       from simulated activity.
+     - Not built yet: open item ``logic-power-activity``.
+   * - 31
+     - Runs outside CI read only the detector and pump extracted, so once
+       the ring's wire loads are gone they would simulate a bare ring and
+       call it the schematic.
+     - Hides failures
+     - The ring joins the drawn blocks that every run reads extracted, and a
+       run that would read a drawn block's schematic stops with an error.
+     - ``model/spicerun.py`` reads the detector, pump and ring only from
+       their extraction, and stops when a netlist holds one of them as a
+       schematic or lacks it. The ring's schematic has lost its wire loads.
+       ``make crossings`` and the combined drift case ran on the extraction
+       (``doc/crossings.md``, ``doc/drift.md``).
+   * - 32
+     - The integration model would be a second loop model that nothing
+       checks.
+     - Makes a document untrue
+     - The real-number model takes the Python model's fitted parameters as a
+       build product, and a cocotb case runs the RTL around both.
+     - Not built yet: open item ``macro-model``.
+   * - 33
+     - New ratios would be admitted on coverage alone, while the divider
+       makes even ratios only and N = 6 and 14 are out of reach at some
+       corner.
+     - Makes a mode untrue
+     - Choose the divider's topology before it is drawn, and offer a ratio
+       only where the model, loop and drift benches run it.
+     - Not built yet: open item ``divider-ratios``.

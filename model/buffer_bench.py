@@ -260,7 +260,7 @@ def main():
     began = time.perf_counter()
     sample = os.environ.get("SIGNOFF_SEED")
     print(f"buffer: {corner}" + (f", mismatch seed {sample}" if sample else "")
-          + ", figures from the schematic (ring, divider and output buffer as transistors)", flush=True)
+          + f", figures from {spicerun.source(cells)} (ring, divider and output buffer as transistors)", flush=True)
     missing = [block for block in BLOCKS if not re.search(rf"(?im)^\s*\.subckt\s+{block}\s", cells)]
     if missing:
         print(f"buffer: no subcircuit {', '.join(missing)} in the netlist", file=sys.stderr)

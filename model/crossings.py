@@ -437,8 +437,8 @@ def write_doc(crossings, path=DOC):
              "The specification's three corners pair slow devices with hot, low supply and worst-case",
              "passives, and fast devices with cold, high supply and best-case passives. The crossings below",
              "are other combinations that its ranges allow. Each block's shortest bench is run once at each",
-             "of them, outside CI, every figure from the schematic, with the detector and pump from their",
-             "extraction (`make layout`) in the blocks whose benches hold them.", "",
+             "of them, outside CI, every figure from the schematic, with the detector, pump and ring from",
+             "their extraction (`make layout`) in the blocks whose benches hold them.", "",
              "| crossing | process | supply (V) | temperature (C) | rppd | cap_cmim |",
              "|---|---|---|---|---|---|"]
     for crossing in crossings:

@@ -95,6 +95,8 @@ def main():
         for name, value in found["parts_s"].items():
             print(f"model: jitter from {name} {value * 1e12:.2f} ps")
         print(f"model: free ring {found['free_ring_1mhz_dbc']:.1f} dBc/Hz at 1 MHz")
+        print("model: the ring's bias lines, found as diodes that gate every stage: "
+              + ", ".join(found["ring"]["bias_lines"]), flush=True)
         print(f"jitter_ps = {found['jitter_s'] * 1e12:.3f}")
 
     print(f"run_minutes = {(time.perf_counter() - started) / 60:.2f}")

@@ -621,9 +621,10 @@ def ring_structure(blocks):
     for device in transistors(lines):
         if device.gate in fanout:
             fanout[device.gate] += 1
-    # A bias line feeds every stage from a diode; static band decodes feed every stage too, but from logic
+    # A bias line feeds every stage from a diode; static band decodes feed every stage too, but from logic.
+    # An extraction may name a diode's drain its source.
     devices = transistors(lines)
-    diodes = {device.gate for device in devices if device.gate == device.drain}
+    diodes = {device.gate for device in devices if device.gate in (device.drain, device.source)}
     bias = [node for node in gates if node not in ring and fanout[node] >= len(ring) and node in diodes]
     return ring, bias, gates
 
@@ -1058,6 +1059,7 @@ def main():
         print(f"noise: {error}", file=sys.stderr)
         return 1
     ring = result["ring"]
+    print("noise: the ring's bias lines, found as diodes that gate every stage: " + ", ".join(ring["bias_lines"]))
     print(f"isf_rms = {ring['isf_rms']:.4f}")
     print(f"isf_mean = {ring['isf_mean']:.5f}")
     print(f"free_ring_1mhz_dbc = {result['free_ring_1mhz_dbc']:.1f}")

@@ -24,12 +24,9 @@ def main():
     parser.add_argument("--corner", help="a corner or crossing name, outside signoff")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/runs/DECK_CORNER)")
     parser.add_argument("--minutes", type=float, default=30)
-    parser.add_argument("--schematic", action="store_true", help="the drawn blocks from their schematics, outside signoff")
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["CORNER"] = args.corner
-    if args.schematic:
-        os.environ["DOBRIX_VIEW"] = "schematic"
     deck = Path(args.deck)
     corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt_1v20_25c")
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/{deck.stem}_{corner}")

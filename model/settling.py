@@ -162,7 +162,8 @@ def control_input(library, name="vco", net=None):
         if line[0] == "x":
             nets, model, parameters = instance(line)
             if model in KIT_DEVICES and nets[1] == net:
-                area += spice_number(parameters["w"]) * spice_number(parameters["l"]) * 1e12
+                count = spice_number(parameters.get("m", "1"))
+                area += count * spice_number(parameters["w"]) * spice_number(parameters["l"]) * 1e12
             elif model in library and net in nets:
                 inner = library[model].pins[nets.index(net)]
                 more_area, more_wire = control_input(library, model, inner)

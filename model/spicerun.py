@@ -12,8 +12,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
-# The blocks drawn in layout/ and simulated from their extraction
-DRAWN = ("pfd", "cp")
+# The blocks drawn in layout/ and the folder of each one's extraction. The ring's many fingers are
+# merged back into one instance for each schematic device; the detector's and pump's fingers stand on
+# their own diffusion, so they stay as Magic extracts them. The drawn blocks' schematics carry no wire
+# loads, so a run never reads them.
+DRAWN = {"pfd": ROOT / "build/extracted", "cp": ROOT / "build/extracted", "vco": ROOT / "build/merged"}
 # The levels above the blocks in analog/, which decks read as text and which are no cells
 LEVELS = ("dobrix", "monitor")
 
@@ -69,23 +72,28 @@ def context():
 
 def cells_netlist(schematics=()):
     """The block subcircuits. Under signoff: its netlist, and the blocks named in schematics that it
-    lacks from their files in analog/. Outside signoff: the drawn blocks' extractions (make layout),
-    or their schematics where DOBRIX_VIEW is schematic, and every other block from analog/."""
+    lacks from their files in analog/. Outside signoff: the drawn blocks' merged extractions (make
+    layout), and every other block from analog/. A drawn block is never read from its schematic."""
     blocks = sorted(path.stem for path in (ROOT / "analog").glob("*.spice") if path.stem not in LEVELS)
     if os.environ.get("SIGNOFF_NETLIST"):
         text, wanted = Path(os.environ["SIGNOFF_NETLIST"]).read_text(), list(schematics)
-    elif os.environ.get("DOBRIX_VIEW") == "schematic":
-        text, wanted = "", blocks
     else:
         text, wanted = "", blocks
-        for cell in DRAWN:
-            path = ROOT / "build/extracted" / f"{cell}.spice"
+        for cell, folder in DRAWN.items():
+            path = folder / f"{cell}.spice"
             if not path.exists():
                 raise SimulationError(f"{path} is missing: run make layout")
             text += path.read_text() + "\n"
     held = subcircuits(text)
+    for cell, view in views(text).items():
+        if cell in held and view != "extracted":
+            raise SimulationError(f"the netlist holds the drawn block {cell} as a schematic, which has no wire "
+                                  "loads: simulate its extraction")
     for name in wanted:
         if name not in held:
+            if name in DRAWN:
+                raise SimulationError(f"the drawn block {name} is missing from the netlist, and its schematic, "
+                                      "which has no wire loads, is never simulated")
             text += "\n" + (ROOT / "analog" / f"{name}.spice").read_text()
     return text
 

@@ -480,10 +480,27 @@ def measure_slopes(folder, header, cells, vdd, temp, band, vctrl):
     return found
 
 
+def top_of_range(folder, header, cells, vdd, vctrl_values, began):
+    """Band 0 alone over the window. Every higher code only adds capacitance to each stage, so band 0
+    holds the highest frequency of the range."""
+    try:
+        points = measure_details(folder, vctrl_values, [0], header, cells, vdd, front=True)[0]
+    except (spicerun.SimulationError, OSError, ValueError) as error:
+        print(f"vco: {error}", file=sys.stderr)
+        return 1
+    frequencies = [point["frequency"] for point in points]
+    print("band 0: " + " ".join(f"{value / 1e6:7.1f}" for value in frequencies) + " MHz")
+    print(f"f_high_mhz = {max(frequencies) / 1e6:.2f}")
+    print(f"vco: {time.time() - began:.0f} s, {spicerun.cpu_seconds():.0f} CPU-s in ngspice")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner or crossing name, outside signoff")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/runs/vco/CORNER)")
+    parser.add_argument("--top", action="store_true",
+                        help="the fastest band alone, for the top of the range (f_high_mhz only)")
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["CORNER"] = args.corner
@@ -495,10 +512,12 @@ def main():
 
     # Sweep every band over the window
     vctrl_values = window_points(vdd)
-    print(f"vco: {corner}, figures from the schematic, control voltages "
+    print(f"vco: {corner}, figures from {spicerun.source(cells)}, control voltages "
           + " ".join(f"{value:.3f}" for value in vctrl_values) + " V", flush=True)
     print("vco: the ring drives the divider's first two stages, the output buffer into 200 fF and 20 fF "
           "for the monitor input", flush=True)
+    if args.top:
+        return top_of_range(folder, header, cells, vdd, vctrl_values, began)
     try:
         details = measure_details(folder, vctrl_values, BANDS, header, cells, vdd, front=True)
         table = {band: np.array([point["frequency"] for point in points]) for band, points in details.items()}

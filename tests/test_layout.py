@@ -6,11 +6,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
+import draw  # noqa: E402
 import pfdcp  # noqa: E402
+import vco  # noqa: E402
 
 
 def test_detector_flattens_with_case_folded_nets():
-    ports, devices = pfdcp.read_netlist(ROOT / "analog/pfd.spice", "pfd")
+    ports, devices = draw.read_netlist(ROOT / "analog/pfd.spice", "pfd")
     print(f"pfd: {len(devices)} devices, ports {' '.join(ports)}", flush=True)
     assert ports == ["VDD", "VSS", "REF", "FB", "UP", "UPB", "DN", "DNB"]
     assert len(devices) == 38
@@ -24,11 +26,11 @@ def test_detector_flattens_with_case_folded_nets():
 
 
 def test_folding_keeps_width_and_grid():
-    devices = [pfdcp.Device("a", "sg13_lv_pmos", ["d", "g", "s", "b"], 5250, 130),
-               pfdcp.Device("b", "sg13_lv_nmos", ["d", "g", "s", "b"], 2625, 130),
-               pfdcp.Device("c", "sg13_lv_nmos", ["d", "g", "s", "b"], 1500, 500)]
-    rows = [pfdcp.Row("p", ["a"], "gp", "sdp", "VDD"), pfdcp.Row("n", ["b", "c"], "gn", "sdn", "VSS")]
-    fingers, folded = pfdcp.fold(devices, rows, 1750)
+    devices = [draw.Device("a", "sg13_lv_pmos", ["d", "g", "s", "b"], 5250, 130),
+               draw.Device("b", "sg13_lv_nmos", ["d", "g", "s", "b"], 2625, 130),
+               draw.Device("c", "sg13_lv_nmos", ["d", "g", "s", "b"], 1500, 500)]
+    rows = [draw.Row("p", ["a"], "gp", "sdp", "VDD"), draw.Row("n", ["b", "c"], "gn", "sdn", "VSS")]
+    fingers, folded = draw.fold(devices, rows, 1750)
     for device in devices:
         parts = [finger for name, finger in fingers.items() if name.split("#")[0] == device.name]
         print(f"{device.name}: {len(parts)} fingers of {parts[0].w} nm", flush=True)
@@ -42,8 +44,20 @@ def test_folding_keeps_width_and_grid():
 def test_every_schematic_device_is_placed():
     for path, top, rows in ((ROOT / "analog/pfd.spice", "pfd", pfdcp.PFD_ROWS),
                             (ROOT / "analog/cp.spice", "cp", pfdcp.CP_ROWS)):
-        _, devices = pfdcp.read_netlist(path, top)
+        _, devices = draw.read_netlist(path, top)
         transistors = {device.name for device in devices if device.model.startswith("sg13_lv_")}
         placed = [name for row in rows for name in row.order]
         print(f"{top}: {len(transistors)} transistors, {len(placed)} placed", flush=True)
         assert sorted(placed) == sorted(transistors)
+
+
+def test_every_ring_device_is_drawn_once():
+    _, devices = draw.read_netlist(ROOT / "analog/vco.spice", "vco")
+    stage = {f"X{name}{index}" for name in vco.SHARED for index in range(1, 6)}
+    own = {"Xne1", "Xpe1", "Xpe2", "Xpe3", "Xpe4", "Xpe5", "Xpout", "Xnout"}
+    rows = [name for row in vco.BIAS_ROWS for name in row.order]
+    resistors = [name for row in vco.RESISTOR_ROWS for name in row]
+    drawn = sorted(stage | own) + rows + resistors
+    print(f"vco: {len(devices)} devices, {len(drawn)} drawn", flush=True)
+    assert len(drawn) == len(set(drawn))
+    assert sorted(drawn) == sorted(device.name for device in devices)

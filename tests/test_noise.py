@@ -373,3 +373,13 @@ def test_fit_starts_once_the_ring_has_settled():
     assert noise.settled_from(edges) == pytest.approx(edges[4])
     with pytest.raises(noise.EstimateError):
         noise.settled_from(edges[:7])
+
+
+def test_bias_lines_of_the_drawn_ring():
+    # The extraction names the nbias diode's drain its source
+    for path in (spicerun.ROOT / "analog/vco.spice", spicerun.ROOT / "build/merged/vco.spice"):
+        blocks = spicerun.subcircuits(path.read_text())
+        ring, bias, _ = noise.ring_structure(blocks)
+        print(f"{path.name}: ring {' '.join(ring)}, bias lines {' '.join(bias)}", flush=True)
+        assert ring == ["ring1", "ring2", "ring3", "ring4", "ring5"]
+        assert sorted(bias) == ["nbias", "pbias"]

@@ -23,11 +23,15 @@ crossover holds its window with one pump code at every ratio and corner.
 
 Every analog block is hand-written SPICE in `analog/`, sized from gm/ID and
 delay tables swept from sg13_lv (`make gmid`, plotted in `doc/gmid.png`). The
-detector and the charge pump, whose layout sets the static phase error, are
-drawn device for device from their schematics by one gdstk script
-(`layout/pfdcp.py`, `make layout`), checked for DRC and LVS in their own
-sign-off configuration (`signoff/pfdcp.toml`), and simulated from their
-extraction in every bench that holds them. A duty-cycle monitor averages the
+detector and the charge pump, whose layout sets the static phase error, and
+the ring oscillator, whose wiring sets the frequency plan, are drawn device
+for device from their schematics by short gdstk scripts (`layout/pfdcp.py`,
+`layout/vco.py`, `make layout`), checked for DRC and LVS in their own
+sign-off configurations (`signoff/pfdcp.toml`, `signoff/vco.toml`), and
+simulated from their extraction in every bench that holds them. The ring's
+extraction has each device's fingers merged back into one instance
+(`layout/merge_fingers.py`), which runs five times faster than Magic's
+netlist of one device a finger and holds its frequencies within 0.03 %. A duty-cycle monitor averages the
 forwarded clock through rppd and cap_cmim and compares it with 45 % and 55 %
 of vdd on two StrongARM comparators clocked by the reference. Loss of lock
 is judged on the phase: a slip detector samples the detector's outputs at
@@ -60,7 +64,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | slip detector | `analog/slipdet.spice` | REF and FB delayed about 1.1 to 1.5 ns through rppd and a gate capacitor; static flops sample UPB and DNB at the delayed edges for loss of lock |
 | charge pump | `analog/cp.spice`, `layout/pfdcp.py` | source-switched unit legs, 3 + ICP0 + 2 ICP1 units, each off leg's source held at OUT by one of two clamp amplifiers, off while PRESET; drawn |
 | loop filter | `analog/lpf.spice` | R 25 k rppd, C1 18 pF, C2 0.45 pF cap_cmim, PRESET to 0.475 vdd from under 5 k, gated by EN |
-| oscillator | `analog/vco.spice` | five starved stages, linear degenerated bias, 3-bit graded cap_cmim bands (code 0 fastest) |
+| oscillator | `analog/vco.spice`, `layout/vco.py` | five starved stages, linear degenerated bias, 3-bit graded cap_cmim bands (code 0 fastest); drawn |
 | divider | `analog/div.spice` | TSPC /2, then /4, /5, /6, retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |
 | bias | `analog/bias.spice` | weak-inversion beta multiplier on rppd, start-up, EN |
 | output buffer | `analog/outbuf.spice` | tapered inverters into 200 fF |
@@ -267,10 +271,10 @@ loop bench is still open, after printing the table. From a fresh clone after
 `make venv`, with an empty HOME, it took 12.4 min (35.8 CPU-min) and exited 0
 (commit 5e01d2c).
 
-Draw the detector and pump, run the tests and the power-down bench at the
-three corners, print the list of open items, and run both sign-off
-configurations (`signoff/pfdcp.toml`, then `signoff/dobrix.toml`; this is what
-CI runs):
+Draw the detector, pump and ring, run the tests and the power-down bench at
+the three corners, print the list of open items, and run the three sign-off
+configurations (`signoff/pfdcp.toml`, `signoff/vco.toml`, then
+`signoff/dobrix.toml`; this is what CI runs):
 
 ```
 make test
@@ -278,8 +282,8 @@ make test
 
 | target | runs |
 |---|---|
-| `make layout` | the detector's and pump's GDS in `build/gds/` and their extraction in `build/extracted/` |
-| `make layout-plots` | the detector and pump pictures in `doc/`, with KLayout's Python (`$PYTHON_EXE`) |
+| `make layout` | the detector's, pump's and ring's GDS in `build/gds/`, their extraction in `build/extracted/` and the ring's with its fingers merged in `build/merged/` |
+| `make layout-plots` | the detector, pump and ring pictures in `doc/`, with KLayout's Python (`$PYTHON_EXE`) |
 | `make loop CORNER=ss_1v14_125c RATIO=12` | one loop bench run at one corner and ratio |
 | `make model CORNER=... RATIO=...` | the model bench: blocks measured, model fitted, margin, bandwidth, lock time |
 | `make monitor CORNER=...` | the monitor bench at one corner |

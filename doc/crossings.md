@@ -6,8 +6,8 @@ This page is written by `make crossings` (`model/crossings.py`) from the runs in
 The specification's three corners pair slow devices with hot, low supply and worst-case
 passives, and fast devices with cold, high supply and best-case passives. The crossings below
 are other combinations that its ranges allow. Each block's shortest bench is run once at each
-of them, outside CI, every figure from the schematic, with the detector and pump from their
-extraction (`make layout`) in the blocks whose benches hold them.
+of them, outside CI, every figure from the schematic, with the detector, pump and ring from
+their extraction (`make layout`) in the blocks whose benches hold them.
 
 | crossing | process | supply (V) | temperature (C) | rppd | cap_cmim |
 |---|---|---|---|---|---|
@@ -41,16 +41,16 @@ Bench: `python model/rundeck.py benches/refbuf_check.sp --corner CROSSING`.
 
 | crossing | REF delay (ps) | REF edge (ps) | REF_CLK edge (ps) | REF shift (ps) | input (fF) | power (uW) | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 116 | 77 | 75 | 0.00 | 13.6 | 5.0 | 0.83 | pass |
-| ff_1v14_125c | 83 | 60 | 58 | 0.00 | 14.7 | 5.3 | 0.87 | pass |
-| ss_1v14_125c_bcs | 117 | 88 | 84 | 0.00 | 13.6 | 5.0 | 0.83 | pass |
-| ff_1v26_m40c_wcs | 71 | 46 | 45 | 0.00 | 14.9 | 6.3 | 0.76 | pass |
-| sf_1v14_m40c | 99 | 65 | 60 | 0.00 | 14.2 | 5.0 | 0.77 | pass |
-| fs_1v14_m40c | 100 | 70 | 66 | 0.00 | 14.1 | 5.0 | 0.80 | pass |
-| tt_1v26_m40c | 83 | 55 | 53 | 0.00 | 14.3 | 6.1 | 0.76 | pass |
-| tt_1v14_125c | 98 | 73 | 70 | 0.00 | 14.1 | 5.1 | 0.88 | pass |
+| ss_1v14_m40c | 116 | 77 | 75 | 0.00 | 13.6 | 5.0 | 0.63 | pass |
+| ff_1v14_125c | 83 | 60 | 58 | 0.00 | 14.7 | 5.3 | 0.66 | pass |
+| ss_1v14_125c_bcs | 117 | 88 | 84 | 0.00 | 13.6 | 5.0 | 0.59 | pass |
+| ff_1v26_m40c_wcs | 71 | 46 | 45 | 0.00 | 14.9 | 6.3 | 0.68 | pass |
+| sf_1v14_m40c | 99 | 65 | 60 | 0.00 | 14.2 | 5.0 | 0.64 | pass |
+| fs_1v14_m40c | 100 | 70 | 66 | 0.00 | 14.1 | 5.0 | 0.65 | pass |
+| tt_1v26_m40c | 83 | 55 | 53 | 0.00 | 14.3 | 6.1 | 0.63 | pass |
+| tt_1v14_125c | 98 | 73 | 70 | 0.00 | 14.1 | 5.1 | 0.62 | pass |
 
-Files as run: `analog/refbuf.spice` of 2026-12-22 02:31:48 UTC, `analog/pfd.spice` of 2026-12-22 02:19:38 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/refbuf_check.sp` of 2026-12-22 02:31:48 UTC.
+Files as run: `analog/refbuf.spice` of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` of 2026-12-22 14:43:17 UTC, `model/rundeck.py` of 2026-12-22 21:25:34 UTC, `benches/refbuf_check.sp` of 2026-12-22 14:43:17 UTC.
 
 ## Detector and pump
 
@@ -63,16 +63,16 @@ Bench: `python model/pfdcp_bench.py --corner CROSSING`.
 
 | crossing | static phase error (ps) | worst zero offset (ps) | worst dead zone (ps) | CPU-min | verdict |
 |---|---|---|---|---|---|
-| ss_1v14_m40c | 26.0 | 26.0 | 0.0 | 1.66 | pass |
-| ff_1v14_125c | 51.5 | 51.5 | 0.0 | 1.43 | pass |
-| ss_1v14_125c_bcs | 56.5 | -56.5 | 0.0 | 1.51 | pass |
-| ff_1v26_m40c_wcs | 41.8 | 41.8 | 0.0 | 1.79 | pass |
-| sf_1v14_m40c | 29.5 | 29.5 | 0.0 | 1.52 | pass |
-| fs_1v14_m40c | 35.5 | 35.5 | 0.0 | 1.55 | pass |
-| tt_1v26_m40c | 39.2 | 39.2 | 0.0 | 1.61 | pass |
-| tt_1v14_125c | 44.0 | 44.0 | 0.0 | 1.36 | pass |
+| ss_1v14_m40c | 26.0 | 26.0 | 0.0 | 1.73 | pass |
+| ff_1v14_125c | 51.5 | 51.5 | 0.0 | 1.49 | pass |
+| ss_1v14_125c_bcs | 56.5 | -56.5 | 0.0 | 1.40 | pass |
+| ff_1v26_m40c_wcs | 41.8 | 41.8 | 0.0 | 1.61 | pass |
+| sf_1v14_m40c | 29.5 | 29.5 | 0.0 | 1.51 | pass |
+| fs_1v14_m40c | 35.5 | 35.5 | 0.0 | 1.46 | pass |
+| tt_1v26_m40c | 39.2 | 39.2 | 0.0 | 1.57 | pass |
+| tt_1v14_125c | 44.0 | 44.0 | 0.0 | 1.34 | pass |
 
-Files as run: `analog/refbuf.spice` of 2026-12-22 14:43:17 UTC, `analog/div.spice` of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` of 2026-12-22 14:43:17 UTC, `analog/slipdet.spice` of 2026-12-22 15:04:03 UTC, `analog/cp.spice` of 2026-12-22 17:10:55 UTC, `analog/bias.spice` of 2026-12-22 14:43:17 UTC, `model/pfdcp_bench.py` of 2026-12-22 18:19:15 UTC.
+Files as run: `analog/refbuf.spice` of 2026-12-22 14:43:17 UTC, `analog/div.spice` of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` of 2026-12-22 14:43:17 UTC, `analog/slipdet.spice` of 2026-12-22 15:04:03 UTC, `analog/cp.spice` of 2026-12-22 18:42:13 UTC, `analog/bias.spice` of 2026-12-22 14:43:17 UTC, `model/pfdcp_bench.py` of 2026-12-22 20:37:38 UTC.
 
 ## Loop filter
 
@@ -86,16 +86,16 @@ Bench: `python model/rundeck.py benches/lpf_check.sp --corner CROSSING`.
 
 | crossing | preset error (mV) | R (kohm) | C1 (pF) | R C1 (us) | CPU-min | verdict |
 |---|---|---|---|---|---|---|
-| ss_1v14_m40c | -5.3 | 26.33 | 19.77 | 0.521 | 0.03 | pass |
+| ss_1v14_m40c | -5.3 | 26.33 | 19.77 | 0.521 | 0.02 | pass |
 | ff_1v14_125c | -1.4 | 22.20 | 16.23 | 0.360 | 0.02 | pass |
-| ss_1v14_125c_bcs | -4.8 | 22.20 | 16.23 | 0.360 | 0.03 | pass |
+| ss_1v14_125c_bcs | -4.8 | 22.20 | 16.23 | 0.360 | 0.02 | pass |
 | ff_1v26_m40c_wcs | -1.7 | 26.33 | 19.77 | 0.521 | 0.02 | pass |
-| sf_1v14_m40c | -2.6 | 23.96 | 18.00 | 0.431 | 0.03 | pass |
-| fs_1v14_m40c | -4.1 | 23.96 | 18.00 | 0.431 | 0.03 | pass |
+| sf_1v14_m40c | -2.6 | 23.96 | 18.00 | 0.431 | 0.02 | pass |
+| fs_1v14_m40c | -4.1 | 23.96 | 18.00 | 0.431 | 0.02 | pass |
 | tt_1v26_m40c | -3.2 | 23.96 | 18.00 | 0.431 | 0.02 | pass |
-| tt_1v14_125c | -3.0 | 24.67 | 18.01 | 0.444 | 0.03 | pass |
+| tt_1v14_125c | -3.0 | 24.67 | 18.01 | 0.444 | 0.02 | pass |
 
-Files as run: `analog/lpf.spice` of 2026-12-21 21:34:05 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/lpf_check.sp` of 2026-12-21 21:34:05 UTC.
+Files as run: `analog/lpf.spice` of 2026-12-22 14:43:17 UTC, `model/rundeck.py` of 2026-12-22 21:25:34 UTC, `benches/lpf_check.sp` of 2026-12-22 14:43:17 UTC.
 
 ## Divider
 
@@ -111,16 +111,16 @@ The deck runs its top case at 1.4 GHz. A crossing at which the oscillator bench'
 
 | crossing | top input (MHz) | ring's top (MHz) | delay at top (ps) | power at 500 MHz (uW) | deck errors | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 1400 | 630 | 663 | 54.9 | 0 | 3.28 | pass |
-| ff_1v14_125c | 1400 | 795 | 448 | 60.0 | 0 | 3.09 | pass |
-| ss_1v14_125c_bcs | 1400 | 771 | 682 | 55.4 | 0 | 3.16 | pass |
-| ff_1v26_m40c_wcs | 1400 | 682 | 355 | 70.3 | 0 | 3.46 | pass |
-| sf_1v14_m40c | 1400 | 727 | 536 | 56.0 | 0 | 3.16 | pass |
-| fs_1v14_m40c | 1400 | 678 | 545 | 55.7 | 0 | 3.27 | pass |
-| tt_1v26_m40c | 1400 | 746 | 430 | 68.5 | 0 | 3.39 | pass |
-| tt_1v14_125c | 1400 | 701 | 551 | 56.9 | 0 | 3.25 | pass |
+| ss_1v14_m40c | 1400 | 711 | 663 | 54.9 | 0 | 2.19 | pass |
+| ff_1v14_125c | 1400 | 886 | 448 | 60.0 | 0 | 2.13 | pass |
+| ss_1v14_125c_bcs | 1400 | 832 | 682 | 55.4 | 0 | 2.12 | pass |
+| ff_1v26_m40c_wcs | 1400 | 799 | 355 | 70.3 | 0 | 2.33 | pass |
+| sf_1v14_m40c | 1400 | 816 | 536 | 56.0 | 0 | 2.25 | pass |
+| fs_1v14_m40c | 1400 | 758 | 545 | 55.7 | 0 | 2.30 | pass |
+| tt_1v26_m40c | 1400 | 842 | 430 | 68.5 | 0 | 2.39 | pass |
+| tt_1v14_125c | 1400 | 787 | 551 | 56.9 | 0 | 2.36 | pass |
 
-Files as run: `analog/div.spice` of 2026-12-22 02:40:43 UTC, `analog/pfd.spice` of 2026-12-22 02:19:38 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/div_check.sp` of 2026-12-22 00:53:23 UTC.
+Files as run: `analog/div.spice` of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` of 2026-12-22 14:43:17 UTC, `model/rundeck.py` of 2026-12-22 21:25:34 UTC, `benches/div_check.sp` of 2026-12-22 14:43:17 UTC.
 
 ## Bias
 
@@ -134,16 +134,16 @@ Bench: `python model/rundeck.py benches/bias_check.sp --corner CROSSING`.
 
 | crossing | current (uA) | Icp R (mV) | settled from EN (us) | start from ramp (us) | compliance spread (%) | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 3.078 | 88.9 | 0.228 | 0.794 | 1.40 | 0.40 | pass |
-| ff_1v14_125c | 6.931 | 168.7 | 0.151 | 0.870 | 6.08 | 0.34 | pass |
-| ss_1v14_125c_bcs | 6.352 | 154.7 | 0.288 | 0.712 | 2.07 | 0.34 | pass |
-| ff_1v26_m40c_wcs | 3.222 | 93.0 | 0.145 | 0.629 | 1.40 | 0.37 | pass |
-| sf_1v14_m40c | 3.462 | 90.9 | 0.174 | 0.745 | 1.34 | 0.40 | pass |
-| fs_1v14_m40c | 3.473 | 91.2 | 0.192 | 0.744 | 1.29 | 0.43 | pass |
-| tt_1v26_m40c | 3.513 | 92.3 | 0.159 | 0.680 | 1.44 | 0.40 | pass |
-| tt_1v14_125c | 5.886 | 159.2 | 0.227 | 0.818 | 3.76 | 0.41 | pass |
+| ss_1v14_m40c | 3.078 | 88.9 | 0.228 | 0.794 | 1.40 | 0.34 | pass |
+| ff_1v14_125c | 6.931 | 168.7 | 0.151 | 0.870 | 6.08 | 0.35 | pass |
+| ss_1v14_125c_bcs | 6.352 | 154.7 | 0.287 | 0.707 | 2.07 | 0.40 | pass |
+| ff_1v26_m40c_wcs | 3.222 | 93.0 | 0.146 | 0.629 | 1.40 | 0.36 | pass |
+| sf_1v14_m40c | 3.462 | 90.9 | 0.174 | 0.745 | 1.34 | 0.34 | pass |
+| fs_1v14_m40c | 3.473 | 91.2 | 0.192 | 0.744 | 1.29 | 0.34 | pass |
+| tt_1v26_m40c | 3.513 | 92.3 | 0.159 | 0.680 | 1.44 | 0.34 | pass |
+| tt_1v14_125c | 5.886 | 159.2 | 0.226 | 0.818 | 3.76 | 0.33 | pass |
 
-Files as run: `analog/bias.spice` of 2026-12-21 16:56:58 UTC, `analog/cp.spice` of 2026-12-22 02:30:53 UTC, `model/rundeck.py` of 2026-12-21 16:56:58 UTC, `benches/bias_check.sp` of 2026-12-21 16:56:58 UTC.
+Files as run: `analog/bias.spice` of 2026-12-22 14:43:17 UTC, `analog/cp.spice` of 2026-12-22 18:42:13 UTC, `model/rundeck.py` of 2026-12-22 21:25:34 UTC, `benches/bias_check.sp` of 2026-12-22 14:43:17 UTC.
 
 ## Oscillator
 
@@ -157,16 +157,16 @@ Bench: `python model/vco_bench.py --corner CROSSING`.
 
 | crossing | f_low (MHz) | f_high (MHz) | overlap (%) | Kvco/f spread (%) | CPU-min | verdict |
 |---|---|---|---|---|---|---|
-| ss_1v14_m40c | 253 | 630 | 14.0 | 13.8 | 3.50 | pass |
-| ff_1v14_125c | 326 | 795 | 20.9 | 11.9 | 3.82 | pass |
-| ss_1v14_125c_bcs | 353 | 771 | 10.4 | 10.9 | 3.52 | pass |
-| ff_1v26_m40c_wcs | 214 | 682 | 36.6 | 17.0 | 3.79 | pass |
-| sf_1v14_m40c | 297 | 727 | 16.8 | 8.1 | 3.74 | pass |
-| fs_1v14_m40c | 254 | 678 | 24.3 | 15.9 | 3.75 | pass |
-| tt_1v26_m40c | 263 | 746 | 29.2 | 13.9 | 3.88 | pass |
-| tt_1v14_125c | 284 | 701 | 16.8 | 11.0 | 3.42 | pass |
+| ss_1v14_m40c | 281 | 711 | 13.4 | 13.9 | 2.73 | pass |
+| ff_1v14_125c | 362 | 886 | 20.5 | 12.2 | 2.99 | pass |
+| ss_1v14_125c_bcs | 384 | 832 | 10.2 | 11.0 | 2.75 | pass |
+| ff_1v26_m40c_wcs | 242 | 799 | 35.8 | 17.3 | 3.11 | pass |
+| sf_1v14_m40c | 329 | 816 | 16.2 | 8.4 | 2.88 | pass |
+| fs_1v14_m40c | 281 | 758 | 23.8 | 16.1 | 2.78 | pass |
+| tt_1v26_m40c | 293 | 842 | 28.6 | 13.9 | 2.99 | pass |
+| tt_1v14_125c | 316 | 787 | 16.2 | 11.2 | 2.69 | pass |
 
-Files as run: `analog/vco.spice` of 2026-12-21 23:52:08 UTC, `analog/div.spice` of 2026-12-22 02:40:43 UTC, `analog/outbuf.spice` of 2026-12-21 16:56:58 UTC, `model/vco_bench.py` of 2026-12-22 00:53:28 UTC.
+Files as run: `analog/vco.spice` of 2026-12-22 22:36:18 UTC, `analog/div.spice` of 2026-12-22 14:43:17 UTC, `analog/outbuf.spice` of 2026-12-22 14:43:17 UTC, `model/vco_bench.py` of 2026-12-22 21:24:48 UTC.
 
 ## Output buffer
 
@@ -178,16 +178,16 @@ Bench: `python model/buffer_bench.py --corner CROSSING`.
 
 | crossing | band | control (V) | output (MHz) | ring duty (%) | duty (%) | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 1 | 0.548 | 500.44 | 50.81 | 50.65 | 0.99 | pass |
-| ff_1v14_125c | 4 | 0.583 | 500.05 | 50.31 | 50.15 | 1.02 | pass |
-| ss_1v14_125c_bcs | 4 | 0.540 | 498.09 | 50.84 | 50.55 | 0.75 | pass |
-| ff_1v26_m40c_wcs | 1 | 0.633 | 500.15 | 49.99 | 49.94 | 1.23 | pass |
-| sf_1v14_m40c | 3 | 0.606 | 499.69 | 50.41 | 50.15 | 0.84 | pass |
-| fs_1v14_m40c | 2 | 0.607 | 499.11 | 50.72 | 50.97 | 0.77 | pass |
-| tt_1v26_m40c | 2 | 0.582 | 498.89 | 50.26 | 50.27 | 0.86 | pass |
-| tt_1v14_125c | 3 | 0.655 | 497.70 | 50.54 | 50.39 | 0.76 | pass |
+| ss_1v14_m40c | 3 | 0.677 | 499.99 | 51.03 | 51.00 | 0.76 | pass |
+| ff_1v14_125c | 5 | 0.545 | 498.38 | 50.34 | 50.19 | 0.58 | pass |
+| ss_1v14_125c_bcs | 5 | 0.543 | 500.10 | 50.91 | 50.68 | 0.77 | pass |
+| ff_1v26_m40c_wcs | 3 | 0.697 | 500.02 | 50.18 | 50.14 | 0.92 | pass |
+| sf_1v14_m40c | 4 | 0.569 | 498.16 | 50.51 | 50.25 | 0.58 | pass |
+| fs_1v14_m40c | 3 | 0.589 | 499.28 | 51.02 | 51.32 | 0.59 | pass |
+| tt_1v26_m40c | 4 | 0.674 | 498.36 | 50.53 | 50.59 | 0.62 | pass |
+| tt_1v14_125c | 4 | 0.621 | 497.93 | 50.63 | 50.52 | 0.54 | pass |
 
-Files as run: `analog/vco.spice` of 2026-12-21 23:52:08 UTC, `analog/div.spice` of 2026-12-22 02:40:43 UTC, `analog/outbuf.spice` of 2026-12-21 16:56:58 UTC, `model/buffer_bench.py` of 2026-12-22 02:55:29 UTC.
+Files as run: `analog/vco.spice` of 2026-12-22 22:36:18 UTC, `analog/div.spice` of 2026-12-22 14:43:17 UTC, `analog/outbuf.spice` of 2026-12-22 14:43:17 UTC, `model/buffer_bench.py` of 2026-12-22 22:35:51 UTC.
 
 ## Duty-cycle monitor
 
@@ -199,24 +199,19 @@ Bench: `python model/monitor_bench.py --corner CROSSING`.
 
 | crossing | CLK_OUT at 50 % (%) | edge offset (points) | low trip (%) | high trip (%) | resolution (points) | power (uW) | trip error (points) | CPU-min | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 50.27 | -0.154 | 45.168 | 55.132 | 0.032 | 26.5 | 0.168 | 0.40 | pass |
-| ff_1v14_125c | 50.37 | -0.018 | 45.043 | 55.022 | 0.036 | 36.0 | 0.043 | 0.40 | pass |
-| ss_1v14_125c_bcs | 50.16 | -0.159 | 45.163 | 55.156 | 0.036 | 30.0 | 0.163 | 0.46 | pass |
-| ff_1v26_m40c_wcs | 50.35 | -0.050 | 45.077 | 55.052 | 0.031 | 41.7 | 0.077 | 0.35 | pass |
-| sf_1v14_m40c | 50.48 | -0.043 | 45.072 | 55.055 | 0.032 | 31.3 | 0.072 | 0.39 | pass |
-| fs_1v14_m40c | 50.26 | -0.156 | 45.166 | 55.153 | 0.035 | 28.9 | 0.166 | 0.34 | pass |
-| tt_1v26_m40c | 50.36 | -0.112 | 45.139 | 55.118 | 0.031 | 39.5 | 0.139 | 0.35 | pass |
-| tt_1v14_125c | 50.32 | -0.108 | 45.135 | 55.124 | 0.030 | 31.8 | 0.135 | 0.37 | pass |
+| ss_1v14_m40c | 50.27 | -0.154 | 45.168 | 55.132 | 0.032 | 26.5 | 0.168 | 0.28 | pass |
+| ff_1v14_125c | 50.37 | -0.018 | 45.043 | 55.022 | 0.036 | 36.0 | 0.043 | 0.28 | pass |
+| ss_1v14_125c_bcs | 50.16 | -0.159 | 45.163 | 55.156 | 0.036 | 30.0 | 0.163 | 0.29 | pass |
+| ff_1v26_m40c_wcs | 50.35 | -0.050 | 45.077 | 55.052 | 0.031 | 41.7 | 0.077 | 0.27 | pass |
+| sf_1v14_m40c | 50.48 | -0.043 | 45.072 | 55.055 | 0.032 | 31.3 | 0.072 | 0.27 | pass |
+| fs_1v14_m40c | 50.26 | -0.156 | 45.166 | 55.153 | 0.035 | 28.9 | 0.166 | 0.28 | pass |
+| tt_1v26_m40c | 50.36 | -0.112 | 45.139 | 55.118 | 0.031 | 39.5 | 0.139 | 0.27 | pass |
+| tt_1v14_125c | 50.32 | -0.108 | 45.135 | 55.124 | 0.030 | 31.8 | 0.135 | 0.28 | pass |
 
-Files as run: `analog/refbuf.spice` of 2026-12-22 02:31:48 UTC, `analog/outbuf.spice` of 2026-12-21 16:56:58 UTC, `analog/strongarm.spice` of 2026-12-22 00:54:20 UTC, `analog/monfilt.spice` of 2026-12-21 18:02:10 UTC, `analog/monitor.spice` of 2026-12-21 17:12:37 UTC, `model/monitor_bench.py` of 2026-12-22 02:31:48 UTC.
+Files as run: `analog/refbuf.spice` of 2026-12-22 14:43:17 UTC, `analog/outbuf.spice` of 2026-12-22 14:43:17 UTC, `analog/strongarm.spice` of 2026-12-22 14:43:17 UTC, `analog/monfilt.spice` of 2026-12-22 14:43:17 UTC, `analog/monitor.spice` of 2026-12-22 14:43:17 UTC, `model/monitor_bench.py` of 2026-12-22 14:43:17 UTC.
 
 ## Failing cases
 
-- Detector and pump at ff_1v14_125c: spe_ps = 137.4 against at most 120 (worst setting code00_high).
+Every block passes at every crossing.
 
-Stretch rows missed where the row itself is met (printed, not gating):
-
-- Detector and pump at ss_1v14_125c_bcs: spe_ps = 114.4 against at most 60 (worst setting code00_low).
-- Detector and pump at tt_1v14_125c: spe_ps = 79.6 against at most 60 (worst setting code00_high).
-
-The stored runs took 79.9 CPU-min in all.
+The stored runs took 68.7 CPU-min in all.

@@ -38,7 +38,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | slip detector | REF and FB each delayed about 1.1 to 1.5 ns through rppd and a gate capacitor, and two static flops that sample UPB and DNB at the delayed edges, for loss of lock |
 | charge pump | source-switched unit legs, 3 + ICP0 + 2 ICP1 units from the bias, each off leg's source held at OUT by one of two clamp amplifiers so that no off leg leaks, off while PRESET; drawn and extracted |
 | loop filter | R 25 k (rppd), C1 18 pF and C2 0.45 pF (cap_cmim), PRESET holds the control node and C1 at 0.475 vdd, the middle of the narrowest window |
-| oscillator | five current-starved stages, a fixed and a control-proportional current, 3-bit graded cap_cmim bands (code 0 fastest) |
+| oscillator | five current-starved stages, a fixed and a control-proportional current, 3-bit graded cap_cmim bands (code 0 fastest); drawn and extracted |
 | divider | TSPC /2, then /4, /5 or /6 and a retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |
 | bias | weak-inversion beta multiplier on rppd with start-up, enabled by EN |
 | output buffer | tapered inverters into 200 fF |
@@ -345,8 +345,14 @@ N = 10, jitter 6.58 ps).
 
 ![Charge pump layout](layout_cp.png)
 
-The detector and pump pictures are drawn by `layout/plot.py` (`make
-layout-plots`) from the GDS that `layout/pfdcp.py` draws.
+![Ring oscillator layout](layout_vco.png)
+
+The five stages are one drawing placed in the order 1, 5, 2, 4, 3 along the
+top, so that no ring wire spans more than two stages, with each stage's eight
+MIMs over its devices and the output inverter beside stage 3. The bias
+generator, reference, band decode and resistors sit below. The pictures are
+drawn by `layout/plot.py` (`make layout-plots`) from the GDS that
+`layout/pfdcp.py` and `layout/vco.py` draw.
 
 ![Routed control logic](layout_logic.png)
 

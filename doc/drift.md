@@ -102,13 +102,18 @@ build/venv/bin/python model/drift_bench.py --combined --corner CORNER --folder b
 ```
 
 searches at 1.26 V and -40 C and holds at 1.14 V and 125 C, and the reverse.
-The figures below come from the schematic, on the netlists of commit 8e2a097.
+The figures below come from the drawn ring's merged extraction, on the
+layout and netlists of the change that drew the ring (run outside CI).
 
 | corner | `margin_combined_v` | worst case | ngspice CPU |
 |---|---|---|---|
-| tt_1v20_25c | 0.1021 | N = 8, band 4 searched at 1.26 V and -40 C, held at 1.14 V and 125 C (0.452 V) | 1.76 min |
-| ss_1v14_125c | 0.0488 | N = 12, band 0, the same order (0.741 V) | 1.25 min |
-| ff_1v26_m40c | 0.1310 | N = 12, band 1, the same order (0.481 V) | 1.78 min |
+| tt_1v20_25c | 0.1192 | N = 12, band 1 searched at 1.26 V and -40 C, held at 1.14 V and 125 C (0.469 V) | 2.01 min |
+| ss_1v14_125c | 0.1303 | N = 8, band 4, the same order (0.480 V) | 1.87 min |
+| ff_1v26_m40c | 0.1331 | N = 8, band 7, the same order (0.483 V) | 1.89 min |
+
+Before the ring was drawn and its bands graded again, the schematic ring
+kept 0.1021 / 0.0488 / 0.1310 V, the slow corner's case set by band 0, which
+reached only 615 MHz at the window's top.
 
 ## Oscillator slopes
 

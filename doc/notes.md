@@ -737,6 +737,51 @@ no placement kept the balance. The reference buffer's detector path now
 starts with a NAND with EN instead of an inverter, so REF stays low while the
 IP is off whatever REF_IN does.
 
+## Ring layout
+
+**MIM under its least area and off the grid.** The smallest band capacitor,
+g, was a 1.140 um square, 1.2996 um2 against the 1.30 um2 of MIM.f, and four
+MIM sides (3.723, 5.474, 1.701 and 1.217 um) lay off the 5 nm grid. Every
+side is now on the grid and at least 1.145 um, and `model/band_plan.py`
+keeps both when it sizes the capacitors.
+
+**Ring nodes of 40 fF.** An early drawing ran the five ring wires side by
+side and beside the band and enable lines along the stage row, and each ring
+node carried 40.1 to 41.1 fF, 4.1 to 4.6 fF of it to each neighbouring ring
+wire and 4.3 to 5.8 fF to BAND0 to BAND2, EN and enb (`signoff extract`).
+The ring wires now have a band of third-metal tracks of their own at 1.5 um
+pitch, ordered so that neighbouring wires are two stages apart, each output
+is gathered on first metal at its stage and the top plates are shorter: each
+ring node carries 25.0 to 25.5 fF.
+
+**Merged fingers ran the ring 4 to 8 % fast.** The first merge joined each
+device's fingers into one instance of ng fingers. On the oscillator bench at
+typical it ran 4.4 % (band 7) to 8.0 % (band 0) faster than Magic's netlist of
+one device a finger. The kit's model gives a device of ng fingers less gate
+overlap and fringe capacitance than ng devices of one finger: an 8 um nmos of
+4 fingers at tt has cgsol 3.87 fF against 4 x 1.26 fF (operating point,
+`build/runs/nf_test`). The merge now keeps one-finger devices under m with
+the fingers' mean junctions, which the model multiplies exactly, and the
+merged ring is within 0.030 % of Magic's on both bands (`model/merge_hold.py`
+at tt, commit of this change) while its ngspice run takes 41 CPU-s against
+198 CPU-s.
+
+**The drawn ring ran 0.86 to 0.96 times the loaded schematic.** With the
+band capacitors unchanged the extraction gave 234.2 to 532.0 MHz at ss,
+259.3 to 634.7 MHz at tt and 289.6 to 758.1 MHz at ff (oscillator bench,
+merged extraction), against 247.5 to 615.0, 272.7 to 726.5 and 302.8 to
+856.6 MHz for the schematic with its estimated wire loads (clean-clone CI run
+of commit 1f08656). The fastest band lost the most, 11 to 14 %, because the
+wiring adds a fixed load that weighs most where the band capacitors are off. The top band
+at the slow corner was 68 MHz under the row. Each stage carries about 94 fF
+of its own at ss, where the schematic's loads gave about 71 fF (the line fit
+of `model/band_plan.py`), so the always-on capacitor went from 28.3 to 4.5 fF
+and the band capacitors were graded again on the extraction's tuning. The
+ring now covers 275.5 to 695.8 MHz at ss, 303.4 to 817.7 MHz at tt and 336.8
+to 959.2 MHz at ff (oscillator bench, merged extraction), with steps of 1.103
+to 1.106 at the slow corner's mid-window and Kvco/f as before (0.49 to 0.87
+per volt).
+
 ## Crossings
 
 **Static phase error over the row at two hot crossings.** At 125 C with fast

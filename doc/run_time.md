@@ -74,6 +74,28 @@ the benches' wall time, and the specification's 30 min would need each long
 run under about 12 CPU-min. The flow's own steps on 4 and 2 threads are in
 `doc/flow.md` (Run time).
 
+## The drawn ring, timed
+
+Before the ring's layout key went into `signoff/dobrix.toml`, one run of each
+kind that holds the ring was timed on its merged extraction (the layout and
+netlists of the change that drew it, outside signoff, one run a core, beside
+at most six other runs). The runs of the schematic ring are those of the clean-clone
+CI run of commit 1f08656.
+
+| run | merged extraction | schematic ring |
+|---|---|---|
+| oscillator bench, tt / ss / ff | 181 / 153 / 195 CPU-s | 178 / 136 / 163 CPU-s |
+| drift bench, ss | 5.3 CPU-min (316 s) | 3.5 CPU-min (209 s) |
+| loop bench, tt, N = 10 | 12.8 CPU-min | 13.5 CPU-min |
+| loop bench, ss, N = 12 | 11.7 CPU-min | 12.5 CPU-min |
+| bands 0 and 7 at tt (`model/merge_hold.py`) | 41 CPU-s | 198 CPU-s on Magic's netlist of one device a finger |
+
+The loop runs hold the ring as transistors only in their whole deck, so they
+barely moved. The drift bench's time-out went from 10 to 15 minutes, and the
+oscillator, buffer and loop benches kept theirs (30, 10 and 45 minutes). The
+ring's own configuration, `signoff/vco.toml`, runs the fastest band alone at
+the three corners, about 0.5 min each, with a 5-minute time-out.
+
 ## Runs outside CI
 
 | target | runs | CPU-min | wall on 8 cores |
