@@ -60,9 +60,10 @@ XPs4 q qb ra VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 XNs3 q o1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNs4 q qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * With EN low both o nodes sit in reset, so the latch holds whatever state it
-* had, and an operating point can find it balanced. Holding qb high sets q
-* and OUT low, and the NOR's own pull-up agrees, so nothing fights.
-XPoff qb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* had. Pulling qb high flips a latch that holds q high, so q and OUT go low and
+* the NOR's own pull-up agrees. The pull must beat the NOR's 0.5u nmos on qb:
+* at 0.3u it lost, and a latch left with q high drew about 100 uA at ff, -40 C.
+XPoff qb EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output driver
 * into the logic's synchronizer and its wire, about 10 fF

@@ -167,9 +167,10 @@ def top_and_sources():
 
 
 def op_deck(header, cells, vdd):
-    """The operating point of the metered top level."""
+    """The operating point of the metered top level. It starts from the comparator latches' state that a
+    running monitor can leave and that EN must flip, q high, so a latch that keeps it shows its fight."""
     top, sources = top_and_sources()
-    start = " ".join(f"v({latch}.q)=0 v({latch}.qb)={vdd:g}" for latch in LATCHES)
+    start = " ".join(f"v({latch}.q)={vdd:g} v({latch}.qb)=0" for latch in LATCHES)
     lines = ["* dobrix powered down, operating point", header, cells, top, *stimulus(vdd, "dobrix_metered"),
              f".nodeset {start}", ".control", "op", *(f"print i({source})" for source in sources.values()),
              *(f"print v({latch}.{node})" for latch in LATCHES for node in ("q", "qb")), ".endc", ".end"]

@@ -229,6 +229,16 @@ the operating point of the powered-down top level could land with q and qb
 near 0.6 V (36 to 116 uA of the monitor's share, no die's state). A 0.3u pmos
 gated by EN now holds qb high while EN is low.
 
+**The off pull lost to a latch holding q high.** A comparator whose latch
+holds q high when EN falls keeps q high: the 0.3u pmos on qb loses to the
+NOR's 0.5u nmos, which q holds on, and the two fight. The powered-down top
+level drew 197.3 uA at ff_1v26_m40c, nearly all in the monitor, where the
+operating point found that state (power-down bench, clean-clone CI run of
+commit 6a384fe). The pull is now 2 um and flips the latch: 0.038 uA at
+ff_1v26_m40c and 1.18 uA at ss_1v14_125c, from an operating point that starts
+both latches with q high (power-down bench, schematic). The monitor's trip
+points and resolution at tt did not move (monitor bench).
+
 ## Oscillator
 
 **Top band too slow at the slow corner.** With its inverters at L = 0.26 um
@@ -764,7 +774,11 @@ overlap and fringe capacitance than ng devices of one finger: an 8 um nmos of
 the fingers' mean junctions, which the model multiplies exactly, and the
 merged ring is within 0.030 % of Magic's on both bands (`model/merge_hold.py`
 at tt, commit of this change) while its ngspice run takes 41 CPU-s against
-198 CPU-s.
+198 CPU-s. The same merge turns the drawn pump's 110 fingers into 68
+instances and the detector's 56 into 38, and both pass signoff's pex and lvs
+checks with `extracted` set on the cells (`signoff run` of `signoff/pfdcp.toml`
+with `--only drawn`, outside CI). The pair still runs from Magic's own
+netlist, whose 166 fingers cost little.
 
 **The drawn ring ran 0.86 to 0.96 times the loaded schematic.** With the
 band capacitors unchanged the extraction gave 234.2 to 532.0 MHz at ss,

@@ -100,11 +100,18 @@ block).
 | charge pump | down bias diode's cascode off, vbn floating up | 13 to 18 | cascode shorted while PRESET is high |
 | monitor | SR latches balanced in the operating point | 36 to 116 | qb held high while EN is low |
 | oscillator | ring stages between two off devices, reference loop running | 25 to 773 | every ring node held, the reference's loop opened |
+| monitor | an SR latch left with q high: the 0.3u pull on qb lost to the NOR's 0.5u nmos | 197 at ff_1v26_m40c, both comparators | the pull on qb is 2 um and flips the latch |
 
 ## Notes on the run
 
 The detector's flops hold either of their states with both clocks low, so the
 operating point can find a flop reset or fired. Both states draw leakage only
 (0.25 uA at most for the extracted detector alone, at ff_1v14_125c). The
-bench starts each comparator's latch with q low, and its log names a latch
-found near balance, whose share would not be leakage. No run above named one.
+bench starts each comparator's latch with q high, the state that a running
+monitor can leave and that EN must flip, and its log names a latch found near
+balance, whose share would not be leakage. No run above named one. The bench
+started the latches with q low until the ring was drawn. The extraction moved
+the operating point at ff_1v26_m40c into a latch holding q high against its
+pull on qb, 197.3 uA in all, while the transient from power-up read
+0.038 uA (clean-clone CI run of commit 6a384fe), which showed that a latch
+left in that state by a running monitor keeps fighting.
