@@ -517,8 +517,9 @@ the keys given.
        fingers into 122 instances, each one finger under m, since the kit's
        model gives ng fingers less overlap capacitance than ng one-finger
        devices and a merge into ng ran the ring 4.4 to 8.0 % fast.
-       ``model/merge_hold.py`` holds it within 0.030 % of Magic's netlist on
-       bands 0 and 7 at tt, in 41 against 198 CPU-s. Both sign-off
+       ``model/merge_hold.py`` holds it within 0.016 % of Magic's netlist on
+       bands 0 and 7 at tt, in 43 against 205 CPU-s (``doc/notes.md``,
+       Ring layout). Both sign-off
        configurations simulate it (``extracted`` on the cell), and
        ``signoff/vco.toml`` passes its pex and lvs checks. The timed runs
        are in ``doc/run_time.md``. The jitter estimate finds pbias and nbias

@@ -86,22 +86,23 @@ def vias(block, x, y, low, high):
         block.square(f"metal{level}", x, y, HOLE)
 
 
-def vertical(block, level, x, y0, y1, width=STUB):
-    """A wire of metal level along y, past both end vias and at least 0.8 um long."""
-    low, high = sorted((y0, y1))
+def span(a, b):
+    """A wire's ends, past both end vias and at least 0.8 um apart."""
+    low, high = sorted((a, b))
     low, high = low - 145, high + 145
     if high - low < 800:
         grow = -(-(800 - (high - low)) // 10) * 5
         low, high = low - grow, high + grow
+    return low, high
+
+
+def vertical(block, level, x, y0, y1, width=STUB):
+    low, high = span(y0, y1)
     block.box(f"metal{level}", x - width // 2, low, x + width - width // 2, high)
 
 
 def horizontal(block, level, x0, x1, y, width=TRACK):
-    low, high = sorted((x0, x1))
-    low, high = low - 145, high + 145
-    if high - low < 800:
-        grow = -(-(800 - (high - low)) // 10) * 5
-        low, high = low - grow, high + grow
+    low, high = span(x0, x1)
     block.box(f"metal{level}", low, y - width // 2, high, y + width - width // 2)
 
 

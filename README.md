@@ -31,7 +31,7 @@ sign-off configurations (`signoff/pfdcp.toml`, `signoff/vco.toml`), and
 simulated from their extraction in every bench that holds them. The ring's
 extraction has each device's fingers merged back into one instance
 (`layout/merge_fingers.py`), which runs five times faster than Magic's
-netlist of one device a finger and holds its frequencies within 0.03 %. A duty-cycle monitor averages the
+netlist of one device a finger and holds its frequencies within 0.02 %. A duty-cycle monitor averages the
 forwarded clock through rppd and cap_cmim and compares it with 45 % and 55 %
 of vdd on two StrongARM comparators clocked by the reference. Loss of lock
 is judged on the phase: a slip detector samples the detector's outputs at
@@ -80,35 +80,37 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-22
-(commit 1f08656), from the bench named in each row. The detector and pump are
-simulated from their extracted layout (capacitance only) in every bench that
-holds them ("extracted pair"). The other analog blocks, the monitor among
-them, are schematics with estimated wire loads. The model figures come from
+(commit 822ded1), from the bench named in each row. The detector, pump and
+ring are simulated from their extracted layout (capacitance only, the ring's
+fingers merged) in every bench that holds them ("extracted pair" for the
+detector and pump, "extracted ring", or "extracted" for all three). The other
+analog blocks, the monitor among them, are schematics with estimated wire
+loads. The model figures come from
 the edge-by-edge model fitted at each corner to the blocks as the benches
 simulate them, and the flow figures from the routed logic. Stretch rows are
 printed and gate nothing.
 
 | row | limit | result | corner | bench, source |
 |---|---|---|---|---|
-| f_low | at most 400 MHz | 272.8 / 247.5 / 302.9 MHz | tt / ss / ff | `vco`, schematic |
-| f_high | at least 600 MHz | 726.5 / 615.0 / 856.6 MHz | tt / ss / ff | `vco`, schematic |
-| band_overlap | at least 3 % | 23.4 / 13.4 / 33.8 % | tt / ss / ff | `vco`, schematic |
+| f_low | at most 400 MHz | 303.4 / 275.5 / 336.8 MHz | tt / ss / ff | `vco`, extracted ring |
+| f_high | at least 600 MHz | 817.7 / 695.8 / 959.2 MHz | tt / ss / ff | `vco`, extracted ring |
+| band_overlap | at least 3 % | 22.8 / 12.8 / 33.3 % | tt / ss / ff | `vco`, extracted ring |
 | static_phase_error | at most 120 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch | at most 120 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
-| duty_cycle | 47 to 53 % | 50.3 / 50.4 / 50.1 % | tt / ss / ff | `buffer`, schematic |
-| duty_cycle_mismatch | 47 to 53 % | 49.45 to 50.79 % over 20 samples | tt | `buffer`, schematic |
+| duty_cycle | 47 to 53 % | 50.6 / 50.6 / 50.2 % | tt / ss / ff | `buffer`, extracted ring |
+| duty_cycle_mismatch | 47 to 53 % | 49.56 to 51.39 % over 20 samples | tt | `buffer`, extracted ring |
 | monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.38 points over 20 samples | tt | `monitor`, schematic |
-| phase_margin | at least 55 deg | 59.8 to 62.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 2.11 to 3.33 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 6.87 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 1.14 to 1.26 us after release | tt | `loop`, extracted pair |
-| lock | locked | locked at all nine, 0.86 to 1.94 us after release, 0.05 to 10.8 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
-| lock_whole_typical | locked | locked 1.14 us after release, 36.5 ps p-p | tt, N = 10 | `whole`, extracted pair |
-| model_phase_step | at most 20 % | 3.3 to 6.2 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| model_freq_step | at most 20 % | 1.2 to 3.4 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
-| ref_spur | at most -35 dBc | -59.4 dBc | ss, N = 10 | `loop`, extracted pair |
+| phase_margin | at least 55 deg | 60.0 to 60.9 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 2.27 to 3.39 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 6.95 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 1.00 to 1.42 us after release | tt | `loop`, extracted |
+| lock | locked | locked at all nine, 0.44 to 1.64 us after release, 0.04 to 4.16 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
+| lock_whole_typical | locked | locked 1.38 us after release, 46.7 ps p-p | tt, N = 10 | `whole`, extracted |
+| model_phase_step | at most 20 % | 3.4 to 4.6 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| model_freq_step | at most 20 % | 1.6 to 3.4 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted |
+| ref_spur | at most -35 dBc | -62.6 dBc | ss, N = 10 | `loop`, extracted |
 | logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -116,28 +118,29 @@ printed and gate nothing.
 | flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
 | flow_lvs | 0 | 0 | once | `flow`, routed logic |
 | flow_antenna | 0 | 0 | once | `flow`, routed logic |
-| drift_temperature | at least 0 V | 0.110 / 0.049 / 0.168 V | tt / ss / ff | `drift`, schematic |
-| drift_supply | at least 0 V | 0.131 / 0.049 / 0.152 V | tt / ss / ff | `drift`, schematic |
+| drift_temperature | at least 0 V | 0.075 / 0.107 / 0.175 V | tt / ss / ff | `drift`, extracted ring |
+| drift_supply | at least 0 V | 0.116 / 0.073 / 0.143 V | tt / ss / ff | `drift`, extracted ring |
 | cold_lock_time (stretch) | at most 8 us | 6.58 to 7.30 us | every corner, N = 8, 10, 12 | `model`, model |
 | static_phase_error_stretch (stretch) | at most 60 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
-`signoff run signoff/pfdcp.toml` and `signoff run signoff/dobrix.toml` both
-ended on `SIGNOFF PASS` in that run: every one of the 28 gating rows was met
-and every planted fault was caught. The drift bench holds the band that the
-search picked over -40 to 125 C and over 1.14 to 1.26 V, and the oscillator
-bench prints the ring's slopes at 500 MHz: -11.2 / +7.0 / -11.6 %/V and
-+238 / -88 / +17 ppm/C at tt / ss / ff (`doc/drift.md`).
+`signoff run` of `signoff/pfdcp.toml`, `signoff/vco.toml` and
+`signoff/dobrix.toml` all ended on `SIGNOFF PASS` in that run: every one of
+the 28 gating rows was met and every planted fault was caught. The drift
+bench holds the band that the search picked over -40 to 125 C and over 1.14
+to 1.26 V, and the oscillator bench prints the ring's slopes at 500 MHz:
+-5.4 / +10.5 / -9.2 %/V and +179 / -58 / +40 ppm/C at tt / ss / ff
+(`doc/drift.md`).
 
 ### Power
 
 | part | power | run, source |
 |---|---|---|
-| analog loop with the monitor and the 200 fF load (row power) | 2.51 mW | `loop`, tt, N = 10, extracted pair |
-| the same at the other points | 2.10 to 3.09 mW | `loop`, every corner and ratio, extracted pair |
+| analog loop with the monitor and the 200 fF load (row power) | 2.51 mW | `loop`, tt, N = 10, extracted |
+| the same at the other points | 2.09 to 3.09 mW | `loop`, every corner and ratio, extracted |
 | the monitor alone, supply and its share of CLK_OUT | 35 uW | `monitor`, tt, schematic |
 | control logic | 1.97 mW slow, 3.01 mW fast | the flow's own final report (flow bench, 2026-12-22), routed logic, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
-| the IP with EN low and REF_IN held low | 0.093 / 1.20 / 0.039 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted pair (`doc/power_down.md`) |
+| the IP with EN low and REF_IN held low | 0.093 / 1.18 / 0.038 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted detector, pump and ring (`doc/power_down.md`) |
 
 The logic's figure comes from the flow, not from a simulation of the
 transistors. With it the IP takes about 5.5 mW at 500 MHz, against the
@@ -150,45 +153,57 @@ analog loop's share (`doc/notes.md`, Oscillator).
 `signoff/pending` lists every row not yet met and every part not yet built,
 each with its reason. After the run above these are:
 
-- the drawn oscillator, whose locked row (f_high on the extracted ring alone)
-  has no configuration, layout or extraction yet;
+- the logic's power from simulated activity, the macro for integration and
+  any ratio beyond 8, 10 and 12, which are later steps of the plan (design
+  review, findings 30, 32 and 33);
 - the loop runs' transistor reference, whose ring stand-in still carries
-  its control gates by gate area (250 fF with the wire) where the ring draws
-  about 68 fF;
-- the run budget: the clean-clone run took 39.1 min and 264.8 CPU-min, over
+  its control gates by gate area (264 fF with the drawn ring's wire) where
+  the schematic ring drew about 68 fF;
+- the run budget: the clean-clone run took 45.4 min and 304.1 CPU-min, over
   the architecture's 30 to 35 min on 8 cores, the specification's aim of
   30 min and the about 200 CPU-min that CI's 120 min hold on a 2-core
   machine (`doc/run_time.md`).
 
-### Drawn detector and pump
+### Drawn blocks
 
 `signoff run signoff/pfdcp.toml` holds zero errors in the kit's KLayout DRC
-deck, an LVS match of both cells, and the static phase error on the
-extracted pair alone at the three corners (40.1 / 39.6 / 38.5 ps against
-120 ps, same run, with the slip detector's taps on the detector). The cell
-areas come from that run's LVS and the wiring from its extraction. A layout slip planted by
+deck, an LVS match of the detector and pump, and the static phase error on
+the extracted pair alone at the three corners (40.1 / 39.6 / 38.5 ps against
+120 ps, same run, with the slip detector's taps on the detector).
+`signoff run signoff/vco.toml` holds the same checks on the ring, and its
+f_high row on the extracted ring alone: 817.7 / 695.8 / 959.1 MHz at tt / ss / ff
+against 600 MHz. The cell areas come from those runs' LVS and the wiring from
+their extraction. Two layout slips are planted and caught by LVS:
 `tests/faults/layout_leg_source.patch` (one up unit's source left without its
-via) is caught by LVS.
+via) and `tests/faults/layout_band_switch.patch` (the BAND1 switch's drain
+left off its MIM's bottom plate).
 
 | cell | devices | ports | area (um2, from LVS) | wiring (fF, sum of the extraction's capacitors) |
 |---|---|---|---|---|
 | pfd | 38 transistors | 8 | 839.4 | 133.2 |
 | cp | 77 transistors, 5 cap_cmim, 1 rppd | 11 | 8939.4 | 566.7 |
+| vco | 122 transistors (611 fingers), 40 cap_cmim, 6 rppd | 8 | 15288.2 | 1476.0 |
 
 Each row of transistors sits in its own tap ring, with horizontal tracks
 above and below it and a vertical spine for each net that spans channels.
 In the detector the two flops mirror each other about the middle, where their
 reset stacks sit side by side. In the pump both rows end in the unit legs,
 interleaved in the same order, and the MIM capacitors sit above the rows on
-their supply plates.
+their supply plates. The ring's five stages are one drawing placed in the
+order 1, 5, 2, 4, 3, so that no ring wire spans more than two stages, each
+with its eight MIMs over its devices, and every ring wire is drawn equally
+long on its own third-metal track: each ring node carries 25.0 to 25.5 fF of
+wiring. The bias generator, reference, band decode and resistors sit below
+the stages, drawn in rows like the pump's.
 
 ![Detector layout](doc/layout_pfd.png)
 
 ![Charge pump layout](doc/layout_cp.png)
 
+![Ring oscillator layout](doc/layout_vco.png)
+
 The pictures are drawn by `layout/plot.py` (`make layout-plots`, KLayout's
-Python) from the GDS that `make layout` draws (commit b4137c1; the drawing
-has not changed since).
+Python) from the GDS that `make layout` draws.
 
 ### Routed logic
 
@@ -233,8 +248,8 @@ present tolerances). In that run the stand-in's feedback edges moved by
 ![Tuning curves of every band at three corners](doc/tuning_curves.png)
 
 The tuning curves come from the oscillator bench at the three corners in
-the clean-clone CI run of commit 8e2a097 (as `make tuning`, schematic, ring loaded by the divider's first stages, the
-output buffer into 200 fF and a 20 fF stand-in for the monitor's 12.4 to
+the clean-clone CI run of commit 822ded1 (as `make tuning`, extracted ring, loaded by the divider's
+first stages, the output buffer into 200 fF and a 20 fF stand-in for the monitor's 12.4 to
 13.1 fF input).
 
 ![Phase noise by source at typical, N = 10](doc/phase_noise.png)
@@ -300,7 +315,7 @@ make test
 | `make -j 8 pfdcp-mismatch` | the detector and pump bench on 20 mismatch samples at the slow corner (`doc/charge_pump.md`) |
 | `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the lock plot |
 
-CI's clean-clone run of `.ci/run` took 39.1 min and 264.8 CPU-min on 8 cores
+CI's clean-clone run of `.ci/run` took 45.4 min and 304.1 CPU-min on 8 cores
 (`doc/run_time.md`).
 
 ## Folders

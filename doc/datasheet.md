@@ -193,15 +193,16 @@ state. With REF_IN held low the IP then draws leakage only:
 | corner | supply current with EN low (uA) |
 |---|---|
 | tt_1v20_25c | 0.093 |
-| ss_1v14_125c | 1.20 |
-| ff_1v26_m40c | 0.039 |
-| ff_1v14_125c | 11.6 |
+| ss_1v14_125c | 1.18 |
+| ff_1v26_m40c | 0.038 |
+| ff_1v14_125c | 11.7 |
 
 These come from `model/off_bench.py` at each corner, schematic with the
-extracted detector and pump (`doc/power_down.md`): the three corners from
-`make test` in the clean-clone CI run of commit 1f08656, the hot crossing from
-`make off` before the slip detector and the pump's clamp amplifiers were added (it draws 1 to 4 nA at the
-three corners). A running
+extracted detector, pump and ring (`doc/power_down.md`): the three corners
+from `make test` in the clean-clone CI run of commit 822ded1, the hot
+crossing from `make off` on the same netlists, outside CI. The
+bench starts the monitor's latches in the state that a running monitor can
+leave, which EN must flip. A running
 reference adds the switching current of the reference buffer's REF_CLK path,
 which the logic needs while the IP is off.
 When you set the enable bit again, the preset brings the control node to its
@@ -245,36 +246,38 @@ fixed-seed samples at typical.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 1f08656 on
+Every figure below comes from the clean-clone CI run of commit 822ded1 on
 2026-12-22, from the bench named in each row. "Extracted pair" marks the
 benches that simulate the detector and pump from their extracted layout
-(capacitance only). The other analog blocks, the monitor among them, are
-schematics with estimated wire loads. Model figures come from the
+(capacitance only), "extracted ring" those that simulate the ring from its
+extraction with each device's fingers merged, and "extracted" those that hold
+all three. The other analog blocks, the monitor among them, are schematics
+with estimated wire loads. Model figures come from the
 edge-by-edge model fitted at each corner to the blocks as the benches
 simulate them, and the flow figures from the routed logic. Stretch rows gate
 nothing.
 
 | row | limit | result | corner | bench, source |
 |---|---|---|---|---|
-| f_low | at most 400 MHz | 272.8 / 247.5 / 302.9 MHz | tt / ss / ff | `vco`, schematic |
-| f_high | at least 600 MHz | 726.5 / 615.0 / 856.6 MHz | tt / ss / ff | `vco`, schematic |
-| band_overlap | at least 3 % | 23.4 / 13.4 / 33.8 % | tt / ss / ff | `vco`, schematic |
+| f_low | at most 400 MHz | 303.4 / 275.5 / 336.8 MHz | tt / ss / ff | `vco`, extracted ring |
+| f_high | at least 600 MHz | 817.7 / 695.8 / 959.2 MHz | tt / ss / ff | `vco`, extracted ring |
+| band_overlap | at least 3 % | 22.8 / 12.8 / 33.3 % | tt / ss / ff | `vco`, extracted ring |
 | static_phase_error | at most 120 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch | at most 120 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
-| duty_cycle | 47 to 53 % | 50.3 / 50.4 / 50.1 % | tt / ss / ff | `buffer`, schematic |
-| duty_cycle_mismatch | 47 to 53 % | 49.45 to 50.79 % over 20 samples | tt | `buffer`, schematic |
+| duty_cycle | 47 to 53 % | 50.6 / 50.6 / 50.2 % | tt / ss / ff | `buffer`, extracted ring |
+| duty_cycle_mismatch | 47 to 53 % | 49.56 to 51.39 % over 20 samples | tt | `buffer`, extracted ring |
 | monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.38 points over 20 samples | tt | `monitor`, schematic |
-| phase_margin | at least 55 deg | 59.8 to 62.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 2.11 to 3.33 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 6.87 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 1.14 to 1.26 us after release | tt | `loop`, extracted pair |
-| lock | locked | locked at all nine, 0.86 to 1.94 us after release, 0.05 to 10.8 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted pair |
-| lock_whole_typical | locked | locked 1.14 us after release, 36.5 ps p-p | tt, N = 10 | `whole`, extracted pair |
-| model_phase_step | at most 20 % | 3.3 to 6.2 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| model_freq_step | at most 20 % | 1.2 to 3.4 % | every corner, N = 8, 10, 12 | `loop`, extracted pair against model |
-| power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted pair |
-| ref_spur | at most -35 dBc | -59.4 dBc | ss, N = 10 | `loop`, extracted pair |
+| phase_margin | at least 55 deg | 60.0 to 60.9 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 2.27 to 3.39 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 6.95 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 1.00 to 1.42 us after release | tt | `loop`, extracted |
+| lock | locked | locked at all nine, 0.44 to 1.64 us after release, 0.04 to 4.16 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
+| lock_whole_typical | locked | locked 1.38 us after release, 46.7 ps p-p | tt, N = 10 | `whole`, extracted |
+| model_phase_step | at most 20 % | 3.4 to 4.6 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| model_freq_step | at most 20 % | 1.6 to 3.4 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted |
+| ref_spur | at most -35 dBc | -62.6 dBc | ss, N = 10 | `loop`, extracted |
 | logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -282,33 +285,35 @@ nothing.
 | flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
 | flow_lvs | 0 | 0 | once | `flow`, routed logic |
 | flow_antenna | 0 | 0 | once | `flow`, routed logic |
-| drift_temperature | at least 0 V | 0.110 / 0.049 / 0.168 V | tt / ss / ff | `drift`, schematic |
-| drift_supply | at least 0 V | 0.131 / 0.049 / 0.152 V | tt / ss / ff | `drift`, schematic |
+| drift_temperature | at least 0 V | 0.075 / 0.107 / 0.175 V | tt / ss / ff | `drift`, extracted ring |
+| drift_supply | at least 0 V | 0.116 / 0.073 / 0.143 V | tt / ss / ff | `drift`, extracted ring |
 | cold_lock_time (stretch) | at most 8 us | 6.58 to 7.30 us | every corner, N = 8, 10, 12 | `model`, model |
 | static_phase_error_stretch (stretch) | at most 60 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
 A band that the search picked stays usable while the die warms or cools over
 -40 to 125 C and while its supply moves over 1.14 to 1.26 V: the drift rows
-leave at least 49 mV between the control voltage and the window's edge
-(slow corner). A die searched cold at 1.26 V that warms to 125 C while its
-supply sags to 1.14 V keeps 102 / 49 / 131 mV at tt / ss / ff (drift bench
-with `--combined`, schematic, `doc/drift.md`); no row holds that case. At a
-fixed control voltage the ring moves -11.2 / +7.0 / -11.6 % per volt of supply
-and +238 / -88 / +17 ppm per degree at tt / ss / ff (oscillator bench,
-500 MHz). A larger drift raises loss of lock, and with relock on the logic
+leave at least 73 mV between the control voltage and the window's edge
+(supply row at the slow corner) and 75 mV for temperature (typical). A die
+searched cold at 1.26 V that warms to 125 C while its supply sags to 1.14 V
+keeps 119 / 130 / 133 mV at tt / ss / ff (drift bench with `--combined`,
+extracted ring, `doc/drift.md`); no row holds that case. At a fixed control
+voltage the ring moves -5.4 / +10.5 / -9.2 % per volt of supply and
++179 / -58 / +40 ppm per degree at tt / ss / ff (oscillator bench, 500 MHz,
+extracted ring). A larger drift raises loss of lock, and with relock on the logic
 searches again, which costs about 6 us of unsettled clock.
 
 | figure | result | run, source |
 |---|---|---|
-| supply power, analog loop with the monitor and 200 fF | 2.51 mW (tt, 500 MHz), 2.10 to 3.09 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted pair |
+| supply power, analog loop with the monitor and 200 fF | 2.51 mW (tt, 500 MHz), 2.09 to 3.09 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted |
 | monitor alone, supply and its share of CLK_OUT | 35 uW (tt), 28 to 44 uW at the corners | `monitor`, schematic |
 | control logic | 1.97 mW slow, 3.01 mW fast | the flow's final report (flow bench, 2026-12-22), OpenSTA's default activity, CNT_CLK at 334 MHz |
 | monitor trip points | 45.13 % and 55.12 % (tt) | `monitor`, schematic |
 | monitor input at CLK_OUT | 12.4 to 13.1 fF | `monitor`, schematic |
-| output frequency in lock, over 25 whole-deck cycles | 500.10 MHz (tt, N = 10) | `loop`, extracted pair |
-| reference spur, typical | -57.2 dBc (N = 10) | `loop`, extracted pair |
-| static phase error at the crossings | 26.0 to 56.5 ps, 51.5 ps at ff, 1.14 V, 125 C | `make crossings` on commit 84566bc's netlists, extracted pair (`doc/crossings.md`) |
+| output frequency in lock, over 25 whole-deck cycles | 500.10 MHz (tt, N = 10) | `loop`, extracted |
+| reference spur, typical | -56.0 dBc (N = 10) | `loop`, extracted |
+| static phase error at the crossings | 26.0 to 56.5 ps, 51.5 ps at ff, 1.14 V, 125 C | `make crossings` on commit 1c96fd5's netlists, extracted pair (`doc/crossings.md`) |
+| ring at the crossings | 242 to 384 MHz at the bottom, 711 to 886 MHz at the top, overlap 10.2 % or more | `make crossings` on commit 1c96fd5's netlists, extracted ring (`doc/crossings.md`) |
 | static phase error over 20 mismatch samples at the slow corner | 36.3 to 74.8 ps | `make pfdcp-mismatch` on commit 84566bc's netlists, extracted pair (`doc/charge_pump.md`) |
 
 The logic's power comes from the flow's report and not from a simulation. It
@@ -320,8 +325,9 @@ assumes every clock at its constraint, so it overstates the logic at 400 and
 ![Tuning curves of every band at three corners](tuning_curves.png)
 
 The tuning curves come from the oscillator bench at the three corners in
-the clean-clone CI run of commit 8e2a097 (as `make tuning`, schematic, ring loaded by the divider's first stages, the output
-buffer into 200 fF and a 20 fF stand-in for the monitor's 12.4 to 13.1 fF).
+the clean-clone CI run of commit 822ded1 (as `make tuning`, extracted ring, loaded by the
+divider's first stages, the output buffer into 200 fF and a 20 fF stand-in for the
+monitor's 12.4 to 13.1 fF input).
 
 ![Lock transient at typical, N = 10](lock_tt_n10.png)
 

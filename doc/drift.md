@@ -68,8 +68,9 @@ simulation fails.
 
 ## Results
 
-All figures in this section come from the schematic. The rows' figures come
-from the drift bench in the clean-clone CI run of commit 8e2a097, the same as
+All figures in this section come from the drawn ring's merged extraction. The
+rows' figures come from the drift bench in the clean-clone CI run of commit
+822ded1, the same as
 
 ```
 build/venv/bin/python model/drift_bench.py --corner CORNER --folder build/runs/drift/CORNER
@@ -80,17 +81,17 @@ the preset divider sits at 0.475 vdd (analog/vco.spice and analog/lpf.spice).
 
 | corner | `margin_temperature_v` | worst temperature case | `margin_supply_v` | worst supply case | ngspice CPU |
 |---|---|---|---|---|---|
-| tt_1v20_25c | 0.1096 | N = 8, band 4 searched at -40 C, held at 125 C (0.460 V) | 0.1312 | N = 8, band 4 searched at 1.20 V, held at 1.14 V (0.481 V) | 5.13 min |
-| ss_1v14_125c | 0.0488 | N = 12, band 0 searched at -40 C, held at 125 C (0.741 V) | 0.0488 | N = 12, band 0 searched at 1.20 V, held at 1.14 V (0.741 V) | 3.96 min |
-| ff_1v26_m40c | 0.1678 | N = 12, band 1 searched at -40 C, held at 25 C (0.518 V) | 0.1519 | N = 10, band 3 searched at 1.20 V, held at 1.14 V (0.502 V) | 5.65 min |
+| tt_1v20_25c | 0.0750 | N = 8, band 5 searched at -40 C, held at 125 C (0.425 V) | 0.1159 | N = 8, band 5 searched at 1.14 V, held at 1.20 V (0.466 V) | 6.93 min |
+| ss_1v14_125c | 0.1070 | N = 8, band 4 searched at 125 C, held at -40 C (0.457 V) | 0.0725 | N = 10, band 3 searched at 1.26 V, held at 1.14 V (0.718 V) | 5.87 min |
+| ff_1v26_m40c | 0.1752 | N = 8, band 7 searched at -40 C, held at 125 C (0.525 V) | 0.1429 | N = 12, band 2 searched at 1.14 V, held at 1.20 V (0.493 V) | 5.60 min |
 
-Both rows are met at every corner. At the slow corner the worst case is the
-search's own: 600 MHz needs band 0 at 0.741 V at 1.14 V and 125 C, so every
-case that holds band 0 there ends 49 mV under the window's top
-(`margin_at_search_v` 0.0488), and the slow corner's top band reaches only
-615 MHz at the window's top (oscillator bench). The preset levels were 0.538 V
-at 1.14 V, 0.567 V at 1.20 V and 0.595 V at 1.26 V, within 1 mV from -40 to
-125 C (tt).
+Both rows are met at every corner. With the bands graded again on the
+extracted ring, the slow corner's top band reaches 695.8 MHz at the window's
+top, so 600 MHz no longer needs band 0 near the top of the window, and the
+slow corner's least margin rose from 49 to 73 mV. The typical corner's
+temperature case, a band searched cold and held hot near the bottom of the
+window, is now the least (75 mV). The preset levels were 0.537 V at 1.14 V,
+0.567 V at 1.20 V and 0.597 V at 1.26 V, within 1 mV from -40 to 125 C.
 
 ### Warming while the supply sags
 
@@ -125,18 +126,17 @@ temperature to -40 C and 125 C (at the corner's supply). It prints
 `temperature_slope_ppm_per_c` = (f(125 C) - f(-40 C)) / (165 C x f) x 1e6,
 both against the frequency at the corner and with their signs.
 
-From the oscillator bench in the same CI run (`build/venv/bin/python model/vco_bench.py --corner CORNER`, schematic):
+From the oscillator bench in the same CI run (`build/venv/bin/python model/vco_bench.py --corner CORNER`, extracted ring):
 
 | corner | band | held control (V) | `supply_pushing_pct_per_v` | `temperature_slope_ppm_per_c` |
 |---|---|---|---|---|
-| tt_1v20_25c | 2 | 0.5499 | -11.2 | +238 |
-| ss_1v14_125c | 1 | 0.5722 | +7.0 | -88 |
-| ff_1v26_m40c | 4 | 0.6313 | -11.6 | +17 |
+| tt_1v20_25c | 4 | 0.6530 | -5.4 | +179 |
+| ss_1v14_125c | 2 | 0.5253 | +10.5 | -58 |
+| ff_1v26_m40c | 5 | 0.6019 | -9.2 | +40 |
 
 The architecture's budget is about 200 ppm per degree and a supply pushing
-between about -40 % and 0 % per volt. The typical corner drifts +238 ppm per
-degree and the slow corner pushes +7.0 % per volt, both a little outside it,
-and both rows are still met.
+between about -40 % and 0 % per volt. The slow corner pushes +10.5 % per
+volt, outside it, and both rows are still met.
 
 ## Design
 

@@ -766,15 +766,26 @@ ring node carries 25.0 to 25.5 fF.
 
 **Merged fingers ran the ring 4 to 8 % fast.** The first merge joined each
 device's fingers into one instance of ng fingers. On the oscillator bench at
-typical it ran 4.4 % (band 7) to 8.0 % (band 0) faster than Magic's netlist of
-one device a finger. The kit's model gives a device of ng fingers less gate
+typical, on an early drawing of the ring, it ran 4.4 % (band 7) to 8.0 %
+(band 0) faster than Magic's netlist of one device a finger. The kit's model gives a device of ng fingers less gate
 overlap and fringe capacitance than ng devices of one finger: an 8 um nmos of
-4 fingers at tt has cgsol 3.87 fF against 4 x 1.26 fF (operating point,
-`build/runs/nf_test`). The merge now keeps one-finger devices under m with
-the fingers' mean junctions, which the model multiplies exactly, and the
-merged ring is within 0.030 % of Magic's on both bands (`model/merge_hold.py`
-at tt, commit of this change) while its ngspice run takes 41 CPU-s against
-198 CPU-s. The same merge turns the drawn pump's 110 fingers into 68
+4 fingers at tt has cgsol 3.87 fF against 4 x 1.26 fF (an operating point
+of both forms side by side, a deck that the project does not keep). The merge now keeps one-finger devices under m with
+the fingers' mean junctions, which the model multiplies exactly. On the
+drawn ring as it stands (`model/merge_hold.py` at tt, netlists of commit
+822ded1) the merged netlist holds Magic's within 0.016 %, and its ngspice run
+takes 43 CPU-s against 205 CPU-s:
+
+| band | control (V) | merged (MHz) | Magic's (MHz) |
+|---|---|---|---|
+| 0 | 0.350 | 591.47 | 591.46 |
+| 0 | 0.600 | 702.75 | 702.76 |
+| 0 | 0.850 | 817.70 | 817.70 |
+| 7 | 0.350 | 303.40 | 303.44 |
+| 7 | 0.600 | 363.79 | 363.80 |
+| 7 | 0.850 | 427.35 | 427.35 |
+
+The same merge turns the drawn pump's 110 fingers into 68
 instances and the detector's 56 into 38, and both pass signoff's pex and lvs
 checks with `extracted` set on the cells (`signoff run` of `signoff/pfdcp.toml`
 with `--only drawn`, outside CI). The pair still runs from Magic's own
@@ -792,7 +803,8 @@ of its own at ss, where the schematic's loads gave about 71 fF (the line fit
 of `model/band_plan.py`), so the always-on capacitor went from 28.3 to 4.5 fF
 and the band capacitors were graded again on the extraction's tuning. The
 ring now covers 275.5 to 695.8 MHz at ss, 303.4 to 817.7 MHz at tt and 336.8
-to 959.2 MHz at ff (oscillator bench, merged extraction), with steps of 1.103
+to 959.2 MHz at ff (oscillator bench, merged extraction, clean-clone CI run
+of commit 822ded1), with steps of 1.103
 to 1.106 at the slow corner's mid-window and Kvco/f as before (0.49 to 0.87
 per volt).
 

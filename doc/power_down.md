@@ -75,6 +75,10 @@ commit 1f08656, they drew 0.0934 / 1.1957 / 0.0394 uA. The bench now takes
 the transient from power-up instead of an operating point whose supply
 current reads negative: one such solution (-3.94 uA at ss_1v14_125c, with the
 oscillator at -3.60 uA) came up in a run outside CI while the pump changed.
+With the drawn ring and the comparators' stronger off pull, in the
+clean-clone CI run of commit 822ded1, they drew 0.0929 / 1.1804 / 0.0379 uA,
+the first two from the transient, and `make off` on the same netlists read
+11.69 uA at ff_1v14_125c, 9.48 uA of it in the ring.
 
 (a) At tt_1v20_25c the operating point does not converge: the first Newton
 iterations give NaN, and gmin and source stepping fail. The transient from

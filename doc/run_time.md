@@ -13,38 +13,39 @@ runs.
 ## Clean-clone run
 
 The figures below come from one run of `.ci/run` under `/usr/bin/time -v` on a
-clean clone of commit 1f08656 (2026-12-22) on the 8-core machine, with an
+clean clone of commit 822ded1 (2026-12-23) on the 8-core machine, with an
 empty HOME. No other simulation ran on the machine during the run.
 
 | part | wall time |
 |---|---|
-| Python environment and layout, tests (`pytest`, 452 cases, 131 s, the slip detector's bench at the three corners among them) beside the power-down bench (three corners, 3.3 CPU-min, the longest 2.2 min at tt) | about 2.5 min |
-| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | about 1.8 min |
-| `signoff/dobrix.toml`, benches | 31.7 min (1901 s) |
-| `signoff/dobrix.toml`, three planted faults | 3.1 min (186 s) |
-| `.ci/run` in all | 39.1 min (2345 s) |
+| Python environment and layout, tests (`pytest`, 457 cases, 171 s, the slip detector's bench at the three corners among them) beside the power-down bench (three corners, 4.7 CPU-min, the longest 2.9 min at tt) | about 3.3 min |
+| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | about 1.9 min |
+| `signoff/vco.toml`: DRC, LVS, extraction, 3 ring runs, 1 planted fault | about 0.8 min |
+| `signoff/dobrix.toml`, benches | 35.9 min (2156 s) |
+| `signoff/dobrix.toml`, three planted faults | 3.5 min (208 s) |
+| `.ci/run` in all | 45.4 min (2724 s) |
 
-The user and system time of the whole of `.ci/run` was 264.8 CPU-min
-(15747.2 s user, 140.3 s system). `make test` is `.ci/run` less the
+The user and system time of the whole of `.ci/run` was 304.1 CPU-min
+(18087.8 s user, 157.8 s system). `make test` is `.ci/run` less the
 environment build, which took 16 s and 0.3 CPU-min when last timed alone, so
-`make test` took about 38.8 min and about 264.5 CPU-min.
+`make test` took about 45.1 min and about 303.8 CPU-min.
 
 The specification aims at 30 minutes and the architecture budgets 30 to
-35 min on 8 cores, so this run is over both, by 4.1 min on the
-architecture's figure. It took 4.6 min and 37.3 CPU-min more than the run
-of commit 44df1e9. Two changes account for most of it:
+35 min on 8 cores, so this run is over both, by 10.4 min on the
+architecture's figure. It took 6.3 min and 39.3 CPU-min more than the run
+of commit 1f08656, before the ring was drawn:
 
-- The detector and pump bench took 36.2 min against 21.4. It now runs each
-  of the 12 settings (four codes at three control levels) as its own
-  transient from its operating point, 8 reference cycles each, against one
-  transient of 63 cycles, so that every setting is measured as a locked loop
-  holds it. Its 23 runs (three corners and 20 samples) are short, so they fill
-  in beside the long runs.
-- The loop runs took 118.1 min against 97.6 (each 11.3 to 14.8 min against
-  9.0 to 13.6). The pump gained 14 devices for its clamp amplifiers (83
-  against 73 in LVS) and 231 fF of extracted wiring, and the ten long runs
-  start together, so the longest of them sets the wall time. How much of the
-  increase each change caused was not measured.
+- The whole bench took 16.8 min against 13.5, and the loop runs 122.4 min
+  against 118.1 (each 12.1 to 15.1 against 11.3 to 14.8). The whole bench
+  starts with the longest runs, so it sets the wall time.
+- The oscillator, drift and buffer benches, which simulate the ring
+  throughout, took 10.7, 18.4 and 21.7 CPU-min against 8.0, 13.0 and 14.2.
+- `signoff/vco.toml` added about 0.8 min. The tests took 171 s against 131 s
+  and the power-down bench 4.7 CPU-min against 3.3; why was not measured.
+
+An earlier clean-clone run of commit 6a384fe, the same design but for the
+comparators' off pull, took 44.3 min and 297.6 CPU-min and printed the same
+figures for every row.
 
 ## Where the time goes
 
@@ -54,22 +55,22 @@ above:
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop | 9 | 118.1 | 14.8 |
-| whole | 1 | 13.5 | 13.5 |
-| flow (8 threads) | 1 | 7.0 | 7.0 |
-| model | 9 | 22.9 | 4.0 |
-| drift | 3 | 13.0 | 5.0 |
-| vco | 3 | 8.0 | 3.0 |
-| pfdcp | 23 | 36.2 | 1.7 |
-| buffer | 23 | 14.2 | 0.8 |
-| monitor | 23 | 6.6 | 0.3 |
+| loop | 9 | 122.4 | 15.1 |
+| whole | 1 | 16.8 | 16.8 |
+| flow (8 threads) | 1 | 7.6 | 7.6 |
+| model | 9 | 26.5 | 4.8 |
+| drift | 3 | 18.4 | 6.9 |
+| vco | 3 | 10.7 | 3.8 |
+| pfdcp | 23 | 37.5 | 1.9 |
+| buffer | 23 | 21.7 | 1.2 |
+| monitor | 23 | 7.6 | 0.4 |
 | logic (cocotb, 30 cases, and the reset test) | 1 | 1.7 | 1.7 |
-| off (from `make test`, before the sign-off runs) | 3 | 3.3 | 2.2 |
+| off (from `make test`, before the sign-off runs) | 3 | 4.7 | 2.9 |
 
 The rows stand in the locked file longest run first, so the whole bench and
 seven loop runs start together, the other two loop runs as soon as cores
-free, and the short benches fill in behind them. With ten runs of 11 to
-15 min on 8 cores, two rounds of long runs set a floor of about 25 min under
+free, and the short benches fill in behind them. With ten runs of 12 to
+17 min on 8 cores, two rounds of long runs set a floor of about 28 min under
 the benches' wall time, and the specification's 30 min would need each long
 run under about 12 CPU-min. The flow's own steps on 4 and 2 threads are in
 `doc/flow.md` (Run time).
@@ -106,7 +107,7 @@ the three corners, about 0.5 min each, with a 5-minute time-out.
 
 ## Fewer cores
 
-On 2 cores the same 264.8 CPU-min would take about 133 to 138 min on a
+On 2 cores the same 304.1 CPU-min would take about 152 to 158 min on a
 machine as fast as this one, over CI's 120 min, which hold about
 200 CPU-min, so the run budget is listed as open (`ci-budget`). On the slower machine of the
 earlier runs it would take about twice that. The flow alone takes about 12 min on 2
@@ -127,6 +128,7 @@ The clean-clone runs, each on the machine of its day:
 | ad61e33 | every node held with EN low, power-down bench | about 36.3 min | 253.2 CPU-min |
 | 44df1e9 | slip detector, reference watchdog, 13 more logic cases | about 34.3 min | 227.5 CPU-min |
 | 1f08656 | pump's clamp amplifiers, each pump setting from its operating point, loaded C2 | about 38.8 min | 264.8 CPU-min |
+| 822ded1 | ring drawn and simulated from its merged extraction, bands graded again | about 45.1 min | 304.1 CPU-min |
 
 Three attempts on the budget before the last run are recorded in
 `doc/notes.md` ("CI over its run budget").
