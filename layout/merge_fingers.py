@@ -30,7 +30,7 @@ def merge(text):
     model gives a device of ng fingers less gate overlap and fringe capacitance than ng devices of
     one finger (an 8 um nmos of 4 fingers 24 % less at tt), and the merged ring then ran 4 to 8 %
     faster than Magic's netlist."""
-    groups, order, kept = defaultdict(list), [], []
+    groups, kept = defaultdict(list), []
     for line in text.splitlines():
         words = line.split()
         if words and words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS:
@@ -38,7 +38,6 @@ def merge(text):
             params = dict(word.split("=", 1) for word in words[6:])
             key = (model, gate, bulk, params["w"], params["l"], frozenset((drain, source)))
             if key not in groups:
-                order.append(key)
                 kept.append(("mos", key))
             groups[key].append((words[0], drain, source, params))
         else:

@@ -85,7 +85,7 @@ def plan(slow, lines, values, top, ratio, middle):
     """Code loads C(k) that put band 0 at top at the slow corner's last point and step each code by the
     ratio at its middle point. Each code's own measured period sets its effective load, 1/(beta f), so
     the plan moves every code by what it lacks, with one unit of load for each unit of capacitance."""
-    alpha_top, beta_top = lines[-1]
+    _, beta_top = lines[-1]
     fixed = 1 / (beta_top * top) - 1 / (beta_top * slow[0][-1])
     _, beta_mid = lines[middle]
     measured = [1 / (beta_mid * slow[code][middle]) for code in range(8)]

@@ -72,8 +72,9 @@ def context():
 
 def cells_netlist(schematics=()):
     """The block subcircuits. Under signoff: its netlist, and the blocks named in schematics that it
-    lacks from their files in analog/. Outside signoff: the drawn blocks' merged extractions (make
-    layout), and every other block from analog/. A drawn block is never read from its schematic."""
+    lacks from their files in analog/. Outside signoff: the drawn blocks' extractions from the folders
+    in DRAWN (make layout), and every other block from analog/. A drawn block is never read from its
+    schematic."""
     blocks = sorted(path.stem for path in (ROOT / "analog").glob("*.spice") if path.stem not in LEVELS)
     if os.environ.get("SIGNOFF_NETLIST"):
         text, wanted = Path(os.environ["SIGNOFF_NETLIST"]).read_text(), list(schematics)
