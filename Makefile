@@ -9,7 +9,7 @@ RUNS := build/runs
 SIGNOFF_JOBS ?= $(shell nproc)
 SWEEP_JOBS ?= $(shell nproc)
 
-.PHONY: all venv layout layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic flow flow-plot monitor noise tuning drift off model whole whole-sweep whole-step tests signoff test clean
+.PHONY: all venv layout layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic flow flow-plot monitor noise tuning drift off band-plan merge-hold model whole whole-sweep whole-step tests signoff test clean
 
 all: test
 
@@ -24,11 +24,11 @@ $(VENV): requirements.txt
 # the drawn detector, pump and ring, their extraction, and the ring's with its fingers merged, which
 # signoff and the runs outside it simulate
 layout: venv
-	$(PYTHON) layout/pfdcp.py
-	$(PYTHON) layout/vco.py
+	$(PYTHON) -m layout.pfdcp
+	$(PYTHON) -m layout.vco
 	signoff extract signoff/pfdcp.toml --to build/extracted
 	signoff extract -D merged= signoff/vco.toml --to build/extracted
-	$(PYTHON) layout/merge_fingers.py vco
+	$(PYTHON) -m layout.merge_fingers vco
 
 # pictures of the drawn cells in doc/, with KLayout's Python
 layout-plots: layout
@@ -36,12 +36,12 @@ layout-plots: layout
 
 # gm/ID and delay tables, and their plots in doc/
 gmid: venv
-	cd model && ../$(PYTHON) gmid.py
-	$(PYTHON) model/plots.py gmid
+	$(PYTHON) -m reports.gmid
+	$(PYTHON) -m reports.plots gmid
 
 # one transistor loop run at one corner and ratio
 loop: layout
-	cd model && ../$(PYTHON) loop_bench.py --corner $(CORNER) --ratio $(RATIO) --folder ../$(RUNS)/loop_$(CORNER)_$(RATIO)
+	$(PYTHON) -m benches.loop_bench --corner $(CORNER) --ratio $(RATIO) --folder $(RUNS)/loop_$(CORNER)_$(RATIO)
 
 # the loop at typical for every ratio, with its table; exits non-zero while a loop row is open
 loop-table: layout
@@ -50,35 +50,35 @@ loop-table: layout
 
 # one whole transistor acquisition at one corner and ratio
 whole: layout
-	cd model && ../$(PYTHON) whole_bench.py --corner $(CORNER) --ratio $(RATIO) --folder ../$(RUNS)/whole_$(CORNER)_$(RATIO)
+	$(PYTHON) -m benches.whole_bench --corner $(CORNER) --ratio $(RATIO) --folder $(RUNS)/whole_$(CORNER)_$(RATIO)
 
 # whole acquisitions at every corner and ratio, outside CI
 whole-sweep: layout
-	cd model && ../$(PYTHON) whole_sweep.py acquisitions --workers $(SWEEP_JOBS) --folder ../$(RUNS)/whole_sweep \
-	  --out ../doc/whole_runs.md
+	$(PYTHON) -m reports.whole_sweep acquisitions --workers $(SWEEP_JOBS) --folder $(RUNS)/whole_sweep \
+	  --out doc/whole_runs.md
 
 # a whole transistor phase step at typical, N = 10, against the settling deck, outside CI
 whole-step: layout
-	cd model && ../$(PYTHON) whole_sweep.py phase-step --folder ../$(RUNS)/whole_step --out ../doc/whole_step.md
+	$(PYTHON) -m reports.whole_sweep phase-step --folder $(RUNS)/whole_step --out doc/whole_step.md
 
 # the loop closed on stand-ins, then each block swapped for its transistors
 swaps: layout
-	cd model && ../$(PYTHON) swaps.py --folder ../$(RUNS)/swaps
+	$(PYTHON) -m reports.swaps --folder $(RUNS)/swaps
 
 # the lock transient plot of the typical run at N = 10, from make loop-table
 plots: venv
-	$(PYTHON) model/plots.py lock --run build/signoff/dobrix.sim.loop/spec/loop/tt_1v20_25c_ratio_10
+	$(PYTHON) -m reports.plots lock --run build/signoff/dobrix.sim.loop/spec/loop/tt_1v20_25c_ratio_10
 
 # the oscillator bench at the three corners, and doc/tuning_curves.png
 tuning: layout
 	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c; do \
-	  $(PYTHON) model/vco_bench.py --corner $$corner --folder $(RUNS)/vco/$$corner || exit 1; done
-	$(PYTHON) model/tuning_plot.py $(RUNS)/vco/tt_1v20_25c $(RUNS)/vco/ss_1v14_125c $(RUNS)/vco/ff_1v26_m40c
+	  $(PYTHON) -m benches.vco_bench --corner $$corner --folder $(RUNS)/vco/$$corner || exit 1; done
+	$(PYTHON) -m reports.tuning_plot $(RUNS)/vco/tt_1v20_25c $(RUNS)/vco/ss_1v14_125c $(RUNS)/vco/ff_1v26_m40c
 
 # the drift bench at the three corners, for doc/drift.md
 drift: layout
 	for corner in tt_1v20_25c ss_1v14_125c ff_1v26_m40c; do \
-	  $(PYTHON) model/drift_bench.py --corner $$corner --folder $(RUNS)/drift/$$corner || exit 1; done
+	  $(PYTHON) -m benches.drift_bench --corner $$corner --folder $(RUNS)/drift/$$corner || exit 1; done
 
 # the power-down current at the three corners and the hot crossing; make -j runs the corners
 # together, and each prints its log whole when it ends
@@ -87,14 +87,14 @@ off: $(addprefix off-,$(OFF_CORNERS) ff_1v14_125c)
 
 off-%: layout
 	@mkdir -p $(RUNS)/off
-	@$(PYTHON) model/off_bench.py --corner $* --folder $(RUNS)/off/$* > $(RUNS)/off/$*.log 2>&1; \
+	@$(PYTHON) -m benches.off_bench --corner $* --folder $(RUNS)/off/$* > $(RUNS)/off/$*.log 2>&1; \
 	  status=$$?; printf "\n== off bench, %s\n" $*; cat $(RUNS)/off/$*.log; exit $$status
 
 # each off pump leg's current at the three control levels, at 125 C
 LEAK_CORNERS := ss_1v14_125c tt_1v14_125c ff_1v14_125c ss_1v14_125c_bcs
 leak: layout
 	for corner in $(LEAK_CORNERS); do \
-	  $(PYTHON) model/leak_bench.py --corner $$corner --folder $(RUNS)/leak/$$corner || exit 1; done
+	  $(PYTHON) -m benches.leak_bench --corner $$corner --folder $(RUNS)/leak/$$corner || exit 1; done
 
 # the detector and pump's 20 mismatch samples at the slow corner, outside CI; make -j runs them together
 MISMATCH_SEEDS := $(shell seq 1 20)
@@ -104,22 +104,30 @@ pfdcp-mismatch: $(addprefix pfdcp-mismatch-,$(MISMATCH_SEEDS))
 
 pfdcp-mismatch-%: layout
 	@mkdir -p $(RUNS)/pfdcp_mismatch
-	@$(PYTHON) model/pfdcp_bench.py --corner ss_1v14_125c --seed $* --folder $(RUNS)/pfdcp_mismatch/$* \
+	@$(PYTHON) -m benches.pfdcp_bench --corner ss_1v14_125c --seed $* --folder $(RUNS)/pfdcp_mismatch/$* \
 	  > $(RUNS)/pfdcp_mismatch/$*.log 2>&1
+
+# the band capacitor plan from the oscillator bench's tables at the slow and fast corners (after make tuning)
+band-plan: venv
+	$(PYTHON) -m reports.band_plan $(RUNS)/vco/ss_1v14_125c/tuning.txt $(RUNS)/vco/ff_1v26_m40c/tuning.txt
+
+# the merged ring's frequencies against Magic's netlist of one device a finger, at one corner
+merge-hold: layout
+	$(PYTHON) -m reports.merge_hold --corner $(CORNER)
 
 # the model bench at one corner and ratio
 model: layout
-	cd model && ../$(PYTHON) model_bench.py --corner $(CORNER) --ratio $(RATIO) --folder ../$(RUNS)/model_$(CORNER)_$(RATIO)
+	$(PYTHON) -m benches.model_bench --corner $(CORNER) --ratio $(RATIO) --folder $(RUNS)/model_$(CORNER)_$(RATIO)
 
 # the jitter estimate at typical, N = 10, and doc/phase_noise.png
 noise: layout
-	$(PYTHON) model/noise.py --corner tt_1v20_25c --ratio 10
-	$(PYTHON) model/noise_plot.py --run $(RUNS)/noise/tt_1v20_25c
+	$(PYTHON) -m benches.noise_bench --corner tt_1v20_25c --ratio 10
+	$(PYTHON) -m reports.noise_plot --run $(RUNS)/noise/tt_1v20_25c
 
 # every block's shortest bench at the crossings, outside CI, and doc/crossings.md;
 # BLOCKS=div CROSSINGS=ff_1v14_125c reruns part of it
 crossings: layout
-	$(PYTHON) model/crossings.py $(if $(BLOCKS),--blocks $(BLOCKS)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
+	$(PYTHON) -m reports.crossings $(if $(BLOCKS),--blocks $(BLOCKS)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 
 # the slip detector's bench at the three corners, on the extracted detector and pump
 slipdet: layout
@@ -127,11 +135,11 @@ slipdet: layout
 
 # the logic's cocotb bench and reset test
 logic: venv
-	$(PYTHON) tb/run_logic.py $(RUNS)/logic
+	$(PYTHON) -m tb.run_logic $(RUNS)/logic
 
 # the logic's OpenROAD flow with its DRC, LVS and antenna figures
 flow: venv
-	$(PYTHON) flow/flow_bench.py --folder $(RUNS)/flow
+	$(PYTHON) -m flow.flow_bench --folder $(RUNS)/flow
 
 # the picture of the routed logic in doc/, from make flow's GDS
 flow-plot: flow
@@ -139,7 +147,7 @@ flow-plot: flow
 
 # the duty-cycle monitor bench at one corner
 monitor: layout
-	$(PYTHON) model/monitor_bench.py --corner $(CORNER) --folder $(RUNS)/monitor_$(CORNER)
+	$(PYTHON) -m benches.monitor_bench --corner $(CORNER) --folder $(RUNS)/monitor_$(CORNER)
 
 # the project's own tests
 tests: layout

@@ -31,7 +31,7 @@ Findings on the plan
      - Detector cases deck at typical (``benches/pfd_cases.sp``, run by
        ``tests/test_detector.py``): +/-2 ns, +/-15 ns and a 10 % frequency
        offset at the typical, slow and fast corners. The detector and pump
-       bench (``model/pfdcp_bench.py``, bench ``pfdcp``) at every corner and
+       bench (``benches/pfdcp_bench.py``, bench ``pfdcp``) at every corner and
        on 20 mismatch samples. The planted fault
        ``tests/faults/detector_reset.patch`` gates each reset stack by the
        other output alone and must fail the static_phase_error row.
@@ -47,7 +47,7 @@ Findings on the plan
      - The bias bench prints Icp R over the corners (``benches/bias_check.sp``).
        The oscillator bench prints each band's Kvco/f spread
        (``kvco_spread_pct``) and the range of Kvco/f at 400, 500 and 600 MHz.
-       The model bench (``model/model_bench.py``, bench ``model``) prints the
+       The model bench (``benches/model_bench.py``, bench ``model``) prints the
        phase margin and the bandwidth of every operating point at every corner
        and ratio (rows phase_margin and bandwidth).
    * - 3
@@ -91,7 +91,7 @@ Findings on the plan
      - The transistor deck runs in parts from preset states, and one slow,
        N = 12 run is timed before the CI budget is settled. Replaced after the
        first loop by the specification's two runs (finding 16).
-     - The loop bench (``model/loop_bench.py``) names its runs in its log:
+     - The loop bench (``benches/loop_bench.py``) names its runs in its log:
        the settling deck, the steps and 25 whole-deck cycles, which give the
        power and the spur. The run-time page (``doc/run_time.md``).
    * - 8
@@ -100,7 +100,7 @@ Findings on the plan
      - Costs a row
      - Each ladder tap goes through a matched copy of the averaging filter,
        with about 2 pF on both inputs' last node.
-     - The monitor bench (``model/monitor_bench.py``, bench ``monitor``) at
+     - The monitor bench (``benches/monitor_bench.py``, bench ``monitor``) at
        every corner and on 20 mismatch samples (rows monitor_trip and
        monitor_trip_mismatch), and its kick run (``--kick``, 120 reference
        cycles at balance), which moves the trip by under 0.2 mV at the three
@@ -230,7 +230,7 @@ Each case below was checked and the design changed. No limit was eased.
        frequency is within 0.1 % of the fit and the edges move by under 5 ps
        when the step is halved. In closed loop the edges moved by 13 ps over
        25 cycles after release at the default tolerances; at reltol 1e-3,
-       chgtol 1e-15 and trtol 1 they move by 0.32 ps (``model/loop_bench.py
+       chgtol 1e-15 and trtol 1 they move by 0.32 ps (``benches/loop_bench.py
        --step-check``, tt, N = 10).
    * - 18
      - A counter clocked at VCO/2 misses timing at the slow corner (about
@@ -384,7 +384,7 @@ items under the key given.
        groups settled as the loop holds them.
      - Each off leg's switched source is now clamped to OUT by its own
        amplifier, so an off leg has no voltage across it. The leak bench
-       (``make leak``, ``model/leak_bench.py``) reads each leg group's current
+       (``make leak``, ``benches/leak_bench.py``) reads each leg group's current
        at the three control levels at 125 C: 50.5 nA out of OUT at
        ff_1v14_125c before, 3.2 nA or less after (schematic pump). The pfdcp
        bench runs each code and control level from its own operating point,
@@ -404,14 +404,14 @@ items under the key given.
        schematic).
      - The filter alone with EN low draws 0.24 nA at tt and 4.1 nA at ss
        (DC operating point, schematic). The power-down bench
-       (``model/off_bench.py``) holds the whole top with EN low at the three
+       (``benches/off_bench.py``) holds the whole top with EN low at the three
        corners in CI, from ``make test``, and ``make off`` adds the hot
        crossing (``doc/power_down.md``). Its first runs found the ring's
        reference and stages, the divider's and the detector's dynamic nodes,
        the pump's down bias and the comparators' latches left floating or on
        (109 to 379 uA); each is now held. The IP then draws 0.092 uA at tt,
        1.19 uA at ss, 0.037 uA at ff, -40 C and 11.6 uA at ff, 1.14 V, 125 C
-       (``model/off_bench.py`` at each corner, schematic with the extracted
+       (``benches/off_bench.py`` at each corner, schematic with the extracted
        detector and pump).
    * - 24
      - The model's C2 leaves out the control node's load (the ring's control
@@ -517,7 +517,7 @@ the keys given.
        fingers into 122 instances, each one finger under m, since the kit's
        model gives ng fingers less overlap capacitance than ng one-finger
        devices and a merge into ng ran the ring 4.4 to 8.0 % fast.
-       ``model/merge_hold.py`` holds it within 0.016 % of Magic's netlist on
+       ``reports/merge_hold.py`` holds it within 0.016 % of Magic's netlist on
        bands 0 and 7 at tt, in 43 against 205 CPU-s (``doc/notes.md``,
        Ring layout). Both sign-off
        configurations simulate it (``extracted`` on the cell), and
@@ -539,7 +539,7 @@ the keys given.
      - Hides failures
      - The ring joins the drawn blocks that every run reads extracted, and a
        run that would read a drawn block's schematic stops with an error.
-     - ``model/spicerun.py`` reads the detector, pump and ring only from
+     - ``benches/spicerun.py`` reads the detector, pump and ring only from
        their extraction, and stops when a netlist holds one of them as a
        schematic or lacks it. The ring's schematic has lost its wire loads.
        ``make crossings`` and the combined drift case ran on the extraction

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import MIM_MARGIN, ROOT, Row, draw_block, fold, mim, read_netlist, resistor, slot, top_plate_drop
+from layout.draw import MIM_MARGIN, ROOT, Row, draw_block, fold, mim, read_netlist, resistor, slot, top_plate_drop
 
 
 # Detector

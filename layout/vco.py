@@ -7,8 +7,8 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (LAYER, PAD, RING, RING_CLEARANCE, ROOT, STUB, TRACK, TRACK_PITCH, Block, Row,
-                  array, array_width, draw_block, draw_row, read_netlist, resistor, ring)
+from layout.draw import (LAYER, PAD, RING, RING_CLEARANCE, ROOT, STUB, TRACK, TRACK_PITCH, Block, Row, array,
+                         array_width, draw_block, draw_row, read_netlist, resistor, ring)
 
 # Stages along the row, left to right: every ring wire spans one or two pitches
 ORDER = [1, 5, 2, 4, 3]

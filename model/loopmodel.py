@@ -7,7 +7,6 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-import lockmeas
 
 # The filter's preset divider holds the control node at this fraction of vdd (analog/lpf.spice)
 PRESET_FRACTION = 0.475
@@ -301,7 +300,7 @@ class Loop:
 
     def phase_errors(self):
         """Feedback minus reference edge at the detector, once a reference cycle."""
-        return lockmeas.phase_errors(self.record.reference, self.record.feedback, 1 / self.blocks.reference_hz)
+        return phase_errors(self.record.reference, self.record.feedback, 1 / self.blocks.reference_hz)
 
     def ring_edges(self, divide, start, stop):
         """Times at which the ring's phase passes a multiple of divide cycles (VCO/divide rising edges)."""
@@ -317,6 +316,20 @@ class Loop:
         marks, order = marks[keep], order[keep]
         fraction = (marks - cycles[order - 1]) / (cycles[order] - cycles[order - 1])
         return times[order - 1] + fraction * (times[order] - times[order - 1])
+
+
+def phase_errors(reference_edges, feedback_edges, period):
+    """Feedback edge time minus reference edge time, for each reference edge that has a feedback edge
+    within half a period. Positive when the feedback is late."""
+    reference_edges, feedback_edges = np.asarray(reference_edges, float), np.asarray(feedback_edges, float)
+    if feedback_edges.size == 0 or reference_edges.size == 0:
+        raise ValueError("no reference or no feedback edges")
+    nearest = np.clip(np.searchsorted(feedback_edges, reference_edges), 1, feedback_edges.size - 1)
+    before, after = feedback_edges[nearest - 1], feedback_edges[nearest]
+    closest = np.where(np.abs(before - reference_edges) <= np.abs(after - reference_edges), before, after)
+    error = closest - reference_edges
+    keep = np.abs(error) < period / 2
+    return reference_edges[keep], error[keep]
 
 
 def locked_start(blocks, ratio, band, code, settle_cycles=60):

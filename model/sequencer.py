@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-import loopmodel
+from model import loopmodel
 
 REFERENCE_PERIOD_PS = 20000
 PICO = 1e-12

@@ -1,6 +1,5 @@
 """Loop model plant and register access for the logic's testbench"""
 
-import sys
 from bisect import bisect_right
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,12 +9,10 @@ import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from model import loopmodel, sequencer
+from tests.cases import synthetic_plant
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "tests" / "cases"))
-import loopmodel  # noqa: E402
-import sequencer  # noqa: E402
-import synthetic_plant  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PERIOD_PS = sequencer.REFERENCE_PERIOD_PS

@@ -28,7 +28,6 @@ def run_cocotb(folder):
     """Build and run the cocotb cases. Returns the failing case names, or None when the run broke."""
     from cocotb_tools.runner import get_runner
 
-    sys.path.insert(0, str(TB))
     runner = get_runner("icarus")
     build = folder / "cocotb_build"
     say(f"building {TOP} from {', '.join(path.name for path in SOURCES)}")
@@ -36,9 +35,9 @@ def run_cocotb(folder):
         runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"), always=True,
                      log_file=folder / "build.log")
         say("running the cocotb cases (log in cocotb.log)")
-        results = runner.test(test_module="test_logic", hdl_toplevel=TOP, build_dir=build, test_dir=folder,
+        results = runner.test(test_module="tb.test_logic", hdl_toplevel=TOP, build_dir=build, test_dir=folder,
                               results_xml="results.xml", timescale=("1ns", "1ps"), log_file=folder / "cocotb.log",
-                              extra_env={"PYTHONPATH": os.pathsep.join([str(TB)] + sys.path)})
+                              extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path)})
     except (SystemExit, subprocess.CalledProcessError) as error:
         say(f"cocotb run broke: {error}")
         return None

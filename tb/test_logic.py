@@ -3,10 +3,10 @@
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-import plant as bench
-from plant import (ADDR_BAND, ADDR_COUNT_HI, ADDR_COUNT_LO, ADDR_CTRL, ADDR_MARGIN, ADDR_MON, ADDR_PUMP,
-                   ADDR_STATUS, DUTY_PASS, LOCK, LOL, RATIO_REFUSED, REFERENCE_LOST, SEARCH_FAIL, SLIPPED,
-                   WRITE_REFUSED, ctrl_word, read, write)
+from tb import plant as bench
+from tb.plant import (ADDR_BAND, ADDR_COUNT_HI, ADDR_COUNT_LO, ADDR_CTRL, ADDR_MARGIN, ADDR_MON, ADDR_PUMP,
+                      ADDR_STATUS, DUTY_PASS, LOCK, LOL, RATIO_REFUSED, REFERENCE_LOST, SEARCH_FAIL, SLIPPED,
+                      WRITE_REFUSED, ctrl_word, read, write)
 
 LOCK_LIMIT_CYCLES = 400        # 8 us, the specification's cold-lock stretch
 SEARCH_LIMIT_CYCLES = 200

@@ -5,10 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+from benches import spicerun
 
-import spicerun  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class CornerRuns:
@@ -24,9 +23,9 @@ class CornerRuns:
         for corner in self.corners:
             folder = self.folder / corner
             print(f"\nrunning {self.deck.name} at {corner} in {folder}", flush=True)
-            self.runs[corner] = subprocess.Popen([sys.executable, "rundeck.py", str(self.deck), "--corner", corner,
+            self.runs[corner] = subprocess.Popen([sys.executable, "-m", "benches.rundeck", str(self.deck), "--corner", corner,
                                                   "--folder", str(folder), "--minutes", "15"],
-                                                 cwd=ROOT / "model", text=True, stdout=subprocess.PIPE,
+                                                 cwd=ROOT, text=True, stdout=subprocess.PIPE,
                                                  stderr=subprocess.PIPE)
 
     def figures(self, corner):

@@ -1,15 +1,12 @@
 """Block measurement tests: filter fit, detector overlap, divider delay, bias settling"""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import blockfit  # noqa: E402
-import lockmeas  # noqa: E402
+from benches import blockmeas, lockmeas
+from model import blockfit
 
 VDD = 1.2
 
@@ -96,7 +93,7 @@ def detector_waves(overlap, delay, lead=1e-9):
 
 @pytest.mark.parametrize("overlap, delay", [(140e-12, 90e-12), (90e-12, 140e-12)])
 def test_overlap_and_delay_known_answer(overlap, delay):
-    found = blockfit.overlap_and_delay(*detector_waves(overlap, delay), VDD, skip=30e-9)
+    found = blockmeas.overlap_and_delay(*detector_waves(overlap, delay), VDD, skip=30e-9)
     print(f"overlap {found[0] * 1e12:.1f} ps, delay {found[1] * 1e12:.1f} ps")
     assert found[0] == pytest.approx(overlap, abs=2e-12)
     assert found[1] == pytest.approx(delay, abs=2e-12)
@@ -105,27 +102,27 @@ def test_overlap_and_delay_known_answer(overlap, delay):
 def test_overlap_needs_pulses():
     time, ref, fb, up, down = detector_waves(140e-12, 90e-12)
     with pytest.raises(lockmeas.MeasurementError):
-        blockfit.overlap_and_delay(time, ref, fb, up, np.zeros_like(down), VDD, skip=30e-9)
+        blockmeas.overlap_and_delay(time, ref, fb, up, np.zeros_like(down), VDD, skip=30e-9)
 
 
 def test_divider_delay_known_answer():
     period = 2e-9
     clock = 0.2e-9 + period * np.arange(60)
     feedback = clock[5::10] + 0.45e-9
-    assert blockfit.divider_delay(clock, feedback, period, 10) == pytest.approx(0.45e-9, abs=1e-15)
+    assert blockmeas.divider_delay(clock, feedback, period, 10) == pytest.approx(0.45e-9, abs=1e-15)
 
 
 def test_divider_delay_catches_a_wrong_ratio():
     period = 2e-9
     clock = 0.2e-9 + period * np.arange(60)
     with pytest.raises(lockmeas.MeasurementError):
-        blockfit.divider_delay(clock, clock[5::8] + 0.45e-9, period, 10)
+        blockmeas.divider_delay(clock, clock[5::8] + 0.45e-9, period, 10)
 
 
 def test_settling_time_known_answer():
     time = np.linspace(0, 3e-6, 3001)
     current = 10e-6 * (1 - np.exp(-np.clip(time - 0.2e-6, 0, None) / 40e-9))
-    found = blockfit.settling_time(time, current, 0.2e-6)
+    found = blockmeas.settling_time(time, current, 0.2e-6)
     # 1 % is reached after ln(100) time constants
     assert found == pytest.approx(40e-9 * np.log(100), abs=2e-9)
 
@@ -133,7 +130,7 @@ def test_settling_time_known_answer():
 def test_settling_time_refuses_an_unsettled_current():
     time = np.linspace(0, 3e-6, 3001)
     with pytest.raises(lockmeas.MeasurementError):
-        blockfit.settling_time(time, 10e-6 * time / time[-1], 0.2e-6)
+        blockmeas.settling_time(time, 10e-6 * time / time[-1], 0.2e-6)
 
 
 def test_local_gain_reuses_a_point_next_to_it(monkeypatch):
@@ -146,8 +143,8 @@ def test_local_gain_reuses_a_point_next_to_it(monkeypatch):
         value = 405.9e6 / 1.1 ** (band - 4) * math.exp(0.5 * (vctrl - preset))
         return value * (1.0005 if 0 < abs(vctrl - preset) < 1e-3 else 1.0)
 
-    monkeypatch.setattr(blockfit.Ring, "_run", run)
-    table, points, ring = blockfit.measure_oscillator("unused", "", "", vdd, 8)
+    monkeypatch.setattr(blockmeas.Ring, "_run", run)
+    table, points, ring = blockmeas.measure_oscillator("unused", "", "", vdd, 8)
     print(f"{ring.runs} runs, points {[(band, round(level, 4)) for band, level, _ in points]}, "
           f"band 4 at {list(table[4][0])} V")
     assert list(table[4][0]) == [0.35, 0.481, preset]

@@ -1,15 +1,11 @@
 """Buffer bench measurement tests"""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import buffer_bench  # noqa: E402
-import lockmeas  # noqa: E402
+from benches import buffer_bench, lockmeas
 
 VDD = 1.2
 PERIOD = 2e-9
@@ -56,7 +52,7 @@ class Recorder:
 @pytest.mark.parametrize("start_high", [False, True])
 def test_duty_of_known_clock(duty, start_high):
     time, voltage = clock(duty, start_high=start_high)
-    figures = buffer_bench.duty_from_edges(time, voltage, VDD / 2)
+    figures = lockmeas.duty_from_edges(time, voltage, VDD / 2)
     print(f"duty {duty}, starting {'high' if start_high else 'low'}: {figures['duty']:.5f} over "
           f"{figures['cycles']} cycles at {figures['frequency'] / MHZ:.3f} MHz")
     assert figures["duty"] == pytest.approx(duty, abs=1e-4)
@@ -67,7 +63,7 @@ def test_duty_of_known_clock(duty, start_high):
 def test_duty_starts_after_settling():
     time, voltage = clock(0.45, cycles=30)
     voltage = np.where(time < 8.3e-9, VDD, voltage)
-    figures = buffer_bench.duty_from_edges(time, voltage, VDD / 2, start=8.3e-9)
+    figures = lockmeas.duty_from_edges(time, voltage, VDD / 2, start=8.3e-9)
     print(f"from 8.3 ns: duty {figures['duty']:.5f}, {figures['cycles']} cycles")
     assert figures["duty"] == pytest.approx(0.45, abs=1e-4)
     assert figures["cycles"] == 25
@@ -76,7 +72,7 @@ def test_duty_starts_after_settling():
 def test_too_few_cycles_fail():
     time, voltage = clock(0.5, cycles=18)
     with pytest.raises(lockmeas.MeasurementError):
-        buffer_bench.duty_from_edges(time, voltage, VDD / 2)
+        lockmeas.duty_from_edges(time, voltage, VDD / 2)
 
 
 def garbled(case):
@@ -104,7 +100,7 @@ def garbled(case):
 def test_garbled_input_fails(case):
     time, voltage = garbled(case)
     with pytest.raises(lockmeas.MeasurementError):
-        buffer_bench.duty_from_edges(time, voltage, VDD / 2)
+        lockmeas.duty_from_edges(time, voltage, VDD / 2)
 
 
 @pytest.mark.parametrize("later", [0.52, 0.48])
@@ -113,7 +109,7 @@ def test_drift_between_halves(later):
     time, early = clock(0.5, cycles=22, delay=0.5e-9)
     _, late = clock(later, cycles=22, delay=0.5e-9)
     voltage = np.where(time < 10 * PERIOD + 0.5e-9, early, late)
-    figures = buffer_bench.duty_from_edges(time, voltage, VDD / 2)
+    figures = lockmeas.duty_from_edges(time, voltage, VDD / 2)
     frequency, duty = buffer_bench.drift(figures)
     print(f"later duty {later}: frequency drift {frequency:.2e}, duty drift {duty:+.4f}")
     assert frequency == pytest.approx(0, abs=1e-9)

@@ -2,13 +2,11 @@
 
 import json
 import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import crossings  # noqa: E402
-import spicerun  # noqa: E402
+from reports import crossings
+from benches import spicerun
 
 REFBUF = {"ref_rise_ps": 50.2, "ref_fall_ps": 46.3, "clk_rise_ps": 74.7, "clk_fall_ps": 66.5,
           "ref_rise_shift_ps": -0.3, "ref_fall_shift_ps": 0.1, "cin_ff": 11.5}

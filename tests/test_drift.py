@@ -1,16 +1,12 @@
 """Drift bench tests"""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import drift_bench  # noqa: E402
-import vco_bench  # noqa: E402
-from drift_bench import Condition  # noqa: E402
+from benches import drift_bench, ringdeck, vco_bench
+from benches.drift_bench import Condition
 
 STEP = 1.18
 GAIN = 0.55
@@ -283,7 +279,7 @@ HEADER = """* ss_1v14_125c
 
 
 def test_condition_header_changes_only_temperature_and_supply():
-    text = vco_bench.condition_header(HEADER, 1.26, -40)
+    text = ringdeck.condition_header(HEADER, 1.26, -40)
     print(text)
     assert text == HEADER.replace(".temp 125", ".temp -40").replace(".param vdd=1.14", ".param vdd=1.26")
 
@@ -292,7 +288,7 @@ def test_condition_header_changes_only_temperature_and_supply():
                                   HEADER + ".temp 27\n"])
 def test_garbled_header_fails(text):
     with pytest.raises(ValueError):
-        vco_bench.condition_header(text, 1.2, 25)
+        ringdeck.condition_header(text, 1.2, 25)
 
 
 def slope_case(vdd, temp, pushing, slope):

@@ -1,13 +1,11 @@
 """Flow bench report parsers"""
 
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
-import flow_bench  # noqa: E402
-from flow_bench import BenchError  # noqa: E402
+from flow import flow_bench
+from flow.flow_bench import BenchError
 
 CASES = Path(__file__).resolve().parent / "cases"
 

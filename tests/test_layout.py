@@ -1,14 +1,10 @@
 """Layout script: netlist reading and finger folding."""
 
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
+from layout import draw, pfdcp, vco
 
-import draw  # noqa: E402
-import pfdcp  # noqa: E402
-import vco  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_detector_flattens_with_case_folded_nets():

@@ -1,15 +1,14 @@
 """Pump off-leg leakage bench: leg splitting and reading"""
 
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import spicerun
+from benches import leak_bench as bench
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import leak_bench as bench  # noqa: E402
-import spicerun  # noqa: E402
 
 PUMP = """* pump, two groups a side
 .subckt cp VDD VSS UP UPB DN DNB ICP0 ICP1 PRESET IREF OUT

@@ -1,13 +1,10 @@
 """Lock measurement tests"""
 
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import lockmeas  # noqa: E402
+from benches import lockmeas
 
 REFERENCE_PERIOD = 20e-9
 

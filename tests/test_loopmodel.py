@@ -1,16 +1,12 @@
 """Loop model tests: linear gain, edge-by-edge steps and fit inputs"""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import signal
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import loopgain  # noqa: E402
-import loopmodel  # noqa: E402
+from model import loopgain, loopmodel
 
 R, C1, C2 = 25e3, 18e-12, 0.45e-12
 ICP, KVCO, RATIO = 13.1e-6, 225e6, 10

@@ -1,13 +1,12 @@
 # Finger merge of an extracted netlist
 
-import sys
 from pathlib import Path
 
 import pytest
 
+from layout import merge_fingers
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
-import merge_fingers  # noqa: E402
 
 CASE = ROOT / "tests/cases/merge_fingers_extracted.spice"
 

@@ -2,15 +2,12 @@
 
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import lockmeas  # noqa: E402
-import monitor_bench  # noqa: E402
+from benches import lockmeas, monitor_bench
 
 VDD = 1.2
 PERIOD = monitor_bench.CLOCK_PERIOD

@@ -1,20 +1,16 @@
 """Jitter estimate tests: ISF extraction, spectra, loop shaping and integration"""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import loopgain  # noqa: E402
-import noise  # noqa: E402
-import spicerun  # noqa: E402
+from benches import noise, spicerun
+from model import jitter, loopgain
 
 CARRIER = 500e6
 PERIOD = 1 / CARRIER
-OFFSETS = noise.offsets_for(CARRIER)
+OFFSETS = jitter.offsets_for(CARRIER)
 GRID = np.logspace(3, 11, 81)
 
 
@@ -27,16 +23,16 @@ def loop_point(ratio=10):
 
 def test_flat_spectrum_gives_closed_form_jitter():
     level = 1e-12
-    jitter = noise.jitter_seconds(OFFSETS, np.full(OFFSETS.size, level), CARRIER)
+    found = jitter.jitter_seconds(OFFSETS, np.full(OFFSETS.size, level), CARRIER)
     expected = math.sqrt(level * (25e6 - 10e3)) / (2 * math.pi * CARRIER)
-    print(f"flat -120 dB: {jitter * 1e12:.4f} ps against {expected * 1e12:.4f} ps")
-    assert jitter == pytest.approx(expected, rel=1e-9)
+    print(f"flat -120 dB: {found * 1e12:.4f} ps against {expected * 1e12:.4f} ps")
+    assert found == pytest.approx(expected, rel=1e-9)
 
 
 def test_twenty_db_per_decade_gives_closed_form():
     # 1e-10 rad^2/Hz at 1 MHz falling 20 dB a decade
     psd = 1e-10 * (1e6 / OFFSETS) ** 2
-    found = noise.integrate_psd(OFFSETS, psd, 10e3, 25e6)
+    found = jitter.integrate_psd(OFFSETS, psd, 10e3, 25e6)
     expected = 1e-10 * 1e12 * (1 / 10e3 - 1 / 25e6)
     print(f"-20 dB/decade: {found:.6e} against {expected:.6e} rad^2")
     assert found == pytest.approx(expected, rel=1e-9)
@@ -45,21 +41,21 @@ def test_twenty_db_per_decade_gives_closed_form():
 def test_band_edges_between_grid_points():
     coarse = np.array([1e3, 1e5, 1e7, 1e9])
     psd = 1e-8 / coarse
-    found = noise.integrate_psd(coarse, psd, 3e4, 2e6)
+    found = jitter.integrate_psd(coarse, psd, 3e4, 2e6)
     assert found == pytest.approx(1e-8 * math.log(2e6 / 3e4), rel=1e-9)
 
 
 def test_garbled_spectrum_fails():
     psd = np.full(OFFSETS.size, 1e-12)
     psd[10] = np.nan
-    with pytest.raises(noise.EstimateError):
-        noise.jitter_seconds(OFFSETS, psd, CARRIER)
-    with pytest.raises(noise.EstimateError):
-        noise.integrate_psd(OFFSETS, -np.ones(OFFSETS.size), 10e3, 25e6)
-    with pytest.raises(noise.EstimateError):
-        noise.integrate_psd(OFFSETS[::-1], np.ones(OFFSETS.size), 10e3, 25e6)
-    with pytest.raises(noise.EstimateError):
-        noise.integrate_psd(OFFSETS[OFFSETS > 1e5], np.ones(np.sum(OFFSETS > 1e5)), 10e3, 25e6)
+    with pytest.raises(jitter.EstimateError):
+        jitter.jitter_seconds(OFFSETS, psd, CARRIER)
+    with pytest.raises(jitter.EstimateError):
+        jitter.integrate_psd(OFFSETS, -np.ones(OFFSETS.size), 10e3, 25e6)
+    with pytest.raises(jitter.EstimateError):
+        jitter.integrate_psd(OFFSETS[::-1], np.ones(OFFSETS.size), 10e3, 25e6)
+    with pytest.raises(jitter.EstimateError):
+        jitter.integrate_psd(OFFSETS[OFFSETS > 1e5], np.ones(np.sum(OFFSETS > 1e5)), 10e3, 25e6)
 
 
 # ISF
@@ -70,7 +66,7 @@ def sinusoid(phase, mean=0.1e12, amplitude=8e12):
 
 def test_sinusoidal_isf_gives_its_rms_and_mean():
     phases = (np.arange(24) * 13 / 24 + 0.01) % 1
-    mean, rms = noise.isf_figures(phases, sinusoid(phases))
+    mean, rms = jitter.isf_figures(phases, sinusoid(phases))
     print(f"mean {mean:.4e} rms {rms:.4e} rad/C")
     assert mean == pytest.approx(0.1e12, rel=1e-6)
     assert rms == pytest.approx(math.sqrt(0.1e12 ** 2 + 8e12 ** 2 / 2), rel=1e-6)
@@ -78,18 +74,18 @@ def test_sinusoidal_isf_gives_its_rms_and_mean():
 
 def test_isf_from_uneven_phases():
     phases = np.sort(np.random.default_rng(3).uniform(0, 1, 40))
-    mean, rms = noise.isf_figures(phases, sinusoid(phases))
+    mean, rms = jitter.isf_figures(phases, sinusoid(phases))
     assert mean == pytest.approx(0.1e12, abs=0.15e12)
     assert rms == pytest.approx(math.sqrt(0.1e12 ** 2 + 8e12 ** 2 / 2), rel=0.03)
 
 
 def test_empty_or_garbled_isf_fails():
-    with pytest.raises(noise.EstimateError):
-        noise.isf_figures([], [])
-    with pytest.raises(noise.EstimateError):
-        noise.isf_figures([0.1, 0.4, 0.7], [1.0, np.nan, 2.0])
-    with pytest.raises(noise.EstimateError):
-        noise.isf_figures([0.1, 0.1, 0.7], [1.0, 2.0, 3.0])
+    with pytest.raises(jitter.EstimateError):
+        jitter.isf_figures([], [])
+    with pytest.raises(jitter.EstimateError):
+        jitter.isf_figures([0.1, 0.4, 0.7], [1.0, np.nan, 2.0])
+    with pytest.raises(jitter.EstimateError):
+        jitter.isf_figures([0.1, 0.1, 0.7], [1.0, 2.0, 3.0])
 
 
 def synthetic_edges(kicks, steps, families=10, start=0.0, stop=None, junk=0.0, tails=None):
@@ -113,11 +109,11 @@ def synthetic_edges(kicks, steps, families=10, start=0.0, stop=None, junk=0.0, t
 
 
 def test_fit_recovers_each_kicks_step():
-    kicks, stop = noise.kick_schedule(PERIOD, "ring2", ["pbias", "nbias"])
+    kicks, stop = jitter.kick_schedule(PERIOD, "ring2", ["pbias", "nbias"])
     phases = np.array([(kick.time / PERIOD) % 1 for kick in kicks])
     steps = -sinusoid(phases) * np.array([kick.charge for kick in kicks]) * PERIOD / (2 * math.pi)
     families = synthetic_edges(kicks, steps, start=0.013 * PERIOD, stop=stop, junk=0.5e-12)
-    found, residual = noise.fit_steps(families, [kick.time for kick in kicks], [kick.guard for kick in kicks],
+    found, residual = jitter.fit_steps(families, [kick.time for kick in kicks], [kick.guard for kick in kicks],
                                       PERIOD, 6 * PERIOD)
     print(f"largest step {np.max(np.abs(steps)) * 1e12:.3f} ps, worst error "
           f"{np.max(np.abs(found - steps)) * 1e15:.4f} fs, residual {residual * 1e15:.4f} fs")
@@ -126,12 +122,12 @@ def test_fit_recovers_each_kicks_step():
 
 
 def test_bias_line_tail_is_fitted():
-    kicks, stop = noise.kick_schedule(PERIOD, "ring2", ["pbias", "nbias"])
+    kicks, stop = jitter.kick_schedule(PERIOD, "ring2", ["pbias", "nbias"])
     steps = np.array([(-20e-12 if kick.node == "pbias" else 8e-12 if kick.node == "nbias" else 1e-12 * np.cos(index))
                       for index, kick in enumerate(kicks)])
     tails = [3 * PERIOD if kick.node == "pbias" else 0.0 for kick in kicks]
     families = synthetic_edges(kicks, steps, start=0.013 * PERIOD, stop=stop, tails=tails)
-    found, residual, chosen = noise.fit_kicks(families, kicks, PERIOD, 6 * PERIOD)
+    found, residual, chosen = jitter.fit_kicks(families, kicks, PERIOD, 6 * PERIOD)
     print(f"tails {chosen}, worst step error {np.max(np.abs(found - steps)) * 1e15:.3f} fs")
     assert chosen == {"pbias": pytest.approx(3 * PERIOD), "nbias": 0.0}
     # The test's edges take each tail at the unmoved edge time, the fit at the moved one: 0.1 % apart
@@ -139,74 +135,74 @@ def test_bias_line_tail_is_fitted():
 
 
 def test_bias_line_too_slow_fails():
-    kicks, stop = noise.kick_schedule(PERIOD, "ring2", ["pbias"])
+    kicks, stop = jitter.kick_schedule(PERIOD, "ring2", ["pbias"])
     steps = [-20e-12 if kick.node == "pbias" else 1e-12 for kick in kicks]
     tails = [40 * PERIOD if kick.node == "pbias" else 0.0 for kick in kicks]
     families = synthetic_edges(kicks, steps, start=0.013 * PERIOD, stop=stop, tails=tails)
-    with pytest.raises(noise.EstimateError):
-        noise.fit_kicks(families, kicks, PERIOD, 6 * PERIOD)
+    with pytest.raises(jitter.EstimateError):
+        jitter.fit_kicks(families, kicks, PERIOD, 6 * PERIOD)
 
 
 def test_kick_table_sign_and_scale():
     # A kick that makes later edges come 1 ps early advances the phase by 2 pi / 2000
-    kick = noise.Kick(time=10.5e-9, charge=2e-15, node="ring2", guard=1e-9)
+    kick = jitter.Kick(time=10.5e-9, charge=2e-15, node="ring2", guard=1e-9)
     edges = np.arange(0, 20e-9, PERIOD)
-    phases, sensitivity = noise.kick_table([kick], [-1e-12], edges, PERIOD)
-    assert phases[0] == pytest.approx((0.5e-9 + noise.KICK_WIDTH / 2) / PERIOD)
+    phases, sensitivity = jitter.kick_table([kick], [-1e-12], edges, PERIOD)
+    assert phases[0] == pytest.approx((0.5e-9 + jitter.KICK_WIDTH / 2) / PERIOD)
     assert sensitivity[0] == pytest.approx(2 * math.pi * 1e-12 / PERIOD / 2e-15)
 
 
 def test_fit_and_kick_table_give_the_isf():
-    kicks, _ = noise.kick_schedule(PERIOD, "ring2")
-    centres = np.array([kick.time + noise.KICK_WIDTH / 2 for kick in kicks])
+    kicks, _ = jitter.kick_schedule(PERIOD, "ring2")
+    centres = np.array([kick.time + jitter.KICK_WIDTH / 2 for kick in kicks])
     isf = sinusoid(centres / PERIOD % 1, mean=1e12)
     steps = -isf * np.array([kick.charge for kick in kicks]) * PERIOD / (2 * math.pi)
     families = synthetic_edges(kicks, steps)
-    found, _ = noise.fit_steps(families, [kick.time for kick in kicks], [kick.guard for kick in kicks], PERIOD,
+    found, _ = jitter.fit_steps(families, [kick.time for kick in kicks], [kick.guard for kick in kicks], PERIOD,
                                6 * PERIOD)
-    phases, sensitivity = noise.kick_table(kicks, found, families[0], PERIOD)
+    phases, sensitivity = jitter.kick_table(kicks, found, families[0], PERIOD)
     singles = [index for index, kick in enumerate(kicks) if kick.twin_of < 0]
-    mean, rms = noise.isf_figures(phases[singles], sensitivity[singles])
+    mean, rms = jitter.isf_figures(phases[singles], sensitivity[singles])
     # The phases come from the moved edges, a few ps off the unmoved clock's
     print(f"mean {mean:.4e}, rms {rms:.4e} rad/C")
     assert mean == pytest.approx(1e12, abs=0.05e12)
     assert rms == pytest.approx(math.sqrt(1e12 ** 2 + 8e12 ** 2 / 2), rel=1e-2)
-    assert noise.twin_ratio(kicks, sensitivity, phases) == pytest.approx(2.0, rel=1e-2)
+    assert jitter.twin_ratio(kicks, sensitivity, phases) == pytest.approx(2.0, rel=1e-2)
 
 
 def test_empty_kick_table_fails():
-    with pytest.raises(noise.EstimateError):
-        noise.fit_steps([np.arange(100) * PERIOD], [], [], PERIOD, 0.0)
-    with pytest.raises(noise.EstimateError):
-        noise.kick_table([], [], np.arange(10) * PERIOD, PERIOD)
+    with pytest.raises(jitter.EstimateError):
+        jitter.fit_steps([np.arange(100) * PERIOD], [], [], PERIOD, 0.0)
+    with pytest.raises(jitter.EstimateError):
+        jitter.kick_table([], [], np.arange(10) * PERIOD, PERIOD)
 
 
 def test_fit_refuses_kicks_without_edges_between():
-    kicks = [noise.Kick(t, 2e-15, "ring2", 0.5 * PERIOD) for t in (20e-9, 20.1e-9, 30e-9)]
+    kicks = [jitter.Kick(t, 2e-15, "ring2", 0.5 * PERIOD) for t in (20e-9, 20.1e-9, 30e-9)]
     families = synthetic_edges(kicks, [1e-12, 1e-12, 1e-12], stop=40e-9)
-    with pytest.raises(noise.EstimateError):
-        noise.fit_steps(families, [kick.time for kick in kicks], [kick.guard for kick in kicks], PERIOD, 0.0)
+    with pytest.raises(jitter.EstimateError):
+        jitter.fit_steps(families, [kick.time for kick in kicks], [kick.guard for kick in kicks], PERIOD, 0.0)
 
 
 @pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
 def test_linearity_taken_where_the_single_moved_most(order):
     small, large = order
-    kicks = [noise.Kick(1e-9, 1e-15, "n", 0), noise.Kick(2e-9, 2e-15, "n", 0, twin_of=0),
-             noise.Kick(3e-9, 1e-15, "n", 0), noise.Kick(4e-9, 2e-15, "n", 0, twin_of=2),
-             noise.Kick(5e-9, 1e-15, "n", 0), noise.Kick(6e-9, 1e-15, "n", 0)]
+    kicks = [jitter.Kick(1e-9, 1e-15, "n", 0), jitter.Kick(2e-9, 2e-15, "n", 0, twin_of=0),
+             jitter.Kick(3e-9, 1e-15, "n", 0), jitter.Kick(4e-9, 2e-15, "n", 0, twin_of=2),
+             jitter.Kick(5e-9, 1e-15, "n", 0), jitter.Kick(6e-9, 1e-15, "n", 0)]
     phases = np.array([0.1, 0.1, 0.4, 0.4, 0.6, 0.85])
     # the larger single's twin is linear (twice the shift), the smaller one's is not (1.5 times)
     first = small * (1.0 if small > large else 0.75)
     second = large * (1.0 if large > small else 0.75)
     sensitivity = np.array([small, first, large, second, 0.5, 0.2]) * 1e12
-    assert noise.twin_ratio(kicks, sensitivity, phases) == pytest.approx(2.0)
+    assert jitter.twin_ratio(kicks, sensitivity, phases) == pytest.approx(2.0)
 
 
 # spectra
 
 def test_gated_white_noise_scales_with_duty():
     width, rate, level = 110e-12, 50e6, 4e-24
-    found = noise.windowed_psd(OFFSETS[OFFSETS < 1e6], GRID, np.full(GRID.size, level), width, rate)
+    found = jitter.windowed_psd(OFFSETS[OFFSETS < 1e6], GRID, np.full(GRID.size, level), width, rate)
     # current of the gated source: rate^2 times the charge spectrum, duty times the level
     assert rate ** 2 * found == pytest.approx(np.full(found.size, width * rate * level), rel=1e-3)
 
@@ -214,27 +210,27 @@ def test_gated_white_noise_scales_with_duty():
 def test_slow_noise_gated_by_duty_squared():
     width, rate = 110e-12, 50e6
     flicker = 1e-15 / GRID
-    found = noise.windowed_psd(np.array([1e3, 1e4]), GRID, flicker, width, rate)
+    found = jitter.windowed_psd(np.array([1e3, 1e4]), GRID, flicker, width, rate)
     # well below the rate, slow noise passes with the duty squared; the folded part is 1e-15 / 1e11 near 0
     expected = (width * rate) ** 2 * 1e-15 / np.array([1e3, 1e4])
     assert rate ** 2 * found == pytest.approx(expected, rel=2e-2)
 
 
 def test_window_longer_than_period_fails():
-    with pytest.raises(noise.EstimateError):
-        noise.windowed_psd(OFFSETS, GRID, np.ones(GRID.size), 30e-9, 50e6)
+    with pytest.raises(jitter.EstimateError):
+        jitter.windowed_psd(OFFSETS, GRID, np.ones(GRID.size), 30e-9, 50e6)
 
 
 def test_ring_formula_with_constant_isf_and_white_noise():
     level, isf = 3e-23, 5e12
-    found = noise.ring_phase_psd(OFFSETS, CARRIER, np.full(32, isf), GRID, np.full((32, GRID.size), level))
+    found = jitter.ring_phase_psd(OFFSETS, CARRIER, np.full(32, isf), GRID, np.full((32, GRID.size), level))
     assert found == pytest.approx(isf ** 2 * level / (2 * np.pi * OFFSETS) ** 2, rel=1e-9)
 
 
 def test_ring_formula_with_sinusoidal_isf():
     level, amplitude = 3e-23, 8e12
     phase = np.arange(32) / 32
-    found = noise.ring_phase_psd(OFFSETS, CARRIER, amplitude * np.cos(2 * np.pi * phase), GRID,
+    found = jitter.ring_phase_psd(OFFSETS, CARRIER, amplitude * np.cos(2 * np.pi * phase), GRID,
                                  np.full((32, GRID.size), level))
     assert found == pytest.approx(amplitude ** 2 / 2 * level / (2 * np.pi * OFFSETS) ** 2, rel=1e-9)
 
@@ -246,7 +242,7 @@ def test_modulated_flicker_upconverts_through_the_effective_isf():
     modulation = (1 + np.cos(2 * np.pi * phase)) ** 2
     flicker = 1e-18 * 1e3 / GRID
     psd = modulation[:, None] * flicker[None, :]
-    found = noise.ring_phase_psd(np.array([1e4]), CARRIER, amplitude * np.cos(2 * np.pi * phase), GRID, psd)
+    found = jitter.ring_phase_psd(np.array([1e4]), CARRIER, amplitude * np.cos(2 * np.pi * phase), GRID, psd)
     expected = (amplitude / 2) ** 2 * 1e-18 * 1e3 / 1e4 / (2 * np.pi * 1e4) ** 2
     assert found[0] == pytest.approx(expected, rel=1e-3)
 
@@ -254,49 +250,49 @@ def test_modulated_flicker_upconverts_through_the_effective_isf():
 def test_ring_formula_refuses_garbled_noise():
     psd = np.full((32, GRID.size), 1e-23)
     psd[3, 5] = np.nan
-    with pytest.raises(noise.EstimateError):
-        noise.ring_phase_psd(OFFSETS, CARRIER, np.ones(32), GRID, psd)
-    with pytest.raises(noise.EstimateError):
-        noise.ring_phase_psd(OFFSETS, CARRIER, np.ones(31), GRID, np.full((32, GRID.size), 1e-23))
+    with pytest.raises(jitter.EstimateError):
+        jitter.ring_phase_psd(OFFSETS, CARRIER, np.ones(32), GRID, psd)
+    with pytest.raises(jitter.EstimateError):
+        jitter.ring_phase_psd(OFFSETS, CARRIER, np.ones(31), GRID, np.full((32, GRID.size), 1e-23))
 
 
 # loop shaping
 
 def test_reference_path_carries_n_squared_in_band():
     point = loop_point()
-    found = noise.shaped(point, np.array([1e3]), "reference", np.array([1.0]))
+    found = jitter.shaped(point, np.array([1e3]), "reference", np.array([1.0]))
     print(f"reference path gain at 1 kHz: {found[0]:.3f}")
     assert found[0] == pytest.approx(100, rel=1e-3)
-    found = noise.shaped(loop_point(8), np.array([1e3]), "reference", np.array([1.0]))
+    found = jitter.shaped(loop_point(8), np.array([1e3]), "reference", np.array([1.0]))
     assert found[0] == pytest.approx(64, rel=1e-3)
 
 
 def test_pump_path_refers_to_the_reference_through_icp_over_2pi():
     point = loop_point()
-    found = noise.shaped(point, np.array([1e3]), "pump", np.array([1e-25]))
+    found = jitter.shaped(point, np.array([1e3]), "pump", np.array([1e-25]))
     expected = 1e-25 * (2 * math.pi / 13.1e-6) ** 2 * 100
     assert found[0] == pytest.approx(expected, rel=1e-3)
 
 
 def test_oscillator_path_is_high_pass():
     point = loop_point()
-    found = noise.shaped(point, np.array([1e3, 200e6]), "oscillator", np.array([1.0, 1.0]))
+    found = jitter.shaped(point, np.array([1e3, 200e6]), "oscillator", np.array([1.0, 1.0]))
     assert found[0] < 1e-6
     assert found[1] == pytest.approx(1.0, rel=0.02)
 
 
 def test_control_node_path_through_kvco():
     point = loop_point()
-    found = noise.shaped(point, np.array([200e6]), "control", np.array([1e-16]))
+    found = jitter.shaped(point, np.array([200e6]), "control", np.array([1e-16]))
     assert found[0] == pytest.approx(1e-16 * (535e6 / 200e6) ** 2, rel=0.02)
 
 
 def test_unknown_or_garbled_source_fails():
     point = loop_point()
-    with pytest.raises(noise.EstimateError):
-        noise.shaped(point, OFFSETS, "monitor", np.ones(OFFSETS.size))
-    with pytest.raises(noise.EstimateError):
-        noise.shaped(point, OFFSETS, "pump", np.full(OFFSETS.size, np.nan))
+    with pytest.raises(jitter.EstimateError):
+        jitter.shaped(point, OFFSETS, "monitor", np.ones(OFFSETS.size))
+    with pytest.raises(jitter.EstimateError):
+        jitter.shaped(point, OFFSETS, "pump", np.full(OFFSETS.size, np.nan))
 
 
 # netlists and edge paths
@@ -328,7 +324,7 @@ def test_flatten_names_nodes_by_path():
     assert "XNA_t_xgate t_mid a t_xgate_m 0 sg13_lv_nmos w=1u l=0.13u ng=1" in lines
     assert "Cw_mid_t t_mid 0 2f" in lines
     assert "XP_t_xout y t_mid vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1" in lines
-    with pytest.raises(noise.EstimateError):
+    with pytest.raises(jitter.EstimateError):
         noise.flatten(blocks, "top", {"vdd": "vdd", "vss": "0"}, "t_")
 
 
@@ -357,7 +353,7 @@ def test_path_timing_matches_the_per_edge_variance():
     level, capacitance, slope, rate = 2e-23, 10e-15, 20e9, 50e6
     stage = noise.Stage("y", 0.0, slope, {})
     offsets = np.array([1e5, 1e6])
-    found, figures = noise.path_timing_psd(offsets, [stage], [({"y": np.full(GRID.size, level)}, capacitance)],
+    found, figures = jitter.path_timing_psd(offsets, [stage], [({"y": np.full(GRID.size, level)}, capacitance)],
                                            GRID, rate, 1.2)
     window, current = 0.6 / slope, capacitance * slope
     variance = level * window / (2 * current ** 2)
@@ -370,9 +366,9 @@ def test_fit_starts_once_the_ring_has_settled():
     # The period falls from 2.1 ns to 2 ns over the first cycles of start-up
     periods = np.concatenate([[2.1e-9, 2.05e-9, 2.01e-9, 2.003e-9], np.full(6, 2e-9)])
     edges = np.concatenate([[0.0], np.cumsum(periods)])
-    assert noise.settled_from(edges) == pytest.approx(edges[4])
-    with pytest.raises(noise.EstimateError):
-        noise.settled_from(edges[:7])
+    assert jitter.settled_from(edges) == pytest.approx(edges[4])
+    with pytest.raises(jitter.EstimateError):
+        jitter.settled_from(edges[:7])
 
 
 def test_bias_lines_of_the_drawn_ring():

@@ -5,10 +5,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import off_bench  # noqa: E402
-import settling  # noqa: E402
-import spicerun  # noqa: E402
+from benches import off_bench, settling, spicerun
 
 CASES = Path(__file__).resolve().parent / "cases"
 INSTANCES = ["xrefbuf", "xpfd", "xslip", "xcp", "xlpf", "xbias", "xvco", "xdiv", "xoutbuf", "xmon"]

@@ -1,14 +1,11 @@
 """Static phase error measurement tests"""
 
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import lockmeas  # noqa: E402
-import pfdcp_bench as bench  # noqa: E402
+from benches import lockmeas
+from benches import pfdcp_bench as bench
 
 PS = 1e-12
 FC = 1e-15

@@ -2,19 +2,14 @@
 
 import math
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+from benches import lockmeas, loop_bench, operating, settling, spicerun
 
-import lockmeas  # noqa: E402
-import loop_bench  # noqa: E402
-import settling  # noqa: E402
-import spicerun  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 FOLDER = ROOT / "build/runs/settle/test_ring_standin"
 VDD = 1.2
@@ -282,7 +277,7 @@ Cw VCTRL VSS 7f
 
 
 def test_whole_release_lands_3_ns_ahead_of_a_feedback_edge():
-    import whole_bench
+    from benches import whole_bench
     # The last 200 ns of the look-ahead run from power-up
     time = np.arange(whole_bench.LOOK - 200e-9, whole_bench.LOOK, 5e-12)
     first_reference = 200e-9 + 20e-9 * math.ceil((time[0] - 200e-9) / 20e-9)
@@ -346,7 +341,7 @@ BANDS = [930e6, 790e6, 680e6, 580e6, 490e6, 420e6, 360e6, 300e6]
 
 def searched(target, table=BANDS):
     asked = []
-    band, found = loop_bench.bisect_band(lambda code: asked.append(code) or table[code], target)
+    band, found = operating.bisect_band(lambda code: asked.append(code) or table[code], target)
     print(f"{target / 1e6:.0f} MHz: trials {asked}, band {band}")
     return band, asked, found
 
@@ -380,11 +375,11 @@ def test_search_refuses_a_garbled_or_unordered_ring():
 
 
 def test_trial_window_from_the_measured_codes():
-    assert loop_bench.trial_window(4, {}, 500e6) == pytest.approx((500e6 / 1.8, 500e6 * 1.8))
-    assert loop_bench.trial_window(3, {2: 680e6, 4: 490e6}, 500e6) == pytest.approx((490e6, 680e6))
-    low, high = loop_bench.trial_window(2, {4: 490e6}, 500e6)
+    assert operating.trial_window(4, {}, 500e6) == pytest.approx((500e6 / 1.8, 500e6 * 1.8))
+    assert operating.trial_window(3, {2: 680e6, 4: 490e6}, 500e6) == pytest.approx((490e6, 680e6))
+    low, high = operating.trial_window(2, {4: 490e6}, 500e6)
     assert (low, high) == pytest.approx((490e6, 490e6 * 1.35 ** 2))
-    low, high = loop_bench.trial_window(6, {4: 490e6}, 500e6)
+    low, high = operating.trial_window(6, {4: 490e6}, 500e6)
     assert (low, high) == pytest.approx((490e6 / 1.35 ** 2, 490e6))
 
 
@@ -422,7 +417,7 @@ def test_bias_drift_passes_a_settled_bias_and_refuses_a_settling_one():
 
 
 def test_whole_start_meets_the_second_reference_edge_3_ns_late():
-    import whole_bench
+    from benches import whole_bench
     ring = settling.RingRun(0.4e-9, 0.4, 50e6, {}, np.array([21e-9, 41e-9, 61e-9, 81e-9]))
     at = whole_bench.ring_start(ring, 0.14e-9)
     # 4 ns lead, one period, 0.14 ns through the reference buffer and 3 ns of phase error
@@ -432,7 +427,7 @@ def test_whole_start_meets_the_second_reference_edge_3_ns_late():
 
 
 def test_acquisition_error_counts_from_the_first_reference_edge():
-    import whole_bench
+    from benches import whole_bench
     times = 1e-6 + 20e-9 * np.arange(60)
     errors = 3e-9 * np.exp(-np.arange(60) / 10)
     model_times = 20e-9 * np.arange(60)
@@ -446,13 +441,13 @@ def test_acquisition_error_counts_from_the_first_reference_edge():
 
 
 def test_ratio_from_signoff_and_the_command_line():
-    assert loop_bench.divide_ratio(None, {"SIGNOFF_RATIO": "10.0"}) == 10
-    assert loop_bench.divide_ratio(None, {"SIGNOFF_RATIO": "12"}) == 12
-    assert loop_bench.divide_ratio(None, {}) == 10
-    assert loop_bench.divide_ratio(8, {"SIGNOFF_RATIO": "12"}) == 8
+    assert operating.divide_ratio(None, {"SIGNOFF_RATIO": "10.0"}) == 10
+    assert operating.divide_ratio(None, {"SIGNOFF_RATIO": "12"}) == 12
+    assert operating.divide_ratio(None, {}) == 10
+    assert operating.divide_ratio(8, {"SIGNOFF_RATIO": "12"}) == 8
     for text in ("10.5", "ten", ""):
         with pytest.raises(ValueError):
-            loop_bench.divide_ratio(None, {"SIGNOFF_RATIO": text})
+            operating.divide_ratio(None, {"SIGNOFF_RATIO": text})
 
 
 def test_settling_deck_starts_from_the_preset_state_or_holds_preset():

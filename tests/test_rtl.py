@@ -3,16 +3,14 @@
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from model import loopmodel, sequencer
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
-sys.path.insert(0, str(ROOT / "model"))
-import loopmodel  # noqa: E402
-import sequencer  # noqa: E402
 
 PUMP_READ_TB = """
 `timescale 1ns / 1ps

@@ -1,15 +1,13 @@
 """Control sequence model tests"""
 
-import sys
 from pathlib import Path
 
 import pytest
 
+from model import sequencer
+from tests.cases import synthetic_plant
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "tests" / "cases"))
-import sequencer  # noqa: E402
-import synthetic_plant  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-import cornerdecks
+from tests import cornerdecks
 
 ROOT = Path(__file__).resolve().parent.parent
 

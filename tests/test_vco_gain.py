@@ -1,13 +1,10 @@
 """Oscillator gain and table tests"""
 
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import vco_bench  # noqa: E402
+from benches import ringdeck
 
 WINDOW = [0.35, 0.6, 0.85]
 MHZ = 1e6
@@ -20,14 +17,14 @@ def exponential(centre, gain, window=WINDOW):
 
 def test_linear_band_spread_known_answer():
     # 200 MHz/V over segment means of 425 and 475 MHz: (1/425 - 1/475) / (1/425 + 1/475) = 50/900
-    figures = vco_bench.figures({0: np.array([400, 450, 500]) * MHZ}, WINDOW)
+    figures = ringdeck.figures({0: np.array([400, 450, 500]) * MHZ}, WINDOW)
     print(f"linear band: spread {figures['kvco_spread_pct']:.3f} %")
     assert figures["kvco_spread_pct"] == pytest.approx(100 * 50 / 900)
     assert figures["kvco_spread_pct_band"] == {0: pytest.approx(100 * 50 / 900)}
 
 
 def test_exponential_band_has_no_spread():
-    figures = vco_bench.figures({0: exponential(500, 0.5)}, WINDOW)
+    figures = ringdeck.figures({0: exponential(500, 0.5)}, WINDOW)
     print(f"exponential band: spread {figures['kvco_spread_pct']:.4f} %")
     assert figures["kvco_spread_pct"] == pytest.approx(0, abs=1e-9)
 
@@ -36,19 +33,19 @@ def test_exponential_band_has_no_spread():
 def test_largest_spread_in_both_orders(order):
     flat, linear = exponential(500, 0.5), np.array([400, 450, 500]) * MHZ
     table = {0: flat, 1: linear} if order == "flat first" else {0: linear, 1: flat}
-    figures = vco_bench.figures(table, WINDOW)
+    figures = ringdeck.figures(table, WINDOW)
     print(f"{order}: {figures['kvco_spread_pct_band']}")
     assert figures["kvco_spread_pct"] == pytest.approx(100 * 50 / 900)
 
 
 def test_falling_band_is_refused():
     with pytest.raises(ValueError):
-        vco_bench.figures({0: np.array([500, 450, 400]) * MHZ}, WINDOW)
+        ringdeck.figures({0: np.array([500, 450, 400]) * MHZ}, WINDOW)
 
 
 def test_local_gain_known_answer():
     # Kvco/f of 0.5 per volt everywhere, so at 500 MHz it reads 0.5 within the segment approximation
-    gains = vco_bench.local_gains({0: exponential(500, 0.5)}, WINDOW)
+    gains = ringdeck.local_gains({0: exponential(500, 0.5)}, WINDOW)
     print(f"local gains {gains}")
     assert [(band, target) for band, target, _ in gains] == [(0, 500 * MHZ)]
     assert gains[0][2] == pytest.approx(0.5, rel=2e-3)
@@ -59,7 +56,7 @@ def test_gain_range_in_both_orders(order):
     # 0.4 and 0.6 per volt, both bands through 500 MHz
     low, high = exponential(500, 0.4), exponential(480, 0.6)
     table = {0: low, 1: high} if order == "low gain first" else {0: high, 1: low}
-    figures = vco_bench.figures(table, WINDOW)
+    figures = ringdeck.figures(table, WINDOW)
     print(f"{order}: {figures['kvco_over_f_min_per_v']:.4f} to {figures['kvco_over_f_max_per_v']:.4f}")
     assert figures["kvco_over_f_min_per_v"] == pytest.approx(0.4, rel=5e-3)
     assert figures["kvco_over_f_max_per_v"] == pytest.approx(0.6, rel=5e-3)
@@ -68,8 +65,8 @@ def test_gain_range_in_both_orders(order):
 
 def test_table_round_trip(tmp_path):
     table = {0: np.array([500.0, 550.0, 600.0]) * MHZ, 1: np.array([420.0, 460.0, 505.0]) * MHZ}
-    vco_bench.write_table(tmp_path / "tuning.txt", table, WINDOW, "tt_1v20_25c, schematic")
-    title, vctrl, back = vco_bench.read_table(tmp_path / "tuning.txt")
+    ringdeck.write_table(tmp_path / "tuning.txt", table, WINDOW, "tt_1v20_25c, schematic")
+    title, vctrl, back = ringdeck.read_table(tmp_path / "tuning.txt")
     print((tmp_path / "tuning.txt").read_text())
     assert title == "tt_1v20_25c, schematic"
     assert vctrl == pytest.approx(WINDOW)
@@ -89,17 +86,17 @@ def test_table_round_trip(tmp_path):
 def test_garbled_table_file_fails(tmp_path, text):
     (tmp_path / "tuning.txt").write_text(text)
     with pytest.raises(ValueError):
-        vco_bench.read_table(tmp_path / "tuning.txt")
+        ringdeck.read_table(tmp_path / "tuning.txt")
 
 
 def test_missing_table_file_fails(tmp_path):
     with pytest.raises(OSError):
-        vco_bench.read_table(tmp_path / "absent.txt")
+        ringdeck.read_table(tmp_path / "absent.txt")
 
 
 @pytest.mark.parametrize("order", ["slow corner first", "slow corner last"])
 def test_gain_range_over_corners_in_both_orders(order):
-    import tuning_plot
+    from reports import tuning_plot
     slow = ("ss_1v14_125c, schematic", WINDOW, {0: exponential(500, 0.45)})
     fast = ("ff_1v26_m40c, schematic", WINDOW, {0: exponential(520, 0.63)})
     tables = [slow, fast] if order == "slow corner first" else [fast, slow]
@@ -111,7 +108,7 @@ def test_gain_range_over_corners_in_both_orders(order):
 
 
 def test_gain_range_needs_a_target_in_reach():
-    import tuning_plot
+    from reports import tuning_plot
     with pytest.raises(ValueError):
         tuning_plot.gain_range([("tt", WINDOW, {0: exponential(900, 0.5)})])
 
@@ -149,7 +146,7 @@ Cw_c c VSS 3f
 
 
 def test_divider_front_keeps_two_stages():
-    front = vco_bench.divider_front(divider("Xc b c VDD VSS inv"))
+    front = ringdeck.divider_front(divider("Xc b c VDD VSS inv"))
     print(front)
     lines = front.splitlines()
     assert lines[0] == ".subckt div_front vdd vss in" and lines[-1] == ".ends div_front"
@@ -160,7 +157,7 @@ def test_divider_front_keeps_two_stages():
 
 
 def test_divider_front_one_stage():
-    front = vco_bench.divider_front(divider("Xc b c VDD VSS inv"), stages=1)
+    front = ringdeck.divider_front(divider("Xc b c VDD VSS inv"), stages=1)
     assert sorted(line.split()[0] for line in front.splitlines()[1:-1]) == ["ccw_a", "xxa_xn", "xxa_xp"]
 
 
@@ -169,14 +166,14 @@ def test_divider_front_refuses_a_floating_input():
     text = (divider("Xc b c VDD VSS inv").replace("Xb a b VDD VSS inv", "Xb a NSEL0 b VDD VSS nand")
             + INVERTER.replace(".subckt inv", ".subckt unused") + NAND)
     with pytest.raises(ValueError, match="nsel0"):
-        vco_bench.divider_front(text)
+        ringdeck.divider_front(text)
 
 
 def test_divider_front_ties_enable_high():
     # The first stage is a NAND of IN and EN; the front holds EN at VDD and keeps the EN device
     text = (divider("Xc b c VDD VSS inv").replace(".subckt div VDD VSS IN NSEL0 FB", ".subckt div VDD VSS IN NSEL0 FB EN")
             .replace("Xa IN a VDD VSS inv", "Xa IN EN a VDD VSS nand")) + NAND
-    front = vco_bench.divider_front(text)
+    front = ringdeck.divider_front(text)
     print(front)
     gates = {line.split()[0]: line.split()[2] for line in front.splitlines() if line.startswith("x")}
     assert gates["xxa_xnb"] == "vdd" and gates["xxa_xpb"] == "vdd" and gates["xxa_xna"] == "in"
@@ -186,4 +183,4 @@ def test_divider_front_ties_enable_high():
 @pytest.mark.parametrize("text", ["", INVERTER, divider("Lc b c 1n")])
 def test_divider_front_garbled_netlist_fails(text):
     with pytest.raises(ValueError):
-        vco_bench.divider_front(text)
+        ringdeck.divider_front(text)

@@ -2,14 +2,13 @@
 
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from model import loopmodel
+
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent.parent / "model"))
-import loopmodel  # noqa: E402
 
 NOTE = ("Synthetic blocks, not measured: written by tests/cases/synthetic_plant.py to close the logic's loops in "
         "its testbench. Edit the generator and rerun it, never this file.")
@@ -72,7 +71,6 @@ def plant(code3_hz, spacing, span, rail_span):
         "divider_delay_s": 0.3e-9,
         "bias_start_s": 0.29e-6,
     }
-
 
 CASES = {
     # Frequencies at the preset level. Evenly spaced bands 1.18x apart, 1.25x over the window (Kvco/f 0.45 per volt)

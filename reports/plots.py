@@ -11,8 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spicerun  # noqa: E402
+from benches import spicerun
 
 DOC = spicerun.ROOT / "doc"
 
@@ -36,12 +35,12 @@ def gmid(args):
     figure.tight_layout()
     out = DOC / "gmid.png"
     figure.savefig(out, dpi=90)
-    print(f"plots: wrote {out} from build/gmid (model/gmid.py)")
+    print(f"plots: wrote {out} from build/gmid (reports/gmid.py)")
 
 
 def lock(args):
     """Control voltage and phase error of one settling deck run against time from release, with both steps."""
-    import settling
+    from benches import settling
     folder = Path(args.run)
     vectors = spicerun.read_raw(folder / "settle/settle.raw")
     records = settling.responses(folder)

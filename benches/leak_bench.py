@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spicerun  # noqa: E402
+from benches import spicerun
 
 # The legs' gate lines: the up units hang from IREF, the down units' cascodes from vcas
 LEG_GATES = {"iref": "up", "vcas": "down"}

@@ -6,13 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-import blockfit
-import lockmeas
-import noise
-import loopgain
-import loopmodel
-import sequencer
-import spicerun
+from benches import blockmeas, lockmeas, noise, spicerun
+from model import loopgain, loopmodel, sequencer
 
 JITTER_CORNER = "tt_1v20_25c"
 JITTER_RATIO = 10
@@ -50,7 +45,7 @@ def main():
           "corner, figures from the model fitted to them", flush=True)
 
     # Measure the blocks
-    blocks, points, detector_delay = blockfit.measure_blocks(folder / "blocks", header, cells, vdd, ratio,
+    blocks, points, detector_delay = blockmeas.measure_blocks(folder / "blocks", header, cells, vdd, ratio,
                                                               log=lambda line: print(f"model: {line}", flush=True))
     if not points:
         raise lockmeas.MeasurementError(f"no band holds {ratio * 50} MHz inside the window")

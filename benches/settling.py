@@ -8,9 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-import lockmeas
-import monitor_bench
-import spicerun
+from benches import lockmeas, spicerun
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -47,6 +45,9 @@ STANDIN = spicerun.ROOT / "model/ring_standin.spice"
 CORE_BLOCKS = ("refbuf", "pfd", "cp", "lpf", "bias")
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORE_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "iref")
+# the monitor filter's clock and average nodes, which start at mid-supply
+MONITOR_NODES = ([f"xmon.xfilt.c{side}{index}" for side in "lh" for index in (1, 2, 3, 4, 5, 6, "n")]
+                 + ["xmon.avg_lo", "xmon.avg_hi"])
 
 
 # ---- netlist reading
@@ -764,7 +765,7 @@ def top_text():
 def monitor_start(vdd):
     """Monitor filter nodes at the average of a 50 % clock, so that its 250 ns paths need not settle in a
     short run."""
-    return {f"xdut.{node}": vdd / 2 for node in monitor_bench.CLOCK_NODES + monitor_bench.AVERAGE_NODES}
+    return {f"xdut.{node}": vdd / 2 for node in MONITOR_NODES}
 
 
 def whole_deck(header, cells, vdd, ratio, band, code, initial, lead, stop, raw=None, release=None):

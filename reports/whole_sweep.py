@@ -9,21 +9,19 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import settling  # noqa: E402
-import spicerun  # noqa: E402
+from benches import settling, spicerun
 
 CORNERS = ["tt_1v20_25c", "ss_1v14_125c", "ff_1v26_m40c"]
 RATIOS = [8, 10, 12]
 
 
-def bench(script, corner, ratio, folder, *extra):
+def bench(module, corner, ratio, folder, *extra):
     """One bench run as its own process; its figures, its return code and its last error line."""
-    command = [sys.executable, script, "--corner", corner, "--ratio", str(ratio), "--folder", str(folder), *extra]
-    done = subprocess.run(command, cwd=spicerun.ROOT / "model", text=True, capture_output=True)
-    (Path(folder) / f"{Path(script).stem}.out").write_text(done.stdout + done.stderr)
+    command = [sys.executable, "-m", module, "--corner", corner, "--ratio", str(ratio), "--folder", str(folder), *extra]
+    done = subprocess.run(command, cwd=spicerun.ROOT, text=True, capture_output=True)
+    (Path(folder) / f"{module.split('.')[-1]}.out").write_text(done.stdout + done.stderr)
     error = (done.stderr.strip().splitlines() or [""])[-1]
-    print(f"sweep: {script} at {corner}, N = {ratio}: exit {done.returncode}"
+    print(f"sweep: {module} at {corner}, N = {ratio}: exit {done.returncode}"
           + (f", {error}" if done.returncode else ""), flush=True)
     return spicerun.measures(done.stdout), done.returncode, error
 
@@ -31,9 +29,9 @@ def bench(script, corner, ratio, folder, *extra):
 def acquisitions(folder, workers):
     cases = [(corner, ratio) for corner in CORNERS for ratio in RATIOS]
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda case: bench("whole_bench.py", *case, folder / f"{case[0]}_{case[1]}"), cases))
+        results = list(pool.map(lambda case: bench("benches.whole_bench", *case, folder / f"{case[0]}_{case[1]}"), cases))
     lines = ["## Acquisitions", "",
-             "Whole transistor loop (`model/whole_bench.py`, every block as transistors, schematic) from the preset "
+             "Whole transistor loop (`benches/whole_bench.py`, every block as transistors, schematic) from the preset "
              "state, run until the last 20 reference cycles meet the lock condition or 150 cycles after release. "
              "The model column compares the run cycle by cycle with the edge model fitted at its corner (model).", "",
              "| corner | N | locked | lock time (us) | phase error p-p (ps) | output (MHz) | error at release (ns) | "
@@ -54,12 +52,12 @@ def phase_step(folder):
     whole_folder, settle_folder = folder / "step_whole", folder / "step_settle"
     with ThreadPoolExecutor(2) as pool:
         whole = pool.submit(bench, "whole_bench.py", "tt_1v20_25c", 10, whole_folder, "--phase-step")
-        settle = pool.submit(bench, "loop_bench.py", "tt_1v20_25c", 10, settle_folder)
+        settle = pool.submit(bench, "benches.loop_bench", "tt_1v20_25c", 10, settle_folder)
         (whole_found, whole_code, whole_error), (_, settle_code, settle_error) = whole.result(), settle.result()
     lines = ["## Phase step", "",
              "A 1 ns delay of the reference after lock, typical corner, N = 10, schematic: the whole transistor "
-             "loop (`model/whole_bench.py --phase-step`) against the settling deck of the loop bench "
-             "(`model/loop_bench.py`, oscillator and divider as the fitted phase integrator). Phase error at the "
+             "loop (`benches/whole_bench.py --phase-step`) against the settling deck of the loop bench "
+             "(`benches/loop_bench.py`, oscillator and divider as the fitted phase integrator). Phase error at the "
              "detector once a reference cycle for 3 us, each less its mean over the 20 cycles before the step.", ""]
     if whole_code or settle_code or "phase_step_peak_ps" not in whole_found:
         lines.append(f"Not compared: whole run {whole_error or 'did not lock'}, settling run {settle_error or 'ran'}.")
@@ -106,7 +104,7 @@ def main():
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines, passed = ["# Whole transistor runs", "",
-                     f"This page is written by `model/whole_sweep.py {args.what}` (make target "
+                     f"This page is written by `reports/whole_sweep.py {args.what}` (make target "
                      f"`{TARGETS[args.what]}`), run on commit {commit()}. These runs stand outside CI; every figure "
                      "is from the schematic."], True
     if args.what in ("acquisitions", "both"):

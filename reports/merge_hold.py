@@ -9,12 +9,9 @@ import argparse
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spicerun  # noqa: E402
-import vco_bench  # noqa: E402
+from benches import ringdeck, spicerun
 
 BANDS = (0, 7)
 LIMIT_PCT = 0.5
@@ -37,7 +34,7 @@ def main():
     _, vdd, header = spicerun.context()
     merged = spicerun.cells_netlist()
     magic = with_ring(merged, (spicerun.ROOT / "build/extracted/vco.spice").read_text())
-    vctrl_values = vco_bench.window_points(vdd)
+    vctrl_values = ringdeck.window_points(vdd)
 
     # Run both netlists, one after the other
     found, seconds = {}, {}
@@ -45,7 +42,7 @@ def main():
         devices = len(re.findall(r"(?im)^x\S*\s.*sg13_lv_[np]mos", cells.split(".subckt vco", 1)[1].split(".ends", 1)[0]))
         print(f"merge_hold: {args.corner}, ring {name}, {devices} transistors", flush=True)
         began = spicerun.cpu_seconds()
-        found[name] = vco_bench.measure(Path(args.folder) / args.corner / name, vctrl_values, BANDS, header, cells, vdd,
+        found[name] = ringdeck.measure(Path(args.folder) / args.corner / name, vctrl_values, BANDS, header, cells, vdd,
                                         front=True)
         seconds[name] = spicerun.cpu_seconds() - began
 

@@ -18,8 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import vco_bench  # noqa: E402
+from benches import ringdeck
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "analog/vco.spice"
@@ -153,8 +152,8 @@ def main():
     args = parser.parse_args()
 
     sides, switches = read_sizes()
-    _, slow_vctrl, slow = vco_bench.read_table(args.slow)
-    _, fast_vctrl, fast = vco_bench.read_table(args.fast)
+    _, slow_vctrl, slow = ringdeck.read_table(args.slow)
+    _, fast_vctrl, fast = ringdeck.read_table(args.fast)
     slow_lines, slow_residual = fit_lines(slow, sides)
     fast_lines, fast_residual = fit_lines(fast, sides)
     print(f"band_plan: line fit residual {slow_residual * 100:.2f} % slow, {fast_residual * 100:.2f} % fast")
@@ -187,7 +186,7 @@ def main():
         print(f"predicted, {label} corner, MHz over " + " ".join(f"{value:.3f}" for value in vctrl) + " V")
         for code, row in table.items():
             print(f"  band {code}: " + " ".join(f"{value / 1e6:7.1f}" for value in row))
-        figures = vco_bench.figures(table, vctrl)
+        figures = ringdeck.figures(table, vctrl)
         print(f"  f_low {figures['f_low_mhz']:.1f} MHz, f_high {figures['f_high_mhz']:.1f} MHz, "
               f"overlap {figures['overlap_min_pct']:.1f} %")
     if args.write:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-import spicerun
+from benches import spicerun
 
 LENGTHS_UM = [0.13, 0.26, 0.5, 1.0, 2.0]
 WIDTH_UM = 1.0

@@ -16,8 +16,7 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spicerun  # noqa: E402
+from benches import spicerun
 
 ROOT = spicerun.ROOT
 RUNS = ROOT / "build/runs/crossings"
@@ -165,7 +164,7 @@ def bias_figures(figures):
             "off_pct": 100 * figure_value(figures, "iout_off_na") * 1e-3 / current}
 
 
-RUNDECK = [sys.executable, "model/rundeck.py"]
+RUNDECK = [sys.executable, "-m", "benches.rundeck"]
 RING_COVERAGE = "ring_top_mhz"
 
 BLOCKS = {block.name: block for block in [
@@ -182,7 +181,7 @@ BLOCKS = {block.name: block for block in [
                                      "source's edge.")],
           refbuf_figures),
     Block("pfdcp", "Detector and pump", ("refbuf", "div", "pfd", "slipdet", "cp", "bias"),
-          [sys.executable, "model/pfdcp_bench.py"],
+          [sys.executable, "-m", "benches.pfdcp_bench"],
           [("spe_ps", "static phase error (ps)", ".1f"), ("zero_worst_ps", "worst zero offset (ps)", ".1f"),
            ("dead_zone_worst_ps", "worst dead zone (ps)", ".1f")],
           [Limit("spe_ps", None, 120, "The specification's static_phase_error row."),
@@ -221,20 +220,20 @@ BLOCKS = {block.name: block for block in [
                                                "one started by EN. Both must leave the zero-current state."),
            Limit("off_pct", None, 1, "Current with EN low, in percent of the current with EN high.")],
           bias_figures),
-    Block("vco", "Oscillator", ("vco", "div", "outbuf"), [sys.executable, "model/vco_bench.py"],
+    Block("vco", "Oscillator", ("vco", "div", "outbuf"), [sys.executable, "-m", "benches.vco_bench"],
           [("f_low_mhz", "f_low (MHz)", ".0f"), ("f_high_mhz", "f_high (MHz)", ".0f"),
            ("overlap_min_pct", "overlap (%)", ".1f"), ("kvco_spread_pct", "Kvco/f spread (%)", ".1f")],
           [Limit("f_low_mhz", None, 400, "The specification's f_low row."),
            Limit("f_high_mhz", 600, None, "The specification's f_high row."),
            Limit("overlap_min_pct", 3, None, "The specification's band_overlap row.")],
           late=True, processes=1),
-    Block("buffer", "Output buffer", ("vco", "div", "outbuf"), [sys.executable, "model/buffer_bench.py"],
+    Block("buffer", "Output buffer", ("vco", "div", "outbuf"), [sys.executable, "-m", "benches.buffer_bench"],
           [("band", "band", ".0f"), ("vctrl_v", "control (V)", ".3f"), ("fout_mhz", "output (MHz)", ".2f"),
            ("ring_duty_pct", "ring duty (%)", ".2f"), ("duty_pct", "duty (%)", ".2f")],
           [Limit("duty_pct", 47, 53, "The specification's duty_cycle row.")],
           late=True),
     Block("monitor", "Duty-cycle monitor", ("refbuf", "outbuf", "strongarm", "monfilt", "monitor"),
-          [sys.executable, "model/monitor_bench.py"],
+          [sys.executable, "-m", "benches.monitor_bench"],
           [("clk_out_duty_pct", "CLK_OUT at 50 % (%)", ".2f"), ("edge_offset_pts", "edge offset (points)", ".3f"),
            ("trip_low_pct", "low trip (%)", ".3f"), ("trip_high_pct", "high trip (%)", ".3f"),
            ("resolution_pts", "resolution (points)", ".3f"), ("monitor_power_uw", "power (uW)", ".1f"),
@@ -252,10 +251,17 @@ def file_version(path):
     return {"mtime": stamp, "sha": hashlib.sha256(path.read_bytes()).hexdigest()[:12]}
 
 
+def bench_files(command):
+    """The files a bench command runs: the module after -m and every file among its arguments."""
+    words = command[1:]
+    return [word.replace(".", "/") + ".py" if index and words[index - 1] == "-m" else word
+            for index, word in enumerate(words) if (index and words[index - 1] == "-m") or (ROOT / word).is_file()]
+
+
 def versions(block):
     """Versions of the block's netlists and of its bench's own files."""
     paths = [f"analog/{cell}.spice" for cell in block.cells]
-    paths += [part for part in block.command[1:] if (ROOT / part).is_file()]
+    paths += bench_files(block.command)
     return {path: file_version(ROOT / path) for path in paths}
 
 
@@ -432,7 +438,7 @@ def write_doc(crossings, path=DOC):
             cases[(block.name, crossing)] = case
 
     lines = ["# Crossings", "",
-             "This page is written by `make crossings` (`model/crossings.py`) from the runs in",
+             "This page is written by `make crossings` (`reports/crossings.py`) from the runs in",
              "`build/runs/crossings/`. Do not edit it by hand: rerun the block instead.", "",
              "The specification's three corners pair slow devices with hot, low supply and worst-case",
              "passives, and fast devices with cold, high supply and best-case passives. The crossings below",

@@ -14,10 +14,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import sequencer  # noqa: E402
-import spicerun  # noqa: E402
-import vco_bench  # noqa: E402
+from benches import ringdeck, spicerun
+from model import sequencer
 
 CELLS = ("vco", "div", "outbuf", "lpf")
 RATIOS = (8, 10, 12)
@@ -280,19 +278,13 @@ def print_cases(cases):
               f"{case.vctrl:.4f} | {case.margin:+.4f} | {', '.join(notes)}")
 
 
-def source(cells):
-    """Where the figures come from, counting only the drawn blocks that this bench simulates."""
-    drawn = [cell for cell, view in spicerun.views(cells).items() if view == "extracted" and cell in CELLS]
-    return "the schematic" + (f" with the extracted {' and '.join(drawn)}" if drawn else "")
-
-
 def preset_level(folder, header, cells, condition):
     """The filter's control node with PRESET and EN high, by an operating point of the filter alone."""
     ports = spicerun.subcircuits(cells).get("lpf", ([], []))[0]
     if ports != ["vdd", "vss", "vctrl", "preset", "en"]:
         raise ValueError(f"the lpf subcircuit has ports {ports}, not VDD VSS VCTRL PRESET EN")
     text = "\n".join([f"* filter preset level at {condition.label()}",
-                      vco_bench.condition_header(header, condition.vdd, condition.temp), cells,
+                      ringdeck.condition_header(header, condition.vdd, condition.temp), cells,
                       "Vdd vdd 0 {vdd}", "Xlpf vdd 0 vctrl vdd vdd lpf",
                       ".control", "op", "print v(vctrl)", ".endc", ".end"]) + "\n"
     log = spicerun.run(text, Path(folder) / condition.name(), "preset")
@@ -315,7 +307,7 @@ class Ring:
         if condition == self.condition:
             return
         self.close()
-        lines = vco_bench.ring_lines(vco_bench.condition_header(self.header, condition.vdd, condition.temp),
+        lines = ringdeck.ring_lines(ringdeck.condition_header(self.header, condition.vdd, condition.temp),
                                      self.cells, condition.vdd, 0, front=True)
         text = "\n".join([f"* drift ring at {condition.label()}", *lines, ".end"]) + "\n"
         self.sessions += 1
@@ -342,8 +334,8 @@ class Ring:
         fast, slow = estimate * room, estimate / room
         for attempt in range(ATTEMPTS):
             self.runs += 1
-            step = 1 / (fast * (vco_bench.STEPS_PER_CYCLE + 1))
-            stop = vco_bench.START + RUN_PERIODS / slow
+            step = 1 / (fast * (ringdeck.STEPS_PER_CYCLE + 1))
+            stop = ringdeck.START + RUN_PERIODS / slow
             name = f"band{band}_{vctrl:.4f}v_{attempt}.txt"
             self.session.send(*(f"alter vband{bit} dc = {((band >> bit) & 1) * condition.vdd:g}" for bit in range(3)),
                               f"alter vctrl dc = {vctrl:.4f}",
@@ -353,11 +345,11 @@ class Ring:
 
             # Run longer when the ring came out slower than the guess, finer when faster
             try:
-                cycle = vco_bench.cycle_figures(table[:, 0], table[:, 1], table[:, 3], condition.vdd)
+                cycle = ringdeck.cycle_figures(table[:, 0], table[:, 1], table[:, 3], condition.vdd)
             except spicerun.SimulationError:
                 slow /= 1.6
                 continue
-            if cycle["steps"] < vco_bench.STEPS_PER_CYCLE:
+            if cycle["steps"] < ringdeck.STEPS_PER_CYCLE:
                 fast = cycle["frequency"] * 1.02
                 continue
             self.found[(condition, band, vctrl)] = cycle["frequency"]
@@ -381,10 +373,10 @@ def main():
     ring = None
     try:
         corner, vdd, header = spicerun.context()
-        temp = vco_bench.corner_temperature(corner)
+        temp = ringdeck.corner_temperature(corner)
         folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/drift/{corner}")
         cells = spicerun.cells_netlist()
-        print(f"drift: {corner}, figures from {source(cells)}; the ring drives the divider's first two "
+        print(f"drift: {corner}, figures from {spicerun.source(cells, CELLS)}; the ring drives the divider's first two "
               "stages, the output buffer into 200 fF and 20 fF for the monitor input", flush=True)
         groups = {"combined": COMBINED} if args.combined else groups_at(vdd, temp)
 

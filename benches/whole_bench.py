@@ -9,11 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lockmeas  # noqa: E402
-import loopmodel  # noqa: E402
-import settling  # noqa: E402
-import spicerun  # noqa: E402
+from benches import blockmeas, lockmeas, operating, settling, spicerun
+from model import loopmodel
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -161,9 +158,7 @@ def phase_step(session, vdd, vectors, first):
 def model_acquisition(folder, header, cells, vdd, ratio, band, code, curve, delay, times, errors, preset):
     """The edge model fitted at this corner, from the transistor run's preset level and first phase error, cycle
     by cycle from the first reference edge after release. Returns (model record, error in percent)."""
-    import blockfit
-    import loopmodel
-    blocks = blockfit.step_blocks(Path(folder) / "blocks", header, cells, vdd, ratio, band, curve.voltages,
+    blocks = blockmeas.step_blocks(Path(folder) / "blocks", header, cells, vdd, ratio, band, curve.voltages,
                                   curve.frequencies, delay, log=lambda line: print(f"whole: {line}", flush=True))
     model_times, model_errors = loopmodel.acquisition(blocks, ratio, band, code, float(errors[0]), times.size,
                                                       preset=preset)
@@ -175,7 +170,6 @@ def acquisition_error(times, errors, model_times, model_errors):
     """Largest per-cycle difference between the transistor acquisition (reference edges at the detector, phase
     errors) and the model's (times from its first reference edge), in percent of the transistor run's largest
     phase error after its first edge."""
-    import loopmodel
     times = np.asarray(times, float)
     return loopmodel.step_error_pct((times - times[0], errors), (model_times, model_errors))
 
@@ -192,8 +186,7 @@ def main():
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["CORNER"] = args.corner
-    import loop_bench
-    ratio = loop_bench.divide_ratio(args.ratio, os.environ)
+    ratio = operating.divide_ratio(args.ratio, os.environ)
     if ratio not in (8, 10, 12):
         print(f"whole: ratio {ratio} is not 8, 10 or 12", file=sys.stderr)
         return 2
@@ -216,13 +209,13 @@ def main():
         # The stand-in is one band, 3 % fast at mid-window, with Kvco/f of 0.8 per volt
         window = [vdd / 2 - 0.05, vdd / 2, vdd / 2 + 0.05]
         centre = ratio * REFERENCE_HZ * 1.03
-        band, frequency, kvco, fallback = loop_bench.pick_operating_point(
+        band, frequency, kvco, fallback = operating.pick_operating_point(
             {0: [centre * (1 + 0.8 * (level - vdd / 2)) for level in window]}, window, vdd, ratio)
     else:
-        band, _, curve = loop_bench.measure(folder, header, cells, vdd, ratio, log=log)
-        _, frequency, kvco, fallback = loop_bench.pick_operating_point({band: curve.frequencies}, curve.voltages,
+        band, _, curve = operating.measure(folder, header, cells, vdd, ratio, log=log)
+        _, frequency, kvco, fallback = operating.pick_operating_point({band: curve.frequencies}, curve.voltages,
                                                                        vdd, ratio)
-    code, source = loop_bench.pump_code(ratio, fallback)
+    code, source = operating.pump_code(ratio, fallback)
     print(f"whole: band {band} gives {frequency / 1e6:.1f} MHz at the preset level, pump code {code} ({source})", flush=True)
 
     # Start: from the preset state with every block as transistors, else from power-up
@@ -230,7 +223,7 @@ def main():
     if standins:
         # The stand-ins read these parameters
         parameters = (f".param ratio={ratio} fmid={frequency:.6g} kvco={kvco:.6g} vmid={loopmodel.preset_level(vdd)} "
-                      f"icp={loop_bench.UNIT_CURRENT * (3 + code):.6g}")
+                      f"icp={operating.UNIT_CURRENT * (3 + code):.6g}")
         stop = POWER_UP_RELEASE + (args.max_cycles + STEP_CYCLES + 30) * PERIOD
         session = Session(power_up_deck(header, cells_with_standins(cells, standins), vdd, ratio, band, code, stop,
                                         parameters), folder, "whole")

@@ -10,9 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lockmeas  # noqa: E402
-import spicerun  # noqa: E402
+from benches import lockmeas, spicerun
 
 TARGET_HZ = 500e6
 TOLERANCE = 0.005
@@ -30,7 +28,6 @@ SEARCH_STEPS = 40
 FINE_STEPS = 70
 SETTLE_CYCLES = 4
 MEASURED_CYCLES = 20
-PERIOD_SPREAD = 0.05
 SETTLED_FREQUENCY = 1e-3
 SETTLED_DUTY = 2e-3
 BLOCKS = ("vco", "div", "outbuf")
@@ -38,28 +35,6 @@ BLOCKS = ("vco", "div", "outbuf")
 
 class TuningError(RuntimeError):
     pass
-
-
-def duty_from_edges(time_axis, voltage, level, start=0.0, cycles=MEASURED_CYCLES):
-    """High-time fraction and frequency over the whole cycles from the first rising edge after start."""
-    voltage = np.asarray(voltage, dtype=float)
-    rises = lockmeas.rising_edges(time_axis, voltage, level)
-    falls = lockmeas.rising_edges(time_axis, -voltage, -level)
-    rises = rises[rises >= start]
-    if rises.size < cycles + 1:
-        raise lockmeas.MeasurementError(f"{max(rises.size - 1, 0)} whole cycles after {start:g} s, fewer than {cycles}")
-    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
-
-    # Check for one fall inside every cycle and no stray period
-    if falls.size != rises.size - 1 or np.any(falls <= rises[:-1]) or np.any(falls >= rises[1:]):
-        raise lockmeas.MeasurementError(f"{falls.size} falling edges inside {rises.size - 1} cycles")
-    periods = np.diff(rises)
-    if np.any(np.abs(periods / np.median(periods) - 1) > PERIOD_SPREAD):
-        raise lockmeas.MeasurementError(f"periods from {periods.min():.4g} s to {periods.max():.4g} s, not one clock")
-
-    highs = falls - rises[:-1]
-    return dict(duty=float(highs.sum() / periods.sum()), frequency=float(periods.size / periods.sum()),
-                cycles=int(periods.size), highs=highs, periods=periods)
 
 
 def drift(figures):
@@ -242,8 +217,8 @@ class Bench:
         stop = begin + (MEASURED_CYCLES + 1.5) / TARGET_HZ
         time_axis, ring, output = self.simulate(band, vctrl, FINE_STEPS, stop)
         print(f"buffer: run {self.count}, measuring, {self.seconds:.1f} s", flush=True)
-        figures = duty_from_edges(time_axis, output, self.vdd / 2, begin)
-        figures["ring_duty"] = duty_from_edges(time_axis, ring, self.vdd / 2, begin)["duty"]
+        figures = lockmeas.duty_from_edges(time_axis, output, self.vdd / 2, begin, MEASURED_CYCLES)
+        figures["ring_duty"] = lockmeas.duty_from_edges(time_axis, ring, self.vdd / 2, begin, MEASURED_CYCLES)["duty"]
         return figures
 
 
@@ -260,7 +235,7 @@ def main():
     began = time.perf_counter()
     sample = os.environ.get("SIGNOFF_SEED")
     print(f"buffer: {corner}" + (f", mismatch seed {sample}" if sample else "")
-          + f", figures from {spicerun.source(cells)} (ring, divider and output buffer as transistors)", flush=True)
+          + f", figures from {spicerun.source(cells, BLOCKS)} (ring, divider and output buffer as transistors)", flush=True)
     missing = [block for block in BLOCKS if not re.search(rf"(?im)^\s*\.subckt\s+{block}\s", cells)]
     if missing:
         print(f"buffer: no subcircuit {', '.join(missing)} in the netlist", file=sys.stderr)

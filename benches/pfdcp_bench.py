@@ -9,9 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lockmeas  # noqa: E402
-import spicerun  # noqa: E402
+from benches import lockmeas, spicerun
 
 REFERENCE_PERIOD = 20e-9
 FIRST_EDGE = 20e-9

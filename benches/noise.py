@@ -1,84 +1,28 @@
-"""Jitter estimate
+"""Decks of the jitter estimate"""
 
-ngspice has no periodic noise analysis and its devices are silent in
-transient, so this is an estimate from simulated sensitivities and .noise at
-frozen bias points. It is never the jitter of a noiseless run.
-
-The ring's impulse sensitivity function (ISF) comes from one transient at the
-lock point, loaded as in the top level, in which small charge kicks at spread
-phases hit one plain ring node (ring2, since the first stage carries the
-enable). Each kick's step in the later edges of every ring node gives the
-phase shift per charge. The stages are alike, so each ring node takes that
-ISF shifted by its own delay. With the ring's gate nodes frozen at 32 points
-of the cycle, .noise gives the noise current into each ring node, and the
-cyclostationary ISF formulas give the free ring's phase noise: the noise at
-the offset weighted by the mean of the effective ISF (the ISF times the
-noise's modulation), and the noise near each harmonic by that harmonic of it.
-Kicks on each bias line that feeds every stage from a diode give the phase
-shift per charge there, and with the line's noise current (its devices are
-static over the cycle) the bias network's part.
-
-The pump's output current noise comes from .noise with its legs on and off,
-each state gated by its share of the reference period, which each leg's
-charge in a transient gives. The filter's noise is .noise at the control node
-with the pump open. In the reference buffer, the divider, the output buffer
-and the ring's own output stages, each stage on an edge's path is frozen at
-its crossing of vdd/2. Its noise charge over the edge (vdd/2 over the slope),
-divided by its switching current, gives its time error.
-
-Each source goes through its loop transfer and is integrated from 10 kHz to
-25 MHz.
-"""
-
-import argparse
 import json
 import math
-import os
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lockmeas  # noqa: E402
-import loopgain  # noqa: E402
-import loopmodel  # noqa: E402
-import spicerun  # noqa: E402
-import vco_bench  # noqa: E402
+from benches import lockmeas, ringdeck, spicerun
+from model import jitter, loopgain
+from model.jitter import (KICK_CHARGE, KICK_WIDTH, SETTLED_CYCLES, SOURCES, EstimateError, check_spectrum, fit_kicks,
+                          isf_figures, kick_schedule, kick_table, offsets_for, path_timing_psd, periodic_interp,
+                          ring_phase_psd, settled_from, spectrum_at, twin_ratio, windowed_psd)
 
-BAND_HZ = (10e3, 25e6)
 NOISE_SWEEP = "dec 10 1k 100g"
 STEPS_PER_CYCLE = 200
-KICKS = 24
-KICK_CHARGE = 2e-15
-KICK_WIDTH = 10e-12
-KICK_SPACING = 1.25
-TWIN_EVERY = 6
-TWIN_SPACING = 2
-BIAS_KICKS = 2
-BIAS_SPACING = 5
-# The ring's current reference leaves a tail of a few nanoseconds after enable, which the kicks' fit would
-# take for their phase shifts
-SETTLE_CYCLES = 40
-SETTLED_CYCLES = 3
-SETTLED_PERIOD = 1e-3
-GUARD_CYCLES = 0.5
-BIAS_GUARD_CYCLES = 2
-TAIL_GRID = (0, 0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 12)
 FROZEN_POINTS = 32
 LINEARITY_TOLERANCE = 0.15
-SOURCES = ("oscillator", "pump", "loop filter", "reference buffer", "divider", "output buffer")
 
 # Stand-ins outside the blocks
 LOGIC_LOAD = 10e-15
 MONITOR_LOAD = 20e-15
 CLOCK_LOAD = 200e-15
-
-
-class EstimateError(ValueError):
-    pass
 
 
 TERMINALS = {"c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "m": 4, "e": 4, "g": 4}
@@ -189,47 +133,6 @@ def snapshot(time_axis, waveforms, moment):
     return {name: float(np.interp(moment, time_axis, values)) for name, values in waveforms.items()}
 
 
-@dataclass
-class Kick:
-    time: float
-    charge: float
-    node: str
-    guard: float
-    twin_of: int = -1
-
-
-def kick_schedule(period, ring_node, bias_nodes=()):
-    """Single kicks a half cycle and 1/KICKS apart in phase, each TWIN_EVERY-th one repeated at twice the
-    charge whole cycles later, then kicks on each bias line."""
-    kicks, moment = [], SETTLE_CYCLES * period
-    for index in range(KICKS):
-        kicks.append(Kick(moment, KICK_CHARGE, ring_node, GUARD_CYCLES * period))
-        if index % TWIN_EVERY == 0:
-            moment += TWIN_SPACING * period
-            kicks.append(Kick(moment, 2 * KICK_CHARGE, ring_node, GUARD_CYCLES * period, len(kicks) - 1))
-        moment += (KICK_SPACING + 1 / KICKS) * period
-    for bias_node in bias_nodes:
-        for index in range(BIAS_KICKS):
-            kicks.append(Kick(moment, KICK_CHARGE, bias_node, BIAS_GUARD_CYCLES * period))
-            moment += (BIAS_SPACING + 1 / BIAS_KICKS) * period
-    return kicks, moment + 2 * period
-
-
-def settled_from(edges, cycles=SETTLED_CYCLES, tolerance=SETTLED_PERIOD):
-    """The first edge from which every period to the last edge is within a tolerance of the last period."""
-    edges = np.asarray(edges, float)
-    periods = np.diff(edges)
-    if periods.size < cycles:
-        raise EstimateError(f"{periods.size} ring cycles before the first kick, fewer than {cycles}")
-    off = np.nonzero(np.abs(periods / periods[-1] - 1) > tolerance)[0]
-    first = off[-1] + 1 if off.size else 0
-    if periods.size - first < cycles:
-        raise EstimateError(f"the ring has not settled {cycles} cycles before the first kick: its period moved "
-                            f"by {abs(periods[first - 1] / periods[-1] - 1) * 100:.2f} % {periods.size - first} "
-                            "cycles before")
-    return float(edges[first])
-
-
 def kick_source(name, node, kicks, width=KICK_WIDTH):
     """A current source of triangular pulses into a node, one for each kick on it."""
     points = ["0 0"]
@@ -237,264 +140,6 @@ def kick_source(name, node, kicks, width=KICK_WIDTH):
         peak = 2 * kick.charge / width
         points += [f"{kick.time:.9e} 0", f"{kick.time + width / 2:.9e} {peak:.6e}", f"{kick.time + width:.9e} 0"]
     return f"{name} 0 {node} PWL(" + " ".join(points) + ")"
-
-
-def fit_steps(families, kick_times, guards, period, start, tails=None):
-    """Step in the edge times at each kick, by least squares over every edge family.
-
-    Each family (one node's rising or falling edges) has its own offset and
-    period, since the waveform's shape may still drift slowly; all share a
-    slow drift of the period and one step per kick. Edges within a
-    kick's guard time after it are left out, since the ring is still
-    recovering there. A kick with a tail time constant approaches its step as
-    1 - exp(-t / tail), as a slow bias line does. Returns the steps (s,
-    positive when later edges come late) and the rms residual."""
-    kick_times, guards = np.asarray(kick_times, float), np.asarray(guards, float)
-    tails = np.zeros(kick_times.size) if tails is None else np.asarray(tails, float)
-    if kick_times.size == 0:
-        raise EstimateError("no kicks to fit")
-    if np.any(np.diff(kick_times) <= 0):
-        raise EstimateError("kick times do not rise strictly")
-    if not all(np.all(np.isfinite(np.asarray(edges, float))) for edges in families):
-        raise EstimateError("an edge time is not finite")
-    rows, values = [], []
-    count = len(families)
-    span = max(float(np.max(edges)) for edges in families if len(edges)) - start
-    for index, edges in enumerate(families):
-        edges = np.asarray(edges, float)
-        edges = edges[edges >= start]
-        if edges.size == 0:
-            continue
-        before = np.searchsorted(kick_times, edges, side="left")
-        last = np.maximum(before - 1, 0)
-        recovering = (before > 0) & (edges <= kick_times[last] + guards[last])
-        edges = edges[~recovering]
-        cycles = np.round((edges - edges[0]) / period)
-        block = np.zeros((edges.size, 2 * count + 1 + kick_times.size))
-        block[:, index] = 1
-        block[:, count + index] = cycles * period / span
-        block[:, 2 * count] = ((edges - start) / span) ** 2
-        after = np.maximum(edges[:, None] - kick_times[None, :], 0)
-        settling = np.exp(-after / np.where(tails > 0, tails, 1)[None, :])
-        block[:, 2 * count + 1:] = (after > 0) * np.where(tails[None, :] > 0, 1 - settling, 1)
-        rows.append(block)
-        values.append(edges - start)
-    if not rows:
-        raise EstimateError("no edges after the fit's start")
-    matrix, values = np.vstack(rows), np.concatenate(values)
-    used = np.any(matrix[:, :2 * count] != 0, axis=0)
-    matrix = np.delete(matrix, np.nonzero(~used)[0], axis=1)
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise EstimateError("the edges do not fix every kick's step: too few edges between kicks")
-    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
-    residual = values - matrix @ solution
-    return solution[-kick_times.size:], float(np.sqrt(np.mean(residual ** 2)))
-
-
-def fit_kicks(families, kicks, period, start):
-    """Steps of every kick, with each bias line's tail time constant chosen from a grid for the least
-    residual. Returns the steps, the rms residual and {line: tail}."""
-    ring_node = kicks[0].node
-    lines = list(dict.fromkeys(kick.node for kick in kicks if kick.node != ring_node))
-    grid = np.array(TAIL_GRID) * period
-    chosen = {line: 0.0 for line in lines}
-
-    def run(choice):
-        tails = [choice.get(kick.node, 0.0) for kick in kicks]
-        return fit_steps(families, [kick.time for kick in kicks], [kick.guard for kick in kicks], period, start,
-                         tails)
-
-    for _ in range(2):
-        for line in lines:
-            residuals = [run(chosen | {line: tail})[1] for tail in grid]
-            chosen[line] = float(grid[int(np.argmin(residuals))])
-    for line, tail in chosen.items():
-        if tail >= grid[-1]:
-            raise EstimateError(f"{line} settles too slowly for its kicks: tail {tail / period:.0f} cycles or more")
-    steps, residual = run(chosen)
-    return steps, residual, chosen
-
-
-def kick_table(kicks, steps, reference_edges, cycle):
-    """Phase of each kick's centre in cycles after the last rising crossing of the reference node, and its
-    sensitivity in rad/C: an edge that comes late is a phase lost."""
-    reference_edges = np.asarray(reference_edges, float)
-    if len(kicks) != len(steps) or len(kicks) == 0:
-        raise EstimateError(f"{len(kicks)} kicks for {len(steps)} fitted steps")
-    phases = []
-    for kick in kicks:
-        earlier = reference_edges[reference_edges <= kick.time]
-        if earlier.size == 0:
-            raise EstimateError(f"no reference edge before the kick at {kick.time:g} s")
-        phases.append(((kick.time + KICK_WIDTH / 2 - earlier[-1]) / cycle) % 1)
-    charges = np.array([kick.charge for kick in kicks])
-    return np.array(phases), -2 * math.pi * np.asarray(steps, float) / cycle / charges
-
-
-def twin_ratio(kicks, sensitivity, phases):
-    """Phase shift of a twice-the-charge twin over the shift that its single's charge gives at the twin's
-    phase (from the singles' ISF), for the twin whose single moved the phase most. 2 when linear."""
-    twins = [index for index, kick in enumerate(kicks) if kick.twin_of >= 0]
-    if not twins:
-        raise EstimateError("no kick at twice the charge")
-    shift = np.asarray(sensitivity) * np.array([kick.charge for kick in kicks])
-    largest = max(twins, key=lambda index: abs(shift[kicks[index].twin_of]))
-    single = kicks[kicks[largest].twin_of]
-    singles = [index for index, kick in enumerate(kicks) if kick.twin_of < 0 and kick.node == single.node]
-    expected = single.charge * periodic_interp(np.asarray(phases)[singles], np.asarray(sensitivity)[singles],
-                                               [phases[largest]])[0]
-    return float(shift[largest] / expected)
-
-
-def isf_figures(phases, sensitivity):
-    """Mean and rms of an ISF sampled at phases in [0, 1), weighted by the gaps around each sample."""
-    phases, sensitivity = np.asarray(phases, float), np.asarray(sensitivity, float)
-    if phases.size < 3 or phases.shape != sensitivity.shape:
-        raise EstimateError("an ISF needs at least three samples, one for each phase")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(sensitivity))):
-        raise EstimateError("the ISF holds a value that is not finite")
-    order = np.argsort(phases % 1.0)
-    x, y = phases[order] % 1.0, sensitivity[order]
-    if np.any(np.diff(x) <= 0):
-        raise EstimateError("two ISF samples share a phase")
-    gaps = np.diff(np.concatenate([x, [x[0] + 1]]))
-    weights = (gaps + np.roll(gaps, 1)) / 2
-    mean = float(np.sum(weights * y))
-    rms = float(np.sqrt(np.sum(weights * y ** 2)))
-    return mean, rms
-
-
-def periodic_interp(phases, values, at):
-    """Linear interpolation of a function of phase with period 1."""
-    order = np.argsort(np.asarray(phases) % 1.0)
-    x, y = np.asarray(phases, float)[order] % 1.0, np.asarray(values, float)[order]
-    x = np.concatenate([x - 1, x, x + 1])
-    y = np.concatenate([y, y, y])
-    return np.interp(np.asarray(at, float) % 1.0, x, y)
-
-
-def check_spectrum(frequency, psd, what):
-    frequency, psd = np.asarray(frequency, float), np.asarray(psd, float)
-    if frequency.ndim != 1 or frequency.size < 2 or psd.shape[-1] != frequency.size:
-        raise EstimateError(f"{what}: frequency and spectrum differ in shape")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))):
-        raise EstimateError(f"{what}: a value is not finite")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise EstimateError(f"{what}: frequencies must be positive and rise strictly")
-    if np.any(psd < 0):
-        raise EstimateError(f"{what}: negative spectral density")
-    return frequency, psd
-
-
-def spectrum_at(frequency, psd, at):
-    """Log-log interpolation of a one-sided spectrum, flat beyond its ends."""
-    logf = np.log(frequency)
-    floor = np.log(np.maximum(psd, 1e-300))
-    where = np.log(np.clip(np.asarray(at, float), frequency[0], frequency[-1]))
-    return np.exp(np.interp(where, logf, floor))
-
-
-def integrate_psd(frequency, psd, low, high):
-    """Integral of a one-sided spectrum from low to high, each interval taken as a power law."""
-    frequency, psd = check_spectrum(frequency, psd, "integral")
-    if not (frequency[0] <= low < high <= frequency[-1]):
-        raise EstimateError(f"band {low:g} to {high:g} Hz is not inside the grid "
-                            f"{frequency[0]:g} to {frequency[-1]:g} Hz")
-    inside = (frequency > low) & (frequency < high)
-    grid = np.concatenate([[low], frequency[inside], [high]])
-    values = np.concatenate([spectrum_at(frequency, psd, [low]), psd[inside], spectrum_at(frequency, psd, [high])])
-    total = 0.0
-    for f1, f2, s1, s2 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
-        if s1 <= 0 or s2 <= 0:
-            total += (s1 + s2) / 2 * (f2 - f1)
-            continue
-        power = math.log(s2 / s1) / math.log(f2 / f1)
-        if abs(power + 1) < 1e-9:
-            total += s1 * f1 * math.log(f2 / f1)
-        else:
-            total += s1 * f1 / (power + 1) * ((f2 / f1) ** (power + 1) - 1)
-    return total
-
-
-def jitter_seconds(frequency, phase_psd, carrier, band=BAND_HZ):
-    """RMS time jitter of a carrier from its one-sided phase spectrum (rad^2/Hz) over a band."""
-    return math.sqrt(integrate_psd(frequency, phase_psd, *band)) / (2 * math.pi * carrier)
-
-
-def windowed_psd(offsets, frequency, psd, width, rate):
-    """Spectrum of the charge that a noise current leaves in windows of one width repeated at a rate.
-
-    The result is the one-sided spectrum (C^2/Hz) at each offset below rate/2
-    of the sequence of window integrals, with the noise at every multiple of
-    the rate folded down, so white noise gives width * S / rate. Times rate^2
-    it is the current noise of a gated source, and over I^2 it is the
-    spectrum of a crossing's time error."""
-    frequency, psd = check_spectrum(frequency, psd, "windowed spectrum")
-    duty = width * rate
-    if not (0 < duty <= 1):
-        raise EstimateError(f"window {width:g} s at {rate:g} Hz is not within one period")
-
-    # Fold the harmonics up to the grid's top one by one; beyond it the spectrum is flat, and
-    # the sum of sinc^2 over every harmonic is 1/duty
-    offsets = np.asarray(offsets, float)
-    harmonic = np.arange(-math.ceil(frequency[-1] / rate) - 1, math.ceil(frequency[-1] / rate) + 2)[:, None]
-    at = offsets[None, :] + harmonic * rate
-    weight = np.sinc(at * width) ** 2
-    folded = np.sum(weight * spectrum_at(frequency, psd, np.abs(at)), axis=0)
-    rest = np.maximum(1 / duty - np.sum(weight, axis=0), 0)
-    return width ** 2 * (folded + rest * psd[-1])
-
-
-def ring_phase_psd(offsets, carrier, sensitivity, frequency, psd):
-    """One-sided phase spectrum (rad^2/Hz) of a free ring from one node's noise.
-
-    sensitivity holds the node's ISF (rad/C) at points spread evenly over a
-    cycle and psd the node's current noise (A^2/Hz) there, one row a point.
-    The noise at the offset weighs in with the mean of the effective ISF and
-    the noise near the n-th harmonic with the effective ISF's n-th harmonic."""
-    sensitivity = np.asarray(sensitivity, float)
-    frequency, psd = check_spectrum(frequency, np.atleast_2d(psd), "node noise")
-    if psd.shape[0] != sensitivity.size or sensitivity.size < 4:
-        raise EstimateError("node noise and ISF differ in their number of points")
-    if not np.all(np.isfinite(sensitivity)):
-        raise EstimateError("the ISF holds a value that is not finite")
-    points = sensitivity.size
-    amplitude = np.sqrt(np.array([spectrum_at(frequency, row, offsets) for row in psd]))
-    baseband = np.mean(sensitivity[:, None] * amplitude, axis=0) ** 2
-    harmonics = 0.0
-    phase = np.arange(points) / points
-    for order in range(1, points // 2 + 1):
-        near = np.sqrt(np.array([spectrum_at(frequency, row, [order * carrier])[0] for row in psd]))
-        coefficient = np.mean(sensitivity * near * np.exp(-2j * math.pi * order * phase))
-        harmonics += (1 if 2 * order == points else 2) * abs(coefficient) ** 2
-    return (baseband + harmonics) / (2 * math.pi * np.asarray(offsets)) ** 2
-
-
-def shaped(point, offsets, kind, psd):
-    """Output phase spectrum (rad^2/Hz) of one source through the loop.
-
-    kind: 'oscillator' (output phase, rad^2/Hz), 'reference' (phase at the
-    detector in reference radians), 'pump' (output current, A^2/Hz), 'control'
-    (voltage at the control node with the pump open, V^2/Hz) or 'output' (after
-    the loop, unshaped)."""
-    offsets = np.asarray(offsets, float)
-    psd = np.asarray(psd, float)
-    if psd.shape != offsets.shape or not np.all(np.isfinite(psd)) or np.any(psd < 0):
-        raise EstimateError(f"{kind} spectrum is not a finite, non-negative curve over the offsets")
-    gain = loopgain.open_loop(point, offsets)
-    error = np.abs(1 / (1 + gain)) ** 2
-    tracking = np.abs(point.ratio * gain / (1 + gain)) ** 2
-    if kind == "oscillator":
-        return psd * error
-    if kind == "reference":
-        return psd * tracking
-    if kind == "pump":
-        return psd / (point.pump_current / (2 * math.pi)) ** 2 * tracking
-    if kind == "control":
-        return psd * (point.kvco / offsets) ** 2 * error
-    if kind == "output":
-        return psd
-    raise EstimateError(f"no loop path for a source of kind {kind}")
 
 
 @dataclass
@@ -585,22 +230,6 @@ def trace_path(time_axis, waveforms, devices, end, moment, stops, rails, vdd, wi
         node, moment = chosen, latest
 
 
-def path_timing_psd(offsets, stages, results, frequency, rate, vdd):
-    """Time-error spectrum (s^2/Hz) of the edges at the end of a path, and each stage's figures."""
-    total, figures = np.zeros(len(offsets)), []
-    for stage, (spectra, capacitance) in zip(stages, results):
-        slope = abs(stage.slope)
-        current = capacitance * slope
-        window = vdd / 2 / slope
-        part = windowed_psd(offsets, frequency, spectra[stage.node], window, rate) / current ** 2
-        total += part
-        near_half_rate = part[np.searchsorted(offsets, rate / 2, side="right") - 1]
-        white = math.sqrt(near_half_rate * rate / 2)
-        figures.append(dict(node=stage.node, slope_v_per_ns=slope * 1e-9, capacitance_ff=capacitance * 1e15,
-                            white_rms_fs=white * 1e15))
-    return total, figures
-
-
 def supply(vdd):
     return [f"vdd vdd 0 {vdd}"]
 
@@ -646,7 +275,7 @@ def oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets):
     # The divider's later stages sit behind two gain stages: with them the period moved by 5 ppm and the
     # transient took three times as long.
     without_divider = re.sub(r"(?im)^(\s*\.subckt\s+)div\s", r"\1div_unused ", cells)
-    loads = vco_bench.loads(without_divider)
+    loads = ringdeck.loads(without_divider)
     supplies = [*supply(vdd), f"vctrl vctrl 0 {vctrl}", *band_sources(band, vdd)]
 
     # Kick the ring in one transient
@@ -945,10 +574,6 @@ def edge_paths(folder, header, cells, vdd, carrier, ratio, offsets):
     return spectra, figures
 
 
-def offsets_for(carrier):
-    return np.logspace(3, math.log10(carrier / 2), int(20 * math.log10(carrier / 2e3)) + 1)
-
-
 def estimate(folder, header, cells, vdd, band, vctrl, point):
     """Jitter (s) at the output from 10 kHz to 25 MHz, with each source's part and shaped spectrum."""
     folder = Path(folder)
@@ -962,26 +587,9 @@ def estimate(folder, header, cells, vdd, band, vctrl, point):
     filter_psd, filter_figures = loop_filter(folder, header, cells, vdd, vctrl, offsets, point)
     timing, path_figures = edge_paths(folder, header, cells, vdd, carrier, point.ratio, offsets)
 
-    free_ring = ring["ring"] + ring["bias"] + ring["output_stages"]
-    reference_phase = (2 * math.pi * point.reference_hz) ** 2
-    shaped_psd = {
-        "oscillator": shaped(point, offsets, "oscillator", free_ring),
-        "pump": shaped(point, offsets, "pump", pump_psd),
-        "loop filter": shaped(point, offsets, "control", filter_psd),
-        "reference buffer": shaped(point, offsets, "reference", reference_phase * timing["reference buffer"]),
-        "divider": shaped(point, offsets, "reference", reference_phase * timing["divider"]),
-        "output buffer": shaped(point, offsets, "output", (2 * math.pi * carrier) ** 2 * timing["output buffer"]),
-    }
-    total = sum(shaped_psd.values())
-    parts = {name: jitter_seconds(offsets, psd, carrier) for name, psd in shaped_psd.items()}
-    oscillator_parts = {name: jitter_seconds(offsets, shaped(point, offsets, "oscillator", psd), carrier)
-                        for name, psd in ring.items()}
-    result = dict(
-        jitter_s=jitter_seconds(offsets, total, carrier), parts_s=parts, frequency=offsets, psd=shaped_psd,
-        free_ring_1mhz_dbc=10 * math.log10(float(spectrum_at(offsets, free_ring, [1e6])[0]) / 2),
-        free_ring_psd=free_ring, oscillator_parts_s=oscillator_parts, ring=ring_figures, pump=pump_figures,
-        filter=filter_figures, paths=path_figures,
-        cpu_s=spicerun.cpu_seconds() - began)
+    result = jitter.combine(point, offsets, carrier, ring, pump_psd, filter_psd, timing)
+    result.update(ring=ring_figures, pump=pump_figures, filter=filter_figures, paths=path_figures,
+                  cpu_s=spicerun.cpu_seconds() - began)
     save(folder, result, point, band, vctrl)
     return result
 
@@ -999,76 +607,3 @@ def save(folder, result, point, band, vctrl):
                    c1=point.c1, c2=point.c2, ring=result["ring"], pump=result["pump"], filter=result["filter"],
                    paths=result["paths"], cpu_s=result["cpu_s"], corner=spicerun.context()[0])
     (Path(folder) / "noise_summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
-
-
-def lock_point(folder, header, cells, vdd, ratio):
-    """Band nearest N x 50 MHz at mid-window, the control voltage that gives it, and Kvco there.
-
-    The codes are stepped from the fastest until one falls below the target, since the band search
-    brackets the target the same way."""
-    target = ratio * loopgain.REFERENCE_HZ
-    middle, period = {}, None
-    for code in vco_bench.BANDS:
-        middle |= vco_bench.measure(Path(folder) / "bands", [loopmodel.preset_level(vdd)], bands=[code], header=header,
-                                    cells=cells, vdd=vdd, first_period=period)
-        period = 1.25 / middle[code][0]
-        if middle[code][0] < target:
-            break
-    band = min(middle, key=lambda code: abs(middle[code][0] - target))
-
-    # Measure each point in its own transient, sized from the band's period at mid-window
-    def sweep(points):
-        return np.array([vco_bench.measure(Path(folder) / f"gain_{index}", [level], bands=[band], header=header,
-                                           cells=cells, vdd=vdd, first_period=1 / middle[band][0])[band][0]
-                         for index, level in enumerate(points)])
-
-    around = [round(vdd / 2 - 0.06, 4), round(vdd / 2, 4), round(vdd / 2 + 0.06, 4)]
-    row = sweep(around)
-    if not row[0] <= target <= row[-1]:
-        # Step further along the band when the target lies outside the first three points
-        around = [round(value, 4) for value in np.linspace(0.35, vdd - 0.35, 5)]
-        row = sweep(around)
-    if not row[0] <= target <= row[-1]:
-        raise EstimateError(f"band {band} does not reach {target / 1e6:.0f} MHz inside the window")
-    vctrl = float(np.interp(target, row, around))
-    slope = np.gradient(row, around)
-    return band, vctrl, float(np.interp(vctrl, around, slope))
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", help="a corner or crossing name, outside signoff")
-    parser.add_argument("--ratio", type=int, default=10)
-    parser.add_argument("--folder", help="run folder (default: build/runs/noise/CORNER)")
-    parser.add_argument("--pump-ua", type=float, default=13.1)
-    args = parser.parse_args()
-    if args.corner and not os.environ.get("SIGNOFF_HEADER"):
-        os.environ["CORNER"] = args.corner
-    corner, vdd, header = spicerun.context()
-    cells = spicerun.cells_netlist()
-    folder = Path(args.folder or spicerun.ROOT / f"build/runs/noise/{corner}")
-    print(f"noise: {corner}, N = {args.ratio}, {spicerun.source(cells)}; an estimate from the ISF and .noise at frozen bias "
-          "points, since ngspice has no periodic noise analysis", flush=True)
-    try:
-        band, vctrl, kvco = lock_point(folder, header, cells, vdd, args.ratio)
-        print(f"noise: band {band}, {vctrl:.4f} V for {args.ratio * 50} MHz, Kvco {kvco / 1e6:.0f} MHz/V", flush=True)
-        point = loopgain.OperatingPoint(ratio=args.ratio, kvco=kvco, pump_current=args.pump_ua * 1e-6,
-                                        resistance=25e3, c1=18e-12, c2=0.45e-12, band=band, vctrl=vctrl)
-        result = estimate(folder, header, cells, vdd, band, vctrl, point)
-    except (spicerun.SimulationError, EstimateError, lockmeas.MeasurementError, ValueError, OSError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    ring = result["ring"]
-    print("noise: the ring's bias lines, found as diodes that gate every stage: " + ", ".join(ring["bias_lines"]))
-    print(f"isf_rms = {ring['isf_rms']:.4f}")
-    print(f"isf_mean = {ring['isf_mean']:.5f}")
-    print(f"free_ring_1mhz_dbc = {result['free_ring_1mhz_dbc']:.1f}")
-    for name in SOURCES:
-        print(f"jitter_{name.replace(' ', '_')}_ps = {result['parts_s'][name] * 1e12:.3f}")
-    print(f"jitter_ps = {result['jitter_s'] * 1e12:.3f}")
-    print(f"estimate_cpu_s = {result['cpu_s']:.1f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -4,7 +4,7 @@
 Generates doc/tuning_curves.png from the tuning tables (tuning.txt) that the
 oscillator bench writes into its run folders, for example after
 
-    model/vco_bench.py --corner tt_1v20_25c --folder build/runs/vco/tt_1v20_25c
+    python -m benches.vco_bench --corner tt_1v20_25c --folder build/runs/vco/tt_1v20_25c
 
 and the same for ss_1v14_125c and ff_1v26_m40c (make tuning runs all three
 and then this script). It also prints the local Kvco/f range over every band
@@ -17,8 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import vco_bench  # noqa: E402
+from benches import ringdeck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -28,7 +27,7 @@ def load(folders):
     found = []
     for folder in folders:
         path = Path(folder) / "tuning.txt"
-        title, vctrl, table = vco_bench.read_table(path)
+        title, vctrl, table = ringdeck.read_table(path)
         print(f"tuning_plot: {path}: {title}, {len(table)} bands", flush=True)
         found.append((title, vctrl, table))
     return found
@@ -38,7 +37,7 @@ def gain_range(tables):
     """Least and largest local Kvco/f at 400, 500 and 600 MHz over every table, and where they fall."""
     gains = []
     for title, vctrl, table in tables:
-        gains += [(gain, title, band, target) for band, target, gain in vco_bench.local_gains(table, vctrl)]
+        gains += [(gain, title, band, target) for band, target, gain in ringdeck.local_gains(table, vctrl)]
     if not gains:
         raise ValueError("no band gives 400, 500 or 600 MHz in any table")
     return min(gains), max(gains)

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-import spicerun
+from benches import spicerun
 
 
 def prepare(folder):
@@ -33,7 +33,8 @@ def main():
 
     # Run the deck beside its header and cells
     prepare(folder)
-    source = spicerun.source((folder / "cells.spice").read_text())
+    cells = (folder / "cells.spice").read_text()
+    source = spicerun.source(cells, spicerun.deck_blocks(deck.read_text(), cells))
     print(f"rundeck: {deck.name} at {corner} in {folder}, figures from {source}", flush=True)
     try:
         log = spicerun.run(deck.read_text(), folder, deck.stem, args.minutes)

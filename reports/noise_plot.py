@@ -16,9 +16,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import noise  # noqa: E402
-import spicerun  # noqa: E402
+from benches import spicerun
+from model import jitter
 
 CORNER_NAMES = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
@@ -36,7 +35,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"noise_plot: {error}", file=sys.stderr)
         return 1
-    names = ["free ring", *noise.SOURCES]
+    names = ["free ring", *jitter.SOURCES]
     if table.shape[1] != len(names) + 1 or not np.all(np.isfinite(table)) or np.any(table[:, 1:] < 0):
         print(f"noise_plot: {folder / 'phase_noise.txt'} is not a table of {len(names)} spectra", file=sys.stderr)
         return 1
@@ -46,18 +45,18 @@ def main():
     # Plot each source's single-sideband phase noise at the output, and their sum
     figure, axis = plt.subplots(figsize=(7, 4.2))
     floor = 1e-30
-    for name in noise.SOURCES:
+    for name in jitter.SOURCES:
         jitter = summary["parts_ps"][name]
         axis.semilogx(frequency, 10 * np.log10(np.maximum(spectra[name], floor) / 2), linewidth=1,
                       label=f"{name}, {jitter:.2f} ps")
-    total = sum(spectra[name] for name in noise.SOURCES)
+    total = sum(spectra[name] for name in jitter.SOURCES)
     axis.semilogx(frequency, 10 * np.log10(total / 2), color="black", linewidth=3, alpha=0.35, zorder=1,
                   label=f"total, {summary['jitter_ps']:.2f} ps rms")
     axis.semilogx(frequency, 10 * np.log10(spectra["free ring"] / 2), color="grey", linestyle="--", linewidth=1,
                   label=f"free ring ({summary['free_ring_1mhz_dbc']:.1f} dBc/Hz at 1 MHz)")
 
     # Shade outside the integration band
-    low, high = noise.BAND_HZ
+    low, high = jitter.BAND_HZ
     axis.axvspan(frequency[0], low, color="grey", alpha=0.15, linewidth=0)
     axis.axvspan(high, frequency[-1], color="grey", alpha=0.15, linewidth=0)
     axis.set_xlim(frequency[0], frequency[-1])

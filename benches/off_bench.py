@@ -8,9 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import settling  # noqa: E402
-import spicerun  # noqa: E402
+from benches import settling, spicerun
 
 BLOCKS = ("refbuf", "pfd", "slipdet", "cp", "lpf", "vco", "div", "bias", "outbuf", "strongarm", "monfilt")
 

@@ -99,10 +99,29 @@ def cells_netlist(schematics=()):
     return text
 
 
-def source(cells):
-    """Where a bench's figures come from, for its first line."""
-    drawn = [cell for cell, view in views(cells).items() if view == "extracted"]
+def source(cells, held=None):
+    """Where a bench's figures come from, for its first line: the drawn blocks named are those among held
+    (every block when held is None) that the netlist holds extracted."""
+    drawn = [cell for cell, view in views(cells).items() if view == "extracted" and (held is None or cell in held)]
     return "the schematic" + (f" with the extracted {' and '.join(drawn)}" if drawn else "")
+
+
+def deck_blocks(deck, cells):
+    """The subcircuits that a deck instantiates outside its own subcircuits, and every one below them."""
+    library = subcircuits(cells + "\n" + deck)
+    text = re.sub(r"\n[ \t]*\+", " ", deck)
+    text = re.sub(r"(?ims)^\s*\.subckt\b.*?^\s*\.ends\b[^\n]*$", "", text)
+    pending = [words for words in (line.split(";")[0].split() for line in text.splitlines()) if words]
+    found = set()
+    while pending:
+        words = pending.pop()
+        if not words[0].lower().startswith("x"):
+            continue
+        name = [word for word in words[1:] if "=" not in word][-1].lower()
+        if name in library and name not in found:
+            found.add(name)
+            pending += library[name][1]
+    return found
 
 
 def views(cells):

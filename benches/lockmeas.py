@@ -1,12 +1,16 @@
-"""Lock measurements on simulated waveforms."""
+"""Clock and lock measurements on simulated waveforms"""
 
 from dataclasses import dataclass
 
 import numpy as np
 
+from model import loopmodel
+
 WINDOW_CYCLES = 20
 PHASE_PP_LIMIT = 50e-12
 FREQUENCY_TOLERANCE = 1e-3
+DUTY_CYCLES = 20
+PERIOD_SPREAD = 0.05
 
 
 class MeasurementError(ValueError):
@@ -36,17 +40,10 @@ def rising_edges(time, voltage, level):
 
 
 def phase_errors(reference_edges, feedback_edges, period):
-    """Feedback edge time minus reference edge time, for each reference edge that has a feedback edge
-    within half a period. Positive when the feedback is late."""
-    reference_edges, feedback_edges = np.asarray(reference_edges, float), np.asarray(feedback_edges, float)
-    if feedback_edges.size == 0 or reference_edges.size == 0:
+    """Feedback edge time minus reference edge time at the detector, as the loop model pairs them."""
+    if np.size(feedback_edges) == 0 or np.size(reference_edges) == 0:
         raise MeasurementError("no reference or no feedback edges")
-    nearest = np.clip(np.searchsorted(feedback_edges, reference_edges), 1, feedback_edges.size - 1)
-    before, after = feedback_edges[nearest - 1], feedback_edges[nearest]
-    closest = np.where(np.abs(before - reference_edges) <= np.abs(after - reference_edges), before, after)
-    error = closest - reference_edges
-    keep = np.abs(error) < period / 2
-    return reference_edges[keep], error[keep]
+    return loopmodel.phase_errors(reference_edges, feedback_edges, period)
 
 
 def mean_frequency(edges, start, stop):
@@ -56,6 +53,28 @@ def mean_frequency(edges, start, stop):
     if inside.size < 2:
         raise MeasurementError(f"fewer than two clock edges between {start:g} s and {stop:g} s")
     return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def duty_from_edges(time_axis, voltage, level, start=0.0, cycles=DUTY_CYCLES):
+    """High-time fraction and frequency over the whole cycles from the first rising edge after start."""
+    voltage = np.asarray(voltage, dtype=float)
+    rises = rising_edges(time_axis, voltage, level)
+    falls = rising_edges(time_axis, -voltage, -level)
+    rises = rises[rises >= start]
+    if rises.size < cycles + 1:
+        raise MeasurementError(f"{max(rises.size - 1, 0)} whole cycles after {start:g} s, fewer than {cycles}")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+
+    # Check for one fall inside every cycle and no stray period
+    if falls.size != rises.size - 1 or np.any(falls <= rises[:-1]) or np.any(falls >= rises[1:]):
+        raise MeasurementError(f"{falls.size} falling edges inside {rises.size - 1} cycles")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > PERIOD_SPREAD):
+        raise MeasurementError(f"periods from {periods.min():.4g} s to {periods.max():.4g} s, not one clock")
+
+    highs = falls - rises[:-1]
+    return dict(duty=float(highs.sum() / periods.sum()), frequency=float(periods.size / periods.sum()),
+                cycles=int(periods.size), highs=highs, periods=periods)
 
 
 def peak_to_peak(values):

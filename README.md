@@ -240,7 +240,7 @@ deck's (`doc/whole_step.md`, same commit, schematic).
 ![Lock transient at typical, N = 10](doc/lock_tt_n10.png)
 
 The lock plot is the settling deck at typical with N = 10 (schematic),
-drawn by `model/plots.py lock` from a run of `model/loop_bench.py --corner
+drawn by `reports/plots.py lock` from a run of `benches/loop_bench.py --corner
 tt_1v20_25c --ratio 10 --step-check` (commit b5706bc with the settling deck's
 present tolerances). In that run the stand-in's feedback edges moved by
 0.32 ps when the maximum time step was halved.

@@ -28,7 +28,7 @@ off. The clamp charge of each edge lands on these nodes and never on OUT.
 
 ## Leakage at 125 C
 
-`make leak` runs the leakage bench (`model/leak_bench.py`) at the four 125 C
+`make leak` runs the leakage bench (`benches/leak_bench.py`) at the four 125 C
 conditions. It opens every switch, splits OUT into one ammeter for each leg
 group, and sweeps OUT over the three control levels at codes 00 and 11, with
 the bias as transistors. The table gives the net current drawn out of OUT at
@@ -46,7 +46,7 @@ With the earlier clamps at the legs' gate levels the same bench read 18.0,
 
 ## Static phase error
 
-The detector and pump bench (`model/pfdcp_bench.py`) runs each code at each
+The detector and pump bench (`benches/pfdcp_bench.py`) runs each code at each
 control level as its own transient from its operating point, two reference
 cycles settling and five measured, so the disabled groups are settled as a
 locked loop holds them. Its CI figures are in the README.

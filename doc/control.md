@@ -234,11 +234,11 @@ test counts output bits that are still X or Z from the second reset cycle on,
 through the search and lock. `model/sequencer.py` follows the same sequence
 cycle by cycle in Python and gives the model bench its cold-lock time.
 
-Run the bench with `build/venv/bin/python tb/run_logic.py` (output in
+Run the bench with `build/venv/bin/python -m tb.run_logic` (output in
 `build/runs/logic`) or `signoff sim signoff/dobrix.toml logic`. It prints
 `failures` (failing cases, each listed by name) and `reset_unknown_outputs`,
 and exits non-zero when it cannot run. The results below come from
-`build/venv/bin/python tb/run_logic.py build/runs/logic` on 2026-12-22 (RTL in
+`build/venv/bin/python -m tb.run_logic build/runs/logic` on 2026-12-22 (RTL in
 Icarus around the model, 30 cases, 1.7 min).
 
 | case | checks | result |

@@ -197,7 +197,7 @@ state. With REF_IN held low the IP then draws leakage only:
 | ff_1v26_m40c | 0.038 |
 | ff_1v14_125c | 11.7 |
 
-These come from `model/off_bench.py` at each corner, schematic with the
+These come from `benches/off_bench.py` at each corner, schematic with the
 extracted detector, pump and ring (`doc/power_down.md`): the three corners
 from `make test` in the clean-clone CI run of commit 822ded1, the hot
 crossing from `make off` on the same netlists, outside CI. The
@@ -333,8 +333,8 @@ monitor's 12.4 to 13.1 fF input).
 
 The lock transient is the loop bench's settling deck at typical, N = 10
 (schematic detector and pump, oscillator and divider as the phase integrator
-fitted to their transistor runs), drawn by `model/plots.py lock` from a run
-of `model/loop_bench.py --corner tt_1v20_25c --ratio 10 --step-check` at
+fitted to their transistor runs), drawn by `reports/plots.py lock` from a run
+of `benches/loop_bench.py --corner tt_1v20_25c --ratio 10 --step-check` at
 commit b5706bc.
 
 ![Phase noise by source at typical, N = 10](phase_noise.png)
@@ -367,5 +367,5 @@ The routed logic is drawn by `layout/plot.py` from the GDS of `make flow`
 
 ![Monitor trip search and readout at typical](monitor.png)
 
-The monitor picture is drawn by `model/monitor_bench.py --plot` from its
+The monitor picture is drawn by `benches/monitor_bench.py --plot` from its
 readout run at typical (schematic).

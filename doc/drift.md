@@ -12,7 +12,7 @@ conditions, at 0 V or more.
 
 ## What the drift bench measures
 
-`model/drift_bench.py` takes the corner's process and passives and forms two
+`benches/drift_bench.py` takes the corner's process and passives and forms two
 groups of conditions:
 
 | group | conditions | held at |
@@ -53,13 +53,13 @@ their least margin (the room that the search alone leaves).
 Each band at each control voltage and condition is simulated once, in one
 ngspice session per condition, and only one ngspice process runs at a time.
 A run takes 4 to 6 CPU-min a corner and ends with `ngspice_cpu_min`. The
-ring's start-up time (`START` in `model/vco_bench.py`) is shared with the
+ring's start-up time (`START` in `benches/vco_bench.py`) is shared with the
 oscillator bench.
 
 To run the bench at one corner outside signoff:
 
 ```
-build/venv/bin/python model/drift_bench.py --corner ss_1v14_125c --folder build/runs/drift/ss_1v14_125c
+build/venv/bin/python -m benches.drift_bench --corner ss_1v14_125c --folder build/runs/drift/ss_1v14_125c
 ```
 
 Under signoff it reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with the cells
@@ -73,7 +73,7 @@ rows' figures come from the drift bench in the clean-clone CI run of commit
 822ded1, the same as
 
 ```
-build/venv/bin/python model/drift_bench.py --corner CORNER --folder build/runs/drift/CORNER
+build/venv/bin/python -m benches.drift_bench --corner CORNER --folder build/runs/drift/CORNER
 ```
 
 at each corner. The ring draws its fixed current from its own reference and
@@ -99,7 +99,7 @@ A die that is searched cold at the top of the supply range and then warms
 while its supply sags needs both drifts at once. No row holds this case.
 
 ```
-build/venv/bin/python model/drift_bench.py --combined --corner CORNER --folder build/runs/drift_combined/CORNER
+build/venv/bin/python -m benches.drift_bench --combined --corner CORNER --folder build/runs/drift_combined/CORNER
 ```
 
 searches at 1.26 V and -40 C and holds at 1.14 V and 125 C, and the reverse.
@@ -126,7 +126,7 @@ temperature to -40 C and 125 C (at the corner's supply). It prints
 `temperature_slope_ppm_per_c` = (f(125 C) - f(-40 C)) / (165 C x f) x 1e6,
 both against the frequency at the corner and with their signs.
 
-From the oscillator bench in the same CI run (`build/venv/bin/python model/vco_bench.py --corner CORNER`, extracted ring):
+From the oscillator bench in the same CI run (`build/venv/bin/python -m benches.vco_bench --corner CORNER`, extracted ring):
 
 | corner | band | held control (V) | `supply_pushing_pct_per_v` | `temperature_slope_ppm_per_c` |
 |---|---|---|---|---|

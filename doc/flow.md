@@ -127,7 +127,7 @@ judged at the chip (see DRC below).
 
 ## Results
 
-Every figure comes from `FLOW_CORES=6 build/venv/bin/python flow/flow_bench.py
+Every figure comes from `FLOW_CORES=6 build/venv/bin/python -m flow.flow_bench
 --folder build/runs/flow` on 2026-12-22, on the logic with the reference
 watchdog and the slip inputs (the run that `make flow` makes, with six
 threads). The timing
@@ -200,7 +200,7 @@ when the two disagree.
 
 Measured on this 8-core machine while other work shared it, with 4 threads
 in `FLOW_CORES=4 signoff sim signoff/dobrix.toml flow` and with 2 threads in
-`FLOW_CORES=2 build/venv/bin/python flow/flow_bench.py --folder
+`FLOW_CORES=2 build/venv/bin/python -m flow.flow_bench --folder
 build/runs/flow_2core`, both on 2026-12-21, on the logic before the reference
 watchdog and the slip inputs:
 

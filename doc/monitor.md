@@ -28,7 +28,7 @@ review.
 | strongarm | `analog/strongarm.spice` | VDD VSS EN CLK INP INN OUT (OUT high while INP is above INN) |
 
 `monitor` is a level above its two cells. Decks read it as text, and
-`model/spicerun.py` leaves it out of the block netlist, as it does the top.
+`benches/spicerun.py` leaves it out of the block netlist, as it does the top.
 
 ## Filter and ladder
 
@@ -50,7 +50,7 @@ EN opens a pmos switch at the top and an nmos switch at the bottom, each about
 100 ohm, which move the taps by under 0.16 mV.
 
 `benches/monfilt_check.sp` holds the cell alone with 15 fF on each output. You
-run it with `build/venv/bin/python model/rundeck.py benches/monfilt_check.sp
+run it with `build/venv/bin/python -m benches.rundeck benches/monfilt_check.sp
 --corner CORNER`. Figures from the schematic:
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
@@ -92,7 +92,7 @@ devices on backwards.
 
 `benches/strongarm_offset.sp` ramps one input past the other at the 45 %
 level and times decisions 50 uV either side of the trip. You run it with
-`model/rundeck.py` as above. Figures from the schematic, for one comparator:
+`benches/rundeck.py` as above. Figures from the schematic, for one comparator:
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
@@ -107,7 +107,7 @@ latch at its last state.
 
 ## Bench
 
-`model/monitor_bench.py` is the command bench `monitor` in
+`benches/monitor_bench.py` is the command bench `monitor` in
 `signoff/dobrix.toml`. It drives the monitor as the top level does. The
 reference comes from a 50 ohm source with 100 ps edges into the reference
 buffer, whose REF_CLK clocks the comparators beside a 10 fF logic load. The
@@ -142,7 +142,7 @@ settled state.
 The settled state is exact for this filter, because no DC current flows into
 a comparator's gates, so each path settles to CLK_OUT's mean. The kick is what
 a short run leaves out: its steady pattern builds up over the filter's time
-constant. `model/monitor_bench.py --kick` holds each comparator's clock input
+constant. `benches/monitor_bench.py --kick` holds each comparator's clock input
 0.3 mV above its tap for 120 reference cycles and reads what the kicks leave
 at a decision over the last 40 (schematic):
 
@@ -224,7 +224,7 @@ budgeted.
 
 ### Crossings
 
-`build/venv/bin/python model/crossings.py --blocks monitor --processes 3` ran
+`build/venv/bin/python -m reports.crossings --blocks monitor --processes 3` ran
 the bench at the eight crossings (schematic, 0.32 to 0.37 CPU-min a run).
 Every case passes the monitor_trip limit.
 
@@ -248,7 +248,7 @@ The crossings page (`doc/crossings.md`) holds the same cases beside every other 
 
 ![Readout run](monitor.png)
 
-The picture is drawn by `model/monitor_bench.py --plot doc/monitor.png
+The picture is drawn by `benches/monitor_bench.py --plot doc/monitor.png
 --folder build/runs/monitor/readout` from that run's raw file (typical,
 schematic). It shows each comparator's inputs at its decisions. The taps sit
 about 8 mV below 45 % and 55 % of vdd there, and the averages by as much below

@@ -4,7 +4,7 @@ The duty-cycle monitor was run once on transistors with CLK_OUT at 44, 50 and
 56 %, and the logic read what it gave. The run is
 
 ```
-build/venv/bin/python model/monitor_bench.py --corner tt_1v20_25c \
+build/venv/bin/python -m benches.monitor_bench --corner tt_1v20_25c \
   --readout tests/cases/monitor_readout.json --folder build/runs/monitor/readout
 ```
 

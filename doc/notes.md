@@ -49,7 +49,7 @@ which is an architecture change.
 source at the legs' gate level. Once OUT rose above IREF the up legs
 conducted backwards from OUT into their clamp, and the down legs did the same
 below vbn. At ff, where the nmos threshold is low, the down legs also leaked
-forward at zero vgs. The leak bench (``model/leak_bench.py``, schematic pump
+forward at zero vgs. The leak bench (``benches/leak_bench.py``, schematic pump
 on its own bias, code 00, every switch open) read 18.0, 35.4 and 50.5 nA out
 of OUT at the low, middle and high control levels at ff_1v14_125c, and -4.9,
 1.1 and 8.1 nA at ss_1v14_125c. Each clamp node is now held at OUT by its own
@@ -212,7 +212,7 @@ with its dynamic output.
 
 **The divider drew 70 to 218 uA with EN low.** Once the ring stopped, every
 TSPC stage kept a node that nothing drove, leakage moved it, and the gates
-behind it conducted (``model/off_bench.py`` at ss_1v14_125c, ff_1v26_m40c and
+behind it conducted (``benches/off_bench.py`` at ss_1v14_125c, ff_1v26_m40c and
 ff_1v14_125c, schematic divider). The divider now has an EN input. Its input
 inverter became a NAND with EN, so its clock stops low, and 0.3u pulls gated by
 the inverse of EN hold qb, qqb and both p-latch nodes of each counter flop low.
@@ -475,7 +475,7 @@ to 16 ps over the first 25 cycles. Reltol 5e-4 with chgtol 1e-16 stopped with
 a too-small time step at tt, N = 10, and chgtol 1e-15 with reltol 3e-4 at ff,
 N = 10. The deck now runs
 at reltol 3e-4 and chgtol 1e-16 with a 400 ps step. The step check of
-``model/loop_bench.py --step-check`` (tt, N = 10) then moves the edges by
+``benches/loop_bench.py --step-check`` (tt, N = 10) then moves the edges by
 0.21 ps, and the model's step errors there fell from 5.0 and 6.3 % to 4.5 and
 3.6 %. The deck costs about 40 % more (13.6 to 15.4 CPU-min a run against 9.8
 to 11.1, eight runs side by side).
@@ -571,7 +571,7 @@ ff, N = 10), the edges steady to 0.1 to 1.9 ps peak to peak over the last
 20 cycles of each step (0.6 to 2.3 ps before), and every feedback edge within
 2.6 ps of the chgtol 1e-16 run. The
 deck now runs at those settings.
-The step check (`model/loop_bench.py --step-check`, tt, N = 10) then moves
+The step check (`benches/loop_bench.py --step-check`, tt, N = 10) then moves
 the edges by 0.32 ps when the maximum step is halved, and the model's step
 errors there read 4.55 and 3.61 % (4.54 and 3.60 % before).
 
@@ -638,7 +638,7 @@ The quiet current before the first edge then held the up leg's current, and
 the estimate stopped with the up leg conducting for 18923 ps a period
 (tt, N = 10, clean-clone CI run of commit 12c6fa0). The deck now starts both
 flops in reset (``.ic`` on the y nodes, as in the detector cases), and the
-estimate reads 6.587 ps (``model/noise.py --corner tt_1v20_25c``, schematic
+estimate reads 6.587 ps (``benches/noise_bench.py --corner tt_1v20_25c``, schematic
 with the extracted detector and pump).
 
 ## Detector and pump layout
@@ -684,10 +684,10 @@ the schematic in turn gave +55 ps from x and its stack nodes, +50 ps from y,
 +27 ps from qu and qd and nothing from the output stage. The reset stack and
 the evaluate pull-up are now 3 um: the extracted overlap reads 203 to 223 ps
 at ss, 141 to 153 ps at tt and 106 to 111 ps at ff (``benches/pfd_cases.sp``
-through ``model/rundeck.py``, the layout and schematics of commit 69e9a73).
+through ``benches/rundeck.py``, the layout and schematics of commit 69e9a73).
 
 **Pump currents and turn-off tails, extracted against schematic.**
-``benches/cp_tail.sp`` (``model/rundeck.py``, the detector and pump
+``benches/cp_tail.sp`` (``benches/rundeck.py``, the detector and pump
 extracted, or with ``--schematic`` from their schematics without wire loads):
 
 | corner | view | up pulse (uA) | down pulse (uA) | up tail (ps) | down tail (ps) | null offset (ps) |
@@ -752,7 +752,7 @@ IP is off whatever REF_IN does.
 **MIM under its least area and off the grid.** The smallest band capacitor,
 g, was a 1.140 um square, 1.2996 um2 against the 1.30 um2 of MIM.f, and four
 MIM sides (3.723, 5.474, 1.701 and 1.217 um) lay off the 5 nm grid. Every
-side is now on the grid and at least 1.145 um, and `model/band_plan.py`
+side is now on the grid and at least 1.145 um, and `reports/band_plan.py`
 keeps both when it sizes the capacitors.
 
 **Ring nodes of 40 fF.** An early drawing ran the five ring wires side by
@@ -772,7 +772,7 @@ overlap and fringe capacitance than ng devices of one finger: an 8 um nmos of
 4 fingers at tt has cgsol 3.87 fF against 4 x 1.26 fF (an operating point
 of both forms side by side, a deck that the project does not keep). The merge now keeps one-finger devices under m with
 the fingers' mean junctions, which the model multiplies exactly. On the
-drawn ring as it stands (`model/merge_hold.py` at tt, netlists of commit
+drawn ring as it stands (`reports/merge_hold.py` at tt, netlists of commit
 822ded1) the merged netlist holds Magic's within 0.016 %, and its ngspice run
 takes 43 CPU-s against 205 CPU-s:
 
@@ -800,7 +800,7 @@ of commit 1f08656). The fastest band lost the most, 11 to 14 %, because the
 wiring adds a fixed load that weighs most where the band capacitors are off. The top band
 at the slow corner was 68 MHz under the row. Each stage carries about 94 fF
 of its own at ss, where the schematic's loads gave about 71 fF (the line fit
-of `model/band_plan.py`), so the always-on capacitor went from 28.3 to 4.5 fF
+of `reports/band_plan.py`), so the always-on capacitor went from 28.3 to 4.5 fF
 and the band capacitors were graded again on the extraction's tuning. The
 ring now covers 275.5 to 695.8 MHz at ss, 303.4 to 817.7 MHz at tt and 336.8
 to 959.2 MHz at ff (oscillator bench, merged extraction, clean-clone CI run

@@ -28,7 +28,7 @@ comes on top of the figures below, which are taken with REF_IN held low.
 
 ## Off current
 
-`model/off_bench.py` holds the whole top level with the inputs that the logic
+`benches/off_bench.py` holds the whole top level with the inputs that the logic
 gives after reset with the enable bit clear: EN low, PRESET high, BAND 000,
 NSEL 01 (N = 10) and ICP 00. REF_IN is held low through 50 ohm, CLK_OUT drives
 200 fF and each logic input 10 fF. The bench reads `analog/dobrix.spice` and
@@ -45,7 +45,7 @@ the last 2 us of 50 us. Where both run, the transient's figure is printed as
 
 You run it at one corner with
 
-    build/venv/bin/python model/off_bench.py --corner CORNER
+    build/venv/bin/python -m benches.off_bench --corner CORNER
 
 It prints `supply_current_ua`, each block's `NAME_current_ua` and the CPU
 time, and exits non-zero when a simulation fails or a figure is missing. Its

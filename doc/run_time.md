@@ -89,7 +89,7 @@ CI run of commit 1f08656.
 | drift bench, ss | 5.3 CPU-min (316 s) | 3.5 CPU-min (209 s) |
 | loop bench, tt, N = 10 | 12.8 CPU-min | 13.5 CPU-min |
 | loop bench, ss, N = 12 | 11.7 CPU-min | 12.5 CPU-min |
-| bands 0 and 7 at tt (`model/merge_hold.py`) | 41 CPU-s | 198 CPU-s on Magic's netlist of one device a finger |
+| bands 0 and 7 at tt (`reports/merge_hold.py`) | 41 CPU-s | 198 CPU-s on Magic's netlist of one device a finger |
 
 The loop runs hold the ring as transistors only in their whole deck, so they
 barely moved. The drift bench's time-out went from 10 to 15 minutes, and the

@@ -1,10 +1,10 @@
 # Whole transistor runs
 
-This page is written by `model/whole_sweep.py acquisitions` (make target `whole-sweep`), run on commit b5706bc. These runs stand outside CI; every figure is from the schematic.
+This page is written by `reports/whole_sweep.py acquisitions` (make target `whole-sweep`), run on commit b5706bc. These runs stand outside CI; every figure is from the schematic.
 
 ## Acquisitions
 
-Whole transistor loop (`model/whole_bench.py`, every block as transistors, schematic) from the preset state, run until the last 20 reference cycles meet the lock condition or 150 cycles after release. The model column compares the run cycle by cycle with the edge model fitted at its corner (model).
+Whole transistor loop (`benches/whole_bench.py`, every block as transistors, schematic) from the preset state, run until the last 20 reference cycles meet the lock condition or 150 cycles after release. The model column compares the run cycle by cycle with the edge model fitted at its corner (model).
 
 | corner | N | locked | lock time (us) | phase error p-p (ps) | output (MHz) | error at release (ns) | model difference (% of the largest phase error) | simulator CPU (min) |
 |---|---|---|---|---|---|---|---|---|

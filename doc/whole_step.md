@@ -1,10 +1,10 @@
 # Whole transistor runs
 
-This page is written by `model/whole_sweep.py phase-step` (make target `whole-step`), run on commit b5706bc. These runs stand outside CI; every figure is from the schematic.
+This page is written by `reports/whole_sweep.py phase-step` (make target `whole-step`), run on commit b5706bc. These runs stand outside CI; every figure is from the schematic.
 
 ## Phase step
 
-A 1 ns delay of the reference after lock, typical corner, N = 10, schematic: the whole transistor loop (`model/whole_bench.py --phase-step`) against the settling deck of the loop bench (`model/loop_bench.py`, oscillator and divider as the fitted phase integrator). Phase error at the detector once a reference cycle for 3 us, each less its mean over the 20 cycles before the step.
+A 1 ns delay of the reference after lock, typical corner, N = 10, schematic: the whole transistor loop (`benches/whole_bench.py --phase-step`) against the settling deck of the loop bench (`benches/loop_bench.py`, oscillator and divider as the fitted phase integrator). Phase error at the detector once a reference cycle for 3 us, each less its mean over the 20 cycles before the step.
 
 | figure | whole deck | settling deck |
 |---|---|---|
