@@ -124,8 +124,8 @@ noise: layout
 	$(PYTHON) -m benches.noise_bench --corner tt_1v20_25c --ratio 10
 	$(PYTHON) -m reports.noise_plot --run $(RUNS)/noise/tt_1v20_25c
 
-# every block's shortest bench at the crossings, outside CI, and doc/crossings.md;
-# BLOCKS=div CROSSINGS=ff_1v14_125c reruns part of it
+# every block's shortest bench at the crossings, outside CI, into doc/crossings.json and doc/crossings.md;
+# BLOCKS=div CROSSINGS=ff_1v14_125c reruns part of it and keeps the other results
 crossings: layout
 	$(PYTHON) -m reports.crossings $(if $(BLOCKS),--blocks $(BLOCKS)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 

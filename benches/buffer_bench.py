@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import lockmeas, spicerun
+from benches import lockmeas, ringdeck, spicerun
 
 TARGET_HZ = 500e6
 TOLERANCE = 0.005
@@ -30,7 +30,9 @@ SETTLE_CYCLES = 4
 MEASURED_CYCLES = 20
 SETTLED_FREQUENCY = 1e-3
 SETTLED_DUTY = 2e-3
-BLOCKS = ("vco", "div", "outbuf")
+BLOCKS = ("vco", "div", "outbuf", "monfilt")
+# Blocks the bench needs; without monfilt it loads CLK_OUT with the monitor's measured input
+NEEDED = ("vco", "div", "outbuf")
 
 
 class TuningError(RuntimeError):
@@ -157,7 +159,7 @@ def tune(probe, run, vdd, target=TARGET_HZ, tolerance=TOLERANCE, refinements=REF
                       f"{high:.2f} V ({'; '.join(misses)})")
 
 
-def deck(header, cells, band, vctrl, step, stop, output):
+def deck(header, cells, band, vctrl, step, stop, output, corner=None):
     """The ring at one band and control voltage, loaded as in the top level."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     lines = [f"* output buffer bench, band {band}, control {vctrl:.4f} V", header, cells,
@@ -174,8 +176,8 @@ def deck(header, cells, band, vctrl, step, stop, output):
              "cw_ring ring 0 15f",
              "* feedback wire and detector input (about 5 fF of gate), logic inputs with their wires",
              "cw_fb fb 0 20f", "clogic_fb fb_clk 0 10f", "clogic_count cnt_clk 0 10f",
-             "* forwarded-clock load and a 20 fF stand-in for the monitor input (12.4 to 13.1 fF)",
-             "cload clk_out 0 200f", "cmonitor clk_out 0 20f",
+             "* forwarded-clock load and the monitor input",
+             "cload clk_out 0 200f", *ringdeck.monitor_load(cells, "clk_out", corner),
              ".option method=trap",
              ".control",
              # Start from zero with uic: the held ring's operating point costs as much as the run
@@ -188,14 +190,14 @@ def deck(header, cells, band, vctrl, step, stop, output):
 class Bench:
     """ngspice runs of the ring, divider and output buffer, one at a time in one folder."""
 
-    def __init__(self, folder, header, cells, vdd):
-        self.folder, self.header, self.cells, self.vdd = Path(folder), header, cells, vdd
+    def __init__(self, folder, header, cells, vdd, corner=None):
+        self.folder, self.header, self.cells, self.vdd, self.corner = Path(folder), header, cells, vdd, corner
         self.count = 0
 
     def simulate(self, band, vctrl, steps, stop):
         self.count += 1
         name = f"run{self.count:02d}"
-        text = deck(self.header, self.cells, band, vctrl, 1 / (TARGET_HZ * steps), stop, f"{name}.txt")
+        text = deck(self.header, self.cells, band, vctrl, 1 / (TARGET_HZ * steps), stop, f"{name}.txt", self.corner)
         before = spicerun.cpu_seconds()
         spicerun.run(text, self.folder, name, minutes=10)
         self.seconds = spicerun.cpu_seconds() - before
@@ -236,13 +238,15 @@ def main():
     sample = os.environ.get("SIGNOFF_SEED")
     print(f"buffer: {corner}" + (f", mismatch seed {sample}" if sample else "")
           + f", figures from {spicerun.source(cells, BLOCKS)} (ring, divider and output buffer as transistors)", flush=True)
-    missing = [block for block in BLOCKS if not re.search(rf"(?im)^\s*\.subckt\s+{block}\s", cells)]
+    missing = [block for block in NEEDED if not re.search(rf"(?im)^\s*\.subckt\s+{block}\s", cells)]
     if missing:
         print(f"buffer: no subcircuit {', '.join(missing)} in the netlist", file=sys.stderr)
         return 1
 
+    print(f"buffer: CLK_OUT drives 200 fF and {ringdeck.monitor_words(cells, corner)}", flush=True)
+
     # Find band and control voltage for 500 MHz, then measure there
-    bench = Bench(folder, header, cells, vdd)
+    bench = Bench(folder, header, cells, vdd, corner)
     try:
         band, vctrl, figures = tune(bench.probe, bench.measure, vdd)
         frequency_drift, duty_drift = drift(figures)

@@ -17,7 +17,7 @@ import numpy as np
 from benches import ringdeck, spicerun
 from model import sequencer
 
-CELLS = ("vco", "div", "outbuf", "lpf")
+CELLS = ("vco", "div", "outbuf", "lpf", "monfilt")
 RATIOS = (8, 10, 12)
 REFERENCE_HZ = 50e6
 # CNT_CLK is the ring over 4, counted over one trial of 32 reference cycles
@@ -376,8 +376,8 @@ def main():
         temp = ringdeck.corner_temperature(corner)
         folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/drift/{corner}")
         cells = spicerun.cells_netlist()
-        print(f"drift: {corner}, figures from {spicerun.source(cells, CELLS)}; the ring drives the divider's first two "
-              "stages, the output buffer into 200 fF and 20 fF for the monitor input", flush=True)
+        print(f"drift: {corner}, figures from {spicerun.source(cells, CELLS)}; the ring drives "
+              f"{ringdeck.load_words(cells, corner)}", flush=True)
         groups = {"combined": COMBINED} if args.combined else groups_at(vdd, temp)
 
         # Find each condition's preset level

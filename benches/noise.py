@@ -21,7 +21,6 @@ LINEARITY_TOLERANCE = 0.15
 
 # Stand-ins outside the blocks
 LOGIC_LOAD = 10e-15
-MONITOR_LOAD = 20e-15
 CLOCK_LOAD = 200e-15
 
 
@@ -522,7 +521,7 @@ def edge_paths(folder, header, cells, vdd, carrier, ratio, offsets):
              "cw_up up 0 2f", "cw_upb upb 0 2f", "cw_dn dn 0 2f", "cw_dnb dnb 0 2f",
              f"clogic_ref ref_clk 0 {LOGIC_LOAD:g}", f"clogic_fb fb_clk 0 {LOGIC_LOAD:g}",
              f"clogic_count cnt_clk 0 {LOGIC_LOAD:g}",
-             f"cload clk_out 0 {CLOCK_LOAD:g}", f"cmonitor clk_out 0 {MONITOR_LOAD:g}"]
+             f"cload clk_out 0 {CLOCK_LOAD:g}", f"cmonitor clk_out 0 {ringdeck.monitor_input():.4g}"]
     rails = {"vdd", "0"}
     statics = {"nsel0", "nsel1"}
     gates = sorted((set().union(*(gate_nodes(body, rails) for body in [*flat.values(), detector]))

@@ -18,9 +18,9 @@ cw_in in 0 3f
 vsense in in_buf 0
 xbuf vdd 0 in_buf out outbuf
 
-* 200 fF forwarded-clock load, the monitor's input (stand-in, 20 fF) and 5 fF of wire
+* 200 fF forwarded-clock load, the monitor's filter and 5 fF of wire
 cload out 0 200f
-cmon out 0 20f
+xmon aux 0 aux out mon_avg_lo mon_ref_lo mon_avg_hi mon_ref_hi monfilt
 cw_out out 0 5f
 
 .tran 10p 50n

@@ -21,9 +21,11 @@ FIRST_STEP = 13e-12
 FIRST_STOP = START + 17e-9
 MIN_CYCLES = 5
 
-# Stand-ins for blocks not in the netlist. The monitor's input reads 12.4 to
-# 13.1 fF at the corners, and 20 fF to VSS stands for it beside the 200 fF
-# clock load, so the ring benches carry a little more load than the top.
+# Monitor input at 500 MHz, from the monitor bench's small-signal run at each corner on the schematic of commit
+# ca2641e; a crossing takes the largest, so the ring is never loaded less than in the top
+MONITOR_INPUT_F = {"tt_1v20_25c": 12.78e-15, "ss_1v14_125c": 12.38e-15, "ff_1v26_m40c": 13.14e-15}
+
+# Stand-ins for blocks not in the netlist
 STANDIN_DIV = """
 * stand-in for the divider's clock input
 .subckt vco_standin_div VDD VSS IN
@@ -143,8 +145,44 @@ def divider_front(cells, stages=2):
     return "\n".join([".subckt div_front vdd vss in", *lines, ".ends div_front"])
 
 
-def loads(cells, front=False):
-    """Divider, output buffer and monitor stand-in on OUT, as in the top level.
+def monitor_input(corner=None):
+    """The monitor's input capacitance at a corner or crossing (F)."""
+    corner = corner or spicerun.context()[0]
+    if corner not in spicerun.corners():
+        raise ValueError(f"no corner or crossing {corner}")
+    return MONITOR_INPUT_F.get(corner, max(MONITOR_INPUT_F.values()))
+
+
+def monitor_load(cells, node, corner=None):
+    """The monitor's input on a clock node: its filter cell where the netlist holds monfilt, with EN high and
+    its outputs on their own nodes, else a capacitor of the corner's measured input."""
+    if not has_subckt(cells, "monfilt"):
+        corner = corner or spicerun.context()[0]
+        return [f"* monitor input at {corner}", f"Cmonitor {node} 0 {monitor_input(corner) * 1e15:.2f}f"]
+    ports = spicerun.subcircuits(cells)["monfilt"][0]
+    nets = {"vdd": "vdd", "vss": "0", "en": "vdd", "clk_out": node}
+    if not set(nets) <= set(ports):
+        raise ValueError(f"the monfilt subcircuit has ports {ports}, not VDD, VSS, EN and CLK_OUT among them")
+    terminals = [nets.get(port, f"monitor_{port}") for port in ports]
+    return ["* monitor filter on the clock", f"Xmonfilt {' '.join(terminals)} monfilt"]
+
+
+def monitor_words(cells, corner=None):
+    """The monitor input that monitor_load() places, for a bench's log."""
+    if has_subckt(cells, "monfilt"):
+        return "the monitor's filter"
+    return f"{monitor_input(corner) * 1e15:.2f} fF for the monitor input"
+
+
+def load_words(cells, corner=None):
+    """What loads() places on OUT, for a bench's log."""
+    divider = "the divider's first two stages" if has_subckt(cells, "div") else "a divider input stand-in"
+    buffer = "the output buffer" if has_subckt(cells, "outbuf") else "an output buffer stand-in"
+    return f"{divider}, {buffer} into 200 fF and {monitor_words(cells, corner)}"
+
+
+def loads(cells, front=False, corner=None):
+    """Divider, output buffer and monitor input on OUT, as in the top level.
 
     With front, the divider is its first two stages. The ring sees the rest only
     through two gates, and the whole divider took 55 % of the bench's CPU time
@@ -163,7 +201,7 @@ def loads(cells, front=False):
         lines += ["Xbuf vdd 0 out clk outbuf"]
     else:
         lines += [STANDIN_OUTBUF, "Xbuf vdd 0 out clk vco_standin_outbuf"]
-    lines += ["Cload clk 0 200f", "* monitor input stand-in", "Cmonitor clk 0 20f"]
+    lines += ["Cload clk 0 200f", *monitor_load(cells, "clk", corner)]
     return lines
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from benches import lockmeas, spicerun
+from benches import lockmeas, ringdeck, spicerun
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -375,7 +375,7 @@ def run_ring(folder, header, cells, vdd, ratio, band, vctrl):
              "vdd vdd 0 {vdd}", f"ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})", f"vctrl vctrl 0 {vctrl:.6f}",
              *control_levels(ratio, band, 0, vdd),
              "xdut vdd 0 vctrl clk_out fb_clk cnt_clk band0 band1 band2 nsel0 nsel1 en ring_part",
-             "cload clk_out 0 200f", "* monitor input stand-in", "cmonitor clk_out 0 20f",
+             "cload clk_out 0 200f", *ringdeck.monitor_load(cells, "clk_out"),
              "clogic_fb fb_clk 0 10f", "clogic_count cnt_clk 0 10f",
              ".option method=trap",
              f".tran {step * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p uic",

@@ -11,11 +11,11 @@ from pathlib import Path
 import numpy as np
 
 from benches import spicerun
-from benches.ringdeck import (BANDS, condition_header, corner_temperature, figures, measure, measure_details,
-                              window_points, write_table)
+from benches.ringdeck import (BANDS, condition_header, corner_temperature, figures, load_words, measure,
+                              measure_details, window_points, write_table)
 
 SLOPE_SUPPLIES = (1.14, 1.26)
-RING_BLOCKS = ("vco", "div", "outbuf")
+RING_BLOCKS = ("vco", "div", "outbuf", "monfilt")
 SLOPE_TEMPERATURES = (-40, 125)
 
 
@@ -108,8 +108,7 @@ def main():
     vctrl_values = window_points(vdd)
     print(f"vco: {corner}, figures from {spicerun.source(cells, RING_BLOCKS)}, control voltages "
           + " ".join(f"{value:.3f}" for value in vctrl_values) + " V", flush=True)
-    print("vco: the ring drives the divider's first two stages, the output buffer into 200 fF and 20 fF "
-          "for the monitor input", flush=True)
+    print(f"vco: the ring drives {load_words(cells, corner)}", flush=True)
     if args.top:
         return top_of_range(folder, header, cells, vdd, vctrl_values, began)
     try:

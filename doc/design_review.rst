@@ -265,8 +265,9 @@ Each case below was checked and the design changed. No limit was eased.
        oscillator bench carries.
      - Minor
      - The whole decks of the loop and whole benches hold the monitor itself
-       on CLK_OUT beside the 200 fF load. The ring-only runs keep 20 fF for the
-       monitor's input, which reads 12.4 to 13.1 fF at the corners.
+       on CLK_OUT beside the 200 fF load. The ring-only runs carry the
+       monitor's filter cell on CLK_OUT, or where their netlist lacks it a
+       capacitor of its input at the corner (12.4 to 13.1 fF).
      - Bench ``loop`` (whole-deck cycles, row power) and bench ``whole``.
 
 
@@ -559,3 +560,75 @@ the keys given.
      - Choose the divider's topology before it is drawn, and offer a ratio
        only where the model, loop and drift benches run it.
      - Not built yet: open item ``divider-ratios``.
+
+Review of the plan after the ring was drawn
+-------------------------------------------
+
+With the ring drawn, the plan's next steps were set again: the divider and
+output buffer drawn on the kit's own devices with two new locked rows, the
+macro for integration, the pair and ring drawn again the same way, the other
+blocks and the top, then modes and a quieter ring. Finding 34 comes from
+reading the layout scripts, and a reviewer with no part in the design
+reported 35 to 39 by reading and arithmetic. No row was eased. The findings
+of steps not built yet stand in the open items under the keys given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 34
+     - The detector, pump and ring rest on ``layout/draw.py``, the project's
+       own row placer, channel router and device drawing, where a layout must
+       be a short script for its block on the kit's own device cells.
+     - The method's rule
+     - New blocks place the kit's PCells and draw their own wires net by
+       net; the pair and ring are drawn again the same way and
+       ``layout/draw.py`` is removed.
+     - Not built yet: open item ``kit-device-layout``.
+   * - 35
+     - The extraction of a drawn block is flat, so once the divider is drawn
+       the settling deck, the model's detector deck, the detector and pump
+       bench and three plain decks lose the divider's inner inverters that
+       they instantiate.
+     - Most binding rows fail to run
+     - No bench or deck uses a drawn block's inner subcircuits before the
+       divider's layout key goes in.
+     - Not built yet: open item ``div-f-max``.
+   * - 36
+     - Two new locked files (``signoff/div.limits.toml`` and
+       ``signoff/outbuf.limits.toml``) fail the lock check of every
+       configuration while the project lacks their copies.
+     - CI fails on an unrelated change
+     - The locked files are copied into the project unchanged at once, and
+       both rows stand in the open items as not built until their blocks are
+       drawn.
+     - The lock item of ``signoff/pfdcp.toml``, ``signoff/vco.toml`` and
+       ``signoff/dobrix.toml`` in the clean-clone CI run, with both copies
+       present; open items ``div-f-max`` and ``outbuf-duty``.
+   * - 37
+     - A frequency sweep in 2 % steps for the divider's row would take 13 to
+       30 points a corner.
+     - Costs CI time
+     - The divider's highest frequency is found by bisection between 500 and
+       2500 MHz to 2 %, at most seven runs a corner.
+     - Not built yet: open item ``div-f-max``.
+   * - 38
+     - A slow filter on the ring's fixed current would still be settling
+       during the band search, which would pick too fast a code.
+     - Costs lock, drift and cold-lock rows
+     - A switch shorts the filter's resistor from EN until PRESET is
+       released.
+     - Not built yet: open item ``quiet-ring``.
+   * - 39
+     - Fitted parameters written at build time and read by the logic bench
+       would be a cache.
+     - A row rests on stale data
+     - The cocotb case runs both models on one fixed parameter set in
+       ``tests/cases/``, and the per-corner parameter files are a make target
+       that no bench reads.
+     - Not built yet: open item ``macro-model``.

@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 
 from benches import spicerun
 from model import jitter
+from reports import provenance
 
 CORNER_NAMES = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
@@ -27,6 +28,8 @@ def main():
     parser.add_argument("--run", default=str(spicerun.ROOT / "build/runs/noise/tt_1v20_25c"),
                         help="a folder where noise.estimate ran")
     parser.add_argument("--out", default=str(spicerun.ROOT / "doc/phase_noise.png"))
+    parser.add_argument("--run", help="the run named under the plot (default: the jitter estimate on this "
+                                      "checkout's commit)")
     args = parser.parse_args()
     folder = Path(args.run)
     try:
@@ -46,9 +49,9 @@ def main():
     figure, axis = plt.subplots(figsize=(7, 4.2))
     floor = 1e-30
     for name in jitter.SOURCES:
-        jitter = summary["parts_ps"][name]
+        part = summary["parts_ps"][name]
         axis.semilogx(frequency, 10 * np.log10(np.maximum(spectra[name], floor) / 2), linewidth=1,
-                      label=f"{name}, {jitter:.2f} ps")
+                      label=f"{name}, {part:.2f} ps")
     total = sum(spectra[name] for name in jitter.SOURCES)
     axis.semilogx(frequency, 10 * np.log10(total / 2), color="black", linewidth=3, alpha=0.35, zorder=1,
                   label=f"total, {summary['jitter_ps']:.2f} ps rms")
@@ -67,10 +70,12 @@ def main():
     corner = summary.get("corner", "")
     kind = CORNER_NAMES.get(corner[:2], corner)
     axis.set_title(f"Phase noise at {summary['ratio'] * 50} MHz, {kind} ({corner}), N = {summary['ratio']}, "
-                   f"band {summary['band']}, schematic, estimate", fontsize=9)
+                   f"band {summary['band']}, estimate", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, args.run or f"jitter estimate, {provenance.commit_note()}", fontsize=6, ha="left",
+                va="bottom")
     figure.savefig(args.out, dpi=90)
     print(f"noise_plot: wrote {args.out} from {folder}")
     return 0

@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import ringdeck
+from reports import provenance
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -43,7 +44,7 @@ def gain_range(tables):
     return min(gains), max(gains)
 
 
-def plot(tables, out):
+def plot(tables, out, source):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -67,7 +68,8 @@ def plot(tables, out):
     axes[0].minorticks_off()
     axes[0].set_ylabel("frequency (MHz)", fontsize=8)
     axes[-1].legend(title="BAND", fontsize=7, title_fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.text(0.01, 0.01, source, fontsize=6, ha="left", va="bottom")
     figure.savefig(out, dpi=100)
     plt.close(figure)
     print(f"tuning_plot: wrote {out} ({Path(out).stat().st_size / 1024:.0f} kB)")
@@ -77,6 +79,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("folders", nargs="+", help="run folders holding tuning.txt, one a corner")
     parser.add_argument("--out", default=str(ROOT / "doc/tuning_curves.png"))
+    parser.add_argument("--run", help="the run named under the plot (default: the oscillator bench on this "
+                                      "checkout's commit)")
     args = parser.parse_args()
     try:
         tables = load(args.folders)
@@ -89,7 +93,7 @@ def main():
     for label, (gain, title, band, target) in (("least", low), ("largest", high)):
         print(f"tuning_plot: {label} Kvco/f {gain:.3f} /V, band {band} at {target / 1e6:.0f} MHz, {title}")
     print(f"kvco_over_f_range = {high[0] / low[0]:.3f}")
-    plot(tables, args.out)
+    plot(tables, args.out, args.run or f"oscillator bench, {provenance.commit_note()}")
     return 0
 
 

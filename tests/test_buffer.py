@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import buffer_bench, lockmeas
+from benches import buffer_bench, lockmeas, ringdeck
 
 VDD = 1.2
 PERIOD = 2e-9
@@ -215,3 +215,25 @@ def test_refinement_stops_by_count():
     with pytest.raises(buffer_bench.TuningError, match="after 2 refinements"):
         buffer_bench.tune(recorder.probe, recorder.run, VDD)
     assert len(recorder.runs) == 3
+
+
+MONFILT = ".subckt monfilt VDD VSS EN CLK_OUT AVG_LO REF_LO AVG_HI REF_HI\n.ends monfilt\n"
+
+
+def monitor_lines(text):
+    return [line for line in text.splitlines() if line.split() and line.split()[0].lower() in ("xmonfilt", "cmonitor")]
+
+
+def test_deck_places_the_monitor_filter_on_clk_out():
+    text = buffer_bench.deck("* header", MONFILT, 2, 0.6, 10e-12, 40e-9, "run01.txt", corner="tt_1v20_25c")
+    print(monitor_lines(text))
+    assert monitor_lines(text) == ["Xmonfilt vdd 0 vdd clk_out monitor_avg_lo monitor_ref_lo monitor_avg_hi "
+                                   "monitor_ref_hi monfilt"]
+
+
+@pytest.mark.parametrize("corner, measured", [("tt_1v20_25c", "tt_1v20_25c"), ("ss_1v14_125c", "ss_1v14_125c"),
+                                              ("ff_1v26_m40c", "ff_1v26_m40c"), ("tt_1v14_125c", "ff_1v26_m40c")])
+def test_deck_takes_the_corner_capacitor_without_monfilt(corner, measured):
+    text = buffer_bench.deck("* header", "", 2, 0.6, 10e-12, 40e-9, "run01.txt", corner=corner)
+    print(corner, monitor_lines(text))
+    assert monitor_lines(text) == [f"Cmonitor clk_out 0 {ringdeck.MONITOR_INPUT_F[measured] * 1e15:.2f}f"]

@@ -184,3 +184,82 @@ def test_divider_front_ties_enable_high():
 def test_divider_front_garbled_netlist_fails(text):
     with pytest.raises(ValueError):
         ringdeck.divider_front(text)
+
+
+MONFILT = """
+.subckt monfilt VDD VSS EN CLK_OUT AVG_LO REF_LO AVG_HI REF_HI
+Xcl1 CLK_OUT cl1 VSS rppd w=0.5u l=28u b=0
+.ends monfilt
+"""
+RING_CELLS = ".subckt div VDD VSS IN NSEL0 NSEL1 FB FB_CLK CNT_CLK EN\n.ends div\n" \
+             ".subckt outbuf VDD VSS IN OUT\n.ends outbuf\n"
+
+
+def monitor_lines(lines):
+    return [line for line in lines if line.split() and line.split()[0].lower() in ("xmonfilt", "cmonitor")]
+
+
+def test_loads_place_the_monitor_filter_as_the_top_level_does():
+    found = monitor_lines(ringdeck.loads(RING_CELLS + MONFILT, front=False, corner="tt_1v20_25c"))
+    print(f"monitor input in the ring deck: {found}")
+    assert found == ["Xmonfilt vdd 0 vdd clk monitor_avg_lo monitor_ref_lo monitor_avg_hi monitor_ref_hi monfilt"]
+
+    # The top level's filter instance takes the same ports in the same order
+    text = (ringdeck.spicerun.ROOT / "analog/monitor.spice").read_text()
+    instance = next(line.split() for line in text.splitlines() if line.startswith("Xfilt"))
+    assert instance[1:5] == ["VDD", "VSS", "EN", "CLK_OUT"] and instance[-1] == "monfilt"
+
+
+def test_monitor_filter_follows_its_port_names():
+    reordered = MONFILT.replace("VDD VSS EN CLK_OUT AVG_LO", "CLK_OUT AVG_LO VSS EN VDD")
+    found = ringdeck.monitor_load(reordered, "clk_out")[-1]
+    print(found)
+    assert found.split()[1:6] == ["clk_out", "monitor_avg_lo", "0", "vdd", "vdd"]
+
+
+def test_monitor_filter_with_a_missing_port_fails():
+    with pytest.raises(ValueError, match="monfilt"):
+        ringdeck.monitor_load(MONFILT.replace(" EN ", " ENB "), "clk")
+
+
+@pytest.mark.parametrize("corner", ["tt_1v20_25c", "ss_1v14_125c", "ff_1v26_m40c"])
+def test_loads_take_the_corner_capacitor_without_monfilt(corner):
+    for cells in (RING_CELLS, ""):
+        found = monitor_lines(ringdeck.loads(cells, front=False, corner=corner))
+        print(f"{corner}, {'ring cells' if cells else 'stand-ins'}: {found}")
+        assert found == [f"Cmonitor clk 0 {ringdeck.MONITOR_INPUT_F[corner] * 1e15:.2f}f"]
+        assert "Xmonfilt" not in "\n".join(ringdeck.loads(cells, corner=corner))
+
+
+def test_measured_inputs_are_those_of_the_monitor():
+    values = ringdeck.MONITOR_INPUT_F
+    assert set(values) == {"tt_1v20_25c", "ss_1v14_125c", "ff_1v26_m40c"}
+    assert all(12e-15 < value < 14e-15 for value in values.values())
+
+
+def test_crossing_takes_the_largest_measured_input():
+    for crossing in ringdeck.spicerun.CROSSINGS:
+        assert ringdeck.monitor_input(crossing) == max(ringdeck.MONITOR_INPUT_F.values())
+    assert ringdeck.monitor_input("ss_1v14_125c") < ringdeck.monitor_input("ss_1v14_m40c")
+
+
+def test_monitor_input_follows_the_corner_of_the_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("CORNER", "ss_1v14_125c")
+    assert ringdeck.monitor_input() == ringdeck.MONITOR_INPUT_F["ss_1v14_125c"]
+    assert ringdeck.monitor_load("", "clk")[0] == "* monitor input at ss_1v14_125c"
+
+
+def test_unknown_corner_has_no_monitor_input():
+    with pytest.raises(ValueError, match="nokit_1v20_25c"):
+        ringdeck.monitor_input("nokit_1v20_25c")
+    with pytest.raises(ValueError):
+        ringdeck.loads("", corner="nokit_1v20_25c")
+
+
+def test_load_words_name_what_is_placed():
+    assert ringdeck.load_words(RING_CELLS + MONFILT) == ("the divider's first two stages, the output buffer into "
+                                                         "200 fF and the monitor's filter")
+    value = ringdeck.MONITOR_INPUT_F["ff_1v26_m40c"] * 1e15
+    assert ringdeck.load_words("", "ff_1v26_m40c") == ("a divider input stand-in, an output buffer stand-in into "
+                                                       f"200 fF and {value:.2f} fF for the monitor input")

@@ -39,8 +39,9 @@ the reference and feedback edges delayed by about 1 ns, and eight late
 samples in a 64-cycle window drop lock. A watchdog clocked by the ring's
 CNT_CLK flags a stopped reference, because the logic's other registers stop
 with it. The control logic is SystemVerilog in `rtl/`, taken through the kit's stock OpenROAD flow
-(`flow/`), and the loop model is Python in `model/`. The user guide is
-`doc/datasheet.md`.
+(`flow/`). The loop model is Python in `model/`, with no simulator in it, and
+the benches that measure the blocks and fit it stand beside their decks in
+`benches/`. The user guide is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -310,10 +311,12 @@ make test
 | `make tuning` | the oscillator bench at three corners and `doc/tuning_curves.png` |
 | `make drift` | the drift bench at three corners (`doc/drift.md`) |
 | `make off` | the power-down current at the three corners and the hot crossing (`doc/power_down.md`) |
-| `make crossings` | every block's shortest bench at the crossings (`doc/crossings.md`) |
+| `make crossings` | every block's shortest bench at the crossings (`doc/crossings.md` and its record `doc/crossings.json`); `BLOCKS=... CROSSINGS=...` reruns part and keeps the rest |
 | `make leak` | each off pump leg's current at the three control levels at 125 C (`doc/charge_pump.md`) |
 | `make -j 8 pfdcp-mismatch` | the detector and pump bench on 20 mismatch samples at the slow corner (`doc/charge_pump.md`) |
 | `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the lock plot |
+| `make band-plan` | the band capacitor plan from the oscillator bench's tables at the slow and fast corners (after `make tuning`) |
+| `make merge-hold CORNER=...` | the merged ring's frequencies against Magic's netlist of one device a finger |
 
 CI's clean-clone run of `.ci/run` took 45.4 min and 304.1 CPU-min on 8 cores
 (`doc/run_time.md`).
@@ -323,12 +326,13 @@ CI's clean-clone run of `.ci/run` took 45.4 min and 304.1 CPU-min on 8 cores
 | folder | contents |
 |---|---|
 | `analog/` | one subcircuit a block, and the levels above them (monitor, top) |
-| `layout/` | the gdstk script of the detector and pump, and the layout pictures' script |
+| `layout/` | the gdstk scripts of the detector and pump and of the ring, the finger merge of the ring's extraction, and the layout pictures' script |
 | `rtl/` | the control logic |
 | `flow/` | the logic's OpenROAD configuration, SDC, hooks and bench |
 | `tb/` | the logic's cocotb bench, its plant model and the reset test |
-| `benches/` | plain ngspice decks, one a block check |
-| `model/` | the loop model, the benches, the measurements, the run helpers and the plots |
+| `model/` | the loop model alone: the edge model, the linear gain, the block fit, the jitter estimate and the control sequence, with the oscillator's SPICE stand-ins |
+| `benches/` | each bench command beside its plain ngspice decks, and what the benches share: the ngspice session and netlists (`spicerun`), the loaded ring's deck (`ringdeck`), the block measurements (`blockmeas`), the settling and whole decks (`settling`), the lock measurements (`lockmeas`), the operating point (`operating`), the jitter estimate's decks (`noise`) and the deck runner (`rundeck`) |
+| `reports/` | what only make targets run: the crossings, swaps and whole sweeps, the gm/ID tables, the band plan, the merge check and the plots |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
 | `doc/` | datasheet, design notes, the review table, the control rules, run times and the plots |

@@ -23,8 +23,8 @@ groups of conditions:
 The corner's own point belongs to both groups, so a corner has five distinct
 conditions. Each condition's header is the corner's header with only `.temp`
 and `.param vdd` changed. The ring is loaded as in the oscillator bench (the
-divider's first two stages, the output buffer into 200 fF and 20 fF for the
-monitor input).
+divider's first two stages, the output buffer into 200 fF and the monitor's
+filter cell).
 
 At each condition the bench does the following:
 

@@ -215,8 +215,10 @@ Over the 20 samples at typical, trip_error_pts runs from 0.074 to 0.355 points
 run from -2.36 to 2.99 mV (1.27 mV and 1.22 mV, 1 sigma), under the 4 mV of
 the comparator's budget in every sample. Each run took 0.32 to 0.43 CPU-min.
 
-The monitor's input capacitance at CLK_OUT is 12.4 to 13.1 fF, against the
-20 fF stand-in that the loop, oscillator and buffer benches carry. Driving it
+The monitor's input capacitance at CLK_OUT is 12.4 to 13.1 fF (12.38, 12.78
+and 13.14 fF at ss, tt and ff). The benches that hold the ring without the top
+level carry the filter cell itself on CLK_OUT, and where a bench's netlist
+lacks it, a capacitor of that corner's value. Driving it
 costs the output buffer about 9 uW (C vdd^2 f at typical), which the bench's
 power figures leave out. At typical the filter takes 17.3 uW (ladder and clock
 paths) and each comparator about 9 uW, within the 20 uW that each block is
@@ -303,7 +305,8 @@ steady pattern that the short steps leave out.
 ## Not run
 
 No layout of the monitor exists, so every figure here is from the schematic
-with estimated wire loads. The ring-only benches (oscillator, buffer, the
-loop bench's ring runs and the noise estimate) carry 20 fF for the monitor's
-input, a little more than its 12.4 to 13.1 fF, while the whole decks of the
-loop and whole benches hold the monitor itself.
+with estimated wire loads. The ring-only benches (oscillator, drift, buffer
+and the loop bench's ring runs) carry the monitor's filter cell on CLK_OUT,
+the ring alone in `signoff/vco.toml` and the jitter estimate's edge paths a
+capacitor of the input's value at the corner, and the whole decks of the loop
+and whole benches hold the monitor itself.
