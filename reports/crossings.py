@@ -21,6 +21,10 @@ from benches import spicerun
 ROOT = spicerun.ROOT
 RUNS = ROOT / "build/runs/crossings"
 DOC = ROOT / "doc/crossings.md"
+RECORD = ROOT / "doc/crossings.json"
+ABOUT = ("Written by reports/crossings.py (make crossings), which also writes doc/crossings.md from it. "
+         "Do not edit it by hand.")
+NOT_RECORDED = "commit not recorded"
 PROCESSES = 2
 QUIET_POLL_SECONDS = 30
 
@@ -85,7 +89,7 @@ class Case:
     @property
     def verdict(self):
         if self.record is None:
-            return "not run"
+            return "missing"
         if self.problems or any(not check.passed and not check.limit.stretch for check in self.checks):
             return "fail"
         return "stale" if self.stale else "pass"
@@ -220,14 +224,14 @@ BLOCKS = {block.name: block for block in [
                                                "one started by EN. Both must leave the zero-current state."),
            Limit("off_pct", None, 1, "Current with EN low, in percent of the current with EN high.")],
           bias_figures),
-    Block("vco", "Oscillator", ("vco", "div", "outbuf"), [sys.executable, "-m", "benches.vco_bench"],
+    Block("vco", "Oscillator", ("vco", "div", "outbuf", "monfilt"), [sys.executable, "-m", "benches.vco_bench"],
           [("f_low_mhz", "f_low (MHz)", ".0f"), ("f_high_mhz", "f_high (MHz)", ".0f"),
            ("overlap_min_pct", "overlap (%)", ".1f"), ("kvco_spread_pct", "Kvco/f spread (%)", ".1f")],
           [Limit("f_low_mhz", None, 400, "The specification's f_low row."),
            Limit("f_high_mhz", 600, None, "The specification's f_high row."),
            Limit("overlap_min_pct", 3, None, "The specification's band_overlap row.")],
           late=True, processes=1),
-    Block("buffer", "Output buffer", ("vco", "div", "outbuf"), [sys.executable, "-m", "benches.buffer_bench"],
+    Block("buffer", "Output buffer", ("vco", "div", "outbuf", "monfilt"), [sys.executable, "-m", "benches.buffer_bench"],
           [("band", "band", ".0f"), ("vctrl_v", "control (V)", ".3f"), ("fout_mhz", "output (MHz)", ".2f"),
            ("ring_duty_pct", "ring duty (%)", ".2f"), ("duty_pct", "duty (%)", ".2f")],
           [Limit("duty_pct", 47, 53, "The specification's duty_cycle row.")],
@@ -265,6 +269,33 @@ def versions(block):
     return {path: file_version(ROOT / path) for path in paths}
 
 
+def git(*words):
+    try:
+        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+    except OSError:
+        return None
+    return done.stdout if done.returncode == 0 else None
+
+
+def provenance(paths):
+    """The checked-out commit, and which of the paths differ from it (None where git cannot tell)."""
+    commit = git("rev-parse", "--short", "HEAD")
+    if commit is None:
+        return NOT_RECORDED, None
+
+    # Compare blob hashes, which reads the tree without touching the index
+    committed = {}
+    for line in (git("ls-tree", "HEAD", "--", *paths) or "").splitlines():
+        meta, path = line.split("\t", 1)
+        committed[path] = meta.split()[2]
+    present = [path for path in paths if (ROOT / path).is_file()]
+    hashes = (git("hash-object", "--", *present) or "").split() if present else []
+    if len(hashes) != len(present):
+        return commit.strip(), None
+    here = dict(zip(present, hashes))
+    return commit.strip(), [path for path in paths if committed.get(path) != here.get(path)]
+
+
 def quiet_for(block):
     """Seconds since any of the block's netlist files last changed."""
     stamps = [(ROOT / f"analog/{cell}.spice").stat().st_mtime for cell in block.cells]
@@ -285,16 +316,54 @@ def load(block, crossing):
         return {"exit": None, "figures": {}, "error": f"result.json unreadable: {error}", "versions": {}}
 
 
-def ring_figures(block, crossing):
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def read_record(path=None):
+    """The record of every case's result, empty where there is none yet."""
+    path = Path(path or RECORD)
+    if not path.exists():
+        print(f"crossings: {shown(path)} is not there, so every case starts missing", flush=True)
+        return {"about": ABOUT, "cases": {}}
+
+    # Stop on a damaged record rather than write a page without its results
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"crossings: {shown(path)} cannot be read ({error}); restore it from git and rerun")
+    if not isinstance(record, dict) or not isinstance(record.get("cases"), dict):
+        raise SystemExit(f"crossings: {shown(path)} holds no cases; restore it from git and rerun")
+    return record
+
+
+def stored(record, block, crossing):
+    cases = record["cases"].get(block)
+    return cases.get(crossing) if isinstance(cases, dict) else None
+
+
+def enter(record, block, crossing, result):
+    """Put one run's result in the record, in place of the case's earlier result."""
+    record["cases"].setdefault(block, {})[crossing] = result
+
+
+def ring_figures(record, block, crossing):
     """The oscillator's figures at a crossing, for the divider's coverage, when that run passed."""
     if block.name != "div":
         return None
-    record = load("vco", crossing)
-    return record["figures"] if record and record.get("exit") == 0 else None
+    ring = stored(record, "vco", crossing)
+    if not isinstance(ring, dict) or ring.get("exit") != 0:
+        return None
+    return ring.get("figures") or ring.get("judged") or {}
 
 
 def judge(block, record, ring=None):
-    """Checks and problems of one stored run, ring being the oscillator's figures at the same crossing."""
+    """Checks and problems of one stored result, ring being the oscillator's figures at the same crossing."""
+    if record is not None and not isinstance(record, dict):
+        case = Case(block.name, "", {})
+        case.problems.append("the stored result cannot be read")
+        return case
     case = Case(block.name, record.get("crossing", "") if record else "", record)
     if record is None:
         return case
@@ -302,16 +371,26 @@ def judge(block, record, ring=None):
         case.problems.append(f"the run failed (exit {record.get('exit')}): {record.get('error') or 'no message'}")
     for path, files in record.get("changed", {}).items():
         case.problems.append(f"{path} changed during the run ({files})")
-    figures = dict(record.get("figures", {}))
-    if block.derive and record.get("exit") == 0:
-        try:
-            figures |= block.derive(figures)
-        except JudgeError as error:
-            case.problems.append(f"the figures cannot be read: {error}")
+
+    # Keep the verdict of a result that holds only its printed figures, since the limits need the rest
+    raw = record.get("figures")
+    if raw is None:
+        figures = dict(record.get("judged", {}))
+        if record.get("verdict") not in ("pass", "stale", "fail"):
+            case.problems.append("the stored result has neither figures nor a verdict")
+        elif record["verdict"] == "fail":
+            case.problems += record.get("reasons") or ["it failed when it was run"]
+    else:
+        figures = dict(raw)
+        if block.derive and record.get("exit") == 0:
+            try:
+                figures |= block.derive(figures)
+            except JudgeError as error:
+                case.problems.append(f"the figures cannot be read: {error}")
     if block.name == "div" and ring is not None and "f_high_mhz" in ring:
         figures[RING_COVERAGE] = ring["f_high_mhz"]
     record["judged"] = figures
-    for limit in block.limits:
+    for limit in block.limits if raw is not None else []:
         value = figures.get(limit.figure)
         if value is None or not math.isfinite(value):
             case.checks.append(Check(limit, None, False, f"{limit.figure} is missing"))
@@ -337,9 +416,71 @@ def judge(block, record, ring=None):
 
 
 def stale(record):
-    """Netlist files that have changed since the run."""
+    """Netlist and bench files that have changed since the run."""
     return [path for path, version in record.get("versions", {}).items()
-            if file_version(ROOT / path)["sha"] != version["sha"]]
+            if file_version(ROOT / path)["sha"] != version.get("sha")]
+
+
+def failures(case):
+    """Why a case does not pass, stale files aside."""
+    if case.record is None:
+        return ["no result in the record"]
+    return case.problems + [
+        check.note if check.value is None else
+        f"{check.limit.figure} = {number(check.value, '.4g')} against {check.limit.text().split(' ', 1)[1]}"
+        + (f" ({check.note})" if check.note else "")
+        for check in case.checks if not check.passed and not check.limit.stretch]
+
+
+def reasons(case):
+    return failures(case) + [f"{path} has changed since the run" for path in case.stale]
+
+
+def judge_all(record):
+    """Every case on the page, judged from the record alone."""
+    cases = {}
+    for block in BLOCKS.values():
+        for crossing in spicerun.CROSSINGS:
+            result = stored(record, block.name, crossing)
+            if isinstance(result, dict):
+                result["crossing"] = crossing
+            case = judge(block, result, ring_figures(record, block, crossing))
+            case.crossing = crossing
+            if case.record:
+                case.stale = stale(case.record)
+            cases[(block.name, crossing)] = case
+    return cases
+
+
+def save(record, path=None, doc=None):
+    """Judge every case, then write the record and the page from it."""
+    cases = judge_all(record)
+    for case in cases.values():
+        if case.record:
+            case.record["verdict"] = case.verdict
+            case.record["reasons"] = failures(case)
+
+    # Keep only the cases on the page, in the page's order
+    kept = {block: {crossing: stored(record, block, crossing) for crossing in spicerun.CROSSINGS
+                    if stored(record, block, crossing) is not None} for block in BLOCKS}
+    dropped = [f"{block} at {crossing}" for block, results in record["cases"].items()
+               for crossing in (results if isinstance(results, dict) else ["every crossing"])
+               if not isinstance(results, dict) or crossing not in kept.get(block, {})]
+    if dropped:
+        print(f"crossings: dropped from the record, not on the page: {', '.join(dropped)}", flush=True)
+    record["cases"] = {block: results for block, results in kept.items() if results}
+
+    # Leave out the judged figures wherever the printed ones are kept, since judge() derives them again
+    def lean(result):
+        if isinstance(result, dict) and result.get("figures") is not None:
+            return {key: value for key, value in result.items() if key != "judged"}
+        return result
+
+    cases_out = {block: {crossing: lean(result) for crossing, result in results.items()}
+                 for block, results in record["cases"].items()}
+    Path(path or RECORD).write_text(json.dumps({"about": ABOUT, "cases": cases_out}, indent=1) + "\n")
+    write_doc(cases, doc or DOC)
+    return cases
 
 
 @dataclass
@@ -349,6 +490,8 @@ class Job:
     process: subprocess.Popen | None = None
     started: float = 0.0
     before: dict | None = None
+    commit: str = NOT_RECORDED
+    uncommitted: list | None = None
 
 
 def start(job):
@@ -360,17 +503,22 @@ def start(job):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment |= {"OMP_NUM_THREADS": "1", "PYTHONUNBUFFERED": "1"}
     job.before = versions(job.block)
+    job.commit, job.uncommitted = provenance(list(job.before))
+    if job.commit == NOT_RECORDED:
+        print(f"crossings: git gives no commit here, so {job.block.name} at {job.crossing} is stored without one",
+              flush=True)
     job.started = time.perf_counter()
     (folder / "command.txt").write_text(" ".join(command) + "\n")
     with open(folder / "stdout.txt", "w") as out, open(folder / "stderr.txt", "w") as err:
         # Start a session of its own, so that a stop takes the bench's ngspice runs with it
         job.process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=out, stderr=err,
                                        start_new_session=True)
-    print(f"crossings: {job.block.name} at {job.crossing} started (pid {job.process.pid})", flush=True)
+    print(f"crossings: {job.block.name} at {job.crossing} started on {job.commit} (pid {job.process.pid})",
+          flush=True)
 
 
 def finish(job, status, usage):
-    """Store one ended run's exit, figures, CPU time and netlist versions."""
+    """Store one ended run's exit, figures, CPU time, commit and file versions."""
     job.process.returncode = os.waitstatus_to_exitcode(status)
     folder = case_folder(job.block.name, job.crossing)
     stdout = (folder / "stdout.txt").read_text(errors="replace")
@@ -379,20 +527,20 @@ def finish(job, status, usage):
     changed = {path: f"{job.before[path]['mtime']} to {after[path]['mtime']}" for path in after
                if after[path]["sha"] != job.before[path]["sha"]}
     lines = [line.strip() for line in stderr.splitlines() if line.strip()]
-    record = {"block": job.block.name, "crossing": job.crossing, "exit": job.process.returncode,
+    record = {"block": job.block.name, "crossing": job.crossing, "commit": job.commit,
+              "uncommitted": job.uncommitted, "exit": job.process.returncode,
               "figures": spicerun.measures(stdout), "error": lines[-1] if lines else "",
               "cpu_minutes": round((usage.ru_utime + usage.ru_stime) / 60, 3),
               "wall_minutes": round((time.perf_counter() - job.started) / 60, 3),
               "finished": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
               "versions": job.before, "changed": changed}
     (folder / "result.json").write_text(json.dumps(record, indent=1) + "\n")
-    verdict = judge(job.block, record, ring_figures(job.block, job.crossing)).verdict
-    print(f"crossings: {job.block.name} at {job.crossing} {verdict} "
+    print(f"crossings: {job.block.name} at {job.crossing} ended "
           f"(exit {record['exit']}, {record['cpu_minutes']:.2f} CPU-min)", flush=True)
 
 
-def run_all(jobs, processes, quiet_minutes):
-    """Run the jobs in order, never more ngspice processes at once than allowed."""
+def run_all(jobs, processes, quiet_minutes, done=None):
+    """Run the jobs in order, never more ngspice processes at once than allowed; done(job) follows each."""
     pending, running = list(jobs), {}
     try:
         while pending or running:
@@ -412,7 +560,10 @@ def run_all(jobs, processes, quiet_minutes):
                     continue
             pid, status, usage = os.wait4(-1, 0)
             if pid in running:
-                finish(running.pop(pid), status, usage)
+                ended = running.pop(pid)
+                finish(ended, status, usage)
+                if done:
+                    done(ended)
     finally:
         for job in running.values():
             os.killpg(job.process.pid, signal.SIGTERM)
@@ -423,23 +574,31 @@ def number(value, form):
     return "-" if value is None else format(value, form)
 
 
-def write_doc(crossings, path=DOC):
-    """doc/crossings.md from every stored run."""
-    cases = {}
-    for block in BLOCKS.values():
-        for crossing in crossings:
-            record = load(block.name, crossing)
-            if record is not None:
-                record["crossing"] = crossing
-            case = judge(block, record, ring_figures(block, crossing))
-            case.crossing = crossing
-            if record is not None:
-                case.stale = [f"{changed} has changed since this run" for changed in stale(record)]
-            cases[(block.name, crossing)] = case
+def commit_text(result):
+    if result is None:
+        return "-"
+    commit = result.get("commit")
+    if not commit or commit == NOT_RECORDED:
+        return "not recorded"
+    return f"`{commit}`" + (" + edits" if result.get("uncommitted") else "")
 
+
+def grouped(cases):
+    """Cases of one block with the same verdict and reasons, as (block, crossings, verdict, reasons)."""
+    groups = {}
+    for case in cases:
+        key = (case.block, case.verdict, tuple(reasons(case)))
+        groups.setdefault(key, []).append(case.crossing)
+    return [(block, crossings, verdict, list(found)) for (block, verdict, found), crossings in groups.items()]
+
+
+def where(crossings):
+    return "every crossing" if len(crossings) == len(spicerun.CROSSINGS) else ", ".join(crossings)
+
+
+def write_doc(cases, path=None):
+    """doc/crossings.md from the judged cases."""
     lines = ["# Crossings", "",
-             "This page is written by `make crossings` (`reports/crossings.py`) from the runs in",
-             "`build/runs/crossings/`. Do not edit it by hand: rerun the block instead.", "",
              "The specification's three corners pair slow devices with hot, low supply and worst-case",
              "passives, and fast devices with cold, high supply and best-case passives. The crossings below",
              "are other combinations that its ranges allow. Each block's shortest bench is run once at each",
@@ -447,15 +606,30 @@ def write_doc(crossings, path=DOC):
              "their extraction (`make layout`) in the blocks whose benches hold them.", "",
              "| crossing | process | supply (V) | temperature (C) | rppd | cap_cmim |",
              "|---|---|---|---|---|---|"]
-    for crossing in crossings:
-        corner = spicerun.CROSSINGS[crossing]
+    for crossing, corner in spicerun.CROSSINGS.items():
         lines.append(f"| {crossing} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} | "
                      f"{corner['res']} | {corner['cap']} |")
-    lines += ["", "You run every block at every crossing with `make crossings`. After a change you rerun one",
-              "block or one crossing, for example `make crossings BLOCKS=div CROSSINGS=ff_1v14_125c`, and the",
-              "page is written again from every stored run. A run that fails or cannot be read is a failing",
-              "case, and a case with no stored run reads \"not run\".", "",
-              "Where a row of the specification applies at every corner, the crossing is held to it. The other",
+    lines += ["", "## Running", "",
+              "This page and its record `doc/crossings.json` are written by `make crossings`",
+              "(`reports/crossings.py`), and neither is edited by hand. The record holds each case's",
+              "result: the commit it ran on, its figures, CPU time and verdict, and the digests of the",
+              "netlists and bench files it read. The page is written from the record alone, so it stands",
+              "on a fresh checkout without `build/runs/`.", "",
+              "You run every block at every crossing with `make crossings`. After a change you rerun one",
+              "block or one crossing, for example `make crossings BLOCKS=div CROSSINGS=ff_1v14_125c`. Only",
+              "the cases that ran are replaced, and every other result keeps its figures and its commit.",
+              "The target passes only when every case on the page passes, whichever cases you ran.", "",
+              "The commit column gives `git rev-parse --short HEAD` at the start of each run, with \"+ edits\"",
+              "where some of the block's netlists or bench files differed from that commit. A run that fails",
+              "or cannot be read is a failing case. A case with no result reads \"missing\" and fails. A case",
+              "whose netlists or bench files have changed since its run reads \"stale\" and does not pass",
+              "until you rerun it."]
+    if any(case.record and case.record.get("figures") is None for case in cases.values()):
+        lines += ["", "Some results were taken over from an earlier form of this page, which kept the printed",
+                  "figures, CPU time, verdict and file times, but no commit, digest or unrounded figure. They",
+                  "keep that page's verdict, and the record's note on each gives how its commit and digests",
+                  "were found."]
+    lines += ["", "Where a row of the specification applies at every corner, the crossing is held to it. The other",
               "blocks are held to their own function, taken from the figures that their decks print."]
 
     total = 0.0
@@ -467,46 +641,44 @@ def write_doc(crossings, path=DOC):
         lines += ["| limit | reason |", "|---|---|"]
         lines += [f"| {limit.text()}{' (stretch, not gating)' if limit.stretch else ''} | {limit.basis} |"
                   for limit in block.limits]
-        lines += ["", "| crossing | " + " | ".join(header for _, header, _ in block.columns) + " | CPU-min | verdict |",
-                  "|---" * (len(block.columns) + 3) + "|"]
+        lines += ["", "| crossing | " + " | ".join(header for _, header, _ in block.columns)
+                  + " | CPU-min | commit | verdict |", "|---" * (len(block.columns) + 4) + "|"]
         used = {}
-        for crossing in crossings:
+        for crossing in spicerun.CROSSINGS:
             case = cases[(block.name, crossing)]
             record = case.record
             figures = (record or {}).get("judged", {})
             cpu = (record or {}).get("cpu_minutes")
             total += cpu or 0.0
             cells = [number(figures.get(name), form) for name, _, form in block.columns]
-            lines.append(f"| {crossing} | " + " | ".join(cells) + f" | {number(cpu, '.2f')} | {case.verdict} |")
+            lines.append(f"| {crossing} | " + " | ".join(cells) + f" | {number(cpu, '.2f')} | "
+                         f"{commit_text(record)} | {case.verdict} |")
             for netlist, version in (record or {}).get("versions", {}).items():
-                used.setdefault(netlist, set()).add(version["mtime"])
+                digests = used.setdefault(netlist, {})
+                stamp = version.get("mtime") or "no time"
+                digest = version.get("sha") or "no digest"
+                digests[digest] = min(digests.get(digest, stamp), stamp)
         if used:
-            lines += ["", "Files as run: " + ", ".join(f"`{netlist}` of {', '.join(sorted(stamps))}"
-                                                        for netlist, stamps in used.items()) + "."]
+            lines += ["", "Files as run, by digest and modification time: " + ", ".join(
+                f"`{netlist}` " + " and ".join(f"{digest} of {stamp}" for digest, stamp
+                                               in sorted(digests.items(), key=lambda item: item[1]))
+                for netlist, digests in used.items()) + "."]
 
     failing = [case for case in cases.values() if case.verdict != "pass"]
     stretch = [(case, check) for case in cases.values() if case.verdict != "fail" for check in case.checks
                if check.limit.stretch and not check.passed and check.value is not None]
-    lines += ["", "## Failing cases", ""]
+    lines += ["", "## Cases that do not pass", ""]
     if not failing:
         lines.append("Every block passes at every crossing.")
-    for case in failing:
-        reasons = case.problems + case.stale
-        reasons += [check.note if check.value is None else
-                    f"{check.limit.figure} = {number(check.value, '.4g')} against "
-                    f"{check.limit.text().split(' ', 1)[1]}" + (f" ({check.note})" if check.note else "")
-                    for check in case.checks if not check.passed and not check.limit.stretch]
-        if case.verdict == "not run":
-            reasons = ["no stored run"]
-        lines.append(f"- {BLOCKS[case.block].title} at {case.crossing}: {'; '.join(reasons)}.")
+    for block, crossings, verdict, found in grouped(failing):
+        lines.append(f"- {BLOCKS[block].title} at {where(crossings)}, {verdict}: {'; '.join(found)}.")
     if stretch:
         lines += ["", "Stretch rows missed where the row itself is met (printed, not gating):", ""]
         lines += [f"- {BLOCKS[case.block].title} at {case.crossing}: {check.limit.figure} = {check.value:.4g} "
                   f"against {check.limit.text().split(' ', 1)[1]}" + (f" ({check.note})" if check.note else "") + "."
                   for case, check in stretch]
-    lines += ["", f"The stored runs took {total:.1f} CPU-min in all."]
-    path.write_text("\n".join(lines) + "\n")
-    return cases
+    lines += ["", f"The results on this page took {total:.1f} CPU-min in all."]
+    Path(path or DOC).write_text("\n".join(lines) + "\n")
 
 
 def selection(text, known, what):
@@ -526,10 +698,24 @@ def main():
     parser.add_argument("--processes", type=int, default=PROCESSES, help="ngspice processes at once")
     parser.add_argument("--quiet-minutes", type=float, default=0,
                         help="start the oscillator and buffer only once their netlists have stood this long")
-    parser.add_argument("--no-run", action="store_true", help="only write doc/crossings.md from the stored runs")
+    parser.add_argument("--no-run", action="store_true",
+                        help="only write doc/crossings.md and its record from the results already recorded")
     args = parser.parse_args()
     blocks = selection(args.blocks, BLOCKS, "block")
     crossings = selection(args.crossings, spicerun.CROSSINGS, "crossing")
+    record = read_record()
+
+    # Record each run as it ends, so that a stopped invocation keeps the cases it finished
+    def keep(job):
+        result = load(job.block.name, job.crossing)
+        if result is None:
+            result = {"exit": None, "figures": {}, "error": "the run left no result.json", "versions": {}}
+        result |= {"block": job.block.name, "crossing": job.crossing}
+        result.setdefault("commit", job.commit)
+        result.setdefault("uncommitted", job.uncommitted)
+        enter(record, job.block.name, job.crossing, result)
+        case = save(record)[(job.block.name, job.crossing)]
+        print(f"crossings: {job.block.name} at {job.crossing} {case.verdict}", flush=True)
 
     # Run the early blocks first, the oscillator and buffer last
     if not args.no_run:
@@ -539,18 +725,21 @@ def main():
         jobs = [Job(BLOCKS[name], crossing) for late in (False, True) for name in blocks
                 if BLOCKS[name].late == late for crossing in crossings]
         print(f"crossings: {len(jobs)} runs, at most {args.processes} ngspice processes at once", flush=True)
-        run_all(jobs, args.processes, args.quiet_minutes)
+        run_all(jobs, args.processes, args.quiet_minutes, keep)
 
-    # Write the page from every stored run, then judge the chosen cases by it
-    cases = write_doc(list(spicerun.CROSSINGS))
-    print(f"crossings: wrote {DOC.relative_to(ROOT)}", flush=True)
-    failed = [cases[(block, crossing)] for block in blocks for crossing in crossings
-              if cases[(block, crossing)].verdict != "pass"]
-    for case in failed:
-        print(f"crossings: {case.block} at {case.crossing}: {case.verdict}", flush=True)
-    print(f"crossings: {len(blocks) * len(crossings) - len(failed)} of {len(blocks) * len(crossings)} cases pass",
-          flush=True)
-    return 1 if failed else 0
+    # Judge every case on the page, not only the ones that ran
+    cases = save(record)
+    print(f"crossings: wrote {shown(RECORD)} and {shown(DOC)}", flush=True)
+    failing = [case for case in cases.values() if case.verdict != "pass"]
+    for block, names, verdict, found in grouped(failing):
+        print(f"crossings: {block} at {where(names)}: {verdict}, {'; '.join(found)}", flush=True)
+    for block in BLOCKS:
+        missing = [case.crossing for case in failing if case.block == block and case.verdict == "missing"]
+        if missing:
+            print(f"crossings: run the missing ones with make crossings BLOCKS={block} "
+                  f"CROSSINGS={','.join(missing)}", flush=True)
+    print(f"crossings: {len(cases) - len(failing)} of {len(cases)} cases on the page pass", flush=True)
+    return 1 if failing else 0
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Crossing judgements"""
 
 import json
+import subprocess
 import sys
 
 import pytest
@@ -209,3 +210,185 @@ def test_runner_stores_figures_and_crashes(tmp_path, monkeypatch):
     assert failed["exit"] == 1 and failed["error"] == "bench: simulation failed"
     assert crossings.judge(crash, failed).verdict == "fail"
     assert crossings.judge(good, stored).verdict == "pass"
+
+
+PASSING = {"refbuf": REFBUF | {"ref_rise_delay_ps": 98.0, "power_uw": 5.1},
+           "pfdcp": {"spe_ps": 44.0, "zero_offset_ps_code00_high": 44.0, "dead_zone_ps_code00_high": 0.0},
+           "lpf": {"preset_error_mv": -3.0, "r_kohm": 24.7, "c1_pf": 18.0},
+           "div": divider_output(top=1400),
+           "bias": {"iout_ua": 3.5, "iout_ramp_ua": 3.49, "iout_off_na": 2.0, "settle_en_us": 0.2},
+           "vco": {"f_low_mhz": 316.0, "f_high_mhz": 787.0, "overlap_min_pct": 16.2},
+           "buffer": {"duty_pct": 50.5},
+           "monitor": {"trip_error_pts": 0.14}}
+
+
+def result(block, crossing, commit, figures=None):
+    """A stored result as the runner leaves it, with no file versions so that it never goes stale."""
+    return record(block, PASSING[block] if figures is None else figures, crossing=crossing) | {
+        "commit": commit, "uncommitted": [], "cpu_minutes": 0.5}
+
+
+@pytest.fixture
+def page(tmp_path, monkeypatch):
+    """Record and page in a temporary folder, with no run folder at all."""
+    monkeypatch.setattr(crossings, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(crossings, "RECORD", tmp_path / "crossings.json")
+    monkeypatch.setattr(crossings, "DOC", tmp_path / "crossings.md")
+    whole = {"cases": {}}
+    for block in crossings.BLOCKS:
+        for crossing in spicerun.CROSSINGS:
+            crossings.enter(whole, block, crossing, result(block, crossing, "1c96fd5"))
+    return whole
+
+
+def test_partial_rerun_keeps_other_results(page):
+    crossings.save(page)
+    before = json.loads(crossings.RECORD.read_text())
+    lines = crossings.DOC.read_text().splitlines()
+    print(f"record of {sum(len(cases) for cases in before['cases'].values())} cases written")
+
+    # Replace one case, as the end of a run does
+    again = crossings.read_record()
+    crossings.enter(again, "lpf", "ff_1v14_125c", result("lpf", "ff_1v14_125c", "ca2641e",
+                                                         PASSING["lpf"] | {"preset_error_mv": 31.0}))
+    cases = crossings.save(again)
+    after = json.loads(crossings.RECORD.read_text())
+    assert list(after) == ["about", "cases"] and "reports/crossings.py" in after["about"]
+    for block, results in before["cases"].items():
+        for crossing, kept in results.items():
+            if (block, crossing) != ("lpf", "ff_1v14_125c"):
+                assert after["cases"][block][crossing] == kept, (block, crossing)
+    assert after["cases"]["lpf"]["ff_1v14_125c"]["commit"] == "ca2641e"
+    assert after["cases"]["lpf"]["ff_1v14_125c"]["verdict"] == "fail"
+    assert [case.verdict for case in cases.values()].count("pass") == len(cases) - 1
+
+    # Check that only the rerun case's row and its failure line change on the page
+    changed = [(old, new) for old, new in zip(lines, crossings.DOC.read_text().splitlines()) if old != new]
+    print(changed)
+    assert len(changed) == 2
+    assert changed[0][1] == "| ff_1v14_125c | 31.0 | 24.70 | 18.00 | 0.445 | 0.50 | `ca2641e` | fail |"
+    assert changed[1][1] == "- Loop filter at ff_1v14_125c, fail: preset_error_mv = 31 against from -27 to 27."
+    assert sum(line.count("`1c96fd5`") for line in crossings.DOC.read_text().splitlines()) == len(cases) - 1
+
+
+def test_missing_case_fails(page, monkeypatch, capsys):
+    del page["cases"]["lpf"]["tt_1v14_125c"]
+    crossings.save(page)
+    monkeypatch.setattr(sys, "argv", ["crossings", "--no-run", "--blocks", "refbuf", "--crossings", "ss_1v14_m40c"])
+    status = crossings.main()
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert "crossings: lpf at tt_1v14_125c: missing, no result in the record" in out
+    assert "make crossings BLOCKS=lpf CROSSINGS=tt_1v14_125c" in out
+    assert f"{len(crossings.BLOCKS) * len(spicerun.CROSSINGS) - 1} of " in out
+    assert "| tt_1v14_125c | - | - | - | - | - | - | missing |" in crossings.DOC.read_text()
+    assert "Loop filter at tt_1v14_125c, missing" in crossings.DOC.read_text()
+
+
+def test_failing_case_elsewhere_fails_a_partial_rerun(page, monkeypatch, capsys):
+    crossings.enter(page, "monitor", "fs_1v14_m40c", result("monitor", "fs_1v14_m40c", "1c96fd5",
+                                                           {"trip_error_pts": 1.2}))
+    crossings.save(page)
+    monkeypatch.setattr(sys, "argv", ["crossings", "--no-run", "--blocks", "lpf"])
+    status = crossings.main()
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert "crossings: monitor at fs_1v14_m40c: fail, trip_error_pts = 1.2 against at most 1" in out
+
+
+def test_record_survives_without_runs(page, monkeypatch, capsys):
+    crossings.save(page)
+    crossings.DOC.unlink()
+    monkeypatch.setattr(sys, "argv", ["crossings", "--no-run"])
+    status = crossings.main()
+    out = capsys.readouterr().out
+    print(out)
+    text = crossings.DOC.read_text()
+    assert status == 0
+    assert not crossings.RUNS.exists()
+    assert "Every block passes at every crossing." in text
+    assert text.count("| `1c96fd5` | pass |") == len(crossings.BLOCKS) * len(spicerun.CROSSINGS)
+
+
+def test_no_record_leaves_every_case_missing(page, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["crossings", "--no-run"])
+    assert crossings.main() == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert f"crossings: 0 of {len(crossings.BLOCKS) * len(spicerun.CROSSINGS)} cases on the page pass" in out
+
+
+def test_damaged_record_stops(page):
+    crossings.RECORD.write_text('{"about": "x", "cases": {"lpf": ')
+    with pytest.raises(SystemExit, match="cannot be read"):
+        crossings.read_record()
+
+
+def test_damaged_case_fails(page):
+    page["cases"]["bias"]["sf_1v14_m40c"] = "pass"
+    cases = crossings.save(page)
+    case = cases[("bias", "sf_1v14_m40c")]
+    print(case.problems)
+    assert case.verdict == "fail"
+    assert json.loads(crossings.RECORD.read_text())["cases"]["bias"]["sf_1v14_m40c"] == "pass"
+
+
+def test_page_result_keeps_its_verdict(page):
+    """A result with only the figures a page printed keeps that page's verdict and goes stale like any other."""
+    page["cases"]["bias"]["ss_1v14_m40c"] = {
+        "commit": "commit not recorded", "uncommitted": None, "exit": 0, "figures": None,
+        "judged": {"iout_ua": 3.078, "settle_en_us": 0.228}, "cpu_minutes": 0.34, "verdict": "pass",
+        "reasons": [], "versions": {"analog/bias.spice": {"mtime": "2026-12-22 14:43:17 UTC", "sha": "000000000000"}},
+        "changed": {}}
+    page["cases"]["bias"]["tt_1v14_125c"] = page["cases"]["bias"]["ss_1v14_m40c"] | {
+        "versions": {}, "verdict": "fail", "reasons": ["settle_en_us = 0.4 against at most 0.32"]}
+    cases = crossings.save(page)
+    print(cases[("bias", "ss_1v14_m40c")].stale, cases[("bias", "tt_1v14_125c")].problems)
+    assert cases[("bias", "ss_1v14_m40c")].verdict == "stale"
+    assert cases[("bias", "ss_1v14_m40c")].stale == ["analog/bias.spice"]
+    assert cases[("bias", "tt_1v14_125c")].verdict == "fail"
+    assert "| ss_1v14_m40c | 3.078 | - | 0.228 | - | - | 0.34 | not recorded | stale |" in crossings.DOC.read_text()
+
+    # Saved again, the stale verdict does not turn into a pass or a fail
+    again = crossings.save(crossings.read_record())
+    assert again[("bias", "ss_1v14_m40c")].verdict == "stale"
+    assert again[("bias", "tt_1v14_125c")].verdict == "fail"
+
+
+def test_divider_reads_the_ring_from_the_record(page):
+    crossings.enter(page, "vco", "ff_1v14_125c", result("vco", "ff_1v14_125c", "ca2641e",
+                                                       PASSING["vco"] | {"f_high_mhz": 1450.0}))
+    cases = crossings.save(page)
+    print(cases[("div", "ff_1v14_125c")].problems)
+    assert cases[("div", "ff_1v14_125c")].verdict == "fail"
+    assert cases[("div", "ss_1v14_m40c")].verdict == "pass"
+
+
+def test_commit_and_edited_files(tmp_path, monkeypatch):
+    """The runner's commit and edited files, read from a repository of its own."""
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=bench", "-c", "user.email=bench@localhost", *words],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog/lpf.spice").write_text("* filter\n")
+    (tmp_path / "analog/bias.spice").write_text("* bias\n")
+    git("init", "-q")
+    git("add", "analog")
+    git("commit", "-q", "-m", "netlists")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    commit, edited = crossings.provenance(["analog/lpf.spice", "analog/bias.spice"])
+    print(commit, edited)
+    assert len(commit) >= 7 and edited == []
+    (tmp_path / "analog/lpf.spice").write_text("* filter, edited\n")
+    (tmp_path / "analog/new.spice").write_text("* new\n")
+    commit_after, edited = crossings.provenance(["analog/lpf.spice", "analog/bias.spice", "analog/new.spice"])
+    assert commit_after == commit
+    assert edited == ["analog/lpf.spice", "analog/new.spice"]
+
+    # Outside a repository nothing is made up
+    monkeypatch.setattr(crossings, "ROOT", tmp_path / "analog")
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    assert crossings.provenance(["lpf.spice"]) == (crossings.NOT_RECORDED, None)

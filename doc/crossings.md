@@ -1,8 +1,5 @@
 # Crossings
 
-This page is written by `make crossings` (`model/crossings.py`) from the runs in
-`build/runs/crossings/`. Do not edit it by hand: rerun the block instead.
-
 The specification's three corners pair slow devices with hot, low supply and worst-case
 passives, and fast devices with cold, high supply and best-case passives. The crossings below
 are other combinations that its ranges allow. Each block's shortest bench is run once at each
@@ -20,17 +17,36 @@ their extraction (`make layout`) in the blocks whose benches hold them.
 | tt_1v26_m40c | tt | 1.26 | -40 | typ | typ |
 | tt_1v14_125c | tt | 1.14 | 125 | typ | typ |
 
+## Running
+
+This page and its record `doc/crossings.json` are written by `make crossings`
+(`reports/crossings.py`), and neither is edited by hand. The record holds each case's
+result: the commit it ran on, its figures, CPU time and verdict, and the digests of the
+netlists and bench files it read. The page is written from the record alone, so it stands
+on a fresh checkout without `build/runs/`.
+
 You run every block at every crossing with `make crossings`. After a change you rerun one
-block or one crossing, for example `make crossings BLOCKS=div CROSSINGS=ff_1v14_125c`, and the
-page is written again from every stored run. A run that fails or cannot be read is a failing
-case, and a case with no stored run reads "not run".
+block or one crossing, for example `make crossings BLOCKS=div CROSSINGS=ff_1v14_125c`. Only
+the cases that ran are replaced, and every other result keeps its figures and its commit.
+The target passes only when every case on the page passes, whichever cases you ran.
+
+The commit column gives `git rev-parse --short HEAD` at the start of each run, with "+ edits"
+where some of the block's netlists or bench files differed from that commit. A run that fails
+or cannot be read is a failing case. A case with no result reads "missing" and fails. A case
+whose netlists or bench files have changed since its run reads "stale" and does not pass
+until you rerun it.
+
+Some results were taken over from an earlier form of this page, which kept the printed
+figures, CPU time, verdict and file times, but no commit, digest or unrounded figure. They
+keep that page's verdict, and the record's note on each gives how its commit and digests
+were found.
 
 Where a row of the specification applies at every corner, the crossing is held to it. The other
 blocks are held to their own function, taken from the figures that their decks print.
 
 ## Reference buffer
 
-Bench: `python model/rundeck.py benches/refbuf_check.sp --corner CROSSING`.
+Bench: `python -m benches.rundeck benches/refbuf_check.sp --corner CROSSING`.
 
 | limit | reason |
 |---|---|
@@ -39,44 +55,44 @@ Bench: `python model/rundeck.py benches/refbuf_check.sp --corner CROSSING`.
 | ref_shift_ps at most 1 | Move of the REF edges when the logic's load on REF_CLK is doubled. REF has its own driver, so the detector's edge must stay put. |
 | cin_ff at most 50 | Input capacitance, within the block's budget, which keeps the 50 ohm source's edge. |
 
-| crossing | REF delay (ps) | REF edge (ps) | REF_CLK edge (ps) | REF shift (ps) | input (fF) | power (uW) | CPU-min | verdict |
-|---|---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 116 | 77 | 75 | 0.00 | 13.6 | 5.0 | 0.63 | pass |
-| ff_1v14_125c | 83 | 60 | 58 | 0.00 | 14.7 | 5.3 | 0.66 | pass |
-| ss_1v14_125c_bcs | 117 | 88 | 84 | 0.00 | 13.6 | 5.0 | 0.59 | pass |
-| ff_1v26_m40c_wcs | 71 | 46 | 45 | 0.00 | 14.9 | 6.3 | 0.68 | pass |
-| sf_1v14_m40c | 99 | 65 | 60 | 0.00 | 14.2 | 5.0 | 0.64 | pass |
-| fs_1v14_m40c | 100 | 70 | 66 | 0.00 | 14.1 | 5.0 | 0.65 | pass |
-| tt_1v26_m40c | 83 | 55 | 53 | 0.00 | 14.3 | 6.1 | 0.63 | pass |
-| tt_1v14_125c | 98 | 73 | 70 | 0.00 | 14.1 | 5.1 | 0.62 | pass |
+| crossing | REF delay (ps) | REF edge (ps) | REF_CLK edge (ps) | REF shift (ps) | input (fF) | power (uW) | CPU-min | commit | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 116 | 77 | 75 | 0.00 | 13.6 | 5.0 | 0.63 | `972c504` + edits | stale |
+| ff_1v14_125c | 83 | 60 | 58 | 0.00 | 14.7 | 5.3 | 0.66 | `972c504` + edits | stale |
+| ss_1v14_125c_bcs | 117 | 88 | 84 | 0.00 | 13.6 | 5.0 | 0.59 | `972c504` + edits | stale |
+| ff_1v26_m40c_wcs | 71 | 46 | 45 | 0.00 | 14.9 | 6.3 | 0.68 | `972c504` + edits | stale |
+| sf_1v14_m40c | 99 | 65 | 60 | 0.00 | 14.2 | 5.0 | 0.64 | `972c504` + edits | stale |
+| fs_1v14_m40c | 100 | 70 | 66 | 0.00 | 14.1 | 5.0 | 0.65 | `972c504` + edits | stale |
+| tt_1v26_m40c | 83 | 55 | 53 | 0.00 | 14.3 | 6.1 | 0.63 | `972c504` + edits | stale |
+| tt_1v14_125c | 98 | 73 | 70 | 0.00 | 14.1 | 5.1 | 0.62 | `972c504` + edits | stale |
 
-Files as run: `analog/refbuf.spice` of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` of 2026-12-22 14:43:17 UTC, `model/rundeck.py` of 2026-12-22 21:25:34 UTC, `benches/refbuf_check.sp` of 2026-12-22 14:43:17 UTC.
+Files as run, by digest and modification time: `analog/refbuf.spice` 5de8c2f2be11 of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` 0e661d2fdbce of 2026-12-22 14:43:17 UTC, `benches/rundeck.py` 4f9ecfcd4d33 of 2026-12-22 21:25:34 UTC, `benches/refbuf_check.sp` bc94ad52e16d of 2026-12-22 14:43:17 UTC.
 
 ## Detector and pump
 
-Bench: `python model/pfdcp_bench.py --corner CROSSING`.
+Bench: `python -m benches.pfdcp_bench --corner CROSSING`.
 
 | limit | reason |
 |---|---|
 | spe_ps at most 120 | The specification's static_phase_error row. |
 | spe_ps at most 60 (stretch, not gating) | The specification's stretch row, printed only. |
 
-| crossing | static phase error (ps) | worst zero offset (ps) | worst dead zone (ps) | CPU-min | verdict |
-|---|---|---|---|---|---|
-| ss_1v14_m40c | 26.0 | 26.0 | 0.0 | 1.73 | pass |
-| ff_1v14_125c | 51.5 | 51.5 | 0.0 | 1.49 | pass |
-| ss_1v14_125c_bcs | 56.5 | -56.5 | 0.0 | 1.40 | pass |
-| ff_1v26_m40c_wcs | 41.8 | 41.8 | 0.0 | 1.61 | pass |
-| sf_1v14_m40c | 29.5 | 29.5 | 0.0 | 1.51 | pass |
-| fs_1v14_m40c | 35.5 | 35.5 | 0.0 | 1.46 | pass |
-| tt_1v26_m40c | 39.2 | 39.2 | 0.0 | 1.57 | pass |
-| tt_1v14_125c | 44.0 | 44.0 | 0.0 | 1.34 | pass |
+| crossing | static phase error (ps) | worst zero offset (ps) | worst dead zone (ps) | CPU-min | commit | verdict |
+|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 26.0 | 26.0 | 0.0 | 1.73 | not recorded | stale |
+| ff_1v14_125c | 51.5 | 51.5 | 0.0 | 1.49 | not recorded | stale |
+| ss_1v14_125c_bcs | 56.5 | -56.5 | 0.0 | 1.40 | not recorded | stale |
+| ff_1v26_m40c_wcs | 41.8 | 41.8 | 0.0 | 1.61 | not recorded | stale |
+| sf_1v14_m40c | 29.5 | 29.5 | 0.0 | 1.51 | not recorded | stale |
+| fs_1v14_m40c | 35.5 | 35.5 | 0.0 | 1.46 | not recorded | stale |
+| tt_1v26_m40c | 39.2 | 39.2 | 0.0 | 1.57 | not recorded | stale |
+| tt_1v14_125c | 44.0 | 44.0 | 0.0 | 1.34 | not recorded | stale |
 
-Files as run: `analog/refbuf.spice` of 2026-12-22 14:43:17 UTC, `analog/div.spice` of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` of 2026-12-22 14:43:17 UTC, `analog/slipdet.spice` of 2026-12-22 15:04:03 UTC, `analog/cp.spice` of 2026-12-22 18:42:13 UTC, `analog/bias.spice` of 2026-12-22 14:43:17 UTC, `model/pfdcp_bench.py` of 2026-12-22 20:37:38 UTC.
+Files as run, by digest and modification time: `analog/refbuf.spice` 5de8c2f2be11 of 2026-12-22 14:43:17 UTC, `analog/div.spice` 3921657acc94 of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` 0e661d2fdbce of 2026-12-22 14:43:17 UTC, `analog/slipdet.spice` 6290e5582d38 of 2026-12-22 15:04:03 UTC, `analog/cp.spice` c6ce273522c8 of 2026-12-22 18:42:13 UTC, `analog/bias.spice` 1bb12273f032 of 2026-12-22 14:43:17 UTC, `benches/pfdcp_bench.py` 2dcd96ef4619 of 2026-12-22 20:37:38 UTC.
 
 ## Loop filter
 
-Bench: `python model/rundeck.py benches/lpf_check.sp --corner CROSSING`.
+Bench: `python -m benches.rundeck benches/lpf_check.sp --corner CROSSING`.
 
 | limit | reason |
 |---|---|
@@ -84,22 +100,22 @@ Bench: `python model/rundeck.py benches/lpf_check.sp --corner CROSSING`.
 | r_kohm from 20 to 30 | 25 k within 20 %. The kit's corners move rppd by 10 %, so more is a broken leg or switch. |
 | c1_pf from 14.4 to 21.6 | 18 pF within 20 %, on the same grounds. |
 
-| crossing | preset error (mV) | R (kohm) | C1 (pF) | R C1 (us) | CPU-min | verdict |
-|---|---|---|---|---|---|---|
-| ss_1v14_m40c | -5.3 | 26.33 | 19.77 | 0.521 | 0.02 | pass |
-| ff_1v14_125c | -1.4 | 22.20 | 16.23 | 0.360 | 0.02 | pass |
-| ss_1v14_125c_bcs | -4.8 | 22.20 | 16.23 | 0.360 | 0.02 | pass |
-| ff_1v26_m40c_wcs | -1.7 | 26.33 | 19.77 | 0.521 | 0.02 | pass |
-| sf_1v14_m40c | -2.6 | 23.96 | 18.00 | 0.431 | 0.02 | pass |
-| fs_1v14_m40c | -4.1 | 23.96 | 18.00 | 0.431 | 0.02 | pass |
-| tt_1v26_m40c | -3.2 | 23.96 | 18.00 | 0.431 | 0.02 | pass |
-| tt_1v14_125c | -3.0 | 24.67 | 18.01 | 0.444 | 0.02 | pass |
+| crossing | preset error (mV) | R (kohm) | C1 (pF) | R C1 (us) | CPU-min | commit | verdict |
+|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | -5.3 | 26.33 | 19.77 | 0.521 | 0.03 | `ca2641e` | pass |
+| ff_1v14_125c | -1.4 | 22.20 | 16.23 | 0.360 | 0.03 | `ca2641e` | pass |
+| ss_1v14_125c_bcs | -4.8 | 22.20 | 16.23 | 0.360 | 0.02 | `972c504` + edits | stale |
+| ff_1v26_m40c_wcs | -1.7 | 26.33 | 19.77 | 0.521 | 0.02 | `972c504` + edits | stale |
+| sf_1v14_m40c | -2.6 | 23.96 | 18.00 | 0.431 | 0.02 | `972c504` + edits | stale |
+| fs_1v14_m40c | -4.1 | 23.96 | 18.00 | 0.431 | 0.02 | `972c504` + edits | stale |
+| tt_1v26_m40c | -3.2 | 23.96 | 18.00 | 0.431 | 0.02 | `972c504` + edits | stale |
+| tt_1v14_125c | -3.0 | 24.67 | 18.01 | 0.444 | 0.02 | `972c504` + edits | stale |
 
-Files as run: `analog/lpf.spice` of 2026-12-22 14:43:17 UTC, `model/rundeck.py` of 2026-12-22 21:25:34 UTC, `benches/lpf_check.sp` of 2026-12-22 14:43:17 UTC.
+Files as run, by digest and modification time: `analog/lpf.spice` 9b44ac4d75b4 of 2026-12-22 14:43:17 UTC, `benches/rundeck.py` 4f9ecfcd4d33 of 2026-12-22 21:25:34 UTC and ed5b04efa128 of 2026-12-23 04:17:36 UTC, `benches/lpf_check.sp` aa0f6e100998 of 2026-12-22 14:43:17 UTC.
 
 ## Divider
 
-Bench: `python model/rundeck.py benches/div_check.sp --corner CROSSING`.
+Bench: `python -m benches.rundeck benches/div_check.sp --corner CROSSING`.
 
 The deck runs its top case at 1.4 GHz. A crossing at which the oscillator bench's f_high_mhz lies above the deck's top frequency fails, because the divider has not been run at the ring's top there. So does a crossing with no passing oscillator run.
 
@@ -109,22 +125,22 @@ The deck runs its top case at 1.4 GHz. A crossing at which the oscillator bench'
 | ratios_timed from 9 to 9 | Ratio figures printed: every code at 300 MHz and at the top, and N = 10 at 500 MHz. |
 | count_clocks_timed from 9 to 9 | CNT_CLK figures printed, one beside each ratio. |
 
-| crossing | top input (MHz) | ring's top (MHz) | delay at top (ps) | power at 500 MHz (uW) | deck errors | CPU-min | verdict |
-|---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 1400 | 711 | 663 | 54.9 | 0 | 2.19 | pass |
-| ff_1v14_125c | 1400 | 886 | 448 | 60.0 | 0 | 2.13 | pass |
-| ss_1v14_125c_bcs | 1400 | 832 | 682 | 55.4 | 0 | 2.12 | pass |
-| ff_1v26_m40c_wcs | 1400 | 799 | 355 | 70.3 | 0 | 2.33 | pass |
-| sf_1v14_m40c | 1400 | 816 | 536 | 56.0 | 0 | 2.25 | pass |
-| fs_1v14_m40c | 1400 | 758 | 545 | 55.7 | 0 | 2.30 | pass |
-| tt_1v26_m40c | 1400 | 842 | 430 | 68.5 | 0 | 2.39 | pass |
-| tt_1v14_125c | 1400 | 787 | 551 | 56.9 | 0 | 2.36 | pass |
+| crossing | top input (MHz) | ring's top (MHz) | delay at top (ps) | power at 500 MHz (uW) | deck errors | CPU-min | commit | verdict |
+|---|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 1400 | 711 | 663 | 54.9 | 0 | 2.19 | `972c504` + edits | stale |
+| ff_1v14_125c | 1400 | 886 | 448 | 60.0 | 0 | 2.13 | `972c504` + edits | stale |
+| ss_1v14_125c_bcs | 1400 | 832 | 682 | 55.4 | 0 | 2.12 | `972c504` + edits | stale |
+| ff_1v26_m40c_wcs | 1400 | 799 | 355 | 70.3 | 0 | 2.33 | `972c504` + edits | stale |
+| sf_1v14_m40c | 1400 | 816 | 536 | 56.0 | 0 | 2.25 | `972c504` + edits | stale |
+| fs_1v14_m40c | 1400 | 758 | 545 | 55.7 | 0 | 2.30 | `972c504` + edits | stale |
+| tt_1v26_m40c | 1400 | 842 | 430 | 68.5 | 0 | 2.39 | `972c504` + edits | stale |
+| tt_1v14_125c | 1400 | 787 | 551 | 56.9 | 0 | 2.36 | `972c504` + edits | stale |
 
-Files as run: `analog/div.spice` of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` of 2026-12-22 14:43:17 UTC, `model/rundeck.py` of 2026-12-22 21:25:34 UTC, `benches/div_check.sp` of 2026-12-22 14:43:17 UTC.
+Files as run, by digest and modification time: `analog/div.spice` 3921657acc94 of 2026-12-22 14:43:17 UTC, `analog/pfd.spice` 0e661d2fdbce of 2026-12-22 14:43:17 UTC, `benches/rundeck.py` 4f9ecfcd4d33 of 2026-12-22 21:25:34 UTC, `benches/div_check.sp` 39981ef0f309 of 2026-12-22 14:43:17 UTC.
 
 ## Bias
 
-Bench: `python model/rundeck.py benches/bias_check.sp --corner CROSSING`.
+Bench: `python -m benches.rundeck benches/bias_check.sp --corner CROSSING`.
 
 | limit | reason |
 |---|---|
@@ -132,22 +148,22 @@ Bench: `python model/rundeck.py benches/bias_check.sp --corner CROSSING`.
 | ramp_mismatch_pct at most 1 | Difference between the copy started by the supply ramp and the one started by EN. Both must leave the zero-current state. |
 | off_pct at most 1 | Current with EN low, in percent of the current with EN high. |
 
-| crossing | current (uA) | Icp R (mV) | settled from EN (us) | start from ramp (us) | compliance spread (%) | CPU-min | verdict |
-|---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 3.078 | 88.9 | 0.228 | 0.794 | 1.40 | 0.34 | pass |
-| ff_1v14_125c | 6.931 | 168.7 | 0.151 | 0.870 | 6.08 | 0.35 | pass |
-| ss_1v14_125c_bcs | 6.352 | 154.7 | 0.287 | 0.707 | 2.07 | 0.40 | pass |
-| ff_1v26_m40c_wcs | 3.222 | 93.0 | 0.146 | 0.629 | 1.40 | 0.36 | pass |
-| sf_1v14_m40c | 3.462 | 90.9 | 0.174 | 0.745 | 1.34 | 0.34 | pass |
-| fs_1v14_m40c | 3.473 | 91.2 | 0.192 | 0.744 | 1.29 | 0.34 | pass |
-| tt_1v26_m40c | 3.513 | 92.3 | 0.159 | 0.680 | 1.44 | 0.34 | pass |
-| tt_1v14_125c | 5.886 | 159.2 | 0.226 | 0.818 | 3.76 | 0.33 | pass |
+| crossing | current (uA) | Icp R (mV) | settled from EN (us) | start from ramp (us) | compliance spread (%) | CPU-min | commit | verdict |
+|---|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 3.078 | 88.9 | 0.228 | 0.794 | 1.40 | 0.34 | `972c504` + edits | stale |
+| ff_1v14_125c | 6.931 | 168.7 | 0.151 | 0.870 | 6.08 | 0.35 | `972c504` + edits | stale |
+| ss_1v14_125c_bcs | 6.352 | 154.7 | 0.287 | 0.707 | 2.07 | 0.40 | `972c504` + edits | stale |
+| ff_1v26_m40c_wcs | 3.222 | 93.0 | 0.146 | 0.629 | 1.40 | 0.36 | `972c504` + edits | stale |
+| sf_1v14_m40c | 3.462 | 90.9 | 0.174 | 0.745 | 1.34 | 0.34 | `972c504` + edits | stale |
+| fs_1v14_m40c | 3.473 | 91.2 | 0.192 | 0.744 | 1.29 | 0.34 | `972c504` + edits | stale |
+| tt_1v26_m40c | 3.513 | 92.3 | 0.159 | 0.680 | 1.44 | 0.34 | `972c504` + edits | stale |
+| tt_1v14_125c | 5.886 | 159.2 | 0.226 | 0.818 | 3.76 | 0.33 | `972c504` + edits | stale |
 
-Files as run: `analog/bias.spice` of 2026-12-22 14:43:17 UTC, `analog/cp.spice` of 2026-12-22 18:42:13 UTC, `model/rundeck.py` of 2026-12-22 21:25:34 UTC, `benches/bias_check.sp` of 2026-12-22 14:43:17 UTC.
+Files as run, by digest and modification time: `analog/bias.spice` 1bb12273f032 of 2026-12-22 14:43:17 UTC, `analog/cp.spice` c6ce273522c8 of 2026-12-22 18:42:13 UTC, `benches/rundeck.py` 4f9ecfcd4d33 of 2026-12-22 21:25:34 UTC, `benches/bias_check.sp` b726e27ced27 of 2026-12-22 14:43:17 UTC.
 
 ## Oscillator
 
-Bench: `python model/vco_bench.py --corner CROSSING`.
+Bench: `python -m benches.vco_bench --corner CROSSING`.
 
 | limit | reason |
 |---|---|
@@ -155,63 +171,70 @@ Bench: `python model/vco_bench.py --corner CROSSING`.
 | f_high_mhz at least 600 | The specification's f_high row. |
 | overlap_min_pct at least 3 | The specification's band_overlap row. |
 
-| crossing | f_low (MHz) | f_high (MHz) | overlap (%) | Kvco/f spread (%) | CPU-min | verdict |
-|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 281 | 711 | 13.4 | 13.9 | 2.73 | pass |
-| ff_1v14_125c | 362 | 886 | 20.5 | 12.2 | 2.99 | pass |
-| ss_1v14_125c_bcs | 384 | 832 | 10.2 | 11.0 | 2.75 | pass |
-| ff_1v26_m40c_wcs | 242 | 799 | 35.8 | 17.3 | 3.11 | pass |
-| sf_1v14_m40c | 329 | 816 | 16.2 | 8.4 | 2.88 | pass |
-| fs_1v14_m40c | 281 | 758 | 23.8 | 16.1 | 2.78 | pass |
-| tt_1v26_m40c | 293 | 842 | 28.6 | 13.9 | 2.99 | pass |
-| tt_1v14_125c | 316 | 787 | 16.2 | 11.2 | 2.69 | pass |
+| crossing | f_low (MHz) | f_high (MHz) | overlap (%) | Kvco/f spread (%) | CPU-min | commit | verdict |
+|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 281 | 711 | 13.4 | 13.9 | 2.73 | `972c504` + edits | stale |
+| ff_1v14_125c | 362 | 886 | 20.5 | 12.2 | 2.99 | `972c504` + edits | stale |
+| ss_1v14_125c_bcs | 384 | 832 | 10.2 | 11.0 | 2.75 | `972c504` + edits | stale |
+| ff_1v26_m40c_wcs | 242 | 799 | 35.8 | 17.3 | 3.11 | `972c504` + edits | stale |
+| sf_1v14_m40c | 329 | 816 | 16.2 | 8.4 | 2.88 | `972c504` + edits | stale |
+| fs_1v14_m40c | 281 | 758 | 23.8 | 16.1 | 2.78 | `972c504` + edits | stale |
+| tt_1v26_m40c | 293 | 842 | 28.6 | 13.9 | 2.99 | `972c504` + edits | stale |
+| tt_1v14_125c | 316 | 787 | 16.2 | 11.2 | 2.69 | `972c504` + edits | stale |
 
-Files as run: `analog/vco.spice` of 2026-12-22 22:36:18 UTC, `analog/div.spice` of 2026-12-22 14:43:17 UTC, `analog/outbuf.spice` of 2026-12-22 14:43:17 UTC, `model/vco_bench.py` of 2026-12-22 21:24:48 UTC.
+Files as run, by digest and modification time: `analog/vco.spice` a7fa7b66a2fe of 2026-12-22 22:36:18 UTC, `analog/div.spice` 3921657acc94 of 2026-12-22 14:43:17 UTC, `analog/outbuf.spice` 4decf5e03121 of 2026-12-22 14:43:17 UTC, `benches/vco_bench.py` 7d19fc645464 of 2026-12-22 21:24:48 UTC.
 
 ## Output buffer
 
-Bench: `python model/buffer_bench.py --corner CROSSING`.
+Bench: `python -m benches.buffer_bench --corner CROSSING`.
 
 | limit | reason |
 |---|---|
 | duty_pct from 47 to 53 | The specification's duty_cycle row. |
 
-| crossing | band | control (V) | output (MHz) | ring duty (%) | duty (%) | CPU-min | verdict |
-|---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 3 | 0.677 | 499.99 | 51.03 | 51.00 | 0.76 | pass |
-| ff_1v14_125c | 5 | 0.545 | 498.38 | 50.34 | 50.19 | 0.58 | pass |
-| ss_1v14_125c_bcs | 5 | 0.543 | 500.10 | 50.91 | 50.68 | 0.77 | pass |
-| ff_1v26_m40c_wcs | 3 | 0.697 | 500.02 | 50.18 | 50.14 | 0.92 | pass |
-| sf_1v14_m40c | 4 | 0.569 | 498.16 | 50.51 | 50.25 | 0.58 | pass |
-| fs_1v14_m40c | 3 | 0.589 | 499.28 | 51.02 | 51.32 | 0.59 | pass |
-| tt_1v26_m40c | 4 | 0.674 | 498.36 | 50.53 | 50.59 | 0.62 | pass |
-| tt_1v14_125c | 4 | 0.621 | 497.93 | 50.63 | 50.52 | 0.54 | pass |
+| crossing | band | control (V) | output (MHz) | ring duty (%) | duty (%) | CPU-min | commit | verdict |
+|---|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 3 | 0.677 | 499.99 | 51.03 | 51.00 | 0.76 | `972c504` + edits | stale |
+| ff_1v14_125c | 5 | 0.545 | 498.38 | 50.34 | 50.19 | 0.58 | `972c504` + edits | stale |
+| ss_1v14_125c_bcs | 5 | 0.543 | 500.10 | 50.91 | 50.68 | 0.77 | `972c504` + edits | stale |
+| ff_1v26_m40c_wcs | 3 | 0.697 | 500.02 | 50.18 | 50.14 | 0.92 | `972c504` + edits | stale |
+| sf_1v14_m40c | 4 | 0.569 | 498.16 | 50.51 | 50.25 | 0.58 | `972c504` + edits | stale |
+| fs_1v14_m40c | 3 | 0.589 | 499.28 | 51.02 | 51.32 | 0.59 | `972c504` + edits | stale |
+| tt_1v26_m40c | 4 | 0.674 | 498.36 | 50.53 | 50.59 | 0.62 | `972c504` + edits | stale |
+| tt_1v14_125c | 4 | 0.621 | 497.93 | 50.63 | 50.52 | 0.54 | `972c504` + edits | stale |
 
-Files as run: `analog/vco.spice` of 2026-12-22 22:36:18 UTC, `analog/div.spice` of 2026-12-22 14:43:17 UTC, `analog/outbuf.spice` of 2026-12-22 14:43:17 UTC, `model/buffer_bench.py` of 2026-12-22 22:35:51 UTC.
+Files as run, by digest and modification time: `analog/vco.spice` a7fa7b66a2fe of 2026-12-22 22:36:18 UTC, `analog/div.spice` 3921657acc94 of 2026-12-22 14:43:17 UTC, `analog/outbuf.spice` 4decf5e03121 of 2026-12-22 14:43:17 UTC, `benches/buffer_bench.py` cef734298f9a of 2026-12-22 22:35:51 UTC.
 
 ## Duty-cycle monitor
 
-Bench: `python model/monitor_bench.py --corner CROSSING`.
+Bench: `python -m benches.monitor_bench --corner CROSSING`.
 
 | limit | reason |
 |---|---|
 | trip_error_pts at most 1 | The specification's monitor_trip row. |
 
-| crossing | CLK_OUT at 50 % (%) | edge offset (points) | low trip (%) | high trip (%) | resolution (points) | power (uW) | trip error (points) | CPU-min | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_1v14_m40c | 50.27 | -0.154 | 45.168 | 55.132 | 0.032 | 26.5 | 0.168 | 0.28 | pass |
-| ff_1v14_125c | 50.37 | -0.018 | 45.043 | 55.022 | 0.036 | 36.0 | 0.043 | 0.28 | pass |
-| ss_1v14_125c_bcs | 50.16 | -0.159 | 45.163 | 55.156 | 0.036 | 30.0 | 0.163 | 0.29 | pass |
-| ff_1v26_m40c_wcs | 50.35 | -0.050 | 45.077 | 55.052 | 0.031 | 41.7 | 0.077 | 0.27 | pass |
-| sf_1v14_m40c | 50.48 | -0.043 | 45.072 | 55.055 | 0.032 | 31.3 | 0.072 | 0.27 | pass |
-| fs_1v14_m40c | 50.26 | -0.156 | 45.166 | 55.153 | 0.035 | 28.9 | 0.166 | 0.28 | pass |
-| tt_1v26_m40c | 50.36 | -0.112 | 45.139 | 55.118 | 0.031 | 39.5 | 0.139 | 0.27 | pass |
-| tt_1v14_125c | 50.32 | -0.108 | 45.135 | 55.124 | 0.030 | 31.8 | 0.135 | 0.28 | pass |
+| crossing | CLK_OUT at 50 % (%) | edge offset (points) | low trip (%) | high trip (%) | resolution (points) | power (uW) | trip error (points) | CPU-min | commit | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_1v14_m40c | 50.27 | -0.154 | 45.168 | 55.132 | 0.032 | 26.5 | 0.168 | 0.33 | `ca2641e` | pass |
+| ff_1v14_125c | 50.37 | -0.018 | 45.043 | 55.022 | 0.036 | 36.1 | 0.043 | 0.33 | `ca2641e` | pass |
+| ss_1v14_125c_bcs | 50.16 | -0.159 | 45.163 | 55.156 | 0.036 | 30.0 | 0.163 | 0.29 | not recorded | stale |
+| ff_1v26_m40c_wcs | 50.35 | -0.050 | 45.077 | 55.052 | 0.031 | 41.7 | 0.077 | 0.27 | not recorded | stale |
+| sf_1v14_m40c | 50.48 | -0.043 | 45.072 | 55.055 | 0.032 | 31.3 | 0.072 | 0.27 | not recorded | stale |
+| fs_1v14_m40c | 50.26 | -0.156 | 45.166 | 55.153 | 0.035 | 28.9 | 0.166 | 0.28 | not recorded | stale |
+| tt_1v26_m40c | 50.36 | -0.112 | 45.139 | 55.118 | 0.031 | 39.5 | 0.139 | 0.27 | not recorded | stale |
+| tt_1v14_125c | 50.32 | -0.108 | 45.135 | 55.124 | 0.030 | 31.8 | 0.135 | 0.28 | not recorded | stale |
 
-Files as run: `analog/refbuf.spice` of 2026-12-22 14:43:17 UTC, `analog/outbuf.spice` of 2026-12-22 14:43:17 UTC, `analog/strongarm.spice` of 2026-12-22 14:43:17 UTC, `analog/monfilt.spice` of 2026-12-22 14:43:17 UTC, `analog/monitor.spice` of 2026-12-22 14:43:17 UTC, `model/monitor_bench.py` of 2026-12-22 14:43:17 UTC.
+Files as run, by digest and modification time: `analog/refbuf.spice` 5de8c2f2be11 of 2026-12-22 14:43:17 UTC, `analog/outbuf.spice` 4decf5e03121 of 2026-12-22 14:43:17 UTC, `analog/strongarm.spice` 23261ac1ac72 of 2026-12-22 14:43:17 UTC and 20f551dcdca8 of 2026-12-23 04:05:02 UTC, `analog/monfilt.spice` 1ec24c671e17 of 2026-12-22 14:43:17 UTC, `analog/monitor.spice` d8455a77a832 of 2026-12-22 14:43:17 UTC, `benches/monitor_bench.py` ac56ee440dcb of 2026-12-22 14:43:17 UTC and 6ab4a4c740d6 of 2026-12-23 04:12:59 UTC.
 
-## Failing cases
+## Cases that do not pass
 
-Every block passes at every crossing.
+- Reference buffer at every crossing, stale: benches/rundeck.py has changed since the run.
+- Detector and pump at every crossing, stale: benches/pfdcp_bench.py has changed since the run.
+- Loop filter at ss_1v14_125c_bcs, ff_1v26_m40c_wcs, sf_1v14_m40c, fs_1v14_m40c, tt_1v26_m40c, tt_1v14_125c, stale: benches/rundeck.py has changed since the run.
+- Divider at every crossing, stale: benches/rundeck.py has changed since the run.
+- Bias at every crossing, stale: benches/rundeck.py has changed since the run.
+- Oscillator at every crossing, stale: benches/vco_bench.py has changed since the run.
+- Output buffer at every crossing, stale: benches/buffer_bench.py has changed since the run.
+- Duty-cycle monitor at ss_1v14_125c_bcs, ff_1v26_m40c_wcs, sf_1v14_m40c, fs_1v14_m40c, tt_1v26_m40c, tt_1v14_125c, stale: analog/strongarm.spice has changed since the run; benches/monitor_bench.py has changed since the run.
 
-The stored runs took 68.7 CPU-min in all.
+The results on this page took 68.9 CPU-min in all.
