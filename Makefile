@@ -9,7 +9,7 @@ RUNS := build/runs
 SIGNOFF_JOBS ?= $(shell nproc)
 SWEEP_JOBS ?= $(shell nproc)
 
-.PHONY: all venv layout layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic flow flow-plot monitor noise tuning drift off band-plan merge-hold model whole whole-sweep whole-step tests signoff test clean
+.PHONY: all venv layout layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic flow flow-plot monitor noise tuning drift off band-plan merge-hold model whole whole-sweep whole-step lock-plot tests signoff test clean
 
 all: test
 
@@ -65,9 +65,14 @@ whole-step: layout
 swaps: layout
 	$(PYTHON) -m reports.swaps --folder $(RUNS)/swaps
 
-# the lock transient plot of the typical run at N = 10, from make loop-table
+# the settling deck's phase and frequency steps of the typical run at N = 10, from make loop-table
 plots: venv
-	$(PYTHON) -m reports.plots lock --run build/signoff/dobrix.sim.loop/spec/loop/tt_1v20_25c_ratio_10
+	$(PYTHON) -m reports.plots steps --run build/signoff/dobrix.sim.loop/spec/loop/tt_1v20_25c_ratio_10
+
+# the whole transistor acquisition at typical, N = 10, run on until the logic's lock flag rises, and its plot
+lock-plot: layout
+	$(PYTHON) -m benches.whole_bench --corner tt_1v20_25c --ratio 10 --folder $(RUNS)/lock_plot --until-lock-flag
+	$(PYTHON) -m reports.plots lock --run $(RUNS)/lock_plot
 
 # the oscillator bench at the three corners, and doc/tuning_curves.png
 tuning: layout

@@ -211,6 +211,18 @@ class Session:
             self.log.close()
 
 
+def commit_label():
+    """The checkout's short commit, and whether its tracked files differ from it."""
+    def git(*words):
+        return subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    try:
+        commit, changes = git("rev-parse", "--short", "HEAD"), git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return commit + (" with uncommitted changes" if changes else "")
+
+
 def cpu_seconds():
     """User and system time of the ngspice runs (and other children) that have ended."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

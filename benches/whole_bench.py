@@ -5,12 +5,13 @@ import os
 import re
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from benches import blockmeas, lockmeas, operating, settling, spicerun
-from model import loopmodel
+from model import loopmodel, sequencer
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -28,6 +29,11 @@ PHASE_STEP = 1e-9
 STEPS_PER_CYCLE = settling.WHOLE_STEPS_PER_CYCLE
 BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vco", "div", "bias", "outbuf")
 PROBES = ["v(xdut.ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "v(xdut.xlpf.c1)", "i(vdd)"]
+FLAG_PROBES = PROBES + ["v(ref_clk)", "v(cnt_clk)"]
+FLAG_EXTRA_CYCLES = 5
+FLAG_SEGMENT_CYCLES = 10
+FLAG_LIMIT_CYCLES = 260
+FLAG_COLUMNS = "time_s vctrl_mean_v vc1_mean_v ring_hz phase_error_s cnt_clk_count lock"
 
 
 def cells_with_standins(cells, standins):
@@ -67,6 +73,14 @@ class Session(spicerun.Session):
         self.send(f"write {name} {' '.join(probes)}")
         return spicerun.read_raw(self.folder / name)
 
+    def cpu_seconds(self):
+        """User and system time of the ngspice process while it runs, which the children's usage counts only
+        once it has ended."""
+        if self.process.poll() is not None:
+            return 0.0
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
 
 def edges_of(vectors, name, vdd):
     return lockmeas.rising_edges(vectors["time"], vectors[name], vdd / 2)
@@ -90,8 +104,8 @@ def release_and_reference(vectors, vdd):
     return chosen - PHASE_AT_RELEASE - 1e-9, float(first)
 
 
-def cpu_minutes():
-    return spicerun.cpu_seconds() / 60
+def cpu_minutes(live=None):
+    return (spicerun.cpu_seconds() + (live.cpu_seconds() if live else 0.0)) / 60
 
 
 def ring_start(ring, lag):
@@ -174,6 +188,92 @@ def acquisition_error(times, errors, model_times, model_errors):
     return loopmodel.step_error_pct((times - times[0], errors), (model_times, model_errors))
 
 
+@dataclass
+class LockFlag:
+    table: np.ndarray     # one row a reference cycle from release, columns FLAG_COLUMNS
+    lock_cycle: int       # reference edge from release at which the logic raises lock, or None
+    windows: list         # (reference edge from release, CNT_CLK count) at the end of each lock window
+
+
+def cycle_counts(edges, boundaries):
+    """Edges in each interval [boundaries[k], boundaries[k + 1])."""
+    return np.diff(np.searchsorted(np.asarray(edges, float), np.asarray(boundaries, float)))
+
+
+def lock_flags(counts, ratio, band=0):
+    """The logic's lock flag after each reference edge from release (edge 0), from the CNT_CLK edges counted in
+    each cycle (counts[k] between edges k and k + 1). Returns (flags, windows) with windows as LockFlag holds
+    them. The sequencer model reaches the release through one trial on a manual band. The counts of the cycles
+    before release would reach it during the hold-off, which drops them, so they are taken as zero."""
+    logic = sequencer.Sequencer(sequencer.Settings(ratio=ratio, auto=False, manual=band))
+    while logic.preset:
+        if logic.cycle > sequencer.BIAS_CYCLES + sequencer.SETTLE_CYCLES + sequencer.TRIAL_CYCLES + 4:
+            raise lockmeas.MeasurementError("the sequencer model did not release PRESET on a manual band")
+        logic.clock(0)
+    release = logic.cycle
+    flags = [logic.lock]
+    for cycle in range(1, len(counts)):
+        counted = cycle - sequencer.COUNT_LATENCY
+        logic.clock(int(counts[counted]) if counted >= 0 else 0)
+        flags.append(logic.lock)
+    windows = [(cycle - release, total) for cycle, total in logic.windows_seen]
+    return np.array(flags, dtype=bool), windows
+
+
+def lock_flag(vectors, vdd, ratio, band, release):
+    """Per-cycle record of the whole run from release: the detector's reference edges bound the cycles of the
+    control voltage, ring frequency and phase error, and REF_CLK's edges bound the logic's CNT_CLK counts."""
+    timeline = vectors["time"]
+    reference = edges_of(vectors, "v(xdut.ref)", vdd)
+    reference = reference[reference > release]
+    feedback = edges_of(vectors, "v(xdut.fb)", vdd)
+    output = edges_of(vectors, "v(clk_out)", vdd)
+    clock = edges_of(vectors, "v(ref_clk)", vdd)
+    counted = edges_of(vectors, "v(cnt_clk)", vdd)
+    if reference.size < 2 or clock.size == 0:
+        raise lockmeas.MeasurementError("fewer than two reference edges after release, or no REF_CLK edge")
+    rows = reference.size - 1
+
+    # Pair each reference edge at the detector with the REF_CLK edge beside it
+    nearest = np.clip(np.searchsorted(clock, reference), 1, clock.size - 1)
+    nearest = np.where(np.abs(clock[nearest - 1] - reference) <= np.abs(clock[nearest] - reference),
+                       nearest - 1, nearest)
+    boundaries = clock[nearest]
+    if np.any(np.abs(boundaries - reference) > PERIOD / 4):
+        raise lockmeas.MeasurementError("a reference edge at the detector has no REF_CLK edge within a quarter period")
+    counts = cycle_counts(counted, boundaries)
+
+    # Average and time each cycle
+    vctrl = settling.cycle_means(timeline, vectors["v(xdut.vctrl)"], reference)
+    vc1 = settling.cycle_means(timeline, vectors["v(xdut.xlpf.c1)"], reference)
+    ring = np.array([lockmeas.mean_frequency(output, start, stop)
+                     for start, stop in zip(reference[:-1], reference[1:])])
+    errors = np.full(rows, np.nan)
+    paired, error = lockmeas.phase_errors(reference[:-1], feedback, PERIOD)
+    errors[np.searchsorted(reference, paired)] = error
+
+    flags, windows = lock_flags(counts, ratio, band)
+    lock_cycle = int(np.argmax(flags)) if flags.any() else None
+    table = np.column_stack([reference[:-1], vctrl, vc1, ring, errors, counts, flags.astype(float)])
+    return LockFlag(table, lock_cycle, windows)
+
+
+def run_to_lock_flag(session, vdd, ratio, band, release):
+    """Run the session on until the lock flag has been up FLAG_EXTRA_CYCLES cycles, in segments from the earliest
+    cycle at which it can rise, or to FLAG_LIMIT_CYCLES cycles after release."""
+    cycles = sequencer.HOLDOFF_CYCLES + 2 * sequencer.WINDOW_CYCLES + FLAG_EXTRA_CYCLES + 2
+    while True:
+        session.run_to(release + cycles * PERIOD)
+        flag = lock_flag(session.read("flag.raw", FLAG_PROBES), vdd, ratio, band, release)
+        windows = ", ".join(f"{count} at cycle {cycle}" for cycle, count in flag.windows)
+        print(f"whole: {cycles} cycles after release, lock windows counted {windows or 'none yet'}", flush=True)
+        if flag.lock_cycle is not None and len(flag.table) > flag.lock_cycle + FLAG_EXTRA_CYCLES:
+            return flag
+        if cycles >= FLAG_LIMIT_CYCLES:
+            return flag
+        cycles = min(cycles + FLAG_SEGMENT_CYCLES, FLAG_LIMIT_CYCLES)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner or crossing, outside signoff")
@@ -183,6 +283,9 @@ def main():
                                                       "such a run starts from power-up")
     parser.add_argument("--max-cycles", type=int, default=MAX_CYCLES, help="reference cycles after release at most")
     parser.add_argument("--phase-step", action="store_true", help="after lock, delay the reference by 1 ns for 3 us")
+    parser.add_argument("--until-lock-flag", action="store_true",
+                        help="after the figures, run on until the logic's lock flag from CNT_CLK has risen and "
+                             "save lock_flag.txt, one row a reference cycle")
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["CORNER"] = args.corner
@@ -194,6 +297,14 @@ def main():
     if unknown := set(standins) - set(BLOCKS):
         print(f"whole: no block named {', '.join(sorted(unknown))}", file=sys.stderr)
         return 2
+    if args.until_lock_flag and (standins or args.phase_step):
+        print("whole: --until-lock-flag runs every block as transistors without the phase step", file=sys.stderr)
+        return 2
+    if args.until_lock_flag and args.max_cycles + STEP_CYCLES + 30 <= FLAG_LIMIT_CYCLES:
+        print(f"whole: the deck must run past {FLAG_LIMIT_CYCLES} cycles after release for --until-lock-flag, so "
+              f"--max-cycles must exceed {FLAG_LIMIT_CYCLES - STEP_CYCLES - 30}", file=sys.stderr)
+        return 2
+    commit = spicerun.commit_label() if args.until_lock_flag else None
     corner, vdd, header = spicerun.context()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/whole_{corner}_{ratio}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -255,55 +366,88 @@ def main():
                          f"alter @vpreset[pwl] = [ 0 0 100n {vdd} {release:.12g} {vdd} {release + 50e-12:.12g} 0 ]")
         vectors, times, errors, result = acquire(session, vdd, ratio, release, not standins, args.max_cycles)
         step = phase_step(session, vdd, vectors, first) if args.phase_step and result.locked else None
+    except BaseException:
+        session.close()
+        raise
+    # Keep the session for the run to the lock flag, and count its time so far as a closed one's
+    live = session if args.until_lock_flag else None
+    if not live:
+        session.close()
+    spent = cpu_minutes(live) - mark
+    try:
+        # Report
+        timeline = vectors["time"]
+        window_start = times[-lockmeas.WINDOW_CYCLES - 1]
+        inside = (timeline >= window_start) & (timeline <= times[-1])
+        power = -np.trapezoid(vectors["i(vdd)"][inside], timeline[inside]) / np.ptp(timeline[inside]) * vdd
+        print(f"band = {band}")
+        print(f"pump_code = {code}")
+        print(f"release_us = {release * 1e6:.4f}")
+        print(f"vctrl_release_v = {np.interp(release, timeline, vectors['v(xdut.vctrl)']):.4f}")
+        print(f"vc1_release_v = {np.interp(release, timeline, vectors['v(xdut.xlpf.c1)']):.4f}")
+        print(f"phase_error_release_ns = {errors[0] * 1e9:.3f}")
+        print(f"vctrl_final_v = {vectors['v(xdut.vctrl)'][-1]:.4f}")
+        print(f"phase_pp_ps = {result.phase_pp * 1e12:.2f}")
+        print(f"fout_mhz = {result.frequency / 1e6:.4f}")
+        print(f"cycles_after_release = {times.size}")
+        if result.locked:
+            print(f"lock_time_us = {(result.lock_time - release) * 1e6:.3f}")
+        else:
+            print(f"whole: not settled {args.max_cycles} reference cycles after release")
+        print(f"power_mw = {power * 1e3:.3f}")
+        np.savetxt(folder / "acquisition.txt", np.column_stack([times, errors]),
+                   header=f"whole deck from preset, {corner}, N = {ratio}\nrelease_s = {release:.12g}\n"
+                          "time_s phase_error_s")
+        if step is not None:
+            before = float(np.mean(step[step[:, 0] < 0, 1]))
+            after = step[step[:, 0] > 0, 1] - before
+            np.savetxt(folder / "phase_step.txt", step, header=f"whole deck phase step, {corner}, N = {ratio}\n"
+                       f"phase_error_before_phase_step_s = {before:.12g}\ntime_from_step_s phase_error_s")
+            print(f"phase_step_peak_ps = {after[np.argmax(np.abs(after))] * 1e12:.1f}")
+
+        # Compare the acquisition with the model fitted at this corner
+        if curve is not None:
+            preset_level = float(np.interp(release, timeline, vectors["v(xdut.vctrl)"]))
+            model, error = model_acquisition(folder, header, cells, vdd, ratio, band, code, curve, ring.delay, times,
+                                             errors, preset_level)
+            np.savetxt(folder / "acquisition_model.txt", model,
+                       header=f"edge model from preset, {corner}, N = {ratio}, band {band}, pump code {code}, "
+                              f"first phase error {errors[0]:.6g} s\ntime_from_first_reference_edge_s phase_error_s")
+            print("whole: acquisition compared cycle by cycle from the first reference edge after release with the "
+                  "edge model fitted at this corner (model), in percent of the transistor run's largest phase error",
+                  flush=True)
+            print(f"acquisition_error_pct = {error:.2f}")
+        print(f"whole: simulation from the start took {spent:.2f} CPU-min")
+        print(f"run_minutes = {(time.perf_counter() - started) / 60:.2f}")
+        print(f"simulator_cpu_minutes = {cpu_minutes(live):.2f}")
+        print(f"locked = {int(result.locked)}", flush=True)
+
+        if live:
+            lock_flag_run(live, folder, vdd, ratio, band, code, release, corner, cells, commit)
     finally:
         session.close()
-    spent = cpu_minutes() - mark
-
-    # Report
-    timeline = vectors["time"]
-    window_start = times[-lockmeas.WINDOW_CYCLES - 1]
-    inside = (timeline >= window_start) & (timeline <= times[-1])
-    power = -np.trapezoid(vectors["i(vdd)"][inside], timeline[inside]) / np.ptp(timeline[inside]) * vdd
-    print(f"band = {band}")
-    print(f"pump_code = {code}")
-    print(f"release_us = {release * 1e6:.4f}")
-    print(f"vctrl_release_v = {np.interp(release, timeline, vectors['v(xdut.vctrl)']):.4f}")
-    print(f"vc1_release_v = {np.interp(release, timeline, vectors['v(xdut.xlpf.c1)']):.4f}")
-    print(f"phase_error_release_ns = {errors[0] * 1e9:.3f}")
-    print(f"vctrl_final_v = {vectors['v(xdut.vctrl)'][-1]:.4f}")
-    print(f"phase_pp_ps = {result.phase_pp * 1e12:.2f}")
-    print(f"fout_mhz = {result.frequency / 1e6:.4f}")
-    print(f"cycles_after_release = {times.size}")
-    if result.locked:
-        print(f"lock_time_us = {(result.lock_time - release) * 1e6:.3f}")
-    else:
-        print(f"whole: not settled {args.max_cycles} reference cycles after release")
-    print(f"power_mw = {power * 1e3:.3f}")
-    np.savetxt(folder / "acquisition.txt", np.column_stack([times, errors]),
-               header=f"whole deck from preset, {corner}, N = {ratio}\nrelease_s = {release:.12g}\ntime_s phase_error_s")
-    if step is not None:
-        before = float(np.mean(step[step[:, 0] < 0, 1]))
-        after = step[step[:, 0] > 0, 1] - before
-        np.savetxt(folder / "phase_step.txt", step, header=f"whole deck phase step, {corner}, N = {ratio}\n"
-                   f"phase_error_before_phase_step_s = {before:.12g}\ntime_from_step_s phase_error_s")
-        print(f"phase_step_peak_ps = {after[np.argmax(np.abs(after))] * 1e12:.1f}")
-
-    # Compare the acquisition with the model fitted at this corner
-    if curve is not None:
-        preset_level = float(np.interp(release, timeline, vectors["v(xdut.vctrl)"]))
-        model, error = model_acquisition(folder, header, cells, vdd, ratio, band, code, curve, ring.delay, times, errors,
-                                         preset_level)
-        np.savetxt(folder / "acquisition_model.txt", model,
-                   header=f"edge model from preset, {corner}, N = {ratio}, band {band}, pump code {code}, first phase "
-                          f"error {errors[0]:.6g} s\ntime_from_first_reference_edge_s phase_error_s")
-        print("whole: acquisition compared cycle by cycle from the first reference edge after release with the edge "
-              "model fitted at this corner (model), in percent of the transistor run's largest phase error", flush=True)
-        print(f"acquisition_error_pct = {error:.2f}")
-    print(f"whole: simulation from the start took {spent:.2f} CPU-min")
-    print(f"run_minutes = {(time.perf_counter() - started) / 60:.2f}")
-    print(f"simulator_cpu_minutes = {cpu_minutes():.2f}")
-    print(f"locked = {int(result.locked)}")
     return 0
+
+
+def lock_flag_run(session, folder, vdd, ratio, band, code, release, corner, cells, commit):
+    """The same session run on to the logic's lock flag, into lock_flag.txt."""
+    mark = cpu_minutes(session)
+    print(f"whole: running on to the lock flag, at most {FLAG_LIMIT_CYCLES} cycles after release", flush=True)
+    flag = run_to_lock_flag(session, vdd, ratio, band, release)
+    lines = [f"whole deck from the preset state to the lock flag, {spicerun.source(cells)}",
+             f"corner = {corner}", f"ratio = {ratio}", f"band = {band}", f"pump_code = {code}",
+             f"release_s = {release:.12g}",
+             f"lock_cycle = {flag.lock_cycle if flag.lock_cycle is not None else 'none'}",
+             "windows = " + " ".join(f"{cycle}:{count}" for cycle, count in flag.windows),
+             f"commit = {commit}", FLAG_COLUMNS]
+    np.savetxt(folder / "lock_flag.txt", flag.table, fmt=["%.12g"] * 5 + ["%d", "%d"], header="\n".join(lines))
+    print(f"whole: wrote {folder / 'lock_flag.txt'}, {len(flag.table)} cycles; running on took "
+          f"{cpu_minutes(session) - mark:.2f} CPU-min", flush=True)
+    if flag.lock_cycle is None:
+        raise lockmeas.MeasurementError(f"the lock flag had not risen {FLAG_LIMIT_CYCLES} cycles after release")
+    lock_time = flag.table[flag.lock_cycle, 0] - release
+    print(f"whole: lock flag at reference edge {flag.lock_cycle} from release, {lock_time * 1e6:.3f} us after "
+          "release", flush=True)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,6 @@ import numpy as np  # noqa: E402
 
 from benches import spicerun
 from model import jitter
-from reports import provenance
 
 CORNER_NAMES = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
@@ -74,8 +73,8 @@ def main():
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.text(0.01, 0.01, args.run or f"jitter estimate, {provenance.commit_note()}", fontsize=6, ha="left",
-                va="bottom")
+    figure.text(0.01, 0.01, args.run or f"jitter estimate, commit {spicerun.commit_label()}", fontsize=6,
+                ha="left", va="bottom")
     figure.savefig(args.out, dpi=90)
     print(f"noise_plot: wrote {args.out} from {folder}")
     return 0

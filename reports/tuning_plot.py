@@ -17,8 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import ringdeck
-from reports import provenance
+from benches import ringdeck, spicerun
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -93,7 +92,7 @@ def main():
     for label, (gain, title, band, target) in (("least", low), ("largest", high)):
         print(f"tuning_plot: {label} Kvco/f {gain:.3f} /V, band {band} at {target / 1e6:.0f} MHz, {title}")
     print(f"kvco_over_f_range = {high[0] / low[0]:.3f}")
-    plot(tables, args.out, args.run or f"oscillator bench, {provenance.commit_note()}")
+    plot(tables, args.out, args.run or f"oscillator bench, commit {spicerun.commit_label()}")
     return 0
 
 

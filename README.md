@@ -314,7 +314,8 @@ make test
 | `make crossings` | every block's shortest bench at the crossings (`doc/crossings.md` and its record `doc/crossings.json`); `BLOCKS=... CROSSINGS=...` reruns part and keeps the rest |
 | `make leak` | each off pump leg's current at the three control levels at 125 C (`doc/charge_pump.md`) |
 | `make -j 8 pfdcp-mismatch` | the detector and pump bench on 20 mismatch samples at the slow corner (`doc/charge_pump.md`) |
-| `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the lock plot |
+| `make lock-plot` | the whole transistor acquisition at typical, N = 10, run on until the lock flag rises, and `doc/lock_tt_n10.png` |
+| `make swaps`, `make gmid`, `make plots` | the stand-in swaps, the device tables, the settling deck's steps (`doc/steps_tt_n10.png`, after `make loop-table`) |
 | `make band-plan` | the band capacitor plan from the oscillator bench's tables at the slow and fast corners (after `make tuning`) |
 | `make merge-hold CORNER=...` | the merged ring's frequencies against Magic's netlist of one device a finger |
 
