@@ -115,7 +115,7 @@ def main():
         details = measure_details(folder, vctrl_values, BANDS, header, cells, vdd, front=True)
         table = {band: np.array([point["frequency"] for point in points]) for band, points in details.items()}
         result = figures(table, vctrl_values)
-        write_table(folder / "tuning.txt", table, vctrl_values, f"{corner}, schematic")
+        write_table(folder / "tuning.txt", table, vctrl_values, f"{corner}, {spicerun.source(cells, RING_BLOCKS)}")
     except (spicerun.SimulationError, OSError, ValueError) as error:
         print(f"vco: {error}", file=sys.stderr)
         return 1

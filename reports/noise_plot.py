@@ -27,7 +27,7 @@ def main():
     parser.add_argument("--run", default=str(spicerun.ROOT / "build/runs/noise/tt_1v20_25c"),
                         help="a folder where noise.estimate ran")
     parser.add_argument("--out", default=str(spicerun.ROOT / "doc/phase_noise.png"))
-    parser.add_argument("--run", help="the run named under the plot (default: the jitter estimate on this "
+    parser.add_argument("--note", help="the run named under the plot (default: the jitter estimate on this "
                                       "checkout's commit)")
     args = parser.parse_args()
     folder = Path(args.run)
@@ -73,7 +73,7 @@ def main():
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.text(0.01, 0.01, args.run or f"jitter estimate, commit {spicerun.commit_label()}", fontsize=6,
+    figure.text(0.01, 0.01, args.note or f"jitter estimate, commit {spicerun.commit_label()}", fontsize=6,
                 ha="left", va="bottom")
     figure.savefig(args.out, dpi=90)
     print(f"noise_plot: wrote {args.out} from {folder}")

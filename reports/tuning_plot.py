@@ -78,7 +78,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("folders", nargs="+", help="run folders holding tuning.txt, one a corner")
     parser.add_argument("--out", default=str(ROOT / "doc/tuning_curves.png"))
-    parser.add_argument("--run", help="the run named under the plot (default: the oscillator bench on this "
+    parser.add_argument("--note", help="the run named under the plot (default: the oscillator bench on this "
                                       "checkout's commit)")
     args = parser.parse_args()
     try:
@@ -92,7 +92,7 @@ def main():
     for label, (gain, title, band, target) in (("least", low), ("largest", high)):
         print(f"tuning_plot: {label} Kvco/f {gain:.3f} /V, band {band} at {target / 1e6:.0f} MHz, {title}")
     print(f"kvco_over_f_range = {high[0] / low[0]:.3f}")
-    plot(tables, args.out, args.run or f"oscillator bench, commit {spicerun.commit_label()}")
+    plot(tables, args.out, args.note or f"oscillator bench, commit {spicerun.commit_label()}")
     return 0
 
 

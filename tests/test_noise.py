@@ -1,6 +1,8 @@
 """Jitter estimate tests: ISF extraction, spectra, loop shaping and integration"""
 
+import json
 import math
+import sys
 
 import numpy as np
 import pytest
@@ -379,3 +381,18 @@ def test_bias_lines_of_the_drawn_ring():
         print(f"{path.name}: ring {' '.join(ring)}, bias lines {' '.join(bias)}", flush=True)
         assert ring == ["ring1", "ring2", "ring3", "ring4", "ring5"]
         assert sorted(bias) == ["nbias", "pbias"]
+
+
+def test_noise_plot_draws_from_a_run_folder(tmp_path, monkeypatch):
+    from reports import noise_plot
+    offsets = np.logspace(3, 8, 51)
+    spectra = [1e-10 / (offsets / 1e3) ** 2] + [1e-12 * np.ones(offsets.size) for _ in jitter.SOURCES]
+    np.savetxt(tmp_path / "phase_noise.txt", np.column_stack([offsets, *spectra]))
+    summary = dict(parts_ps={name: 1.0 for name in jitter.SOURCES}, jitter_ps=2.45, free_ring_1mhz_dbc=-100.0,
+                   corner="tt_1v20_25c", ratio=10, band=3)
+    (tmp_path / "noise_summary.json").write_text(json.dumps(summary))
+    out = tmp_path / "phase_noise.png"
+    monkeypatch.setattr(sys, "argv", ["noise_plot", "--run", str(tmp_path), "--out", str(out), "--note", "test run"])
+    assert noise_plot.main() == 0
+    print(f"drew {out}, {out.stat().st_size} bytes")
+    assert out.stat().st_size > 1000

@@ -107,6 +107,23 @@ def test_gain_range_over_corners_in_both_orders(order):
     assert high[0] / low[0] == pytest.approx(1.4, rel=1e-2)
 
 
+def test_tuning_plot_draws_from_run_folders(tmp_path, monkeypatch):
+    import sys
+    from reports import tuning_plot
+    folders = []
+    for corner, centre in (("tt_1v20_25c", 500), ("ss_1v14_125c", 460)):
+        folder = tmp_path / corner
+        folder.mkdir()
+        ringdeck.write_table(folder / "tuning.txt", {0: exponential(centre, 0.6), 1: exponential(centre / 1.1, 0.6)},
+                             WINDOW, f"{corner}, test table")
+        folders.append(str(folder))
+    out = tmp_path / "tuning.png"
+    monkeypatch.setattr(sys, "argv", ["tuning_plot", *folders, "--out", str(out), "--note", "test run"])
+    assert tuning_plot.main() == 0
+    print(f"drew {out}, {out.stat().st_size} bytes")
+    assert out.stat().st_size > 1000
+
+
 def test_gain_range_needs_a_target_in_reach():
     from reports import tuning_plot
     with pytest.raises(ValueError):

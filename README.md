@@ -80,8 +80,8 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-22
-(commit 822ded1), from the bench named in each row. The detector, pump and
+Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-23
+(commit 1b1f9d0), from the bench named in each row. The detector, pump and
 ring are simulated from their extracted layout (capacitance only, the ring's
 fingers merged) in every bench that holds them ("extracted pair" for the
 detector and pump, "extracted ring", or "extracted" for all three). The other
@@ -99,19 +99,19 @@ printed and gate nothing.
 | static_phase_error | at most 120 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch | at most 120 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 | duty_cycle | 47 to 53 % | 50.6 / 50.6 / 50.2 % | tt / ss / ff | `buffer`, extracted ring |
-| duty_cycle_mismatch | 47 to 53 % | 49.56 to 51.39 % over 20 samples | tt | `buffer`, extracted ring |
+| duty_cycle_mismatch | 47 to 53 % | 49.55 to 51.44 % over 20 samples | tt | `buffer`, extracted ring |
 | monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.38 points over 20 samples | tt | `monitor`, schematic |
 | phase_margin | at least 55 deg | 60.0 to 60.9 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
 | bandwidth | 1.2 to 4.0 MHz | 2.27 to 3.39 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
 | jitter | at most 12 ps | 6.95 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 1.00 to 1.42 us after release | tt | `loop`, extracted |
-| lock | locked | locked at all nine, 0.44 to 1.64 us after release, 0.04 to 4.16 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
-| lock_whole_typical | locked | locked 1.38 us after release, 46.7 ps p-p | tt, N = 10 | `whole`, extracted |
+| lock_typical | locked | locked at N = 8, 10, 12, 0.98 to 1.42 us after release | tt | `loop`, extracted |
+| lock | locked | locked at all nine, 0.44 to 1.64 us after release, 0.16 to 4.44 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
+| lock_whole_typical | locked | locked 1.38 us after release, 45.7 ps p-p | tt, N = 10 | `whole`, extracted |
 | model_phase_step | at most 20 % | 3.4 to 4.6 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
-| model_freq_step | at most 20 % | 1.6 to 3.4 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| model_freq_step | at most 20 % | 1.6 to 3.3 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
 | power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted |
-| ref_spur | at most -35 dBc | -62.6 dBc | ss, N = 10 | `loop`, extracted |
+| ref_spur | at most -35 dBc | -61.1 dBc | ss, N = 10 | `loop`, extracted |
 | logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -154,13 +154,17 @@ analog loop's share (`doc/notes.md`, Oscillator).
 `signoff/pending` lists every row not yet met and every part not yet built,
 each with its reason. After the run above these are:
 
-- the logic's power from simulated activity, the macro for integration and
-  any ratio beyond 8, 10 and 12, which are later steps of the plan (design
-  review, findings 30, 32 and 33);
+- the divider and the output buffer drawn alone, whose rows div_f_max and
+  outbuf_duty are locked and not built yet (design review, findings 35 and
+  37);
+- the logic's power from simulated activity, the macro for integration, the
+  pair and ring drawn again on the kit's own devices, a quieter ring and any
+  ratio beyond 8, 10 and 12, which are later steps of the plan (design
+  review, findings 30, 32, 33, 34, 38 and 39);
 - the loop runs' transistor reference, whose ring stand-in still carries
   its control gates by gate area (264 fF with the drawn ring's wire) where
   the schematic ring drew about 68 fF;
-- the run budget: the clean-clone run took 45.4 min and 304.1 CPU-min, over
+- the run budget: the clean-clone run took 51.8 min and 347.2 CPU-min, over
   the architecture's 30 to 35 min on 8 cores, the specification's aim of
   30 min and the about 200 CPU-min that CI's 120 min hold on a 2-core
   machine (`doc/run_time.md`).
@@ -240,18 +244,30 @@ deck's (`doc/whole_step.md`, same commit, schematic).
 
 ![Lock transient at typical, N = 10](doc/lock_tt_n10.png)
 
-The lock plot is the settling deck at typical with N = 10 (schematic),
-drawn by `reports/plots.py lock` from a run of `benches/loop_bench.py --corner
-tt_1v20_25c --ratio 10 --step-check` (commit b5706bc with the settling deck's
-present tolerances). In that run the stand-in's feedback edges moved by
-0.32 ps when the maximum time step was halved.
+The lock plot is the whole transistor loop at typical with N = 10, every
+block as transistors and the detector, pump and ring extracted, from the
+preset state with 2.98 ns of phase error at release. It is drawn by
+`reports/plots.py lock` from `make lock-plot` on commit 6909fa2, which runs
+the whole bench as CI does (lock 1.381 us after release, 45.7 ps p-p) and
+then on until the lock flag rises. The flag is the logic's rule applied to
+the run's own CNT_CLK edges (75 cycles of hold-off, then two 64-cycle windows
+that each count 16 N = 160): it rises 4.061 us after release. The run took
+33.1 CPU-min.
+
+![Settling deck's steps at typical, N = 10](doc/steps_tt_n10.png)
+
+The steps plot is the loop bench's settling deck at typical with N = 10
+(detector and pump extracted, oscillator and divider the fitted phase
+integrator), with its 1 ns phase step and 1 % frequency step, drawn by
+`reports/plots.py steps` from the tt, N = 10 run of `make loop-table` on a
+fresh clone of commit 369b268.
 
 ![Tuning curves of every band at three corners](doc/tuning_curves.png)
 
-The tuning curves come from the oscillator bench at the three corners in
-the clean-clone CI run of commit 822ded1 (as `make tuning`, extracted ring, loaded by the divider's
-first stages, the output buffer into 200 fF and a 20 fF stand-in for the monitor's 12.4 to
-13.1 fF input).
+The tuning curves come from the oscillator bench at the three corners in the
+same clean-clone CI run as the table above (commit 1b1f9d0, extracted ring,
+loaded by the divider's first stages, the output buffer into 200 fF and the
+monitor's filter).
 
 ![Phase noise by source at typical, N = 10](doc/phase_noise.png)
 
@@ -259,8 +275,8 @@ The phase noise is an estimate, because ngspice has no periodic noise
 analysis: the ring's impulse sensitivity from 24 small charge kicks in one
 transient and .noise of its devices at the cycle's bias points, the pump,
 resistor, reference buffer and divider from .noise, each shaped by its loop
-transfer (`make noise` on commit 8e2a097's netlists, schematic blocks with the
-extracted detector and pump, typical, N = 10, jitter 6.58 ps).
+transfer. It is the model bench's jitter estimate at typical, N = 10, in the
+same clean-clone CI run (detector, pump and ring extracted, jitter 6.95 ps).
 
 ## Using it
 
@@ -284,8 +300,8 @@ make loop-table
 
 It draws the detector and pump first, and exits non-zero while a row of the
 loop bench is still open, after printing the table. From a fresh clone after
-`make venv`, with an empty HOME, it took 12.4 min (35.8 CPU-min) and exited 0
-(commit 5e01d2c).
+`make venv`, with an empty HOME, `make venv` and `make loop-table` took
+13.5 min (37.6 CPU-min) and exited 0 (commit 369b268).
 
 Draw the detector, pump and ring, run the tests and the power-down bench at
 the three corners, print the list of open items, and run the three sign-off
@@ -319,7 +335,7 @@ make test
 | `make band-plan` | the band capacitor plan from the oscillator bench's tables at the slow and fast corners (after `make tuning`) |
 | `make merge-hold CORNER=...` | the merged ring's frequencies against Magic's netlist of one device a finger |
 
-CI's clean-clone run of `.ci/run` took 45.4 min and 304.1 CPU-min on 8 cores
+CI's clean-clone run of `.ci/run` took 51.8 min and 347.2 CPU-min on 8 cores
 (`doc/run_time.md`).
 
 ## Folders

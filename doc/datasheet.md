@@ -246,8 +246,8 @@ fixed-seed samples at typical.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 822ded1 on
-2026-12-22, from the bench named in each row. "Extracted pair" marks the
+Every figure below comes from the clean-clone CI run of commit 1b1f9d0 on
+2026-12-23, from the bench named in each row. "Extracted pair" marks the
 benches that simulate the detector and pump from their extracted layout
 (capacitance only), "extracted ring" those that simulate the ring from its
 extraction with each device's fingers merged, and "extracted" those that hold
@@ -265,19 +265,19 @@ nothing.
 | static_phase_error | at most 120 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch | at most 120 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 | duty_cycle | 47 to 53 % | 50.6 / 50.6 / 50.2 % | tt / ss / ff | `buffer`, extracted ring |
-| duty_cycle_mismatch | 47 to 53 % | 49.56 to 51.39 % over 20 samples | tt | `buffer`, extracted ring |
+| duty_cycle_mismatch | 47 to 53 % | 49.55 to 51.44 % over 20 samples | tt | `buffer`, extracted ring |
 | monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.38 points over 20 samples | tt | `monitor`, schematic |
 | phase_margin | at least 55 deg | 60.0 to 60.9 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
 | bandwidth | 1.2 to 4.0 MHz | 2.27 to 3.39 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
 | jitter | at most 12 ps | 6.95 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 1.00 to 1.42 us after release | tt | `loop`, extracted |
-| lock | locked | locked at all nine, 0.44 to 1.64 us after release, 0.04 to 4.16 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
-| lock_whole_typical | locked | locked 1.38 us after release, 46.7 ps p-p | tt, N = 10 | `whole`, extracted |
+| lock_typical | locked | locked at N = 8, 10, 12, 0.98 to 1.42 us after release | tt | `loop`, extracted |
+| lock | locked | locked at all nine, 0.44 to 1.64 us after release, 0.16 to 4.44 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
+| lock_whole_typical | locked | locked 1.38 us after release, 45.7 ps p-p | tt, N = 10 | `whole`, extracted |
 | model_phase_step | at most 20 % | 3.4 to 4.6 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
-| model_freq_step | at most 20 % | 1.6 to 3.4 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| model_freq_step | at most 20 % | 1.6 to 3.3 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
 | power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted |
-| ref_spur | at most -35 dBc | -62.6 dBc | ss, N = 10 | `loop`, extracted |
+| ref_spur | at most -35 dBc | -61.1 dBc | ss, N = 10 | `loop`, extracted |
 | logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -311,9 +311,9 @@ searches again, which costs about 6 us of unsettled clock.
 | monitor trip points | 45.13 % and 55.12 % (tt) | `monitor`, schematic |
 | monitor input at CLK_OUT | 12.4 to 13.1 fF | `monitor`, schematic |
 | output frequency in lock, over 25 whole-deck cycles | 500.10 MHz (tt, N = 10) | `loop`, extracted |
-| reference spur, typical | -56.0 dBc (N = 10) | `loop`, extracted |
-| static phase error at the crossings | 26.0 to 56.5 ps, 51.5 ps at ff, 1.14 V, 125 C | `make crossings` on commit 1c96fd5's netlists, extracted pair (`doc/crossings.md`) |
-| ring at the crossings | 242 to 384 MHz at the bottom, 711 to 886 MHz at the top, overlap 10.2 % or more | `make crossings` on commit 1c96fd5's netlists, extracted ring (`doc/crossings.md`) |
+| reference spur, typical | -55.9 dBc (N = 10) | `loop`, extracted |
+| static phase error at the crossings | 26.0 to 56.5 ps, 51.5 ps at ff, 1.14 V, 125 C | `make crossings` on commit 369b268, extracted pair (`doc/crossings.md`) |
+| ring at the crossings | 242 to 384 MHz at the bottom, 711 to 886 MHz at the top, overlap 10.2 % or more | `make crossings` on commit 369b268, extracted ring with the monitor's filter on CLK_OUT (`doc/crossings.md`) |
 | static phase error over 20 mismatch samples at the slow corner | 36.3 to 74.8 ps | `make pfdcp-mismatch` on commit 84566bc's netlists, extracted pair (`doc/charge_pump.md`) |
 
 The logic's power comes from the flow's report and not from a simulation. It
@@ -324,18 +324,28 @@ assumes every clock at its constraint, so it overstates the logic at 400 and
 
 ![Tuning curves of every band at three corners](tuning_curves.png)
 
-The tuning curves come from the oscillator bench at the three corners in
-the clean-clone CI run of commit 822ded1 (as `make tuning`, extracted ring, loaded by the
-divider's first stages, the output buffer into 200 fF and a 20 fF stand-in for the
-monitor's 12.4 to 13.1 fF input).
+The tuning curves come from the oscillator bench at the three corners in the
+clean-clone CI run of commit 1b1f9d0 (extracted ring, loaded by the divider's
+first stages, the output buffer into 200 fF and the monitor's filter).
 
 ![Lock transient at typical, N = 10](lock_tt_n10.png)
 
-The lock transient is the loop bench's settling deck at typical, N = 10
-(schematic detector and pump, oscillator and divider as the phase integrator
-fitted to their transistor runs), drawn by `reports/plots.py lock` from a run
-of `benches/loop_bench.py --corner tt_1v20_25c --ratio 10 --step-check` at
-commit b5706bc.
+The lock transient is the whole transistor loop at typical, N = 10, every
+block as transistors and the detector, pump and ring extracted, from the
+preset state with 2.98 ns of phase error at release. It comes from
+`make lock-plot` on commit 6909fa2, which runs the whole bench as CI does and
+then on until the lock flag rises, and is drawn by `reports/plots.py lock`.
+The flag follows the logic's rule on the run's own CNT_CLK edges and rises
+4.061 us after release, at the end of the second 64-cycle window after the
+75-cycle hold-off.
+
+![Settling deck's steps at typical, N = 10](steps_tt_n10.png)
+
+The steps are the loop bench's settling deck at typical, N = 10 (detector and
+pump extracted, oscillator and divider the phase integrator fitted to their
+transistor runs), with the 1 ns phase step and the 1 % frequency step, drawn
+by `reports/plots.py steps` from `make loop-table` on a fresh clone of commit
+369b268.
 
 ![Phase noise by source at typical, N = 10](phase_noise.png)
 
@@ -343,9 +353,9 @@ The phase noise is an estimate, because ngspice has no periodic noise
 analysis. The ring's share comes from its impulse sensitivity (24 small
 charge kicks in one transient) and from .noise of its devices at the cycle's
 bias points. The pump, resistor, reference buffer and divider come from
-.noise. Each is shaped by its loop transfer (`make noise` on commit 8e2a097's
-netlists, schematic blocks with the extracted detector and pump, typical,
-N = 10, jitter 6.58 ps).
+.noise. Each is shaped by its loop transfer. The plot is the model bench's
+estimate at typical, N = 10, in the clean-clone CI run of commit 1b1f9d0
+(detector, pump and ring extracted, jitter 6.95 ps).
 
 ![Detector layout](layout_pfd.png)
 

@@ -368,6 +368,15 @@ search at 1.26 V started from 0.63 V. The preset divider now sets
 both supply ends. The synthetic plants of the logic's testbench now set their
 bands at the preset level, where the search reads them.
 
+**The ring decks loaded CLK_OUT with more than the monitor.** The oscillator,
+drift and buffer benches, the loop's band pick and ring run and the jitter
+estimate carried 20 fF for the monitor's input, which the monitor bench reads
+as 12.38 to 13.14 fF at ss to ff. They now carry the monitor's filter cell on
+CLK_OUT, or where the netlist lacks it a capacitor of the corner's measured
+value. The oscillator's figures at tt moved by under 0.1 % (`vco` and
+`buffer` benches at tt, extracted ring), and the rows that changed in CI are
+listed in `doc/run_time.md`.
+
 ## Loop
 
 **The slow corner at N = 12 had not settled after 2 us.** Its band reads
@@ -840,3 +849,11 @@ holds the control node at 0.596 V, not vdd/2, and the model's acquisition
 started from 0.6 V, which put 10.7 % of error on the whole-deck comparison.
 The model now starts from the transistor run's level at release.
 
+
+**A partial rerun lost every other block's results.** The page was written
+from the runs stored in `build/runs/crossings/`, so on a fresh checkout
+`make crossings BLOCKS=div CROSSINGS=ff_1v14_125c` wrote every other case as
+"not run", and "not run" did not fail the target. Each result now lives with
+its commit in `doc/crossings.json`, which the page is written from and a
+partial rerun updates case by case, and a case with no result reads
+"missing" and fails the target (`tests/test_crossings.py`).

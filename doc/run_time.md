@@ -3,8 +3,8 @@
 CI runs `.ci/run`, which builds the Python environment and then runs `make
 test`: the layout and its extraction, the project's tests beside the
 power-down bench at the three corners (at most `nproc` jobs), the list of
-open items, then `signoff run -j $(nproc)` on `signoff/pfdcp.toml` and on
-`signoff/dobrix.toml`. Every bench run is one single-threaded ngspice at a
+open items, then `signoff run -j $(nproc)` on `signoff/pfdcp.toml`, on
+`signoff/vco.toml`, then on `signoff/dobrix.toml`. Every bench run is one single-threaded ngspice at a
 time, so no more simulations run at once than there are cores. The one
 exception to a single thread is the logic's flow bench, whose OpenROAD and
 KLayout steps take `nproc` threads for about 9 minutes beside the ngspice
@@ -13,64 +13,86 @@ runs.
 ## Clean-clone run
 
 The figures below come from one run of `.ci/run` under `/usr/bin/time -v` on a
-clean clone of commit 822ded1 (2026-12-23) on the 8-core machine, with an
+clean clone of commit 1b1f9d0 (2026-12-23) on the 8-core machine, with an
 empty HOME. No other simulation ran on the machine during the run.
 
 | part | wall time |
 |---|---|
-| Python environment and layout, tests (`pytest`, 457 cases, 171 s, the slip detector's bench at the three corners among them) beside the power-down bench (three corners, 4.7 CPU-min, the longest 2.9 min at tt) | about 3.3 min |
-| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | about 1.9 min |
-| `signoff/vco.toml`: DRC, LVS, extraction, 3 ring runs, 1 planted fault | about 0.8 min |
-| `signoff/dobrix.toml`, benches | 35.9 min (2156 s) |
-| `signoff/dobrix.toml`, three planted faults | 3.5 min (208 s) |
-| `.ci/run` in all | 45.4 min (2724 s) |
+| Python environment and layout, tests (`pytest`, 499 cases, 162 s, the slip detector's bench at the three corners among them) beside the power-down bench (three corners, 4.9 min, the longest 2.9 min at tt) | about 3.1 min |
+| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | about 2.3 min |
+| `signoff/vco.toml`: DRC, LVS, extraction, 3 ring runs, 1 planted fault | about 1.0 min |
+| `signoff/dobrix.toml`, benches | 41.2 min (2469 s) |
+| `signoff/dobrix.toml`, three planted faults | 4.3 min (257 s) |
+| `.ci/run` in all | 51.8 min (3110 s) |
 
-The user and system time of the whole of `.ci/run` was 304.1 CPU-min
-(18087.8 s user, 157.8 s system). `make test` is `.ci/run` less the
+The user and system time of the whole of `.ci/run` was 347.2 CPU-min
+(20641.5 s user, 193.1 s system). `make test` is `.ci/run` less the
 environment build, which took 16 s and 0.3 CPU-min when last timed alone, so
-`make test` took about 45.1 min and about 303.8 CPU-min.
+`make test` took about 51.5 min and about 346.9 CPU-min.
 
 The specification aims at 30 minutes and the architecture budgets 30 to
-35 min on 8 cores, so this run is over both, by 10.4 min on the
-architecture's figure. It took 6.3 min and 39.3 CPU-min more than the run
-of commit 1f08656, before the ring was drawn:
+35 min on 8 cores, so this run is over both, by 16.8 min on the
+architecture's figure. It took 6.4 min and 43.1 CPU-min more than the run of
+commit 822ded1. The loop runs took 149.6 min against 122.4 (15.1 to 18.5
+each against 12.1 to 15.1) and the whole bench 21.2 against 16.8, but the
+detector and pump bench, whose decks and code did not change, also took
+47.4 min against 37.5. Outside CI, the three loop runs of `make loop-table`
+on a fresh clone of commit 369b268, which holds the same loop code and ring
+loads, took 37.6 CPU-min in all, about 12.5 each with three at once. So the
+longer run is not explained by the change alone, and its cause was not
+measured.
 
-- The whole bench took 16.8 min against 13.5, and the loop runs 122.4 min
-  against 118.1 (each 12.1 to 15.1 against 11.3 to 14.8). The whole bench
-  starts with the longest runs, so it sets the wall time.
-- The oscillator, drift and buffer benches, which simulate the ring
-  throughout, took 10.7, 18.4 and 21.7 CPU-min against 8.0, 13.0 and 14.2.
-- `signoff/vco.toml` added about 0.8 min. The tests took 171 s against 131 s
-  and the power-down bench 4.7 CPU-min against 3.3; why was not measured.
+## Figures that changed
 
-An earlier clean-clone run of commit 6a384fe, the same design but for the
-comparators' off pull, took 44.3 min and 297.6 CPU-min and printed the same
-figures for every row.
+Every row of the three sign-offs printed the figure of the run of commit
+822ded1 to the digits of the README's table, but for these:
+
+| row | 822ded1 | 1b1f9d0 |
+|---|---|---|
+| duty_cycle_mismatch | 49.56 to 51.39 % | 49.55 to 51.44 % |
+| lock_typical | 1.00 to 1.42 us | 0.98 to 1.42 us |
+| lock, phase peak to peak | 0.04 to 4.16 ps | 0.16 to 4.44 ps |
+| lock_whole_typical, phase peak to peak | 46.7 ps | 45.7 ps |
+| model_freq_step | 1.6 to 3.4 % | 1.6 to 3.3 % |
+| ref_spur (ss, N = 10) | -62.6 dBc | -61.1 dBc |
+
+These follow the one change in what the benches simulate: the ring decks
+outside the top level (oscillator, drift and buffer benches, the loop's band
+pick and tuning curve, the block measurements and the loop bench's ring run,
+whose state starts the whole decks) load CLK_OUT with the monitor's own
+filter cell, or where a netlist lacks it a capacitor of its input measured at
+the corner (12.38 to 13.14 fF), in place of a 20 fF stand-in. The move of the
+files into `model/`, `benches/` and `reports/` was not run through CI on its
+own. On commit ca2641e, which holds the move alone, the ring-alone bench
+(817.71 MHz at tt), the monitor bench at tt (0.134 points, 0.089 to
+0.384 points over the samples) and the logic bench printed the figures of the
+run of commit 822ded1, and the power-down bench at tt fell back to its
+transient as before.
 
 ## Where the time goes
 
-Each bench prints its own run time (`run_minutes`, `flow_minutes`,
-`ngspice_cpu_min`; the oscillator bench prints its CPU time). In the run
-above:
+Each bench prints its own run time (`run_minutes`, `flow_minutes`; the
+oscillator bench prints its CPU time, and the logic bench its CPU time). In
+the run above:
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop | 9 | 122.4 | 15.1 |
-| whole | 1 | 16.8 | 16.8 |
-| flow (8 threads) | 1 | 7.6 | 7.6 |
-| model | 9 | 26.5 | 4.8 |
-| drift | 3 | 18.4 | 6.9 |
-| vco | 3 | 10.7 | 3.8 |
-| pfdcp | 23 | 37.5 | 1.9 |
-| buffer | 23 | 21.7 | 1.2 |
-| monitor | 23 | 7.6 | 0.4 |
-| logic (cocotb, 30 cases, and the reset test) | 1 | 1.7 | 1.7 |
-| off (from `make test`, before the sign-off runs) | 3 | 4.7 | 2.9 |
+| loop | 9 | 149.6 | 18.5 |
+| whole | 1 | 21.2 | 21.2 |
+| flow (8 threads) | 1 | 7.9 | 7.9 |
+| model | 9 | 26.0 | 4.9 |
+| drift | 3 | 18.9 | 7.2 |
+| vco | 3 | 11.2 | 4.3 |
+| pfdcp | 23 | 47.4 | 2.3 |
+| buffer | 23 | 23.3 | 1.2 |
+| monitor | 23 | 7.4 | 0.4 |
+| logic (cocotb, 30 cases, and the reset test) | 1 | 1.9 (CPU) | 1.9 |
+| off (from `make test`, before the sign-off runs) | 3 | 4.9 | 2.9 |
 
 The rows stand in the locked file longest run first, so the whole bench and
 seven loop runs start together, the other two loop runs as soon as cores
-free, and the short benches fill in behind them. With ten runs of 12 to
-17 min on 8 cores, two rounds of long runs set a floor of about 28 min under
+free, and the short benches fill in behind them. With ten runs of 15 to
+21 min on 8 cores, two rounds of long runs set a floor of about 35 min under
 the benches' wall time, and the specification's 30 min would need each long
 run under about 12 CPU-min. The flow's own steps on 4 and 2 threads are in
 `doc/flow.md` (Run time).
@@ -101,13 +123,16 @@ the three corners, about 0.5 min each, with a 5-minute time-out.
 
 | target | runs | CPU-min | wall on 8 cores |
 |---|---|---|---|
+| `make crossings`, commit 369b268 | 64 runs of the blocks' shortest benches | 71.1 | about 25 min with 4 at once, beside other runs |
+| `make venv` and `make loop-table` from a fresh clone, commit 369b268 | 3 loop runs at tt | 37.6 | 13.5 min |
+| `make lock-plot`, commit 6909fa2 | 1 whole run at tt, N = 10, on to the lock flag | 33.1 (15.0 to the bench's usual end, 18.1 on to the flag) | 33 min |
 | `make crossings BLOCKS=pfdcp` | 8 detector and pump runs | 12.4 | not timed |
 | `make -j 6 pfdcp-mismatch` | 20 detector and pump runs at the slow corner | 28.6 (1.37 to 1.46 a run) | not timed |
 | `make leak` | 4 DC sweeps | under 0.5 | under 1 min |
 
 ## Fewer cores
 
-On 2 cores the same 304.1 CPU-min would take about 152 to 158 min on a
+On 2 cores the same 347.2 CPU-min would take about 174 to 180 min on a
 machine as fast as this one, over CI's 120 min, which hold about
 200 CPU-min, so the run budget is listed as open (`ci-budget`). On the slower machine of the
 earlier runs it would take about twice that. The flow alone takes about 12 min on 2
@@ -129,6 +154,7 @@ The clean-clone runs, each on the machine of its day:
 | 44df1e9 | slip detector, reference watchdog, 13 more logic cases | about 34.3 min | 227.5 CPU-min |
 | 1f08656 | pump's clamp amplifiers, each pump setting from its operating point, loaded C2 | about 38.8 min | 264.8 CPU-min |
 | 822ded1 | ring drawn and simulated from its merged extraction, bands graded again | about 45.1 min | 304.1 CPU-min |
+| 1b1f9d0 | files moved to `model/`, `benches/` and `reports/`, the monitor's filter on CLK_OUT in the ring decks | about 51.5 min | 347.2 CPU-min |
 
 Three attempts on the budget before the last run are recorded in
 `doc/notes.md` ("CI over its run budget").
