@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -238,7 +237,7 @@ def main():
     sample = os.environ.get("SIGNOFF_SEED")
     print(f"buffer: {corner}" + (f", mismatch seed {sample}" if sample else "")
           + f", figures from {spicerun.source(cells, BLOCKS)} (ring, divider and output buffer as transistors)", flush=True)
-    missing = [block for block in NEEDED if not re.search(rf"(?im)^\s*\.subckt\s+{block}\s", cells)]
+    missing = [block for block in NEEDED if not ringdeck.has_subckt(cells, block)]
     if missing:
         print(f"buffer: no subcircuit {', '.join(missing)} in the netlist", file=sys.stderr)
         return 1

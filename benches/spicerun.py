@@ -99,10 +99,14 @@ def cells_netlist(schematics=()):
     return text
 
 
+def extracted(cells, held=None):
+    """The drawn blocks among held (every block when held is None) that the netlist holds extracted."""
+    return [cell for cell, view in views(cells).items() if view == "extracted" and (held is None or cell in held)]
+
+
 def source(cells, held=None):
-    """Where a bench's figures come from, for its first line: the drawn blocks named are those among held
-    (every block when held is None) that the netlist holds extracted."""
-    drawn = [cell for cell, view in views(cells).items() if view == "extracted" and (held is None or cell in held)]
+    """Where a bench's figures come from, for its first line."""
+    drawn = extracted(cells, held)
     return "the schematic" + (f" with the extracted {' and '.join(drawn)}" if drawn else "")
 
 

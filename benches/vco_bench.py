@@ -14,8 +14,8 @@ from benches import spicerun
 from benches.ringdeck import (BANDS, condition_header, corner_temperature, figures, load_words, measure,
                               measure_details, window_points, write_table)
 
-SLOPE_SUPPLIES = (1.14, 1.26)
 RING_BLOCKS = ("vco", "div", "outbuf", "monfilt")
+SLOPE_SUPPLIES = (1.14, 1.26)
 SLOPE_TEMPERATURES = (-40, 125)
 
 

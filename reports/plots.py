@@ -48,8 +48,7 @@ def commit_of(args, recorded=None):
 
 def extracted_blocks(deck, held=None):
     """The drawn blocks that a run's deck simulated from their extraction, by their function."""
-    views = spicerun.views(Path(deck).read_text())
-    return [NAMES[cell] for cell, view in views.items() if view == "extracted" and (held is None or cell in held)]
+    return [NAMES[cell] for cell in spicerun.extracted(Path(deck).read_text(), held)]
 
 
 def listed(names):
