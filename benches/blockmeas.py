@@ -7,7 +7,7 @@ import numpy as np
 
 from benches import lockmeas, ringdeck, settling, spicerun
 from model import loopmodel
-from model.blockfit import fit_loaded_filter, window
+from model.blockfit import LOAD_BAND_HZ, LOAD_SPREAD, fit_loaded_filter, window
 
 REFERENCE_HZ = loopmodel.REFERENCE_HZ
 LOCAL_STEP = 0.03
@@ -222,9 +222,66 @@ def measure_filter(folder, header, cells, vdd, band=RING_BAND, code=0):
     return fit_loaded_filter(data[:, 0], data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7])
 
 
+RING_INPUT_DECK = """* ring input on the control node
+{header}
+{cells}
+vdd vdd 0 {vdd}
+vlo lo 0 0
+vhi hi 0 {vdd}
+vctrl vctrl 0 dc {level} ac 1
+xvco vdd 0 vctrl vdd {band_bits} out vco
+{ring_loads}
+.ac dec 10 {first} {last}
+.control
+set filetype=ascii
+run
+let yr = -real(i(vctrl))
+let yi = -imag(i(vctrl))
+wrdata ring_input.txt yr yi
+quit
+.endc
+.end
+"""
+
+
+def measure_ring_input(folder, header, cells, vdd, band, level):
+    """Capacitance that the ring puts on the control node, enabled in a band with its control input held at a
+    level, from its small-signal admittance at its DC operating point over the band in which measure_filter reads
+    the control node's load. The ring stands alone with its loads on OUT: no pump, no top-level wire."""
+    bits = " ".join("hi" if band >> bit & 1 else "lo" for bit in range(3))
+    first, last = LOAD_BAND_HZ
+    deck = RING_INPUT_DECK.format(header=header, cells=cells, vdd=vdd, level=level, band_bits=bits,
+                                  ring_loads="\n".join(ringdeck.loads(cells, front=True)), first=first, last=last)
+    spicerun.run(deck, folder, "ring_input")
+    data = np.loadtxt(Path(folder) / "ring_input.txt", ndmin=2)
+    if data.shape[1] != 4:
+        raise spicerun.SimulationError(f"the ring input sweep wrote {data.shape[1]} columns, not 4")
+    return input_capacitance(data[:, 0], data[:, 1] + 1j * data[:, 3])
+
+
+def input_capacitance(frequency, admittance):
+    """Mean capacitance of an admittance over LOAD_BAND_HZ, refused when it is not one capacitance there."""
+    frequency = np.asarray(frequency, float)
+    low, high = LOAD_BAND_HZ
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 6:
+        raise lockmeas.MeasurementError(f"the ring input needs at least six points from {low / 1e6:g} to "
+                                        f"{high / 1e6:g} MHz")
+    capacitance = np.asarray(admittance, complex)[inside].imag / (2 * math.pi * frequency[inside])
+    if not np.all(np.isfinite(capacitance)) or np.min(capacitance) <= 0:
+        raise lockmeas.MeasurementError("the ring's input is not capacitive somewhere in the sweep")
+    mean = float(np.mean(capacitance))
+    if np.ptp(capacitance) > LOAD_SPREAD * mean:
+        raise lockmeas.MeasurementError(
+            f"the ring's input reads {np.min(capacitance) * 1e15:.1f} to {np.max(capacitance) * 1e15:.1f} fF from "
+            f"{low / 1e6:g} to {high / 1e6:g} MHz, which is not one capacitance")
+    return mean
+
+
 DETECTOR_DECK = """* detector overlap and delay on the pump
 {header}
 {cells}
+{fb_stage}
 vdd vdd 0 {vdd}
 vlo lo 0 0
 vhi hi 0 {vdd}
@@ -234,8 +291,7 @@ xrb vdd 0 rin ref rclk vdd refbuf
 crclk rclk 0 20f
 vfb fsrc 0 pulse(0 {vdd} {fb_delay}n 125p 125p 9.875n 20n)
 rf fsrc fq 50
-xfa fq fbb vdd 0 div_inv_x1
-xfo fbb fb vdd 0 div_inv_x2
+xfb fq fb vdd 0 fb_stage
 cfb fb 0 5f
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xb vdd 0 vdd ir bias
@@ -259,7 +315,8 @@ def measure_detector(folder, header, cells, vdd, code=0, lead=1e-9, cycles=5):
     """With the reference ahead by `lead` at the sources, the overlap (DN's width, both outputs high) and the
     delay from REF at the detector to UP, averaged over the last cycles."""
     stop = 20 + 20 * cycles
-    deck = DETECTOR_DECK.format(header=header, cells=cells, vdd=vdd, mid=vdd / 2, fb_delay=20 + lead * 1e9,
+    deck = DETECTOR_DECK.format(header=header, cells=cells, fb_stage=settling.FB_STAGE.read_text(), vdd=vdd,
+                                mid=vdd / 2, fb_delay=20 + lead * 1e9,
                                 icp0="hi" if code & 1 else "lo", icp1="hi" if code & 2 else "lo", stop=stop)
     spicerun.run(deck, folder, "detector")
     data = np.loadtxt(Path(folder) / "detector.txt", ndmin=2)

@@ -1,6 +1,7 @@
 * pump turn-off tails and the zero-offset charge
 .include header.spice
 .include cells.spice
+.include fb_stage.spice
 
 .csparam supply={vdd}
 
@@ -21,9 +22,7 @@ cw_rclk_up rclk_up 0 10f
 cw_ref_up ref_up 0 5f
 vfb_up fsrc_up 0 pulse(0 {vdd} 22n 125p 125p 9.875n 20n)
 rf_up fsrc_up fq_up 50
-xfa_up fq_up fbb_up vdd 0 div_inv_x1
-xfo_up fbb_up fb_up vdd 0 div_inv_x2
-cw_fbb_up fbb_up 0 1f
+xfb_up fq_up fb_up vdd 0 fb_stage
 cw_fb_up fb_up 0 15f
 xpfd_up vdd 0 ref_up fb_up up_up upb_up dn_up dnb_up pfd
 cw_up_up up_up 0 2f
@@ -41,9 +40,7 @@ cw_rclk_dn rclk_dn 0 10f
 cw_ref_dn ref_dn 0 5f
 vfb_dn fsrc_dn 0 pulse(0 {vdd} 18n 125p 125p 9.875n 20n)
 rf_dn fsrc_dn fq_dn 50
-xfa_dn fq_dn fbb_dn vdd 0 div_inv_x1
-xfo_dn fbb_dn fb_dn vdd 0 div_inv_x2
-cw_fbb_dn fbb_dn 0 1f
+xfb_dn fq_dn fb_dn vdd 0 fb_stage
 cw_fb_dn fb_dn 0 15f
 xpfd_dn vdd 0 ref_dn fb_dn up_dn upb_dn dn_dn dnb_dn pfd
 cw_up_dn up_dn 0 2f
@@ -61,9 +58,7 @@ cw_rclk_zero rclk_zero 0 10f
 cw_ref_zero ref_zero 0 5f
 vfb_zero fsrc_zero 0 pulse(0 {vdd} 20n 125p 125p 9.875n 20n)
 rf_zero fsrc_zero fq_zero 50
-xfa_zero fq_zero fbb_zero vdd 0 div_inv_x1
-xfo_zero fbb_zero fb_zero vdd 0 div_inv_x2
-cw_fbb_zero fbb_zero 0 1f
+xfb_zero fq_zero fb_zero vdd 0 fb_stage
 cw_fb_zero fb_zero 0 15f
 xpfd_zero vdd 0 ref_zero fb_zero up_zero upb_zero dn_zero dnb_zero pfd
 cw_up_zero up_zero 0 2f

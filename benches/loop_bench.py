@@ -84,7 +84,6 @@ def main():
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/loop_{corner}_{ratio}")
     folder.mkdir(parents=True, exist_ok=True)
     cells = spicerun.cells_netlist()
-    library = settling.subckts(cells)
     started, spent = time.perf_counter(), {}
     print(f"loop: corner {corner}, N = {ratio}, figures from {spicerun.source(cells)}", flush=True)
 
@@ -100,12 +99,16 @@ def main():
 
     # Run the ring and divider at the expected lock point for the divider's delay and the whole deck's start
     ring = settling.run_ring(folder / "ring", header, cells, vdd, ratio, band, lock_voltage)
-    area, wire = settling.control_input(library)
-    control_load = area * settling.OXIDE_F_PER_UM2 + wire
     print(f"loop: divider delay {ring.delay * 1e12:.0f} ps from the ring edge to its output flop, duty {ring.duty:.3f}, "
           f"ring at {lock_voltage:.4f} V gives {ring.frequency * ratio / 1e6:.2f} MHz against "
           f"{curve.frequency(lock_voltage) / 1e6:.2f} MHz on the curve, which takes that point", flush=True)
     curve = curve.with_point(lock_voltage, ring.frequency * ratio, spacing=LOCK_POINT_SPACING)
+
+    # Read the ring's input on the control node at the preset level, where the settling deck starts
+    preset_level = loopmodel.preset_level(vdd)
+    control_load = blockmeas.measure_ring_input(folder / "ring_input", header, cells, vdd, band, preset_level)
+    print(f"loop: ring input on the control node {control_load * 1e15:.1f} fF (band {band}, the ring alone at "
+          f"{preset_level:.4f} V, AC at its operating point), the settling deck's load for it", flush=True)
     spent["measurement"] = cpu_minutes() - mark
 
     # Run 1: the settling deck, acquisition and both steps

@@ -1,13 +1,14 @@
 * detector cases on the reference buffer, the divider's output stage and the pump
 .include header.spice
 .include cells.spice
+.include fb_stage.spice
 
 .csparam supply={vdd}
 
 * One case: its own reference buffer, divider output stage, detector and
 * pump. Both sources have 100 ps edges (10 to 90 %) through 50 ohm, the
-* feedback into the divider's own output stage (div_inv_x1, div_inv_x2). The
-* bias is a stand-in, an ideal 4.375 uA sink on IREF. The pump runs code
+* feedback into a copy of the divider's output stage (fb_stage). The bias
+* is a stand-in, an ideal 4.375 uA sink on IREF. The pump runs code
 * ICP = 01 with PRESET low, its output held at mid-window by vm, through
 * which its charge is read.
 .subckt pfd_case vdd vpfd params: ref_delay=20n fb_delay=20n fb_high=9.875n fb_period=20n
@@ -21,9 +22,7 @@ clogic rclk 0 10f
 * feedback
 vfb fsrc 0 pulse(0 {vdd} {fb_delay} 125p 125p {fb_high} {fb_period})
 rf fsrc fq 50
-xfa fq fbb vdd 0 div_inv_x1
-xfo fbb fb vdd 0 div_inv_x2
-cw_fbb fbb 0 1f
+xfb fq fb vdd 0 fb_stage
 
 * detector, pump and bias
 xpfd vpfd 0 ref fb up upb dn dnb pfd

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import lockmeas, spicerun
+from benches import lockmeas, settling, spicerun
 
 REFERENCE_PERIOD = 20e-9
 FIRST_EDGE = 20e-9
@@ -19,7 +19,7 @@ WINDOW_MARGIN = 0.35
 # Offsets wanted at the detector inputs, feedback late positive. The outer two
 # give the nominal gain, the inner ones the balance point and the dead zone.
 OFFSETS_PS = (-200, -40, 0, 40, 200)
-# Feedback path (div_inv_x1, div_inv_x2, 15 fF) less reference path at typical
+# Feedback path (the divider's output stage, 15 fF) less reference path at typical
 PATH_SKEW_PS = 40
 # Cycles from the operating point before the first measured one
 SETTLE_FIRST = 2
@@ -83,7 +83,7 @@ def deck(header, cells, vdd, rows, raw):
         fall = start + REFERENCE_PERIOD / 2
         feedback += [(rise, 0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
     stop = FIRST_EDGE + len(rows) * REFERENCE_PERIOD
-    lines = ["* detector and pump bench", header, cells,
+    lines = ["* detector and pump bench", header, cells, settling.FB_STAGE.read_text(),
              "vdd vdd 0 {vdd}",
              "ven en 0 {vdd}",
              "vpreset preset 0 0",
@@ -100,9 +100,7 @@ def deck(header, cells, vdd, rows, raw):
              "* feedback: the same edges, stepped in offset, into the divider's output stage",
              f"vfb fb_source 0 {pwl(feedback)}",
              "rfb fb_source fbq 50",
-             "xfbb fbq fbb vdd 0 div_inv_x1",
-             "xfbo fbb fb vdd 0 div_inv_x2",
-             "cw_fbb fbb 0 1f",
+             "xfb fbq fb vdd 0 fb_stage",
              "",
              "* detector, its slip detector, pump and bias",
              "xpfd vdd 0 ref fb up upb dn dnb pfd",
@@ -256,9 +254,10 @@ def main():
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/pfdcp/{corner}")
     folder.mkdir(parents=True, exist_ok=True)
     # The detector and pump's own configuration gives only them; the rest of the deck is schematic
-    cells = spicerun.cells_netlist(schematics=("refbuf", "div", "bias", "slipdet"))
+    cells = spicerun.cells_netlist(schematics=("refbuf", "bias", "slipdet"))
     print(f"pfdcp: corner {corner}{f', seed {seed}' if seed else ''}, figures from {spicerun.source(cells)} "
-          "(reference buffer, divider output stage, detector, slip detector, pump and bias as transistors)", flush=True)
+          "(reference buffer, a copy of the divider's output stage, detector, slip detector, pump and bias as "
+          "transistors)", flush=True)
     started = time.perf_counter()
 
     # Step the offset at every code and control voltage, one transient each

@@ -9,12 +9,14 @@ from benches import spicerun
 
 
 def prepare(folder):
-    """Write the corner's header.spice and the blocks' cells.spice into a run folder."""
+    """Write the corner's header.spice, the blocks' cells.spice and the feedback stage's stand-in into a run
+    folder."""
     name, vdd, header = spicerun.context()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(spicerun.cells_netlist())
+    (folder / "fb_stage.spice").write_text((spicerun.ROOT / "benches/fb_stage.spice").read_text())
     return name, vdd
 
 

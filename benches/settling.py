@@ -42,6 +42,9 @@ TABLE_POINTS = 5
 TABLE_MARGIN = 0.05
 FUNC_STEP = 0.005
 STANDIN = spicerun.ROOT / "model/ring_standin.spice"
+FB_STAGE = spicerun.ROOT / "benches/fb_stage.spice"
+# the divider's counter clock and the flop behind FB, nets of its own scope
+DIVIDER_NETS = ("clk", "fbq")
 CORE_BLOCKS = ("refbuf", "pfd", "cp", "lpf", "bias")
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORE_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "iref")
@@ -128,29 +131,31 @@ def flat_nodes(library, name, prefix, pins):
     return nodes
 
 
-def driver_of(library, cell, net, model):
-    """The input net of the one instance of model in cell whose output is net."""
-    for line in library[cell].lines:
-        if line[0] != "x":
-            continue
-        nets, name, _ = instance(line)
-        if name == model and nets[library[name].pins.index("y")] == net:
-            return nets[library[name].pins.index("a")]
-    raise spicerun.SimulationError(f"no {model} drives {net} in {cell}")
+def own_nets(cell):
+    """Every net named in a subcircuit's own lines, its ports included."""
+    nets = set(cell.pins)
+    for line in cell.lines:
+        words = line.split()
+        kind = line[0]
+        if kind == "x":
+            nets |= set(instance(line)[0])
+        elif kind in "rclvibfh":
+            nets |= set(words[1:3])
+        elif kind in "egm":
+            nets |= set(words[1:5])
+    return nets
 
 
-def divider_flop_nets(library):
-    """(clock, output) nets of the flop that feeds the divider's FB output stage."""
-    feed = driver_of(library, "div", "fb", "div_inv_x2")
-    flop_output = driver_of(library, "div", feed, "div_inv_x1")
-    for line in library["div"].lines:
-        if line[0] != "x":
-            continue
-        nets, model, _ = instance(line)
-        pins = library[model].pins if model in library else []
-        if "ck" in pins and "q" in pins and nets[pins.index("q")] == flop_output:
-            return nets[pins.index("ck")], flop_output
-    raise spicerun.SimulationError(f"no flop drives {flop_output} in the divider")
+def divider_nets(library, names=DIVIDER_NETS):
+    """The divider's counter clock and output flop nets, which are nets of the div subcircuit's own scope and so
+    keep their names in its flat extraction."""
+    if "div" not in library:
+        raise spicerun.SimulationError("the netlist holds no div")
+    nets = own_nets(library["div"])
+    for name in names:
+        if name not in nets:
+            raise spicerun.SimulationError(f"the divider has no net {name}")
+    return names
 
 
 def control_input(library, name="vco", net=None):
@@ -366,8 +371,7 @@ def control_levels(ratio, band, code, vdd):
 def run_ring(folder, header, cells, vdd, ratio, band, vctrl):
     """The transistor ring and divider at one control voltage: the delay from a ring edge to the output
     flop, that flop's duty cycle, the feedback frequency, and every node for the whole deck's start."""
-    library = subckts(cells)
-    clock, flop = divider_flop_nets(library)
+    clock, flop = divider_nets(subckts(cells))
     ring_period = 1 / (ratio * REFERENCE_HZ)
     step = ring_period / WHOLE_STEPS_PER_CYCLE
     stop = 4 * PERIOD
@@ -442,7 +446,7 @@ def slip_taps(library):
 
 def core(ratio, delay, duty, schedule, control_load, slip_loads):
     """The reference buffer, detector, pump, filter and bias, named as in the top level, with the phase
-    integrator and the divider's own output stage on FB."""
+    integrator and a copy of the divider's output stage on FB."""
     grid_switch = schedule.edges[schedule.frequency_step - 1]
     return "\n".join([
         ".subckt settle_core VDD VSS REF_IN REF_CLK ICP0 ICP1 PRESET EN",
@@ -454,15 +458,12 @@ def core(ratio, delay, duty, schedule, control_load, slip_loads):
         f"Xring VDD VSS vctrl fbq ring_standin ratio={ratio} fgrid={REFERENCE_HZ:.9g} "
         f"fnext={1 / schedule.new_period:.12g} tnext={grid_switch:.12g} start={schedule.release:.12g} "
         f"delay={delay:.6g} duty={duty:.4f} edge={STANDIN_EDGE:.3g} gate={schedule.gate:.12g}",
-        "* the divider's own output stage into the detector",
-        "Xfbb fbq fbb VDD VSS div_inv_x1",
-        "Xfbo fbb fb VDD VSS div_inv_x2",
+        "* the divider's output stage into the detector",
+        "Xfb fbq fb VDD VSS fb_stage",
         "Cw_fbq fbq VSS 1f",
-        "Cw_fbb fbb VSS 1f",
         "* wire loads of the top level",
         top_loads(),
-        "* the ring's control input: gate area of its devices on the control net at the oxide",
-        "* capacitance (toxo 2.24 nm), beside its own wire load",
+        "* the ring's input on the control net, read from its small-signal admittance at its operating point",
         f"Cring_control vctrl VSS {control_load:.4g}",
         "* the slip detector's taps",
         *slip_loads,
@@ -501,7 +502,7 @@ def settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, sch
         method, probes = f"trap {SETTLE_OPTIONS}", (" v(xdut.ref) v(xdut.fb) v(xdut.fbq) v(xdut.vctrl)"
                                                      " v(xdut.xlpf.c1) v(ref_in)")
     lines = [f"* settling deck, N = {ratio}, band {band}, pump code {code}", header, cells,
-             STANDIN.read_text(), curve.func(),
+             STANDIN.read_text(), curve.func(), FB_STAGE.read_text(),
              core(ratio, delay, duty, schedule, control_load, slip_taps(subckts(cells))),
              *start,
              "* reference: 100 ps edges through 50 ohm",

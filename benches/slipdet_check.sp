@@ -1,6 +1,7 @@
 * slip detector on the detector, its reference buffer, divider output stage and pump
 .include header.spice
 .include cells.spice
+.include fb_stage.spice
 
 .csparam supply={vdd}
 
@@ -30,9 +31,7 @@ vfb6 f6 f5 pulse(0 {vdd} 420.5n 125p 125p 9.875n 20.05n 11)
 vfb7 f7 f6 pulse(0 {vdd} 641.5n 125p 125p 9.875n 20.5n 1)
 vfbstop fsrc f7 pwl(0 0 662n 0 662.125n {vdd} 1662n {vdd} 1662.125n 0)
 rf fsrc fq 50
-xfa fq fbb vdd 0 div_inv_x1
-xfo fbb fb vdd 0 div_inv_x2
-cw_fbb fbb 0 1f
+xfb fq fb vdd 0 fb_stage
 
 * detector, pump and bias
 * The bias is an ideal 4.375 uA sink on IREF, and the pump runs code

@@ -339,12 +339,16 @@ def main():
         session = Session(power_up_deck(header, cells_with_standins(cells, standins), vdd, ratio, band, code, stop,
                                         parameters), folder, "whole")
     else:
-        library = settling.subckts(cells)
-        area, wire = settling.control_input(library)
+        # Read the ring's input on the control node at the preset level
+        preset_level = loopmodel.preset_level(vdd)
+        control_load = blockmeas.measure_ring_input(folder / "ring_input", header, cells, vdd, band, preset_level)
+        print(f"whole: ring input on the control node {control_load * 1e15:.1f} fF (band {band}, the ring alone at "
+              f"{preset_level:.4f} V, AC at its operating point), the preset run's load for it", flush=True)
+
         # The stand-in in the preset run only gives the detector its feedback edges, so its delay and duty
         # need not be the divider's
         preset = settling.run_preset(folder / "preset", header, cells, vdd, ratio, band, code, curve, 0.0, 0.5,
-                                     area * settling.OXIDE_F_PER_UM2 + wire)
+                                     control_load)
         level = preset.nodes["xdut.vctrl"]
         ring = settling.run_ring(folder / "ring", header, cells, vdd, ratio, band, level)
         at = ring_start(ring, preset.lag)

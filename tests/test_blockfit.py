@@ -151,3 +151,23 @@ def test_local_gain_reuses_a_point_next_to_it(monkeypatch):
     assert [band for band, _, _ in points] == [4, 5]
     band4 = next(gain for band, _, gain in points if band == 4)
     assert band4 == pytest.approx(0.5 * 400e6, rel=0.06)
+
+
+def test_ring_input_known_answer():
+    # 68 fF beside 2 uS of conductance, over the load band and beyond it
+    frequency = np.logspace(5, 8, 31)
+    admittance = 2e-6 + 2j * math.pi * frequency * 68e-15
+    capacitance = blockmeas.input_capacitance(frequency, admittance)
+    print(f"ring input {capacitance * 1e15:.2f} fF")
+    assert capacitance == pytest.approx(68e-15, rel=1e-9)
+
+
+def test_ring_input_that_is_no_capacitance_fails():
+    frequency = np.logspace(6, 7, 11)
+    # Rising by 30 % over the band
+    with pytest.raises(lockmeas.MeasurementError, match="not one capacitance"):
+        blockmeas.input_capacitance(frequency, 2j * math.pi * frequency * 68e-15 * np.linspace(1, 1.3, 11))
+    with pytest.raises(lockmeas.MeasurementError, match="not capacitive"):
+        blockmeas.input_capacitance(frequency, -2j * math.pi * frequency * 68e-15)
+    with pytest.raises(lockmeas.MeasurementError, match="six points"):
+        blockmeas.input_capacitance(frequency[::3], 2j * math.pi * frequency[::3] * 68e-15)

@@ -24,14 +24,14 @@ def curve():
 
 
 def standin_run(name, vctrl, max_step, delay=0.4e-9, stop=400e-9, gate=-10e-9):
-    """The stand-in at a control voltage (a number, or a source's waveform) into the divider's own output
-    stage; returns the edges of both the stand-in's output and the stage's."""
+    """The stand-in at a control voltage (a number, or a source's waveform) into the copy of the divider's
+    output stage; returns the edges of both the stand-in's output and the stage's."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     lines = [f"* ring stand-in at {vctrl} V", spicerun.corner_header("tt_1v20_25c"),
-             (ROOT / "analog/div.spice").read_text(), settling.STANDIN.read_text(), curve().func(),
+             settling.FB_STAGE.read_text(), settling.STANDIN.read_text(), curve().func(),
              f"vdd vdd 0 {VDD}", f"vctrl vctrl 0 {vctrl}",
              f"xring vdd 0 vctrl fbq ring_standin ratio={RATIO} start=10n delay={delay} duty=0.5 gate={gate}",
-             "xfbb fbq fbb vdd 0 div_inv_x1", "xfbo fbb fb vdd 0 div_inv_x2", "cfb fb 0 20f",
+             "xfb fbq fb vdd 0 fb_stage", "cfb fb 0 20f",
              f".tran {max_step * 1e12:g}p {stop * 1e9:g}n 0 {max_step * 1e12:g}p",
              ".control", "set filetype=binary", "run", "write edges.raw v(fbq) v(fb)", ".endc", ".end"]
     folder = FOLDER / name
@@ -276,6 +276,62 @@ Cw VCTRL VSS 7f
     assert wire == pytest.approx(7e-15)
 
 
+DIVIDER_HIERARCHY = """* divider with inner cells
+.subckt div VDD VSS IN NSEL0 NSEL1 FB FB_CLK CNT_CLK EN
+Xclk clkb clk VDD VSS inv
+Xfb d0 clk fbq VDD VSS EN flop
+Xbuf fbq FB VDD VSS inv
+Cw_clk clk VSS 3f
+.ends div
+.subckt inv A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+.ends inv
+.subckt flop D CK Q VDD VSS OFF
+XN3 z CK b3 VSS sg13_lv_nmos w=0.84u l=0.13u ng=1
+.ends flop
+"""
+
+# The same divider extracted flat: kit devices and wire capacitors only, inner nets renamed with their instance
+DIVIDER_FLAT = """* div, extracted
+.subckt div VDD VSS IN NSEL0 NSEL1 FB FB_CLK CNT_CLK EN
+X0 clk clkb VSS VSS sg13_lv_nmos ad=0.1p pd=1.5u as=0.1p ps=1.5u w=0.42u l=0.13u
+X1 xfb_z clk xfb_b3 VSS sg13_lv_nmos ad=0.3p pd=2.4u as=0.3p ps=2.4u w=0.84u l=0.13u
+X2 FB fbq VSS VSS sg13_lv_nmos ad=0.1p pd=1.5u as=0.1p ps=1.5u w=0.42u l=0.13u
+Cw0 clk fbq 1.2e-17
+Cw1 xfb_z VSS 4e-16
+.ends div
+"""
+
+
+@pytest.mark.parametrize("cells", [DIVIDER_HIERARCHY, DIVIDER_FLAT], ids=["hierarchy", "flat"])
+def test_divider_nets_found_by_name(cells):
+    library = settling.subckts(cells)
+    assert settling.divider_nets(library) == ("clk", "fbq")
+    print(f"divider nets: {sorted(settling.own_nets(library['div']))}")
+
+
+@pytest.mark.parametrize("missing", ["clk", "fbq"])
+def test_divider_net_missing_is_named(missing):
+    flat = DIVIDER_FLAT.replace(f" {missing} ", f" {missing}_renamed ")
+    with pytest.raises(spicerun.SimulationError, match=f"no net {missing}$"):
+        settling.divider_nets(settling.subckts(flat))
+    with pytest.raises(spicerun.SimulationError, match="no div"):
+        settling.divider_nets(settling.subckts(DIVIDER_FLAT.replace("div", "divider")))
+
+
+def test_nets_of_an_inner_cell_are_not_the_divider_nets():
+    cells = """* clk and fbq inside the flop only
+.subckt div VDD VSS IN FB
+Xflop IN FB VDD VSS flop
+.ends div
+.subckt flop CK Q VDD VSS
+XN fbq clk VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+.ends flop
+"""
+    with pytest.raises(spicerun.SimulationError, match="no net clk$"):
+        settling.divider_nets(settling.subckts(cells))
+
+
 def test_whole_release_lands_3_ns_ahead_of_a_feedback_edge():
     from benches import whole_bench
     # The last 200 ns of the look-ahead run from power-up
@@ -452,7 +508,7 @@ def test_ratio_from_signoff_and_the_command_line():
 
 def test_settling_deck_starts_from_the_preset_state_or_holds_preset():
     schedule = settling.plan(RATIO, curve(), VDD, 0.4e-9, +1, acquire=30, steps=25)
-    cells = (ROOT / "analog/div.spice").read_text() + (ROOT / "analog/slipdet.spice").read_text()
+    cells = (ROOT / "analog/slipdet.spice").read_text()
     args = ("* header", cells, VDD, RATIO, 4, 0, curve(), 0.4e-9, 0.4, schedule, 80e-15, 100e-12, schedule.stop, [], "x.raw")
     started = settling.settling_deck(*args, {"xdut.vctrl": 0.596, "xdut.xlpf.c1": 0.5957})
     assert ".ic v(xdut.vctrl)=0.596 v(xdut.xlpf.c1)=0.5957" in started and "method=trap" in started
