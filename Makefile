@@ -8,8 +8,10 @@ RUNS := build/runs
 # Never more ngspice runs at once than cores: each bench run is one single-threaded simulation at a time
 SIGNOFF_JOBS ?= $(shell nproc)
 SWEEP_JOBS ?= $(shell nproc)
+# KLayout's own Python reads KLAYOUT_PYTHONPATH, not PYTHONPATH
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
-.PHONY: all venv layout layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic flow flow-plot monitor noise tuning drift off band-plan merge-hold model whole whole-sweep whole-step lock-plot tests signoff test clean
+.PHONY: all venv layout layout-div layout-outbuf signoff-div signoff-outbuf layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic flow flow-plot monitor noise tuning drift off band-plan merge-hold model whole whole-sweep whole-step lock-plot tests signoff test clean
 
 all: test
 
@@ -21,18 +23,24 @@ $(VENV): requirements.txt
 	build/venv/bin/pip install --quiet -r requirements.txt
 	touch $(VENV)
 
-# the drawn detector, pump and ring, their extraction, and the ring's with its fingers merged, which
-# signoff and the runs outside it simulate
-layout: venv
+# the drawn detector, pump, ring, divider and output buffer, their extraction, and the ring's with its
+# fingers merged, which signoff and the runs outside it simulate
+layout: venv layout-div layout-outbuf
 	$(PYTHON) -m layout.pfdcp
 	$(PYTHON) -m layout.vco
 	signoff extract signoff/pfdcp.toml --to build/extracted
 	signoff extract -D merged= signoff/vco.toml --to build/extracted
 	$(PYTHON) -m layout.merge_fingers vco
+	signoff extract signoff/div.toml --to build/extracted
+	signoff extract signoff/outbuf.toml --to build/extracted
+
+# blocks drawn on the kit's own PCells, which load only inside KLayout with the kit's folder on its path
+layout-div layout-outbuf: layout-%:
+	$(KLAYOUT) -r layout/$*.py
 
 # pictures of the drawn cells in doc/, with KLayout's Python
 layout-plots: layout
-	$(PYTHON_EXE) layout/plot.py pfd cp vco
+	$(PYTHON_EXE) layout/plot.py pfd cp vco div outbuf
 
 # gm/ID and delay tables, and their plots in doc/
 gmid: venv
@@ -158,8 +166,18 @@ monitor: layout
 tests: layout
 	$(PYTHON) -m pytest -v --durations=10 tests
 
+# the divider's and buffer's sign-offs beside the tests in CI, each log printed whole when it ends: the
+# divider's three corners at once where eight cores hold them beside the tests and power-down runs
+BLOCK_JOBS := $(shell [ $$(nproc) -ge 8 ] && echo 3 || echo 1)
+signoff-div signoff-outbuf: signoff-%: layout
+	@mkdir -p $(RUNS)/signoff
+	@signoff run -j $(if $(filter div,$*),$(BLOCK_JOBS),1) signoff/$*.toml > $(RUNS)/signoff/$*.log 2>&1; \
+	  status=$$?; printf "\n== signoff %s\n" $*; cat $(RUNS)/signoff/$*.log; exit $$status
+
 # the sign-off runs, whole
 signoff: layout
+	signoff run -j $(SIGNOFF_JOBS) signoff/div.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/outbuf.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/pfdcp.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/vco.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/dobrix.toml
@@ -167,7 +185,7 @@ signoff: layout
 # what CI runs; no row holds the power-down current, so signoff does not run bench off, and it
 # runs here at the three corners beside the tests, never more jobs than cores
 test: layout
-	$(MAKE) -j $(SIGNOFF_JOBS) tests $(addprefix off-,$(OFF_CORNERS))
+	$(MAKE) -j $(SIGNOFF_JOBS) tests $(addprefix off-,$(OFF_CORNERS)) signoff-div signoff-outbuf
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run -j $(SIGNOFF_JOBS) signoff/pfdcp.toml

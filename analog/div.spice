@@ -1,8 +1,7 @@
 * Programmable feedback divider
 *
-* Wire loads are 0.1 fF per um of estimated route in a block of about
-* 35 x 15 um: 1 fF on local nets inside a gate or flop, 2 to 3 fF on the
-* clock nets that cross the counter.
+* Drawn in layout/div.py. Every run simulates its extraction, so this
+* schematic carries no wire loads.
 * Delays quoted below are the fanout-of-four inverter (Wn 1u, Wp 2u, L 0.13u)
 * from the delay table: 63 ps at tt, 90 ps at ss, 47 ps at ff.
 
@@ -17,9 +16,6 @@ XPie inb EN VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2
 XNin inb IN ie VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XNie ie EN VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 Xck inb ck VDD VSS div_inv_x2
-Cw_inb inb VSS 1f
-Cw_ie ie VSS 0.5f
-Cw_ck ck VSS 2f
 
 * off state
 * With EN low the clock stops low, and every dynamic node that the stopped
@@ -28,7 +24,6 @@ Cw_ck ck VSS 2f
 * FB_CLK and CNT_CLK stay low, so no gate behind a dynamic node conducts.
 * The pulls are 0.3u, far above leakage, and add about 0.3 fF to each node.
 Xenb EN enb VDD VSS div_inv_x1
-Cw_enb enb VSS 2f
 
 * TSPC prescaler, stage 3 output fed back as data
 * Stacks at 0.84u and the lone nmos of the first stage at 0.42u. The loop
@@ -44,12 +39,6 @@ XN3 pb ck VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.3
 XP4 qb py VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XN4 qb py pc VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XN5 pc ck VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-Cw_pa pa VSS 1f
-Cw_px px VSS 1f
-Cw_py py VSS 1f
-Cw_pb pb VSS 1f
-Cw_pc pc VSS 1f
-Cw_qb qb VSS 1f
 XNoff qb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * prescaler output
@@ -59,10 +48,6 @@ Xhalf qb half VDD VSS div_inv_x1
 Xcntb half cntb VDD VSS div_inv_x1
 Xclkb half clkb VDD VSS div_inv_x2
 Xclk clkb clk VDD VSS div_inv_x4
-Cw_half half VSS 1f
-Cw_cntb cntb VSS 2f
-Cw_clkb clkb VSS 1f
-Cw_clk clk VSS 3f
 
 * counter clock, VCO/4
 * A second TSPC toggle with the prescaler's sizes, clocked at VCO/2 from cntb,
@@ -79,20 +64,11 @@ XQN4 qqb qy qq VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.
 XQN5 qq cntb VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 Xquart qqb quart VDD VSS div_inv_x1
 Xcnt quart CNT_CLK VDD VSS div_inv_x2
-Cw_qa qa VSS 1f
-Cw_qx qx VSS 1f
-Cw_qy qy VSS 1f
-Cw_qp qp VSS 1f
-Cw_qq qq VSS 1f
-Cw_qqb qqb VSS 1f
 XQNoff qqb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Cw_quart quart VSS 1f
 
 * ratio decode, 11 runs as 10
 Xnor NSEL0 NSEL1 long_n VDD VSS div_nor2
 Xlong long_n long VDD VSS div_inv_x1
-Cw_long_n long_n VSS 1f
-Cw_long long VSS 1f
 
 * next state of the first counter bit
 * q1 q2 shift q0, so q0 gets NOT(q1 (NOT q0 OR NOT NSEL1) OR q2 long):
@@ -100,30 +76,22 @@ Cw_long long VSS 1f
 * Every unused state returns to the count within two cycles.
 Xhold q0 NSEL1 hold VDD VSS div_nand2
 Xnext q1 hold q2 long d0 VDD VSS div_aoi22
-Cw_hold hold VSS 1f
-Cw_d0 d0 VSS 2f
 
 * counter flops
 Xq0 d0 clk q0 VDD VSS enb div_flop
 Xq1 q0 clk q1 VDD VSS enb div_flop
 Xq2 q1 clk q2 VDD VSS enb div_flop
-Cw_q0 q0 VSS 2f
-Cw_q1 q1 VSS 2f
-Cw_q2 q2 VSS 2f
 
 * output flop
 * A copy of q0 that drives only the two output buffers, so the detector edge
 * is one counter clock-to-output after the prescaler edge whatever the ratio.
 Xfb d0 clk fbq VDD VSS enb div_flop
-Cw_fbq fbq VSS 1f
 
 * output buffers, separate so the logic load leaves FB alone
 Xfbb fbq fbb VDD VSS div_inv_x1
 Xfbo fbb FB VDD VSS div_inv_x2
 Xfcb fbq fcb VDD VSS div_inv_x1
 Xfco fcb FB_CLK VDD VSS div_inv_x2
-Cw_fbb fbb VSS 1f
-Cw_fcb fcb VSS 1f
 .ends div
 
 * unit inverter
@@ -156,7 +124,6 @@ XNA Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u
 XNB Y B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 XPA m A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 XPB Y B m VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-Cw_m m VSS 1f
 .ends div_nor2
 
 .subckt div_nand2 A B Y VDD VSS
@@ -164,7 +131,6 @@ XNA m A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u
 XNB Y B m VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 XPA Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 XPB Y B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-Cw_m m VSS 1f
 .ends div_nand2
 
 * and-or-invert, Y = NOT(A1 A2 OR B1 B2)
@@ -179,9 +145,6 @@ XPA1 p A1 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.3
 XPA2 p A2 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XPB1 Y B1 p VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 XPB2 Y B2 p VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-Cw_na na VSS 1f
-Cw_nb nb VSS 1f
-Cw_p p VSS 1f
 .ends div_aoi22
 
 * TSPC flip-flop, rising edge, no precharge
@@ -213,11 +176,4 @@ XN6 b4 z VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36
 XNox x OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNoy y OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-Cw_a1 a1 VSS 1f
-Cw_x x VSS 1f
-Cw_a2 a2 VSS 1f
-Cw_y y VSS 1f
-Cw_b3 b3 VSS 1f
-Cw_z z VSS 1f
-Cw_b4 b4 VSS 1f
 .ends div_flop

@@ -1,8 +1,7 @@
 * clock output buffer
 *
-* Wire loads: 0.1 fF/um along the taper, about 10 um between the small stages
-* and 30 um into the last one, so 1, 1 and 3 fF. The CLK_OUT wire belongs to
-* the load.
+* Drawn in layout/outbuf.py. Every run simulates its extraction, so this
+* schematic carries no wire loads. The CLK_OUT wire belongs to the load.
 *
 * Junction areas of the multi-finger devices follow the kit's own layout
 * (shared inner diffusions, 0.34 um outer and 0.38 um inner).
@@ -27,10 +26,5 @@ XN3 n3 n2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9
 * slower on the rising edge and pulls the duty cycle 1.3 points low.
 XP4 OUT n3 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
 XN4 OUT n3 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-
-* wire loads
-Cw_n1 n1 VSS 1f
-Cw_n2 n2 VSS 1f
-Cw_n3 n3 VSS 3f
 
 .ends outbuf

@@ -13,10 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 # The blocks drawn in layout/ and the folder of each one's extraction. The ring's 611 fingers are
-# merged back into one instance for each schematic device; the detector and pump, with 166 fingers
-# between them, run from Magic's own netlist. The drawn blocks' schematics carry no wire loads, so a
-# run never reads them.
-DRAWN = {"pfd": ROOT / "build/extracted", "cp": ROOT / "build/extracted", "vco": ROOT / "build/merged"}
+# merged back into one instance for each schematic device; the detector, pump, divider and output
+# buffer run from Magic's own netlist. The drawn blocks' schematics carry no wire loads, so a run never
+# reads them.
+DRAWN = {"pfd": ROOT / "build/extracted", "cp": ROOT / "build/extracted", "vco": ROOT / "build/merged",
+         "div": ROOT / "build/extracted", "outbuf": ROOT / "build/extracted"}
 # The levels above the blocks in analog/, which decks read as text and which are no cells
 LEVELS = ("dobrix", "monitor")
 

@@ -589,7 +589,12 @@ of steps not built yet stand in the open items under the keys given.
      - New blocks place the kit's PCells and draw their own wires net by
        net; the pair and ring are drawn again the same way and
        ``layout/draw.py`` is removed.
-     - Not built yet: open item ``kit-device-layout``.
+     - The divider and output buffer are drawn this way (``layout/div.py``,
+       ``layout/outbuf.py``, on ``layout/kit.py``), with drc, lvs and a
+       planted layout fault each in ``signoff/div.toml`` and
+       ``signoff/outbuf.toml``; a test holds that neither script imports
+       the old drawing. The pair and ring are still drawn on
+       ``layout/draw.py``: open item ``kit-device-layout``.
    * - 35
      - The extraction of a drawn block is flat, so once the divider is drawn
        the settling deck, the model's detector deck, the detector and pump
@@ -598,7 +603,12 @@ of steps not built yet stand in the open items under the keys given.
      - Most binding rows fail to run
      - No bench or deck uses a drawn block's inner subcircuits before the
        divider's layout key goes in.
-     - Not built yet: open item ``div-f-max``.
+     - The decks place the project's copy of the divider's output stage
+       (``benches/fb_stage.spice``) and the ring run probes the divider's
+       own nets; ``tests/test_fb_stage.py`` holds that no deck places a
+       divider inner cell. Every dobrix row runs on the extracted divider in
+       the clean-clone CI run, and one loop run on it is timed in
+       ``doc/run_time.md``.
    * - 36
      - Two new locked files (``signoff/div.limits.toml`` and
        ``signoff/outbuf.limits.toml``) fail the lock check of every
@@ -609,14 +619,17 @@ of steps not built yet stand in the open items under the keys given.
        drawn.
      - The lock item of ``signoff/pfdcp.toml``, ``signoff/vco.toml`` and
        ``signoff/dobrix.toml`` in the clean-clone CI run, with both copies
-       present; open items ``div-f-max`` and ``outbuf-duty``.
+       present. Both rows are now built and signed off by
+       ``signoff/div.toml`` and ``signoff/outbuf.toml``.
    * - 37
      - A frequency sweep in 2 % steps for the divider's row would take 13 to
        30 points a corner.
      - Costs CI time
      - The divider's highest frequency is found by bisection between 500 and
        2500 MHz to 2 %, at most seven runs a corner.
-     - Not built yet: open item ``div-f-max``.
+     - ``benches/div_bench.py`` halves the bracket in log frequency, seven
+       runs to 1.26 %; the divider configuration's time is in
+       ``doc/run_time.md``.
    * - 38
      - A slow filter on the ring's fixed current would still be settling
        during the band search, which would pick too fast a code.

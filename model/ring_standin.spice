@@ -23,7 +23,7 @@ Rphase phase VSS 1meg
 
 * output flop edge, rising at whole cycles
 * ngspice's step control lets a fast behavioural edge fall between two time
-* points, so the edge is slow (1 ns) and the divider's own output stage
+* points, so the edge is slow (1 ns) and the copy of the divider's output stage
 * after it gives the detector a real one.
 Bout FB VSS v = 0.5 * v(VDD, VSS) * (1 + tanh((cos(6.283185307179586 * (v(phase) - {duty} / 2))
 + - cos(3.141592653589793 * {duty})) / (6.283185307179586 * sin(3.141592653589793 * {duty}) * {fgrid} * {edge} / 2.197)))

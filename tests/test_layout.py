@@ -1,5 +1,6 @@
 """Layout script: netlist reading and finger folding."""
 
+import ast
 from pathlib import Path
 
 from layout import draw, pfdcp, vco
@@ -57,3 +58,15 @@ def test_every_ring_device_is_drawn_once():
     print(f"vco: {len(devices)} devices, {len(drawn)} drawn", flush=True)
     assert len(drawn) == len(set(drawn))
     assert sorted(drawn) == sorted(device.name for device in devices)
+
+
+def test_kit_device_scripts_draw_nothing_of_their_own_drawing_library():
+    # The blocks drawn on the kit's PCells import only the shared layers, wires and vias
+    for name in ("div", "outbuf"):
+        tree = ast.parse((ROOT / f"layout/{name}.py").read_text())
+        imported = {alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
+        imported |= {f"{node.module}.{alias.name}" for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)
+                     for alias in node.names}
+        print(f"{name}: imports {', '.join(sorted(imported))}", flush=True)
+        assert not any("draw" in module.split(".") for module in imported)
+        assert imported <= {"pya", "typing.NamedTuple", "layout.kit"}

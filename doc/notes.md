@@ -817,6 +817,83 @@ of commit 822ded1), with steps of 1.103
 to 1.106 at the slow corner's mid-window and Kvco/f as before (0.49 to 0.87
 per volt).
 
+## Divider and buffer layout
+
+The divider and the output buffer are each a short KLayout script
+(`layout/div.py`, `layout/outbuf.py`) that places the kit's own `nmos`,
+`pmos` and `ptap1` PCells and draws the block's wires at coordinates of its
+own. The two scripts share `layout/kit.py`: layer numbers, a straight wire,
+a via stack and a port label. Figures below come from `signoff run` of
+`signoff/div.toml` and `signoff/outbuf.toml` on the drawn blocks, outside
+CI, before the clean-clone run.
+
+**Pads under their least area in the first trial.** An inverter of the kit's
+PCells, drawn to try the shared module, failed M2.d and M3.d on the pads of
+its port vias (0.29 um squares, 0.084 um2 against 0.144 um2) and Act.d on a
+hand-drawn well tie of 0.3 by 0.4 um (0.12 against 0.122 um2). A via stack
+that stands alone now gets pads of each metal's least area (`alone=True`),
+and the well ties are 0.4 um squares or longer. The inverter then passed drc,
+lvs and pex.
+
+**KLayout's Python ignores PYTHONPATH.** A script run by `klayout -zz -r`
+could not import the shared module. KLayout's own Python reads
+`KLAYOUT_PYTHONPATH`, which the Makefile sets to the project root.
+
+**The output wire doubled with metal over the sources.** A first drawing of
+the buffer ran second metal over the output stage's sources as well as its
+drains and put 16.5 fF of wiring on OUT. With the sources on first metal and
+the supply rails alone, OUT carries 9.0 fF (n1 1.25, n2 2.42, n3 5.90 fF,
+against 1, 1 and 3 fF estimated).
+
+**The divider's counter clock at 3.5 times its estimate.** Each flop reaches
+its four clocked gates with 4.6 um of first metal, and the spine crosses the
+middle row to the flops above and below it. The first drawing put 11.7 fF on
+clk. Landing each flop's clock on the end next to the spine brought it to
+10.65 fF, against the 3 fF that the schematic carried; qb, cntb and fbq carry
+2.5 to 3.1 fF against 1 to 2 fF. The divider still follows every input up to
+the bench's top run (below), so the x4 clock driver was left as it is.
+
+| block | figure | schematic with estimated wire loads | extracted |
+|---|---|---|---|
+| div | div_f_max, tt / ss / ff | 2468.8 / 2468.8 / 2468.8 MHz | 2468.8 / 2468.8 / 2468.8 MHz |
+| outbuf | outbuf_duty, tt / ss / ff | 50.33 / 50.24 / 50.37 % | 50.27 / 50.25 / 50.34 % |
+| outbuf | delay, rise and fall, tt | 236.5 / 236.6 ps | 210.9 / 209.7 ps |
+| outbuf | delay, rise and fall, ss | 336.3 / 330.7 ps | 302.8 / 297.0 ps |
+| outbuf | delay, rise and fall, ff | 170.9 / 172.1 ps | 150.5 / 151.0 ps |
+
+The divider's search passed all seven runs at every corner on both views, so
+its real limit lies above 2468.8 MHz and the bench does not resolve it (at ss
+a single run at 4000 MHz failed, outside the bench's search). The extracted
+buffer is about 11 % faster than its schematic. Its extraction holds one
+device a finger with each finger's own junctions, where the schematic gave
+each multi-finger device the kit's shared-diffusion areas; which of the two
+gives the difference was not measured.
+
+**A flat extraction has no inner cells.** The settling deck, the model's
+detector deck, the detector and pump bench and three plain decks
+instantiated the divider's output inverters, and the settling deck found the
+divider's output flop through them. They now place `benches/fb_stage.spice`,
+the project's own copy of that stage with 1 fF between its inverters, and the
+ring run probes the divider's own nets clk and fbq, which the extraction
+keeps. With the same devices the detector and pump bench printed the same
+figures to every digit (static phase error 40.08 ps at tt), and so did
+`cp_tail.sp`, `pfd_cases.sp` and `slipdet_check.sp` at tt. The model's
+detector deck had no capacitor between the stages before, and the stand-in's
+1 fF moved its overlap by 0.2 to 0.3 ps (219.10 against 219.41 ps at ss,
+153.81 against 154.03 ps at tt).
+
+**The ring stand-in's control input at 3.4 times the ring's.** The settling
+deck loaded the control node with the ring's gate area on it at the oxide
+capacitance, 264 fF at ss with the drawn ring's wire, where the ring draws
+78 fF. The loop bench now measures the ring's own input in the same run (the
+ring alone in its band, AC at its operating point at the preset level: 78.1 fF
+at ss, flat to 0.03 fF from 1 to 10 MHz) and gives the stand-in that load. In
+the loop bench at ss, N = 10, the frequency step's error against the model
+went from 3.33 to 5.84 %: the settling deck rises faster than the model in
+the first cycles of the step, as it did before, and the lighter load makes
+the gap larger. The lock time went from 1.201 to 1.221 us, and the power
+(2.194 mW) and spur (-61.08 dBc) did not move.
+
 ## Crossings
 
 **Static phase error over the row at two hot crossings.** At 125 C with fast
