@@ -21,7 +21,12 @@ With EN low and PRESET high the blocks are held as follows.
 | output buffer | input held high by the ring |
 | monitor | ladder switches open, both comparators in reset, each SR latch held with its output low |
 
-No node is left floating, so the IP draws leakage only. The supply stays up
+Two groups of nodes are held by nothing but the leakage of off devices: the
+loop filter's control node, C1 and preset divider (PRESET closes the preset
+switches, but both divider legs are off), and the monitor's ladder, taps and
+comparator inputs (both ladder switches open). Each settles where the
+leakage into it balances the leakage out, 0.3 to 0.9 of the supply over the
+corners, and no device behind them conducts, so the IP draws leakage only. The supply stays up
 and the logic keeps running on REF_CLK. While the reference runs, the
 reference buffer's REF_CLK path switches with it, and its switching current
 comes on top of the figures below, which are taken with REF_IN held low.
@@ -37,11 +42,20 @@ source in a copy of the top level that it makes at run time, so that it can
 split the current over the blocks. The copy must differ from the top level in
 those pins alone, or the bench stops.
 
-The supply current comes from the DC operating point. Where the operating
-point does not converge, it comes from a transient from power-up (supply and
-held inputs ramped in 100 ns with EN low, 10 ns largest step), averaged over
-the last 2 us of 50 us. Where both run, the transient's figure is printed as
-`power_up_current_ua` beside the operating point's `supply_current_ua`.
+The supply current comes from the DC operating point. Newton starts from the
+rest state that the logic's outputs and the blocks' EN-low pulls define,
+written in the bench for every block with its reason, and gmin and source
+stepping are off, because both restart from zero and drop that guess. A
+source holds one node of each leakage-held group and is moved until it
+carries at most 1 pA, which leaves the group at its own DC level. A
+transient from power-up (supply and held inputs ramped in 100 ns with EN low,
+10 ns largest step, averaged over the last 2 us of 50 us) runs beside it as a
+check and is printed as `power_up_current_ua`. The figures come from the
+transient instead, and the log says why, where the operating point fails or
+finds a static latch within a fifth of the supply of balance. A negative
+supply current from either run, or the two more than 5 % apart, is an error.
+A separate small deck starts both comparator latches with q high and checks
+that EN's pull flips them.
 
 You run it at one corner with
 
@@ -51,43 +65,35 @@ It prints `supply_current_ua`, each block's `NAME_current_ua` and the CPU
 time, and exits non-zero when a simulation fails or a figure is missing. Its
 measurements are tested in `tests/test_off.py`.
 
-Figures from the schematic with the extracted detector and pump, each from
-the command above at its corner. No row of the specification holds the off
+Figures from the schematic with the extracted detector, pump, ring, divider
+and output buffer, each from the command above at its corner on commit
+cc9c727 with the bench as it is now. No row of the specification holds the off
 current, and `signoff run` runs only the benches that its rows use, so CI
 runs the three corners from `make test`, beside the project's tests and before
 the sign-off runs, and prints each corner's log whole. `make off` adds
 ff_1v14_125c. The configuration keeps the bench as `off`, for `signoff sim
 signoff/dobrix.toml off`.
 
-| corner | from | supply (uA) | oscillator (uA) | divider (uA) | detector (uA) | charge pump (uA) | bias (uA) | monitor (uA) | 50 us after power-up (uA) |
+| corner | from | supply (uA) | oscillator (uA) | bias (uA) | charge pump (uA) | divider (uA) | output buffer (uA) | 50 us after power-up (uA) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_25c | transient (a) | 0.092 | 0.075 | 0.0018 | 0.0010 | 0.0010 | 0.010 | 0.0011 | 0.092 |
-| ss_1v14_125c | operating point | 1.19 | 0.97 | 0.0098 | 0.0067 | 0.050 | 0.12 | 0.012 | 1.18 |
-| ff_1v26_m40c | operating point | 0.037 | 0.025 | 0.0029 | 0.0017 | 0.0020 | 0.0016 | 0.0011 | 0.038 |
-| ff_1v14_125c | operating point | 11.56 | 9.47 | 0.32 | 0.18 | 0.41 | 0.64 | 0.15 | 11.58 |
+| tt_1v20_25c | operating point | 0.0939 | 0.0733 | 0.0103 | 0.0038 | 0.0018 | 0.0013 | 0.0928 | 0.95 |
+| ss_1v14_125c | operating point | 1.191 | 0.973 | 0.121 | 0.051 | 0.0098 | 0.0071 | 1.181 | 0.86 |
+| ff_1v26_m40c | operating point | 0.0376 | 0.0232 | 0.0016 | 0.0033 | 0.0027 | 0.0017 | 0.0375 | 0.85 |
+| ff_1v14_125c | operating point | 11.67 | 9.48 | 0.64 | 0.38 | 0.32 | 0.21 | 11.66 | 3.01 |
 
-The table's rows come from the runs before the slip detector was added.
-With it, in the clean-clone CI run of commit 44df1e9, the three corners drew
-0.093 / 1.19 / 0.038 uA at tt / ss / ff (0.0932, 1.1931 and 0.0379 uA), of
-which the slip detector took 0.0009 / 0.0032 / 0.0014 uA; ff_1v14_125c was
-not run again. With the pump's clamp amplifiers, in the clean-clone CI run of
-commit 1f08656, they drew 0.0934 / 1.1957 / 0.0394 uA. The bench now takes
-the transient from power-up instead of an operating point whose supply
-current reads negative: one such solution (-3.94 uA at ss_1v14_125c, with the
-oscillator at -3.60 uA) came up in a run outside CI while the pump changed.
-With the drawn ring and the comparators' stronger off pull, in the
-clean-clone CI run of commit 822ded1, they drew 0.0929 / 1.1804 / 0.0379 uA,
-the first two from the transient, and `make off` on the same netlists read
-11.69 uA at ff_1v14_125c, 9.48 uA of it in the ring.
-
-(a) At tt_1v20_25c the operating point does not converge: the first Newton
-iterations give NaN, and gmin and source stepping fail. The transient from
-power-up runs through, and where both run they agree within 3 %.
+The other blocks' shares are in each run's log. The pump's
+share at tt is higher than the transient's (0.0011 uA), because in the
+operating point the filter sits at its leakage balance rather than near 0 V
+where power-up leaves it. Before, the operating point found no solution at
+tt_1v20_25c (NaN from the first Newton iterations, then gmin and source
+stepping failed), and at ss_1v14_125c only ngspice's transient operating
+point finished, at -2.90 uA with the ladder at 0.38 V against its 1.00 V at
+rest, so both corners fell back to the transient (0.0929 and 1.1804 uA in the
+clean-clone CI run of commit 1b1f9d0). At ff_1v14_125c one held level out of
+eleven failed and converged 1 mV away, which the bench does by itself.
 
 The figure grows with temperature by two orders of magnitude, as leakage
-does, and the oscillator, with the widest devices, draws most of it. Each
-run took 0.6 CPU minutes, and 2.5 at tt_1v20_25c, where the failed operating
-point costs 1.8.
+does, and the oscillator, with the widest devices, draws most of it.
 
 ## Faults found
 
@@ -113,7 +119,8 @@ operating point can find a flop reset or fired. Both states draw leakage only
 (0.25 uA at most for the extracted detector alone, at ff_1v14_125c). The
 bench starts each comparator's latch with q high, the state that a running
 monitor can leave and that EN must flip, and its log names a latch found near
-balance, whose share would not be leakage. No run above named one. The bench
+balance, whose share would not be leakage. No run above named one; the
+latch check deck now holds the flip from q high. The bench
 started the latches with q low until the ring was drawn. The extraction moved
 the operating point at ff_1v26_m40c into a latch holding q high against its
 pull on qb, 197.3 uA in all, while the transient from power-up read

@@ -2,7 +2,8 @@
 
 CI runs `.ci/run`, which builds the Python environment and then runs `make
 test`: the layout and its extraction, the project's tests beside the
-power-down bench at the three corners (at most `nproc` jobs), the list of
+power-down bench at the three corners and the sign-offs of the divider and
+output buffer (at most `nproc` jobs), the list of
 open items, then `signoff run -j $(nproc)` on `signoff/pfdcp.toml`, on
 `signoff/vco.toml`, then on `signoff/dobrix.toml`. Every bench run is one single-threaded ngspice at a
 time, so no more simulations run at once than there are cores. The one
@@ -118,6 +119,32 @@ barely moved. The drift bench's time-out went from 10 to 15 minutes, and the
 oscillator, buffer and loop benches kept theirs (30, 10 and 45 minutes). The
 ring's own configuration, `signoff/vco.toml`, runs the fastest band alone at
 the three corners, about 0.5 min each, with a 5-minute time-out.
+
+## The drawn divider and buffer, timed
+
+Before their layout keys went into `signoff/dobrix.toml`, the runs that
+hold the divider and buffer were timed on their extraction (outside CI, at
+most six other runs beside them):
+
+| run | extracted divider and buffer | schematics with wire loads |
+|---|---|---|
+| loop bench, ss, N = 10 | 11.6 CPU-min (11.58 min) | 11.6 CPU-min |
+| `signoff/div.toml`, three corners at once | 5.6 min wall, 15.9 CPU-min, 5.0 to 5.5 CPU-min a corner | 4.8 to 5.4 min a corner |
+| `signoff/outbuf.toml` | 22 s wall | about 1 s a corner |
+| oscillator bench, ff | 959.19 MHz at the top, as before | |
+| drift bench, ss | 5.7 CPU-min | 5.3 CPU-min |
+
+The schematic column's loop run is the same bench on the code of commit
+9b7f1f9 before the layout keys, the divider's times come from its
+configuration run on the schematic, and the drift bench's from the ring's
+timing above.
+The divider's extraction adds 79 fF of wiring to 122 devices, and the buffer's
+19 fF to 21 fingers, so the loop, oscillator, drift and buffer benches kept
+their time-outs. The divider bench's seven runs of 41 to 49 s a corner set
+its time-out at 11 minutes, and the buffer bench's one run at one minute. In
+CI both configurations run beside the tests and the power-down bench, the
+divider's three corners at once on eight cores, so they add little to the
+wall time.
 
 ## Runs outside CI
 
