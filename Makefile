@@ -35,8 +35,12 @@ layout: venv layout-div layout-outbuf
 	signoff extract signoff/outbuf.toml --to build/extracted
 
 # blocks drawn on the kit's own PCells, which load only inside KLayout with the kit's folder on its path
+# each run gets its own temporary folder: the kit's PCell library writes its preprocessed modules
+# under fixed names in the temporary folder, so two KLayout runs sharing one overwrite and delete
+# each other's files
 layout-div layout-outbuf: layout-%:
-	$(KLAYOUT) -r layout/$*.py
+	@mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r layout/$*.py
 
 # pictures of the drawn cells in doc/, with KLayout's Python
 layout-plots: layout
@@ -193,4 +197,4 @@ test: layout
 	signoff run -j $(SIGNOFF_JOBS) signoff/dobrix.toml
 
 clean:
-	rm -rf build/runs build/signoff build/gds build/extracted build/merged
+	rm -rf build/runs build/signoff build/gds build/extracted build/merged build/tmp

@@ -839,6 +839,16 @@ lvs and pex.
 could not import the shared module. KLayout's own Python reads
 `KLAYOUT_PYTHONPATH`, which the Makefile sets to the project root.
 
+**Two KLayout runs at once lost a PCell module.** The clean-clone CI run of
+0860afb stopped in its first stage: `make -j` drew the divider and the buffer
+at once, and the divider's run failed with "No such file or directory:
+/tmp/ntap1_code_pre.py". The kit's PCell library writes each preprocessed
+device module to the temporary folder under a fixed name and deletes it once
+loaded, so the buffer's run removed a file that the divider's was reading, and
+the library never registered. Each block's KLayout run now has a temporary
+folder of its own under build/tmp; three parallel `make -j 8 layout-div
+layout-outbuf` runs on a clean clone then drew both blocks.
+
 **The output wire doubled with metal over the sources.** A first drawing of
 the buffer ran second metal over the output stage's sources as well as its
 drains and put 16.5 fF of wiring on OUT. With the sources on first metal and
