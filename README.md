@@ -66,9 +66,9 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | charge pump | `analog/cp.spice`, `layout/pfdcp.py` | source-switched unit legs, 3 + ICP0 + 2 ICP1 units, each off leg's source held at OUT by one of two clamp amplifiers, off while PRESET; drawn |
 | loop filter | `analog/lpf.spice` | R 25 k rppd, C1 18 pF, C2 0.45 pF cap_cmim, PRESET to 0.475 vdd from under 5 k, gated by EN |
 | oscillator | `analog/vco.spice`, `layout/vco.py` | five starved stages, linear degenerated bias, 3-bit graded cap_cmim bands (code 0 fastest); drawn |
-| divider | `analog/div.spice` | TSPC /2, then /4, /5, /6, retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |
+| divider | `analog/div.spice`, `layout/div.py` | TSPC /2, then /4, /5, /6, retimed output; a second TSPC toggle gives CNT_CLK = VCO/4; drawn |
 | bias | `analog/bias.spice` | weak-inversion beta multiplier on rppd, start-up, EN |
-| output buffer | `analog/outbuf.spice` | tapered inverters into 200 fF |
+| output buffer | `analog/outbuf.spice`, `layout/outbuf.py` | tapered inverters into 200 fF; drawn |
 | comparator | `analog/strongarm.spice` | StrongARM with an SR latch, clocked by REF_CLK and gated by EN |
 | monitor filter | `analog/monfilt.spice` | two rppd/cap_cmim poles on CLK_OUT, an rppd ladder at 45 % and 55 %, a matched filter on each tap, 2 pF on each comparator input |
 | monitor | `analog/monitor.spice` | the filter and two comparators (MON_LO, MON_HI); a level, not a cell |
@@ -154,22 +154,36 @@ analog loop's share (`doc/notes.md`, Oscillator).
 `signoff/pending` lists every row not yet met and every part not yet built,
 each with its reason. After the run above these are:
 
-- the divider and the output buffer drawn alone, whose rows div_f_max and
-  outbuf_duty are locked and not built yet (design review, findings 35 and
-  37);
 - the logic's power from simulated activity, the macro for integration, the
   pair and ring drawn again on the kit's own devices, a quieter ring and any
   ratio beyond 8, 10 and 12, which are later steps of the plan (design
   review, findings 30, 32, 33, 34, 38 and 39);
-- the loop runs' transistor reference, whose ring stand-in still carries
-  its control gates by gate area (264 fF with the drawn ring's wire) where
-  the schematic ring drew about 68 fF;
+- the nets that only leakage holds while EN is low (the loop filter's and
+  the monitor ladder's), which have no pull device yet (`doc/power_down.md`);
 - the run budget: the clean-clone run took 51.8 min and 347.2 CPU-min, over
   the architecture's 30 to 35 min on 8 cores, the specification's aim of
   30 min and the about 200 CPU-min that CI's 120 min hold on a 2-core
   machine (`doc/run_time.md`).
 
 ### Drawn blocks
+
+Five blocks are drawn. The divider and the output buffer are each a short
+KLayout script (`layout/div.py`, `layout/outbuf.py`) that places the kit's
+own PCells and draws the block's wires, with only the layer numbers, a wire,
+a via and a port label shared (`layout/kit.py`). The detector, pump and ring
+are still drawn on the project's own row placer and channel router
+(`layout/draw.py`), which the plan replaces.
+
+`signoff run signoff/div.toml` and `signoff run signoff/outbuf.toml` hold
+DRC, LVS and each block's row on its extraction alone at the three corners.
+The divider divides right at N = 8, 10 and 12 and VCO/4 up to the search's
+highest run, 2468.8 MHz, at every corner (at least 1100 MHz), found by
+bisection in seven runs a corner from copies of the ring's output inverter.
+The buffer gives 50.27 / 50.25 / 50.34 % at tt / ss / ff into 200 fF and the
+monitor's input from an ideal 50 % edge (49 to 51 %). Planted slips,
+`tests/faults/layout_div_clock_driver.patch` (the counter clock driver's
+gate left off) and `tests/faults/layout_outbuf_drain.patch` (the output
+nmos drains left off OUT), are caught by LVS.
 
 `signoff run signoff/pfdcp.toml` holds zero errors in the kit's KLayout DRC
 deck, an LVS match of the detector and pump, and the static phase error on
@@ -188,6 +202,8 @@ left off its MIM's bottom plate).
 | pfd | 38 transistors | 8 | 839.4 | 133.2 |
 | cp | 77 transistors, 5 cap_cmim, 1 rppd | 11 | 8939.4 | 566.7 |
 | vco | 122 transistors (611 fingers), 40 cap_cmim, 6 rppd | 8 | 15288.2 | 1476.0 |
+| div | 122 transistors | 9 | 397.7 | 79.1 |
+| outbuf | 8 transistors (21 fingers) | 4 | 133.9 | 18.5 |
 
 Each row of transistors sits in its own tap ring, with horizontal tracks
 above and below it and a vertical spine for each net that spans channels.
@@ -201,11 +217,24 @@ long on its own third-metal track: each ring node carries 25.0 to 25.5 fF of
 wiring. The bias generator, reference, band decode and resistors sit below
 the stages, drawn in rows like the pump's.
 
+The divider stands in three rows that share their rails, with the TSPC
+prescaler and the CNT_CLK toggle kept compact (their dynamic nodes carry 2.5
+to 3.1 fF) and each gate and flop drawn once and placed for every copy. A
+fourth-metal spine carries the counter clock from its driver in the middle
+row to short branches at the four flops (10.7 fF in all). The buffer's four
+stages stand in a row from IN to OUT, each stage's nmos and pmos meeting on
+a short drain strap between mirrored gate straps, and the output stage's
+fingers join OUT on second metal alike for both device kinds (9.0 fF on OUT).
+
 ![Detector layout](doc/layout_pfd.png)
 
 ![Charge pump layout](doc/layout_cp.png)
 
 ![Ring oscillator layout](doc/layout_vco.png)
+
+![Divider layout](doc/layout_div.png)
+
+![Output buffer layout](doc/layout_outbuf.png)
 
 The pictures are drawn by `layout/plot.py` (`make layout-plots`, KLayout's
 Python) from the GDS that `make layout` draws.

@@ -39,9 +39,9 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | charge pump | source-switched unit legs, 3 + ICP0 + 2 ICP1 units from the bias, each off leg's source held at OUT by one of two clamp amplifiers so that no off leg leaks, off while PRESET; drawn and extracted |
 | loop filter | R 25 k (rppd), C1 18 pF and C2 0.45 pF (cap_cmim), PRESET holds the control node and C1 at 0.475 vdd, the middle of the narrowest window |
 | oscillator | five current-starved stages, a fixed and a control-proportional current, 3-bit graded cap_cmim bands (code 0 fastest); drawn and extracted |
-| divider | TSPC /2, then /4, /5 or /6 and a retimed output; a second TSPC toggle gives CNT_CLK = VCO/4 |
+| divider | TSPC /2, then /4, /5 or /6 and a retimed output; a second TSPC toggle gives CNT_CLK = VCO/4; drawn and extracted |
 | bias | weak-inversion beta multiplier on rppd with start-up, enabled by EN |
-| output buffer | tapered inverters into 200 fF |
+| output buffer | tapered inverters into 200 fF; drawn and extracted |
 | monitor | two rppd/cap_cmim poles on CLK_OUT, an rppd ladder at 45 % and 55 % of vdd with a matched filter on each tap, and two StrongARM comparators clocked by REF_CLK |
 | control logic | start-up sequencer, band search, lock and loss of lock, frequency counter, monitor readout, registers |
 
@@ -369,6 +369,17 @@ MIMs over its devices and the output inverter beside stage 3. The bias
 generator, reference, band decode and resistors sit below. The pictures are
 drawn by `layout/plot.py` (`make layout-plots`) from the GDS that
 `layout/pfdcp.py` and `layout/vco.py` draw.
+
+![Divider layout](layout_div.png)
+
+![Output buffer layout](layout_outbuf.png)
+
+The divider (397.7 um2, 122 transistors) and the output buffer (133.9 um2)
+are drawn on the kit's own PCells by `layout/div.py` and `layout/outbuf.py`.
+The divider's three rows share their rails, and a fourth-metal spine carries
+the counter clock to its four flops. The buffer's stages stand in a row from
+IN at the left to OUT at the right. Areas come from signoff's LVS of each
+block.
 
 ![Routed control logic](layout_logic.png)
 
