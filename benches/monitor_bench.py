@@ -534,14 +534,14 @@ def main():
         header, sample = spicerun.corner_header(corner, args.seed), str(args.seed)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/runs/monitor/{corner}")
     began = time.perf_counter()
-    print(f"monitor: {corner}" + (f", mismatch seed {sample}" if sample else "")
-          + ", figures from the schematic (reference buffer, output buffer, comparators and filter as "
-            "transistors and kit passives)", flush=True)
     try:
         cells = spicerun.cells_netlist(BLOCKS) + "\n"
     except spicerun.SimulationError as error:
         print(f"monitor: {error}", file=sys.stderr)
         return 1
+    print(f"monitor: {corner}" + (f", mismatch seed {sample}" if sample else "")
+          + f", figures from {spicerun.source(cells, BLOCKS)} (reference buffer, output buffer, comparators and "
+            "filter as transistors and kit passives)", flush=True)
     missing = [block for block in BLOCKS if not re.search(rf"(?im)^\s*\.subckt\s+{block}\s", cells)]
     if missing:
         print(f"monitor: no subcircuit {', '.join(missing)} in the netlist", file=sys.stderr)

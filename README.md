@@ -81,12 +81,13 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-23
-(commit 1b1f9d0), from the bench named in each row. The detector, pump and
-ring are simulated from their extracted layout (capacitance only, the ring's
-fingers merged) in every bench that holds them ("extracted pair" for the
-detector and pump, "extracted ring", or "extracted" for all three). The other
-analog blocks, the monitor among them, are schematics with estimated wire
-loads. The model figures come from
+(commit fbce0f3), from the bench named in each row. The detector, pump, ring,
+divider and output buffer are simulated from their extracted layout
+(capacitance only, the ring's fingers merged) in every bench that holds them
+("extracted pair" for the detector and pump, "extracted ring" for the ring
+with the divider and buffer, "extracted buffer" for the monitor bench's
+buffer, or "extracted" for all five). The other analog blocks, the monitor
+among them, are schematics with estimated wire loads. The model figures come from
 the edge-by-edge model fitted at each corner to the blocks as the benches
 simulate them, and the flow figures from the routed logic. Stretch rows are
 printed and gate nothing.
@@ -99,19 +100,19 @@ printed and gate nothing.
 | static_phase_error | at most 120 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch | at most 120 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 | duty_cycle | 47 to 53 % | 50.6 / 50.6 / 50.2 % | tt / ss / ff | `buffer`, extracted ring |
-| duty_cycle_mismatch | 47 to 53 % | 49.55 to 51.44 % over 20 samples | tt | `buffer`, extracted ring |
-| monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
-| monitor_trip_mismatch | at most 1 point | 0.09 to 0.38 points over 20 samples | tt | `monitor`, schematic |
-| phase_margin | at least 55 deg | 60.0 to 60.9 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
+| duty_cycle_mismatch | 47 to 53 % | 49.63 to 51.38 % over 20 samples | tt | `buffer`, extracted ring |
+| monitor_trip | at most 1 point | 0.14 / 0.20 / 0.11 points | tt / ss / ff | `monitor`, schematic, extracted buffer |
+| monitor_trip_mismatch | at most 1 point | 0.09 to 0.29 points over 20 samples | tt | `monitor`, schematic, extracted buffer |
+| phase_margin | at least 55 deg | 60.0 to 61.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
 | bandwidth | 1.2 to 4.0 MHz | 2.27 to 3.39 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 6.95 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 0.98 to 1.42 us after release | tt | `loop`, extracted |
-| lock | locked | locked at all nine, 0.44 to 1.64 us after release, 0.16 to 4.44 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
-| lock_whole_typical | locked | locked 1.38 us after release, 45.7 ps p-p | tt, N = 10 | `whole`, extracted |
-| model_phase_step | at most 20 % | 3.4 to 4.6 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
-| model_freq_step | at most 20 % | 1.6 to 3.3 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
-| power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted |
-| ref_spur | at most -35 dBc | -61.1 dBc | ss, N = 10 | `loop`, extracted |
+| jitter | at most 12 ps | 6.93 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 1.00 to 1.42 us after release | tt | `loop`, extracted |
+| lock | locked | locked at all nine, 0.46 to 1.64 us after release, 0.04 to 4.02 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
+| lock_whole_typical | locked | locked 1.36 us after release, 35.5 ps p-p | tt, N = 10 | `whole`, extracted |
+| model_phase_step | at most 20 % | 3.3 to 4.2 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| model_freq_step | at most 20 % | 2.5 to 5.8 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| power | at most 14 mW | 2.50 mW, monitor included | tt, N = 10 | `loop`, extracted |
+| ref_spur | at most -35 dBc | -61.2 dBc | ss, N = 10 | `loop`, extracted |
 | logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -137,11 +138,11 @@ to 1.26 V, and the oscillator bench prints the ring's slopes at 500 MHz:
 
 | part | power | run, source |
 |---|---|---|
-| analog loop with the monitor and the 200 fF load (row power) | 2.51 mW | `loop`, tt, N = 10, extracted |
-| the same at the other points | 2.09 to 3.09 mW | `loop`, every corner and ratio, extracted |
+| analog loop with the monitor and the 200 fF load (row power) | 2.50 mW | `loop`, tt, N = 10, extracted |
+| the same at the other points | 2.09 to 3.08 mW | `loop`, every corner and ratio, extracted |
 | the monitor alone, supply and its share of CLK_OUT | 35 uW | `monitor`, tt, schematic |
 | control logic | 1.97 mW slow, 3.01 mW fast | the flow's own final report (flow bench, 2026-12-22), routed logic, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
-| the IP with EN low and REF_IN held low | 0.093 / 1.18 / 0.038 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted detector, pump and ring (`doc/power_down.md`) |
+| the IP with EN low and REF_IN held low | 0.094 / 1.19 / 0.038 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted detector, pump, ring, divider and buffer (`doc/power_down.md`) |
 
 The logic's figure comes from the flow, not from a simulation of the
 transistors. With it the IP takes about 5.5 mW at 500 MHz, against the
@@ -160,7 +161,7 @@ each with its reason. After the run above these are:
   review, findings 30, 32, 33, 34, 38 and 39);
 - the nets that only leakage holds while EN is low (the loop filter's and
   the monitor ladder's), which have no pull device yet (`doc/power_down.md`);
-- the run budget: the clean-clone run took 51.8 min and 347.2 CPU-min, over
+- the run budget: the clean-clone run took 44.2 min and 288.0 CPU-min, over
   the architecture's 30 to 35 min on 8 cores, the specification's aim of
   30 min and the about 200 CPU-min that CI's 120 min hold on a 2-core
   machine (`doc/run_time.md`).
@@ -294,9 +295,10 @@ fresh clone of commit 369b268.
 ![Tuning curves of every band at three corners](doc/tuning_curves.png)
 
 The tuning curves come from the oscillator bench at the three corners in the
-same clean-clone CI run as the table above (commit 1b1f9d0, extracted ring,
-loaded by the divider's first stages, the output buffer into 200 fF and the
-monitor's filter).
+clean-clone CI run of commit 1b1f9d0 (extracted ring, loaded by the
+divider's first stages, the output buffer into 200 fF and the monitor's
+filter, the divider and buffer then schematics). The run of the table above,
+with both extracted, printed the same band edges to the digit.
 
 ![Phase noise by source at typical, N = 10](doc/phase_noise.png)
 
@@ -305,7 +307,9 @@ analysis: the ring's impulse sensitivity from 24 small charge kicks in one
 transient and .noise of its devices at the cycle's bias points, the pump,
 resistor, reference buffer and divider from .noise, each shaped by its loop
 transfer. It is the model bench's jitter estimate at typical, N = 10, in the
-same clean-clone CI run (detector, pump and ring extracted, jitter 6.95 ps).
+clean-clone CI run of commit 1b1f9d0 (detector, pump and ring extracted,
+jitter 6.95 ps). The run of the table above, with the divider and buffer
+also extracted, printed 6.93 ps.
 
 ## Using it
 

@@ -192,15 +192,15 @@ state. With REF_IN held low the IP then draws leakage only:
 
 | corner | supply current with EN low (uA) |
 |---|---|
-| tt_1v20_25c | 0.093 |
-| ss_1v14_125c | 1.18 |
+| tt_1v20_25c | 0.094 |
+| ss_1v14_125c | 1.19 |
 | ff_1v26_m40c | 0.038 |
 | ff_1v14_125c | 11.7 |
 
 These come from `benches/off_bench.py` at each corner, schematic with the
-extracted detector, pump and ring (`doc/power_down.md`): the three corners
-from `make test` in the clean-clone CI run of commit 822ded1, the hot
-crossing from `make off` on the same netlists, outside CI. The
+extracted detector, pump, ring, divider and buffer (`doc/power_down.md`): the
+three corners from `make test` in the clean-clone CI run of commit fbce0f3,
+the hot crossing from the same bench on commit cc9c727, outside CI. The
 bench starts the monitor's latches in the state that a running monitor can
 leave, which EN must flip. A running
 reference adds the switching current of the reference buffer's REF_CLK path,
@@ -246,13 +246,14 @@ fixed-seed samples at typical.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 1b1f9d0 on
+Every figure below comes from the clean-clone CI run of commit fbce0f3 on
 2026-12-23, from the bench named in each row. "Extracted pair" marks the
 benches that simulate the detector and pump from their extracted layout
 (capacitance only), "extracted ring" those that simulate the ring from its
-extraction with each device's fingers merged, and "extracted" those that hold
-all three. The other analog blocks, the monitor among them, are schematics
-with estimated wire loads. Model figures come from the
+extraction with each device's fingers merged, with the extracted divider and
+output buffer, "extracted buffer" the monitor bench's output buffer, and
+"extracted" those that hold all five drawn blocks. The other analog blocks,
+the monitor among them, are schematics with estimated wire loads. Model figures come from the
 edge-by-edge model fitted at each corner to the blocks as the benches
 simulate them, and the flow figures from the routed logic. Stretch rows gate
 nothing.
@@ -265,19 +266,19 @@ nothing.
 | static_phase_error | at most 120 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch | at most 120 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 | duty_cycle | 47 to 53 % | 50.6 / 50.6 / 50.2 % | tt / ss / ff | `buffer`, extracted ring |
-| duty_cycle_mismatch | 47 to 53 % | 49.55 to 51.44 % over 20 samples | tt | `buffer`, extracted ring |
-| monitor_trip | at most 1 point | 0.13 / 0.16 / 0.08 points | tt / ss / ff | `monitor`, schematic |
-| monitor_trip_mismatch | at most 1 point | 0.09 to 0.38 points over 20 samples | tt | `monitor`, schematic |
-| phase_margin | at least 55 deg | 60.0 to 60.9 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
+| duty_cycle_mismatch | 47 to 53 % | 49.63 to 51.38 % over 20 samples | tt | `buffer`, extracted ring |
+| monitor_trip | at most 1 point | 0.14 / 0.20 / 0.11 points | tt / ss / ff | `monitor`, schematic, extracted buffer |
+| monitor_trip_mismatch | at most 1 point | 0.09 to 0.29 points over 20 samples | tt | `monitor`, schematic, extracted buffer |
+| phase_margin | at least 55 deg | 60.0 to 61.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
 | bandwidth | 1.2 to 4.0 MHz | 2.27 to 3.39 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 6.95 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 0.98 to 1.42 us after release | tt | `loop`, extracted |
-| lock | locked | locked at all nine, 0.44 to 1.64 us after release, 0.16 to 4.44 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
-| lock_whole_typical | locked | locked 1.38 us after release, 45.7 ps p-p | tt, N = 10 | `whole`, extracted |
-| model_phase_step | at most 20 % | 3.4 to 4.6 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
-| model_freq_step | at most 20 % | 1.6 to 3.3 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
-| power | at most 14 mW | 2.51 mW, monitor included | tt, N = 10 | `loop`, extracted |
-| ref_spur | at most -35 dBc | -61.1 dBc | ss, N = 10 | `loop`, extracted |
+| jitter | at most 12 ps | 6.93 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 1.00 to 1.42 us after release | tt | `loop`, extracted |
+| lock | locked | locked at all nine, 0.46 to 1.64 us after release, 0.04 to 4.02 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
+| lock_whole_typical | locked | locked 1.36 us after release, 35.5 ps p-p | tt, N = 10 | `whole`, extracted |
+| model_phase_step | at most 20 % | 3.3 to 4.2 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| model_freq_step | at most 20 % | 2.5 to 5.8 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| power | at most 14 mW | 2.50 mW, monitor included | tt, N = 10 | `loop`, extracted |
+| ref_spur | at most -35 dBc | -61.2 dBc | ss, N = 10 | `loop`, extracted |
 | logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -305,13 +306,13 @@ searches again, which costs about 6 us of unsettled clock.
 
 | figure | result | run, source |
 |---|---|---|
-| supply power, analog loop with the monitor and 200 fF | 2.51 mW (tt, 500 MHz), 2.09 to 3.09 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted |
-| monitor alone, supply and its share of CLK_OUT | 35 uW (tt), 28 to 44 uW at the corners | `monitor`, schematic |
+| supply power, analog loop with the monitor and 200 fF | 2.50 mW (tt, 500 MHz), 2.09 to 3.08 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted |
+| monitor alone, supply and its share of CLK_OUT | 35 uW (tt), 28 to 44 uW at the corners | `monitor`, schematic, extracted buffer |
 | control logic | 1.97 mW slow, 3.01 mW fast | the flow's final report (flow bench, 2026-12-22), OpenSTA's default activity, CNT_CLK at 334 MHz |
-| monitor trip points | 45.13 % and 55.12 % (tt) | `monitor`, schematic |
+| monitor trip points | 45.14 % and 55.12 % (tt) | `monitor`, schematic, extracted buffer |
 | monitor input at CLK_OUT | 12.4 to 13.1 fF | `monitor`, schematic |
 | output frequency in lock, over 25 whole-deck cycles | 500.10 MHz (tt, N = 10) | `loop`, extracted |
-| reference spur, typical | -55.9 dBc (N = 10) | `loop`, extracted |
+| reference spur, typical | -56.3 dBc (N = 10) | `loop`, extracted |
 | static phase error at the crossings | 26.0 to 56.5 ps, 51.5 ps at ff, 1.14 V, 125 C | `make crossings` on commit 369b268, extracted pair (`doc/crossings.md`) |
 | ring at the crossings | 242 to 384 MHz at the bottom, 711 to 886 MHz at the top, overlap 10.2 % or more | `make crossings` on commit 369b268, extracted ring with the monitor's filter on CLK_OUT (`doc/crossings.md`) |
 | static phase error over 20 mismatch samples at the slow corner | 36.3 to 74.8 ps | `make pfdcp-mismatch` on commit 84566bc's netlists, extracted pair (`doc/charge_pump.md`) |
@@ -326,7 +327,9 @@ assumes every clock at its constraint, so it overstates the logic at 400 and
 
 The tuning curves come from the oscillator bench at the three corners in the
 clean-clone CI run of commit 1b1f9d0 (extracted ring, loaded by the divider's
-first stages, the output buffer into 200 fF and the monitor's filter).
+first stages, the output buffer into 200 fF and the monitor's filter, the
+divider and buffer then schematics). The run of commit fbce0f3, with both
+extracted, printed the same band edges to the digit.
 
 ![Lock transient at typical, N = 10](lock_tt_n10.png)
 
@@ -355,7 +358,8 @@ charge kicks in one transient) and from .noise of its devices at the cycle's
 bias points. The pump, resistor, reference buffer and divider come from
 .noise. Each is shaped by its loop transfer. The plot is the model bench's
 estimate at typical, N = 10, in the clean-clone CI run of commit 1b1f9d0
-(detector, pump and ring extracted, jitter 6.95 ps).
+(detector, pump and ring extracted, jitter 6.95 ps). The run of commit
+fbce0f3, with the divider and buffer also extracted, printed 6.93 ps.
 
 ![Detector layout](layout_pfd.png)
 

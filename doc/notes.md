@@ -904,6 +904,14 @@ the first cycles of the step, as it did before, and the lighter load makes
 the gap larger. The lock time went from 1.201 to 1.221 us, and the power
 (2.194 mW) and spur (-61.08 dBc) did not move.
 
+**The monitor bench called its extracted buffer a schematic.** Its first
+line was a fixed text, "figures from the schematic", written before the
+output buffer was drawn, so the clean-clone CI run of commit fbce0f3 printed
+that label over a run that held the extracted buffer (its trip errors moved
+from 0.13 / 0.16 / 0.08 to 0.14 / 0.20 / 0.11 points at tt / ss / ff with the
+buffer's extraction). The bench now names its source from the netlist it
+reads, as the other benches do.
+
 ## Crossings
 
 **Static phase error over the row at two hot crossings.** At 125 C with fast

@@ -67,7 +67,8 @@ measurements are tested in `tests/test_off.py`.
 
 Figures from the schematic with the extracted detector, pump, ring, divider
 and output buffer, each from the command above at its corner on commit
-cc9c727 with the bench as it is now. No row of the specification holds the off
+cc9c727 with the bench as it is now. The clean-clone CI run of commit
+fbce0f3 printed 0.0939 / 1.191 / 0.0375 uA at tt / ss / ff. No row of the specification holds the off
 current, and `signoff run` runs only the benches that its rows use, so CI
 runs the three corners from `make test`, beside the project's tests and before
 the sign-off runs, and prints each corner's log whole. `make off` adds

@@ -14,61 +14,66 @@ runs.
 ## Clean-clone run
 
 The figures below come from one run of `.ci/run` under `/usr/bin/time -v` on a
-clean clone of commit 1b1f9d0 (2026-12-23) on the 8-core machine, with an
-empty HOME. No other simulation ran on the machine during the run.
+clean clone of commit fbce0f3 (2026-12-23) on the 8-core machine, with an
+empty HOME. From its twelfth minute on, lighter work shared the machine:
+single-threaded RTL simulations, Python and editing, no transistor simulation
+and no OpenROAD run.
 
 | part | wall time |
 |---|---|
-| Python environment and layout, tests (`pytest`, 499 cases, 162 s, the slip detector's bench at the three corners among them) beside the power-down bench (three corners, 4.9 min, the longest 2.9 min at tt) | about 3.1 min |
-| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | about 2.3 min |
-| `signoff/vco.toml`: DRC, LVS, extraction, 3 ring runs, 1 planted fault | about 1.0 min |
-| `signoff/dobrix.toml`, benches | 41.2 min (2469 s) |
-| `signoff/dobrix.toml`, three planted faults | 4.3 min (257 s) |
-| `.ci/run` in all | 51.8 min (3110 s) |
+| Python environment | 0.3 min (16 s) |
+| layout of the five drawn blocks and their extraction | 0.3 min (18 s) |
+| tests (`pytest`, 570 cases, 140 s) beside the power-down bench (three corners, 1.0 to 1.1 min each) and the sign-offs of the divider (three corners at once, 332 s of benches) and the buffer (22 s) | 5.6 min (11:38:59 to 11:44:35) |
+| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | 1.6 min |
+| `signoff/vco.toml`: DRC, LVS, extraction, 3 ring runs, 1 planted fault | 0.5 min |
+| `signoff/dobrix.toml`, benches | 32.4 min (1944 s) |
+| `signoff/dobrix.toml`, three planted faults | 3.5 min (212 s) |
+| `.ci/run` in all | 44.2 min (2650.6 s) |
 
-The user and system time of the whole of `.ci/run` was 347.2 CPU-min
-(20641.5 s user, 193.1 s system). `make test` is `.ci/run` less the
-environment build, which took 16 s and 0.3 CPU-min when last timed alone, so
-`make test` took about 51.5 min and about 346.9 CPU-min.
+The user and system time of the whole of `.ci/run` was 288.0 CPU-min
+(17120.4 s user, 157.3 s system). `make test` is `.ci/run` less the
+environment build, so it took about 43.9 min and about 287.7 CPU-min.
 
 The specification aims at 30 minutes and the architecture budgets 30 to
-35 min on 8 cores, so this run is over both, by 16.8 min on the
-architecture's figure. It took 6.4 min and 43.1 CPU-min more than the run of
-commit 822ded1. The loop runs took 149.6 min against 122.4 (15.1 to 18.5
-each against 12.1 to 15.1) and the whole bench 21.2 against 16.8, but the
-detector and pump bench, whose decks and code did not change, also took
-47.4 min against 37.5. Outside CI, the three loop runs of `make loop-table`
-on a fresh clone of commit 369b268, which holds the same loop code and ring
-loads, took 37.6 CPU-min in all, about 12.5 each with three at once. So the
-longer run is not explained by the change alone, and its cause was not
-measured.
+35 min on 8 cores, so this run is over both, by 9.2 min on the architecture's
+figure. It took 7.6 min and 59.2 CPU-min less than the run of commit
+1b1f9d0, although it adds the divider's and buffer's sign-offs and their
+extraction in every run. The loop runs took 112.8 min against 149.6 (10.6 to
+14.0 each against 15.1 to 18.5), the whole bench 14.8 against 21.2, and the
+detector and pump bench, whose decks did not change, 34.0 against 47.4. Every
+bench sped up alike, so most of the difference is the machine of the day (a
+new machine after the last one was shut down), not the design. The cause was
+not measured.
 
 ## Figures that changed
 
 Every row of the three sign-offs printed the figure of the run of commit
-822ded1 to the digits of the README's table, but for these:
+1b1f9d0 to the digits of the README's table, but for these:
 
-| row | 822ded1 | 1b1f9d0 |
+| row | 1b1f9d0 | fbce0f3 |
 |---|---|---|
-| duty_cycle_mismatch | 49.56 to 51.39 % | 49.55 to 51.44 % |
-| lock_typical | 1.00 to 1.42 us | 0.98 to 1.42 us |
-| lock, phase peak to peak | 0.04 to 4.16 ps | 0.16 to 4.44 ps |
-| lock_whole_typical, phase peak to peak | 46.7 ps | 45.7 ps |
-| model_freq_step | 1.6 to 3.4 % | 1.6 to 3.3 % |
-| ref_spur (ss, N = 10) | -62.6 dBc | -61.1 dBc |
+| duty_cycle_mismatch | 49.55 to 51.44 % | 49.63 to 51.38 % |
+| monitor_trip | 0.13 / 0.16 / 0.08 points | 0.14 / 0.20 / 0.11 points |
+| monitor_trip_mismatch | 0.09 to 0.38 points | 0.09 to 0.29 points |
+| phase_margin | 60.0 to 60.9 deg | 60.0 to 61.0 deg |
+| jitter | 6.95 ps | 6.93 ps |
+| lock_typical | 0.98 to 1.42 us | 1.00 to 1.42 us |
+| lock | 0.44 to 1.64 us, 0.16 to 4.44 ps p-p | 0.46 to 1.64 us, 0.04 to 4.02 ps p-p |
+| lock_whole_typical | 1.38 us, 45.7 ps p-p | 1.36 us, 35.5 ps p-p |
+| model_phase_step | 3.4 to 4.6 % | 3.3 to 4.2 % |
+| model_freq_step | 1.6 to 3.3 % | 2.5 to 5.8 % |
+| power | 2.51 mW | 2.50 mW |
+| ref_spur (ss, N = 10) | -61.1 dBc | -61.2 dBc |
 
-These follow the one change in what the benches simulate: the ring decks
-outside the top level (oscillator, drift and buffer benches, the loop's band
-pick and tuning curve, the block measurements and the loop bench's ring run,
-whose state starts the whole decks) load CLK_OUT with the monitor's own
-filter cell, or where a netlist lacks it a capacitor of its input measured at
-the corner (12.38 to 13.14 fF), in place of a 20 fF stand-in. The move of the
-files into `model/`, `benches/` and `reports/` was not run through CI on its
-own. On commit ca2641e, which holds the move alone, the ring-alone bench
-(817.71 MHz at tt), the monitor bench at tt (0.134 points, 0.089 to
-0.384 points over the samples) and the logic bench printed the figures of the
-run of commit 822ded1, and the power-down bench at tt fell back to its
-transient as before.
+These follow the change in what the benches simulate: the divider and the
+output buffer from their extraction without wire loads, the detector's FB
+through the project's own copy of the divider's output stage, and the
+settling deck's ring stand-in loaded with the ring's input measured in the
+same run (78.1 fF at ss) instead of its gate area (264 fF). The largest
+change, model_freq_step at ss, came with the lighter stand-in: the settling
+deck rises faster than the model in the first cycles of the frequency step,
+as it did before, and the lighter load makes the gap larger (`doc/notes.md`,
+"The ring stand-in's control input at 3.4 times the ring's").
 
 ## Where the time goes
 
@@ -78,24 +83,26 @@ the run above:
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop | 9 | 149.6 | 18.5 |
-| whole | 1 | 21.2 | 21.2 |
-| flow (8 threads) | 1 | 7.9 | 7.9 |
-| model | 9 | 26.0 | 4.9 |
-| drift | 3 | 18.9 | 7.2 |
-| vco | 3 | 11.2 | 4.3 |
-| pfdcp | 23 | 47.4 | 2.3 |
-| buffer | 23 | 23.3 | 1.2 |
-| monitor | 23 | 7.4 | 0.4 |
-| logic (cocotb, 30 cases, and the reset test) | 1 | 1.9 (CPU) | 1.9 |
-| off (from `make test`, before the sign-off runs) | 3 | 4.9 | 2.9 |
+| loop | 9 | 112.8 | 14.0 |
+| whole | 1 | 14.8 | 14.8 |
+| flow (8 threads) | 1 | 6.4 | 6.4 |
+| model | 9 | 24.2 | 4.6 |
+| drift (ngspice CPU) | 3 | 17.6 | 6.7 |
+| vco (ngspice CPU) | 3 | 10.0 | 3.6 |
+| pfdcp | 23 | 34.0 | 1.5 |
+| buffer | 23 | 19.5 | 1.0 |
+| monitor | 23 | 7.2 | 0.35 |
+| logic (cocotb, 30 cases, and the reset test) | 1 | 1.7 (CPU) | 1.7 |
+| off (from `make test`, before the sign-off runs) | 3 | 3.2 | 1.1 |
+| div (`signoff/div.toml`, from `make test`) | 3 | 5.5 (332 s wall, three at once) | 5.5 |
 
 The rows stand in the locked file longest run first, so the whole bench and
 seven loop runs start together, the other two loop runs as soon as cores
-free, and the short benches fill in behind them. With ten runs of 15 to
-21 min on 8 cores, two rounds of long runs set a floor of about 35 min under
-the benches' wall time, and the specification's 30 min would need each long
-run under about 12 CPU-min. The flow's own steps on 4 and 2 threads are in
+free, and the short benches fill in behind them. With ten runs of 10.6 to
+14.8 min on 8 cores, two rounds of long runs set a floor of about 25 to
+29 min under the benches' wall time, and the specification's 30 min would
+need each long run under about 12 CPU-min with the rest of the run around
+them. The flow's own steps on 4 and 2 threads are in
 `doc/flow.md` (Run time).
 
 ## The drawn ring, timed
@@ -159,7 +166,7 @@ wall time.
 
 ## Fewer cores
 
-On 2 cores the same 347.2 CPU-min would take about 174 to 180 min on a
+On 2 cores the same 288.0 CPU-min would take about 144 to 150 min on a
 machine as fast as this one, over CI's 120 min, which hold about
 200 CPU-min, so the run budget is listed as open (`ci-budget`). On the slower machine of the
 earlier runs it would take about twice that. The flow alone takes about 12 min on 2
@@ -182,6 +189,7 @@ The clean-clone runs, each on the machine of its day:
 | 1f08656 | pump's clamp amplifiers, each pump setting from its operating point, loaded C2 | about 38.8 min | 264.8 CPU-min |
 | 822ded1 | ring drawn and simulated from its merged extraction, bands graded again | about 45.1 min | 304.1 CPU-min |
 | 1b1f9d0 | files moved to `model/`, `benches/` and `reports/`, the monitor's filter on CLK_OUT in the ring decks | about 51.5 min | 347.2 CPU-min |
+| fbce0f3 | divider and output buffer drawn on the kit's PCells, signed off alone and simulated from their extraction | about 43.9 min | 288.0 CPU-min |
 
 Three attempts on the budget before the last run are recorded in
 `doc/notes.md` ("CI over its run budget").
