@@ -11,7 +11,7 @@ SWEEP_JOBS ?= $(shell nproc)
 # KLayout's own Python reads KLAYOUT_PYTHONPATH, not PYTHONPATH
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
-.PHONY: all venv layout layout-div layout-outbuf signoff-div signoff-outbuf layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic flow flow-plot monitor noise tuning drift off band-plan merge-hold model whole whole-sweep whole-step lock-plot tests signoff test clean
+.PHONY: all venv layout layout-div layout-outbuf signoff-div signoff-outbuf layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic views cold-start flow flow-plot monitor noise tuning drift off band-plan merge-hold model whole whole-sweep whole-step lock-plot tests signoff test clean
 
 all: test
 
@@ -153,6 +153,14 @@ slipdet: layout
 # the logic's cocotb bench and reset test
 logic: venv
 	$(PYTHON) -m tb.run_logic $(RUNS)/logic
+
+# the analog top's real-number model parameters at one corner for integrators, a build product that no bench reads
+views: layout
+	$(PYTHON) -m views.params --corner $(CORNER) --out build/views/$(CORNER)
+
+# the whole transistor deck's cold start at typical, N = 10, with the logic's RTL in ngspice's d_cosim (Icarus), outside CI
+cold-start: layout
+	$(PYTHON) -m benches.cold_start --folder $(RUNS)/cold_start --plot doc/cold_start_tt_n10.png
 
 # the logic's OpenROAD flow with its DRC, LVS and antenna figures
 flow: venv

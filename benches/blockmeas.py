@@ -452,7 +452,7 @@ def measure_blocks(folder, header, cells, vdd, ratio, log=print):
     tuning, points, ring = measure_oscillator(folder / "oscillator", header, cells, vdd, ratio)
     log(f"blocks: oscillator, {ring.runs} transients; mid-window " + ", ".join(
         f"band {band} {value / 1e6:.1f}" for (band, level), value in sorted(ring.points.items())
-        if level == round(vdd / 2, 4)) + f" MHz; {len(points)} bands hold {ratio * 50} MHz")
+        if level == loopmodel.preset_level(vdd)) + f" MHz; {len(points)} bands hold {ratio * 50} MHz")
     pump_vctrl, up, down = measure_pump(folder / "pump", header, cells, vdd)
     log("blocks: pump currents per code")
     resistance, c1, bare_c2, c2 = measure_filter(folder / "filter", header, cells, vdd,

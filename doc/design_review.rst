@@ -491,9 +491,9 @@ With every row met, the plan gained its steps beyond the specification: the
 files moved to one place for each kind, the ring drawn, the macro for
 integration, the other blocks and modes. A reviewer with no part in the
 design read that plan with the specification and the project's files, by
-reading and arithmetic, and reported five faults. No row was eased. Findings
-30, 32 and 33 belong to steps not built yet and stand in the open items under
-the keys given.
+reading and arithmetic, and reported five faults. No row was eased. Finding
+33 belongs to a step not built yet and stands in the open items under the key
+given.
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +532,15 @@ the keys given.
      - Blocks a flag and the lock
      - No gate on the counter's or the watchdog's clock; the logic's power
        from simulated activity.
-     - Not built yet: open item ``logic-power-activity``.
+     - The flow bench traces CNT_CLK through the routed netlist
+       (``flow/clock_gates.py``): six clock buffers and inverters and no
+       other cell reach 15 flops, the counter's Gray register and the
+       watchdog's, and a netlist with a gate on CNT_CLK fails it
+       (``tests/test_clock_gates.py``). The logic's power from the activity
+       of a gate-level lock and readout at N = 10 is 1.051 mW at typical
+       against 0.4 mW, after three recorded RTL cuts from 1.720 mW
+       (``doc/flow.md``, Power); the budget stays open
+       (``logic-power-budget``).
    * - 31
      - Runs outside CI read only the detector and pump extracted, so once
        the ring's wire loads are gone they would simulate a bare ring and
@@ -551,7 +559,13 @@ the keys given.
      - Makes a document untrue
      - The real-number model takes the Python model's fitted parameters as a
        build product, and a cocotb case runs the RTL around both.
-     - Not built yet: open item ``macro-model``.
+     - ``views/dobrix_analog.sv`` and the cocotb cases ``macro_n8``,
+       ``macro_n10`` and ``macro_n12`` (``tb/test_macro.py``) in the logic
+       bench, which CI runs: the same band (4, 3, 2) and the same lock time
+       (6.58 us) around both models on the synthetic plant, outside CI on
+       this change (``build/runs/macro/logic``). ``tests/test_views.py``
+       holds the model's ring, pump and filter functions in Icarus to the
+       Python model's.
    * - 33
      - New ratios would be admitted on coverage alone, while the divider
        makes even ratios only and N = 6 and 14 are out of reach at some
@@ -644,4 +658,8 @@ of steps not built yet stand in the open items under the keys given.
      - The cocotb case runs both models on one fixed parameter set in
        ``tests/cases/``, and the per-corner parameter files are a make target
        that no bench reads.
-     - Not built yet: open item ``macro-model``.
+     - The logic bench writes its own parameter file from
+       ``tests/cases/synthetic_nominal.json`` in its run folder, and
+       ``make views CORNER=...`` writes ``build/views/CORNER/`` from
+       transistor runs at the corner, which no bench reads and which is not
+       committed.

@@ -13,11 +13,16 @@ from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# The pin copy runs this file as a script under the kit's Python, where the package is not on the path
+sys.path.insert(0, str(ROOT))
+from flow import activity, clock_gates  # noqa: E402
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "dobrix_ctrl"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
 STEPS = ("synth", "floorplan", "place", "cts", "grt", "route", "finish")
+TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+ACTIVITY_STEPS = ("clock check", "sdf", "gate sim", "vcd", "activity power")
 # A match with a warning (ambiguous nets) counts as a match
 LVS_GOOD = {"1", "match", "W", "warning"}
 
@@ -184,6 +189,13 @@ class Timer:
         say(f"step {name}: wall {wall:.1f} s, CPU {cpu:.1f} s, exit {result.returncode} (log {log})")
         return result.returncode
 
+    def measure(self, name, work, *arguments):
+        """Run a step inside the bench's own process."""
+        wall, cpu = time.monotonic(), time.process_time()
+        result = work(*arguments)
+        self.steps.append((name, time.monotonic() - wall, time.process_time() - cpu))
+        return result
+
 
 def run_flow(timer, work, env):
     make = ["make", "-f", Path(env["FLOW_HOME"]) / "Makefile", f"DESIGN_CONFIG={CONFIG}"]
@@ -251,6 +263,84 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def check_cnt_clk(netlist):
+    """Cells between the cnt_clk port and the flops it clocks, on the routed netlist."""
+    try:
+        design = clock_gates.read_netlist(read(netlist), DESIGN)
+        return design, clock_gates.trace(design, "cnt_clk")
+    except clock_gates.NetlistError as error:
+        raise BenchError(f"{netlist.name}: {error}") from error
+
+
+def openroad(timer, name, script, folder, env, log):
+    if timer.run(name, ["openroad", "-no_init", "-no_splash", "-exit", script], folder, env, log) != 0:
+        raise BenchError(f"{name} failed: {read(log).strip().splitlines()[-1:]}")
+    text = read(log)
+    if re.search(r"^\[?ERROR", text, re.MULTILINE):
+        raise BenchError(f"{name} logged an error (log {log})")
+    return text
+
+
+def run_activity(timer, folder, results, design, env):
+    """Power at the typical corner from a gate-level run of the routed netlist through a lock and a readout."""
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    files = {name: results / f"6_final.{name}" for name in ("odb", "spef", "sdc", "v")}
+    for path in files.values():
+        if not path.exists():
+            raise BenchError(f"missing {path}")
+    liberty = Path(env["FLOW_HOME"]) / "platforms" / PLATFORM / "lib" / TYPICAL_LIBERTY
+    if not liberty.exists():
+        raise BenchError(f"missing {liberty}")
+    sdf = folder / "6_final_typ.sdf"
+    vcd = folder / "sim" / "activity.vcd"
+    env = dict(env, ACTIVITY_LIBERTY=str(liberty), ACTIVITY_ODB=str(files["odb"]), ACTIVITY_SPEF=str(files["spef"]),
+               ACTIVITY_SDC=str(files["sdc"]), ACTIVITY_SDF=str(sdf), ACTIVITY_VCD=str(vcd),
+               ACTIVITY_SCOPE=activity.SCOPE)
+
+    # Delays at typical, then the cases on the annotated netlist
+    openroad(timer, "sdf", ROOT / "flow" / "activity_sdf.tcl", folder, env, folder / "sdf.log")
+    code = timer.run("gate sim", [sys.executable, "-m", "flow.activity", folder / "sim", "--netlist", files["v"],
+                                  "--sdf", sdf], ROOT, env, folder / "gate_sim.log")
+    for line in read(folder / "gate_sim.log").splitlines():
+        say(f"  {line}")
+    if code != 0:
+        raise BenchError(f"gate-level run failed (log {folder / 'gate_sim.log'})")
+    try:
+        found = timer.measure("vcd", activity.read_vcd, vcd)
+        periods = {clock: found.period_ns(clock) for clock in activity.CLOCKS}
+    except (activity.ActivityError, OSError) as error:
+        raise BenchError(f"activity VCD: {error}") from error
+    if found.end_ps - found.window_closed_ps > 1000:
+        raise BenchError(f"the VCD runs {(found.end_ps - found.window_closed_ps) / 1000:.1f} ns past the window")
+
+    # Power with each clock at its simulated mean period
+    env["ACTIVITY_CLOCKS"] = " ".join(f"{clock} {period:.4f}" for clock, period in periods.items())
+    log = openroad(timer, "activity power", ROOT / "flow" / "activity_power.tcl", folder, env, folder / "power.log")
+    if re.search(r"STA-145[23]\b", log):
+        raise BenchError(f"a clock's VCD period disagrees with the one set for it (log {folder / 'power.log'})")
+    try:
+        annotated, unannotated = activity.parse_annotation(log)
+        power = activity.parse_power(log[log.index("\nreport_power\n"):])
+    except (activity.ActivityError, ValueError) as error:
+        raise BenchError(f"activity power report: {error}") from error
+    if unannotated:
+        raise BenchError(f"{unannotated} pins have no activity from the VCD (log {folder / 'power.log'})")
+    return found, periods, annotated, unannotated, power, toggles(found, design)
+
+
+def toggles(found, design):
+    """Transitions per us of the registers and nets that toggle most."""
+    window_us = found.window_ns / 1000
+    by_register = Counter()
+    for name, (cell, pins) in design.instances.items():
+        if clock_gates.FLOP_CELL.fullmatch(cell) and pins.get("Q") is not None:
+            register = re.sub(r"\[\d+\]$", "", clock_gates.register_name(name))
+            by_register[register] += found.transitions.get(f"{name}/Q", 0) / window_us
+    nets = Counter({name: count / window_us for name, count in found.transitions.items() if name in found.nets})
+    return by_register.most_common(10), nets.most_common(10)
+
+
 def environment(cores):
     env = dict(os.environ)
     for name in ("FLOW_HOME", "PDK_ROOT", "PYTHON_EXE"):
@@ -284,7 +374,6 @@ def bench(folder, cores):
     drc_errors = run_drc(timer, folder / "drc", gds, env, cores)
     lvs_errors = run_lvs(timer, folder / "lvs", gds, work / "objects" / PLATFORM / DESIGN / "base" /
                          "6_final_concat.cdl", env)
-    minutes = (time.monotonic() - started) / 60
 
     # Read the flow's own reports
     figures = read(reports / "6_bench_figures.rpt")
@@ -292,6 +381,12 @@ def bench(folder, cores):
     cells, area = parse_cells(figures)
     nets, pins = parse_antenna(read(logs / "5_2_route.log"))
     power = parse_power(read(reports / "6_finish.rpt"))
+
+    # Check the CNT_CLK tree, then take the power from the gate-level activity
+    design, tree = timer.measure("clock check", check_cnt_clk, results / "6_final.v")
+    found, periods, annotated, unannotated, activity_power, toggling = run_activity(
+        timer, folder / "activity", results, design, env)
+    minutes = (time.monotonic() - started) / 60
 
     say("slack: worst path of each corner on the routed design (6_final.odb), parasitics from the flow's own "
         "OpenRCX extraction (6_final.spef, one RC set for both corners), read with the SDC's 5 % derates, "
@@ -307,8 +402,46 @@ def bench(folder, cores):
         say(f"  power at the {corner} corner: {milliwatts:.3f} mW")
     highest = max(power, key=power.get)
     say(f"power_mw is the {highest} corner's, the higher one")
+
+    say(f"cnt_clk tree on the routed netlist (6_final.v): {len(tree.buffers)} buffers and inverters, "
+        f"{len(tree.flops)} flops reached through them alone: {', '.join(clock_gates.registers(tree.flops))}")
+    for name, cell, pin in tree.gates:
+        say(f"  gate on cnt_clk: {name} ({cell}, pin {pin})")
+    if tree.gated_flops:
+        say(f"  flops behind a gate: {', '.join(clock_gates.registers(tree.gated_flops))}")
+    for name in tree.misses:
+        say(f"  flop not where it belongs: {name} (the counter's and watchdog's flops must be on cnt_clk "
+            "through buffers and inverters only, and no other flop)")
+
+    say("power_activity: gate-level simulation in Icarus of the routed netlist (6_final.v) on the kit's cell "
+        "models, with SDF delays annotated at the typical corner (sg13g2_stdcell_typ_1p20V_25C, the routed "
+        "design's 6_final.spef); Icarus applies no timing checks. The loop model of tb/plant.py drives it through "
+        f"cocotb in {' and '.join(activity.CASES)}: a cold lock at N = 10 with two frequency counts in lock, and "
+        "a monitor readout in lock at N = 10")
+    say(f"  activity window: {found.start_ps / 1e6:.3f} to {found.end_ps / 1e6:.3f} us ({found.window_ns / 1000:.2f} us) "
+        f"of the VCD of {activity.SCOPE}, from reset release in the first case to the end of the second")
+    say("  mean clock periods over the window, set in place of the SDC's for the report: "
+        + ", ".join(f"{clock} {period:.3f} ns" for clock, period in periods.items()))
+    say("  the plant reads the netlist's controls at each REF_CLK edge, before their clock-to-output delay, so "
+        "they reach the loop model one reference cycle later than the RTL's; the RTL nets that the plant also "
+        "samples (state, timer, trial, trial_count) are not in the netlist and read zero")
+    say(f"  pins annotated from the VCD: {annotated}, without simulated activity: {unannotated}")
+    say("  report_power at typical (routed design, 6_final.spef), mW: "
+        + "; ".join(f"{group.lower()} {values[0] * 1e3:.4f} internal, {values[1] * 1e3:.4f} switching, "
+                    f"{values[2] * 1e3:.5f} leakage, {values[3] * 1e3:.4f} in all"
+                    for group, values in activity_power.items()
+                    if group in ("Sequential", "Combinational", "Clock") or values[3] > 0))
+    say("  clock is the clock trees' buffers and inverters; the flops' own clock pins count under sequential")
+    registers, busiest = toggling
+    say("  registers that toggle most (transitions per us, all bits): "
+        + ", ".join(f"{name} {rate:.0f}" for name, rate in registers))
+    say("  nets that toggle most (transitions per us): " + ", ".join(f"{name} {rate:.0f}" for name, rate in busiest))
+
     for name, wall, cpu in timer.steps:
         say(f"time {name}: wall {wall / 60:.2f} min, CPU {cpu / 60:.2f} min")
+    added = [(wall, cpu) for name, wall, cpu in timer.steps if name in ACTIVITY_STEPS]
+    say(f"time added by the cnt_clk check and the activity power: wall {sum(wall for wall, _ in added) / 60:.2f} min, "
+        f"CPU {sum(cpu for _, cpu in added) / 60:.2f} min")
     say(f"time in all: wall {minutes:.2f} min, CPU {sum(cpu for _, _, cpu in timer.steps) / 60:.2f} min")
 
     say(f"setup_slack_ns = {setup:.4f}")
@@ -317,6 +450,12 @@ def bench(folder, cores):
     say(f"lvs_errors = {lvs_errors}")
     say(f"antenna_violations = {nets}")
     say(f"power_mw = {power[highest]:.3f}")
+    say(f"power_activity_mw = {activity_power['Total'][3] * 1e3:.4f}")
+    say(f"power_activity_clock_mw = {activity_power['Clock'][3] * 1e3:.4f}")
+    say(f"activity_window_us = {found.window_ns / 1000:.2f}")
+    say(f"cnt_clk_gates = {len(tree.gates)}")
+    say(f"cnt_clk_flops = {len(tree.flops)}")
+    say(f"cnt_clk_flop_misses = {len(tree.misses)}")
     say(f"cells = {cells}")
     say(f"area_um2 = {area:.1f}")
     say(f"flow_minutes = {minutes:.2f}")

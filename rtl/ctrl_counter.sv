@@ -10,23 +10,23 @@ module ctrl_counter #(
     output logic [WIDTH-1:0] delta
 );
 
-    logic [WIDTH-1:0] binary, binary_next, gray;
+    logic [WIDTH-1:0] gray, gray_next, lowest, flip;
     logic [WIDTH-1:0] sampled, previous, sampled_binary;
 
-    // Count in the CNT_CLK domain and publish the count in Gray code.
-    // Only these two registers run on CNT_CLK, so that the fast domain stays a
-    // WIDTH-bit incrementer. Its reset is released asynchronously to CNT_CLK,
-    // which is harmless because only differences of the count are used.
-    assign binary_next = binary + 1'b1;
+    // Count in Gray code in the CNT_CLK domain. One register both counts and publishes the count, so the
+    // fast domain keeps WIDTH flops and one bit changes at each edge. Its reset is released asynchronously
+    // to CNT_CLK, which is harmless because only differences of the count are used.
+    // With even parity the lowest bit flips, with odd parity the bit above the lowest one set, or the top
+    // bit where that one is the top bit or the one below it.
+    assign lowest    = gray & (~gray + 1'b1);
+    assign flip      = ^gray ? (lowest << 1) | {lowest[WIDTH-1], {(WIDTH - 1){1'b0}}} : WIDTH'(1);
+    assign gray_next = gray ^ flip;
 
     always_ff @(posedge cnt_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            binary <= '0;
-            gray   <= '0;
-        end else begin
-            binary <= binary_next;
-            gray   <= binary_next ^ (binary_next >> 1);
-        end
+        if (!rst_n)
+            gray <= '0;
+        else
+            gray <= gray_next;
     end
 
     // Bring the Gray count into REF_CLK

@@ -59,7 +59,11 @@ module dobrix_ctrl (
 
     logic       reset_n;
     logic [1:0] reset_pipe;
-    logic [5:0] delta;
+    // CNT_CLK makes at most 7 edges a reference cycle (333.6 MHz at the ring's fastest), so a 4-bit count
+    // holds every difference with room to spare
+    localparam int COUNT_BITS = 4;
+
+    logic [COUNT_BITS-1:0] delta;
 
     // Registers
     logic       ctrl_enable, ctrl_auto, ctrl_relock;
@@ -76,7 +80,7 @@ module dobrix_ctrl (
     logic [6:0] timer;
     logic [3:0] known_above, known_below;
     logic [2:0] trial;
-    logic [8:0] counts [8];
+    logic [8:0] count_above, count_below;
     logic [9:0] measure;
     logic [2:0] windows;
     logic       streak, retried, timeout_armed;
@@ -109,7 +113,7 @@ module dobrix_ctrl (
     assign reset_n = reset_pipe[1];
 
     // Count CNT_CLK edges once a reference cycle
-    ctrl_counter #(.WIDTH(6)) counter (
+    ctrl_counter #(.WIDTH(COUNT_BITS)) counter (
         .cnt_clk(cnt_clk),
         .rst_n  (rst_n),
         .ref_clk(ref_clk),
@@ -178,7 +182,7 @@ module dobrix_ctrl (
     logic [10:0] sum_wide;
     logic [9:0]  sum;
 
-    assign sum_wide = {1'b0, measure} + {5'b0, delta};
+    assign sum_wide = {1'b0, measure} + 11'(delta);
     assign sum      = sum_wide[10] ? 10'h3ff : sum_wide[9:0];
 
     // Bisection step at the end of a trial
@@ -193,8 +197,10 @@ module dobrix_ctrl (
     assign below_next  = above ? known_below : {1'b0, trial};
     assign midpoint    = {1'b0, above_next} + {1'b0, below_next};
 
-    // Choice between the bracketing codes
+    // Choice between the bracketing codes. Only the last trial above the target and the last one below it
+    // are kept, which are the two bracketing codes.
     logic [2:0]  lower_code, upper_code, best;
+    logic [8:0]  best_count;
     logic [9:0]  excess, shortfall, best_error;
     logic [12:0] error_scaled;
     logic [8:0]  allowed;
@@ -204,22 +210,28 @@ module dobrix_ctrl (
     assign upper_code = known_below[2:0];
 
     always_comb begin
-        excess     = {1'b0, counts[lower_code]} - {2'b00, search_target};
-        shortfall  = {2'b00, search_target} - {1'b0, counts[upper_code]};
-        if (!ctrl_auto)
-            best = band_manual;
-        else if (known_above == 4'd0)
-            best = 3'd0;
-        else if (known_below == 4'd8)
-            best = 3'd7;
-        else if (excess <= shortfall)
-            best = lower_code;
+        excess     = {1'b0, count_above} - {2'b00, search_target};
+        shortfall  = {2'b00, search_target} - {1'b0, count_below};
+        if (!ctrl_auto) begin
+            best       = band_manual;
+            best_count = known_above != 4'd0 ? count_above : count_below;
+        end else if (known_above == 4'd0) begin
+            best       = 3'd0;
+            best_count = count_below;
+        end else if (known_below == 4'd8) begin
+            best       = 3'd7;
+            best_count = count_above;
+        end else if (excess <= shortfall) begin
+            best       = lower_code;
+            best_count = count_above;
+        end else begin
+            best       = upper_code;
+            best_count = count_below;
+        end
+        if (best_count >= {1'b0, search_target})
+            best_error = {1'b0, best_count} - {2'b00, search_target};
         else
-            best = upper_code;
-        if (counts[best] >= {1'b0, search_target})
-            best_error = {1'b0, counts[best]} - {2'b00, search_target};
-        else
-            best_error = {2'b00, search_target} - {1'b0, counts[best]};
+            best_error = {2'b00, search_target} - {1'b0, best_count};
         error_scaled = {best_error, 3'b000};
         allowed      = margin * ratio_n;
         fail         = ctrl_auto && (error_scaled > {4'b0000, allowed});
@@ -290,8 +302,8 @@ module dobrix_ctrl (
             streak        <= 1'b0;
             retried       <= 1'b0;
             timeout_armed <= 1'b0;
-            for (int i = 0; i < 8; i++)
-                counts[i] <= '0;
+            count_above   <= '0;
+            count_below   <= '0;
         end else begin
             lock_held    <= lock_flag;
             starved_seen <= starved_ref;
@@ -351,7 +363,10 @@ module dobrix_ctrl (
                         measure <= sum;
                         timer   <= timer + 7'd1;
                         if (timer == 7'(TRIAL_CYCLES - 1)) begin
-                            counts[trial] <= trial_count;
+                            if (above)
+                                count_above <= trial_count;
+                            else
+                                count_below <= trial_count;
                             known_above   <= above_next;
                             known_below   <= below_next;
                             if (!ctrl_auto || above_next == below_next) begin
@@ -488,13 +503,13 @@ module dobrix_ctrl (
         end
     end
 
-    // Divider and pump codes
+    // Divider and pump codes. NSEL is the ratio register itself.
+    assign nsel = ctrl_ratio;
+
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
-            nsel <= CTRL_RESET[3:2];
-            icp  <= PUMP_RESET[2 * CTRL_RESET[3:2] +: 2];
+            icp <= PUMP_RESET[2 * CTRL_RESET[3:2] +: 2];
         end else begin
-            nsel <= ctrl_ratio;
             case (ctrl_ratio)
                 2'b00:   icp <= pump_codes[1:0];
                 2'b01:   icp <= pump_codes[3:2];
@@ -505,7 +520,7 @@ module dobrix_ctrl (
 
     // Frequency count over 128 reference cycles
     logic [12:0] freq_next;
-    assign freq_next = {1'b0, freq_sum} + {7'b0, delta};
+    assign freq_next = {1'b0, freq_sum} + 13'(delta);
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin

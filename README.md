@@ -77,6 +77,8 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | reference watchdog | `rtl/ctrl_watchdog.sv` | counts CNT_CLK cycles without a reference edge and drives lock and lol with the reference stopped |
 | logic flow | `flow/` | the stock OpenROAD flow's configuration, SDC and bench (`doc/flow.md`) |
 | loop model | `model/loopmodel.py` | edge-by-edge model fitted from the blocks at each corner |
+| macro model | `views/` | the logic's RTL around a real-number model of the analog top, for simulation in Icarus or Verilator (datasheet, Integration) |
+| cold start | `benches/cold_start.py` | the whole transistor deck with the logic's RTL in ngspice's d_cosim, from enable to lock, outside CI (`doc/cold_start.md`) |
 
 ## Results
 
@@ -141,12 +143,15 @@ to 1.26 V, and the oscillator bench prints the ring's slopes at 500 MHz:
 | analog loop with the monitor and the 200 fF load (row power) | 2.50 mW | `loop`, tt, N = 10, extracted |
 | the same at the other points | 2.09 to 3.08 mW | `loop`, every corner and ratio, extracted |
 | the monitor alone, supply and its share of CLK_OUT | 35 uW | `monitor`, tt, schematic |
-| control logic | 1.97 mW slow, 3.01 mW fast | the flow's own final report (flow bench, 2026-12-22), routed logic, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
+| control logic at 500 MHz | 1.05 mW, of which 0.31 mW in the clock trees | flow bench outside CI (2026-12-23), routed netlist with SDF delays at typical, activity of a gate-level lock and readout at N = 10 (`doc/flow.md`, Power) |
+| control logic, default activity | 1.24 mW slow, 1.89 mW fast | the same run, the flow's own final report, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
 | the IP with EN low and REF_IN held low | 0.094 / 1.19 / 0.038 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted detector, pump, ring, divider and buffer (`doc/power_down.md`) |
 
-The logic's figure comes from the flow, not from a simulation of the
-transistors. With it the IP takes about 5.5 mW at 500 MHz, against the
-specification's 14 mW for the analog part with the monitor. The ring's own
+The logic's figure comes from a gate-level simulation of the routed netlist,
+not from the transistors. With it the IP takes about 3.55 mW at 500 MHz,
+against the specification's 14 mW for the analog part with the monitor. The
+logic is over the architecture's 0.4 mW, mostly in its clock pins and clock
+trees (`doc/flow.md`, Power). The ring's own
 current reference and its supply-pushing path take about 0.5 mW of the
 analog loop's share (`doc/notes.md`, Oscillator).
 
@@ -155,10 +160,11 @@ analog loop's share (`doc/notes.md`, Oscillator).
 `signoff/pending` lists every row not yet met and every part not yet built,
 each with its reason. After the run above these are:
 
-- the logic's power from simulated activity, the macro for integration, the
-  pair and ring drawn again on the kit's own devices, a quieter ring and any
-  ratio beyond 8, 10 and 12, which are later steps of the plan (design
-  review, findings 30, 32, 33, 34, 38 and 39);
+- the pair and ring drawn again on the kit's own devices, a quieter ring and
+  any ratio beyond 8, 10 and 12, which are later steps of the plan (design
+  review, findings 33, 34 and 38);
+- the logic's power budget: 1.05 mW at typical and 500 MHz from simulated
+  activity after three cuts of the RTL, against 0.4 mW;
 - the nets that only leakage holds while EN is low (the loop filter's and
   the monitor ladder's), which have no pull device yet (`doc/power_down.md`);
 - the run budget: the clean-clone run took 44.2 min and 288.0 CPU-min, over

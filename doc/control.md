@@ -63,7 +63,8 @@ code 0) and 8 (slower than code 7). It starts at code 4 and goes on until the
 fastest code that reads at least 8 N and the slowest code that reads below it
 are neighbours. This takes three trials, or four when the target lies above
 code 1's count, in which case the fourth trial counts code 0. Both codes of
-the final pair have then been counted, and every trial's count is kept.
+the final pair have then been counted, and the last count above 8 N and the
+last one below it are kept, which are those two codes' counts.
 
 The nearer of the two to 8 N is chosen, and on a tie the faster one. When the
 target lies above code 0 or below code 7, that end code is chosen. The search
@@ -167,7 +168,8 @@ cycles, so the VCO frequency is freq_count x 1.5625 MHz and 400 MHz reads 255
 or 256. It is updated every 128 cycles and saturates at 4095.
 
 CNT_CLK runs up to about 300 MHz and is asynchronous to REF_CLK. It drives
-only a 6-bit counter and its Gray-coded copy. The Gray count is brought into
+only a 4-bit Gray counter and the reference watchdog, with no gate on the
+way. The Gray count is brought into
 REF_CLK through two flops, converted to binary and differenced once a
 reference cycle, and every count in the logic is a sum of these differences.
 The CNT_CLK counter is reset asynchronously by rst_n and released without
@@ -261,3 +263,18 @@ Icarus around the model, 30 cases, 1.7 min).
 | monitor_readout | duty_pass and MON from driven comparator outputs | pass |
 | sequencer_mirror | Python and RTL: same trials and counts, band and lock cycle | pass, exact |
 | reset test | output bits X or Z after two reset cycles | 0 |
+
+The same bench runs the RTL around the macro's real-number model of the
+analog top (`views/dobrix_analog.sv`, the datasheet's Integration section)
+beside a second copy of the RTL around the Python loop model, both on the
+synthetic plant, and builds and runs `views/example_top.sv` in Icarus and in
+Verilator. It prints `macro_failures`, which counts failing comparison
+cases, an example that does not lock and two simulators that print
+different lines. These figures come from `build/venv/bin/python -m
+tb.run_logic build/runs/macro/logic` on 2026-12-23 (RTL in Icarus and
+Verilator, 2.0 CPU-min for the whole bench).
+
+| case | checks | result |
+|---|---|---|
+| macro_n8, n10, n12 | same band and lock time within 20 % around both models | pass, bands 4, 3, 2, 6.58 us in both |
+| example top, Icarus and Verilator | lock, freq_count, the same printed lines | lock 6.58 us, freq_count 320 in both |

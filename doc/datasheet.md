@@ -117,7 +117,7 @@ N = 10 and 0x1B starts N = 12. The sequencer then runs these steps:
 2. The band search counts CNT_CLK over 32 reference cycles for each trial
    code, after four cycles to settle, and compares the count with 8 N. It
    bisects the eight codes in three trials, or four when the target lies
-   above code 1, keeps every count, and picks the nearer of the two codes
+   above code 1, keeps the last count above and below 8 N, and picks the nearer of the two codes
    that bracket the target.
 3. PRESET is released on the chosen band, and ICP takes the PUMP code of the
    ratio.
@@ -228,6 +228,107 @@ settles to within 1 % of a step in about 1.1 us at typical (1.4 us at the
 slow corner), so you read duty_pass once lock has risen, before the link
 trains. MON gives the two raw comparator bits.
 
+## Integration
+
+### The macro and its model
+
+For simulation inside your SoC, `views/dobrix_macro.sv` holds the control
+logic's RTL (`rtl/*.sv`, as it is synthesised) around `dobrix_analog`
+(`views/dobrix_analog.sv`), an event-driven real-number model of the analog
+top with the ports of `analog/dobrix.spice` less the supplies. The model
+follows the equations of the project's Python loop model: the band table and
+the ring's frequency by monotone cubic interpolation, the detector with its
+reset overlap, the pump's up and down currents for each code over the control
+voltage, the filter's R, C1 and C2 solved in closed form between events, the
+divider with its delay to FB_CLK, CNT_CLK at VCO/4 and the bias start after
+EN. PRESET holds the control node at 0.475 vdd with the pump off, and EN low
+stops the ring. It runs unchanged in Icarus (`-g2012`) and in Verilator
+(`--binary --timing`), at a time precision of 1 ps or finer.
+
+| port | direction | reset | function |
+|---|---|---|---|
+| REF_IN | in | | 50 MHz reference |
+| CLK_OUT | out | low | forwarded clock, N x REF_IN |
+| rst_n | in | | asynchronous reset, active low, of the logic |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | | register write port, sampled at REF_CLK rising edges |
+| reg_rdata[7:0] | out | 0x00 | register read data, registered, of the address held over the previous edge |
+| lock, lol, duty_pass, search_fail | out | 0 | flags, as STATUS bits 0 to 3 |
+| freq_count[11:0] | out | 0 | CNT_CLK cycles in the last 128 reference cycles |
+
+The registers and their reset values are those of the table under Registers.
+Compile the macro with its parameter file's folder on the include path:
+
+    iverilog -g2012 -I DIR -s example_top views/example_top.sv views/dobrix_macro.sv views/dobrix_analog.sv rtl/*.sv
+    verilator --binary --timing -IDIR --top-module example_top views/example_top.sv views/dobrix_macro.sv views/dobrix_analog.sv rtl/*.sv
+
+`views/example_top.sv` is a top to copy: a 50 MHz reference, reset, CTRL
+written with 0x17 (N = 10, automatic band, relock), lock awaited, CLK_OUT's
+period measured and the frequency count read from COUNT low and high. Assert
+rst_n with a falling edge after time zero. The CNT_CLK counter takes its
+reset from that edge while the ring is still off, so a reset held low from
+time zero leaves the count unknown in simulation.
+
+### Parameters for a corner
+
+The model reads `dobrix_params.svh`, which you generate and never edit. Its
+first lines name the generator, its source and the corner.
+
+    make views CORNER=tt_1v20_25c
+
+measures the blocks at that corner by transistor runs at N = 8, 10 and 12,
+fits them as the model bench does, and writes
+`build/views/tt_1v20_25c/dobrix_params.svh` (about 7 CPU-min of ngspice at
+typical). The file is a build product and is not in the repository. A plant
+file gives a fixed set instead:
+
+    build/venv/bin/python -m views.params --plant tests/cases/synthetic_nominal.json --out DIR
+
+The slip detector's threshold (950 ps), the output's duty cycle (50 %) and
+the monitor's filter (248 ns) and decision time (4.7 ns) are nominal values
+in `dobrix_analog.sv`, not fitted. The model has no noise, leakage, supply or
+temperature drift.
+
+### Timing for the integrator
+
+| event | timing |
+|---|---|
+| first accepted register write | the third REF_CLK rising edge after rst_n rises |
+| EN after the enabling CTRL write | the next REF_CLK edge |
+| PRESET released | after the bias wait (16 cycles) and three or four search trials of 36 cycles |
+| lock after the enabling write | 6.58 us with three trials, 7.30 us with four (model at every corner) |
+| loss of lock on slips | about 33 cycles for a loop pinned 0.3 % off, 16 for 1.5 % |
+| lock low and lol high after the reference stops | 20 CNT_CLK edges from its last edge at most, 0.16 to 0.22 us |
+| freq_count | every 128 reference cycles (2.56 us), the count of the block just ended |
+| duty_pass | 18 reference cycles after a steady change of the monitor's bits |
+
+### Warnings
+
+The model prints a line beginning `dobrix_analog: warning`, with the
+simulation time and the values, when the reference asks for N times its
+frequency and no band's table holds it, when the control node leaves the
+measured range of the band in use (the ring is then held at the table's
+end, and a short excursion during acquisition is normal for a corner's
+table, which covers the control window only), and when NSEL is 11, which the
+logic never sets.
+
+### Checking the model against the loop model
+
+The logic bench runs the same RTL around `dobrix_analog` and around the
+Python loop model, both on the synthetic plant of
+`tests/cases/synthetic_nominal.json`, and requires the same band and lock
+times within 20 % at N = 8, 10 and 12. It also runs `example_top` in Icarus
+and in Verilator, which must print the same lines.
+
+| N | band, both models | lock after the enabling write, both models |
+|---|---|---|
+| 8 | 4 | 6.58 us |
+| 10 | 3 | 6.58 us |
+| 12 | 2 | 6.58 us |
+
+The control voltage 64 cycles after lock agrees to 0.1 mV at each ratio. The
+figures come from the logic bench outside CI (RTL in Icarus around both
+models, synthetic plant); CI runs the same bench.
+
 ## Operating conditions
 
 | parameter | range |
@@ -308,7 +409,8 @@ searches again, which costs about 6 us of unsettled clock.
 |---|---|---|
 | supply power, analog loop with the monitor and 200 fF | 2.50 mW (tt, 500 MHz), 2.09 to 3.08 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted |
 | monitor alone, supply and its share of CLK_OUT | 35 uW (tt), 28 to 44 uW at the corners | `monitor`, schematic, extracted buffer |
-| control logic | 1.97 mW slow, 3.01 mW fast | the flow's final report (flow bench, 2026-12-22), OpenSTA's default activity, CNT_CLK at 334 MHz |
+| control logic at 500 MHz | 1.05 mW (typical), 0.31 mW of it in the clock trees | flow bench outside CI (2026-12-23), routed netlist with SDF delays at typical, activity of a gate-level lock and readout at N = 10 |
+| control logic, default activity | 1.24 mW slow, 1.89 mW fast | the same run, the flow's final report, OpenSTA's default activity, CNT_CLK at 334 MHz |
 | monitor trip points | 45.14 % and 55.12 % (tt) | `monitor`, schematic, extracted buffer |
 | monitor input at CLK_OUT | 12.4 to 13.1 fF | `monitor`, schematic |
 | output frequency in lock, over 25 whole-deck cycles | 500.10 MHz (tt, N = 10) | `loop`, extracted |
@@ -317,9 +419,11 @@ searches again, which costs about 6 us of unsettled clock.
 | ring at the crossings | 242 to 384 MHz at the bottom, 711 to 886 MHz at the top, overlap 10.2 % or more | `make crossings` on commit 369b268, extracted ring with the monitor's filter on CLK_OUT (`doc/crossings.md`) |
 | static phase error over 20 mismatch samples at the slow corner | 36.3 to 74.8 ps | `make pfdcp-mismatch` on commit 84566bc's netlists, extracted pair (`doc/charge_pump.md`) |
 
-The logic's power comes from the flow's report and not from a simulation. It
-assumes every clock at its constraint, so it overstates the logic at 400 and
-500 MHz, where CNT_CLK runs at 100 and 125 MHz.
+The analog side and the logic stand side by side at typical and 500 MHz:
+2.50 mW for the analog loop with the monitor (transistors, extracted) and
+1.05 mW for the logic (gate-level activity on the routed netlist), about
+3.55 mW in all. The logic is over the 0.4 mW that the architecture gives it,
+mostly in its registers' clock pins and its clock trees.
 
 ## Plots
 

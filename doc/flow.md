@@ -6,7 +6,7 @@ ihp-sg13g2) and checked with the kit's own KLayout DRC and LVS decks. One
 script, `flow/flow_bench.py`, runs the flow from the SystemVerilog sources to
 a routed GDS, then DRC and LVS, and prints the figures that the specification
 holds (rows flow_setup_slack, flow_hold_slack, flow_drc, flow_lvs and
-flow_antenna). The routed block holds 2017 cells (33,200 um2 of cells, fill
+flow_antenna). The routed block holds 1666 cells (23,787 um2 of cells, fill
 not counted) in a die of 337 x 337 um, with the kit's power ring on TopMetal1
 and TopMetal2 and signal routing on Metal2 to Metal5.
 
@@ -84,7 +84,7 @@ Three paths cross between the clocks.
 
 | crossing | from | to | bound | why one sample is enough |
 |---|---|---|---|---|
-| frequency count | `ctrl_counter`'s 6-bit Gray register, CNT_CLK | two-flop `ctrl_sync`, REF_CLK | `set_max_delay 2.99 -ignore_clock_latency`, no hold check | the Gray register changes one bit for each CNT_CLK edge, so a sample is off by at most one count as long as the bits arrive less than one CNT_CLK period apart |
+| frequency count | `ctrl_counter`'s 4-bit Gray register, CNT_CLK | two-flop `ctrl_sync`, REF_CLK | `set_max_delay 2.99 -ignore_clock_latency`, no hold check | the Gray register changes one bit for each CNT_CLK edge, so a sample is off by at most one count as long as the bits arrive less than one CNT_CLK period apart |
 | reference toggle | `ref_toggle`, one flop that REF_CLK turns over at every edge | `ctrl_watchdog`'s two-flop synchronizer, CNT_CLK | `set_max_delay 2.99 -ignore_clock_latency`, no hold check | a single bit; the watchdog only asks whether it changed, and it changes every 20 ns against a CNT_CLK period of 3 to 8 ns |
 | watchdog flag | `ctrl_watchdog`'s `starved`, CNT_CLK | two-flop `ctrl_sync` in REF_CLK for the STATUS bits and the relock, and the lock and lol pins directly | 2.99 ns into the synchronizer; 5 ns to the pins, no hold check | a single level that holds for at least 8 CNT_CLK cycles; the pins must follow it without REF_CLK, and the chip reads them as levels |
 
@@ -101,6 +101,22 @@ Synthesis shows no latch, and `check_setup` finds no unconstrained port or
 endpoint on the routed design. reg_wdata[7:6] now drive the STATUS register's
 write-one-to-clear bits for the lost reference and the slips; no other
 register field is wider than six bits.
+
+The CNT_CLK domain holds 15 flops: the counter's 4-bit Gray register and the
+watchdog's 11. The counter counts in Gray code in the one register that the
+REF_CLK side samples, so the fast domain carries no binary copy. CNT_CLK
+makes at most 7 edges a reference cycle at its constrained 334 MHz, so four
+bits hold every difference. No gate sits on CNT_CLK: a gate opened from
+REF_CLK would freeze closed when the reference stops and blind the
+watchdog. The flow bench checks this on the routed netlist
+(`flow/clock_gates.py`). It follows cnt_clk from the port through buffers
+and inverters only and fails when any other cell drives a net on the way,
+when a flop of the counter or the watchdog is not reached, or when the
+netlist has a line it cannot read. In the run below it finds six clock
+buffers and inverters and the 15 flops (`cnt_clk_gates = 0`,
+`cnt_clk_flops = 15`). `tests/test_clock_gates.py` holds it on two small
+netlists in `tests/cases/`, one with a clock-gating cell before two of the
+flops.
 
 ## Flow settings
 
@@ -127,52 +143,83 @@ judged at the chip (see DRC below).
 
 ## Results
 
-Every figure comes from `FLOW_CORES=6 build/venv/bin/python -m flow.flow_bench
---folder build/runs/flow` on 2026-12-22, on the logic with the reference
-watchdog and the slip inputs (the run that `make flow` makes, with six
-threads). The timing
-and power figures are from the routed layout with the flow's own OpenRCX
-extraction (`6_final.spef`), and DRC and LVS read the routed GDS.
+Every figure comes from `FLOW_CORES=4 build/venv/bin/python -m
+flow.flow_bench --folder build/runs/power/flow` on 2026-12-23, on the logic
+as it now stands (the run that `make flow` makes, with four threads, outside
+CI). The timing and power figures are from the routed layout with the flow's
+own OpenRCX extraction (`6_final.spef`), and DRC and LVS read the routed GDS.
 
 | figure | result | limit | detail |
 |---|---|---|---|
-| setup_slack_ns | 1.177 | at least 0 (flow_setup_slack) | worst over both corners, at the slow corner, rst_n to counter.gray[4] (2 ns bound) |
-| hold_slack_ns | 0.098 | at least 0 (flow_hold_slack) | at the fast corner, ref_toggle to itself |
+| setup_slack_ns | 1.094 | at least 0 (flow_setup_slack) | worst over both corners, at the slow corner |
+| hold_slack_ns | 0.095 | at least 0 (flow_hold_slack) | at the fast corner |
 | drc_errors | 0 | 0 (flow_drc) | kit deck, main and extra rules, density left out |
 | lvs_errors | 0 | 0 (flow_lvs) | netlists match |
 | antenna_violations | 0 | 0 (flow_antenna) | 0 nets and 0 pins, `check_antennas` after detailed routing |
-| power_mw | 3.01 | none | fast corner, default activity (see Power) |
-| cells | 2017 | none | without fill, of which 252 registers, 78 clock buffers and inverters and 204 timing repair buffers |
-| area_um2 | 33,200 | none | cell area without fill, 38 % of the core |
-| flow_minutes | 4.70 | none | the whole bench with 6 threads |
+| power_activity_mw | 1.051 | 0.4 mW, the architecture's budget (open) | typical, N = 10, activity of a gate-level lock and readout (see Power) |
+| power_activity_clock_mw | 0.314 | none | the clock trees' buffers and inverters in that figure |
+| activity_window_us | 20.93 | none | the simulated stretch whose activity the figure reads |
+| power_mw | 1.890 | none | fast corner, default activity (see Power) |
+| cnt_clk_gates | 0 | 0 | cells other than buffers and inverters on CNT_CLK before the counter's and watchdog's flops |
+| cnt_clk_flops | 15 | none | flops that CNT_CLK reaches, all of the counter and the watchdog |
+| cells | 1666 | none | without fill |
+| area_um2 | 23,787 | none | cell area without fill |
+| flow_minutes | 4.02 | none | the whole bench with 4 threads |
 
 The kit's Liberty corners sit at 1.08 V and 1.32 V, wider than the IP's
-1.2 V +/- 5 %.
-
-| corner | Liberty | worst setup slack | worst hold slack |
-|---|---|---|---|
-| slow | sg13g2_stdcell_slow_1p08V_125C | 1.177 ns | 0.306 ns |
-| fast | sg13g2_stdcell_fast_1p32V_m40C | 1.687 ns | 0.098 ns |
-
-Both corners are timed in one session on one parasitic set, with the SDC's
-derates and propagated clocks. The final report's worst setup paths are
-1.25 ns in CNT_CLK (the watchdog) and 7.79 ns in REF_CLK (the register port's
-input delay included).
+1.2 V +/- 5 %, and both are timed in one session on one parasitic set, with
+the SDC's derates and propagated clocks.
 
 ## Power
 
-The flow's final report gives 1.97 mW at the slow corner and 3.01 mW at the
-fast corner (`report_power` in `6_finish.rpt`, extracted layout). It assumes
-OpenSTA's default activity with no workload: every clock toggles at its SDC
-period, CNT_CLK at its fastest (334 MHz), and an input activity of 0.1 is
-propagated through the logic, so the figure rests mainly on the clock
-frequencies and little on the activity. The reference watchdog put the
-figure up from 1.65 and 2.53 mW (the run of 2026-12-21): it adds 11 CNT_CLK
-registers and their share of the clock tree, whose clock pins draw power at
-334 MHz whatever the activity. At 500 MHz CNT_CLK runs at 125 MHz, not
-334 MHz, which takes a good part of the CNT_CLK registers' share off; that
-was not simulated. The figure is more than the 0.4 mW that the dobrix
-architecture (Blocks) gives the logic.
+The logic's power is taken from simulated activity. After the flow, the
+bench writes the routed design's delays at typical (SDF from OpenSTA with
+`sg13g2_stdcell_typ_1p20V_25C` and `6_final.spef`) and simulates the routed
+netlist (`6_final.v`) on the kit's cell models in Icarus with those delays.
+The loop model of the logic's testbench drives it through cocotb in two
+cases, a cold lock at N = 10 with two frequency counts in lock
+(`lock_n10`) and a monitor readout in lock at N = 10
+(`monitor_readout_n10`). The VCD of the logic's scope over the 20.93 us from
+reset release to the end of the second case is read into OpenROAD at the
+typical Liberty, with each clock set to its simulated mean period (REF_CLK
+20.010 ns, CNT_CLK 8.367 ns), and every one of the 5710 pins gets its
+activity from the simulation. The loop model reads the netlist's controls at each
+REF_CLK edge, before their clock-to-output delay, so they reach it one
+reference cycle later than the RTL's, and the gate-level lock comes at
+6.60 us against 6.58 us in RTL.
+
+| part | internal (mW) | switching (mW) | leakage (mW) | in all (mW) |
+|---|---|---|---|---|
+| registers (with their clock pins) | 0.619 | 0.013 | 0.0001 | 0.632 |
+| logic | 0.047 | 0.059 | 0.0002 | 0.105 |
+| clock trees' buffers and inverters | 0.198 | 0.116 | 0.0000 | 0.314 |
+| in all | 0.863 | 0.188 | 0.0003 | 1.051 |
+
+The figure is over the 0.4 mW that the dobrix architecture (Blocks) gives
+the logic. Almost all of it is clocking: each REF_CLK register draws about
+2.7 uW with its data still, each CNT_CLK register about 8 uW, and every clock
+buffer the flow placed is the largest (`sg13g2_buf_16`), about 10 uW each.
+Three cuts of the RTL were made, each run through the whole bench and the
+logic bench (all cases passing):
+
+| RTL | power_activity_mw | clock trees (mW) | cells | run folder |
+|---|---|---|---|---|
+| before the cuts | 1.720 | 0.684 | 2017 | `build/runs/power/flow_base_orig` |
+| the search keeps only the last count above and below the target, not all eight | 1.214 | 0.325 | 1674 | `build/runs/power/flow_a1` |
+| and the counter is one Gray register with no binary copy | 1.175 | 0.321 | 1827 | `build/runs/power/flow_a2` |
+| and a 4-bit count, with NSEL the ratio register itself | 1.051 | 0.314 | 1666 | `build/runs/power/flow` |
+
+Two steps are left, neither taken: smaller clock buffers (a trial run with
+`CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4` in a copy of `flow/config.mk`
+gave 0.928 mW with every check clean, `build/runs/power/flow_cts`), and
+gating REF_CLK registers that rarely change, which finding 30 of the design
+review allows, unlike a gate on CNT_CLK. The budget stays open
+(`logic-power-budget`).
+
+The flow's final report still gives OpenSTA's default activity, 1.24 mW at
+the slow corner and 1.89 mW at the fast corner (`power_mw`): every clock at
+its SDC period, CNT_CLK at 334 MHz, and an input activity of 0.1. Before the
+cuts it gave 1.97 and 3.01 mW.
 
 ## DRC and LVS
 
@@ -264,3 +311,32 @@ slack and endpoint are read first.
 in the same folder did nothing, because ORFS had kept the log of the failed
 report step as if it were done. Fix: the bench empties its folders at every
 run, so no step's output outlives a failure.
+
+**Synchronizers that acted as one flop at zero delay.** The first gate-level
+run used the kit's cell models with no delays, and a flop several clock
+buffers deep took the new value of the flop before it, so a two-flop
+synchronizer passed its input in one cycle. Fix: the routed design's delays
+at typical are annotated from SDF.
+
+**An SDF that Icarus could not read.** Icarus splits instance names at every
+dot, fails on escaped brackets and cannot parse the conditional delay
+entries of OpenSTA's SDF. Fix: the simulation reads copies of the netlist and
+SDF with plain names and without the conditional entries (each arc keeps its
+unconditional delay), and the real names are put back in the VCD's header.
+
+**No VCD.** The cocotb runner turns Icarus's dumping off unless it writes its
+own waveform file. Fix: a small runner subclass turns the VCD back on.
+
+**Clock power from the SDC.** OpenSTA priced the clock network from the SDC's
+periods (CNT_CLK at 334 MHz) whatever the VCD held. Fix: each clock is set to
+its simulated mean period before the activity is read, and a period that
+disagrees with the simulation stops the bench.
+
+**Register reads a cycle late.** The netlist's read data arrive after their
+clock-to-output delay, and the testbench's read sampled at the edge. Fix: the
+gate-level cases read half a cycle later.
+
+**A flow run on edited RTL.** An RTL file changed while a flow run was in
+detailed placement, and ORFS synthesised again inside `make cts` on the new
+file. That run was discarded. Fix: the RTL stays unchanged while a flow runs,
+and the baseline was run again from a copied tree.

@@ -952,3 +952,45 @@ from the runs stored in `build/runs/crossings/`, so on a fresh checkout
 its commit in `doc/crossings.json`, which the page is written from and a
 partial rerun updates case by case, and a case with no result reads
 "missing" and fails the target (`tests/test_crossings.py`).
+
+## Macro model
+
+The macro's real-number model (`views/dobrix_analog.sv`) runs unchanged in
+Icarus and Verilator. The failures below were met on the way to the logic
+bench's comparison and example runs.
+
+**Ring edges at whole nanoseconds in Verilator.** Verilator 5.032 and 5.046
+evaluate `$realtime * 1e-9` in whole time units, so the ring's edges came at
+wrong times while lock and the count stayed right, and the lock figures hid
+it. Fix: `$realtime` is taken into a real variable first. The logic bench now
+also requires the example top to print the same lines in both simulators,
+CLK_OUT's period range among them.
+
+**Intra-assignment delays dropped.** When `x <= #d y` is scheduled again
+while one is pending, Verilator keeps only one, delivered at the first time
+with the second value. Fix: each delay runs in its own `fork ... join_none`
+process calling an automatic task, whose arguments carry the values, because
+Icarus does not support automatic variables inside a fork block.
+
+**A reference path that differed between the simulators.** A forked delay
+on the reference did not settle at time zero in Verilator 5.046, and relayed
+through a named event it made REF_CLK lag by half a period in Verilator 5.032.
+Fix: delayed continuous assignments.
+
+**A reset with no edge.** With rst_n low from time zero and never falling,
+the CNT_CLK counter stayed unknown (no clock reaches it while the ring is
+off), the band went unknown and lock never came. Fix: the example asserts
+reset with an edge, and the datasheet's Integration section says so.
+
+**A comment read as a pragma.** A block comment that began with the word
+Verilator was read as a pragma (BADVLTPRAGMA). Fix: the comment was
+reworded.
+
+## Logic power
+
+The logic's power from simulated activity came to 1.720 mW at typical, four
+times the architecture's 0.4 mW. Three cuts of the RTL (the search keeps two
+counts instead of eight, the counter is one Gray register, a 4-bit count)
+brought it to 1.051 mW, and the budget stays open with that figure. The cuts,
+their figures and the failures of the gate-level run are in `doc/flow.md`
+(Power, Failures met).

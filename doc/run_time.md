@@ -163,6 +163,8 @@ wall time.
 | `make crossings BLOCKS=pfdcp` | 8 detector and pump runs | 12.4 | not timed |
 | `make -j 6 pfdcp-mismatch` | 20 detector and pump runs at the slow corner | 28.6 (1.37 to 1.46 a run) | not timed |
 | `make leak` | 4 DC sweeps | under 0.5 | under 1 min |
+| `make cold-start` (as `benches.cold_start`), 2026-12-23 | 1 whole deck at tt, N = 10, with the RTL in d_cosim, to the lock flag (6.97 us), and the model's block fit | 43.07 and 2.57 | about 44 min |
+| `make views CORNER=tt_1v20_25c` (as `views.params`), 2026-12-23 | block measurements at N = 8, 10 and 12 | 6.66 | not timed |
 
 ## Fewer cores
 
