@@ -460,6 +460,11 @@ def bench(folder, cores):
     say(f"area_um2 = {area:.1f}")
     say(f"flow_minutes = {minutes:.2f}")
 
+    # Fail on a gated counter or watchdog clock, which would blind the watchdog when the reference stops
+    if tree.gates or tree.misses:
+        raise BenchError(f"cnt_clk reaches the counter's and watchdog's flops through {len(tree.gates)} gates, "
+                         f"with {len(tree.misses)} flops out of place")
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
