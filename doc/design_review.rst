@@ -562,8 +562,8 @@ given.
      - ``views/dobrix_analog.sv`` and the cocotb cases ``macro_n8``,
        ``macro_n10`` and ``macro_n12`` (``tb/test_macro.py``) in the logic
        bench, which CI runs: the same band (4, 3, 2) and the same lock time
-       (6.58 us) around both models on the synthetic plant, outside CI on
-       this change (``build/runs/macro/logic``). ``tests/test_views.py``
+       (6.58 us) around both models on the synthetic plant, in the
+       clean-clone CI run of commit abd707d. ``tests/test_views.py``
        holds the model's ring, pump and filter functions in Icarus to the
        Python model's.
    * - 33

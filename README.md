@@ -83,7 +83,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-23
-(commit fbce0f3), from the bench named in each row. The detector, pump, ring,
+(commit abd707d), from the bench named in each row. The detector, pump, ring,
 divider and output buffer are simulated from their extracted layout
 (capacitance only, the ring's fingers merged) in every bench that holds them
 ("extracted pair" for the detector and pump, "extracted ring" for the ring
@@ -115,10 +115,10 @@ printed and gate nothing.
 | model_freq_step | at most 20 % | 2.5 to 5.8 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
 | power | at most 14 mW | 2.50 mW, monitor included | tt, N = 10 | `loop`, extracted |
 | ref_spur | at most -35 dBc | -61.2 dBc | ss, N = 10 | `loop`, extracted |
-| logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
+| logic_tests | 0 failing | 0 of 30 cases (and 0 of 3 comparison cases of the macro model) | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
-| flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
-| flow_hold_slack | at least 0 | 0.098 ns (fast Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
+| flow_setup_slack | at least 0 | 1.094 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
+| flow_hold_slack | at least 0 | 0.095 ns (fast Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
 | flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
 | flow_lvs | 0 | 0 | once | `flow`, routed logic |
 | flow_antenna | 0 | 0 | once | `flow`, routed logic |
@@ -143,8 +143,8 @@ to 1.26 V, and the oscillator bench prints the ring's slopes at 500 MHz:
 | analog loop with the monitor and the 200 fF load (row power) | 2.50 mW | `loop`, tt, N = 10, extracted |
 | the same at the other points | 2.09 to 3.08 mW | `loop`, every corner and ratio, extracted |
 | the monitor alone, supply and its share of CLK_OUT | 35 uW | `monitor`, tt, schematic |
-| control logic at 500 MHz | 1.05 mW, of which 0.31 mW in the clock trees | flow bench outside CI (2026-12-23), routed netlist with SDF delays at typical, activity of a gate-level lock and readout at N = 10 (`doc/flow.md`, Power) |
-| control logic, default activity | 1.24 mW slow, 1.89 mW fast | the same run, the flow's own final report, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
+| control logic at 500 MHz | 1.05 mW, of which 0.31 mW in the clock trees | `flow`, the same run, routed netlist with SDF delays at typical, activity of a gate-level lock and readout at N = 10 (`doc/flow.md`, Power) |
+| control logic, default activity | 1.24 mW slow, 1.89 mW fast | `flow`, the same run, the flow's own final report, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
 | the IP with EN low and REF_IN held low | 0.094 / 1.19 / 0.038 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted detector, pump, ring, divider and buffer (`doc/power_down.md`) |
 
 The logic's figure comes from a gate-level simulation of the routed netlist,
@@ -167,7 +167,7 @@ each with its reason. After the run above these are:
   activity after three cuts of the RTL, against 0.4 mW;
 - the nets that only leakage holds while EN is low (the loop filter's and
   the monitor ladder's), which have no pull device yet (`doc/power_down.md`);
-- the run budget: the clean-clone run took 44.2 min and 288.0 CPU-min, over
+- the run budget: the clean-clone run took 51.7 min and 338.7 CPU-min, over
   the architecture's 30 to 35 min on 8 cores, the specification's aim of
   30 min and the about 200 CPU-min that CI's 120 min hold on a 2-core
   machine (`doc/run_time.md`).

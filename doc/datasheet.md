@@ -326,8 +326,8 @@ and in Verilator, which must print the same lines.
 | 12 | 2 | 6.58 us |
 
 The control voltage 64 cycles after lock agrees to 0.1 mV at each ratio. The
-figures come from the logic bench outside CI (RTL in Icarus around both
-models, synthetic plant); CI runs the same bench.
+figures come from the logic bench in the clean-clone CI run of commit
+abd707d (RTL in Icarus around both models, synthetic plant).
 
 ## Operating conditions
 
@@ -347,7 +347,7 @@ fixed-seed samples at typical.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit fbce0f3 on
+Every figure below comes from the clean-clone CI run of commit abd707d on
 2026-12-23, from the bench named in each row. "Extracted pair" marks the
 benches that simulate the detector and pump from their extracted layout
 (capacitance only), "extracted ring" those that simulate the ring from its
@@ -380,10 +380,10 @@ nothing.
 | model_freq_step | at most 20 % | 2.5 to 5.8 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
 | power | at most 14 mW | 2.50 mW, monitor included | tt, N = 10 | `loop`, extracted |
 | ref_spur | at most -35 dBc | -61.2 dBc | ss, N = 10 | `loop`, extracted |
-| logic_tests | 0 failing | 0 of 30 cases | once | `logic`, RTL in Icarus |
+| logic_tests | 0 failing | 0 of 30 cases (and 0 of 3 comparison cases of the macro model) | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
-| flow_setup_slack | at least 0 | 1.177 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
-| flow_hold_slack | at least 0 | 0.098 ns (fast Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
+| flow_setup_slack | at least 0 | 1.094 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
+| flow_hold_slack | at least 0 | 0.095 ns (fast Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
 | flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
 | flow_lvs | 0 | 0 | once | `flow`, routed logic |
 | flow_antenna | 0 | 0 | once | `flow`, routed logic |
@@ -409,7 +409,7 @@ searches again, which costs about 6 us of unsettled clock.
 |---|---|---|
 | supply power, analog loop with the monitor and 200 fF | 2.50 mW (tt, 500 MHz), 2.09 to 3.08 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted |
 | monitor alone, supply and its share of CLK_OUT | 35 uW (tt), 28 to 44 uW at the corners | `monitor`, schematic, extracted buffer |
-| control logic at 500 MHz | 1.05 mW (typical), 0.31 mW of it in the clock trees | flow bench outside CI (2026-12-23), routed netlist with SDF delays at typical, activity of a gate-level lock and readout at N = 10 |
+| control logic at 500 MHz | 1.05 mW (typical), 0.31 mW of it in the clock trees | `flow` in the same run, routed netlist with SDF delays at typical, activity of a gate-level lock and readout at N = 10 |
 | control logic, default activity | 1.24 mW slow, 1.89 mW fast | the same run, the flow's final report, OpenSTA's default activity, CNT_CLK at 334 MHz |
 | monitor trip points | 45.14 % and 55.12 % (tt) | `monitor`, schematic, extracted buffer |
 | monitor input at CLK_OUT | 12.4 to 13.1 fF | `monitor`, schematic |

@@ -146,7 +146,8 @@ judged at the chip (see DRC below).
 Every figure comes from `FLOW_CORES=4 build/venv/bin/python -m
 flow.flow_bench --folder build/runs/power/flow` on 2026-12-23, on the logic
 as it now stands (the run that `make flow` makes, with four threads, outside
-CI). The timing and power figures are from the routed layout with the flow's
+CI). The clean-clone CI run of commit abd707d printed the same figures, in
+7.19 min beside the other benches. The timing and power figures are from the routed layout with the flow's
 own OpenRCX extraction (`6_final.spef`), and DRC and LVS read the routed GDS.
 
 | figure | result | limit | detail |

@@ -14,41 +14,47 @@ runs.
 ## Clean-clone run
 
 The figures below come from one run of `.ci/run` under `/usr/bin/time -v` on a
-clean clone of commit fbce0f3 (2026-12-23) on the 8-core machine, with an
-empty HOME. From its twelfth minute on, lighter work shared the machine:
-single-threaded RTL simulations, Python and editing, no transistor simulation
-and no OpenROAD run.
+clean clone of commit abd707d (2026-12-23) on the 8-core machine, with an
+empty HOME. No other simulation ran on the machine during the run.
 
 | part | wall time |
 |---|---|
-| Python environment | 0.3 min (16 s) |
+| Python environment | 0.3 min (18 s) |
 | layout of the five drawn blocks and their extraction | 0.3 min (18 s) |
-| tests (`pytest`, 570 cases, 140 s) beside the power-down bench (three corners, 1.0 to 1.1 min each) and the sign-offs of the divider (three corners at once, 332 s of benches) and the buffer (22 s) | 5.6 min (11:38:59 to 11:44:35) |
-| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | 1.6 min |
+| tests (`pytest`, 607 cases, 151 s) beside the power-down bench (three corners) and the sign-offs of the divider (three corners at once) and the buffer | 6.2 min (14:56:33 to 15:02:43) |
+| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | 1.8 min |
 | `signoff/vco.toml`: DRC, LVS, extraction, 3 ring runs, 1 planted fault | 0.5 min |
-| `signoff/dobrix.toml`, benches | 32.4 min (1944 s) |
-| `signoff/dobrix.toml`, three planted faults | 3.5 min (212 s) |
-| `.ci/run` in all | 44.2 min (2650.6 s) |
+| `signoff/dobrix.toml`, benches | 38.7 min (2321 s) |
+| `signoff/dobrix.toml`, three planted faults | 3.9 min (236 s) |
+| `.ci/run` in all | 51.7 min (3099.3 s) |
 
-The user and system time of the whole of `.ci/run` was 288.0 CPU-min
-(17120.4 s user, 157.3 s system). `make test` is `.ci/run` less the
-environment build, so it took about 43.9 min and about 287.7 CPU-min.
+The user and system time of the whole of `.ci/run` was 338.7 CPU-min
+(20130.6 s user, 193.5 s system). `make test` is `.ci/run` less the
+environment build, so it took about 51.4 min and about 338.4 CPU-min.
 
 The specification aims at 30 minutes and the architecture budgets 30 to
-35 min on 8 cores, so this run is over both, by 9.2 min on the architecture's
-figure. It took 7.6 min and 59.2 CPU-min less than the run of commit
-1b1f9d0, although it adds the divider's and buffer's sign-offs and their
-extraction in every run. The loop runs took 112.8 min against 149.6 (10.6 to
-14.0 each against 15.1 to 18.5), the whole bench 14.8 against 21.2, and the
-detector and pump bench, whose decks did not change, 34.0 against 47.4. Every
-bench sped up alike, so most of the difference is the machine of the day (a
-new machine after the last one was shut down), not the design. The cause was
-not measured.
+35 min on 8 cores, so this run is over both, by 16.7 min on the
+architecture's figure. The clean-clone run of commit fbce0f3 on the same day
+and machine, with the same analog decks, took 44.2 min and 288.0 CPU-min,
+with other light work beside it from its twelfth minute. This run adds the
+macro model's comparison and the example in two simulators to the logic
+bench (2.2 CPU-min against 1.7) and the gate-level activity run to the flow
+bench (7.19 min against 6.38), but every other bench took longer too: the
+loop runs 133.9 min against 112.8 (12.6 to 16.9 each against 10.6 to 14.0),
+the whole bench 19.0 against 14.8, and the detector and pump bench, whose
+decks did not change, 38.7 against 34.0. Every analog figure was the same to
+the last digit in both runs, so the spread is the machine's from one run to
+the next. Its cause was not measured.
 
 ## Figures that changed
 
-Every row of the three sign-offs printed the figure of the run of commit
-1b1f9d0 to the digits of the README's table, but for these:
+Every analog row of the three sign-offs printed the same figures in the run
+of commit abd707d as in the run of commit fbce0f3, to the last digit. The
+logic's flow rows moved with the cuts of the RTL for its power:
+flow_setup_slack from 1.177 to 1.094 ns and flow_hold_slack from 0.098 to
+0.095 ns.
+
+The run of commit fbce0f3 against the one before it, commit 1b1f9d0:
 
 | row | 1b1f9d0 | fbce0f3 |
 |---|---|---|
@@ -83,24 +89,24 @@ the run above:
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop | 9 | 112.8 | 14.0 |
-| whole | 1 | 14.8 | 14.8 |
-| flow (8 threads) | 1 | 6.4 | 6.4 |
-| model | 9 | 24.2 | 4.6 |
-| drift (ngspice CPU) | 3 | 17.6 | 6.7 |
-| vco (ngspice CPU) | 3 | 10.0 | 3.6 |
-| pfdcp | 23 | 34.0 | 1.5 |
-| buffer | 23 | 19.5 | 1.0 |
-| monitor | 23 | 7.2 | 0.35 |
-| logic (cocotb, 30 cases, and the reset test) | 1 | 1.7 (CPU) | 1.7 |
+| loop | 9 | 133.9 | 16.9 |
+| whole | 1 | 19.0 | 19.0 |
+| flow (8 threads, gate-level activity run included) | 1 | 7.2 | 7.2 |
+| model | 9 | 28.0 | 5.4 |
+| drift (ngspice CPU) | 3 | 20.6 | 7.8 |
+| vco (ngspice CPU) | 3 | 12.0 | 4.3 |
+| pfdcp | 23 | 38.7 | 1.7 |
+| buffer | 23 | 23.4 | 1.2 |
+| monitor | 23 | 9.0 | 0.4 |
+| logic (cocotb, 30 cases, the macro comparison, the example in Icarus and Verilator, and the reset test) | 1 | 2.2 (CPU) | 2.2 |
 | off (from `make test`, before the sign-off runs) | 3 | 3.2 | 1.1 |
-| div (`signoff/div.toml`, from `make test`) | 3 | 5.5 (332 s wall, three at once) | 5.5 |
+| div (`signoff/div.toml`, from `make test`) | 3 | 6.1 (365 s wall, three at once) | 6.1 |
 
 The rows stand in the locked file longest run first, so the whole bench and
 seven loop runs start together, the other two loop runs as soon as cores
-free, and the short benches fill in behind them. With ten runs of 10.6 to
-14.8 min on 8 cores, two rounds of long runs set a floor of about 25 to
-29 min under the benches' wall time, and the specification's 30 min would
+free, and the short benches fill in behind them. With ten runs of 12.6 to
+19.0 min on 8 cores, two rounds of long runs set a floor of about 30 to
+36 min under the benches' wall time, and the specification's 30 min would
 need each long run under about 12 CPU-min with the rest of the run around
 them. The flow's own steps on 4 and 2 threads are in
 `doc/flow.md` (Run time).
@@ -168,7 +174,7 @@ wall time.
 
 ## Fewer cores
 
-On 2 cores the same 288.0 CPU-min would take about 144 to 150 min on a
+On 2 cores the same 338.7 CPU-min would take about 170 to 176 min on a
 machine as fast as this one, over CI's 120 min, which hold about
 200 CPU-min, so the run budget is listed as open (`ci-budget`). On the slower machine of the
 earlier runs it would take about twice that. The flow alone takes about 12 min on 2
@@ -192,6 +198,7 @@ The clean-clone runs, each on the machine of its day:
 | 822ded1 | ring drawn and simulated from its merged extraction, bands graded again | about 45.1 min | 304.1 CPU-min |
 | 1b1f9d0 | files moved to `model/`, `benches/` and `reports/`, the monitor's filter on CLK_OUT in the ring decks | about 51.5 min | 347.2 CPU-min |
 | fbce0f3 | divider and output buffer drawn on the kit's PCells, signed off alone and simulated from their extraction | about 43.9 min | 288.0 CPU-min |
+| abd707d | macro model and its comparison, the logic's power from gate-level activity, RTL cut for power | about 51.4 min | 338.7 CPU-min |
 
 Three attempts on the budget before the last run are recorded in
 `doc/notes.md` ("CI over its run budget").
