@@ -23,7 +23,7 @@ Xlpf VDD VSS vctrl PRESET EN lpf
 Xbias VDD VSS EN iref bias
 
 * oscillator, divider and output
-Xvco VDD VSS vctrl EN BAND0 BAND1 BAND2 ring vco
+Xvco VDD VSS vctrl EN BAND0 BAND1 BAND2 ring PRESET vco
 Xdiv VDD VSS ring NSEL0 NSEL1 fb FB_CLK CNT_CLK EN div
 Xoutbuf VDD VSS ring CLK_OUT outbuf
 

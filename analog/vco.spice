@@ -3,7 +3,7 @@
 * Drawn in layout/vco.py and simulated from its extraction, so this netlist
 * carries no wire loads.
 
-.subckt vco VDD VSS VCTRL EN BAND0 BAND1 BAND2 OUT
+.subckt vco VDD VSS VCTRL EN BAND0 BAND1 BAND2 OUT PRESET
 
 * bias current, I = Ifix + In(VCTRL) - Ip(VCTRL) - Isub, into the pmos diode
 * The stage current follows I, so Kvco/f = (dI/dVCTRL) / I in every band. Each
@@ -21,7 +21,7 @@
 * and -12 to +7 %/V over the three corners.
 *
 * Noise on pbias and nbias reaches all five stages at once and sets the ring's
-* jitter, so the bias runs at 0.8 of a stage's current (mirrors 1:1.23) and each
+* jitter, so Ifix is filtered (below) and the bias runs at 0.8 of a stage's current (mirrors 1:1.23) and each
 * diode and its copy is three 0.26 um devices in series. A stack has the flicker
 * noise of a 0.78 um device and keeps the threshold of the 0.26 um stage devices.
 * A single long device does not: into the 0.26 um stage nmos, a 0.52 um diode
@@ -42,13 +42,35 @@ Xp1 pbias VCTRL sp VDD sg13_lv_pmos w=37.2u l=0.26u ng=12 ad=7.068p as=7.998p pd
 Xen bot EN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
 
 * Ifix, about 750 uA: 13 times the reference through a degenerated mirror
-* 0.15 V on each source resistor holds the ratio against the drain's swing with the supply,
-* and L = 0.5 um keeps nd0 fast enough for the ring to settle within 26 ns of enable
-Xfix pbias nd0 sdf VSS sg13_lv_nmos w=100u l=0.5u ng=16 ad=19p as=24p pd=110.4u ps=120.5u
+* 0.15 V on each source resistor holds the ratio against the drain's swing with the supply.
+* The reference's own noise would reach all five stages 13 times over, so Xfix's gate, ndf, sits
+* behind Rf and Cf (450 k, 5 pF, a pole near 60 kHz). The last resistor before a gate sets the
+* filtered noise, as sqrt(4kT/Rf) over the capacitor's reactance, so both are large.
+Xfix pbias ndf sdf VSS sg13_lv_nmos w=100u l=0.5u ng=16 ad=19p as=24p pd=110.4u ps=120.5u
 Xrdf sdf VSS VSS rppd w=8u l=6u b=0
-Xpo nd0 q VDD VDD sg13_lv_pmos w=24u l=1u ng=4 ad=4.56p as=5.76p pd=26.8u ps=29.3u
-Xnd0 nd0 nd0 sdn VSS sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-Xrdn sdn VSS VSS rppd w=3u l=26.3u b=0
+* The mirror input runs at eight times the reference, so that it charges Cf through the preset switch
+* within 80 ns of enable at the three corners; it keeps the reference's current density.
+Xpo nd0 q VDD VDD sg13_lv_pmos w=192u l=1u ng=32 ad=36.48p as=38.4p pd=214.4u ps=222.2u
+Xnd0 nd0 nd0 sdn VSS sg13_lv_nmos w=48u l=0.5u ng=8 ad=9.12p as=11.52p pd=53.2u ps=58.1u
+Xrdn sdn VSS VSS rppd w=24u l=26.3u b=0
+
+* gate filter, seven 64 k bars
+Xrf1 nd0 rf1 VSS rppd w=0.5u l=123.6u b=0
+Xrf2 rf1 rf2 VSS rppd w=0.5u l=123.6u b=0
+Xrf3 rf2 rf3 VSS rppd w=0.5u l=123.6u b=0
+Xrf4 rf3 rf4 VSS rppd w=0.5u l=123.6u b=0
+Xrf5 rf4 rf5 VSS rppd w=0.5u l=123.6u b=0
+Xrf6 rf5 rf6 VSS rppd w=0.5u l=123.6u b=0
+Xrf7 rf6 ndf VSS rppd w=0.5u l=123.6u b=0
+Xcf ndf VSS cap_cmim w=57.5u l=57.5u
+
+* Preset switch: shorts Rf while PRESET is high, from enable through the band search, so that the
+* searched counts see the settled current. The pmos at 1.5 times the nmos cancels most of their
+* channel charge when PRESET falls.
+Xtn nd0 PRESET ndf VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=2.4p pd=11.52u ps=15.04u
+Xtp nd0 presetb ndf VDD sg13_lv_pmos w=15u l=0.13u ng=3 ad=2.4p as=3.3p pd=17.04u ps=21.04u
+Xpip presetb PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xpin presetb PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * Isub, about 490 uA at 1.2 V; its 1.0 k sets the supply slope
 Xsub pbias VSS ssub VDD sg13_lv_pmos w=160u l=0.26u ng=32 ad=30.4p as=38.4p pd=176.4u ps=192.5u

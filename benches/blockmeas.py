@@ -176,7 +176,7 @@ xf vdd 0 vctrl lo vdd lpf
 lhold vctrl hold 1meg
 xb vdd 0 vdd ir bias
 xcp vdd 0 lo hi lo hi {icp0} {icp1} lo ir vctrl cp
-xvco vdd 0 vctrl vdd {band_bits} out vco
+xvco vdd 0 vctrl vdd {band_bits} out lo vco
 {ring_loads}
 {wires}
 iac 0 vctrl dc 0 ac 1
@@ -229,7 +229,7 @@ vdd vdd 0 {vdd}
 vlo lo 0 0
 vhi hi 0 {vdd}
 vctrl vctrl 0 dc {level} ac 1
-xvco vdd 0 vctrl vdd {band_bits} out vco
+xvco vdd 0 vctrl vdd {band_bits} out lo vco
 {ring_loads}
 .ac dec 10 {first} {last}
 .control

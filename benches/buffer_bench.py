@@ -16,8 +16,8 @@ TOLERANCE = 0.005
 WINDOW_MARGIN = 0.35
 CODES = tuple(range(8))
 REFINEMENTS = 2
-# The ring's own current reference settles its period within 0.1 % 16 to 26 ns after EN rises
-START = 20e-9
+# The ring settles within the oscillator bench's start-up time
+START = ringdeck.START
 PROBE_CYCLES = 5
 PROBE_SKIP = 3
 FINE_CYCLES = 7
@@ -168,7 +168,7 @@ def deck(header, cells, band, vctrl, step, stop, output, corner=None):
              *(f"vband{bit} band{bit} 0 {{{bits[bit]}*vdd}}" for bit in range(3)),
              "* ratio 10",
              "vnsel0 nsel0 0 {vdd}", "vnsel1 nsel1 0 0",
-             "xvco vdd 0 vctrl en band0 band1 band2 ring vco",
+             "xvco vdd 0 vctrl en band0 band1 band2 ring vdd vco",
              "xdiv vdd 0 ring nsel0 nsel1 fb fb_clk cnt_clk vdd div",
              "xbuf vdd 0 ring clk_out outbuf",
              "* ring wire as in the top level",

@@ -148,17 +148,20 @@ class Frozen:
     capacitance: str = ""
 
 
-def frozen_noise(folder, name, header, lines, held, points):
+def frozen_noise(folder, name, header, lines, held, points, nodeset=None):
     """.noise of the current into chosen nodes, with a set of nodes held at each point's voltages.
 
     lines: the circuit, supplies and static inputs included. held: the nodes
-    held by noiseless sources. Returns, for each point, ({node: one-sided
-    current noise}, capacitance of its chosen node or nan) and the frequency
-    grid."""
+    held by noiseless sources. nodeset: starting guesses for free nodes, so
+    that a network with a start-up settles in its running state. Returns, for
+    each point, ({node: one-sided current noise}, capacitance of its chosen
+    node or nan) and the frequency grid."""
     held = list(dict.fromkeys(held))
     source = {node: f"vhold_{index}" for index, node in enumerate(held)}
     sense = {node: f"sense_{index}" for index, node in enumerate(held)}
     deck = [f"* {name}: noise at frozen bias points", header, *lines]
+    if nodeset:
+        deck.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items()))
     for index, node in enumerate(held):
         deck += [f"vhold_{index} {node} 0 dc 0", f"hsense_{index} sense_{index} 0 vhold_{index} 1"]
     deck += ["vnoise_input noise_input 0 dc 0 ac 1", ".control"]
@@ -229,6 +232,20 @@ def trace_path(time_axis, waveforms, devices, end, moment, stops, rails, vdd, wi
         node, moment = chosen, latest
 
 
+def ring_driven(devices, ring_nodes, gates, prefix):
+    """The ring nodes and every gate node that they drive, through any number of stages."""
+    driven = set(ring_nodes)
+    others = [prefix + node for node in gates if prefix + node not in driven]
+    grew = True
+    while grew:
+        grew = False
+        for node in others:
+            if node not in driven and channel_inputs(devices, node, {"vdd", "0"}) & driven:
+                driven.add(node)
+                grew = True
+    return sorted(driven)
+
+
 def supply(vdd):
     return [f"vdd vdd 0 {vdd}"]
 
@@ -264,7 +281,7 @@ def oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets):
     ring, bias, gates = ring_structure(blocks)
     prefix = "vco_"
     nets = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "en": "en", "band0": "band0", "band1": "band1",
-            "band2": "band2", "out": "out"}
+            "band2": "band2", "out": "out", "preset": "preset"}
     ring_lines = flatten(blocks, "vco", nets, prefix)
     kicked = prefix + ring[1]
     bias_lines = [prefix + node for node in bias]
@@ -281,7 +298,8 @@ def oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets):
     kicks, stop = kick_schedule(period, kicked, bias_lines)
     step = period / STEPS_PER_CYCLE
     saved = [prefix + node for node in gates] + ["out"]
-    deck = ["* oscillator impulse sensitivity", header, cells, *ring_lines, *supplies,
+    # Start with the fixed current's filter shorted, as the top level starts it
+    deck = ["* oscillator impulse sensitivity", header, cells, *ring_lines, *supplies, f"vpreset preset 0 {vdd}",
             f"ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})", *loads,
             kick_source("ikick_ring", kicked, kicks)]
     deck += [kick_source(f"ikick_bias{index}", line, kicks) for index, line in enumerate(bias_lines)]
@@ -313,6 +331,8 @@ def oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets):
         raise EstimateError(f"kicks of {KICK_CHARGE * 1e15:g} fC are not small: twice the charge gave "
                             f"{linearity:.2f} times the shift")
 
+    devices = transistors(ring_lines)
+
     # Freeze the ring's gate nodes at points over the cycle before the first kick
     # The bias lines barely move over the cycle, so their noise is taken at the first point alone
     phases = np.arange(FROZEN_POINTS) / FROZEN_POINTS
@@ -321,7 +341,6 @@ def oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets):
               for index, phase in enumerate(phases)]
 
     # Trace the output stages back from OUT to the ring
-    devices = transistors(ring_lines)
     rising_out = crossings(time_axis, waveforms["out"], vdd / 2)[0]
     edge = rising_out[(rising_out > start) & (rising_out < kicks[0].time)]
     if edge.size == 0:
@@ -334,8 +353,18 @@ def oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets):
 
     # Leave the loads out at the ring's points: with them every operating point needed gmin stepping,
     # and no load reaches a ring node's noise
-    lines = [*ring_lines, *supplies, f"ven en 0 {vdd}"]
+    lines = [*ring_lines, *supplies, f"ven en 0 {vdd}", "vpreset preset 0 0"]
     frequency, results = frozen_noise(folder / "ring_frozen", "ring_frozen", header, lines, saved, points)
+
+    # Take each bias line's noise as its Norton current: that line and the other lines held, the ring and
+    # what it drives held at the first point, and the bias network's own nodes free. A gate node held
+    # there shorts its devices' noise to the holding source, so it never reaches the line.
+    driven = ring_driven(devices, [prefix + node for node in ring], gates, prefix)
+    network = [node for node in saved if node not in driven and node not in bias_lines and node != "out"]
+    bias_point = Frozen({node: points[0].voltages[node] for node in driven + bias_lines}, bias_lines)
+    guesses = {node: points[0].voltages[node] for node in network}
+    _, bias_results = frozen_noise(folder / "bias_frozen", "bias_frozen", header, lines, driven + bias_lines,
+                                   [bias_point], nodeset=guesses)
     _, output_results = frozen_noise(folder / "output_frozen", "output_frozen", header, [cells, *lines, *loads],
                                      saved, output_points)
 
@@ -358,7 +387,7 @@ def oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets):
         chosen = [index for index, kick in enumerate(kicks) if kick.node == line]
         bias_mean = float(np.mean(sensitivity[chosen]))
         bias_square = float(np.mean(sensitivity[chosen] ** 2))
-        noise = results[0][0][line]
+        noise = bias_results[0][0][line]
         bias_psd += (bias_mean ** 2 * spectrum_at(frequency, noise, offsets)
                      + (bias_square - bias_mean ** 2) * spectrum_at(frequency, noise, [carrier])[0]) \
             / (2 * math.pi * offsets) ** 2

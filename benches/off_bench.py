@@ -52,10 +52,12 @@ REST = {
     "xlpf": "presetb=0 pen_b=1 pen=0 pna=1",
     # mirror gates at the rails, no current in either leg
     "xbias": "enb=1 b=1 a=0 s=0 bc=0 d4=0 x=0 r=0 r1=0 r2=0 r3=0 m=0 f4=0 f5=0",
-    # V-to-I paths and reference open, so pbias rises to VDD and nbias falls to VSS; ring held high, low,
-    # high, low, high from stage 1; band code 0 leaves a to c on off nmos switches and d to g on off pmos ones
+    # V-to-I paths and reference open, so pbias rises to VDD and nbias falls to VSS, and the fixed current's
+    # filter empties through the preset switch; ring held high, low, high, low, high from stage 1; band code 0
+    # leaves a to c on off nmos switches and d to g on off pmos ones
     "xvco": "enb=1 ring1=1 ring2=0 ring3=1 ring4=0 ring5=1 buf=0 dum1=0 dum2=1 dum4=1 dum5=0 "
             "pbias=1 pd1=1 pd2=1 pc1=1 pc2=1 nbias=0 nd1=0 nd2=0 q=1 x=0 y=0 s=0 nd0=0 sdn=0 sdf=0 rb=0 "
+            "ndf=0 presetb=0 "
             "sp=1 ssub=1 se1=1 d_n=1 e_n=1 f_n=1 g_n=1 ddn=0 den=0 dfn=0 dg1=0 dg2=0 "
             + " ".join(f"sp{stage}=1 sn{stage}=0" for stage in range(1, 6)) + " "
             + " ".join(f"c{cap}{stage}={int(cap in 'defg')}" for cap in "abcdefg" for stage in range(1, 6)),

@@ -12,9 +12,13 @@ from benches import lockmeas, spicerun
 BANDS = range(8)
 POINTS = 5
 TARGETS = (400e6, 500e6, 600e6)
-# Ring start-up ahead of the first counted edge, for this bench and the drift bench alike. The ring's
-# own current reference brings its period within 0.1 % of its final value 16 to 26 ns after EN rises.
-START = 26e-9
+# Ring start-up ahead of the first counted edge, for this bench and the drift bench alike. With PRESET high the
+# mirror input charges the fixed current's filter capacitor through the preset switch, and the period comes
+# within 0.1 % of its final value before START at the three corners. The oscillator bench times it (start_time)
+# and stops where it is later.
+START = 90e-9
+START_TOLERANCE = 1e-3
+START_STEPS_PER_CYCLE = 100
 SKIP_RISES = 1
 STEPS_PER_CYCLE = 50
 FIRST_STEP = 13e-12
@@ -206,15 +210,15 @@ def loads(cells, front=False, corner=None):
 
 
 def ring_lines(header, cells, vdd, band, front=False):
-    """The loaded ring on its own supply (Vvco), with VCTRL from Vctrl, EN rising at 0.2 ns and the band
-    code on Vband0 to Vband2."""
+    """The loaded ring on its own supply (Vvco), with VCTRL from Vctrl, EN rising at 0.2 ns, PRESET high
+    as in the band search, and the band code on Vband0 to Vband2."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     return [header, cells,
             "Vvco vddvco 0 {vdd}", "Vdd vdd 0 {vdd}",
             "Vctrl vctrl 0 0.6",
             f"Ven en 0 PWL(0 0 0.2n 0 0.25n {vdd})",
             *(f"Vband{bit} band{bit} 0 {bits[bit] * vdd}" for bit in range(3)),
-            "Xvco vddvco 0 vctrl en band0 band1 band2 out vco",
+            "Xvco vddvco 0 vctrl en band0 band1 band2 out vdd vco",
             *loads(cells, front),
             ".option method=trap"]
 
@@ -311,6 +315,24 @@ def measure(folder, vctrl_values, bands=BANDS, header=None, cells=None, vdd=None
     """Frequency in Hz, {band: array over the control voltages}."""
     details = measure_details(folder, vctrl_values, bands, header, cells, vdd, first_period, front)
     return {band: np.array([point["frequency"] for point in points]) for band, points in details.items()}
+
+
+def start_time(folder, header, cells, vdd, band, vctrl, period):
+    """Time after which every period of the ring lies within START_TOLERANCE of its final one, from EN rising
+    with PRESET high. The final period is the mean of the last five in a run twice START long."""
+    step = period / START_STEPS_PER_CYCLE
+    lines = [f"* oscillator start-up, band {band}", *ring_lines(header, cells, vdd, band, front=True),
+             ".control", f"alter vctrl dc = {vctrl}", f"tran {step:.4g} {2 * START:.4g} 0 {step:.4g} uic",
+             "wrdata start.txt v(out)", "quit", ".endc", ".end"]
+    spicerun.run("\n".join(lines) + "\n", Path(folder), "start")
+    table = np.loadtxt(Path(folder) / "start.txt", ndmin=2)
+    rises = lockmeas.rising_edges(table[:, 0], table[:, 1], vdd / 2)
+    if rises.size < 12:
+        raise spicerun.SimulationError(f"{rises.size} rising edges in the start-up run, fewer than 12")
+    periods = np.diff(rises)
+    final = periods[-5:].mean()
+    off = np.nonzero(np.abs(periods / final - 1) > START_TOLERANCE)[0]
+    return float(rises[off[-1] + 1]) if off.size else float(rises[0])
 
 
 def checked_table(table, vctrl_values):

@@ -352,7 +352,8 @@ def ring_part():
     """The oscillator, divider and output buffer as in the top level, the detector on FB."""
     return "\n".join([
         ".subckt ring_part VDD VSS vctrl CLK_OUT FB_CLK CNT_CLK BAND0 BAND1 BAND2 NSEL0 NSEL1 EN",
-        "Xvco VDD VSS vctrl EN BAND0 BAND1 BAND2 ring vco",
+        "* PRESET high, as in the preset state that the whole deck starts from",
+        "Xvco VDD VSS vctrl EN BAND0 BAND1 BAND2 ring VDD vco",
         "Xdiv VDD VSS ring NSEL0 NSEL1 fb FB_CLK CNT_CLK EN div",
         "Xoutbuf VDD VSS ring CLK_OUT outbuf",
         "* the detector loads FB as in the top level; its reference input is held low",
@@ -374,7 +375,7 @@ def run_ring(folder, header, cells, vdd, ratio, band, vctrl):
     clock, flop = divider_nets(subckts(cells))
     ring_period = 1 / (ratio * REFERENCE_HZ)
     step = ring_period / WHOLE_STEPS_PER_CYCLE
-    stop = 4 * PERIOD
+    stop = ringdeck.START + 4 * PERIOD
     lines = [f"* ring and divider at {vctrl:.4f} V, N = {ratio}, band {band}", header, cells, ring_part(),
              "vdd vdd 0 {vdd}", f"ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})", f"vctrl vctrl 0 {vctrl:.6f}",
              *control_levels(ratio, band, 0, vdd),
@@ -393,7 +394,7 @@ def run_ring(folder, header, cells, vdd, ratio, band, vctrl):
     flops = lockmeas.rising_edges(time, vectors[f"xdut.xdiv.{flop}"], vdd / 2)
     feedback = lockmeas.rising_edges(time, vectors["xdut.fb"], vdd / 2)
     flop_falls = lockmeas.rising_edges(time, -vectors[f"xdut.xdiv.{flop}"], -vdd / 2)
-    flops = flops[flops > PERIOD]
+    flops = flops[flops > ringdeck.START]
     if flops.size < 3:
         raise lockmeas.MeasurementError(f"the divider gave {flops.size} output edges after start-up, fewer than 3")
 
@@ -407,7 +408,7 @@ def run_ring(folder, header, cells, vdd, ratio, band, vctrl):
     falls = np.array([flop_falls[flop_falls > edge][0] for edge in flops[:-1]])
     duty = float(np.mean((falls - flops[:-1]) / periods))
     frequency = float(1 / np.mean(periods))
-    return RingRun(float(np.mean(delays)), duty, frequency, vectors, feedback[feedback > PERIOD])
+    return RingRun(float(np.mean(delays)), duty, frequency, vectors, feedback[feedback > ringdeck.START])
 
 
 def ring_snapshot(run, at):

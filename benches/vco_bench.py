@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import spicerun
-from benches.ringdeck import (BANDS, condition_header, corner_temperature, figures, load_words, measure,
-                              measure_details, window_points, write_table)
+from benches.ringdeck import (BANDS, START, condition_header, corner_temperature, figures, load_words, measure,
+                              measure_details, start_time, window_points, write_table)
 
 RING_BLOCKS = ("vco", "div", "outbuf", "monfilt")
 SLOPE_SUPPLIES = (1.14, 1.26)
@@ -153,6 +153,19 @@ def main():
         return 1
     print(f"supply_pushing_pct_per_v = {pushing:.3f}")
     print(f"temperature_slope_ppm_per_c = {slope:.1f}")
+
+    # Time the start-up that every ring bench skips
+    try:
+        started = start_time(folder / "start", header, cells, vdd, band, vctrl, 1 / 500e6)
+    except (spicerun.SimulationError, OSError, ValueError) as error:
+        print(f"vco: {error}", file=sys.stderr)
+        return 1
+    print(f"at 500 MHz on band {band}: period within 0.1 % of its final value {started * 1e9:.1f} ns after EN")
+    print(f"start_ns = {started * 1e9:.2f}")
+    if started > START:
+        print(f"vco: the ring settles {started * 1e9:.1f} ns after EN, later than the {START * 1e9:.0f} ns that "
+              "the ring benches skip", file=sys.stderr)
+        return 1
     print(f"vco: {time.time() - began:.0f} s, {spicerun.cpu_seconds():.0f} CPU-s in ngspice")
     return 0
 

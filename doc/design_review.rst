@@ -650,7 +650,10 @@ of steps not built yet stand in the open items under the keys given.
      - Costs lock, drift and cold-lock rows
      - A switch shorts the filter's resistor from EN until PRESET is
        released.
-     - Not built yet: open item ``quiet-ring``.
+     - The ring benches run with PRESET high and skip 90 ns of start-up,
+       which the oscillator bench times at every corner (``start_ns``); the
+       whole bench's acquisition and the loop runs release PRESET on the
+       filtered ring.
    * - 39
      - Fitted parameters written at build time and read by the logic bench
        would be a cache.
@@ -663,3 +666,9 @@ of steps not built yet stand in the open items under the keys given.
        ``make views CORNER=...`` writes ``build/views/CORNER/`` from
        transistor runs at the corner, which no bench reads and which is not
        committed.
+   * - 40
+     - The jitter bench held the bias network's gates, so the reference's
+       13:1 noise never reached pbias.
+     - Misses the jitter row
+     - Norton current of each bias line; Ifix's gate filtered (450 k, 5 pF).
+     - ``model.jitter_ps``, tt, N = 10.

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import gdstk
 
-from layout.draw import (LAYER, PAD, RING, RING_CLEARANCE, ROOT, STUB, TRACK, TRACK_PITCH, Block, Row, array,
-                         array_width, draw_block, draw_row, read_netlist, resistor, ring)
+from layout.draw import (LAYER, PAD, RING, RING_CLEARANCE, ROOT, STUB, TRACK, TRACK_PITCH, Block, Row, Stub, array,
+                         array_width, draw_block, draw_row, read_netlist, resistor, ring, slot, top_plate_drop)
 
 # Stages along the row, left to right: every ring wire spans one or two pitches
 ORDER = [1, 5, 2, 4, 3]
@@ -43,20 +43,28 @@ SLOTS = {"z": (0, 0), "a": (1, 0), "b": (2, 0), "c": (0, 1), "d": (2, 1), "e": (
 # Bias generator, reference, start-up and decode: rows from the bottom. Every row keeps both its channels
 # to itself, because stubs entering one channel from both sides can land on the same x.
 BIAS_ROWS = [
-    Row("n", ["Xnd3", "Xnd2", "Xnd1", "Xfix", "Xnd0", "Xofn", "Xn1", "Xen", "Xr1", "Xr2", "Xenr", "Xsu2", "Xsu3",
-              "Xofx", "Xofy", "Xofs", "Xein",
+    Row("n", ["Xnd3", "Xnd2", "Xnd1", "Xpin", "Xtn", "Xfix", "Xnd0", "Xofn", "Xn1", "Xen", "Xr1", "Xr2", "Xenr",
+              "Xsu2", "Xsu3", "Xofx", "Xofy", "Xofs", "Xein",
               "Xddna", "Xddnb", "Xdena", "Xdenb", "Xdfna", "Xdfnb", "Xdgna", "Xdgnb", "Xdgnc"],
         "g0", "s0", "VSS", arrays=True),
     Row("p", ["Xp1", "Xpd1", "Xpd2", "Xpd3", "Xpc3", "Xpc2", "Xpc1"], "g1", "s1", "VDD", arrays=True),
-    Row("p", ["Xsub", "Xpo", "Xpa", "Xpb", "Xofq", "Xsu1", "Xeip",
+    Row("p", ["Xsub", "Xtp", "Xpip", "Xpo", "Xpa", "Xpb", "Xofq", "Xsu1", "Xeip",
               "Xddpa", "Xddpb", "Xdepa", "Xdepb", "Xdfpa", "Xdfpb", "Xdgpa", "Xdgpb", "Xdgpc"], "g2", "s2", "VDD",
         arrays=True),
 ]
 # Nets that leave the bias block's top channel on the left and climb to the stages
 EXITS = ["VDD", "VSS"] + LINES
-# rppd bars under the bias rows, from the bottom, in the order that keeps their heads' stubs clear of
-# the nmos row's within the stages' width
-RESISTOR_ROWS = [["Xrdn", "Xrr", "Xrn", "Xrsub"], ["Xrp", "Xrdf"]]
+# Gate filter of Xfix: seven bars in series from nd0, stacked and joined head to head on first metal
+FILTER = tuple(f"Xrf{index}" for index in range(1, 8))
+FILTER_CAP = "Xcf"
+# rppd bars under the bias rows, from the bottom. Each row names the item whose left end it starts over
+# (None for the cell's edge) and then its items. The filter stands beside the tall source resistor of the
+# mirror input, and the second row sits on the filter within that resistor's height.
+RESISTOR_ROWS = [(None, ["Xrdn", FILTER]), (FILTER, ["Xrr", "Xrn", "Xrdf"]), (None, ["Xrp", "Xrsub"])]
+BAR_LEFT = 610          # first head's implant at the cell's edge
+BAR_GAP = 1200          # between two bars' ends, their implants merged
+BAR_PITCH = 2000        # of the filter's stack
+LANDING = 3000          # strip under the filter's MIM for its top plate's drop
 
 
 @dataclass
@@ -388,26 +396,90 @@ class Stage:
         block.via(3, spine, self.track[ring_out])
 
 
+class Unwired(Block):
+    """A block that takes no vias, for bar heads joined on first metal."""
+
+    def via(self, lower, x, y):
+        pass
+
+
+def bars(item):
+    """Device names of a resistor row's item: one bar, or the filter's stack."""
+    return list(item) if isinstance(item, tuple) else [item]
+
+
+def item_size(devices, item):
+    """(length, height) of a resistor row's item."""
+    names = bars(item)
+    return devices[names[0]].l, (len(names) - 1) * BAR_PITCH + devices[names[-1]].w
+
+
+def filter_stack(block, devices, x0, y, channel):
+    """The filter's bars stacked with ndf's at the bottom, each joined to the next at alternate ends. Only
+    the chain's two ends have stubs, ndf's at the bottom left and nd0's on the top bar."""
+    chain = [devices[name] for name in FILTER]
+    for first, second in zip(chain, chain[1:]):
+        assert first.nets[1] == second.nets[0] and (first.w, first.l) == (second.w, second.l), \
+            f"{first.name} and {second.name} are not a series pair of equal bars"
+    width, length = chain[0].w, chain[0].l
+    bare = Unwired(block.cell)
+    for index, device in enumerate(reversed(chain)):
+        resistor(bare, device, x0, y + index * BAR_PITCH, channel)
+
+    # joints, the lowest on the right
+    for index in range(len(chain) - 1):
+        low = y + index * BAR_PITCH
+        left, right = (x0 + length + 130, x0 + length + 430) if index % 2 == 0 else (x0 - 430, x0 - 130)
+        block.box("metal1", left, low + 20, right, low + BAR_PITCH + width - 20)
+
+    # ends
+    top = y + (len(chain) - 1) * BAR_PITCH
+    top_x = x0 + length + 280 if len(chain) % 2 else x0 - 280
+    for x, bottom, net in ((x0 - 280, y, chain[-1].nets[1]), (top_x, top, chain[0].nets[0])):
+        block.via(1, x, bottom + width // 2)
+        block.stubs.append(Stub(net, x, bottom + width // 2, channel))
+
+
 def resistors(block, y, devices, channel, taken):
-    """Rows of straight rppd bars. Each bar is moved right until its heads' stubs keep clear of the
-    stubs in taken and of the heads in the rows above, which they pass on their way up."""
-    heads = []
-    rows = []
-    for names in reversed(RESISTOR_ROWS):
-        x, placed = 1000, []
-        for name in names:
-            device = devices[name]
-            while any(abs(head - spot) < 450 for head in (x - 280, x + device.l + 280) for spot in taken + heads):
+    """Rows of straight rppd bars from the bottom, each row just above the highest item under it. Each
+    item is moved right until its stubs keep clear of the stubs in taken and of the stubs from the rows
+    below, which pass it on their way up."""
+    passing, x_of, skyline = [], {}, []
+    for start, items in RESISTOR_ROWS:
+        x, placed = (BAR_LEFT if start is None else x_of[start]), []
+        for item in items:
+            length, _ = item_size(devices, item)
+            while any(abs(stub - spot) < 450 for stub in (x - 280, x + length + 280) for spot in taken + passing):
                 x += 50
-            placed.append((name, x))
-            x += device.l + 2000
-        heads += [spot for name, x in placed for spot in (x - 280, x + devices[name].l + 280)]
-        rows.append(placed)
-    for placed in reversed(rows):
-        for name, x in placed:
-            resistor(block, devices[name], x, y, channel)
-        y += max(devices[name].w for name, _ in placed) + 1500
-    return y + 600
+            placed.append((item, x, length))
+            x_of[item] = x
+            x += length + BAR_GAP
+
+        # on the highest item below
+        under = [top for left, right, top in skyline for _, x, length in placed
+                 if left < x + length + 430 and x - 430 < right]
+        base = max(under) + 1500 if under else y
+        for item, x, length in placed:
+            if isinstance(item, tuple):
+                filter_stack(block, devices, x, base, channel)
+            else:
+                resistor(block, devices[item], x, base, channel)
+            skyline.append((x - 430, x + length + 430, base + item_size(devices, item)[1]))
+        passing += [stub for _, x, length in placed for stub in (x - 280, x + length + 280)]
+    return max(top for _, _, top in skyline) + 2100
+
+
+def filter_cap(block, y, spine_x, cap, x0):
+    """The filter's MIM above the bias block's last channel, on a fifth-metal plate of its own, with the
+    top plate dropping to its net's spine in the strip below."""
+    top, plate = cap.nets
+    bottom = y + LANDING
+    y0 = bottom + PLATE
+    assert x0 + TM1_WIDTH // 2 <= spine_x[top] <= x0 + cap.w - TM1_WIDTH // 2, "the top plate's drop misses the MIM"
+    mim(block, x0, y0, cap.w, cap.l)
+    block.box("topmetal1", x0 - 60, y0 - 60, x0 + cap.w + 60, y0 + cap.l + 60)
+    block.box("metal5", x0 - PLATE, bottom, x0 + cap.w + PLATE, y0 + cap.l + PLATE)
+    return {top: [top_plate_drop(block, spine_x[top], bottom)], plate: [bottom + 400]}
 
 
 def vco():
@@ -420,17 +492,29 @@ def vco():
     exit_x = {net: 600 + index * EXIT_PITCH for index, net in enumerate(EXITS)}
     stage_x0 = exit_x[EXITS[-1]] + 2000
     placed = [name for row in BIAS_ROWS for name in row.order]
-    drawn = placed + [name for names in RESISTOR_ROWS for name in names] + ["Xne1", "Xpout", "Xnout"]
+    drawn = placed + [name for _, items in RESISTOR_ROWS for item in items for name in bars(item)]
+    drawn += [FILTER_CAP, "Xne1", "Xpout", "Xnout"]
     drawn += [f"X{part}{k}" for k in range(1, 6) for part in ("ps", "pi", "ni", "ns", "pb", "nb", "pe")]
     drawn += [f"X{kind}{switch}{k}" for k in range(1, 6) for switch in SWITCHES for kind in "sc"]
     drawn += [f"Xcz{k}" for k in range(1, 6)]
     assert sorted(drawn) == sorted(devices), sorted(set(drawn) ^ set(devices))
     rows = BIAS_ROWS[:-1] + [replace(BIAS_ROWS[-1], offset=stage_x0)]
     scratch = Block(gdstk.Cell("scratch"))
-    draw_row(scratch, devices, rows[0], 0, 0)
+    for row in rows:
+        draw_row(scratch, devices, row, 0, 0)
     taken = [stub.x for stub in scratch.stubs if stub.channel == rows[0].gate_channel]
+
+    # The filter's MIM lies between the bias block and the stages, right of the lines' climb. Its plate
+    # reaches VSS on a spine at its left edge. ndf's spine is held at the switch pmos's source, because
+    # left to itself it took the slot beside presetb's, whose 5 fF would step ndf when PRESET falls.
+    cap = devices[FILTER_CAP]
+    cap_x = stage_x0 + PLATE
+    ndf = cap.nets[0]
+    rise = next(stub.x for stub in scratch.stubs if stub.net == ndf and stub.channel == rows[-1].sd_channel)
     bias = draw_block("vco_bias", {name: devices[name] for name in placed}, rows, [],
+                      fixed={"VSS": slot(cap_x), ndf: slot(rise)},
                       below=lambda block, y: resistors(block, y, devices, rows[0].gate_channel, taken),
+                      above=lambda block, y, spine_x: filter_cap(block, y, spine_x, cap, cap_x),
                       exits=[(net, exit_x[net], "g2") for net in EXITS])
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -438,7 +522,7 @@ def vco():
     stage.draw(Block(stage_cell))
     top = Block(gdstk.Cell("vco"))
     top.cell.add(gdstk.Reference(bias.cell))
-    y0 = bias.top + 1000
+    y0 = bias.top + LANDING + cap.l + 2 * PLATE + 1000
     origin = {}
     for position, number in enumerate(ORDER):
         origin[number] = (stage_x0 + position * pitch, y0)

@@ -31,7 +31,7 @@ Bcp VSS OUT i = icp * (0.5 * (1 + tanh(20 * (v(UP) - 0.6))) - 0.5 * (1 + tanh(20
 Riref VDD IREF 100k
 .ends cp
 
-.subckt vco VDD VSS VCTRL EN BAND0 BAND1 BAND2 OUT
+.subckt vco VDD VSS VCTRL EN BAND0 BAND1 BAND2 OUT PRESET
 aosc VCTRL dout vco_osc
 adac [dout] [OUT] vco_dac
 .model vco_osc d_osc(cntl_array=[0 1.2] freq_array=[{fmid - kvco * vmid} {fmid + kvco * (1.2 - vmid)}]

@@ -53,8 +53,8 @@ def test_every_ring_device_is_drawn_once():
     stage = {f"X{name}{index}" for name in vco.SHARED for index in range(1, 6)}
     own = {"Xne1", "Xpe1", "Xpe2", "Xpe3", "Xpe4", "Xpe5", "Xpout", "Xnout"}
     rows = [name for row in vco.BIAS_ROWS for name in row.order]
-    resistors = [name for row in vco.RESISTOR_ROWS for name in row]
-    drawn = sorted(stage | own) + rows + resistors
+    resistors = [name for _, items in vco.RESISTOR_ROWS for item in items for name in vco.bars(item)]
+    drawn = sorted(stage | own) + rows + resistors + [vco.FILTER_CAP]
     print(f"vco: {len(devices)} devices, {len(drawn)} drawn", flush=True)
     assert len(drawn) == len(set(drawn))
     assert sorted(drawn) == sorted(device.name for device in devices)

@@ -336,6 +336,44 @@ def test_channel_inputs_cross_the_stack():
     assert noise.channel_inputs(noise.transistors(lines), "y", {"vdd", "0"}) == {"a", "b"}
 
 
+RING = """
+* test ring with a filtered bias line
+.subckt osc VDD VSS EN OUT
+XPD pbias pbias VDD VDD sg13_lv_pmos w=4u l=0.26u ng=1
+XFIX pbias ndf VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XREF nd0 nd0 VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XSRC nd0 q VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XQ q q VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+RF nd0 ndf 100k
+XS1 s1 pbias VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1
+XI1 ring1 ring3 s1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XN1 ring1 ring3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XS2 s2 pbias VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1
+XI2 ring2 ring1 s2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XN2 ring2 ring1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XS3 s3 pbias VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1
+XI3 ring3 ring2 s3 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XN3 ring3 ring2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XTP buf ring2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XTN buf ring2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XOP OUT buf VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XON OUT buf VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends osc
+"""
+
+
+def test_bias_network_stays_free_and_the_ring_held():
+    # A bias line's noise is its Norton current: the ring and what it drives are held, while the bias
+    # network's own gate nodes (the mirror and the filtered gate) stay free to carry their noise in
+    blocks = spicerun.subcircuits(RING)
+    lines = noise.flatten(blocks, "osc", {"vdd": "vdd", "vss": "0", "en": "en", "out": "out"}, "o_")
+    gates = noise.gate_nodes(lines, ["vdd", "0", "en", "out"])
+    driven = noise.ring_driven(noise.transistors(lines), ["o_ring1", "o_ring2", "o_ring3"],
+                               [node.removeprefix("o_") for node in gates], "o_")
+    assert driven == ["o_buf", "o_ring1", "o_ring2", "o_ring3"]
+    assert {"o_nd0", "o_ndf", "o_q"} <= set(gates) - set(driven)
+
+
 @pytest.mark.parametrize("last", ["a", "b"])
 def test_trace_takes_the_input_that_switched_last(last):
     blocks = spicerun.subcircuits(CELLS)

@@ -377,6 +377,40 @@ value. The oscillator's figures at tt moved by under 0.1 % (`vco` and
 `buffer` benches at tt, extracted ring), and the rows that changed in CI are
 listed in `doc/run_time.md`.
 
+**The ring's fixed current carried the reference's noise to every stage.**
+Ifix, about 750 uA, is a 13:1 copy of the 57 uA Vgs-over-R reference and is
+summed into pbias, so the noise of the reference's devices, its mirror and
+the mirror input reached all five stages 13 times over. With each bias line's
+noise taken as its Norton current (see Jitter estimate) the estimate read
+29.56 ps against the 12 ps row (`benches/noise_bench.py --corner
+tt_1v20_25c`, extracted ring, before the change). Three filters on Xfix's gate
+were tried, each with the same bench on the old extraction and the new
+devices added by hand:
+
+- a 4 pF nmos capacitor behind 150 k of rppd gave 13.9 ps, and the ring took
+  71 ns to settle after enable. The thin oxide leaks about 2.9 nA per 100 um2
+  at 125 C, which would shift Ifix by about 1 % behind a large resistor;
+- a MIM charged by a replica of the mirror input during PRESET and switched
+  onto the gate when PRESET falls kept the ring's start-up at 26 ns but gave
+  12.0 ps. The switch between the capacitor and the gate is in series with
+  the filter, and its channel's thermal noise (13.7 pA/rtHz from each of its
+  two devices) reached the gate unfiltered;
+- a 5 pF MIM directly on the gate behind 450 k gives 9.49 ps. The last
+  resistor before the gate sets the filtered noise, sqrt(4kT/R) over the
+  capacitor's reactance near the loop bandwidth, so R and C are both large.
+
+The kept filter needs the capacitor charged at enable. The preset switch
+shorts the resistor while PRESET is high, and the mirror input runs at eight
+times the reference (456 uA) so that it charges the MIM within 45 to 80 ns at
+the three corners. The ring decks therefore skip 90 ns of start-up instead of
+26 ns, and the oscillator bench times the start-up and stops where it is
+later. The switch's pmos is 1.5 times its nmos so that their channel charges
+cancel when PRESET falls: 10/15 um steps ndf by under 0.1 mV, where 20/40 um
+stepped it by 1.1 mV (+0.56 % in frequency). A single-finger 20 um switch
+read 12.7 k at ss, 1.14 V, -40 C against 609 ohm for the same width in four
+fingers, and the ring took 150 ns to settle with it, so every switch device
+is fingered at 5 um or less.
+
 ## Loop
 
 **The slow corner at N = 12 had not settled after 2 us.** Its band reads
@@ -649,6 +683,17 @@ the estimate stopped with the up leg conducting for 18923 ps a period
 flops in reset (``.ic`` on the y nodes, as in the detector cases), and the
 estimate reads 6.587 ps (``benches/noise_bench.py --corner tt_1v20_25c``, schematic
 with the extracted detector and pump).
+
+**The bias lines' noise was taken with their own network held.** The frozen
+.noise held every gate node of the oscillator, and the bias lines' noise was
+the current into pbias and nbias with those holds in place. The reference's
+nodes (nd0, q, x, y, s) are gate nodes, so their devices' noise went into the
+holding sources and never reached pbias: 11.8 pA/rtHz at 10 MHz and 6.93 ps,
+where the lines' Norton current, with only the lines held, is 74.4 pA/rtHz
+and 29.56 ps (tt, N = 10, extracted ring before the filter on Ifix). The
+bench now takes the lines' noise in a deck of its own that holds the bias
+lines, the ring nodes and the gates they drive, and leaves the bias network
+free from a nodeset at the frozen point.
 
 ## Detector and pump layout
 
