@@ -207,6 +207,10 @@ def main():
                if name.startswith(("xdut.xvco.", "xdut.xdiv.", "xdut.xoutbuf.")) or
                name in ("xdut.ring", "xdut.fb", "clk_out", "fb_clk", "cnt_clk")}
     initial.update(run.snapshot)
+    # Hold the preset switch's gate at its level in lock. The ring run keeps PRESET high, and its inverter
+    # would otherwise open the switch at the start: a release step on the fixed current that a loop long
+    # in lock never sees (the whole bench runs the release itself)
+    initial["xdut.xvco.presetb"] = vdd
     # Stop just after the reference edge that closes the last cycle
     stop = settling.WHOLE_LEAD + settling.WHOLE_CYCLES * REFERENCE_PERIOD + 1e-9
     print(f"loop: run 2, whole deck (every block as transistors, the monitor and the 200 fF load included, from "

@@ -18,7 +18,11 @@ times and each spans about 1.25 to 1.5 times over the control window. The
 fixed part comes from the ring's own Vgs-over-R reference, whose slope
 cancels the stage's own with temperature, and a pmos held on from VSS takes
 current back as the supply rises, so a band that the search picked stays
-usable while the die warms and its supply settles (`doc/drift.md`). The loop's
+usable while the die warms and its supply settles (`doc/drift.md`). That
+fixed current is a 13:1 copy of the reference, so its gate sits behind 450 k
+and a 5 pF MIM, a pole near 60 kHz, which keeps the reference's noise off the
+five stages. A switch shorts the resistor while PRESET is high, so the band
+search counts a settled ring. The loop's
 crossover holds its window with one pump code at every ratio and corner.
 
 Every analog block is hand-written SPICE in `analog/`, sized from gm/ID and
@@ -160,9 +164,9 @@ analog loop's share (`doc/notes.md`, Oscillator).
 `signoff/pending` lists every row not yet met and every part not yet built,
 each with its reason. After the run above these are:
 
-- the pair and ring drawn again on the kit's own devices, a quieter ring and
-  any ratio beyond 8, 10 and 12, which are later steps of the plan (design
-  review, findings 33, 34 and 38);
+- the pair and ring drawn again on the kit's own devices and any ratio
+  beyond 8, 10 and 12, which are later steps of the plan (design review,
+  findings 33 and 34);
 - the logic's power budget: 1.05 mW at typical and 500 MHz from simulated
   activity after three cuts of the RTL, against 0.4 mW;
 - the nets that only leakage holds while EN is low (the loop filter's and
@@ -208,7 +212,7 @@ left off its MIM's bottom plate).
 |---|---|---|---|---|
 | pfd | 38 transistors | 8 | 839.4 | 133.2 |
 | cp | 77 transistors, 5 cap_cmim, 1 rppd | 11 | 8939.4 | 566.7 |
-| vco | 122 transistors (611 fingers), 40 cap_cmim, 6 rppd | 8 | 15288.2 | 1476.0 |
+| vco | 126 transistors (653 fingers), 41 cap_cmim, 13 rppd | 9 | 26920.7 | 1859.1 |
 | div | 122 transistors | 9 | 397.7 | 79.1 |
 | outbuf | 8 transistors (21 fingers) | 4 | 133.9 | 18.5 |
 
@@ -222,7 +226,8 @@ order 1, 5, 2, 4, 3, so that no ring wire spans more than two stages, each
 with its eight MIMs over its devices, and every ring wire is drawn equally
 long on its own third-metal track: each ring node carries 25.0 to 25.5 fF of
 wiring. The bias generator, reference, band decode and resistors sit below
-the stages, drawn in rows like the pump's.
+the stages, drawn in rows like the pump's, and the fixed current's 5 pF
+filter MIM stands between them and the stages.
 
 The divider stands in three rows that share their rails, with the TSPC
 prescaler and the CNT_CLK toggle kept compact (their dynamic nodes carry 2.5

@@ -38,7 +38,7 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | slip detector | REF and FB each delayed about 1.1 to 1.5 ns through rppd and a gate capacitor, and two static flops that sample UPB and DNB at the delayed edges, for loss of lock |
 | charge pump | source-switched unit legs, 3 + ICP0 + 2 ICP1 units from the bias, each off leg's source held at OUT by one of two clamp amplifiers so that no off leg leaks, off while PRESET; drawn and extracted |
 | loop filter | R 25 k (rppd), C1 18 pF and C2 0.45 pF (cap_cmim), PRESET holds the control node and C1 at 0.475 vdd, the middle of the narrowest window |
-| oscillator | five current-starved stages, a fixed and a control-proportional current, 3-bit graded cap_cmim bands (code 0 fastest); drawn and extracted |
+| oscillator | five current-starved stages, a fixed and a control-proportional current, 3-bit graded cap_cmim bands (code 0 fastest); the fixed current's gate filtered by 450 k and 5 pF, the resistor shorted while PRESET is high; drawn and extracted |
 | divider | TSPC /2, then /4, /5 or /6 and a retimed output; a second TSPC toggle gives CNT_CLK = VCO/4; drawn and extracted |
 | bias | weak-inversion beta multiplier on rppd with start-up, enabled by EN |
 | output buffer | tapered inverters into 200 fF; drawn and extracted |
@@ -62,7 +62,7 @@ Analog top level (`analog/dobrix.spice`):
 | BAND0 to BAND2 | in | band code, 0 is the fastest band |
 | NSEL0, NSEL1 | in | 00: N = 8, 01 (NSEL0 high): N = 10, 10 (NSEL1 high): N = 12 |
 | ICP0, ICP1 | in | pump code: 3 units, plus one with ICP0 and two with ICP1 |
-| PRESET | in | holds the control node and C1 at 0.475 vdd and the pump off; the preset divider draws current only while EN is high too |
+| PRESET | in | holds the control node and C1 at 0.475 vdd and the pump off, and shorts the resistor of the ring's fixed-current filter; the preset divider draws current only while EN is high too |
 | EN | in | bias, oscillator, pump, filter preset and monitor on; with EN low these draw leakage only (see Powering down) |
 
 Control logic (`rtl/dobrix_ctrl.sv`, clocked by REF_CLK with an asynchronous
@@ -474,7 +474,8 @@ fbce0f3, with the divider and buffer also extracted, printed 6.93 ps.
 The five stages are one drawing placed in the order 1, 5, 2, 4, 3 along the
 top, so that no ring wire spans more than two stages, with each stage's eight
 MIMs over its devices and the output inverter beside stage 3. The bias
-generator, reference, band decode and resistors sit below. The pictures are
+generator, reference, band decode and resistors sit below, and the fixed
+current's 5 pF filter MIM stands between them and the stages. The pictures are
 drawn by `layout/plot.py` (`make layout-plots`) from the GDS that
 `layout/pfdcp.py` and `layout/vco.py` draw.
 
