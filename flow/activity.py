@@ -119,8 +119,19 @@ def restore_vcd(source, target, originals):
 
 def sdf_complaints(log):
     """Lines of the simulation log where Icarus could not annotate a delay."""
-    return [line for line in log.splitlines()
-            if re.match(r"SDF (ERROR|WARNING)", line) and not SDF_EXPECTED.match(line)]
+    # Icarus writes its warnings to stderr and cocotb its records to stdout, both into one log, so a
+    # record can cut a warning after its line number and the rest ends on a line of its own. Join
+    # each cut head to the next lone tail; a head left without one stays a complaint.
+    messages, heads = [], []
+    for line in log.splitlines():
+        if re.match(r"SDF (ERROR|WARNING)", line):
+            if re.match(r"SDF (ERROR|WARNING): \S+?:\d+: ", line):
+                messages.append(line)
+            else:
+                heads.append(re.match(r"SDF (?:ERROR|WARNING): \S+?:\d*", line).group(0))
+        elif heads and re.match(r"\d*: \S", line):
+            messages.append(heads.pop(0) + line)
+    return [message for message in messages + heads if not SDF_EXPECTED.match(message)]
 
 
 # VCD summary

@@ -137,3 +137,21 @@ def test_annotation_missing_fails():
     text = case("activity_power.log").replace("Annotated 5759 pin activities.", "")
     with pytest.raises(ActivityError, match="no VCD annotation counts"):
         activity.parse_annotation(text)
+
+
+def test_warning_cut_by_a_cocotb_record_is_joined_to_its_tail():
+    log = ("SDF WARNING: run/icarus.sdf:217   110.00ns INFO     test    activity window opens\n"
+           "  6750.00ns INFO     test    lock\n"
+           "61: TIMINGCHECK not supported.\n")
+    assert activity.sdf_complaints(log) == []
+
+
+def test_cut_warning_without_a_tail_stays_a_complaint():
+    log = "SDF WARNING: run/icarus.sdf:217   110.00ns INFO     test    activity window opens\n"
+    assert activity.sdf_complaints(log) == ["SDF WARNING: run/icarus.sdf:217"]
+
+
+def test_cut_warning_of_another_kind_stays_a_complaint():
+    log = ("SDF WARNING: run/icarus.sdf:3   110.00ns INFO     test    activity window opens\n"
+           "4: Unable to find port X in cell Y.\n")
+    assert activity.sdf_complaints(log) == ["SDF WARNING: run/icarus.sdf:34: Unable to find port X in cell Y."]

@@ -86,8 +86,8 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-23
-(commit abd707d), from the bench named in each row. The detector, pump, ring,
+Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-24
+(commit 314a90e), from the bench named in each row. The detector, pump, ring,
 divider and output buffer are simulated from their extracted layout
 (capacitance only, the ring's fingers merged) in every bench that holds them
 ("extracted pair" for the detector and pump, "extracted ring" for the ring
@@ -100,25 +100,25 @@ printed and gate nothing.
 
 | row | limit | result | corner | bench, source |
 |---|---|---|---|---|
-| f_low | at most 400 MHz | 303.4 / 275.5 / 336.8 MHz | tt / ss / ff | `vco`, extracted ring |
-| f_high | at least 600 MHz | 817.7 / 695.8 / 959.2 MHz | tt / ss / ff | `vco`, extracted ring |
-| band_overlap | at least 3 % | 22.8 / 12.8 / 33.3 % | tt / ss / ff | `vco`, extracted ring |
+| f_low | at most 400 MHz | 304.3 / 276.1 / 338.0 MHz | tt / ss / ff | `vco`, extracted ring |
+| f_high | at least 600 MHz | 819.0 / 696.5 / 960.9 MHz | tt / ss / ff | `vco`, extracted ring |
+| band_overlap | at least 3 % | 22.7 / 12.7 / 33.1 % | tt / ss / ff | `vco`, extracted ring |
 | static_phase_error | at most 120 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch | at most 120 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 | duty_cycle | 47 to 53 % | 50.6 / 50.6 / 50.2 % | tt / ss / ff | `buffer`, extracted ring |
-| duty_cycle_mismatch | 47 to 53 % | 49.63 to 51.38 % over 20 samples | tt | `buffer`, extracted ring |
+| duty_cycle_mismatch | 47 to 53 % | 49.21 to 51.48 % over 20 samples | tt | `buffer`, extracted ring |
 | monitor_trip | at most 1 point | 0.14 / 0.20 / 0.11 points | tt / ss / ff | `monitor`, schematic, extracted buffer |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.29 points over 20 samples | tt | `monitor`, schematic, extracted buffer |
 | phase_margin | at least 55 deg | 60.0 to 61.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 2.27 to 3.39 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 6.93 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 1.00 to 1.42 us after release | tt | `loop`, extracted |
-| lock | locked | locked at all nine, 0.46 to 1.64 us after release, 0.04 to 4.02 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
-| lock_whole_typical | locked | locked 1.36 us after release, 35.5 ps p-p | tt, N = 10 | `whole`, extracted |
-| model_phase_step | at most 20 % | 3.3 to 4.2 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
-| model_freq_step | at most 20 % | 2.5 to 5.8 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
-| power | at most 14 mW | 2.50 mW, monitor included | tt, N = 10 | `loop`, extracted |
-| ref_spur | at most -35 dBc | -61.2 dBc | ss, N = 10 | `loop`, extracted |
+| bandwidth | 1.2 to 4.0 MHz | 2.28 to 3.38 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 9.31 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 0.94 to 1.38 us after release | tt | `loop`, extracted |
+| lock | locked | locked at all nine, 0.36 to 1.66 us after release, 0.05 to 4.45 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
+| lock_whole_typical | locked | locked 1.42 us after release, 34.2 ps p-p | tt, N = 10 | `whole`, extracted |
+| model_phase_step | at most 20 % | 3.3 to 4.5 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| model_freq_step | at most 20 % | 2.2 to 5.8 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| power | at most 14 mW | 2.97 mW, monitor included | tt, N = 10 | `loop`, extracted |
+| ref_spur | at most -35 dBc | -64.5 dBc | ss, N = 10 | `loop`, extracted |
 | logic_tests | 0 failing | 0 of 30 cases (and 0 of 3 comparison cases of the macro model) | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.094 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -126,38 +126,43 @@ printed and gate nothing.
 | flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
 | flow_lvs | 0 | 0 | once | `flow`, routed logic |
 | flow_antenna | 0 | 0 | once | `flow`, routed logic |
-| drift_temperature | at least 0 V | 0.075 / 0.107 / 0.175 V | tt / ss / ff | `drift`, extracted ring |
-| drift_supply | at least 0 V | 0.116 / 0.073 / 0.143 V | tt / ss / ff | `drift`, extracted ring |
+| drift_temperature | at least 0 V | 0.072 / 0.107 / 0.173 V | tt / ss / ff | `drift`, extracted ring |
+| drift_supply | at least 0 V | 0.112 / 0.075 / 0.140 V | tt / ss / ff | `drift`, extracted ring |
 | cold_lock_time (stretch) | at most 8 us | 6.58 to 7.30 us | every corner, N = 8, 10, 12 | `model`, model |
 | static_phase_error_stretch (stretch) | at most 60 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
-`signoff run` of `signoff/pfdcp.toml`, `signoff/vco.toml` and
-`signoff/dobrix.toml` all ended on `SIGNOFF PASS` in that run: every one of
-the 28 gating rows was met and every planted fault was caught. The drift
+In that run `signoff run` of `signoff/pfdcp.toml` and `signoff/vco.toml`
+ended on `SIGNOFF PASS`, and `signoff/dobrix.toml` met 23 of its 28 gating
+rows and caught every planted fault. Its five flow rows gave no value, because
+the gate-level activity run read a log line cut by a cocotb record as an
+unannotated delay; the parser was mended in the next commit, on which CI was
+not run again. The flow figures above come from the run of commit 3883e02 on
+the same RTL, where all 28 rows but the two loop lock rows were met. The drift
 bench holds the band that the search picked over -40 to 125 C and over 1.14
 to 1.26 V, and the oscillator bench prints the ring's slopes at 500 MHz:
--5.4 / +10.5 / -9.2 %/V and +179 / -58 / +40 ppm/C at tt / ss / ff
+-5.3 / +10.8 / -9.1 %/V and +177 / -48 / +36 ppm/C at tt / ss / ff
 (`doc/drift.md`).
 
 ### Power
 
 | part | power | run, source |
 |---|---|---|
-| analog loop with the monitor and the 200 fF load (row power) | 2.50 mW | `loop`, tt, N = 10, extracted |
-| the same at the other points | 2.09 to 3.08 mW | `loop`, every corner and ratio, extracted |
+| analog loop with the monitor and the 200 fF load (row power) | 2.97 mW | `loop`, tt, N = 10, extracted |
+| the same at the other points | 2.49 to 3.61 mW | `loop`, every corner and ratio, extracted |
 | the monitor alone, supply and its share of CLK_OUT | 35 uW | `monitor`, tt, schematic |
 | control logic at 500 MHz | 1.05 mW, of which 0.31 mW in the clock trees | `flow`, the same run, routed netlist with SDF delays at typical, activity of a gate-level lock and readout at N = 10 (`doc/flow.md`, Power) |
 | control logic, default activity | 1.24 mW slow, 1.89 mW fast | `flow`, the same run, the flow's own final report, OpenSTA's default activity with CNT_CLK at its fastest (334 MHz) |
-| the IP with EN low and REF_IN held low | 0.094 / 1.19 / 0.038 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted detector, pump, ring, divider and buffer (`doc/power_down.md`) |
+| the IP with EN low and REF_IN held low | 0.094 / 1.23 / 0.038 uA at tt / ss / ff | power-down bench from `make test`, schematic with the extracted detector, pump, ring, divider and buffer (`doc/power_down.md`) |
 
 The logic's figure comes from a gate-level simulation of the routed netlist,
-not from the transistors. With it the IP takes about 3.55 mW at 500 MHz,
+not from the transistors. With it the IP takes about 4.02 mW at 500 MHz,
 against the specification's 14 mW for the analog part with the monitor. The
 logic is over the architecture's 0.4 mW, mostly in its clock pins and clock
 trees (`doc/flow.md`, Power). The ring's own
 current reference and its supply-pushing path take about 0.5 mW of the
-analog loop's share (`doc/notes.md`, Oscillator).
+analog loop's share, and the mirror input that charges the fixed current's
+filter at enable about 0.47 mW more (`doc/notes.md`, Oscillator).
 
 ### Open items
 
@@ -171,7 +176,7 @@ each with its reason. After the run above these are:
   activity after three cuts of the RTL, against 0.4 mW;
 - the nets that only leakage holds while EN is low (the loop filter's and
   the monitor ladder's), which have no pull device yet (`doc/power_down.md`);
-- the run budget: the clean-clone run took 51.7 min and 338.7 CPU-min, over
+- the run budget: the clean-clone run took 89.5 min and 582.5 CPU-min, over
   the architecture's 30 to 35 min on 8 cores, the specification's aim of
   30 min and the about 200 CPU-min that CI's 120 min hold on a 2-core
   machine (`doc/run_time.md`).
@@ -201,7 +206,7 @@ deck, an LVS match of the detector and pump, and the static phase error on
 the extracted pair alone at the three corners (40.1 / 39.6 / 38.5 ps against
 120 ps, same run, with the slip detector's taps on the detector).
 `signoff run signoff/vco.toml` holds the same checks on the ring, and its
-f_high row on the extracted ring alone: 817.7 / 695.8 / 959.1 MHz at tt / ss / ff
+f_high row on the extracted ring alone: 819.0 / 696.5 / 960.8 MHz at tt / ss / ff
 against 600 MHz. The cell areas come from those runs' LVS and the wiring from
 their extraction. Two layout slips are planted and caught by LVS:
 `tests/faults/layout_leg_source.patch` (one up unit's source left without its
@@ -318,9 +323,10 @@ analysis: the ring's impulse sensitivity from 24 small charge kicks in one
 transient and .noise of its devices at the cycle's bias points, the pump,
 resistor, reference buffer and divider from .noise, each shaped by its loop
 transfer. It is the model bench's jitter estimate at typical, N = 10, in the
-clean-clone CI run of commit 1b1f9d0 (detector, pump and ring extracted,
-jitter 6.95 ps). The run of the table above, with the divider and buffer
-also extracted, printed 6.93 ps.
+clean-clone CI run of commit 314a90e (detector, pump, ring, divider and buffer
+extracted, jitter 9.31 ps, 8.90 ps of it from the oscillator). Each bias
+line's noise is its Norton current, with the lines and the ring held and the
+bias network free.
 
 ## Using it
 

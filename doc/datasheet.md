@@ -193,14 +193,15 @@ state. With REF_IN held low the IP then draws leakage only:
 | corner | supply current with EN low (uA) |
 |---|---|
 | tt_1v20_25c | 0.094 |
-| ss_1v14_125c | 1.19 |
+| ss_1v14_125c | 1.23 |
 | ff_1v26_m40c | 0.038 |
 | ff_1v14_125c | 11.7 |
 
 These come from `benches/off_bench.py` at each corner, schematic with the
 extracted detector, pump, ring, divider and buffer (`doc/power_down.md`): the
-three corners from `make test` in the clean-clone CI run of commit fbce0f3,
-the hot crossing from the same bench on commit cc9c727, outside CI. The
+three corners from `make test` in the clean-clone CI run of commit 314a90e,
+the hot crossing from the same bench on commit cc9c727, outside CI and
+before the ring's fixed-current filter. The
 bench starts the monitor's latches in the state that a running monitor can
 leave, which EN must flip. A running
 reference adds the switching current of the reference buffer's REF_CLK path,
@@ -277,8 +278,8 @@ first lines name the generator, its source and the corner.
 
 measures the blocks at that corner by transistor runs at N = 8, 10 and 12,
 fits them as the model bench does, and writes
-`build/views/tt_1v20_25c/dobrix_params.svh` (about 7 CPU-min of ngspice at
-typical). The file is a build product and is not in the repository. A plant
+`build/views/tt_1v20_25c/dobrix_params.svh` (14.1 CPU-min of ngspice at
+typical on commit 3883e02). The file is a build product and is not in the repository. A plant
 file gives a fixed set instead:
 
     build/venv/bin/python -m views.params --plant tests/cases/synthetic_nominal.json --out DIR
@@ -347,8 +348,8 @@ fixed-seed samples at typical.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit abd707d on
-2026-12-23, from the bench named in each row. "Extracted pair" marks the
+Every figure below comes from the clean-clone CI run of commit 314a90e on
+2026-12-24, from the bench named in each row. "Extracted pair" marks the
 benches that simulate the detector and pump from their extracted layout
 (capacitance only), "extracted ring" those that simulate the ring from its
 extraction with each device's fingers merged, with the extracted divider and
@@ -361,25 +362,25 @@ nothing.
 
 | row | limit | result | corner | bench, source |
 |---|---|---|---|---|
-| f_low | at most 400 MHz | 303.4 / 275.5 / 336.8 MHz | tt / ss / ff | `vco`, extracted ring |
-| f_high | at least 600 MHz | 817.7 / 695.8 / 959.2 MHz | tt / ss / ff | `vco`, extracted ring |
-| band_overlap | at least 3 % | 22.8 / 12.8 / 33.3 % | tt / ss / ff | `vco`, extracted ring |
+| f_low | at most 400 MHz | 304.3 / 276.1 / 338.0 MHz | tt / ss / ff | `vco`, extracted ring |
+| f_high | at least 600 MHz | 819.0 / 696.5 / 960.9 MHz | tt / ss / ff | `vco`, extracted ring |
+| band_overlap | at least 3 % | 22.7 / 12.7 / 33.1 % | tt / ss / ff | `vco`, extracted ring |
 | static_phase_error | at most 120 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch | at most 120 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 | duty_cycle | 47 to 53 % | 50.6 / 50.6 / 50.2 % | tt / ss / ff | `buffer`, extracted ring |
-| duty_cycle_mismatch | 47 to 53 % | 49.63 to 51.38 % over 20 samples | tt | `buffer`, extracted ring |
+| duty_cycle_mismatch | 47 to 53 % | 49.21 to 51.48 % over 20 samples | tt | `buffer`, extracted ring |
 | monitor_trip | at most 1 point | 0.14 / 0.20 / 0.11 points | tt / ss / ff | `monitor`, schematic, extracted buffer |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.29 points over 20 samples | tt | `monitor`, schematic, extracted buffer |
 | phase_margin | at least 55 deg | 60.0 to 61.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 2.27 to 3.39 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 6.93 ps (estimate) | tt, N = 10 | `model`, model |
-| lock_typical | locked | locked at N = 8, 10, 12, 1.00 to 1.42 us after release | tt | `loop`, extracted |
-| lock | locked | locked at all nine, 0.46 to 1.64 us after release, 0.04 to 4.02 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
-| lock_whole_typical | locked | locked 1.36 us after release, 35.5 ps p-p | tt, N = 10 | `whole`, extracted |
-| model_phase_step | at most 20 % | 3.3 to 4.2 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
-| model_freq_step | at most 20 % | 2.5 to 5.8 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
-| power | at most 14 mW | 2.50 mW, monitor included | tt, N = 10 | `loop`, extracted |
-| ref_spur | at most -35 dBc | -61.2 dBc | ss, N = 10 | `loop`, extracted |
+| bandwidth | 1.2 to 4.0 MHz | 2.28 to 3.38 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 9.31 ps (estimate) | tt, N = 10 | `model`, model |
+| lock_typical | locked | locked at N = 8, 10, 12, 0.94 to 1.38 us after release | tt | `loop`, extracted |
+| lock | locked | locked at all nine, 0.36 to 1.66 us after release, 0.05 to 4.45 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
+| lock_whole_typical | locked | locked 1.42 us after release, 34.2 ps p-p | tt, N = 10 | `whole`, extracted |
+| model_phase_step | at most 20 % | 3.3 to 4.5 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| model_freq_step | at most 20 % | 2.2 to 5.8 % | every corner, N = 8, 10, 12 | `loop`, extracted against model |
+| power | at most 14 mW | 2.97 mW, monitor included | tt, N = 10 | `loop`, extracted |
+| ref_spur | at most -35 dBc | -64.5 dBc | ss, N = 10 | `loop`, extracted |
 | logic_tests | 0 failing | 0 of 30 cases (and 0 of 3 comparison cases of the macro model) | once | `logic`, RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | once | `logic`, RTL in Icarus |
 | flow_setup_slack | at least 0 | 1.094 ns (slow Liberty, 5 % derate) | slow and fast | `flow`, routed logic |
@@ -387,27 +388,28 @@ nothing.
 | flow_drc | 0 | 0 (density rules left to the chip) | once | `flow`, routed logic |
 | flow_lvs | 0 | 0 | once | `flow`, routed logic |
 | flow_antenna | 0 | 0 | once | `flow`, routed logic |
-| drift_temperature | at least 0 V | 0.075 / 0.107 / 0.175 V | tt / ss / ff | `drift`, extracted ring |
-| drift_supply | at least 0 V | 0.116 / 0.073 / 0.143 V | tt / ss / ff | `drift`, extracted ring |
+| drift_temperature | at least 0 V | 0.072 / 0.107 / 0.173 V | tt / ss / ff | `drift`, extracted ring |
+| drift_supply | at least 0 V | 0.112 / 0.075 / 0.140 V | tt / ss / ff | `drift`, extracted ring |
 | cold_lock_time (stretch) | at most 8 us | 6.58 to 7.30 us | every corner, N = 8, 10, 12 | `model`, model |
 | static_phase_error_stretch (stretch) | at most 60 ps | 40.1 / 39.6 / 38.5 ps | tt / ss / ff | `pfdcp`, extracted pair |
 | static_phase_error_mismatch_stretch (stretch) | at most 60 ps | 25.1 to 57.5 ps over 20 samples | tt | `pfdcp`, extracted pair |
 
 A band that the search picked stays usable while the die warms or cools over
 -40 to 125 C and while its supply moves over 1.14 to 1.26 V: the drift rows
-leave at least 73 mV between the control voltage and the window's edge
-(supply row at the slow corner) and 75 mV for temperature (typical). A die
+leave at least 75 mV between the control voltage and the window's edge
+(supply row at the slow corner) and 72 mV for temperature (typical). A die
 searched cold at 1.26 V that warms to 125 C while its supply sags to 1.14 V
-keeps 119 / 130 / 133 mV at tt / ss / ff (drift bench with `--combined`,
-extracted ring, `doc/drift.md`); no row holds that case. At a fixed control
-voltage the ring moves -5.4 / +10.5 / -9.2 % per volt of supply and
-+179 / -58 / +40 ppm per degree at tt / ss / ff (oscillator bench, 500 MHz,
+kept 119 / 130 / 133 mV at tt / ss / ff before the fixed current was filtered
+(drift bench with `--combined`, extracted ring, `doc/drift.md`, not run
+again since); no row holds that case. At a fixed control
+voltage the ring moves -5.3 / +10.8 / -9.1 % per volt of supply and
++177 / -48 / +36 ppm per degree at tt / ss / ff (oscillator bench, 500 MHz,
 extracted ring). A larger drift raises loss of lock, and with relock on the logic
 searches again, which costs about 6 us of unsettled clock.
 
 | figure | result | run, source |
 |---|---|---|
-| supply power, analog loop with the monitor and 200 fF | 2.50 mW (tt, 500 MHz), 2.09 to 3.08 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted |
+| supply power, analog loop with the monitor and 200 fF | 2.97 mW (tt, 500 MHz), 2.49 to 3.61 mW over every corner and ratio (400 to 600 MHz) | `loop`, extracted |
 | monitor alone, supply and its share of CLK_OUT | 35 uW (tt), 28 to 44 uW at the corners | `monitor`, schematic, extracted buffer |
 | control logic at 500 MHz | 1.05 mW (typical), 0.31 mW of it in the clock trees | `flow` in the same run, routed netlist with SDF delays at typical, activity of a gate-level lock and readout at N = 10 |
 | control logic, default activity | 1.24 mW slow, 1.89 mW fast | the same run, the flow's final report, OpenSTA's default activity, CNT_CLK at 334 MHz |
@@ -420,9 +422,9 @@ searches again, which costs about 6 us of unsettled clock.
 | static phase error over 20 mismatch samples at the slow corner | 36.3 to 74.8 ps | `make pfdcp-mismatch` on commit 84566bc's netlists, extracted pair (`doc/charge_pump.md`) |
 
 The analog side and the logic stand side by side at typical and 500 MHz:
-2.50 mW for the analog loop with the monitor (transistors, extracted) and
+2.97 mW for the analog loop with the monitor (transistors, extracted) and
 1.05 mW for the logic (gate-level activity on the routed netlist), about
-3.55 mW in all. The logic is over the 0.4 mW that the architecture gives it,
+4.02 mW in all. The logic is over the 0.4 mW that the architecture gives it,
 mostly in its registers' clock pins and its clock trees.
 
 ## Plots
@@ -461,9 +463,10 @@ analysis. The ring's share comes from its impulse sensitivity (24 small
 charge kicks in one transient) and from .noise of its devices at the cycle's
 bias points. The pump, resistor, reference buffer and divider come from
 .noise. Each is shaped by its loop transfer. The plot is the model bench's
-estimate at typical, N = 10, in the clean-clone CI run of commit 1b1f9d0
-(detector, pump and ring extracted, jitter 6.95 ps). The run of commit
-fbce0f3, with the divider and buffer also extracted, printed 6.93 ps.
+estimate at typical, N = 10, in the clean-clone CI run of commit 314a90e
+(detector, pump, ring, divider and buffer extracted, jitter 9.31 ps). Each
+bias line's noise is its Norton current, with the lines and the ring held and
+the bias network free.
 
 ![Detector layout](layout_pfd.png)
 

@@ -70,7 +70,7 @@ simulation fails.
 
 All figures in this section come from the drawn ring's merged extraction. The
 rows' figures come from the drift bench in the clean-clone CI run of commit
-822ded1, the same as
+3883e02 (commit 314a90e printed the same margins), the same as
 
 ```
 build/venv/bin/python -m benches.drift_bench --corner CORNER --folder build/runs/drift/CORNER
@@ -81,17 +81,16 @@ the preset divider sits at 0.475 vdd (analog/vco.spice and analog/lpf.spice).
 
 | corner | `margin_temperature_v` | worst temperature case | `margin_supply_v` | worst supply case | ngspice CPU |
 |---|---|---|---|---|---|
-| tt_1v20_25c | 0.0750 | N = 8, band 5 searched at -40 C, held at 125 C (0.425 V) | 0.1159 | N = 8, band 5 searched at 1.14 V, held at 1.20 V (0.466 V) | 6.93 min |
-| ss_1v14_125c | 0.1070 | N = 8, band 4 searched at 125 C, held at -40 C (0.457 V) | 0.0725 | N = 10, band 3 searched at 1.26 V, held at 1.14 V (0.718 V) | 5.87 min |
-| ff_1v26_m40c | 0.1752 | N = 8, band 7 searched at -40 C, held at 125 C (0.525 V) | 0.1429 | N = 12, band 2 searched at 1.14 V, held at 1.20 V (0.493 V) | 5.60 min |
+| tt_1v20_25c | 0.0718 | N = 8, band 5 searched at -40 C, held at 125 C (0.422 V) | 0.1122 | N = 8, band 5 searched at 1.14 V, held at 1.20 V (0.462 V) | 21.8 min |
+| ss_1v14_125c | 0.1068 | N = 8, band 4 searched at 125 C, held at -40 C (0.457 V) | 0.0753 | N = 10, band 3 searched at 1.26 V, held at 1.14 V (0.715 V) | 18.3 min |
+| ff_1v26_m40c | 0.1725 | N = 8, band 7 searched at -40 C, held at 125 C (0.523 V) | 0.1395 | N = 12, band 2 searched at 1.14 V, held at 1.20 V (0.490 V) | 17.3 min |
 
-Both rows are met at every corner. With the bands graded again on the
-extracted ring, the slow corner's top band reaches 695.8 MHz at the window's
-top, so 600 MHz no longer needs band 0 near the top of the window, and the
-slow corner's least margin rose from 49 to 73 mV. The typical corner's
+Both rows are met at every corner. The least margin is the typical corner's
 temperature case, a band searched cold and held hot near the bottom of the
-window, is now the least (75 mV). The preset levels were 0.537 V at 1.14 V,
-0.567 V at 1.20 V and 0.597 V at 1.26 V, within 1 mV from -40 to 125 C.
+window (72 mV). Every ring run skips 90 ns of start-up while the fixed
+current's filter charges, so the bench takes about three times the CPU of a
+26 ns start. The preset levels were 0.537 V at 1.14 V, 0.567 V at 1.20 V and
+0.597 V at 1.26 V, within 1 mV from -40 to 125 C.
 
 ### Warming while the supply sags
 
@@ -104,7 +103,8 @@ build/venv/bin/python -m benches.drift_bench --combined --corner CORNER --folder
 
 searches at 1.26 V and -40 C and holds at 1.14 V and 125 C, and the reverse.
 The figures below come from the drawn ring's merged extraction, on the
-layout and netlists of the change that drew the ring (run outside CI).
+layout and netlists of the change that drew the ring (run outside CI). They
+were not run again on the ring with its fixed current filtered.
 
 | corner | `margin_combined_v` | worst case | ngspice CPU |
 |---|---|---|---|
@@ -130,9 +130,9 @@ From the oscillator bench in the same CI run (`build/venv/bin/python -m benches.
 
 | corner | band | held control (V) | `supply_pushing_pct_per_v` | `temperature_slope_ppm_per_c` |
 |---|---|---|---|---|
-| tt_1v20_25c | 4 | 0.6530 | -5.4 | +179 |
-| ss_1v14_125c | 2 | 0.5253 | +10.5 | -58 |
-| ff_1v26_m40c | 5 | 0.6019 | -9.2 | +40 |
+| tt_1v20_25c | 4 | 0.6495 | -5.3 | +177 |
+| ss_1v14_125c | 2 | 0.5226 | +10.8 | -48 |
+| ff_1v26_m40c | 5 | 0.5987 | -9.1 | +36 |
 
 The architecture's budget is about 200 ppm per degree and a supply pushing
 between about -40 % and 0 % per volt. The slow corner pushes +10.5 % per

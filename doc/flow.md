@@ -341,3 +341,12 @@ gate-level cases read half a cycle later.
 detailed placement, and ORFS synthesised again inside `make cts` on the new
 file. That run was discarded. Fix: the RTL stays unchanged while a flow runs,
 and the baseline was run again from a copied tree.
+
+**A timing-check warning read as an unannotated delay.** The gate-level
+activity run failed once with "1 delays not annotated" on RTL and flow
+settings that had passed the run before (clean-clone CI run of commit
+314a90e). Cause: Icarus writes its SDF warnings to stderr and cocotb its
+records to stdout, both into `sim.log`, and a cocotb record cut one "TIMINGCHECK
+not supported" warning after its line number, so the rest stood on a line of
+its own. Fix: `flow/activity.py` joins a cut warning to the next lone tail
+before it judges it; a cut warning without a tail stays a complaint.

@@ -138,6 +138,17 @@ under 2 ns. The behavioural oscillator used while closing the loop
 (XSPICE d_osc) still moves its edges by a few ns with the time steps, so only
 the transistor runs land on 3 ns.
 
+**Every loop run read unlocked once the ring's fixed current was filtered.**
+The whole deck starts its ring from the ring run, which keeps PRESET high,
+while the deck holds PRESET low. The preset switch's inverter therefore
+opened the switch at the start of the deck, and ndf stepped as at a release:
+the phase error went from +97.6 to -160.2 ps over the 25 cycles at tt,
+N = 10, and the sign check failed at all nine points (clean-clone CI run of
+commit 3883e02). A loop long in lock never sees that step, so the deck now
+starts presetb at its level in lock; the same deck's error then falls from
+120 ps to 11 to 16 ps against the settling deck's 25 ps. The release itself
+stays in the whole bench, which runs it from the preset state.
+
 ## Output buffer
 
 **Duty cycle pulled low by the linearized ring.** The ring's own output duty
@@ -401,12 +412,18 @@ devices added by hand:
 
 The kept filter needs the capacitor charged at enable. The preset switch
 shorts the resistor while PRESET is high, and the mirror input runs at eight
-times the reference (456 uA) so that it charges the MIM within 45 to 80 ns at
-the three corners. The ring decks therefore skip 90 ns of start-up instead of
-26 ns, and the oscillator bench times the start-up and stops where it is
-later. The switch's pmos is 1.5 times its nmos so that their channel charges
-cancel when PRESET falls: 10/15 um steps ndf by under 0.1 mV, where 20/40 um
-stepped it by 1.1 mV (+0.56 % in frequency). A single-finger 20 um switch
+times the reference (456 uA) so that it charges the MIM. The period comes
+within 0.1 % of its final value 45.5 / 86.4 / 44.6 ns after enable at tt /
+ss / ff (oscillator bench, `start_ns`, clean-clone CI run of commit 3883e02),
+so the ring decks skip 90 ns of start-up instead of 26 ns, and the oscillator
+bench stops where the start-up is later. The ring benches take about three
+times their former CPU for it. The switch's pmos is 1.5 times its nmos so
+that their channel charges cancel when PRESET falls: on the schematic 10/15
+um stepped ndf by under 0.1 mV, where 20/40 um stepped it by 1.1 mV (+0.56 %
+in frequency). In the drawing the gate wires of the switch couple to ndf, and
+ndf steps by -0.5 mV when PRESET falls, -0.24 % in frequency at tt, which the
+resistor removes over about 3 us (a transient of the extracted ring alone at
+0.57 V, run outside the benches). A single-finger 20 um switch
 read 12.7 k at ss, 1.14 V, -40 C against 609 ohm for the same width in four
 fingers, and the ring took 150 ns to settle with it, so every switch device
 is fingered at 5 um or less.

@@ -14,37 +14,36 @@ runs.
 ## Clean-clone run
 
 The figures below come from one run of `.ci/run` under `/usr/bin/time -v` on a
-clean clone of commit abd707d (2026-12-23) on the 8-core machine, with an
+clean clone of commit 314a90e (2026-12-24) on the 8-core machine, with an
 empty HOME. No other simulation ran on the machine during the run.
 
 | part | wall time |
 |---|---|
-| Python environment | 0.3 min (18 s) |
-| layout of the five drawn blocks and their extraction | 0.3 min (18 s) |
-| tests (`pytest`, 607 cases, 151 s) beside the power-down bench (three corners) and the sign-offs of the divider (three corners at once) and the buffer | 6.2 min (14:56:33 to 15:02:43) |
-| `signoff/pfdcp.toml`: DRC, LVS, extraction, 3 detector and pump runs, 1 planted fault | 1.8 min |
-| `signoff/vco.toml`: DRC, LVS, extraction, 3 ring runs, 1 planted fault | 0.5 min |
-| `signoff/dobrix.toml`, benches | 38.7 min (2321 s) |
-| `signoff/dobrix.toml`, three planted faults | 3.9 min (236 s) |
-| `.ci/run` in all | 51.7 min (3099.3 s) |
+| `signoff/dobrix.toml`, benches | 66.2 min (3970 s) |
+| `signoff/dobrix.toml`, three planted faults | 8.6 min (517 s) |
+| `.ci/run` in all | 89.5 min (5368 s) |
 
-The user and system time of the whole of `.ci/run` was 338.7 CPU-min
-(20130.6 s user, 193.5 s system). `make test` is `.ci/run` less the
-environment build, so it took about 51.4 min and about 338.4 CPU-min.
+The user and system time of the whole of `.ci/run` was 582.5 CPU-min
+(34688.5 s user, 263.3 s system). Every analog and logic row passed, and the
+flow's five rows gave no value: the gate-level activity run read a warning cut
+by a cocotb record as an unannotated delay (`doc/flow.md`, Failures met), so
+that run ended on SIGNOFF FAIL. The parser was mended in the commit after it,
+and the whole of CI was not run again on that commit.
 
 The specification aims at 30 minutes and the architecture budgets 30 to
-35 min on 8 cores, so this run is over both, by 16.7 min on the
-architecture's figure. The clean-clone run of commit fbce0f3 on the same day
-and machine, with the same analog decks, took 44.2 min and 288.0 CPU-min,
-with other light work beside it from its twelfth minute. This run adds the
-macro model's comparison and the example in two simulators to the logic
-bench (2.2 CPU-min against 1.7) and the gate-level activity run to the flow
-bench (7.19 min against 6.38), but every other bench took longer too: the
-loop runs 133.9 min against 112.8 (12.6 to 16.9 each against 10.6 to 14.0),
-the whole bench 19.0 against 14.8, and the detector and pump bench, whose
-decks did not change, 38.7 against 34.0. Every analog figure was the same to
-the last digit in both runs, so the spread is the machine's from one run to
-the next. Its cause was not measured.
+35 min on 8 cores, so this run is far over both. Against the run of commit
+abd707d (51.7 min, 338.7 CPU-min) it adds the ring's start-up: every ring run
+now skips 90 ns while the fixed current's filter charges, against 26 ns
+before, and the oscillator bench times that start-up once a corner. The ring
+runs of the oscillator, drift, buffer and model benches and the ring and
+divider run of the loop and whole benches grew with it, and the power-down
+bench's search for the floating groups' levels needed more Newton runs on the
+new ring (6.8 to 9.4 CPU-min at tt against 1.1). The clean-clone run of commit
+3883e02, the same decks without the loop bench's fix, took 72.7 min and
+478.8 CPU-min, with `make views` beside it for its first 10 minutes; the
+detector and pump bench, whose decks did not change, took 55.8 min in all in
+the later run against 38.7 in the run of commit abd707d, so part of the spread
+is the machine's.
 
 ## Figures that changed
 
@@ -89,24 +88,21 @@ the run above:
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| loop | 9 | 133.9 | 16.9 |
-| whole | 1 | 19.0 | 19.0 |
-| flow (8 threads, gate-level activity run included) | 1 | 7.2 | 7.2 |
-| model | 9 | 28.0 | 5.4 |
-| drift (ngspice CPU) | 3 | 20.6 | 7.8 |
-| vco (ngspice CPU) | 3 | 12.0 | 4.3 |
-| pfdcp | 23 | 38.7 | 1.7 |
-| buffer | 23 | 23.4 | 1.2 |
-| monitor | 23 | 9.0 | 0.4 |
-| logic (cocotb, 30 cases, the macro comparison, the example in Icarus and Verilator, and the reset test) | 1 | 2.2 (CPU) | 2.2 |
-| off (from `make test`, before the sign-off runs) | 3 | 3.2 | 1.1 |
-| div (`signoff/div.toml`, from `make test`) | 3 | 6.1 (365 s wall, three at once) | 6.1 |
+| loop | 9 | 177.0 | 21.9 |
+| whole | 1 | 26.2 | 26.2 |
+| model | 9 | 53.7 | 9.2 |
+| drift | 3 | 63.0 | 24.8 |
+| vco | 3 | 37.7 | 14.4 |
+| pfdcp | 23 | 55.8 | 2.9 |
+| off (from `make test`, before the sign-off runs) | 3 | 12.0 (CPU) | 9.4 |
+
+The other benches were not summed for this run.
 
 The rows stand in the locked file longest run first, so the whole bench and
 seven loop runs start together, the other two loop runs as soon as cores
-free, and the short benches fill in behind them. With ten runs of 12.6 to
-19.0 min on 8 cores, two rounds of long runs set a floor of about 30 to
-36 min under the benches' wall time, and the specification's 30 min would
+free, and the short benches fill in behind them. With ten runs of 14 to
+26 min on 8 cores, two rounds of long runs set a floor of about 35 to
+45 min under the benches' wall time, and the specification's 30 min would
 need each long run under about 12 CPU-min with the rest of the run around
 them. The flow's own steps on 4 and 2 threads are in
 `doc/flow.md` (Run time).
@@ -199,6 +195,8 @@ The clean-clone runs, each on the machine of its day:
 | 1b1f9d0 | files moved to `model/`, `benches/` and `reports/`, the monitor's filter on CLK_OUT in the ring decks | about 51.5 min | 347.2 CPU-min |
 | fbce0f3 | divider and output buffer drawn on the kit's PCells, signed off alone and simulated from their extraction | about 43.9 min | 288.0 CPU-min |
 | abd707d | macro model and its comparison, the logic's power from gate-level activity, RTL cut for power | about 51.4 min | 338.7 CPU-min |
+| 3883e02 | ring's fixed current filtered, ring runs skip 90 ns of start-up (loop runs read unlocked) | about 72.4 min | 478.8 CPU-min |
+| 314a90e | the same with the loop bench's whole deck started in lock (flow rows errored) | about 89.2 min | 582.5 CPU-min |
 
 Three attempts on the budget before the last run are recorded in
 `doc/notes.md` ("CI over its run budget").
