@@ -125,10 +125,11 @@ def sdf_complaints(log):
     messages, heads = [], []
     for line in log.splitlines():
         if re.match(r"SDF (ERROR|WARNING)", line):
-            if re.match(r"SDF (ERROR|WARNING): \S+?:\d+: ", line):
-                messages.append(line)
+            head = re.match(r"SDF (?:ERROR|WARNING): \S+?:\d+(?!\d|: )", line)
+            if head:
+                heads.append(head.group(0))
             else:
-                heads.append(re.match(r"SDF (?:ERROR|WARNING): \S+?:\d*", line).group(0))
+                messages.append(line)
         elif heads and re.match(r"\d*: \S", line):
             messages.append(heads.pop(0) + line)
     return [message for message in messages + heads if not SDF_EXPECTED.match(message)]

@@ -155,3 +155,7 @@ def test_cut_warning_of_another_kind_stays_a_complaint():
     log = ("SDF WARNING: run/icarus.sdf:3   110.00ns INFO     test    activity window opens\n"
            "4: Unable to find port X in cell Y.\n")
     assert activity.sdf_complaints(log) == ["SDF WARNING: run/icarus.sdf:34: Unable to find port X in cell Y."]
+
+
+def test_warning_without_a_line_number_stays_a_complaint():
+    assert activity.sdf_complaints("SDF WARNING: Unable to open the file\n") == ["SDF WARNING: Unable to open the file"]
