@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import lockmeas, ringdeck, settling, spicerun
+from benches import lockmeas, pumpcharge, ringdeck, settling, spicerun
 from model import loopmodel
 from model.blockfit import LOAD_BAND_HZ, LOAD_SPREAD, fit_loaded_filter, window
 
@@ -486,3 +486,62 @@ def step_blocks(folder, header, cells, vdd, ratio, band, voltages, frequencies, 
                             pump_vctrl=pump_vctrl, pump_up=up, pump_down=down, resistance=resistance, c1=c1, c2=c2,
                             overlap=overlap, divider_delay=divider_delay)
 
+
+
+
+
+# Offsets at the detector inputs, feedback late positive, about the balance points that the detector and pump
+# bench reads (within 60 ps of zero over the corners and the mismatch run), after two settling cycles
+CHARGE_OFFSETS = (-100e-12, -60e-12, -20e-12, 20e-12, 60e-12, 100e-12)
+CHARGE_SETTLE = 2
+
+
+def measure_pump_gain(folder, header, cells, vdd, vctrl, code=0, offsets=CHARGE_OFFSETS):
+    """The pump's gain in lock: the slope of the net charge that the pump puts on a control node held at vctrl in
+    each reference cycle, against the offset at the detector, where that charge is zero. The detector and pump
+    bench's deck, one offset a cycle. Returns (balance offset in s, gain in A, offsets, charges in C per cycle)."""
+    rows = [("lock", vctrl, code, offsets[0], False)] * CHARGE_SETTLE
+    rows += [("lock", vctrl, code, offset, True) for offset in offsets]
+    spicerun.run(pumpcharge.deck(header, cells, vdd, rows, "charge.raw"), folder, "charge")
+    offsets_read, charges = pumpcharge.offsets_and_charges(spicerun.read_raw(Path(folder) / "charge.raw"), rows, vdd)
+    (Path(folder) / "charge.raw").unlink()
+    picked = [index for index, row in enumerate(rows) if row[4]]
+    offsets_read, charges = offsets_read[picked], charges[picked]
+    order = np.argsort(offsets_read)
+    balance, gain = charge_slope(offsets_read[order], charges[order])
+    return balance, gain, offsets_read[order], charges[order]
+
+
+def charge_slope(delays, charges):
+    """Delay where the net charge per cycle crosses zero, and its slope there, from the parabola through the
+    three delays nearest that crossing. The charge must rise with the delay, as UP widens against DN."""
+    delays, charges = np.asarray(delays, float), np.asarray(charges, float)
+    if delays.size < 3 or np.any(np.diff(delays) <= 0) or not np.all(np.isfinite(charges)):
+        raise lockmeas.MeasurementError("the charge run needs three or more rising delays with finite charges")
+    crossing = np.nonzero((charges[:-1] < 0) & (charges[1:] >= 0))[0]
+    if crossing.size != 1:
+        raise lockmeas.MeasurementError(
+            f"the net charge does not cross zero once, rising, from {delays[0] * 1e12:.0f} to "
+            f"{delays[-1] * 1e12:.0f} ps: " + ", ".join(f"{value * 1e15:.2f}" for value in charges) + " fC")
+    # The crossing's two delays, and the neighbour on whichever side has the smaller charge
+    low = int(crossing[0])
+    if low == 0:
+        first = 0
+    elif low + 2 >= delays.size:
+        first = low - 1
+    else:
+        first = low - 1 if abs(charges[low - 1]) < abs(charges[low + 2]) else low
+    scale = 1e-10
+    x, y = delays[first:first + 3] / scale, charges[first:first + 3]
+    a, b, c = np.polyfit(x, y, 2)
+    straight = delays[low] / scale - charges[low] * (delays[low + 1] - delays[low]) / scale / (
+        charges[low + 1] - charges[low])
+    roots = [root.real for root in np.roots([a, b, c]) if abs(root.imag) < 1e-12
+             and delays[low] / scale - 1e-9 <= root.real <= delays[low + 1] / scale + 1e-9]
+    if not roots:
+        raise lockmeas.MeasurementError("the parabola through the charges has no zero between the crossing's delays")
+    zero = min(roots, key=lambda root: abs(root - straight))
+    slope = (2 * a * zero + b) / scale
+    if slope <= 0:
+        raise lockmeas.MeasurementError("the net charge falls with the delay at the lock point")
+    return float(zero * scale), float(slope)

@@ -13,15 +13,26 @@ JITTER_CORNER = "tt_1v20_25c"
 JITTER_RATIO = 10
 
 
-def operating_points(blocks, points, ratio, code, delay):
-    """A linear operating point for each band that holds N x 50 MHz in the window."""
+def held_current(blocks, code, vctrl):
+    """Mean of the pump's up and down currents held DC at a control voltage."""
+    return float((blocks.up(code, vctrl) + blocks.down(code, vctrl)) / 2)
+
+
+def operating_points(blocks, points, ratio, code, delay, gain_ratio):
+    """A linear operating point for each band that holds N x 50 MHz in the window. The pump's gain at each is its
+    held current there times gain_ratio, the ratio of the gain in lock to the held current where that was read."""
     found = []
     for band, vctrl, kvco in points:
-        current = (blocks.up(code, vctrl) + blocks.down(code, vctrl)) / 2
-        found.append(loopgain.OperatingPoint(ratio=ratio, kvco=kvco, pump_current=float(current),
+        current = held_current(blocks, code, vctrl) * gain_ratio
+        found.append(loopgain.OperatingPoint(ratio=ratio, kvco=kvco, pump_current=current,
                                              resistance=blocks.resistance, c1=blocks.c1, c2=blocks.c2,
                                              delay=delay, band=band, vctrl=vctrl))
     return found
+
+
+def gain_point(points):
+    """The operating point at which the pump's gain in lock is read: the middle one by control voltage."""
+    return sorted(points, key=lambda point: point[1])[(len(points) - 1) // 2]
 
 
 def main():
@@ -52,12 +63,27 @@ def main():
     code = loopmodel.PUMP_RESET[ratio]
     delay = detector_delay + blocks.divider_delay
 
+    # Read the pump's gain in lock: the slope of its net charge per cycle against the offset at the detector,
+    # at the lock point, with the control node held at an operating point's lock voltage
+    band, vctrl, _ = gain_point(points)
+    balance, gain, delays, charges = blockmeas.measure_pump_gain(folder / "charge", header, cells, vdd, vctrl,
+                                                                 code=code)
+    held = held_current(blocks, code, vctrl)
+    print(f"model: pump gain in lock at band {band}, {vctrl:.3f} V: net charge per cycle "
+          + ", ".join(f"{charge * 1e15:.2f}" for charge in charges) + " fC with FB "
+          + ", ".join(f"{delay * 1e12:.1f}" for delay in delays) + f" ps behind the reference at the detector; "
+          f"zero at {balance * 1e12:.1f} ps, slope {gain * 1e6:.2f} uA against {held * 1e6:.2f} uA held DC "
+          f"({gain / held:.3f} times)", flush=True)
+
     # Judge every operating point
     worst = None
     print(f"model: pump code {code}, loop delay {delay * 1e12:.0f} ps beside half a reference period")
     print("model: band, control voltage (V), Kvco (MHz/V), Kvco/f (1/V), Icp (uA), f_c (MHz), margin (deg), "
           "bandwidth (MHz)")
-    points_found = operating_points(blocks, points, ratio, code, delay)
+    # The linear loop takes the held current
+    points_found = operating_points(blocks, points, ratio, code, delay, 1.0)
+    used = next(point.pump_current for point in points_found if point.band == band)
+    print(f"pump_gain_error_pct = {100 * (used / gain - 1):.3f}")
     for point in points_found:
         found = loopgain.summary(point)
         print(f"model: {point.band} {point.vctrl:.3f} {point.kvco / 1e6:.1f} "

@@ -33,6 +33,13 @@ CROSSINGS = {
     "tt_1v14_125c": dict(process="tt", vdd=1.14, temp=125, res="typ", cap="typ"),
 }
 
+# Every crossing of the supply and temperature ranges with typical, slow and fast transistors, the
+# passives at the transistors' side (slow with wcs, fast with bcs), for the loop-gain sweep outside CI
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+SUPPLY_TEMPERATURE = {f"{process}_{vdd:.2f}_{'m' if temp < 0 else ''}{abs(temp)}c".replace(".", "v", 1):
+                      dict(process=process, vdd=vdd, temp=temp, res=side, cap=side)
+                      for process, side in PASSIVES.items() for vdd in (1.14, 1.2, 1.26) for temp in (-40, 25, 125)}
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
 
@@ -42,13 +49,13 @@ class SimulationError(RuntimeError):
 
 
 def corners():
-    """The specification's corners and the crossings, by name."""
+    """The specification's corners, the crossings and the supply and temperature grid, by name."""
     text = (ROOT / "signoff/dobrix.limits.toml").read_text()
     found = {}
     for corner in tomllib.loads(text)["corner"]:
         found[corner["name"]] = dict(process=corner["process"], vdd=corner["vdd"], temp=corner["temp"],
                                      res=corner.get("res", "typ"), cap=corner.get("cap", "typ"))
-    return found | CROSSINGS
+    return SUPPLY_TEMPERATURE | found | CROSSINGS
 
 
 def corner_header(name, seed=None):

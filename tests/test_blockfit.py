@@ -171,3 +171,23 @@ def test_ring_input_that_is_no_capacitance_fails():
         blockmeas.input_capacitance(frequency, -2j * math.pi * frequency * 68e-15)
     with pytest.raises(lockmeas.MeasurementError, match="six points"):
         blockmeas.input_capacitance(frequency[::3], 2j * math.pi * frequency[::3] * 68e-15)
+
+
+@pytest.mark.parametrize("zero, slope, bend", [(30e-12, 15e-6, 0.0), (-45e-12, 30e-6, -2e8), (75e-12, 12e-6, 3e8)])
+def test_charge_slope_known_answer(zero, slope, bend):
+    """A parabola through the lock point gives back its zero and its slope there."""
+    delays = np.array(blockmeas.CHARGE_OFFSETS)
+    charges = slope * (delays - zero) + bend * slope * (delays - zero) ** 2
+    found_zero, found_slope = blockmeas.charge_slope(delays, charges)
+    assert found_zero == pytest.approx(zero, abs=1e-13)
+    assert found_slope == pytest.approx(slope, rel=1e-6)
+
+
+@pytest.mark.parametrize("charges", [
+    [-4e-15, -3e-15, -2e-15, -1e-15],          # never crosses: the lock point lies outside the delays
+    [1e-15, 0.5e-15, -0.5e-15, -1e-15],        # falls with the delay: the sign is wrong
+    [-1e-15, float("nan"), 1e-15, 2e-15],      # a run that gave no number
+])
+def test_charge_slope_refuses_what_holds_no_lock_point(charges):
+    with pytest.raises(lockmeas.MeasurementError):
+        blockmeas.charge_slope(np.array(blockmeas.CHARGE_OFFSETS), np.array(charges))

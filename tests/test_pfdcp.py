@@ -6,6 +6,7 @@ import pytest
 
 from benches import lockmeas
 from benches import pfdcp_bench as bench
+from benches import pumpcharge
 
 PS = 1e-12
 FC = 1e-15
@@ -115,10 +116,10 @@ def test_worst_setting_in_both_orders(order):
 
 def test_cycle_charges_from_running_total():
     # 2 fC in the first cycle, -3 fC in the second, steps placed mid-cycle
-    starts = bench.FIRST_EDGE + np.arange(3) * bench.REFERENCE_PERIOD
+    starts = pumpcharge.FIRST_EDGE + np.arange(3) * pumpcharge.REFERENCE_PERIOD
     time_axis = np.linspace(0, starts[-1] + 20e-9, 20001)
     running = 2 * FC * (time_axis > starts[0] + 1e-9) - 3 * FC * (time_axis > starts[1] + 1e-9)
-    charges = bench.cycle_charges(time_axis, running, starts)
+    charges = pumpcharge.cycle_charges(time_axis, running, starts)
     print(f"charges {charges / FC}")
     assert charges == pytest.approx([2 * FC, -3 * FC, 0.0], abs=1e-20)
 
@@ -126,8 +127,8 @@ def test_cycle_charges_from_running_total():
 def synthetic_run(rows, zero, vdd=1.2, skew=25 * PS, step=5 * PS):
     """Reference and feedback at the detector and the running charge of a pump balanced at zero."""
     count = len(rows)
-    time_axis = np.arange(0, bench.FIRST_EDGE + count * bench.REFERENCE_PERIOD + 1e-9, step)
-    edges = bench.FIRST_EDGE + np.arange(count) * bench.REFERENCE_PERIOD + 80 * PS
+    time_axis = np.arange(0, pumpcharge.FIRST_EDGE + count * pumpcharge.REFERENCE_PERIOD + 1e-9, step)
+    edges = pumpcharge.FIRST_EDGE + np.arange(count) * pumpcharge.REFERENCE_PERIOD + 80 * PS
     offsets = np.array([row[3] for row in rows]) + skew
 
     def clock(rises):
@@ -141,7 +142,7 @@ def synthetic_run(rows, zero, vdd=1.2, skew=25 * PS, step=5 * PS):
     for edge, charge in zip(edges, per_cycle):
         running += charge * (time_axis > edge + 0.3e-9)
     return {"time": time_axis, "v(ref)": clock(edges), "v(fb)": clock(edges + offsets),
-            "v(charge)": running / bench.SENSE_FARAD}
+            "v(charge)": running / pumpcharge.SENSE_FARAD}
 
 
 @pytest.mark.parametrize("zero", [23 * PS, -37 * PS])
@@ -183,6 +184,6 @@ def test_missing_run_data_fails():
     with pytest.raises(lockmeas.MeasurementError):
         bench.measure(vectors, rows, 1.2)
     with pytest.raises(lockmeas.MeasurementError):
-        bench.cycle_charges(vectors["time"], vectors["v(charge)"], [vectors["time"][-1]])
+        pumpcharge.cycle_charges(vectors["time"], vectors["v(charge)"], [vectors["time"][-1]])
     with pytest.raises(lockmeas.MeasurementError):
         bench.phase_error([])
