@@ -11,7 +11,7 @@ SWEEP_JOBS ?= $(shell nproc)
 # KLayout's own Python reads KLAYOUT_PYTHONPATH, not PYTHONPATH
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
-.PHONY: all venv layout layout-div layout-outbuf signoff-div signoff-outbuf layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic views cold-start flow flow-plot monitor noise tuning drift off band-plan merge-hold model whole whole-sweep whole-step lock-plot tests signoff test clean
+.PHONY: all venv layout layout-div layout-outbuf signoff-div signoff-outbuf layout-plots leak pfdcp-mismatch gmid plots loop loop-table swaps crossings slipdet logic views cold-start flow flow-plot monitor noise tuning drift off band-plan merge-hold model whole whole-sweep whole-step loop-gain-sweep lock-plot tests signoff test clean
 
 all: test
 
@@ -68,6 +68,11 @@ whole: layout
 whole-sweep: layout
 	$(PYTHON) -m reports.whole_sweep acquisitions --workers $(SWEEP_JOBS) --folder $(RUNS)/whole_sweep \
 	  --out doc/whole_runs.md
+
+# the model bench at every crossing of supply and temperature with typical, slow and fast transistors, and
+# every ratio, outside CI; exits non-zero while a run misses the margin or bandwidth
+loop-gain-sweep: layout
+	$(PYTHON) -m reports.loop_gain_sweep --workers $(SWEEP_JOBS) --folder $(RUNS)/loop_gain --out doc/loop_gain.md
 
 # a whole transistor phase step at typical, N = 10, against the settling deck, outside CI
 whole-step: layout

@@ -9,7 +9,7 @@
 XPinv enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XNinv enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* PMOS mirror, one unit current I = Ut ln(7) / R, about 2.2 uA, in each leg
+* PMOS mirror, one unit current I = 1.2 Ut ln(7) / R, about 2.2 uA, in each leg
 * gm/ID 11 at L=2u: 0.64 uA/um, so 3.5 um; long for matching and output resistance
 XP1 a b VDD VDD sg13_lv_pmos w=3.5u l=2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 XP2 b b VDD VDD sg13_lv_pmos w=3.5u l=2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
@@ -32,13 +32,18 @@ XN2c b bc x VSS sg13_lv_nmos w=15u l=1u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u
 XN3b bc bc m VSS sg13_lv_nmos w=3.75u l=1u ng=1 ad=1.275p as=1.275p pd=8.18u ps=8.18u
 XN3a m m VSS VSS sg13_lv_nmos w=15u l=1u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u
 
-* resistor, the filter's leg width so that Icp R tracks it
-* 4 legs of 4 um x 107 um, about 27.8 k; the length sets Iunit, since K
-* moves only in whole units
-XR1 r r1 VSS rppd w=4u l=107u b=0
-XR2 r1 r2 VSS rppd w=4u l=107u b=0
-XR3 r2 r3 VSS rppd w=4u l=107u b=0
-XR4 r3 VSS VSS rppd w=4u l=107u b=0
+* resistor, silicided poly, so that the pump current holds over temperature
+* The drop on R is PTAT, so a resistor whose value rises with T as fast keeps
+* Iunit, and with it the loop's gain, nearly flat: rsil rises 3100 ppm/K,
+* about 1/T at 25 C, where the rppd of the filter moves 170 ppm/K. With rppd
+* here the pump current rose 1.7 times from -40 to 125 C and the loop's
+* bandwidth left its window at fast transistors and 125 C.
+* 4 legs of 0.5 um x 530 um (10 runs of 52.35 um, 9 bends), about 29 k, which
+* keep about 2.2 uA a leg and 4.4 uA on IREF at typical, the pump's unit.
+XR1 r r1 VSS rsil w=0.5u l=52.35u b=9
+XR2 r1 r2 VSS rsil w=0.5u l=52.35u b=9
+XR3 r2 r3 VSS rsil w=0.5u l=52.35u b=9
+XR4 r3 VSS VSS rsil w=0.5u l=52.35u b=9
 
 * output mirror, 1 : 2 to Iunit, wide-swing cascode
 * gm/ID 13 at L=2u: about 1.1 uA/um, so 2 um a unit; the output unit is repeated

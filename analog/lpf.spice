@@ -1,20 +1,22 @@
 * loop filter with preset
 *
-* Wire loads: 0.1 fF/um of Metal2 over the filter's estimated 150 um x 90 um
+* Wire loads: 0.1 fF/um of Metal2 over the filter's estimated 200 um x 130 um
 * footprint, so 10 fF on VCTRL (routed to the oscillator) and 5 fF on the
 * preset nets.
 
 .subckt lpf VDD VSS VCTRL PRESET EN
 
-* zero resistor R = 25 k
-* rppd 4 um wide: four 102 um legs read 26.5 k at typical by DC, so four 96 um legs, wide to match the bias resistor
-Xr1 VCTRL r1 VSS rppd w=4u l=96u b=0
-Xr2 r1 r2 VSS rppd w=4u l=96u b=0
-Xr3 r2 r3 VSS rppd w=4u l=96u b=0
-Xr4 r3 C1 VSS rppd w=4u l=96u b=0
+* zero resistor R = 13.5 k
+* rppd 4 um wide, wide to match the bias resistor: four 96 um legs read 24.8 k at typical, so four 51.7 um legs.
+* R sets the loop's gain with the pump's gain in lock, 1.5 to 1.8 times the pump's held current: 13.5 k puts
+* the crossover near 1.6 MHz at typical on code 00, and C1 with it holds the zero near 370 kHz.
+Xr1 VCTRL r1 VSS rppd w=4u l=51.7u b=0
+Xr2 r1 r2 VSS rppd w=4u l=51.7u b=0
+Xr3 r2 r3 VSS rppd w=4u l=51.7u b=0
+Xr4 r3 C1 VSS rppd w=4u l=51.7u b=0
 
-* C1 = 18 pF
-* cap_cmim 1.5 fF/um2: twelve 31 um squares, 1.5 pF each with fringe
+* C1 = 32 pF
+* cap_cmim 1.5 fF/um2: twenty-two 31 um squares, 1.46 pF each with fringe
 Xc1a C1 VSS cap_cmim w=31u l=31u
 Xc1b C1 VSS cap_cmim w=31u l=31u
 Xc1c C1 VSS cap_cmim w=31u l=31u
@@ -27,10 +29,20 @@ Xc1i C1 VSS cap_cmim w=31u l=31u
 Xc1j C1 VSS cap_cmim w=31u l=31u
 Xc1k C1 VSS cap_cmim w=31u l=31u
 Xc1l C1 VSS cap_cmim w=31u l=31u
+Xc1m C1 VSS cap_cmim w=31u l=31u
+Xc1n C1 VSS cap_cmim w=31u l=31u
+Xc1o C1 VSS cap_cmim w=31u l=31u
+Xc1p C1 VSS cap_cmim w=31u l=31u
+Xc1q C1 VSS cap_cmim w=31u l=31u
+Xc1r C1 VSS cap_cmim w=31u l=31u
+Xc1s C1 VSS cap_cmim w=31u l=31u
+Xc1t C1 VSS cap_cmim w=31u l=31u
+Xc1u C1 VSS cap_cmim w=31u l=31u
+Xc1v C1 VSS cap_cmim w=31u l=31u
 
-* ripple capacitor C2 = 0.45 pF, C1/40
-* 17.3 um square: 300 um2
-Xc2 VCTRL VSS cap_cmim w=17.3u l=17.3u
+* ripple capacitor C2 = 0.8 pF, C1/40
+* 23.8 um square: 566 um2
+Xc2 VCTRL VSS cap_cmim w=23.8u l=23.8u
 
 * preset inverter
 * minimum inverter, it only drives the switch gates

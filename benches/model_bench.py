@@ -80,8 +80,7 @@ def main():
     print(f"model: pump code {code}, loop delay {delay * 1e12:.0f} ps beside half a reference period")
     print("model: band, control voltage (V), Kvco (MHz/V), Kvco/f (1/V), Icp (uA), f_c (MHz), margin (deg), "
           "bandwidth (MHz)")
-    # The linear loop takes the held current
-    points_found = operating_points(blocks, points, ratio, code, delay, 1.0)
+    points_found = operating_points(blocks, points, ratio, code, delay, gain / held)
     used = next(point.pump_current for point in points_found if point.band == band)
     print(f"pump_gain_error_pct = {100 * (used / gain - 1):.3f}")
     for point in points_found:

@@ -9,7 +9,7 @@ from benches import lockmeas, ringdeck, settling, spicerun
 from model import loopmodel
 
 REFERENCE_HZ = 50e6
-FILTER_R = 25e3
+FILTER_R = 13.5e3
 CROSSOVER_HZ = 1.4e6
 UNIT_CURRENT = 4.375e-6
 SEARCH_FIRST_ROOM = 1.8

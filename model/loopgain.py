@@ -14,7 +14,7 @@ class OperatingPoint:
     """One band at the control voltage where it gives N x f_ref, with the pump and filter at that corner."""
     ratio: int
     kvco: float              # Hz/V at the operating point
-    pump_current: float      # A, mean of the up and down currents
+    pump_current: float      # A, the pump's gain: net charge per reference cycle per second of offset
     resistance: float        # ohm
     c1: float                # F
     c2: float                # F

@@ -60,9 +60,9 @@ Rout o0 OUT 100
 .ends outbuf
 
 .subckt lpf VDD VSS VCTRL PRESET EN
-R1 VCTRL C1 25k
-C1 C1 VSS 18p
-C2 VCTRL VSS 0.45p
+R1 VCTRL C1 13.5k
+C1 C1 VSS 32p
+C2 VCTRL VSS 0.8p
 Bmid mid VSS v = 0.6
 Sv mid VCTRL PRESET VSS lpf_switch
 Sc mid C1 PRESET VSS lpf_switch
