@@ -672,3 +672,9 @@ of steps not built yet stand in the open items under the keys given.
      - Misses the jitter row
      - Norton current of each bias line; Ifix's gate filtered (450 k, 5 pF).
      - ``model.jitter_ps``, tt, N = 10.
+   * - 41
+     - PTAT bias on rppd: pump 1.6 times typical at ff, 1.26 V, 125 C;
+       linear loop on held current, not gain in lock.
+     - Misses bandwidth
+     - rsil bias; R 13.5 k, C1 32 pF; loop on charge slope.
+     - Rows bandwidth_fast_hot and pump_gain.

@@ -197,9 +197,9 @@ BLOCKS = {block.name: block for block in [
           [Limit("preset_error_mv", -27, 27, "A preset error moves the frequency that the band search reads "
                                              f"by up to {KVCO_OVER_F_MAX:g} per volt of the ring's Kvco/f, "
                                              f"which must stay inside the {BAND_OVERLAP_PCT:g} % band overlap."),
-           Limit("r_kohm", 20, 30, "25 k within 20 %. The kit's corners move rppd by 10 %, so more is a "
-                                   "broken leg or switch."),
-           Limit("c1_pf", 14.4, 21.6, "18 pF within 20 %, on the same grounds.")],
+           Limit("r_kohm", 10.8, 16.2, "13.5 k within 20 %. The kit's corners move rppd by 10 %, so more is a "
+                                       "broken leg or switch."),
+           Limit("c1_pf", 25.6, 38.4, "32 pF within 20 %, on the same grounds.")],
           lpf_figures),
     Block("div", "Divider", ("div", "pfd"), [*RUNDECK, "benches/div_check.sp"],
           [("top_mhz", "top input (MHz)", ".0f"), (RING_COVERAGE, "ring's top (MHz)", ".0f"),

@@ -158,8 +158,8 @@ def test_unreadable_result_fails(tmp_path, monkeypatch):
     stored["crossing"] = "ss_1v14_m40c"
     assert crossings.judge(crossings.BLOCKS["lpf"], stored).verdict == "fail"
     assert crossings.load("lpf", "tt_1v14_125c") is None
-    (folder / "result.json").write_text(json.dumps(record("lpf", {"preset_error_mv": -7.3, "r_kohm": 26.3,
-                                                                  "c1_pf": 19.8})))
+    (folder / "result.json").write_text(json.dumps(record("lpf", {"preset_error_mv": -7.3, "r_kohm": 14.2,
+                                                                  "c1_pf": 33.6})))
     assert crossings.judge(crossings.BLOCKS["lpf"], crossings.load("lpf", "ss_1v14_m40c")).verdict == "pass"
 
 
@@ -214,7 +214,7 @@ def test_runner_stores_figures_and_crashes(tmp_path, monkeypatch):
 
 PASSING = {"refbuf": REFBUF | {"ref_rise_delay_ps": 98.0, "power_uw": 5.1},
            "pfdcp": {"spe_ps": 44.0, "zero_offset_ps_code00_high": 44.0, "dead_zone_ps_code00_high": 0.0},
-           "lpf": {"preset_error_mv": -3.0, "r_kohm": 24.7, "c1_pf": 18.0},
+           "lpf": {"preset_error_mv": -3.0, "r_kohm": 13.4, "c1_pf": 32.1},
            "div": divider_output(top=1400),
            "bias": {"iout_ua": 3.5, "iout_ramp_ua": 3.49, "iout_off_na": 2.0, "settle_en_us": 0.2},
            "vco": {"f_low_mhz": 316.0, "f_high_mhz": 787.0, "overlap_min_pct": 16.2},
@@ -266,7 +266,7 @@ def test_partial_rerun_keeps_other_results(page):
     changed = [(old, new) for old, new in zip(lines, crossings.DOC.read_text().splitlines()) if old != new]
     print(changed)
     assert len(changed) == 2
-    assert changed[0][1] == "| ff_1v14_125c | 31.0 | 24.70 | 18.00 | 0.445 | 0.50 | `ca2641e` | fail |"
+    assert changed[0][1] == "| ff_1v14_125c | 31.0 | 13.40 | 32.10 | 0.430 | 0.50 | `ca2641e` | fail |"
     assert changed[1][1] == "- Loop filter at ff_1v14_125c, fail: preset_error_mv = 31 against from -27 to 27."
     assert sum(line.count("`1c96fd5`") for line in crossings.DOC.read_text().splitlines()) == len(cases) - 1
 

@@ -22,8 +22,15 @@ usable while the die warms and its supply settles (`doc/drift.md`). That
 fixed current is a 13:1 copy of the reference, so its gate sits behind 450 k
 and a 5 pF MIM, a pole near 60 kHz, which keeps the reference's noise off the
 five stages. A switch shorts the resistor while PRESET is high, so the band
-search counts a settled ring. The loop's
-crossover holds its window with one pump code at every ratio and corner.
+search counts a settled ring. The pump's bias takes its PTAT drop on rsil,
+whose value rises about as fast as absolute temperature, so the pump's
+current and the loop's gain hold while the die warms. With pump code 00 at
+N = 8, 10 and 12 the model bench's bandwidth is 1.34 to 3.40 MHz and its
+phase margin 60.8 to 64.2 degrees at each of the 27 crossings of 1.14, 1.20
+and 1.26 V with -40, 25 and 125 C and typical, slow and fast transistors
+(`make loop-gain-sweep` on commit 09c6678, extracted blocks, model; Loop gain
+over supply and temperature), the linear loop built on the pump's gain in
+lock, 1.5 to 1.8 times its held current.
 
 Every analog block is hand-written SPICE in `analog/`, sized from gm/ID and
 delay tables swept from sg13_lv (`make gmid`, plotted in `doc/gmid.png`). The
@@ -68,10 +75,10 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | detector | `analog/pfd.spice`, `layout/pfdcp.py` | two TSPC flops, UP-and-DN reset stack in each, up/upb/dn/dnb; drawn |
 | slip detector | `analog/slipdet.spice` | REF and FB delayed about 1.1 to 1.5 ns through rppd and a gate capacitor; static flops sample UPB and DNB at the delayed edges for loss of lock |
 | charge pump | `analog/cp.spice`, `layout/pfdcp.py` | source-switched unit legs, 3 + ICP0 + 2 ICP1 units, each off leg's source held at OUT by one of two clamp amplifiers, off while PRESET; drawn |
-| loop filter | `analog/lpf.spice` | R 25 k rppd, C1 18 pF, C2 0.45 pF cap_cmim, PRESET to 0.475 vdd from under 5 k, gated by EN |
+| loop filter | `analog/lpf.spice` | R 13.5 k rppd, C1 32 pF, C2 0.8 pF cap_cmim, PRESET to 0.475 vdd from under 5 k, gated by EN |
 | oscillator | `analog/vco.spice`, `layout/vco.py` | five starved stages, linear degenerated bias, 3-bit graded cap_cmim bands (code 0 fastest); drawn |
 | divider | `analog/div.spice`, `layout/div.py` | TSPC /2, then /4, /5, /6, retimed output; a second TSPC toggle gives CNT_CLK = VCO/4; drawn |
-| bias | `analog/bias.spice` | weak-inversion beta multiplier on rppd, start-up, EN |
+| bias | `analog/bias.spice` | weak-inversion beta multiplier on rsil, start-up, EN |
 | output buffer | `analog/outbuf.spice`, `layout/outbuf.py` | tapered inverters into 200 fF; drawn |
 | comparator | `analog/strongarm.spice` | StrongARM with an SR latch, clocked by REF_CLK and gated by EN |
 | monitor filter | `analog/monfilt.spice` | two rppd/cap_cmim poles on CLK_OUT, an rppd ladder at 45 % and 55 %, a matched filter on each tap, 2 pF on each comparator input |
@@ -110,7 +117,7 @@ printed and gate nothing.
 | monitor_trip | at most 1 point | 0.14 / 0.20 / 0.11 points | tt / ss / ff | `monitor`, schematic, extracted buffer |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.29 points over 20 samples | tt | `monitor`, schematic, extracted buffer |
 | phase_margin | at least 55 deg | 60.0 to 61.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 2.28 to 3.38 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 2.28 to 3.38 MHz over each band that holds N x 50 MHz, pump code 00, linear loop on the held current (before the loop took the gain in lock) | every corner, N = 8, 10, 12 | `model`, model |
 | jitter | at most 12 ps | 9.31 ps (estimate) | tt, N = 10 | `model`, model |
 | lock_typical | locked | locked at N = 8, 10, 12, 0.94 to 1.38 us after release | tt | `loop`, extracted |
 | lock | locked | locked at all nine, 0.36 to 1.66 us after release, 0.05 to 4.45 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
@@ -377,6 +384,7 @@ make test
 | `make tuning` | the oscillator bench at three corners and `doc/tuning_curves.png` |
 | `make drift` | the drift bench at three corners (`doc/drift.md`) |
 | `make off` | the power-down current at the three corners and the hot crossing (`doc/power_down.md`) |
+| `make loop-gain-sweep` | the model bench at the 27 crossings of supply and temperature with tt, ss and ff transistors, every ratio (`doc/loop_gain.md`), outside CI |
 | `make crossings` | every block's shortest bench at the crossings (`doc/crossings.md` and its record `doc/crossings.json`); `BLOCKS=... CROSSINGS=...` reruns part and keeps the rest |
 | `make leak` | each off pump leg's current at the three control levels at 125 C (`doc/charge_pump.md`) |
 | `make -j 8 pfdcp-mismatch` | the detector and pump bench on 20 mismatch samples at the slow corner (`doc/charge_pump.md`) |

@@ -37,10 +37,10 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 | detector | two TSPC flops with an UP-and-DN reset stack in each; drawn and extracted |
 | slip detector | REF and FB each delayed about 1.1 to 1.5 ns through rppd and a gate capacitor, and two static flops that sample UPB and DNB at the delayed edges, for loss of lock |
 | charge pump | source-switched unit legs, 3 + ICP0 + 2 ICP1 units from the bias, each off leg's source held at OUT by one of two clamp amplifiers so that no off leg leaks, off while PRESET; drawn and extracted |
-| loop filter | R 25 k (rppd), C1 18 pF and C2 0.45 pF (cap_cmim), PRESET holds the control node and C1 at 0.475 vdd, the middle of the narrowest window |
+| loop filter | R 13.5 k (rppd), C1 32 pF and C2 0.8 pF (cap_cmim), PRESET holds the control node and C1 at 0.475 vdd, the middle of the narrowest window |
 | oscillator | five current-starved stages, a fixed and a control-proportional current, 3-bit graded cap_cmim bands (code 0 fastest); the fixed current's gate filtered by 450 k and 5 pF, the resistor shorted while PRESET is high; drawn and extracted |
 | divider | TSPC /2, then /4, /5 or /6 and a retimed output; a second TSPC toggle gives CNT_CLK = VCO/4; drawn and extracted |
-| bias | weak-inversion beta multiplier on rppd with start-up, enabled by EN |
+| bias | weak-inversion beta multiplier on rsil with start-up, enabled by EN |
 | output buffer | tapered inverters into 200 fF; drawn and extracted |
 | monitor | two rppd/cap_cmim poles on CLK_OUT, an rppd ladder at 45 % and 55 % of vdd with a matched filter on each tap, and two StrongARM comparators clocked by REF_CLK |
 | control logic | start-up sequencer, band search, lock and loss of lock, frequency counter, monitor readout, registers |
@@ -111,7 +111,7 @@ usually the automatic band and relock bits: 0x13 starts N = 8, 0x17 starts
 N = 10 and 0x1B starts N = 12. The sequencer then runs these steps:
 
 1. EN rises, and the bias is given 16 reference cycles (0.32 us) to settle,
-   which covers the 0.29 us that the bias needs at the slow corner. PRESET is
+   which covers the 0.30 us that the bias needs at the slow corner (model bench, ss, N = 10, commit 09c6678). PRESET is
    held from reset on, so the control node and C1 sit at 0.475 vdd and the
    pump is off.
 2. The band search counts CNT_CLK over 32 reference cycles for each trial
@@ -372,7 +372,7 @@ nothing.
 | monitor_trip | at most 1 point | 0.14 / 0.20 / 0.11 points | tt / ss / ff | `monitor`, schematic, extracted buffer |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.29 points over 20 samples | tt | `monitor`, schematic, extracted buffer |
 | phase_margin | at least 55 deg | 60.0 to 61.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 2.28 to 3.38 MHz over every operating point | every corner, N = 8, 10, 12 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 2.28 to 3.38 MHz over each band that holds N x 50 MHz, pump code 00, linear loop on the held current (before the loop took the gain in lock); 1.34 to 3.40 MHz at the 27 supply and temperature crossings with tt, ss and ff transistors on the gain in lock (`make loop-gain-sweep`, commit 09c6678) | every corner, N = 8, 10, 12 | `model`, model |
 | jitter | at most 12 ps | 9.31 ps (estimate) | tt, N = 10 | `model`, model |
 | lock_typical | locked | locked at N = 8, 10, 12, 0.94 to 1.38 us after release | tt | `loop`, extracted |
 | lock | locked | locked at all nine, 0.36 to 1.66 us after release, 0.05 to 4.45 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |

@@ -443,6 +443,44 @@ which the model will weigh against the phase margin.
 and 6 with 2.5 us and steps 7 and 8 with 3 us, as their decks' stop times
 show. Every step locked.
 
+**Bandwidth over 4 MHz at fast transistors, 1.26 V, 125 C.** The model bench
+read 5.16 and 5.47 MHz there at N = 8 (bands 6 and 7; blocks extracted, model).
+Two causes. The bias's drop on R is PTAT and its rppd moves only 170 ppm/K, so
+the pump current rose with temperature: Icp R read 273 / 343 / 476 mV at tt,
+-40 / 25 / 125 C, 512 mV at ff, 1.26 V, 125 C and 262 mV at ss, 1.14 V, -40 C
+(pump DC sweep at code 00 and the filter's R by .ac), while the ring's Kvco/f
+is flat. And the linear loop took the held DC current, where the slope of the
+pump's net charge per reference cycle at the lock point is 1.5 to 1.8 times
+that (33.97 against 22.41 uA there): the source-switched legs and the
+cascode nodes keep delivering charge after each short pulse. The model bench
+now reads that slope with the detector and pump bench's deck at the middle
+operating point and builds its linear loop on it (row pump_gain), and the
+bias resistor is rsil, whose 3100 ppm/K is about 1/T: Icp R 349 / 352 / 377 mV
+at tt and 428 mV at ff, 1.26 V, 125 C with the old current. Attempts, each
+with the filter at R = 25 k and C1 = 18 pF, at N = 8:
+1. rsil legs of 760 um (the pump's unit at about 3 uA): 4.13 to 4.37 MHz at
+   ff, 1.26 V, 125 C, still over.
+2. rsil legs of 950 um (the unit at 2.5 uA): 1.95 to 3.50 MHz over six
+   crossings, but the static phase error rose to 67.7 ps at ss (against
+   39.6), the control node's load read 154 to 171 fF from 1 to 10 MHz at ss,
+   125 C because the clamp amplifiers slowed, which the model bench refuses,
+   and vbn still moved 31 mV in the last 200 ns of the loop bench's 1.6 us
+   preset at ss, 125 C, the bias slewing the pump's 2 pF on 2.5 uA.
+3. Kept: rsil legs of 530 um, the pump's unit at about 4.5 uA as before, and
+   the loop's gain taken down in the filter, R = 13.5 k with C1 = 32 pF and
+   C2 = 0.8 pF, which hold the zero near 370 kHz (R = 15 k read up to
+   3.70 MHz at ff, 1.26 V, -40 C, N = 12, and was lowered for margin). Its
+   figures over every
+   crossing of supply and temperature with tt, ss and ff transistors are in
+   Loop gain over supply and temperature.
+
+The first charge run gave each offset its own detector, bias and pump, and
+every copy's output on one holding source stopped on "timestep too small".
+Its charges also came from integrating the saved current afterwards, which the
+detector and pump bench had already found wrong by up to 0.1 fC a cycle;
+the model bench now uses that bench's deck, which sums the charge in the
+simulator.
+
 ## Control logic
 
 **A write lost after reset.** A register write one edge after rst_n rose was
