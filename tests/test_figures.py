@@ -69,8 +69,8 @@ def test_operating_point_picks_nearest_band_and_gain():
 
 
 def test_pump_code_follows_gain():
-    # 2 pi N fc / (R Kvco): 17.5 uA (code 1) at 201 MHz/V, under the smallest code at 500 MHz/V
-    slow = {0: np.array([500 - 0.25 * 201, 500, 500 + 0.25 * 201]) * MHZ}
+    # 2 pi N fc / (R Kvco) with R = 13.5 k: 17.5 uA (code 1) at 372 MHz/V, under the smallest code at 600 MHz/V
+    slow = {0: np.array([500 - 0.25 * 372, 500, 500 + 0.25 * 372]) * MHZ}
     assert operating.pick_operating_point(slow, WINDOW, 1.2, 10)[3] == 1
-    fast = {0: np.array([500 - 0.25 * 500, 500, 500 + 0.25 * 500]) * MHZ}
+    fast = {0: np.array([500 - 0.25 * 600, 500, 500 + 0.25 * 600]) * MHZ}
     assert operating.pick_operating_point(fast, WINDOW, 1.2, 10)[3] == 0
