@@ -43,7 +43,8 @@ def main():
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["CORNER"] = args.corner
-    ratio = args.ratio or int(os.environ.get("SIGNOFF_RATIO", "10"))
+    # signoff may write the ratio as 8.0 beside another condition
+    ratio = args.ratio or int(float(os.environ.get("SIGNOFF_RATIO", "10")))
     if ratio not in loopmodel.PUMP_RESET:
         print(f"model: ratio {ratio} is not 8, 10 or 12", file=sys.stderr)
         return 2
