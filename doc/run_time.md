@@ -13,6 +13,13 @@ runs.
 
 ## Clean-clone run
 
+The clean-clone run of commit 38c9328 (the bias on rsil and the filter at
+13.5 k and 32 pF) stopped after 6.0 min (1554.4 s user, 16.7 s system) at one
+failing unit test, the fallback pump code's, whose gains were worked for the
+old filter (mended in commit 19de542). Its power-down runs and the divider and
+output buffer sign-offs had passed. No whole run of that design was timed in
+this session; the figures below are the last whole run's.
+
 The figures below come from one run of `.ci/run` under `/usr/bin/time -v` on a
 clean clone of commit 314a90e (2026-12-24) on the 8-core machine, with an
 empty HOME. No other simulation ran on the machine during the run.
