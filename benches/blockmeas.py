@@ -487,21 +487,16 @@ def step_blocks(folder, header, cells, vdd, ratio, band, voltages, frequencies, 
                             overlap=overlap, divider_delay=divider_delay)
 
 
-
-
-
 # Offsets at the detector inputs, feedback late positive, about the balance points that the detector and pump
-# bench reads (within 60 ps of zero over the corners and the mismatch run), after two settling cycles
-CHARGE_OFFSETS = (-100e-12, -60e-12, -20e-12, 20e-12, 60e-12, 100e-12)
-CHARGE_SETTLE = 2
+# bench reads (within 60 ps of zero over the corners and the mismatch run)
+CHARGE_OFFSETS_PS = (-100, -60, -20, 20, 60, 100)
 
 
-def measure_pump_gain(folder, header, cells, vdd, vctrl, code=0, offsets=CHARGE_OFFSETS):
+def measure_pump_gain(folder, header, cells, vdd, vctrl, code=0, offsets_ps=CHARGE_OFFSETS_PS):
     """The pump's gain in lock: the slope of the net charge that the pump puts on a control node held at vctrl in
     each reference cycle, against the offset at the detector, where that charge is zero. The detector and pump
     bench's deck, one offset a cycle. Returns (balance offset in s, gain in A, offsets, charges in C per cycle)."""
-    rows = [("lock", vctrl, code, offsets[0], False)] * CHARGE_SETTLE
-    rows += [("lock", vctrl, code, offset, True) for offset in offsets]
+    rows = pumpcharge.setting_schedule("lock", vctrl, code, offsets_ps)
     spicerun.run(pumpcharge.deck(header, cells, vdd, rows, "charge.raw"), folder, "charge")
     offsets_read, charges = pumpcharge.offsets_and_charges(spicerun.read_raw(Path(folder) / "charge.raw"), rows, vdd)
     (Path(folder) / "charge.raw").unlink()

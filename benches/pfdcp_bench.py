@@ -10,15 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from benches import lockmeas, spicerun
-from benches.pumpcharge import deck, offsets_and_charges
+from benches.pumpcharge import deck, offsets_and_charges, setting_schedule
 
 CODES = (0, 1, 2, 3)
 WINDOW_MARGIN = 0.35
 # Offsets wanted at the detector inputs, feedback late positive. The outer two
 # give the nominal gain, the inner ones the balance point and the dead zone.
 OFFSETS_PS = (-200, -40, 0, 40, 200)
-# Cycles from the operating point before the first measured one
-SETTLE_FIRST = 2
 NO_BALANCE_PS = 10000.0
 
 
@@ -32,17 +30,6 @@ class Balance:
 
 def control_levels(vdd):
     return {"low": WINDOW_MARGIN, "mid": vdd / 2, "high": vdd - WINDOW_MARGIN}
-
-
-def setting_schedule(name, level, code, offsets_ps=OFFSETS_PS):
-    """One run's rows, a row a reference cycle: (control label, control voltage, code, wanted offset in s, measured).
-
-    Each run holds one code at one control voltage from its operating point, with the disabled groups
-    settled as a locked loop holds them. A change of code within a run kicks the bias lines through the
-    enables' wiring, and the charge takes a few hundred ns to settle.
-    """
-    rows = [(name, level, code, offsets_ps[0] * 1e-12, False)] * SETTLE_FIRST
-    return rows + [(name, level, code, offset * 1e-12, True) for offset in offsets_ps]
 
 
 def schedule(vdd, offsets_ps=OFFSETS_PS):
@@ -150,7 +137,7 @@ def main():
     results, table = {}, []
     for name, level in control_levels(vdd).items():
         for code in CODES:
-            rows, run = setting_schedule(name, level, code), f"pfdcp_{name}_{code:02b}"
+            rows, run = setting_schedule(name, level, code, OFFSETS_PS), f"pfdcp_{name}_{code:02b}"
             spicerun.run(deck(header, cells, vdd, rows, f"{run}.raw"), folder, run)
             found, offsets, charges = measure(spicerun.read_raw(folder / f"{run}.raw"), rows, vdd)
             results.update(found)

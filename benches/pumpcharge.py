@@ -20,6 +20,19 @@ MAX_STEP = 2e-9
 # corner's cycles jump between solutions 0.2 fC apart
 RELTOL = 1e-4
 SENSE_FARAD = 1e-12
+# Cycles from the operating point before the first measured one
+SETTLE_FIRST = 2
+
+
+def setting_schedule(name, level, code, offsets_ps):
+    """One run's rows, a row a reference cycle: (control label, control voltage, code, wanted offset in s, measured).
+
+    Each run holds one code at one control voltage from its operating point, with the disabled groups
+    settled as a locked loop holds them. A change of code within a run kicks the bias lines through the
+    enables' wiring, and the charge takes a few hundred ns to settle.
+    """
+    rows = [(name, level, code, offsets_ps[0] * 1e-12, False)] * SETTLE_FIRST
+    return rows + [(name, level, code, offset * 1e-12, True) for offset in offsets_ps]
 
 
 def pwl(points):

@@ -176,7 +176,7 @@ def test_ring_input_that_is_no_capacitance_fails():
 @pytest.mark.parametrize("zero, slope, bend", [(30e-12, 15e-6, 0.0), (-45e-12, 30e-6, -2e8), (75e-12, 12e-6, 3e8)])
 def test_charge_slope_known_answer(zero, slope, bend):
     """A parabola through the lock point gives back its zero and its slope there."""
-    delays = np.array(blockmeas.CHARGE_OFFSETS)
+    delays = np.array(blockmeas.CHARGE_OFFSETS_PS) * 1e-12
     charges = slope * (delays - zero) + bend * slope * (delays - zero) ** 2
     found_zero, found_slope = blockmeas.charge_slope(delays, charges)
     assert found_zero == pytest.approx(zero, abs=1e-13)
@@ -190,4 +190,4 @@ def test_charge_slope_known_answer(zero, slope, bend):
 ])
 def test_charge_slope_refuses_what_holds_no_lock_point(charges):
     with pytest.raises(lockmeas.MeasurementError):
-        blockmeas.charge_slope(np.array(blockmeas.CHARGE_OFFSETS), np.array(charges))
+        blockmeas.charge_slope(np.array(blockmeas.CHARGE_OFFSETS_PS) * 1e-12, np.array(charges))

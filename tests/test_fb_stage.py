@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import blockmeas, pfdcp_bench, ringdeck, rundeck, settling, spicerun
+from benches import blockmeas, pfdcp_bench, pumpcharge, ringdeck, rundeck, settling, spicerun
 
 ROOT = Path(__file__).resolve().parent.parent
 INNER_CELLS = re.compile(r"\bdiv_(inv_x\d|nor2|nand2|aoi22|flop)\b|\bxdiv\.x", re.I)
@@ -53,7 +53,7 @@ def deck_texts():
     curve = settling.TuningCurve([0.3, 0.6, 0.9], [400e6, 500e6, 600e6])
     schedule = settling.plan(10, curve, 1.2, 0.4e-9, +1, acquire=30, steps=25)
     slipdet = (ROOT / "analog/slipdet.spice").read_text()
-    rows = pfdcp_bench.setting_schedule("mid", 0.6, 0)
+    rows = pumpcharge.setting_schedule("mid", 0.6, 0, pfdcp_bench.OFFSETS_PS)
     texts = {name: (ROOT / f"benches/{name}.sp").read_text() for name in ("cp_tail", "pfd_cases", "slipdet_check")}
     texts["pfdcp"] = pfdcp_bench.deck("* header", "* cells", 1.2, rows, "x.raw")
     texts["detector"] = blockmeas.DETECTOR_DECK
