@@ -94,7 +94,8 @@ REF_IN --50R--> refbuf --ref--> +-------+ up  +----+ vctrl +-----+  ring  +-----
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-24
-(commit 314a90e), from the bench named in each row. The detector, pump, ring,
+(commit 314a90e), from the bench named in each row, unless its row names
+another commit. The detector, pump, ring,
 divider and output buffer are simulated from their extracted layout
 (capacitance only, the ring's fingers merged) in every bench that holds them
 ("extracted pair" for the detector and pump, "extracted ring" for the ring
@@ -117,8 +118,8 @@ printed and gate nothing.
 | monitor_trip | at most 1 point | 0.14 / 0.20 / 0.11 points | tt / ss / ff | `monitor`, schematic, extracted buffer |
 | monitor_trip_mismatch | at most 1 point | 0.09 to 0.29 points over 20 samples | tt | `monitor`, schematic, extracted buffer |
 | phase_margin | at least 55 deg | 60.0 to 61.0 deg (worst at ff, N = 12), C2 with the control node's load | every corner, N = 8, 10, 12 | `model`, model |
-| bandwidth | 1.2 to 4.0 MHz | 2.28 to 3.38 MHz over each band that holds N x 50 MHz, pump code 00, linear loop on the held current (before the loop took the gain in lock) | every corner, N = 8, 10, 12 | `model`, model |
-| jitter | at most 12 ps | 9.31 ps (estimate) | tt, N = 10 | `model`, model |
+| bandwidth | 1.2 to 4.0 MHz | 1.74 to 3.32 MHz at the three corners, 1.34 to 3.40 MHz over the 27 supply and temperature crossings, pump code 00, linear loop on the gain in lock (`make loop-gain-sweep`, commit 09c6678) | every corner, N = 8, 10, 12 | `model`, model |
+| jitter | at most 12 ps | 10.23 ps (estimate, model bench at tt, N = 10, commit 09c6678) | tt, N = 10 | `model`, model |
 | lock_typical | locked | locked at N = 8, 10, 12, 0.94 to 1.38 us after release | tt | `loop`, extracted |
 | lock | locked | locked at all nine, 0.36 to 1.66 us after release, 0.05 to 4.45 ps p-p | every corner, N = 8, 10, 12 | `loop`, extracted |
 | lock_whole_typical | locked | locked 1.42 us after release, 34.2 ps p-p | tt, N = 10 | `whole`, extracted |
@@ -331,9 +332,12 @@ transient and .noise of its devices at the cycle's bias points, the pump,
 resistor, reference buffer and divider from .noise, each shaped by its loop
 transfer. It is the model bench's jitter estimate at typical, N = 10, in the
 clean-clone CI run of commit 314a90e (detector, pump, ring, divider and buffer
-extracted, jitter 9.31 ps, 8.90 ps of it from the oscillator). Each bias
-line's noise is its Norton current, with the lines and the ring held and the
-bias network free.
+extracted, jitter 9.31 ps, 8.90 ps of it from the oscillator). The plot and
+its 9.31 ps are of the filter at 25 k and 18 pF, before the change to
+13.5 k, 32 pF and 0.8 pF. On the current filter the model bench gives
+10.23 ps at typical, N = 10, with the same five blocks extracted (commit
+09c6678). Each bias line's noise is its Norton current, with the lines and
+the ring held and the bias network free.
 
 ## Using it
 
