@@ -15,10 +15,11 @@ runs.
 
 The clean-clone run of commit d8aa1b4 (documents only, after commit e457cde)
 on a slower 8-core machine stopped after 12.9 min (3724.6 s user, 34.8 s
-system): the divider's sign-off bench had not finished its tt corner within
-its 11-minute time-out. Its five finished runs took 95 to 173 s each, against
-41 to 49 s when that time-out was set, and the same deck on the code of commit
-cc9c727 also took 149 s on that machine, so the change is the machine's. The
+system): the divider's sign-off bench had not finished any of its three
+corners within its 11-minute time-out. Each corner had finished five of its
+at most seven runs, at 95 to 173 s a run, against 41 to 49 s when that time-out was
+set, and the first run's deck on the code of commit cc9c727 also took 149 s on
+that machine, so the change is the machine's. The
 tests (618 passed), the power-down runs and the output buffer's sign-off had
 passed; the rest did not run. The landing CI of commit e457cde, the same
 circuits and benches, passed in 82.4 min (4946 s) on its own machine.
