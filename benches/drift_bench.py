@@ -28,7 +28,7 @@ SUPPLIES = (1.14, 1.20, 1.26)
 # Longest search that the logic may take, in reference cycles
 MAX_SEARCH_CYCLES = 1000
 
-# Transient sizing: slow periods after START that hold 1 + MIN_CYCLES + 1 rises, and the guesses that size a run
+# Transient sizing: slow periods after the start-up that hold 1 + MIN_CYCLES + 1 rises, and the guesses that size a run
 RUN_PERIODS = 8.5
 CODE_STEP = 1.18
 GAIN_PER_V = 0.55
@@ -295,29 +295,33 @@ def preset_level(folder, header, cells, condition):
 
 
 class Ring:
-    """The loaded ring in one ngspice session at a time, one condition a session."""
+    """The loaded ring in one ngspice session at a time, one condition a session. A condition's first run starts
+    from zero and leaves the ring's levels; the session then opens again with them, and its later runs start warm."""
 
     def __init__(self, folder, header, cells):
         self.folder, self.header, self.cells = Path(folder), header, cells
-        self.session, self.condition = None, None
+        self.session, self.condition, self.warm = None, None, False
         self.found = {}
         self.runs = self.sessions = 0
 
-    def open(self, condition):
-        if condition == self.condition:
+    def open(self, condition, levels):
+        if condition == self.condition and self.warm == bool(levels):
             return
         self.close()
-        lines = ringdeck.ring_lines(ringdeck.condition_header(self.header, condition.vdd, condition.temp),
-                                     self.cells, condition.vdd, 0, front=True)
+        lines = ringdeck.ring_lines(self.condition_header(condition), self.cells, condition.vdd, 0, front=True,
+                                     levels=levels)
         text = "\n".join([f"* drift ring at {condition.label()}", *lines, ".end"]) + "\n"
         self.sessions += 1
         self.session = spicerun.Session(text, self.folder / condition.name(), f"ring{self.sessions}")
-        self.condition = condition
+        self.condition, self.warm = condition, bool(levels)
 
     def close(self):
         if self.session is not None:
             self.session.close()
-        self.session, self.condition = None, None
+        self.session, self.condition, self.warm = None, None, False
+
+    def condition_header(self, condition):
+        return ringdeck.condition_header(self.header, condition.vdd, condition.temp)
 
     def guess(self, condition, band, vctrl):
         """(frequency, room) from the nearest point measured so far."""
@@ -329,23 +333,29 @@ class Ring:
         return best
 
     def frequency(self, condition, band, vctrl):
-        self.open(condition)
         estimate, room = self.guess(condition, band, vctrl)
         fast, slow = estimate * room, estimate / room
         for attempt in range(ATTEMPTS):
+            levels = ringdeck.known_levels(self.condition_header(condition), self.cells, condition.vdd)
+            self.open(condition, levels)
+            start = ringdeck.WARM_START if levels else ringdeck.START
             self.runs += 1
             step = 1 / (fast * (ringdeck.STEPS_PER_CYCLE + 1))
-            stop = ringdeck.START + RUN_PERIODS / slow
+            stop = start + RUN_PERIODS / slow
             name = f"band{band}_{vctrl:.4f}v_{attempt}.txt"
-            self.session.send(*(f"alter vband{bit} dc = {((band >> bit) & 1) * condition.vdd:g}" for bit in range(3)),
-                              f"alter vctrl dc = {vctrl:.4f}",
-                              f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
-                              f"wrdata {name} v(out) i(vvco)", "destroy all")
+            output = self.session.send(
+                *(f"alter vband{bit} dc = {((band >> bit) & 1) * condition.vdd:g}" for bit in range(3)),
+                f"alter vctrl dc = {vctrl:.4f}",
+                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}" + ("" if levels else " uic"),
+                f"wrdata {name} v(out) i(vvco)", *([] if levels else ringdeck.level_commands(self.cells)),
+                "destroy all")
+            if not levels:
+                ringdeck.keep_levels(output, self.condition_header(condition), self.cells, condition.vdd)
             table = np.loadtxt(self.session.folder / name)
 
             # Run longer when the ring came out slower than the guess, finer when faster
             try:
-                cycle = ringdeck.cycle_figures(table[:, 0], table[:, 1], table[:, 3], condition.vdd)
+                cycle = ringdeck.cycle_figures(table[:, 0], table[:, 1], table[:, 3], condition.vdd, start=start)
             except spicerun.SimulationError:
                 slow /= 1.6
                 continue
@@ -354,7 +364,8 @@ class Ring:
                 continue
             self.found[(condition, band, vctrl)] = cycle["frequency"]
             print(f"drift: {condition.label()}, band {band} at {vctrl:.4f} V: {cycle['frequency'] / 1e6:.2f} MHz "
-                  f"({cycle['cycles']} cycles, {cycle['steps']:.0f} steps a cycle)", flush=True)
+                  f"({cycle['cycles']} cycles, {cycle['steps']:.0f} steps a cycle"
+                  + (", warm start)" if levels else ")"), flush=True)
             return cycle["frequency"]
         raise spicerun.SimulationError(f"{condition.label()}: band {band} at {vctrl:.4f} V gave no settled "
                                        f"frequency in {ATTEMPTS} runs")

@@ -119,8 +119,8 @@ def measure(folder, header, cells, vdd, ratio, log=print):
     # Size each trial's transient from the codes already measured
     def trial(code):
         low, high = trial_window(code, found, target)
-        step, stop = 1 / (high * (ringdeck.STEPS_PER_CYCLE + 1)), ringdeck.START + 10 / low
-        value = ringdeck.run_band(Path(folder) / "bands", header, cells, vdd, code, [middle], step, stop,
+        step, span = 1 / (high * (ringdeck.STEPS_PER_CYCLE + 1)), 10 / low
+        value = ringdeck.run_band(Path(folder) / "bands", header, cells, vdd, code, [middle], step, span,
                                    front=True)[0]["frequency"]
         found[code] = value
         log(f"band {code} gives {value / 1e6:.1f} MHz at {middle} V")

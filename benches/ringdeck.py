@@ -17,12 +17,19 @@ TARGETS = (400e6, 500e6, 600e6)
 # within 0.1 % of its final value before START at the three corners. The oscillator bench times it (start_time)
 # and stops where it is later.
 START = 90e-9
+# Warm start. That first run at a corner or condition prints the level of every net of the ring at its end, as
+# every later run does, and each later run there starts from the levels last printed in the nearest band: .ic on
+# the ring's nets, the operating point solved around them (so that the kit devices' inner nodes and the loads agree
+# with them), and EN high from the start. Only the new band and control voltage then settle, and a run skips
+# WARM_START. The oscillator bench times that settling across the whole table, from band 0 to the slowest band at
+# the bottom of the window (warm_start_time), and stops where it is later.
+WARM_START = 45e-9
 START_TOLERANCE = 1e-3
 START_STEPS_PER_CYCLE = 100
 SKIP_RISES = 1
 STEPS_PER_CYCLE = 50
 FIRST_STEP = 13e-12
-FIRST_STOP = START + 17e-9
+FIRST_SPAN = 17e-9
 MIN_CYCLES = 5
 
 # Monitor input at 500 MHz, from the monitor bench's small-signal run at each corner on the schematic of commit
@@ -209,45 +216,117 @@ def loads(cells, front=False, corner=None):
     return lines
 
 
-def ring_lines(header, cells, vdd, band, front=False):
+def ring_lines(header, cells, vdd, band, front=False, levels=None):
     """The loaded ring on its own supply (Vvco), with VCTRL from Vctrl, EN rising at 0.2 ns, PRESET high
-    as in the band search, and the band code on Vband0 to Vband2."""
+    as in the band search, and the band code on Vband0 to Vband2. With levels ({net: V} of the ring), EN is
+    high from the start and the ring's nets start at those levels."""
     bits = [(band >> bit) & 1 for bit in range(3)]
+    enable = f"Ven en 0 {vdd}" if levels else f"Ven en 0 PWL(0 0 0.2n 0 0.25n {vdd})"
     return [header, cells,
             "Vvco vddvco 0 {vdd}", "Vdd vdd 0 {vdd}",
             "Vctrl vctrl 0 0.6",
-            f"Ven en 0 PWL(0 0 0.2n 0 0.25n {vdd})",
+            enable,
             *(f"Vband{bit} band{bit} 0 {bits[bit] * vdd}" for bit in range(3)),
             "Xvco vddvco 0 vctrl en band0 band1 band2 out vdd vco",
             *loads(cells, front),
+            *initial_lines(levels or {}, "xvco."),
             ".option method=trap"]
 
 
-def deck(header, cells, vdd, band, vctrl_values, step, stop, front=False):
-    """One band over the control voltages, one transient each, from the top of the window down.
+# ---- warm start
 
-    The first transient takes the given step and stop time. Each later one is
+_LEVELS = {}
+LEVEL_LINE = re.compile(r"(?m)^v\(xvco\.([^)\s]+)\)\[last\]\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$")
+
+
+def ring_nets(cells):
+    """The ring's own nets, every net of subcircuit vco that is not a port, sorted."""
+    blocks = spicerun.subcircuits(cells)
+    if "vco" not in blocks:
+        raise ValueError("no subcircuit vco in the netlist")
+    ports, body = blocks["vco"]
+    nets = set()
+    for words in body:
+        kind = words[0][0].lower()
+        if kind == "x":
+            positional = []
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                positional.append(word)
+            nets.update(word.lower() for word in positional[:-1])
+        elif kind in "crl" and len(words) >= 3:
+            nets.update(word.lower() for word in words[1:3])
+    return sorted(nets - set(ports) - {"0", "gnd"})
+
+
+def initial_lines(levels, prefix):
+    """.ic lines that start each net of the ring, under an instance path, at its level."""
+    words = [f"v({prefix}{net})={value:.6g}" for net, value in sorted(levels.items())]
+    return [".ic " + " ".join(words[start:start + 8]) for start in range(0, len(words), 8)]
+
+
+def levels_key(header, cells, vdd):
+    return header, cells, round(float(vdd), 6)
+
+
+def known_levels(header, cells, vdd, band=None):
+    """The ring's levels last left by a run at this corner or condition in this process, in the band nearest to
+    the one given (the lower code between two as near), or in any band; None where no run left them."""
+    kept = _LEVELS.get(levels_key(header, cells, vdd))
+    if not kept:
+        return None
+    if band is None:
+        return next(iter(kept.values()))
+    return kept[min(kept, key=lambda code: (abs(code - band), code))]
+
+
+def level_commands(cells):
+    """Commands that print every net of the ring at the last point of a transient."""
+    return ["let last = length(time) - 1", *(f"print v(xvco.{net})[last]" for net in ring_nets(cells))]
+
+
+def keep_levels(log, header, cells, vdd, band=0):
+    """Read the levels that level_commands() printed last in a log, and keep them for later runs at this corner
+    in that band."""
+    levels = {net: float(value) for net, value in LEVEL_LINE.findall(log)}
+    missing = set(ring_nets(cells)) - set(levels)
+    if missing:
+        raise spicerun.SimulationError(f"the ring's levels lack {len(missing)} nets, such as {sorted(missing)[0]}")
+    _LEVELS.setdefault(levels_key(header, cells, vdd), {})[band] = levels
+    return levels
+
+
+def deck(header, cells, vdd, band, points, step, span, front=False, levels=None):
+    """One band over the control voltages, one transient each, from the top of the window down; points are
+    (index, control voltage) pairs, and each point's waveform goes to point{index}.txt.
+
+    The first transient takes the given step, and the start-up (START from zero,
+    or WARM_START from the levels given) and the span after it. Each later one is
     sized from the period just measured, since a lower control voltage only
     slows the ring: 51 steps of the last period, and 10 of them after the
     start-up, which holds 7 cycles for a point up to 1.25x slower. The period
-    is read after the start-up, and the first cycle after it is skipped.
+    is read after the start-up, and the first cycle after it is skipped. The
+    ring's levels at the end of each transient are printed.
     """
-    lines = [f"* oscillator band {band}", *ring_lines(header, cells, vdd, band, front),
+    start = WARM_START if levels else START
+    # From zero with uic: the operating point of the held ring needs source stepping and costs as much as the
+    # transient. From the levels, the operating point is solved with every net of the ring held.
+    tran = "tran $&step $&stop 0 $&step" + ("" if levels else " uic")
+    lines = [f"* oscillator band {band}", *ring_lines(header, cells, vdd, band, front, levels),
              ".control",
-             f"let step = {step:.4g}", f"let stop = {stop:.4g}"]
-    order = sorted(range(len(vctrl_values)), key=lambda index: -vctrl_values[index])
+             f"let step = {step:.4g}", f"let stop = {start + span:.4g}"]
     half = vdd / 2
-    for index in order:
-        # Start from zero with uic: the operating point of the held ring needs
-        # source stepping and cost as much as the transient.
-        lines += [f"alter vctrl dc = {vctrl_values[index]}",
-                  "tran $&step $&stop 0 $&step uic",
+    for index, vctrl in sorted(points, key=lambda point: -point[1]):
+        lines += [f"alter vctrl dc = {vctrl}",
+                  tran,
                   f"wrdata point{index}.txt v(out) i(vvco)",
-                  f"meas tran rise_a when v(out)={half:.4g} rise=1 td={START * 1e9:g}n",
-                  f"meas tran rise_b when v(out)={half:.4g} rise=4 td={START * 1e9:g}n",
+                  *level_commands(cells),
+                  f"meas tran rise_a when v(out)={half:.4g} rise=1 td={start * 1e9:g}n",
+                  f"meas tran rise_b when v(out)={half:.4g} rise=4 td={start * 1e9:g}n",
                   "let period = (rise_b - rise_a) / 3",
                   f"let step = period / {STEPS_PER_CYCLE + 1}",
-                  f"let stop = {START * 1e9:g}n + 10 * period",
+                  f"let stop = {start * 1e9:g}n + 10 * period",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -271,17 +350,41 @@ def cycle_figures(time_axis, voltage, current, vdd, start=START, skip=SKIP_RISES
     return dict(frequency=1 / period, cycles=cycles, current=supply, duty=duty, steps=period / steps)
 
 
-def run_band(folder, header, cells, vdd, band, vctrl_values, step, stop, front=False):
+def run_band(folder, header, cells, vdd, band, vctrl_values, step, span, front=False):
+    """Cycle figures of one band at each control voltage. Where no run at this corner has left the ring's
+    levels yet, the highest control voltage runs first from zero, and the others start warm from its levels;
+    the levels at the end of the band's last run are kept for the runs after it."""
     folder = Path(folder) / f"band{band}"
-    spicerun.run(deck(header, cells, vdd, band, vctrl_values, step, stop, front), folder, "vco")
+    points = sorted(enumerate(vctrl_values), key=lambda point: -point[1])
+    levels = known_levels(header, cells, vdd, band)
+    if levels is None:
+        log = spicerun.run(deck(header, cells, vdd, band, points[:1], step, span, front), folder, "vco")
+        levels = keep_levels(log, header, cells, vdd, band)
+        starts = {points[0][0]: START}
+        if len(points) > 1:
+            # the rest sized from the first point's period
+            period = 1 / cycle_figures(*point_columns(folder, points[0][0]), vdd)["frequency"]
+            log = spicerun.run(deck(header, cells, vdd, band, points[1:], period / (STEPS_PER_CYCLE + 1),
+                                    10 * period, front, levels), folder, "vco_warm")
+            keep_levels(log, header, cells, vdd, band)
+            starts |= {index: WARM_START for index, _ in points[1:]}
+    else:
+        log = spicerun.run(deck(header, cells, vdd, band, points, step, span, front, levels), folder, "vco")
+        keep_levels(log, header, cells, vdd, band)
+        starts = {index: WARM_START for index, _ in points}
     results = []
     for index in range(len(vctrl_values)):
-        table = np.loadtxt(folder / f"point{index}.txt")
-        figures = cycle_figures(table[:, 0], table[:, 1], table[:, 3], vdd)
+        figures = cycle_figures(*point_columns(folder, index), vdd, start=starts[index])
         if figures["steps"] < STEPS_PER_CYCLE:
             raise spicerun.SimulationError(f"band {band}: {figures['steps']:.0f} steps a cycle")
         results.append(figures)
     return results
+
+
+def point_columns(folder, index):
+    """Time, OUT and the ring's supply current of one point's run."""
+    table = np.loadtxt(Path(folder) / f"point{index}.txt")
+    return table[:, 0], table[:, 1], table[:, 3]
 
 
 def measure_details(folder, vctrl_values, bands=BANDS, header=None, cells=None, vdd=None, first_period=None,
@@ -298,14 +401,14 @@ def measure_details(folder, vctrl_values, bands=BANDS, header=None, cells=None, 
     previous = None
     for band in bands:
         if previous is None:
-            step, stop = FIRST_STEP, FIRST_STOP
+            step, span = FIRST_STEP, FIRST_SPAN
             if first_period:
                 # A known period near the first point, with room for points 1.4x faster or slower
-                step, stop = first_period / 1.4 / (STEPS_PER_CYCLE + 1), START + 10 * 1.4 * first_period
+                step, span = first_period / 1.4 / (STEPS_PER_CYCLE + 1), 10 * 1.4 * first_period
         else:
             period = 1 / max(point["frequency"] for point in previous)
-            step, stop = period / (STEPS_PER_CYCLE + 1), START + 10 * 1.6 * period
-        found[band] = previous = run_band(folder, header, cells, vdd, band, vctrl_values, step, stop, front)
+            step, span = period / (STEPS_PER_CYCLE + 1), 10 * 1.6 * period
+        found[band] = previous = run_band(folder, header, cells, vdd, band, vctrl_values, step, span, front)
         print(f"vco: band {band} done", flush=True)
     found = {band: found[band] for band in sorted(found)}
     return found
@@ -325,10 +428,30 @@ def start_time(folder, header, cells, vdd, band, vctrl, period):
              ".control", f"alter vctrl dc = {vctrl}", f"tran {step:.4g} {2 * START:.4g} 0 {step:.4g} uic",
              "wrdata start.txt v(out)", "quit", ".endc", ".end"]
     spicerun.run("\n".join(lines) + "\n", Path(folder), "start")
-    table = np.loadtxt(Path(folder) / "start.txt", ndmin=2)
+    return settled_after(Path(folder) / "start.txt", vdd)
+
+
+def warm_start_time(folder, header, cells, vdd, band, vctrl, period):
+    """Time after which every period of the ring lies within START_TOLERANCE of its final one, started from the
+    levels that an earlier run at this corner left in band 0. The final period is the mean of the last five in a
+    run twice WARM_START long."""
+    levels = _LEVELS.get(levels_key(header, cells, vdd), {}).get(0)
+    if levels is None:
+        raise ValueError("no run at this corner has left the ring's levels in band 0")
+    step = period / START_STEPS_PER_CYCLE
+    lines = [f"* oscillator warm start, band {band}", *ring_lines(header, cells, vdd, band, True, levels),
+             ".control", f"alter vctrl dc = {vctrl}", f"tran {step:.4g} {2 * WARM_START:.4g} 0 {step:.4g}",
+             "wrdata warm.txt v(out)", "quit", ".endc", ".end"]
+    spicerun.run("\n".join(lines) + "\n", Path(folder), "warm")
+    return settled_after(Path(folder) / "warm.txt", vdd)
+
+
+def settled_after(path, vdd):
+    """The first rising edge after which no period of OUT leaves START_TOLERANCE of the mean of the last five."""
+    table = np.loadtxt(path, ndmin=2)
     rises = lockmeas.rising_edges(table[:, 0], table[:, 1], vdd / 2)
     if rises.size < 12:
-        raise spicerun.SimulationError(f"{rises.size} rising edges in the start-up run, fewer than 12")
+        raise spicerun.SimulationError(f"{rises.size} rising edges in {Path(path).name}, fewer than 12")
     periods = np.diff(rises)
     final = periods[-5:].mean()
     off = np.nonzero(np.abs(periods / final - 1) > START_TOLERANCE)[0]

@@ -152,8 +152,14 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# Every time-out of a run is tripled: the machines that CI runs on differ in speed, and on a slower one the
+# divider's runs took 95 to 173 s against 41 to 49 s where its time-outs were set (Run time)
+PATIENCE = 3
+
+
 def run(deck, folder, name="run", minutes=60):
-    """Run one deck in batch mode in its own folder; return the log, raising on any ngspice error."""
+    """Run one deck in batch mode in its own folder; return the log, raising on any ngspice error. The time-out is
+    minutes times PATIENCE."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -161,9 +167,9 @@ def run(deck, folder, name="run", minutes=60):
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, text=True,
-                              capture_output=True, timeout=minutes * 60)
+                              capture_output=True, timeout=minutes * PATIENCE * 60)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{folder}/{name}.sp ran past {minutes} min") from None
+        raise SimulationError(f"{folder}/{name}.sp ran past {minutes * PATIENCE} min") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = ERROR.search(log)

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import spicerun
-from benches.ringdeck import (BANDS, START, condition_header, corner_temperature, figures, load_words, measure,
-                              measure_details, start_time, window_points, write_table)
+from benches.ringdeck import (BANDS, START, WARM_START, condition_header, corner_temperature, figures, load_words,
+                              measure, measure_details, start_time, warm_start_time, window_points, write_table)
 
 RING_BLOCKS = ("vco", "div", "outbuf", "monfilt")
 SLOPE_SUPPLIES = (1.14, 1.26)
@@ -165,6 +165,22 @@ def main():
     if started > START:
         print(f"vco: the ring settles {started * 1e9:.1f} ns after EN, later than the {START * 1e9:.0f} ns that "
               "the ring benches skip", file=sys.stderr)
+        return 1
+
+    # Time the warm start that every later ring run skips across the whole table: from the levels that band 0 left
+    # (at the bottom of the window) to the slowest band at the bottom
+    slowest = max(table)
+    try:
+        warm = warm_start_time(folder / "warm", header, cells, vdd, slowest, vctrl_values[0], 1 / table[slowest][0])
+    except (spicerun.SimulationError, OSError, ValueError) as error:
+        print(f"vco: {error}", file=sys.stderr)
+        return 1
+    print(f"band {slowest} at {vctrl_values[0]:.3f} V, started from the levels of band 0 at {vctrl_values[0]:.3f} V: "
+          f"period within 0.1 % of its final value after {warm * 1e9:.1f} ns")
+    print(f"warm_start_ns = {warm * 1e9:.2f}")
+    if warm > WARM_START:
+        print(f"vco: the ring settles {warm * 1e9:.1f} ns after a warm start, later than the {WARM_START * 1e9:.0f} ns "
+              "that the later ring runs skip", file=sys.stderr)
         return 1
     print(f"vco: {time.time() - began:.0f} s, {spicerun.cpu_seconds():.0f} CPU-s in ngspice")
     return 0
