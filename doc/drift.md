@@ -52,9 +52,12 @@ their least margin (the room that the search alone leaves).
 
 Each band at each control voltage and condition is simulated once, in one
 ngspice session per condition, and only one ngspice process runs at a time.
-A run takes 4 to 6 CPU-min a corner and ends with `ngspice_cpu_min`. The
-ring's start-up time (`START` in `benches/vco_bench.py`) is shared with the
-oscillator bench.
+The bench ends with `ngspice_cpu_min`. A condition's first ring run starts
+from zero and skips the ring's start-up time (`START` in
+`benches/ringdeck.py`), as the oscillator bench does; the condition's session
+then opens again, and its later runs start from the ring's levels at the end
+of that run and skip `WARM_START` (Design notes, Oscillator, "Ring runs that
+start warm").
 
 To run the bench at one corner outside signoff:
 
@@ -87,9 +90,13 @@ the preset divider sits at 0.475 vdd (analog/vco.spice and analog/lpf.spice).
 
 Both rows are met at every corner. The least margin is the typical corner's
 temperature case, a band searched cold and held hot near the bottom of the
-window (72 mV). Every ring run skips 90 ns of start-up while the fixed
-current's filter charges, so the bench takes about three times the CPU of a
-26 ns start. The preset levels were 0.537 V at 1.14 V, 0.567 V at 1.20 V and
+window (72 mV). In the runs of the table every ring run skipped 90 ns of
+start-up while the fixed current's filter charged, about three times the CPU
+of a 26 ns start. With the warm start the bench took 24.4 CPU-min at ss on a
+slower machine, against 32.8 CPU-min for the runs from zero there, and its
+margins read 0.1050 and 0.0747 V (outside signoff, on the change's first
+version, whose drift runs are those of commit 38492d2, against commit
+d03e267). The preset levels were 0.537 V at 1.14 V, 0.567 V at 1.20 V and
 0.597 V at 1.26 V, within 1 mV from -40 to 125 C.
 
 ### Warming while the supply sags

@@ -428,6 +428,35 @@ read 12.7 k at ss, 1.14 V, -40 C against 609 ohm for the same width in four
 fingers, and the ring took 150 ns to settle with it, so every switch device
 is fingered at 5 um or less.
 
+**Ring runs that start warm.** A ring run from zero spends 90 ns of its
+107 ns on the start-up, so every run after a corner's first now starts from
+the levels of the ring's nets that the run before it left in the nearest band.
+The first try held those levels with `.ic` under `uic`, as the runs from zero
+start. Each kit device's inner gate node then started at 0 V against its held
+gate, the first time step kicked the bias lines (nd0 to 1.5 V, pd1 to 2.2 V),
+and the period took 50 ns to come within 0.1 % at tt, no sooner than from
+zero. Without `uic` the operating point is solved with every net of the ring
+held at its level, so the inner nodes and the loads agree with them, and the
+fixed current's filter node stays at its level (0.5756 V at tt) from the first
+time step. From band 0's levels at the bottom of the window, band 7 at the
+bottom settles within 0.1 % after 29.4 / 39.9 ns at tt / ss (oscillator bench,
+`warm_start_ns`, commit 38492d2, run outside signoff) and 27.8 ns at ff (the
+same bench on the first version of the change, which started every run from
+the corner's first run's levels), so a warm run skips 45 ns and the oscillator
+bench stops where that settling is later. The tuning tables at tt and ss read
+within 0.3 MHz (0.07 %) of the runs from zero of commit d03e267.
+
+A warm run and a run from zero need not settle to the same frequency. The
+model bench's deck for band 1 at 0.57 V at tt, run on to 300 ns, read 628.1 to
+628.2 MHz from 40 ns on when started from band 2's levels (commit 38492d2) and
+628.9 MHz from 80 ns on when started from zero (commit d03e267). Some net of
+the ring keeps what the run before left it for longer than 300 ns; which one
+was not traced. The band capacitors' plates behind open switches hold only by
+their capacitance and are the first suspects. The model bench's figures at
+tt, N = 10 moved by at most 0.2 % in bandwidth and 0.05 ps in jitter, and the
+drift bench's margins at ss by 2 mV (0.1050 and 0.0747 V against 0.1068 and
+0.0753 V; the drift bench on the first version of the change).
+
 ## Loop
 
 **The slow corner at N = 12 had not settled after 2 us.** Its band reads

@@ -63,6 +63,37 @@ detector and pump bench, whose decks did not change, took 55.8 min in all in
 the later run against 38.7 in the run of commit abd707d, so part of the spread
 is the machine's.
 
+## Time-outs
+
+Every time-out is three times what one run took on the machine where it was
+set: `patience = 3` in each signoff configuration multiplies its benches'
+`minutes`, and `PATIENCE` in `benches/spicerun.py` the limit of each ngspice
+run that a bench starts. On the slower machine of the run of commit d8aa1b4
+above, the divider's runs took two to four times their earlier time.
+
+## The warm start, timed
+
+Every ring run after a corner's first starts from the ring's levels at the end
+of the run before it (Design notes, Oscillator, "Ring runs that start warm")
+and skips 45 ns instead of 90 ns. These runs were made outside signoff on the
+slower machine, one bench a process with up to seven other runs beside it:
+
+| bench | runs from zero, commit d03e267 | warm, commit 38492d2 |
+|---|---|---|
+| oscillator, tt | 1365 CPU-s | 806 CPU-s |
+| oscillator, ss | 1067 CPU-s | 694 CPU-s |
+| oscillator, ff | 1504 CPU-s | 1051 CPU-s (first version) |
+| model, tt, N = 10 | 16.71 CPU-min | 9.65 CPU-min |
+| drift, ss | 32.8 CPU-min | 24.4 CPU-min (first version) |
+| loop, tt, N = 10 | not run | 34.35 CPU-min (first version) |
+
+The first version started every run from the levels of the corner's first
+run; its oscillator and drift runs are otherwise those of commit 38492d2. The
+loop run spent 5.01 CPU-min measuring the blocks, 18.91 on the settling deck,
+0.93 on the model and 9.49 on the whole deck, so the warm start, which
+reaches only the first part, takes little from the loop bench: the settling
+and whole decks hold most of its time.
+
 ## Figures that changed
 
 Every analog row of the three sign-offs printed the same figures in the run
