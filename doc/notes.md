@@ -439,11 +439,10 @@ zero. Without `uic` the operating point is solved with every net of the ring
 held at its level, so the inner nodes and the loads agree with them, and the
 fixed current's filter node stays at its level (0.5756 V at tt) from the first
 time step. From band 0's levels at the bottom of the window, band 7 at the
-bottom settles within 0.1 % after 29.4 / 39.9 ns at tt / ss (oscillator bench,
-`warm_start_ns`, commit 38492d2, run outside signoff) and 27.8 ns at ff (the
-same bench on the first version of the change, which started every run from
-the corner's first run's levels), so a warm run skips 45 ns and the oscillator
-bench stops where that settling is later. The tuning tables at tt and ss read
+bottom settles within 0.1 % after 29.4 / 39.9 / 26.8 ns at tt / ss / ff
+(oscillator bench, `warm_start_ns`, clean-clone CI run of commit 38492d2), so
+a warm run skips 45 ns and the oscillator bench stops where that settling is
+later. The tuning tables at tt and ss read
 within 0.3 MHz (0.07 %) of the runs from zero of commit d03e267.
 
 A warm run and a run from zero need not settle to the same frequency. The

@@ -13,6 +13,16 @@ runs.
 
 ## Clean-clone run
 
+The clean-clone run of commit 38492d2 (the warm start of the ring runs, every
+time-out tripled) on the slower 8-core machine, with an empty HOME and no
+other simulation beside it, passed whole: SIGNOFF PASS for the divider, output
+buffer, detector and pump, ring and top (31 of 31 rows, 3 of 3 planted faults
+in the top's configuration), 626 tests passed. `.ci/run` took 128.9 min
+(2:08:55) and 852.9 CPU-min (50805.9 s user, 365.7 s system), over CI's
+120 min; `make test` took about 128.4 min of it (from the end of `make venv`
+to the end of the run, by the files' times). The top's benches took 6082 s and its planted faults 505 s; the
+tests 264.7 s, and the divider's sign-off bench 723 s beside them.
+
 The clean-clone run of commit d8aa1b4 (documents only, after commit e457cde)
 on a slower 8-core machine stopped after 12.9 min (3724.6 s user, 34.8 s
 system): the divider's sign-off bench had not finished any of its three
@@ -133,7 +143,26 @@ as it did before, and the lighter load makes the gap larger (`doc/notes.md`,
 
 Each bench prints its own run time (`run_minutes`, `flow_minutes`; the
 oscillator bench prints its CPU time, and the logic bench its CPU time). In
-the run above:
+the clean-clone run of commit 38492d2 on the slower machine (CPU-min of the
+simulator):
+
+| bench | runs | minutes in all | longest run |
+|---|---|---|---|
+| loop | 9 | 293.5 | 34.7 |
+| buffer | 23 | 109.9 | 6.5 |
+| model | 12 | 85.8 | 11.2 |
+| pfdcp | 23 | 74.5 | 4.0 |
+| drift | 3 | 68.0 | 25.5 |
+| vco | 3 | 43.4 | 15.9 |
+| whole | 1 | 41.2 | 41.2 |
+| monitor | 23 | 12.7 | 0.6 |
+| flow | 1 | 12.2 (wall) | 12.2 |
+
+Each loop run spent about 17 of its 29 to 35 CPU-min on the settling deck and
+7 to 10 on the whole deck, which the warm start does not reach; the buffer
+bench's runs hold the whole divider and start from zero.
+
+In the clean-clone run of commit 314a90e on the earlier machine:
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
@@ -246,6 +275,7 @@ The clean-clone runs, each on the machine of its day:
 | abd707d | macro model and its comparison, the logic's power from gate-level activity, RTL cut for power | about 51.4 min | 338.7 CPU-min |
 | 3883e02 | ring's fixed current filtered, ring runs skip 90 ns of start-up (loop runs read unlocked) | about 72.4 min | 478.8 CPU-min |
 | 314a90e | the same with the loop bench's whole deck started in lock (flow rows errored) | about 89.2 min | 582.5 CPU-min |
+| 38492d2 | the bias on rsil, the filter at 13.5 k and 32 pF, ring runs started warm, on a slower machine | about 128.4 min | 852.9 CPU-min |
 
 Three attempts on the budget before the last run are recorded in
 `doc/notes.md` ("CI over its run budget").
