@@ -75,8 +75,8 @@ is the machine's.
 
 ## Time-outs
 
-Every time-out is three times what one run took on the machine where it was
-set: `patience = 3` in each signoff configuration multiplies its benches'
+Every time-out is three times what was set from the runs on the earlier
+machine: `patience = 3` in each signoff configuration multiplies its benches'
 `minutes`, and `PATIENCE` in `benches/spicerun.py` the limit of each ngspice
 run that a bench starts. On the slower machine of the run of commit d8aa1b4
 above, the divider's runs took two to four times their earlier time.
