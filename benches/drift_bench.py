@@ -335,8 +335,9 @@ class Ring:
     def frequency(self, condition, band, vctrl):
         estimate, room = self.guess(condition, band, vctrl)
         fast, slow = estimate * room, estimate / room
+        header = self.condition_header(condition)
         for attempt in range(ATTEMPTS):
-            levels = ringdeck.known_levels(self.condition_header(condition), self.cells, condition.vdd)
+            levels = ringdeck.known_levels(header, self.cells, condition.vdd)
             self.open(condition, levels)
             start = ringdeck.WARM_START if levels else ringdeck.START
             self.runs += 1
@@ -350,7 +351,7 @@ class Ring:
                 f"wrdata {name} v(out) i(vvco)", *([] if levels else ringdeck.level_commands(self.cells)),
                 "destroy all")
             if not levels:
-                ringdeck.keep_levels(output, self.condition_header(condition), self.cells, condition.vdd)
+                ringdeck.keep_levels(output, header, self.cells, condition.vdd)
             table = np.loadtxt(self.session.folder / name)
 
             # Run longer when the ring came out slower than the guess, finer when faster

@@ -47,11 +47,7 @@ def flatten(blocks, name, nets, prefix):
     for words in body:
         element, kind = words[0], words[0][0].lower()
         if kind == "x":
-            positional = []
-            for word in words[1:]:
-                if "=" in word:
-                    break
-                positional.append(word)
+            positional = spicerun.positional(words)
             child, terminals = positional[-1].lower(), positional[:-1]
             rest = words[1 + len(positional):]
             if child in blocks:

@@ -95,11 +95,7 @@ def flat_elements(blocks, name, nets, prefix=""):
             continue
         if kind != "x":
             raise ValueError(f"{name}: cannot place element {words[0]}")
-        positional = []
-        for word in words[1:]:
-            if "=" in word:
-                break
-            positional.append(word)
+        positional = spicerun.positional(words)
         model, terminals = positional[-1].lower(), [node(label) for label in positional[:-1]]
         if model in blocks:
             inner = dict(zip(blocks[model][0], terminals))
@@ -249,12 +245,7 @@ def ring_nets(cells):
     for words in body:
         kind = words[0][0].lower()
         if kind == "x":
-            positional = []
-            for word in words[1:]:
-                if "=" in word:
-                    break
-                positional.append(word)
-            nets.update(word.lower() for word in positional[:-1])
+            nets.update(word.lower() for word in spicerun.positional(words)[:-1])
         elif kind in "crl" and len(words) >= 3:
             nets.update(word.lower() for word in words[1:3])
     return sorted(nets - set(ports) - {"0", "gnd"})
@@ -313,6 +304,7 @@ def deck(header, cells, vdd, band, points, step, span, front=False, levels=None)
     # From zero with uic: the operating point of the held ring needs source stepping and costs as much as the
     # transient. From the levels, the operating point is solved with every net of the ring held.
     tran = "tran $&step $&stop 0 $&step" + ("" if levels else " uic")
+    printed = level_commands(cells)
     lines = [f"* oscillator band {band}", *ring_lines(header, cells, vdd, band, front, levels),
              ".control",
              f"let step = {step:.4g}", f"let stop = {start + span:.4g}"]
@@ -321,7 +313,7 @@ def deck(header, cells, vdd, band, points, step, span, front=False, levels=None)
         lines += [f"alter vctrl dc = {vctrl}",
                   tran,
                   f"wrdata point{index}.txt v(out) i(vvco)",
-                  *level_commands(cells),
+                  *printed,
                   f"meas tran rise_a when v(out)={half:.4g} rise=1 td={start * 1e9:g}n",
                   f"meas tran rise_b when v(out)={half:.4g} rise=4 td={start * 1e9:g}n",
                   "let period = (rise_b - rise_a) / 3",

@@ -247,6 +247,17 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
+def positional(words):
+    """The words of an element line after its name and before its first parameter: for an X line, its nets and
+    then its subcircuit or model."""
+    found = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        found.append(word)
+    return found
+
+
 def subcircuits(cells):
     """{name: (ports, element lines as word lists)} of a netlist's subcircuits, names and ports in lower case."""
     text = re.sub(r"\n[ \t]*\+", " ", cells)
