@@ -16,12 +16,14 @@ TOLERANCE = 0.005
 WINDOW_MARGIN = 0.35
 CODES = tuple(range(8))
 REFINEMENTS = 2
-# The ring settles within the oscillator bench's start-up time
+# The ring settles within the oscillator bench's start-up time, and within its warm start where a run starts
+# from the levels that an earlier run left
 START = ringdeck.START
+WARM_START = ringdeck.WARM_START
 PROBE_CYCLES = 5
-PROBE_SKIP = 3
 FINE_CYCLES = 7
-FINE_SKIP = 4
+# Rising edges skipped after the start-up
+PROBE_SKIP = 1
 SEARCH_STEPS = 40
 # At 70 steps a cycle the frequency reads within 0.15 % and the duty cycle within 0.03 points of 200 steps
 FINE_STEPS = 70
@@ -48,9 +50,10 @@ def drift(figures):
     return float(frequency), float(duty)
 
 
-def probe_frequency(time_axis, voltage, level, skip=PROBE_SKIP):
-    """Rough ring frequency from a short start-up run, or 0 where it shows fewer than two rising edges."""
+def probe_frequency(time_axis, voltage, level, skip=PROBE_SKIP, start=0.0):
+    """Ring frequency from the rising edges of a short run after its start-up, or 0 where it shows fewer than two."""
     rises = lockmeas.rising_edges(time_axis, np.asarray(voltage, dtype=float), level)
+    rises = rises[rises >= start]
     if rises.size >= skip + 2:
         rises = rises[skip:]
     elif rises.size < 2:
@@ -158,30 +161,47 @@ def tune(probe, run, vdd, target=TARGET_HZ, tolerance=TOLERANCE, refinements=REF
                       f"{high:.2f} V ({'; '.join(misses)})")
 
 
-def deck(header, cells, band, vctrl, step, stop, output, corner=None):
-    """The ring at one band and control voltage, loaded as in the top level."""
+def divider_lines(cells):
+    """The divider as the ring sees it. Its later stages are not on RING, so with an ideal supply they cannot move
+    CLK_OUT, and the held operating point of a warm start need not solve their flip-flops."""
+    return ["* divider stages within two gates of the ring", ringdeck.divider_front(cells),
+            "xdiv vdd 0 ring div_front"]
+
+
+def deck(header, cells, band, vctrl, step, stop, output, corner=None, levels=None):
+    """The ring at one band and control voltage, loaded as in the top level. With levels ({net: V} of the
+    ring), EN is high from the start and the ring's nets start at those levels. Every run prints the ring's
+    levels at its end."""
     bits = [(band >> bit) & 1 for bit in range(3)]
+    enable = "ven en 0 {vdd}" if levels else "ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})"
+    # Hold the monitor filter's capacitors at 0 V in a warm run, as a run from zero starts them. Solved with the
+    # operating point they start at CLK_OUT's level, which is VDD wherever the ring's levels leave CLK_OUT high,
+    # and that moved the duty cycle by 0.05 points at ss_1v14_125c.
+    filter_levels = dict.fromkeys(ringdeck.monitor_filter_nets(cells), 0.0) if levels else {}
     lines = [f"* output buffer bench, band {band}, control {vctrl:.4f} V", header, cells,
              "vdd vdd 0 {vdd}",
              f"vctrl vctrl 0 {vctrl:.4f}",
-             "ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})",
+             enable,
              *(f"vband{bit} band{bit} 0 {{{bits[bit]}*vdd}}" for bit in range(3)),
-             "* ratio 10",
-             "vnsel0 nsel0 0 {vdd}", "vnsel1 nsel1 0 0",
              "xvco vdd 0 vctrl en band0 band1 band2 ring vdd vco",
-             "xdiv vdd 0 ring nsel0 nsel1 fb fb_clk cnt_clk vdd div",
              "xbuf vdd 0 ring clk_out outbuf",
              "* ring wire as in the top level",
              "cw_ring ring 0 15f",
-             "* feedback wire and detector input (about 5 fF of gate), logic inputs with their wires",
-             "cw_fb fb 0 20f", "clogic_fb fb_clk 0 10f", "clogic_count cnt_clk 0 10f",
              "* forwarded-clock load and the monitor input",
              "cload clk_out 0 200f", *ringdeck.monitor_load(cells, "clk_out", corner),
+             # A mismatch sample draws each device's deviations in the order of the instances. The divider comes
+             # last, so that how much of it is placed leaves the buffer and the monitor their own draws.
+             *divider_lines(cells),
+             *ringdeck.initial_lines(levels or {}, "xvco."),
+             *ringdeck.initial_lines(filter_levels, ""),
              ".option method=trap",
              ".control",
-             # Start from zero with uic: the held ring's operating point costs as much as the run
-             f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
+             # From zero with uic, because the held ring's operating point costs as much as the run. From the
+             # levels, the operating point is solved with the ring's nets held, so the devices' inner nodes and
+             # the loads agree with them.
+             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}" + ("" if levels else " uic"),
              f"wrdata {output} v(ring) v(clk_out)",
+             *ringdeck.level_commands(cells),
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -193,31 +213,41 @@ class Bench:
         self.folder, self.header, self.cells, self.vdd, self.corner = Path(folder), header, cells, vdd, corner
         self.count = 0
 
-    def simulate(self, band, vctrl, steps, stop):
+    def simulate(self, band, vctrl, steps, span):
+        """One run that starts from the ring's levels last left in the nearest band, or from zero where no run
+        has left them yet. Returns its start-up time and its time, RING and CLK_OUT columns; span is the time
+        after the start-up."""
         self.count += 1
         name = f"run{self.count:02d}"
-        text = deck(self.header, self.cells, band, vctrl, 1 / (TARGET_HZ * steps), stop, f"{name}.txt", self.corner)
+        levels = ringdeck.known_levels(self.header, self.cells, self.vdd, band)
+        self.start = WARM_START if levels else START
+        text = deck(self.header, self.cells, band, vctrl, 1 / (TARGET_HZ * steps), self.start + span, f"{name}.txt",
+                    self.corner, levels)
         before = spicerun.cpu_seconds()
-        spicerun.run(text, self.folder, name, minutes=10)
+        log = spicerun.run(text, self.folder, name, minutes=10)
         self.seconds = spicerun.cpu_seconds() - before
+        ringdeck.keep_levels(log, self.header, self.cells, self.vdd, band)
         table = np.loadtxt(self.folder / f"{name}.txt", ndmin=2)
         if table.shape[1] != 4:
             raise spicerun.SimulationError(f"{name}.txt has {table.shape[1]} columns, not 4")
-        return table[:, 0], table[:, 1], table[:, 3]
+        return self.start, table[:, 0], table[:, 1], table[:, 3]
+
+    def started(self):
+        return "warm" if self.start == WARM_START else "from zero"
 
     def probe(self, band, vctrl, fine):
-        steps, cycles, skip = (FINE_STEPS, FINE_CYCLES, FINE_SKIP) if fine else (SEARCH_STEPS, PROBE_CYCLES, PROBE_SKIP)
-        time_axis, ring, _ = self.simulate(band, vctrl, steps, START + cycles / TARGET_HZ)
-        frequency = probe_frequency(time_axis, ring, self.vdd / 2, skip)
+        steps, cycles = (FINE_STEPS, FINE_CYCLES) if fine else (SEARCH_STEPS, PROBE_CYCLES)
+        start, time_axis, ring, _ = self.simulate(band, vctrl, steps, cycles / TARGET_HZ)
+        frequency = probe_frequency(time_axis, ring, self.vdd / 2, start=start)
         print(f"buffer: run {self.count}, band {band} at {vctrl:.4f} V: {frequency / 1e6:.2f} MHz"
-              + (" (fine)" if fine else "") + f", {self.seconds:.1f} s", flush=True)
+              + (" (fine)" if fine else "") + f", {self.started()}, {self.seconds:.1f} s", flush=True)
         return frequency
 
     def measure(self, band, vctrl):
-        begin = START + SETTLE_CYCLES / TARGET_HZ
-        stop = begin + (MEASURED_CYCLES + 1.5) / TARGET_HZ
-        time_axis, ring, output = self.simulate(band, vctrl, FINE_STEPS, stop)
-        print(f"buffer: run {self.count}, measuring, {self.seconds:.1f} s", flush=True)
+        start, time_axis, ring, output = self.simulate(band, vctrl, FINE_STEPS,
+                                                       (SETTLE_CYCLES + MEASURED_CYCLES + 1.5) / TARGET_HZ)
+        begin = start + SETTLE_CYCLES / TARGET_HZ
+        print(f"buffer: run {self.count}, measuring, {self.started()}, {self.seconds:.1f} s", flush=True)
         figures = lockmeas.duty_from_edges(time_axis, output, self.vdd / 2, begin, MEASURED_CYCLES)
         figures["ring_duty"] = lockmeas.duty_from_edges(time_axis, ring, self.vdd / 2, begin, MEASURED_CYCLES)["duty"]
         return figures
@@ -236,7 +266,8 @@ def main():
     began = time.perf_counter()
     sample = os.environ.get("SIGNOFF_SEED")
     print(f"buffer: {corner}" + (f", mismatch seed {sample}" if sample else "")
-          + f", figures from {spicerun.source(cells, BLOCKS)} (ring, divider and output buffer as transistors)", flush=True)
+          + f", figures from {spicerun.source(cells, BLOCKS)} (ring, the divider's first two stages and output buffer "
+          "as transistors)", flush=True)
     missing = [block for block in NEEDED if not ringdeck.has_subckt(cells, block)]
     if missing:
         print(f"buffer: no subcircuit {', '.join(missing)} in the netlist", file=sys.stderr)

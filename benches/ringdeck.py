@@ -174,6 +174,21 @@ def monitor_load(cells, node, corner=None):
     return ["* monitor filter on the clock", f"Xmonfilt {' '.join(terminals)} monfilt"]
 
 
+def monitor_filter_nets(cells):
+    """The nets of the monitor filter's capacitors as monitor_load() names them in a deck, with CLK_OUT and the
+    rails left out. None where the netlist holds no monfilt, whose stand-in is a capacitor."""
+    if not has_subckt(cells, "monfilt"):
+        return []
+    ports, body = spicerun.subcircuits(cells)["monfilt"]
+    outside = {"vdd", "vss", "en", "clk_out", "0", "gnd"}
+    nets = set()
+    for words in body:
+        positional = spicerun.positional(words)
+        if words[0][0].lower() == "x" and positional[-1].lower() == "cap_cmim":
+            nets.update(word.lower() for word in positional[:2])
+    return sorted(f"monitor_{net}" if net in ports else f"xmonfilt.{net}" for net in nets - outside)
+
+
 def monitor_words(cells, corner=None):
     """The monitor input that monitor_load() places, for a bench's log."""
     if has_subckt(cells, "monfilt"):

@@ -1,6 +1,7 @@
 """Buffer bench measurement tests"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -122,6 +123,18 @@ def test_probe_frequency():
     assert buffer_bench.probe_frequency(time, np.zeros_like(time), VDD / 2) == 0.0
 
 
+def test_probe_counts_edges_after_the_start_up():
+    # twice the period for the first 10 ns, as a ring still settling from another band
+    time, fast = clock(0.5, cycles=16, period=1.6e-9)
+    _, slow = clock(0.5, cycles=8, period=3.2e-9, step=5e-12)
+    voltage = np.where(time < 10e-9, slow[:time.size], fast)
+    whole = buffer_bench.probe_frequency(time, voltage, VDD / 2)
+    after = buffer_bench.probe_frequency(time, voltage, VDD / 2, start=10.5e-9)
+    print(f"whole run {whole / MHZ:.1f} MHz, after 10.5 ns {after / MHZ:.3f} MHz")
+    assert after == pytest.approx(625 * MHZ, rel=1e-6)
+    assert whole < 600 * MHZ
+
+
 @pytest.mark.parametrize("base, expected", [(900 * MHZ, [4, 3]), (880 * MHZ, [3, 4])])
 def test_search_takes_nearer_bracketing_band_first(base, expected):
     # 900 MHz gives 548 and 464 MHz at codes 3 and 4; 880 MHz gives 536 and 454 MHz
@@ -218,6 +231,24 @@ def test_refinement_stops_by_count():
 
 
 MONFILT = ".subckt monfilt VDD VSS EN CLK_OUT AVG_LO REF_LO AVG_HI REF_HI\n.ends monfilt\n"
+# A ring of one inner net and a divider of three inverters, the third beyond the ring's two gates
+CELLS = """
+.subckt vco VDD VSS VCTRL EN BAND0 BAND1 BAND2 OUT PRESET
+Xn1 a OUT VSS VSS sg13_lv_nmos w=1u l=0.13u
+Xn2 OUT a VSS VSS sg13_lv_nmos w=1u l=0.13u
+C1 a VSS 1f
+.ends vco
+.subckt div VDD VSS IN NSEL0 NSEL1 FB FB_CLK CNT_CLK EN
+Xp1 a IN VDD VDD sg13_lv_pmos w=2u l=0.13u
+Xn1 a IN VSS VSS sg13_lv_nmos w=1u l=0.13u
+Xp2 b a VDD VDD sg13_lv_pmos w=2u l=0.13u
+Xn2 b a VSS VSS sg13_lv_nmos w=1u l=0.13u
+Xp3 fb b VDD VDD sg13_lv_pmos w=2u l=0.13u
+Xn3 fb b VSS VSS sg13_lv_nmos w=1u l=0.13u
+Ca a VSS 1f
+Cfb fb VSS 1f
+.ends div
+"""
 
 
 def monitor_lines(text):
@@ -225,7 +256,7 @@ def monitor_lines(text):
 
 
 def test_deck_places_the_monitor_filter_on_clk_out():
-    text = buffer_bench.deck("* header", MONFILT, 2, 0.6, 10e-12, 40e-9, "run01.txt", corner="tt_1v20_25c")
+    text = buffer_bench.deck("* header", CELLS + MONFILT, 2, 0.6, 10e-12, 40e-9, "run01.txt", corner="tt_1v20_25c")
     print(monitor_lines(text))
     assert monitor_lines(text) == ["Xmonfilt vdd 0 vdd clk_out monitor_avg_lo monitor_ref_lo monitor_avg_hi "
                                    "monitor_ref_hi monfilt"]
@@ -234,6 +265,102 @@ def test_deck_places_the_monitor_filter_on_clk_out():
 @pytest.mark.parametrize("corner, measured", [("tt_1v20_25c", "tt_1v20_25c"), ("ss_1v14_125c", "ss_1v14_125c"),
                                               ("ff_1v26_m40c", "ff_1v26_m40c"), ("tt_1v14_125c", "ff_1v26_m40c")])
 def test_deck_takes_the_corner_capacitor_without_monfilt(corner, measured):
-    text = buffer_bench.deck("* header", "", 2, 0.6, 10e-12, 40e-9, "run01.txt", corner=corner)
+    text = buffer_bench.deck("* header", CELLS, 2, 0.6, 10e-12, 40e-9, "run01.txt", corner=corner)
     print(corner, monitor_lines(text))
     assert monitor_lines(text) == [f"Cmonitor clk_out 0 {ringdeck.MONITOR_INPUT_F[measured] * 1e15:.2f}f"]
+
+
+def deck_lines(text):
+    return [line.strip() for line in text.splitlines()]
+
+
+def test_deck_from_zero_and_warm():
+    cold = deck_lines(buffer_bench.deck("* header", CELLS, 2, 0.6, 10e-12, 140e-9, "run01.txt", "tt_1v20_25c"))
+    warm = deck_lines(buffer_bench.deck("* header", CELLS, 2, 0.6, 10e-12, 95e-9, "run02.txt", "tt_1v20_25c",
+                                        levels={"a": 0.3125}))
+    print([line for line in warm if line.startswith((".ic", "tran", "ven", "print"))])
+    assert "tran 1e-11 1.4e-07 0 1e-11 uic" in cold
+    assert "ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})" in cold
+    assert not any(line.startswith(".ic") for line in cold)
+    assert "tran 1e-11 9.5e-08 0 1e-11" in warm
+    assert "ven en 0 {vdd}" in warm
+    assert ".ic v(xvco.a)=0.3125" in warm
+    for lines in (cold, warm):
+        assert "print v(xvco.a)[last]" in lines
+
+
+def test_deck_divider_front():
+    front = deck_lines(buffer_bench.deck("* header", CELLS, 2, 0.6, 10e-12, 140e-9, "run01.txt", "tt_1v20_25c"))
+    inside = front[front.index(".subckt div_front vdd vss in"):front.index(".ends div_front")]
+    print(inside)
+    assert "xdiv vdd 0 ring div_front" in front
+    assert not any(line.startswith(("vnsel", "cw_fb", "clogic")) for line in front)
+    assert sorted(line.split()[0] for line in inside[1:]) == ["cca", "xxn1", "xxn2", "xxp1", "xxp2"]
+
+
+class FakeSimulator:
+    """Stands in for ngspice: writes a 500 MHz RING and CLK_OUT from the deck's stop time and prints the ring's
+    level, and keeps every deck."""
+
+    def __init__(self):
+        self.decks = []
+
+    def __call__(self, text, folder, name, minutes=60):
+        self.decks.append(text)
+        stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+        time, voltage = clock(0.5, cycles=round(stop / PERIOD), period=PERIOD)
+        np.savetxt(Path(folder) / f"{name}.txt", np.column_stack([time, voltage, time, voltage]))
+        return f"v(xvco.a)[last] = {0.1 * len(self.decks):.6e}\n"
+
+
+def test_runs_after_the_first_start_warm(monkeypatch, tmp_path):
+    simulator = FakeSimulator()
+    monkeypatch.setattr(buffer_bench.spicerun, "run", simulator)
+    bench = buffer_bench.Bench(tmp_path, "* header for the warm start test", CELLS, VDD, "tt_1v20_25c")
+    frequencies = [bench.probe(3, 0.6, False), bench.probe(5, 0.6, False), bench.probe(4, 0.85, True)]
+    figures = bench.measure(4, 0.65)
+    starts = [line for text in simulator.decks for line in text.splitlines() if line.startswith(("tran", ".ic"))]
+    print(starts)
+    assert frequencies == pytest.approx([500 * MHZ] * 3, rel=1e-6)
+    assert figures["duty"] == pytest.approx(0.5, abs=1e-4) and figures["cycles"] == buffer_bench.MEASURED_CYCLES
+    assert starts[0].endswith(" uic") and not starts[1].endswith(" uic")
+    # band 5 starts from band 3's levels, band 4 from the lower of the two codes as near, then from its own
+    assert starts[1:] == [".ic v(xvco.a)=0.1", starts[2], ".ic v(xvco.a)=0.1", starts[4],
+                          ".ic v(xvco.a)=0.3", starts[6]]
+    span = (buffer_bench.SETTLE_CYCLES + buffer_bench.MEASURED_CYCLES + 1.5) / buffer_bench.TARGET_HZ
+    assert float(starts[0].split()[2]) == pytest.approx(buffer_bench.START + buffer_bench.PROBE_CYCLES / 500e6)
+    assert float(starts[-1].split()[2]) == pytest.approx(buffer_bench.WARM_START + span, rel=1e-3)
+
+
+def test_deck_places_the_divider_after_the_buffer_and_monitor():
+    text = buffer_bench.deck("* header", CELLS + MONFILT, 2, 0.6, 10e-12, 140e-9, "run01.txt", "tt_1v20_25c")
+    instances = [line.split()[0].lower() for line in deck_lines(text)
+                 if line.lower().startswith(("xvco ", "xbuf ", "xmonfilt ", "xdiv "))]
+    print(instances)
+    assert instances == ["xvco", "xbuf", "xmonfilt", "xdiv"]
+
+
+FILTER = """
+.subckt monfilt VDD VSS EN CLK_OUT AVG_LO REF_LO AVG_HI REF_HI
+Xcl1 CLK_OUT cln VSS rppd w=0.5u l=28u b=0
+Xclc1 cln VSS cap_cmim w=11.5u l=11.5u
+Xcl2 cln AVG_LO VSS rppd w=1u l=56u b=0
+Xclc2 AVG_LO VSS cap_cmim w=36u l=36u
+Xtap VDD REF_LO VSS rppd w=1u l=56u b=0
+Xrlc REF_LO VSS cap_cmim w=36u l=36u
+Cw_in CLK_OUT VSS 2f
+.ends monfilt
+"""
+
+
+def test_warm_deck_starts_the_monitor_filter_at_zero():
+    assert ringdeck.monitor_filter_nets(CELLS + FILTER) == ["monitor_avg_lo", "monitor_ref_lo", "xmonfilt.cln"]
+    assert ringdeck.monitor_filter_nets(CELLS) == []
+    warm = deck_lines(buffer_bench.deck("* header", CELLS + FILTER, 2, 0.6, 10e-12, 95e-9, "run02.txt",
+                                        "tt_1v20_25c", levels={"a": 0.3125}))
+    cold = deck_lines(buffer_bench.deck("* header", CELLS + FILTER, 2, 0.6, 10e-12, 140e-9, "run01.txt",
+                                        "tt_1v20_25c"))
+    held = [line for line in warm if line.startswith(".ic")]
+    print(held)
+    assert held == [".ic v(xvco.a)=0.3125", ".ic v(monitor_avg_lo)=0 v(monitor_ref_lo)=0 v(xmonfilt.cln)=0"]
+    assert not any(line.startswith(".ic") for line in cold)
