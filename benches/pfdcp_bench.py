@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import lockmeas, spicerun
-from benches.pumpcharge import deck, offsets_and_charges, setting_schedule
+from benches.pumpcharge import deck, offsets_and_charges, setting_schedule, settings_deck
 
 CODES = (0, 1, 2, 3)
 WINDOW_MARGIN = 0.35
@@ -32,13 +32,15 @@ def control_levels(vdd):
     return {"low": WINDOW_MARGIN, "mid": vdd / 2, "high": vdd - WINDOW_MARGIN}
 
 
+def setting_runs(vdd, offsets_ps=OFFSETS_PS):
+    """(rows, raw file) of each run, one run for each control voltage and code."""
+    return [(setting_schedule(name, level, code, offsets_ps), f"pfdcp_{name}_{code:02b}.raw")
+            for name, level in control_levels(vdd).items() for code in CODES]
+
+
 def schedule(vdd, offsets_ps=OFFSETS_PS):
-    """Every run's rows in turn, one run for each control voltage and code."""
-    rows = []
-    for name, level in control_levels(vdd).items():
-        for code in CODES:
-            rows += setting_schedule(name, level, code, offsets_ps)
-    return rows
+    """Every run's rows in turn."""
+    return [row for rows, _ in setting_runs(vdd, offsets_ps) for row in rows]
 
 
 def balance(offsets, charges):
@@ -131,18 +133,23 @@ def main():
           "transistors)", flush=True)
     started = time.perf_counter()
 
-    # Step the offset at every code and control voltage, one transient each
-    print(f"pfdcp: {len(schedule(vdd))} reference cycles in {len(control_levels(vdd)) * len(CODES)} runs, offsets "
+    # Step the offset at every code and control voltage, one transient each, all in one simulator process
+    runs = setting_runs(vdd)
+    print(f"pfdcp: {len(schedule(vdd))} reference cycles in {len(runs)} runs of one ngspice process, offsets "
           f"{', '.join(map(str, OFFSETS_PS))} ps at each code and control voltage", flush=True)
+    for _, raw in runs:
+        (folder / raw).unlink(missing_ok=True)
+    spicerun.run(settings_deck(header, cells, vdd, runs), folder, "pfdcp")
+
+    # Measure each run's cycles
     results, table = {}, []
-    for name, level in control_levels(vdd).items():
-        for code in CODES:
-            rows, run = setting_schedule(name, level, code, OFFSETS_PS), f"pfdcp_{name}_{code:02b}"
-            spicerun.run(deck(header, cells, vdd, rows, f"{run}.raw"), folder, run)
-            found, offsets, charges = measure(spicerun.read_raw(folder / f"{run}.raw"), rows, vdd)
-            results.update(found)
-            table += [(row[1], row[2], offset, charge) for row, offset, charge in zip(rows, offsets, charges)]
-            (folder / f"{run}.raw").unlink()
+    for rows, raw in runs:
+        if not (folder / raw).exists():
+            raise spicerun.SimulationError(f"{folder}/pfdcp.sp wrote no {raw}; see pfdcp.log")
+        found, offsets, charges = measure(spicerun.read_raw(folder / raw), rows, vdd)
+        results.update(found)
+        table += [(row[1], row[2], offset, charge) for row, offset, charge in zip(rows, offsets, charges)]
+        (folder / raw).unlink()
     np.savetxt(folder / "cycles.txt", np.array(table), header="vctrl_v code offset_s charge_c")
 
     # Print each setting, the cost and the worst

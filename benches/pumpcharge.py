@@ -39,12 +39,44 @@ def pwl(points):
     return "pwl(" + " ".join(f"{at:.6e} {value:.6g}" for at, value in points) + ")"
 
 
+def setting(rows):
+    """(control voltage, code) of one run's rows."""
+    if not rows:
+        raise ValueError("a run holds no rows")
+    _, level, code = rows[0][:3]
+    if any(row[1:3] != (level, code) for row in rows):
+        raise ValueError("a run holds one control voltage and one code")
+    return level, code
+
+
+def code_sources(code, vdd):
+    return {"vicp0": (code & 1) * vdd, "vicp1": (code >> 1) * vdd}
+
+
 def deck(header, cells, vdd, rows, raw):
     """Reference buffer, divider output stage, detector, pump and bias for one setting's rows, the pump held at
     the control voltage."""
-    _, level, code = rows[0][:3]
-    if any(row[1:3] != (level, code) for row in rows):
-        raise ValueError("a deck holds one control voltage and one code")
+    return settings_deck(header, cells, vdd, [(rows, raw)])
+
+
+def settings_deck(header, cells, vdd, runs):
+    """The deck of deck() for several settings in turn, runs being (rows, raw file) pairs with the same offsets.
+
+    The netlist holds the first setting. For each further one the control section alters the control voltage
+    and the code and runs the transient again from its own operating point, so the kit and the netlist are
+    read once for all the settings.
+    """
+    if not runs:
+        raise ValueError("a deck needs one or more runs")
+    rows = runs[0][0]
+    level, code = setting(rows)
+    for others, _ in runs[1:]:
+        setting(others)
+        if [row[3] for row in others] != [row[3] for row in rows]:
+            raise ValueError("the runs of one deck share the feedback source, so they must share the offsets")
+    if len({raw for _, raw in runs}) != len(runs):
+        raise ValueError("two runs write the same raw file")
+
     feedback = [(0, 0)]
     for index, (*_, offset, _) in enumerate(rows):
         start = FIRST_EDGE + index * REFERENCE_PERIOD
@@ -52,12 +84,13 @@ def deck(header, cells, vdd, rows, raw):
         fall = start + REFERENCE_PERIOD / 2
         feedback += [(rise, 0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
     stop = FIRST_EDGE + len(rows) * REFERENCE_PERIOD
+    sources = code_sources(code, vdd)
     lines = ["* detector and pump bench", header, cells, settling.FB_STAGE.read_text(),
              "vdd vdd 0 {vdd}",
              "ven en 0 {vdd}",
              "vpreset preset 0 0",
-             f"vicp0 icp0 0 {(code & 1) * vdd:.6g}",
-             f"vicp1 icp1 0 {(code >> 1) * vdd:.6g}",
+             f"vicp0 icp0 0 {sources['vicp0']:.6g}",
+             f"vicp1 icp1 0 {sources['vicp1']:.6g}",
              "",
              "* reference: 100 ps edges (10 to 90 %) through 50 ohm into the buffer",
              f"vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:.4e} {EDGE:.4e} "
@@ -104,8 +137,16 @@ def deck(header, cells, vdd, rows, raw):
              f".option method=trap reltol={RELTOL:g} rshunt=1e12",
              ".save time v(charge) v(ref) v(fb)",
              f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-             ".control", "set filetype=binary", "run", "rusage all", f"write {raw} time v(charge) v(ref) v(fb)", ".endc",
-             ".end"]
+             ".control", "set filetype=binary"]
+
+    # Run each setting, altering the sources after the first
+    for index, (run_rows, raw) in enumerate(runs):
+        if index:
+            run_level, run_code = setting(run_rows)
+            lines += ["destroy all", f"alter vout dc={run_level:.6g}",
+                      *(f"alter {name} dc={value:.6g}" for name, value in code_sources(run_code, vdd).items())]
+        lines += ["run", "rusage all", f"write {raw} time v(charge) v(ref) v(fb)"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -187,3 +187,56 @@ def test_missing_run_data_fails():
         pumpcharge.cycle_charges(vectors["time"], vectors["v(charge)"], [vectors["time"][-1]])
     with pytest.raises(lockmeas.MeasurementError):
         bench.phase_error([])
+
+
+def control_commands(text):
+    return text.split(".control\n")[1].split(".endc")[0].splitlines()
+
+
+def test_one_setting_deck_is_the_single_deck():
+    rows = pumpcharge.setting_schedule("mid", 0.6, 2, bench.OFFSETS_PS)
+    single = pumpcharge.deck("* header", "* cells", 1.2, rows, "one.raw")
+    assert pumpcharge.settings_deck("* header", "* cells", 1.2, [(rows, "one.raw")]) == single
+    commands = control_commands(single)
+    print(f"single deck control: {commands}")
+    assert commands.count("run") == 1 and not any(command.startswith("alter") for command in commands)
+
+
+def test_settings_deck_alters_each_later_setting():
+    runs = bench.setting_runs(1.2)
+    text = pumpcharge.settings_deck("* header", "* cells", 1.2, runs)
+    commands = control_commands(text)
+    print(f"{len(runs)} runs, {len(commands)} control lines")
+    assert len(runs) == len(bench.CODES) * len(bench.control_levels(1.2))
+    assert len({raw for _, raw in runs}) == len(runs)
+    assert "vout out 0 0.35" in text.splitlines() and "vicp0 icp0 0 0" in text.splitlines()
+
+    # Each run's sources set just before its own run, then its own raw written
+    starts = [index for index, command in enumerate(commands) if command == "run"]
+    assert len(starts) == len(runs)
+    for number, ((rows, raw), start) in enumerate(zip(runs, starts)):
+        level, code = rows[0][1], rows[0][2]
+        before = commands[starts[number - 1] + 1:start] if number else []
+        if number:
+            assert f"alter vout dc={level:.6g}" in before
+            assert f"alter vicp0 dc={(code & 1) * 1.2:.6g}" in before
+            assert f"alter vicp1 dc={(code >> 1) * 1.2:.6g}" in before
+        assert commands[start + 2] == f"write {raw} time v(charge) v(ref) v(fb)"
+
+
+@pytest.mark.parametrize("damage", ["other offsets", "same raw", "mixed codes", "no runs"])
+def test_settings_deck_refuses_runs_it_cannot_share(damage):
+    rows = pumpcharge.setting_schedule("low", 0.35, 0, bench.OFFSETS_PS)
+    other = pumpcharge.setting_schedule("low", 0.35, 1, bench.OFFSETS_PS)
+    runs = [(rows, "a.raw"), (other, "b.raw")]
+    if damage == "other offsets":
+        runs[1] = (pumpcharge.setting_schedule("low", 0.35, 1, (-200, -40, 0, 60, 200)), "b.raw")
+    elif damage == "same raw":
+        runs[1] = (other, "a.raw")
+    elif damage == "mixed codes":
+        runs[1] = (other[:3] + rows[3:], "b.raw")
+    else:
+        runs = []
+    with pytest.raises(ValueError) as error:
+        pumpcharge.settings_deck("* header", "* cells", 1.2, runs)
+    print(f"{damage}: {error.value}")
