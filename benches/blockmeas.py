@@ -14,6 +14,37 @@ LOCAL_STEP = 0.03
 CODES = (0, 1, 2, 3)
 PUMP_SWEEP = (0.3, 0.05)          # first control voltage and step of the pump's DC sweep
 RING_BAND = len(ringdeck.BANDS) // 2
+# Start-up that a Ring run skips from the levels of an earlier Ring run: NEAR_START from one at most NEAR_LEVEL away
+# in control voltage, in any band, else FAR_START. Levels that other runs left keep ringdeck.WARM_START. At tt and
+# ss every such start read within 0.9e-4 of the settled frequency, and within 0.45e-4 after 45 ns.
+NEAR_LEVEL = 0.07
+NEAR_START = 20e-9
+FAR_START = 30e-9
+
+# Ring levels by corner, then by (band, control voltage)
+_LEFT = {}
+
+
+def nearest_levels(header, cells, vdd, band, vctrl):
+    """The ring's levels that a Ring run at this corner left nearest the control voltage, then nearest the band, and
+    the start-up that a run from them skips. Where only other runs left levels, those of the nearest band and
+    ringdeck.WARM_START; where none did, (None, ringdeck.START)."""
+    left = _LEFT.get(ringdeck.levels_key(header, cells, vdd))
+    if left:
+        code, level = min(left, key=lambda point: (abs(point[1] - vctrl), abs(point[0] - band), point))
+        start = NEAR_START if abs(level - vctrl) <= NEAR_LEVEL + 1e-9 else FAR_START
+        return left[(code, level)], start
+    levels = ringdeck.known_levels(header, cells, vdd, band)
+    return levels, ringdeck.START if levels is None else ringdeck.WARM_START
+
+
+def point_deck(header, cells, vdd, band, vctrl, step, stop, levels=None):
+    """One point of the loaded ring, as ringdeck.deck() runs it, from the levels given or from zero."""
+    tran = "tran $&step $&stop 0 $&step" + ("" if levels else " uic")
+    lines = [f"* oscillator band {band}", *ringdeck.ring_lines(header, cells, vdd, band, True, levels),
+             ".control", f"let step = {step:.4g}", f"let stop = {stop:.4g}", f"alter vctrl dc = {vctrl}", tran,
+             "wrdata point0.txt v(out) i(vvco)", *ringdeck.level_commands(cells), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 class Ring:
@@ -28,9 +59,22 @@ class Ring:
 
     def _run(self, band, vctrl, period):
         self.runs += 1
-        found = ringdeck.measure(self.folder / f"run{self.runs}", [vctrl], bands=[band], header=self.header,
-                                  cells=self.cells, vdd=self.vdd, first_period=period, front=True)
-        return float(found[band][0])
+        folder = self.folder / f"run{self.runs}" / f"band{band}"
+        levels, start = nearest_levels(self.header, self.cells, self.vdd, band, vctrl)
+
+        # Size the transient as ringdeck.measure() sizes a first point, with room for 1.4 times either way
+        step, span = period / 1.4 / (ringdeck.STEPS_PER_CYCLE + 1), 10 * 1.4 * period
+        log = spicerun.run(point_deck(self.header, self.cells, self.vdd, band, vctrl, step, start + span, levels),
+                           folder, "vco")
+        kept = ringdeck.keep_levels(log, self.header, self.cells, self.vdd, band)
+        _LEFT.setdefault(ringdeck.levels_key(self.header, self.cells, self.vdd), {})[(band, vctrl)] = kept
+
+        figures = ringdeck.cycle_figures(*ringdeck.point_columns(folder, 0), self.vdd, start=start)
+        if figures["steps"] < ringdeck.STEPS_PER_CYCLE:
+            raise spicerun.SimulationError(f"band {band}: {figures['steps']:.0f} steps a cycle")
+        print(f"vco: band {band} at {vctrl} V, {figures['frequency'] / 1e6:.3f} MHz after "
+              f"{start * 1e9:.0f} ns", flush=True)
+        return float(figures["frequency"])
 
     def frequency(self, band, vctrl):
         vctrl = round(float(vctrl), 4)
@@ -285,7 +329,7 @@ DETECTOR_DECK = """* detector overlap and delay on the pump
 vdd vdd 0 {vdd}
 vlo lo 0 0
 vhi hi 0 {vdd}
-vref rsrc 0 pulse(0 {vdd} 20n 125p 125p 9.875n 20n)
+vref rsrc 0 pulse(0 {vdd} {first}n 125p 125p 9.875n 20n)
 rr rsrc rin 50
 xrb vdd 0 rin ref rclk vdd refbuf
 crclk rclk 0 20f
@@ -311,18 +355,19 @@ quit
 """
 
 
-def measure_detector(folder, header, cells, vdd, code=0, lead=1e-9, cycles=5):
+def measure_detector(folder, header, cells, vdd, code=0, lead=1e-9, cycles=5, first=20e-9):
     """With the reference ahead by `lead` at the sources, the overlap (DN's width, both outputs high) and the
-    delay from REF at the detector to UP, averaged over the last cycles."""
-    stop = 20 + 20 * cycles
+    delay from REF at the detector to UP, averaged over the cycles after the first, which starts at `first`."""
+    start = round(first * 1e9, 6)
+    stop = start + 20 * cycles
     deck = DETECTOR_DECK.format(header=header, cells=cells, fb_stage=settling.FB_STAGE.read_text(), vdd=vdd,
-                                mid=vdd / 2, fb_delay=20 + lead * 1e9,
-                                icp0="hi" if code & 1 else "lo", icp1="hi" if code & 2 else "lo", stop=stop)
+                                mid=vdd / 2, first=f"{start:g}", fb_delay=start + lead * 1e9,
+                                icp0="hi" if code & 1 else "lo", icp1="hi" if code & 2 else "lo", stop=f"{stop:g}")
     spicerun.run(deck, folder, "detector")
     data = np.loadtxt(Path(folder) / "detector.txt", ndmin=2)
     time = data[:, 0]
     ref, fb, up, down = (data[:, column] for column in (1, 3, 5, 7))
-    return overlap_and_delay(time, ref, fb, up, down, vdd, skip=time[0] + 30e-9)
+    return overlap_and_delay(time, ref, fb, up, down, vdd, skip=time[0] + first + 10e-9)
 
 
 def overlap_and_delay(time, ref, fb, up, down, vdd, skip=0.0):
@@ -411,7 +456,7 @@ vm ip iref 0
 vmid mid 0 {mid}
 xcp vdd 0 0 vdd 0 vdd vdd 0 0 ip mid cp
 .option method=gear
-.tran 1n 3u
+.tran 1n 1.5u
 .control
 set filetype=ascii
 run
@@ -424,7 +469,9 @@ quit
 
 def measure_bias_start(folder, header, cells, vdd, start=0.2e-6):
     """Time from EN to the bias current within 1 % of its final value, with the pump as its load.
-    Gear integration: trapezoidal steps leave a slow 1 % error after IREF slews into the pump's decoupling."""
+    Gear integration: trapezoidal steps leave a slow 1 % error after IREF slews into the pump's decoupling.
+    The run ends at 1.5 us, where the current at tt, ss and ff (-40 C and 125 C) was within 1e-8 of its value at
+    3 us, and the settling time read the same."""
     spicerun.run(BIAS_DECK.format(header=header, cells=cells, vdd=vdd, mid=vdd / 2), folder, "bias")
     data = np.loadtxt(Path(folder) / "bias.txt", ndmin=2)
     return settling_time(data[:, 0], data[:, 1], start)
@@ -459,8 +506,10 @@ def measure_blocks(folder, header, cells, vdd, ratio, log=print):
                                                  code=loopmodel.PUMP_RESET[ratio])
     log(f"blocks: filter R {resistance / 1e3:.2f} k, C1 {c1 * 1e12:.2f} pF, C2 {bare_c2 * 1e12:.3f} pF, "
         f"with the control node's load {c2 * 1e12:.3f} pF")
+    # Nothing moves before the first reference edge, and the cycles after the first read the same to 0.06 ps, so
+    # the model takes three of them from an edge at 5 ns
     overlap, detector_delay = measure_detector(folder / "detector", header, cells, vdd,
-                                               code=loopmodel.PUMP_RESET[ratio])
+                                               code=loopmodel.PUMP_RESET[ratio], cycles=4, first=5e-9)
     log(f"blocks: detector overlap {overlap * 1e12:.0f} ps, delay {detector_delay * 1e12:.0f} ps")
     divider = measure_divider(folder / "divider", header, cells, vdd, ratio)
     log(f"blocks: divider delay {divider * 1e12:.0f} ps")

@@ -3,12 +3,12 @@
 import json
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from benches import lockmeas, ringdeck, spicerun
+from benches import blockmeas, lockmeas, ringdeck, spicerun
 from model import jitter, loopgain
 from model.jitter import (KICK_CHARGE, KICK_WIDTH, SETTLED_CYCLES, SOURCES, EstimateError, check_spectrum, fit_kicks,
                           isf_figures, kick_schedule, kick_table, offsets_for, path_timing_psd, periodic_interp,
@@ -270,6 +270,15 @@ def ring_structure(blocks):
     return ring, bias, gates
 
 
+def warm_kicks(kicks, stop, period, skip):
+    """The kick schedule brought forward for a ring that starts from its levels: the first kick falls as many whole
+    cycles after the skipped start-up as the kicks' fit reads before it."""
+    lead = kicks[0].time - (math.ceil(skip / period - 1e-9) + math.ceil(SETTLED_CYCLES * 1.5)) * period
+    if lead <= 0:
+        return kicks, stop
+    return [replace(kick, time=kick.time - lead) for kick in kicks], stop - lead
+
+
 def oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets):
     """Free ring phase spectrum, its ISF figures and the ring's output stages as an edge path."""
     folder = Path(folder)
@@ -290,18 +299,30 @@ def oscillator(folder, header, cells, vdd, band, vctrl, carrier, offsets):
     loads = ringdeck.loads(without_divider)
     supplies = [*supply(vdd), f"vctrl vctrl 0 {vctrl}", *band_sources(band, vdd)]
 
-    # Kick the ring in one transient
+    # Start from the levels that the model's ring runs left nearest the lock point, where there are any, and bring
+    # the kicks forward to just after that start-up. From zero, the ring enables at 0.2 ns.
     kicks, stop = kick_schedule(period, kicked, bias_lines)
+    levels, skip = blockmeas.nearest_levels(header, cells, vdd, band, vctrl)
+    own = set(ringdeck.ring_nets(cells))
+    levels = {net: value for net, value in (levels or {}).items() if net in own}
+    if levels:
+        kicks, stop = warm_kicks(kicks, stop, period, skip)
+        start = [f"ven en 0 {vdd}", *ringdeck.initial_lines(levels, prefix)]
+    else:
+        start = [f"ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})"]
+
+    # Kick the ring in one transient
     step = period / STEPS_PER_CYCLE
     saved = [prefix + node for node in gates] + ["out"]
     # Start with the fixed current's filter shorted, as the top level starts it
     deck = ["* oscillator impulse sensitivity", header, cells, *ring_lines, *supplies, f"vpreset preset 0 {vdd}",
-            f"ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})", *loads,
-            kick_source("ikick_ring", kicked, kicks)]
+            *start, *loads, kick_source("ikick_ring", kicked, kicks)]
     deck += [kick_source(f"ikick_bias{index}", line, kicks) for index, line in enumerate(bias_lines)]
-    deck += [".option method=trap", f".tran {step:.6e} {stop:.6e} 0 {step:.6e} uic", ".control", "run",
-             f"wrdata isf.txt {' '.join(f'v({node})' for node in saved)}", "quit", ".endc", ".end"]
-    print(f"noise: ring transient, {len(kicks)} kicks over {stop / period:.0f} cycles", flush=True)
+    deck += [".option method=trap", f".tran {step:.6e} {stop:.6e} 0 {step:.6e}" + ("" if levels else " uic"),
+             ".control", "run", f"wrdata isf.txt {' '.join(f'v({node})' for node in saved)}", "quit", ".endc",
+             ".end"]
+    print(f"noise: ring transient, {len(kicks)} kicks over {stop / period:.0f} cycles, "
+          + ("from the ring's levels" if levels else "from zero"), flush=True)
     spicerun.run("\n".join(deck) + "\n", folder / "isf", "isf")
     time_axis, waveforms = read_columns(folder / "isf/isf.txt", saved)
 

@@ -1,11 +1,13 @@
 """Block measurement tests: filter fit, detector overlap, divider delay, bias settling"""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import blockmeas, lockmeas
+from benches import blockmeas, lockmeas, ringdeck, spicerun
 from model import blockfit
 
 VDD = 1.2
@@ -151,6 +153,86 @@ def test_local_gain_reuses_a_point_next_to_it(monkeypatch):
     assert [band for band, _, _ in points] == [4, 5]
     band4 = next(gain for band, _, gain in points if band == 4)
     assert band4 == pytest.approx(0.5 * 400e6, rel=0.06)
+
+
+RING_CELLS = """
+.subckt vco VDD VSS VCTRL EN BAND0 BAND1 BAND2 OUT PRESET
+Xb OUT ring1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+Cw ring1 nd0 1f
+.ends
+"""
+
+
+def test_ring_starts_from_the_nearest_level_left(monkeypatch):
+    header = ".temp 71\n"
+    key = ringdeck.levels_key(header, RING_CELLS, 1.2)
+    assert blockmeas.nearest_levels(header, RING_CELLS, 1.2, 3, 0.5) == (None, ringdeck.START)
+    ringdeck.keep_levels("v(xvco.nd0)[last] = 0.3\nv(xvco.ring1)[last] = 0.9", header, RING_CELLS, 1.2, band=6)
+    assert blockmeas.nearest_levels(header, RING_CELLS, 1.2, 3, 0.5) == ({"nd0": 0.3, "ring1": 0.9},
+                                                                        ringdeck.WARM_START)
+
+    # Nearest in control voltage first, then in band
+    monkeypatch.setitem(blockmeas._LEFT, key, {(2, 0.57): "2 at 0.57", (5, 0.57): "5 at 0.57",
+                                               (3, 0.35): "3 at 0.35", (3, 0.85): "3 at 0.85"})
+    assert blockmeas.nearest_levels(header, RING_CELLS, 1.2, 3, 0.57) == ("2 at 0.57", blockmeas.NEAR_START)
+    assert blockmeas.nearest_levels(header, RING_CELLS, 1.2, 4, 0.6) == ("5 at 0.57", blockmeas.NEAR_START)
+    assert blockmeas.nearest_levels(header, RING_CELLS, 1.2, 3, 0.42) == ("3 at 0.35", blockmeas.NEAR_START)
+    assert blockmeas.nearest_levels(header, RING_CELLS, 1.2, 3, 0.72) == ("3 at 0.85", blockmeas.FAR_START)
+    assert blockmeas.nearest_levels(header, RING_CELLS, 1.14, 3, 0.72) == (None, ringdeck.START)
+
+
+def test_ring_runs_start_warm_after_the_first(tmp_path, monkeypatch, capsys):
+    # A stand-in simulator: a sine at a frequency set by band and control voltage, sampled at the deck's step
+    header, vdd = ".temp 72\n", 1.2
+    decks = []
+
+    def frequency(band, vctrl):
+        return 500e6 * 1.15 ** (4 - band) * (1 + 0.6 * (vctrl - 0.6))
+
+    def run(deck, folder, name="run", minutes=60):
+        decks.append(deck)
+        band = int(re.search(r"(?m)^\* oscillator band (\d)", deck).group(1))
+        vctrl = float(re.search(r"(?m)^alter vctrl dc = (\S+)", deck).group(1))
+        step = float(re.search(r"(?m)^let step = (\S+)", deck).group(1))
+        stop = float(re.search(r"(?m)^let stop = (\S+)", deck).group(1))
+        time = np.arange(0, stop + step / 2, step)
+        wave = vdd / 2 * (1 + np.sin(2 * math.pi * frequency(band, vctrl) * time))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / "point0.txt", np.column_stack([time, wave, time, np.full(time.size, -1e-4)]))
+        return f"v(xvco.nd0)[last] = {vctrl}\nv(xvco.ring1)[last] = {wave[-1]}\n"
+
+    monkeypatch.setattr(blockmeas.spicerun, "run", run)
+    ring = blockmeas.Ring(tmp_path, header, RING_CELLS, vdd, guess=500e6)
+    for band, vctrl in ((4, 0.6), (2, 0.6), (2, 0.35), (2, 0.38)):
+        found = ring.frequency(band, vctrl)
+        print(f"band {band} at {vctrl} V: {found / 1e6:.3f} MHz against {frequency(band, vctrl) / 1e6:.3f} MHz")
+        assert found == pytest.approx(frequency(band, vctrl), rel=1e-4)
+    assert " uic" in decks[0] and ".ic " not in decks[0]
+    assert all(" uic" not in deck and ".ic v(xvco.nd0)=" in deck for deck in decks[1:])
+    # the third run starts 0.25 V away, the others from the same level or 30 mV away
+    printed = capsys.readouterr().out
+    print(printed, end="")
+    assert re.findall(r"MHz after (\d+) ns", printed) == ["90", "20", "30", "20"]
+    assert ".ic v(xvco.nd0)=0.35 " in decks[3]
+
+
+def test_detector_deck_starts_its_edges_where_asked(monkeypatch):
+    decks = []
+
+    def run(deck, folder, name="run", minutes=60):
+        decks.append(deck)
+        raise spicerun.SimulationError("no simulator here")
+
+    monkeypatch.setattr(blockmeas.spicerun, "run", run)
+    for keywords in ({}, {"cycles": 4, "first": 5e-9}):
+        with pytest.raises(spicerun.SimulationError):
+            blockmeas.measure_detector("unused", "* header", "* cells", 1.2, **keywords)
+    for deck in decks:
+        print(" / ".join(line for line in deck.splitlines() if line.startswith(("vref", "vfb", ".tran"))))
+    assert "vref rsrc 0 pulse(0 1.2 20n " in decks[0] and "vfb fsrc 0 pulse(0 1.2 21.0n " in decks[0]
+    assert ".tran 20p 120n" in decks[0]
+    assert "vref rsrc 0 pulse(0 1.2 5n " in decks[1] and "vfb fsrc 0 pulse(0 1.2 6.0n " in decks[1]
+    assert ".tran 20p 85n" in decks[1]
 
 
 def test_ring_input_known_answer():

@@ -411,6 +411,25 @@ def test_fit_starts_once_the_ring_has_settled():
         jitter.settled_from(edges[:7])
 
 
+def test_warm_kicks_keep_their_spacing_after_the_skipped_start_up():
+    kicks, stop = jitter.kick_schedule(PERIOD, "ring2", ["pbias", "nbias"])
+    moved, moved_stop = noise.warm_kicks(kicks, stop, PERIOD, 20e-9)
+    print(f"first kick at {kicks[0].time / PERIOD:.2f} cycles from zero, {moved[0].time / PERIOD:.2f} from levels; "
+          f"{stop / PERIOD:.1f} against {moved_stop / PERIOD:.1f} cycles in all")
+    assert moved[0].time == pytest.approx(15 * PERIOD)
+    lead = kicks[0].time - moved[0].time
+    assert [kick.time for kick in moved] == pytest.approx([kick.time - lead for kick in kicks])
+    assert [(kick.node, kick.charge, kick.twin_of) for kick in moved] == [
+        (kick.node, kick.charge, kick.twin_of) for kick in kicks]
+    assert moved_stop == pytest.approx(stop - lead)
+
+
+def test_warm_kicks_never_move_later():
+    kicks, stop = jitter.kick_schedule(PERIOD, "ring2")
+    moved, moved_stop = noise.warm_kicks(kicks, stop, PERIOD, 200e-9)
+    assert moved == kicks and moved_stop == stop
+
+
 def test_bias_lines_of_the_drawn_ring():
     # The extraction names the nbias diode's drain its source
     for path in (spicerun.ROOT / "analog/vco.spice", spicerun.ROOT / "build/merged/vco.spice"):
