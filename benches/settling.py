@@ -20,6 +20,9 @@ PRESET_TIME = 1.6e-6
 PRESET_CYCLES = 5
 # At 200 ps the ff, N = 12 preset deck stopped with a time step too small just after a REF_IN edge
 PRESET_MAX_STEP = 100e-12
+# The power-up holds no edge, so it runs at a long step up to a reference period before the first edge
+POWER_UP_END = PRESET_TIME - (PRESET_CYCLES + 1) * PERIOD
+POWER_UP_MAX_STEP = 1e-9
 PRESET_WINDOW = 200e-9
 PRESET_DRIFT = 1e-3
 PHASE_AT_RELEASE = 3e-9
@@ -471,6 +474,12 @@ def core(ratio, delay, duty, schedule, control_load, slip_loads):
         ".ends settle_core"])
 
 
+def save_lines(vectors):
+    """.save lines for some vectors, each once, eight to a line."""
+    vectors = list(dict.fromkeys(vectors))
+    return [".save " + " ".join(vectors[first:first + 8]) for first in range(0, len(vectors), 8)]
+
+
 def initial_lines(initial):
     """.ic lines for node voltages, six to a line."""
     names = sorted(initial)
@@ -479,14 +488,18 @@ def initial_lines(initial):
 
 
 def settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, schedule, control_load,
-                  max_step, stop, snapshot_nodes, raw, initial=None):
+                  max_step, stop, snapshot_nodes, raw, initial=None, held=False):
     """The settling deck from the preset state (initial), PRESET released as planned; without initial, from power-up
-    with PRESET held throughout."""
-    if initial is None:
-        start = ["* supply ramp, then enable; PRESET holds the filter and the pump",
-                 "vdd vdd 0 pwl(0 0 100n {vdd})",
-                 "ven en 0 pwl(0 0 150n 0 160n {vdd})",
-                 "vpreset preset 0 pwl(0 0 100n {vdd})"]
+    with PRESET held throughout. Held keeps PRESET high from the initial state too."""
+    if initial is None or held:
+        if initial is None:
+            start = ["* supply ramp, then enable; PRESET holds the filter and the pump",
+                     "vdd vdd 0 pwl(0 0 100n {vdd})",
+                     "ven en 0 pwl(0 0 150n 0 160n {vdd})",
+                     "vpreset preset 0 pwl(0 0 100n {vdd})"]
+        else:
+            start = ["* from the powered-up state; PRESET holds the filter and the pump",
+                     "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vpreset preset 0 {vdd}", *initial_lines(initial)]
         # Gear at 200 ps: the trapezoidal rule stalls at the first reference edge after long steps, and Gear
         # does too at 1 ns at the fast corner and at 400 ps on the stand-in's first edge (typical, N = 12); only
         # the state at the end is used
@@ -502,6 +515,8 @@ def settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, sch
         # reltol 3e-4 with chgtol 1e-16 did, for about 13 % fewer iterations
         method, probes = f"trap {SETTLE_OPTIONS}", (" v(xdut.ref) v(xdut.fb) v(xdut.fbq) v(xdut.vctrl)"
                                                      " v(xdut.xlpf.c1) v(ref_in)")
+    # Keep only the vectors that are written or measured. Every node of a full settling run held about 0.7 GB
+    saved = save_lines(probes.split() + [f"v({node})" for node in snapshot_nodes]) if probes else []
     lines = [f"* settling deck, N = {ratio}, band {band}, pump code {code}", header, cells,
              STANDIN.read_text(), curve.func(), FB_STAGE.read_text(),
              core(ratio, delay, duty, schedule, control_load, slip_taps(subckts(cells))),
@@ -512,6 +527,7 @@ def settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, sch
              *control_levels(ratio, band, code, vdd),
              "xdut vdd 0 ref_in ref_clk icp0 icp1 preset en settle_core",
              "clogic_ref ref_clk 0 10f",
+             *saved,
              f".option method={method}",
              f".tran {max_step * 1e12:.2f}p {stop * 1e9:.3f}n 0 {max_step * 1e12:.2f}p",
              ".control", "set filetype=binary", "run", f"write {raw}{probes}"]
@@ -611,29 +627,46 @@ class Preset:
 
 
 def run_preset(folder, header, cells, vdd, ratio, band, code, curve, delay, duty, control_load):
-    """Power-up with PRESET held until the bias has settled, then a few reference cycles. The time step is long
-    while nothing switches, so this costs little."""
+    """Power-up with PRESET held until the bias has settled, then a few reference cycles from that state. Nothing
+    switches during the power-up, so it runs at a long step, and only the cycles take the short one."""
     schedule = plan(ratio, curve, vdd, delay, +1, acquire=0, steps=0, release=PRESET_TIME,
                     first_reference=PRESET_TIME - PRESET_CYCLES * PERIOD)
+    if schedule.gate <= POWER_UP_END or schedule.edges[0] <= POWER_UP_END:
+        raise lockmeas.MeasurementError("the preset run's first edges fall inside its power-up")
+
+    # Power up and check that the bias has settled
     deck = settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, schedule, control_load,
-                         PRESET_MAX_STEP, schedule.snapshot, [], "preset.raw")
+                         POWER_UP_MAX_STEP, POWER_UP_END, [], "power_up.raw")
+    spicerun.run(deck, folder, "power_up")
+    vectors = spicerun.read_raw(Path(folder) / "power_up.raw")
+    powered = final_nodes(vectors, core_nodes(cells), POWER_UP_END, "power-up")
+    drift = bias_drift(vectors, decoupled_nets(subckts(cells)), float(vectors["time"][-1]))
+
+    # Run the reference cycles from there, the time counted from the end of the power-up
+    cycles = plan(ratio, curve, vdd, delay, +1, acquire=0, steps=0, release=PRESET_TIME - POWER_UP_END,
+                  first_reference=PRESET_TIME - PRESET_CYCLES * PERIOD - POWER_UP_END)
+    deck = settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, cycles, control_load,
+                         PRESET_MAX_STEP, cycles.snapshot, [], "preset.raw", powered, held=True)
     spicerun.run(deck, folder, "preset")
     vectors = spicerun.read_raw(Path(folder) / "preset.raw")
-    time = vectors["time"]
-    if abs(time[-1] - schedule.snapshot) > 1e-12:
-        raise lockmeas.MeasurementError(f"the preset run ended at {time[-1]:.4g} s, not {schedule.snapshot:.4g} s")
-    nodes = {}
-    for node in core_nodes(cells):
-        if f"v({node})" not in vectors:
-            raise lockmeas.MeasurementError(f"the preset run has no node {node}")
-        nodes[node] = float(vectors[f"v({node})"][-1])
-    drift = bias_drift(vectors, decoupled_nets(subckts(cells)), schedule.edges[0] - 2 * RAMP)
-    reference = lockmeas.rising_edges(time, vectors["v(xdut.ref)"], vdd / 2)
-    sources = schedule.edges[:PRESET_CYCLES - 1]
+    nodes = final_nodes(vectors, core_nodes(cells), cycles.snapshot, "preset")
+    reference = lockmeas.rising_edges(vectors["time"], vectors["v(xdut.ref)"], vdd / 2)
+    sources = cycles.edges[:PRESET_CYCLES - 1]
     lags = [reference[reference > edge][0] - edge for edge in sources if np.any(reference > edge)]
     if len(lags) != sources.size:
         raise lockmeas.MeasurementError(f"the preset run gave {len(lags)} reference edges, not {sources.size}")
     return Preset(nodes, drift, float(np.median(lags)))
+
+
+def final_nodes(vectors, names, stop, run):
+    """Node voltages at the last point of a run, which must end at stop."""
+    time = vectors["time"]
+    if abs(time[-1] - stop) > 1e-12:
+        raise lockmeas.MeasurementError(f"the {run} run ended at {time[-1]:.4g} s, not {stop:.4g} s")
+    missing = [name for name in names if f"v({name})" not in vectors]
+    if missing:
+        raise lockmeas.MeasurementError(f"the {run} run has no node {missing[0]}")
+    return {name: float(vectors[f"v({name})"][-1]) for name in names}
 
 
 def cycle_means(time, values, edges):
@@ -770,10 +803,14 @@ def monitor_start(vdd):
     return {f"xdut.{node}": vdd / 2 for node in MONITOR_NODES}
 
 
-def whole_deck(header, cells, vdd, ratio, band, code, initial, lead, stop, raw=None, release=None):
+WHOLE_PROBES = ("v(xdut.ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "v(xdut.xlpf.c1)", "i(vdd)")
+
+
+def whole_deck(header, cells, vdd, ratio, band, code, initial, lead, stop, raw=None, release=None,
+               probes=WHOLE_PROBES):
     """The whole transistor loop from initial node voltages, the reference's first edge at lead. PRESET is low
-    throughout, or held until release. Without raw the deck has no control section, for a run driven
-    through ngspice's pipe."""
+    throughout, or held until release. Only the probes are kept, and written to raw. Without raw the deck has no
+    control section, for a run driven through ngspice's pipe."""
     step = 1 / (ratio * REFERENCE_HZ * WHOLE_STEPS_PER_CYCLE)
     if release is None:
         title, preset = "from lock", "vpreset preset 0 0"
@@ -785,9 +822,10 @@ def whole_deck(header, cells, vdd, ratio, band, code, initial, lead, stop, raw=N
              "vdd vdd 0 {vdd}", "ven en 0 {vdd}", preset,
              *top_lines(ratio, band, code, vdd, lead),
              *initial_lines(monitor_start(vdd) | initial),
+             # Keep only the probes: the whole deck has about 2600 nodes
+             *save_lines(list(probes)),
              ".option method=trap",
              f".tran {step * 1e12:.2f}p {stop * 1e9:.3f}n 0 {step * 1e12:.2f}p"]
     if raw:
-        lines += [".control", "set filetype=binary", "run",
-                  f"write {raw} v(xdut.ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) v(xdut.xlpf.c1) i(vdd)", ".endc"]
+        lines += [".control", "set filetype=binary", "run", f"write {raw} {' '.join(probes)}", ".endc"]
     return "\n".join(lines + [".end"]) + "\n"

@@ -28,7 +28,7 @@ BEFORE_STEP_CYCLES = 20
 PHASE_STEP = 1e-9
 STEPS_PER_CYCLE = settling.WHOLE_STEPS_PER_CYCLE
 BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vco", "div", "bias", "outbuf")
-PROBES = ["v(xdut.ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "v(xdut.xlpf.c1)", "i(vdd)"]
+PROBES = list(settling.WHOLE_PROBES)
 FLAG_PROBES = PROBES + ["v(ref_clk)", "v(cnt_clk)"]
 FLAG_EXTRA_CYCLES = 5
 FLAG_SEGMENT_CYCLES = 10
@@ -360,7 +360,7 @@ def main():
               f"at {at * 1e9:.2f} ns; release at {release * 1e9:.2f} ns", flush=True)
         stop = release + (args.max_cycles + STEP_CYCLES + 30) * PERIOD
         deck = settling.whole_deck(header, cells, vdd, ratio, band, code, whole_start(ring, preset, at), LEAD, stop,
-                                   release=release)
+                                   release=release, probes=FLAG_PROBES)
         session = Session(deck, folder, "whole")
     try:
         if standins:

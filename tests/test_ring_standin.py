@@ -472,6 +472,34 @@ def test_bias_drift_passes_a_settled_bias_and_refuses_a_settling_one():
         settling.bias_drift(settling_bias(0.2e-6), nets, 0.1e-6)
 
 
+def test_preset_cycles_start_after_the_power_up_on_the_same_grid():
+    first = settling.PRESET_TIME - settling.PRESET_CYCLES * settling.PERIOD
+    whole = settling.plan(RATIO, curve(), VDD, 0.4e-9, +1, acquire=0, steps=0, release=settling.PRESET_TIME,
+                          first_reference=first)
+    shifted = settling.plan(RATIO, curve(), VDD, 0.4e-9, +1, acquire=0, steps=0,
+                            release=settling.PRESET_TIME - settling.POWER_UP_END,
+                            first_reference=first - settling.POWER_UP_END)
+    # The power-up ends a whole number of reference periods early, ahead of every edge and the stand-in's gate
+    periods = settling.POWER_UP_END / settling.PERIOD
+    assert periods == pytest.approx(round(periods), abs=1e-9)
+    assert settling.POWER_UP_END < whole.edges[0] and settling.POWER_UP_END < whole.gate
+    # The cycles that follow it are the same cycles, counted from its end
+    assert shifted.edges + settling.POWER_UP_END == pytest.approx(whole.edges, abs=1e-15)
+    assert shifted.release + settling.POWER_UP_END == pytest.approx(whole.release, abs=1e-15)
+    assert shifted.snapshot + settling.POWER_UP_END == pytest.approx(whole.snapshot, abs=1e-15)
+    assert shifted.gate + settling.POWER_UP_END == pytest.approx(whole.gate, abs=1e-15)
+    assert shifted.snapshot < shifted.release
+
+
+def test_final_nodes_need_the_planned_end_and_every_node():
+    vectors = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([0.0, 0.5, 0.6]), "v(b)": np.ones(3)}
+    assert settling.final_nodes(vectors, ["a", "b"], 2e-9, "test") == {"a": 0.6, "b": 1.0}
+    with pytest.raises(lockmeas.MeasurementError, match="ended at"):
+        settling.final_nodes(vectors, ["a"], 3e-9, "test")
+    with pytest.raises(lockmeas.MeasurementError, match="no node c"):
+        settling.final_nodes(vectors, ["a", "c"], 2e-9, "test")
+
+
 def test_whole_start_meets_the_second_reference_edge_3_ns_late():
     from benches import whole_bench
     ring = settling.RingRun(0.4e-9, 0.4, 50e6, {}, np.array([21e-9, 41e-9, 61e-9, 81e-9]))
@@ -517,3 +545,25 @@ def test_settling_deck_starts_from_the_preset_state_or_holds_preset():
     assert "Cslip_upb upb VSS" in started and "Cslip_dnb dnb VSS" in started
     held = settling.settling_deck(*args)
     assert ".ic" not in held and "method=gear" in held and "vpreset preset 0 pwl(0 0 100n {vdd})" in held
+    # From the powered-up state with PRESET held: Gear, every node written for the state at the end
+    powered = settling.settling_deck(*args, {"xdut.vctrl": 0.596}, held=True)
+    assert ".ic v(xdut.vctrl)=0.596" in powered and "method=gear" in powered
+    assert "vpreset preset 0 {vdd}" in powered and "\nwrite x.raw\n" in powered
+    assert "pwl(0 0 100n" not in powered
+    # Released, only the written and measured vectors are kept
+    snapshot = settling.settling_deck(*args[:-2], ["xdut.xcp.vbn"], "x.raw", {"xdut.vctrl": 0.596})
+    assert ".save v(xdut.ref) v(xdut.fb) v(xdut.fbq) v(xdut.vctrl) v(xdut.xlpf.c1) v(ref_in) v(xdut.xcp.vbn)\n" in snapshot
+    assert ".save" not in held and ".save" not in powered
+
+
+def test_save_lines_and_the_whole_deck_keep_its_probes():
+    vectors = [f"v(n{index})" for index in range(10)]
+    assert settling.save_lines(vectors) == [".save " + " ".join(vectors[:8]), ".save v(n8) v(n9)"]
+    assert settling.save_lines([]) == []
+    assert settling.save_lines(["v(a)", "v(b)", "v(a)"]) == [".save v(a) v(b)"]
+    written = settling.whole_deck("* header", "", VDD, RATIO, 3, 0, {"xdut.vctrl": 0.5}, 4e-9, 100e-9, "whole.raw")
+    probes = " ".join(settling.WHOLE_PROBES)
+    assert f"\n.save {probes}\n" in written and f"\nwrite whole.raw {probes}\n" in written
+    piped = settling.whole_deck("* header", "", VDD, RATIO, 3, 0, {}, 4e-9, 100e-9, release=80e-9,
+                                probes=settling.WHOLE_PROBES + ("v(ref_clk)", "v(cnt_clk)"))
+    assert f"\n.save {probes} v(ref_clk) v(cnt_clk)\n" in piped and ".control" not in piped
