@@ -35,6 +35,12 @@ GAIN_PER_V = 0.55
 FIRST_GUESS_HZ = 500e6
 ATTEMPTS = 3
 
+# A run that starts from its own band's levels at another control voltage only moves that voltage, and its period
+# came within 0.1 % after 4 to 10 ns in every such step tried on the three corners' models (from the preset level
+# to either end of the window, bands 0, 4, 6 and 7). The first of those runs is timed, as the oscillator bench
+# times WARM_START, and the bench stops where it is later.
+SAME_BAND_START = 20e-9
+
 
 class Condition(NamedTuple):
     vdd: float
@@ -295,33 +301,46 @@ def preset_level(folder, header, cells, condition):
 
 
 class Ring:
-    """The loaded ring in one ngspice session at a time, one condition a session. A condition's first run starts
-    from zero and leaves the ring's levels; the session then opens again with them, and its later runs start warm."""
+    """The loaded ring in one ngspice session at a time. A condition's first run starts from zero. A run in a band
+    already measured at its condition starts from that band's levels at the nearest control voltage, and any other
+    run from the levels that the condition's first run left. The session opens again whenever those levels change."""
 
     def __init__(self, folder, header, cells):
         self.folder, self.header, self.cells = Path(folder), header, cells
-        self.session, self.condition, self.warm = None, None, False
-        self.found = {}
+        self.session, self.source = None, None
+        self.found, self.levels, self.first = {}, {}, {}
+        self.timed = False
         self.runs = self.sessions = 0
+        self.starts = dict.fromkeys(("from zero", "warm", "own band"), 0)
 
-    def open(self, condition, levels):
-        if condition == self.condition and self.warm == bool(levels):
+    def open(self, condition, source):
+        if self.session is not None and self.source == (condition, source):
             return
         self.close()
+        levels = self.levels[source] if source else None
         lines = ringdeck.ring_lines(self.condition_header(condition), self.cells, condition.vdd, 0, front=True,
                                      levels=levels)
         text = "\n".join([f"* drift ring at {condition.label()}", *lines, ".end"]) + "\n"
         self.sessions += 1
         self.session = spicerun.Session(text, self.folder / condition.name(), f"ring{self.sessions}")
-        self.condition, self.warm = condition, bool(levels)
+        self.source = (condition, source)
 
     def close(self):
         if self.session is not None:
             self.session.close()
-        self.session, self.condition, self.warm = None, None, False
+        self.session, self.source = None, None
 
     def condition_header(self, condition):
         return ringdeck.condition_header(self.header, condition.vdd, condition.temp)
+
+    def start(self, condition, band, vctrl):
+        """(levels, skip): the point whose levels a run starts from (None from zero) and the start-up it skips."""
+        if condition not in self.first:
+            return None, ringdeck.START
+        own = [key for key in self.levels if key[:2] == (condition, band) and key[2] != vctrl]
+        if own:
+            return min(own, key=lambda key: (abs(key[2] - vctrl), key[2])), SAME_BAND_START
+        return self.first[condition], ringdeck.WARM_START
 
     def guess(self, condition, band, vctrl):
         """(frequency, room) from the nearest point measured so far."""
@@ -336,22 +355,19 @@ class Ring:
         estimate, room = self.guess(condition, band, vctrl)
         fast, slow = estimate * room, estimate / room
         header = self.condition_header(condition)
+        source, start = self.start(condition, band, vctrl)
+        timed = start == SAME_BAND_START and not self.timed
         for attempt in range(ATTEMPTS):
-            levels = ringdeck.known_levels(header, self.cells, condition.vdd)
-            self.open(condition, levels)
-            start = ringdeck.WARM_START if levels else ringdeck.START
+            self.open(condition, source)
             self.runs += 1
-            step = 1 / (fast * (ringdeck.STEPS_PER_CYCLE + 1))
-            stop = start + RUN_PERIODS / slow
+            step, stop = run_size(fast, slow, start, timed)
             name = f"band{band}_{vctrl:.4f}v_{attempt}.txt"
             output = self.session.send(
                 *(f"alter vband{bit} dc = {((band >> bit) & 1) * condition.vdd:g}" for bit in range(3)),
                 f"alter vctrl dc = {vctrl:.4f}",
-                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}" + ("" if levels else " uic"),
-                f"wrdata {name} v(out) i(vvco)", *([] if levels else ringdeck.level_commands(self.cells)),
-                "destroy all")
-            if not levels:
-                ringdeck.keep_levels(output, header, self.cells, condition.vdd)
+                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}" + ("" if source else " uic"),
+                f"wrdata {name} v(out) i(vvco)", *ringdeck.level_commands(self.cells), "destroy all")
+            levels = ringdeck.keep_levels(output, header, self.cells, condition.vdd, band)
             table = np.loadtxt(self.session.folder / name)
 
             # Run longer when the ring came out slower than the guess, finer when faster
@@ -363,13 +379,42 @@ class Ring:
             if cycle["steps"] < ringdeck.STEPS_PER_CYCLE:
                 fast = cycle["frequency"] * 1.02
                 continue
+
+            # Time the first run that starts from its own band's levels
+            if timed:
+                settled = ringdeck.settled_after(self.session.folder / name, condition.vdd)
+                print(f"drift: {condition.label()}, band {band} from {source[2]:.4f} V to {vctrl:.4f} V: period "
+                      f"within 0.1 % of its final value after {settled * 1e9:.1f} ns", flush=True)
+                if settled > SAME_BAND_START:
+                    raise spicerun.SimulationError(
+                        f"{condition.label()}: the ring settles {settled * 1e9:.1f} ns after a run starts from its "
+                        f"own band's levels, later than the {SAME_BAND_START * 1e9:.0f} ns that those runs skip")
+                self.timed = True
+
             self.found[(condition, band, vctrl)] = cycle["frequency"]
+            self.levels[(condition, band, vctrl)] = levels
+            self.first.setdefault(condition, (condition, band, vctrl))
+            if source is None:
+                how, words = "from zero", ""
+            elif start == ringdeck.WARM_START:
+                how, words = "warm", ", warm start"
+            else:
+                how, words = "own band", f", from its levels at {source[2]:.4f} V"
+            self.starts[how] += 1
             print(f"drift: {condition.label()}, band {band} at {vctrl:.4f} V: {cycle['frequency'] / 1e6:.2f} MHz "
-                  f"({cycle['cycles']} cycles, {cycle['steps']:.0f} steps a cycle"
-                  + (", warm start)" if levels else ")"), flush=True)
+                  f"({cycle['cycles']} cycles, {cycle['steps']:.0f} steps a cycle{words})", flush=True)
             return cycle["frequency"]
         raise spicerun.SimulationError(f"{condition.label()}: band {band} at {vctrl:.4f} V gave no settled "
                                        f"frequency in {ATTEMPTS} runs")
+
+
+def run_size(fast, slow, start, timed=False):
+    """(step, stop) of a run that skips start and then holds RUN_PERIODS of the slow guess, at STEPS_PER_CYCLE + 1
+    steps of the fast one. A timed run takes START_STEPS_PER_CYCLE and runs at least twice start and 13 slow
+    periods, so that its last five periods give the final one."""
+    if not timed:
+        return 1 / (fast * (ringdeck.STEPS_PER_CYCLE + 1)), start + RUN_PERIODS / slow
+    return 1 / (fast * ringdeck.START_STEPS_PER_CYCLE), max(start + RUN_PERIODS / slow, 2 * start, 13 / slow)
 
 
 def main():
@@ -413,7 +458,8 @@ def main():
 
     # Print the cases and the figures
     print_cases(cases)
-    print(f"drift: {len(ring.found)} ring points in {ring.runs} transients")
+    starts = ", ".join(f"{count} {how}" for how, count in ring.starts.items())
+    print(f"drift: {len(ring.found)} ring points in {ring.runs} transients ({starts})")
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     cpu = spicerun.cpu_seconds()

@@ -1,6 +1,7 @@
 """Drift bench tests"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -335,3 +336,126 @@ def test_filter_without_its_enable_port_fails(tmp_path, cells):
     # The preset level needs lpf VDD VSS VCTRL PRESET EN; the check comes before any simulation
     with pytest.raises(ValueError, match="ports"):
         drift_bench.preset_level(tmp_path, HEADER, cells, Condition(1.14, 125.0))
+
+
+# Ring runs: where each starts and how long it runs
+
+COLD, HOT = Condition(1.2, -40.0), Condition(1.2, 125.0)
+
+
+def ring_with(points):
+    ring = drift_bench.Ring("unused", HEADER, "")
+    for key in points:
+        ring.found[key] = 500e6
+        ring.levels[key] = {"ring1": 0.6}
+        ring.first.setdefault(key[0], key)
+    return ring
+
+
+def test_run_starts_from_zero_then_warm_then_from_its_own_band():
+    ring = drift_bench.Ring("unused", HEADER, "")
+    assert ring.start(COLD, 4, 0.5668) == (None, ringdeck.START)
+    ring = ring_with([(COLD, 4, 0.5668), (COLD, 2, 0.5668), (COLD, 2, 0.85)])
+    print(ring.start(COLD, 2, 0.35), ring.start(COLD, 6, 0.5668), ring.start(HOT, 2, 0.35))
+    assert ring.start(COLD, 2, 0.35) == ((COLD, 2, 0.5668), drift_bench.SAME_BAND_START)
+    assert ring.start(COLD, 2, 0.75) == ((COLD, 2, 0.85), drift_bench.SAME_BAND_START)
+    assert ring.start(COLD, 6, 0.5668) == ((COLD, 4, 0.5668), ringdeck.WARM_START)
+    assert ring.start(HOT, 2, 0.35) == (None, ringdeck.START)
+
+
+def test_run_size_holds_the_cycles_and_a_timed_run_its_final_periods():
+    step, stop = drift_bench.run_size(510e6, 490e6, ringdeck.WARM_START)
+    assert step == pytest.approx(1 / (510e6 * 51)) and stop == pytest.approx(45e-9 + 8.5 / 490e6)
+    step, stop = drift_bench.run_size(306e6, 294e6, drift_bench.SAME_BAND_START, timed=True)
+    print(f"timed run at 300 MHz: step {step * 1e12:.1f} ps, stop {stop * 1e9:.1f} ns")
+    assert step == pytest.approx(1 / (306e6 * 100)) and stop == pytest.approx(20e-9 + 8.5 / 294e6)
+    assert drift_bench.run_size(1e9, 1e9, 20e-9, timed=True)[1] == pytest.approx(40e-9)
+    assert drift_bench.run_size(200e6, 200e6, 20e-9, timed=True)[1] == pytest.approx(13 / 200e6)
+
+
+RING_CELLS = """.subckt vco VDD VSS VCTRL EN BAND0 BAND1 BAND2 OUT PRESET
+Xn1 ring1 ring2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+Xp1 ring1 ring2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+.ends
+.subckt monfilt VDD VSS EN CLK_OUT
+.ends
+"""
+
+
+class SineSession:
+    """Stands in for an ngspice session: each transient writes a sine at the family's frequency. A run from held
+    levels starts slow by lag and settles with time constant settle."""
+
+    runs = []
+    lag, settle = 0.0, 15e-9
+
+    def __init__(self, text, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.warm = ".ic " in text
+
+    def send(self, *commands):
+        words = {}
+        for command in commands:
+            parts = command.split()
+            if parts[0] == "alter":
+                words[parts[1]] = float(parts[-1])
+            elif parts[0] == "tran":
+                step, stop = float(parts[1]), float(parts[2])
+                words["uic"] = parts[-1] == "uic"
+            elif parts[0] == "wrdata":
+                name = parts[1]
+        band = sum(1 << bit for bit in range(3) if words[f"vband{bit}"] > 0)
+        frequency = 500e6 * STEP ** (2 - band) * math.exp(GAIN * (words["vctrl"] - 0.6))
+        time = np.arange(0, stop + step / 2, step)
+        lag = self.lag if self.warm else 0.0
+        cycles = frequency * (time + lag * self.settle * (np.exp(-time / self.settle) - 1))
+        wave = 0.6 * (1 - np.cos(2 * math.pi * cycles))
+        np.savetxt(self.folder / name, np.column_stack([time, wave, time, -1e-3 * np.ones_like(time)]))
+        SineSession.runs.append((band, words["vctrl"], step, stop, words["uic"], self.warm))
+        return "".join(f"v(xvco.{net})[last] = 0.5\n" for net in ("ring1", "ring2"))
+
+    def close(self):
+        pass
+
+
+def test_ring_runs_start_from_zero_warm_and_from_their_own_band(tmp_path, monkeypatch):
+    monkeypatch.setattr(drift_bench.spicerun, "Session", SineSession)
+    SineSession.runs = []
+    ring = drift_bench.Ring(tmp_path, HEADER, RING_CELLS)
+    points = [(COLD, 4, 0.5668), (COLD, 2, 0.5668), (COLD, 2, 0.85), (COLD, 2, 0.35), (COLD, 4, 0.85),
+              (HOT, 4, 0.5671), (HOT, 4, 0.35)]
+    for condition, band, vctrl in points:
+        found = ring.frequency(condition, band, vctrl)
+        expected = 500e6 * STEP ** (2 - band) * math.exp(GAIN * (vctrl - 0.6))
+        assert found == pytest.approx(expected, rel=1e-4)
+    ring.close()
+    for run in SineSession.runs:
+        print(run)
+    starts = [(uic, warm) for *_, uic, warm in SineSession.runs]
+    assert starts == [(True, False)] + [(False, True)] * 4 + [(True, False), (False, True)]
+    assert ring.starts == {"from zero": 2, "warm": 1, "own band": 4}
+    assert ring.timed and ring.runs == 7
+
+    # Only the first run from its own band's levels is timed, at 100 steps a cycle
+    cycles = [step * 500e6 * STEP ** (2 - band) * math.exp(GAIN * (vctrl - 0.6))
+              for band, vctrl, step, *_ in SineSession.runs]
+    stops = [stop for _, _, _, stop, _, _ in SineSession.runs]
+    print("steps a cycle:", [round(1 / cycle) for cycle in cycles])
+    assert stops[0] > ringdeck.START and ringdeck.WARM_START < stops[1] < ringdeck.START
+    assert stops[2] >= 2 * drift_bench.SAME_BAND_START and 1 / cycles[2] > 95
+    for index in (3, 4, 6):
+        band, vctrl = SineSession.runs[index][:2]
+        period = 1 / (500e6 * STEP ** (2 - band) * math.exp(GAIN * (vctrl - 0.6)))
+        assert stops[index] < ringdeck.WARM_START + 8.5 * period and 1 / cycles[index] < 80
+
+
+def test_ring_that_settles_late_from_its_own_band_fails(tmp_path, monkeypatch):
+    # 1 % slow at the start and settling with 15 ns, so still more than 0.1 % off after the 20 ns skipped
+    monkeypatch.setattr(drift_bench.spicerun, "Session", SineSession)
+    monkeypatch.setattr(SineSession, "lag", 0.01)
+    ring = drift_bench.Ring(tmp_path, HEADER, RING_CELLS)
+    ring.frequency(COLD, 2, 0.5668)
+    with pytest.raises(drift_bench.spicerun.SimulationError, match="settles"):
+        ring.frequency(COLD, 2, 0.85)
+    ring.close()
