@@ -20,9 +20,6 @@ PRESET_TIME = 1.6e-6
 PRESET_CYCLES = 5
 # At 200 ps the ff, N = 12 preset deck stopped with a time step too small just after a REF_IN edge
 PRESET_MAX_STEP = 100e-12
-# The power-up holds no edge, so it runs at a long step up to a reference period before the first edge
-POWER_UP_END = PRESET_TIME - (PRESET_CYCLES + 1) * PERIOD
-POWER_UP_MAX_STEP = 1e-9
 PRESET_WINDOW = 200e-9
 PRESET_DRIFT = 1e-3
 PHASE_AT_RELEASE = 3e-9
@@ -488,18 +485,14 @@ def initial_lines(initial):
 
 
 def settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, schedule, control_load,
-                  max_step, stop, snapshot_nodes, raw, initial=None, held=False):
+                  max_step, stop, snapshot_nodes, raw, initial=None):
     """The settling deck from the preset state (initial), PRESET released as planned; without initial, from power-up
-    with PRESET held throughout. Held keeps PRESET high from the initial state too."""
-    if initial is None or held:
-        if initial is None:
-            start = ["* supply ramp, then enable; PRESET holds the filter and the pump",
-                     "vdd vdd 0 pwl(0 0 100n {vdd})",
-                     "ven en 0 pwl(0 0 150n 0 160n {vdd})",
-                     "vpreset preset 0 pwl(0 0 100n {vdd})"]
-        else:
-            start = ["* from the powered-up state; PRESET holds the filter and the pump",
-                     "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vpreset preset 0 {vdd}", *initial_lines(initial)]
+    with PRESET held throughout."""
+    if initial is None:
+        start = ["* supply ramp, then enable; PRESET holds the filter and the pump",
+                 "vdd vdd 0 pwl(0 0 100n {vdd})",
+                 "ven en 0 pwl(0 0 150n 0 160n {vdd})",
+                 "vpreset preset 0 pwl(0 0 100n {vdd})"]
         # Gear at 200 ps: the trapezoidal rule stalls at the first reference edge after long steps, and Gear
         # does too at 1 ns at the fast corner and at 400 ps on the stand-in's first edge (typical, N = 12); only
         # the state at the end is used
@@ -627,31 +620,18 @@ class Preset:
 
 
 def run_preset(folder, header, cells, vdd, ratio, band, code, curve, delay, duty, control_load):
-    """Power-up with PRESET held until the bias has settled, then a few reference cycles from that state. Nothing
-    switches during the power-up, so it runs at a long step, and only the cycles take the short one."""
+    """Power-up with PRESET held until the bias has settled, then a few reference cycles. The time step is long
+    while nothing switches, so this costs little."""
     schedule = plan(ratio, curve, vdd, delay, +1, acquire=0, steps=0, release=PRESET_TIME,
                     first_reference=PRESET_TIME - PRESET_CYCLES * PERIOD)
-    if schedule.gate <= POWER_UP_END or schedule.edges[0] <= POWER_UP_END:
-        raise lockmeas.MeasurementError("the preset run's first edges fall inside its power-up")
-
-    # Power up and check that the bias has settled
     deck = settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, schedule, control_load,
-                         POWER_UP_MAX_STEP, POWER_UP_END, [], "power_up.raw")
-    spicerun.run(deck, folder, "power_up")
-    vectors = spicerun.read_raw(Path(folder) / "power_up.raw")
-    powered = final_nodes(vectors, core_nodes(cells), POWER_UP_END, "power-up")
-    drift = bias_drift(vectors, decoupled_nets(subckts(cells)), float(vectors["time"][-1]))
-
-    # Run the reference cycles from there, the time counted from the end of the power-up
-    cycles = plan(ratio, curve, vdd, delay, +1, acquire=0, steps=0, release=PRESET_TIME - POWER_UP_END,
-                  first_reference=PRESET_TIME - PRESET_CYCLES * PERIOD - POWER_UP_END)
-    deck = settling_deck(header, cells, vdd, ratio, band, code, curve, delay, duty, cycles, control_load,
-                         PRESET_MAX_STEP, cycles.snapshot, [], "preset.raw", powered, held=True)
+                         PRESET_MAX_STEP, schedule.snapshot, [], "preset.raw")
     spicerun.run(deck, folder, "preset")
     vectors = spicerun.read_raw(Path(folder) / "preset.raw")
-    nodes = final_nodes(vectors, core_nodes(cells), cycles.snapshot, "preset")
+    nodes = final_nodes(vectors, core_nodes(cells), schedule.snapshot, "preset")
+    drift = bias_drift(vectors, decoupled_nets(subckts(cells)), schedule.edges[0] - 2 * RAMP)
     reference = lockmeas.rising_edges(vectors["time"], vectors["v(xdut.ref)"], vdd / 2)
-    sources = cycles.edges[:PRESET_CYCLES - 1]
+    sources = schedule.edges[:PRESET_CYCLES - 1]
     lags = [reference[reference > edge][0] - edge for edge in sources if np.any(reference > edge)]
     if len(lags) != sources.size:
         raise lockmeas.MeasurementError(f"the preset run gave {len(lags)} reference edges, not {sources.size}")

@@ -472,25 +472,6 @@ def test_bias_drift_passes_a_settled_bias_and_refuses_a_settling_one():
         settling.bias_drift(settling_bias(0.2e-6), nets, 0.1e-6)
 
 
-def test_preset_cycles_start_after_the_power_up_on_the_same_grid():
-    first = settling.PRESET_TIME - settling.PRESET_CYCLES * settling.PERIOD
-    whole = settling.plan(RATIO, curve(), VDD, 0.4e-9, +1, acquire=0, steps=0, release=settling.PRESET_TIME,
-                          first_reference=first)
-    shifted = settling.plan(RATIO, curve(), VDD, 0.4e-9, +1, acquire=0, steps=0,
-                            release=settling.PRESET_TIME - settling.POWER_UP_END,
-                            first_reference=first - settling.POWER_UP_END)
-    # The power-up ends a whole number of reference periods early, ahead of every edge and the stand-in's gate
-    periods = settling.POWER_UP_END / settling.PERIOD
-    assert periods == pytest.approx(round(periods), abs=1e-9)
-    assert settling.POWER_UP_END < whole.edges[0] and settling.POWER_UP_END < whole.gate
-    # The cycles that follow it are the same cycles, counted from its end
-    assert shifted.edges + settling.POWER_UP_END == pytest.approx(whole.edges, abs=1e-15)
-    assert shifted.release + settling.POWER_UP_END == pytest.approx(whole.release, abs=1e-15)
-    assert shifted.snapshot + settling.POWER_UP_END == pytest.approx(whole.snapshot, abs=1e-15)
-    assert shifted.gate + settling.POWER_UP_END == pytest.approx(whole.gate, abs=1e-15)
-    assert shifted.snapshot < shifted.release
-
-
 def test_final_nodes_need_the_planned_end_and_every_node():
     vectors = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([0.0, 0.5, 0.6]), "v(b)": np.ones(3)}
     assert settling.final_nodes(vectors, ["a", "b"], 2e-9, "test") == {"a": 0.6, "b": 1.0}
@@ -545,15 +526,10 @@ def test_settling_deck_starts_from_the_preset_state_or_holds_preset():
     assert "Cslip_upb upb VSS" in started and "Cslip_dnb dnb VSS" in started
     held = settling.settling_deck(*args)
     assert ".ic" not in held and "method=gear" in held and "vpreset preset 0 pwl(0 0 100n {vdd})" in held
-    # From the powered-up state with PRESET held: Gear, every node written for the state at the end
-    powered = settling.settling_deck(*args, {"xdut.vctrl": 0.596}, held=True)
-    assert ".ic v(xdut.vctrl)=0.596" in powered and "method=gear" in powered
-    assert "vpreset preset 0 {vdd}" in powered and "\nwrite x.raw\n" in powered
-    assert "pwl(0 0 100n" not in powered
     # Released, only the written and measured vectors are kept
     snapshot = settling.settling_deck(*args[:-2], ["xdut.xcp.vbn"], "x.raw", {"xdut.vctrl": 0.596})
     assert ".save v(xdut.ref) v(xdut.fb) v(xdut.fbq) v(xdut.vctrl) v(xdut.xlpf.c1) v(ref_in) v(xdut.xcp.vbn)\n" in snapshot
-    assert ".save" not in held and ".save" not in powered
+    assert ".save" not in held
 
 
 def test_save_lines_and_the_whole_deck_keep_its_probes():
