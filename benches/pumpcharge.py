@@ -16,7 +16,7 @@ PATH_SKEW_PS = 40
 WINDOW_BEFORE = 5e-9
 WINDOW_AFTER = 15e-9
 MAX_STEP = 2e-9
-# 1e-4 keeps each cycle's charge within 0.04 fC of a 1e-5 run; at 3e-4 the slow
+# 1e-4 keeps each cycle's charge within 0.05 fC of a 1e-5 run; at 3e-4 the slow
 # corner's cycles jump between solutions 0.2 fC apart
 RELTOL = 1e-4
 SENSE_FARAD = 1e-12
