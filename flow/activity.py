@@ -120,19 +120,19 @@ def restore_vcd(source, target, originals):
 def sdf_complaints(log):
     """Lines of the simulation log where Icarus could not annotate a delay."""
     # Icarus writes its warnings to stderr and cocotb its records to stdout, both into one log, so a
-    # record can cut a warning after its line number and the rest ends on a line of its own. Join
-    # each cut head to the next lone tail; a head left without one stays a complaint.
+    # record can cut a warning anywhere in its file name or line number, and the rest ends on a line of
+    # its own. Join each cut head to the next lone tail; a head left without one stays a complaint.
     messages, heads = [], []
     for line in log.splitlines():
         if re.match(r"SDF (ERROR|WARNING)", line):
-            head = re.match(r"SDF (?:ERROR|WARNING): \S+?:\d+(?!\d|: )", line)
-            if head:
-                heads.append(head.group(0))
-            else:
+            if re.match(r"SDF (?:ERROR|WARNING): \S+:\d+: \S", line):
                 messages.append(line)
-        elif heads and re.match(r"\d*: \S", line):
-            messages.append(heads.pop(0) + line)
-    return [message for message in messages + heads if not SDF_EXPECTED.match(message)]
+            else:
+                heads.append((re.match(r"SDF (?:ERROR|WARNING):? ?\S*", line).group(0), line))
+        elif heads and re.match(r"\S*: \S", line):
+            messages.append(heads.pop(0)[0] + line)
+    messages += [line for _, line in heads]
+    return [message for message in messages if not SDF_EXPECTED.match(message)]
 
 
 # VCD summary

@@ -148,7 +148,14 @@ def test_warning_cut_by_a_cocotb_record_is_joined_to_its_tail():
 
 def test_cut_warning_without_a_tail_stays_a_complaint():
     log = "SDF WARNING: run/icarus.sdf:217   110.00ns INFO     test    activity window opens\n"
-    assert activity.sdf_complaints(log) == ["SDF WARNING: run/icarus.sdf:217"]
+    assert activity.sdf_complaints(log) == [log.rstrip("\n")]
+
+
+def test_warning_cut_inside_its_file_name_is_joined_to_its_tail():
+    log = ("SDF WARNING: /work/build/flow/tt_1v20_25   110.00ns INFO     test    activity window opens\n"
+           "  6750.00ns INFO     test    lock\n"
+           "c/activity/sim/icarus.sdf:21740: TIMINGCHECK not supported.\n")
+    assert activity.sdf_complaints(log) == []
 
 
 def test_cut_warning_of_another_kind_stays_a_complaint():
