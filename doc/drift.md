@@ -54,10 +54,15 @@ Each band at each control voltage and condition is simulated once, in one
 ngspice session per condition, and only one ngspice process runs at a time.
 The bench ends with `ngspice_cpu_min`. A condition's first ring run starts
 from zero and skips the ring's start-up time (`START` in
-`benches/ringdeck.py`), as the oscillator bench does; the condition's session
-then opens again, and its later runs start from the ring's levels at the end
-of that run and skip `WARM_START` (Design notes, Oscillator, "Ring runs that
-start warm").
+`benches/ringdeck.py`), as the oscillator bench does. A run in a new band
+starts from the levels of the nearest band left at that condition and skips
+`WARM_START` (Design notes, Oscillator, "Ring runs that start warm"). A run at
+either end of the window in a band already run there starts from that band's
+own levels at the nearest control voltage and skips `SAME_BAND_START` (20 ns).
+The bench times the first such run at 100 steps a cycle and stops where its
+period comes within 0.1 % of its final value later than 20 ns (4.6, 5.4 and
+5.1 ns at ss, tt and ff, outside signoff on the code of commit d20b8f6). The
+session opens again wherever the starting levels change.
 
 To run the bench at one corner outside signoff:
 
@@ -98,6 +103,17 @@ margins read 0.1050 and 0.0747 V (outside signoff, on the change's first
 version, whose drift runs are those of commit 38492d2, against commit
 d03e267). The preset levels were 0.537 V at 1.14 V, 0.567 V at 1.20 V and
 0.597 V at 1.26 V, within 1 mV from -40 to 125 C.
+
+The window-end runs from their own band's levels (commit d20b8f6) cut the
+bench's ring time points by 20 % at ss, 22 % at tt and 19 % at ff, and every
+case margin moved by at most 0.1 mV (0.2 mV at ff). Outside signoff on one
+machine, with other runs beside it:
+
+| corner | ngspice CPU, commit c11bd76 | commit d20b8f6 | margins, d20b8f6 |
+|---|---|---|---|
+| ss_1v14_125c | 13.56 min | 11.38 min | 0.1050 and 0.0746 V |
+| tt_1v20_25c | 12.92 min | 11.06 min | 0.0718 and 0.1120 V |
+| ff_1v26_m40c | 14.01 min | 10.45 min | 0.1723 and 0.1402 V, the same as before |
 
 ### Warming while the supply sags
 

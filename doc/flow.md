@@ -349,4 +349,10 @@ settings that had passed the run before (clean-clone CI run of commit
 records to stdout, both into `sim.log`, and a cocotb record cut one "TIMINGCHECK
 not supported" warning after its line number, so the rest stood on a line of
 its own. Fix: `flow/activity.py` joins a cut warning to the next lone tail
-before it judges it; a cut warning without a tail stays a complaint.
+before it judges it; a cut warning without a tail stays a complaint. The
+clean-clone CI run of commit e717149 failed the same way on a warning cut
+inside its file name, before any line number, which the join did not then
+take as a head. Any SDF line that does not hold a whole file, line number and
+message is now a cut head, joined to the next lone tail, and the whole line
+stays a complaint where no tail follows. That run's `sim.log` then gives no
+complaint.

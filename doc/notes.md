@@ -125,6 +125,19 @@ reads an up tail of 127 ps, a down tail of 154 ps and a null offset of -10 ps
 at typical. The earlier 43 to 90 ps came from integrating the ringing
 current.
 
+**Detector and pump bench at 1.5 CPU-min a run.** The bench ran its 12
+settings (three control voltages, four codes) as 12 ngspice processes, and
+each read the kit and the netlist again. The cycles themselves hold no slack:
+the step count is set by the truncation error (a run at trtol 0.7 gave the
+charges of a run at reltol 1e-5), and a looser Newton tolerance saved 5 % of
+the iterations. The 12 settings now run in one process, which alters the
+control voltage and the code and runs each transient from its own operating
+point. Every printed figure stayed the same at the three corners, and a bench
+run takes 1.52, 1.36 and 1.61 CPU-min at tt, ss and ff against 1.55 to 1.70,
+1.43 and 1.66 (outside signoff on this machine, extracted detector and pump).
+One settling cycle in place of two was refused: at tt with code 11 the first
+cycle's charge sits 0.083 fC from its settled value and the second 0.039 fC.
+
 ## Loop bench
 
 **Phase error at release missed its 3 ns.** The bench first shifted the
@@ -178,6 +191,34 @@ The coarse probe at mid-window sat just above 500 MHz, so every refinement
 interpolated between it and a measuring run and crept toward it (495.3,
 495.6 and 495.7 MHz, `make crossings`). The refinements now step along the
 slope of the two coarse probes from the last measuring run's miss.
+
+**Buffer bench at 3 CPU-min a run.** Every run of the bench started from zero,
+spent 90 ns on the ring's start-up and carried the whole divider on the ring,
+so one bench run took 2.99 CPU-min at tt_1v20_25c (3.41 at ss_1v14_125c, 3.29
+at ff_1v26_m40c, outside signoff on this machine, schematic with the drawn
+blocks extracted) and the 23 runs of the last CI took 109.9 CPU-min. The
+warm start of the ring runs (Oscillator, "Ring runs that start warm") alone
+made it slower, 4.24 CPU-min at tt: with the ring's nets held, the operating
+point had to solve the divider's flip-flops, and ngspice mostly reached it only
+by source stepping. The ring now carries the divider's front (the stages
+within two gates of RING, as in the oscillator bench), whose later stages are
+not on RING and cannot move CLK_OUT with an ideal supply, and every run after
+the first starts warm and skips 45 ns. A bench run then takes 0.86 CPU-min at
+tt, 0.80 at ss and 0.92 at ff, and duty_pct moved by +0.004, +0.004 and +0.023
+points. The probes count only the edges after the start-up, because the first
+part of a warm run still holds the previous band's period.
+
+Two traps came with it. The warm operating point set the monitor filter's
+capacitors to CLK_OUT's level, VDD wherever the ring's levels left CLK_OUT
+high, and their 250 ns settling outlasts the run, so the duty cycle read
+0.05 points high at ss. A warm run holds them at 0 V, as a run from zero starts
+them. A mismatch sample draws each device's deviations in the order of the
+instances in the deck, so the shorter divider ahead of the buffer gave the
+buffer other draws (sample 1 moved by 0.15 points). The divider is now placed
+last; sample 1 reads 50.512 % against 50.510 % for the old bench with only
+the divider moved last, and 49.838 % before the move. The mismatch row's 20
+samples are therefore new draws and can't be compared one for one with the
+runs before the change.
 
 ## Bias
 
@@ -719,6 +760,38 @@ whose 0.630 V point (the divider's first stages as load) stood 1 mV away, so
 the curve fell between them (clean-clone CI run). A table point within 20 mV
 of the lock point now gives way to it (tests/test_ring_standin.py).
 
+**A preset run split at the power-up missed its bias check at ss.** The
+preset run, which brings the loop and whole benches to the preset state,
+simulates 1.6 us from power-up with Gear at a 100 ps largest step, and at tt,
+N = 10, 14,916 of its 16,084 time points fall before the first reference
+edge, where nothing switches. It was split into a power-up to 1.48 us at a
+1 ns largest step, whose last 200 ns the bias check read, and the five
+reference cycles from its end state at 100 ps. That took 10.4 to 12.0 CPU-s
+against 44.4 to 50.3, and the loop bench's figures at tt, N = 10 and ff,
+N = 12 moved by at most 0.04 ps and 0.04 points (outside signoff). In the
+clean-clone CI run of commit d20b8f6 the three loop runs at ss_1v14_125c then
+stopped, because vbn moved 1.35 mV over the check's window (1 mV allowed)
+against 0.003 mV at tt. The one-deck preset run reads 0.86 mV there (clean-clone
+CI run of commit e717149), so the bias at ss is still on its tail at 1.6 us
+and has little room under the check. The split's window ended 20 ns earlier
+and its long steps crossed that tail; which of the two moved the reading was
+not traced. The preset run is one deck again, as before the split.
+
+The settling and whole decks now save only the vectors that are written or
+measured, which took a loop run's peak memory from 761 MB to 210 MB (tt,
+N = 10) and no CPU time; that part passed in the same CI run.
+
+Three cuts of the settling deck were tried and dropped. KLU stops every deck
+that starts from .ic ("KLU mode cannot create a new element"), and device
+loading takes 32.4 of the deck's 36.2 s anyway. At 130 acquisition cycles in
+place of 150 the loop is still on its slow tail when the phase step comes:
+phase_pp_ps rose from 1.14 to 4.51 and phase_step_error_pct from 4.74 to 4.93
+at tt, N = 10. A largest step of 200 or 300 ps costs more Newton iterations
+than 400 ps (35,255 and 33,693 against 33,304 over the first 0.6 us), because
+26 % of the attempted points are rejected by the truncation error at any of
+them. The deck holds about 230 time points a reference cycle, 90 of them at
+the rising edges and pump pulses, at 4.4 iterations a point.
+
 ## Loop model
 
 **Filter fit refused at high frequency and at 125 C.** Fitting R, C1 and C2 to
@@ -739,6 +812,27 @@ piece that ended on a boundary went straight on to the next piece. A ring
 pinned 0.3 % slow made the two meet (the feedback lag equal to the divider's
 delay), and the logic's bench saw a slip in 16 cycles where the phase allowed
 33. A boundary that lands on an event's time now falls through to the event.
+
+**Model bench at 7 CPU-min a run.** Two thirds of the bench went to the
+ring's single-point runs (282 of 420 CPU-s at tt, N = 10). Each warm run
+skipped the 45 ns start-up that the oscillator bench needs for its jump from
+band 0 to the slowest band, though most of the model's points lie a few tens
+of millivolts from one it has just run. Each ring run now starts from the
+levels that the bench's own runs left nearest in control voltage, and skips
+20 ns from a run within 70 mV, else 30 ns; long fine-step runs at tt and ss
+read the ring within 0.9e-4 of its settled frequency after those start-ups.
+The impulse-sensitivity run starts from the ring's levels near the lock point,
+so its first kick comes 15 cycles in rather than 40 (fit residual 11 fs from
+23 fs). The model's detector run reads three cycles from an edge at 5 ns in
+place of four from 20 ns (0.06 ps apart), and the bias start-up run ends at
+1.5 us, where its settling time reads the same. Outside signoff on this
+machine, with the original code run beside the new, a bench run took 4.94 and
+6.08 CPU-min against 6.28 and 7.65 at tt, N = 10, 2.30 against 2.93 at ss,
+N = 12, and 4.71 against 7.04 at ff, 125 C, N = 12. The phase margin moved by
+at most 0.01 deg, the bandwidths by at most 0.27 %, the jitter from 10.179 to
+10.204 ps, and the lock times not at all. The KLU solver made a ring run
+slower (16.4 s against 13.2 s), and saving only the vectors read gave nothing,
+because the kit's transistor models take 9.4 s of its 11.4 s.
 
 ## Jitter estimate
 

@@ -13,6 +13,22 @@ runs.
 
 ## Clean-clone run
 
+The clean-clone run of commit e717149 (the bench cuts, the preset run one
+deck again) on an 8-core machine faster than that of commit 38492d2 (the
+whole bench's unchanged deck took 21.9 CPU-min against 41.2), with an empty
+HOME and nothing else simulating, took 55.8 min (55:45) and 368.5 CPU-min
+(21991.8 s user, 119.0 s system). The divider, output buffer, detector and
+pump, and ring sign-offs passed, 649 tests passed, and the top's sign-off
+passed 26 of 31 rows and its 3 planted faults (benches 2556 s, faults 241 s).
+Its five flow rows gave no value: the gate-level activity run read an SDF
+warning that a cocotb record had cut inside its file name as an unannotated
+delay (`doc/flow.md`, Failures met), mended in the commit after it, whose
+parser reads that run's log with no complaint. CI was not run whole again
+after that commit. The run of commit d20b8f6 before it took 58.1 min and
+373.0 CPU-min and stopped at the preset run's bias check at ss (Design notes,
+Settling deck). The landing CI of commit c11bd76 ran past CI's 120 min inside
+the top's benches.
+
 The clean-clone run of commit 38492d2 (the warm start of the ring runs, every
 time-out tripled) on the slower 8-core machine, with an empty HOME and no
 other simulation beside it, passed whole: SIGNOFF PASS for the divider, output
@@ -72,6 +88,28 @@ new ring (6.8 to 9.4 CPU-min at tt against 1.1). The clean-clone run of commit
 detector and pump bench, whose decks did not change, took 55.8 min in all in
 the later run against 38.7 in the run of commit abd707d, so part of the spread
 is the machine's.
+
+## The bench cuts of commits fdf2b68 to e717149
+
+Four benches were made cheaper without a change to what they simulate or
+check (Design notes: Output buffer, "Buffer bench at 3 CPU-min a run"; Charge
+pump, "Detector and pump bench at 1.5 CPU-min a run"; Loop model, "Model bench
+at 7 CPU-min a run"; and `doc/drift.md`). A fifth, a preset run split at the
+power-up, failed its bias check at ss in CI and was taken back (Settling deck,
+"A preset run split at the power-up missed its bias check at ss"). Each bench was run outside signoff on one
+8-core machine, with up to four other runs beside it, before and after its
+change; the same deck's CPU time moved by up to a quarter with the load.
+
+| bench | before | after |
+|---|---|---|
+| buffer, tt / ss / ff | 2.99 / 3.41 / 3.29 CPU-min | 0.86 / 0.80 / 0.92 CPU-min |
+| detector and pump, tt / ss / ff | 1.55 to 1.70 / 1.43 / 1.66 CPU-min | 1.52 / 1.36 to 1.42 / 1.61 CPU-min |
+| model, tt, N = 10 (with the jitter) | 6.28 and 7.65 CPU-min | 4.94 and 6.08 CPU-min |
+| model, ss, N = 12 / ff, 125 C, N = 12 | 2.93 / 7.04 CPU-min | 2.30 / 4.71 CPU-min |
+| drift, ss / tt / ff | 13.56 / 12.92 / 14.01 CPU-min | 11.38 / 11.06 / 10.45 CPU-min |
+
+The loop bench's settling and whole decks, about four fifths of its time, did
+not get cheaper (Design notes, Settling deck).
 
 ## Time-outs
 
@@ -276,6 +314,7 @@ The clean-clone runs, each on the machine of its day:
 | 3883e02 | ring's fixed current filtered, ring runs skip 90 ns of start-up (loop runs read unlocked) | about 72.4 min | 478.8 CPU-min |
 | 314a90e | the same with the loop bench's whole deck started in lock (flow rows errored) | about 89.2 min | 582.5 CPU-min |
 | 38492d2 | the bias on rsil, the filter at 13.5 k and 32 pF, ring runs started warm, on a slower machine | about 128.4 min | 852.9 CPU-min |
+| e717149 | buffer, detector and pump, model and drift benches cut, on a faster machine (flow rows errored) | about 55 min | 368.5 CPU-min |
 
 Three attempts on the budget before the last run are recorded in
 `doc/notes.md` ("CI over its run budget").
